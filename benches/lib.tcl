@@ -1,0 +1,132 @@
+namespace eval tokla {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc tokla::root {} {
+    variable root
+    return $root
+}
+
+proc tokla::fail {message} {
+    puts stderr "run.tcl: $message"
+    exit 1
+}
+
+proc tokla::need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        tokla::fail "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc tokla::vdd {} {
+    return [expr {double([tokla::need SIGNOFF_VDD])}]
+}
+
+proc tokla::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# Lines of an ngspice log that void its results
+proc tokla::errors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line] && ![regexp -nocase {^\s*error:\s*measure} $line]} {
+            lappend found [string trim $line]
+        } elseif {[regexp {Timestep too small|simulation\(s\) aborted|interrupted due to error|Unable to open input file|no such command|^Undefined parameter|Too (few|many) parameters for subcircuit} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+proc tokla::failed_measures {text} {
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)} $line -> name]
+            || [regexp -nocase {^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!} $line -> name]
+            || [regexp {^(\w+)\s*=\s*failed\s*$} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    return [lsort -unique $names]
+}
+
+proc tokla::values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(\s|$)} $line -> name value]} {
+            dict set values [string tolower $name] [expr {double($value)}]
+        }
+    }
+    return $values
+}
+
+# Run one deck at the corner that signoff gives
+proc tokla::simulate {name body {mayfail {}}} {
+    set folder [tokla::need SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set handle [open $deck w]
+    puts $handle "* $name at corner [tokla::need SIGNOFF_CORNER]"
+    puts $handle ".include \"[tokla::need SIGNOFF_HEADER]\""
+    puts $handle ".include \"[tokla::need SIGNOFF_NETLIST]\""
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {$status && ![regexp {^child process exited abnormally} $message] && [string first "ngspice" $text] < 0} {
+        tokla::fail "$name: ngspice did not run: $message"
+    }
+    set errors [tokla::errors $text]
+    if {[llength $errors]} {
+        tokla::fail "$name: [lindex $errors 0] (see $log)"
+    }
+    if {$status} {
+        tokla::fail "$name: ngspice exited with an error (see $log)"
+    }
+    set values [tokla::values $text]
+    foreach measure [tokla::failed_measures $text] {
+        if {[lsearch -exact [string tolower $mayfail] $measure] < 0} {
+            tokla::fail "$name: the measure $measure failed (see $log)"
+        }
+        dict unset values $measure
+    }
+    return $values
+}
+
+proc tokla::value {values name} {
+    if {![dict exists $values $name]} {
+        tokla::fail "no figure $name in the simulation's log"
+    }
+    return [dict get $values $name]
+}
+
+# CPU seconds of the last run, from ngspice's own accounting
+proc tokla::cpu_seconds {name} {
+    set handle [open [file join [tokla::need SIGNOFF_DIR] $name.log] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]
+        && ![regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        tokla::fail "$name: the log gives no analysis time"
+    }
+    return $seconds
+}
+
+proc tokla::python {args} {
+    set python python3
+    if {[info exists ::env(PYTHON)] && $::env(PYTHON) ne ""} {
+        set python $::env(PYTHON)
+    }
+    set status [catch {exec -ignorestderr $python {*}$args} output]
+    if {$status} {
+        tokla::fail "python3 $args: $output"
+    }
+    return [tokla::values $output]
+}
