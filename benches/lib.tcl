@@ -119,14 +119,20 @@ proc tokla::cpu_seconds {name} {
     return $seconds
 }
 
-proc tokla::python {args} {
+# A python step; exit codes in allowed still give their figures
+proc tokla::python {allowed args} {
     set python python3
     if {[info exists ::env(PYTHON)] && $::env(PYTHON) ne ""} {
         set python $::env(PYTHON)
     }
-    set status [catch {exec -ignorestderr $python {*}$args} output]
+    set status [catch {exec -ignorestderr $python {*}$args} output options]
     if {$status} {
-        tokla::fail "python3 $args: $output"
+        set code [lindex [dict get $options -errorcode] 0]
+        set exit [lindex [dict get $options -errorcode] 2]
+        if {$code ne "CHILDSTATUS" || [lsearch -exact $allowed $exit] < 0} {
+            tokla::fail "python3 $args: $output"
+        }
+        regsub {\nchild process exited abnormally$} $output {} output
     }
     return [tokla::values $output]
 }

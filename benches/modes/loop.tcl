@@ -1,0 +1,173 @@
+# Whole transistor loop at N = 20 from preset codes, with the band's Kvco and Icp
+
+set vdd [tokla::vdd]
+set fref 50e6
+set n 20
+set target [expr {$n * $fref}]
+set vmid [expr {0.47 * $vdd}]
+set trim 15
+set settle_cycles 25
+set phase_deg 30
+set step 20p
+
+# Release of preset and length of the settling run, in reference cycles
+set release_cycles 40
+set lock_cycles 130
+
+proc bits {name code} {
+    set lines {}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines "v$name$bit $name$bit 0 $level"
+    }
+    return [join $lines \n]
+}
+
+# OSCILLATOR WITH ITS REGULATOR
+proc osc_frequency {band vctrl} {
+    global trim step
+    set name osc_b${band}_[format %.0f [expr {$vctrl * 1000}]]mv
+    set values [tokla::simulate $name "
+.include [tokla::root]/spice/osc.spice
+vsupply vdd 0 {vdd}
+venable enable 0 {vdd}
+vfast fast_start 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
+vctrl vctrl 0 $vctrl
+[bits band $band]
+[bits trim $trim]
+xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
+xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
+xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
+xbuffer vdd 0 ap an ib_aux lo clk_osc lo_buffer
+cload lo 0 100f
+xload vdd 0 clk_osc mc clk_pre prescaler
+vmc mc 0 0
+.options method=trap
+.tran $step 0.8u 0 $step
+.meas tran t_first when v(ap,an)=0 td=0.65u rise=1
+.meas tran t_last when v(ap,an)=0 td=0.65u rise=81
+.meas tran f_osc param='80/(t_last-t_first)'
+"]
+    return [tokla::value $values f_osc]
+}
+
+# BAND NEAREST THE CHANNEL AT VMID
+# A higher code adds capacitance, so the frequency falls as the code rises.
+set band 0
+for {set bit 3} {$bit >= 0} {incr bit -1} {
+    set trial [expr {$band | (1 << $bit)}]
+    if {[osc_frequency $trial $vmid] >= $target} {
+        set band $trial
+    }
+}
+set f_band [osc_frequency $band $vmid]
+if {$band < 15} {
+    set f_next [osc_frequency [expr {$band + 1}] $vmid]
+    if {abs($f_next - $target) < abs($f_band - $target)} {
+        incr band
+        set f_band $f_next
+    }
+}
+
+# KVCO AT VMID
+set f_low [osc_frequency $band [expr {$vmid - 0.05}]]
+set f_high [osc_frequency $band [expr {$vmid + 0.05}]]
+set kvco [expr {($f_high - $f_low) / 0.1}]
+
+# PUMP CURRENT AT VMID
+set values [tokla::simulate pump "
+vsupply vdd 0 {vdd}
+venable enable 0 {vdd}
+vfast fast_start 0 0
+vctrl vctrl 0 $vmid
+vpreset preset 0 0
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
+xpump vdd 0 icp up upb dn dnb preset vctrl charge_pump
+vosc ib_osc 0 0.9
+vtrim ib_trim 0 0.9
+.control
+op
+let i_up = -i(vctrl)
+alter vup dc=0
+alter vupb dc={vdd}
+alter vdn dc={vdd}
+alter vdnb dc=0
+op
+let i_dn = i(vctrl)
+print i_up i_dn
+.endc
+"]
+set icp [expr {([tokla::value $values i_up] + [tokla::value $values i_dn]) / 2}]
+
+# WHOLE LOOP
+proc pll_deck {ref_delay stop} {
+    global band trim step
+    return "
+.include [tokla::root]/spice/osc.spice
+.include [tokla::root]/spice/divider.spice
+.include [tokla::root]/spice/pll.spice
+vsupply vdd 0 {vdd}
+venable enable 0 {vdd}
+vfast fast_start 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
+vpreset preset 0 pwl(0 {vdd} [tokla::release] {vdd} [expr {[tokla::release] + 0.2e-9}] 0)
+vref ref_source 0 pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)
+rref ref_source ref 50
+[bits band $band]
+[bits trim $trim]
+vswallow2 swallow2 0 {vdd}
+vswallow1 swallow1 0 0
+vswallow0 swallow0 0 0
+xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 trim1 trim0
++ swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
+cload lo 0 100f
+.options method=trap
+.tran $step $stop 0 $step
+"
+}
+
+proc tokla::release {} {
+    global release_cycles fref
+    return [expr {$release_cycles / $fref}]
+}
+
+# Divider edge while preset holds the loop open
+set release [tokla::release]
+set folder [tokla::need SIGNOFF_DIR]
+set values [tokla::simulate preset "[pll_deck 0 [expr {$release + 60e-9}]]
+.meas tran t_div when v(clk_div)=[expr {$vdd / 2}] rise=2 td=$release
+"]
+set t_div [tokla::value $values t_div]
+
+# The reference edge leads the divider edge by the phase error
+set t_ref [expr {$t_div - $phase_deg / 360.0 / $fref}]
+set ref_delay [expr {$t_ref - floor($t_ref * $fref) / $fref}]
+
+set stop [expr {$release + $lock_cycles / $fref}]
+set from [expr {$stop - $settle_cycles / $fref}]
+set values [tokla::simulate loop "[pll_deck $ref_delay $stop]
+.meas tran i_supply avg i(vsupply) from=$from to=$stop
+.control
+run
+wrdata $folder/loop_edges.txt v(clk_ref) v(clk_div) v(lo)
+wrdata $folder/loop_vctrl.txt v(xpll.vctrl)
+.endc
+"]
+set power [expr {-[tokla::value $values i_supply] * $vdd}]
+set cpu [tokla::cpu_seconds loop]
+set lock [tokla::python {2} -m model.edges lock $folder/loop_edges.txt --n $n --fref $fref --cycles $settle_cycles --vth [expr {$vdd / 2}] --start $release]
+
+# FIGURES
+tokla::figure band $band
+tokla::figure f_band_mhz [expr {$f_band / 1e6}]
+tokla::figure kvco_mhz_v [expr {$kvco / 1e6}]
+tokla::figure icp_ua [expr {$icp * 1e6}]
+tokla::figure lock_ppm [tokla::value $lock lock_ppm]
+tokla::figure lock_deg [tokla::value $lock lock_deg]
+tokla::figure phase_mean_deg [tokla::value $lock phase_mean_deg]
+tokla::figure settle_us [tokla::value $lock settle_us]
+tokla::figure power_mw [expr {$power * 1e3}]
+tokla::figure cpu_s_per_us [expr {$cpu / ($stop * 1e6)}]

@@ -1,0 +1,29 @@
+.subckt tune vreg vss vctrl ib_osc itune
+
+* REFERENCE MIRROR
+* 10 x 2u/1 lvt: ib_osc diode, 10 uA a unit, long for flicker and matching
+XPb ib_osc ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+* 7 units: 70 uA fixed share of itune
+XPbase itune ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
+* 7 units: 70 uA reference for the dummy, above the largest steered current
+XPfix fix ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
+
+* DEGENERATED V-TO-I
+* 10u/0.5 lvt: Vgs near 0.4 V, so the source follows vctrl from 0.45 V up
+XMv pv vctrl sv vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 13 kOhm: 30 uA at vmid, about 60 uA/V of steering
+XRdeg sv vss vss sky130_fd_pr__res_high_po w=0.35 l=12.3
+* 6 x 4u/0.5 lvt: wide diode keeps Vsg low so XMv stays saturated near 1.25 V
+XPv pv pv vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+XPvm itune pv vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+XPvc copy pv vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+
+* DUMMY BRANCH
+* 4u/1: copy of the steered current
+XNc copy copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNm fix copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4u/1 diode, 18 x in the dummy: the OTA, cancellation and local branches all move 18 x the steered current
+XNz fix fix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNdum vreg fix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18
+
+.ends
