@@ -4,7 +4,7 @@
 * Three toggle stages in ripple. Every one of the eight states lies on the count cycle, so the
 * counter needs no reset and starts from whatever state the dynamic nodes power up in.
 
-* stage 0, 1u/1.5u: clocked at up to 1.2 GHz
+* stage 0, 1u/1.5u: clocked at up to 1.3 GHz
 XMP1 s_0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP2 x_0 clk_pre s_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP3 x_0 q0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,8 +3,7 @@ xprescaler vdd vss clk_osc mc clk_pre prescaler
 xcounters vdd vss clk_pre swallow2 swallow1 swallow0 mc clk_div counters
 
 * WIRE LOADS
-Cw_clk_osc clk_osc vss 3f
-Cw_clk_pre clk_pre vss 4f
-Cw_mc mc vss 3f
-Cw_clk_div clk_div vss 5f
+* Internal nets only. The parent carries the loads of clk_osc and clk_div.
+cw_clk_pre clk_pre vss 4f
+cw_mc mc vss 3f
 .ends

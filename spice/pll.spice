@@ -26,13 +26,24 @@ cw_upb upb vss 5f
 cw_dn dn vss 5f
 cw_dnb dnb vss 5f
 cw_vctrl vctrl vss 30f
+cw_filter_c1 xfilter.c1 vss 0.5p
+cw_pump_dummy xpump.vdum vss 45f
+cw_pump_replica xpump.rep vss 0.1p
 cw_icp icp vss 20f
 cw_ib_osc ib_osc vss 20f
 cw_ib_trim ib_trim vss 20f
 cw_ib_aux ib_aux vss 40f
 cw_vref vref vss 20f
+cw_ldo_gate xldo.g vss 200f
+cw_ldo_n1 xldo.n1 vss 20f
 cw_vmid vmid vss 20f
 cw_ap ap vss 8f
 cw_an an vss 8f
 cw_clk_osc clk_osc vss 10f
+
+* MIM BOTTOM PLATES
+* The regulator's Miller and output capacitors have their bottom plates on vreg.
+cw_vreg vreg vss 8p
+cw_buffer_a xbuffer.in_a vss 13f
+cw_buffer_b xbuffer.in_b vss 13f
 .ends pll

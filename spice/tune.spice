@@ -5,14 +5,14 @@
 XPb ib_osc ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
 * 7 units: 70 uA fixed share of itune
 XPbase itune ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
-* 7 units: 70 uA reference for the dummy, above the largest steered current
-XPfix fix ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
+* 5 units: 50 uA reference for the dummy, above the largest steered current
+XPfix fix ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
 
 * DEGENERATED V-TO-I
-* 10u/0.5 lvt: Vgs near 0.4 V, so the source follows vctrl from 0.45 V up
+* 10u/0.5 lvt: low Vgs, so the steering starts near 0.45 V
 XMv pv vctrl sv vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 13 kOhm: 30 uA at vmid, about 60 uA/V of steering
-XRdeg sv vss vss sky130_fd_pr__res_high_po w=0.35 l=12.3
+* 17 kOhm: 15 uA at vmid, about 45 uA/V of steering
+XRdeg sv vss vss sky130_fd_pr__res_high_po w=0.35 l=16.6
 * 6 x 4u/0.5 lvt: wide diode keeps Vsg low so XMv stays saturated near 1.25 V
 XPv pv pv vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
 XPvm itune pv vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
@@ -22,8 +22,9 @@ XPvc copy pv vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 * 4u/1: copy of the steered current
 XNc copy copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNm fix copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4u/1 diode, 18 x in the dummy: the OTA, cancellation and local branches all move 18 x the steered current
+* 4u/1 diode and 22 copies in the dummy, since the OTA, cancellation and local branches
+* together move about 22 times the steered current
 XNz fix fix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNdum vreg fix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18
+XNdum vreg fix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22
 
 .ends

@@ -10,9 +10,11 @@ set settle_cycles 25
 set phase_deg 30
 set step 20p
 
-# Release of preset and length of the settling run, in reference cycles
-set release_cycles 40
-set lock_cycles 130
+# Release of preset and length of the settling run, in reference cycles. The
+# bias and regulator start from their operating point, so preset only has to
+# cover the tank's start-up.
+set release_cycles 8
+set lock_cycles 110
 
 proc bits {name code} {
     set lines {}
@@ -24,31 +26,46 @@ proc bits {name code} {
 }
 
 # OSCILLATOR WITH ITS REGULATOR
-proc osc_frequency {band vctrl} {
+# The regulator and bias start from their operating point and the tank from a
+# kick. vctrl then steps through the levels, each held 20 ns before 10 cycles
+# are timed.
+proc osc_run {band levels} {
     global trim step
-    set name osc_b${band}_[format %.0f [expr {$vctrl * 1000}]]mv
-    set values [tokla::simulate $name "
+    set points "0 [lindex $levels 0]"
+    set measures {}
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        set start [expr {40 * $k}]
+        if {$k > 0} {
+            append points " [expr {$start - 0.5}]n [lindex $levels [expr {$k - 1}]] ${start}n [lindex $levels $k]"
+        }
+        append measures ".meas tran first$k when v(ap)=v(an) td=[expr {$start + 20}]n rise=1\n"
+        append measures ".meas tran last$k when v(ap)=v(an) td=[expr {$start + 20}]n rise=11\n"
+        append measures ".meas tran freq$k param='10/(last$k-first$k)'\n"
+    }
+    set values [tokla::simulate osc_b$band "
 .include [tokla::root]/spice/osc.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-vfast fast_start 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
-vctrl vctrl 0 $vctrl
+vfast fast_start 0 0
+vctrl vctrl 0 pwl($points)
 [bits band $band]
 [bits trim $trim]
-xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
+xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 xbuffer vdd 0 ap an ib_aux lo clk_osc lo_buffer
 cload lo 0 100f
 xload vdd 0 clk_osc mc clk_pre prescaler
 vmc mc 0 0
+.ic v(ap)=1.0 v(an)=0.8
 .options method=trap
-.tran $step 0.8u 0 $step
-.meas tran t_first when v(ap,an)=0 td=0.65u rise=1
-.meas tran t_last when v(ap,an)=0 td=0.65u rise=81
-.meas tran f_osc param='80/(t_last-t_first)'
-"]
-    return [tokla::value $values f_osc]
+.tran $step [expr {40 * [llength $levels]}]n 0 $step
+$measures"]
+    set result {}
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        lappend result [tokla::value $values freq$k]
+    }
+    return $result
 }
 
 # BAND NEAREST THE CHANNEL AT VMID
@@ -56,22 +73,21 @@ vmc mc 0 0
 set band 0
 for {set bit 3} {$bit >= 0} {incr bit -1} {
     set trial [expr {$band | (1 << $bit)}]
-    if {[osc_frequency $trial $vmid] >= $target} {
+    if {[lindex [osc_run $trial [list $vmid]] 0] >= $target} {
         set band $trial
     }
 }
-set f_band [osc_frequency $band $vmid]
+set levels [list [expr {$vmid - 0.05}] $vmid [expr {$vmid + 0.05}]]
+lassign [osc_run $band $levels] f_low f_band f_high
 if {$band < 15} {
-    set f_next [osc_frequency [expr {$band + 1}] $vmid]
+    lassign [osc_run [expr {$band + 1}] $levels] f_next_low f_next f_next_high
     if {abs($f_next - $target) < abs($f_band - $target)} {
         incr band
-        set f_band $f_next
+        lassign [list $f_next_low $f_next $f_next_high] f_low f_band f_high
     }
 }
 
 # KVCO AT VMID
-set f_low [osc_frequency $band [expr {$vmid - 0.05}]]
-set f_high [osc_frequency $band [expr {$vmid + 0.05}]]
 set kvco [expr {($f_high - $f_low) / 0.1}]
 
 # PUMP CURRENT AT VMID
@@ -91,14 +107,15 @@ vosc ib_osc 0 0.9
 vtrim ib_trim 0 0.9
 .control
 op
-let i_up = -i(vctrl)
+let i_up = i(vctrl)
+print i_up
 alter vup dc=0
 alter vupb dc={vdd}
 alter vdn dc={vdd}
 alter vdnb dc=0
 op
-let i_dn = i(vctrl)
-print i_up i_dn
+let i_dn = -i(vctrl)
+print i_dn
 .endc
 "]
 set icp [expr {([tokla::value $values i_up] + [tokla::value $values i_dn]) / 2}]
@@ -112,7 +129,7 @@ proc pll_deck {ref_delay stop} {
 .include [tokla::root]/spice/pll.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-vfast fast_start 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
+vfast fast_start 0 0
 vpreset preset 0 pwl(0 {vdd} [tokla::release] {vdd} [expr {[tokla::release] + 0.2e-9}] 0)
 vref ref_source 0 pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)
 rref ref_source ref 50
@@ -124,6 +141,7 @@ vswallow0 swallow0 0 0
 xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
 cload lo 0 100f
+.ic v(xpll.ap)=1.0 v(xpll.an)=0.8
 .options method=trap
 .tran $step $stop 0 $step
 "
