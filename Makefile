@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG  := signoff/tokla.toml
 PYTHON  ?= python3
 BENCH   ?= osc

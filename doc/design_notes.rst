@@ -13,3 +13,187 @@ MHz/V), divider (d_fdiv), detector and pump, with the filter of the plan (9.4 kO
 held 0.2 ppm and 0.001 degrees over the last 25 reference cycles. The mean phase offset of 0.8 degrees is the
 reference's 50 Ohm and 200 ps edge against the slicing threshold. No failure was met here, and the filter values
 were kept as a starting point for the transistor loop.
+
+Oscillator
+----------
+
+Core pair starved by a high-threshold diode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first osc mode run (tt, schematic, real bias) ib_trim sat at 0.05 V and the core tail carried 22 uA instead of 300 uA. The icore diode was a standard pfet_01v8 of 4u/1, which needs more than 1.4 V of Vsg for 50 uA, so the sink in bias fell into triode. The ideal 50 uA sink of the design bench had hidden it by pulling the node below ground. The diode and its mirror are now pfet_01v8_lvt 10u/1, which leave about 0.6 V for the sink.
+
+OTA tails in triode
+~~~~~~~~~~~~~~~~~~~
+
+At the first sizing the OTA tails ran at 5 uA/um with 0.17 V across them (tt, design bench with ideal sources), so the tail carried 6.4 instead of 7.5 times itune and the ratio moved with vctrl. The mirror density was halved and the mirror input was moved under a replica of one input device with its gate on the tank common mode, so the diode sits at the tail voltage.
+
+Peak comparator stuck low
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first comparator used a standard NMOS mirror load (Vgs 0.78 V), which left the lvt input pair 0.25 V of Vsd and a gain near 7. With pk 9 mV above the threshold amp_ok stayed low (tt, design bench, band 8, trim 15). The mirror is now lvt and a matched common-source stage with a 10 uA load drives the output inverter, so the trip sits at zero input.
+
+Differential node names in measures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``v(ap,an)`` is refused by ``.meas`` under the sign-off ngspice settings ("no such vector"), which failed every measure of the first osc mode run. The mode uses ``when v(ap)=v(an)`` and ``par('v(ap)-v(an)')`` instead.
+
+Amplitude pulls the frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OTAs run well past their linear range (0.3 V of differential peak against a pair Vdsat of 0.12 V), so the frequency falls as the amplitude rises. Raising the core tail from 200 to 400 uA moved band 8 from 804 to 615 MHz, and the first trim scale (icanc up to 1.2 itune) moved it by 20 % over the code range (tt, design bench). The core tail was set to 300 uA and the trim unit to itune/24, which leaves about 13 % over the trim range.
+
+Open switches floating in the band bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the fast corner band 3 ran 5 % above band 2 (osc mode, fast, schematic), so the bank was not monotonic. An open switch left its drain floating, the junction rectified the swing and the off capacitance and loss moved with the amplitude. Each switch drain now returns to the tank node through 100 kOhm of res_high_po, which holds the junction reverse biased. The re-run of bands 0 to 4 at the fast corner is monotonic.
+
+Tail headroom and supply pushing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 1 mA per PMOS load pair at L = 0.35 and lvt, the tank common mode sat at 0.87 V and the tails had 0.13 V at vreg = 1.39 V. The frequency then moved by -270 MHz/V of vreg at band 15 and -240 MHz/V at band 8 (tt, design bench with an ideal vreg, -+50 mV), mostly through the core and cancellation tails leaving saturation. Longer core and cancellation mirrors (L = 2) and wider PMOS loads (160 um, Vsg near 0.5 V) raised the common mode by about 50 mV, and the same bench then gave -20 MHz/V at band 15 and +31 MHz/V at band 8. A replica under the core tail was tried and dropped, because the oscillating pair's tail sits lower than a DC replica and the core current then doubled at low vreg.
+
+Tank common mode collapsing when slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the load gates on the sensed common mode, the common mode sat one PMOS Vsg below vreg. At the slow-cold crossing (ss, -40 C, 1.71 V, vreg 1.37 V) that was 0.70 V, the tails had 8 mV across them and the frequency fell as vctrl rose (osc mode, bands 0, 8 and 15, schematic). The load gates are now driven by a common-mode loop that holds the sensed common mode at 0.65 vreg, and the same run then tuned normally from 957 to 1367 MHz in band 0.
+
+Latch between the tail replica and the common-mode loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tail replica's gate on the sensed common mode, the operating point at the slow-cold crossing came out with ap at 0.06 V. The replica was off, itune rose to vreg, the tails became switches and OTA2 held the tank low. The replica's gate now sits on the common-mode reference, which has no such loop.
+
+Low end of the range when fast and hot at low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the fast-hot crossing (ff, 125 C, 1.71 V) band 15 reached only 788 MHz at vctrl = 0.45 V, so 800 MHz needed about 0.5 V of vctrl (osc mode, bands 0, 8 and 15, schematic). The bank was enlarged by 17 %, which moved that point to 700 MHz while band 0 at the slow corner still reaches 1367 MHz.
+
+Bias and regulator
+------------------
+
+PMOS headroom in the bias mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first beta multiplier used standard-vt PMOS mirrors at W/L = 2. At 10 uA these need a source-gate
+voltage near 1.55 V, the PMOS diode node fell to 0.24 V and XMN2 sat in triode at a second operating point
+with twice the design current (bias bench, tt, schematic). The mirrors are now pfet_01v8_lvt at W/L = 8,
+which brings the diode node to 1.1 V.
+
+Pump current follower offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a low-vt pair in the icp follower, the pair's common source sat only 0.1 V above the output node and
+the output device went into triode, giving 26 mV of offset and 92 uA instead of 100 uA (bias bench, tt,
+schematic). A standard-vt pair lifts the common source, and a wide low-vt follower device lowers the output
+node, which restores 99 uA.
+
+vref settling with fast_start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 5 pF on vref the 16 kOhm tap impedance gave a 110 ns time constant, and vref was still 1.7 % low when
+fast_start ended (bias bench, tt, schematic). The filter capacitor is now 3 pF with 800 kOhm, which keeps
+the corner below 100 kHz at the low resistor and capacitor corner and settles to 1 % in 0.32 us.
+
+Regulator feedback sign
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The Miller capacitor needs an inverting path from the first-stage output to vreg. The gate driver therefore
+subtracts the controlled current from a fixed sink, and the feedback input moved to the diode side of the
+first-stage mirror. With the inputs the other way round vreg ran to vdd (ldo bench, tt, schematic).
+
+Pass device gds sets the rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A saturated pass device at 340 mV still has 1.7 to 2.9 mS of output conductance at 10 mA (pass device
+sweep, ss at 125 C and -40 C, schematic), nearly independent of its width. With 60 pF at the output the
+rejection at 10 MHz was 16 dB at 10 mA (ldo bench, tt). A 2.2 nF gate-oxide capacitor on vreg shunts that
+current and gives 26 to 29 dB at 10 mA.
+
+Supply ripple through the shared bias current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ib_aux is a V/R current and follows vdd. Mirrored into the 300 uA gate sink it moved the pass gate and cut
+the rejection at 7 MHz to 1 dB (ldo bench with the bias block, tt, schematic). The regulator now filters
+ib_aux with two 100 kOhm, 1.6 pF sections (40 dB at 10 MHz). A single 500 kOhm, 3.2 pF section also
+worked but delayed start-up to 6.2 us.
+
+Gate pole against the Miller inner loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 1/200 diode mirror the pass gate pole fell to about 3 MHz and the Miller inner loop peaked near
+5 MHz, where the rejection dropped to 11 dB (ldo bench, tt, schematic). A 1/50 mirror with a long driver
+device moved the peak out and removed the dip.
+
+Width mismatch in the ib_aux mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+XMB was one W = 60 device mirrored from the W = 2 reference diode. At ss and -40 C it carried 550 uA
+instead of 300 uA, the first-stage output ran to within 65 mV of its top and vreg was 13 mV high (ldo
+bench, slow corner at -40 C, schematic). Every ib_aux receiver in the regulator is now built from W = 2,
+L = 1 units.
+
+vreg_ok glitch threshold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+While vreg is still low the comparator output rests near 0.6 V, close to a symmetric inverter's threshold
+(startup bench, tt, schematic). The first output inverter has a weak pull-down so that its threshold sits
+near 1 V.
+
+Detector, pump and filter
+-------------------------
+
+Phase window latch did not switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first PFD schematic the phase_ok latch was a plain pass gate from the error NOR into a keeper. At tt the NOR could not overpower the keeper within the 250 ps reset pulse, so phase_ok stayed low with the inputs aligned (own PFD bench, tt, 10 fF loads). An inverter now drives the pass gate and the keeper is 0.42/2, so the latch follows within the pulse.
+
+Reset pulse too long with a gate-delay reset path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a NAND, an RC and an inverter in the reset path the pulse was 490 ps at tt (own PFD bench). The reset now comes from a NOR of the two qb nodes, each through its own res_high_po and gate-capacitance RC, which leaves three gate delays in the loop. The pulse is 165, 206 and 248 ps at fast, tt and slow (pump bench). The RC share keeps the slow to fast ratio at 1.5, where gate delay alone spreads by more than 2.
+
+Regular PFETs too weak for the pump
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pfet_01v8 of 40/1 needs 1.26 V of Vsg at 100 uA at tt, and a 2/0.15 switch dropped 1 V at vctrl 0.45 V with its source above the well bias (DC pump bench, tt). The current sources are now pfet_01v8_lvt and the steering and preset switches are 10/0.15 and 20/0.15.
+
+Long-channel mirrors could not hold the 5 % match
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With plain mirrors of L = 2 the up current fell to 73 uA at vctrl 1.25 V at the slow corner and the mismatch reached 30 % (DC pump bench, slow). A replica branch at one eighth scale and a small amplifier now set the NMOS reference so that the replica node sits at vctrl. The worst mismatch over 0.45 to 1.25 V is 1.5 %, 1.4 % and 2.5 % at slow, tt and fast (pump bench).
+
+Replica amplifier stuck at its limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fixed part of the NMOS reference current first equalled the whole diode current, so the amplifier could only add to it and the down current sat 10 % high (DC pump bench, tt). The fixed part is now half the diode current.
+
+Preset too slow at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 200 uA tail the preset buffer gave 0.5 mA at the slow corner and took 136 ns to settle from 0.45 V (own filter bench, slow, vmid from an ideal source behind 100 kohm). The tail is now about 400 uA at tt with larger load and output devices, and settling takes 89 ns at slow (pump bench, vmid from the bias block).
+
+Low window threshold 30 mV high at 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PMOS comparator had a gain of about 11 at the slow corner, so the output inverter tripped 30 mV above the tap (pump bench, slow). The pair is now 4/2, the load 1/4, and the output inverter has a stronger NMOS, which puts the trip within 1 mV of the tap.
+
+LO buffer and divider
+---------------------
+
+LO buffer duty cycle
+~~~~~~~~~~~~~~~~~~~~
+
+A plain self-biased inverter on each tank node, with 2:1 PMOS to NMOS ratios, gave an LO duty cycle of 37 % and a clk_osc duty cycle of 62 % (lo_buffer with the divider, tt, 1 GHz, 250 mV, schematic). The feedback pair holds the input at the trip point of the first stage, but that stage clips its output unevenly, so the second stage does not switch at the middle of each half cycle. The trip point also sat at 0.81 V instead of vdd/2.
+
+Ratios of 3:1 made rise and fall equal (51 ps each). A cross-coupled pair between the two first squaring stages, as strong as their drivers, then brought the LO to 49 %. Because the even-order distortion is common to both sides, a latch that waits for the later side of every edge cancels it.
+
+LO buffer stuck at the slow corner when cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the latch on the first squaring stages, the LO and clk_osc stopped toggling at the slow corner at -40 C with a 150 mV swing at 1 GHz and 1.4 GHz (lo_buffer with the divider, ss at 1.71 V, schematic). The first stage still swung from 0.45 V to 1.36 V, but the squaring stage could not overcome an equal latch from that partial swing. Weakening the latch to 0.6 times the drivers brought the duty cycle back to 44 % and did not cure the failure.
+
+The latch was moved one stage later, where its drivers see full-swing inputs, and the NMOS of the input and first squaring stages became nfet_01v8_lvt, because Vtn + |Vtp| nears vdd at ss, -40 C and 1.71 V. The buffer then works from 150 mV at 1.4 GHz at that crossing, with a duty cycle of 50.9 %.
+
+Divider bench stop time
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the divider bench failed its measure of the fourth clk_div edge, although the count was right (divider bench, slow, schematic). The first clk_div edge falls anywhere within one output period, so 80 ns could not hold four edges of a 20 ns period. The stop time is now 105 ns at 1 GHz and 800 MHz, and five output periods in the frequency trials.

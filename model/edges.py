@@ -82,12 +82,21 @@ def phase_errors(ref_edges, div_edges, fref):
     return (nearest - ref_edges) * fref * 360.0
 
 
-def frequency_ppm(lo_edges, start, stop, n, fref):
-    """LO frequency error against n * fref from the LO edges in [start, stop)."""
-    inside = lo_edges[(lo_edges >= start) & (lo_edges < stop)]
+def frequency_ppm(lo_edges, div_edges, start, stop, n, fref):
+    """LO frequency error against n * fref over the divider edges in [start, stop].
+
+    The count runs between the LO edges that launch the first and the last
+    divider edge, so both ends sit at the same point of the reference cycle.
+    The pump's correction moves LO edges within each cycle by several ps, and
+    ends at arbitrary LO edges would read that as tens of ppm.
+    """
+    inside = div_edges[(div_edges >= start) & (div_edges <= stop)]
     if len(inside) < 2:
-        raise WaveformError(f"fewer than two LO edges between {start:.4g} s and {stop:.4g} s")
-    frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+        raise WaveformError(f"fewer than two divider edges between {start:.4g} s and {stop:.4g} s")
+    first, last = np.searchsorted(lo_edges, inside[[0, -1]]) - 1
+    if first < 0:
+        raise WaveformError("no LO edge before the first divider edge of the window")
+    frequency = (last - first) / (lo_edges[last] - lo_edges[first])
     return (frequency / (n * fref) - 1.0) * 1e6
 
 
@@ -143,7 +152,8 @@ def lock_figures(ref_edges, div_edges, lo_edges, n, fref, stop, cycles=25, band=
         raise WaveformError(f"only {len(usable) - 1} reference cycles, {cycles} needed")
     window = usable[-(cycles + 1):]
 
-    ppm = frequency_ppm(lo_edges, window[0], window[-1], n, fref)
+    half = 0.5 / fref
+    ppm = frequency_ppm(lo_edges, div_edges, window[0] - half, window[-1] + half, n, fref)
     phase = phase_errors(window[1:], div_edges, fref)
     mean = float(np.mean(phase))
 

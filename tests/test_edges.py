@@ -76,6 +76,18 @@ def test_lock_ppm_sign_and_size(offset_ppm):
     assert figures["lock_ppm"] == pytest.approx(abs(offset_ppm), abs=1.0)
 
 
+def test_lock_ppm_ignores_motion_within_the_cycle():
+    # Every LO edge moves by up to 10 ps in a pattern that repeats each reference
+    # cycle, as the pump's correction does, while the mean frequency is exact.
+    ref = clock(FREF, 1e-6)
+    lo = clock(N * FREF, 1e-6, delay=0.13e-9)
+    lo = lo + 10e-12 * np.sin(2 * np.pi * (np.arange(len(lo)) % N) / N + 0.7)
+    div = lo[::N] + 0.3e-9
+    figures = lock_figures(ref, div, lo, N, FREF, stop=1e-6)
+
+    assert figures["lock_ppm"] < 1.0
+
+
 @pytest.mark.parametrize("degrees", [10.0, -10.0])
 def test_divider_lag_is_positive(degrees):
     ref = clock(FREF, 1e-6)

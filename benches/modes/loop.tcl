@@ -14,7 +14,7 @@ set step 20p
 # bias and regulator start from their operating point, so preset only has to
 # cover the tank's start-up.
 set release_cycles 8
-set lock_cycles 110
+set lock_cycles 75
 
 proc bits {name code} {
     set lines {}
