@@ -6,8 +6,9 @@ PYTHON  ?= python3
 BENCH   ?= osc
 CORNER  ?= tt
 RUNS    := doc/runs
+RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots startup-slow startup-crossings ldo-slow ldo-crossings review-runs
+.PHONY: all test unit signoff sim behavioural plots review-runs
 
 # MAIN JOB
 all:
@@ -34,25 +35,19 @@ behavioural:
 	$(PYTHON) -m model.edges lock build/behavioural/behavioural_edges.txt --n 20 --columns 'v(ref) v(clk_div) v(lo)' --ref 'v(ref)' --start 20e-9
 
 # REVIEW RUNS AT THE SLOW CORNER AND THE CROSSINGS
-startup-slow:
+# startup-slow, startup-crossings, ldo-slow and ldo-crossings record into doc/runs.
+%-slow:
 	mkdir -p $(RUNS)
-	signoff sim $(CONFIG) startup --corner slow | tee $(RUNS)/startup-slow.txt
+	signoff sim $(CONFIG) $* --corner slow | tee $(RUNS)/$*-slow.txt
 
-startup-crossings:
+%-crossings:
 	mkdir -p $(RUNS)
-	signoff sim $(CONFIG) startup --corner slow --at temp=-40 | tee $(RUNS)/startup-slow-cold.txt
-	signoff sim $(CONFIG) startup --corner fast --at temp=125 --at vdd=1.71 | tee $(RUNS)/startup-fast-hot-low.txt
-
-ldo-slow:
-	mkdir -p $(RUNS)
-	signoff sim $(CONFIG) ldo --corner slow | tee $(RUNS)/ldo-slow.txt
-
-ldo-crossings:
-	mkdir -p $(RUNS)
-	signoff sim $(CONFIG) ldo --corner slow --at temp=-40 | tee $(RUNS)/ldo-slow-cold.txt
-	signoff sim $(CONFIG) ldo --corner fast --at temp=125 --at vdd=1.71 | tee $(RUNS)/ldo-fast-hot-low.txt
+	signoff sim $(CONFIG) $* --corner slow --at temp=-40 | tee $(RUNS)/$*-slow-cold.txt
+	signoff sim $(CONFIG) $* --corner fast --at temp=125 --at vdd=1.71 | tee $(RUNS)/$*-fast-hot-low.txt
 
 review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
 
+# PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:
-	$(PYTHON) doc/plots/plot.py
+	$(PYTHON) doc/plots/plot.py tuning $(RUN)/osc/tt/tuning.csv doc/plots/tuning_tt.png
+	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/loop_edges.txt $(RUN)/loop/tt/loop_vctrl.txt doc/plots/lock_tt.png --n 20

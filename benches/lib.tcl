@@ -63,6 +63,16 @@ proc tokla::values {text} {
     return $values
 }
 
+# DC sources for a 4-bit code, MSB first, as the logic would drive it
+proc tokla::code {name code} {
+    set lines {}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines "v$name$bit $name$bit 0 $level"
+    }
+    return [join $lines \n]
+}
+
 # Run one deck at the corner that signoff gives
 proc tokla::simulate {name body {mayfail {}}} {
     set folder [tokla::need SIGNOFF_DIR]

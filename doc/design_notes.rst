@@ -197,3 +197,76 @@ Divider bench stop time
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 At the slow corner the divider bench failed its measure of the fourth clk_div edge, although the count was right (divider bench, slow, schematic). The first clk_div edge falls anywhere within one output period, so 80 ns could not hold four edges of a 20 ns period. The stop time is now 105 ns at 1 GHz and 800 MHz, and five output periods in the frequency trials.
+
+Whole transistor loop
+---------------------
+
+Oscillator points through the regulator's start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first loop bench measured each band by starting the bias and regulator with fast_start, which took 0.8 us of
+simulation and about 150 CPU s per point (loop bench, tt, schematic). The bias and regulator now start from their
+operating point and the tank from a kick, as in the osc bench, and a band with three vctrl levels takes 8 to 25 s.
+
+Pump current read with the wrong sign
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first loop bench printed icp_ua = -100.2 (loop bench, tt, schematic). ngspice gives a source's current from
+its positive node through the source, so the up current into the vctrl source reads positive. The bench now takes
+i(vctrl) for up and -i(vctrl) for down, which also shows that up sources and down sinks.
+
+Kvco 1.7 times the plan
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator's gain at 1 GHz came out at 428 MHz/V at tt, 331 MHz/V at slow and 499 MHz/V at fast (osc bench,
+schematic), about 43 %/V of the frequency against the 27 %/V of the plan, because the OTA gm follows the square
+root of a steered current that is a larger share of the tail. With the plan's filter (9.4 kOhm, 47 pF, 1.6 pF) the
+crossover would have been 3.2 MHz at tt. The filter was recomputed for 2.0 MHz at 440 MHz/V: 6.0 kOhm, 75.7 pF
+and 2.4 pF, for 63 degrees by hand calculation with the half-period sampling delay.
+
+Slow settling tail
+~~~~~~~~~~~~~~~~~~
+
+With 75.7 pF the first corner runs locked to 0.2 degrees at tt, but the phase was still creeping by 0.4 degrees
+over the last 25 cycles, which read as 35 ppm at tt and 202 ppm at slow (loop bench, 75 cycles after release,
+schematic). The creep is the slow pole-zero tail of the filter's zero at 350 kHz, charged by the 2.4 to 3 %
+frequency residual of the preset band. C1 was cut to 56.8 pF, which moves the zero to 470 kHz for about 60 degrees
+by hand calculation, and the run after release was lengthened to 90 cycles. By the same calculation (Icp R tracks
+vdd, because icp is a V/R current) the crossover is about 1.5 MHz at slow and 2.3 MHz at fast. The model bench will
+give the figures of record.
+
+Phase error at release set by the start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench placed the reference 30 degrees ahead of the divider edge that an open-loop run had shown, but at
+release the error was -6 degrees at tt and +8 degrees at slow (loop bench, schematic). The tank starts from a kick,
+and its start-up phase follows every difference in the time steps, which the earlier reference edges of the other
+run had changed. The reference now stays low for the first 60 ns in both runs, after the start-up.
+
+Lock frequency read from arbitrary LO edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first locked run read 27.8 ppm while its phase held within 0.13 degrees (loop bench, tt, schematic). The
+frequency was taken between the first and last LO edges inside the window, and the pump's correction moves LO edges
+by several ps within each reference cycle. The count now runs between the LO edges that launch the first and last
+divider edges of the window, so both ends sit at the same point of the cycle (model/edges.py, with a test whose LO
+edges move within the cycle).
+
+CPU time and the two-run scheme
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole loop has about 410 MOS devices and runs at 20 ps steps. The first full run at tt took 1313 CPU s per
+simulated microsecond on a shared machine, so its 2.36 us took 52 minutes, and it settled to 5 degrees 0.65 us after
+preset was released (loop bench, tt, schematic). The settling run was then cut to 8 reference cycles of preset and
+75 cycles after release (1.66 us). That is still above 30 minutes a corner on a loaded machine, so the two-run
+scheme of the specification is planned for when the slow and fast rows must be met:
+
+- A settling run with a behavioural oscillator and dividers, fitted at that corner to the loop bench's own band
+  measurement (frequency at vmid, Kvco, and its sensitivity to vreg) and to the divider bench's delay, with the
+  reference buffer, detector, pump, filter and bias in transistors. It starts 30 degrees off, as now, and gives
+  lock_ppm and lock_deg.
+- Ten reference cycles on transistors alone, started in lock from the settling run's final vctrl and C1 voltages,
+  with a small phase step at the start. It must show N LO cycles in every reference cycle and a pump correction of
+  the sign that reduces the step.
+
+Each figure then names its run. Until then the loop bench runs the whole transistor loop at every corner.

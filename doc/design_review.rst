@@ -102,9 +102,9 @@ First review
 Second review
 -------------
 
-A second reading of the plan found three cases in the control logic. They were worked by hand and none was
-simulated, because the logic is not written yet. Each rule below is part of the logic's description in
-doc/control_logic.rst.
+A second reading of the plan found three cases in the control logic and the oscillator's drift. They were worked by
+hand. The logic is not written yet, so its rules stand in doc/control_logic.rst and its cases are open. The drift of
+a band over temperature was simulated on the osc bench.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +129,9 @@ doc/control_logic.rst.
      - serious
      - Not fixed yet. The band residual plus the whole temperature and supply drift must fit the fine range,
        either by compensating the OTA bias resistor's temperature coefficient or by a wider fine range.
-     - Open: the model's hop row with a table made at the opposite temperature, and the osc bench's drift at a
-       fixed band from -40 C to 125 C.
+     - Run: the osc bench at the slow corner at -40 C and at 125 C (schematic). At a fixed band and vmid the
+       frequency rises by 7.5 to 11 % from cold to hot, so the case holds with the opposite sign. Open: the
+       fix, and the model's hop row with a table made at the opposite temperature.
    * - S3
      - The amplitude trim is made once, cold. Hot, the loss relative to gm doubles and a low trim stops the
        oscillator, after which every count is zero and cal_fail is set for good.

@@ -6,7 +6,7 @@ XR1 vctrl r1 vss sky130_fd_pr__res_high_po w=0.69 l=5.25  $ 0.69/5.25: 3.0 kohm 
 XR2 r1 c1 vss sky130_fd_pr__res_high_po w=0.69 l=5.25  $ unit
 
 * C1
-* Sixteen units of 4.73 pF for 75.7 pF, which puts the zero near 350 kHz
+* Twelve units of 4.73 pF for 56.8 pF, which puts the zero near 470 kHz
 XC1a c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ 4.73 pF unit
 XC1b c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
 XC1c c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
@@ -19,10 +19,6 @@ XC1i c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
 XC1j c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
 XC1k c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
 XC1l c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
-XC1m c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
-XC1n c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
-XC1o c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
-XC1p c1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5  $ unit
 
 * C2
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=34.4 l=34.4  $ 2.4 pF, C1/C2 near 30 for the ripple pole

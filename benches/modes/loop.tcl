@@ -14,16 +14,7 @@ set step 20p
 # bias and regulator start from their operating point, so preset only has to
 # cover the tank's start-up.
 set release_cycles 8
-set lock_cycles 75
-
-proc bits {name code} {
-    set lines {}
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "v$name$bit $name$bit 0 $level"
-    }
-    return [join $lines \n]
-}
+set lock_cycles 90
 
 # OSCILLATOR WITH ITS REGULATOR
 # The regulator and bias start from their operating point and the tank from a
@@ -48,8 +39,8 @@ vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
 vfast fast_start 0 0
 vctrl vctrl 0 pwl($points)
-[bits band $band]
-[bits trim $trim]
+[tokla::code band $band]
+[tokla::code trim $trim]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
@@ -121,7 +112,7 @@ print i_dn
 set icp [expr {([tokla::value $values i_up] + [tokla::value $values i_dn]) / 2}]
 
 # WHOLE LOOP
-proc pll_deck {ref_delay stop} {
+proc pll_deck {ref_delay release stop} {
     global band trim step
     return "
 .include [tokla::root]/spice/osc.spice
@@ -130,11 +121,11 @@ proc pll_deck {ref_delay stop} {
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
 vfast fast_start 0 0
-vpreset preset 0 pwl(0 {vdd} [tokla::release] {vdd} [expr {[tokla::release] + 0.2e-9}] 0)
+vpreset preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 0.2e-9}] 0)
 vref ref_source 0 pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)
 rref ref_source ref 50
-[bits band $band]
-[bits trim $trim]
+[tokla::code band $band]
+[tokla::code trim $trim]
 vswallow2 swallow2 0 {vdd}
 vswallow1 swallow1 0 0
 vswallow0 swallow0 0 0
@@ -142,31 +133,32 @@ xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 t
 + swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
 cload lo 0 100f
 .ic v(xpll.ap)=1.0 v(xpll.an)=0.8
-.options method=trap
+* The divider's dynamic nodes float at DC, and at the fast corner the operating
+* point then fails to converge. 1 Gohm on every node gives them a DC path.
+.options method=trap rshunt=1e9
 .tran $step $stop 0 $step
 "
 }
 
-proc tokla::release {} {
-    global release_cycles fref
-    return [expr {$release_cycles / $fref}]
-}
-
-# Divider edge while preset holds the loop open
-set release [tokla::release]
+# DIVIDER EDGE WITH THE LOOP HELD OPEN
+# The tank's start-up phase follows every difference in the time steps, so the
+# reference stays low for its first 60 ns in both runs and the start-up is the
+# same. The open-loop run then gives the divider edge that the reference must
+# lead by the phase error.
+set release [expr {$release_cycles / $fref}]
+set quiet 60e-9
 set folder [tokla::need SIGNOFF_DIR]
-set values [tokla::simulate preset "[pll_deck 0 [expr {$release + 60e-9}]]
+set values [tokla::simulate preset "[pll_deck $quiet 1 [expr {$release + 60e-9}]]
 .meas tran t_div when v(clk_div)=[expr {$vdd / 2}] rise=2 td=$release
 "]
 set t_div [tokla::value $values t_div]
 
-# The reference edge leads the divider edge by the phase error
 set t_ref [expr {$t_div - $phase_deg / 360.0 / $fref}]
-set ref_delay [expr {$t_ref - floor($t_ref * $fref) / $fref}]
+set ref_delay [expr {$quiet + fmod($t_ref - $quiet, 1 / $fref)}]
 
 set stop [expr {$release + $lock_cycles / $fref}]
 set from [expr {$stop - $settle_cycles / $fref}]
-set values [tokla::simulate loop "[pll_deck $ref_delay $stop]
+set values [tokla::simulate loop "[pll_deck $ref_delay $release $stop]
 .meas tran i_supply avg i(vsupply) from=$from to=$stop
 .control
 run

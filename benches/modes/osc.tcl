@@ -25,15 +25,6 @@ proc expected_mhz {band} {
     return [expr {$corner_factor * 1400.0 / (1 + 0.113 * $band)}]
 }
 
-proc bits {name code} {
-    set lines {}
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "v$name$bit $name$bit 0 $level"
-    }
-    return [join $lines \n]
-}
-
 # Level k holds from its start time to the next one, with 0.5 ns ramps
 proc window_ns {band} {
     global cycles
@@ -86,8 +77,8 @@ vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
 vfast fast_start 0 0
 [control_source $band]
-[bits band $band]
-[bits trim $trim]
+[tokla::code band $band]
+[tokla::code trim $trim]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 vsense vreg vreg_osc 0
@@ -113,6 +104,16 @@ for {set band 0} {$band < 16} {incr band} {
         set current($band,$k) [tokla::value $values ivreg$k]
     }
 }
+
+# TUNING TABLE FOR THE PLOTS
+set handle [open [file join [tokla::need SIGNOFF_DIR] tuning.csv] w]
+puts $handle "band,vctrl_v,f_mhz"
+for {set band 0} {$band < 16} {incr band} {
+    for {set k 0} {$k <= $last_level} {incr k} {
+        puts $handle [format "%d,%.4f,%.3f" $band [lindex $levels $k] $freq($band,$k)]
+    }
+}
+close $handle
 
 # RANGE AND OVERLAP
 # A higher code adds capacitance, so band i + 1 lies below band i.
