@@ -252,6 +252,40 @@ by several ps within each reference cycle. The count now runs between the LO edg
 divider edges of the window, so both ends sit at the same point of the cycle (model/edges.py, with a test whose LO
 edges move within the cycle).
 
+Band measured without the tank's loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the fast corner the loop bench measured 963.5 MHz for band 8 at vmid, but with preset holding vmid the
+divider's phase walked 25 degrees a cycle, so the oscillator in the loop ran near 930 MHz (loop bench, fast,
+schematic). The band measurement and the osc bench left out the tank's routing and the LO buffer's MIM bottom
+plates, about 21 fF on each tank node, which the PLL parent carries. Both benches now carry the same loads.
+
+Detector in the wrong branch at preset release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reference 30 degrees ahead of the divider, vctrl fell from 0.84 V to 0.19 V within 30 ns of preset
+release at tt, and from 0.80 V to 0.26 V at slow, while the C1 node held (loop bench, schematic). dn was high for
+most of every cycle. The divider runs from the start of the run, so its edges reached the detector before the
+first reference edge, and the tri-state detector then paired every divider edge with the next reference edge,
+which is 338 degrees of lead instead of 30 of lag. The loop slipped a cycle before it pulled in, and its tail read
+89 ppm at tt and 276 ppm at slow over the last 25 cycles. The same happens whenever preset is released with the
+detector in the other branch. A detector bench reproduced it with the reference starting after the divider
+(pfd alone, tt). The detector now has a preset input that holds both flip-flops cleared, so the first edge after
+release sets the branch, and the same bench then gives up pulses of the expected width. The settling run was also
+lengthened to 110 cycles after release.
+
+Operating point of the whole loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the fast corner the operating point of the whole loop did not converge. Gmin and source stepping failed, and
+ngspice's transient fallback ran for 19 minutes without an answer (loop bench, fast, schematic). Every subset with
+the divider left out converged. The TSPC stages leave nodes floating at DC, and at -40 C their leakage is too small
+to define them. 1 Gohm from every node to ground (ngspice's rshunt) gives them a DC path, and the operating point
+then converges at once. At tt and slow the same option sent the operating point into the transient fallback for
+more than 10 minutes, so the loop bench sets it at the fast corner alone. 1 Gohm draws at most 2 nA from any node,
+which is far below the pump's 100 uA and the vref filter's 800 kOhm source. A divider whose operating point is
+defined at every corner (a weak keeper on the dynamic nodes) would remove the option.
+
 CPU time and the two-run scheme
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

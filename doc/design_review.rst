@@ -138,4 +138,6 @@ a band over temperature was simulated on the osc bench.
      - serious
      - While locked, trim rises by one code when amp_ok falls, and the trim is repeated before every search
        that lol or a timeout starts.
-     - Open: logic case with a trim made cold and used hot.
+     - Run: the osc bench at trim 15 gives a least amplitude of 246 mV at the slow corner at -40 C and 346 mV at
+       125 C (schematic), so in this design the margin shrinks cold rather than hot. The rule covers both. Open:
+       the logic case with a trim made at one end of the range and used at the other.

@@ -1,4 +1,4 @@
-.subckt pfd vdd vss clk_ref clk_div up upb dn dnb phase_ok
+.subckt pfd vdd vss clk_ref clk_div preset up upb dn dnb phase_ok
 
 * UP FLIP-FLOP
 * TSPC stage with D tied high. Node au is dynamic only while clk_ref is high
@@ -46,8 +46,16 @@ XRd qbd qbdd vss sky130_fd_pr__res_high_po w=0.35 l=2  $ 0.35/2: matches XRu
 XMCd vss qbdd vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ 1.4/1: matches XMCu
 XMP9a n9 qbud vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ 2.52/0.15: stacked pull-up drives five gates
 XMP9b rst qbdd n9 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ 2.52/0.15: stacked pull-up drives five gates
-XMN9a rst qbud vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-XMN9b rst qbdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
+XMN9a rst qbud n9n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
+XMN9b rst qbdd n9n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
+
+* RESET HELD BY PRESET
+* Both flip-flops stay cleared while preset is high, so the first edge after release sets the branch. Without it
+* the detector kept whatever branch the free-running divider had left, often 338 degrees off.
+XMN9c n9n presetb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: twice the pull-downs above, small added delay
+XMP9c rst presetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: holds rst high during preset
+XMP10 presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: static inverter
+XMN10 presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 XMP11 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: latch clock
 XMN11 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 

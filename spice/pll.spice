@@ -3,7 +3,7 @@
 
 * REFERENCE PATH
 xref vdd vss ref clk_ref ref_buffer
-xpfd vdd vss clk_ref clk_div up upb dn dnb phase_ok pfd
+xpfd vdd vss clk_ref clk_div preset up upb dn dnb phase_ok pfd
 xpump vdd vss icp up upb dn dnb preset vctrl charge_pump
 xfilter vdd vss vctrl vmid preset loop_filter
 xwindow vdd vss vctrl ib_aux vctrl_low vctrl_high window_comparator

@@ -14,7 +14,7 @@ set step 20p
 # bias and regulator start from their operating point, so preset only has to
 # cover the tank's start-up.
 set release_cycles 8
-set lock_cycles 90
+set lock_cycles 110
 
 # OSCILLATOR WITH ITS REGULATOR
 # The regulator and bias start from their operating point and the tank from a
@@ -46,6 +46,11 @@ xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 xbuffer vdd 0 ap an ib_aux lo clk_osc lo_buffer
 cload lo 0 100f
+* tank routing and the buffer's MIM bottom plates, as in the PLL
+cw_ap ap 0 8f
+cw_an an 0 8f
+cw_buffer_a xbuffer.in_a 0 13f
+cw_buffer_b xbuffer.in_b 0 13f
 xload vdd 0 clk_osc mc clk_pre prescaler
 vmc mc 0 0
 .ic v(ap)=1.0 v(an)=0.8
@@ -112,6 +117,14 @@ print i_dn
 set icp [expr {([tokla::value $values i_up] + [tokla::value $values i_dn]) / 2}]
 
 # WHOLE LOOP
+# The divider's dynamic nodes float at DC. At the fast corner, where leakage is
+# least, the operating point of the whole loop then fails to converge, and 1 Gohm
+# on every node gives them a DC path. At tt and slow the same option sends the
+# operating point into ngspice's slow transient fallback, so it is left out there.
+proc shunt_option {} {
+    return [expr {[tokla::need SIGNOFF_PROCESS] eq "ff" ? "rshunt=1e9" : ""}]
+}
+
 proc pll_deck {ref_delay release stop} {
     global band trim step
     return "
@@ -133,9 +146,7 @@ xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 t
 + swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
 cload lo 0 100f
 .ic v(xpll.ap)=1.0 v(xpll.an)=0.8
-* The divider's dynamic nodes float at DC, and at the fast corner the operating
-* point then fails to converge. 1 Gohm on every node gives them a DC path.
-.options method=trap rshunt=1e9
+.options method=trap [shunt_option]
 .tran $step $stop 0 $step
 "
 }

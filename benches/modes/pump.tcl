@@ -27,7 +27,7 @@ xref_chain1 vdd 0 clock ref_mid bench_inverter
 xref_chain2 vdd 0 ref_mid clk_a bench_inverter
 xdiv_chain1 vdd 0 clock div_mid bench_inverter
 xdiv_chain2 vdd 0 div_mid clk_b bench_inverter
-xaligned vdd 0 clk_a clk_b up upb dn dnb phase_ok pfd
+xaligned vdd 0 clk_a clk_b 0 up upb dn dnb phase_ok pfd
 xpump vdd 0 icp up upb dn dnb 0 vctrl charge_pump
 vctrl vctrl 0 {0.47*vdd}
 cw_up up 0 5f
@@ -44,7 +44,7 @@ cw_clk_ref clk_ref 0 15f
 vlate late_source 0 pulse(0 {vdd} 3n 200p 200p 9.8n 20n)
 xlate_chain1 vdd 0 late_source late_mid bench_inverter
 xlate_chain2 vdd 0 late_mid clk_late bench_inverter
-xlate vdd 0 clk_ref clk_late up_late upb_late dn_late dnb_late phase_ok_late pfd
+xlate vdd 0 clk_ref clk_late 0 up_late upb_late dn_late dnb_late phase_ok_late pfd
 cw_up_late up_late 0 10f
 cw_upb_late upb_late 0 10f
 cw_dn_late dn_late 0 10f
