@@ -29,16 +29,34 @@ All figures are from transistors (schematic, with estimated wire loads), from th
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, all bands (MHz) | at most 800 | 421 | 378 | 513 | osc bench |
-| Highest frequency, all bands (MHz) | at least 1000 | 1578 | 1367 | 1965 | osc bench |
-| Least overlap of adjacent bands (%) | at least 10 | 70.4 | 61.2 | 72.6 | osc bench |
-| Least differential amplitude, ends of fine range (mV) | | 340 | 346 | 319 | osc bench |
-| Change of vreg current over the control range (uA) | | 20 | 81 | 0.5 | osc bench, band 8 |
-@LOOP@
+| Lowest frequency, all bands (MHz) | at most 800 | 412 | 373 | 499 | osc bench |
+| Highest frequency, all bands (MHz) | at least 1000 | 1541 | 1336 | 1914 | osc bench |
+| Least overlap of adjacent bands (%) | at least 10 | 70.8 | 61.4 | 73.0 | osc bench |
+| Least differential amplitude, ends of fine range (mV) | | 337 | 342 | 316 | osc bench |
+| Current from vreg at vmid, band 8 (mA) | | 3.19 | 3.32 | 3.26 | osc bench |
+| Change of vreg current over the control range, band 8 (uA) | | 20 | 81 | -0.2 | osc bench |
+| Band for N = 20 (code, higher is lower) | | 4 | 2 | 7 | loop bench |
+| Frequency of that band at vmid (MHz) | | 997 | 1006 | 1033 | loop bench |
+| Kvco of that band at vmid (MHz/V) | | 423 | 328 | 517 | loop bench |
+| Pump current at vmid (uA) | | 100.2 | 84.0 | 120.8 | loop bench |
+| Lock frequency error, last 25 cycles (ppm) | at most 50 | 3.1 | 18.0 | 1.0 | loop bench |
+| Lock phase error, last 25 cycles (deg) | at most 5 | 0.015 | 0.092 | 0.006 | loop bench |
+| Settling to 5 degrees after preset release (us) | | 0.10 | 0.73 | 0.59 | loop bench |
+| Supply power in lock (mW) | at most 24 at tt | 9.17 | 8.44 | 10.70 | loop bench |
 
-The osc figures at tt are from `signoff sim signoff/tokla.toml osc --corner tt`; those at slow and fast are from the
-same bench run while the oscillator was designed, and CI prints the figures of record. Regulator figures at the slow
-corner and the crossings are in `doc/runs`, from `make review-runs`.
+Every figure in the table comes from one `signoff run signoff/tokla.toml` in a clean clone with an empty HOME, as
+`.ci/run` makes it (2026-12-20). The plots are drawn from the same run by `make plots`. Regulator figures at the
+slow corner and the crossings are in `doc/runs`, from `make review-runs`.
+
+The loop bench finds the band nearest 1 GHz at vmid, measures its Kvco and the pump current, then runs the whole
+transistor loop at N = 20. The band, trim (15) and swallow codes are DC levels, preset holds vctrl at vmid for 8
+reference cycles, and the reference source is placed 30 degrees ahead of the divider (about 25 degrees at the
+detector, after the reference buffer). The run goes on for 110 cycles after release.
+
+![Tuning curves of the 16 bands at tt, osc bench, schematic](doc/plots/tuning_tt.png)
+
+![vctrl and phase error per reference cycle at tt, loop bench, schematic](doc/plots/lock_tt.png)
+
 
 ## Running it
 
@@ -62,7 +80,18 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 
 ## CPU time
 
-@CPU@
+CPU minutes are ngspice's analysis time summed over the runs of a bench, from the same CI run. Every ngspice run
+uses one thread, and signoff runs the six bench corners side by side.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| osc (16 bands, five vctrl levels each) | 4.9 | 4.3 | 5.6 |
+| loop (band search, Kvco, pump, open-loop run, settling run) | 50.0 | 47.3 | 53.0 |
+| loop, CPU seconds per simulated microsecond of the whole loop | 1160 | 1093 | 1233 |
+
+The whole `.ci/run` took 54 minutes of wall time on 8 cores, with the loop bench as the critical path. The settling
+run alone takes more than 30 CPU minutes a corner, so the two-run scheme of the specification is planned in
+`doc/design_notes.rst` for when the corners grow. The unit tests take about 4 s.
 
 ## Layout
 
