@@ -291,9 +291,10 @@ CPU time and the two-run scheme
 
 The whole loop has about 410 MOS devices and runs at 20 ps steps. The first full run at tt took 1313 CPU s per
 simulated microsecond on a shared machine, so its 2.36 us took 52 minutes, and it settled to 5 degrees 0.65 us after
-preset was released (loop bench, tt, schematic). The settling run was then cut to 8 reference cycles of preset and
-75 cycles after release (1.66 us). That is still above 30 minutes a corner on a loaded machine, so the two-run
-scheme of the specification is planned for when the slow and fast rows must be met:
+preset was released (loop bench, tt, schematic). The bias and regulator now start from their operating point, so
+preset lasts 8 reference cycles, and the settling run goes on for 110 cycles after release (2.36 us in all). In the
+clean-clone CI run that took 1090 to 1230 CPU s per simulated microsecond and 47 to 53 CPU minutes a corner, which
+is above the 30 minutes a corner of the specification. The two-run scheme is therefore planned:
 
 - A settling run with a behavioural oscillator and dividers, fitted at that corner to the loop bench's own band
   measurement (frequency at vmid, Kvco, and its sensitivity to vreg) and to the divider bench's delay, with the
@@ -303,4 +304,5 @@ scheme of the specification is planned for when the slow and fast rows must be m
   with a small phase step at the start. It must show N LO cycles in every reference cycle and a pump correction of
   the sign that reduces the step.
 
-Each figure then names its run. Until then the loop bench runs the whole transistor loop at every corner.
+Each figure then names its run. Until it is built, the loop bench runs the whole transistor loop at every corner,
+and CI takes about 54 minutes of wall time.
