@@ -73,6 +73,19 @@ proc tokla::code {name code} {
     return [join $lines \n]
 }
 
+# LO buffer on the tank with its load and the wire loads that the PLL parent carries
+proc tokla::lo_load {} {
+    return [join {
+        "xbuffer vdd 0 ap an ib_aux lo clk_osc lo_buffer"
+        "cload lo 0 100f"
+        "* tank routing and the buffer's MIM bottom plates, as in the PLL"
+        "cw_ap ap 0 8f"
+        "cw_an an 0 8f"
+        "cw_buffer_a xbuffer.in_a 0 13f"
+        "cw_buffer_b xbuffer.in_b 0 13f"
+    } \n]
+}
+
 # Run one deck at the corner that signoff gives
 proc tokla::simulate {name body {mayfail {}}} {
     set folder [tokla::need SIGNOFF_DIR]

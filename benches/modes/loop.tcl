@@ -44,13 +44,7 @@ vctrl vctrl 0 pwl($points)
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
-xbuffer vdd 0 ap an ib_aux lo clk_osc lo_buffer
-cload lo 0 100f
-* tank routing and the buffer's MIM bottom plates, as in the PLL
-cw_ap ap 0 8f
-cw_an an 0 8f
-cw_buffer_a xbuffer.in_a 0 13f
-cw_buffer_b xbuffer.in_b 0 13f
+[tokla::lo_load]
 xload vdd 0 clk_osc mc clk_pre prescaler
 vmc mc 0 0
 .ic v(ap)=1.0 v(an)=0.8
