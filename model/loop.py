@@ -324,14 +324,17 @@ class TimeLoop:
     by a root search on that integral.
     """
 
-    def __init__(self, p, tuning, vctrl=None, phase_deg=0.0):
+    def __init__(self, p, tuning, vctrl=None, phase_deg=0.0, v_c1=None):
         self.p = p
         self.n = p.n
         self.period = 1.0 / p.fref
         self.tuning = tuning
         if vctrl is None:
             vctrl = lock_voltage(tuning, p.n * p.fref)
-        self.v_c1 = self.vctrl = self.v_tune = float(vctrl)
+        self.vctrl = self.v_tune = float(vctrl)
+        self.v_c1 = self.vctrl if v_c1 is None else float(v_c1)
+        if p.c2 == 0 and self.v_c1 != self.vctrl:
+            raise ValueError("without C2 the C1 node and vctrl are one node at rest")
         self.held = None
         self.up = self.dn = False
         self.reset_end = None
@@ -565,11 +568,12 @@ def settle_time(times, phase_deg, ppm, centre_deg=0.0, phase_band=5.0, ppm_band=
     return float(times[outside[-1] + 1])
 
 
-def step_response(p, cycles, phase_step_deg, freq_offset_ppm=0.0, tuning=None, vctrl=None):
+def step_response(p, cycles, phase_step_deg, freq_offset_ppm=0.0, tuning=None, vctrl=None, v_c1=None):
     """Phase error (degrees) per reference cycle after a phase step, starting from the given LO offset.
 
-    The filter starts at rest at the voltage that gives the offset, and cycle 0 is the first reference edge
-    after the step. Without a tuning curve the loop uses a straight line of slope kvco.
+    The filter starts at rest at the voltage that gives the offset, unless vctrl (and v_c1) are given, and
+    cycle 0 is the first reference edge after the step. Without a tuning curve the loop uses a straight line
+    of slope kvco.
     """
     if cycles < 1:
         raise ValueError("cycles must be positive")
@@ -577,7 +581,7 @@ def step_response(p, cycles, phase_step_deg, freq_offset_ppm=0.0, tuning=None, v
         tuning = linear_tuning(p, 0.9)
     if vctrl is None:
         vctrl = lock_voltage(tuning, p.n * p.fref * (1.0 + freq_offset_ppm * 1e-6))
-    loop = TimeLoop(p, tuning, vctrl=vctrl, phase_deg=phase_step_deg)
+    loop = TimeLoop(p, tuning, vctrl=vctrl, phase_deg=phase_step_deg, v_c1=v_c1)
     return run(loop, cycles)["phase_deg"]
 
 
@@ -600,13 +604,21 @@ def hop_time(p, residual, vmid, tuning=None, preset_cycles=5, phase_deg=0.0, cyc
     """Time (s) from the channel change to 50 ppm and 5 degrees.
 
     The loop is preset to vmid for preset_cycles with the LO off the channel by residual (a fraction) at
-    vmid, then released. A measured tuning curve is scaled so that it gives that residual at vmid. The run
-    must stay settled for its last hold cycles, otherwise the hop counts as never settling (inf).
+    vmid, then released. A measured tuning curve is scaled so that it gives that residual at vmid, or taken
+    as it is when residual is None (a band stored at another temperature). The run must stay settled for its
+    last hold cycles, otherwise the hop counts as never settling (inf).
     """
+    if not 0 < hold < cycles:
+        raise ValueError(f"hold ({hold}) must lie between 0 and cycles ({cycles})")
     target = p.n * p.fref
-    base = linear_tuning(p, vmid) if tuning is None else tuning
-    scale = target * (1.0 + residual) / float(np.asarray(base(np.array([vmid]))).ravel()[0])
-    scaled = lambda v: scale * np.asarray(base(v), dtype=float)
+    if residual is None:
+        if tuning is None:
+            raise ValueError("a hop without a residual needs the band's own tuning curve")
+        scaled = tuning
+    else:
+        base = linear_tuning(p, vmid) if tuning is None else tuning
+        scale = target * (1.0 + residual) / float(np.asarray(base(np.array([vmid]))).ravel()[0])
+        scaled = lambda v: scale * np.asarray(base(v), dtype=float)
 
     loop = TimeLoop(p, scaled, vctrl=vmid, phase_deg=phase_deg)
     start = loop.time

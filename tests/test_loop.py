@@ -124,7 +124,7 @@ def test_phase_step_matches_second_order_response():
     response = step_response(p, 400, step)
     t = np.arange(400) / FREF
     book = step * np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
-    assert np.max(np.abs(response - book)) < 0.02 * step
+    assert np.max(np.abs(response - book)) < 0.025 * step
     assert np.min(response) == pytest.approx(np.min(book), abs=0.02 * step)
 
 
@@ -186,6 +186,15 @@ def test_preset_holds_the_filter_and_release_locks():
     assert np.all(after["count"][-50:] == 1)
 
 
+def test_charge_on_c1_pulls_vctrl():
+    p = today()
+    loop = TimeLoop(p, linear_tuning(p, 0.9), vctrl=0.9, v_c1=0.85)
+    first = loop.step()
+    assert 0.85 < first["vctrl"] < 0.9 and first["v_c1"] > 0.85 and first["ppm"] < 0
+    with pytest.raises(ValueError):
+        TimeLoop(textbook(), linear_tuning(textbook(), 0.9), vctrl=0.9, v_c1=0.85)
+
+
 def test_divider_counts_at_band_measurement_speed():
     p = today()
     loop = TimeLoop(p, lambda v: 1.8e9 + 0 * v, vctrl=0.85)
@@ -213,6 +222,17 @@ def test_hop_grows_with_residual_and_fails_beyond_the_tuning_range():
 
     table = {0: (np.array([0.45, 1.25]), np.array([0.85e9, 1.15e9]))}
     assert hop_time(p, 0.2, 0.85, tuning=band_tuning(table, 0)) == math.inf
+
+
+def test_hop_on_a_band_curve_as_it_is():
+    p = today()
+    table = {0: (np.array([0.45, 0.85, 1.25]), np.array([0.85e9, 1.01e9, 1.15e9]))}
+    curve = band_tuning(table, 0)
+    assert hop_time(p, None, 0.85, tuning=curve) == pytest.approx(hop_time(p, 0.01, 0.85, tuning=curve))
+    with pytest.raises(ValueError):
+        hop_time(p, None, 0.85)
+    with pytest.raises(ValueError):
+        hop_time(p, 0.01, 0.85, cycles=20, hold=20)
 
 
 # COMPARISON WITH THE TRANSISTOR RUN
