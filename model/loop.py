@@ -285,15 +285,15 @@ def band_tuning(table, band):
     return lambda v: curve(np.clip(np.asarray(v, dtype=float), vctrl[0], vctrl[-1]))
 
 
-def band_residual(table, n, vmid, fref=50e6, count_cycles=32):
+def band_residual(table, n, vmid, fref=50e6, count_cycles=32, modulus=16):
     """Band that the search keeps for channel n, and the worst residual that the table allows.
 
     The worst residual is half the local step between the bands around the target at vmid plus one count of
-    the band measurement. Where the target lies beyond every band, the nearest band's own miss replaces the
-    half step.
+    the band measurement, which counts divider edges at division ratio modulus over count_cycles reference
+    cycles. Where the target lies beyond every band, the nearest band's own miss replaces the half step.
     """
-    if n <= 0 or count_cycles <= 0:
-        raise ValueError("n and count_cycles must be positive")
+    if n <= 0 or count_cycles <= 0 or modulus <= 0:
+        raise ValueError("n, count_cycles and modulus must be positive")
     target = n * fref
     at_vmid = {band: float(band_tuning(table, band)(vmid)) for band in table}
     nearest = min(at_vmid, key=lambda band: abs(at_vmid[band] - target))
@@ -301,7 +301,7 @@ def band_residual(table, n, vmid, fref=50e6, count_cycles=32):
 
     below = [f for f in at_vmid.values() if f <= target]
     above = [f for f in at_vmid.values() if f > target]
-    resolution = 1.0 / count_cycles
+    resolution = modulus / (n * count_cycles)
     if below and above:
         step = (min(above) - max(below)) / target
         worst = step / 2 + resolution

@@ -276,7 +276,9 @@ def test_band_residual_known_answer(tmp_path, order):
     assert result["band"] == 1
     assert result["residual"] == pytest.approx(0.01)
     assert result["step"] == pytest.approx(0.06)
-    assert result["worst"] == pytest.approx(0.03 + 1 / 32)
+    # One count is 16 fref / 32, which is 2.5 % at 1000 MHz
+    assert result["resolution"] == pytest.approx(0.025)
+    assert result["worst"] == pytest.approx(0.03 + 0.025)
     assert band_tuning(table, 1)(1.25) == pytest.approx(1010e6 * 1.16)
 
     # Below every band the nearest band's own miss counts
