@@ -335,6 +335,8 @@ class TimeLoop:
         self.v_c1 = self.vctrl if v_c1 is None else float(v_c1)
         if p.c2 == 0 and self.v_c1 != self.vctrl:
             raise ValueError("without C2 the C1 node and vctrl are one node at rest")
+        if p.delay >= 0.5 * self.period:
+            raise ValueError("a loop delay of half a reference period or more moves divider edges out of their step")
         self.held = None
         self.up = self.dn = False
         self.reset_end = None
@@ -636,6 +638,7 @@ def hop_time(p, residual, vmid, tuning=None, preset_cycles=5, phase_deg=0.0, cyc
 
 
 def worst_hop_time(p, residual, vmid, tuning=None, phases=tuple(range(-150, 180, 30)), **options):
-    """Longest hop over both signs of the residual and the given starting phases."""
-    return max(hop_time(p, sign * abs(residual), vmid, tuning=tuning, phase_deg=phase, **options)
-               for sign in (1.0, -1.0) for phase in phases)
+    """Longest hop over both signs of the residual (or the curve as it is) and the given starting phases."""
+    residuals = [None] if residual is None else [abs(residual), -abs(residual)]
+    return max(hop_time(p, r, vmid, tuning=tuning, phase_deg=phase, **options)
+               for r in residuals for phase in phases)

@@ -6,7 +6,7 @@ import pytest
 
 from model.loop import (LoopParams, TimeLoop, agreement_pct, band_residual, band_tuning, bandwidth_3db,
                         closed_loop, crossover, hop_time, linear_step_response, linear_tuning, open_loop,
-                        read_band_table, run, settle_time, static_phase_deg, step_response)
+                        read_band_table, run, settle_time, static_phase_deg, step_response, worst_hop_time)
 
 FREF = 50e6
 
@@ -233,6 +233,7 @@ def test_hop_on_a_band_curve_as_it_is():
         hop_time(p, None, 0.85)
     with pytest.raises(ValueError):
         hop_time(p, 0.01, 0.85, cycles=20, hold=20)
+    assert worst_hop_time(p, None, 0.85, tuning=curve, phases=(0.0,)) == hop_time(p, None, 0.85, tuning=curve)
 
 
 # COMPARISON WITH THE TRANSISTOR RUN
