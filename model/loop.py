@@ -587,10 +587,14 @@ def step_response(p, cycles, phase_step_deg, freq_offset_ppm=0.0, tuning=None, v
     return run(loop, cycles)["phase_deg"]
 
 
-def agreement_pct(model, measured, step_deg):
-    """Largest difference between two step responses as a percentage of the step."""
+def agreement_pct(model, measured, step_deg, offset_deg=0.0):
+    """Largest difference between two step responses as a percentage of the step.
+
+    offset_deg is the locked phase of the measured loop before the step, which is taken off the measured
+    response.
+    """
     model = np.asarray(model, dtype=float)
-    measured = np.asarray(measured, dtype=float)
+    measured = np.asarray(measured, dtype=float) - offset_deg
     if model.ndim != 1 or model.shape != measured.shape or len(model) == 0:
         raise ValueError(f"responses must be equal, non-empty 1-D arrays ({model.shape}, {measured.shape})")
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):

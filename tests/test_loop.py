@@ -241,6 +241,7 @@ def test_hop_on_a_band_curve_as_it_is():
 def test_agreement_known_answer_in_both_orders():
     assert agreement_pct([10, 5, 0], [10, 4, 1.5], 10) == pytest.approx(15.0)
     assert agreement_pct([10, 4, 1.5], [10, 5, 0], -10) == pytest.approx(15.0)
+    assert agreement_pct([10, 5, 0], [10.8, 4.8, 2.3], 10, offset_deg=0.8) == pytest.approx(15.0)
 
 
 @pytest.mark.parametrize("model, measured, step", [
@@ -249,6 +250,7 @@ def test_agreement_known_answer_in_both_orders():
     ([], [], 10),
     ([1, 2], [1, 2], 0),
     ([1, 2], [1, 2], np.nan),
+    ([[1, 2]], [[1, 2]], 10),
 ])
 def test_agreement_refuses_garbled_input(model, measured, step):
     with pytest.raises(ValueError):
