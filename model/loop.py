@@ -143,7 +143,7 @@ def _phase_deg(gain):
     return np.where(phase > 0, phase - 360.0, phase)
 
 
-def _first_crossing(function, low, high, points=4000):
+def _first_crossing(function, low, high, points=1500):
     grid = np.geomspace(low, high, points)
     values = function(grid)
     below = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))

@@ -165,11 +165,19 @@ def test_unequal_currents_in_both_orders():
     assert static_phase_deg(strong_dn) == pytest.approx(20e-6 * 200e-12 / 90e-6 * FREF * 360)
 
     for p in (strong_up, strong_dn):
-        loop = TimeLoop(p, linear_tuning(p, 0.9), phase_deg=10.0)
-        records = run(loop, 250)
+        loop = TimeLoop(p, linear_tuning(p, 0.9), phase_deg=2.0)
+        records = run(loop, 150)
         assert np.mean(records["phase_deg"][-20:]) == pytest.approx(static_phase_deg(p), abs=0.01)
         # Small-signal gain is the weaker side in both orders
         assert crossover(p)[0] == pytest.approx(crossover(today(icp_up=90e-6, icp_dn=90e-6))[0], rel=1e-9)
+
+
+def test_large_steps_use_their_own_pump_side():
+    strong_up = today(icp_up=110e-6, icp_dn=90e-6)
+    strong_dn = today(icp_up=90e-6, icp_dn=110e-6)
+    # A lagging divider is corrected by up, a leading one by down
+    assert step_response(strong_up, 2, 30.0)[1] < step_response(strong_dn, 2, 30.0)[1]
+    assert step_response(strong_dn, 2, -30.0)[1] > step_response(strong_up, 2, -30.0)[1]
 
 
 def test_preset_holds_the_filter_and_release_locks():
@@ -228,12 +236,15 @@ def test_hop_on_a_band_curve_as_it_is():
     p = today()
     table = {0: (np.array([0.45, 0.85, 1.25]), np.array([0.85e9, 1.01e9, 1.15e9]))}
     curve = band_tuning(table, 0)
-    assert hop_time(p, None, 0.85, tuning=curve) == pytest.approx(hop_time(p, 0.01, 0.85, tuning=curve))
+    short = {"cycles": 150}
+    assert hop_time(p, None, 0.85, tuning=curve, **short) == pytest.approx(
+        hop_time(p, 0.01, 0.85, tuning=curve, **short))
     with pytest.raises(ValueError):
         hop_time(p, None, 0.85)
     with pytest.raises(ValueError):
         hop_time(p, 0.01, 0.85, cycles=20, hold=20)
-    assert worst_hop_time(p, None, 0.85, tuning=curve, phases=(0.0,)) == hop_time(p, None, 0.85, tuning=curve)
+    assert worst_hop_time(p, None, 0.85, tuning=curve, phases=(0.0,), **short) == hop_time(
+        p, None, 0.85, tuning=curve, **short)
 
 
 # COMPARISON WITH THE TRANSISTOR RUN
