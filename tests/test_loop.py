@@ -18,7 +18,7 @@ def today(**changes):
 
 
 def textbook(**changes):
-    # C2 = 0, no delay and no tune pole, with the crossover near 1/500 of the reference
+    # C2 = 0, no delay and no tune pole, with the crossover near a thousandth of the reference
     p = LoopParams(fref=FREF, n=20, kvco=430e6, icp_up=100e-6, icp_dn=100e-6, r=150.0, c1=60e-9, c2=0.0)
     return replace(p, **changes)
 
@@ -43,9 +43,8 @@ def test_crossover_and_margin_match_textbook():
 def test_crossover_follows_pump_current_gain_and_ratio():
     base, _ = crossover(textbook())
     for changed in (textbook(icp_up=200e-6, icp_dn=200e-6), textbook(kvco=860e6), textbook(n=10)):
-        fc, pm = crossover(changed)
-        fc_book, pm_book = textbook_crossover(changed)
-        assert fc == pytest.approx(fc_book, rel=0.01)
+        fc, _ = crossover(changed)
+        assert fc == pytest.approx(textbook_crossover(changed)[0], rel=0.01)
         assert 1.8 < fc / base < 2.05
 
     fc_today, _ = crossover(today())
@@ -324,6 +323,13 @@ def test_band_table_refuses_garbled_files(tmp_path):
 def test_garbled_parameters_raise(change):
     with pytest.raises(ValueError):
         today(**change)
+
+
+def test_missing_parameter_raises():
+    with pytest.raises(TypeError):
+        LoopParams(fref=FREF, n=20, kvco=430e6, icp_up=100e-6, icp_dn=100e-6, r=6.0e3, c1=56.8e-12)
+    with pytest.raises(ValueError):
+        TimeLoop(today(delay=10e-9), linear_tuning(today(), 0.9))
 
 
 def test_garbled_tuning_raises():
