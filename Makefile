@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs
+.PHONY: all test unit signoff sim behavioural plots review-runs band-tables
 
 # MAIN JOB
 all:
@@ -51,3 +51,9 @@ review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
 plots:
 	$(PYTHON) doc/plots/plot.py tuning $(RUN)/osc/tt/tuning.csv doc/plots/tuning_tt.png
 	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/loop_edges.txt $(RUN)/loop/tt/loop_vctrl.txt doc/plots/lock_tt.png --n 20
+
+# BAND TABLES FOR THE LOGIC BENCH AND THE MODEL TESTS
+# tests/cases/band_table_CORNER.csv are copies of the osc bench's tuning.csv, made by this target.
+band-tables:
+	signoff sim $(CONFIG) osc
+	for corner in tt slow fast; do cp build/signoff/tokla.sim.osc/spec/osc/$$corner/tuning.csv tests/cases/band_table_$$corner.csv; done
