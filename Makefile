@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs band-tables
+.PHONY: all test unit signoff sim behavioural plots review-runs band-tables behavioural-step
 
 # MAIN JOB
 all:
@@ -57,3 +57,10 @@ plots:
 band-tables:
 	signoff sim $(CONFIG) osc
 	for corner in tt slow fast; do cp build/signoff/tokla.sim.osc/spec/osc/$$corner/tuning.csv tests/cases/band_table_$$corner.csv; done
+
+# LOOP MODEL TEST CASE
+# tests/cases/behavioural_step.txt is written by ngspice from behavioural_step.cir, which appends to it.
+behavioural-step:
+	mkdir -p build
+	rm -f tests/cases/behavioural_step.txt
+	cd tests/cases && ngspice -b behavioural_step.cir > ../../build/behavioural_step.log

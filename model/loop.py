@@ -344,14 +344,16 @@ class TimeLoop:
         self.recent = []     # latest divider edges at the detector
         self.lo_cycles = 0.0
 
-        # First reference edge at t = 0, its divider edge phase_deg later
+        # First reference edge at t = 0, and its divider edge phase_deg later as it would come with the pump off
         self.time = -0.5 * self.period
         self.next_ref = 0.0
         if not -180.0 < phase_deg < 180.0:
             raise ValueError(f"phase_deg must lie within +-180 degrees ({phase_deg})")
-        frequency = self._frequency(np.array([self.v_tune]))[0]
-        crossing = phase_deg / 360.0 * self.period - p.delay
-        self.div_phase = -(crossing - self.time) * frequency / self.n
+        crossing = phase_deg / 360.0 * self.period - p.delay - self.time
+        if crossing > 0:
+            self.div_phase = -self._cycles(crossing, self._coefficients(0.0)) / self.n
+        else:
+            self.div_phase = -crossing * self.frequency / self.n
 
     # CONTROLS
 

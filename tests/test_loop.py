@@ -1,5 +1,6 @@
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +9,7 @@ from model.loop import (LoopParams, TimeLoop, agreement_pct, band_residual, band
                         closed_loop, crossover, hop_time, linear_step_response, linear_tuning, open_loop,
                         read_band_table, run, settle_time, static_phase_deg, step_response, worst_hop_time)
 
+CASES = Path(__file__).resolve().parent / "cases"
 FREF = 50e6
 
 
@@ -125,6 +127,21 @@ def test_phase_step_matches_second_order_response():
     book = step * np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
     assert np.max(np.abs(response - book)) < 0.025 * step
     assert np.min(response) == pytest.approx(np.min(book), abs=0.02 * step)
+
+
+def test_time_loop_follows_behavioural_ngspice_loop():
+    # The deck's oscillator runs at 980 MHz at vmid (0.846 V) with 250 MHz/V
+    data = np.loadtxt(CASES / "behavioural_step.txt")
+    assert data.shape == (150, 2) and np.array_equal(data[:, 0], np.arange(1, 151))
+    measured = data[:, 1] * 1e-12 * FREF * 360
+    locked = np.mean(measured[-20:])
+
+    p = LoopParams(fref=FREF, n=20, kvco=250e6, icp_up=100e-6, icp_dn=100e-6, r=9.4e3, c1=47e-12,
+                   c2=1.6e-12, delay=47e-12, reset=220e-12)
+    tuning = linear_tuning(p, 0.846, f0=980e6)
+    model = step_response(p, 150, measured[0] - locked, tuning=tuning, vctrl=0.846)
+    assert np.max(measured) - locked > 25.0
+    assert agreement_pct(model, measured, 40.0, offset_deg=locked) < 1.0
 
 
 def test_time_loop_matches_sampled_linear_loop():
