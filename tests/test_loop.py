@@ -316,6 +316,18 @@ def test_band_residual_known_answer(tmp_path, order):
     assert beyond["band"] == 3 and beyond["worst"] == pytest.approx(100 / 800 + 1 / 32)
 
 
+@pytest.mark.parametrize("corner, vdd", [("tt", 1.8), ("slow", 1.71), ("fast", 1.89)])
+def test_osc_bench_tables_cover_every_channel(corner, vdd):
+    table = read_band_table(CASES / f"band_table_{corner}.csv")
+    assert sorted(table) == list(range(16))
+    bands = [band_residual(table, n, 0.47 * vdd)["band"] for n in range(16, 21)]
+    # A higher code is lower in frequency
+    assert bands == sorted(bands, reverse=True)
+    for n in range(16, 21):
+        result = band_residual(table, n, 0.47 * vdd)
+        assert abs(result["residual"]) <= result["worst"] < 0.11
+
+
 def test_band_table_refuses_garbled_files(tmp_path):
     bad = tmp_path / "bad.csv"
     bad.write_text("band,vctrl_v\n1,0.85\n")
