@@ -1,0 +1,200 @@
+"""Reference-cycle counts of pll_control's own steps.
+
+The step lengths come from rtl/pll_control_params.svh, which the RTL includes, and the
+arithmetic here follows the state machine of rtl/pll_control.sv cycle for cycle. The logic
+bench fails wherever the two disagree, so the model's cold start and hop times rest on the
+logic that is built.
+
+Cycle numbers count rising edges of clk_ref. Cycle 0 of a cold start is the edge at which
+enable rises. A hop is counted from the edge after which the channel word changes.
+"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CHANNELS = (16, 17, 18, 19, 20)
+BANDS = 16
+SEARCH_MODULUS = 16  # divider ratio while bands are counted (swallow 0)
+
+# Single-cycle states of the sequencer around its counted steps
+PICK_CYCLES = 1   # choose the next channel of the search
+SCAN_CYCLES = 1   # bounds from the counts already taken
+STEP_CYCLES = 1   # pick the next band, or decide the channel
+HOP_CYCLES = 1    # load the table, with its shift
+REQUEST_CYCLES = 2  # take a channel request, then leave the lock detector
+
+REQUIRED = (
+    "FAST_START_CYCLES", "VREG_TIMEOUT_CYCLES", "TRIM_STEP_CYCLES", "BAND_SETTLE_CYCLES",
+    "BAND_COUNT_CYCLES", "PRESET_CYCLES", "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS", "PHASE_OK_CYCLES",
+    "LOCK_TIMEOUT_CYCLES", "SHIFT_HOLD_CYCLES", "SYNC_STAGES", "CHANNEL_STABLE_CYCLES",
+    "FINE_RANGE_PER_64", "TRIM_BAND", "TRIM_RESET",
+)
+TRIM_STEPS = 4
+
+_LINE = re.compile(r"^localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*(\d+)\s*;\s*(//.*)?$")
+
+
+def read_params(path):
+    """Read the step lengths of the logic from a pll_control_params.svh file.
+
+    Every line must be blank, a // comment, or `localparam int NAME = VALUE;`. Returns a dict
+    of NAME to int. A missing file, a line of any other form, a name given twice or a name of
+    REQUIRED left out raises an error.
+    """
+    path = Path(path)
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("//"):
+            continue
+        match = _LINE.match(text)
+        if not match:
+            raise ValueError(f"{path}:{number}: not a localparam int line: {line!r}")
+        name, value = match.group(1), int(match.group(2))
+        if name in params:
+            raise ValueError(f"{path}:{number}: {name} is given twice")
+        params[name] = value
+    missing = [name for name in REQUIRED if name not in params]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return params
+
+
+def target_count(channel, params):
+    """Count of divider edges that a band exactly on channel N gives in one band count."""
+    return channel * params["BAND_COUNT_CYCLES"] // SEARCH_MODULUS
+
+
+def band_counts(frequencies_mhz, params, f_ref_mhz=50.0):
+    """Nominal band counts from each band's frequency at vmid (MHz), rounded to whole edges.
+
+    A real count falls on either side of the exact value, depending on the divider's phase.
+    """
+    scale = params["BAND_COUNT_CYCLES"] / (SEARCH_MODULUS * f_ref_mhz)
+    return {band: int(round(f * scale)) for band, f in frequencies_mhz.items()}
+
+
+@dataclass
+class Search:
+    """Outcome of one band search: chosen band and failure of each channel searched, the bands
+    counted in order, and the search's length in cycles from its first PICK edge to the last."""
+    bands: dict = field(default_factory=dict)
+    failed: set = field(default_factory=set)
+    visits: list = field(default_factory=list)
+    cycles: int = 0
+
+
+def search(counts, params, channels=CHANNELS):
+    """Binary band search of the given channels with shared counts, as the logic runs it.
+
+    counts maps each band (0 to 15, a higher code is lower in frequency) to the count that the
+    logic would measure for it. The cycles include the final PICK that finds nothing left.
+    """
+    measure = STEP_CYCLES + params["BAND_SETTLE_CYCLES"] + params["BAND_COUNT_CYCLES"]
+    taken = {}
+    result = Search()
+    for channel in sorted(channels):
+        target = target_count(channel, params)
+        lower, upper = 0, BANDS + 1
+        for band, count in taken.items():
+            if count >= target:
+                lower = max(lower, band + 1)
+            else:
+                upper = min(upper, band + 1)
+        result.cycles += PICK_CYCLES + SCAN_CYCLES
+        while upper > lower + 1:
+            band = (lower + upper) // 2 - 1
+            count = counts[band]
+            taken[band] = count
+            result.visits.append(band)
+            result.cycles += measure
+            if count >= target:
+                lower = band + 1
+            else:
+                upper = band + 1
+        result.cycles += STEP_CYCLES
+        if lower == 0:
+            chosen = upper - 1
+        elif upper == BANDS + 1:
+            chosen = lower - 1
+        elif abs(taken[lower - 1] - target) <= abs(taken[upper - 1] - target):
+            chosen = lower - 1
+        else:
+            chosen = upper - 1
+        result.bands[channel] = chosen
+        if abs(taken[chosen] - target) * 64 > target * params["FINE_RANGE_PER_64"]:
+            result.failed.add(channel)
+    result.cycles += PICK_CYCLES
+    return result
+
+
+def trim_cycles(params):
+    """Cycles of the amplitude trim, from the edge that sets its first code to its decision."""
+    return TRIM_STEPS * params["TRIM_STEP_CYCLES"]
+
+
+def trim_code(threshold):
+    """Code that the trim keeps when amp_ok holds from code `threshold` upward, or None when no
+    code reaches amp_ok (threshold above 15). Code 0 is never tried, so a threshold of 0 gives 1."""
+    if threshold > 15:
+        return None
+    return max(threshold, 1)
+
+
+def vreg_cycle(params, vreg_ok_cycle):
+    """Edge at which the logic leaves its wait for vreg_ok, when vreg_ok rises after edge
+    vreg_ok_cycle, or None for a timeout (cal_fail)."""
+    first = params["FAST_START_CYCLES"]
+    seen = max(first, vreg_ok_cycle + params["SYNC_STAGES"] + 1)
+    if seen > first + params["VREG_TIMEOUT_CYCLES"] - 1:
+        return None
+    return seen
+
+
+def cold_start(counts, params, vreg_ok_cycle, channel=16):
+    """Cycles of a cold start, counted from the edge at which enable rises.
+
+    counts: band to measured count (see search). vreg_ok_cycle: the edge after which vreg_ok
+    rises. channel: the channel word at reset. Returns a dict with fast_start_end, trim_start,
+    search_start, release (the edge at which preset falls, or None when the channel cannot be
+    reached), bands, failed and visits. Raises ValueError on a vreg_ok timeout.
+    """
+    trim_start = vreg_cycle(params, vreg_ok_cycle)
+    if trim_start is None:
+        raise ValueError("vreg_ok comes after the timeout")
+    search_start = trim_start + trim_cycles(params) + 1
+    outcome = search(counts, params)
+    hop_start = search_start + outcome.cycles
+    release = hop_start + HOP_CYCLES + params["PRESET_CYCLES"] - 1
+    return {
+        "fast_start_end": params["FAST_START_CYCLES"],
+        "trim_start": trim_start,
+        "search_start": search_start,
+        "release": None if channel in outcome.failed else release,
+        "bands": outcome.bands,
+        "failed": outcome.failed,
+        "visits": outcome.visits,
+    }
+
+
+def hop(params):
+    """Cycles of a hop to another channel, from the edge after which the channel word changes:
+    preset_rise (the edge that raises preset) and release (the edge that lowers it)."""
+    request = params["SYNC_STAGES"] + params["CHANNEL_STABLE_CYCLES"] + 1
+    preset_rise = request + REQUEST_CYCLES
+    return {"preset_rise": preset_rise, "release": preset_rise + params["PRESET_CYCLES"]}
+
+
+def research(counts, params, channel):
+    """Cycles of a new search of one channel after no lock, from its release: the edge that
+    starts the trim, and the next release."""
+    trim_start = params["LOCK_TIMEOUT_CYCLES"]
+    outcome = search(counts, params, channels=(channel,))
+    release = trim_start + trim_cycles(params) + 1 + outcome.cycles + HOP_CYCLES + params["PRESET_CYCLES"] - 1
+    return {"trim_start": trim_start, "release": release, "band": outcome.bands[channel]}
+
+
+def time_us(cycles, f_ref_hz=50e6):
+    """Reference cycles as microseconds."""
+    return cycles / f_ref_hz * 1e6
