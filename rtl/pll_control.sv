@@ -410,7 +410,8 @@ module pll_control (
           global_fail <= 1'b0;
           recalibrate <= 1'b0;
           manual_active <= 1'b0;
-          if (step_count == STEP_BITS'(FAST_START_CYCLES - 1)) begin
+          // step_count is 0 at the edge that raises enable, so the count ends one edge later
+          if (step_count == STEP_BITS'(FAST_START_CYCLES)) begin
             fast_start <= 1'b0;
             step_count <= '0;
             state <= WAIT_VREG;

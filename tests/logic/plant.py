@@ -1,0 +1,177 @@
+import math
+import random
+from pathlib import Path
+
+import numpy as np
+
+from model import loop as loop_model
+
+ROOT = Path(__file__).resolve().parents[2]
+F_REF = 50e6
+PERIOD = 1.0 / F_REF
+
+# Corner data of the loop bench (pump current) and the startup bench (time to vreg_ok)
+CORNERS = {
+    "tt": {"vdd": 1.80, "icp": 100.2e-6, "vreg_ok_cycles": 140, "amp_threshold": 6},
+    "slow": {"vdd": 1.71, "icp": 84.0e-6, "vreg_ok_cycles": 182, "amp_threshold": 8},
+    "fast": {"vdd": 1.89, "icp": 120.8e-6, "vreg_ok_cycles": 102, "amp_threshold": 5},
+}
+
+TRIM_PULL = 0.0087      # fractional frequency fall per trim code, from code 15 of the band table
+AMP_DELAY_CYCLES = 10   # peak detector settling after a trim or amplitude change
+DEAD_MARGIN = -3        # trim codes below threshold at which the tank stops
+PHASE_OK_S = 150e-12    # detector phase window
+JITTER_S = 2e-12        # rms jitter of the divider edges
+
+
+def band_table(corner):
+    return loop_model.read_band_table(ROOT / "tests" / "cases" / f"band_table_{corner}.csv")
+
+
+class Plant:
+    """Analog side of the PLL around pll_control, stepped once per reference cycle.
+
+    Every step runs from a falling edge of clk_ref to the next. It reads the logic's outputs,
+    returns the flags, and gives the divider edges of the step as absolute times (s). The
+    divider runs open loop while preset is high, from a phase accumulator, and closed loop
+    after a release, through a fresh model.loop.TimeLoop whose filter starts at vmid.
+    """
+
+    def __init__(self, corner, scale=1.0, seed=1):
+        self.corner = corner
+        data = CORNERS[corner]
+        self.table = band_table(corner)
+        self.scale = scale
+        self.vdd = data["vdd"]
+        self.icp = data["icp"]
+        self.vreg_ok_cycles = data["vreg_ok_cycles"]
+        self.amp_threshold = data["amp_threshold"]
+        self.vmid = float(self.table[8][0][len(self.table[8][0]) // 2])
+        self.low_level = 0.55 / 1.8 * self.vdd
+        self.high_level = 1.15 / 1.8 * self.vdd
+        self.random = random.Random(seed)
+        self.curves = {band: loop_model.band_tuning(self.table, band) for band in self.table}
+
+        # disturbances set by the cases
+        self.drift = 0.0          # fractional frequency change, for temperature
+        self.pin = None           # the LO cannot rise above (1 - pin) of its channel
+        self.drop_edges = 0       # divider edges to swallow, for a cycle slip
+        self.vreg_never = False
+
+        # state
+        self.enabled_for = None
+        self.div_phase = 0.0      # divider cycles, open loop
+        self.loop = None
+        self.loop_origin = 0.0
+        self.loop_settings = None
+        self.last_edge = None
+        self.amp_history = []
+        self.record = {}
+
+    # OSCILLATOR
+
+    def frequency(self, band, trim, vctrl, n):
+        f = float(self.curves[band](vctrl)) * self.scale
+        f *= (1.0 + TRIM_PULL * (15 - trim)) * (1.0 + self.drift)
+        if self.pin is not None:
+            f = min(f, (1.0 - self.pin) * n * F_REF)
+        return f
+
+    def tuning(self, band, trim, n):
+        def curve(v):
+            v = np.asarray(v, dtype=float)
+            f = self.curves[band](v) * self.scale * (1.0 + TRIM_PULL * (15 - trim)) * (1.0 + self.drift)
+            if self.pin is not None:
+                f = np.minimum(f, (1.0 - self.pin) * n * F_REF)
+            return f
+        return curve
+
+    def loop_params(self, n, band):
+        f = self.frequency(band, 15, self.vmid, n)
+        kvco = max(float(self.curves[band](self.vmid + 0.05) - self.curves[band](self.vmid - 0.05)) / 0.1, 1e6)
+        return loop_model.LoopParams(fref=F_REF, n=n, kvco=kvco * f / float(self.curves[band](self.vmid)),
+                                     icp_up=self.icp, icp_dn=self.icp, r=6.0e3, c1=56.8e-12, c2=2.4e-12,
+                                     delay=300e-12, tune_pole=2e-9, reset=200e-12)
+
+    # ONE REFERENCE CYCLE
+
+    def step(self, start, outputs):
+        """Run the cycle from start (s, a falling edge of clk_ref). outputs holds enable, preset,
+        band, trim and swallow. Returns the flags and the divider edges of the cycle."""
+        n = 16 + outputs["swallow"]
+        band, trim = outputs["band"], outputs["trim"]
+        record = {"f_lo": math.nan, "phase_deg": math.nan, "vctrl": self.vmid}
+
+        if outputs["enable"]:
+            self.enabled_for = 0 if self.enabled_for is None else self.enabled_for + 1
+        else:
+            self.enabled_for = None
+        vreg_ok = (self.enabled_for is not None and not self.vreg_never
+                   and self.enabled_for >= self.vreg_ok_cycles)
+
+        # amplitude, seen by the peak detector after its settling time
+        margin = trim - self.amp_threshold
+        self.amp_history.append(margin)
+        self.amp_history = self.amp_history[-AMP_DELAY_CYCLES:]
+        seen = self.amp_history[0]
+        running = vreg_ok and margin >= DEAD_MARGIN
+        amp_ok = vreg_ok and seen >= 0
+
+        edges = []
+        phase_ok = True
+        vctrl = self.vmid
+        if not running:
+            self.loop = None
+            self.last_edge = None
+        elif outputs["preset"]:
+            self.loop = None
+            f_div = self.frequency(band, trim, self.vmid, n) / n
+            if self.last_edge is not None:
+                self.div_phase = (start - self.last_edge) * f_div
+                self.last_edge = None
+            first = math.ceil(self.div_phase) - self.div_phase
+            k = 0
+            while (first + k) / f_div < PERIOD:
+                edges.append(start + (first + k) / f_div)
+                k += 1
+            self.div_phase = (self.div_phase + PERIOD * f_div) % 1.0
+            record["f_lo"] = f_div * n
+        else:
+            settings = (band, trim, n, self.drift, self.pin)
+            if self.loop is None:
+                next_edge = start + (math.ceil(self.div_phase) - self.div_phase) / (
+                    self.frequency(band, trim, self.vmid, n) / n)
+                phase = ((next_edge - (start + PERIOD / 2)) / PERIOD * 360.0 + 180.0) % 360.0 - 180.0
+                phase = min(max(phase, -179.9), 179.9)
+                self.loop = loop_model.TimeLoop(self.loop_params(n, band), self.tuning(band, trim, n),
+                                                vctrl=self.vmid, phase_deg=phase)
+                self.loop_origin = start + PERIOD / 2
+                self.loop_settings = settings
+            elif settings != self.loop_settings:
+                self.loop.set_tuning(self.tuning(band, trim, n))
+                self.loop_settings = settings
+            result = self.loop.step()
+            count = result["count"]
+            if count:
+                edges = [self.loop_origin + t for t in self.loop.recent[-count:]]
+                self.last_edge = edges[-1]
+            vctrl = result["vctrl"]
+            phase = result["phase_deg"]
+            phase_ok = math.isfinite(phase) and abs(phase) / 360.0 * PERIOD < PHASE_OK_S
+            record.update(f_lo=result["f_lo"], phase_deg=phase, vctrl=vctrl, ppm=result["ppm"])
+
+        if self.drop_edges and edges:
+            dropped = min(self.drop_edges, len(edges))
+            edges = edges[dropped:]
+            self.drop_edges -= dropped
+        edges = [t + self.random.gauss(0.0, JITTER_S) for t in edges]
+
+        self.record = record
+        flags = {
+            "amp_ok": int(amp_ok),
+            "phase_ok": int(phase_ok),
+            "vctrl_low": int(vctrl < self.low_level),
+            "vctrl_high": int(vctrl > self.high_level),
+            "vreg_ok": int(vreg_ok),
+        }
+        return flags, edges

@@ -1,0 +1,57 @@
+import argparse
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+
+
+def failures(results):
+    """Failed and passed test names from a cocotb results file. A file without test cases, or
+    one that cannot be read, raises an error."""
+    tree = ElementTree.parse(results)
+    failed, passed = [], []
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        if case.find("failure") is not None or case.find("error") is not None:
+            failed.append(name)
+        elif case.find("skipped") is not None:
+            failed.append(f"{name} (skipped)")
+        else:
+            passed.append(name)
+    if not failed and not passed:
+        raise ValueError(f"{results}: no test cases")
+    return failed, passed
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--build", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"))
+    parser.add_argument("--filter", default=None, help="regular expression of test names")
+    arguments = parser.parse_args()
+
+    build = Path(arguments.build).resolve()
+    rtl = Path(arguments.rtl).resolve()
+    runner = get_runner("icarus")
+    runner.build(sources=[rtl / "pll_control.sv"], includes=[rtl], hdl_toplevel="pll_control",
+                 build_dir=build, timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
+                 log_file=build / "build.log")
+    path = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])
+    results = runner.test(test_module="pll_control_bench", hdl_toplevel="pll_control", build_dir=build,
+                          test_dir=build, extra_env={"PYTHONPATH": path, "TOKLA_RTL": str(rtl)},
+                          test_filter=arguments.filter, log_file=build / "bench.log",
+                          results_xml=str(build / "results.xml"))
+    failed, passed = failures(results)
+    for name in failed:
+        print(f"miss: {name}", file=sys.stderr)
+    print(f"cases = {len(failed) + len(passed)}")
+    print(f"failures = {len(failed)}")
+
+
+if __name__ == "__main__":
+    main()
