@@ -144,12 +144,18 @@ def trim_code(threshold):
 
 def vreg_cycle(params, vreg_ok_cycle):
     """Edge at which the logic leaves its wait for vreg_ok, when vreg_ok rises after edge
-    vreg_ok_cycle, or None for a timeout (cal_fail)."""
-    first = params["FAST_START_CYCLES"]
+    vreg_ok_cycle, or None when the wait times out."""
+    first = params["FAST_START_CYCLES"] + 1
     seen = max(first, vreg_ok_cycle + params["SYNC_STAGES"] + 1)
-    if seen > first + params["VREG_TIMEOUT_CYCLES"] - 1:
+    if seen > vreg_timeout(params):
         return None
     return seen
+
+
+def vreg_timeout(params):
+    """Edge at which a wait for vreg_ok that never ends sets cal_fail. The timeout runs from the
+    edge that lowers fast_start."""
+    return params["FAST_START_CYCLES"] + params["VREG_TIMEOUT_CYCLES"]
 
 
 def cold_start(counts, params, vreg_ok_cycle, channel=16):
@@ -186,13 +192,18 @@ def hop(params):
     return {"preset_rise": preset_rise, "release": preset_rise + params["PRESET_CYCLES"]}
 
 
-def research(counts, params, channel):
-    """Cycles of a new search of one channel after no lock, from its release: the edge that
-    starts the trim, and the next release."""
-    trim_start = params["LOCK_TIMEOUT_CYCLES"]
+def relock(counts, params, channel):
+    """Cycles of a new search of one channel (after lol, a lock timeout or a recalibration of
+    one channel), from the edge that sets the first trim code to the release."""
     outcome = search(counts, params, channels=(channel,))
-    release = trim_start + trim_cycles(params) + 1 + outcome.cycles + HOP_CYCLES + params["PRESET_CYCLES"] - 1
-    return {"trim_start": trim_start, "release": release, "band": outcome.bands[channel]}
+    release = trim_cycles(params) + 1 + outcome.cycles + HOP_CYCLES + params["PRESET_CYCLES"] - 1
+    return {"release": release, "band": outcome.bands[channel], "failed": channel in outcome.failed,
+            "visits": outcome.visits}
+
+
+def manual_start(params, vreg_ok_cycle):
+    """Release of a start in manual mode, counted from the edge at which enable rises."""
+    return vreg_cycle(params, vreg_ok_cycle) + HOP_CYCLES + params["PRESET_CYCLES"]
 
 
 def time_us(cycles, f_ref_hz=50e6):

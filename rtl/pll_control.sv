@@ -605,6 +605,9 @@ module pll_control (
         default: state <= FAIL;
       endcase
 
+      // Lock belongs to the channel that was locked, so it falls with the request
+      if (request && channel_valid(request_word) && request_index != active) lock <= 1'b0;
+
       // A new search repeats the trim first, because a trim made cold may not start the tank hot
       if (recalibrate && state != START) begin
         step_count <= '0;

@@ -70,13 +70,11 @@ class Plant:
 
     # OSCILLATOR
 
-    def frequency(self, band, trim, vctrl, n):
+    def frequency(self, band, trim, vctrl):
         f = float(self.curves[band](vctrl)) * self.scale
-        f *= (1.0 + TRIM_PULL * (15 - trim)) * (1.0 + self.drift)
-        if self.pin is not None:
-            f = min(f, (1.0 - self.pin) * n * F_REF)
-        return f
+        return f * (1.0 + TRIM_PULL * (15 - trim)) * (1.0 + self.drift)
 
+    # A pinned loop sits at a pump rail, so the pin acts in closed loop only
     def tuning(self, band, trim, n):
         def curve(v):
             v = np.asarray(v, dtype=float)
@@ -87,9 +85,8 @@ class Plant:
         return curve
 
     def loop_params(self, n, band):
-        f = self.frequency(band, 15, self.vmid, n)
-        kvco = max(float(self.curves[band](self.vmid + 0.05) - self.curves[band](self.vmid - 0.05)) / 0.1, 1e6)
-        return loop_model.LoopParams(fref=F_REF, n=n, kvco=kvco * f / float(self.curves[band](self.vmid)),
+        slope = float(self.curves[band](self.vmid + 0.05) - self.curves[band](self.vmid - 0.05)) / 0.1
+        return loop_model.LoopParams(fref=F_REF, n=n, kvco=max(slope * self.scale, 1e6),
                                      icp_up=self.icp, icp_dn=self.icp, r=6.0e3, c1=56.8e-12, c2=2.4e-12,
                                      delay=300e-12, tune_pole=2e-9, reset=200e-12)
 
@@ -125,7 +122,7 @@ class Plant:
             self.last_edge = None
         elif outputs["preset"]:
             self.loop = None
-            f_div = self.frequency(band, trim, self.vmid, n) / n
+            f_div = self.frequency(band, trim, self.vmid) / n
             if self.last_edge is not None:
                 self.div_phase = (start - self.last_edge) * f_div
                 self.last_edge = None
@@ -140,7 +137,7 @@ class Plant:
             settings = (band, trim, n, self.drift, self.pin)
             if self.loop is None:
                 next_edge = start + (math.ceil(self.div_phase) - self.div_phase) / (
-                    self.frequency(band, trim, self.vmid, n) / n)
+                    self.frequency(band, trim, self.vmid) / n)
                 phase = ((next_edge - (start + PERIOD / 2)) / PERIOD * 360.0 + 180.0) % 360.0 - 180.0
                 phase = min(max(phase, -179.9), 179.9)
                 self.loop = loop_model.TimeLoop(self.loop_params(n, band), self.tuning(band, trim, n),

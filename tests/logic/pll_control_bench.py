@@ -41,6 +41,7 @@ class Bench:
         self.misses = []
         self.counts = {}
         self.visits = []
+        self.visit_index = []
         self.edges = collections.deque()
         self.edge_ready = Event()
         self.enable_index = None
@@ -119,6 +120,8 @@ class Bench:
                 band = fresh.bit_length() - 1
                 self.counts[band] = self._value("last_count")
                 self.visits.append(band)
+                self.visit_index.append(index)
+            entry["shift"] = self._value("shift_up") - self._value("shift_down")
 
             flags, edges = self.plant.step(get_sim_time(unit="ps") * 1e-12, entry)
             for name, value in flags.items():
@@ -314,5 +317,351 @@ async def every_hop(dut, corner):
         if lock is not None:
             longest = max(longest, lock - change)
     record(bench, label, hops=len(walk) - 1, longest_to_lock=longest)
+    bench.stop()
+    bench.finish()
+
+
+# CYCLE SLIP
+
+def trim_starts(bench, start=0):
+    """Cycles at which a trim search sets its first code."""
+    return [i for i in range(max(start, 1), len(bench.trace))
+            if bench.trace[i]["state"] == 2 and bench.trace[i - 1]["state"] != 2]
+
+
+async def relock_checks(bench, label, start, channel):
+    """A new search of one channel from the trim that starts at `start`, checked against the
+    sequence, then lock. Returns the lock index."""
+    release = await bench.until(lambda e: not e["preset"], 700)
+    if not bench.check(release is not None, f"{label}: no release after the new search"):
+        return None
+    visits = [band for index, band in zip(bench.visit_index, bench.visits) if index > start]
+    counts = {band: bench.counts[band] for band in visits}
+    expected = sequence.relock(counts, PARAMS, channel)
+    bench.check(visits == expected["visits"], f"{label}: new search counted {visits}, sequence {expected['visits']}")
+    bench.check(release - start == expected["release"],
+                f"{label}: release {release - start} cycles after the trim, sequence {expected['release']}")
+    bench.check(bench.trace[release]["band"] == expected["band"],
+                f"{label}: band {bench.trace[release]['band']} after the new search, sequence {expected['band']}")
+    lock = await bench.until(lambda e: e["lock"], 600)
+    bench.lock_checks(release, lock, label)
+    return lock
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def cycle_slip(dut, corner):
+    bench = Bench(dut, corner, channel=18)
+    label = label_of("cycle_slip", corner)
+    await bench.cold_start(label)
+    before = [await bench.read(ADDR_TABLE + c) for c in range(5)]
+    await bench.cycles(40)
+    bench.plant.drop_edges = 1
+    slip = bench.now
+    lol = await bench.until(lambda e: e["lol"], 2 * PARAMS["LOCK_WINDOW_CYCLES"] + 8)
+    if bench.check(lol is not None, f"{label}: no lol after a slip"):
+        bench.check(not bench.trace[lol]["lock"], f"{label}: lock stays with lol")
+        bench.check(trim_starts(bench, slip) == [lol], f"{label}: the new trim does not start with lol")
+        await relock_checks(bench, label, lol, 18)
+        bench.check(bench.trace[-1]["lol"] == 1, f"{label}: lol is not sticky")
+        after = [await bench.read(ADDR_TABLE + c) for c in range(5)]
+        bench.check(after[:2] + after[3:] == before[:2] + before[3:], f"{label}: other entries changed")
+        await bench.write(ADDR_STATUS, 0x02)
+        await bench.cycles(2)
+        bench.check(bench.trace[-1]["lol"] == 0 and bench.trace[-1]["lock"] == 1, f"{label}: lol not cleared")
+    bench.stop()
+    bench.finish()
+
+
+# PINNED LOOP
+
+@cocotb.test()
+@cocotb.parametrize(pin=[0.01, 0.02], corner=CORNERS)
+async def pinned(dut, pin, corner):
+    bench = Bench(dut, corner, channel=18)
+    label = label_of(f"pinned_{round(pin * 100)}pct", corner)
+    await bench.cold_start(label)
+    await bench.cycles(40)
+    bench.plant.pin = pin
+    start = bench.now
+    lol = await bench.until(lambda e: e["lol"], 400)
+    bench.check(lol is not None, f"{label}: no lol with the loop {pin:.0%} off")
+    await bench.cycles(1100)
+    bench.check(not any(e["lock"] for e in bench.trace[lol or start:]), f"{label}: lock while pinned")
+    starts = trim_starts(bench, start)
+    bench.check(len(starts) >= 2, f"{label}: {len(starts)} new searches while pinned")
+    for first, second in zip(starts, starts[1:]):
+        release = bench.first(lambda e: not e["preset"], first)
+        bench.check(release is not None and second - release == PARAMS["LOCK_TIMEOUT_CYCLES"],
+                    f"{label}: search {None if release is None else second - release} cycles after release")
+    bench.plant.pin = None
+    lock = await bench.until(lambda e: e["lock"], 1000)
+    bench.check(lock is not None, f"{label}: no lock once free")
+    bench.stop()
+    bench.finish()
+
+
+# CHANNEL WORDS OUTSIDE 16 TO 20
+
+@cocotb.test()
+async def bad_channel(dut):
+    bench = Bench(dut, "tt", channel=18)
+    label = "bad_channel[tt]"
+    await bench.cold_start(label)
+    await bench.cycles(10)
+    for word, by_register in ((21, False), (0, False), (31, False), (15, True), (22, True)):
+        start = bench.now
+        if by_register:
+            await bench.write(ADDR_CHANNEL, word)
+        else:
+            dut.channel.value = word
+        await bench.cycles(20)
+        status = await bench.read(ADDR_STATUS)
+        bench.check(status & STATUS_BAD, f"{label}: word {word} not flagged")
+        bench.check(all(e["lock"] and not e["preset"] and e["active"] == 2 for e in bench.trace[start + 1:]),
+                    f"{label}: word {word} changed the loop")
+        bench.check(await bench.read(ADDR_CHANNEL) == 18, f"{label}: word {word} changed the channel")
+        await bench.write(ADDR_STATUS, STATUS_BAD)
+        await bench.cycles(1)
+        bench.check(not await bench.read(ADDR_STATUS) & STATUS_BAD, f"{label}: bad_channel not cleared")
+    dut.channel.value = 19
+    rise = await bench.until(lambda e: e["preset"], 40)
+    lock = await bench.until(lambda e: e["lock"], 600)
+    bench.check(rise is not None and lock is not None and bench.trace[-1]["active"] == 3,
+                f"{label}: no hop to a good word after bad ones")
+    bench.stop()
+    bench.finish()
+
+
+# REGISTERS
+
+@cocotb.test()
+async def registers(dut):
+    bench = Bench(dut, "tt", channel=17)
+    label = "registers[tt]"
+    await bench.start()
+    await bench.cycles(2)
+    reset_values = {ADDR_CHANNEL: 16, ADDR_CONTROL: 0, ADDR_STATUS: STATUS_BUSY, ADDR_BAND: 8, ADDR_TRIM: 15,
+                    ADDR_MANUAL_BAND: 8, ADDR_MANUAL_TRIM: 15, ADDR_COUNT: 0, 0xD: 0, 0xE: 0, 0xF: 0}
+    reset_values.update({ADDR_TABLE + c: 0x08 for c in range(5)})
+    for address, value in reset_values.items():
+        read = await bench.read(address)
+        bench.check(read == value, f"{label}: register {address:#x} reads {read:#04x} after reset, not {value:#04x}")
+    entry = bench.trace[-1]
+    bench.check((entry["band"], entry["trim"], entry["preset"], entry["lock"], entry["lol"]) == (8, 15, 1, 0, 0),
+                f"{label}: outputs after reset {entry}")
+
+    await bench.write(ADDR_MANUAL_BAND, 0xF3)
+    await bench.write(ADDR_MANUAL_TRIM, 0x5A)
+    await bench.write(ADDR_BAND, 0x01)
+    await bench.write(ADDR_COUNT, 0x55)
+    bench.check(await bench.read(ADDR_MANUAL_BAND) == 0x03, f"{label}: manual band read-back")
+    bench.check(await bench.read(ADDR_MANUAL_TRIM) == 0x0A, f"{label}: manual trim read-back")
+    bench.check(await bench.read(ADDR_COUNT) == 0, f"{label}: count register took a write")
+    bench.check(bench.trace[-1]["band"] == 8, f"{label}: band register took a write")
+    bench.check(await bench.read(ADDR_CHANNEL) == 17, f"{label}: channel port not taken")
+
+    lock = await bench.until(lambda e: e["lock"], 1600)
+    bench.check(lock is not None, f"{label}: no lock")
+    entry = bench.trace[-1]
+    bench.check(await bench.read(ADDR_STATUS) == 0x01, f"{label}: status in lock")
+    bench.check(await bench.read(ADDR_BAND) == entry["band"], f"{label}: band read-back")
+    bench.check(await bench.read(ADDR_TRIM) == entry["trim"], f"{label}: trim read-back")
+    bench.check(await bench.read(ADDR_COUNT) == bench.counts[bench.visits[-1]], f"{label}: last count read-back")
+    for c in range(5):
+        bench.check(await bench.read(ADDR_TABLE + c) & 0xC0 == 0x40, f"{label}: entry {16 + c} not valid")
+
+    await bench.write(ADDR_CHANNEL, 20)
+    bench.check(await bench.read(ADDR_CHANNEL) == 20, f"{label}: channel write read-back")
+    await bench.until(lambda e: e["lock"], 600)
+    await bench.write(ADDR_CONTROL, 0x02)
+    await bench.cycles(1)
+    bench.check(await bench.read(ADDR_CONTROL) == 0, f"{label}: recalibrate bit reads back")
+    bench.check(await bench.read(ADDR_STATUS) & STATUS_BUSY, f"{label}: recalibration not busy")
+    bench.check(bench.trace[-1]["enable"] and not bench.trace[-1]["lock"], f"{label}: recalibration outputs")
+    lock = await bench.until(lambda e: e["lock"], 1600)
+    bench.check(lock is not None and bench.trace[-1]["swallow"] == 4, f"{label}: no lock on 20 after recalibration")
+    bench.stop()
+    bench.finish()
+
+
+# MANUAL MODE
+
+@cocotb.test()
+async def manual(dut):
+    bench = Bench(dut, "tt", channel=20)
+    label = "manual[tt]"
+    await bench.start()
+    await bench.cycles(2)
+    await bench.write(ADDR_MANUAL_BAND, 4)
+    await bench.write(ADDR_MANUAL_TRIM, 12)
+    await bench.write(ADDR_CONTROL, 0x01)
+    release = await bench.until(lambda e: not e["preset"], 400)
+    expected = sequence.manual_start(PARAMS, bench.plant.vreg_ok_cycles)
+    bench.check(bench.relative(release) == expected,
+                f"{label}: release at {bench.relative(release)}, sequence {expected}")
+    bench.check(not bench.visits and not trim_starts(bench), f"{label}: trim or search in manual mode")
+    entry = bench.trace[release]
+    bench.check((entry["band"], entry["trim"], entry["swallow"]) == (4, 12, 4), f"{label}: codes at release {entry}")
+    lock = await bench.until(lambda e: e["lock"], 300)
+    bench.lock_checks(release, lock, label)
+
+    await bench.write(ADDR_MANUAL_BAND, 5)
+    await bench.cycles(2)
+    bench.check(bench.trace[-1]["band"] == 5 and not bench.trace[-1]["preset"], f"{label}: manual band not applied")
+    await bench.write(ADDR_CONTROL, 0x00)
+    start = bench.now
+    await bench.cycles(3)
+    bench.check(bool(trim_starts(bench, start)), f"{label}: no calibration on leaving manual mode")
+    lock = await bench.until(lambda e: e["lock"], 1600)
+    bench.check(lock is not None, f"{label}: no lock after leaving manual mode")
+    bench.stop()
+    bench.finish()
+
+
+# TRIM MADE COLD, USED HOT
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def trim_cold_hot(dut, corner):
+    bench = Bench(dut, corner, channel=18)
+    label = label_of("trim_cold_hot", corner)
+    await bench.cold_start(label)
+    await bench.cycles(20)
+    cold = bench.trace[-1]["trim"]
+    start = bench.now
+    bench.plant.amp_threshold += 2
+    for k in range(100):
+        bench.plant.drift = -0.0002 * k
+        await bench.cycles(2)
+    bench.check(bench.trace[-1]["trim"] == cold + 2, f"{label}: trim {bench.trace[-1]['trim']} hot, cold {cold}")
+    bench.check(all(e["lock"] for e in bench.trace[start:]), f"{label}: lock lost while the trim rose")
+    raised = [i for i in range(start + 1, len(bench.trace)) if bench.trace[i]["trim"] != bench.trace[i - 1]["trim"]]
+    bench.check(len(raised) == 2 and raised[1] - raised[0] == PARAMS["TRIM_STEP_CYCLES"],
+                f"{label}: trim raised at {[i - start for i in raised]}")
+    bench.plant.drop_edges = 1
+    lol = await bench.until(lambda e: e["lol"], 40)
+    if bench.check(lol is not None, f"{label}: no lol after a slip"):
+        await relock_checks(bench, label, lol, 18)
+        bench.check(bench.trace[-1]["trim"] == bench.plant.amp_threshold,
+                    f"{label}: repeated trim {bench.trace[-1]['trim']}, hot threshold {bench.plant.amp_threshold}")
+    bench.stop()
+    bench.finish()
+
+
+# TABLE SHIFT
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def table_shift(dut, corner):
+    bench = Bench(dut, corner, channel=18)
+    label = label_of("table_shift", corner)
+    await bench.cold_start(label)
+    await bench.cycles(20)
+    before = [await bench.read(ADDR_TABLE + c) & 0x0F for c in range(5)]
+    entry = bench.trace[-1]
+    towards_high = corner != "fast"
+    goal = bench.plant.high_level + 0.03 if towards_high else bench.plant.low_level - 0.03
+    at_goal = bench.plant.frequency(entry["band"], entry["trim"], goal)
+    drift = 18 * F_REF / at_goal - 1.0
+    start = bench.now
+    for k in range(1, 101):
+        bench.plant.drift = drift * k / 100
+        await bench.cycles(3)
+    marked = await bench.until(lambda e: e["shift"] != 0, 300)
+    flag = "vctrl_high" if towards_high else "vctrl_low"
+    if bench.check(marked is not None, f"{label}: no table shift marked"):
+        held = bench.trace[marked - PARAMS["SHIFT_HOLD_CYCLES"] - PARAMS["SYNC_STAGES"]:marked - PARAMS["SYNC_STAGES"]]
+        bench.check(all(e[flag] for e in held), f"{label}: shift marked before {flag} held")
+        bench.check(bench.trace[marked]["shift"] == (-1 if towards_high else 1), f"{label}: shift direction")
+        bench.check(await bench.read(ADDR_STATUS) & STATUS_SHIFT, f"{label}: status shows no shift")
+    bench.check(all(e["lock"] for e in bench.trace[start:]), f"{label}: lock lost while drifting")
+    dut.channel.value = 19
+    rise = await bench.until(lambda e: e["preset"], 40)
+    lock = await bench.until(lambda e: e["lock"], 600)
+    step = -1 if towards_high else 1
+    after = [await bench.read(ADDR_TABLE + c) & 0x0F for c in range(5)]
+    bench.check(after == [min(max(b + step, 0), 15) for b in before], f"{label}: table {before} became {after}")
+    bench.check(rise is not None and bench.trace[rise + 1]["band"] == after[3], f"{label}: hop band")
+    bench.check(lock is not None, f"{label}: no lock after the shifted hop")
+    bench.stop()
+    bench.finish()
+
+
+# END BANDS
+
+@cocotb.test()
+@cocotb.parametrize(end=["top", "bottom"], corner=CORNERS)
+async def end_band(dut, end, corner):
+    probe = Plant(corner)
+    trim = max(probe.amp_threshold, 1)
+    factor = 1.0 + TRIM_PULL * (15 - trim)
+    band, channel, miss = (0, 20, -0.05) if end == "top" else (15, 16, 0.05)
+    scale = channel * F_REF * (1.0 + miss) / (float(probe.curves[band](probe.vmid)) * factor)
+    bench = Bench(dut, corner, channel=channel, scale=scale)
+    label = label_of(f"end_band_{end}", corner)
+    release, lock = await bench.cold_start(label)
+    bench.check(bench.cold["expected"]["bands"][channel] == band, f"{label}: band {bench.cold['expected']['bands']}")
+    bench.check(not any(e["cal_fail"] for e in bench.trace), f"{label}: cal_fail for an end band within range")
+    bench.lock_checks(release, lock, label)
+    bench.stop()
+    bench.finish()
+
+
+# CALIBRATION THAT CANNOT SUCCEED
+
+@cocotb.test()
+async def cal_fail_trim(dut):
+    bench = Bench(dut, "tt", channel=18, amp_threshold=16)
+    label = "cal_fail_trim[tt]"
+    await bench.start()
+    failed = await bench.until(lambda e: e["cal_fail"], 600)
+    await bench.cycles(1000)
+    expected = sequence.vreg_cycle(PARAMS, bench.plant.vreg_ok_cycles) + sequence.trim_cycles(PARAMS)
+    bench.check(bench.relative(failed) == expected, f"{label}: cal_fail at {bench.relative(failed)}, sequence {expected}")
+    bench.check(not any(e["lock"] for e in bench.trace), f"{label}: lock")
+    bench.check(all(e["cal_fail"] and e["preset"] for e in bench.trace[failed or 0:]), f"{label}: cal_fail not held")
+    bench.check(not bench.visits, f"{label}: band search after a failed trim")
+    bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+async def cal_fail_vreg(dut):
+    bench = Bench(dut, "tt", channel=18, vreg_never=True)
+    label = "cal_fail_vreg[tt]"
+    await bench.start()
+    failed = await bench.until(lambda e: e["cal_fail"], 600)
+    await bench.cycles(800)
+    expected = sequence.vreg_timeout(PARAMS)
+    bench.check(bench.relative(failed) == expected, f"{label}: cal_fail at {bench.relative(failed)}, sequence {expected}")
+    bench.check(not any(e["lock"] for e in bench.trace), f"{label}: lock")
+    bench.check(all(e["cal_fail"] for e in bench.trace[failed or 0:]), f"{label}: cal_fail not held")
+    bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def cal_fail_range(dut, corner):
+    probe = Plant(corner)
+    factor = 1.0 + TRIM_PULL * (15 - max(probe.amp_threshold, 1))
+    scale = 800e6 / (float(probe.curves[0](probe.vmid)) * factor)
+    bench = Bench(dut, corner, channel=16, scale=scale)
+    label = label_of("cal_fail_range", corner)
+    release, lock = await bench.cold_start(label)
+    failed = bench.cold["expected"]["failed"]
+    bench.check(20 in failed and 16 not in failed, f"{label}: failed channels {sorted(failed)}")
+    bench.lock_checks(release, lock, label)
+    for channel in (20, 16):
+        dut.channel.value = channel
+        start = bench.now
+        await bench.cycles(500)
+        span = bench.trace[start + 10:]
+        if channel in failed:
+            bench.check(all(e["cal_fail"] and not e["lock"] for e in span), f"{label}: {channel} not held in cal_fail")
+        else:
+            bench.check(any(e["lock"] for e in span) and not any(e["cal_fail"] for e in span),
+                        f"{label}: no lock back on {channel}")
     bench.stop()
     bench.finish()
