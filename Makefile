@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs band-tables
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables
 
 # MAIN JOB
 all:
@@ -28,6 +28,13 @@ signoff:
 # ONE BENCH AT ONE CORNER
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CONTROL LOGIC
+logic:
+	signoff sim $(CONFIG) logic
+
+logic-synth:
+	yosys -q -p 'read_slang rtl/pll_control.sv; synth -top pll_control; select -assert-none t:$$*dlatch* t:$$_DLATCH*; stat'
 
 behavioural:
 	mkdir -p build/behavioural

@@ -1,55 +1,193 @@
 Control logic
 =============
 
-pll_control is the SystemVerilog controller of the PLL. It is not written yet. This page holds the rules that it
-must follow, so that the logic bench can be written against them.
+pll_control (``rtl/pll_control.sv``) starts the PLL, trims the oscillator amplitude, fills a band table for the
+five channels, hops between channels and reports lock. It runs on clk_ref alone, except for an 8-bit counter of
+divider edges on clk_div whose Gray code is sampled into the clk_ref domain. Every step length is a localparam in
+``rtl/pll_control_params.svh``, which the RTL includes and ``model/sequence.py`` reads, so the model's cold start
+and hop times use the same numbers as the logic.
 
-It runs on clk_ref and keeps a small Gray-coded counter on clk_div, synchronized into the clk_ref domain. It
-drives enable, fast_start, preset, band, trim and swallow, and reads amp_ok, phase_ok, vctrl_low, vctrl_high and
-vreg_ok.
+All cycle numbers below count rising edges of clk_ref. A cold start is counted from the edge that raises enable.
+
+Ports
+-----
+
+========================================= ===== ==========================================================
+Port                                      Dir   Meaning
+========================================= ===== ==========================================================
+clk_ref                                   in    50 MHz reference clock
+rst_n                                     in    asynchronous reset, released through two flip-flops
+clk_div                                   in    divider output, up to about 105 MHz while bands are counted
+amp_ok, phase_ok, vctrl_low, vctrl_high,  in    analog flags, asynchronous, two synchronising flip-flops
+vreg_ok
+channel[4:0]                              in    channel word N, asynchronous
+reg_write, reg_addr[3:0], reg_wdata[7:0]  in    register write, sampled on the rising edge of clk_ref
+reg_rdata[7:0]                            out   register at reg_addr, combinational from reg_addr
+enable, fast_start                        out   bias and regulator start-up
+preset                                    out   holds vctrl and the C1 node at vmid, pump and PFD off
+band[3:0]                                 out   capacitor bank code, a higher code is a lower frequency
+trim[3:0]                                 out   cancellation trim code
+swallow[2:0]                              out   N - 16 in lock, 0 while bands are counted
+lock                                      out   locked on the channel in use
+lol                                       out   sticky loss of lock
+cal_fail                                  out   calibration cannot reach the channel in use
+========================================= ===== ==========================================================
+
+After reset the outputs are: enable, fast_start, lock, lol and cal_fail low, preset high, band 8, trim 15 and
+swallow 0.
 
 Cold start
 ----------
 
-- enable with fast_start for 25 reference cycles, then wait for vreg_ok. A timeout of 200 cycles sets cal_fail.
-- Amplitude trim at band 8, a binary search on amp_ok in four steps of 16 cycles. The lowest passing code is
-  kept.
-- Band table for all five channels, by binary searches that share their counts. Each band is counted at most
-  once (8 cycles to settle, 32 to count, vctrl held at vmid). The band kept is the one whose count lies nearest
-  the target.
-- Preset release and acquisition on the start channel.
+The sequence starts by itself when rst_n rises. Enable and fast_start rise at edge 0.
 
-Rules
------
+#. fast_start is held for ``FAST_START_CYCLES`` (25) and falls at edge 25.
+#. The logic waits for vreg_ok. If vreg_ok has not been seen ``VREG_TIMEOUT_CYCLES`` (200) edges after fast_start
+   falls, cal_fail is set at edge 225. When vreg_ok rises after edge V, the trim starts at edge
+   max(26, V + 3).
+#. The amplitude trim runs at band 8 with preset high. It is a binary search in four steps of
+   ``TRIM_STEP_CYCLES`` (16) for the highest code without amp_ok, with code 0 taken as failing. The code one above
+   is kept, so the result is the lowest passing code (1 when every code passes). If code 15 fails, cal_fail is set.
+#. The band search fills the table for all five channels (below).
+#. The stored band of the channel in use is loaded, preset is held for ``PRESET_CYCLES`` (5) and released, and
+   lock detection starts.
 
-- cal_fail is set by a search only when the nearest band's count differs from the target by more than the fine
-  range can correct. An end band short of the target by less than that is kept, because the loop still reaches
-  the channel.
-- cal_fail is set by the trim only when no code reaches amp_ok.
-- Lock needs four exact windows of 16 reference cycles and phase_ok held for 32 cycles. Window boundaries lie
-  half a reference period away from the compared edges.
-- Once locked, a window that is not exact sets lol. lol, or no lock within 300 cycles of a release, starts a new
-  search of that channel at once.
-- The amplitude trim is repeated before every search started by lol or a timeout, because a trim made cold may no
-  longer start the oscillator hot.
-- While locked, a fall of amp_ok raises trim by one code.
-- While locked, vctrl_low or vctrl_high held for 64 cycles marks the table to shift every entry by one code
-  toward the centre at the next hop.
-- On a channel change the stored band is loaded and the filter is preset to vmid for 5 cycles, then released.
+With the tuning tables of the osc bench the release comes 476 to 516 cycles after enable and the lock flag 547 to
+584 cycles after enable (logic bench, model loop).
 
-Reset values
+Band search
+-----------
+
+Bands are counted with swallow at 0, so the divider runs at N = 16 for every channel. Each count settles for
+``BAND_SETTLE_CYCLES`` (8) with vctrl at vmid and then counts divider edges over ``BAND_COUNT_CYCLES`` (32). A band
+exactly on channel N counts 2N, and one count is 25 MHz of LO frequency.
+
+The channels are searched in the order 16 to 20. Each search is a bisection for the boundary between bands whose
+count is at or above the target and bands below it. Its bounds start from every count already taken in this
+search, so no band is counted twice and later channels mostly reuse the counts of earlier ones. The tables of
+the three corners need 5 to 7 counts for all five channels. A count takes 41 cycles, and each channel adds three
+single-cycle steps.
+
+The band kept is whichever of the two bands around the target has the count nearer to it (the higher-frequency
+band on a tie). When the target lies beyond band 0 or band 15, that end band is kept. The channel is marked as
+failed only when the kept band's count is further from the target than ``FINE_RANGE_PER_64`` / 64 (7/64, 10.9 %)
+of the target, which is the part of the fine range that the search may use. An end band short of the target by
+less than that is kept and locks at the end of the fine range.
+
+Hops
+----
+
+A new channel word is taken when its synchronised value has held for ``CHANNEL_STABLE_CYCLES`` (2) samples and
+differs from the last word taken from the port. A write of the channel register has the same effect and wins
+over the port in the same cycle. A word outside 16 to 20 sets bad_channel and changes nothing.
+
+When the word changes after edge C, the request is taken at edge C + 5 and lock falls there. Preset rises at
+edge C + 7 with the stored band and swallow = N - 16, and it is released at edge C + 12. A request during a
+calibration is kept and served when the calibration ends.
+
+Lock and loss of lock
+---------------------
+
+After a release the logic counts divider edges in back-to-back windows of ``LOCK_WINDOW_CYCLES`` (16). The Gray
+count is sampled on the falling edge of clk_ref, half a reference period from the edges that the PFD compares, so
+a locked loop counts exactly 16 in every window. lock is set when ``LOCK_WINDOWS`` (4) windows in a row were exact
+and phase_ok has held for ``PHASE_OK_CYCLES`` (32) cycles. lock therefore never comes earlier than 64 cycles after
+a release.
+
+- Once locked, any window that is not exact sets lol (sticky) and clears lock.
+- lol, or no lock within ``LOCK_TIMEOUT_CYCLES`` (300) of a release, starts a new search of that channel at once.
+  The trim is repeated first, because a trim made cold may not start the oscillator hot. The search is counted
+  from fresh counts and only that channel's entry changes.
+- While locked, a fall of amp_ok raises trim by one code at once, and again every ``TRIM_STEP_CYCLES`` while amp_ok
+  stays low.
+- While locked, vctrl_high held for ``SHIFT_HOLD_CYCLES`` (64) marks the table to move every entry one code down
+  (higher frequency), and vctrl_low one code up. The shift is applied at the next hop, before the new band is
+  loaded, and a new search clears the mark.
+
+Failures
+--------
+
+cal_fail is set by a vreg_ok timeout or by a trim in which no code reaches amp_ok. Both stop the sequence with
+preset high until a recalibration or a reset. A failed channel sets cal_fail only while it is the channel in use.
+The logic then holds preset high on it, and a hop to another channel clears cal_fail. lock is never set while
+cal_fail is high.
+
+Manual mode
+-----------
+
+Control bit manual takes band and trim from the MANUAL_BAND and MANUAL_TRIM registers and skips the trim and the
+search. Lock detection runs as usual, but lol and the lock timeout start no search. A manual bit set during the
+start-up is taken when vreg_ok is seen, and the release then comes ``PRESET_CYCLES`` + 1 cycles later, which is
+edge 32 after enable at the earliest. Set later, it is taken at once, or at the end of a calibration that is
+running. In manual mode a write of
+MANUAL_BAND or MANUAL_TRIM reaches the outputs at the next edge with no preset. Clearing manual starts a
+calibration of all five channels.
+
+Note that writes are ignored while the internal reset is held, which lasts two edges after rst_n rises. A
+testbench that sets manual mode must write from the third edge on.
+
+Registers
+---------
+
+====== ============= ====== ===================================================================== =========
+Addr   Name          Access Bits                                                                  Reset
+====== ============= ====== ===================================================================== =========
+0x0    CHANNEL       R/W    [4:0] channel in use (N). A write requests a hop                      16
+0x1    CONTROL       R/W    [0] manual. [1] recalibrate: write 1 to rerun the start-up, reads 0   0x00
+0x2    STATUS        R/W1C  [0] lock, [1] lol (W1C), [2] cal_fail, [3] bad_channel (W1C),         0x10
+                            [4] busy, [5] table shift marked, [6] manual in use
+0x3    BAND          R      [3:0] band output                                                     8
+0x4    TRIM          R      [3:0] trim output                                                     15
+0x5    MANUAL_BAND   R/W    [3:0] band in manual mode                                             8
+0x6    MANUAL_TRIM   R/W    [3:0] trim in manual mode                                             15
+0x7    COUNT         R      [7:0] last band count                                                 0
+0x8    TABLE16       R      [3:0] band, [6] searched, [7] failed (0xc for channel 20)             0x08
+to 0xc
+0xd-f  none          R      reads 0                                                               0x00
+====== ============= ====== ===================================================================== =========
+
+busy is high from reset to the end of the first band search, and during every trim and search after it.
+
+Verification
 ------------
 
-.. list-table::
-   :header-rows: 1
+The logic bench (``tests/logic``, cocotb with Icarus) closes the loop around the model. Its plant reads band,
+trim, preset, enable and swallow, and returns the flags and the clk_div edges. While preset is high the divider
+runs open loop from the osc bench's tuning table of the corner, at vmid, with trim pulling the frequency by 0.87 %
+a code. After each release a fresh ``model.loop.TimeLoop`` with that corner's pump current and the project's filter
+gives the divider edges, phase_ok (150 ps) and vctrl. The divider edges carry 2 ps rms of seeded jitter. Each case
+is one cocotb test, and every test also fails on an unknown output, on lock with cal_fail and on lock with
+preset.
 
-   * - Output
-     - Reset value
-   * - band
-     - 8
-   * - trim
-     - 15
-   * - preset
-     - high
-   * - enable, fast_start, lock, lol
-     - low
+================================= ======== =================================================================
+Case                              Tables   Checked
+================================= ======== =================================================================
+cold_start                        3        enable, trim, search and release cycles, bands counted and kept,
+                                           table, lowest passing trim, nearest band, lock
+every_hop                         3        all 20 ordered hops: preset and release cycles, band, lock, no lol
+cycle_slip                        3        lol within two windows, new trim and search of that channel only,
+                                           cycles, lock again, lol sticky until cleared
+pinned (1 % and 2 %)              3        lol after lock, no lock while pinned, a new search 300 cycles
+                                           after each release, lock once free
+bad_channel                       tt       words 21, 0, 31 on the port and 15, 22 by register change nothing
+registers                         tt       reset values, read-back, read-only registers, recalibration
+manual                            tt       release cycle, no trim or search, codes, lock, leaving manual mode
+trim_cold_hot                     3        amp_ok falls by two codes while locked: trim raised twice 16 cycles
+                                           apart with no lol, and the repeated trim finds the hot code
+table_shift                       3        drift to vctrl_high (vctrl_low at fast), mark after 64 cycles, every
+                                           entry shifted at the next hop, lock
+end_band (top and bottom)         3        band 0 5 % short of 1000 MHz and band 15 5 % above 800 MHz kept
+cal_fail_trim, cal_fail_vreg      tt       cal_fail at the predicted edge, never lock
+cal_fail_range                    3        channels out of reach fail, cal_fail and no lock on them only
+================================= ======== =================================================================
+
+Every cycle number is compared with ``model/sequence.py``, given the counts that the logic took. The reset test
+(``tests/logic/reset_test.sv``, plain Icarus) counts outputs that are unknown at any check from reset through 600
+cycles of running and a second reset, and also checks the reset values. ``benches/modes/logic.tcl`` runs both and
+prints ``failures`` (failed cases plus wrong reset values) and ``unknown_outputs``.
+
+The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
+Run by hand on a copy, it failed 14 of the 35 cases, because the windows of a locked loop then count 15 or 17.
+
+Synthesis with ``yosys -p "read_slang rtl/pll_control.sv; synth -top pll_control"`` gives about 3000 generic cells,
+393 flip-flops and no latch.

@@ -306,3 +306,22 @@ is above the 30 minutes a corner of the specification. The two-run scheme is the
 
 Each figure then names its run. Until it is built, the loop bench runs the whole transistor loop at every corner,
 and CI takes about 54 minutes of wall time.
+
+Control logic
+-------------
+
+Lock together with cal_fail on a request
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cal_fail_range run, lock and cal_fail were both high for two cycles at every corner (logic bench,
+model loop). A request for a channel whose search had failed changed the channel in use at once, which raised
+cal_fail, while lock stayed up until the hop state two cycles later. lock now falls at the edge that takes any
+request for another channel, so it always belongs to the channel that the status reports.
+
+Register writes lost after reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first manual run released with band 8 instead of the band written (logic bench, tt). The write came on the
+first edge after rst_n rose, while the internal reset was still held by its synchroniser. The logic is unchanged
+and the rule is written down: registers take writes from the third edge after rst_n rises, and the manual case
+writes from there on.

@@ -1,17 +1,10 @@
-"""Reference-cycle counts of pll_control's own steps.
-
-The step lengths come from rtl/pll_control_params.svh, which the RTL includes, and the
-arithmetic here follows the state machine of rtl/pll_control.sv cycle for cycle. The logic
-bench fails wherever the two disagree, so the model's cold start and hop times rest on the
-logic that is built.
-
-Cycle numbers count rising edges of clk_ref. Cycle 0 of a cold start is the edge at which
-enable rises. A hop is counted from the edge after which the channel word changes.
-"""
-
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+# Cycles count rising edges of clk_ref. A cold start is counted from the edge that raises enable
+# and a hop from the edge after which the channel word changes. The arithmetic follows the state
+# machine of rtl/pll_control.sv, and the logic bench fails wherever the two disagree.
 
 CHANNELS = (16, 17, 18, 19, 20)
 BANDS = 16
@@ -186,10 +179,11 @@ def cold_start(counts, params, vreg_ok_cycle, channel=16):
 
 def hop(params):
     """Cycles of a hop to another channel, from the edge after which the channel word changes:
-    preset_rise (the edge that raises preset) and release (the edge that lowers it)."""
+    request (the edge that takes the word and lowers lock), preset_rise (the edge that raises
+    preset) and release (the edge that lowers it)."""
     request = params["SYNC_STAGES"] + params["CHANNEL_STABLE_CYCLES"] + 1
     preset_rise = request + REQUEST_CYCLES
-    return {"preset_rise": preset_rise, "release": preset_rise + params["PRESET_CYCLES"]}
+    return {"request": request, "preset_rise": preset_rise, "release": preset_rise + params["PRESET_CYCLES"]}
 
 
 def relock(counts, params, channel):

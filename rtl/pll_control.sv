@@ -371,14 +371,7 @@ module pll_control (
       shift_down <= 1'b0;
     end else begin
 
-      // Register writes and channel requests
-      if (request) begin
-        if (!channel_valid(request_word)) bad_channel <= 1'b1;
-        else if (request_index != active) begin
-          active <= request_index;
-          hop_pending <= 1'b1;
-        end
-      end
+      // Register writes, then channel requests, so that a new bad word wins over its clear
       if (reg_write) begin
         case (reg_addr)
           ADDR_CONTROL: begin
@@ -393,6 +386,13 @@ module pll_control (
           ADDR_MANUAL_TRIM: manual_trim <= reg_wdata[3:0];
           default: ;
         endcase
+      end
+      if (request) begin
+        if (!channel_valid(request_word)) bad_channel <= 1'b1;
+        else if (request_index != active) begin
+          active <= request_index;
+          hop_pending <= 1'b1;
+        end
       end
 
       step_count <= step_count + 1'b1;

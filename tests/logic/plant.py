@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[2]
 F_REF = 50e6
 PERIOD = 1.0 / F_REF
 
-# Corner data of the loop bench (pump current) and the startup bench (time to vreg_ok)
+# Pump current from the loop bench. Time to vreg_ok from the startup bench at slow (3.64 us) and at the fast
+# crossing (2.03 us), with tt taken between them. The amp_ok thresholds are assumed codes.
 CORNERS = {
     "tt": {"vdd": 1.80, "icp": 100.2e-6, "vreg_ok_cycles": 140, "amp_threshold": 6},
     "slow": {"vdd": 1.71, "icp": 84.0e-6, "vreg_ok_cycles": 182, "amp_threshold": 8},

@@ -303,6 +303,9 @@ async def every_hop(dut, corner):
         rise = await bench.until(lambda e: e["preset"], 40)
         lock = await bench.until(lambda e: e["lock"], 600)
         release = bench.first(lambda e: not e["preset"], rise) if rise is not None else None
+        unlocked = bench.first(lambda e: not e["lock"], change + 1)
+        bench.check(unlocked is not None and unlocked - change == timing["request"],
+                    f"{hop}: lock falls at {None if unlocked is None else unlocked - change}, sequence {timing['request']}")
         bench.check(rise is not None and rise - change == timing["preset_rise"],
                     f"{hop}: preset rises at {None if rise is None else rise - change}, sequence {timing['preset_rise']}")
         bench.check(release is not None and release - change == timing["release"],

@@ -1,0 +1,16 @@
+// Step lengths without LOCK_TIMEOUT_CYCLES
+localparam int FAST_START_CYCLES = 25;
+localparam int VREG_TIMEOUT_CYCLES = 200;
+localparam int TRIM_STEP_CYCLES = 16;
+localparam int BAND_SETTLE_CYCLES = 8;
+localparam int BAND_COUNT_CYCLES = 32;
+localparam int PRESET_CYCLES = 5;
+localparam int LOCK_WINDOW_CYCLES = 16;
+localparam int LOCK_WINDOWS = 4;
+localparam int PHASE_OK_CYCLES = 32;
+localparam int SHIFT_HOLD_CYCLES = 64;
+localparam int SYNC_STAGES = 2;
+localparam int CHANNEL_STABLE_CYCLES = 2;
+localparam int FINE_RANGE_PER_64 = 7;
+localparam int TRIM_BAND = 8;
+localparam int TRIM_RESET = 15;

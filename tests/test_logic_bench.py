@@ -1,0 +1,105 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import plant as plant_model  # noqa: E402
+import run_bench  # noqa: E402
+
+PERIOD = plant_model.PERIOD
+OPEN = {"enable": 1, "preset": 1, "band": 4, "trim": 15, "swallow": 4}
+
+
+# RESULTS FILE
+
+def test_failures_from_results():
+    failed, passed = run_bench.failures(CASES / "logic_results.xml")
+    assert failed == ["every_hop/corner=tt", "manual"]
+    assert passed == ["cold_start/corner=tt"]
+
+
+def test_results_without_cases_fail():
+    with pytest.raises(ValueError, match="no test cases"):
+        run_bench.failures(CASES / "logic_results_empty.xml")
+
+
+def test_missing_or_garbled_results_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        run_bench.failures(tmp_path / "results.xml")
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text("<testsuites><testsuite>")
+    with pytest.raises(Exception):
+        run_bench.failures(garbled)
+
+
+# PLANT
+
+def run_plant(plant, outputs, cycles):
+    edges, flags = [], None
+    for k in range(cycles):
+        flags, new = plant.step(k * PERIOD, outputs)
+        edges += new
+    return flags, edges
+
+
+def test_open_loop_divider_rate():
+    plant = plant_model.Plant("tt", seed=3)
+    plant.vreg_ok_cycles = 0
+    flags, edges = run_plant(plant, OPEN, 200)
+    f_lo = float(plant.curves[4](plant.vmid))
+    rate = (len(edges) - 1) / (edges[-1] - edges[0])
+    assert rate == pytest.approx(f_lo / 20, rel=2e-3)
+    assert flags["vreg_ok"] == 1 and flags["amp_ok"] == 1
+
+    plant = plant_model.Plant("tt", seed=3)
+    plant.vreg_ok_cycles = 0
+    _, edges = run_plant(plant, dict(OPEN, swallow=0), 200)
+    assert (len(edges) - 1) / (edges[-1] - edges[0]) == pytest.approx(f_lo / 16, rel=2e-3)
+
+
+def test_trim_moves_frequency_and_amplitude():
+    plant = plant_model.Plant("tt")
+    assert plant.frequency(4, 5, plant.vmid) / plant.frequency(4, 15, plant.vmid) == pytest.approx(1.087)
+    plant.vreg_ok_cycles = 0
+    flags, _ = run_plant(plant, dict(OPEN, trim=plant.amp_threshold - 1), 20)
+    assert flags["amp_ok"] == 0
+    flags, _ = run_plant(plant, dict(OPEN, trim=plant.amp_threshold), 20)
+    assert flags["amp_ok"] == 1
+    _, edges = run_plant(plant, dict(OPEN, trim=plant.amp_threshold + plant_model.DEAD_MARGIN - 1), 20)
+    assert edges == []
+
+
+def test_vreg_ok_waits_for_its_cycles():
+    plant = plant_model.Plant("slow")
+    states = [plant.step(k * PERIOD, OPEN)[0]["vreg_ok"] for k in range(plant.vreg_ok_cycles + 2)]
+    assert states.index(1) == plant.vreg_ok_cycles
+
+
+def test_closed_loop_locks_on_channel():
+    plant = plant_model.Plant("tt", seed=5)
+    plant.vreg_ok_cycles = 0
+    run_plant(plant, OPEN, 10)
+    closed = dict(OPEN, preset=0)
+    for k in range(10, 200):
+        flags, _ = plant.step(k * PERIOD, closed)
+    assert abs(plant.record["ppm"]) < 50
+    assert abs(plant.record["phase_deg"]) < 1
+    assert flags["phase_ok"] == 1 and flags["vctrl_low"] == 0 and flags["vctrl_high"] == 0
+
+
+def test_pinned_loop_stays_off():
+    plant = plant_model.Plant("tt", seed=5)
+    plant.vreg_ok_cycles = 0
+    plant.pin = 0.02
+    run_plant(plant, OPEN, 10)
+    closed = dict(OPEN, preset=0)
+    for k in range(10, 200):
+        flags, _ = plant.step(k * PERIOD, closed)
+    assert plant.record["f_lo"] == pytest.approx(0.98 * 20 * plant_model.F_REF, rel=1e-3)
+    assert flags["phase_ok"] == 0 and flags["vctrl_high"] == 1
+    assert math.isfinite(plant.record["vctrl"])

@@ -1,0 +1,134 @@
+from pathlib import Path
+
+import pytest
+
+from model import sequence
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PARAMS_FILE = ROOT / "rtl" / "pll_control_params.svh"
+
+
+@pytest.fixture
+def params():
+    return sequence.read_params(PARAMS_FILE)
+
+
+# READING THE STEP LENGTHS
+
+def test_reads_the_rtl_step_lengths(params):
+    assert params["FAST_START_CYCLES"] == 25
+    assert params["VREG_TIMEOUT_CYCLES"] == 200
+    assert params["BAND_COUNT_CYCLES"] == 32
+    assert params["LOCK_TIMEOUT_CYCLES"] == 300
+    assert set(sequence.REQUIRED) <= set(params)
+
+
+def test_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        sequence.read_params(CASES / "no_such_params.svh")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(ValueError, match=r"params_garbled.svh:4"):
+        sequence.read_params(CASES / "params_garbled.svh")
+
+
+def test_missing_name_fails():
+    with pytest.raises(ValueError, match="LOCK_TIMEOUT_CYCLES"):
+        sequence.read_params(CASES / "params_short.svh")
+
+
+def test_name_given_twice_fails(tmp_path):
+    text = PARAMS_FILE.read_text() + "localparam int PRESET_CYCLES = 6;\n"
+    path = tmp_path / "twice.svh"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="twice"):
+        sequence.read_params(path)
+
+
+# BAND SEARCH
+
+def test_counts_of_the_channels(params):
+    assert [sequence.target_count(n, params) for n in sequence.CHANNELS] == [32, 34, 36, 38, 40]
+    assert sequence.band_counts({0: 1000.0, 1: 800.0, 2: 812.6}, params) == {0: 40, 1: 32, 2: 33}
+
+
+def test_search_shares_its_counts(params):
+    counts = {band: 60 - 2 * band for band in range(16)}
+    result = sequence.search(counts, params)
+    assert result.bands == {16: 14, 17: 13, 18: 12, 19: 11, 20: 10}
+    assert result.visits == [7, 11, 13, 14, 15, 12, 9, 10]
+    assert result.failed == set()
+    assert result.cycles == 5 * 3 + 8 * 41 + 1
+
+
+@pytest.mark.parametrize("upper_count, lower_count, nearest", [(35, 30, 11), (33, 29, 10)])
+def test_search_keeps_the_nearer_band(params, upper_count, lower_count, nearest):
+    counts = {band: 60 - 2 * band for band in range(16)}
+    counts[10], counts[11] = upper_count, lower_count
+    for band in range(12, 16):
+        counts[band] = lower_count - band
+    assert sequence.search(counts, params, channels=(16,)).bands[16] == nearest
+
+
+@pytest.mark.parametrize("top, failed", [(38, False), (36, False), (35, True), (30, True)])
+def test_end_band_short_of_the_target(params, top, failed):
+    counts = {band: top - band for band in range(16)}
+    result = sequence.search(counts, params, channels=(20,))
+    assert result.bands[20] == 0
+    assert (20 in result.failed) == failed
+
+
+def test_bottom_end_band(params):
+    counts = {band: 80 - band for band in range(16)}
+    assert sequence.search(counts, params, channels=(16,)).bands[16] == 15
+    assert 16 in sequence.search(counts, params, channels=(16,)).failed
+    counts = {band: 50 - band for band in range(16)}
+    assert sequence.search(counts, params, channels=(16,)).failed == set()
+
+
+# CYCLES
+
+def test_cold_start_cycles(params):
+    counts = {band: 60 - 2 * band for band in range(16)}
+    result = sequence.cold_start(counts, params, vreg_ok_cycle=140, channel=18)
+    assert result["fast_start_end"] == 25
+    assert result["trim_start"] == 143
+    assert result["search_start"] == 143 + 64 + 1
+    assert result["release"] == 143 + 64 + 1 + 344 + 1 + 5 - 1
+    assert result["bands"][18] == 12
+
+
+def test_cold_start_with_vreg_up_early(params):
+    counts = {band: 60 - 2 * band for band in range(16)}
+    assert sequence.cold_start(counts, params, vreg_ok_cycle=0)["trim_start"] == 26
+
+
+def test_vreg_timeout(params):
+    assert sequence.vreg_timeout(params) == 225
+    assert sequence.vreg_cycle(params, 222) == 225
+    assert sequence.vreg_cycle(params, 223) is None
+    with pytest.raises(ValueError):
+        sequence.cold_start({band: 40 for band in range(16)}, params, vreg_ok_cycle=500)
+
+
+def test_unreachable_start_channel_has_no_release(params):
+    counts = {band: 30 - band for band in range(16)}
+    assert sequence.cold_start(counts, params, vreg_ok_cycle=140, channel=20)["release"] is None
+
+
+def test_hop_and_relock(params):
+    assert sequence.hop(params) == {"request": 5, "preset_rise": 7, "release": 12}
+    counts = {band: 60 - 2 * band for band in range(16)}
+    result = sequence.relock(counts, params, 18)
+    assert result["band"] == 12
+    assert result["release"] == 64 + 1 + (3 + 4 * 41 + 1) + 1 + 5 - 1
+    assert sequence.manual_start(params, 140) == 143 + 1 + 5
+
+
+def test_trim_code():
+    assert sequence.trim_code(6) == 6
+    assert sequence.trim_code(0) == 1
+    assert sequence.trim_code(16) is None
+    assert sequence.time_us(50) == pytest.approx(1.0)
