@@ -143,7 +143,7 @@ def _phase_deg(gain):
     return np.where(phase > 0, phase - 360.0, phase)
 
 
-def _first_crossing(function, low, high, points=4000):
+def _first_crossing(function, low, high, points=1500):
     grid = np.geomspace(low, high, points)
     values = function(grid)
     below = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))
@@ -285,15 +285,15 @@ def band_tuning(table, band):
     return lambda v: curve(np.clip(np.asarray(v, dtype=float), vctrl[0], vctrl[-1]))
 
 
-def band_residual(table, n, vmid, fref=50e6, count_cycles=32):
+def band_residual(table, n, vmid, fref=50e6, count_cycles=32, modulus=16):
     """Band that the search keeps for channel n, and the worst residual that the table allows.
 
     The worst residual is half the local step between the bands around the target at vmid plus one count of
-    the band measurement. Where the target lies beyond every band, the nearest band's own miss replaces the
-    half step.
+    the band measurement, which counts divider edges at division ratio modulus over count_cycles reference
+    cycles. Where the target lies beyond every band, the nearest band's own miss replaces the half step.
     """
-    if n <= 0 or count_cycles <= 0:
-        raise ValueError("n and count_cycles must be positive")
+    if n <= 0 or count_cycles <= 0 or modulus <= 0:
+        raise ValueError("n, count_cycles and modulus must be positive")
     target = n * fref
     at_vmid = {band: float(band_tuning(table, band)(vmid)) for band in table}
     nearest = min(at_vmid, key=lambda band: abs(at_vmid[band] - target))
@@ -301,7 +301,7 @@ def band_residual(table, n, vmid, fref=50e6, count_cycles=32):
 
     below = [f for f in at_vmid.values() if f <= target]
     above = [f for f in at_vmid.values() if f > target]
-    resolution = 1.0 / count_cycles
+    resolution = modulus / (n * count_cycles)
     if below and above:
         step = (min(above) - max(below)) / target
         worst = step / 2 + resolution
@@ -324,14 +324,19 @@ class TimeLoop:
     by a root search on that integral.
     """
 
-    def __init__(self, p, tuning, vctrl=None, phase_deg=0.0):
+    def __init__(self, p, tuning, vctrl=None, phase_deg=0.0, v_c1=None):
         self.p = p
         self.n = p.n
         self.period = 1.0 / p.fref
         self.tuning = tuning
         if vctrl is None:
             vctrl = lock_voltage(tuning, p.n * p.fref)
-        self.v_c1 = self.vctrl = self.v_tune = float(vctrl)
+        self.vctrl = self.v_tune = float(vctrl)
+        self.v_c1 = self.vctrl if v_c1 is None else float(v_c1)
+        if p.c2 == 0 and self.v_c1 != self.vctrl:
+            raise ValueError("without C2 the C1 node and vctrl are one node at rest")
+        if p.delay >= 0.5 * self.period:
+            raise ValueError("a loop delay of half a reference period or more moves divider edges out of their step")
         self.held = None
         self.up = self.dn = False
         self.reset_end = None
@@ -339,14 +344,16 @@ class TimeLoop:
         self.recent = []     # latest divider edges at the detector
         self.lo_cycles = 0.0
 
-        # First reference edge at t = 0, its divider edge phase_deg later
+        # First reference edge at t = 0, and its divider edge phase_deg later as it would come with the pump off
         self.time = -0.5 * self.period
         self.next_ref = 0.0
         if not -180.0 < phase_deg < 180.0:
             raise ValueError(f"phase_deg must lie within +-180 degrees ({phase_deg})")
-        frequency = self._frequency(np.array([self.v_tune]))[0]
-        crossing = phase_deg / 360.0 * self.period - p.delay
-        self.div_phase = -(crossing - self.time) * frequency / self.n
+        crossing = phase_deg / 360.0 * self.period - p.delay - self.time
+        if crossing > 0:
+            self.div_phase = -self._cycles(crossing, self._coefficients(0.0)) / self.n
+        else:
+            self.div_phase = -crossing * self.frequency / self.n
 
     # CONTROLS
 
@@ -565,11 +572,12 @@ def settle_time(times, phase_deg, ppm, centre_deg=0.0, phase_band=5.0, ppm_band=
     return float(times[outside[-1] + 1])
 
 
-def step_response(p, cycles, phase_step_deg, freq_offset_ppm=0.0, tuning=None, vctrl=None):
+def step_response(p, cycles, phase_step_deg, freq_offset_ppm=0.0, tuning=None, vctrl=None, v_c1=None):
     """Phase error (degrees) per reference cycle after a phase step, starting from the given LO offset.
 
-    The filter starts at rest at the voltage that gives the offset, and cycle 0 is the first reference edge
-    after the step. Without a tuning curve the loop uses a straight line of slope kvco.
+    The filter starts at rest at the voltage that gives the offset, unless vctrl (and v_c1) are given, and
+    cycle 0 is the first reference edge after the step. Without a tuning curve the loop uses a straight line
+    of slope kvco.
     """
     if cycles < 1:
         raise ValueError("cycles must be positive")
@@ -577,14 +585,18 @@ def step_response(p, cycles, phase_step_deg, freq_offset_ppm=0.0, tuning=None, v
         tuning = linear_tuning(p, 0.9)
     if vctrl is None:
         vctrl = lock_voltage(tuning, p.n * p.fref * (1.0 + freq_offset_ppm * 1e-6))
-    loop = TimeLoop(p, tuning, vctrl=vctrl, phase_deg=phase_step_deg)
+    loop = TimeLoop(p, tuning, vctrl=vctrl, phase_deg=phase_step_deg, v_c1=v_c1)
     return run(loop, cycles)["phase_deg"]
 
 
-def agreement_pct(model, measured, step_deg):
-    """Largest difference between two step responses as a percentage of the step."""
+def agreement_pct(model, measured, step_deg, offset_deg=0.0):
+    """Largest difference between two step responses as a percentage of the step.
+
+    offset_deg is the locked phase of the measured loop before the step, which is taken off the measured
+    response.
+    """
     model = np.asarray(model, dtype=float)
-    measured = np.asarray(measured, dtype=float)
+    measured = np.asarray(measured, dtype=float) - offset_deg
     if model.ndim != 1 or model.shape != measured.shape or len(model) == 0:
         raise ValueError(f"responses must be equal, non-empty 1-D arrays ({model.shape}, {measured.shape})")
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
@@ -600,13 +612,21 @@ def hop_time(p, residual, vmid, tuning=None, preset_cycles=5, phase_deg=0.0, cyc
     """Time (s) from the channel change to 50 ppm and 5 degrees.
 
     The loop is preset to vmid for preset_cycles with the LO off the channel by residual (a fraction) at
-    vmid, then released. A measured tuning curve is scaled so that it gives that residual at vmid. The run
-    must stay settled for its last hold cycles, otherwise the hop counts as never settling (inf).
+    vmid, then released. A measured tuning curve is scaled so that it gives that residual at vmid, or taken
+    as it is when residual is None (a band stored at another temperature). The run must stay settled for its
+    last hold cycles, otherwise the hop counts as never settling (inf).
     """
+    if not 0 < hold < cycles:
+        raise ValueError(f"hold ({hold}) must lie between 0 and cycles ({cycles})")
     target = p.n * p.fref
-    base = linear_tuning(p, vmid) if tuning is None else tuning
-    scale = target * (1.0 + residual) / float(np.asarray(base(np.array([vmid]))).ravel()[0])
-    scaled = lambda v: scale * np.asarray(base(v), dtype=float)
+    if residual is None:
+        if tuning is None:
+            raise ValueError("a hop without a residual needs the band's own tuning curve")
+        scaled = tuning
+    else:
+        base = linear_tuning(p, vmid) if tuning is None else tuning
+        scale = target * (1.0 + residual) / float(np.asarray(base(np.array([vmid]))).ravel()[0])
+        scaled = lambda v: scale * np.asarray(base(v), dtype=float)
 
     loop = TimeLoop(p, scaled, vctrl=vmid, phase_deg=phase_deg)
     start = loop.time
@@ -624,6 +644,7 @@ def hop_time(p, residual, vmid, tuning=None, preset_cycles=5, phase_deg=0.0, cyc
 
 
 def worst_hop_time(p, residual, vmid, tuning=None, phases=tuple(range(-150, 180, 30)), **options):
-    """Longest hop over both signs of the residual and the given starting phases."""
-    return max(hop_time(p, sign * abs(residual), vmid, tuning=tuning, phase_deg=phase, **options)
-               for sign in (1.0, -1.0) for phase in phases)
+    """Longest hop over both signs of the residual (or the curve as it is) and the given starting phases."""
+    residuals = [None] if residual is None else [abs(residual), -abs(residual)]
+    return max(hop_time(p, r, vmid, tuning=tuning, phase_deg=phase, **options)
+               for r in residuals for phase in phases)

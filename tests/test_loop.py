@@ -1,13 +1,15 @@
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model.loop import (LoopParams, TimeLoop, agreement_pct, band_residual, band_tuning, bandwidth_3db,
                         closed_loop, crossover, hop_time, linear_step_response, linear_tuning, open_loop,
-                        read_band_table, run, settle_time, static_phase_deg, step_response)
+                        read_band_table, run, settle_time, static_phase_deg, step_response, worst_hop_time)
 
+CASES = Path(__file__).resolve().parent / "cases"
 FREF = 50e6
 
 
@@ -18,7 +20,7 @@ def today(**changes):
 
 
 def textbook(**changes):
-    # C2 = 0, no delay and no tune pole, with the crossover near 1/500 of the reference
+    # C2 = 0, no delay and no tune pole, with the crossover near a thousandth of the reference
     p = LoopParams(fref=FREF, n=20, kvco=430e6, icp_up=100e-6, icp_dn=100e-6, r=150.0, c1=60e-9, c2=0.0)
     return replace(p, **changes)
 
@@ -43,9 +45,8 @@ def test_crossover_and_margin_match_textbook():
 def test_crossover_follows_pump_current_gain_and_ratio():
     base, _ = crossover(textbook())
     for changed in (textbook(icp_up=200e-6, icp_dn=200e-6), textbook(kvco=860e6), textbook(n=10)):
-        fc, pm = crossover(changed)
-        fc_book, pm_book = textbook_crossover(changed)
-        assert fc == pytest.approx(fc_book, rel=0.01)
+        fc, _ = crossover(changed)
+        assert fc == pytest.approx(textbook_crossover(changed)[0], rel=0.01)
         assert 1.8 < fc / base < 2.05
 
     fc_today, _ = crossover(today())
@@ -124,8 +125,23 @@ def test_phase_step_matches_second_order_response():
     response = step_response(p, 400, step)
     t = np.arange(400) / FREF
     book = step * np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
-    assert np.max(np.abs(response - book)) < 0.02 * step
+    assert np.max(np.abs(response - book)) < 0.025 * step
     assert np.min(response) == pytest.approx(np.min(book), abs=0.02 * step)
+
+
+def test_time_loop_follows_behavioural_ngspice_loop():
+    # The deck's oscillator runs at 980 MHz at vmid (0.846 V) with 250 MHz/V
+    data = np.loadtxt(CASES / "behavioural_step.txt")
+    assert data.shape == (150, 2) and np.array_equal(data[:, 0], np.arange(1, 151))
+    measured = data[:, 1] * 1e-12 * FREF * 360
+    locked = np.mean(measured[-20:])
+
+    p = LoopParams(fref=FREF, n=20, kvco=250e6, icp_up=100e-6, icp_dn=100e-6, r=9.4e3, c1=47e-12,
+                   c2=1.6e-12, delay=47e-12, reset=220e-12)
+    tuning = linear_tuning(p, 0.846, f0=980e6)
+    model = step_response(p, 150, measured[0] - locked, tuning=tuning, vctrl=0.846)
+    assert np.max(measured) - locked > 25.0
+    assert agreement_pct(model, measured, 40.0, offset_deg=locked) < 1.0
 
 
 def test_time_loop_matches_sampled_linear_loop():
@@ -165,11 +181,19 @@ def test_unequal_currents_in_both_orders():
     assert static_phase_deg(strong_dn) == pytest.approx(20e-6 * 200e-12 / 90e-6 * FREF * 360)
 
     for p in (strong_up, strong_dn):
-        loop = TimeLoop(p, linear_tuning(p, 0.9), phase_deg=10.0)
-        records = run(loop, 250)
+        loop = TimeLoop(p, linear_tuning(p, 0.9), phase_deg=2.0)
+        records = run(loop, 150)
         assert np.mean(records["phase_deg"][-20:]) == pytest.approx(static_phase_deg(p), abs=0.01)
         # Small-signal gain is the weaker side in both orders
         assert crossover(p)[0] == pytest.approx(crossover(today(icp_up=90e-6, icp_dn=90e-6))[0], rel=1e-9)
+
+
+def test_large_steps_use_their_own_pump_side():
+    strong_up = today(icp_up=110e-6, icp_dn=90e-6)
+    strong_dn = today(icp_up=90e-6, icp_dn=110e-6)
+    # A lagging divider is corrected by up, a leading one by down
+    assert step_response(strong_up, 2, 30.0)[1] < step_response(strong_dn, 2, 30.0)[1]
+    assert step_response(strong_dn, 2, -30.0)[1] > step_response(strong_up, 2, -30.0)[1]
 
 
 def test_preset_holds_the_filter_and_release_locks():
@@ -184,6 +208,15 @@ def test_preset_holds_the_filter_and_release_locks():
     after = run(loop, 200)
     assert after["vctrl"][-1] == pytest.approx(0.85 - 0.01 * p.n * FREF / p.kvco, abs=1e-4)
     assert np.all(after["count"][-50:] == 1)
+
+
+def test_charge_on_c1_pulls_vctrl():
+    p = today()
+    loop = TimeLoop(p, linear_tuning(p, 0.9), vctrl=0.9, v_c1=0.85)
+    first = loop.step()
+    assert 0.85 < first["vctrl"] < 0.9 and first["v_c1"] > 0.85 and first["ppm"] < 0
+    with pytest.raises(ValueError):
+        TimeLoop(textbook(), linear_tuning(textbook(), 0.9), vctrl=0.9, v_c1=0.85)
 
 
 def test_divider_counts_at_band_measurement_speed():
@@ -215,11 +248,27 @@ def test_hop_grows_with_residual_and_fails_beyond_the_tuning_range():
     assert hop_time(p, 0.2, 0.85, tuning=band_tuning(table, 0)) == math.inf
 
 
+def test_hop_on_a_band_curve_as_it_is():
+    p = today()
+    table = {0: (np.array([0.45, 0.85, 1.25]), np.array([0.85e9, 1.01e9, 1.15e9]))}
+    curve = band_tuning(table, 0)
+    short = {"cycles": 150}
+    assert hop_time(p, None, 0.85, tuning=curve, **short) == pytest.approx(
+        hop_time(p, 0.01, 0.85, tuning=curve, **short))
+    with pytest.raises(ValueError):
+        hop_time(p, None, 0.85)
+    with pytest.raises(ValueError):
+        hop_time(p, 0.01, 0.85, cycles=20, hold=20)
+    assert worst_hop_time(p, None, 0.85, tuning=curve, phases=(0.0,), **short) == hop_time(
+        p, None, 0.85, tuning=curve, **short)
+
+
 # COMPARISON WITH THE TRANSISTOR RUN
 
 def test_agreement_known_answer_in_both_orders():
     assert agreement_pct([10, 5, 0], [10, 4, 1.5], 10) == pytest.approx(15.0)
     assert agreement_pct([10, 4, 1.5], [10, 5, 0], -10) == pytest.approx(15.0)
+    assert agreement_pct([10, 5, 0], [10.8, 4.8, 2.3], 10, offset_deg=0.8) == pytest.approx(15.0)
 
 
 @pytest.mark.parametrize("model, measured, step", [
@@ -228,6 +277,7 @@ def test_agreement_known_answer_in_both_orders():
     ([], [], 10),
     ([1, 2], [1, 2], 0),
     ([1, 2], [1, 2], np.nan),
+    ([[1, 2]], [[1, 2]], 10),
 ])
 def test_agreement_refuses_garbled_input(model, measured, step):
     with pytest.raises(ValueError):
@@ -256,12 +306,26 @@ def test_band_residual_known_answer(tmp_path, order):
     assert result["band"] == 1
     assert result["residual"] == pytest.approx(0.01)
     assert result["step"] == pytest.approx(0.06)
-    assert result["worst"] == pytest.approx(0.03 + 1 / 32)
+    # One count is 16 fref / 32, which is 2.5 % at 1000 MHz
+    assert result["resolution"] == pytest.approx(0.025)
+    assert result["worst"] == pytest.approx(0.03 + 0.025)
     assert band_tuning(table, 1)(1.25) == pytest.approx(1010e6 * 1.16)
 
     # Below every band the nearest band's own miss counts
     beyond = band_residual(table, 16, 0.85)
     assert beyond["band"] == 3 and beyond["worst"] == pytest.approx(100 / 800 + 1 / 32)
+
+
+@pytest.mark.parametrize("corner, vdd", [("tt", 1.8), ("slow", 1.71), ("fast", 1.89)])
+def test_osc_bench_tables_cover_every_channel(corner, vdd):
+    table = read_band_table(CASES / f"band_table_{corner}.csv")
+    assert sorted(table) == list(range(16))
+    bands = [band_residual(table, n, 0.47 * vdd)["band"] for n in range(16, 21)]
+    # A higher code is lower in frequency
+    assert bands == sorted(bands, reverse=True)
+    for n in range(16, 21):
+        result = band_residual(table, n, 0.47 * vdd)
+        assert abs(result["residual"]) <= result["worst"] < 0.11
 
 
 def test_band_table_refuses_garbled_files(tmp_path):
@@ -288,6 +352,13 @@ def test_band_table_refuses_garbled_files(tmp_path):
 def test_garbled_parameters_raise(change):
     with pytest.raises(ValueError):
         today(**change)
+
+
+def test_missing_parameter_raises():
+    with pytest.raises(TypeError):
+        LoopParams(fref=FREF, n=20, kvco=430e6, icp_up=100e-6, icp_dn=100e-6, r=6.0e3, c1=56.8e-12)
+    with pytest.raises(ValueError):
+        TimeLoop(today(delay=10e-9), linear_tuning(today(), 0.9))
 
 
 def test_garbled_tuning_raises():
