@@ -195,6 +195,14 @@ def relock(counts, params, channel):
             "visits": outcome.visits}
 
 
+def research(counts, params, channel):
+    """Cycles of a new search of one channel after no lock, counted from its release: trim_start
+    (the lock timeout) and the next release, with the band that the search keeps."""
+    trim_start = params["LOCK_TIMEOUT_CYCLES"]
+    outcome = relock(counts, params, channel)
+    return {"trim_start": trim_start, "release": trim_start + outcome["release"], "band": outcome["band"]}
+
+
 def manual_start(params, vreg_ok_cycle):
     """Release of a start in manual mode, counted from the edge at which enable rises."""
     return vreg_cycle(params, vreg_ok_cycle) + HOP_CYCLES + params["PRESET_CYCLES"]

@@ -124,6 +124,8 @@ def test_hop_and_relock(params):
     result = sequence.relock(counts, params, 18)
     assert result["band"] == 12
     assert result["release"] == 64 + 1 + (3 + 4 * 41 + 1) + 1 + 5 - 1
+    assert sequence.research(counts, params, 18) == {"trim_start": 300, "release": 300 + result["release"],
+                                                     "band": 12}
     assert sequence.manual_start(params, 140) == 143 + 1 + 5
 
 

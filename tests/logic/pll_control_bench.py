@@ -42,6 +42,7 @@ class Bench:
         self.counts = {}
         self.visits = []
         self.visit_index = []
+        self.visit_counts = []
         self.edges = collections.deque()
         self.edge_ready = Event()
         self.enable_index = None
@@ -121,6 +122,7 @@ class Bench:
                 self.counts[band] = self._value("last_count")
                 self.visits.append(band)
                 self.visit_index.append(index)
+                self.visit_counts.append(self.counts[band])
             entry["shift"] = self._value("shift_up") - self._value("shift_down")
 
             flags, edges = self.plant.step(get_sim_time(unit="ps") * 1e-12, entry)
@@ -183,6 +185,12 @@ class Bench:
             if condition(self.trace[index]):
                 return index
         return None
+
+    def counts_between(self, start, stop):
+        """Bands counted after cycle start up to stop, in order, with their counts."""
+        taken = [(band, count) for index, band, count in zip(self.visit_index, self.visits, self.visit_counts)
+                 if start < index <= stop]
+        return [band for band, _ in taken], dict(taken)
 
     def relative(self, index):
         return None if index is None else index - self.enable_index
@@ -338,8 +346,7 @@ async def relock_checks(bench, label, start, channel):
     release = await bench.until(lambda e: not e["preset"], 700)
     if not bench.check(release is not None, f"{label}: no release after the new search"):
         return None
-    visits = [band for index, band in zip(bench.visit_index, bench.visits) if index > start]
-    counts = {band: bench.counts[band] for band in visits}
+    visits, counts = bench.counts_between(start, release)
     expected = sequence.relock(counts, PARAMS, channel)
     bench.check(visits == expected["visits"], f"{label}: new search counted {visits}, sequence {expected['visits']}")
     bench.check(release - start == expected["release"],
@@ -395,8 +402,14 @@ async def pinned(dut, pin, corner):
     bench.check(len(starts) >= 2, f"{label}: {len(starts)} new searches while pinned")
     for first, second in zip(starts, starts[1:]):
         release = bench.first(lambda e: not e["preset"], first)
+        following = bench.first(lambda e: not e["preset"], second)
         bench.check(release is not None and second - release == PARAMS["LOCK_TIMEOUT_CYCLES"],
                     f"{label}: search {None if release is None else second - release} cycles after release")
+        if release is not None and following is not None:
+            _, counts = bench.counts_between(second, following)
+            expected = sequence.research(counts, PARAMS, 18)
+            bench.check(following - release == expected["release"],
+                        f"{label}: release {following - release} cycles after the last, sequence {expected['release']}")
     bench.plant.pin = None
     lock = await bench.until(lambda e: e["lock"], 1000)
     bench.check(lock is not None, f"{label}: no lock once free")
