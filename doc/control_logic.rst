@@ -168,7 +168,9 @@ every_hop                         3        all 20 ordered hops: preset and relea
 cycle_slip                        3        lol within two windows, new trim and search of that channel only,
                                            cycles, lock again, lol sticky until cleared
 pinned (1 % and 2 %)              3        lol after lock, no lock while pinned, a new search 300 cycles
-                                           after each release, lock once free
+                                           after each release and its cycles, lock once free
+slow_settling                     3        pump at a quarter of its current: cold start and three hops lock
+                                           only once settled, phase within 5 degrees for 100 cycles after
 bad_channel                       tt       words 21, 0, 31 on the port and 15, 22 by register change nothing
 registers                         tt       reset values, read-back, read-only registers, recalibration
 manual                            tt       release cycle, no trim or search, codes, lock, leaving manual mode
@@ -187,7 +189,8 @@ cycles of running and a second reset, and also checks the reset values. ``benche
 prints ``failures`` (failed cases plus wrong reset values) and ``unknown_outputs``.
 
 The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
-Run by hand on a copy, it failed 14 of the 35 cases, because the windows of a locked loop then count 15 or 17.
+Applied to a copy and run through ``signoff sim signoff/tokla.toml logic``, it gave ``failures = 14``, because the
+windows of a locked loop then count 15 or 17.
 
 Synthesis with ``yosys -p "read_slang rtl/pll_control.sv; synth -top pll_control"`` gives about 3000 generic cells,
 393 flip-flops and no latch.

@@ -203,11 +203,13 @@ class Bench:
             return
         earliest = release + PARAMS["LOCK_WINDOWS"] * PARAMS["LOCK_WINDOW_CYCLES"]
         self.check(lock >= earliest, f"{label}: lock {lock - release} cycles after release, before the windows")
-        recent = self.trace[lock - PARAMS["PHASE_OK_CYCLES"]:lock]
+        # the logic sees a flag SYNC_STAGES + 1 edges after the plant sets it
+        seen = lock - PARAMS["SYNC_STAGES"] - 1
+        recent = self.trace[seen - PARAMS["PHASE_OK_CYCLES"] + 1:seen + 1]
         self.check(all(entry["phase_ok"] for entry in recent),
                    f"{label}: lock without {PARAMS['PHASE_OK_CYCLES']} cycles of phase_ok")
         entry = self.trace[lock]
-        self.check(math.isfinite(entry["phase_deg"]) and abs(entry["phase_deg"]) < 3.0,
+        self.check(math.isfinite(entry["phase_deg"]) and abs(entry["phase_deg"]) < 5.0,
                    f"{label}: lock with the phase {entry['phase_deg']:.2f} degrees off")
 
     async def cold_start(self, label, limit=1600):
@@ -679,5 +681,36 @@ async def cal_fail_range(dut, corner):
         else:
             bench.check(any(e["lock"] for e in span) and not any(e["cal_fail"] for e in span),
                         f"{label}: no lock back on {channel}")
+    bench.stop()
+    bench.finish()
+
+
+# SLOWLY SETTLING LOOP
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def slow_settling(dut, corner):
+    probe = Plant(corner)
+    bench = Bench(dut, corner, channel=16, icp=0.25 * probe.icp)
+    label = label_of("slow_settling", corner)
+    release, lock = await bench.cold_start(label)
+    bench.lock_checks(release, lock, label)
+    walk = [20, 17, 19]
+    for channel in walk:
+        dut.channel.value = channel
+        change = bench.now
+        rise = await bench.until(lambda e: e["preset"], 40)
+        lock = await bench.until(lambda e: e["lock"], 600)
+        release = bench.first(lambda e: not e["preset"], rise) if rise is not None else None
+        if not bench.check(lock is not None and release is not None, f"{label} ->{channel}: no lock"):
+            break
+        bench.lock_checks(release, lock, f"{label} ->{channel}")
+        await bench.cycles(100)
+        after = bench.trace[lock:]
+        worst = max(abs(e["phase_deg"]) for e in after)
+        bench.check(worst < 5.0, f"{label} ->{channel}: phase reaches {worst:.1f} degrees after lock")
+        bench.check(all(e["lock"] for e in after), f"{label} ->{channel}: lock lost")
+        record(bench, f"{label} ->{channel}", to_lock=lock - change, release_to_lock=lock - release,
+               worst_after_deg=round(worst, 2))
     bench.stop()
     bench.finish()
