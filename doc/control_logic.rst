@@ -189,8 +189,9 @@ cycles of running and a second reset, and also checks the reset values. ``benche
 prints ``failures`` (failed cases plus wrong reset values) and ``unknown_outputs``.
 
 The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
-Applied to a copy and run through ``signoff sim signoff/tokla.toml logic``, it gave ``failures = 14``, because the
+Applied to a copy and run through ``signoff sim signoff/tokla.toml logic``, it gave ``failures = 17`` of 38 cases, because the
 windows of a locked loop then count 15 or 17.
 
 Synthesis with ``yosys -p "read_slang rtl/pll_control.sv; synth -top pll_control"`` gives about 3000 generic cells,
-393 flip-flops and no latch.
+393 flip-flops and no latch (``make logic-synth`` fails on a latch). Icarus and Verilator find the included step
+lengths only with ``-I rtl``.
