@@ -189,8 +189,25 @@ cycles of running and a second reset, and also checks the reset values. ``benche
 prints ``failures`` (failed cases plus wrong reset values) and ``unknown_outputs``.
 
 The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
-Applied to a copy and run through ``signoff sim signoff/tokla.toml logic``, it gave ``failures = 17`` of 38 cases, because the
-windows of a locked loop then count 15 or 17.
+Applied to a copy and run through ``signoff sim signoff/tokla.toml logic``, it gave ``failures = 17`` of 38
+cases, because the windows of a locked loop then count 15 or 17.
+
+Results
+-------
+
+From ``signoff sim signoff/tokla.toml logic`` (RTL in Icarus, plant on the model loop and the osc bench's
+schematic tables). The whole bench took about 75 CPU seconds, and every one of its 38 cases passed with no
+unknown output. Lock flag times include the four windows and the phase_ok run, so they are later than the
+settling that the model reports.
+
+=============================================== ====== ====== ======
+Figure                                          tt     slow   fast
+=============================================== ====== ====== ======
+Bands counted in the cold start                 7      5      7
+Release after enable (cycles)                   516    476    478
+Lock flag after enable (cycles)                 584    560    547
+Worst of 20 hops, channel change to lock flag   86     89     76
+=============================================== ====== ====== ======
 
 Synthesis with ``yosys -p "read_slang rtl/pll_control.sv; synth -top pll_control"`` gives about 3000 generic cells,
 393 flip-flops and no latch (``make logic-synth`` fails on a latch). Icarus and Verilator find the included step
