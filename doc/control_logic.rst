@@ -52,9 +52,6 @@ The sequence starts by itself when rst_n rises. Enable and fast_start rise at ed
 #. The stored band of the channel in use is loaded, preset is held for ``PRESET_CYCLES`` (5) and released, and
    lock detection starts.
 
-With the tuning tables of the osc bench the release comes 476 to 516 cycles after enable and the lock flag 547 to
-584 cycles after enable (logic bench, model loop).
-
 Band search
 -----------
 
@@ -72,7 +69,7 @@ The band kept is whichever of the two bands around the target has the count near
 band on a tie). When the target lies beyond band 0 or band 15, that end band is kept. The channel is marked as
 failed only when the kept band's count is further from the target than ``FINE_RANGE_PER_64`` / 64 (7/64, 10.9 %)
 of the target, which is the part of the fine range that the search may use. An end band short of the target by
-less than that is kept and locks at the end of the fine range.
+less than that is kept, and the loop locks near an end of its fine range.
 
 Hops
 ----
@@ -119,9 +116,8 @@ Control bit manual takes band and trim from the MANUAL_BAND and MANUAL_TRIM regi
 search. Lock detection runs as usual, but lol and the lock timeout start no search. A manual bit set during the
 start-up is taken when vreg_ok is seen, and the release then comes ``PRESET_CYCLES`` + 1 cycles later, which is
 edge 32 after enable at the earliest. Set later, it is taken at once, or at the end of a calibration that is
-running. In manual mode a write of
-MANUAL_BAND or MANUAL_TRIM reaches the outputs at the next edge with no preset. Clearing manual starts a
-calibration of all five channels.
+running. In manual mode a write of MANUAL_BAND or MANUAL_TRIM reaches the outputs at the next edge with no
+preset. Clearing manual starts a calibration of all five channels.
 
 Note that writes are ignored while the internal reset is held, which lasts two edges after rst_n rises. A
 testbench that sets manual mode must write from the third edge on.
@@ -196,7 +192,7 @@ Results
 -------
 
 From ``signoff sim signoff/tokla.toml logic`` (RTL in Icarus, plant on the model loop and the osc bench's
-schematic tables). The whole bench took about 75 CPU seconds, and every one of its 38 cases passed with no
+schematic tables, vreg_ok after 140, 182 and 102 cycles). The whole bench took about 75 CPU seconds, and every one of its 38 cases passed with no
 unknown output. Lock flag times include the four windows and the phase_ok run, so they are later than the
 settling that the model reports.
 
