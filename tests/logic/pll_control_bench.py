@@ -1,0 +1,716 @@
+import collections
+import itertools
+import math
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Event, FallingEdge, Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model import sequence  # noqa: E402
+from plant import F_REF, TRIM_PULL, Plant  # noqa: E402
+
+PARAMS = sequence.read_params(ROOT / "rtl" / "pll_control_params.svh")
+CORNERS = ["tt", "slow", "fast"]
+OUTPUTS = ["enable", "fast_start", "preset", "band", "trim", "swallow", "lock", "lol", "cal_fail", "reg_rdata"]
+
+ADDR_CHANNEL, ADDR_CONTROL, ADDR_STATUS, ADDR_BAND, ADDR_TRIM = 0x0, 0x1, 0x2, 0x3, 0x4
+ADDR_MANUAL_BAND, ADDR_MANUAL_TRIM, ADDR_COUNT, ADDR_TABLE = 0x5, 0x6, 0x7, 0x8
+STATUS_BUSY, STATUS_SHIFT, STATUS_BAD = 0x10, 0x20, 0x08
+
+DIVIDER_HIGH_PS = 3000
+
+
+class Bench:
+    """The logic, its plant and the record of every reference cycle."""
+
+    def __init__(self, dut, corner="tt", channel=16, **plant_options):
+        self.dut = dut
+        self.plant = Plant(corner, **{k: v for k, v in plant_options.items() if k in ("scale", "seed")})
+        for name, value in plant_options.items():
+            if name not in ("scale", "seed"):
+                setattr(self.plant, name, value)
+        self.channel = channel
+        self.trace = []
+        self.misses = []
+        self.counts = {}
+        self.visits = []
+        self.visit_index = []
+        self.visit_counts = []
+        self.edges = collections.deque()
+        self.edge_ready = Event()
+        self.enable_index = None
+
+    # CHECKS
+
+    def check(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+            self.dut._log.error(message)
+        return bool(condition)
+
+    def finish(self):
+        assert not self.misses, "; ".join(self.misses[:8])
+
+    # START
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.clk_div.value = 0
+        for name in ("amp_ok", "phase_ok", "vctrl_low", "vctrl_high", "vreg_ok", "reg_write"):
+            getattr(dut, name).value = 0
+        dut.reg_addr.value = ADDR_STATUS
+        dut.reg_wdata.value = 0
+        dut.channel.value = self.channel
+        Clock(dut.clk_ref, 20, unit="ns").start()
+        for _ in range(3):
+            await FallingEdge(dut.clk_ref)
+        dut.rst_n.value = 1
+        self.plant_task = cocotb.start_soon(self._plant())
+        self.divider_task = cocotb.start_soon(self._divider())
+
+    def stop(self):
+        self.plant_task.cancel()
+        self.divider_task.cancel()
+
+    async def _divider(self):
+        dut = self.dut
+        while True:
+            if not self.edges:
+                self.edge_ready.clear()
+                await self.edge_ready.wait()
+                continue
+            when = round(self.edges.popleft() * 1e12)
+            now = get_sim_time(unit="ps")
+            await Timer(max(when - now, 1), unit="ps")
+            dut.clk_div.value = 1
+            await Timer(DIVIDER_HIGH_PS, unit="ps")
+            dut.clk_div.value = 0
+
+    def _value(self, name):
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            self.check(False, f"cycle {len(self.trace)}: {name} is {value}")
+            return 0
+        return int(value)
+
+    async def _plant(self):
+        dut = self.dut
+        previous_valid = 0
+        while True:
+            await FallingEdge(dut.clk_ref)
+            entry = {name: self._value(name) for name in OUTPUTS}
+            entry["state"] = int(dut.state.value) if dut.state.value.is_resolvable else -1
+            entry["active"] = self._value("active")
+            index = len(self.trace)
+            if self.enable_index is None and entry["enable"]:
+                self.enable_index = index
+
+            # band counts as the logic took them
+            valid = self._value("count_valid")
+            fresh = valid & ~previous_valid
+            previous_valid = valid
+            if fresh:
+                band = fresh.bit_length() - 1
+                self.counts[band] = self._value("last_count")
+                self.visits.append(band)
+                self.visit_index.append(index)
+                self.visit_counts.append(self.counts[band])
+            entry["shift"] = self._value("shift_up") - self._value("shift_down")
+
+            flags, edges = self.plant.step(get_sim_time(unit="ps") * 1e-12, entry)
+            for name, value in flags.items():
+                getattr(dut, name).value = value
+            if edges:
+                self.edges.extend(edges)
+                self.edge_ready.set()
+            entry.update(flags)
+            entry.update(self.plant.record)
+            self.trace.append(entry)
+
+            if entry["lock"]:
+                self.check(not entry["cal_fail"], f"cycle {index}: lock with cal_fail")
+                self.check(not entry["preset"], f"cycle {index}: lock with preset")
+
+    # STEPS
+
+    @property
+    def now(self):
+        return len(self.trace) - 1
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.clk_ref)
+
+    async def until(self, condition, limit):
+        """Index of the first new cycle that meets condition, or None after limit cycles."""
+        start = len(self.trace)
+        while len(self.trace) < start + limit:
+            await FallingEdge(self.dut.clk_ref)
+            await Timer(1, unit="ns")
+            if self.trace and len(self.trace) > start and condition(self.trace[-1]):
+                return len(self.trace) - 1
+        return None
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.reg_write.value = 1
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        await FallingEdge(dut.clk_ref)
+        dut.reg_write.value = 0
+        dut.reg_addr.value = ADDR_STATUS
+
+    async def read(self, address):
+        dut = self.dut
+        dut.reg_addr.value = address
+        await Timer(1, unit="ns")
+        value = dut.reg_rdata.value
+        dut.reg_addr.value = ADDR_STATUS
+        if not value.is_resolvable:
+            self.check(False, f"register {address:#x} reads {value}")
+            return 0
+        return int(value)
+
+    def first(self, condition, start=0, stop=None):
+        for index in range(start, len(self.trace) if stop is None else stop):
+            if condition(self.trace[index]):
+                return index
+        return None
+
+    def counts_between(self, start, stop):
+        """Bands counted after cycle start up to stop, in order, with their counts."""
+        taken = [(band, count) for index, band, count in zip(self.visit_index, self.visits, self.visit_counts)
+                 if start < index <= stop]
+        return [band for band, _ in taken], dict(taken)
+
+    def relative(self, index):
+        return None if index is None else index - self.enable_index
+
+    # COMMON CHECKS
+
+    def lock_checks(self, release, lock, label):
+        """Lock comes no earlier than its windows and phase run allow, and means lock."""
+        if not self.check(lock is not None, f"{label}: no lock"):
+            return
+        earliest = release + PARAMS["LOCK_WINDOWS"] * PARAMS["LOCK_WINDOW_CYCLES"]
+        self.check(lock >= earliest, f"{label}: lock {lock - release} cycles after release, before the windows")
+        # the logic sees a flag SYNC_STAGES + 1 edges after the plant sets it
+        seen = lock - PARAMS["SYNC_STAGES"] - 1
+        recent = self.trace[seen - PARAMS["PHASE_OK_CYCLES"] + 1:seen + 1]
+        self.check(all(entry["phase_ok"] for entry in recent),
+                   f"{label}: lock without {PARAMS['PHASE_OK_CYCLES']} cycles of phase_ok")
+        entry = self.trace[lock]
+        self.check(math.isfinite(entry["phase_deg"]) and abs(entry["phase_deg"]) < 5.0,
+                   f"{label}: lock with the phase {entry['phase_deg']:.2f} degrees off")
+
+    async def cold_start(self, label, limit=1600):
+        """Start from reset and check the sequence against model.sequence. Returns the release and
+        lock indices."""
+        await self.start()
+        lock = await self.until(lambda e: e["lock"], limit)
+        release = self.first(lambda e: self.enable_index is not None and not e["preset"], self.enable_index or 0)
+        expected = sequence.cold_start(self.counts, PARAMS, self.plant.vreg_ok_cycles, self.channel)
+        fast_end = self.first(lambda e: not e["fast_start"], self.enable_index)
+        trim_start = self.first(lambda e: e["trim"] == 8, self.enable_index)
+        self.check(self.relative(fast_end) == expected["fast_start_end"],
+                   f"{label}: fast_start ends at {self.relative(fast_end)}, sequence {expected['fast_start_end']}")
+        self.check(self.relative(trim_start) == expected["trim_start"],
+                   f"{label}: trim starts at {self.relative(trim_start)}, sequence {expected['trim_start']}")
+        self.check(self.relative(release) == expected["release"],
+                   f"{label}: release at {self.relative(release)}, sequence {expected['release']}")
+        self.check(self.visits == expected["visits"],
+                   f"{label}: bands counted {self.visits}, sequence {expected['visits']}")
+        for channel in sequence.CHANNELS:
+            entry = await self.read(ADDR_TABLE + channel - 16)
+            self.check(entry & 0x0F == expected["bands"][channel] and entry & 0x40,
+                       f"{label}: table entry of {channel} reads {entry:#04x}, sequence band "
+                       f"{expected['bands'][channel]}")
+            self.check(bool(entry & 0x80) == (channel in expected["failed"]),
+                       f"{label}: failed bit of {channel} reads {entry >> 7}")
+        self.cold = {"release": self.relative(release), "lock": self.relative(lock), "expected": expected}
+        return release, lock
+
+    def nearest_checks(self, label, trim):
+        """Each band kept is the nearest at vmid, within one count of the search."""
+        factor = (1.0 + TRIM_PULL * (15 - trim)) * self.plant.scale
+        at_vmid = {b: float(self.plant.curves[b](self.plant.vmid)) * factor for b in self.plant.curves}
+        resolution = F_REF * sequence.SEARCH_MODULUS / PARAMS["BAND_COUNT_CYCLES"]
+        for channel, band in self.cold["expected"]["bands"].items():
+            target = channel * F_REF
+            best = min(abs(f - target) for f in at_vmid.values())
+            self.check(abs(at_vmid[band] - target) <= best + resolution,
+                       f"{label}: band {band} for {channel} is {at_vmid[band] / 1e6:.0f} MHz, "
+                       f"nearest is {best / 1e6:.0f} MHz off")
+
+
+def label_of(name, corner):
+    return f"{name}[{corner}]"
+
+
+def record(bench, name, **figures):
+    line = " ".join(f"{key}={value}" for key, value in figures.items())
+    bench.dut._log.info(f"FIGURES {name} {line}")
+
+
+# COLD START
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def cold_start(dut, corner):
+    bench = Bench(dut, corner, channel=18)
+    label = label_of("cold_start", corner)
+    release, lock = await bench.cold_start(label)
+    bench.lock_checks(release, lock, label)
+    bench.check(bench.trace[-1]["trim"] == max(bench.plant.amp_threshold, 1),
+                f"{label}: trim {bench.trace[-1]['trim']}, lowest passing code {bench.plant.amp_threshold}")
+    bench.nearest_checks(label, bench.trace[-1]["trim"])
+    bench.check(not any(e["lol"] or e["cal_fail"] for e in bench.trace), f"{label}: lol or cal_fail")
+    bench.check(len(bench.visits) == len(set(bench.visits)), f"{label}: a band counted twice")
+    record(bench, label, release=bench.cold["release"], lock=bench.cold["lock"], bands=len(bench.visits))
+    bench.stop()
+    bench.finish()
+
+
+# HOPS
+
+def hop_order():
+    """Every ordered pair of channels once, as one walk from 16."""
+    remaining = {a: [b for b in sequence.CHANNELS if b != a] for a in sequence.CHANNELS}
+    walk, stack = [], [16]
+    while stack:
+        here = stack[-1]
+        if remaining[here]:
+            stack.append(remaining[here].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def every_hop(dut, corner):
+    bench = Bench(dut, corner, channel=16)
+    label = label_of("every_hop", corner)
+    release, lock = await bench.cold_start(label)
+    bands = bench.cold["expected"]["bands"]
+    timing = sequence.hop(PARAMS)
+    longest = 0
+    walk = hop_order()
+    for before, after in zip(walk, walk[1:]):
+        hop = f"{label} {before}->{after}"
+        await bench.until(lambda e: True, 8)
+        dut.channel.value = after
+        change = bench.now
+        rise = await bench.until(lambda e: e["preset"], 40)
+        lock = await bench.until(lambda e: e["lock"], 600)
+        release = bench.first(lambda e: not e["preset"], rise) if rise is not None else None
+        unlocked = bench.first(lambda e: not e["lock"], change + 1)
+        bench.check(unlocked is not None and unlocked - change == timing["request"],
+                    f"{hop}: lock falls at {None if unlocked is None else unlocked - change}, sequence {timing['request']}")
+        bench.check(rise is not None and rise - change == timing["preset_rise"],
+                    f"{hop}: preset rises at {None if rise is None else rise - change}, sequence {timing['preset_rise']}")
+        bench.check(release is not None and release - change == timing["release"],
+                    f"{hop}: release at {None if release is None else release - change}, sequence {timing['release']}")
+        if release is None:
+            break
+        entry = bench.trace[release]
+        bench.check(entry["band"] == bands[after] and entry["swallow"] == after - 16,
+                    f"{hop}: band {entry['band']} swallow {entry['swallow']}, table {bands[after]}")
+        bench.lock_checks(release, lock, hop)
+        bench.check(not any(e["lol"] or e["state"] == 2 for e in bench.trace[change:]), f"{hop}: lol or a new trim")
+        if lock is not None:
+            longest = max(longest, lock - change)
+    record(bench, label, hops=len(walk) - 1, longest_to_lock=longest)
+    bench.stop()
+    bench.finish()
+
+
+# CYCLE SLIP
+
+def trim_starts(bench, start=0):
+    """Cycles at which a trim search sets its first code."""
+    return [i for i in range(max(start, 1), len(bench.trace))
+            if bench.trace[i]["state"] == 2 and bench.trace[i - 1]["state"] != 2]
+
+
+async def relock_checks(bench, label, start, channel):
+    """A new search of one channel from the trim that starts at `start`, checked against the
+    sequence, then lock. Returns the lock index."""
+    release = await bench.until(lambda e: not e["preset"], 700)
+    if not bench.check(release is not None, f"{label}: no release after the new search"):
+        return None
+    visits, counts = bench.counts_between(start, release)
+    expected = sequence.relock(counts, PARAMS, channel)
+    bench.check(visits == expected["visits"], f"{label}: new search counted {visits}, sequence {expected['visits']}")
+    bench.check(release - start == expected["release"],
+                f"{label}: release {release - start} cycles after the trim, sequence {expected['release']}")
+    bench.check(bench.trace[release]["band"] == expected["band"],
+                f"{label}: band {bench.trace[release]['band']} after the new search, sequence {expected['band']}")
+    lock = await bench.until(lambda e: e["lock"], 600)
+    bench.lock_checks(release, lock, label)
+    return lock
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def cycle_slip(dut, corner):
+    bench = Bench(dut, corner, channel=18)
+    label = label_of("cycle_slip", corner)
+    await bench.cold_start(label)
+    before = [await bench.read(ADDR_TABLE + c) for c in range(5)]
+    await bench.cycles(40)
+    bench.plant.drop_edges = 1
+    slip = bench.now
+    lol = await bench.until(lambda e: e["lol"], 2 * PARAMS["LOCK_WINDOW_CYCLES"] + 8)
+    if bench.check(lol is not None, f"{label}: no lol after a slip"):
+        bench.check(not bench.trace[lol]["lock"], f"{label}: lock stays with lol")
+        bench.check(trim_starts(bench, slip) == [lol], f"{label}: the new trim does not start with lol")
+        await relock_checks(bench, label, lol, 18)
+        bench.check(bench.trace[-1]["lol"] == 1, f"{label}: lol is not sticky")
+        after = [await bench.read(ADDR_TABLE + c) for c in range(5)]
+        bench.check(after[:2] + after[3:] == before[:2] + before[3:], f"{label}: other entries changed")
+        await bench.write(ADDR_STATUS, 0x02)
+        await bench.cycles(2)
+        bench.check(bench.trace[-1]["lol"] == 0 and bench.trace[-1]["lock"] == 1, f"{label}: lol not cleared")
+    bench.stop()
+    bench.finish()
+
+
+# PINNED LOOP
+
+@cocotb.test()
+@cocotb.parametrize(pin=[0.01, 0.02], corner=CORNERS)
+async def pinned(dut, pin, corner):
+    bench = Bench(dut, corner, channel=18)
+    label = label_of(f"pinned_{round(pin * 100)}pct", corner)
+    await bench.cold_start(label)
+    await bench.cycles(40)
+    bench.plant.pin = pin
+    start = bench.now
+    lol = await bench.until(lambda e: e["lol"], 400)
+    bench.check(lol is not None, f"{label}: no lol with the loop {pin:.0%} off")
+    await bench.cycles(1100)
+    bench.check(not any(e["lock"] for e in bench.trace[lol or start:]), f"{label}: lock while pinned")
+    starts = trim_starts(bench, start)
+    bench.check(len(starts) >= 2, f"{label}: {len(starts)} new searches while pinned")
+    for first, second in zip(starts, starts[1:]):
+        release = bench.first(lambda e: not e["preset"], first)
+        following = bench.first(lambda e: not e["preset"], second)
+        bench.check(release is not None and second - release == PARAMS["LOCK_TIMEOUT_CYCLES"],
+                    f"{label}: search {None if release is None else second - release} cycles after release")
+        if release is not None and following is not None:
+            _, counts = bench.counts_between(second, following)
+            expected = sequence.research(counts, PARAMS, 18)
+            bench.check(following - release == expected["release"],
+                        f"{label}: release {following - release} cycles after the last, sequence {expected['release']}")
+    bench.plant.pin = None
+    lock = await bench.until(lambda e: e["lock"], 1000)
+    bench.check(lock is not None, f"{label}: no lock once free")
+    bench.stop()
+    bench.finish()
+
+
+# CHANNEL WORDS OUTSIDE 16 TO 20
+
+@cocotb.test()
+async def bad_channel(dut):
+    bench = Bench(dut, "tt", channel=18)
+    label = "bad_channel[tt]"
+    await bench.cold_start(label)
+    await bench.cycles(10)
+    for word, by_register in ((21, False), (0, False), (31, False), (15, True), (22, True)):
+        start = bench.now
+        if by_register:
+            await bench.write(ADDR_CHANNEL, word)
+        else:
+            dut.channel.value = word
+        await bench.cycles(20)
+        status = await bench.read(ADDR_STATUS)
+        bench.check(status & STATUS_BAD, f"{label}: word {word} not flagged")
+        bench.check(all(e["lock"] and not e["preset"] and e["active"] == 2 for e in bench.trace[start + 1:]),
+                    f"{label}: word {word} changed the loop")
+        bench.check(await bench.read(ADDR_CHANNEL) == 18, f"{label}: word {word} changed the channel")
+        await bench.write(ADDR_STATUS, STATUS_BAD)
+        await bench.cycles(1)
+        bench.check(not await bench.read(ADDR_STATUS) & STATUS_BAD, f"{label}: bad_channel not cleared")
+    dut.channel.value = 19
+    rise = await bench.until(lambda e: e["preset"], 40)
+    lock = await bench.until(lambda e: e["lock"], 600)
+    bench.check(rise is not None and lock is not None and bench.trace[-1]["active"] == 3,
+                f"{label}: no hop to a good word after bad ones")
+    bench.stop()
+    bench.finish()
+
+
+# REGISTERS
+
+@cocotb.test()
+async def registers(dut):
+    bench = Bench(dut, "tt", channel=17)
+    label = "registers[tt]"
+    await bench.start()
+    await bench.cycles(2)
+    reset_values = {ADDR_CHANNEL: 16, ADDR_CONTROL: 0, ADDR_STATUS: STATUS_BUSY, ADDR_BAND: 8, ADDR_TRIM: 15,
+                    ADDR_MANUAL_BAND: 8, ADDR_MANUAL_TRIM: 15, ADDR_COUNT: 0, 0xD: 0, 0xE: 0, 0xF: 0}
+    reset_values.update({ADDR_TABLE + c: 0x08 for c in range(5)})
+    for address, value in reset_values.items():
+        read = await bench.read(address)
+        bench.check(read == value, f"{label}: register {address:#x} reads {read:#04x} after reset, not {value:#04x}")
+    entry = bench.trace[-1]
+    bench.check((entry["band"], entry["trim"], entry["preset"], entry["lock"], entry["lol"]) == (8, 15, 1, 0, 0),
+                f"{label}: outputs after reset {entry}")
+
+    await bench.write(ADDR_MANUAL_BAND, 0xF3)
+    await bench.write(ADDR_MANUAL_TRIM, 0x5A)
+    await bench.write(ADDR_BAND, 0x01)
+    await bench.write(ADDR_COUNT, 0x55)
+    bench.check(await bench.read(ADDR_MANUAL_BAND) == 0x03, f"{label}: manual band read-back")
+    bench.check(await bench.read(ADDR_MANUAL_TRIM) == 0x0A, f"{label}: manual trim read-back")
+    bench.check(await bench.read(ADDR_COUNT) == 0, f"{label}: count register took a write")
+    bench.check(bench.trace[-1]["band"] == 8, f"{label}: band register took a write")
+    bench.check(await bench.read(ADDR_CHANNEL) == 17, f"{label}: channel port not taken")
+
+    lock = await bench.until(lambda e: e["lock"], 1600)
+    bench.check(lock is not None, f"{label}: no lock")
+    entry = bench.trace[-1]
+    bench.check(await bench.read(ADDR_STATUS) == 0x01, f"{label}: status in lock")
+    bench.check(await bench.read(ADDR_BAND) == entry["band"], f"{label}: band read-back")
+    bench.check(await bench.read(ADDR_TRIM) == entry["trim"], f"{label}: trim read-back")
+    bench.check(await bench.read(ADDR_COUNT) == bench.counts[bench.visits[-1]], f"{label}: last count read-back")
+    for c in range(5):
+        bench.check(await bench.read(ADDR_TABLE + c) & 0xC0 == 0x40, f"{label}: entry {16 + c} not valid")
+
+    await bench.write(ADDR_CHANNEL, 20)
+    bench.check(await bench.read(ADDR_CHANNEL) == 20, f"{label}: channel write read-back")
+    await bench.until(lambda e: e["lock"], 600)
+    await bench.write(ADDR_CONTROL, 0x02)
+    await bench.cycles(1)
+    bench.check(await bench.read(ADDR_CONTROL) == 0, f"{label}: recalibrate bit reads back")
+    bench.check(await bench.read(ADDR_STATUS) & STATUS_BUSY, f"{label}: recalibration not busy")
+    bench.check(bench.trace[-1]["enable"] and not bench.trace[-1]["lock"], f"{label}: recalibration outputs")
+    lock = await bench.until(lambda e: e["lock"], 1600)
+    bench.check(lock is not None and bench.trace[-1]["swallow"] == 4, f"{label}: no lock on 20 after recalibration")
+    bench.stop()
+    bench.finish()
+
+
+# MANUAL MODE
+
+@cocotb.test()
+async def manual(dut):
+    bench = Bench(dut, "tt", channel=20)
+    label = "manual[tt]"
+    await bench.start()
+    await bench.cycles(2)
+    await bench.write(ADDR_MANUAL_BAND, 4)
+    await bench.write(ADDR_MANUAL_TRIM, 12)
+    await bench.write(ADDR_CONTROL, 0x01)
+    release = await bench.until(lambda e: not e["preset"], 400)
+    expected = sequence.manual_start(PARAMS, bench.plant.vreg_ok_cycles)
+    bench.check(bench.relative(release) == expected,
+                f"{label}: release at {bench.relative(release)}, sequence {expected}")
+    bench.check(not bench.visits and not trim_starts(bench), f"{label}: trim or search in manual mode")
+    entry = bench.trace[release]
+    bench.check((entry["band"], entry["trim"], entry["swallow"]) == (4, 12, 4), f"{label}: codes at release {entry}")
+    lock = await bench.until(lambda e: e["lock"], 300)
+    bench.lock_checks(release, lock, label)
+
+    await bench.write(ADDR_MANUAL_BAND, 5)
+    await bench.cycles(2)
+    bench.check(bench.trace[-1]["band"] == 5 and not bench.trace[-1]["preset"], f"{label}: manual band not applied")
+    await bench.write(ADDR_CONTROL, 0x00)
+    start = bench.now
+    await bench.cycles(3)
+    bench.check(bool(trim_starts(bench, start)), f"{label}: no calibration on leaving manual mode")
+    lock = await bench.until(lambda e: e["lock"], 1600)
+    bench.check(lock is not None, f"{label}: no lock after leaving manual mode")
+    bench.stop()
+    bench.finish()
+
+
+# TRIM MADE COLD, USED HOT
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def trim_cold_hot(dut, corner):
+    bench = Bench(dut, corner, channel=18)
+    label = label_of("trim_cold_hot", corner)
+    await bench.cold_start(label)
+    await bench.cycles(20)
+    cold = bench.trace[-1]["trim"]
+    start = bench.now
+    bench.plant.amp_threshold += 2
+    for k in range(100):
+        bench.plant.drift = -0.0002 * k
+        await bench.cycles(2)
+    bench.check(bench.trace[-1]["trim"] == cold + 2, f"{label}: trim {bench.trace[-1]['trim']} hot, cold {cold}")
+    bench.check(all(e["lock"] for e in bench.trace[start:]), f"{label}: lock lost while the trim rose")
+    raised = [i for i in range(start + 1, len(bench.trace)) if bench.trace[i]["trim"] != bench.trace[i - 1]["trim"]]
+    bench.check(len(raised) == 2 and raised[1] - raised[0] == PARAMS["TRIM_STEP_CYCLES"],
+                f"{label}: trim raised at {[i - start for i in raised]}")
+    bench.plant.drop_edges = 1
+    lol = await bench.until(lambda e: e["lol"], 40)
+    if bench.check(lol is not None, f"{label}: no lol after a slip"):
+        await relock_checks(bench, label, lol, 18)
+        bench.check(bench.trace[-1]["trim"] == bench.plant.amp_threshold,
+                    f"{label}: repeated trim {bench.trace[-1]['trim']}, hot threshold {bench.plant.amp_threshold}")
+    bench.stop()
+    bench.finish()
+
+
+# TABLE SHIFT
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def table_shift(dut, corner):
+    bench = Bench(dut, corner, channel=18)
+    label = label_of("table_shift", corner)
+    await bench.cold_start(label)
+    await bench.cycles(20)
+    before = [await bench.read(ADDR_TABLE + c) & 0x0F for c in range(5)]
+    entry = bench.trace[-1]
+    towards_high = corner != "fast"
+    goal = bench.plant.high_level + 0.03 if towards_high else bench.plant.low_level - 0.03
+    at_goal = bench.plant.frequency(entry["band"], entry["trim"], goal)
+    drift = 18 * F_REF / at_goal - 1.0
+    start = bench.now
+    for k in range(1, 101):
+        bench.plant.drift = drift * k / 100
+        await bench.cycles(3)
+    marked = await bench.until(lambda e: e["shift"] != 0, 300)
+    flag = "vctrl_high" if towards_high else "vctrl_low"
+    if bench.check(marked is not None, f"{label}: no table shift marked"):
+        held = bench.trace[marked - PARAMS["SHIFT_HOLD_CYCLES"] - PARAMS["SYNC_STAGES"]:marked - PARAMS["SYNC_STAGES"]]
+        bench.check(all(e[flag] for e in held), f"{label}: shift marked before {flag} held")
+        bench.check(bench.trace[marked]["shift"] == (-1 if towards_high else 1), f"{label}: shift direction")
+        bench.check(await bench.read(ADDR_STATUS) & STATUS_SHIFT, f"{label}: status shows no shift")
+    bench.check(all(e["lock"] for e in bench.trace[start:]), f"{label}: lock lost while drifting")
+    dut.channel.value = 19
+    rise = await bench.until(lambda e: e["preset"], 40)
+    lock = await bench.until(lambda e: e["lock"], 600)
+    step = -1 if towards_high else 1
+    after = [await bench.read(ADDR_TABLE + c) & 0x0F for c in range(5)]
+    bench.check(after == [min(max(b + step, 0), 15) for b in before], f"{label}: table {before} became {after}")
+    bench.check(rise is not None and bench.trace[rise + 1]["band"] == after[3], f"{label}: hop band")
+    bench.check(lock is not None, f"{label}: no lock after the shifted hop")
+    bench.stop()
+    bench.finish()
+
+
+# END BANDS
+
+@cocotb.test()
+@cocotb.parametrize(end=["top", "bottom"], corner=CORNERS)
+async def end_band(dut, end, corner):
+    probe = Plant(corner)
+    trim = max(probe.amp_threshold, 1)
+    factor = 1.0 + TRIM_PULL * (15 - trim)
+    band, channel, miss = (0, 20, -0.05) if end == "top" else (15, 16, 0.05)
+    scale = channel * F_REF * (1.0 + miss) / (float(probe.curves[band](probe.vmid)) * factor)
+    bench = Bench(dut, corner, channel=channel, scale=scale)
+    label = label_of(f"end_band_{end}", corner)
+    release, lock = await bench.cold_start(label)
+    bench.check(bench.cold["expected"]["bands"][channel] == band, f"{label}: band {bench.cold['expected']['bands']}")
+    bench.check(not any(e["cal_fail"] for e in bench.trace), f"{label}: cal_fail for an end band within range")
+    bench.lock_checks(release, lock, label)
+    bench.stop()
+    bench.finish()
+
+
+# CALIBRATION THAT CANNOT SUCCEED
+
+@cocotb.test()
+async def cal_fail_trim(dut):
+    bench = Bench(dut, "tt", channel=18, amp_threshold=16)
+    label = "cal_fail_trim[tt]"
+    await bench.start()
+    failed = await bench.until(lambda e: e["cal_fail"], 600)
+    await bench.cycles(1000)
+    expected = sequence.vreg_cycle(PARAMS, bench.plant.vreg_ok_cycles) + sequence.trim_cycles(PARAMS)
+    bench.check(bench.relative(failed) == expected, f"{label}: cal_fail at {bench.relative(failed)}, sequence {expected}")
+    bench.check(not any(e["lock"] for e in bench.trace), f"{label}: lock")
+    bench.check(all(e["cal_fail"] and e["preset"] for e in bench.trace[failed or 0:]), f"{label}: cal_fail not held")
+    bench.check(not bench.visits, f"{label}: band search after a failed trim")
+    bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+async def cal_fail_vreg(dut):
+    bench = Bench(dut, "tt", channel=18, vreg_never=True)
+    label = "cal_fail_vreg[tt]"
+    await bench.start()
+    failed = await bench.until(lambda e: e["cal_fail"], 600)
+    await bench.cycles(800)
+    expected = sequence.vreg_timeout(PARAMS)
+    bench.check(bench.relative(failed) == expected, f"{label}: cal_fail at {bench.relative(failed)}, sequence {expected}")
+    bench.check(not any(e["lock"] for e in bench.trace), f"{label}: lock")
+    bench.check(all(e["cal_fail"] for e in bench.trace[failed or 0:]), f"{label}: cal_fail not held")
+    bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def cal_fail_range(dut, corner):
+    probe = Plant(corner)
+    factor = 1.0 + TRIM_PULL * (15 - max(probe.amp_threshold, 1))
+    scale = 800e6 / (float(probe.curves[0](probe.vmid)) * factor)
+    bench = Bench(dut, corner, channel=16, scale=scale)
+    label = label_of("cal_fail_range", corner)
+    release, lock = await bench.cold_start(label)
+    failed = bench.cold["expected"]["failed"]
+    bench.check(20 in failed and 16 not in failed, f"{label}: failed channels {sorted(failed)}")
+    bench.lock_checks(release, lock, label)
+    for channel in (20, 16):
+        dut.channel.value = channel
+        start = bench.now
+        await bench.cycles(500)
+        span = bench.trace[start + 10:]
+        if channel in failed:
+            bench.check(all(e["cal_fail"] and not e["lock"] for e in span), f"{label}: {channel} not held in cal_fail")
+        else:
+            bench.check(any(e["lock"] for e in span) and not any(e["cal_fail"] for e in span),
+                        f"{label}: no lock back on {channel}")
+    bench.stop()
+    bench.finish()
+
+
+# SLOWLY SETTLING LOOP
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def slow_settling(dut, corner):
+    probe = Plant(corner)
+    bench = Bench(dut, corner, channel=16, icp=0.25 * probe.icp)
+    label = label_of("slow_settling", corner)
+    release, lock = await bench.cold_start(label)
+    bench.lock_checks(release, lock, label)
+    walk = [20, 17, 19]
+    for channel in walk:
+        dut.channel.value = channel
+        change = bench.now
+        rise = await bench.until(lambda e: e["preset"], 40)
+        lock = await bench.until(lambda e: e["lock"], 600)
+        release = bench.first(lambda e: not e["preset"], rise) if rise is not None else None
+        if not bench.check(lock is not None and release is not None, f"{label} ->{channel}: no lock"):
+            break
+        bench.lock_checks(release, lock, f"{label} ->{channel}")
+        await bench.cycles(100)
+        after = bench.trace[lock:]
+        worst = max(abs(e["phase_deg"]) for e in after)
+        bench.check(worst < 5.0, f"{label} ->{channel}: phase reaches {worst:.1f} degrees after lock")
+        bench.check(all(e["lock"] for e in after), f"{label} ->{channel}: lock lost")
+        record(bench, f"{label} ->{channel}", to_lock=lock - change, release_to_lock=lock - release,
+               worst_after_deg=round(worst, 2))
+    bench.stop()
+    bench.finish()
