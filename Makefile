@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs
+.PHONY: all test unit signoff sim behavioural plots review-runs band-tables
 
 # MAIN JOB
 all:
@@ -51,3 +51,19 @@ review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
 plots:
 	$(PYTHON) doc/plots/plot.py tuning $(RUN)/osc/tt/tuning.csv doc/plots/tuning_tt.png
 	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/loop_edges.txt $(RUN)/loop/tt/loop_vctrl.txt doc/plots/lock_tt.png --n 20
+
+# BAND TABLES FOR THE LOGIC BENCH AND THE MODEL
+# The slow corner is at 125 C, so its table is also the hot end of the temperature hop.
+OSC_RUN := build/signoff/tokla.sim.osc/spec/osc
+
+band-tables:
+	signoff sim $(CONFIG) osc --corner slow --at temp=-40
+	cp $(OSC_RUN)/slow_temp_-40.0/tuning.csv tests/cases/band_table_slow_cold.csv
+	signoff sim $(CONFIG) osc --corner slow
+	cp $(OSC_RUN)/slow/tuning.csv tests/cases/band_table_slow.csv
+	cp $(OSC_RUN)/slow/tuning.csv tests/cases/band_table_slow_hot.csv
+	signoff sim $(CONFIG) osc --corner tt
+	cp $(OSC_RUN)/tt/tuning.csv tests/cases/band_table_tt.csv
+	signoff sim $(CONFIG) osc --corner fast
+	cp $(OSC_RUN)/fast/tuning.csv tests/cases/band_table_fast.csv
+	$(PYTHON) -m model.band_drift tests/cases/band_table_slow_cold.csv tests/cases/band_table_slow_hot.csv

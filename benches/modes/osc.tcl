@@ -22,7 +22,7 @@ set cycles 4
 set corner_factor [dict get {tt 1.0 ss 0.83 ff 1.27} [tokla::need SIGNOFF_PROCESS]]
 proc expected_mhz {band} {
     global corner_factor
-    return [expr {$corner_factor * 1400.0 / (1 + 0.113 * $band)}]
+    return [expr {$corner_factor * 1450.0 / (1 + 0.08 * $band)}]
 }
 
 # Level k holds from its start time to the next one, with 0.5 ns ramps
