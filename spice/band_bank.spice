@@ -1,9 +1,9 @@
 .subckt band_bank p n vss band3 band2 band1 band0
 
 * BIT 0
-* 4u square MIM: about 34 fF, the LSB step, sized for steps of 6 to 7 % near 1 GHz.
-* The low bits sit 5 to 12 % above their binary share, because every open switch keeps a fixed
-* off capacitance, and equal steps keep the residual of a band choice at half a step.
+* 4u square MIM: about 34 fF, the LSB step, for steps of 6 to 7 % near 1 GHz
+* Bits 0 to 2 are drawn 14, 10 and 2 % above their binary share of bit 3, because every open switch
+* keeps a fixed off capacitance. Even steps keep the residual of a band choice at half a step.
 XC0p p x0p sky130_fd_pr__cap_mim_m3_1 w=3.98 l=3.98
 XC0n n x0n sky130_fd_pr__cap_mim_m3_1 w=3.98 l=3.98
 * 2u/0.15 a LSB, scaled with the bit: Ron near 0.4 kOhm, Q above 8 at 1.4 GHz, minimum length for Ron

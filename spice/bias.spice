@@ -9,8 +9,8 @@ XMIF2 fs_b fast_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * BETA MULTIPLIER
 XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 2, 10 uA near vov 0.15
 XMN2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4 against XMN1
-* The constant-gm current rises by about 60 % from -40 to 125 C, which lifted the oscillator by 8 to 12 %.
-* Half of R is n-diffusion, whose larger temperature coefficient holds a band within about 2 % over temperature.
+* Half of R is n-diffusion. Its larger temperature coefficient makes the current rise less when hot,
+* which holds a band within about 3 % from -40 to 125 C, where res_high_po alone let it rise 8 to 13 %.
 XRS rs rsm vss sky130_fd_pr__res_high_po w=0.35 l=3.6 $ 4.5k of the 8.9k that sets gm of XMN1
 XRSN rsm vss vss sky130_fd_pr__res_generic_nd w=1 l=37 $ 4.4k at +1420 ppm/K, 1 um wide against active CD
 XMP1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-vt, vsg near 0.7 V at 10 uA

@@ -11,8 +11,8 @@ XPfix fix ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 p
 * DEGENERATED V-TO-I
 * 10u/0.5 lvt: low Vgs, so the steering starts near 0.45 V
 XMv pv vctrl sv vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 17.5 kOhm of n-diffusion: 15 uA at vmid, about 45 uA/V of steering. Its small process spread
-* flattens Kvco/f over the corners, and its temperature coefficient trims the drift of a band.
+* 17.5 kOhm: 15 uA at vmid, about 45 uA/V of steering. n-diffusion rather than res_high_po
+* takes about 2 % more out of the drift of a band from -40 to 125 C.
 XRdeg sv vss vss sky130_fd_pr__res_generic_nd w=1 l=148
 * 6 x 4u/0.5 lvt: wide diode keeps Vsg low so XMv stays saturated near 1.25 V
 XPv pv pv vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
