@@ -306,3 +306,161 @@ is above the 30 minutes a corner of the specification. The two-run scheme is the
 
 Each figure then names its run. Until it is built, the loop bench runs the whole transistor loop at every corner,
 and CI takes about 54 minutes of wall time.
+
+Oscillator over temperature
+---------------------------
+
+A band table made at one end of the temperature range and used at the other leaves three errors to the fine
+range: the band's drift, the residual of the band choice (up to half a band step) and the 3.1 % resolution of the
+32-cycle count. Taken as fractions of the frequency at vmid, their sum must fit in the fine range on the side that
+the drift pushes, so that vctrl stays within 0.45 to 1.25 V. ``python3 -m model.band_drift COLD HOT`` works the sum
+out from two tuning tables of the osc bench, over the bands that the logic would choose for 800 to 1000 MHz at
+either end.
+
+Band drift over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first osc bench runs at both temperature ends moved the bands serving 800 to 1000 MHz by +7.5 to +8.5 % at the
+slow corner, by about +5 % at tt and by +12 to +13 % at fast, all upwards from -40 C to 125 C (osc bench at the slow
+corner, own decks of it at tt and fast, schematic). At the slow corner the sum was 8.5 + 4.6 + 3.1 = 16.3 % against
+10.3 % of range below vmid at 125 C, so a hop after warming could not lock.
+
+The constant-gm current rises by about 60 % from -40 C to 125 C, because mobility falls faster than res_high_po
+rises (+514 ppm/K). The OTAs run past their linear range, and their frequency follows that current more closely
+than the constant-gm law assumes, so the band ran faster when hot.
+
+Half of the bias resistor is now res_generic_nd (+1420 ppm/K), which makes the current rise less, and the tune's
+degeneration resistor is n-diffusion too. With 50 % of n-diffusion the drift is +1.0 to +1.2 % at slow, -1.4 to
+-2.4 % at tt and +1.5 to +3.3 % at fast. An 85 % share, tried with the old degeneration resistor, overshot to -4.4 % at tt.
+
+We did not use res_xhigh_po for a negative coefficient. Its kit model gives the body resistance as an expression,
+and ngspice then applies none of the model's temperature coefficient, so the simulated resistor is flat over
+temperature and a design on it would rest on that gap.
+
+Narrow diffusion resistors hide their spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At w = 0.42 um a res_generic_nd of 10 um measured 2486, 2492 and 2501 Ohm at the slow, tt and fast corners (DC
+deck, -40 C). The kit's active CD corner cancels its sheet corner at that width, so the resistor looked free of
+process spread. Both n-diffusion resistors are 1 um wide, where about 5 % of spread remains at the corners, so the
+design does not depend on that cancellation.
+
+Uneven band steps
+~~~~~~~~~~~~~~~~~
+
+The steps near 1 GHz alternated between 7.3 and 9.6 % at the slow corner (osc bench, 125 C). A step that sets bit
+0 was smaller than one that carries into bit 1, because every open switch keeps a fixed off capacitance (its
+junction, the MIM bottom plate and its 100 kOhm), which the small bits feel most. The worst residual of a band
+choice was 4.6 %.
+
+The bank is now 20 % smaller, and bits 0 to 2 are drawn 14, 10 and 2 % above their binary share of bit 3. The steps
+serving 800 to 1000 MHz are 6.4 to 7.4 % at slow, and the worst residual is 3.5 %. The smaller bank raises the
+lowest frequency. At the fast corner at 125 C and 1.71 V band 15 now reaches 742 MHz at 0.45 V (own deck of the osc
+bench, schematic), against 700 MHz before, so the range still reaches below 800 MHz there.
+
+Result
+~~~~~~
+
+The budget after the changes, from osc bench runs at -40 C and 125 C (schematic). Need is drift, residual and count
+on the side that the drift pushes, and range is the least fine range on that side over the serving bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bands
+     - Drift (%)
+     - Residual (%)
+     - Count (%)
+     - Need (%)
+     - Range (%)
+     - Margin (%)
+   * - slow, before
+     - 1 to 5
+     - +7.5 to +8.5
+     - 4.6
+     - 3.1
+     - 16.3, below vmid at 125 C
+     - 10.3
+     - -6.0
+   * - slow
+     - 3 to 6
+     - +1.0 to +1.2
+     - 3.5
+     - 3.1
+     - 7.8, below vmid at 125 C
+     - 11.1
+     - 3.2
+   * - tt
+     - 6 to 10
+     - -1.4 to -2.4
+     - 3.0
+     - 3.1
+     - 8.4, above vmid at 125 C
+     - 12.3
+     - 3.8
+   * - fast
+     - 10 to 15
+     - +1.5 to +3.3
+     - 2.9
+     - 3.1
+     - 9.2, below vmid at 125 C
+     - 12.5
+     - 3.3
+
+The slow tables are committed as tests/cases/band_table_slow_cold.csv and band_table_slow_hot.csv, and a unit test
+holds their margin above 2 %. The budget takes the table and its use at the same supply.
+
+The oscillator rows keep their margins. Kvco near 1 GHz is 333, 420 and 514 MHz/V at slow, tt and fast (33.5, 43.0
+and 51.7 %/V, against 32.6, 42.4 and 50.0 %/V before), so the loop filter stays as it is and the spread of Kvco/f
+over the corners is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Before (tt, slow, fast)
+   * - Lowest frequency, all bands (MHz)
+     - at most 800
+     - 504
+     - 443
+     - 615
+     - 412, 373, 499
+   * - Highest frequency, all bands (MHz)
+     - at least 1000
+     - 1606
+     - 1374
+     - 1993
+     - 1541, 1336, 1914
+   * - Least overlap of adjacent bands (%)
+     - at least 10
+     - 77.4
+     - 69.3
+     - 78.9
+     - 70.8, 61.4, 73.0
+   * - Least amplitude, ends of fine range (mV)
+     -
+     - 335
+     - 337
+     - 312
+     - 337, 342, 316
+   * - Current from vreg at vmid, band 8 (mA)
+     -
+     - 3.20
+     - 3.26
+     - 3.28
+     - 3.19, 3.32, 3.26
+   * - Change of vreg current over the control range, band 8 (uA)
+     -
+     - 20
+     - 74
+     - -0.2
+     - 20, 81, -0.2
+
+At the fast corner at 125 C and 1.71 V the range is 742 to 1913 MHz, with 319 mV of least amplitude and 139 uA of
+vreg current change at band 8, against 197 uA before (own deck of the osc bench). The bias and regulator start-up
+is unchanged at the slow corner and both crossings (startup bench).

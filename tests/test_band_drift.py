@@ -122,3 +122,11 @@ def test_gap_in_bands(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(TableError, match="gap"):
         read_table(path)
+
+
+# COMMITTED TABLES
+
+def test_slow_tables_leave_margin():
+    cases = ROOT / "tests" / "cases"
+    result = budget(read_table(cases / "band_table_slow_cold.csv"), read_table(cases / "band_table_slow_hot.csv"))
+    assert result["margin"][result["worst"]] > 0.02
