@@ -59,11 +59,21 @@ plots:
 	$(PYTHON) doc/plots/plot.py tuning $(RUN)/osc/tt/tuning.csv doc/plots/tuning_tt.png
 	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/loop_edges.txt $(RUN)/loop/tt/loop_vctrl.txt doc/plots/lock_tt.png --n 20
 
-# BAND TABLES FOR THE LOGIC BENCH AND THE MODEL TESTS
-# tests/cases/band_table_CORNER.csv are copies of the osc bench's tuning.csv, made by this target.
+# BAND TABLES FOR THE LOGIC BENCH AND THE MODEL
+# The slow corner is at 125 C, so its table is also the hot end of the temperature hop.
+OSC_RUN := build/signoff/tokla.sim.osc/spec/osc
+
 band-tables:
-	signoff sim $(CONFIG) osc
-	for corner in tt slow fast; do cp build/signoff/tokla.sim.osc/spec/osc/$$corner/tuning.csv tests/cases/band_table_$$corner.csv; done
+	signoff sim $(CONFIG) osc --corner slow --at temp=-40
+	cp $(OSC_RUN)/slow_temp_-40.0/tuning.csv tests/cases/band_table_slow_cold.csv
+	signoff sim $(CONFIG) osc --corner slow
+	cp $(OSC_RUN)/slow/tuning.csv tests/cases/band_table_slow.csv
+	cp $(OSC_RUN)/slow/tuning.csv tests/cases/band_table_slow_hot.csv
+	signoff sim $(CONFIG) osc --corner tt
+	cp $(OSC_RUN)/tt/tuning.csv tests/cases/band_table_tt.csv
+	signoff sim $(CONFIG) osc --corner fast
+	cp $(OSC_RUN)/fast/tuning.csv tests/cases/band_table_fast.csv
+	$(PYTHON) -m model.band_drift tests/cases/band_table_slow_cold.csv tests/cases/band_table_slow_hot.csv
 
 # LOOP MODEL TEST CASE
 # tests/cases/behavioural_step.txt is written by ngspice from behavioural_step.cir, which appends to it.
