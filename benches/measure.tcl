@@ -140,6 +140,7 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4}} {
         append measures ".meas tran top$k max par('v(ap)-v(an)') from=${from}n to=${to}n\n"
         append measures ".meas tran bottom$k min par('v(ap)-v(an)') from=${from}n to=${to}n\n"
         append measures ".meas tran ivreg$k avg i(vsense) from=${from}n to=${to}n\n"
+        append measures ".meas tran vreg$k avg v(vreg) from=${from}n to=${to}n\n"
     }
 
     set step [format %.3g [expr {1.0 / (50 * 1.3 * $fastest)}]]
@@ -161,6 +162,7 @@ $measures"]
             band [lindex $points $k 0] vctrl [lindex $points $k 1] \
             f_hz [tokla::value $values freq$k] \
             ivreg_a [tokla::value $values ivreg$k] \
+            vreg_v [tokla::value $values vreg$k] \
             amplitude_v [expr {0.5 * ([tokla::value $values top$k] - [tokla::value $values bottom$k])}]]
     }
     return $result
@@ -358,11 +360,11 @@ cw_dnb dnb 0 5f
 cw_icp icp 0 20f
 .options method=trap
 .control
-tran 5p 82n 0 5p
-meas tran width_up trig v(up) val=$half rise=3 targ v(up) val=$half fall=3
-meas tran width_dn trig v(dn) val=$half rise=3 targ v(dn) val=$half fall=3
-meas tran div_edge when v(clk_div)=$half rise=3
-meas tran up_edge when v(up)=$half rise=3
+tran 5p 26n 0 5p
+meas tran width_up trig v(up) val=$half rise=2 targ v(up) val=$half fall=2
+meas tran width_dn trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2
+meas tran div_edge when v(clk_div)=$half rise=2
+meas tran up_edge when v(up)=$half rise=2
 rusage time
 quit
 .endc
@@ -445,7 +447,7 @@ cload lo 0 100f
 cw_clk_div clk_div 0 20f
 .options method=trap
 .control
-tran $step [expr {4.5 * $period}] 0 $step
+tran $step [expr {3.2 * $period}] 0 $step
 let tank = v(ap) - v(an)
 wrdata $file tank v(clk_osc) v(xdivider.clk_pre) v(clk_div)
 rusage time

@@ -1,0 +1,119 @@
+source [file join [tokla::root] benches measure.tcl]
+
+set fref 50e6
+set vdd [tokla::vdd]
+set vmid [tokla::measure::vmid]
+set delta 0.05
+set levels [list 0.45 [expr {$vmid - $delta}] $vmid [expr {$vmid + $delta}] 1.25]
+set ripple_hz 10e6
+set folder [tokla::need SIGNOFF_DIR]
+
+# The table of the stale hops is made at the end of the temperature range farther from this corner
+set temperature [tokla::need SIGNOFF_TEMP]
+set other_temperature [expr {$temperature + 40 >= 125 - $temperature ? -40 : 125}]
+
+set figures [dict create fref $fref vdd $vdd vmid $vmid ripple_hz $ripple_hz \
+    temperature $temperature other_temperature $other_temperature]
+
+# Python steps print name = number lines, with names that may repeat
+proc figure_lines {args} {
+    set python python3
+    if {[info exists ::env(PYTHON)] && $::env(PYTHON) ne ""} {
+        set python $::env(PYTHON)
+    }
+    if {[catch {exec -ignorestderr $python -m model.figures {*}$args 2>@1} output]} {
+        tokla::fail "model.figures $args: $output"
+    }
+    set lines {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^([a-z_0-9]+) = ([-+0-9.eE]+|inf)$} $line -> name value]} {
+            tokla::fail "model.figures $args: unread line: $line"
+        }
+        lappend lines $name $value
+    }
+    return $lines
+}
+
+proc write_figures {} {
+    global figures folder
+    return [tokla::measure::write_json [file join $folder figures.json] $figures]
+}
+
+# BLOCKS
+set pump [tokla::measure::pump model_pump]
+dict set figures pump_vctrl [dict get $pump vctrl]
+dict set figures pump_up_a [dict get $pump up_a]
+dict set figures pump_dn_a [dict get $pump dn_a]
+
+foreach {name value} [figure_lines filter [tokla::measure::filter model_filter]] {
+    dict set figures $name $value
+}
+
+set detector [tokla::measure::detector model_detector]
+dict set figures reset_s [dict get $detector reset_s]
+dict set figures detector_delay_s [dict get $detector delay_s]
+dict set figures divider_delay_s [tokla::measure::divider model_divider 900e6 2]
+dict set figures t_vreg_ok_s [tokla::measure::startup model_startup]
+
+# BAND SEARCH
+# Each band that the logic's search visits is counted in its own run from the kick, at vmid.
+proc search {prefix temperature} {
+    global figures vmid
+    while 1 {
+        set answer [figure_lines search [write_figures] --prefix $prefix]
+        if {[lindex $answer 0] ne "need"} {
+            return $answer
+        }
+        set band [lindex $answer 1]
+        set point [lindex [tokla::measure::bands model_${prefix}_b$band [list [list $band $vmid]] $temperature 3] 0]
+        dict set figures ${prefix}_$band [dict get $point f_hz]
+    }
+}
+
+set chosen [search vmid {}]
+set stale [search other_vmid $other_temperature]
+
+# TUNING CURVES
+# Every band that a channel uses, from either table, at this corner's temperature
+set used {}
+foreach {name band} [concat $chosen $stale] {
+    if {[lsearch -exact $used $band] < 0} {
+        lappend used $band
+    }
+}
+set current 0.0
+set vreg 0.0
+foreach band [lsort -integer $used] {
+    set points [lmap level $levels {list $band $level}]
+    set vctrl {}
+    set frequency {}
+    foreach point [tokla::measure::bands model_tuning_b$band $points] {
+        lappend vctrl [dict get $point vctrl]
+        lappend frequency [dict get $point f_hz]
+        set current [expr {max($current, [dict get $point ivreg_a])}]
+        set vreg [dict get $point vreg_v]
+    }
+    dict set figures tuning_${band}_vctrl $vctrl
+    dict set figures tuning_${band}_f $frequency
+}
+
+# REGULATOR
+set middle_band [dict get $chosen band_18]
+set regulator [tokla::measure::regulator model_regulator $current $ripple_hz]
+dict set figures psrr_db [dict get $regulator psrr_db]
+dict set figures zout_ohm [dict get $regulator zout_ohm]
+dict set figures tune_pole_s [tokla::measure::tune_pole model_tune $middle_band]
+dict set figures kvreg_hz_v [tokla::measure::vreg_sensitivity model_vreg $middle_band $vreg]
+set ripple [tokla::measure::ripple model_ripple $middle_band $vmid 0.02 $ripple_hz 1]
+
+# MODEL
+set report [figure_lines report [write_figures] --ripple $ripple]
+
+# FIGURES
+foreach {name value} $report {
+    puts "$name = $value"
+}
+foreach name {filter_r filter_c1 filter_c2 reset_s detector_delay_s divider_delay_s tune_pole_s t_vreg_ok_s zout_ohm kvreg_hz_v} {
+    tokla::figure $name [dict get $figures $name]
+}
+tokla::figure cpu_s [tokla::measure::cpu_seconds]

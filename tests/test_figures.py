@@ -1,0 +1,216 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import figures, sequence
+from model.figures import FigureError
+
+FREF = 50e6
+PARAMS = sequence.read_params(figures.PARAMS)
+
+
+# LOOP FILTER
+
+def impedance(r=6.0e3, c1=56.8e-12, c2=2.4e-12):
+    f = np.geomspace(1e4, 3e8, 90)
+    return f, 1.0 / figures.filter_admittance(f, r, c1, c2)
+
+
+def write_impedance(path, f, z):
+    np.savetxt(path, np.column_stack([f, z.real, f, z.imag]))
+    return path
+
+
+def test_filter_fit_gives_back_its_values(tmp_path):
+    f, z = impedance()
+    values = figures.fit_filter(*figures.read_impedance(write_impedance(tmp_path / "z.data", f, z)))
+    assert values["r"] == pytest.approx(6.0e3, rel=1e-3)
+    assert values["c1"] == pytest.approx(56.8e-12, rel=1e-3)
+    assert values["c2"] == pytest.approx(2.4e-12, rel=1e-3)
+
+
+def test_filter_fit_tells_half_c1_and_double_r_apart():
+    half = figures.fit_filter(*impedance(c1=28.4e-12))
+    double = figures.fit_filter(*impedance(r=12e3))
+    assert half["c1"] == pytest.approx(28.4e-12, rel=1e-3)
+    assert half["r"] == pytest.approx(6.0e3, rel=1e-3)
+    assert double["r"] == pytest.approx(12e3, rel=1e-3)
+    assert double["c1"] == pytest.approx(56.8e-12, rel=1e-3)
+
+
+def test_filter_fit_refuses_swapped_parts(tmp_path):
+    f, z = impedance()
+    with pytest.raises(FigureError):
+        figures.fit_filter(f, z.imag + 1j * z.real)
+
+
+def test_filter_fit_refuses_an_inductor():
+    f = np.geomspace(1e4, 3e8, 90)
+    with pytest.raises(FigureError):
+        figures.fit_filter(f, 1j * 2 * math.pi * f * 1e-6 + 10)
+
+
+def test_impedance_file_must_be_whole(tmp_path):
+    f, z = impedance()
+    path = write_impedance(tmp_path / "z.data", f, z)
+    lines = path.read_text().splitlines()
+    (tmp_path / "short.data").write_text("\n".join(line.split(maxsplit=2)[2] for line in lines))
+    (tmp_path / "garbled.data").write_text("\n".join(lines[:40] + ["1e6 nan 1e6 3"] + lines[41:]))
+    for name in ("short.data", "garbled.data", "missing.data"):
+        with pytest.raises(FigureError):
+            figures.read_impedance(tmp_path / name)
+
+
+# BAND SEARCH
+
+def bank(scale=1.0):
+    return {band: scale * 1400e6 / (1 + 0.113 * band) for band in range(16)}
+
+
+def run_search(frequencies):
+    known = {}
+    while True:
+        band = figures.next_band(known, PARAMS, FREF)
+        if band is None:
+            return known
+        assert band not in known
+        known[band] = frequencies[band]
+
+
+@pytest.mark.parametrize("scale", [0.83, 1.0, 1.27])
+def test_search_keeps_the_band_nearest_each_channel(scale):
+    frequencies = bank(scale)
+    known = run_search(frequencies)
+    _, outcome = figures.table(known, PARAMS, FREF)
+    counts = sequence.band_counts({b: f / 1e6 for b, f in frequencies.items()}, PARAMS)
+    for n in sequence.CHANNELS:
+        target = sequence.target_count(n, PARAMS)
+        best = min(abs(count - target) for count in counts.values())
+        assert abs(counts[outcome.bands[n]] - target) == best
+    assert len(known) < 16
+
+
+def test_worst_residual_takes_the_wider_step_on_either_side():
+    n, target = 18, 900e6
+    narrow_above = {4: 930e6, 5: 905e6, 6: 860e6}
+    narrow_below = {4: 960e6, 5: 905e6, 6: 880e6}
+    count = 25e6 / target
+    assert figures.worst_residual(narrow_above, 5, n, PARAMS) == pytest.approx(45e6 / 2 / target + count)
+    assert figures.worst_residual(narrow_below, 5, n, PARAMS) == pytest.approx(25e6 / 2 / target + count)
+    # a band below the target looks across to the one above
+    assert figures.worst_residual({4: 930e6, 5: 890e6}, 5, n, PARAMS) == pytest.approx(20e6 / target + count)
+
+
+# TUNING
+
+def test_tuning_curve_slope_and_lock_point():
+    tuning = figures.tuning_curve([1.25, 0.45, 0.85], [1.1e9, 0.7e9, 0.9e9])
+    assert tuning.slope(0.85) == pytest.approx(0.5e9, rel=1e-6)
+    assert float(tuning(2.0)) == pytest.approx(1.1e9)
+    with pytest.raises(FigureError):
+        figures.tuning_curve([0.45, 0.45], [1e9, 1.1e9])
+
+
+def test_pump_with_a_swapped_sign_fails():
+    measured = {"pump_vctrl": [0.45, 1.25], "pump_up_a": [100e-6, 98e-6], "pump_dn_a": [-100e-6, -99e-6]}
+    with pytest.raises(FigureError):
+        figures.pump_at(measured, 0.8)
+    measured["pump_dn_a"] = [100e-6, 96e-6]
+    assert figures.pump_at(measured, 0.85) == pytest.approx((99e-6, 98e-6))
+
+
+# SUPPLY RIPPLE
+
+def modulated_edges(jitter, phase, frequency=10e6, carrier=900e6, stop=130e-9, delay=0.0):
+    t = np.arange(0, stop * carrier) / carrier
+    return t + delay + jitter * np.cos(2 * math.pi * frequency * t + phase)
+
+
+def test_edge_phasor_reads_amplitude_and_phase():
+    phasor = figures.edge_phasor(modulated_edges(3e-12, 0.7), 10e6)
+    assert abs(phasor) == pytest.approx(3e-12, rel=0.02)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=0.03)
+    drift = modulated_edges(3e-12, 0.7) + 1e-5 * np.arange(117) ** 2 * 1e-12
+    assert abs(figures.edge_phasor(drift, 10e6)) == pytest.approx(3e-12, rel=0.02)
+
+
+def test_ripple_jitter_passes_the_buffer_whole_and_the_tank_through_the_loop():
+    tank = modulated_edges(4e-12, 0.0)
+    lo = modulated_edges(4e-12, 0.0, delay=80e-12) + modulated_edges(1e-12, math.pi / 2) - modulated_edges(0, 0)
+    jitter = figures.ripple_jitter(tank, lo, 10e6, 0.5)
+    assert jitter["tank_s"] == pytest.approx(8e-12, rel=0.02)
+    assert jitter["closed_s"] == pytest.approx(2 * abs(2e-12 + 1e-12j), rel=0.02)
+    assert figures.ripple_jitter(tank, lo, 10e6, 0.0)["closed_s"] == pytest.approx(2e-12, rel=0.03)
+
+
+def test_ripple_file_edges(tmp_path):
+    step = 5e-12
+    time = np.arange(0, 130e-9, step)
+    phase = 2 * math.pi * 900e6 * time + 2 * math.pi * 900e6 * 3e-12 * np.sin(2 * math.pi * 10e6 * time)
+    tank = 0.3 * np.sin(phase)
+    lo = 0.9 + 0.9 * np.tanh(5 * np.sin(phase - 0.5))
+    path = tmp_path / "ripple.data"
+    np.savetxt(path, np.column_stack([time, tank, time, lo]))
+    tank_edges, lo_edges = figures.read_ripple(path, 0.9)
+    assert np.median(np.diff(tank_edges)) == pytest.approx(1 / 900e6, rel=1e-4)
+    # the phase leads by 3 ps of sine, so the edges move by minus that
+    assert abs(figures.edge_phasor(tank_edges, 10e6)) == pytest.approx(3e-12, rel=0.03)
+    assert abs(figures.edge_phasor(lo_edges, 10e6)) == pytest.approx(3e-12, rel=0.03)
+
+    doubled = tmp_path / "gap.data"
+    keep = (time < 50e-9) | (time > 52e-9)
+    np.savetxt(doubled, np.column_stack([time[keep], tank[keep], time[keep], lo[keep]]))
+    with pytest.raises(FigureError):
+        figures.edge_phasor(figures.read_ripple(doubled, 0.9)[0], 10e6)
+    np.savetxt(tmp_path / "three.data", np.column_stack([time, tank, time]))
+    with pytest.raises(FigureError):
+        figures.read_ripple(tmp_path / "three.data", 0.9)
+
+
+# MEASURED FIGURES FILE
+
+def test_load_refuses_garbled_figures(tmp_path):
+    (tmp_path / "nan.json").write_text('{"fref": NaN}')
+    (tmp_path / "text.json").write_text('{"fref": "fifty"}')
+    (tmp_path / "cut.json").write_text('{"fref": 5')
+    for name in ("nan.json", "text.json", "cut.json", "missing.json"):
+        with pytest.raises(FigureError):
+            figures.load(tmp_path / name)
+    with pytest.raises(FigureError):
+        figures.need({"fref": 50e6}, "vmid")
+
+
+def measured(scale=1.0, other_scale=1.08):
+    vmid = 0.846
+    levels = [0.45, vmid - 0.05, vmid, vmid + 0.05, 1.25]
+    result = {"fref": FREF, "vdd": 1.8, "vmid": vmid, "ripple_hz": 10e6,
+              "pump_vctrl": [0.45, 0.85, 1.25], "pump_up_a": [100e-6] * 3, "pump_dn_a": [100e-6] * 3,
+              "filter_r": 6.0e3, "filter_c1": 56.8e-12, "filter_c2": 2.4e-12, "detector_delay_s": 230e-12,
+              "divider_delay_s": 520e-12, "tune_pole_s": 2e-9, "reset_s": 210e-12,
+              "t_vreg_ok_s": 2.5e-6, "psrr_db": 30.0}
+    for band, f in bank(scale).items():
+        result[f"vmid_{band}"] = f
+        result[f"other_vmid_{band}"] = f * other_scale
+        result[f"tuning_{band}_vctrl"] = levels
+        result[f"tuning_{band}_f"] = [f * (1 + 0.45 * (v - vmid)) for v in levels]
+    return result
+
+
+def test_report_prints_every_figure_once_a_channel_or_hop(tmp_path):
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps(measured()))
+    lines = figures.report(figures.load(path), phases=(0,))
+    names = [name for name, _ in lines]
+    assert names.count("bw_mhz") == 5 and names.count("pm_deg") == 5 and names.count("bw3db_mhz") == 5
+    assert names.count("hop_us") == 8 and names.count("hop_stale_us") == 8
+    values = dict(lines)
+    assert 1.0 < values["bw_mhz"] < 3.5
+    assert values["bw3db_mhz"] > values["bw_mhz"]
+    assert 0.2 < values["hop_us"] < 4
+    # 8 % stale against 11 % of fine range still locks, but takes longer than a fresh table
+    stale = [v for name, v in lines if name == "hop_stale_us"]
+    fresh = [v for name, v in lines if name == "hop_us"]
+    assert max(stale) > max(fresh)
+    assert 8 < values["cold_start_us"] < 20
