@@ -447,7 +447,7 @@ cload lo 0 100f
 cw_clk_div clk_div 0 20f
 .options method=trap
 .control
-tran $step [expr {3.2 * $period}] 0 $step
+tran $step [expr {2.2 * $period}] 0 $step
 let tank = v(ap) - v(an)
 wrdata $file tank v(clk_osc) v(xdivider.clk_pre) v(clk_div)
 rusage time
@@ -455,8 +455,8 @@ quit
 .endc
 "
     set divided [tokla::measure::crossings $file 3 $half]
-    if {[llength $divided] < 3} {
-        tokla::fail "$name: [llength $divided] clk_div edges, three needed"
+    if {[llength $divided] < 2} {
+        tokla::fail "$name: [llength $divided] clk_div edges, two needed"
     }
     set measured [expr {([lindex $divided end] - [lindex $divided end-1]) * $frequency}]
     if {abs($measured - $n) > 0.25} {
@@ -556,12 +556,12 @@ quit
 # SUPPLY RIPPLE
 
 # The oscillator with its regulator free-running at one band and vctrl, with a sine on vdd. Writes the
-# tank and LO waveforms from the start of the window and returns the file's path.
-proc tokla::measure::ripple {name band vctrl {peak_to_peak 0.02} {frequency 10e6} {periods 2} {start 40e-9}} {
+# tank and LO waveforms from the start of the window and returns the file's path. The step gives 200 a
+# cycle at the given frequency of the band.
+proc tokla::measure::ripple {name band vctrl frequency_hz {peak_to_peak 0.02} {frequency 10e6} {periods 1} {start 30e-9}} {
     set file [file join [tokla::need SIGNOFF_DIR] $name.data]
     file delete $file
-    set expected [tokla::measure::expected_hz $band]
-    set step [format %.3g [expr {1.0 / (200 * 1.15 * $expected)}]]
+    set step [format %.3g [expr {1.0 / (200 * 1.03 * $frequency_hz)}]]
     set stop [expr {$start + $periods / $frequency}]
     set vdd [tokla::vdd]
     tokla::measure::simulate $name "

@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -408,6 +409,7 @@ def main(argv=None):
                 lines = [("need", band)]
         else:
             lines = report(load(args.file), args.ripple)
+            lines.append(("python_cpu_s", time.process_time()))
     except (FigureError, ValueError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

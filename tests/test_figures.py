@@ -198,7 +198,10 @@ def measured(scale=1.0, other_scale=1.08):
     return result
 
 
-def test_report_prints_every_figure_once_a_channel_or_hop(tmp_path):
+def test_report_prints_every_figure_once_a_channel_or_hop(tmp_path, monkeypatch):
+    # Short runs keep the test quick; these hops settle in under 2.5 us
+    hop_time = figures.loop.hop_time
+    monkeypatch.setattr(figures.loop, "hop_time", lambda *args, **options: hop_time(*args, cycles=125, **options))
     path = tmp_path / "figures.json"
     path.write_text(json.dumps(measured()))
     lines = figures.report(figures.load(path), phases=(0,))

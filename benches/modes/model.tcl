@@ -104,7 +104,7 @@ dict set figures psrr_db [dict get $regulator psrr_db]
 dict set figures zout_ohm [dict get $regulator zout_ohm]
 dict set figures tune_pole_s [tokla::measure::tune_pole model_tune $middle_band]
 dict set figures kvreg_hz_v [tokla::measure::vreg_sensitivity model_vreg $middle_band $vreg]
-set ripple [tokla::measure::ripple model_ripple $middle_band $vmid 0.02 $ripple_hz 1]
+set ripple [tokla::measure::ripple model_ripple $middle_band $vmid [dict get $figures vmid_$middle_band] 0.02 $ripple_hz]
 
 # MODEL
 set report [figure_lines report [write_figures] --ripple $ripple]
@@ -116,4 +116,4 @@ foreach {name value} $report {
 foreach name {filter_r filter_c1 filter_c2 reset_s detector_delay_s divider_delay_s tune_pole_s t_vreg_ok_s zout_ohm kvreg_hz_v} {
     tokla::figure $name [dict get $figures $name]
 }
-tokla::figure cpu_s [tokla::measure::cpu_seconds]
+tokla::figure cpu_s [expr {[tokla::measure::cpu_seconds] + [dict get $report python_cpu_s]}]
