@@ -306,3 +306,57 @@ is above the 30 minutes a corner of the specification. The two-run scheme is the
 
 Each figure then names its run. Until it is built, the loop bench runs the whole transistor loop at every corner,
 and CI takes about 54 minutes of wall time.
+
+Model bench
+===========
+
+The model bench measures every block at the corner, runs the logic's band search on the oscillator, and hands
+the figures to the phase-domain model. Its figures are from the schematic, with the loop figures from the model.
+
+Band counts after a band change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first band measurement switched the band bits inside one transient and counted each band after a settling
+time. Band 5 at vmid read 932.6 MHz after 10 ns and 933.8 MHz after 25 ns, against 934.1 MHz in a run of its own
+(tt, schematic). The tank's amplitude, and with it the frequency, takes tens of nanoseconds to follow a change of
+capacitance. Each band that the search visits is now counted in its own run, 16 ns after the kick, as in the osc
+bench, and the tuning points of one band share a run because vctrl steps settle within 5 to 10 ns.
+
+Supply ripple reaches the tank around the regulator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 20 mV peak-to-peak at 10 MHz on vdd the LO moves by 45 to 57 ps peak-to-peak in lock, against 15 ps (model
+bench, all three corners, schematic). The regulator is not the path. It rejects 30 to 34 dB at 10 MHz and the
+oscillator moves by -16 to -195 MHz/V of vreg, which gives well under 1 ps. Two runs at tt with parts of the
+circuit on a quiet supply show where the rest comes in:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt, band 5 at vmid, loop open
+     - Tank, ps peak-to-peak
+   * - every block on the rippled vdd
+     - 47.0
+   * - LO buffer and peak detector on a quiet vdd
+     - 29.4
+   * - bias block on a quiet vdd
+     - 19.8
+   * - no ripple
+     - 1.6
+
+So about half comes through the bias block's outputs, which set the OTA and trim currents, and most of the rest
+through the LO buffer and peak detector, whose loading of the tank moves with their supply. The buffer's own delay adds about 7 ps after the loop. This is not fixed yet. The
+bias outputs need filtering or a supply of their own (vreg), and the buffer's first stage needs a quieter supply
+or a smaller coupling capacitance. The last row is the fit's floor for a 100 ns window that starts 30 to 40 ns
+after the kick.
+
+Oscillator warmer than the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the bands run about 8 % higher at 125 C than at -40 C, against the plan's expectation of a fall
+with temperature. A table made at -40 C leaves the five channels between 5.9 and 11.7 % above their targets at
+vmid, and the worst of them lies beyond its band's fine range. The loop then waits for the lock timeout of 300 cycles
+and a new search, and that hop takes 13.3 us (model bench, slow, schematic, a table from osc runs at -40 C in the
+same bench). At tt with a table from 125 C the stale hops take at most 2.0 us, and at the fast corner with a table
+from 125 C at most 1.6 us. The same bench gives the oscillator's sensitivity to vreg as -195 MHz/V at the slow
+corner, above the 150 MHz/V of the plan.
