@@ -268,7 +268,7 @@ def ripple_jitter(tank_edges, lo_edges, frequency, oscillator_transfer):
 
 # REPORT
 
-def hop_figures(figures, prefix, bands, residuals, params, fref=50e6, phases=tuple(range(-150, 180, 30))):
+def hop_figures(figures, prefix, bands, residuals, params, fref, phases):
     """Time from the channel change to 50 ppm and 5 degrees for channels on the given bands.
 
     residuals: channel to the LO's offset from the channel at vmid, as a fraction. None takes both signs
@@ -292,7 +292,7 @@ def hop_figures(figures, prefix, bands, residuals, params, fref=50e6, phases=tup
     return times
 
 
-def report(figures, ripple_path=None, params_path=PARAMS, phases=tuple(range(-150, 180, 30))):
+def report(figures, ripple_path=None, params_path=PARAMS, phases=tuple(range(-150, 180, 60))):
     params = sequence.read_params(params_path)
     fref = need(figures, "fref")
     vmid = need(figures, "vmid")

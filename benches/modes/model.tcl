@@ -4,7 +4,6 @@ set fref 50e6
 set vdd [tokla::vdd]
 set vmid [tokla::measure::vmid]
 set delta 0.05
-set levels [list 0.45 [expr {$vmid - $delta}] $vmid [expr {$vmid + $delta}] 1.25]
 set ripple_hz 10e6
 set folder [tokla::need SIGNOFF_DIR]
 
@@ -74,7 +73,8 @@ set chosen [search vmid {}]
 set stale [search other_vmid $other_temperature]
 
 # TUNING CURVES
-# Every band that a channel uses, from either table, at this corner's temperature
+# Every band that a channel uses, from either table, at this corner's temperature. The point at vmid comes
+# from the band's own search run, and the other levels are taken in the order that settles fastest.
 set used {}
 foreach {name band} [concat $chosen $stale] {
     if {[lsearch -exact $used $band] < 0} {
@@ -84,17 +84,19 @@ foreach {name band} [concat $chosen $stale] {
 set current 0.0
 set vreg 0.0
 foreach band [lsort -integer $used] {
-    set points [lmap level $levels {list $band $level}]
-    set vctrl {}
-    set frequency {}
+    if {![dict exists $figures vmid_$band]} {
+        set point [lindex [tokla::measure::bands model_vmid_b$band [list [list $band $vmid]] {} 3] 0]
+        dict set figures vmid_$band [dict get $point f_hz]
+    }
+    set tuning [list $vmid [dict get $figures vmid_$band]]
+    set points [lmap level [list [expr {$vmid - $delta}] [expr {$vmid + $delta}] 1.25 0.45] {list $band $level}]
     foreach point [tokla::measure::bands model_tuning_b$band $points] {
-        lappend vctrl [dict get $point vctrl]
-        lappend frequency [dict get $point f_hz]
+        lappend tuning [dict get $point vctrl] [dict get $point f_hz]
         set current [expr {max($current, [dict get $point ivreg_a])}]
         set vreg [dict get $point vreg_v]
     }
-    dict set figures tuning_${band}_vctrl $vctrl
-    dict set figures tuning_${band}_f $frequency
+    dict set figures tuning_${band}_vctrl [lmap {level frequency} $tuning {set level}]
+    dict set figures tuning_${band}_f [lmap {level frequency} $tuning {set frequency}]
 }
 
 # REGULATOR
