@@ -311,7 +311,9 @@ Model bench
 ===========
 
 The model bench measures every block at the corner, runs the logic's band search on the oscillator, and hands
-the figures to the phase-domain model. Its figures are from the schematic, with the loop figures from the model.
+the figures to the phase-domain model. Its block figures are from the schematic and its loop figures from the
+model. A hop presets vctrl to vmid, so in the model a hop up and a hop down to the same channel take the same
+time, and the eight hop figures hold four distinct values.
 
 Band counts after a band change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -320,7 +322,13 @@ The first band measurement switched the band bits inside one transient and count
 time. Band 5 at vmid read 932.6 MHz after 10 ns and 933.8 MHz after 25 ns, against 934.1 MHz in a run of its own
 (tt, schematic). The tank's amplitude, and with it the frequency, takes tens of nanoseconds to follow a change of
 capacitance. Each band that the search visits is now counted in its own run, 16 ns after the kick, as in the osc
-bench, and the tuning points of one band share a run because vctrl steps settle within 5 to 10 ns.
+bench, and the tuning points of one band share a run.
+
+A vctrl step settles less cleanly than the plan assumed. After a 0.1 V step the frequency overshoots by about
+0.4 MHz at 5 ns and then creeps by 0.1 MHz every 10 ns, and a point 16 ns after the kick reads about 0.3 MHz low
+(band 5 at tt and band 3 at slow, six points in one run, schematic). Kvco from points 0.05 V either side of vmid
+therefore carries about 2 to 3 % of error, which the bandwidth figures inherit. Longer settling would cost about
+a minute a corner.
 
 Supply ripple reaches the tank around the regulator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
