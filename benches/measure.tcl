@@ -37,8 +37,7 @@ proc tokla::measure::temperature_line {temperature} {
 # OSCILLATOR WITH ITS REGULATOR
 
 # Bias, regulator and oscillator with the LO buffer, the prescaler's input and the wire loads of the PLL
-# parent.
-# vsense carries the oscillator's current from vreg. The caller drives vdd, vctrl and the band bits.
+# parent. vsense carries the oscillator's current from vreg. The caller drives vdd, vctrl and the band bits.
 proc tokla::measure::oscillator {} {
     variable trim
     return "
@@ -66,8 +65,8 @@ cw_ib_aux ib_aux 0 40f
 "
 }
 
-# Settling before each count: the first point holds the start-up from the kick, and a band change or a
-# long vctrl step waits for the itune mirror (about 2 ns of time constant) and the amplitude.
+# Settling before each count. The first point holds the start-up from the kick, and a band change or a
+# long vctrl step waits for the itune mirror (2 to 3.5 ns of time constant) and the amplitude.
 proc tokla::measure::settle_ns {previous point} {
     if {$previous eq ""} {
         return 16.0
@@ -80,9 +79,10 @@ proc tokla::measure::settle_ns {previous point} {
     return 5.0
 }
 
-# Frequency, current from vreg and differential amplitude at a list of {band vctrl} points, all in one
-# transient. The count window is sized for the slowest frequency the corner allows and the step for the
-# fastest. Returns one dict a point.
+# Frequency, current from vreg, vreg and differential amplitude at a list of {band vctrl} points, all in
+# one transient. The count window is sized for the slowest frequency that the corner allows and the step
+# for the fastest. Returns one dict a point. A band change inside one run needs far longer settling than a
+# vctrl step, so a band is best counted in a run of its own.
 proc tokla::measure::bands {name points {temperature {}} {cycles 4}} {
     if {[llength $points] == 0} {
         tokla::fail "$name: no band points to measure"
@@ -376,7 +376,8 @@ quit
 
 # DIVIDER
 
-# Rising crossings of column k of a wrdata file (time and value pairs) through a threshold
+# Crossings of one vector of a wrdata file (time and value pairs, column counted from 0), rising unless
+# falling is set
 proc tokla::measure::crossings {file column threshold {falling 0}} {
     set handle [open $file r]
     set text [read $handle]
