@@ -333,9 +333,9 @@ a minute a corner.
 Supply ripple reaches the tank around the regulator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With 20 mV peak-to-peak at 10 MHz on vdd the LO moves by 45 to 57 ps peak-to-peak in lock, against 15 ps (model
+With 20 mV peak-to-peak at 10 MHz on vdd the LO moves by 45 to 59 ps peak-to-peak in lock, against 15 ps (model
 bench, all three corners, schematic). The regulator is not the path. It rejects 30 to 34 dB at 10 MHz and the
-oscillator moves by -16 to -195 MHz/V of vreg, which gives well under 1 ps. Two runs at tt with parts of the
+oscillator moves by -16 to -198 MHz/V of vreg, which gives well under 1 ps. Two runs at tt with parts of the
 circuit on a quiet supply show where the rest comes in:
 
 .. list-table::
@@ -353,18 +353,18 @@ circuit on a quiet supply show where the rest comes in:
      - 1.6
 
 So about half comes through the bias block's outputs, which set the OTA and trim currents, and most of the rest
-through the LO buffer and peak detector, whose loading of the tank moves with their supply. The buffer's own delay adds about 7 ps after the loop. This is not fixed yet. The
-bias outputs need filtering or a supply of their own (vreg), and the buffer's first stage needs a quieter supply
-or a smaller coupling capacitance. The last row is the fit's floor for a 100 ns window that starts 30 to 40 ns
-after the kick.
+through the LO buffer and peak detector, whose loading of the tank moves with their supply. The buffer's own
+delay adds about 7 ps after the loop. This is not fixed yet. The bias outputs need filtering or a supply of their
+own (vreg), and the buffer's first stage needs a quieter supply or a smaller coupling capacitance. The last row is
+the fit's floor for a 100 ns window that starts 30 to 40 ns after the kick.
 
 Oscillator warmer than the plan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At the slow corner the bands run about 8 % higher at 125 C than at -40 C, against the plan's expectation of a fall
-with temperature. A table made at -40 C leaves the five channels between 5.9 and 11.7 % above their targets at
-vmid, and the worst of them lies beyond its band's fine range. The loop then waits for the lock timeout of 300 cycles
-and a new search, and that hop takes 13.3 us (model bench, slow, schematic, a table from osc runs at -40 C in the
+with temperature. A table made at -40 C leaves the five channels between 6.0 and 11.8 % above their targets at
+vmid, and the worst of them lies beyond its band's fine range. The loop then waits for the lock timeout of 300
+cycles and a new search, and that hop takes 13.3 us (model bench, slow, schematic, a table from osc runs at -40 C in the
 same bench). At tt with a table from 125 C the stale hops take at most 2.0 us, and at the fast corner with a table
-from 125 C at most 1.6 us. The same bench gives the oscillator's sensitivity to vreg as -195 MHz/V at the slow
+from 125 C at most 1.6 us. The same bench gives the oscillator's sensitivity to vreg as -198 MHz/V at the slow
 corner, above the 150 MHz/V of the plan.
