@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs band-tables
+.PHONY: all test unit signoff sim behavioural plots review-runs model-runs band-tables
 
 # MAIN JOB
 all:
@@ -46,6 +46,13 @@ behavioural:
 	signoff sim $(CONFIG) $* --corner fast --at temp=125 --at vdd=1.71 | tee $(RUNS)/$*-fast-hot-low.txt
 
 review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
+
+# MODEL BENCH AT THE THREE CORNERS
+model-runs:
+	mkdir -p $(RUNS)
+	for corner in tt slow fast; do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model-$$corner | tee $(RUNS)/model-$$corner.txt; \
+	done
 
 # PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:
