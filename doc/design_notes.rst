@@ -355,8 +355,10 @@ circuit on a quiet supply show where the rest comes in:
 So about half comes through the bias block's outputs, which set the OTA and trim currents, and most of the rest
 through the LO buffer and peak detector, whose loading of the tank moves with their supply. The buffer's own
 delay adds about 7 ps after the loop. This is not fixed yet. The bias outputs need filtering or a supply of their
-own (vreg), and the buffer's first stage needs a quieter supply or a smaller coupling capacitance. The last row is
-the fit's floor for a 100 ns window that starts 30 to 40 ns after the kick.
+own (vreg), and the buffer's first stage needs a quieter supply or a smaller coupling capacitance.
+
+The bench fits one ripple period (100 ns) that starts 30 ns after the kick. The last row of the table is the
+fit's floor, and a run of two periods at tt gives 44.0 ps for the tank against 47.0 ps from its first period alone.
 
 Oscillator warmer than the plan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
