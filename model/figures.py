@@ -279,6 +279,10 @@ def hop_figures(figures, prefix, bands, residuals, params, fref, phases):
     times = {}
     for n, band in bands.items():
         tuning = band_tuning(figures, prefix, band)
+        low, high = (float(tuning(v)) for v in tuning.span)
+        if not low <= n * fref <= high:
+            times[n] = math.inf
+            continue
         p, _ = loop_params(figures, n, tuning, fref)
         residual = residuals[n]
         if residual is None:
@@ -322,7 +326,7 @@ def report(figures, ripple_path=None, params_path=PARAMS, phases=tuple(range(-15
                        phases)
     for n in sequence.CHANNELS:
         if math.isinf(hops[n]):
-            hops[n] = relock(figures, counts, n, params, fref)
+            hops[n] = relock(figures, counts, n, params, fref, phases)
     for n in sequence.CHANNELS[1:]:
         lines.append(("hop_us", hops[n] * 1e6))
     for n in sequence.CHANNELS[-2::-1]:
@@ -338,7 +342,7 @@ def report(figures, ripple_path=None, params_path=PARAMS, phases=tuple(range(-15
     stale_hops = hop_figures(figures, "tuning", stale.bands, residuals, params, fref, phases)
     for n in sequence.CHANNELS:
         if math.isinf(stale_hops[n]):
-            stale_hops[n] = relock(figures, counts, n, params, fref)
+            stale_hops[n] = relock(figures, counts, n, params, fref, phases)
     for n in sequence.CHANNELS[1:]:
         lines.append(("hop_stale_us", stale_hops[n] * 1e6))
     for n in sequence.CHANNELS[-2::-1]:
@@ -365,14 +369,14 @@ def report(figures, ripple_path=None, params_path=PARAMS, phases=tuple(range(-15
     return lines
 
 
-def relock(figures, counts, n, params, fref):
+def relock(figures, counts, n, params, fref, phases):
     """A hop that never settles: the lock timeout, a new search of the channel and its acquisition."""
     outcome = sequence.research(counts, params, n)
     band = outcome["band"]
     tuning = band_tuning(figures, "tuning", band)
     p, _ = loop_params(figures, n, tuning, fref)
     residual = worst_residual(bands_at(figures, "vmid"), band, n, params, fref)
-    acquire = loop.worst_hop_time(p, residual, need(figures, "vmid"), tuning=tuning, preset_cycles=0)
+    acquire = loop.worst_hop_time(p, residual, need(figures, "vmid"), tuning=tuning, phases=phases, preset_cycles=0)
     lead = sequence.hop(params)["release"]
     return (lead + outcome["release"]) / fref + acquire
 

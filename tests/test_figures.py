@@ -217,3 +217,13 @@ def test_report_prints_every_figure_once_a_channel_or_hop(tmp_path, monkeypatch)
     fresh = [v for name, v in lines if name == "hop_us"]
     assert max(stale) > max(fresh)
     assert 8 < values["cold_start_us"] < 20
+
+
+def test_stale_table_beyond_the_fine_range_waits_for_a_new_search(tmp_path, monkeypatch):
+    hop_time = figures.loop.hop_time
+    monkeypatch.setattr(figures.loop, "hop_time", lambda *args, **options: hop_time(*args, cycles=125, **options))
+    lines = figures.report(measured(other_scale=1.3), phases=(0,))
+    stale = [v for name, v in lines if name == "hop_stale_us"]
+    timeout = PARAMS["LOCK_TIMEOUT_CYCLES"] / FREF * 1e6
+    assert min(stale) > timeout
+    assert max(v for name, v in lines if name == "hop_us") < 4
