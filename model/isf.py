@@ -49,7 +49,7 @@ def phase_offsets(time_kicked, kicked, time_free, free, threshold=0.0):
 
 def extract(time_kicked, kicked, time_free, free, kick_times, charges, qmax=1.0,
             average=3, threshold=0.0):
-    """ISF points from charge kicks, as (phase of the kick in rad, ISF).
+    """ISF points from charge kicks, as (phase of each kick in rad, ISF), in kick order.
 
     The phase of a kick counts from the last rising crossing before it. Each
     kick's phase step is the settled phase over the last `average` crossings
@@ -80,9 +80,7 @@ def extract(time_kicked, kicked, time_free, free, kick_times, charges, qmax=1.0,
 
     last = np.searchsorted(edges, kick_times) - 1
     theta = np.mod(TWO_PI * (kick_times - edges[last]) / period, TWO_PI)
-    gamma = steps * qmax / charges
-    order = np.argsort(theta)
-    return theta[order], gamma[order]
+    return theta, steps * qmax / charges
 
 
 # FOURIER FIT

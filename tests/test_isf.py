@@ -48,7 +48,7 @@ def test_lc_tank_isf_is_cosine_of_phase_from_rising_crossing():
     theta, gamma = extract(*kicked_tank(), qmax=QMAX)
 
     assert len(theta) == 32
-    assert theta == pytest.approx(2 * np.pi * np.arange(32) / 32, abs=0.02)
+    assert theta == pytest.approx(2 * np.pi * bit_reversed(32) / 32, abs=0.02)
     assert gamma == pytest.approx(np.cos(theta), abs=0.02)
 
     series = fit(theta, gamma)
@@ -68,14 +68,14 @@ def test_sensitivity_in_rad_per_coulomb():
     theta, gamma = extract(*kicked_tank())
 
     assert np.max(gamma) == pytest.approx(1 / QMAX, rel=0.02)
-    assert gamma[0] > 0
+    assert gamma[np.argmin(theta)] > 0
 
 
 def test_swapped_runs_flip_the_sign():
     time_kicked, kicked, time_free, free, kick_times, charges = kicked_tank()
     theta, gamma = extract(time_free, free, time_kicked, kicked, kick_times, charges, qmax=QMAX)
 
-    assert gamma[0] == pytest.approx(-1.0, abs=0.05)
+    assert gamma[np.argmin(theta)] == pytest.approx(-1.0, abs=0.05)
 
 
 def test_fourier_fit_recovers_phase_and_mean():

@@ -1,0 +1,395 @@
+import argparse
+import json
+import math
+import re
+import sys
+
+import numpy as np
+
+from model import isf as isf_module
+from model.edges import WaveformError, read_wrdata
+from model.loop import LoopParams, closed_loop
+
+BOLTZMANN = 1.380649e-23
+TWO_PI = 2 * math.pi
+
+# The reference is taken as a typical 50 MHz crystal oscillator, not a measured part. These are its assumed
+# single-sideband phase noise points (offset in Hz, dBc/Hz), with the floor held beyond the last one.
+REFERENCE_XO = ((1e2, -120.0), (1e3, -140.0), (1e4, -150.0), (1e5, -155.0), (1e6, -157.0))
+
+# Short-circuit noise current of every held deck, in copy order: each node pair's p side, n side, and p less n
+OUTPUTS = (("a", "p"), ("a", "n"), ("a", "d"), ("b", "p"), ("b", "n"), ("b", "d"))
+CLASSES = {"xosc": "oscillator", "xldo": "regulator", "xbias": "bias"}
+
+
+class NoiseError(ValueError):
+    pass
+
+
+# SPECTRA
+
+def check_spectrum(f, values, name):
+    f = np.asarray(f, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if f.ndim != 1 or f.shape != values.shape or len(f) < 2:
+        raise NoiseError(f"{name}: frequencies and values differ in shape")
+    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(values)):
+        raise NoiseError(f"{name}: non-finite value")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise NoiseError(f"{name}: frequencies must be positive and increasing")
+    return f, values
+
+
+def interpolate_db(f, db, at):
+    """Values in dB interpolated on log frequency, which is straight-line interpolation on a log-log plot."""
+    return np.interp(np.log(at), np.log(f), db)
+
+
+def integrated_jitter(f, l_dbc_hz, f0, low=1e4, high=25e6):
+    """RMS jitter (s) from single-sideband phase noise L (dBc/Hz) integrated from low to high.
+
+    The phase variance is twice the integral of L, since L is half the single-sided phase spectrum.
+    """
+    f, l_dbc_hz = check_spectrum(f, l_dbc_hz, "phase noise")
+    if not f0 > 0 or not 0 < low < high:
+        raise NoiseError("carrier and band must be positive, with low below high")
+    if f[0] > low * (1 + 1e-9) or f[-1] < high * (1 - 1e-9):
+        raise NoiseError(f"the spectrum covers {f[0]:.3g} to {f[-1]:.3g} Hz, not {low:.3g} to {high:.3g} Hz")
+    grid = np.geomspace(low, high, 4000)
+    density = 10 ** (interpolate_db(f, l_dbc_hz, grid) / 10)
+    variance = 2 * np.trapezoid(density, grid)
+    return math.sqrt(variance) / (TWO_PI * f0)
+
+
+def fom(l_dbc_hz, f0, offset, power_w):
+    """Oscillator figure of merit, L - 20 log(f0 / offset) + 10 log(P / 1 mW), lower is better."""
+    if not (f0 > 0 and offset > 0 and power_w > 0) or not math.isfinite(l_dbc_hz):
+        raise NoiseError("figure of merit needs a finite L and positive f0, offset and power")
+    return l_dbc_hz - 20 * math.log10(f0 / offset) + 10 * math.log10(power_w / 1e-3)
+
+
+def to_dbc(s_phi):
+    """Single-sided phase spectrum (rad^2/Hz) to L (dBc/Hz)."""
+    return 10 * np.log10(np.maximum(np.asarray(s_phi, dtype=float), 1e-300) / 2)
+
+
+def reference_spectrum(f, points=REFERENCE_XO):
+    """Single-sided phase spectrum (rad^2/Hz) of the assumed reference oscillator."""
+    offsets, levels = np.array(points).T
+    db = np.interp(np.log(f), np.log(offsets), levels)
+    return 2 * 10 ** (db / 10)
+
+
+# NGSPICE RAW FILES
+
+def read_raw(path):
+    """Names and data (points by variables) of a real binary ngspice raw file."""
+    try:
+        with open(path, "rb") as handle:
+            content = handle.read()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error}") from error
+    header, marker, body = content.partition(b"Binary:\n")
+    if not marker:
+        raise NoiseError(f"{path}: not a binary raw file")
+    lines = header.decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    for k, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            for entry in lines[k + 1:]:
+                parts = entry.split()
+                if len(parts) >= 2 and parts[0].isdigit():
+                    names.append(parts[1].lower())
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise NoiseError(f"{path}: header lacks the variable or point count") from error
+    if "complex" in fields.get("Flags", ""):
+        raise NoiseError(f"{path}: complex data, expected real")
+    if len(names) != count or points < 1:
+        raise NoiseError(f"{path}: {len(names)} names for {count} variables, {points} points")
+    if len(body) != 8 * count * points:
+        raise NoiseError(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: non-finite value")
+    return names, data
+
+
+_MOS = re.compile(r"^onoise\.m\.(.+)\.msky130[^.]*$")
+_RESISTOR = re.compile(r"^onoise_r\.(.+)\.r[a-z0-9]*$")
+_COPY = re.compile(r"^(x[a-z0-9]+?)_(\d+)\.(.+)$")
+
+
+def device_spectra(names, data):
+    """Frequency and output noise PSD of every device, summing the parts of a kit resistor."""
+    if "frequency" not in names:
+        raise NoiseError("no frequency vector")
+    frequency = data[:, names.index("frequency")]
+    spectra = {}
+    for k, name in enumerate(names):
+        match = _MOS.match(name) or _RESISTOR.match(name)
+        if match:
+            path = match.group(1)
+            spectra[path] = spectra.get(path, 0.0) + data[:, k] ** 2
+    if not spectra:
+        raise NoiseError("no device noise vectors (was the noise analysis run with a summary count?)")
+    return frequency, spectra
+
+
+def held_spectra(path):
+    """Short-circuit current PSDs (A^2/Hz) of a held deck: device -> (len(OUTPUTS), F) array."""
+    frequency, spectra = device_spectra(*read_raw(path))
+    held = {}
+    for name, psd in spectra.items():
+        match = _COPY.match(name)
+        if not match:
+            raise NoiseError(f"{path}: device {name} belongs to no copy")
+        block, copy, rest = match.groups()
+        copy = int(copy)
+        if copy >= len(OUTPUTS):
+            raise NoiseError(f"{path}: copy {copy} of {name} is not an output")
+        held.setdefault(f"{block}.{rest}", np.zeros((len(OUTPUTS), len(frequency))))[copy] = psd
+    return frequency, held
+
+
+# OSCILLATOR FROM THE ISF AND DEVICE NOISE
+
+def oscillator_rates(theta, held, isf, white_index):
+    """Frequency noise (rad^2/s^2/Hz, single-sided) of every device at the held decks' frequencies.
+
+    held maps a device to an array (K, len(OUTPUTS), F) of short-circuit current PSDs at K held points of
+    the cycle, at phases theta. isf maps a node pair to its ISF in rad per coulomb of differential kick.
+    Each point's differential current d = (p - n) / 2 drives its pair's ISF. A slow current acts through
+    the mean over the cycle of ISF times d, and the noise around every harmonic through the rest of the
+    mean square, taken at the white_index frequency.
+
+    The PSDs carry no sign. A device whose common-mode current p + n dominates over the cycle (a tail or a
+    supply) is taken to keep its common-mode sign, which gives d the sign of p - n; any other device keeps
+    the sign of d. Only common-mode devices add coherently across the two pairs.
+    """
+    theta = np.asarray(theta, dtype=float)
+    rates = {}
+    for device, psd in held.items():
+        if psd.shape[:2] != (len(theta), len(OUTPUTS)):
+            raise NoiseError(f"{device}: held spectra of shape {psd.shape}")
+        slow = {}
+        white = 0.0
+        common = []
+        for pair, first in (("a", 0), ("b", 3)):
+            p, n, d = psd[:, first], psd[:, first + 1], psd[:, first + 2]
+            differential = d / 4
+            common_mode = np.maximum((p + n) / 2 - differential, 0.0)
+            dominant = common_mode.sum() > differential.sum()
+            size = np.sqrt(differential)
+            signed = np.where(p < n, -size, size) if dominant else size
+            gain = isf[pair](theta)[:, None]
+            slow[pair] = np.mean(gain * signed, axis=0)
+            white += np.mean(gain[:, 0] ** 2 * differential[:, white_index]) - slow[pair][white_index] ** 2
+            common.append(dominant)
+        if all(common):
+            rate = (slow["a"] + slow["b"]) ** 2
+        else:
+            rate = slow["a"] ** 2 + slow["b"] ** 2
+        rates[device] = rate + max(white, 0.0)
+    return rates
+
+
+def device_class(device):
+    block = device.split(".", 1)[0]
+    if block not in CLASSES:
+        raise NoiseError(f"device {device} is in no known block")
+    return CLASSES[block]
+
+
+def class_rates(rates):
+    grouped = {}
+    for device, rate in rates.items():
+        name = device_class(device)
+        grouped[name] = grouped.get(name, 0.0) + rate
+    return grouped
+
+
+def loglog(f, values, at):
+    """Positive values interpolated on a log-log scale; the ends are held."""
+    floor = 1e-300
+    return np.exp(np.interp(np.log(at), np.log(f), np.log(np.maximum(values, floor))))
+
+
+# LOOP
+
+def loop_spectra(params, f, oscillator, pump_psd=None, resistor_psd=None, reference=None):
+    """Phase spectra (rad^2/Hz) at the LO by source, each through model.loop.closed_loop.
+
+    oscillator maps a source class to its free-running phase spectrum, pump_psd is the pump's noise
+    current (A^2/Hz), resistor_psd the filter resistor's voltage noise (V^2/Hz), reference the reference's
+    phase spectrum.
+    """
+    transfers = closed_loop(params, f)
+    spectra = {name: np.abs(transfers["oscillator"]) ** 2 * s for name, s in oscillator.items()}
+    if reference is not None:
+        spectra["reference"] = np.abs(transfers["reference"]) ** 2 * reference
+    if pump_psd is not None:
+        spectra["pump"] = np.abs(transfers["pump"]) ** 2 * pump_psd
+    if resistor_psd is not None:
+        spectra["resistor"] = np.abs(transfers["resistor"]) ** 2 * resistor_psd
+    for name, s in spectra.items():
+        if not np.all(np.isfinite(s)):
+            raise NoiseError(f"{name}: non-finite spectrum at the LO")
+    return spectra
+
+
+# COMMAND LINE STEPS
+
+def isf_step(args):
+    try:
+        time_kicked, kicked = read_wrdata(args.kicked, ["v(ap)", "v(an)"])
+        time_free, free = read_wrdata(args.free, ["v(ap)", "v(an)", "v(bp)", "v(bn)"])
+    except WaveformError as error:
+        raise NoiseError(str(error)) from error
+    kicks = np.loadtxt(args.kicks, ndmin=2, dtype=str)
+    if kicks.shape[1] != 3 or not set(kicks[:, 1]) <= {"a", "b"}:
+        raise NoiseError(f"{args.kicks}: expected lines of time, pair (a or b) and charge")
+    times, charges = kicks[:, 0].astype(float), kicks[:, 2].astype(float)
+
+    tank_free = free["v(ap)"] - free["v(an)"]
+    theta, gamma = isf_module.extract(time_kicked, kicked["v(ap)"] - kicked["v(an)"], time_free, tank_free,
+                                      times, charges, average=args.average)
+    figures = {}
+    result = {}
+    for pair in ("a", "b"):
+        chosen = kicks[:, 1] == pair
+        series = isf_module.fit(theta[chosen], gamma[chosen], harmonics=args.harmonics)
+        result[pair] = {"theta": theta[chosen].tolist(), "gamma": gamma[chosen].tolist(),
+                        "a0": series.a0, "a": series.a.tolist(), "b": series.b.tolist()}
+        figures[f"isf_{pair}_rms_rad_per_fc"] = series.rms * 1e-15
+        figures[f"isf_{pair}_mean_rad_per_fc"] = series.mean * 1e-15
+        residual = gamma[chosen] - series(theta[chosen])
+        figures[f"isf_{pair}_fit_error_pct"] = 100 * np.sqrt(np.mean(residual ** 2)) / series.rms
+
+    # Held points: equal phase steps through the last whole cycle of the unkicked run
+    edges, _, period = isf_module.phase_offsets(time_free, tank_free, time_free, tank_free)
+    start = edges[-2]
+    points = []
+    for k in range(args.points):
+        at = start + k * period / args.points
+        points.append([TWO_PI * k / args.points] + [float(np.interp(at, time_free, free[name]))
+                                                     for name in ("v(ap)", "v(an)", "v(bp)", "v(bn)")])
+    result["period"] = period
+    result["points"] = points
+    with open(args.out, "w") as handle:
+        json.dump(result, handle, indent=1)
+    figures["f0_mhz"] = 1e-6 / period
+    return figures
+
+
+def load_isf(path):
+    with open(path) as handle:
+        data = json.load(handle)
+    try:
+        series = {pair: isf_module.Fourier(data[pair]["a0"], data[pair]["a"], data[pair]["b"])
+                  for pair in ("a", "b")}
+        return series, float(data["period"]), np.array(data["points"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise NoiseError(f"{path}: {error}") from error
+
+
+def combine_step(args):
+    series, period, points = load_isf(args.isf)
+    f0 = 1.0 / period
+    if len(args.held) != len(points):
+        raise NoiseError(f"{len(args.held)} held decks for {len(points)} held points")
+
+    frequency = None
+    held = {}
+    for k, path in enumerate(args.held):
+        f, spectra = held_spectra(path)
+        if frequency is None:
+            frequency = f
+        elif not np.allclose(f, frequency):
+            raise NoiseError(f"{path}: frequencies differ from the first held deck")
+        for device, psd in spectra.items():
+            held.setdefault(device, np.zeros((len(points), len(OUTPUTS), len(f))))[k] = psd
+    white_index = int(np.argmin(np.abs(np.log(frequency / f0))))
+    rates = oscillator_rates(points[:, 0], held, series, white_index)
+
+    offsets = np.geomspace(1e3, 1e8, 501)
+    offsets = np.unique(np.r_[offsets, 1e6])
+    open_loop = {name: loglog(frequency, rate, offsets) / (TWO_PI * offsets) ** 2
+                 for name, rate in class_rates(rates).items()}
+    free_total = sum(open_loop.values())
+
+    names, data = read_raw(args.pump)
+    pump_f = data[:, names.index("frequency")]
+    pump_on = data[:, names.index("onoise_spectrum")] ** 2
+    duty = args.reset * args.fref
+    pump_psd = loglog(pump_f, pump_on, offsets) * duty
+    resistor_psd = np.full_like(offsets, 4 * BOLTZMANN * (args.temp + 273.15) * args.r)
+
+    params = LoopParams(fref=args.fref, n=args.n, kvco=args.kvco, icp_up=args.icp_up, icp_dn=args.icp_dn,
+                        r=args.r, c1=args.c1, c2=args.c2, delay=args.delay, tune_pole=args.tune_pole,
+                        reset=args.reset)
+    spectra = loop_spectra(params, offsets, open_loop, pump_psd, resistor_psd, reference_spectrum(offsets))
+    total = sum(spectra.values())
+
+    figures = {"f0_mhz": f0 / 1e6}
+    at = int(np.argmin(np.abs(offsets - 1e6)))
+    figures["pn_free_1mhz_dbc_hz"] = float(to_dbc(free_total[at]))
+    figures["pn_lo_1mhz_dbc_hz"] = float(to_dbc(total[at]))
+    figures["fom_dbc_hz"] = fom(figures["pn_free_1mhz_dbc_hz"], f0, 1e6, args.power)
+    figures["jitter_ps"] = integrated_jitter(offsets, to_dbc(total), f0) * 1e12
+    for name, s in spectra.items():
+        figures[f"jitter_{name}_ps"] = integrated_jitter(offsets, to_dbc(s), f0) * 1e12
+    worst = sorted(rates, key=lambda device: -rates[device][white_index])[:3]
+    for rank, device in enumerate(worst):
+        print(f"white-noise rank {rank + 1}: {device}", file=sys.stderr)
+
+    with open(args.out, "w") as handle:
+        columns = list(spectra)
+        handle.write("offset_hz,free_dbc_hz,total_dbc_hz," + ",".join(f"{c}_dbc_hz" for c in columns) + "\n")
+        for k, offset in enumerate(offsets):
+            row = [offset, to_dbc(free_total[k]), to_dbc(total[k])] + [to_dbc(spectra[c][k]) for c in columns]
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.noise")
+    steps = parser.add_subparsers(dest="step", required=True)
+
+    isf = steps.add_parser("isf", help="ISF from the kicked and unkicked runs, and the held points")
+    isf.add_argument("--kicked", required=True, help="wrdata of v(ap) v(an) with kicks")
+    isf.add_argument("--free", required=True, help="wrdata of v(ap) v(an) v(bp) v(bn) without kicks")
+    isf.add_argument("--kicks", required=True, help="lines of kick time, pair and charge")
+    isf.add_argument("--out", required=True, help="JSON file for the ISF and held points")
+    isf.add_argument("--points", type=int, default=8, help="held points through the cycle")
+    isf.add_argument("--average", type=int, default=2, help="crossings averaged before each kick")
+    isf.add_argument("--harmonics", type=int, default=3)
+
+    combine = steps.add_parser("combine", help="phase noise by source and jitter at one channel")
+    combine.add_argument("--isf", required=True)
+    combine.add_argument("--held", nargs="+", required=True, help="raw files of the held decks, in point order")
+    combine.add_argument("--pump", required=True, help="raw file of the pump's noise with both sides on")
+    combine.add_argument("--out", required=True, help="CSV of the spectra by source")
+    for name in ("fref", "n", "kvco", "icp-up", "icp-dn", "r", "c1", "c2", "delay", "tune-pole", "reset",
+                 "temp", "power"):
+        combine.add_argument(f"--{name}", type=float, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        figures = isf_step(args) if args.step == "isf" else combine_step(args)
+    except (NoiseError, isf_module.IsfError, ValueError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,225 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.loop import LoopParams
+from model.noise import (BOLTZMANN, OUTPUTS, NoiseError, fom, held_spectra, integrated_jitter,
+                         loop_spectra, oscillator_rates, read_raw, reference_spectrum, to_dbc)
+
+ROOT = Path(__file__).resolve().parents[1]
+F0 = 1e9
+QMAX = 0.4e-12
+
+
+def flat(level, low=1e3, high=1e8):
+    f = np.geomspace(low, high, 50)
+    return f, np.full_like(f, level)
+
+
+# INTEGRATED JITTER
+
+def test_flat_phase_noise_jitter_by_hand():
+    # 2 * 1e-10 * (25 MHz - 10 kHz) rad^2 at 1 GHz
+    expected = math.sqrt(2e-10 * (25e6 - 1e4)) / (2 * math.pi * 1e9)
+
+    assert expected == pytest.approx(11.25e-12, rel=1e-3)
+    assert integrated_jitter(*flat(-100.0), 1e9) == pytest.approx(expected, rel=1e-4)
+    assert integrated_jitter(*flat(-100.0), 800e6) == pytest.approx(expected * 1.25, rel=1e-4)
+
+
+def test_falling_phase_noise_jitter_by_hand():
+    f = np.geomspace(1e3, 1e8, 11)
+    level = -100.0 - 20 * np.log10(f / 1e6)
+    # integral of 1e-10 (1 MHz / f)^2 from 10 kHz to 25 MHz
+    variance = 2 * 1e-10 * 1e12 * (1 / 1e4 - 1 / 25e6)
+
+    assert integrated_jitter(f, level, 1e9) == pytest.approx(math.sqrt(variance) / (2 * math.pi * 1e9), rel=1e-3)
+
+
+@pytest.mark.parametrize("f, level", [
+    (np.geomspace(2e4, 1e8, 20), np.full(20, -100.0)),
+    (np.geomspace(1e3, 1e7, 20), np.full(20, -100.0)),
+    (np.geomspace(1e3, 1e8, 20)[::-1], np.full(20, -100.0)),
+    (np.geomspace(1e3, 1e8, 20), np.r_[np.full(19, -100.0), np.nan]),
+    (np.geomspace(1e3, 1e8, 20), np.full(19, -100.0)),
+])
+def test_garbled_spectrum_fails(f, level):
+    with pytest.raises(NoiseError):
+        integrated_jitter(f, level, 1e9)
+
+
+# FIGURE OF MERIT AND REFERENCE
+
+def test_figure_of_merit():
+    assert fom(-94.0, 800e6, 1e6, 5.5e-3) == pytest.approx(-94 - 58.062 + 7.404, abs=1e-3)
+    with pytest.raises(NoiseError):
+        fom(-94.0, 800e6, 1e6, 0.0)
+
+
+def test_reference_points_and_units():
+    f = np.array([1e3, 1e4, 1e7])
+
+    assert to_dbc(reference_spectrum(f)) == pytest.approx([-140.0, -150.0, -157.0])
+    assert to_dbc(2e-10) == pytest.approx(-100.0)
+
+
+# OSCILLATOR FROM HELD SPECTRA
+
+def lc_isf(theta):
+    return np.cos(theta) / QMAX
+
+
+def held_from(p, n, d, count):
+    """One device's held spectra at count points on pair a, at a slow frequency and a silent fast one."""
+    psd = np.zeros((count, len(OUTPUTS), 2))
+    psd[:, 0, 0], psd[:, 1, 0], psd[:, 2, 0] = p, n, d
+    return psd
+
+
+def test_differential_white_noise_matches_the_lc_tank():
+    # A resistor R across the tank: i into ap and out of an, 4kT/R each way
+    count = 16
+    theta = 2 * np.pi * np.arange(count) / count
+    s = 4 * BOLTZMANN * 300 / 1e3
+    held = {"xosc.xr": held_from(s, s, 4 * s, count)}
+    rates = oscillator_rates(theta, held, {"a": lc_isf, "b": lambda t: 0 * t}, white_index=0)
+
+    offset = 1e6
+    level = to_dbc(rates["xosc.xr"][0] / (2 * math.pi * offset) ** 2)
+    # the tank alone: kT / (R C^2 V^2 dw^2), with q_max = C V
+    expected = 10 * math.log10(BOLTZMANN * 300 / (1e3 * QMAX ** 2 * (2 * math.pi * offset) ** 2))
+    assert level == pytest.approx(expected, abs=0.01)
+
+
+def test_tail_noise_keeps_its_sign_through_the_cycle():
+    # A tail draws c from the pair and steers d = c cos(theta) of it, so its slow current acts
+    # through the ISF's mean with the steering: c / (2 q_max)
+    count = 16
+    theta = 2 * np.pi * np.arange(count) / count
+    c = 1.0
+    d = c * np.cos(theta)
+    held = {"xosc.xtail": held_from((c + d) ** 2, (c - d) ** 2, 4 * d ** 2, count)}
+    isf = {"a": lc_isf, "b": lambda t: 0 * t}
+    rate = oscillator_rates(theta, held, isf, white_index=1)["xosc.xtail"][0]
+
+    slow = (c / (2 * QMAX)) ** 2
+    assert rate == pytest.approx(slow, rel=0.01)
+
+    swapped = {"xosc.xtail": held_from((c - d) ** 2, (c + d) ** 2, 4 * d ** 2, count)}
+    assert oscillator_rates(theta, swapped, isf, white_index=1)["xosc.xtail"][0] == pytest.approx(rate)
+
+    # with the sign dropped the ISF's mean would cancel it
+    unsigned = {"xosc.xtail": held_from(c ** 2 + d ** 2, c ** 2 + d ** 2, 4 * d ** 2, count)}
+    assert oscillator_rates(theta, unsigned, isf, white_index=1)["xosc.xtail"][0] < 1e-3 * rate
+
+
+def test_common_mode_devices_add_across_pairs():
+    count = 16
+    theta = 2 * np.pi * np.arange(count) / count
+    d = np.cos(theta)
+    one = held_from((1 + d) ** 2, (1 - d) ** 2, 4 * d ** 2, count)
+    both = one.copy()
+    both[:, 3:6] = one[:, 0:3]
+    isf = {"a": lc_isf, "b": lc_isf}
+
+    single = oscillator_rates(theta, {"xldo.x": one}, isf, 1)["xldo.x"][0]
+    double = oscillator_rates(theta, {"xldo.x": both}, isf, 1)["xldo.x"][0]
+    assert double == pytest.approx(4 * single, rel=1e-9)
+
+
+def test_held_spectra_of_the_wrong_shape_fail():
+    with pytest.raises(NoiseError):
+        oscillator_rates(np.zeros(4), {"xosc.x": np.zeros((3, len(OUTPUTS), 2))},
+                         {"a": lc_isf, "b": lc_isf}, 0)
+
+
+# RAW FILES
+
+def write_raw(path, names, data, flags="real", truncate=0):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {data.shape[0]}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    body = np.ascontiguousarray(data, dtype="<f8").tobytes()
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(body[:len(body) - truncate])
+
+
+def test_held_raw_file_sums_resistor_parts(tmp_path):
+    names = ["frequency", "onoise_spectrum",
+             "onoise.m.xosc_0.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt",
+             "onoise.m.xosc_0.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt.id",
+             "onoise_r.xosc_5.xcore.xrs1a.rbody", "onoise_r.xosc_5.xcore.xrs1a.rbody_thermal",
+             "onoise_r.xosc_5.xcore.xrs1a.rhead"]
+    data = np.array([[1e4, 9.0, 3.0, 3.0, 1.0, 1.0, 2.0],
+                     [1e9, 9.0, 4.0, 4.0, 3.0, 3.0, 4.0]])
+    write_raw(tmp_path / "held.raw", names, data)
+    frequency, held = held_spectra(tmp_path / "held.raw")
+
+    assert frequency == pytest.approx([1e4, 1e9])
+    assert set(held) == {"xosc.xcore.xm1a", "xosc.xcore.xrs1a"}
+    assert held["xosc.xcore.xm1a"][0] == pytest.approx([9.0, 16.0])
+    assert held["xosc.xcore.xrs1a"][5] == pytest.approx([5.0, 25.0])
+    assert held["xosc.xcore.xrs1a"][0] == pytest.approx([0.0, 0.0])
+
+
+@pytest.mark.parametrize("flags, truncate", [("complex", 0), ("real", 8)])
+def test_garbled_raw_file_fails(tmp_path, flags, truncate):
+    write_raw(tmp_path / "bad.raw", ["frequency", "onoise_spectrum"], np.ones((3, 2)), flags, truncate)
+    with pytest.raises(NoiseError):
+        read_raw(tmp_path / "bad.raw")
+
+
+def test_raw_file_without_devices_or_copies_fails(tmp_path):
+    write_raw(tmp_path / "plain.raw", ["frequency", "onoise_spectrum"], np.ones((3, 2)))
+    with pytest.raises(NoiseError):
+        held_spectra(tmp_path / "plain.raw")
+
+    write_raw(tmp_path / "nocopy.raw", ["frequency", "onoise.m.xosc.xm1.msky130_fd_pr__nfet_01v8"],
+              np.ones((3, 2)))
+    with pytest.raises(NoiseError):
+        held_spectra(tmp_path / "nocopy.raw")
+
+    (tmp_path / "text.raw").write_text("Title: x\n")
+    with pytest.raises(NoiseError):
+        read_raw(tmp_path / "text.raw")
+
+
+# LOOP
+
+PARAMS = LoopParams(fref=50e6, n=20, kvco=430e6, icp_up=100e-6, icp_dn=100e-6, r=6e3, c1=56.8e-12,
+                    c2=2.4e-12, delay=1e-9, tune_pole=2e-9, reset=200e-12)
+
+
+def test_reference_gains_n_in_band_and_oscillator_passes_out_of_band():
+    f = np.array([1e3, 20e6])
+    spectra = loop_spectra(PARAMS, f, {"oscillator": np.ones(2)}, reference=np.ones(2))
+
+    assert spectra["reference"][0] == pytest.approx(400.0, rel=0.01)
+    assert spectra["reference"][1] < 4.0
+    assert spectra["oscillator"][0] < 1e-4
+    # the sampled loop still lifts the oscillator slightly at 20 MHz
+    assert 1.0 < spectra["oscillator"][1] < 1.3
+
+
+def test_pump_noise_in_band_is_n_squared_over_icp_squared():
+    # A phase error e gives e Icp / 2 pi of mean current, so pump noise reads as 2 pi / Icp of phase at
+    # the detector and N times that at the LO
+    f = np.array([1e3])
+    spectra = loop_spectra(PARAMS, f, {}, pump_psd=np.ones(1))
+
+    assert spectra["pump"][0] == pytest.approx((20 * 2 * math.pi / 100e-6) ** 2, rel=0.02)
+
+
+# COMMAND LINE
+
+def test_command_line_missing_input_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "model.noise", "isf", "--kicked", tmp_path / "k.txt",
+                             "--free", tmp_path / "f.txt", "--kicks", tmp_path / "kicks.txt",
+                             "--out", tmp_path / "isf.json"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith("noise:")
