@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs band-tables
+.PHONY: all test unit signoff sim behavioural plots review-runs band-tables noise-plot
 
 # MAIN JOB
 all:
@@ -51,6 +51,12 @@ review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
 plots:
 	$(PYTHON) doc/plots/plot.py tuning $(RUN)/osc/tt/tuning.csv doc/plots/tuning_tt.png
 	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/loop_edges.txt $(RUN)/loop/tt/loop_vctrl.txt doc/plots/lock_tt.png --n 20
+
+# PHASE NOISE BY SOURCE AT THE SLOW CORNER
+# From a signoff run, or from `make sim BENCH=noise CORNER=slow` with RUN=build/signoff/tokla.sim.noise/spec.
+noise-plot:
+	$(PYTHON) doc/plots/phase_noise.py doc/plots/phase_noise_slow.png \
+		"800 MHz, slow=$(RUN)/noise/slow/spectrum16.csv" "1000 MHz, slow=$(RUN)/noise/slow/spectrum20.csv"
 
 # BAND TABLES FOR THE LOGIC BENCH AND THE MODEL TESTS
 # tests/cases/band_table_CORNER.csv are copies of the osc bench's tuning.csv, made by this target.

@@ -248,8 +248,8 @@ def loop_spectra(params, f, oscillator, pump_psd=None, resistor_psd=None, refere
 
 def isf_step(args):
     try:
-        time_kicked, kicked = read_wrdata(args.kicked, ["v(ap)", "v(an)"])
-        time_free, free = read_wrdata(args.free, ["v(ap)", "v(an)", "v(bp)", "v(bn)"])
+        time_kicked, kicked = read_wrdata(args.kicked, ["tank"])
+        time_free, free = read_wrdata(args.free, ["tank", "ap", "an", "bp", "bn"])
     except WaveformError as error:
         raise NoiseError(str(error)) from error
     kicks = np.loadtxt(args.kicks, ndmin=2, dtype=str)
@@ -257,8 +257,8 @@ def isf_step(args):
         raise NoiseError(f"{args.kicks}: expected lines of time, pair (a or b) and charge")
     times, charges = kicks[:, 0].astype(float), kicks[:, 2].astype(float)
 
-    tank_free = free["v(ap)"] - free["v(an)"]
-    theta, gamma = isf_module.extract(time_kicked, kicked["v(ap)"] - kicked["v(an)"], time_free, tank_free,
+    tank_free = free["tank"]
+    theta, gamma = isf_module.extract(time_kicked, kicked["tank"], time_free, tank_free,
                                       times, charges, average=args.average)
     figures = {}
     result = {}
@@ -278,8 +278,10 @@ def isf_step(args):
     points = []
     for k in range(args.points):
         at = start + k * period / args.points
-        points.append([TWO_PI * k / args.points] + [float(np.interp(at, time_free, free[name]))
-                                                     for name in ("v(ap)", "v(an)", "v(bp)", "v(bn)")])
+        levels = [float(np.interp(at, time_free, free[name])) for name in ("ap", "an", "bp", "bn")]
+        points.append([TWO_PI * k / args.points] + levels)
+        for name, level in zip(("ap", "an", "bp", "bn"), levels):
+            figures[f"hold{k}_{name}"] = level
     result["period"] = period
     result["points"] = points
     with open(args.out, "w") as handle:
@@ -316,6 +318,7 @@ def combine_step(args):
         for device, psd in spectra.items():
             held.setdefault(device, np.zeros((len(points), len(OUTPUTS), len(f))))[k] = psd
     white_index = int(np.argmin(np.abs(np.log(frequency / f0))))
+    at_data = int(np.argmin(np.abs(np.log(frequency / 1e6))))
     rates = oscillator_rates(points[:, 0], held, series, white_index)
 
     offsets = np.geomspace(1e3, 1e8, 501)
@@ -345,9 +348,10 @@ def combine_step(args):
     figures["jitter_ps"] = integrated_jitter(offsets, to_dbc(total), f0) * 1e12
     for name, s in spectra.items():
         figures[f"jitter_{name}_ps"] = integrated_jitter(offsets, to_dbc(s), f0) * 1e12
-    worst = sorted(rates, key=lambda device: -rates[device][white_index])[:3]
-    for rank, device in enumerate(worst):
-        print(f"white-noise rank {rank + 1}: {device}", file=sys.stderr)
+    device_share = {device: rate[at_data] for device, rate in rates.items()}
+    loudest = max(device_share, key=device_share.get)
+    figures["loudest_share_pct"] = 100 * device_share[loudest] / sum(device_share.values())
+    print(f"loudest device at 1 MHz: {loudest}", file=sys.stderr)
 
     with open(args.out, "w") as handle:
         columns = list(spectra)
@@ -363,8 +367,8 @@ def main(argv=None):
     steps = parser.add_subparsers(dest="step", required=True)
 
     isf = steps.add_parser("isf", help="ISF from the kicked and unkicked runs, and the held points")
-    isf.add_argument("--kicked", required=True, help="wrdata of v(ap) v(an) with kicks")
-    isf.add_argument("--free", required=True, help="wrdata of v(ap) v(an) v(bp) v(bn) without kicks")
+    isf.add_argument("--kicked", required=True, help="wrdata of the tank's differential voltage, with kicks")
+    isf.add_argument("--free", required=True, help="wrdata of the tank, ap, an, bp and bn without kicks")
     isf.add_argument("--kicks", required=True, help="lines of kick time, pair and charge")
     isf.add_argument("--out", required=True, help="JSON file for the ISF and held points")
     isf.add_argument("--points", type=int, default=8, help="held points through the cycle")
