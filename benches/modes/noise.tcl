@@ -24,69 +24,62 @@ set kick_width 5e-12
 set held_points 8
 
 # BANDS NEAREST EACH CHANNEL AT VMID
-# Candidates come from the expected curve; the set grows until each target sits between two measured
-# bands, so the nearest band is the one the logic's search would pick.
-proc bracketing {frequencies target} {
-    foreach band [lsort -integer [dict keys $frequencies]] {
-        set next [expr {$band + 1}]
-        if {[dict exists $frequencies $next]
-            && [dict get $frequencies $band] >= $target && [dict get $frequencies $next] <= $target} {
-            return $band
+# Candidates come from the expected curve. A higher code runs slower, so the nearest band is settled once
+# the highest code still at or above the target and the next code are both measured; that is the band
+# the logic's search would pick.
+proc next_band {frequencies target} {
+    set above {}
+    foreach band [dict keys $frequencies] {
+        if {[dict get $frequencies $band] >= $target} {
+            lappend above $band
         }
     }
-    return ""
+    if {[llength $above] == 0} {
+        set lowest [tcl::mathfunc::min {*}[dict keys $frequencies]]
+        if {$lowest == 0} {
+            tokla::fail "band 0 runs at [dict get $frequencies 0] Hz at vmid, below $target Hz"
+        }
+        return [list more [expr {$lowest - 1}]]
+    }
+    set high [tcl::mathfunc::max {*}$above]
+    if {$high == 15} {
+        tokla::fail "band 15 runs at [dict get $frequencies 15] Hz at vmid, above $target Hz"
+    }
+    set low [expr {$high + 1}]
+    if {![dict exists $frequencies $low]} {
+        return [list more $low]
+    }
+    set nearer [expr {abs([dict get $frequencies $high] - $target) <= abs([dict get $frequencies $low] - $target)}]
+    return [list done [expr {$nearer ? $high : $low}]]
 }
 
 set measured [dict create]
 set wanted {}
 foreach n $channels {
-    set target [expr {$n * $fref}]
-    set guess [expr {([tokla::measure::expected_hz 0] / $target - 1) / 0.113}]
-    for {set band [expr {int(floor($guess))}]} {$band <= int(ceil($guess))} {incr band} {
+    set guess [expr {([tokla::measure::expected_hz 0] / ($n * $fref) - 1) / 0.113}]
+    foreach band [list [expr {int(floor($guess))}] [expr {int(ceil($guess))}]] {
         lappend wanted [expr {max(0, min(15, $band))}]
     }
 }
-for {set round 0} {$round < 4} {incr round} {
+for {set round 0} {[llength $wanted] > 0} {incr round} {
+    if {$round == 6} {
+        tokla::fail "the band search did not settle in six rounds"
+    }
     set points {}
     foreach band [lsort -integer -unique $wanted] {
-        if {![dict exists $measured $band]} {
-            lappend points [list $band $vmid]
-        }
+        lappend points [list $band $vmid]
     }
-    if {[llength $points]} {
-        foreach result [tokla::measure::bands search$round $points] {
-            dict set measured [dict get $result band] [dict get $result f_hz]
-        }
+    foreach result [tokla::measure::bands search$round $points] {
+        dict set measured [dict get $result band] [dict get $result f_hz]
     }
     set wanted {}
     foreach n $channels {
-        set target [expr {$n * $fref}]
-        set low [bracketing $measured $target]
-        if {$low ne ""} {
-            set choice($n) [expr {abs([dict get $measured $low] - $target)
-                                  <= abs([dict get $measured [expr {$low + 1}]] - $target) ? $low : $low + 1}]
-            continue
-        }
-        set bands [lsort -integer [dict keys $measured]]
-        if {[dict get $measured [lindex $bands 0]] < $target} {
-            if {[lindex $bands 0] == 0} {
-                tokla::fail "band 0 runs at [dict get $measured 0] Hz at vmid, below $target Hz"
-            }
-            lappend wanted [expr {[lindex $bands 0] - 1}]
+        lassign [next_band $measured [expr {$n * $fref}]] state band
+        if {$state eq "done"} {
+            set choice($n) $band
         } else {
-            if {[lindex $bands end] == 15} {
-                tokla::fail "band 15 runs at [dict get $measured 15] Hz at vmid, above $target Hz"
-            }
-            lappend wanted [expr {[lindex $bands end] + 1}]
+            lappend wanted $band
         }
-    }
-    if {[llength $wanted] == 0} {
-        break
-    }
-}
-foreach n $channels {
-    if {![info exists choice($n)]} {
-        tokla::fail "no band brackets [expr {$n * $fref}] Hz at vmid"
     }
 }
 
