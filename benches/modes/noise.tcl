@@ -374,7 +374,7 @@ quit
 # PHASE NOISE AND JITTER
 set temperature [tokla::need SIGNOFF_TEMP]
 foreach n $channels {
-    set result($n) [tokla::python {} -m model.noise combine --isf [file join $folder isf$n.json] \
+    set estimate($n) [tokla::python {} -m model.noise combine --isf [file join $folder isf$n.json] \
         --held {*}$held($n) --pump $pump_raw($n) --out [file join $folder spectrum$n.csv] \
         --fref $fref --n $n --kvco $kvco($n) --icp-up $icp_up($n) --icp-dn $icp_dn($n) \
         --r $r --c1 $c1 --c2 $c2 --delay $delay($n) --tune-pole $tune_pole($n) --reset $reset \
@@ -387,7 +387,7 @@ set worst_noise -1e9
 set worst_fom -1e9
 foreach n $channels {
     set mhz [expr {$n * 50}]
-    set values $result($n)
+    set values $estimate($n)
     tokla::figure band_$mhz $choice($n)
     tokla::figure kvco_${mhz}_mhz_v [expr {$kvco($n) / 1e6}]
     tokla::figure vlock_${mhz}_v $vlock($n)
