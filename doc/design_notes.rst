@@ -306,3 +306,38 @@ is above the 30 minutes a corner of the specification. The two-run scheme is the
 
 Each figure then names its run. Until it is built, the loop bench runs the whole transistor loop at every corner,
 and CI takes about 54 minutes of wall time.
+
+Noise bench
+-----------
+
+Kicks bunched in phase
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first ISF deck placed its kicks at shares of a period taken from the expected frequency (hand-run deck at tt,
+band 4, 16 kicks on the tank pair). The real period was 1.4 ps longer, and over six cycles between kicks the
+error added up, so the 16 kicks landed on only eight distinct phases. The bench now runs the unkicked deck first
+and places every kick on a crossing of that run.
+
+Step size of the ISF runs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ISF runs take 50 steps a cycle rather than the 200 used for jitter, because at 200 steps the two runs of one
+channel took about 200 CPU s. The same 16-kick deck (tt, band 4) was run both ways: the rms of the ISF was 0.02176
+and 0.02195 rad/fC, and the first harmonic moved by 1.5 %. The kicked and unkicked runs share their integration
+error, which cancels in the phase difference.
+
+Held decks stuck in gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A held deck with six copies of the oscillator, regulator and bias spent 15 s in gmin stepping, against 1.5 s for a
+single copy. Seeding all six copies with the operating point of one copy at the first held point brought the
+first deck to 4 s, but the deck of the next point, seeded from the first, did not converge in two minutes (held
+decks at tt, 800 MHz). Each held point now has its own single-copy operating point deck, whose node voltages seed
+the six copies, and every held deck converges in about 3.5 s.
+
+Band search that skipped a band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the first candidates were bands 1, 2, 4 and 5, and the search then only extended past the
+highest and lowest codes measured, so 1000 MHz never had band 3 measured beside band 2 (noise bench, slow). The
+search now asks, for each channel, for the code below the highest code still at or above the target.

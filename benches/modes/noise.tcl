@@ -14,9 +14,9 @@ set r 6.0e3
 set c1 56.8e-12
 set c2 2.4e-12
 
-# ISF runs: kicks alternate between the a and b pairs, 16 on each, six cycles apart, after 20 ns of
+# ISF runs: kicks alternate between the a and b pairs, 12 on each, six cycles apart, after 20 ns of
 # start-up. 2 fC moves the phase by about 0.06 rad at most, well inside the linear range.
-set kicks_per_pair 16
+set kicks_per_pair 12
 set kick_spacing 6
 set kick_start 20e-9
 set kick_charge 2e-15
@@ -125,15 +125,24 @@ foreach n $channels {
 }
 
 # ISF RUNS
-proc bit_reversed {count} {
-    set bits [expr {int(round(log($count) / log(2)))}]
+# Visiting order of count equal phase steps with a stride near 0.38 of a turn, so that neighbouring kicks
+# sit far apart in phase
+proc spread {count} {
+    set stride [expr {int(round(0.38 * $count))}]
+    while {1} {
+        set a $count
+        set b $stride
+        while {$b} {
+            lassign [list $b [expr {$a % $b}]] a b
+        }
+        if {$a == 1} {
+            break
+        }
+        incr stride
+    }
     set order {}
     for {set k 0} {$k < $count} {incr k} {
-        set reversed 0
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set reversed [expr {($reversed << 1) | (($k >> $bit) & 1)}]
-        }
-        lappend order $reversed
+        lappend order [expr {($k * $stride) % $count}]
     }
     return $order
 }
@@ -181,10 +190,9 @@ quit
 "]
     set ivreg($n) [tokla::value $values ivreg]
 
-    # Each kick lands at a set share of a cycle of the unkicked run. The shares run in bit-reversed
-    # order on each pair, so that neighbouring kicks sit far apart in phase.
+    # Each kick lands at a set share of a cycle of the unkicked run
     set edges [tokla::measure::crossings $free 0 0]
-    set order [bit_reversed $kicks_per_pair]
+    set order [spread $kicks_per_pair]
     set times(a) {}
     set times(b) {}
     set kicks [open [file join $folder kicks$n.txt] w]
