@@ -223,6 +223,23 @@ def loglog(f, values, at):
 
 # LOOP
 
+def gated_pump_psd(f, on_psd, duty, floor_band=(1e6, 100e6)):
+    """Pump noise current in lock (A^2/Hz) from its noise with both sides on.
+
+    Both sides conduct for a share duty of each reference cycle. Gated white noise keeps duty times its
+    density, but noise that is slow against the reference cycle is averaged by the gate and keeps duty
+    squared. The white floor is the least density within floor_band.
+    """
+    f, on_psd = check_spectrum(f, on_psd, "pump noise")
+    if not 0 < duty < 1:
+        raise NoiseError(f"pump duty {duty} is not between 0 and 1")
+    inside = (f >= floor_band[0]) & (f <= floor_band[1])
+    if not np.any(inside):
+        raise NoiseError("the pump noise has no point in its white band")
+    white = float(np.min(on_psd[inside]))
+    return duty * white + duty ** 2 * np.maximum(on_psd - white, 0.0)
+
+
 def loop_spectra(params, f, oscillator, pump_psd=None, resistor_psd=None, reference=None):
     """Phase spectra (rad^2/Hz) at the LO by source, each through model.loop.closed_loop.
 
@@ -330,8 +347,7 @@ def combine_step(args):
     names, data = read_raw(args.pump)
     pump_f = data[:, names.index("frequency")]
     pump_on = data[:, names.index("onoise_spectrum")] ** 2
-    duty = args.reset * args.fref
-    pump_psd = loglog(pump_f, pump_on, offsets) * duty
+    pump_psd = loglog(pump_f, gated_pump_psd(pump_f, pump_on, args.reset * args.fref), offsets)
     resistor_psd = np.full_like(offsets, 4 * BOLTZMANN * (args.temp + 273.15) * args.r)
 
     params = LoopParams(fref=args.fref, n=args.n, kvco=args.kvco, icp_up=args.icp_up, icp_dn=args.icp_dn,

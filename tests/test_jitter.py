@@ -22,10 +22,10 @@ def test_gaussian_tie_and_period_jitter():
     noise = np.random.default_rng(7).normal(0.0, sigma, 20000)
     figures = jitter(ideal(20000) + noise)
 
-    assert figures["tie_rms_s"] == pytest.approx(sigma, rel=0.03)
+    assert figures["tie_rms_s"] == pytest.approx(sigma, rel=0.03, abs=0)
     # independent edge errors: each period carries two of them
-    assert figures["period_rms_s"] == pytest.approx(np.sqrt(2) * sigma, rel=0.03)
-    assert figures["period_s"] == pytest.approx(PERIOD, rel=1e-6)
+    assert figures["period_rms_s"] == pytest.approx(np.sqrt(2) * sigma, rel=0.03, abs=0)
+    assert figures["period_s"] == pytest.approx(PERIOD, rel=1e-6, abs=0)
 
 
 def test_frequency_offset_alone_is_not_jitter():
@@ -44,11 +44,11 @@ def test_sinusoidal_tie():
     edges = ideal(len(index)) + amplitude * np.sin(np.pi / 2 * index)
     figures = jitter(edges)
 
-    assert figures["tie_pp_s"] == pytest.approx(2 * amplitude, rel=1e-3)
-    assert figures["tie_rms_s"] == pytest.approx(amplitude / np.sqrt(2), rel=1e-3)
+    assert figures["tie_pp_s"] == pytest.approx(2 * amplitude, rel=1e-3, abs=0)
+    assert figures["tie_rms_s"] == pytest.approx(amplitude / np.sqrt(2), rel=1e-3, abs=0)
     # each period sees the difference of two samples a quarter turn apart
-    assert figures["period_pp_s"] == pytest.approx(2 * amplitude, rel=1e-3)
-    assert figures["period_rms_s"] == pytest.approx(amplitude, rel=1e-3)
+    assert figures["period_pp_s"] == pytest.approx(2 * amplitude, rel=1e-3, abs=0)
+    assert figures["period_rms_s"] == pytest.approx(amplitude, rel=1e-3, abs=0)
 
 
 def test_tie_keeps_the_sign_of_a_late_edge():
@@ -85,7 +85,7 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert int(figures["edges"]) == 40
-    assert float(figures["period_ps"]) == pytest.approx(1000.0, rel=1e-4)
+    assert float(figures["period_ps"]) == pytest.approx(1000.0, rel=1e-4, abs=0)
     assert float(figures["tie_pp_ps"]) < 0.05
 
     missing = subprocess.run([sys.executable, "-m", "model.jitter", tmp_path / "none.txt",

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from model.loop import LoopParams
-from model.noise import (BOLTZMANN, OUTPUTS, NoiseError, fom, held_spectra, integrated_jitter,
-                         loop_spectra, oscillator_rates, read_raw, reference_spectrum, to_dbc)
+from model.noise import (BOLTZMANN, OUTPUTS, NoiseError, fom, gated_pump_psd, held_spectra,
+                         integrated_jitter, loop_spectra, oscillator_rates, read_raw, reference_spectrum,
+                         to_dbc)
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 1e9
@@ -26,9 +27,9 @@ def test_flat_phase_noise_jitter_by_hand():
     # 2 * 1e-10 * (25 MHz - 10 kHz) rad^2 at 1 GHz
     expected = math.sqrt(2e-10 * (25e6 - 1e4)) / (2 * math.pi * 1e9)
 
-    assert expected == pytest.approx(11.25e-12, rel=1e-3)
-    assert integrated_jitter(*flat(-100.0), 1e9) == pytest.approx(expected, rel=1e-4)
-    assert integrated_jitter(*flat(-100.0), 800e6) == pytest.approx(expected * 1.25, rel=1e-4)
+    assert expected == pytest.approx(11.25e-12, rel=1e-3, abs=0)
+    assert integrated_jitter(*flat(-100.0), 1e9) == pytest.approx(expected, rel=1e-4, abs=0)
+    assert integrated_jitter(*flat(-100.0), 800e6) == pytest.approx(expected * 1.25, rel=1e-4, abs=0)
 
 
 def test_falling_phase_noise_jitter_by_hand():
@@ -37,7 +38,7 @@ def test_falling_phase_noise_jitter_by_hand():
     # integral of 1e-10 (1 MHz / f)^2 from 10 kHz to 25 MHz
     variance = 2 * 1e-10 * 1e12 * (1 / 1e4 - 1 / 25e6)
 
-    assert integrated_jitter(f, level, 1e9) == pytest.approx(math.sqrt(variance) / (2 * math.pi * 1e9), rel=1e-3)
+    assert integrated_jitter(f, level, 1e9) == pytest.approx(math.sqrt(variance) / (2 * math.pi * 1e9), rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("f, level", [
@@ -213,6 +214,23 @@ def test_pump_noise_in_band_is_n_squared_over_icp_squared():
     spectra = loop_spectra(PARAMS, f, {}, pump_psd=np.ones(1))
 
     assert spectra["pump"][0] == pytest.approx((20 * 2 * math.pi / 100e-6) ** 2, rel=0.02)
+
+
+def test_gated_pump_keeps_duty_of_white_and_duty_squared_of_flicker():
+    # white density 1 with a flicker corner at 1 MHz, in units of the white density
+    f = np.geomspace(1e4, 1e9, 26)
+    on = 1.0 + 1e6 / f
+
+    gated = gated_pump_psd(f, on, 0.01)
+    # the floor is read at 100 MHz, where the flicker still adds 0.01
+    assert gated[-1] == pytest.approx(0.01 * 1.01, rel=1e-6, abs=0)
+    assert gated[0] == pytest.approx(0.01 * 1.01 + 1e-4 * (101.0 - 1.01), rel=1e-6, abs=0)
+    assert gated_pump_psd(f, np.full_like(f, 3.0), 0.02) == pytest.approx(np.full_like(f, 0.06), rel=1e-9, abs=0)
+
+    with pytest.raises(NoiseError):
+        gated_pump_psd(f, on, 0.0)
+    with pytest.raises(NoiseError):
+        gated_pump_psd(f[:5], on[:5], 0.01)
 
 
 # COMMAND LINE
