@@ -65,6 +65,79 @@ Integrated jitter is sqrt(2 integral of L) / (2 pi f0) from 10 kHz to 25 MHz. Th
 FoM = L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), with P the oscillator's current from vreg times vdd, so a
 lower figure is better.
 
+Results
+-------
+
+All figures are estimates from the schematic with estimated wire loads, from ``signoff sim signoff/tokla.toml
+noise --corner slow`` and ``--corner tt``. The free-running L is the oscillator's alone, and the LO figures
+are the locked output with every source.
+
+================================== =========== =========== =========== ===========
+Figure                             slow 800    slow 1000   tt 800      tt 1000
+================================== =========== =========== =========== ===========
+Band (code)                        5           2           7           4
+Kvco at vmid (MHz/V)               289.9       349.0       372.6       434.0
+Oscillator power, vdd (mW)         5.73        5.68        5.86        5.74
+Free-running L(1 MHz) (dBc/Hz)     -80.5       -79.9       -78.7       -77.9
+FoM at 1 MHz (dBc/Hz)              -131.0      -132.4      -129.0      -130.3
+LO L(1 MHz) (dBc/Hz)               -82.9       -82.0       -84.8       -83.4
+Jitter, 10 kHz to 25 MHz (ps rms)  29.3        25.5        27.0        24.5
+================================== =========== =========== =========== ===========
+
+The specification's 9 ps at the slow corner (stretch 7 ps) is missed by a factor of about 3. Each source alone
+gives, at the slow corner and 800 MHz:
+
+============ ============
+Source       Jitter (ps)
+============ ============
+oscillator   27.4
+bias         10.1
+regulator    1.3
+pump         1.1
+resistor     0.7
+reference    0.1
+============ ============
+
+The bench takes 6.3 CPU minutes of ngspice analysis at slow and 6.2 at tt (``cpu_min``), and the whole command
+took 7.3 CPU minutes with loading and the model, or 8.4 minutes of wall time on the shared machine.
+
+.. image:: plots/phase_noise_slow.png
+
+Cause
+~~~~~
+
+The close-in noise comes from the current that sets the OTA tails, not from the tank. With the low-frequency
+terms removed, the white noise near the carrier gives -91.2 dBc/Hz at 1 MHz (slow, 800 MHz), 11 dB below the
+total. The loudest devices at 1 MHz are:
+
+- XMtd in osc_core (4 x 10u/0.5, the itune mirror's diode), 53 % of the free-running noise. Its flicker noise is
+  copied 7.5 times into both OTA tails, so it moves gm1 and gm2 together.
+- XMo1 in bias, 11 %, which feeds ib_osc and hence itune.
+- XMt2 and XMt1, the OTA tails, 4.5 % and 2.6 %, and XPbase in tune, 2.6 %.
+
+The loop removes this noise only below its crossover (about 1.4 MHz at slow), and the peak of the LO spectrum
+sits just above it.
+
+Proposals for the oscillator, none of them made here:
+
+- Several times the gate area at the same W/L for XMtd, XMt1, XMt2 and the ib_osc path (XMo1, XPb, XPbase),
+  or res_high_po degeneration in those mirrors, since their flicker density goes as 1/(WL).
+- An RC on the gate line of the fixed share of the tail current, with only the steered share left fast for the
+  loop, so that the fixed share's mirror noise is filtered below the loop's crossover.
+- A lower tail-current-to-frequency gain per unit of tuning range, since every source above reaches the
+  frequency through it.
+
+About 11 dB less noise between 300 kHz and 5 MHz from these sources would bring the slow corner to 9 ps.
+
+Check of the method
+~~~~~~~~~~~~~~~~~~~
+
+The degeneration resistor of tune (about 17 kOhm) sits in series with the input of the V-to-I stage, so its
+thermal noise should act like noise on vctrl, as Kvco^2 4kTR. At 10 MHz, where its flicker is negligible, the held
+decks give -125.7 dBc/Hz (tt, 800 MHz) and -125.8 dBc/Hz (slow, 800 MHz), against -127.1 and -128.0 dBc/Hz from
+the transient-measured Kvco and a nominal 17 kOhm. The 1.4 to 2.2 dB excess fits the stage's finite degeneration
+(gm R about 7) and the resistor's corner value.
+
 Not included
 ------------
 
