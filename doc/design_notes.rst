@@ -341,3 +341,11 @@ Band search that skipped a band
 At the slow corner the first candidates were bands 1, 2, 4 and 5, and the search then only extended past the
 highest and lowest codes measured, so 1000 MHz never had band 3 measured beside band 2 (noise bench, slow). The
 search now asks, for each channel, for the code below the highest code still at or above the target.
+
+Pump flicker counted at the gate's duty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first estimate scaled the pump's whole noise with both sides on by the share of the cycle that both conduct
+(about 1 %), and the pump then set the LO noise below 30 kHz at -95 dBc/Hz (noise bench, slow). Noise that is
+slow against the reference cycle is averaged by the gate, so it keeps the duty squared, and only the white floor
+keeps the duty. With that split the pump's share of the jitter fell from 1.9 to 1.1 ps at slow and 800 MHz.

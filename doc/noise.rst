@@ -115,8 +115,7 @@ total. The loudest devices at 1 MHz are:
 - XMo1 in bias, 11 %, which feeds ib_osc and hence itune.
 - XMt2 and XMt1, the OTA tails, 4.5 % and 2.6 %, and XPbase in tune, 2.6 %.
 
-The loop removes this noise only below its crossover (about 1.4 MHz at slow), and the peak of the LO spectrum
-sits just above it.
+The loop removes this noise only well below its crossover, so the LO spectrum peaks near 800 kHz.
 
 Proposals for the oscillator, none of them made here:
 
@@ -127,7 +126,8 @@ Proposals for the oscillator, none of them made here:
 - A lower tail-current-to-frequency gain per unit of tuning range, since every source above reaches the
   frequency through it.
 
-About 11 dB less noise between 300 kHz and 5 MHz from these sources would bring the slow corner to 9 ps.
+The oscillator and bias terms together must fall by about 10 dB between 300 kHz and 5 MHz for the slow corner to
+reach 9 ps.
 
 Check of the method
 ~~~~~~~~~~~~~~~~~~~
