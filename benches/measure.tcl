@@ -37,8 +37,7 @@ proc tokla::measure::temperature_line {temperature} {
 # OSCILLATOR WITH ITS REGULATOR
 
 # Bias, regulator and oscillator with the LO buffer, the prescaler's input and the wire loads of the PLL
-# parent.
-# vsense carries the oscillator's current from vreg. The caller drives vdd, vctrl and the band bits.
+# parent. vsense carries the oscillator's current from vreg. The caller drives vdd, vctrl and the band bits.
 proc tokla::measure::oscillator {} {
     variable trim
     return "
@@ -66,8 +65,8 @@ cw_ib_aux ib_aux 0 40f
 "
 }
 
-# Settling before each count: the first point holds the start-up from the kick, and a band change or a
-# long vctrl step waits for the itune mirror (about 2 ns of time constant) and the amplitude.
+# Settling before each count. The first point holds the start-up from the kick, and a band change or a
+# long vctrl step waits for the itune mirror (2 to 3.5 ns of time constant) and the amplitude.
 proc tokla::measure::settle_ns {previous point} {
     if {$previous eq ""} {
         return 16.0
@@ -80,9 +79,10 @@ proc tokla::measure::settle_ns {previous point} {
     return 5.0
 }
 
-# Frequency, current from vreg and differential amplitude at a list of {band vctrl} points, all in one
-# transient. The count window is sized for the slowest frequency the corner allows and the step for the
-# fastest. Returns one dict a point.
+# Frequency, current from vreg, vreg and differential amplitude at a list of {band vctrl} points, all in
+# one transient. The count window is sized for the slowest frequency that the corner allows and the step
+# for the fastest. Returns one dict a point. A band change inside one run needs far longer settling than a
+# vctrl step, so a band is best counted in a run of its own.
 proc tokla::measure::bands {name points {temperature {}} {cycles 4}} {
     if {[llength $points] == 0} {
         tokla::fail "$name: no band points to measure"
@@ -140,6 +140,7 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4}} {
         append measures ".meas tran top$k max par('v(ap)-v(an)') from=${from}n to=${to}n\n"
         append measures ".meas tran bottom$k min par('v(ap)-v(an)') from=${from}n to=${to}n\n"
         append measures ".meas tran ivreg$k avg i(vsense) from=${from}n to=${to}n\n"
+        append measures ".meas tran vreg$k avg v(vreg) from=${from}n to=${to}n\n"
     }
 
     set step [format %.3g [expr {1.0 / (50 * 1.3 * $fastest)}]]
@@ -161,6 +162,7 @@ $measures"]
             band [lindex $points $k 0] vctrl [lindex $points $k 1] \
             f_hz [tokla::value $values freq$k] \
             ivreg_a [tokla::value $values ivreg$k] \
+            vreg_v [tokla::value $values vreg$k] \
             amplitude_v [expr {0.5 * ([tokla::value $values top$k] - [tokla::value $values bottom$k])}]]
     }
     return $result
@@ -358,11 +360,11 @@ cw_dnb dnb 0 5f
 cw_icp icp 0 20f
 .options method=trap
 .control
-tran 5p 82n 0 5p
-meas tran width_up trig v(up) val=$half rise=3 targ v(up) val=$half fall=3
-meas tran width_dn trig v(dn) val=$half rise=3 targ v(dn) val=$half fall=3
-meas tran div_edge when v(clk_div)=$half rise=3
-meas tran up_edge when v(up)=$half rise=3
+tran 5p 26n 0 5p
+meas tran width_up trig v(up) val=$half rise=2 targ v(up) val=$half fall=2
+meas tran width_dn trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2
+meas tran div_edge when v(clk_div)=$half rise=2
+meas tran up_edge when v(up)=$half rise=2
 rusage time
 quit
 .endc
@@ -374,7 +376,8 @@ quit
 
 # DIVIDER
 
-# Rising crossings of column k of a wrdata file (time and value pairs) through a threshold
+# Crossings of one vector of a wrdata file (time and value pairs, column counted from 0), rising unless
+# falling is set
 proc tokla::measure::crossings {file column threshold {falling 0}} {
     set handle [open $file r]
     set text [read $handle]
@@ -445,7 +448,7 @@ cload lo 0 100f
 cw_clk_div clk_div 0 20f
 .options method=trap
 .control
-tran $step [expr {4.5 * $period}] 0 $step
+tran $step [expr {2.2 * $period}] 0 $step
 let tank = v(ap) - v(an)
 wrdata $file tank v(clk_osc) v(xdivider.clk_pre) v(clk_div)
 rusage time
@@ -453,8 +456,8 @@ quit
 .endc
 "
     set divided [tokla::measure::crossings $file 3 $half]
-    if {[llength $divided] < 3} {
-        tokla::fail "$name: [llength $divided] clk_div edges, three needed"
+    if {[llength $divided] < 2} {
+        tokla::fail "$name: [llength $divided] clk_div edges, two needed"
     }
     set measured [expr {([lindex $divided end] - [lindex $divided end-1]) * $frequency}]
     if {abs($measured - $n) > 0.25} {
@@ -554,12 +557,12 @@ quit
 # SUPPLY RIPPLE
 
 # The oscillator with its regulator free-running at one band and vctrl, with a sine on vdd. Writes the
-# tank and LO waveforms from the start of the window and returns the file's path.
-proc tokla::measure::ripple {name band vctrl {peak_to_peak 0.02} {frequency 10e6} {periods 2} {start 40e-9}} {
+# tank and LO waveforms from the start of the window and returns the file's path. The step gives 200 a
+# cycle at the given frequency of the band.
+proc tokla::measure::ripple {name band vctrl frequency_hz {peak_to_peak 0.02} {frequency 10e6} {periods 1} {start 30e-9}} {
     set file [file join [tokla::need SIGNOFF_DIR] $name.data]
     file delete $file
-    set expected [tokla::measure::expected_hz $band]
-    set step [format %.3g [expr {1.0 / (200 * 1.15 * $expected)}]]
+    set step [format %.3g [expr {1.0 / (200 * 1.03 * $frequency_hz)}]]
     set stop [expr {$start + $periods / $frequency}]
     set vdd [tokla::vdd]
     tokla::measure::simulate $name "
