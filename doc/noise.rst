@@ -98,8 +98,9 @@ resistor     0.7
 reference    0.1
 ============ ============
 
-The bench takes 6.3 CPU minutes of ngspice analysis at slow and 6.2 at tt (``cpu_min``), and the whole command
-took 7.3 CPU minutes with loading and the model, or 8.4 minutes of wall time on the shared machine.
+The bench takes 5.1 CPU minutes of ngspice analysis at each corner (``cpu_min``). The whole command took
+6.7 CPU minutes at each corner with netlist loading and the model, and 6.9 minutes of wall time on a shared
+machine.
 
 .. image:: plots/phase_noise_slow.png
 

@@ -25,8 +25,8 @@ set held_points 8
 
 # BANDS NEAREST EACH CHANNEL AT VMID
 # Candidates come from the expected curve. A higher code runs slower, so the nearest band is settled once
-# the highest code still at or above the target and the next code are both measured; that is the band
-# the logic's search would pick.
+# the highest code still at or above the target and the next code are both measured. That is the band
+# that the logic's search would pick.
 proc next_band {frequencies target} {
     set above {}
     foreach band [dict keys $frequencies] {
@@ -114,8 +114,8 @@ proc at_vctrl {pump key vctrl} {
 }
 set detector [tokla::measure::detector detector]
 set reset [dict get $detector reset_s]
-# The divider's delay is taken at 1 GHz for both channels, to save a transient; it moves the phase
-# margin by a fraction of a degree and the noise less.
+# The divider's delay is taken once, at 1 GHz, for both channels to save a transient. It moves the phase
+# margin by a fraction of a degree.
 set divider_delay [tokla::measure::divider divider 1e9 4]
 foreach n $channels {
     set icp_up($n) [at_vctrl $pump up_a $vlock($n)]
