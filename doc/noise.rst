@@ -16,8 +16,9 @@ Low Noise, Small Area Inductorless Oscillator for RF Applications", section 3.7.
   would pick for the channel, with vctrl on the band's line through vmid at the channel frequency. One transient
   carries 24 charge kicks of 2 fC, alternating between the tank pair (ap, an) and the inductor pair (bp, bn),
   six cycles apart. Each kick lands at a set share of a cycle of an unkicked run of the same deck, the twelve
-  shares of a pair taken in a stride of five so that neighbouring kicks sit far apart in phase. The phase step of a kick is the change of the settled phase against the unkicked run, over
-  the last two crossings before the next kick. The ISF of each pair is kept as a three-harmonic Fourier series in
+  shares of a pair taken in a stride of five so that neighbouring kicks sit far apart in phase. The phase step
+  of a kick is the change of the settled phase against the unkicked run, over the last two crossings before the
+  next kick. The ISF of each pair is kept as a three-harmonic Fourier series in
   rad per coulomb of differential charge, with its phase counted from the rising crossing of v(ap) - v(an).
 - **Device noise.** At eight points of the last cycle of the unkicked run, ap, an, bp and bn are held by
   sources at their instantaneous voltages and a ``.noise`` analysis gives every device's contribution to the
