@@ -1,4 +1,5 @@
 import argparse
+import fnmatch
 import json
 import math
 import re
@@ -200,6 +201,23 @@ def oscillator_rates(theta, held, isf, white_index):
     return rates
 
 
+def scale_rates(rates, rules):
+    """Rates with the noise of matching devices scaled, for rules of 'pattern=factor' (shell patterns)."""
+    scaled = dict(rates)
+    for rule in rules:
+        pattern, _, factor = rule.partition("=")
+        try:
+            factor = float(factor)
+        except ValueError as error:
+            raise NoiseError(f"scale rule {rule!r} is not PATTERN=FACTOR") from error
+        chosen = fnmatch.filter(scaled, pattern)
+        if not chosen or not factor >= 0:
+            raise NoiseError(f"scale rule {rule!r} matches no device or has a negative factor")
+        for device in chosen:
+            scaled[device] = scaled[device] * factor
+    return scaled
+
+
 def device_class(device):
     block = device.split(".", 1)[0]
     if block not in CLASSES:
@@ -318,6 +336,25 @@ def load_isf(path):
         raise NoiseError(f"{path}: {error}") from error
 
 
+LOOP_KEYS = ("fref", "n", "kvco", "icp_up", "icp_dn", "r", "c1", "c2", "delay", "tune_pole", "reset")
+
+
+def load_setting(path):
+    """Loop parameters, temperature (C) and oscillator power (W) of one channel, from a flat JSON object."""
+    try:
+        with open(path) as handle:
+            setting = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"cannot read {path}: {error}") from error
+    missing = [key for key in LOOP_KEYS + ("temp", "power") if key not in setting]
+    if missing:
+        raise NoiseError(f"{path}: no {', '.join(missing)}")
+    for key, value in setting.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise NoiseError(f"{path}: {key} is not a number")
+    return setting
+
+
 def combine_step(args):
     series, period, points = load_isf(args.isf)
     f0 = 1.0 / period
@@ -336,7 +373,11 @@ def combine_step(args):
             held.setdefault(device, np.zeros((len(points), len(OUTPUTS), len(f))))[k] = psd
     white_index = int(np.argmin(np.abs(np.log(frequency / f0))))
     at_data = int(np.argmin(np.abs(np.log(frequency / 1e6))))
-    rates = oscillator_rates(points[:, 0], held, series, white_index)
+    if args.white_only:
+        held = {device: np.where(np.arange(len(frequency)) == white_index, psd, 0.0)
+                for device, psd in held.items()}
+    rates = scale_rates(oscillator_rates(points[:, 0], held, series, white_index), args.scale)
+    setting = load_setting(args.setting)
 
     offsets = np.geomspace(1e3, 1e8, 501)
     offsets = np.unique(np.r_[offsets, 1e6])
@@ -347,12 +388,9 @@ def combine_step(args):
     names, data = read_raw(args.pump)
     pump_f = data[:, names.index("frequency")]
     pump_on = data[:, names.index("onoise_spectrum")] ** 2
-    pump_psd = loglog(pump_f, gated_pump_psd(pump_f, pump_on, args.reset * args.fref), offsets)
-    resistor_psd = np.full_like(offsets, 4 * BOLTZMANN * (args.temp + 273.15) * args.r)
-
-    params = LoopParams(fref=args.fref, n=args.n, kvco=args.kvco, icp_up=args.icp_up, icp_dn=args.icp_dn,
-                        r=args.r, c1=args.c1, c2=args.c2, delay=args.delay, tune_pole=args.tune_pole,
-                        reset=args.reset)
+    params = LoopParams(**{name: setting[name] for name in LOOP_KEYS})
+    pump_psd = loglog(pump_f, gated_pump_psd(pump_f, pump_on, params.reset * params.fref), offsets)
+    resistor_psd = np.full_like(offsets, 4 * BOLTZMANN * (setting["temp"] + 273.15) * params.r)
     spectra = loop_spectra(params, offsets, open_loop, pump_psd, resistor_psd, reference_spectrum(offsets))
     total = sum(spectra.values())
 
@@ -360,7 +398,7 @@ def combine_step(args):
     at = int(np.argmin(np.abs(offsets - 1e6)))
     figures["pn_free_1mhz_dbc_hz"] = float(to_dbc(free_total[at]))
     figures["pn_lo_1mhz_dbc_hz"] = float(to_dbc(total[at]))
-    figures["fom_dbc_hz"] = fom(figures["pn_free_1mhz_dbc_hz"], f0, 1e6, args.power)
+    figures["fom_dbc_hz"] = fom(figures["pn_free_1mhz_dbc_hz"], f0, 1e6, setting["power"])
     figures["jitter_ps"] = integrated_jitter(offsets, to_dbc(total), f0) * 1e12
     for name, s in spectra.items():
         figures[f"jitter_{name}_ps"] = integrated_jitter(offsets, to_dbc(s), f0) * 1e12
@@ -396,9 +434,12 @@ def main(argv=None):
     combine.add_argument("--held", nargs="+", required=True, help="raw files of the held decks, in point order")
     combine.add_argument("--pump", required=True, help="raw file of the pump's noise with both sides on")
     combine.add_argument("--out", required=True, help="CSV of the spectra by source")
-    for name in ("fref", "n", "kvco", "icp-up", "icp-dn", "r", "c1", "c2", "delay", "tune-pole", "reset",
-                 "temp", "power"):
-        combine.add_argument(f"--{name}", type=float, required=True)
+    combine.add_argument("--setting", required=True,
+                         help="JSON of the loop parameters (SI units), temp (C) and oscillator power (W)")
+    combine.add_argument("--scale", action="append", default=[], metavar="PATTERN=FACTOR",
+                         help="scale the noise of the matching oscillator-side devices, to weigh a change")
+    combine.add_argument("--white-only", action="store_true",
+                         help="keep only the noise near the carrier, without its slow part")
     args = parser.parse_args(argv)
 
     try:

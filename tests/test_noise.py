@@ -9,7 +9,7 @@ import pytest
 from model.loop import LoopParams
 from model.noise import (BOLTZMANN, OUTPUTS, NoiseError, fom, gated_pump_psd, held_spectra,
                          integrated_jitter, loop_spectra, oscillator_rates, read_raw, reference_spectrum,
-                         to_dbc)
+                         scale_rates, to_dbc)
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 1e9
@@ -233,7 +233,86 @@ def test_gated_pump_keeps_duty_of_white_and_duty_squared_of_flicker():
         gated_pump_psd(f[:5], on[:5], 0.01)
 
 
+def test_scale_rules():
+    rates = {"xosc.xcore.xmtd": np.ones(2), "xosc.xcore.xmt1": np.ones(2), "xbias.xmo1": np.ones(2)}
+    scaled = scale_rates(rates, ["xosc.xcore.xmt*=0.5", "xbias.*=0"])
+
+    assert scaled["xosc.xcore.xmtd"] == pytest.approx([0.5, 0.5])
+    assert scaled["xbias.xmo1"] == pytest.approx([0.0, 0.0])
+    assert rates["xbias.xmo1"] == pytest.approx([1.0, 1.0])
+    for rule in ["xldo.*=0.5", "xosc.*", "xosc.*=-1"]:
+        with pytest.raises(NoiseError):
+            scale_rates(rates, [rule])
+
+
 # COMMAND LINE
+
+def lc_run(tmp_path, resistance=1e3):
+    """Synthetic run of the combine step: a resistor across an LC tank's a pair, eight held points."""
+    import json
+
+    isf = {"a": {"a0": 0.0, "a": [1 / QMAX, 0.0, 0.0], "b": [0.0, 0.0, 0.0]},
+           "b": {"a0": 0.0, "a": [0.0, 0.0, 0.0], "b": [0.0, 0.0, 0.0]},
+           "period": 1 / F0, "points": [[2 * np.pi * k / 8, 1.0, 1.0, 1.0, 1.0] for k in range(8)]}
+    (tmp_path / "isf.json").write_text(json.dumps(isf))
+    setting = {"fref": 50e6, "n": 20, "kvco": 430e6, "icp_up": 100e-6, "icp_dn": 100e-6, "r": 6e3,
+               "c1": 56.8e-12, "c2": 2.4e-12, "delay": 1e-9, "tune_pole": 2e-9, "reset": 200e-12,
+               "temp": 27.0, "power": 5e-3}
+    (tmp_path / "setting.json").write_text(json.dumps(setting))
+
+    density = math.sqrt(4 * BOLTZMANN * 300.15 / resistance)
+    frequency = [1e4, 1e6, 1e9]
+    names = ["frequency"] + [f"onoise_r.xosc_{copy}.xr.rbody" for copy in range(3)]
+    data = np.array([[f, density, density, 2 * density] for f in frequency])
+    held = []
+    for k in range(8):
+        write_raw(tmp_path / f"held{k}.raw", names, data)
+        held.append(tmp_path / f"held{k}.raw")
+    write_raw(tmp_path / "pump.raw", ["frequency", "onoise_spectrum"],
+              np.array([[f, 1e-12] for f in np.geomspace(1e3, 1e9, 13)]))
+    return ["combine", "--isf", tmp_path / "isf.json", "--held", *held, "--pump", tmp_path / "pump.raw",
+            "--setting", tmp_path / "setting.json", "--out", tmp_path / "spectrum.csv"]
+
+
+def run_noise(*args):
+    result = subprocess.run([sys.executable, "-m", "model.noise", *map(str, args)], cwd=ROOT,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+def test_combine_step_gives_the_lc_tank_phase_noise(tmp_path):
+    arguments = lc_run(tmp_path)
+    result, figures = run_noise(*arguments)
+    assert result.returncode == 0, result.stderr
+
+    expected = 10 * math.log10(BOLTZMANN * 300.15 / (1e3 * QMAX ** 2 * (2 * math.pi * 1e6) ** 2))
+    assert figures["pn_free_1mhz_dbc_hz"] == pytest.approx(expected, abs=0.05)
+    assert figures["fom_dbc_hz"] == pytest.approx(expected - 60 + 10 * math.log10(5), abs=0.05)
+    assert (tmp_path / "spectrum.csv").read_text().startswith("offset_hz,free_dbc_hz,total_dbc_hz,")
+
+    _, halved = run_noise(*arguments, "--scale", "xosc.xr=0.5")
+    assert halved["pn_free_1mhz_dbc_hz"] == pytest.approx(expected - 3.01, abs=0.05)
+    _, white = run_noise(*arguments, "--white-only")
+    assert white["pn_free_1mhz_dbc_hz"] == pytest.approx(expected, abs=0.05)
+
+
+def test_combine_step_with_a_garbled_setting_fails(tmp_path):
+    arguments = lc_run(tmp_path)
+    (tmp_path / "setting.json").write_text('{"fref": 50e6}')
+    result, _ = run_noise(*arguments)
+    assert result.returncode == 1
+    assert "no n" in result.stderr
+
+    arguments = lc_run(tmp_path)
+    held = arguments.index("--held")
+    result, _ = run_noise(*arguments[:held + 4], *arguments[held + 9:])
+    assert result.returncode == 1
+    assert "3 held decks for 8 held points" in result.stderr
+
 
 def test_command_line_missing_input_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "model.noise", "isf", "--kicked", tmp_path / "k.txt",

@@ -382,11 +382,12 @@ quit
 # PHASE NOISE AND JITTER
 set temperature [tokla::need SIGNOFF_TEMP]
 foreach n $channels {
+    set setting [file join $folder setting$n.json]
+    tokla::measure::write_json $setting [list fref $fref n $n kvco $kvco($n) icp_up $icp_up($n) \
+        icp_dn $icp_dn($n) r $r c1 $c1 c2 $c2 delay $delay($n) tune_pole $tune_pole($n) reset $reset \
+        temp $temperature power [expr {$ivreg($n) * $vdd}]]
     set estimate($n) [tokla::python {} -m model.noise combine --isf [file join $folder isf$n.json] \
-        --held {*}$held($n) --pump $pump_raw($n) --out [file join $folder spectrum$n.csv] \
-        --fref $fref --n $n --kvco $kvco($n) --icp-up $icp_up($n) --icp-dn $icp_dn($n) \
-        --r $r --c1 $c1 --c2 $c2 --delay $delay($n) --tune-pole $tune_pole($n) --reset $reset \
-        --temp $temperature --power [expr {$ivreg($n) * $vdd}]]
+        --held {*}$held($n) --pump $pump_raw($n) --setting $setting --out [file join $folder spectrum$n.csv]]
 }
 
 # FIGURES
