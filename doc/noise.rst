@@ -99,8 +99,8 @@ resistor     0.7
 reference    0.1
 ============ ============
 
-The bench takes 5.1 CPU minutes of ngspice analysis at each corner (``cpu_min``). The whole command took
-6.7 CPU minutes at each corner with netlist loading and the model, and 6.9 minutes of wall time on a shared
+The bench takes 5.5 CPU minutes of ngspice analysis at slow and 5.4 at tt (``cpu_min``). The whole command
+took 7.3 CPU minutes at each corner with netlist loading and the model, and 7.5 minutes of wall time on a shared
 machine.
 
 .. image:: plots/phase_noise_slow.png
@@ -128,8 +128,24 @@ Proposals for the oscillator, none of them made here:
 - A lower tail-current-to-frequency gain per unit of tuning range, since every source above reaches the
   frequency through it.
 
-The oscillator and bias terms together must fall by about 10 dB between 300 kHz and 5 MHz for the slow corner to
-reach 9 ps.
+The combine step can scale the noise of chosen devices (``--scale PATTERN=FACTOR``) or keep only the noise near
+the carrier (``--white-only``), which weighs a change from the same run. From the slow run at 800 MHz:
+
+============================================ ============ =============
+Change                                       Jitter (ps)  Free L(1 MHz)
+============================================ ============ =============
+none                                         29.3         -80.5 dBc/Hz
+XMtd silent                                  20.6         -83.8 dBc/Hz
+itune mirror, tune and bias 10 dB lower      16.3         -85.9 dBc/Hz
+itune mirror, tune and bias 20 dB lower      14.3         -87.1 dBc/Hz
+noise near the carrier alone                 9.2          -91.2 dBc/Hz
+============================================ ============ =============
+
+The itune mirror, tune and bias rows scale ``xosc.xcore.xmt*``, ``xosc.xtune.*`` and ``xbias.*``.
+
+The white noise near the carrier gives 9.2 ps on its own, so no change to the slow paths alone can reach 9 ps.
+The slow part must fall by about 13 dB over all devices, and the white part by about 3 dB, which asks for more
+signal power in the tank (swing or capacitance with the gm to match) as well as the changes above.
 
 Check of the method
 ~~~~~~~~~~~~~~~~~~~
