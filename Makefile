@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step model-runs
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step model-runs noise-plot
 
 # MAIN JOB
 all:
@@ -65,6 +65,12 @@ model-runs:
 plots:
 	$(PYTHON) doc/plots/plot.py tuning $(RUN)/osc/tt/tuning.csv doc/plots/tuning_tt.png
 	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/loop_edges.txt $(RUN)/loop/tt/loop_vctrl.txt doc/plots/lock_tt.png --n 20
+
+# PHASE NOISE BY SOURCE AT THE SLOW CORNER
+# From a signoff run, or from `make sim BENCH=noise CORNER=slow` with RUN=build/signoff/tokla.sim.noise/spec.
+noise-plot:
+	$(PYTHON) doc/plots/phase_noise.py doc/plots/phase_noise_slow.png \
+		"800 MHz, slow=$(RUN)/noise/slow/spectrum16.csv" "1000 MHz, slow=$(RUN)/noise/slow/spectrum20.csv"
 
 # BAND TABLES FOR THE LOGIC BENCH AND THE MODEL
 # The slow corner is at 125 C, so its table is also the hot end of the temperature hop.
