@@ -1,0 +1,139 @@
+import argparse
+import sys
+
+import numpy as np
+
+from model.edges import WaveformError, crossings, phase_errors, read_wrdata
+
+DEFAULT_COLUMNS = ("v(clk_ref)", "v(clk_div)", "v(vctrl)")
+
+# Uniform samples a reference cycle after resampling, about 10 ps at 50 MHz
+SAMPLES_PER_CYCLE = 2048
+
+
+# WINDOW
+
+def cycle_window(ref_edges, fref, cycles):
+    """Start and stop of the last whole reference cycles, taken at reference edges."""
+    if cycles < 1:
+        raise WaveformError(f"cycles must be positive (got {cycles})")
+    if len(ref_edges) < cycles + 1:
+        raise WaveformError(f"only {max(len(ref_edges) - 1, 0)} reference cycles, {cycles} needed")
+    start, stop = ref_edges[-(cycles + 1)], ref_edges[-1]
+    if abs((stop - start) * fref / cycles - 1.0) > 0.01:
+        raise WaveformError(
+            f"{cycles} reference cycles span {(stop - start) * 1e9:.4g} ns, "
+            f"which does not match fref {fref:.4g} Hz")
+    return start, stop
+
+
+# RIPPLE
+
+def harmonics(time, value, start, stop, cycles, count):
+    """Peak amplitudes of the first count harmonics of the cycle rate over [start, stop].
+
+    The window holds exactly `cycles` periods. A straight line is fitted and
+    removed first, so that the loop's slow drift does not read as ripple.
+    """
+    if count < 1:
+        raise WaveformError(f"count must be positive (got {count})")
+    if time[0] > start or time[-1] < stop:
+        raise WaveformError("the waveform does not cover the window")
+    points = cycles * SAMPLES_PER_CYCLE
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, value)
+    offset = grid - start
+    samples = samples - np.polyval(np.polyfit(offset, samples, 1), offset)
+    spectrum = np.fft.rfft(samples) / points
+    return 2.0 * np.abs(spectrum[cycles * np.arange(1, count + 1)])
+
+
+def sidebands_dbc(amplitudes, kvco, fref):
+    """Narrowband FM sideband of each harmonic: 20 log10(Kvco V_k / (2 k fref))."""
+    if kvco <= 0 or fref <= 0:
+        raise WaveformError(f"kvco and fref must be positive (kvco {kvco}, fref {fref})")
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    order = np.arange(1, len(amplitudes) + 1)
+    with np.errstate(divide="ignore"):
+        return 20.0 * np.log10(kvco * amplitudes / (2.0 * order * fref))
+
+
+def worst_sideband(sidebands):
+    """Harmonic number (from 1) and level of the highest sideband."""
+    sidebands = np.asarray(sidebands, dtype=float)
+    if len(sidebands) == 0 or np.any(np.isnan(sidebands)):
+        raise WaveformError("no sideband levels")
+    index = int(np.argmax(sidebands))
+    return index + 1, float(sidebands[index])
+
+
+# FIGURES
+
+def spur_figures(time, ref, div, vctrl, kvco, fref, cycles=20, count=10, vth=0.9, lock_deg=5.0):
+    ref_edges = crossings(time, ref, vth)
+    div_edges = crossings(time, div, vth)
+    usable = ref_edges[ref_edges <= time[-1] - 0.5 / fref]
+    start, stop = cycle_window(usable, fref, cycles)
+
+    inside = usable[(usable > start) & (usable <= stop)]
+    phase = phase_errors(inside, div_edges, fref)
+    if np.max(np.abs(phase)) > lock_deg:
+        raise WaveformError(
+            f"phase error reaches {np.max(np.abs(phase)):.3g} degrees in the window, so the loop is not in lock")
+
+    amplitudes = harmonics(time, vctrl, start, stop, cycles, count)
+    harmonic, level = worst_sideband(sidebands_dbc(amplitudes, kvco, fref))
+    mean = float(np.mean(phase))
+    return {
+        "spur_dbc": level,
+        "spur_harmonic": harmonic,
+        "ripple_mv": 1e3 * amplitudes[harmonic - 1],
+        "phase_offset_deg": mean,
+        "phase_offset_ps": mean / 360.0 / fref * 1e12,
+    }
+
+
+def spur_from_file(path, kvco, fref, cycles=20, count=10, vth=0.9, lock_deg=5.0,
+                   columns=DEFAULT_COLUMNS):
+    columns = list(columns)
+    time, waves = read_wrdata(path, columns)
+    ref, div, vctrl = (waves[name] for name in columns)
+    return spur_figures(time, ref, div, vctrl, kvco, fref, cycles=cycles, count=count,
+                        vth=vth, lock_deg=lock_deg)
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.spur")
+    parser.add_argument("file", help="wrdata file of the reference, the divider and vctrl")
+    parser.add_argument("--kvco", type=float, required=True, help="oscillator gain (Hz/V)")
+    parser.add_argument("--fref", type=float, default=50e6, help="reference frequency (Hz)")
+    parser.add_argument("--cycles", type=int, default=20, help="reference cycles in the window")
+    parser.add_argument("--harmonics", type=int, default=10, help="harmonics of fref to search")
+    parser.add_argument("--vth", type=float, default=0.9, help="edge threshold (V)")
+    parser.add_argument("--lock-deg", type=float, default=5.0,
+                        help="largest phase error in the window for the loop to count as locked (degrees)")
+    parser.add_argument("--columns", default=" ".join(DEFAULT_COLUMNS),
+                        help="reference, divider and vctrl vectors in the order of the wrdata command")
+    args = parser.parse_args(argv)
+
+    columns = args.columns.split()
+    if len(columns) != 3:
+        print("spur: --columns needs three names", file=sys.stderr)
+        return 1
+    try:
+        figures = spur_from_file(args.file, args.kvco, args.fref, cycles=args.cycles,
+                                 count=args.harmonics, vth=args.vth, lock_deg=args.lock_deg,
+                                 columns=columns)
+    except WaveformError as error:
+        print(f"spur: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
