@@ -68,7 +68,8 @@ if {[tokla::value $detector late_ok] > $half} {
 }
 
 # PUMP CURRENTS AND WINDOW THRESHOLDS
-# xsource has only up on and xsink only dn on, each with its own bias block.
+# xsource has only up on and xsink only dn on, each with its own bias block. One sweep gives the
+# current at vmid, the mismatch over 0.45 to 1.25 V and both window thresholds.
 set static [tokla::simulate pump_static "$parts
 xbias_sink vdd 0 enable 0 ib_osc_sink ib_trim_sink ib_aux_sink icp_sink vref_sink vmid_sink bias
 vib_osc_sink ib_osc_sink 0 0.9
@@ -80,17 +81,16 @@ vsource control out_source 0
 vsink out_sink control 0
 xwindow vdd 0 control ib_aux vctrl_low vctrl_high window_comparator
 .control
-op
-let icp_ua = -1e6 * (i(vsource) + i(vsink)) / 2
-print icp_ua
-dc vcontrol 0.45 1.25 0.02
+dc vcontrol 0.4 1.3 0.005
 let up = -i(vsource)
 let down = -i(vsink)
-let up_dn_mismatch_pct = vecmax(200 * abs(up - down) / (up + down))
-print up_dn_mismatch_pct
-dc vcontrol 0.4 1.3 0.005
+let average_ua = 1e6 * (up + down) / 2
+let mismatch = 200 * abs(up - down) / (up + down)
+meas dc icp_ua find average_ua at=[expr {0.47 * $vdd}]
+meas dc up_dn_mismatch_pct max mismatch from=0.45 to=1.25
 meas dc vctrl_low_v when v(vctrl_low)=$half fall=1
 meas dc vctrl_high_v when v(vctrl_high)=$half rise=1
+quit
 .endc
 "]
 
@@ -121,6 +121,7 @@ meas tran settle_low_c1 when error_low_c1=5m cross=last
 meas tran settle_high when error_high=5m cross=last
 meas tran settle_high_c1 when error_high_c1=5m cross=last
 meas tran final_error max error_low from=280n to=300n
+quit
 .endc
 "]
 

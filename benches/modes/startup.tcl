@@ -45,6 +45,7 @@ meas tran ibias_final avg ibias from={@STOP@-0.5u} to=@STOP@
 let vref_error = abs(v(vref) - vref_final) - 0.01*vref_final
 meas tran vref_settled when vref_error=0 cross=last
 meas tran ok_rise when v(vreg_ok)={vdd/2} rise=1
+quit
 .endc
 }]
 
