@@ -88,11 +88,16 @@ def frequency_ppm(lo_edges, div_edges, start, stop, n, fref):
     The count runs between the LO edges that launch the first and the last
     divider edge, so both ends sit at the same point of the reference cycle.
     The pump's correction moves LO edges within each cycle by several ps, and
-    ends at arbitrary LO edges would read that as tens of ppm.
+    ends at arbitrary LO edges would read that as tens of ppm. Without LO edges
+    (a behavioural oscillator) the divider edges are timed themselves, n LO
+    cycles apart.
     """
     inside = div_edges[(div_edges >= start) & (div_edges <= stop)]
     if len(inside) < 2:
         raise WaveformError(f"fewer than two divider edges between {start:.4g} s and {stop:.4g} s")
+    if lo_edges is None:
+        frequency = n * (len(inside) - 1) / (inside[-1] - inside[0])
+        return (frequency / (n * fref) - 1.0) * 1e6
     first, last = np.searchsorted(lo_edges, inside[[0, -1]]) - 1
     if first < 0:
         raise WaveformError("no LO edge before the first divider edge of the window")
@@ -170,12 +175,15 @@ def lock_figures(ref_edges, div_edges, lo_edges, n, fref, stop, cycles=25, band=
 
 
 def edges_from_file(path, columns, names, vth):
-    """Rising edges of the named vectors, and the end time of the file."""
+    """Rising edges of the named vectors, and the end time of the file.
+
+    A name of None gives None in its place.
+    """
     time, waves = read_wrdata(path, columns)
     for name in names:
-        if name not in waves:
+        if name is not None and name not in waves:
             raise WaveformError(f"{name} is not among the columns {' '.join(columns)}")
-    return time[-1], [crossings(time, waves[name], vth) for name in names]
+    return time[-1], [None if name is None else crossings(time, waves[name], vth) for name in names]
 
 
 def lock_from_file(path, n, fref, cycles=25, vth=0.9, band=5.0, start=0.0,
@@ -184,6 +192,185 @@ def lock_from_file(path, n, fref, cycles=25, vth=0.9, band=5.0, start=0.0,
     stop, (ref_edges, div_edges, lo_edges) = edges_from_file(path, columns, (ref, div, lo), vth)
     return lock_figures(ref_edges, div_edges, lo_edges, n, fref, stop=stop,
                         cycles=cycles, band=band, start=start)
+
+
+# FLAGS
+
+def flag_times(time, value, vth):
+    """First rise of a flag, and its last fall after that rise (None if it never falls).
+
+    A flag that never rises raises WaveformError.
+    """
+    rises = crossings(time, value, vth)
+    if np.asarray(value)[0] >= vth:
+        rises = np.concatenate(([time[0]], rises))
+    if len(rises) == 0:
+        raise WaveformError("the flag never rises")
+    falls = crossings(time, value, vth, rising=False)
+    falls = falls[falls > rises[0]]
+    return float(rises[0]), (float(falls[-1]) if len(falls) else None)
+
+
+# STAGE DELAYS
+
+def stage_delay(input_rising, input_falling, output_edges):
+    """Median delay from the input edge that launches each output edge.
+
+    The launching edge is the latest input edge before the output edge, of
+    the polarity that gives the shorter delay, so a stage must be faster than
+    half its input period.
+    """
+    output_edges = np.asarray(output_edges)
+    delays = []
+    for edges in (np.asarray(input_rising), np.asarray(input_falling)):
+        index = np.searchsorted(edges, output_edges) - 1
+        good = index >= 0
+        if np.any(good):
+            delays.append(float(np.median(output_edges[good] - edges[index[good]])))
+    if not delays:
+        raise WaveformError("no input edge before any output edge")
+    return min(delays)
+
+
+def fall_time(time, value, low, high):
+    """Median time of the falling edges from high to low."""
+    starts = crossings(time, value, high, rising=False)
+    ends = crossings(time, value, low, rising=False)
+    if len(starts) == 0 or len(ends) == 0:
+        raise WaveformError("no falling edge")
+    index = np.searchsorted(ends, starts)
+    good = index < len(ends)
+    if not np.any(good):
+        raise WaveformError("no falling edge ends inside the data")
+    return float(np.median(ends[index[good]] - starts[good]))
+
+
+DELAY_COLUMNS = ("v(ap)", "v(an)", "v(clk_osc)", "v(xdivider.clk_pre)", "v(clk_div)",
+                 "v(xdivider.xcounters.div_b)")
+
+
+def delay_from_file(path, vth, skip=0.0, columns=DELAY_COLUMNS):
+    """Tank to clk_div delay through the LO buffer, prescaler and counters, and the div_b edge.
+
+    The tank is the difference of its first two columns, and the stages follow
+    in column order, the last column being div_b. Edges before skip are left
+    out, since the divider starts from an arbitrary state.
+    """
+    time, waves = read_wrdata(path, columns)
+    keep = time >= skip
+    if np.count_nonzero(keep) < 2:
+        raise WaveformError(f"{path}: no data after {skip:.4g} s")
+    time = time[keep]
+    names = list(columns)
+    tank = waves[names[0]][keep] - waves[names[1]][keep]
+    rising, falling = crossings(time, tank, 0.0), crossings(time, tank, 0.0, rising=False)
+    figures = {}
+    total = 0.0
+    for k, name in enumerate(names[2:-1]):
+        value = waves[name][keep]
+        output = crossings(time, value, vth)
+        if len(output) == 0:
+            raise WaveformError(f"{path}: {name} has no rising edge")
+        delay = stage_delay(rising, falling, output)
+        figures[f"delay{k + 1}_s"] = delay
+        total += delay
+        rising, falling = output, crossings(time, value, vth, rising=False)
+    figures["delay_s"] = total
+    inner = waves[names[-1]][keep]
+    figures["edge_s"] = fall_time(time, inner, 0.1 * 2 * vth, 0.9 * 2 * vth) / 0.8
+    return figures
+
+
+# TRANSISTOR RUN, CYCLE BY CYCLE
+
+def cycle_counts(ref_edges, lo_edges):
+    """LO edges in every reference cycle.
+
+    The windows run from reference edge to reference edge, moved so that
+    their boundaries fall midway between two LO edges at the first reference
+    edge. A phase step of a fraction of an LO period then moves no LO edge
+    across a boundary. Cycles that end after the last LO edge are left out.
+    """
+    ref_edges = np.asarray(ref_edges)
+    lo_edges = np.asarray(lo_edges)
+    if len(ref_edges) < 2:
+        raise WaveformError("fewer than two reference edges")
+    index = np.searchsorted(lo_edges, ref_edges[0])
+    if index < 1 or index >= len(lo_edges):
+        raise WaveformError("no LO edges around the first reference edge")
+    shift = 0.5 * (lo_edges[index - 1] + lo_edges[index]) - ref_edges[0]
+    bounds = ref_edges + shift
+    bounds = bounds[bounds <= lo_edges[-1]]
+    if len(bounds) < 2:
+        raise WaveformError("no whole reference cycle inside the LO edges")
+    return np.diff(np.searchsorted(lo_edges, bounds))
+
+
+def charges(ref_edges, time, vctrl, vc1, c1, c2, fref):
+    """Charge into the filter around every reference edge but the first.
+
+    C1 vc1 + C2 vctrl changes only by the pump's charge, so it is sampled half
+    a reference period after each edge, where the pulses have ended.
+    """
+    samples = np.asarray(ref_edges) + 0.5 / fref
+    samples = samples[samples <= time[-1]]
+    stored = c1 * np.interp(samples, time, vc1) + c2 * np.interp(samples, time, vctrl)
+    return np.diff(stored)
+
+
+def wrong_signs(phase, charge, step_index, fraction=0.25):
+    """Cycles after the step whose charge does not act against the phase change.
+
+    phase[k] and charge[k] belong to reference edge k. A divider that lags
+    more (positive change) needs charge up. Changes are taken against the
+    mean of the cycles before the step, and cycles whose phase change is
+    under fraction of the largest one are not judged. Returns the count of
+    wrong cycles and the count judged.
+    """
+    phase = np.asarray(phase, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if step_index < 2 or step_index >= min(len(phase), len(charge)):
+        raise WaveformError(f"step at cycle {step_index} leaves no cycles before or after it")
+    length = min(len(phase), len(charge))
+    phase_change = phase[:length] - np.mean(phase[1:step_index])
+    charge_change = charge[:length] - np.mean(charge[1:step_index])
+    after = np.arange(length) >= step_index
+    largest = np.max(np.abs(phase_change[after]))
+    judged = after & (np.abs(phase_change) >= fraction * largest)
+    wrong = judged & (np.sign(charge_change) != np.sign(phase_change))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def transistor_cycles(ref_edges, div_edges, lo_edges, time, vctrl, vc1, c1, c2, n, fref, step_cycle):
+    """Per reference cycle of the transistor run: LO count, phase error and charge.
+
+    step_cycle is the index of the first reference edge that carries the
+    phase step. Returns the figures and a table with one row a reference edge
+    from the second on (cycle, time, LO count of the cycle it closes, phase,
+    charge around the edge).
+    """
+    ref_edges = usable_reference(np.asarray(ref_edges), fref, time[-1])
+    counts = cycle_counts(ref_edges, lo_edges)
+    phase = phase_errors(ref_edges, div_edges, fref)
+    charge = charges(ref_edges, time, vctrl, vc1, c1, c2, fref)
+    length = min(len(counts), len(charge))
+    if length < step_cycle + 2:
+        raise WaveformError(f"{length} whole cycles, too few for a step at cycle {step_cycle}")
+    # Row k closes cycle k and holds reference edge k + 1.
+    table = np.column_stack((np.arange(1, length + 1), ref_edges[1:length + 1],
+                             counts[:length], phase[1:length + 1], charge[:length]))
+    wrong, judged = wrong_signs(phase[1:length + 1], charge[:length], step_cycle - 1)
+    before = (ref_edges[1] - 0.5 / fref, ref_edges[step_cycle - 1] - 0.5 / fref)
+    offset = frequency_ppm(lo_edges, div_edges, before[0], before[1], n, fref)
+    figures = {
+        "count_errors": int(np.count_nonzero(counts[:length] != n)),
+        "wrong_sign": wrong,
+        "judged_cycles": judged,
+        "cycles": length,
+        "offset_ppm": offset,
+        "phase_before_deg": float(np.mean(phase[1:step_cycle])),
+    }
+    return figures, table
 
 
 # COMMAND LINE
@@ -203,24 +390,66 @@ def main(argv=None):
                       help="vector names in the order of the wrdata command")
     lock.add_argument("--ref", default=DEFAULT_COLUMNS[0])
     lock.add_argument("--div", default=DEFAULT_COLUMNS[1])
-    lock.add_argument("--lo", default=DEFAULT_COLUMNS[2])
+    lock.add_argument("--lo", default=DEFAULT_COLUMNS[2], help="LO column, or none to time the divider")
+
+    flag = commands.add_parser("flag", help="first rise of a flag and whether it held")
+    flag.add_argument("file")
+    flag.add_argument("--column", required=True)
+    flag.add_argument("--vth", type=float, default=0.9)
+
+    delay = commands.add_parser("delay", help="tank to clk_div delay of a divider run")
+    delay.add_argument("file")
+    delay.add_argument("--vth", type=float, default=0.9)
+    delay.add_argument("--skip", type=float, default=0.0, help="time before which edges are left out (s)")
+
+    cycles = commands.add_parser("cycles", help="count, phase and charge of every cycle of the transistor run")
+    cycles.add_argument("edges", help="wrdata of the reference, divider and LO")
+    cycles.add_argument("filter", help="wrdata of vctrl and the C1 node")
+    cycles.add_argument("table", help="CSV written with one row a cycle")
+    cycles.add_argument("--n", type=int, required=True)
+    cycles.add_argument("--fref", type=float, default=50e6)
+    cycles.add_argument("--vth", type=float, default=0.9)
+    cycles.add_argument("--c1", type=float, required=True, help="F")
+    cycles.add_argument("--c2", type=float, required=True, help="F")
+    cycles.add_argument("--step-cycle", type=int, required=True,
+                        help="index of the first reference edge that carries the step")
+    cycles.add_argument("--columns", default=" ".join(DEFAULT_COLUMNS))
     args = parser.parse_args(argv)
 
+    status = 0
     try:
-        figures = lock_from_file(args.file, args.n, args.fref, cycles=args.cycles,
-                                 vth=args.vth, band=args.band, start=args.start,
-                                 columns=args.columns.split(), ref=args.ref,
-                                 div=args.div, lo=args.lo)
+        if args.command == "lock":
+            lo = None if args.lo == "none" else args.lo
+            figures = lock_from_file(args.file, args.n, args.fref, cycles=args.cycles,
+                                     vth=args.vth, band=args.band, start=args.start,
+                                     columns=args.columns.split(), ref=args.ref,
+                                     div=args.div, lo=lo)
+            if math.isinf(figures["settle_us"]):
+                print(f"edges: phase error is still outside +-{args.band:g} degrees at the end",
+                      file=sys.stderr)
+                status = 2
+        elif args.command == "flag":
+            time, waves = read_wrdata(args.file, [args.column])
+            rise, fall = flag_times(time, waves[args.column], args.vth)
+            figures = {"rise_s": rise, "held": 1 if fall is None else 0}
+        elif args.command == "delay":
+            figures = delay_from_file(args.file, args.vth, skip=args.skip)
+        else:
+            columns = args.columns.split()
+            _, (ref_edges, div_edges, lo_edges) = edges_from_file(args.edges, columns, columns, args.vth)
+            time, waves = read_wrdata(args.filter, ["vctrl", "vc1"])
+            figures, table = transistor_cycles(ref_edges, div_edges, lo_edges, time, waves["vctrl"],
+                                               waves["vc1"], args.c1, args.c2, args.n, args.fref,
+                                               args.step_cycle)
+            np.savetxt(args.table, table, delimiter=",", fmt=["%d", "%.6e", "%d", "%.5f", "%.6e"],
+                       header="cycle,time_s,lo_count,phase_deg,charge_c", comments="")
     except WaveformError as error:
         print(f"edges: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if math.isinf(figures["settle_us"]):
-        print(f"edges: phase error is still outside +-{args.band:g} degrees at the end", file=sys.stderr)
-        return 2
-    return 0
+    return status
 
 
 if __name__ == "__main__":

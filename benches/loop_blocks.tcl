@@ -1,0 +1,226 @@
+# Block measurements and decks shared by the loop and loop_full modes
+
+namespace eval loop {
+    variable fref 50e6
+    variable n 20
+    variable trim 15
+    variable step 20p
+}
+
+proc loop::vmid {} {
+    return [expr {0.47 * [tokla::vdd]}]
+}
+
+# OSCILLATOR WITH ITS REGULATOR
+# The regulator and bias start from their operating point and the tank from a
+# kick. vctrl steps through the levels with 0.5 ns ramps. The first level holds
+# for 40 ns to cover the start-up, the others for 30 ns, and 10 cycles from 14 ns
+# before the end of each are timed. The last level is held 12 ns longer, so a
+# band far below the target still completes its count. Returns a dict of lists: f (Hz), vreg (V), common (tank
+# common mode, V) and swing (differential peak, V).
+proc loop::osc_levels {name band levels} {
+    variable trim
+    variable step
+    set points "0 [lindex $levels 0]"
+    set measures {}
+    set start 0
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        set hold [expr {$k == 0 ? 40 : 30}]
+        set stop [expr {$start + $hold}]
+        if {$k > 0} {
+            append points " [expr {$start - 0.5}]n [lindex $levels [expr {$k - 1}]] ${start}n [lindex $levels $k]"
+        }
+        set from [expr {$stop - 14}]
+        append measures ".meas tran first$k when v(ap)=v(an) td=${from}n rise=1\n"
+        append measures ".meas tran last$k when v(ap)=v(an) td=${from}n rise=11\n"
+        append measures ".meas tran freq$k param='10/(last$k-first$k)'\n"
+        append measures ".meas tran vreg$k avg v(vreg) from=${from}n to=${stop}n\n"
+        append measures ".meas tran common$k avg par('(v(ap)+v(an))/2') from=${from}n to=${stop}n\n"
+        append measures ".meas tran top$k max par('v(ap)-v(an)') from=${from}n to=${stop}n\n"
+        append measures ".meas tran bottom$k min par('v(ap)-v(an)') from=${from}n to=${stop}n\n"
+        set start $stop
+    }
+    set values [tokla::simulate $name "
+.include [tokla::root]/spice/osc.spice
+vsupply vdd 0 {vdd}
+venable enable 0 {vdd}
+vfast fast_start 0 0
+vctrl vctrl 0 pwl($points)
+[tokla::code band $band]
+[tokla::code trim $trim]
+xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
+xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
+xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
+[tokla::lo_load]
+xload vdd 0 clk_osc mc clk_pre prescaler
+vmc mc 0 0
+.ic v(ap)=1.0 v(an)=0.8
+.options method=trap
+.tran $step [expr {$start + 12}]n 0 $step
+$measures"]
+    set result [dict create f {} vreg {} common {} swing {}]
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        dict lappend result f [tokla::value $values freq$k]
+        dict lappend result vreg [tokla::value $values vreg$k]
+        dict lappend result common [tokla::value $values common$k]
+        dict lappend result swing [expr {([tokla::value $values top$k] - [tokla::value $values bottom$k]) / 2}]
+    }
+    return $result
+}
+
+proc loop::vmid_frequency {band} {
+    return [lindex [dict get [loop::osc_levels osc_b$band $band [list [loop::vmid]]] f] 0]
+}
+
+# Band nearest the target at vmid. A higher code adds capacitance, so the
+# frequency falls as the code rises, and the search ends on the band at or
+# above the target. The next code may lie nearer.
+proc loop::band_search {target} {
+    set band 0
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$band | (1 << $bit)}]
+        set at($trial) [loop::vmid_frequency $trial]
+        if {$at($trial) >= $target} {
+            set band $trial
+        }
+    }
+    if {$band == 15} {
+        return $band
+    }
+    set next [expr {$band + 1}]
+    foreach code [list $band $next] {
+        if {![info exists at($code)]} {
+            set at($code) [loop::vmid_frequency $code]
+        }
+    }
+    if {abs($at($next) - $target) < abs($at($band) - $target)} {
+        return $next
+    }
+    return $band
+}
+
+# Linear interpolation in a rising table, linear beyond its ends
+proc loop::interpolate {xs ys x} {
+    set last [expr {[llength $xs] - 2}]
+    for {set k 0} {$k < $last} {incr k} {
+        if {$x < [lindex $xs [expr {$k + 1}]]} {
+            break
+        }
+    }
+    set x0 [lindex $xs $k]
+    set x1 [lindex $xs [expr {$k + 1}]]
+    set y0 [lindex $ys $k]
+    set y1 [lindex $ys [expr {$k + 1}]]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+proc loop::slope {xs ys x} {
+    set last [expr {[llength $xs] - 2}]
+    for {set k 0} {$k < $last} {incr k} {
+        if {$x < [lindex $xs [expr {$k + 1}]]} {
+            break
+        }
+    }
+    set k1 [expr {$k + 1}]
+    return [expr {([lindex $ys $k1] - [lindex $ys $k]) / ([lindex $xs $k1] - [lindex $xs $k])}]
+}
+
+# PUMP CURRENTS
+# Two pumps, each with its own bias block: xsource has only up on and xsink
+# only dn on, both held at the control voltage. One operating point gives both.
+proc loop::pump_currents {vctrl} {
+    set values [tokla::simulate pump "
+vsupply vdd 0 {vdd}
+venable enable 0 {vdd}
+xbias_source vdd 0 enable 0 ib_osc_source ib_trim_source ib_aux_source icp_source vref_source vmid_source bias
+xbias_sink vdd 0 enable 0 ib_osc_sink ib_trim_sink ib_aux_sink icp_sink vref_sink vmid_sink bias
+xreceivers_source vdd ib_osc_source ib_trim_source bias_receivers
+xreceivers_sink vdd ib_osc_sink ib_trim_sink bias_receivers
+xsource vdd 0 icp_source vdd 0 0 vdd 0 out_source charge_pump
+xsink vdd 0 icp_sink 0 vdd vdd 0 0 out_sink charge_pump
+vcontrol control 0 $vctrl
+vsource control out_source 0
+vsink out_sink control 0
+[loop::receivers_subckt]
+.control
+op
+let i_up = -i(vsource)
+let i_dn = i(vsink)
+print i_up i_dn
+quit
+.endc
+"]
+    return [list [tokla::value $values i_up] [tokla::value $values i_dn]]
+}
+
+# Kit diodes that take ib_osc and ib_trim, as the oscillator's mirrors do. They
+# return to vdd because the regulator is left out of these runs.
+proc loop::receivers_subckt {} {
+    return "
+.subckt bias_receivers vdd ib_osc ib_trim
+xosc ib_osc ib_osc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtrim ib_trim ib_trim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends"
+}
+
+# FILTER VALUES
+# One AC run into the filter with preset low. 1/Z is s C2 + 1/(R + 1/(s C1)),
+# so the capacitance at 1 kHz is C1 + C2, and the conductance and capacitance
+# at 1 GHz are 1/R and C2 to well under 1 %.
+proc loop::filter_values {} {
+    set values [tokla::simulate filter "
+vsupply vdd 0 {vdd}
+vmid vmid_source 0 {0.47*vdd}
+rmid vmid_source vmid 100k
+vpreset preset 0 0
+itest 0 vctrl dc 0 ac 1
+xfilter vdd 0 vctrl vmid preset loop_filter
+.control
+ac lin 2 1e3 1e9
+let y = 1 / v(vctrl)
+let c_total = imag(y\[0\]) / (2 * pi * 1e3)
+let c2 = imag(y\[1\]) / (2 * pi * 1e9)
+let g = real(y\[1\])
+print c_total c2 g
+quit
+.endc
+"]
+    set c2 [tokla::value $values c2]
+    set r [expr {1.0 / [tokla::value $values g]}]
+    set c1 [expr {[tokla::value $values c_total] - $c2}]
+    return [list $r $c1 $c2]
+}
+
+# DIVIDER DELAY
+# LO buffer and divider at N = 20, driven by a tank-like source at the band's
+# frequency, swing and common mode. Stage delays give the tank to clk_div
+# delay, and the edge of the counters' inner node div_b is kept for the
+# behavioural divider.
+proc loop::divider_delay {frequency common swing} {
+    set folder [tokla::need SIGNOFF_DIR]
+    set step [expr {1.0 / $frequency / 50}]
+    set stop [expr {3.5 * 20 / $frequency}]
+    set values [tokla::simulate divider "
+.include [tokla::root]/spice/divider.spice
+vsupply vdd 0 {vdd}
+vp source_p 0 sin($common $swing $frequency)
+vn source_n 0 sin($common -$swing $frequency)
+rp source_p ap 50
+rn source_n an 50
+vib ib_aux 0 0
+vswallow2 swallow2 0 {vdd}
+vswallow1 swallow1 0 0
+vswallow0 swallow0 0 0
+[tokla::lo_load]
+xdivider vdd 0 clk_osc swallow2 swallow1 swallow0 clk_div divider
+cw_clk_osc clk_osc 0 10f
+cw_clk_div clk_div 0 20f
+.options method=trap
+.control
+tran $step $stop 0 $step
+wrdata $folder/divider_edges.txt v(ap) v(an) v(clk_osc) v(xdivider.clk_pre) v(clk_div) v(xdivider.xcounters.div_b)
+quit
+.endc
+"]
+    return [tokla::python {} -m model.edges delay $folder/divider_edges.txt --vth [expr {[tokla::vdd] / 2}] --skip [expr {20 / $frequency}]]
+}
