@@ -8,8 +8,8 @@ set n 20
 set target [expr {$n * $fref}]
 set vmid [tokla::measure::vmid]
 set delta 0.05
-set settle_cycles 30
-set window_cycles 20
+set settle_cycles 35
+set window_cycles 10
 set harmonics 10
 
 # 200 steps a reference cycle; the pump's switching edges get finer steps from the truncation error
@@ -17,7 +17,8 @@ set step 100p
 
 # BAND AND GAIN OF THE CHANNEL
 # The two bands that the typical-corner estimate puts either side of the channel are measured at vmid and
-# 50 mV either side. A miss of the estimate moves the pair one band and measures again.
+# 50 mV either side. The pair moves one band only when the step between them predicts that the next band
+# lies nearer the channel, so a band a few MHz past the channel costs no second run.
 proc band_pair {low} {
     global vmid delta
     set points {}
@@ -42,9 +43,13 @@ while 1 {
     set points [band_pair $low]
     set f_first [dict get [lindex $points 1] f_hz]
     set f_second [dict get [lindex $points 4] f_hz]
-    if {$f_first < $target && $low > 0} {
+    if {$f_second >= $f_first} {
+        tokla::fail "band [expr {$low + 1}] is not below band $low at vmid"
+    }
+    set ratio [expr {$f_first / $f_second}]
+    if {$low > 0 && abs($f_first * $ratio - $target) < abs($f_first - $target)} {
         set next [expr {$low - 1}]
-    } elseif {$f_second > $target && $low < 14} {
+    } elseif {$low < 14 && abs($f_second / $ratio - $target) < abs($f_second - $target)} {
         set next [expr {$low + 1}]
     } else {
         break
@@ -62,40 +67,44 @@ set kvco [expr {([dict get $above f_hz] - [dict get $below f_hz]) / (2 * $delta)
 if {$kvco <= 0} {
     tokla::fail "band $band does not tune upward with vctrl (Kvco [expr {$kvco / 1e6}] MHz/V)"
 }
-set vlock [expr {$vmid + ($target - $f_band) / $kvco}]
+set side [expr {$target >= $f_band ? $above : $below}]
+set slope [expr {abs([dict get $side f_hz] - $f_band) / $delta}]
+set vlock [expr {$vmid + ($target - $f_band) / $slope}]
 
 # LOOP IN LOCK
-# The oscillator and divider are one phase node: phase holds the divider's lead on the reference in
-# cycles, so it stays near zero and the simulator's tolerances apply to the error and not to a phase
-# that grows without bound. Its edge is squared by a copy of the counters' output stage.
-set t_ref 10e-9
-set stop [expr {$t_ref + ($settle_cycles + $window_cycles) / $fref}]
+# The behavioural oscillator and divider take the measured band as a table of seven levels over vmid +-50 mV,
+# linear between the three measured points and beyond them. Its lag (tune pole and divider delay) barely
+# touches a 2 MHz loop and the spur is read from vctrl ahead of it, so the subcircuit's 1 ns stands.
+# The inner edge of 100 ps (0 to 100 %) is near that of the counters' div_b, 45 to 90 ps (10 to 90 %) over the
+# corners in a divider run.
+set table {}
+for {set k 0} {$k < 7} {incr k} {
+    set offset [expr {$delta * ($k - 3) / 3.0}]
+    set upper [expr {$offset >= 0 ? $above : $below}]
+    set f_level [expr {$f_band + abs($offset) / $delta * ([dict get $upper f_hz] - $f_band)}]
+    append table [format " v%d=%.6f f%d=%.6e" [expr {$k + 1}] [expr {$vmid + $offset}] [expr {$k + 1}] $f_level]
+}
+
+# The divider's first rising edge comes half a period after the start, so the reference edge is placed there.
+# The run ends 0.6 of a cycle after the last reference edge of the window, which then has its divider edge.
+set t_ref [expr {0.5 / $fref}]
+set start [expr {$t_ref - 100e-12}]
+set stop [expr {$t_ref + ($settle_cycles + $window_cycles + 0.6) / $fref}]
 set folder [tokla::need SIGNOFF_DIR]
 set values [tokla::measure::simulate spur "
-.subckt divider_output vdd vss in clk_div
-* TSPC output stage of the counters, then their 1u/2u clk_div inverter
-XMP1 div_b in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN1 div_b in n1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMN2 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMP3 clk_div div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3 clk_div div_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
+.include [tokla::root]/benches/behavioural/phase_divider.sp
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
 vfast fast_start 0 0
 voff off 0 0
 
 * REFERENCE
-vsource source 0 pulse(0 {vdd} [expr {$t_ref - 100e-12}] 200p 200p 9.8n 20n)
+vsource source 0 pulse(0 {vdd} $start 200p 200p 9.8n 20n)
 rsource source ref 50
 xref vdd 0 ref clk_ref ref_buffer
 
 * OSCILLATOR AND DIVIDER
-bphase 0 phase i=([format %.6e $f_band] + [format %.6e $kvco]*(v(vctrl) - [format %.6f $vmid]))/$n - $fref
-cphase phase 0 1
-bdivider divider 0 v={vdd}/2*(1 + tanh(60*sin(2*pi*($fref*(time - $t_ref) + v(phase)))))
-xdivider vdd 0 divider clk_div divider_output
+xvco vdd 0 vctrl clk_div phase_divider n=$n$table lag=1n edge=100p fcentre=$target
 
 * DETECTOR, PUMP AND FILTER
 * The detector alone is cleared for the first 5 ns. Preset on the pump and filter would drive vctrl to vmid.
@@ -107,8 +116,6 @@ xwindow vdd 0 vctrl ib_aux vctrl_low vctrl_high window_comparator
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
 vib_osc ib_osc 0 0.9
 vib_trim ib_trim 0 0.9
-* gate of the tune stage's 10/0.5 input device
-ctune vctrl 0 30f
 
 * WIRE LOADS OF THE PLL
 cw_clk_ref clk_ref 0 15f
@@ -127,7 +134,7 @@ cw_ib_aux ib_aux 0 40f
 cw_vref vref 0 20f
 cw_vmid vmid 0 20f
 
-.ic v(phase)=0 v(vctrl)=$vlock v(xfilter.c1)=$vlock v(xfilter.r1)=$vlock
+.ic v(xvco.phase)=0 v(xvco.tuned)=$vlock v(vctrl)=$vlock v(xfilter.c1)=$vlock v(xfilter.r1)=$vlock
 .options method=trap
 .control
 tran 10p $stop 0 $step
