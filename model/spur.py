@@ -93,6 +93,27 @@ def spur_figures(time, ref, div, vctrl, kvco, fref, cycles=20, count=10, vth=0.9
     }
 
 
+def offset_figures(time, ref, div, fref, last=10, vth=0.9):
+    """Phase error of the first reference cycle and its mean over the last cycles, in ps.
+
+    Positive means the divider edge comes after the reference edge.
+    """
+    if last < 1:
+        raise WaveformError(f"last must be positive (got {last})")
+    ref_edges = crossings(time, ref, vth)
+    div_edges = crossings(time, div, vth)
+    usable = ref_edges[ref_edges <= time[-1] - 0.5 / fref]
+    if len(usable) < last + 1:
+        raise WaveformError(f"only {len(usable)} reference edges, {last + 1} needed")
+    if len(div_edges) == 0:
+        raise WaveformError("no divider edges")
+    start, stop = cycle_window(usable, fref, last)
+    window = usable[(usable > start) & (usable <= stop)]
+    scale = 1e12 / 360.0 / fref
+    first = phase_errors(usable[:1], div_edges, fref)[0] * scale
+    return {"first_ps": float(first), "last_ps": float(np.mean(phase_errors(window, div_edges, fref)) * scale)}
+
+
 def spur_from_file(path, kvco, fref, cycles=20, count=10, vth=0.9, lock_deg=5.0,
                    columns=DEFAULT_COLUMNS):
     columns = list(columns)
@@ -102,30 +123,55 @@ def spur_from_file(path, kvco, fref, cycles=20, count=10, vth=0.9, lock_deg=5.0,
                         vth=vth, lock_deg=lock_deg)
 
 
+def offset_from_file(path, fref, last=10, vth=0.9, columns=DEFAULT_COLUMNS):
+    """Offsets from a wrdata file whose first two vectors are the reference and the divider."""
+    columns = list(columns)
+    time, waves = read_wrdata(path, columns)
+    return offset_figures(time, waves[columns[0]], waves[columns[1]], fref, last=last, vth=vth)
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.spur")
-    parser.add_argument("file", help="wrdata file of the reference, the divider and vctrl")
-    parser.add_argument("--kvco", type=float, required=True, help="oscillator gain (Hz/V)")
-    parser.add_argument("--fref", type=float, default=50e6, help="reference frequency (Hz)")
-    parser.add_argument("--cycles", type=int, default=20, help="reference cycles in the window")
-    parser.add_argument("--harmonics", type=int, default=10, help="harmonics of fref to search")
-    parser.add_argument("--vth", type=float, default=0.9, help="edge threshold (V)")
-    parser.add_argument("--lock-deg", type=float, default=5.0,
-                        help="largest phase error in the window for the loop to count as locked (degrees)")
-    parser.add_argument("--columns", default=" ".join(DEFAULT_COLUMNS),
-                        help="reference, divider and vctrl vectors in the order of the wrdata command")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    spur = commands.add_parser("spur", help="reference spur and static phase offset in lock")
+    spur.add_argument("file", help="wrdata file of the reference, the divider and vctrl")
+    spur.add_argument("--kvco", type=float, required=True, help="oscillator gain (Hz/V)")
+    spur.add_argument("--fref", type=float, default=50e6, help="reference frequency (Hz)")
+    spur.add_argument("--cycles", type=int, default=20, help="reference cycles in the window")
+    spur.add_argument("--harmonics", type=int, default=10, help="harmonics of fref to search")
+    spur.add_argument("--vth", type=float, default=0.9, help="edge threshold (V)")
+    spur.add_argument("--lock-deg", type=float, default=5.0,
+                      help="largest phase error in the window for the loop to count as locked (degrees)")
+    spur.add_argument("--columns", default=" ".join(DEFAULT_COLUMNS),
+                      help="reference, divider and vctrl vectors in the order of the wrdata command")
+
+    offset = commands.add_parser("offset", help="phase error of the first cycle and of the last cycles")
+    offset.add_argument("file", help="wrdata file of the reference and the divider")
+    offset.add_argument("--fref", type=float, default=50e6, help="reference frequency (Hz)")
+    offset.add_argument("--last", type=int, default=10, help="cycles averaged at the end")
+    offset.add_argument("--vth", type=float, default=0.9, help="edge threshold (V)")
+    offset.add_argument("--columns", default=" ".join(DEFAULT_COLUMNS),
+                        help="vectors in the order of the wrdata command, the reference and the divider first")
     args = parser.parse_args(argv)
 
     columns = args.columns.split()
-    if len(columns) != 3:
+    if args.command == "spur" and len(columns) != 3:
         print("spur: --columns needs three names", file=sys.stderr)
         return 1
+    if len(columns) < 2:
+        print("spur: --columns needs the reference and the divider", file=sys.stderr)
+        return 1
     try:
-        figures = spur_from_file(args.file, args.kvco, args.fref, cycles=args.cycles,
-                                 count=args.harmonics, vth=args.vth, lock_deg=args.lock_deg,
-                                 columns=columns)
+        if args.command == "spur":
+            figures = spur_from_file(args.file, args.kvco, args.fref, cycles=args.cycles,
+                                     count=args.harmonics, vth=args.vth, lock_deg=args.lock_deg,
+                                     columns=columns)
+        else:
+            figures = offset_from_file(args.file, args.fref, last=args.last, vth=args.vth,
+                                       columns=columns)
     except WaveformError as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model.edges import WaveformError
-from model.spur import harmonics, sidebands_dbc, spur_figures, worst_sideband
+from model.spur import harmonics, offset_figures, sidebands_dbc, spur_figures, worst_sideband
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -51,8 +51,13 @@ def write_wrdata(path, time, *waves):
 
 
 def run_cli(*args):
-    return subprocess.run([sys.executable, "-m", "model.spur", *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "model.spur", "spur", *map(str, args)],
                           cwd=ROOT, capture_output=True, text=True)
+
+
+def parse(stdout):
+    return {key.strip(): float(value) for key, value in
+            (line.split("=") for line in stdout.splitlines())}
 
 
 # KNOWN RIPPLE
@@ -123,6 +128,32 @@ def test_divider_lag_is_a_positive_offset(lag):
     assert figures["phase_offset_deg"] == pytest.approx(lag * FREF * 360, abs=0.01)
 
 
+def test_offset_of_a_settling_phase():
+    # The divider starts 100 ps late and settles to 40 ps early within 15 cycles
+    time = timeline()
+    ref = square(time, 1e-9)
+    lag = np.interp(np.mod(time - 1e-9, STOP), [0, 15 * T, STOP], [100e-12, -40e-12, -40e-12])
+    div = square(time - lag, 1e-9)
+    figures = offset_figures(time, ref, div, FREF, last=10)
+
+    assert figures["first_ps"] == pytest.approx(100.0, abs=1.0)
+    assert figures["last_ps"] == pytest.approx(-40.0, abs=1.0)
+
+
+def test_offset_cli_and_short_file(tmp_path):
+    time = timeline()
+    path = tmp_path / "offset.txt"
+    write_wrdata(path, time, square(time, 1e-9), square(time, 1e-9 + 25e-12), ripple(time, [1e-4]))
+    command = [sys.executable, "-m", "model.spur", "offset", str(path)]
+    result = subprocess.run(command + ["--last", "10"], cwd=ROOT, capture_output=True, text=True)
+
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["last_ps"] == pytest.approx(25.0, abs=0.5)
+    short = subprocess.run(command + ["--last", "40"], cwd=ROOT, capture_output=True, text=True)
+    assert short.returncode == 1
+    assert short.stdout == ""
+
+
 def test_loop_out_of_lock_fails():
     time = timeline()
     with pytest.raises(WaveformError, match="not in lock"):
@@ -138,9 +169,7 @@ def test_cli_prints_the_figures(tmp_path):
     result = run_cli(path, "--kvco", KVCO)
 
     assert result.returncode == 0, result.stderr
-    figures = {key.strip(): float(value) for key, value in
-               (line.split("=") for line in result.stdout.splitlines())}
-    assert figures["spur_dbc"] == pytest.approx(expected_dbc(1e-3), abs=0.05)
+    assert parse(result.stdout)["spur_dbc"] == pytest.approx(expected_dbc(1e-3), abs=0.05)
 
 
 def test_short_waveform_fails(tmp_path):

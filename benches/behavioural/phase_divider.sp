@@ -7,7 +7,7 @@
 * is set. Give fcentre near the locked frequency to keep that node near zero.
 
 .subckt phase_divider vdd vss vctrl clk_div n=20 v1=0.5 v2=0.6 v3=0.7 v4=0.8 v5=0.9 v6=1.0 v7=1.1
-+ f1=1e9 f2=1e9 f3=1e9 f4=1e9 f5=1e9 f6=1e9 f7=1e9 lag=1n edge=100p fcentre={f4}
++ f1=1e9 f2=1e9 f3=1e9 f4=1e9 f5=1e9 f6=1e9 f7=1e9 lag=1n edge=100p fcentre={f4} lead=0
 
 * TUNE INPUT LOAD
 XMload vss vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -20,7 +20,7 @@ Clag tuned vss 1p
 * Cycles of the divided output ahead of fcentre/n. pwl() is linear beyond the end levels.
 Bphase vss phase i=(pwl(v(tuned), {v1}, {f1}, {v2}, {f2}, {v3}, {f3}, {v4}, {f4}, {v5}, {f5}, {v6}, {f6}, {v7}, {f7}) - {fcentre})/{n}
 Cphase phase vss 1
-.ic v(phase)=0
+.ic v(phase)={lead}
 
 * DIVIDED EDGE
 * tanh(k sin) spans its full swing in 4/(2 pi k) of a cycle, which sets k from edge. The first rising edge

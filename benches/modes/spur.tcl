@@ -8,12 +8,10 @@ set n 20
 set target [expr {$n * $fref}]
 set vmid [tokla::measure::vmid]
 set delta 0.05
-set settle_cycles 35
+set offset_cycles 30
+set settle_cycles 20
 set window_cycles 10
 set harmonics 10
-
-# 200 steps a reference cycle; the pump's switching edges get finer steps from the truncation error
-set step 100p
 
 # BAND AND GAIN OF THE CHANNEL
 # The two bands that the typical-corner estimate puts either side of the channel are measured at vmid and
@@ -86,12 +84,15 @@ for {set k 0} {$k < 7} {incr k} {
 }
 
 # The divider's first rising edge comes half a period after the start, so the reference edge is placed there.
-# The run ends 0.6 of a cycle after the last reference edge of the window, which then has its divider edge.
+# A run ends 0.6 of a cycle after its last reference edge, which then has its divider edge.
 set t_ref [expr {0.5 / $fref}]
 set start [expr {$t_ref - 100e-12}]
-set stop [expr {$t_ref + ($settle_cycles + $window_cycles + 0.6) / $fref}]
 set folder [tokla::need SIGNOFF_DIR]
-set values [tokla::measure::simulate spur "
+
+proc loop_run {name cycles step lead} {
+    global fref n table target t_ref start vlock folder
+    set stop [expr {$t_ref + ($cycles + 0.6) / $fref}]
+    tokla::measure::simulate $name "
 .include [tokla::root]/benches/behavioural/phase_divider.sp
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
@@ -104,7 +105,7 @@ rsource source ref 50
 xref vdd 0 ref clk_ref ref_buffer
 
 * OSCILLATOR AND DIVIDER
-xvco vdd 0 vctrl clk_div phase_divider n=$n$table lag=1n edge=100p fcentre=$target
+xvco vdd 0 vctrl clk_div phase_divider n=$n$table lag=1n edge=100p fcentre=$target lead=$lead
 
 * DETECTOR, PUMP AND FILTER
 * The detector alone is cleared for the first 5 ns. Preset on the pump and filter would drive vctrl to vmid.
@@ -134,16 +135,31 @@ cw_ib_aux ib_aux 0 40f
 cw_vref vref 0 20f
 cw_vmid vmid 0 20f
 
-.ic v(xvco.phase)=0 v(xvco.tuned)=$vlock v(vctrl)=$vlock v(xfilter.c1)=$vlock v(xfilter.r1)=$vlock
+* C1 is left to the operating point, which holds it where the filter's leakage balances the current in R
+.ic v(xvco.tuned)=$vlock v(vctrl)=$vlock
 .options method=trap
 .control
 tran 10p $stop 0 $step
-wrdata $folder/spur.txt v(clk_ref) v(clk_div) v(vctrl)
+wrdata $folder/$name.txt v(clk_ref) v(clk_div) v(vctrl)
 rusage time
 quit
 .endc
-"]
-set spur [tokla::python {} -m model.spur $folder/spur.txt --kvco $kvco --fref $fref \
+"
+}
+
+# STATIC PHASE OFFSET
+# The offset that nulls the pump's mismatch builds up through the loop's slow pole-zero tail, and while it
+# does the net charge of every cycle reads as ripple (2.6 dB low at the slow corner after 45 cycles). A first
+# run at 50 steps a cycle finds the offset, and the measured run starts with the divider moved onto it.
+loop_run spur_offset $offset_cycles 400p 0
+set offset [tokla::python {} -m model.spur offset $folder/spur_offset.txt --fref $fref --last 10 \
+    --vth [expr {$vdd / 2}]]
+set lead [expr {-1e-12 * ([tokla::value $offset last_ps] - [tokla::value $offset first_ps]) * $fref}]
+
+# SPUR
+# 200 steps a reference cycle. The pump's switching edges get finer steps from the truncation error.
+loop_run spur [expr {$settle_cycles + $window_cycles}] 100p $lead
+set spur [tokla::python {} -m model.spur spur $folder/spur.txt --kvco $kvco --fref $fref \
     --cycles $window_cycles --harmonics $harmonics --vth [expr {$vdd / 2}]]
 
 # FIGURES
