@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs
+.PHONY: all test unit signoff sim behavioural plots review-runs spur-runs
 
 # MAIN JOB
 all:
@@ -46,6 +46,15 @@ behavioural:
 	signoff sim $(CONFIG) $* --corner fast --at temp=125 --at vdd=1.71 | tee $(RUNS)/$*-fast-hot-low.txt
 
 review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
+
+# SPUR AT THE CORNERS, THE MISMATCH SAMPLES AND THE CROSSINGS
+# Two simulations at a time. The samples run at tt alone.
+spur-runs:
+	mkdir -p $(RUNS)
+	signoff sim -j 2 $(CONFIG) spur --corner tt | tee $(RUNS)/spur-tt.txt
+	signoff sim -j 2 $(CONFIG) spur --corner slow,fast --samples 0 | tee $(RUNS)/spur-slow-fast.txt
+	signoff sim -j 2 $(CONFIG) spur --corner slow --at temp=-40 --samples 0 | tee $(RUNS)/spur-slow-cold.txt
+	signoff sim -j 2 $(CONFIG) spur --corner fast --at temp=125 --at vdd=1.71 --samples 0 | tee $(RUNS)/spur-fast-hot-low.txt
 
 # PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:

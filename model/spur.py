@@ -77,13 +77,15 @@ def spur_figures(time, ref, div, vctrl, kvco, fref, cycles=20, count=10, vth=0.9
 
     inside = usable[(usable > start) & (usable <= stop)]
     phase = phase_errors(inside, div_edges, fref)
-    if np.max(np.abs(phase)) > lock_deg:
+    mean = float(np.mean(phase))
+    # A static offset is allowed; the phase must only hold still around it
+    wander = float(np.max(np.abs(phase - mean)))
+    if wander > lock_deg:
         raise WaveformError(
-            f"phase error reaches {np.max(np.abs(phase)):.3g} degrees in the window, so the loop is not in lock")
+            f"phase error moves {wander:.3g} degrees from its mean in the window, so the loop is not in lock")
 
     amplitudes = harmonics(time, vctrl, start, stop, cycles, count)
     harmonic, level = worst_sideband(sidebands_dbc(amplitudes, kvco, fref))
-    mean = float(np.mean(phase))
     return {
         "spur_dbc": level,
         "spur_harmonic": harmonic,
@@ -144,7 +146,7 @@ def main(argv=None):
     spur.add_argument("--harmonics", type=int, default=10, help="harmonics of fref to search")
     spur.add_argument("--vth", type=float, default=0.9, help="edge threshold (V)")
     spur.add_argument("--lock-deg", type=float, default=5.0,
-                      help="largest phase error in the window for the loop to count as locked (degrees)")
+                      help="largest move of the phase error from its mean for the loop to count as locked (degrees)")
     spur.add_argument("--columns", default=" ".join(DEFAULT_COLUMNS),
                       help="reference, divider and vctrl vectors in the order of the wrdata command")
 

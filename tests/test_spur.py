@@ -154,10 +154,19 @@ def test_offset_cli_and_short_file(tmp_path):
     assert short.stdout == ""
 
 
-def test_loop_out_of_lock_fails():
+def test_static_offset_beyond_lock_band_is_still_lock():
     time = timeline()
+    figures = spur_figures(time, square(time, 1e-9), square(time, 1.4e-9), ripple(time, [1e-4]), KVCO, FREF)
+
+    assert figures["phase_offset_deg"] == pytest.approx(7.2, abs=0.05)
+
+
+def test_loop_out_of_lock_fails():
+    # The divider runs 0.3 % slow, so its phase walks 21.6 degrees over the 20 cycles
+    time = timeline()
+    div = square(time * (1 - 3e-3), 1e-9)
     with pytest.raises(WaveformError, match="not in lock"):
-        spur_figures(time, square(time, 1e-9), square(time, 1.5e-9), ripple(time, [1e-4]), KVCO, FREF)
+        spur_figures(time, square(time, 1e-9), div, ripple(time, [1e-4]), KVCO, FREF)
 
 
 # BAD INPUT

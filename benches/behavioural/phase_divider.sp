@@ -1,10 +1,9 @@
-* Behavioural oscillator and divider on a phase node, for closed-loop runs with 100 ps steps
+* Behavioural oscillator and divider on a phase node, a drop-in for vco_divider
 *
-* Same ports, parameters and loads as vco_divider, plus fcentre (Hz, default f4): the LO frequency that the
-* phase is taken against. The XSPICE square model of vco_divider stopped the spur bench with Timestep too small
-* at its own edges once the loop was closed (tt, 100 ps steps). Here the divider's phase error against
-* fcentre/n is a node that stays within a few cycles, and the edge is a smooth function of it, so no breakpoint
-* is set. Give fcentre near the locked frequency to keep that node near zero.
+* The XSPICE square model of vco_divider stopped the closed loop with Timestep too small at its own edges (spur
+* bench, tt, 100 ps steps). Here the divider's phase against fcentre/n is a node, and the edge is a smooth
+* function of it that sets no breakpoint. fcentre should lie near the locked frequency, so that the node stays
+* within a few cycles of zero, and lead (cycles) moves the first edge earlier.
 
 .subckt phase_divider vdd vss vctrl clk_div n=20 v1=0.5 v2=0.6 v3=0.7 v4=0.8 v5=0.9 v6=1.0 v7=1.1
 + f1=1e9 f2=1e9 f3=1e9 f4=1e9 f5=1e9 f6=1e9 f7=1e9 lag=1n edge=100p fcentre={f4} lead=0

@@ -63,7 +63,7 @@ set band [dict get $centre band]
 set f_band [dict get $centre f_hz]
 set kvco [expr {([dict get $above f_hz] - [dict get $below f_hz]) / (2 * $delta)}]
 if {$kvco <= 0} {
-    tokla::fail "band $band does not tune upward with vctrl (Kvco [expr {$kvco / 1e6}] MHz/V)"
+    tokla::fail "band $band does not tune upward with vctrl (Kvco [format %.4g [expr {$kvco / 1e6}]] MHz/V)"
 }
 set side [expr {$target >= $f_band ? $above : $below}]
 set slope [expr {abs([dict get $side f_hz] - $f_band) / $delta}]
@@ -71,16 +71,16 @@ set vlock [expr {$vmid + ($target - $f_band) / $slope}]
 
 # LOOP IN LOCK
 # The behavioural oscillator and divider take the measured band as a table of seven levels over vmid +-50 mV,
-# linear between the three measured points and beyond them. Its lag (tune pole and divider delay) barely
-# touches a 2 MHz loop and the spur is read from vctrl ahead of it, so the subcircuit's 1 ns stands.
-# The inner edge of 100 ps (0 to 100 %) is near that of the counters' div_b, 45 to 90 ps (10 to 90 %) over the
-# corners in a divider run.
+# linear between the three measured points and beyond them. The lag (tune pole and divider delay) barely
+# touches a 2 MHz loop, and the spur is read from vctrl ahead of it, so the default of 1 ns is kept. The inner
+# edge of 100 ps (0 to 100 %) is near the 45 to 90 ps (10 to 90 %) of the counters' div_b at the three corners
+# with the LO buffer driven at 1 GHz.
 set table {}
 for {set k 0} {$k < 7} {incr k} {
-    set offset [expr {$delta * ($k - 3) / 3.0}]
-    set upper [expr {$offset >= 0 ? $above : $below}]
-    set f_level [expr {$f_band + abs($offset) / $delta * ([dict get $upper f_hz] - $f_band)}]
-    append table [format " v%d=%.6f f%d=%.6e" [expr {$k + 1}] [expr {$vmid + $offset}] [expr {$k + 1}] $f_level]
+    set shift [expr {$delta * ($k - 3) / 3.0}]
+    set side [expr {$shift >= 0 ? $above : $below}]
+    set f_level [expr {$f_band + abs($shift) / $delta * ([dict get $side f_hz] - $f_band)}]
+    append table [format " v%d=%.6f f%d=%.6e" [expr {$k + 1}] [expr {$vmid + $shift}] [expr {$k + 1}] $f_level]
 }
 
 # The divider's first rising edge comes half a period after the start, so the reference edge is placed there.
@@ -148,9 +148,9 @@ quit
 }
 
 # STATIC PHASE OFFSET
-# The offset that nulls the pump's mismatch builds up through the loop's slow pole-zero tail, and while it
-# does the net charge of every cycle reads as ripple (2.6 dB low at the slow corner after 45 cycles). A first
-# run at 50 steps a cycle finds the offset, and the measured run starts with the divider moved onto it.
+# The offset that nulls the pump's mismatch and the filter's leakage builds up through the loop's slow
+# pole-zero tail, and until it has, the net charge of every cycle reads as ripple. A first run at 50 steps a
+# cycle finds the offset, and the measured run starts with the divider moved onto it.
 loop_run spur_offset $offset_cycles 400p 0
 set offset [tokla::python {} -m model.spur offset $folder/spur_offset.txt --fref $fref --last 10 \
     --vth [expr {$vdd / 2}]]
