@@ -145,8 +145,9 @@ vsink out_sink control 0
 .control
 op
 let i_up = -i(vsource)
-let i_dn = i(vsink)
+let i_dn = -i(vsink)
 print i_up i_dn
+rusage all
 quit
 .endc
 "]
@@ -176,12 +177,13 @@ vpreset preset 0 0
 itest 0 vctrl dc 0 ac 1
 xfilter vdd 0 vctrl vmid preset loop_filter
 .control
-ac lin 2 1e3 1e9
+ac dec 1 1e3 1e9
 let y = 1 / v(vctrl)
 let c_total = imag(y\[0\]) / (2 * pi * 1e3)
-let c2 = imag(y\[1\]) / (2 * pi * 1e9)
-let g = real(y\[1\])
+let c2 = imag(y\[6\]) / (2 * pi * 1e9)
+let g = real(y\[6\])
 print c_total c2 g
+rusage all
 quit
 .endc
 "]
@@ -219,8 +221,87 @@ cw_clk_div clk_div 0 20f
 .control
 tran $step $stop 0 $step
 wrdata $folder/divider_edges.txt v(ap) v(an) v(clk_osc) v(xdivider.clk_pre) v(clk_div) v(xdivider.xcounters.div_b)
+rusage all
 quit
 .endc
 "]
     return [tokla::python {} -m model.edges delay $folder/divider_edges.txt --vth [expr {[tokla::vdd] / 2}] --skip [expr {20 / $frequency}]]
+}
+
+# SETTLING RUN
+# Reference buffer, detector, pump, filter, window comparator and bias in
+# transistors, the oscillator and divider behavioural, and pll_control in
+# Icarus. The logic sees clk_ref, clk_div, phase_ok and the window flags. It
+# gives preset inverted, and one kit inverter drives the preset net, because a
+# bridge output is low at the operating point: preset is then high from the
+# start, as the logic's reset value requires.
+proc loop::settle_deck {levels frequencies lag edge logic ref_delay} {
+    variable n
+    set tuning {}
+    for {set k 0} {$k < 7} {incr k} {
+        append tuning " v[expr {$k + 1}]=[lindex $levels $k] f[expr {$k + 1}]=[lindex $frequencies $k]"
+    }
+    return [string map [list @ROOT@ [tokla::root] @TUNING@ $tuning @N@ $n @LAG@ $lag @EDGE@ $edge \
+        @LOGIC@ $logic @REF_DELAY@ $ref_delay @RECEIVERS@ [loop::receivers_subckt]] {
+.include @ROOT@/benches/behavioural/vco_divider.sp
+.subckt logic_inverter vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+@RECEIVERS@
+
+vsupply vdd 0 {vdd}
+venable enable 0 {vdd}
+vfast fast_start 0 0
+vref ref_source 0 pulse(0 {vdd} @REF_DELAY@ 200p 200p 9.8n 20n)
+rref ref_source ref 50
+
+* REFERENCE PATH
+xref vdd 0 ref clk_ref ref_buffer
+xpfd vdd 0 clk_ref clk_div preset up upb dn dnb phase_ok pfd
+xpump vdd 0 icp up upb dn dnb preset vctrl charge_pump
+xfilter vdd 0 vctrl vmid preset loop_filter
+xwindow vdd 0 vctrl ib_aux vctrl_low vctrl_high window_comparator
+xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
+xreceivers vdd ib_osc ib_trim bias_receivers
+
+* OSCILLATOR AND DIVIDER
+xvco vdd 0 vctrl clk_div vco_divider n=@N@ lag=@LAG@ edge=@EDGE@
++ @TUNING@
+
+* CONTROL LOGIC
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model control d_cosim simulation="ivlng" sim_args=["@LOGIC@"] delay=300p
+aread [clk_ref clk_div phase_ok vctrl_low vctrl_high] [d_clk_ref d_clk_div d_phase_ok d_low d_high] logic_in
+acontrol [d_clk_ref d_clk_div d_phase_ok d_low d_high] [d_preset_b d_lock d_band3 d_band2 d_band1 d_band0] control
+adrive [d_preset_b d_lock d_band3 d_band2 d_band1 d_band0] [preset_b lock band3 band2 band1 band0] logic_out
+xpreset vdd 0 preset_b preset logic_inverter
+cw_lock lock 0 5f
+cw_band3 band3 0 5f
+cw_band2 band2 0 5f
+cw_band1 band1 0 5f
+cw_band0 band0 0 5f
+
+* WIRE LOADS, AS IN THE PLL
+cw_clk_ref clk_ref 0 15f
+cw_clk_div clk_div 0 20f
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+cw_vctrl vctrl 0 30f
+cw_filter_c1 xfilter.c1 0 0.5p
+cw_pump_dummy xpump.vdum 0 45f
+cw_pump_replica xpump.rep 0 0.1p
+cw_icp icp 0 20f
+cw_ib_osc ib_osc 0 20f
+cw_ib_trim ib_trim 0 20f
+cw_ib_aux ib_aux 0 40f
+cw_vref vref 0 20f
+cw_vmid vmid 0 20f
+cw_preset preset 0 20f
+
+.options method=trap
+}]
 }

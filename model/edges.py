@@ -39,11 +39,15 @@ def read_wrdata(path, names):
         raise WaveformError(f"{path}: non-finite value")
 
     time = data[:, 0]
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
     for k in range(1, len(names)):
         if not np.array_equal(data[:, 2 * k], time):
             raise WaveformError(f"{path}: time column of {names[k]} differs")
+    # XSPICE repeats a time point while its events settle; the last sample holds
+    if len(time) > 1 and np.all(np.diff(time) >= 0):
+        last = np.append(np.diff(time) > 0, True)
+        data, time = data[last], time[last]
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
 
     return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
@@ -211,6 +215,43 @@ def flag_times(time, value, vth):
     return float(rises[0]), (float(falls[-1]) if len(falls) else None)
 
 
+def release_shift(ref_edges, div_edges, release, fref, lead_deg):
+    """Delay to add to the reference, and to a release timed by it, for a given divider lead.
+
+    After the shift the first edge that the detector sees after release is a
+    divider edge, lead_deg ahead of the next reference edge. Only the divider
+    edges before release are used, since preset holds the control voltage
+    until then and nothing moves it before that first edge. Later ones are
+    extended at the period of the last three, and the reference at 1 / fref,
+    so the run may stop at the release.
+    """
+    ref_edges = np.asarray(ref_edges)
+    ref_edges = ref_edges[ref_edges < release]
+    if len(ref_edges) == 0:
+        raise WaveformError("no reference edge before the release")
+    ref_edges = ref_edges[-1] + np.arange(3) / fref
+    div_edges = np.asarray(div_edges)
+    div_edges = div_edges[div_edges < release]
+    if len(div_edges) < 4:
+        raise WaveformError("fewer than four divider edges before the release")
+    period = float(np.mean(np.diff(div_edges[-4:])))
+    div_edges = div_edges[-1] + period * np.arange(0, int(3.0 / (fref * period)) + 3)
+    after = ref_edges[ref_edges > release]
+    lead = lead_deg / 360.0 / fref
+    if after[0] - release <= lead:
+        raise WaveformError("the release comes too close before the next reference edge")
+    for j in np.flatnonzero(div_edges > release):
+        shift = div_edges[j] + lead - after[0]
+        if shift < 0:
+            continue
+        if j > 0 and div_edges[j - 1] > release + shift:
+            continue
+        if shift >= 1.0 / fref:
+            break
+        return float(shift)
+    raise WaveformError("no divider edge can be placed after the release")
+
+
 # STAGE DELAYS
 
 def stage_delay(input_rising, input_falling, output_edges):
@@ -233,16 +274,21 @@ def stage_delay(input_rising, input_falling, output_edges):
 
 
 def fall_time(time, value, low, high):
-    """Median time of the falling edges from high to low."""
+    """Median time of the falling edges from high to low.
+
+    Each edge is timed back from its crossing of low to the latest crossing of
+    high before it, so a dynamic node that sags below high between its edges
+    does not start an edge of its own.
+    """
     starts = crossings(time, value, high, rising=False)
     ends = crossings(time, value, low, rising=False)
     if len(starts) == 0 or len(ends) == 0:
         raise WaveformError("no falling edge")
-    index = np.searchsorted(ends, starts)
-    good = index < len(ends)
+    index = np.searchsorted(starts, ends) - 1
+    good = index >= 0
     if not np.any(good):
-        raise WaveformError("no falling edge ends inside the data")
-    return float(np.median(ends[index[good]] - starts[good]))
+        raise WaveformError("no falling edge starts inside the data")
+    return float(np.median(ends[good] - starts[index[good]]))
 
 
 DELAY_COLUMNS = ("v(ap)", "v(an)", "v(clk_osc)", "v(xdivider.clk_pre)", "v(clk_div)",
@@ -402,6 +448,13 @@ def main(argv=None):
     delay.add_argument("--vth", type=float, default=0.9)
     delay.add_argument("--skip", type=float, default=0.0, help="time before which edges are left out (s)")
 
+    release = commands.add_parser("release", help="reference delay that sets the phase at preset release")
+    release.add_argument("file", help="wrdata of the reference, divider and preset")
+    release.add_argument("--fref", type=float, default=50e6)
+    release.add_argument("--vth", type=float, default=0.9)
+    release.add_argument("--lead", type=float, required=True, help="divider lead at release (degrees)")
+    release.add_argument("--columns", default="v(clk_ref) v(clk_div) v(preset)")
+
     cycles = commands.add_parser("cycles", help="count, phase and charge of every cycle of the transistor run")
     cycles.add_argument("edges", help="wrdata of the reference, divider and LO")
     cycles.add_argument("filter", help="wrdata of vctrl and the C1 node")
@@ -432,6 +485,15 @@ def main(argv=None):
             time, waves = read_wrdata(args.file, [args.column])
             rise, fall = flag_times(time, waves[args.column], args.vth)
             figures = {"rise_s": rise, "held": 1 if fall is None else 0}
+        elif args.command == "release":
+            columns = args.columns.split()
+            time, waves = read_wrdata(args.file, columns)
+            ref_edges, div_edges = (crossings(time, waves[name], args.vth) for name in columns[:2])
+            falls = crossings(time, waves[columns[2]], args.vth, rising=False)
+            if len(falls) == 0:
+                raise WaveformError(f"{columns[2]} never falls")
+            shift = release_shift(ref_edges, div_edges, falls[0], args.fref, args.lead)
+            figures = {"release_s": falls[0], "shift_s": shift}
         elif args.command == "delay":
             figures = delay_from_file(args.file, args.vth, skip=args.skip)
         else:

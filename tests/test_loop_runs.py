@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from model.edges import (WaveformError, charges, cycle_counts, delay_from_file, fall_time,
-                         flag_times, lock_figures, stage_delay, transistor_cycles, wrong_signs)
+                         flag_times, lock_figures, release_shift, stage_delay, transistor_cycles,
+                         wrong_signs)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -65,6 +66,24 @@ def test_lock_cli_without_lo(tmp_path):
     assert parse(result.stdout)["lock_ppm_signed"] == pytest.approx(100.0, abs=2.0)
 
 
+def test_repeated_time_points_keep_the_last_sample(tmp_path):
+    from model.edges import read_wrdata
+    path = tmp_path / "events.txt"
+    np.savetxt(path, [[0.0, 0.0], [1e-9, 0.2], [1e-9, 0.7], [2e-9, 1.0]])
+    time, waves = read_wrdata(path, ["v(a)"])
+
+    assert list(time) == [0.0, 1e-9, 2e-9]
+    assert list(waves["v(a)"]) == [0.0, 0.7, 1.0]
+
+
+def test_time_going_back_fails(tmp_path):
+    from model.edges import read_wrdata
+    path = tmp_path / "back.txt"
+    np.savetxt(path, [[0.0, 0.0], [2e-9, 0.2], [1e-9, 0.7]])
+    with pytest.raises(WaveformError):
+        read_wrdata(path, ["v(a)"])
+
+
 # LOCK FLAG
 
 def test_flag_rises_and_holds():
@@ -91,6 +110,30 @@ def test_flag_that_never_rises_fails():
         flag_times(time, np.zeros(11), 0.9)
 
 
+# PHASE AT RELEASE
+
+@pytest.mark.parametrize("divider_delay", [3e-9, 17e-9])
+def test_release_shift_places_the_divider_ahead(divider_delay):
+    ref = clock(FREF, 0.5e-6, delay=2e-9)
+    div = clock(FREF * 1.02, 0.5e-6, delay=divider_delay)
+    release = ref[8] + 0.4e-9
+    shift = release_shift(ref, div, release, FREF, 30.0)
+
+    assert 0 <= shift < T
+    moved_ref, moved_release = ref + shift, release + shift
+    first_div = div[div > moved_release][0]
+    next_ref = moved_ref[moved_ref > moved_release][0]
+    assert first_div < next_ref
+    assert (next_ref - first_div) * FREF * 360 == pytest.approx(30.0, abs=1e-6)
+
+
+def test_release_just_before_a_reference_edge_fails():
+    ref = clock(FREF, 0.5e-6, delay=2e-9)
+    div = clock(FREF, 0.5e-6, delay=5e-9)
+    with pytest.raises(WaveformError):
+        release_shift(ref, div, ref[8] - 1e-9, FREF, 30.0)
+
+
 # DIVIDER DELAY
 
 @pytest.mark.parametrize("polarity", ["rising", "falling"])
@@ -111,6 +154,16 @@ def test_stage_delay_without_input_fails():
 def test_fall_time():
     time = np.arange(0.0, 100e-9, 1e-12)
     value = square(time, 50e6, 1e-9, edge=200e-12)
+
+    assert fall_time(time, value, 0.18, 1.62) == pytest.approx(160e-12, abs=2e-12)
+
+
+def test_fall_time_ignores_sag_while_high():
+    # A dynamic node that dips to 1.5 V for 100 ps every 3 ns while it is high
+    time = np.arange(0.0, 100e-9, 1e-12)
+    value = square(time, 50e6, 1e-9, edge=200e-12)
+    dips = (np.mod(time, 3e-9) < 0.1e-9) & (value > 1.7)
+    value = np.where(dips, 1.5, value)
 
     assert fall_time(time, value, 0.18, 1.62) == pytest.approx(160e-12, abs=2e-12)
 

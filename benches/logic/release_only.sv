@@ -6,7 +6,7 @@ module release_only #(
     parameter int BAND = 8
 ) (
     input  logic [4:0] in,   // clk_ref clk_div phase_ok vctrl_low vctrl_high
-    output logic [5:0] out   // preset lock band[3:0]
+    output logic [5:0] out   // preset_b lock band[3:0]
 );
     logic clk_ref;
     logic preset = 1'b1;
@@ -22,5 +22,5 @@ module release_only #(
         end
     end
 
-    assign out = {preset, 1'b0, 4'(BAND)};
+    assign out = {~preset, 1'b0, 4'(BAND)};
 endmodule
