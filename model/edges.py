@@ -440,7 +440,8 @@ def main(argv=None):
 
     flag = commands.add_parser("flag", help="first rise of a flag and whether it held")
     flag.add_argument("file")
-    flag.add_argument("--column", required=True)
+    flag.add_argument("--column", required=True, help="the flag's vector")
+    flag.add_argument("--columns", help="every vector of the file in order (default: the flag alone)")
     flag.add_argument("--vth", type=float, default=0.9)
 
     delay = commands.add_parser("delay", help="tank to clk_div delay of a divider run")
@@ -482,7 +483,10 @@ def main(argv=None):
                       file=sys.stderr)
                 status = 2
         elif args.command == "flag":
-            time, waves = read_wrdata(args.file, [args.column])
+            columns = args.columns.split() if args.columns else [args.column]
+            if args.column not in columns:
+                raise WaveformError(f"{args.column} is not among the columns {' '.join(columns)}")
+            time, waves = read_wrdata(args.file, columns)
             rise, fall = flag_times(time, waves[args.column], args.vth)
             figures = {"rise_s": rise, "held": 1 if fall is None else 0}
         elif args.command == "release":
