@@ -35,7 +35,7 @@ behavioural:
 	$(PYTHON) -m model.edges lock build/behavioural/behavioural_edges.txt --n 20 --columns 'v(ref) v(clk_div) v(lo)' --ref 'v(ref)' --start 20e-9
 
 # REVIEW RUNS AT THE SLOW CORNER AND THE CROSSINGS
-# startup-slow, startup-crossings, ldo-slow and ldo-crossings record into doc/runs.
+# startup, ldo, pump, divider and operating record into doc/runs.
 %-slow:
 	mkdir -p $(RUNS)
 	signoff sim $(CONFIG) $* --corner slow | tee $(RUNS)/$*-slow.txt
@@ -45,7 +45,14 @@ behavioural:
 	signoff sim $(CONFIG) $* --corner slow --at temp=-40 | tee $(RUNS)/$*-slow-cold.txt
 	signoff sim $(CONFIG) $* --corner fast --at temp=125 --at vdd=1.71 | tee $(RUNS)/$*-fast-hot-low.txt
 
+# Resistors and capacitors against the transistors, from corners that only benches/passives.toml holds
+%-passives:
+	mkdir -p $(RUNS)
+	signoff sim benches/passives.toml $* --corner slow_passives_low | tee $(RUNS)/$*-slow-passives-low.txt
+	signoff sim benches/passives.toml $* --corner fast_passives_high | tee $(RUNS)/$*-fast-passives-high.txt
+
 review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
+review-runs: pump-crossings pump-passives divider-crossings divider-passives operating-crossings
 
 # PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:

@@ -306,3 +306,53 @@ is above the 30 minutes a corner of the specification. The two-run scheme is the
 
 Each figure then names its run. Until it is built, the loop bench runs the whole transistor loop at every corner,
 and CI takes about 54 minutes of wall time.
+
+Divider counters
+----------------
+
+The divider is the TSPC 2/3 prescaler, a program counter of three ripple stages (P = 8) and a swallow counter of
+its own. The swallow counter has three synchronous stages on clk_pre. It takes the swallow code while the program
+counter holds 7, counts down once per prescaler cycle and stops at zero, and mc is high while the count is not
+zero. Every output cycle therefore holds exactly S divisions by 3, and N = 16 + S. Codes 5 to 7 still fit in the
+eight prescaler cycles and give N = 21 to 23. The count needs no reset, since the program counter passes through
+7 once per output cycle from any state and the swallow count reaches zero before the next load.
+
+========== ================ ===================================
+Cell       Devices before   Devices with the swallow counter
+========== ================ ===================================
+prescaler  26               36
+counters   75               168
+========== ================ ===================================
+
+Operating point of the whole loop without rshunt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without rshunt the operating point of the whole loop at the fast corner failed gmin and source stepping and fell
+back to ngspice's transient operating point, which had not finished after 90 s (operating bench, fast,
+schematic, divider without keepers). The TSPC stages left nodes with no DC path.
+
+The first fix gave every dynamic node a private inverter and a weak feedback inverter, twelve devices a stage.
+The divider alone then converged at every corner, but the whole loop at fast fell back to the transient
+operating point again (operating bench, fast), and the divider simulated 2.7 times slower than before.
+
+The keepers now hold only the levels that a TSPC stage keeps for a half period, with four devices a stage. While
+the clock is high, x is held high by a PMOS gated by y, and y is held high by a PMOS gated by the output. The
+output is held both ways from its inverse, and its pull-down keeper runs through the stage's own y device, so it
+lets go as soon as y falls. A low x or a low y in the high clock phase is still held by its own stage or by
+leakage alone.
+
+The LO buffer's self-biased output sits mid-rail at DC, which leaves every divider clock half on. The operating
+bench therefore sets clk_osc to 0 V as a node set, which ngspice releases for the final solution. The loop's
+operating point then converges by gmin stepping at tt and slow and by source stepping at fast, with no rshunt
+(operating bench, schematic). The node set is needed at fast, where the same deck without it fell back to the
+transient operating point once mc was retimed as below.
+
+Swallow count one high at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the keepers in place, the divider counted N + 1 for every code from 1 to 4 at 1.9 GHz at the slow corner,
+while N = 16 and the tt corner were right (divider bench, slow, schematic). mc was retimed on the rising edge of
+clk_pre, which left it one input period to reach the prescaler's decision, and the y keeper slows the falling
+edge of mc. That edge missed the decision, so every output cycle held one division by 3 too many. mc is now
+retimed on the falling edge of clk_pre, which follows the decision by one stage, and has two input periods to
+reach the next one. The count and zero detect settle within the high half of clk_pre.
