@@ -32,7 +32,7 @@ proc tokla::figure {name value} {
 proc tokla::errors {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line] && ![regexp -nocase {^\s*error:\s*measure} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line] && ![regexp -nocase {^\s*error:\s*measure} $line]} {
             lappend found [string trim $line]
         } elseif {[regexp {Timestep too small|simulation\(s\) aborted|interrupted due to error|Unable to open input file|no such command|^Undefined parameter|Too (few|many) parameters for subcircuit} $line]} {
             lappend found [string trim $line]
