@@ -72,15 +72,15 @@ set vlock [expr {$vmid + ($target - $f_band) / $slope}]
 # LOOP IN LOCK
 # The behavioural oscillator and divider take the measured band as a table of seven levels over vmid +-50 mV,
 # linear between the three measured points and beyond them. The lag (tune pole and divider delay) barely
-# touches a 2 MHz loop, and the spur is read from vctrl ahead of it, so the default of 1 ns is kept. The inner
-# edge of 100 ps (0 to 100 %) is near the 45 to 90 ps (10 to 90 %) of the counters' div_b at the three corners
+# touches a 2 MHz loop, and the spur is read from vctrl ahead of it, so the default of 1 ns is kept. An edge of
+# 100 ps gives div_b 80 ps (10 to 90 %), near the 45 to 90 ps of the counters' own div_b at the three corners
 # with the LO buffer driven at 1 GHz.
 set table {}
 for {set k 0} {$k < 7} {incr k} {
-    set shift [expr {$delta * ($k - 3) / 3.0}]
-    set side [expr {$shift >= 0 ? $above : $below}]
-    set f_level [expr {$f_band + abs($shift) / $delta * ([dict get $side f_hz] - $f_band)}]
-    append table [format " v%d=%.6f f%d=%.6e" [expr {$k + 1}] [expr {$vmid + $shift}] [expr {$k + 1}] $f_level]
+    set distance [expr {$delta * ($k - 3) / 3.0}]
+    set side [expr {$distance >= 0 ? $above : $below}]
+    set f_level [expr {$f_band + abs($distance) / $delta * ([dict get $side f_hz] - $f_band)}]
+    append table [format " v%d=%.6f f%d=%.6e" [expr {$k + 1}] [expr {$vmid + $distance}] [expr {$k + 1}] $f_level]
 }
 
 # The divider's first rising edge comes half a period after the start, so the reference edge is placed there.
@@ -89,23 +89,23 @@ set t_ref [expr {0.5 / $fref}]
 set start [expr {$t_ref - 100e-12}]
 set folder [tokla::need SIGNOFF_DIR]
 
-proc loop_run {name cycles step lead} {
-    global fref n table target t_ref start vlock folder
+proc loop_run {name cycles step ref_shift} {
+    global fref n table t_ref start vlock folder
     set stop [expr {$t_ref + ($cycles + 0.6) / $fref}]
     tokla::measure::simulate $name "
-.include [tokla::root]/benches/behavioural/phase_divider.sp
+.include [tokla::root]/benches/behavioural/vco_divider.sp
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
 vfast fast_start 0 0
 voff off 0 0
 
 * REFERENCE
-vsource source 0 pulse(0 {vdd} $start 200p 200p 9.8n 20n)
+vsource source 0 pulse(0 {vdd} [expr {$start + $ref_shift}] 200p 200p 9.8n 20n)
 rsource source ref 50
 xref vdd 0 ref clk_ref ref_buffer
 
 * OSCILLATOR AND DIVIDER
-xvco vdd 0 vctrl clk_div phase_divider n=$n$table lag=1n edge=100p fcentre=$target lead=$lead
+xvco vdd 0 vctrl clk_div vco_divider n=$n$table lag=1n edge=100p
 
 * DETECTOR, PUMP AND FILTER
 * The detector alone is cleared for the first 5 ns. Preset on the pump and filter would drive vctrl to vmid.
@@ -150,15 +150,15 @@ quit
 # STATIC PHASE OFFSET
 # The offset that nulls the pump's mismatch and the filter's leakage builds up through the loop's slow
 # pole-zero tail, and until it has, the net charge of every cycle reads as ripple. A first run at 50 steps a
-# cycle finds the offset, and the measured run starts with the divider moved onto it.
+# cycle finds the offset, and the measured run starts on it, with the reference moved by the difference.
 loop_run spur_offset $offset_cycles 400p 0
 set offset [tokla::python {} -m model.spur offset $folder/spur_offset.txt --fref $fref --last 10 \
     --vth [expr {$vdd / 2}]]
-set lead [expr {-1e-12 * ([tokla::value $offset last_ps] - [tokla::value $offset first_ps]) * $fref}]
+set ref_shift [expr {1e-12 * ([tokla::value $offset first_ps] - [tokla::value $offset last_ps])}]
 
 # SPUR
 # 200 steps a reference cycle. The pump's switching edges get finer steps from the truncation error.
-loop_run spur [expr {$settle_cycles + $window_cycles}] 100p $lead
+loop_run spur [expr {$settle_cycles + $window_cycles}] 100p $ref_shift
 set spur [tokla::python {} -m model.spur spur $folder/spur.txt --kvco $kvco --fref $fref \
     --cycles $window_cycles --harmonics $harmonics --vth [expr {$vdd / 2}]]
 
