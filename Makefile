@@ -62,14 +62,14 @@ review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
 review-runs: pump-crossings pump-passives divider-crossings divider-passives operating-crossings
 
 # SPUR AT THE CORNERS, THE MISMATCH SAMPLES AND THE CROSSINGS
-# Two simulations at a time. The samples run at tt alone.
+# Two simulations at a time, each call in its own folder under build/spur. The samples run at tt alone.
 .PHONY: spur-runs
 spur-runs:
 	mkdir -p $(RUNS)
-	signoff sim -j 2 $(CONFIG) spur --corner tt | tee $(RUNS)/spur-tt.txt
-	signoff sim -j 2 $(CONFIG) spur --corner slow,fast --samples 0 | tee $(RUNS)/spur-slow-fast.txt
-	signoff sim -j 2 $(CONFIG) spur --corner slow --at temp=-40 --samples 0 | tee $(RUNS)/spur-slow-cold.txt
-	signoff sim -j 2 $(CONFIG) spur --corner fast --at temp=125 --at vdd=1.71 --samples 0 | tee $(RUNS)/spur-fast-hot-low.txt
+	signoff sim -j 2 --out build/spur/tt $(CONFIG) spur --corner tt | tee $(RUNS)/spur-tt.txt
+	signoff sim -j 2 --out build/spur/corners $(CONFIG) spur --corner slow,fast --samples 0 | tee $(RUNS)/spur-slow-fast.txt
+	signoff sim -j 2 --out build/spur/slow-cold $(CONFIG) spur --corner slow --at temp=-40 --samples 0 | tee $(RUNS)/spur-slow-cold.txt
+	signoff sim -j 2 --out build/spur/fast-hot-low $(CONFIG) spur --corner fast --at temp=125 --at vdd=1.71 --samples 0 | tee $(RUNS)/spur-fast-hot-low.txt
 
 # PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:

@@ -375,3 +375,144 @@ clk_pre, which left it one input period to reach the prescaler's decision, and t
 edge of mc. That edge missed the decision, so every output cycle held one division by 3 too many. mc is now
 retimed on the falling edge of clk_pre, which follows the decision by one stage, and has two input periods to
 reach the next one. The count and zero detect settle within the high half of clk_pre.
+
+Reference spur
+--------------
+
+The spur bench runs the reference buffer, detector, pump, filter, window comparator and bias on transistors in
+lock at N = 20, with the PLL's wire loads. The reference comes from a 50 Ohm source with 200 ps edges. The
+oscillator and divider are the behavioural ``vco_divider``, given the band nearest 1 GHz as the bench measures it
+at the corner with the regulator in place (vmid and 50 mV either side), so the gain is that of the corner and of
+the mismatch sample. The pump has no trim. A first run of 30 reference cycles at 50 steps a cycle finds the static
+phase offset, and the measured run of 30 cycles at 200 steps a cycle starts on it. The spur is taken from the
+first ten harmonics of vctrl over the last 10 cycles, after a straight line is removed, as the narrowband FM
+sideband 20 log10(Kvco V_k / (2 k fref)). The worst of them is ``spur_dbc``, and in every run it is the first.
+
+All figures below are from the schematic with estimated wire loads (``make spur-runs``). The phase offset is the
+mean time from the reference edge to the divider edge at the detector inputs, so a negative offset means the
+divider leads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Band
+     - Kvco (MHz/V)
+     - Ripple at fref (uV)
+     - Spur (dBc)
+     - Phase offset (ps)
+     - CPU (s)
+   * - tt
+     - 4
+     - 435
+     - 63
+     - -71.3
+     - -40.4
+     - 60
+   * - tt, sample 1
+     - 4
+     - 441
+     - 62
+     - -71.3
+     - -46.8
+     - 61
+   * - tt, sample 2
+     - 4
+     - 445
+     - 58
+     - -71.7
+     - -32.7
+     - 60
+   * - tt, sample 3
+     - 5
+     - 458
+     - 49
+     - -73.0
+     - -51.0
+     - 80
+   * - tt, sample 4
+     - 4
+     - 467
+     - 53
+     - -72.2
+     - -31.1
+     - 63
+   * - tt, sample 5
+     - 5
+     - 439
+     - 42
+     - -74.6
+     - -18.8
+     - 81
+   * - slow
+     - 2
+     - 329
+     - 122
+     - -68.0
+     - -61.2
+     - 56
+   * - fast
+     - 7
+     - 528
+     - 174
+     - -60.7
+     - -34.8
+     - 96
+   * - slow at -40 C
+     - 1
+     - 545
+     - 301
+     - -55.7
+     - -46.7
+     - 70
+   * - fast at 125 C and 1.71 V
+     - 9
+     - 295
+     - 4193
+     - -38.1
+     - -321.6
+     - 141
+
+The ripple is a glitch of a few millivolts and about 150 ps at every reset, so its harmonics fall off slowly
+(174, 152 and 132 uV at fref, 2 fref and 3 fref at the fast corner). The static offset of 35 to 61 ps at the
+three corners means a net up charge of 4 to 5 fC a cycle that the divider's lead nulls. The pump's DC mismatch
+(1.4 to 2.5 % over a reset of 165 to 248 ps, pump bench) accounts for at most 0.3 to 0.5 fC of it, so most of it
+comes with the switching edges, which the bench does not separate. CPU time is ngspice's analysis time and
+includes the band measurement, which needs a second run of about 20 to 27 s when the first pair of bands misses
+the channel (fast corner, samples 3 and 5) and a third at the fast-hot crossing. Every run stays within 3 CPU
+minutes.
+
+Square-model oscillator stopped the run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the XSPICE square model in ``vco_divider``, the closed loop stopped with Timestep too small at the model's
+own edges, between 90 and 720 ns into the run (spur bench, tt and every mismatch sample, 100 ps steps). A reference
+built from an expression without breakpoints only moved the failure later. The shared model now integrates the
+phase with B-sources and runs clean. Against a run at 20 ps steps it gives the spur within 0.4 dB and the phase
+offset within 2 ps at the fast corner (-61.1 against -60.7 dBc, -36.4 against -34.8 ps), without trtol=1.
+
+Spur read before the loop had settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bench forced C1 to the lock voltage and started the divider on the reference. At the slow corner it
+read -70.8 dBc after 45 cycles, while a run of 150 cycles settled at -68.2 dBc (spur bench, slow, schematic). At
+125 C the filter's leakage holds C1 0.34 mV above the mean of vctrl in lock, so about 50 nA flows in R, and the
+phase offset that balances it and the pump's charge builds up through the slow pole-zero tail of the loop.
+Until it has, the net charge of every cycle reads as ripple at fref. C1 is now left to the operating point, which
+puts it where the leakage balances the current in R, and a short run at 50 steps a cycle finds the phase offset
+that the measured run then starts on. The slow figure then holds within 0.1 dB from the fifth to the last cycle
+of the measured run.
+
+Preset buffer leakage when fast and hot at low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the fast-hot crossing (ff, 125 C, 1.71 V) the filter's preset buffer leaks 1.57 uA into C1 through its
+low-threshold PMOS output device XMPo, which is off with zero Vgs (operating point of the filter, pump and bias,
+vctrl at 0.76 V). The pump leaks 0.2 nA. In lock the divider must lead by 322 ps (5.8 degrees) to return that
+charge, phase_ok is low in every cycle, and the spur rises to -38.1 dBc with 4.2 mV of ripple (spur bench at that
+crossing, schematic). The logic could never declare lock there, because phase_ok opens at about 150 ps.
+
+A standard-threshold PMOS header of 40/0.35 between vdd and the source of XMPo, gated by presetb, was tried in a
+copy of the filter. It cut the leakage into C1 to 0.5 nA (same operating point) and gave -77.8 dBc with a phase
+offset of -37 ps at the same crossing, in a run with an earlier phase-node oscillator model. The header is not in ``spice/loop_filter.spice`` yet, because the preset
+settling at the slow corner (89 ns against 100 ns) must be measured again with it.

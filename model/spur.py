@@ -78,7 +78,7 @@ def spur_figures(time, ref, div, vctrl, kvco, fref, cycles=20, count=10, vth=0.9
     inside = usable[(usable > start) & (usable <= stop)]
     phase = phase_errors(inside, div_edges, fref)
     mean = float(np.mean(phase))
-    # A static offset is allowed; the phase must only hold still around it
+    # A static offset is allowed, as long as the phase holds still around it
     wander = float(np.max(np.abs(phase - mean)))
     if wander > lock_deg:
         raise WaveformError(
@@ -105,10 +105,6 @@ def offset_figures(time, ref, div, fref, last=10, vth=0.9):
     ref_edges = crossings(time, ref, vth)
     div_edges = crossings(time, div, vth)
     usable = ref_edges[ref_edges <= time[-1] - 0.5 / fref]
-    if len(usable) < last + 1:
-        raise WaveformError(f"only {len(usable)} reference edges, {last + 1} needed")
-    if len(div_edges) == 0:
-        raise WaveformError("no divider edges")
     start, stop = cycle_window(usable, fref, last)
     window = usable[(usable > start) & (usable <= stop)]
     scale = 1e12 / 360.0 / fref
