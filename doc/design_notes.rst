@@ -514,5 +514,6 @@ crossing, schematic). The logic could never declare lock there, because phase_ok
 
 A standard-threshold PMOS header of 40/0.35 between vdd and the source of XMPo, gated by presetb, was tried in a
 copy of the filter. It cut the leakage into C1 to 0.5 nA (same operating point) and gave -77.8 dBc with a phase
-offset of -37 ps at the same crossing, in a run with an earlier phase-node oscillator model. The header is not in ``spice/loop_filter.spice`` yet, because the preset
-settling at the slow corner (89 ns against 100 ns) must be measured again with it.
+offset of -37 ps at the same crossing, in a run with an earlier phase-node oscillator model. The header is not in
+``spice/loop_filter.spice`` yet, because the preset settling at the slow corner (89 ns against 100 ns) must be
+measured again with it.
