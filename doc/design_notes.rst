@@ -512,8 +512,16 @@ vctrl at 0.76 V). The pump leaks 0.2 nA. In lock the divider must lead by 322 ps
 charge, phase_ok is low in every cycle, and the spur rises to -38.1 dBc with 4.2 mV of ripple (spur bench at that
 crossing, schematic). The logic could never declare lock there, because phase_ok opens at about 150 ps.
 
-A standard-threshold PMOS header of 40/0.35 between vdd and the source of XMPo, gated by presetb, was tried in a
-copy of the filter. It cut the leakage into C1 to 0.5 nA (same operating point) and gave -77.8 dBc with a phase
-offset of -37 ps at the same crossing, in a run with an earlier phase-node oscillator model. The header is not in
-``spice/loop_filter.spice`` yet, because the preset settling at the slow corner (89 ns against 100 ns) must be
-measured again with it.
+Two fixes were tried in a copy of the filter, each with a standard-threshold PMOS header of 40/0.35 gated by
+presetb:
+
+- A header between vdd and the source of XMPo alone cut the leakage into C1 to 0.5 nA (same operating point) and
+  gave -77.8 dBc with a phase offset of -37 ps at the crossing, in a run with an earlier phase-node oscillator
+  model. But XMPo then no longer mirrors XM3, and at the slow corner the preset from 0.45 V stopped 39 mV short
+  of vmid (pump bench, slow).
+- One header shared by the sources of XM3, XM4, XM5 and XMPo kept the preset working, at 104.6 ns against
+  100.6 ns without it (pump bench, slow), but cut the leakage only to 187 nA. XMPa and XMPc hold the gates and
+  drains of XM3 and XM4 at vdd, so both feed the shared node in reverse (123 nA each) around the header.
+
+Neither is in ``spice/loop_filter.spice``. A fix must hold the preset within 100 ns at the slow corner and the
+leakage well below the 10 nA (2 ps of offset) that the pump's own switching charge leaves in the noise.
