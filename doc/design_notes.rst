@@ -317,35 +317,41 @@ zero. Every output cycle therefore holds exactly S divisions by 3, and N = 16 + 
 eight prescaler cycles and give N = 21 to 23. The count needs no reset, since the program counter passes through
 7 once per output cycle from any state and the swallow count reaches zero before the next load.
 
-========== ================ ===================================
-Cell       Devices before   Devices with the swallow counter
-========== ================ ===================================
-prescaler  26               36
-counters   75               168
-========== ================ ===================================
+========== ================ ======================================
+Cell       Devices before   Devices with swallow counter, keepers
+========== ================ ======================================
+prescaler  26               48
+counters   75               216
+========== ================ ======================================
 
 Operating point of the whole loop without rshunt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Without rshunt the operating point of the whole loop at the fast corner failed gmin and source stepping and fell
 back to ngspice's transient operating point, which had not finished after 90 s (operating bench, fast,
-schematic, divider without keepers). The TSPC stages left nodes with no DC path.
+schematic, divider without keepers). The TSPC stages left nodes with no DC path. The loop with a dummy in place of
+the divider converges at once by gmin stepping at the same corner, so the divider alone is at fault. Its clock
+sits mid-rail at DC (clk_osc is 0.99 V at fast), because the LO buffer's input stages are self-biased, and every
+TSPC stage is then half on.
 
-The first fix gave every dynamic node a private inverter and a weak feedback inverter, twelve devices a stage.
-The divider alone then converged at every corner, but the whole loop at fast fell back to the transient
-operating point again (operating bench, fast), and the divider simulated 2.7 times slower than before.
+We tried three keeper schemes:
 
-The keepers now hold only the levels that a TSPC stage keeps for a half period, with four devices a stage. While
-the clock is high, x is held high by a PMOS gated by y, and y is held high by a PMOS gated by the output. The
-output is held both ways from its inverse, and its pull-down keeper runs through the stage's own y device, so it
-lets go as soon as y falls. A low x or a low y in the high clock phase is still held by its own stage or by
-leakage alone.
+- A private inverter and a weak feedback inverter on every dynamic node, twelve devices a stage. The divider
+  alone converged at every corner, but the whole loop at fast still fell back to the transient operating
+  point, and the divider simulated 2.7 times slower than before.
+- Four devices a stage that hold only the high x and high y of the clock-high phase, through PMOS devices gated
+  by y and by the output, and the output both ways from its inverse. This converged by gmin stepping at tt and
+  slow, but at slow and -40 C the transient operating point had not finished after 5 minutes. A low x or low y
+  was then held by leakage alone, which defines nothing at -40 C.
+- The same four devices, plus a private inverter and a weak NMOS that hold a low x and a low y. This is the
+  design. The operating point converges by gmin stepping in 5 to 12 s at tt, slow, slow and cold, and fast and
+  hot at low supply. At fast (ff, -40 C, 1.89 V) it needs the transient operating point, which finishes in about
+  50 s.
 
-The LO buffer's self-biased output sits mid-rail at DC, which leaves every divider clock half on. The operating
-bench therefore sets clk_osc to 0 V as a node set, which ngspice releases for the final solution. The loop's
-operating point then converges by gmin stepping at tt and slow and by source stepping at fast, with no rshunt
-(operating bench, schematic). The node set is needed at fast, where the same deck without it fell back to the
-transient operating point once mc was retimed as below.
+The output's pull-down keeper runs through the stage's own y device, so it lets go as soon as y falls, and no
+keeper is gated by a node that changes after the clock edge, so none of them races the stage it holds. A node set
+of clk_osc at 0 V helped at fast with the second scheme but made the transient operating point at slow and cold
+run far longer, so the operating bench has none.
 
 Swallow count one high at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -356,3 +362,21 @@ clk_pre, which left it one input period to reach the prescaler's decision, and t
 edge of mc. That edge missed the decision, so every output cycle held one division by 3 too many. mc is now
 retimed on the falling edge of clk_pre, which follows the decision by one stage, and has two input periods to
 reach the next one. The count and zero detect settle within the high half of clk_pre.
+
+LO rise time read across two edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner at -40 C the divider bench stopped with an LO rise time of -933 ps (divider bench, slow-cold
+crossing, schematic). The timing window opened inside a rising edge, so the first 80 % crossing came before the
+first 20 % crossing. The bench now takes the next 80 % crossing when the first one comes too early.
+
+Crossings
+---------
+
+Preset too slow at the slow corner when cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter's preset took 100.5 ns to settle within 5 mV at the slow corner at -40 C (pump bench, slow-cold
+crossing, schematic), against the 100 ns of the five preset cycles of a hop. The cold bias diode of the preset
+buffer leaves less voltage across its resistor. The resistor was shortened from 30 to 27 um, which raises the
+buffer's tail by about 10 %, and the same run then settled in 97.9 ns.

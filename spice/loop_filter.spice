@@ -31,7 +31,7 @@ XMNs vctrl preset c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 
 * PRESET BUFFER BIAS
 XMPb bp presetb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2/0.15: bias switch
-XRb bp nb vss sky130_fd_pr__res_high_po w=0.35 l=30  $ 0.35/30: about 40 uA at 1.8 V, 1 mA peak output at the slow corner
+XRb bp nb vss sky130_fd_pr__res_high_po w=0.35 l=27  $ 0.35/27: about 44 uA at 1.8 V, 1 mA peak output at the slow corner when cold
 XMNb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4/1: tail reference
 XMNbo nb presetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, holds the tail off
 

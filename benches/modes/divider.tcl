@@ -100,7 +100,9 @@ set values_n20 [tokla::simulate divider_n20 [divider_deck divider_n20 $frequency
 meas tran lo_rise_at when v(lo)=$half rise=1 td=$from
 meas tran lo_fall_at when v(lo)=$half fall=1 td=$from
 meas tran lo_period trig v(lo) val=$half rise=1 td=$from targ v(lo) val=$half rise=11 td=$from
-meas tran lo_rise trig v(lo) val=[expr {0.2 * $vdd}] rise=1 td=$from targ v(lo) val=[expr {0.8 * $vdd}] rise=1 td=$from
+meas tran lo_low_at when v(lo)=[expr {0.2 * $vdd}] rise=1 td=$from
+meas tran lo_high_at when v(lo)=[expr {0.8 * $vdd}] rise=1 td=$from
+meas tran lo_high_next when v(lo)=[expr {0.8 * $vdd}] rise=2 td=$from
 meas tran i_buffer avg i(vbuffer) from=$from to=$stop
 meas tran i_divider avg i(vdivider) from=$from to=$stop
 "]]
@@ -111,7 +113,11 @@ set high [expr {[tokla::value $values_n20 lo_fall_at] - [tokla::value $values_n2
 if {$high < 0} {
     set high [expr {$high + $period}]
 }
-set lo_rise [tokla::value $values_n20 lo_rise]
+# The window may open inside a rising edge, whose top then belongs to no timed bottom
+set lo_rise [expr {[tokla::value $values_n20 lo_high_at] - [tokla::value $values_n20 lo_low_at]}]
+if {$lo_rise < 0} {
+    set lo_rise [expr {[tokla::value $values_n20 lo_high_next] - [tokla::value $values_n20 lo_low_at]}]
+}
 if {$lo_rise <= 0 || $lo_rise > $period / 2} {
     tokla::fail "lo rise time $lo_rise is not one edge"
 }

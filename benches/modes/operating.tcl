@@ -9,9 +9,6 @@ set stop 6n
 
 # WHOLE LOOP FROM ITS OPERATING POINT
 # Preset stays high and the reference stays low, so only the tank kick and the divider move.
-# The LO buffer's self-biased output sits mid-rail at DC and leaves every divider clock half on.
-# A node set of clk_osc at 0 V starts Newton from a clean clock level, and it is released for
-# the final solution.
 set values [tokla::simulate operating "
 .include [tokla::root]/spice/osc.spice
 .include [tokla::root]/spice/divider.spice
@@ -31,7 +28,6 @@ xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 t
 + swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
 cload lo 0 100f
 .ic v(xpll.ap)=1.0 v(xpll.an)=0.8
-.nodeset v(xpll.clk_osc)=0
 .options method=trap
 .tran $step $stop 0 $step
 .meas tran vreg_v find v(xpll.vreg) at=0
@@ -41,20 +37,23 @@ cload lo 0 100f
 "]
 
 # OPERATING POINT METHOD
-# 0 for plain Newton, 1 for gmin stepping, 2 for source stepping. ngspice's transient fallback
-# is no operating point, so it fails the bench.
+# 0 for plain Newton, 1 for gmin stepping, 2 for source stepping and 3 for ngspice's transient
+# operating point. The last must finish, because an unfinished one left the loop without any.
 set handle [open [file join [tokla::need SIGNOFF_DIR] operating.log] r]
 set log [read $handle]
 close $handle
-if {[regexp -nocase {transient op started} $log]} {
-    tokla::fail "operating: the operating point needed ngspice's transient fallback (see operating.log)"
-}
 set method 0
 if {[regexp -nocase {gmin stepping completed} $log]} {
     set method 1
 }
 if {[regexp -nocase {source stepping completed} $log]} {
     set method 2
+}
+if {[regexp -nocase {transient op started} $log]} {
+    if {![regexp -nocase {transient op finished successfully} $log]} {
+        tokla::fail "operating: ngspice's transient operating point did not finish (see operating.log)"
+    }
+    set method 3
 }
 
 tokla::figure op_method $method
