@@ -320,8 +320,8 @@ eight prescaler cycles and give N = 21 to 23. The count needs no reset, since th
 ========== ================ ======================================
 Cell       Devices before   Devices with swallow counter, keepers
 ========== ================ ======================================
-prescaler  26               48
-counters   75               216
+prescaler  26               36
+counters   75               172
 ========== ================ ======================================
 
 Operating point of the whole loop without rshunt
@@ -339,19 +339,21 @@ We tried three keeper schemes:
 - A private inverter and a weak feedback inverter on every dynamic node, twelve devices a stage. The divider
   alone converged at every corner, but the whole loop at fast still fell back to the transient operating
   point, and the divider simulated 2.7 times slower than before.
-- Four devices a stage that hold only the high x and high y of the clock-high phase, through PMOS devices gated
-  by y and by the output, and the output both ways from its inverse. This converged by gmin stepping at tt and
-  slow, but at slow and -40 C the transient operating point had not finished after 5 minutes. A low x or low y
-  was then held by leakage alone, which defines nothing at -40 C.
-- The same four devices, plus a private inverter and a weak NMOS that hold a low x and a low y. This is the
-  design. The operating point converges by gmin stepping in 5 to 12 s at tt, slow, slow and cold, and fast and
-  hot at low supply. At fast (ff, -40 C, 1.89 V) it needs the transient operating point, which finishes in about
-  50 s.
+- Four devices a stage that hold the high x and the high y of the clock-high phase, through PMOS devices gated
+  by y and by the output, and the output both ways from its inverse. The output's pull-down keeper runs through
+  the stage's own y device, so it lets go as soon as y falls, and no keeper is gated by a node that changes
+  after the clock edge, so none of them races the stage it holds. This is the design.
+- The same four devices, plus a private inverter and a weak NMOS (0.42/1) for a low x and a low y. The
+  operating point then converged by gmin stepping at every condition but fast, but the divider stopped at the
+  slow corner at -40 C (no clk_div edge at 1 GHz, divider bench, slow-cold crossing), and with 4 or 8 um long
+  NMOS devices it divided by 24 and 16 instead of 20 at 1.9 GHz there. It was dropped.
 
-The output's pull-down keeper runs through the stage's own y device, so it lets go as soon as y falls, and no
-keeper is gated by a node that changes after the clock edge, so none of them races the stage it holds. A node set
-of clk_osc at 0 V helped at fast with the second scheme but made the transient operating point at slow and cold
-run far longer, so the operating bench has none.
+With the design's keepers the operating point converges by gmin stepping at tt, slow, and fast and hot at low
+supply. At fast and at slow and cold it needs ngspice's transient operating point, which now finishes in under a
+minute (operating bench, schematic, figures in the README). A low x or low y in the high clock phase is then held
+only by leakage, which is what leaves those two cold cases to the transient operating point. A node set of
+clk_osc at 0 V helped at fast in one version but made the transient operating point at slow and cold run for more
+than 5 minutes, so the operating bench has none.
 
 Swallow count one high at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -362,6 +364,17 @@ clk_pre, which left it one input period to reach the prescaler's decision, and t
 edge of mc. That edge missed the decision, so every output cycle held one division by 3 too many. mc is now
 retimed on the falling edge of clk_pre, which follows the decision by one stage, and has two input periods to
 reach the next one. The count and zero detect settle within the high half of clk_pre.
+
+Swallow lost at 2.2 GHz at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the low keepers of the third scheme, the highest frequency at which N = 20 counted at the slow corner fell
+from 2.5 to 1.9 GHz (divider bench, slow, schematic), and at 2.2 GHz one swallow was lost in every output cycle
+(the bench's deck with N = 20 alone at 2.2 GHz, slow, schematic). The count, the zero detect and the first stage
+of the mc retiming must settle within the high half of clk_pre, one input period. clk_mc now comes through three
+inverters, about 150 ps at the slow corner, which moves that much slack from the decision side, where mc has two
+input periods. N = 20 then counted at 2.2 GHz at the slow corner, and the delay was kept when the low keepers
+were dropped.
 
 LO rise time read across two edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -41,12 +41,12 @@ XMI4 clk_pre a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 
 * KEEPERS
 * Each stage holds its dynamic nodes at DC, so the whole loop's operating point converges without
-* rshunt. While the clock is high, x is held high through y and y high through the output. A low x
-* or y is held by a private inverter and a weak NMOS, because at -40 C leakage no longer defines
-* those nodes. The output is held both ways from its inverse, and its pull-down keeper runs through
-* the stage's own y device, so it lets go as soon as y falls.
+* rshunt. While the clock is high, x is held high through y and y high through the output, which
+* are the levels those nodes keep for a half period. The output is held both ways from its inverse.
+* Its pull-down keeper runs through the stage's own y device, so it lets go as soon as y falls.
+* A low x or y in the high clock phase is left to its own stage, since a keeper for it stopped the
+* divider at the slow corner at -40 C.
 * 0.42u/0.5u PMOS: a fifth or less of the device that overrides it
-* 0.42u/1u NMOS: the weak side of each private keeper
 * 0.42u/0.15u NMOS: in series with the y device, like the clocked one beside it
 
 * flip-flop A
@@ -54,12 +54,6 @@ XMK1 x_a y_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 XMK2 y_a a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK3 a ai vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK4 a ai f_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK11 lx_a x_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK12 lx_a x_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK13 x_a lx_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK14 ly_a y_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK15 ly_a y_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK16 y_a ly_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * flip-flop B
 XMK5 x_b y_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,11 +63,5 @@ XMK8 b bi f_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * 0.42u/0.42u: the inverse of b, for its keeper alone
 XMK9 bi b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK10 bi b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK17 lx_b x_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK18 lx_b x_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK19 x_b lx_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK20 ly_b y_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK21 ly_b y_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK22 y_b ly_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

@@ -6,7 +6,7 @@ set folder [tokla::need SIGNOFF_DIR]
 
 # 1.3 times the highest band that a band search can visit (band 2 at vmid at the fast corner)
 set speed_target 1.9e9
-set sweep {2.5e9 3.0e9}
+set sweep {2.2e9 2.6e9 3.0e9}
 set codes {0 1 2 3 4}
 
 # Start-up from the operating point and the counters' self-start take two output periods. A new
