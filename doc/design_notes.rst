@@ -348,12 +348,24 @@ We tried three keeper schemes:
   slow corner at -40 C (no clk_div edge at 1 GHz, divider bench, slow-cold crossing), and with 4 or 8 um long
   NMOS devices it divided by 24 and 16 instead of 20 at 1.9 GHz there. It was dropped.
 
-With the design's keepers the operating point converges by gmin stepping at tt, slow, and fast and hot at low
-supply. At fast and at slow and cold it needs ngspice's transient operating point, which now finishes in under a
-minute (operating bench, schematic, figures in the README). A low x or low y in the high clock phase is then held
-only by leakage, which is what leaves those two cold cases to the transient operating point. A node set of
-clk_osc at 0 V helped at fast in one version but made the transient operating point at slow and cold run for more
-than 5 minutes, so the operating bench has none.
+With the design's keepers the whole loop's operating point converges without rshunt in every run of the
+operating bench, which sets clk_osc to 0 V as a node set that ngspice releases for the final solution
+(schematic):
+
+=========================== ================== ==========================
+Condition                   Method             CPU s, whole bench
+=========================== ================== ==========================
+tt                          gmin stepping      26
+slow                        gmin stepping      18
+fast                        transient op       43
+slow, -40 C                 source stepping    36
+fast, 125 C, 1.71 V         source stepping    33
+=========================== ================== ==========================
+
+Without the node set the fast and hot crossing at 1.71 V was still in the transient operating point after 11
+CPU minutes. A low x or low y in the high clock phase is held only by leakage, which is what leaves the cold
+corners to source stepping or the transient operating point. Note that the transient operating point drops the
+tank's .ic kick, so at fast the LO had not started 6 ns later.
 
 Swallow count one high at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
