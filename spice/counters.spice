@@ -161,9 +161,15 @@ XMZ6 zero count0 z_2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 * cycle by one stage. It then has two input periods to reach the next decision, and the count and
 * zero detect have the high half of clk_pre to settle. The stage passes its input inverted, so mc
 * is high while the count is not zero, one prescaler cycle late.
-* 0.5u/1u: the clock inverter drives this stage alone
-XMR1 clk_mc clk_pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR2 clk_mc clk_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Three inverters delay clk_mc by about 150 ps at the slow corner. That moves slack from the
+* decision, which has two input periods, to the count and zero detect, which have one.
+* 0.42u/0.84u delay stages, then 0.5u/1u for this stage's clock alone
+XMR14 clk_d1 clk_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR15 clk_d1 clk_pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR16 clk_d2 clk_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR17 clk_d2 clk_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR1 clk_mc clk_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR2 clk_mc clk_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.5u/1u input stage, 0.75u/1u precharge stage
 XMR3 s_m zero vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR4 x_m clk_mc s_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -201,6 +207,8 @@ XMD11 clk_div div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * rshunt. While the clock is high, x is held high through y and y high through the output, which
 * are the levels those nodes keep for a half period. The output is held both ways from its inverse.
 * Its pull-down keeper runs through the stage's own y device, so it lets go as soon as y falls.
+* A low x or y in the high clock phase is left to its own stage, since a keeper for it stopped the
+* divider at the slow corner at -40 C.
 * 0.42u/0.5u PMOS: a fifth or less of the device that overrides it
 * 0.42u/0.15u NMOS: in series with the y device, like the clocked one beside it
 

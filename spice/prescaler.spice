@@ -44,6 +44,8 @@ XMI4 clk_pre a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 * rshunt. While the clock is high, x is held high through y and y high through the output, which
 * are the levels those nodes keep for a half period. The output is held both ways from its inverse.
 * Its pull-down keeper runs through the stage's own y device, so it lets go as soon as y falls.
+* A low x or y in the high clock phase is left to its own stage, since a keeper for it stopped the
+* divider at the slow corner at -40 C.
 * 0.42u/0.5u PMOS: a fifth or less of the device that overrides it
 * 0.42u/0.15u NMOS: in series with the y device, like the clocked one beside it
 
