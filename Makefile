@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step loop-full
 
 # MAIN JOB
 all:
@@ -61,10 +61,19 @@ behavioural:
 review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
 review-runs: pump-crossings pump-passives divider-crossings divider-passives operating-crossings
 
+# WHOLE TRANSISTOR SETTLING RUN
+# About 50 CPU minutes a corner, so it is a recorded run and not a CI bench. Failures are recorded too.
+loop-full:
+	mkdir -p $(RUNS)
+	for corner in tt slow fast; do \
+	    signoff sim $(CONFIG) loop_full --corner $$corner 2>&1 | tee $(RUNS)/loop_full-$$corner.txt; \
+	done
+
 # PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:
 	$(PYTHON) doc/plots/plot.py tuning $(RUN)/osc/tt/tuning.csv doc/plots/tuning_tt.png
-	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/loop_edges.txt $(RUN)/loop/tt/loop_vctrl.txt doc/plots/lock_tt.png --n 20
+	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/settle_edges.txt $(RUN)/loop/tt/settle_vctrl.txt doc/plots/lock_tt.png \
+	    --n 20 --columns 'v(clk_ref) v(clk_div)' --lo none
 
 # BAND TABLES FOR THE LOGIC BENCH AND THE MODEL TESTS
 # tests/cases/band_table_CORNER.csv are copies of the osc bench's tuning.csv, made by this target.

@@ -305,3 +305,88 @@ cw_preset preset 0 20f
 .options method=trap
 }]
 }
+
+# WHOLE TRANSISTOR LOOP
+# Started in lock from a state written by the bench, with no operating point
+# of its own (uic). The whole loop's operating point with preset low needs
+# ngspice's transient fallback, which drops every .ic, so the state comes from
+# the operating point with preset high, where the detector is cleared, and the
+# filter and tank nodes are then set: vctrl, C1 and the resistor's middle from
+# the settling run, and the tank kicked at its own swing and common mode.
+# Preset falls in the first 20 ps. The deck depends on the reference only
+# through its source, so a run whose reference starts later has the same time
+# steps up to that start.
+proc loop::pll_circuit {band preset reference} {
+    variable trim
+    return "
+.include [tokla::root]/spice/osc.spice
+.include [tokla::root]/spice/divider.spice
+.include [tokla::root]/spice/pll.spice
+vsupply vdd 0 {vdd}
+venable enable 0 {vdd}
+vfast fast_start 0 0
+vpreset preset 0 $preset
+vref ref_source 0 $reference
+rref ref_source ref 50
+[tokla::code band $band]
+[tokla::code trim $trim]
+vswallow2 swallow2 0 {vdd}
+vswallow1 swallow1 0 0
+vswallow0 swallow0 0 0
+xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 trim1 trim0
++ swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
+cload lo 0 100f
+.options method=trap
+"
+}
+
+# Node voltages of the operating point with preset high, as .ic lines. The
+# node set on clk_osc starts Newton from a clean clock level.
+proc loop::pll_state {band} {
+    set folder [tokla::need SIGNOFF_DIR]
+    set path [file join $folder pll_state.ic]
+    file delete $path
+    tokla::simulate pll_state "[loop::pll_circuit $band {{vdd}} 0]
+.nodeset v(xpll.clk_osc)=0
+.control
+op
+wrnodev $path
+rusage all
+quit
+.endc
+"
+    if {![file exists $path]} {
+        tokla::fail "pll_state: no node voltages were written"
+    }
+    return $path
+}
+
+# The start state: the operating point with the nodes of settings replaced
+proc loop::pll_start {state settings} {
+    set handle [open $state r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set path [file join [tokla::need SIGNOFF_DIR] pll_start.ic]
+    set handle [open $path w]
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\.ic v\(([^)]+)\) = } $line -> node] && [dict exists $settings $node]} {
+            set line ".ic v($node) = [dict get $settings $node]"
+            lappend found $node
+        }
+        puts $handle $line
+    }
+    close $handle
+    foreach node [dict keys $settings] {
+        if {$node ni $found} {
+            tokla::fail "pll_start: no node $node in the operating point"
+        }
+    }
+    return $path
+}
+
+proc loop::pll_deck {band start reference} {
+    return "[loop::pll_circuit $band {pwl(0 {vdd} 20p 0)} $reference]
+.include $start
+"
+}

@@ -456,6 +456,17 @@ def main(argv=None):
     release.add_argument("--lead", type=float, required=True, help="divider lead at release (degrees)")
     release.add_argument("--columns", default="v(clk_ref) v(clk_div) v(preset)")
 
+    stage = commands.add_parser("stage", help="median delay from edges of one vector to edges of another")
+    stage.add_argument("file")
+    stage.add_argument("--columns", required=True, help="every vector of the file in order")
+    stage.add_argument("--source", required=True, help="vector whose rising or falling edge launches")
+    stage.add_argument("--target", required=True, help="vector whose edges are timed")
+    stage.add_argument("--falling", action="store_true", help="time the target's falling edges")
+    stage.add_argument("--rising-source", action="store_true",
+                       help="launch from the source's rising edges only (a pulse width)")
+    stage.add_argument("--vth", type=float, default=0.9)
+    stage.add_argument("--skip", type=float, default=0.0, help="time before which edges are left out (s)")
+
     cycles = commands.add_parser("cycles", help="count, phase and charge of every cycle of the transistor run")
     cycles.add_argument("edges", help="wrdata of the reference, divider and LO")
     cycles.add_argument("filter", help="wrdata of vctrl and the C1 node")
@@ -498,6 +509,21 @@ def main(argv=None):
                 raise WaveformError(f"{columns[2]} never falls")
             shift = release_shift(ref_edges, div_edges, falls[0], args.fref, args.lead)
             figures = {"release_s": falls[0], "shift_s": shift}
+        elif args.command == "stage":
+            columns = args.columns.split()
+            for name in (args.source, args.target):
+                if name not in columns:
+                    raise WaveformError(f"{name} is not among the columns {' '.join(columns)}")
+            time, waves = read_wrdata(args.file, columns)
+            keep = time >= args.skip
+            time = time[keep]
+            source, target = waves[args.source][keep], waves[args.target][keep]
+            rising = crossings(time, source, args.vth)
+            falling = np.array([]) if args.rising_source else crossings(time, source, args.vth, rising=False)
+            output = crossings(time, target, args.vth, rising=not args.falling)
+            if len(output) == 0:
+                raise WaveformError(f"{args.target} has no edge")
+            figures = {"delay_s": stage_delay(rising, falling, output)}
         elif args.command == "delay":
             figures = delay_from_file(args.file, args.vth, skip=args.skip)
         else:

@@ -187,6 +187,27 @@ def test_delay_from_file(tmp_path):
     assert figures["edge_s"] == pytest.approx(100e-12, abs=3e-12)
 
 
+def test_stage_cli_times_a_pulse_width(tmp_path):
+    time = np.arange(0.0, 100e-9, 2e-12)
+    up = square(time, 50e6, 1e-9, edge=20e-12) * (np.mod(time - 1e-9, 20e-9) < 0.25e-9)
+    path = tmp_path / "pulses.txt"
+    write_wrdata(path, time, up)
+    result = run_cli("stage", path, "--columns", "v(up)", "--source", "v(up)", "--target", "v(up)",
+                     "--falling", "--rising-source")
+
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["delay_s"] == pytest.approx(0.24e-9, abs=5e-12)
+
+
+def test_stage_cli_with_an_unknown_vector_fails(tmp_path):
+    time = np.arange(0.0, 10e-9, 10e-12)
+    path = tmp_path / "one.txt"
+    write_wrdata(path, time, np.sin(time * 1e9))
+    result = run_cli("stage", path, "--columns", "v(a)", "--source", "v(a)", "--target", "v(b)")
+
+    assert result.returncode == 1
+
+
 def test_delay_cli_with_a_missing_column_fails(tmp_path):
     time = np.arange(0.0, 10e-9, 10e-12)
     path = tmp_path / "short.txt"

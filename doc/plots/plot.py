@@ -106,15 +106,16 @@ def main(argv=None):
     lock.add_argument("--columns", default=" ".join(DEFAULT_COLUMNS))
     lock.add_argument("--ref", default=DEFAULT_COLUMNS[0])
     lock.add_argument("--div", default=DEFAULT_COLUMNS[1])
-    lock.add_argument("--lo", default=DEFAULT_COLUMNS[2])
+    lock.add_argument("--lo", default=DEFAULT_COLUMNS[2], help="LO column, or none for a behavioural run")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "tuning":
             plot_tuning(args.csv, args.output)
         else:
+            lo = None if args.lo == "none" else args.lo
             plot_lock(args.edges, args.vctrl, args.output, args.n, args.fref, args.vth,
-                      args.band, args.columns.split(), (args.ref, args.div, args.lo))
+                      args.band, args.columns.split(), (args.ref, args.div, lo))
     except WaveformError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,223 @@
+# Loop at N = 20 in two runs: settling on a fitted behavioural oscillator and divider, then the whole transistor loop
+source [file join [tokla::root] benches loop_blocks.tcl]
+
+set vdd [tokla::vdd]
+set half [expr {$vdd / 2}]
+set fref $loop::fref
+set period [expr {1.0 / $fref}]
+set n $loop::n
+set target [expr {$n * $fref}]
+set vmid [loop::vmid]
+set folder [tokla::need SIGNOFF_DIR]
+
+set lead_deg 30
+set settle_cycles 110
+set window_cycles 25
+set step_deg 4.0
+set step_cycle 5
+set transistor_cycles 16
+
+proc cpu {names} {
+    set total 0
+    foreach name $names {
+        set total [expr {$total + [tokla::cpu_seconds $name]}]
+    }
+    return $total
+}
+
+# BAND AND TUNING CURVE
+set band [loop::band_search $target]
+set levels {}
+foreach offset {-0.2 -0.1 -0.05 0 0.05 0.1 0.2} {
+    lappend levels [format %.4f [expr {$vmid + $offset}]]
+}
+set curve [loop::osc_levels osc_fit $band $levels]
+set frequencies [dict get $curve f]
+set vreg_levels [dict get $curve vreg]
+set common [lindex [dict get $curve common] 3]
+set swing [lindex [dict get $curve swing] 3]
+set osc_runs [list osc_fit]
+foreach log [glob -nocomplain -directory $folder -tails osc_b*.log] {
+    lappend osc_runs [file rootname $log]
+}
+
+# DIVIDER DELAY AND FILTER
+set divider [loop::divider_delay [lindex $frequencies 3] $common $swing]
+set divider_delay [tokla::value $divider delay_s]
+set edge [tokla::value $divider edge_s]
+lassign [loop::filter_values] r c1 c2
+
+# SETTLING RUN
+# pll_control runs in manual mode with the band found above. A pre-run up to
+# the release gives the divider edges under preset, and the reference and the
+# release it times are then moved together so that the first edge after
+# release is a divider edge lead_deg ahead of the reference. The tune pole is
+# left out of the lag, so the behavioural loop has the divider's delay alone.
+set logic [file join $folder control]
+exec iverilog -g2012 -I [file join [tokla::root] rtl] -o $logic -P manual_control.BAND=$band \
+    -P manual_control.TRIM=$loop::trim -P manual_control.CHANNEL=$n \
+    [file join [tokla::root] benches logic manual_control.sv] [file join [tokla::root] rtl pll_control.sv]
+
+set first_edge 2e-9
+set pre_stop [expr {40 * $period}]
+tokla::simulate settle_pre "[loop::settle_deck $levels $frequencies $divider_delay $edge $logic $first_edge]
+.control
+tran 20p $pre_stop 0 400p
+wrdata $folder/settle_pre.txt v(clk_ref) v(clk_div) v(preset)
+rusage all
+quit
+.endc
+"
+set placement [tokla::python {} -m model.edges release $folder/settle_pre.txt --fref $fref --vth $half --lead $lead_deg]
+set release [expr {[tokla::value $placement release_s] + [tokla::value $placement shift_s]}]
+set ref_delay [expr {$first_edge + [tokla::value $placement shift_s]}]
+
+set settle_stop [expr {$release + $settle_cycles * $period}]
+set last [expr {$settle_stop - $period}]
+set values [tokla::simulate settle "[loop::settle_deck $levels $frequencies $divider_delay $edge $logic $ref_delay]
+.control
+tran 20p $settle_stop 0 400p
+meas tran vctrl_end avg v(vctrl) from=$last to=$settle_stop
+meas tran vc1_end avg v(xfilter.c1) from=$last to=$settle_stop
+meas tran band3_end find v(band3) at=$last
+meas tran band2_end find v(band2) at=$last
+meas tran band1_end find v(band1) at=$last
+meas tran band0_end find v(band0) at=$last
+meas tran buffer_delay when v(clk_ref)=$half rise=3
+wrdata $folder/settle_edges.txt v(clk_ref) v(clk_div)
+wrdata $folder/settle_vctrl.txt v(vctrl)
+wrdata $folder/settle_flags.txt v(lock) v(preset) v(phase_ok)
+wrdata $folder/settle_pump.txt v(clk_div) v(up) v(dn)
+rusage all
+quit
+.endc
+"]
+set settle_cpu [cpu {settle_pre settle}]
+
+set logic_band 0
+foreach bit {3 2 1 0} {
+    if {[tokla::value $values band${bit}_end] > $half} {
+        set logic_band [expr {$logic_band | (1 << $bit)}]
+    }
+}
+if {$logic_band != $band} {
+    tokla::fail "settle: pll_control drove band $logic_band, the bench found band $band"
+}
+set vctrl_lock [tokla::value $values vctrl_end]
+set vc1_lock [tokla::value $values vc1_end]
+# The source's 200 ps edge crosses half its swing 100 ps after it starts
+set buffer_delay [expr {[tokla::value $values buffer_delay] - ($ref_delay + 2 * $period + 100e-12)}]
+
+set settle [tokla::python {2} -m model.edges lock $folder/settle_edges.txt --n $n --fref $fref \
+    --cycles $window_cycles --vth $half --start $release --columns "v(clk_ref) v(clk_div)" --lo none]
+set flags "v(lock) v(preset) v(phase_ok)"
+set lock [tokla::python {} -m model.edges flag $folder/settle_flags.txt --column v(lock) --columns $flags --vth $half]
+set lock_at [tokla::value $lock rise_s]
+set pump_columns "v(clk_div) v(up) v(dn)"
+set skip [expr {$settle_stop - $window_cycles * $period}]
+set detector_delay [tokla::value [tokla::python {} -m model.edges stage $folder/settle_pump.txt \
+    --columns $pump_columns --source v(clk_div) --target v(dn) --vth $half --skip $skip] delay_s]
+set reset [tokla::value [tokla::python {} -m model.edges stage $folder/settle_pump.txt \
+    --columns $pump_columns --source v(up) --target v(up) --falling --rising-source --vth $half \
+    --skip $skip] delay_s]
+
+# PUMP CURRENTS AT THE LOCKED CONTROL VOLTAGE
+lassign [loop::pump_currents $vctrl_lock] icp_up icp_dn
+
+# TRANSISTOR RUN
+# The pre-run holds the reference low and stops after the first divider
+# edge, which the main run's first reference edge then meets at the settled
+# phase. Up to that edge the two decks and their time steps are the same.
+set state [loop::pll_state $band]
+set start [loop::pll_start $state [dict create \
+    xpll.vctrl $vctrl_lock xpll.xfilter.c1 $vc1_lock xpll.xfilter.r1 [expr {($vctrl_lock + $vc1_lock) / 2}] \
+    xpll.ap [expr {$common + $swing / 2}] xpll.an [expr {$common - $swing / 2}]]]
+
+set pre [tokla::simulate pll_pre "[loop::pll_deck $band $start 0]
+.control
+tran 20p 26n 0 20p uic
+meas tran first_div when v(clk_div)=$half rise=1
+rusage all
+quit
+.endc
+"]
+set first_div [tokla::value $pre first_div]
+set phase_mean [tokla::value $settle phase_mean_deg]
+set source_start [expr {$first_div - $phase_mean / 360.0 * $period - $buffer_delay - 100e-12}]
+if {$source_start < 0.2e-9} {
+    tokla::fail "pll_pre: the first divider edge at [expr {$first_div * 1e9}] ns leaves no room for a reference edge before it"
+}
+
+set shift [expr {$step_deg / 360.0 * $period}]
+set points "0 0"
+for {set k 0} {$k < $transistor_cycles} {incr k} {
+    set t [expr {$source_start + $k * $period + ($k >= $step_cycle ? $shift : 0)}]
+    append points [format " %.6e 0 %.6e %.4f %.6e %.4f %.6e 0" $t [expr {$t + 200e-12}] $vdd \
+        [expr {$t + 0.5 * $period}] $vdd [expr {$t + 0.5 * $period + 200e-12}]]
+}
+set stop [expr {$source_start + ($transistor_cycles - 0.4) * $period + $shift}]
+set power_from [expr {$source_start + $period}]
+set power_to [expr {$source_start + ($transistor_cycles - 2) * $period}]
+set values [tokla::simulate pll "[loop::pll_deck $band $start pwl($points)]
+.control
+tran 20p $stop 0 20p uic
+meas tran i_supply avg i(vsupply) from=$power_from to=$power_to
+wrdata $folder/pll_edges.txt v(clk_ref) v(clk_div) v(lo)
+wrdata $folder/pll_filter.txt v(xpll.vctrl) v(xpll.xfilter.c1)
+rusage all
+quit
+.endc
+"]
+set transistor_cpu [cpu {pll_state pll_pre pll}]
+set power [expr {-[tokla::value $values i_supply] * $vdd}]
+
+set cycles [tokla::python {} -m model.edges cycles $folder/pll_edges.txt $folder/pll_filter.txt \
+    $folder/pll_cycles.csv --n $n --fref $fref --vth $half --c1 $c1 --c2 $c2 --step-cycle $step_cycle]
+if {[tokla::value $cycles judged_cycles] < 3} {
+    tokla::fail "pll: fewer than three cycles after the step are large enough to judge the pump's sign"
+}
+
+# MODEL AGREEMENT
+# A later reference edge is a divider that leads, which the model counts negative.
+set agreement [tokla::python {} -m model.agreement $folder/pll_cycles.csv --fref $fref --n $n \
+    --levels $levels --frequencies $frequencies --vctrl $vctrl_lock --icp-up $icp_up --icp-dn $icp_dn \
+    --r $r --c1 $c1 --c2 $c2 --delay [expr {$divider_delay + $detector_delay}] --reset $reset \
+    --step-cycle $step_cycle --step [expr {-$step_deg}] --offset-ppm [tokla::value $cycles offset_ppm] \
+    --table $folder/model_step.csv]
+
+# FIGURES
+set blocks_cpu [cpu [concat $osc_runs divider filter pump]]
+
+tokla::figure band $band
+tokla::figure f_band_mhz [expr {[lindex $frequencies 3] / 1e6}]
+tokla::figure kvco_mhz_v [expr {([lindex $frequencies 4] - [lindex $frequencies 2]) / 0.1e6}]
+tokla::figure vreg_shift_mv [expr {1e3 * ([lindex $vreg_levels end] - [lindex $vreg_levels 0])}]
+tokla::figure divider_delay_ps [expr {$divider_delay * 1e12}]
+tokla::figure r_kohm [expr {$r / 1e3}]
+tokla::figure c1_pf [expr {$c1 * 1e12}]
+tokla::figure c2_pf [expr {$c2 * 1e12}]
+
+tokla::figure lock_ppm [tokla::value $settle lock_ppm]
+tokla::figure lock_deg [tokla::value $settle lock_deg]
+tokla::figure phase_mean_deg $phase_mean
+tokla::figure settle_us [tokla::value $settle settle_us]
+tokla::figure lock_us [expr {($lock_at - $release) * 1e6}]
+tokla::figure vctrl_lock_v $vctrl_lock
+
+tokla::figure icp_up_ua [expr {$icp_up * 1e6}]
+tokla::figure icp_dn_ua [expr {$icp_dn * 1e6}]
+tokla::figure count_errors [tokla::value $cycles count_errors]
+tokla::figure wrong_sign [tokla::value $cycles wrong_sign]
+tokla::figure transistor_offset_ppm [tokla::value $cycles offset_ppm]
+tokla::figure model_error_pct [tokla::value $agreement model_error_pct]
+tokla::figure power_mw [expr {$power * 1e3}]
+
+tokla::figure cpu_blocks_s $blocks_cpu
+tokla::figure cpu_settle_s $settle_cpu
+tokla::figure cpu_transistor_s $transistor_cpu
+tokla::figure cpu_min [expr {($blocks_cpu + $settle_cpu + $transistor_cpu) / 60.0}]
+
+# The lock figures hold only if lock rose and held through the whole window
+if {![tokla::value $lock held] || $lock_at > $settle_stop - $window_cycles * $period} {
+    tokla::fail "settle: lock rose at [expr {$lock_at * 1e6}] us and held [tokla::value $lock held], not through the last $window_cycles cycles"
+}

@@ -1,0 +1,118 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.agreement import AgreementError, model_error, read_cycles, tuning_curve
+from model.loop import LoopParams, step_response
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LEVELS = [0.65, 0.75, 0.8, 0.85, 0.9, 0.95, 1.05]
+FREQUENCIES = [912e6, 954e6, 975e6, 996e6, 1018e6, 1039e6, 1081e6]
+
+
+def params():
+    return LoopParams(fref=50e6, n=20, kvco=427e6, icp_up=100e-6, icp_dn=100.4e-6, r=6.0e3,
+                      c1=56.8e-12, c2=2.4e-12, delay=0.6e-9, reset=0.2e-9)
+
+
+def write_table(path, phases, step_cycle):
+    rows = [f"{k + 1},{(k + 1) * 20e-9:.6e},20,{phase:.5f},0" for k, phase in enumerate(phases)]
+    path.write_text("cycle,time_s,lo_count,phase_deg,charge_c\n" + "\n".join(rows) + "\n")
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "model.agreement", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def cli_args(path):
+    return [path, "--n", 20, "--levels", " ".join(map(str, LEVELS)),
+            "--frequencies", " ".join(map(str, FREQUENCIES)), "--vctrl", 0.854,
+            "--icp-up", 100e-6, "--icp-dn", 100.4e-6, "--r", 6.0e3, "--c1", 56.8e-12, "--c2", 2.4e-12,
+            "--delay", 0.6e-9, "--reset", 0.2e-9, "--step-cycle", 5, "--step", -4.0, "--offset-ppm", 0.0]
+
+
+def test_tuning_curve_continues_beyond_its_ends():
+    tuning = tuning_curve([0.5, 0.6, 0.7], [900e6, 1000e6, 1050e6])
+
+    assert tuning(0.65) == pytest.approx(1025e6)
+    assert tuning(0.4) == pytest.approx(800e6)
+    assert tuning(0.8) == pytest.approx(1100e6)
+
+
+def test_tuning_curve_needs_rising_levels():
+    with pytest.raises(AgreementError):
+        tuning_curve([0.6, 0.5], [1e9, 1.1e9])
+
+
+def test_model_against_itself_agrees():
+    p = params()
+    tuning = tuning_curve(LEVELS, FREQUENCIES)
+    measured = step_response(p, 11, -4.0, tuning=tuning) + 0.7
+    error, _ = model_error(p, tuning, measured, 0.7, -4.0, 0.0)
+
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("where", [2, 8])
+def test_one_cycle_off_by_a_third_of_the_step(where):
+    p = params()
+    tuning = tuning_curve(LEVELS, FREQUENCIES)
+    measured = step_response(p, 11, -4.0, tuning=tuning)
+    measured[where] += 4.0 / 3
+    error, _ = model_error(p, tuning, measured, 0.0, -4.0, 0.0)
+
+    assert error == pytest.approx(100.0 / 3, rel=1e-6)
+
+
+def test_a_step_of_the_wrong_sign_disagrees():
+    p = params()
+    tuning = tuning_curve(LEVELS, FREQUENCIES)
+    measured = step_response(p, 11, 4.0, tuning=tuning)
+    error, _ = model_error(p, tuning, measured, 0.0, -4.0, 0.0)
+
+    assert error > 150.0
+
+
+def test_cli_on_the_model_itself(tmp_path):
+    tuning = tuning_curve(LEVELS, FREQUENCIES)
+    kvco = float(tuning(0.864) - tuning(0.844)) / 0.02
+    p = LoopParams(fref=50e6, n=20, kvco=kvco, icp_up=100e-6, icp_dn=100.4e-6, r=6.0e3,
+                   c1=56.8e-12, c2=2.4e-12, delay=0.6e-9, reset=0.2e-9)
+    after = step_response(p, 11, -4.0, tuning=tuning)
+    phases = [0.5, 0.5, 0.5, 0.5] + list(after + 0.5)
+    path = tmp_path / "cycles.csv"
+    write_table(path, phases, 5)
+    result = run_cli(*cli_args(path))
+
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["model_error_pct"]) < 1e-3
+
+
+def test_cli_with_a_missing_table_fails(tmp_path):
+    result = run_cli(*cli_args(tmp_path / "none.csv"))
+
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "garbled.csv"
+    path.write_text("cycle,time_s,lo_count,phase_deg,charge_c\n1,2e-8,20,abc,0\n")
+    with pytest.raises(AgreementError):
+        read_cycles(path)
+
+
+def test_step_too_late_fails(tmp_path):
+    path = tmp_path / "short.csv"
+    write_table(path, [0.5] * 6, 5)
+    args = cli_args(path)
+    args[args.index("--step-cycle") + 1] = 6
+    result = run_cli(*args)
+
+    assert result.returncode == 1
