@@ -310,10 +310,10 @@ cw_preset preset 0 20f
 # Started in lock from a state written by the bench, with no operating point
 # of its own (uic). The whole loop's operating point with preset low needs
 # ngspice's transient fallback, which drops every .ic, so the state comes from
-# the operating point with preset high, where the detector is cleared, and the
-# filter and tank nodes are then set: vctrl, C1 and the resistor's middle from
-# the settling run, and the tank kicked at its own swing and common mode.
-# Preset falls in the first 20 ps. The deck depends on the reference only
+# the operating point with preset high, where the detector is cleared, and a
+# release 4 ns before its end. The filter and tank nodes are then set: vctrl,
+# C1 and the resistor's middle from the settling run, and the tank kicked at
+# its own swing and common mode. The deck depends on the reference only
 # through its source, so a run whose reference starts later has the same time
 # steps up to that start.
 proc loop::pll_circuit {band preset reference} {
@@ -340,16 +340,18 @@ cload lo 0 100f
 "
 }
 
-# Node voltages of the operating point with preset high, as .ic lines. The
-# node set on clk_osc starts Newton from a clean clock level.
+# Node voltages 4 ns after preset falls, as .ic lines. The release moves C1
+# by about 2 mV through the charge of the preset switches and buffer, so the
+# filter is set after it. The node set on clk_osc starts Newton from a clean
+# clock level.
 proc loop::pll_state {band} {
     set folder [tokla::need SIGNOFF_DIR]
     set path [file join $folder pll_state.ic]
     file delete $path
-    tokla::simulate pll_state "[loop::pll_circuit $band {{vdd}} 0]
+    tokla::simulate pll_state "[loop::pll_circuit $band {pwl(0 {vdd} 20p 0)} 0]
 .nodeset v(xpll.clk_osc)=0
 .control
-op
+tran 20p 4n 0 20p
 wrnodev $path
 rusage all
 quit
@@ -386,7 +388,71 @@ proc loop::pll_start {state settings} {
 }
 
 proc loop::pll_deck {band start reference} {
-    return "[loop::pll_circuit $band {pwl(0 {vdd} 20p 0)} $reference]
+    return "[loop::pll_circuit $band 0 $reference]
 .include $start
 "
+}
+
+# The pre-run holds the reference low and stops after the first divider
+# edge, which the main run's first reference edge then meets at the settled
+# phase. Up to that edge the two decks and their time steps are the same.
+# The reference moves step_deg later from edge step_cycle on.
+proc loop::transistor_run {band vctrl vc1 common swing phase_deg buffer_delay c1 c2 step_deg step_cycle cycles} {
+    variable fref
+    variable n
+    set folder [tokla::need SIGNOFF_DIR]
+    set vdd [tokla::vdd]
+    set half [expr {$vdd / 2}]
+    set period [expr {1.0 / $fref}]
+
+    set state [loop::pll_state $band]
+    set start [loop::pll_start $state [dict create xpll.vctrl $vctrl xpll.xfilter.c1 $vc1 \
+        xpll.xfilter.r1 [expr {($vctrl + $vc1) / 2}] \
+        xpll.ap [expr {$common + $swing / 2}] xpll.an [expr {$common - $swing / 2}]]]
+
+    set pre [tokla::simulate pll_pre "[loop::pll_deck $band $start 0]
+.control
+tran 20p 26n 0 20p uic
+meas tran first_div when v(clk_div)=$half rise=1
+rusage all
+quit
+.endc
+"]
+    set first_div [tokla::value $pre first_div]
+    # The source's 200 ps edge crosses half its swing 100 ps after it starts
+    set source_start [expr {$first_div - $phase_deg / 360.0 * $period - $buffer_delay - 100e-12}]
+    if {$source_start < 0.2e-9} {
+        tokla::fail "pll_pre: the first divider edge at [expr {$first_div * 1e9}] ns leaves no room for a reference edge before it"
+    }
+
+    set shift [expr {$step_deg / 360.0 * $period}]
+    set points "0 0"
+    for {set k 0} {$k < $cycles} {incr k} {
+        set t [expr {$source_start + $k * $period + ($k >= $step_cycle ? $shift : 0)}]
+        append points [format " %.6e 0 %.6e %.4f %.6e %.4f %.6e 0" $t [expr {$t + 200e-12}] $vdd \
+            [expr {$t + 0.5 * $period}] $vdd [expr {$t + 0.5 * $period + 200e-12}]]
+    }
+    set stop [expr {$source_start + ($cycles - 0.4) * $period + $shift}]
+    set power_from [expr {$source_start + $period}]
+    set power_to [expr {$source_start + ($cycles - 2) * $period}]
+    set values [tokla::simulate pll "[loop::pll_deck $band $start pwl($points)]
+.control
+tran 20p $stop 0 20p uic
+meas tran i_supply avg i(vsupply) from=$power_from to=$power_to
+wrdata $folder/pll_edges.txt v(clk_ref) v(clk_div) v(lo)
+wrdata $folder/pll_filter.txt v(xpll.vctrl) v(xpll.xfilter.c1)
+rusage all
+quit
+.endc
+"]
+    set result [tokla::python {} -m model.edges cycles $folder/pll_edges.txt $folder/pll_filter.txt \
+        $folder/pll_cycles.csv --n $n --fref $fref --vth $half --c1 $c1 --c2 $c2 --step-cycle $step_cycle]
+    if {[tokla::value $result judged_cycles] < 3} {
+        tokla::fail "pll: fewer than three cycles after the step are large enough to judge the pump's sign"
+    }
+    set cpu 0
+    foreach name {pll_state pll_pre pll} {
+        set cpu [expr {$cpu + [tokla::cpu_seconds $name]}]
+    }
+    return [dict create cycles $result power [expr {-[tokla::value $values i_supply] * $vdd}] cpu $cpu]
 }

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from model.loop import LoopParams, agreement_pct, step_response
+from model.loop import LoopParams, TimeLoop, agreement_pct, lock_voltage, run
 
 
 class AgreementError(ValueError):
@@ -42,16 +42,32 @@ def tuning_curve(levels, frequencies):
     return tuning
 
 
-def model_error(p, tuning, measured_deg, before_deg, step_deg, offset_ppm):
-    """Largest difference between the model's step response and the measured one, in % of the step.
+def model_response(p, tuning, edges, step_cycle, step_deg, offset_ppm):
+    """Phase (degrees) of the model at reference edges 0 to edges - 1.
 
-    measured_deg holds the phase of every reference edge from the first one that carries the step, and
-    before_deg the mean phase before it. step_deg is the change of the divider's phase against the
-    reference (divider later positive).
+    The loop starts in phase at edge 0 with its filter at rest at the voltage that gives offset_ppm, as the
+    transistor run does, and the reference moves step_deg (divider later positive) from edge step_cycle on.
+    """
+    if not 0 < step_cycle < edges:
+        raise AgreementError(f"step at edge {step_cycle} is outside the {edges} edges")
+    vctrl = lock_voltage(tuning, p.n * p.fref * (1.0 + offset_ppm * 1e-6))
+    loop = TimeLoop(p, tuning, vctrl=vctrl, phase_deg=0.0)
+    before = run(loop, step_cycle)["phase_deg"]
+    loop.step_reference(step_deg)
+    after = run(loop, edges - step_cycle)["phase_deg"]
+    return np.concatenate((before, after))
+
+
+def model_error(p, tuning, measured_deg, lock_deg, step_cycle, step_deg, offset_ppm):
+    """Largest difference after the step between the model and the run, in % of the step.
+
+    measured_deg holds the run's phase at reference edges 1 on, and lock_deg the settled phase at which
+    its edge 0 was placed.
     """
     measured_deg = np.asarray(measured_deg, dtype=float)
-    model = step_response(p, len(measured_deg), step_deg, freq_offset_ppm=offset_ppm, tuning=tuning)
-    return agreement_pct(model, measured_deg, step_deg, offset_deg=before_deg), model
+    model = model_response(p, tuning, len(measured_deg) + 1, step_cycle, step_deg, offset_ppm)
+    error = agreement_pct(model[step_cycle:], measured_deg[step_cycle - 1:], step_deg, offset_deg=lock_deg)
+    return error, model
 
 
 def main(argv=None):
@@ -74,6 +90,8 @@ def main(argv=None):
                         help="index of the first reference edge that carries the step")
     parser.add_argument("--step", type=float, required=True, help="phase step of the divider (degrees)")
     parser.add_argument("--offset-ppm", type=float, required=True, help="LO offset before the step")
+    parser.add_argument("--lock-phase", type=float, required=True,
+                        help="settled phase at which the run's first edge was placed (degrees)")
     parser.add_argument("--table", help="CSV written with the measured and model phase after the step")
     args = parser.parse_args(argv)
 
@@ -81,10 +99,10 @@ def main(argv=None):
         table = read_cycles(args.cycles)
         # Row k holds reference edge k + 1
         edges = table[:, 0].astype(int)
+        if not np.array_equal(edges, np.arange(1, len(edges) + 1)):
+            raise AgreementError(f"{args.cycles}: the cycles do not run from 1 without a gap")
         phase = table[:, 3]
-        before = phase[(edges >= 1) & (edges < args.step_cycle)]
-        after = phase[edges >= args.step_cycle]
-        if len(before) < 1 or len(after) < 2:
+        if not 1 < args.step_cycle < len(edges):
             raise AgreementError(f"step at edge {args.step_cycle} leaves too few cycles on one side")
         levels = [float(x) for x in args.levels.split()]
         frequencies = [float(x) for x in args.frequencies.split()]
@@ -93,15 +111,16 @@ def main(argv=None):
         p = LoopParams(fref=args.fref, n=args.n, kvco=kvco, icp_up=args.icp_up, icp_dn=args.icp_dn,
                        r=args.r, c1=args.c1, c2=args.c2, delay=args.delay, tune_pole=args.tune_pole,
                        reset=args.reset)
-        error, model = model_error(p, tuning, after, float(np.mean(before)), args.step, args.offset_ppm)
+        error, model = model_error(p, tuning, phase, args.lock_phase, args.step_cycle, args.step,
+                                   args.offset_ppm)
     except (AgreementError, ValueError) as failure:
         print(f"agreement: {failure}", file=sys.stderr)
         return 1
 
     if args.table:
-        rows = np.column_stack((np.arange(len(after)), after - np.mean(before), model))
+        rows = np.column_stack((edges, phase - args.lock_phase, model[1:]))
         np.savetxt(args.table, rows, delimiter=",", fmt=["%d", "%.5f", "%.5f"],
-                   header="cycle_after_step,measured_deg,model_deg", comments="")
+                   header="edge,measured_deg,model_deg", comments="")
     print(f"model_error_pct = {error:.6g}")
     print(f"model_kvco_mhz_v = {kvco / 1e6:.6g}")
     return 0

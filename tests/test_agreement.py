@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.agreement import AgreementError, model_error, read_cycles, tuning_curve
-from model.loop import LoopParams, step_response
+from model.agreement import AgreementError, model_error, model_response, read_cycles, tuning_curve
+from model.loop import LoopParams
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,7 +19,7 @@ def params():
                       c1=56.8e-12, c2=2.4e-12, delay=0.6e-9, reset=0.2e-9)
 
 
-def write_table(path, phases, step_cycle):
+def write_table(path, phases):
     rows = [f"{k + 1},{(k + 1) * 20e-9:.6e},20,{phase:.5f},0" for k, phase in enumerate(phases)]
     path.write_text("cycle,time_s,lo_count,phase_deg,charge_c\n" + "\n".join(rows) + "\n")
 
@@ -33,7 +33,8 @@ def cli_args(path):
     return [path, "--n", 20, "--levels", " ".join(map(str, LEVELS)),
             "--frequencies", " ".join(map(str, FREQUENCIES)), "--vctrl", 0.854,
             "--icp-up", 100e-6, "--icp-dn", 100.4e-6, "--r", 6.0e3, "--c1", 56.8e-12, "--c2", 2.4e-12,
-            "--delay", 0.6e-9, "--reset", 0.2e-9, "--step-cycle", 5, "--step", -4.0, "--offset-ppm", 0.0]
+            "--delay", 0.6e-9, "--reset", 0.2e-9, "--step-cycle", 5, "--step", -4.0, "--offset-ppm", 0.0,
+            "--lock-phase", 0.5]
 
 
 def test_tuning_curve_continues_beyond_its_ends():
@@ -52,28 +53,48 @@ def test_tuning_curve_needs_rising_levels():
 def test_model_against_itself_agrees():
     p = params()
     tuning = tuning_curve(LEVELS, FREQUENCIES)
-    measured = step_response(p, 11, -4.0, tuning=tuning) + 0.7
-    error, _ = model_error(p, tuning, measured, 0.7, -4.0, 0.0)
+    response = model_response(p, tuning, 16, 5, -4.0, 300.0)
+    error, _ = model_error(p, tuning, response[1:] + 0.7, 0.7, 5, -4.0, 300.0)
 
     assert error == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("where", [2, 8])
+def test_the_offset_changes_the_response():
+    p = params()
+    tuning = tuning_curve(LEVELS, FREQUENCIES)
+    still = model_response(p, tuning, 16, 5, -4.0, 0.0)
+    drifting = model_response(p, tuning, 16, 5, -4.0, 800.0)
+
+    assert still[5] == pytest.approx(-4.0, abs=0.05)
+    assert np.max(np.abs(drifting[5:] - still[5:])) > 0.2
+
+
+@pytest.mark.parametrize("where", [6, 13])
 def test_one_cycle_off_by_a_third_of_the_step(where):
     p = params()
     tuning = tuning_curve(LEVELS, FREQUENCIES)
-    measured = step_response(p, 11, -4.0, tuning=tuning)
-    measured[where] += 4.0 / 3
-    error, _ = model_error(p, tuning, measured, 0.0, -4.0, 0.0)
+    measured = model_response(p, tuning, 16, 5, -4.0, 0.0)[1:]
+    measured[where - 1] += 4.0 / 3
+    error, _ = model_error(p, tuning, measured, 0.0, 5, -4.0, 0.0)
 
     assert error == pytest.approx(100.0 / 3, rel=1e-6)
+
+
+def test_cycles_before_the_step_are_not_judged():
+    p = params()
+    tuning = tuning_curve(LEVELS, FREQUENCIES)
+    measured = model_response(p, tuning, 16, 5, -4.0, 0.0)[1:]
+    measured[2] += 3.0
+    error, _ = model_error(p, tuning, measured, 0.0, 5, -4.0, 0.0)
+
+    assert error == pytest.approx(0.0, abs=1e-9)
 
 
 def test_a_step_of_the_wrong_sign_disagrees():
     p = params()
     tuning = tuning_curve(LEVELS, FREQUENCIES)
-    measured = step_response(p, 11, 4.0, tuning=tuning)
-    error, _ = model_error(p, tuning, measured, 0.0, -4.0, 0.0)
+    measured = model_response(p, tuning, 16, 5, 4.0, 0.0)[1:]
+    error, _ = model_error(p, tuning, measured, 0.0, 5, -4.0, 0.0)
 
     assert error > 150.0
 
@@ -83,10 +104,9 @@ def test_cli_on_the_model_itself(tmp_path):
     kvco = float(tuning(0.864) - tuning(0.844)) / 0.02
     p = LoopParams(fref=50e6, n=20, kvco=kvco, icp_up=100e-6, icp_dn=100.4e-6, r=6.0e3,
                    c1=56.8e-12, c2=2.4e-12, delay=0.6e-9, reset=0.2e-9)
-    after = step_response(p, 11, -4.0, tuning=tuning)
-    phases = [0.5, 0.5, 0.5, 0.5] + list(after + 0.5)
+    response = model_response(p, tuning, 16, 5, -4.0, 0.0)
     path = tmp_path / "cycles.csv"
-    write_table(path, phases, 5)
+    write_table(path, response[1:] + 0.5)
     result = run_cli(*cli_args(path))
 
     assert result.returncode == 0, result.stderr
@@ -110,9 +130,9 @@ def test_garbled_table_fails(tmp_path):
 
 def test_step_too_late_fails(tmp_path):
     path = tmp_path / "short.csv"
-    write_table(path, [0.5] * 6, 5)
+    write_table(path, [0.5] * 6)
     args = cli_args(path)
-    args[args.index("--step-cycle") + 1] = 6
+    args[args.index("--step-cycle") + 1] = 7
     result = run_cli(*args)
 
     assert result.returncode == 1

@@ -125,57 +125,11 @@ set reset [tokla::value [tokla::python {} -m model.edges stage $folder/settle_pu
 lassign [loop::pump_currents $vctrl_lock] icp_up icp_dn
 
 # TRANSISTOR RUN
-# The pre-run holds the reference low and stops after the first divider
-# edge, which the main run's first reference edge then meets at the settled
-# phase. Up to that edge the two decks and their time steps are the same.
-set state [loop::pll_state $band]
-set start [loop::pll_start $state [dict create \
-    xpll.vctrl $vctrl_lock xpll.xfilter.c1 $vc1_lock xpll.xfilter.r1 [expr {($vctrl_lock + $vc1_lock) / 2}] \
-    xpll.ap [expr {$common + $swing / 2}] xpll.an [expr {$common - $swing / 2}]]]
-
-set pre [tokla::simulate pll_pre "[loop::pll_deck $band $start 0]
-.control
-tran 20p 26n 0 20p uic
-meas tran first_div when v(clk_div)=$half rise=1
-rusage all
-quit
-.endc
-"]
-set first_div [tokla::value $pre first_div]
-set phase_mean [tokla::value $settle phase_mean_deg]
-set source_start [expr {$first_div - $phase_mean / 360.0 * $period - $buffer_delay - 100e-12}]
-if {$source_start < 0.2e-9} {
-    tokla::fail "pll_pre: the first divider edge at [expr {$first_div * 1e9}] ns leaves no room for a reference edge before it"
-}
-
-set shift [expr {$step_deg / 360.0 * $period}]
-set points "0 0"
-for {set k 0} {$k < $transistor_cycles} {incr k} {
-    set t [expr {$source_start + $k * $period + ($k >= $step_cycle ? $shift : 0)}]
-    append points [format " %.6e 0 %.6e %.4f %.6e %.4f %.6e 0" $t [expr {$t + 200e-12}] $vdd \
-        [expr {$t + 0.5 * $period}] $vdd [expr {$t + 0.5 * $period + 200e-12}]]
-}
-set stop [expr {$source_start + ($transistor_cycles - 0.4) * $period + $shift}]
-set power_from [expr {$source_start + $period}]
-set power_to [expr {$source_start + ($transistor_cycles - 2) * $period}]
-set values [tokla::simulate pll "[loop::pll_deck $band $start pwl($points)]
-.control
-tran 20p $stop 0 20p uic
-meas tran i_supply avg i(vsupply) from=$power_from to=$power_to
-wrdata $folder/pll_edges.txt v(clk_ref) v(clk_div) v(lo)
-wrdata $folder/pll_filter.txt v(xpll.vctrl) v(xpll.xfilter.c1)
-rusage all
-quit
-.endc
-"]
-set transistor_cpu [cpu {pll_state pll_pre pll}]
-set power [expr {-[tokla::value $values i_supply] * $vdd}]
-
-set cycles [tokla::python {} -m model.edges cycles $folder/pll_edges.txt $folder/pll_filter.txt \
-    $folder/pll_cycles.csv --n $n --fref $fref --vth $half --c1 $c1 --c2 $c2 --step-cycle $step_cycle]
-if {[tokla::value $cycles judged_cycles] < 3} {
-    tokla::fail "pll: fewer than three cycles after the step are large enough to judge the pump's sign"
-}
+set transistor [loop::transistor_run $band $vctrl_lock $vc1_lock $common $swing \
+    [tokla::value $settle phase_mean_deg] $buffer_delay $c1 $c2 $step_deg $step_cycle $transistor_cycles]
+set transistor_cpu [dict get $transistor cpu]
+set power [dict get $transistor power]
+set cycles [dict get $transistor cycles]
 
 # MODEL AGREEMENT
 # A later reference edge is a divider that leads, which the model counts negative.
@@ -183,7 +137,7 @@ set agreement [tokla::python {} -m model.agreement $folder/pll_cycles.csv --fref
     --levels $levels --frequencies $frequencies --vctrl $vctrl_lock --icp-up $icp_up --icp-dn $icp_dn \
     --r $r --c1 $c1 --c2 $c2 --delay [expr {$divider_delay + $detector_delay}] --reset $reset \
     --step-cycle $step_cycle --step [expr {-$step_deg}] --offset-ppm [tokla::value $cycles offset_ppm] \
-    --table $folder/model_step.csv]
+    --lock-phase [tokla::value $settle phase_mean_deg] --table $folder/model_step.csv]
 
 # FIGURES
 set blocks_cpu [cpu [concat $osc_runs divider filter pump]]
@@ -199,7 +153,7 @@ tokla::figure c2_pf [expr {$c2 * 1e12}]
 
 tokla::figure lock_ppm [tokla::value $settle lock_ppm]
 tokla::figure lock_deg [tokla::value $settle lock_deg]
-tokla::figure phase_mean_deg $phase_mean
+tokla::figure phase_mean_deg [tokla::value $settle phase_mean_deg]
 tokla::figure settle_us [tokla::value $settle settle_us]
 tokla::figure lock_us [expr {($lock_at - $release) * 1e6}]
 tokla::figure vctrl_lock_v $vctrl_lock
