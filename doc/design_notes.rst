@@ -304,8 +304,120 @@ is above the 30 minutes a corner of the specification. The two-run scheme is the
   with a small phase step at the start. It must show N LO cycles in every reference cycle and a pump correction of
   the sign that reduces the step.
 
-Each figure then names its run. Until it is built, the loop bench runs the whole transistor loop at every corner,
-and CI takes about 54 minutes of wall time.
+Each figure then names its run. The loop bench now works this way (Loop bench in two runs, below), and the whole
+transistor settling run is kept as the loop_full mode, run at the three corners by ``make loop-full``.
+
+Loop bench in two runs
+----------------------
+
+The loop bench follows the two-run scheme of the specification. Every deck of it runs one analysis.
+
+- The settling run has the reference buffer, detector, pump, filter, window comparator and bias in transistors,
+  a behavioural oscillator and divider (``benches/behavioural/vco_divider.sp``), and pll_control in Icarus
+  through d_cosim. A wrapper (``benches/logic/manual_control.sv``) resets the logic and writes manual mode with
+  the band and trim that the bench found, so the logic holds preset through its start-up and releases it. The
+  run goes on for 110 reference cycles after release, and the lock flag must rise and hold through the last 25,
+  from which lock_ppm and lock_deg are taken.
+- The transistor run is the whole loop, started in lock from the settling run's vctrl and C1 voltages, for 16
+  reference cycles with the reference moved 4 degrees later from the fifth edge on. It prints the count of LO
+  cycles in every reference cycle, the cycles whose pump charge does not act against the step, and the power,
+  and writes the phase and charge of every cycle to ``pll_cycles.csv``.
+- The model (``model.loop.TimeLoop``) runs the same 16 edges with this corner's tuning curve, pump currents,
+  filter values, detector and divider delay and reset width, from the LO offset that the transistor run shows
+  before the step, and model_error_pct is its largest difference from the run after the step.
+
+The behavioural block is fitted by the bench at its own corner:
+
+- the tuning curve of the band at seven control levels from vmid - 0.2 V to vmid + 0.2 V, with the regulator,
+  bias, LO buffer and prescaler load in place, so the shift of vreg with vctrl is inside the curve;
+- the delay from the tank to clk_div, from a 70 ns run of the LO buffer and divider driven at the band's
+  frequency, swing and common mode, which the block applies as a lag of the control voltage;
+- the edge of the counters' inner node div_b, which drives a copy of the counters' output inverter.
+
+The phase is integrated at the divided frequency, so the time step follows the reference (400 ps at most) and
+not the LO. The tune pole is not fitted and stays out of both the behavioural block and the model.
+
+pll_control releases preset just after a reference edge. A divider edge that lags the reference by a small angle
+then comes after the release while its reference edge came before it, and the detector pairs it with the next
+reference edge, 330 degrees away. The settling run therefore places the divider 30 degrees ahead of the
+reference at release, so that the first edge after release is a divider edge whose reference edge follows.
+
+Phase integrator of the behavioural oscillator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first block drove the divided edge from XSPICE's ``square`` oscillator at the divided frequency. The settling
+run at tt stopped with a time step too small at 216 ns in its pre-run and at 343 ns in its main run, each time
+while the control voltage moved. XSPICE's ``d_osc`` does not integrate phase at all: it times each half period
+from the control voltage at three quarters of it, and its edges drifted 0.2 ns a microsecond on a frequency ramp
+(design deck, 50 to 60 MHz in 2 us). The block now integrates the phase on a capacitor through a behavioural
+current, and a tanh of its sine gives the edge. On a ramp of 50 to 55 MHz its edges stay within 4 ps of the exact
+integral, apart from the fixed delay of its output stage.
+
+Expressions in braces of a behavioural source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first phase integrator ran 3.3 times too fast. A term written ``{s2-s1}*uramp(...)`` in a behavioural
+source gave 4e8 where the slopes were equal, although ``{s2-s1}`` alone gave 0 (design deck, tt). Every
+coefficient is now a parameter of its own, and the behavioural lines hold only bare names in braces.
+
+Preset low at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first settling run held vctrl at 1.8 V at its operating point (settling pre-run, tt). A bridge output is low
+until the logic's first event, so preset was low there and the pump ran to the rail. The wrapper now gives preset
+inverted and one kit inverter drives the preset net, so preset is high from the start.
+
+pll_control never reset in Icarus
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With rst_n raised at the first falling clock edge, every output of pll_control stayed unknown and the band bits
+sat at the bridges' 0.9 V (settling pre-run, tt). The step from x to 0 of clk_ref at time 0 counts as a falling
+edge, so rst_n rose before any rising edge had taken the reset. The wrapper raises rst_n after the first rising
+edge.
+
+Repeated time points with XSPICE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The edge analysis refused the settling run's waveforms because time did not increase. ngspice writes a time point
+again while XSPICE events settle at it. The reader now keeps the last sample of each time point and still refuses
+time that goes back (model/edges.py, with tests).
+
+Error lines of ngspice logs ignored
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A transistor pre-run that asked for the vector ``up`` ran on, although its log said "Error: no such vector up"
+(transistor pre-run, tt). The scan of the log matched error lines with ``\b``, which is a backspace in Tcl's regular
+expressions, so no error line had ever voided a run. It now uses ``\y``.
+
+Whole loop started from the transient operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With preset low the operating point of the whole loop failed gmin and source stepping at tt, with or without the
+tank kick, and ngspice's transient fallback dropped every .ic, so vctrl started at 0.17 V instead of 0.854 V
+(transistor pre-run, tt). The run now starts with uic from a state that the bench writes: node voltages after a
+4 ns run from the operating point with preset high, in which preset falls, with vctrl, C1 and the tank then
+set. No rshunt is used at any corner.
+
+Preset release moving C1
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+When preset fell at the start of the transistor run, vctrl and C1 rose by 2.3 mV within 5 ns, the charge of the
+preset switches and buffer, and the run began 1176 ppm off (loop bench, tt). The release now happens in the state
+run, before the filter voltages are set.
+
+Model started at the step
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Started at the step with the run's offset and its filter at rest, the model missed the transistor run by 18.6 % of
+the step, and by 10.5 % with no offset (transistor run, tt). The transistor run is pulled in from its offset during
+the four cycles before the step, and the model now runs those cycles too, which gives 7.6 %.
+
+Sagging dynamic node in the divider delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first edge time of div_b came out at 5.7 ns (divider run, tt). The node sags below 90 % of vdd at every
+clk_pre edge while it is high, and each sag started an edge of its own. Each edge is now timed back from its
+crossing of 10 % to the latest crossing of 90 % before it.
 
 Control logic
 -------------
