@@ -48,5 +48,6 @@ wrdata behavioural_edges.txt v(ref) v(clk_div) v(lo)
 wrdata behavioural_vctrl.txt v(vctrl)
 meas tran vctrl_end avg v(vctrl) from=3.5u to=4u
 meas tran vctrl_pp pp v(vctrl) from=3.5u to=4u
+quit
 .endc
 .end
