@@ -10,5 +10,6 @@ rb b 0 1k
 .control
 tran 0.5n 20n
 wrdata wrdata_pulse_sine.txt v(a) v(b)
+quit
 .endc
 .end
