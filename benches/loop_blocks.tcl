@@ -340,18 +340,25 @@ cload lo 0 100f
 "
 }
 
-# Node voltages 4 ns after preset falls, as .ic lines. The release moves C1
-# by about 2 mV through the charge of the preset switches and buffer, so the
-# filter is set after it. The node set on clk_osc starts Newton from a clean
-# clock level.
-proc loop::pll_state {band} {
+# Node voltages 4 ns after preset falls, as .ic lines, or at the operating
+# point with preset high when release is 0. The release moves C1 by about
+# 2 mV through the charge of the preset switches and buffer, so the filter is
+# set after it. The node set on clk_osc starts Newton from a clean clock level.
+proc loop::pll_state {band {release 1}} {
     set folder [tokla::need SIGNOFF_DIR]
     set path [file join $folder pll_state.ic]
     file delete $path
-    tokla::simulate pll_state "[loop::pll_circuit $band {pwl(0 {vdd} 20p 0)} 0]
+    if {$release} {
+        set preset {pwl(0 {vdd} 20p 0)}
+        set analysis "tran 20p 4n 0 20p"
+    } else {
+        set preset {{vdd}}
+        set analysis op
+    }
+    tokla::simulate pll_state "[loop::pll_circuit $band $preset 0]
 .nodeset v(xpll.clk_osc)=0
 .control
-tran 20p 4n 0 20p
+$analysis
 wrnodev $path
 rusage all
 quit

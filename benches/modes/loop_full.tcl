@@ -5,7 +5,6 @@ set fref 50e6
 set n 20
 set target [expr {$n * $fref}]
 set vmid [expr {0.47 * $vdd}]
-set trim 15
 set settle_cycles 25
 set phase_deg 30
 set step 20p
@@ -26,31 +25,16 @@ lassign [loop::pump_currents $vmid] icp_up icp_dn
 set icp [expr {($icp_up + $icp_dn) / 2}]
 
 # WHOLE LOOP
-# The node set on clk_osc starts Newton from a clean clock level, as in the
-# operating bench, so that the operating point needs no rshunt.
+# Started with uic from the operating point with preset high and the tank
+# kicked, as the loop bench's transistor run is, because the transient
+# fallback that the operating point needs drops every .ic.
+set start [loop::pll_start [loop::pll_state $band 0] [dict create xpll.ap 1.0 xpll.an 0.8]]
+
 proc pll_deck {ref_delay release} {
-    global band trim step
-    return "
-.include [tokla::root]/spice/osc.spice
-.include [tokla::root]/spice/divider.spice
-.include [tokla::root]/spice/pll.spice
-vsupply vdd 0 {vdd}
-venable enable 0 {vdd}
-vfast fast_start 0 0
-vpreset preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 0.2e-9}] 0)
-vref ref_source 0 pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)
-rref ref_source ref 50
-[tokla::code band $band]
-[tokla::code trim $trim]
-vswallow2 swallow2 0 {vdd}
-vswallow1 swallow1 0 0
-vswallow0 swallow0 0 0
-xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
-cload lo 0 100f
-.ic v(xpll.ap)=1.0 v(xpll.an)=0.8
-.nodeset v(xpll.clk_osc)=0
-.options method=trap
+    global band start
+    return "[loop::pll_circuit $band "pwl(0 {vdd} $release {vdd} [expr {$release + 0.2e-9}] 0)" \
+        "pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)"]
+.include $start
 "
 }
 
@@ -63,7 +47,7 @@ set release [expr {$release_cycles / $fref}]
 set quiet 60e-9
 set folder [tokla::need SIGNOFF_DIR]
 set values [tokla::simulate preset "[pll_deck $quiet 1]
-.tran $step [expr {$release + 60e-9}] 0 $step
+.tran $step [expr {$release + 60e-9}] 0 $step uic
 .meas tran t_div when v(clk_div)=[expr {$vdd / 2}] rise=2 td=$release
 "]
 set t_div [tokla::value $values t_div]
@@ -75,7 +59,7 @@ set stop [expr {$release + $lock_cycles / $fref}]
 set from [expr {$stop - $settle_cycles / $fref}]
 set values [tokla::simulate loop "[pll_deck $ref_delay $release]
 .control
-tran $step $stop 0 $step
+tran $step $stop 0 $step uic
 meas tran i_supply avg i(vsupply) from=$from to=$stop
 wrdata $folder/loop_edges.txt v(clk_ref) v(clk_div) v(lo)
 wrdata $folder/loop_vctrl.txt v(xpll.vctrl)
@@ -86,10 +70,11 @@ quit
 set power [expr {-[tokla::value $values i_supply] * $vdd}]
 set cpu [tokla::cpu_seconds loop]
 set cpu_all 0
-foreach log [glob -directory $folder *.log] {
-    if {![catch {tokla::cpu_seconds [file rootname [file tail $log]]} seconds]} {
-        set cpu_all [expr {$cpu_all + $seconds}]
-    }
+foreach log [glob -directory $folder -tails osc_*.log] {
+    set cpu_all [expr {$cpu_all + [tokla::cpu_seconds [file rootname $log]]}]
+}
+foreach name {pump pll_state preset loop} {
+    set cpu_all [expr {$cpu_all + [tokla::cpu_seconds $name]}]
 }
 set lock [tokla::python {2} -m model.edges lock $folder/loop_edges.txt --n $n --fref $fref --cycles $settle_cycles --vth [expr {$vdd / 2}] --start $release]
 
