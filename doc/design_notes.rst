@@ -342,6 +342,76 @@ then comes after the release while its reference edge came before it, and the de
 reference edge, 330 degrees away. The settling run therefore places the divider 30 degrees ahead of the
 reference at release, so that the first edge after release is a divider edge whose reference edge follows.
 
+The three corners gave these figures (``signoff sim signoff/tokla.toml loop``, schematic). CPU minutes are
+ngspice's analysis time on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - slow
+     - fast
+   * - lock_ppm (last 25 cycles)
+     - settling
+     - 1.89
+     - 2.18
+     - 1.00
+   * - lock_deg (last 25 cycles)
+     - settling
+     - 0.017
+     - 0.036
+     - 0.015
+   * - Settling to 5 degrees after release (us)
+     - settling
+     - 0.44
+     - 0.28
+     - 0.50
+   * - Lock flag after release (us)
+     - settling
+     - 1.28
+     - 1.28
+     - 1.32
+   * - Cycles without N LO cycles
+     - transistor
+     - 0
+     - 0
+     - 0
+   * - Cycles with a pump charge of the wrong sign
+     - transistor
+     - 0
+     - 0
+     - 0
+   * - LO offset before the step (ppm)
+     - transistor
+     - 511
+     - 863
+     - 265
+   * - model_error_pct
+     - transistor and model
+     - 3.97
+     - 6.21
+     - 4.08
+   * - power_mw
+     - transistor
+     - 9.29
+     - 8.55
+     - 10.87
+   * - CPU minutes: block runs, settling run, transistor run
+     -
+     - 2.6, 2.4, 5.9
+     - 2.6, 2.2, 5.4
+     - 2.2, 2.6, 7.9
+   * - CPU minutes of the bench
+     -
+     - 10.8
+     - 10.2
+     - 12.7
+
+The LO offset before the step is the oscillator still settling from its kick (its period moves by about 0.7 ps
+over the first 100 ns with vctrl held), not an error of the fit, and the model starts from it.
+
 Phase integrator of the behavioural oscillator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
