@@ -409,8 +409,9 @@ ngspice's analysis time on a shared machine.
      - 10.2
      - 12.7
 
-The LO offset before the step is the oscillator still settling from its kick (its period moves by about 0.7 ps
-over the first 100 ns with vctrl held), not an error of the fit, and the model starts from it.
+The LO offset before the step falls from cycle to cycle while the oscillator settles from its kick (at tt its
+period went from 999.0 to 999.8 ps over the first 100 ns), and the model starts from the offset of the cycles
+before the step.
 
 Phase integrator of the behavioural oscillator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
