@@ -8,7 +8,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step model-runs noise-plot
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step model-runs noise-plot loop-full
 
 # MAIN JOB
 all:
@@ -78,10 +78,19 @@ model-runs:
 		signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model-$$corner | tee $(RUNS)/model-$$corner.txt; \
 	done
 
+# WHOLE TRANSISTOR SETTLING RUN
+# About 50 CPU minutes a corner, so it is a recorded run and not a CI bench. Failures are recorded too.
+loop-full:
+	mkdir -p $(RUNS)
+	for corner in tt slow fast; do \
+	    signoff sim $(CONFIG) loop_full --corner $$corner 2>&1 | tee $(RUNS)/loop_full-$$corner.txt; \
+	done
+
 # PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:
 	$(PYTHON) doc/plots/plot.py tuning $(RUN)/osc/tt/tuning.csv doc/plots/tuning_tt.png
-	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/loop_edges.txt $(RUN)/loop/tt/loop_vctrl.txt doc/plots/lock_tt.png --n 20
+	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/settle_edges.txt $(RUN)/loop/tt/settle_vctrl.txt doc/plots/lock_tt.png \
+	    --n 20 --columns 'v(clk_ref) v(clk_div)' --lo none
 
 # PHASE NOISE BY SOURCE AT THE SLOW CORNER
 # From a signoff run, or from `make sim BENCH=noise CORNER=slow` with RUN=build/signoff/tokla.sim.noise/spec.

@@ -1,188 +1,177 @@
-# Whole transistor loop at N = 20 from preset codes, with the band's Kvco and Icp
+# Loop at N = 20 in two runs: settling on a fitted behavioural oscillator and divider, then the whole transistor loop
+source [file join [tokla::root] benches loop_blocks.tcl]
 
 set vdd [tokla::vdd]
-set fref 50e6
-set n 20
+set half [expr {$vdd / 2}]
+set fref $loop::fref
+set period [expr {1.0 / $fref}]
+set n $loop::n
 set target [expr {$n * $fref}]
-set vmid [expr {0.47 * $vdd}]
-set trim 15
-set settle_cycles 25
-set phase_deg 30
-set step 20p
-
-# Release of preset and length of the settling run, in reference cycles. The
-# bias and regulator start from their operating point, so preset only has to
-# cover the tank's start-up.
-set release_cycles 8
-set lock_cycles 110
-
-# OSCILLATOR WITH ITS REGULATOR
-# The regulator and bias start from their operating point and the tank from a
-# kick. vctrl then steps through the levels, each held 20 ns before 10 cycles
-# are timed.
-proc osc_run {band levels} {
-    global trim step
-    set points "0 [lindex $levels 0]"
-    set measures {}
-    for {set k 0} {$k < [llength $levels]} {incr k} {
-        set start [expr {40 * $k}]
-        if {$k > 0} {
-            append points " [expr {$start - 0.5}]n [lindex $levels [expr {$k - 1}]] ${start}n [lindex $levels $k]"
-        }
-        append measures ".meas tran first$k when v(ap)=v(an) td=[expr {$start + 20}]n rise=1\n"
-        append measures ".meas tran last$k when v(ap)=v(an) td=[expr {$start + 20}]n rise=11\n"
-        append measures ".meas tran freq$k param='10/(last$k-first$k)'\n"
-    }
-    set values [tokla::simulate osc_b$band "
-.include [tokla::root]/spice/osc.spice
-vsupply vdd 0 {vdd}
-venable enable 0 {vdd}
-vfast fast_start 0 0
-vctrl vctrl 0 pwl($points)
-[tokla::code band $band]
-[tokla::code trim $trim]
-xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
-xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
-xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
-[tokla::lo_load]
-xload vdd 0 clk_osc mc clk_pre prescaler
-vmc mc 0 0
-.ic v(ap)=1.0 v(an)=0.8
-.options method=trap
-.tran $step [expr {40 * [llength $levels]}]n 0 $step
-$measures"]
-    set result {}
-    for {set k 0} {$k < [llength $levels]} {incr k} {
-        lappend result [tokla::value $values freq$k]
-    }
-    return $result
-}
-
-# BAND NEAREST THE CHANNEL AT VMID
-# A higher code adds capacitance, so the frequency falls as the code rises.
-set band 0
-for {set bit 3} {$bit >= 0} {incr bit -1} {
-    set trial [expr {$band | (1 << $bit)}]
-    if {[lindex [osc_run $trial [list $vmid]] 0] >= $target} {
-        set band $trial
-    }
-}
-set levels [list [expr {$vmid - 0.05}] $vmid [expr {$vmid + 0.05}]]
-lassign [osc_run $band $levels] f_low f_band f_high
-if {$band < 15} {
-    lassign [osc_run [expr {$band + 1}] $levels] f_next_low f_next f_next_high
-    if {abs($f_next - $target) < abs($f_band - $target)} {
-        incr band
-        lassign [list $f_next_low $f_next $f_next_high] f_low f_band f_high
-    }
-}
-
-# KVCO AT VMID
-set kvco [expr {($f_high - $f_low) / 0.1}]
-
-# PUMP CURRENT AT VMID
-set values [tokla::simulate pump "
-vsupply vdd 0 {vdd}
-venable enable 0 {vdd}
-vfast fast_start 0 0
-vctrl vctrl 0 $vmid
-vpreset preset 0 0
-vup up 0 {vdd}
-vupb upb 0 0
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
-xpump vdd 0 icp up upb dn dnb preset vctrl charge_pump
-vosc ib_osc 0 0.9
-vtrim ib_trim 0 0.9
-.control
-op
-let i_up = i(vctrl)
-print i_up
-alter vup dc=0
-alter vupb dc={vdd}
-alter vdn dc={vdd}
-alter vdnb dc=0
-op
-let i_dn = -i(vctrl)
-print i_dn
-.endc
-"]
-set icp [expr {([tokla::value $values i_up] + [tokla::value $values i_dn]) / 2}]
-
-# WHOLE LOOP
-# The divider's dynamic nodes float at DC. At the fast corner, where leakage is
-# least, the operating point of the whole loop then fails to converge, and 1 Gohm
-# on every node gives them a DC path. At tt and slow the same option sends the
-# operating point into ngspice's slow transient fallback, so it is left out there.
-proc shunt_option {} {
-    return [expr {[tokla::need SIGNOFF_PROCESS] eq "ff" ? "rshunt=1e9" : ""}]
-}
-
-proc pll_deck {ref_delay release stop} {
-    global band trim step
-    return "
-.include [tokla::root]/spice/osc.spice
-.include [tokla::root]/spice/divider.spice
-.include [tokla::root]/spice/pll.spice
-vsupply vdd 0 {vdd}
-venable enable 0 {vdd}
-vfast fast_start 0 0
-vpreset preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 0.2e-9}] 0)
-vref ref_source 0 pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)
-rref ref_source ref 50
-[tokla::code band $band]
-[tokla::code trim $trim]
-vswallow2 swallow2 0 {vdd}
-vswallow1 swallow1 0 0
-vswallow0 swallow0 0 0
-xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
-cload lo 0 100f
-.ic v(xpll.ap)=1.0 v(xpll.an)=0.8
-.options method=trap [shunt_option]
-.tran $step $stop 0 $step
-"
-}
-
-# DIVIDER EDGE WITH THE LOOP HELD OPEN
-# The tank's start-up phase follows every difference in the time steps, so the
-# reference stays low for its first 60 ns in both runs and the start-up is the
-# same. The open-loop run then gives the divider edge that the reference must
-# lead by the phase error.
-set release [expr {$release_cycles / $fref}]
-set quiet 60e-9
+set vmid [loop::vmid]
 set folder [tokla::need SIGNOFF_DIR]
-set values [tokla::simulate preset "[pll_deck $quiet 1 [expr {$release + 60e-9}]]
-.meas tran t_div when v(clk_div)=[expr {$vdd / 2}] rise=2 td=$release
-"]
-set t_div [tokla::value $values t_div]
 
-set t_ref [expr {$t_div - $phase_deg / 360.0 / $fref}]
-set ref_delay [expr {$quiet + fmod($t_ref - $quiet, 1 / $fref)}]
+set lead_deg 30
+set settle_cycles 110
+set window_cycles 25
+set step_deg 4.0
+set step_cycle 5
+set transistor_cycles 16
 
-set stop [expr {$release + $lock_cycles / $fref}]
-set from [expr {$stop - $settle_cycles / $fref}]
-set values [tokla::simulate loop "[pll_deck $ref_delay $release $stop]
-.meas tran i_supply avg i(vsupply) from=$from to=$stop
+proc cpu {names} {
+    set total 0
+    foreach name $names {
+        set total [expr {$total + [tokla::cpu_seconds $name]}]
+    }
+    return $total
+}
+
+# BAND AND TUNING CURVE
+set band [loop::band_search $target]
+set levels {}
+foreach offset {-0.2 -0.1 -0.05 0 0.05 0.1 0.2} {
+    lappend levels [format %.4f [expr {$vmid + $offset}]]
+}
+set curve [loop::osc_levels osc_fit $band $levels]
+set frequencies [dict get $curve f]
+set vreg_levels [dict get $curve vreg]
+set common [lindex [dict get $curve common] 3]
+set swing [lindex [dict get $curve swing] 3]
+set osc_runs [list osc_fit]
+foreach log [glob -nocomplain -directory $folder -tails osc_b*.log] {
+    lappend osc_runs [file rootname $log]
+}
+
+# DIVIDER DELAY AND FILTER
+set divider [loop::divider_delay [lindex $frequencies 3] $common $swing]
+set divider_delay [tokla::value $divider delay_s]
+set edge [tokla::value $divider edge_s]
+lassign [loop::filter_values] r c1 c2
+
+# SETTLING RUN
+# pll_control runs in manual mode with the band found above. A pre-run up to
+# the release gives the divider edges under preset, and the reference and the
+# release it times are then moved together so that the first edge after
+# release is a divider edge lead_deg ahead of the reference. The tune pole is
+# left out of the lag, so the behavioural loop has the divider's delay alone.
+set logic [file join $folder control]
+exec iverilog -g2012 -I [file join [tokla::root] rtl] -o $logic -P manual_control.BAND=$band \
+    -P manual_control.TRIM=$loop::trim -P manual_control.CHANNEL=$n \
+    [file join [tokla::root] benches logic manual_control.sv] [file join [tokla::root] rtl pll_control.sv]
+
+set first_edge 2e-9
+set pre_stop [expr {40 * $period}]
+tokla::simulate settle_pre "[loop::settle_deck $levels $frequencies $divider_delay $edge $logic $first_edge]
 .control
-run
-wrdata $folder/loop_edges.txt v(clk_ref) v(clk_div) v(lo)
-wrdata $folder/loop_vctrl.txt v(xpll.vctrl)
+tran 20p $pre_stop 0 400p
+wrdata $folder/settle_pre.txt v(clk_ref) v(clk_div) v(preset)
+rusage all
+quit
+.endc
+"
+set placement [tokla::python {} -m model.edges release $folder/settle_pre.txt --fref $fref --vth $half --lead $lead_deg]
+set release [expr {[tokla::value $placement release_s] + [tokla::value $placement shift_s]}]
+set ref_delay [expr {$first_edge + [tokla::value $placement shift_s]}]
+
+set settle_stop [expr {$release + $settle_cycles * $period}]
+set last [expr {$settle_stop - $period}]
+set values [tokla::simulate settle "[loop::settle_deck $levels $frequencies $divider_delay $edge $logic $ref_delay]
+.control
+tran 20p $settle_stop 0 400p
+meas tran vctrl_end avg v(vctrl) from=$last to=$settle_stop
+meas tran vc1_end avg v(xfilter.c1) from=$last to=$settle_stop
+meas tran band3_end find v(band3) at=$last
+meas tran band2_end find v(band2) at=$last
+meas tran band1_end find v(band1) at=$last
+meas tran band0_end find v(band0) at=$last
+meas tran buffer_delay when v(clk_ref)=$half rise=3
+wrdata $folder/settle_edges.txt v(clk_ref) v(clk_div)
+wrdata $folder/settle_vctrl.txt v(vctrl)
+wrdata $folder/settle_flags.txt v(lock) v(preset) v(phase_ok)
+wrdata $folder/settle_pump.txt v(clk_div) v(up) v(dn)
+rusage all
+quit
 .endc
 "]
-set power [expr {-[tokla::value $values i_supply] * $vdd}]
-set cpu [tokla::cpu_seconds loop]
-set lock [tokla::python {2} -m model.edges lock $folder/loop_edges.txt --n $n --fref $fref --cycles $settle_cycles --vth [expr {$vdd / 2}] --start $release]
+set settle_cpu [cpu {settle_pre settle}]
+
+set logic_band 0
+foreach bit {3 2 1 0} {
+    if {[tokla::value $values band${bit}_end] > $half} {
+        set logic_band [expr {$logic_band | (1 << $bit)}]
+    }
+}
+if {$logic_band != $band} {
+    tokla::fail "settle: pll_control drove band $logic_band, the bench found band $band"
+}
+set vctrl_lock [tokla::value $values vctrl_end]
+set vc1_lock [tokla::value $values vc1_end]
+# The source's 200 ps edge crosses half its swing 100 ps after it starts
+set buffer_delay [expr {[tokla::value $values buffer_delay] - ($ref_delay + 2 * $period + 100e-12)}]
+
+set settle [tokla::python {2} -m model.edges lock $folder/settle_edges.txt --n $n --fref $fref \
+    --cycles $window_cycles --vth $half --start $release --columns "v(clk_ref) v(clk_div)" --lo none]
+set flags "v(lock) v(preset) v(phase_ok)"
+set lock [tokla::python {} -m model.edges flag $folder/settle_flags.txt --column v(lock) --columns $flags --vth $half]
+set lock_at [tokla::value $lock rise_s]
+set pump_columns "v(clk_div) v(up) v(dn)"
+set skip [expr {$settle_stop - $window_cycles * $period}]
+set detector_delay [tokla::value [tokla::python {} -m model.edges stage $folder/settle_pump.txt \
+    --columns $pump_columns --source v(clk_div) --target v(dn) --vth $half --skip $skip] delay_s]
+set reset [tokla::value [tokla::python {} -m model.edges stage $folder/settle_pump.txt \
+    --columns $pump_columns --source v(up) --target v(up) --falling --rising-source --vth $half \
+    --skip $skip] delay_s]
+
+# PUMP CURRENTS AT THE LOCKED CONTROL VOLTAGE
+lassign [loop::pump_currents $vctrl_lock] icp_up icp_dn
+
+# TRANSISTOR RUN
+set transistor [loop::transistor_run $band $vctrl_lock $vc1_lock $common $swing \
+    [tokla::value $settle phase_mean_deg] $buffer_delay $c1 $c2 $step_deg $step_cycle $transistor_cycles]
+set transistor_cpu [dict get $transistor cpu]
+set power [dict get $transistor power]
+set cycles [dict get $transistor cycles]
+
+# MODEL AGREEMENT
+# A later reference edge is a divider that leads, which the model counts negative.
+set agreement [tokla::python {} -m model.agreement $folder/pll_cycles.csv --fref $fref --n $n \
+    --levels $levels --frequencies $frequencies --vctrl $vctrl_lock --icp-up $icp_up --icp-dn $icp_dn \
+    --r $r --c1 $c1 --c2 $c2 --delay [expr {$divider_delay + $detector_delay}] --reset $reset \
+    --step-cycle $step_cycle --step [expr {-$step_deg}] --offset-ppm [tokla::value $cycles offset_ppm] \
+    --lock-phase [tokla::value $settle phase_mean_deg] --table $folder/model_step.csv]
 
 # FIGURES
+set blocks_cpu [cpu [concat $osc_runs divider filter pump]]
+
 tokla::figure band $band
-tokla::figure f_band_mhz [expr {$f_band / 1e6}]
-tokla::figure kvco_mhz_v [expr {$kvco / 1e6}]
-tokla::figure icp_ua [expr {$icp * 1e6}]
-tokla::figure lock_ppm [tokla::value $lock lock_ppm]
-tokla::figure lock_deg [tokla::value $lock lock_deg]
-tokla::figure phase_mean_deg [tokla::value $lock phase_mean_deg]
-tokla::figure settle_us [tokla::value $lock settle_us]
+tokla::figure f_band_mhz [expr {[lindex $frequencies 3] / 1e6}]
+tokla::figure kvco_mhz_v [expr {([lindex $frequencies 4] - [lindex $frequencies 2]) / 0.1e6}]
+tokla::figure vreg_shift_mv [expr {1e3 * ([lindex $vreg_levels end] - [lindex $vreg_levels 0])}]
+tokla::figure divider_delay_ps [expr {$divider_delay * 1e12}]
+tokla::figure r_kohm [expr {$r / 1e3}]
+tokla::figure c1_pf [expr {$c1 * 1e12}]
+tokla::figure c2_pf [expr {$c2 * 1e12}]
+
+tokla::figure lock_ppm [tokla::value $settle lock_ppm]
+tokla::figure lock_deg [tokla::value $settle lock_deg]
+tokla::figure phase_mean_deg [tokla::value $settle phase_mean_deg]
+tokla::figure settle_us [tokla::value $settle settle_us]
+tokla::figure lock_us [expr {($lock_at - $release) * 1e6}]
+tokla::figure vctrl_lock_v $vctrl_lock
+
+tokla::figure icp_up_ua [expr {$icp_up * 1e6}]
+tokla::figure icp_dn_ua [expr {$icp_dn * 1e6}]
+tokla::figure count_errors [tokla::value $cycles count_errors]
+tokla::figure wrong_sign [tokla::value $cycles wrong_sign]
+tokla::figure transistor_offset_ppm [tokla::value $cycles offset_ppm]
+tokla::figure model_error_pct [tokla::value $agreement model_error_pct]
 tokla::figure power_mw [expr {$power * 1e3}]
-tokla::figure cpu_s_per_us [expr {$cpu / ($stop * 1e6)}]
+
+tokla::figure cpu_blocks_s $blocks_cpu
+tokla::figure cpu_settle_s $settle_cpu
+tokla::figure cpu_transistor_s $transistor_cpu
+tokla::figure cpu_min [expr {($blocks_cpu + $settle_cpu + $transistor_cpu) / 60.0}]
+
+# The lock figures hold only if lock rose and held through the whole window
+if {![tokla::value $lock held] || $lock_at > $settle_stop - $window_cycles * $period} {
+    tokla::fail "settle: lock rose at [expr {$lock_at * 1e6}] us and held [tokla::value $lock held], not through the last $window_cycles cycles"
+}

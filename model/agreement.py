@@ -1,0 +1,130 @@
+import argparse
+import sys
+
+import numpy as np
+
+from model.loop import LoopParams, TimeLoop, agreement_pct, lock_voltage, run
+
+
+class AgreementError(ValueError):
+    pass
+
+
+def read_cycles(path):
+    """The cycle table of the transistor run: cycle, time_s, lo_count, phase_deg, charge_c."""
+    try:
+        data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise AgreementError(f"cannot read {path}: {error}") from error
+    if data.shape[0] == 0 or data.shape[1] != 5:
+        raise AgreementError(f"{path}: expected rows of five columns")
+    if not np.all(np.isfinite(data)):
+        raise AgreementError(f"{path}: non-finite value")
+    return data
+
+
+def tuning_curve(levels, frequencies):
+    """Linear interpolation of the measured points, continued linearly beyond both ends."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(levels) < 2 or levels.shape != frequencies.shape or np.any(np.diff(levels) <= 0):
+        raise AgreementError("the tuning curve needs two or more rising levels, one frequency each")
+    low = (frequencies[1] - frequencies[0]) / (levels[1] - levels[0])
+    high = (frequencies[-1] - frequencies[-2]) / (levels[-1] - levels[-2])
+
+    def tuning(v):
+        v = np.asarray(v, dtype=float)
+        inside = np.interp(v, levels, frequencies)
+        below = frequencies[0] + low * (v - levels[0])
+        above = frequencies[-1] + high * (v - levels[-1])
+        return np.where(v < levels[0], below, np.where(v > levels[-1], above, inside))
+
+    return tuning
+
+
+def model_response(p, tuning, edges, step_cycle, step_deg, offset_ppm):
+    """Phase (degrees) of the model at reference edges 0 to edges - 1.
+
+    The loop starts in phase at edge 0 with its filter at rest at the voltage that gives offset_ppm, as the
+    transistor run does, and the reference moves step_deg (divider later positive) from edge step_cycle on.
+    """
+    if not 0 < step_cycle < edges:
+        raise AgreementError(f"step at edge {step_cycle} is outside the {edges} edges")
+    vctrl = lock_voltage(tuning, p.n * p.fref * (1.0 + offset_ppm * 1e-6))
+    loop = TimeLoop(p, tuning, vctrl=vctrl, phase_deg=0.0)
+    before = run(loop, step_cycle)["phase_deg"]
+    loop.step_reference(step_deg)
+    after = run(loop, edges - step_cycle)["phase_deg"]
+    return np.concatenate((before, after))
+
+
+def model_error(p, tuning, measured_deg, lock_deg, step_cycle, step_deg, offset_ppm):
+    """Largest difference after the step between the model and the run, in % of the step.
+
+    measured_deg holds the run's phase at reference edges 1 on, and lock_deg the settled phase at which
+    its edge 0 was placed.
+    """
+    measured_deg = np.asarray(measured_deg, dtype=float)
+    model = model_response(p, tuning, len(measured_deg) + 1, step_cycle, step_deg, offset_ppm)
+    error = agreement_pct(model[step_cycle:], measured_deg[step_cycle - 1:], step_deg, offset_deg=lock_deg)
+    return error, model
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.agreement")
+    parser.add_argument("cycles", help="cycle table of the transistor run")
+    parser.add_argument("--fref", type=float, default=50e6)
+    parser.add_argument("--n", type=int, required=True)
+    parser.add_argument("--levels", required=True, help="control levels of the tuning curve (V)")
+    parser.add_argument("--frequencies", required=True, help="LO frequency at each level (Hz)")
+    parser.add_argument("--vctrl", type=float, required=True, help="control voltage in lock, for Kvco (V)")
+    parser.add_argument("--icp-up", type=float, required=True)
+    parser.add_argument("--icp-dn", type=float, required=True)
+    parser.add_argument("--r", type=float, required=True)
+    parser.add_argument("--c1", type=float, required=True)
+    parser.add_argument("--c2", type=float, required=True)
+    parser.add_argument("--delay", type=float, required=True)
+    parser.add_argument("--tune-pole", type=float, default=0.0)
+    parser.add_argument("--reset", type=float, required=True)
+    parser.add_argument("--step-cycle", type=int, required=True,
+                        help="index of the first reference edge that carries the step")
+    parser.add_argument("--step", type=float, required=True, help="phase step of the divider (degrees)")
+    parser.add_argument("--offset-ppm", type=float, required=True, help="LO offset before the step")
+    parser.add_argument("--lock-phase", type=float, required=True,
+                        help="settled phase at which the run's first edge was placed (degrees)")
+    parser.add_argument("--table", help="CSV written with the measured and model phase after the step")
+    args = parser.parse_args(argv)
+
+    try:
+        table = read_cycles(args.cycles)
+        # Row k holds reference edge k + 1
+        edges = table[:, 0].astype(int)
+        if not np.array_equal(edges, np.arange(1, len(edges) + 1)):
+            raise AgreementError(f"{args.cycles}: the cycles do not run from 1 without a gap")
+        phase = table[:, 3]
+        if not 1 < args.step_cycle < len(edges):
+            raise AgreementError(f"step at edge {args.step_cycle} leaves too few cycles on one side")
+        levels = [float(x) for x in args.levels.split()]
+        frequencies = [float(x) for x in args.frequencies.split()]
+        tuning = tuning_curve(levels, frequencies)
+        kvco = float(tuning(args.vctrl + 0.01) - tuning(args.vctrl - 0.01)) / 0.02
+        p = LoopParams(fref=args.fref, n=args.n, kvco=kvco, icp_up=args.icp_up, icp_dn=args.icp_dn,
+                       r=args.r, c1=args.c1, c2=args.c2, delay=args.delay, tune_pole=args.tune_pole,
+                       reset=args.reset)
+        error, model = model_error(p, tuning, phase, args.lock_phase, args.step_cycle, args.step,
+                                   args.offset_ppm)
+    except (AgreementError, ValueError) as failure:
+        print(f"agreement: {failure}", file=sys.stderr)
+        return 1
+
+    if args.table:
+        rows = np.column_stack((edges, phase - args.lock_phase, model[1:]))
+        np.savetxt(args.table, rows, delimiter=",", fmt=["%d", "%.5f", "%.5f"],
+                   header="edge,measured_deg,model_deg", comments="")
+    print(f"model_error_pct = {error:.6g}")
+    print(f"model_kvco_mhz_v = {kvco / 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
