@@ -191,7 +191,7 @@ LO buffer stuck at the slow corner when cold
 
 With the latch on the first squaring stages, the LO and clk_osc stopped toggling at the slow corner at -40 C with a 150 mV swing at 1 GHz and 1.4 GHz (lo_buffer with the divider, ss at 1.71 V, schematic). The first stage still swung from 0.45 V to 1.36 V, but the squaring stage could not overcome an equal latch from that partial swing. Weakening the latch to 0.6 times the drivers brought the duty cycle back to 44 % and did not cure the failure.
 
-The latch was moved one stage later, where its drivers see full-swing inputs, and the NMOS of the input and first squaring stages became nfet_01v8_lvt, because Vtn + |Vtp| nears vdd at ss, -40 C and 1.71 V. The buffer then works from 150 mV at 1.4 GHz at that crossing, with a duty cycle of 50.9 %.
+The latch was moved one stage later, where its drivers see full-swing inputs, and the NMOS of the input and first squaring stages became nfet_01v8_lvt, because Vtn plus the magnitude of Vtp nears vdd at ss, -40 C and 1.71 V. The buffer then works from 150 mV at 1.4 GHz at that crossing, with a duty cycle of 50.9 %.
 
 Divider bench stop time
 ~~~~~~~~~~~~~~~~~~~~~~~
