@@ -38,15 +38,17 @@ First review
      - serious
      - Cold start fills all five entries by binary searches that share their counts. Loss of lock searches
        again at once.
-     - Open: the control logic and the model's hop run are not built yet (signoff/pending).
+     - model bench, figure ``hop_us`` for all eight one-channel hops after a cold start at every corner, from the
+       worst residual that the table allows. The logic bench's cold-start case checks that every table entry is
+       valid, with the band tables of the three corners.
    * - R4
      - Four exact 16-cycle windows bound the error only to 1.6 %, so lock was declared while the LO was still
        300 to 800 ppm off, and a loop pinned 2 % off showed no flag.
      - serious
      - Lock needs four exact windows and phase_ok held for 32 cycles. A window that is not exact sets lol, and
        no lock 300 cycles after a release starts a search.
-     - phase_ok is built into the pfd. Open: the logic bench cases (pinned 1 % and 2 % off, slow settling,
-       cycle slip) come with the control logic.
+     - Logic bench cases ``pinned`` (1 % and 2 % off), ``slow_settling`` and ``cycle_slip`` with the model loop, at
+       the three band tables. phase_ok comes from the pfd.
    * - R5
      - vref is filtered below 100 kHz but the sequencer waited a fixed 2 us, so the trim began with vreg at
        0.98 V instead of 1.37 V at the slow corner.
@@ -61,8 +63,8 @@ First review
      - serious
      - Sensitivity to vreg budgeted at 150 MHz/V, fine range of +-11 %, and a window comparator on vctrl that
        shifts the table by one code at the next hop.
-     - window_comparator is built. Open: the model's hop at 125 C with a table made at -40 C, and the logic
-       case for the shift.
+     - model bench, row ``hop_stale`` of the project's own configuration (hops on a table made at the other end
+       of the temperature range), and the logic bench's ``table_shift`` case.
    * - R7
      - The regulator's dropout was set for 4 mA, but the constant-gm core draws up to about 10 mA at the slow
        transistors, low resistors and 125 C, which pushed the pass device out of saturation.
@@ -91,13 +93,14 @@ First review
      - minor
      - Oscillator budget of -94 dBc/Hz at the slow corner. Bandwidth is the open-loop crossover, and the
        -3 dB bandwidth is reported beside it.
-     - Open: the noise bench and the model.
+     - noise bench at the slow and typical corners, jitter at 800 and 1000 MHz; the model bench prints
+       ``bw3db_mhz`` beside ``bw_mhz``.
    * - R11
      - A preset must move 45 pF by up to 0.45 V in 100 ns (about 1 mA), but the bias had 150 uA.
      - minor
      - A class-AB vmid buffer in loop_filter, on only during preset.
-     - The buffer is built. Open: the loop filter bench's preset settling time at the slow corner is printed by
-       the pump bench, which is not yet a row.
+     - pump bench, figure ``preset_ns``, at the slow corner and the crossings (doc/runs). It is a design bench,
+       not a row.
 
 Second review
 -------------
@@ -122,16 +125,17 @@ a band over temperature was simulated on the osc bench.
      - serious
      - cal_fail is set only when the nearest band's count differs from the target by more than the fine
        range can correct.
-     - Open: logic bench with the slow and fast band tables, including end bands short of the target.
+     - Logic bench cases ``end_band`` and ``cal_fail_range`` at the three band tables.
    * - S2
      - After warming from -40 C to 125 C a locked channel drifts 8 % inside the window, so no shift is marked,
        and the next one-channel hop needs 13 % against the 11 % fine range.
      - serious
-     - Not fixed yet. The band residual plus the whole temperature and supply drift must fit the fine range,
-       either by compensating the OTA bias resistor's temperature coefficient or by a wider fine range.
-     - Run: the osc bench at the slow corner at -40 C and at 125 C (schematic). At a fixed band and vmid the
-       frequency rises by 7.5 to 11 % from cold to hot, so the case holds with the opposite sign. Open: the
-       fix, and the model's hop row with a table made at the opposite temperature.
+     - About half of the beta multiplier's resistor and the tune block's degeneration are now n-diffusion, whose
+       temperature coefficient cancels the oscillator's drift, and the band bank has even steps. The drift at the
+       slow corner fell from 7.5 to 8.5 % to about 1 %.
+     - osc bench at the slow corner at -40 C and 125 C (tests/cases/band_table_slow_cold.csv and
+       band_table_slow_hot.csv, budget by ``model.band_drift``), and the model bench's ``hop_stale`` row at
+       every corner.
    * - S3
      - The amplitude trim is made once, cold. Hot, the loss relative to gm doubles and a low trim stops the
        oscillator, after which every count is zero and cal_fail is set for good.
@@ -139,5 +143,135 @@ a band over temperature was simulated on the osc bench.
      - While locked, trim rises by one code when amp_ok falls, and the trim is repeated before every search
        that lol or a timeout starts.
      - Run: the osc bench at trim 15 gives a least amplitude of 246 mV at the slow corner at -40 C and 346 mV at
-       125 C (schematic), so in this design the margin shrinks cold rather than hot. The rule covers both. Open:
-       the logic case with a trim made at one end of the range and used at the other.
+       125 C (schematic), so in this design the margin shrinks cold rather than hot. The rule covers both. Logic
+       bench case ``trim_cold_hot``.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read at a design review with its CI run. The cases and what covers them now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The whole transistor settling run took 47 to 53 CPU minutes a corner, and CI 54 minutes against its aim of
+       30.
+     - serious
+     - Two runs at every corner. The settling run has the reference buffer, detector, pump, filter, window
+       comparator and bias on transistors, with a behavioural oscillator and divider fitted at the corner, and
+       pll_control in Icarus. The transistor run is the whole loop for 16 cycles, started in lock.
+     - loop bench, CPU figures of both runs; the README states the CI wall time. ``make loop-full`` keeps the
+       whole transistor settling run as a recorded target.
+   * - L2
+     - Bandwidth and phase margin looked thin at the corners by a hand calculation with the half-period
+       sampling delay (54 to 57 degrees at fast).
+     - serious
+     - A sampled z-domain model with the measured loop delays. It shows that the hand calculation overstated
+       the lag, so the filter was kept.
+     - model bench, ``bw_mhz`` and ``pm_deg`` for every channel at every corner. The fault ``half_c1`` must fail
+       ``phase_margin``.
+   * - L3
+     - vreg_ok comes 3.6 us after enable at the slow corner, which left little of the cold-start budget.
+     - serious
+     - The model's cold start takes the measured time to vreg_ok and the logic's own step lengths.
+     - model bench, ``cold_start_us`` at every corner.
+   * - L4
+     - A hop from a stored band leaves up to half a band step plus the count resolution for the integral path.
+     - serious
+     - The model's hops start from the worst residual that the table allows.
+     - model bench, ``hop_us`` for every one-channel hop, up and down.
+   * - L5
+     - The whole loop's operating point needed ngspice's rshunt at the fast corner.
+     - minor
+     - Keepers on every TSPC stage of the prescaler and counters. No bench sets rshunt.
+     - loop bench at every corner; design bench ``operating`` at the corners and crossings. At the fast corner
+       the operating point is found by ngspice's transient fallback (doc/runs).
+   * - L6
+     - The swallow count was decoded from the program counter.
+     - minor
+     - A swallow counter of its own in TSPC, loaded once per output cycle.
+     - divider bench, row ``divider_count`` of the project's own configuration, at every corner, the crossings
+       and with the passives against the transistors. The fault ``swallow_bits_swapped`` must fail it.
+   * - L7
+     - The loop deck ran its transient twice.
+     - serious
+     - Every deck has one analysis, and a control block that runs one ends with quit.
+     - Every bench deck; the README's CPU figures are from the CI run.
+
+Review of the plan for the remaining work
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A short transistor run cannot carry the lock rows, and a run started from the behavioural loop's vctrl
+       starts with a frequency error that the model would not see.
+     - serious
+     - lock_ppm and lock_deg come from the settling run. The transistor run prints its count in every cycle and
+       the sign of its correction, and the model is given that run's own frequency offset.
+     - loop bench, rows ``loop_count`` and ``loop_sign`` of the project's own configuration and
+       ``model_agreement``.
+   * - P2
+     - The band drift over temperature and the band residual did not fit the fine range at the slow corner.
+     - serious
+     - The drift is cancelled in the bias and tune resistors (case S2).
+     - model bench, row ``hop_stale``; ``model.band_drift`` on the two slow tables.
+   * - P3
+     - CI could not be shown to fit its 30 minutes.
+     - serious
+     - The behavioural oscillator and divider give the divided edge directly, every bench has a CPU budget, and
+       the settling run was measured first.
+     - README, CPU minutes of every bench and the CI wall time.
+   * - P4
+     - The swallow counter was planned after the corners were closed.
+     - serious
+     - Built first, with the keepers.
+     - divider bench at N = 16 to 20, the crossings (doc/runs).
+   * - P5
+     - The logic never acted in a closed loop, and the model's cold start and hops used a copy of the
+       sequencer.
+     - serious
+     - pll_control runs in the settling run through d_cosim and releases preset and raises lock there. The logic
+       bench counts the logic's own cycles for cold start and every hop and compares them with
+       ``model.sequence``.
+     - loop bench (settling run) and logic bench.
+
+Cases found while building
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - pll_control releases preset just after a rising edge of clk_ref. A divider that lags the reference by a
+       few degrees at that moment reaches the detector first, and the loop starts in the 330-degree branch.
+     - serious
+     - Not fixed yet. The release is to move to the falling edge of clk_ref, half a period from the compared
+       edges. The settling run places the divider 30 degrees ahead, so it does not meet the case.
+     - Open (signoff/pending ``review-preset-release``).
+   * - B2
+     - The filter's preset buffer leaked 1.6 uA into C1 at the fast corner at 125 C and 1.71 V, so the locked
+       offset (322 ps) left phase_ok low in every cycle.
+     - serious
+     - See doc/design_notes.rst, Reference spur and Loop filter.
+     - spur bench at that crossing, pump bench at the slow corner (doc/runs).
