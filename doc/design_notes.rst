@@ -668,84 +668,85 @@ divider leads.
      - Phase offset (ps)
      - CPU (s)
    * - tt
-     - 4
-     - 435
-     - 63
-     - -71.3
-     - -40.4
-     - 60
+     - 6
+     - 427
+     - 39
+     - -75.6
+     - -33.6
+     - 89
    * - tt, sample 1
-     - 4
-     - 441
-     - 62
-     - -71.3
-     - -46.8
-     - 61
-   * - tt, sample 2
-     - 4
-     - 445
-     - 58
-     - -71.7
-     - -32.7
-     - 60
-   * - tt, sample 3
      - 5
-     - 458
-     - 49
-     - -73.0
-     - -51.0
-     - 80
-   * - tt, sample 4
+     - 462
+     - 57
+     - -71.6
+     - -48.2
+     - 70
+   * - tt, sample 2
+     - 5
+     - 446
+     - 37
+     - -75.7
+     - -24.3
+     - 68
+   * - tt, sample 3
      - 4
-     - 467
-     - 53
-     - -72.2
-     - -31.1
-     - 63
+     - 459
+     - 51
+     - -72.5
+     - -36.1
+     - 52
+   * - tt, sample 4
+     - 6
+     - 446
+     - 37
+     - -75.5
+     - -24.0
+     - 113
    * - tt, sample 5
      - 5
-     - 439
-     - 42
-     - -74.6
-     - -18.8
-     - 81
+     - 436
+     - 40
+     - -75.1
+     - -12.0
+     - 78
    * - slow
-     - 2
-     - 329
-     - 122
-     - -68.0
-     - -61.2
-     - 56
+     - 3
+     - 343
+     - 48
+     - -75.6
+     - -41.2
+     - 83
    * - fast
-     - 7
-     - 528
-     - 174
-     - -60.7
-     - -34.8
-     - 96
+     - 10
+     - 520
+     - 80
+     - -67.6
+     - -35.6
+     - 139
    * - slow at -40 C
-     - 1
-     - 545
-     - 301
-     - -55.7
-     - -46.7
-     - 70
+     - 3
+     - 585
+     - 289
+     - -55.4
+     - -49.2
+     - 77
    * - fast at 125 C and 1.71 V
-     - 9
-     - 295
-     - 4193
-     - -38.1
-     - -321.6
-     - 141
+     - 10
+     - 304
+     - 50
+     - -76.4
+     - -41.3
+     - 151
 
-The ripple is a glitch of a few millivolts and about 150 ps at every reset, so its harmonics fall off slowly
-(174, 152 and 132 uV at fref, 2 fref and 3 fref at the fast corner). The static offset of 35 to 61 ps at the
-three corners means a net up charge of 4 to 5 fC a cycle that the divider's lead nulls. The pump's DC mismatch
-(1.4 to 2.5 % over a reset of 165 to 248 ps, pump bench) accounts for at most 0.3 to 0.5 fC of it, so most of it
-comes with the switching edges, which the bench does not separate. CPU time is ngspice's analysis time and
-includes the band measurement, which needs a second run of about 20 to 27 s when the first pair of bands misses
-the channel (fast corner, samples 3 and 5) and a third at the fast-hot crossing. Every run stays within 3 CPU
-minutes.
+The ripple is a glitch of a few millivolts and about 150 ps at every reset, so its harmonics fall off slowly (80,
+80 and 79 uV at fref, 2 fref and 3 fref at the fast corner). The static offset of 34 to 41 ps at the three corners
+means a net up charge of 3 to 4 fC a cycle that the divider's lead nulls. The pump's DC mismatch (1.4 to 2.5 %
+over a reset of 165 to 248 ps, pump bench) accounts for at most 0.3 to 0.5 fC of it, so most of it comes with the
+switching edges, which the bench does not separate. CPU time is ngspice's analysis time and includes the band
+measurement, which takes one run for each pair of bands tried. Sample 3 needed one pair, slow, the slow-cold
+crossing and samples 1, 2 and 5 two, tt and sample 4 three, and the fast corner and the fast-hot crossing four.
+Every run stays within 3 CPU minutes. The table was rerun with the fixed preset buffer, after the band bank had
+changed, so the band differs from the first runs at every corner.
 
 Square-model oscillator stopped the run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -771,14 +772,13 @@ of the measured run.
 Preset buffer leakage when fast and hot at low supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the fast-hot crossing (ff, 125 C, 1.71 V) the filter's preset buffer leaks 1.57 uA into C1 through its
-low-threshold PMOS output device XMPo, which is off with zero Vgs (operating point of the filter, pump and bias,
-vctrl at 0.76 V). The pump leaks 0.2 nA. In lock the divider must lead by 322 ps (5.8 degrees) to return that
-charge, phase_ok is low in every cycle, and the spur rises to -38.1 dBc with 4.2 mV of ripple (spur bench at that
-crossing, schematic). The logic could never declare lock there, because phase_ok opens at about 150 ps.
+At the fast-hot crossing (ff, 125 C, 1.71 V) the filter's preset buffer leaked 1.57 uA into C1 through its
+low-threshold PMOS output device XMPo, which was off with zero Vgs (operating point of the filter, pump and bias,
+vctrl at 0.76 V). The pump leaks 0.2 nA. In lock the divider had to lead by 322 ps (5.8 degrees) to return that
+charge, phase_ok was low in every cycle, and the spur rose to -38.1 dBc with 4.2 mV of ripple (spur bench at that
+crossing, schematic). The logic could never have declared lock there, because phase_ok opens at about 150 ps.
 
-Two fixes were tried in a copy of the filter, each with a standard-threshold PMOS header of 40/0.35 gated by
-presetb:
+The first two trials put a standard-threshold PMOS header of 40/0.35, gated by presetb, in a copy of the filter:
 
 - A header between vdd and the source of XMPo alone cut the leakage into C1 to 0.5 nA (same operating point) and
   gave -77.8 dBc with a phase offset of -37 ps at the crossing, in a run with an earlier phase-node oscillator
@@ -788,5 +788,115 @@ presetb:
   100.6 ns without it (pump bench, slow), but cut the leakage only to 187 nA. XMPa and XMPc hold the gates and
   drains of XM3 and XM4 at vdd, so both feed the shared node in reverse (123 nA each) around the header.
 
-Neither is in ``spice/loop_filter.spice``. A fix must hold the preset within 100 ns at the slow corner and the
-leakage well below the 10 nA (2 ps of offset) that the pump's own switching charge leaves in the noise.
+The later trials were run on the filter alone with the bias block. The leakage is the current that holds vctrl
+at 0.45 to 1.25 V with preset low (DC sweep, ff, 125 C, 1.71 V), and the preset time is the pump bench's preset
+deck at the slow corner run by hand on each version. Each row keeps the changes of the rows above it, and the last row is the filter as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Leakage (nA)
+     - Preset (ns)
+     - Offset at slow (mV)
+   * - Headers 8/0.15 and 40/0.15 on XM3 and XMPo
+     - 115
+     - 109.4
+     - 3.0
+   * - Headers at L = 0.25 on XM3, on XM4 with XM5, and on XMPo, sized 1 : 2 : 5
+     - 0.61
+     - 103.8
+     - 1.2
+   * - XMPa and XMPc removed, tail switch XMNt added
+     - 0.80
+     - 92.6
+     - 1.2
+   * - Tail source 80/0.5 from an 8/0.5 reference
+     - 0.80
+     - 81.6
+     - 0.2
+   * - XM6 and XMNo doubled
+     - 0.64
+     - 75.6
+     - 0.9
+
+A standard PMOS of L = 0.15 leaks 24 nA/um at that crossing with 1 V across it, and the low-threshold loads of
+L = 0.5 leak 41 nA/um, while a standard PMOS of L = 0.25 leaks 4 pA/um (device sweep, same crossing). The 0.15
+headers therefore still passed 115 nA, and the lower pa of the headed side gave XM1 less Vds than XM2, which is
+the 3.0 mV offset. Headers on all four PMOS sources, scaled with the currents they carry, give equal drops at
+balance, so the five-times mirrors and the offset are as before.
+
+The pull-ups XMPa and XMPc had to go, because any pull-up from vdd on pa or pb feeds a header node in reverse
+through the diode loads, which was the flaw of the shared header. With preset low the tail switch XMNt now holds
+the tail at ground, and the input pair, whose gates still see vmid and C1, pulls pa and pb down. XMPo then
+conducts, but only the leakage of its header XMHo, and XMNc still holds XMNo off. What reaches C1 is XMHo's
+channel leakage and the junctions of the vddo node, against the channel leakage of XMNo in the other direction.
+The same change sped up the preset (next entries). The last change is there for the offset, which the larger
+tail had raised to +4.3 mV at the fast-hot crossing, close to the bench's 5 mV window.
+
+With preset low the filter now draws 0.22 uA from vdd at the fast-hot crossing, all of it in the bias switch XMPb
+and XMNbo, against 2.2 uA before. At preset release vctrl moves by -1.3 mV at slow and -1.1 mV at the fast-hot
+crossing in the next 100 ns, against +2.1 and +6.0 mV before (the pump bench's preset deck with a 150 ns preset,
+run by hand). The pump bench now prints the leakage as ``filter_leak_na``, the worst magnitude over the control
+range.
+
+The fixed filter in the bench runs (schematic, ``make pump-slow pump-crossings`` and ``make spur-runs`` into
+``doc/runs``, the tt pump run by hand) gives the figures below. The figures before the fix come from the same
+benches on the same tree with the old filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Preset (ns)
+     - Leakage (nA)
+     - Spur (dBc)
+     - Phase offset (ps)
+   * - tt
+     - 51.3
+     - 0.005
+     - -75.6
+     - -33.6
+   * - slow
+     - 75.6 (100.6 before)
+     - 0.44
+     - -75.6
+     - -41.2
+   * - slow at -40 C
+     - 77.4 (100.5 before)
+     - 0.005
+     - -55.4
+     - -49.2
+   * - fast at 125 C and 1.71 V
+     - 52.6 (65.8 before)
+     - 0.64 (1875 before)
+     - -76.4 (-37.9 before)
+     - -41.3 (-320.1 before)
+
+The phase offset at the fast-hot crossing is now that of the other corners, well inside phase_ok's window. A
+pump bench run takes about 84 CPU s and a spur run 77 to 151 CPU s.
+
+Kick on vmid at preset turn-on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the buffer off, its tail floated at 0.68 V at the slow corner. When XMT turned on, the tail fell to 0.05 V
+within 5 ns and pulled vmid down by 0.23 V through the gate capacitance of XM1, and the bias block's divider
+brought vmid back over about 60 ns (pump bench's preset deck, slow, by hand). The buffer follows vmid, so the
+preset from 0.45 V could not finish before vmid had. The bench has two filters on vmid, so the PLL sees half of
+the kick. With the tail switch the tail starts from ground, rises while XMT is still off and falls back as XMT
+turns on, so most of the charge it puts on vmid is taken back. vmid now peaks 0.43 V high for a few ns and is
+back within 10 mV by 40 ns, and the preset at slow went from 103.8 to 92.6 ns.
+
+Tail source in triode at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the input pair at vmid the tail sits near 0.15 V at the slow corner. XMT (40/1 from a 4/1 reference) had a
+Vdsat of 0.25 V there, so it carried 194 uA instead of 400 uA and the buffer's gm fell with it (operating point
+with preset high, slow). XMT is now 80/0.5 from an 8/0.5 reference, at half the current density, with a Vdsat of
+0.14 V. It carries 226 uA, still short of 400 uA because its Vds is 0.15 V against the 0.70 V of its reference,
+and the preset at slow went from 92.6 to 81.6 ns. The output stage then rests at 0.56 mA and peaks near 1.1 mA.
+
+The larger tail raised the buffer's systematic offset to +4.3 mV at the fast-hot crossing. nc sat up to 0.15 V
+above C1, so XM6 and XMNo did not share a Vds. XM6 and XMNo are now 8/0.5 and 40/0.5, which brings nc within
+50 mV of C1 at slow and the offset to between -0.1 and +1.6 mV at the corners and crossings (operating point
+with preset high). The preset at slow is 75.6 ns.

@@ -125,6 +125,21 @@ quit
 .endc
 "]
 
+# FILTER LEAKAGE
+# With preset low, the current that holds vctrl over the control range is the filter's leakage into vctrl and
+# C1. Its worst magnitude is taken, since the two output devices leak in opposite directions.
+set leakage [tokla::simulate pump_leakage "$parts
+vpreset_off preset_off 0 0
+xidle vdd 0 held vmid preset_off loop_filter
+vheld held 0 {0.47*vdd}
+.control
+dc vheld 0.45 1.25 0.01
+let leakage = abs(i(vheld))
+meas dc filter_leak_a max leakage
+quit
+.endc
+"]
+
 set settled 0
 foreach name {settle_low settle_low_c1 settle_high settle_high_c1} {
     set settled [expr {max($settled, [tokla::value $preset $name])}]
@@ -137,3 +152,4 @@ tokla::figure preset_ns [expr {1e9 * ($settled - [tokla::value $preset preset_ed
 tokla::figure vctrl_low_v [tokla::value $static vctrl_low_v]
 tokla::figure vctrl_high_v [tokla::value $static vctrl_high_v]
 tokla::figure ref_buffer_ua [expr {-1e6 * [tokla::value $detector buffer_current]}]
+tokla::figure filter_leak_na [expr {1e9 * [tokla::value $leakage filter_leak_a]}]
