@@ -831,6 +831,9 @@ through the diode loads, which was the flaw of the shared header. With preset lo
 the tail at ground, and the input pair, whose gates still see vmid and C1, pulls pa and pb down. XMPo then
 conducts, but only the leakage of its header XMHo, and XMNc still holds XMNo off. What reaches C1 is XMHo's
 channel leakage and the junctions of the vddo node, against the channel leakage of XMNo in the other direction.
+Over 0.45 to 1.25 V at the fast-hot crossing XMNo takes 0.74 to 0.86 nA from C1 and XMPo brings 0.31 to 0.47 nA,
+and the preset switches XMPs and XMNs, with 0.8 V or more of reverse Vgs, leak less than 1 fA. At 1.89 V and 125 C
+the net leakage is the same within 10 %.
 The same change sped up the preset (next entries). The last change is there for the offset, which the larger
 tail had raised to +4.3 mV at the fast-hot crossing, close to the bench's 5 mV window.
 

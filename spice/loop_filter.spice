@@ -36,8 +36,9 @@ XMNb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 XMNbo nb presetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, holds the tail off
 
 * PRESET BUFFER
-* Symmetrical OTA in unity gain on the C1 node. The output stage copies the load currents five times.
-XMT tail nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32  $ 80/0.5: ten times XMNb, low Vdsat because the tail sits near 0.15 V at slow
+* Symmetrical OTA in unity gain on the C1 node. The output stage copies the load currents five times and peaks
+* near 1.1 mA at the slow corner.
+XMT tail nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32  $ 80/0.5: ten times XMNb, Vdsat 0.14 V for a tail near 0.15 V at slow
 XM1 pa vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58  $ 20/0.5: low Vgs at vmid 0.8 V
 XM2 pb c1 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58  $ 20/0.5: matches XM1
 XM3 pa pa vdd3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/0.5: load, one fifth of XMPo
@@ -49,15 +50,12 @@ XMNo c1 nc vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.1
 XMNc nc presetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/0.15: holds XMNo off
 
 * SUPPLY HEADERS
-* The low-threshold loads leak about 40 nA/um at zero Vgs when fast and hot, so every PMOS source of the
-* buffer sits behind a standard-threshold header and nothing pulls pa or pb to vdd. A pull-up on pa or pb
-* would feed the header nodes in reverse through the diode loads.
-* With preset low the tail switch drops pa and pb to ground, and only the headers' own leakage reaches C1.
-* Headers scale with the currents they carry, so the three source drops are equal at balance and the x5
-* mirrors stay exact.
-XMH3 vdd3 presetb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 20/0.25: L = 0.25 leaks about 4 pA/um at 125 C, against 24 nA/um at 0.15
-XMH4 vdd4 presetb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 40/0.25: twice XMH3 for XM4 and XM5
-XMHo vddo presetb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ 100/0.25: five times XMH3
-XMNt tail presetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/0.15: tail switch, also keeps the turn-on kick on vmid small
+* The low-threshold devices leak about 40 nA/um at zero Vgs when fast and hot, so every PMOS source sits behind a
+* standard-threshold header. Nothing may pull pa or pb up, since that would feed the header nodes in reverse
+* through the diode loads. The tail switch pulls them down instead.
+XMH3 vdd3 presetb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 20/0.25: 4 pA/um off when fast and hot, against 24 nA/um at L = 0.15
+XMH4 vdd4 presetb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 40/0.25: twice XMH3, so the drops match at balance
+XMHo vddo presetb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ 100/0.25: five times XMH3, keeps the x5 mirror
+XMNt tail presetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/0.15: tail switch, also starts the tail from ground to shorten the kick on vmid
 
 .ends loop_filter
