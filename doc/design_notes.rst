@@ -903,3 +903,17 @@ The larger tail raised the buffer's systematic offset to +4.3 mV at the fast-hot
 above C1, so XM6 and XMNo did not share a Vds. XM6 and XMNo are now 8/0.5 and 40/0.5, which brings nc within
 50 mV of C1 at slow and the offset to between -0.1 and +1.6 mV at the corners and crossings (operating point
 with preset high). The preset at slow is 75.6 ns.
+
+Preset buffer offset under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump bench has no mismatch samples, so the preset's random offset was taken from the operating point of the
+filter and bias with preset high, over 20 mismatch samples at the slow corner (seeds 2 to 21, by hand). The
+offset has a spread of 3.4 mV (one sigma) around +1.0 mV, and the old buffer had the same spread around -1.0 mV.
+About one sample in ten ends more than 5 mV from vmid, where the pump bench's window never closes, and samples
+with 4 mV of offset take up to 115 ns at slow. Loads, copies and output devices at twice the width and length
+(XM3 to XM6 16/1, XMPo and XMNo 80/1) cut the spread to 2.9 mV and the offset at every corner to within 0.4 mV,
+with the preset at 78.7 ns at slow, but doubled the leakage to 1.2 nA and still leave samples outside 5 mV. The
+input pair, which dominates what is left, adds to the kick on vmid when it grows (101.6 ns at slow with XM1 and
+XM2 doubled as well). The sizes are therefore unchanged. 5 mV of vctrl is 0.2 % of the LO frequency, far inside
+the band's own residual, so the limit is the bench's window rather than the loop.
