@@ -911,7 +911,7 @@ The pump bench has no mismatch samples, so the preset's random offset was taken 
 filter and bias with preset high, over 20 mismatch samples at the slow corner (seeds 2 to 21, by hand). The
 offset has a spread of 3.4 mV (one sigma) around +1.0 mV, and the old buffer had the same spread around -1.0 mV.
 About one sample in ten ends more than 5 mV from vmid, where the pump bench's window never closes, and samples
-with 4 mV of offset take up to 115 ns at slow. Loads, copies and output devices at twice the width and length
+with 4 to 5 mV of offset take 109 to 132 ns at slow (pump bench's preset deck, seeds 2 to 4). Loads, copies and output devices at twice the width and length
 (XM3 to XM6 16/1, XMPo and XMNo 80/1) cut the spread to 2.9 mV and the offset at every corner to within 0.4 mV,
 with the preset at 78.7 ns at slow, but doubled the leakage to 1.2 nA and still leave samples outside 5 mV. The
 input pair, which dominates what is left, adds to the kick on vmid when it grows (101.6 ns at slow with XM1 and
