@@ -76,7 +76,7 @@ proc tokla::code {name code} {
 # LO buffer on the tank with its load and the wire loads that the PLL parent carries
 proc tokla::lo_load {} {
     return [join {
-        "xbuffer vdd 0 ap an ib_aux lo clk_osc lo_buffer"
+        "xbuffer vdd vreg 0 ap an ib_aux lo clk_osc lo_buffer"
         "cload lo 0 100f"
         "* tank routing and the buffer's MIM bottom plates, as in the PLL"
         "cw_ap ap 0 8f"

@@ -433,13 +433,15 @@ proc tokla::measure::divider {name frequency swallow} {
     tokla::measure::simulate $name "
 .include [tokla::root]/spice/divider.spice
 vdd vdd 0 {vdd}
+* the regulator's output, which follows vref at 0.8 vdd
+vreg vreg 0 {0.8 * vdd}
 vp source_p 0 sin(0.75 0.25 $frequency)
 vn source_n 0 sin(0.75 -0.25 $frequency)
 rp source_p ap 50
 rn source_n an 50
 vib ib_aux 0 0
 $swallow_sources
-xbuffer vdd 0 ap an ib_aux lo clk_osc lo_buffer
+xbuffer vdd vreg 0 ap an ib_aux lo clk_osc lo_buffer
 xdivider vdd 0 clk_osc swallow2 swallow1 swallow0 clk_div divider
 cbottom_a xbuffer.in_a 0 13f
 cbottom_b xbuffer.in_b 0 13f

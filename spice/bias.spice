@@ -24,9 +24,17 @@ XMS4 st en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMD1 pg enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS gates to vdd when off
 XMD2 ng en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS gates to vss when off
 
+* OSCILLATOR GATE FILTER
+* The beta multiplier carries vdd ripple at 10 MHz onto ng, and ib_osc and ib_trim set the tank's
+* currents, so their gate line is filtered. fast_start shorts the filter to let them settle in 0.5 us.
+XRG1 ng ngx vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
+XRG2 ngx ngf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
+XCG ngf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, with 1 pF of gates a pole near 280 kHz
+XMGB ng fast_start ngf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass while fast_start is high
+
 * CONSTANT-GM OUTPUTS
-XMO1 ib_osc ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10x XMN1, 100 uA
-XMO2 ib_trim ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5x XMN1, 50 uA
+XMO1 ib_osc ngf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10x XMN1, 100 uA
+XMO2 ib_trim ngf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5x XMN1, 50 uA
 
 * SUPPLY DIVIDERS
 XMD3 top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 0.1 % drop at 18 uA

@@ -14,7 +14,7 @@ xldo vdd vss enable vref ib_aux vreg vreg_ok ldo
 
 * OSCILLATOR, BUFFER AND DIVIDER
 xosc vdd vreg vss vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
-xbuffer vdd vss ap an ib_aux lo clk_osc lo_buffer
+xbuffer vdd vreg vss ap an ib_aux lo clk_osc lo_buffer
 xdivider vdd vss clk_osc swallow2 swallow1 swallow0 clk_div divider
 
 * WIRE LOADS

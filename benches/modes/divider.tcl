@@ -19,6 +19,8 @@ proc divider_deck {frequency code stop} {
     return "
 .include [tokla::root]/spice/divider.spice
 vbuffer vdd_buffer 0 {vdd}
+* the buffer's input stage runs from the regulator, which follows vref at 0.8 vdd
+vbuffer_reg vreg_buffer 0 {0.8 * vdd}
 vdivider vdd_divider 0 {vdd}
 vp source_p 0 sin($common_mode $amplitude $frequency)
 vn source_n 0 sin($common_mode -$amplitude $frequency)
@@ -26,7 +28,7 @@ rp source_p ap 50
 rn source_n an 50
 vib ib_aux 0 0
 [swallow_sources $code]
-xbuffer vdd_buffer 0 ap an ib_aux lo clk_osc lo_buffer
+xbuffer vdd_buffer vreg_buffer 0 ap an ib_aux lo clk_osc lo_buffer
 xdivider vdd_divider 0 clk_osc swallow2 swallow1 swallow0 clk_div divider
 cbottom_a xbuffer.in_a 0 13f
 cbottom_b xbuffer.in_b 0 13f
@@ -78,6 +80,7 @@ set values_n20 [tokla::simulate divider_n20 "[divider_deck $frequency 4 105e-9]
 .meas tran lo_period trig v(lo) val=$half rise=1 td=40n targ v(lo) val=$half rise=11 td=40n
 .meas tran lo_rise trig v(lo) val=[expr {0.2 * $vdd}] rise=1 td=40n targ v(lo) val=[expr {0.8 * $vdd}] rise=1 td=40n
 .meas tran i_buffer avg i(vbuffer) from=40n to=80n
+.meas tran i_buffer_reg avg i(vbuffer_reg) from=40n to=80n
 .meas tran i_divider avg i(vdivider) from=40n to=80n
 "]
 set n_meas [ratio $values_n20 $frequency]
@@ -118,6 +121,6 @@ tokla::figure n_meas $n_meas
 tokla::figure n16_meas $n16_meas
 tokla::figure lo_duty_pct [expr {100 * $high / $period}]
 tokla::figure lo_rise_ps [expr {$lo_rise * 1e12}]
-tokla::figure ibuf_ma [expr {-1e3 * [tokla::value $values_n20 i_buffer]}]
+tokla::figure ibuf_ma [expr {-1e3 * ([tokla::value $values_n20 i_buffer] + [tokla::value $values_n20 i_buffer_reg])}]
 tokla::figure idiv_ma [expr {-1e3 * [tokla::value $values_n20 i_divider]}]
 tokla::figure fmax_div_mhz [expr {$fmax / 1e6}]
