@@ -531,11 +531,122 @@ circuit on a quiet supply show where the rest comes in:
 
 So about half comes through the bias block's outputs, which set the OTA and trim currents, and most of the rest
 through the LO buffer and peak detector, whose loading of the tank moves with their supply. The buffer's own
-delay adds about 7 ps after the loop. This is not fixed yet. The bias outputs need filtering or a supply of their
-own (vreg), and the buffer's first stage needs a quieter supply or a smaller coupling capacitance.
+delay adds about 7 ps after the loop. The fix is described in the next entry.
 
 The bench fits one ripple period (100 ns) that starts 30 ns after the kick. The last row of the table is the
 fit's floor, and a run of two periods at tt gives 44.0 ps for the tank against 47.0 ps from its first period alone.
+
+Ripple paths closed at the bias gate line and the buffer's input stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We traced the paths further with copies of the model bench's ripple run (band 7 at vmid, 20 mV peak-to-peak at
+10 MHz on vdd, one period fitted, loop open, tt, schematic). One block at a time was put on a quiet supply, and
+for the bias block a single output was taken from a second bias block on a quiet supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt, band 7 at vmid, loop open
+     - Tank, ps peak-to-peak
+     - Buffer delay, ps peak-to-peak
+   * - every block on the rippled vdd
+     - 47.4
+     - 7.3
+   * - LO buffer on a quiet vdd
+     - 29.5
+     - 0.4
+   * - peak detector on a quiet vdd
+     - 47.4
+     - 7.3
+   * - ib_osc from a bias block on a quiet vdd
+     - 9.1
+     - 8.0
+
+The larger path is ib_osc, which sets itune and with it the OTA tails. The other is the buffer's input stage.
+The peak detector's own supply carries nothing, since its followers on the tank already run from vreg. The fix
+took three attempts, all in the same run:
+
+- The buffer's two self-biased inverters and their pass pairs were moved to vreg, with a low-threshold PMOS of
+  4.5/0.35 in place of the standard 4.5/0.15. The tank moved by 29.8 ps and the buffer delay by 5.8 ps, so the
+  loading path was gone and the bias path remained.
+- A 200 kOhm, 1.8 pF filter was added on the gate line of XMO1 and XMO2 in the bias block, and a 100 kOhm,
+  1.8 pF filter on ib_aux in the peak detector. The tank then moved by 1.7 ps and the LO by 5.1 ps. Without the
+  peak detector's filter the run gave 1.6 ps, so that filter was dropped.
+- With the PMOS narrowed to 3/0.35 (trip near vreg/2), the buffer alone at the slow corner at -40 C (vreg
+  1.37 V, 150 mV sine at 1.4 GHz on each side) still drifted after 20 ns, because the standard pass NMOS with its
+  gate on vreg was nearly off. Putting that gate back on vdd brought the tank back to 20.8 ps. The pass pair
+  loads the tank through the stage's gain, so its resistance must not follow vdd either. The pass NMOS is now
+  low-threshold with its gate on vreg. The tank moves by 1.4 ps and the LO by 4.5 ps. The buffer alone holds
+  its period at the slow corner at -40 C and the fast corner at 125 C, and at the slow corner at -40 C also with
+  120 mV on each side, below the least amplitude that the osc bench gives there (250 mV differential).
+
+The filter on the gate line is shorted by an NMOS while fast_start is high, so ib_osc and ib_trim follow the
+beta multiplier during start-up and then settle with a time constant of about 0.6 us.
+
+The model bench after the change (schematic, model's loop transfer):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ripple_open_ps before
+     - ripple_jitter_ps before
+     - ripple_open_ps
+     - ripple_jitter_ps
+   * - tt
+     - 47.9
+     - 55.6
+     - 4.49
+     - 4.39
+   * - slow
+     - 40.7
+     - 45.2
+     - 5.10
+     - 5.19
+   * - fast
+     - 48.5
+     - 58.7
+     - 2.53
+     - 2.01
+
+What the change moved elsewhere:
+
+- The buffer's input stage now loads the tank a little more, and band 7 at vmid fell from 922 to 905 MHz at tt.
+  Every band moved down by 0.5 to 2.8 %. The osc bench rows still hold with wide margins (table below), and the
+  band tables in the test cases were made again from these runs. The temperature-hop budget from the new slow
+  tables keeps its margin of 3.24 %.
+- The buffer is slower by about 55 ps, and divider_delay_s at tt rose from 517 to 572 ps. The phase margin at tt
+  stays at 64.4 degrees.
+- The oscillator's sensitivity to vreg at tt went from -32 to +11 MHz/V, since the buffer's input stage now
+  sits on vreg too.
+- At rest the two input stages draw 69 uA from vreg at tt, 163 uA at the fast corner at 125 C and 11 uA at the
+  slow corner at -40 C.
+- Every instance of lo_buffer gains a vreg pin after vdd. The divider benches feed it from a source at 0.8 vdd,
+  the regulator's level, and add its current to ibuf_ma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - osc bench after the change
+     - slow
+     - tt
+     - fast
+   * - fmin_mhz (at most 800)
+     - 436
+     - 492
+     - 600
+   * - fmax_mhz (at least 1000)
+     - 1366
+     - 1591
+     - 1966
+   * - overlap_pct (at least 10)
+     - 69.4
+     - 77.4
+     - 79.1
+   * - amp_min_mv
+     - 340
+     - 339
+     - 318
 
 Oscillator warmer than the plan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
