@@ -41,6 +41,8 @@ proc divider_deck {name frequency codes times stop {measures {}}} {
     return "
 .include [tokla::root]/spice/divider.spice
 vbuffer vdd_buffer 0 {vdd}
+* the buffer's input stage runs from the regulator, which follows vref at 0.8 vdd
+vbuffer_reg vreg_buffer 0 {0.8 * vdd}
 vdivider vdd_divider 0 {vdd}
 vp source_p 0 sin($common_mode $amplitude $frequency)
 vn source_n 0 sin($common_mode -$amplitude $frequency)
@@ -48,7 +50,7 @@ rp source_p ap 50
 rn source_n an 50
 vib ib_aux 0 0
 [swallow_sources $codes $times]
-xbuffer vdd_buffer 0 ap an ib_aux lo clk_osc lo_buffer
+xbuffer vdd_buffer vreg_buffer 0 ap an ib_aux lo clk_osc lo_buffer
 xdivider vdd_divider 0 clk_osc swallow2 swallow1 swallow0 clk_div divider
 cbottom_a xbuffer.in_a 0 13f
 cbottom_b xbuffer.in_b 0 13f
@@ -104,6 +106,7 @@ meas tran lo_low_at when v(lo)=[expr {0.2 * $vdd}] rise=1 td=$from
 meas tran lo_high_at when v(lo)=[expr {0.8 * $vdd}] rise=1 td=$from
 meas tran lo_high_next when v(lo)=[expr {0.8 * $vdd}] rise=2 td=$from
 meas tran i_buffer avg i(vbuffer) from=$from to=$stop
+meas tran i_buffer_reg avg i(vbuffer_reg) from=$from to=$stop
 meas tran i_divider avg i(vdivider) from=$from to=$stop
 "]]
 set counts_n20 [count_run divider_n20 $frequency $segments]
@@ -153,6 +156,6 @@ tokla::figure count_errors [expr {[tokla::value $counts_n20 count_errors] + [tok
 tokla::figure n_meas [tokla::value $counts_n20 n20_ratio]
 tokla::figure lo_duty_pct [expr {100 * $high / $period}]
 tokla::figure lo_rise_ps [expr {$lo_rise * 1e12}]
-tokla::figure ibuf_ma [expr {-1e3 * [tokla::value $values_n20 i_buffer]}]
+tokla::figure ibuf_ma [expr {-1e3 * ([tokla::value $values_n20 i_buffer] + [tokla::value $values_n20 i_buffer_reg])}]
 tokla::figure idiv_ma [expr {-1e3 * [tokla::value $values_n20 i_divider]}]
 tokla::figure fmax_div_mhz [expr {$fmax / 1e6}]
