@@ -205,6 +205,8 @@ proc loop::divider_delay {frequency common swing} {
     set values [tokla::simulate divider "
 .include [tokla::root]/spice/divider.spice
 vsupply vdd 0 {vdd}
+* the regulator's output, which follows vref at 0.8 vdd
+vreg vreg 0 {0.8 * vdd}
 vp source_p 0 sin($common $swing $frequency)
 vn source_n 0 sin($common -$swing $frequency)
 rp source_p ap 50
