@@ -1262,3 +1262,174 @@ buffer leaves less voltage across its resistor. Shortening the resistor from 30 
 by about 10 %, and the same run then settled in 97.9 ns. That change was later replaced by the headed preset buffer
 with its wider tail source (Reference spur), which settles in 77.4 ns at the same crossing with the 30 um
 resistor.
+
+Oscillator phase noise
+----------------------
+
+The first noise bench run gave 29.3 ps of integrated jitter at slow and 800 MHz, against 9 ps. With the
+low-frequency terms removed the tank's own noise near the carrier gave 9.2 ps, so both the slow noise on the OTA
+tail currents and the white noise of the tank had to fall. Every figure below is an estimate from the noise bench
+on the schematic at the slow corner, and the device shares are those of the free-running L at 1 MHz from the same
+run.
+
+First attempt, filtered fixed share of the tails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OTA tails were split in two. The steered share (XPvm in tune) keeps its own diode (XMtd) and tail devices, so
+the loop sees the same fast tune path. The fixed share (XPbase, 70 uA) now has its own diode (XMfd) and reaches
+its tails through 33 kOhm and about 14 pF, a pole near 0.4 MHz. The trim DAC copies the filtered gate, so icanc
+no longer follows vctrl.
+
+The run gave 23.5 ps (oscillator 22.5, bias 6.2, regulator 2.7 ps). The filter resistor itself was now the
+loudest device (25 %), followed by the steered diode (14 %) and the common-mode divider of cmref (7 %), whose noise
+the tail replicas pass to the diodes. The osc bench held every row (slow, 432 to 1459 MHz, overlap 77 %), but the
+least amplitude fell from 342 to 312 mV at the top of band 15 because icanc no longer rises with the tail current.
+
+Second attempt, larger capacitors and longer mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter became 10 kOhm with about 60 pF of MOS capacitance, since above the pole its resistor's noise falls as
+sqrt(R) over RC. The core and common-mode loop tails got the same kind of filter (15 kOhm, 30 pF on qgate), cmref
+got 20 pF, and the tail mirrors and the trim DAC moved to L = 1 at the same W/L.
+
+The run gave 22.3 ps, worst at 1000 MHz, and two faults showed:
+
+- The regulator's share rose from 2.7 to 10.7 ps. With a capacitor on cmref the tank's common mode no longer
+  follows vreg above about 350 kHz, so vreg noise moved the load headroom instead. The capacitor was removed and
+  the divider was made ten times lower in resistance (3.5 k over 6.5 k, about 0.14 mA), which cuts its noise by 10
+  dB and keeps it tracking vreg.
+- The L = 1 tails changed the large-signal behaviour of the OTAs. Kvco at 1 GHz rose from 394 to 595 MHz/V (61
+  %/V, outside the 33 to 54 %/V of the corners) and the top of band 0 fell to 1271 MHz (osc bench, slow). The
+  tails went back to L = 0.5.
+
+Third attempt, twice the tank power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The white part can only fall with more signal power, so the oscillator was doubled at the same frequency: every
+OTA, load, cancellation and core device, the common-mode loops, the band bank's MIMs and switches, the tune path
+(8.75 kOhm of degeneration, 140 uA fixed share) and the tail mirrors. The dummy branch in tune has 48 copies of a
+half-size copy of the steered current, which brings the change of vreg current over the control range to 13 uA.
+
+The run gave 16.0 ps at 800 MHz and 13.6 ps at 1000 MHz, with 10.9 mW from vreg. The white part alone now gives
+6.5 ps, so what is left is slow noise, spread over many devices. The steered diode carried 21 %, the filter
+resistor 12 %, the fixed tails 10 %, and the trim DAC, the tune mirror XPv and XPvm, the icanc diode and the core
+tail 2 to 3 % each.
+
+Fourth attempt
+~~~~~~~~~~~~~~
+
+The steered diode and its tails moved to 6u/0.75 (the steered tails are an eighth of the tail width, so the tail
+node hardly changes), which takes about half of that diode's flicker off and leaves the itune pole near 40 MHz.
+The filter of the fixed share became 5 kOhm with about 120 pF, at the same time constant.
+
+The run gave 14.9 ps at 800 MHz and 14.1 ps at 1000 MHz (oscillator 14.4, bias 2.8, regulator 2.2 ps). The
+loudest devices are still the steered diode (16 %), the fixed tails (12 %) and the filter resistor (7 %), with the
+fixed diode, the trim DAC, the icanc diode and the tune mirror at 3 to 4 % each.
+
+Kvco spread after the split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the third attempt the osc bench at the fast corner gave 627 MHz/V at 993 MHz (band 10), 63 %/V of the
+frequency, against 51.7 %/V before. Since the first attempt icanc no longer rose with vctrl, so the cancellation
+weakened towards the top of the control range, the amplitude fell there and the frequency rose with it. At slow the
+same change was smaller (33.5 to 37.5 %/V). The wider spread would move the loop bandwidth at fast beyond its
+limit. Each trim DAC unit now has a second device on the steered gate, so a unit copies (ifix + itune) / 48 and
+icanc follows vctrl as it did before the split.
+
+Where the row stands
+~~~~~~~~~~~~~~~~~~~~
+
+With the trim DAC change and the LO buffer and bias changes against supply ripple in place, the noise bench
+gives 15.7 ps at slow and 800 MHz, 14.5 ps at 1000 MHz, and 13.5 ps at tt. The row stays open at 15.7 ps after four
+recorded attempts. The best single run was the fourth attempt at 14.9 ps, before icanc followed vctrl again. The
+white part alone gives 6.8 ps, so the remaining work is on the slow noise of the tail, cancellation, tune and trim
+mirrors (Phase noise and jitter, section Cause).
+
+The filters hold the tail currents with time constants of about 0.6 us, which settle before vreg_ok (1.9 to 3.6
+us after enable at the three corners). The model's cold start does not contain them, and the osc and noise benches
+start from the operating point, so no run yet shows the start-up with them.
+
+The bands moved by about 4 % with the fixed loads (LO buffer, peak detector, wiring) now a smaller share of the
+tank. With tables from this design at the slow corner (osc bench at -40 and 125 C) model/band_drift.py gives a
+margin of 0.63 % on the worst side (below vmid when hot), against 3.24 % before, because the drift of a band from
+-40 to 125 C rose from 1.2 to 2.7 %. The budget still closes, but below the 2 % that the unit test holds, and the
+cause of the larger drift is not known yet.
+
+The oscillator rows after the change (osc bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Before (tt, slow, fast)
+   * - Lowest frequency, all bands (MHz)
+     - at most 800
+     - 503
+     - 455
+     - 597
+     - 504, 443, 615
+   * - Highest frequency, all bands (MHz)
+     - at least 1000
+     - 1653
+     - 1469
+     - 1999
+     - 1606, 1374, 1993
+   * - Least overlap of adjacent bands (%)
+     - at least 10
+     - 78.0
+     - 72.4
+     - 80.6
+     - 77.4, 69.3, 78.9
+   * - Least amplitude, ends of fine range (mV)
+     -
+     - 352
+     - 344
+     - 343
+     - 335, 337, 312
+   * - Kvco/f near 1 GHz (%/V)
+     -
+     - 49.8
+     - 43.0
+     - 53.6
+     - 43.0, 33.5, 51.7
+   * - Current from vreg at vmid, band 8 (mA)
+     -
+     - 6.25
+     - 6.33
+     - 6.43
+     - 3.20, 3.26, 3.28
+   * - Change of vreg current over the control range, band 8 (uA)
+     -
+     - -83
+     - 112
+     - -148
+     - 20, 74, -0.2
+
+The model bench then gives these loop figures (model, with block figures from the schematic):
+
+============================== ============== ============== ===================
+Figure                         slow           fast           Before (slow, fast)
+============================== ============== ============== ===================
+Bandwidth (MHz), 1.2 to 2.8    1.24 to 1.63   2.57 to 2.74   1.53 to 1.65, 2.43 to 2.63
+Phase margin (deg)             63.7           63.0           64.1, 63.0
+Tune pole (ns)                 3.3            1.9            3.4, 2.0
+Cold start (us)                14.4           11.6           13.5, 10.8
+============================== ============== ============== ===================
+
+Both ends of the bandwidth row now sit within 4 % of their limits. At slow the lowest Kvco (254 MHz/V, 800 MHz)
+sets it, at fast the highest (537 MHz/V).
+Outcome
+~~~~~~~
+
+The attempts were made on a trial copy of the oscillator and were not taken into the design. The best of them
+(15.7 ps at slow and 800 MHz) still misses 9 ps by a factor of 1.7, and it cost margin elsewhere: the bandwidth
+sat within 4 % of both of its limits, the temperature budget at the slow corner fell from 3.2 to 0.6 %, the change
+of the vreg current over the control range rose to 112 uA at slow and -148 uA at fast, and the 0.6 us settling of
+the new filters was not in the model's cold start. The jitter row stays open with the figure of the CI run. What
+is left is the slow noise of the tail, trim and tune mirrors, spread with no device above about 12 %. Longer tail
+mirrors kept off the tail node (behind a cascode, because L = 1 tails moved Kvco by half) are the next step, and
+they would need less of the doubled tank power.
