@@ -419,6 +419,8 @@ proc tokla::measure::last_before {edges time} {
 # 50 Ohm differential sine in place of the tank. A clk_div edge follows a clk_pre edge, which follows a
 # clk_osc edge, each within its own input period, so the stages are traced back one at a time. The
 # buffer is taken to be faster than half a tank period, since either tank crossing can launch clk_osc.
+# The run holds three output periods, because the first period after power-up can be one count long
+# while the swallow counter starts from its power-up state.
 proc tokla::measure::divider {name frequency swallow} {
     set half [expr {[tokla::vdd] / 2}]
     set step [expr {1.0 / $frequency / 50}]
@@ -450,7 +452,7 @@ cload lo 0 100f
 cw_clk_div clk_div 0 20f
 .options method=trap
 .control
-tran $step [expr {2.2 * $period}] 0 $step
+tran $step [expr {3.2 * $period}] 0 $step
 let tank = v(ap) - v(an)
 wrdata $file tank v(clk_osc) v(xdivider.clk_pre) v(clk_div)
 rusage time

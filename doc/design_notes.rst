@@ -1433,3 +1433,12 @@ the new filters was not in the model's cold start. The jitter row stays open wit
 is left is the slow noise of the tail, trim and tune mirrors, spread with no device above about 12 %. Longer tail
 mirrors kept off the tail node (behind a cascode, because L = 1 tails moved Kvco by half) are the next step, and
 they would need less of the doubled tank power.
+
+First divider period in the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the model bench stopped because the divider counted 19.0 instead of 18 (model bench, slow, the
+CI run on a clean clone, schematic). Its divider-delay deck ran for 2.2 output periods and timed the last two
+clk_div edges, which were the first two after power-up. With the swallow counter of its own, the first output
+period can be one count long, since the counter starts from whatever state its dynamic nodes take. The deck now
+runs for 3.2 output periods, so the last two edges bound a steady period.
