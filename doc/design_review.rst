@@ -273,5 +273,8 @@ Cases found while building
      - The filter's preset buffer leaked 1.6 uA into C1 at the fast corner at 125 C and 1.71 V, so the locked
        offset (322 ps) left phase_ok low in every cycle.
      - serious
-     - See doc/design_notes.rst, Reference spur and Loop filter.
-     - spur bench at that crossing, pump bench at the slow corner (doc/runs).
+     - Every PMOS source of the preset buffer sits behind a standard-threshold header, and a tail switch holds
+       the buffer off while preset is low. The leakage at that crossing fell to 0.64 nA and the spur to -76 dBc,
+       and the preset settles in 76 ns at the slow corner.
+     - pump bench (figures ``filter_leak_na`` and ``preset_ns``) and spur bench at the slow corner and the
+       crossings (doc/runs).
