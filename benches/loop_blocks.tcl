@@ -338,7 +338,10 @@ vswallow0 swallow0 0 0
 xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
 cload lo 0 100f
-.options method=trap
+* More Newton iterations for the operating point and its source stepping. With the defaults, the slow
+* corner's operating point with preset high fell through to ngspice's transient fallback and ran for over
+* 20 minutes.
+.options method=trap itl1=500 itl6=200
 "
 }
 

@@ -1442,3 +1442,13 @@ CI run on a clean clone, schematic). Its divider-delay deck ran for 2.2 output p
 clk_div edges, which were the first two after power-up. With the swallow counter of its own, the first output
 period can be one count long, since the counter starts from whatever state its dynamic nodes take. The deck now
 runs for 3.2 output periods, so the last two edges bound a steady period.
+
+Operating point of the transistor run at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the final circuits the whole loop's operating point with preset high failed gmin and source stepping at the
+slow corner, and ngspice's transient fallback had not finished after 20 CPU minutes (loop bench, slow, the CI run on
+a clean clone, schematic), which would have passed the bench's time limit. The same deck with 500 Newton iterations
+for the operating point and 200 for source stepping (itl1 and itl6) still reached the transient fallback, but it
+finished in 32 CPU seconds. The loop bench's whole-loop decks now carry those options. The case stays open in
+signoff/pending (loop-operating-point), because the operating point is still found only through the fallback.
