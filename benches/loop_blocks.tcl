@@ -338,11 +338,16 @@ vswallow0 swallow0 0 0
 xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
 cload lo 0 100f
-* More Newton iterations for the operating point and its source stepping. With the defaults, the slow
-* corner's operating point with preset high fell through to ngspice's transient fallback and ran for over
-* 20 minutes.
-.options method=trap itl1=500 itl6=200
+.options method=trap [loop::op_options]
 "
+}
+
+# More Newton iterations for the operating point and its source stepping at the slow corner. With the
+# defaults, its operating point with preset high fell through to ngspice's transient fallback and ran for
+# over 20 minutes. At the fast corner the same options sent that fallback from 45 s to over 5 minutes, so
+# the other corners keep the defaults.
+proc loop::op_options {} {
+    return [expr {[tokla::need SIGNOFF_PROCESS] eq "ss" ? "itl1=500 itl6=200" : ""}]
 }
 
 # Node voltages 4 ns after preset falls, as .ic lines, or at the operating

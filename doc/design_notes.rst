@@ -1450,5 +1450,7 @@ With the final circuits the whole loop's operating point with preset high failed
 slow corner, and ngspice's transient fallback had not finished after 20 CPU minutes (loop bench, slow, the CI run on
 a clean clone, schematic), which would have passed the bench's time limit. The same deck with 500 Newton iterations
 for the operating point and 200 for source stepping (itl1 and itl6) still reached the transient fallback, but it
-finished in 32 CPU seconds. The loop bench's whole-loop decks now carry those options. The case stays open in
-signoff/pending (loop-operating-point), because the operating point is still found only through the fallback.
+finished in 32 CPU seconds. At the fast corner the same options made the fallback take over 5 CPU minutes,
+against 45 s with the defaults (same deck by hand), so the loop bench's whole-loop decks carry them at the slow
+corner alone. The case stays open in signoff/pending (loop-operating-point), because the operating point is still
+found only through the fallback, whose time depends on the solver's path.
