@@ -1454,3 +1454,11 @@ finished in 32 CPU seconds. At the fast corner the same options made the fallbac
 against 45 s with the defaults (same deck by hand), so the loop bench's whole-loop decks carry them at the slow
 corner alone. The case stays open in signoff/pending (loop-operating-point), because the operating point is still
 found only through the fallback, whose time depends on the solver's path.
+
+The operating point that the slow corner's fallback gives is not settled. In the CI run with the extra iterations the
+transistor run at the slow corner started with the LO about 2 % off (two cycles counted 21 and the phase drifted by
+7 degrees a cycle before the loop caught it), so loop_count and model_agreement (154 %) missed there, while the
+settling run still locked (27.7 ppm, 0.13 degrees). The fallback ramps the sources and stops before the slow RC
+nodes (the vref filter and the bias gate filters) settle. A true DC solution at the slow corner, for example by
+node sets taken from the settling run's bias and reference nodes, is the next step; both rows stand in
+signoff/pending until then.
