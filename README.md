@@ -4,59 +4,89 @@ TOKLA is an integer-N local-oscillator PLL for a narrowband transceiver in SKY13
 MHz in 50 MHz channels (N = 16 to 20) from a 50 MHz reference. The oscillator is an inductorless gyrator-C resonator:
 two differential OTAs form the active inductor, each with its output conductance cancelled by a cross-coupled pair,
 and a cross-coupled pair restores the tank's loss. A 4-bit MIM bank sets the band, the OTA bias sets the fine
-frequency, and the oscillator runs from the PLL's own low-dropout regulator.
+frequency, and the oscillator runs from the PLL's own low-dropout regulator. Half of the bias and tune resistors
+are n-diffusion, whose temperature coefficient cancels the oscillator's drift, so a band table made cold still
+serves hot.
 
 ```
  ref ──50Ω──> ref_buffer ──clk_ref──> pfd ──up/dn──> charge_pump ──vctrl──> loop_filter ──> window_comparator
-                                       ^  └─phase_ok                          │                 └─vctrl_low/high
-                                       │ clk_div                              v
-                                    divider <──clk_osc── lo_buffer <── osc (osc_core, band_bank x2,
-                                  (prescaler, counters)      │ lo           tune, trim_dac, peak_detector)
-                                                             v                ^ vreg
-                                                           100 fF             │
-                                                           bias ──> ldo ──────┘──vreg_ok
+                  │                    ^  └─phase_ok                          │                 └─vctrl_low/high
+                  v                    │ clk_div                              v
+             pll_control            divider <──clk_osc── lo_buffer <── osc (osc_core, band_bank x2,
+  (sequencer, trim, band table,  (prescaler, counters)      │ lo           tune, trim_dac, peak_detector)
+   lock detect, registers)                                  v                ^ vreg
+     band, trim, swallow, preset,                         100 fF             │
+     enable, fast_start ──> analog                        bias ──> ldo ──────┘──vreg_ok
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `spice/` on the SKY130 devices, simulated as a schematic
-with junction areas and estimated wire loads. The control logic, the phase-domain model, the noise and spur benches
-and the drawn oscillator core are not built yet. Until they are, the band, trim, swallow and preset codes are DC
-levels in the benches, and every open item stands in `signoff/pending`.
+with junction areas and estimated wire loads. The control logic `pll_control` is synthesisable SystemVerilog in
+`rtl/` (ports and registers in `doc/control_logic.rst`). The phase-domain model in `model/` takes its parameters
+from bench runs at the same corner and gives bandwidth, phase margin, hops, cold start, ripple jitter and the phase
+noise by source. The flow script for the logic, the drawn oscillator core and the datasheet are not built yet, and
+every open item stands in `signoff/pending`.
 
 ## Results
 
-All figures are from transistors (schematic, with estimated wire loads), from the runs named in the last column.
-`signoff sim` runs print the same figures as the CI run of `signoff run`.
+Every figure below comes from one `signoff run signoff/tokla.toml` in a clean clone with an empty HOME, as
+`.ci/run` makes it (2026-12-21), except the loop bench's fast column. That run gave the slow corner's solver
+options to every corner, so the fast column is from `signoff sim signoff/tokla.toml loop --corner fast` on the
+same circuits with the options the bench now uses. Circuit figures are from the schematic with estimated wire
+loads. Loop figures marked model are from the phase-domain model with its parameters measured by the same bench
+at the same corner.
+Jitter, phase noise and the figure of merit are estimates from simulated sensitivities (the ISF) and device noise.
+An empty cell is a corner at which the bench does not run.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, all bands (MHz) | at most 800 | 412 | 373 | 499 | osc bench |
-| Highest frequency, all bands (MHz) | at least 1000 | 1541 | 1336 | 1914 | osc bench |
-| Least overlap of adjacent bands (%) | at least 10 | 70.8 | 61.4 | 73.0 | osc bench |
-| Least differential amplitude, ends of fine range (mV) | | 337 | 342 | 316 | osc bench |
-| Current from vreg at vmid, band 8 (mA) | | 3.19 | 3.32 | 3.26 | osc bench |
-| Change of vreg current over the control range, band 8 (uA) | | 20 | 81 | -0.2 | osc bench |
-| Band for N = 20 (code, higher is lower) | | 4 | 2 | 7 | loop bench |
-| Frequency of that band at vmid (MHz) | | 997 | 1006 | 1033 | loop bench |
-| Kvco of that band at vmid (MHz/V) | | 423 | 328 | 517 | loop bench |
-| Pump current at vmid (uA) | | 100.2 | 84.0 | 120.8 | loop bench |
-| Lock frequency error, last 25 cycles (ppm) | at most 50 | 3.1 | 18.0 | 1.0 | loop bench |
-| Lock phase error, last 25 cycles (deg) | at most 5 | 0.015 | 0.092 | 0.006 | loop bench |
-| Settling to 5 degrees after preset release (us) | | 0.10 | 0.73 | 0.59 | loop bench |
-| Supply power in lock (mW) | at most 24 at tt | 9.17 | 8.44 | 10.70 | loop bench |
+| Lowest frequency, all bands (MHz) | at most 800 | 492 | 436 | 600 | osc bench, schematic |
+| Highest frequency, all bands (MHz) | at least 1000 | 1591 | 1366 | 1966 | osc bench, schematic |
+| Least overlap of adjacent bands (%) | at least 10 | 77.4 | 69.4 | 79.1 | osc bench, schematic |
+| Least differential amplitude, ends of fine range (mV) |  | 339 | 340 | 318 | osc bench, schematic |
+| Current from vreg at vmid, band 8 (mA) |  | 3.20 | 3.26 | 3.28 | osc bench, schematic |
+| Change of vreg current over the control range, band 8 (uA) |  | 21 | 74 | 3 | osc bench, schematic |
+| Bandwidth (crossover), five channels (MHz) | 1.2 to 2.8 | 2.00 to 2.20 | 1.54 to 1.67 | 2.48 to 2.70 | model bench: model, block figures from the schematic |
+| Phase margin, worst channel (deg) | at least 55 | 64.4 | 65.0 | 63.5 | model bench: model, block figures from the schematic |
+| Closed-loop -3 dB bandwidth (MHz) |  | 3.03 to 3.38 | 2.30 to 2.53 | 3.81 to 4.21 | model bench: model, block figures from the schematic |
+| One-channel hop, worst of eight (us) | at most 4 | 2.01 | 2.55 | 1.57 | model bench: model, block figures from the schematic |
+| Hop on a table from the other end of the temperature range, worst (us) | at most 4 (own row) | 1.93 | 2.41 | 1.53 | model bench: model, block figures from the schematic |
+| Cold start (us) | at most 20 | 12.7 | 13.5 | 11.6 | model bench: model, block figures from the schematic |
+| Ripple jitter, 20 mV pp at 10 MHz (ps pp) | at most 15 | 4.4 | 5.2 | 2.0 | model bench: model, block figures from the schematic; regulator and oscillator on transistors |
+| Regulator rejection at 10 MHz (dB) | 40 (stretch) | 32.1 | 33.7 | 29.4 | model bench: model, block figures from the schematic |
+| Integrated jitter, 10 kHz to 25 MHz, worse of 800 and 1000 MHz (ps rms) | at most 9 at slow (stretch 7) | 26.4 | 29.3 |  | noise bench, estimate from the schematic |
+| Oscillator FoM at 1 MHz, 800 MHz (dBc/Hz) | stretch, tt | -129.1 | -130.9 |  | noise bench, estimate from the schematic |
+| Free-running phase noise at 1 MHz (dBc/Hz) |  | -77.8 | -79.6 |  | noise bench, estimate from the schematic |
+| Reference spur, worst sideband (dBc) | at most -35 | -68.8 | -75.3 | -61.6 | spur bench: detector, pump, filter on transistors |
+| Band for N = 20 (code) |  | 5 | 3 | 9 | loop bench, schematic |
+| Kvco of that band at vmid (MHz/V) |  | 442 | 334 | 528 | loop bench, schematic |
+| Pump current up (uA) |  | 100.0 | 83.4 | 121.2 | loop bench, schematic |
+| Lock frequency error, last 25 cycles (ppm) | at most 50 | 2.87 | 27.7 | 0.28 | loop bench, settling run |
+| Lock phase error, last 25 cycles (deg) | at most 5 | 0.024 | 0.132 | 0.014 | loop bench, settling run |
+| Settling to 5 degrees after preset release (us) |  | 0.60 | 0.86 | 0.44 | loop bench, settling run |
+| Lock flag after preset release (us) |  | 1.42 | 1.56 | 1.28 | loop bench, settling run |
+| Cycles without exactly N LO cycles | 0 (own row) | 0 | 2 | 0 | loop bench, transistor run, schematic |
+| Cycles whose correction has the wrong sign | 0 (own row) | 0 | 0 | 0 | loop bench, transistor run, schematic |
+| Model against transistors after a 4 degree step (% of step) | at most 20 | 5.0 | 154 | 13.3 | loop bench, transistor run, schematic and model |
+| Supply power in lock (mW) | at most 24 at tt | 9.23 | 8.34 | 10.61 | loop bench, transistor run, schematic |
+| Divider periods of the wrong length, N = 16 to 20 | 0 (own row) | 0 | 0 | 0 | divider bench, schematic |
+| Highest frequency at which N = 20 counts (MHz) |  | 3000 | 2600 | 3000 | divider bench, schematic |
 
-Every figure in the table comes from one `signoff run signoff/tokla.toml` in a clean clone with an empty HOME, as
-`.ci/run` makes it (2026-12-20). The plots are drawn from the same run by `make plots`. Regulator figures at the
-slow corner and the crossings are in `doc/runs`, from `make review-runs`.
+The reference spur over five fixed-seed mismatch samples at tt (spur bench) is -74.3 to -69.9 dBc against -35 dBc. The
+logic bench (pll_control in Icarus around the model loop, with the band tables of the three corners) has 0
+failed checks of 38, and the reset test 0 unknown outputs.
 
-The loop bench finds the band nearest 1 GHz at vmid, measures its Kvco and the pump current, then runs the whole
-transistor loop at N = 20. The band, trim (15) and swallow codes are DC levels, preset holds vctrl at vmid for 8
-reference cycles, and the reference source is placed 30 degrees ahead of the divider (about 25 degrees at the
-detector, after the reference buffer). The run goes on for 110 cycles after release.
+Three rows are not met. The integrated jitter misses 9 ps by about a factor of three at the slow corner, set by
+slow noise in the OTA tail, trim and tune mirrors, and four attempts are recorded in `doc/design_notes.rst`
+(Oscillator phase noise). At the slow corner the transistor run starts from an operating point that ngspice's
+transient fallback leaves unsettled, so the LO starts about 2 % off, two cycles count 21 and the model comparison
+reads 154 %; loop_count and model_agreement stand in `signoff/pending` for it. The stretch rows of 7 ps of jitter
+and 40 dB of regulator rejection are printed and not met. The flow rows have no bench yet. The cases of the design reviews and the runs that cover them are in `doc/design_review.rst`.
 
 ![Tuning curves of the 16 bands at tt, osc bench, schematic](doc/plots/tuning_tt.png)
 
-![vctrl and phase error per reference cycle at tt, loop bench, schematic](doc/plots/lock_tt.png)
+![vctrl and phase error per reference cycle at tt, loop bench settling run](doc/plots/lock_tt.png)
 
+![Phase noise by source at the slow corner, noise bench, estimate](doc/plots/phase_noise_slow.png)
 
 ## Running it
 
@@ -64,42 +94,62 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only its last line SIGNOFF PASS means signed off. Today the run ends in SIGNOFF
   OPEN, because the items of `signoff/pending` are not met or not built.
-- ngspice 45, tclsh 8.6 and make.
-- python3 with NumPy, SciPy and pytest (`.ci/run` installs them), and matplotlib for `make plots` only.
+- ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, tclsh 8.6 and make.
+- python3 with NumPy, SciPy, pytest and cocotb 2.1 (`.ci/run` installs them), and matplotlib for the plots only.
 - The SKY130A kit in `$PDK_ROOT`.
 
 The two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: the whole transistor loop at the typical corner, printing its lock figures. |
+| `make` | The main job: the loop bench at the typical corner (settling run and transistor run), printing its lock figures. |
 | `make test` | The unit tests, then `signoff run signoff/tokla.toml`, which fails on SIGNOFF FAIL. `.ci/run` installs what it uses and calls this. |
 
 For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. The benches are the modes of
-`benches/run.tcl`: osc, loop, pump, divider, startup and ldo.
+`benches/run.tcl`.
+
+| Bench | What it runs | In CI |
+|---|---|---|
+| osc | tuning curves of all 16 bands with the regulator, amplitude and vreg current | every corner |
+| loop | band search and block fits, the settling run with a behavioural oscillator and divider and pll_control in Icarus, then the whole transistor loop for 16 cycles with a 4 degree phase step and the model's response to it | every corner |
+| model | every block measured (bands, pump, filter AC, detector, divider, regulator, start-up, ripple), then the model's bandwidth, margin, hops, cold start and ripple jitter | every corner |
+| noise | ISF from 24 charge kicks, device noise at 8 points of the cycle, phase noise by source, jitter and FoM | slow and tt |
+| spur | detector, pump and filter in lock around a behavioural oscillator with the measured gain, no pump trim | every corner and 5 mismatch samples |
+| divider | prescaler and counters at every swallow code, and the highest frequency that counts | every corner |
+| logic | the cocotb bench of pll_control around the model loop and the reset test in Icarus | once |
+| pump, startup, ldo, operating, loop_full | design benches, recorded into `doc/runs` by make targets (`make review-runs`, `make loop-full`) | no |
+
+Faults are patches in `tests/faults/` that signoff applies to a copy: C1 built from half its units (must fail
+phase_margin), two swallow bits swapped (divider_count) and the lock window sampled on the compared edge
+(logic_bench).
 
 ## CPU time
 
-CPU minutes are ngspice's analysis time summed over the runs of a bench, from the same CI run. Every ngspice run
-uses one thread, and signoff runs the six bench corners side by side.
+CPU minutes are ngspice's analysis time summed over the runs of a bench at a corner, from the same CI run, on a
+machine shared by all runs. Every ngspice run uses one thread, and signoff runs the bench corners side by side.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| osc (16 bands, five vctrl levels each) | 4.9 | 4.3 | 5.6 |
-| loop (band search, Kvco, pump, open-loop run, settling run) | 50.0 | 47.3 | 53.0 |
-| loop, CPU seconds per simulated microsecond of the whole loop | 1160 | 1093 | 1233 |
+| osc (16 bands, five vctrl levels each) | 5.8 | 5.1 | 6.9 |
+| loop (fits, settling run, transistor run, model), whole bench as printed | 12.9 | 12.1 | 13.5 |
+| model (block measurements and the model) | 5.5 | 4.9 | 6.8 |
+| noise (ISF, held-node noise, jitter) | 5.7 | 5.6 | |
+| spur, one run (the five samples at tt took 1.1 to 2.0 each) | 1.7 | 1.6 | 2.7 |
+| divider and logic | about 4 | about 4 | about 4 |
 
-The whole `.ci/run` took 54 minutes of wall time on 8 cores, with the loop bench as the critical path. The settling
-run alone takes more than 30 CPU minutes a corner, so the two-run scheme of the specification is planned in
-`doc/design_notes.rst` for when the corners grow. The unit tests take about 4 s.
+The whole `.ci/run` took about 35 minutes of wall time on 8 cores in the CI run before the last change of the loop
+bench's solver options. That run spent about 20 minutes at the slow corner's operating point alone. The run that
+gave the figures above finished every bench within 21 minutes of the start; its faults were not timed. The unit
+tests take about 40 s.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file; `osc`, `divider` and `pll` are the parents and hold the wire loads |
-| `benches/` | `run.tcl`, its modes, and the behavioural loop used to settle the first filter |
-| `model/` | edge analysis of the loop bench (frequency and phase error, settling) |
-| `tests/` | unit tests of the edge analysis, with their cases |
+| `rtl/` | `pll_control` and its step lengths, which the model reads too |
+| `benches/` | `run.tcl` and its modes, block measurements, the behavioural oscillator and divider of the settling run, the logic wrapper for d_cosim |
+| `model/` | the phase-domain loop model, the logic's sequence, ISF, phase noise, jitter, spur, edge analysis and the model bench's glue |
+| `tests/` | unit tests, the logic bench, test cases and the fault patches |
 | `signoff/` | the configuration, the locked limits and the list of open items |
-| `doc/` | design review, design notes, control logic rules, review runs and plots |
+| `doc/` | design review, design notes, control logic, noise method, review runs and plots |
