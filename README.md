@@ -137,9 +137,10 @@ machine shared by all runs. Every ngspice run uses one thread, and signoff runs 
 | spur, one run (the five samples at tt took 1.1 to 2.0 each) | 1.7 | 1.6 | 2.7 |
 | divider and logic | about 4 | about 4 | about 4 |
 
-The whole `.ci/run` took about 35 minutes of wall time on 8 cores in the CI run before the last change of the loop
-bench's solver options. That run spent about 20 minutes at the slow corner's operating point alone. The run that
-gave the figures above finished every bench within 21 minutes of the start; its faults were not timed. The unit
+No `.ci/run` of the final commit was timed to its end. In the CI run that gave the figures above, every bench
+but the loop bench's fast corner had finished 21 minutes after the start; that corner, run with the slow corner's
+solver options, was still in ngspice's transient operating-point fallback after 11 minutes and the run was stopped,
+so its faults were not reached. With the default options the same deck took 45 CPU seconds. The unit
 tests take about 40 s.
 
 ## Layout
