@@ -9,6 +9,7 @@ proc tokla::root {} {
 
 proc tokla::fail {message} {
     puts stderr "run.tcl: $message"
+    tokla::stop_all
     exit 1
 }
 
@@ -86,6 +87,111 @@ proc tokla::lo_load {} {
     } \n]
 }
 
+# CONCURRENT RUNS
+# Scripts given to tokla::parallel run side by side at the global level, each
+# in its own coroutine, and tokla::simulate inside one of them yields while its
+# ngspice runs. At most tokla::jobs simulations of a bench run at once, one
+# thread each. Scripts that run together must not share variable names.
+namespace eval tokla {
+    variable jobs 3
+    variable running {}
+    variable waiting {}
+    variable started 0
+    variable finished 0
+    variable results
+}
+
+proc tokla::ngspice {deck log} {
+    if {[info coroutine] eq ""} {
+        set status [catch {exec ngspice -b $deck >& $log} message]
+        return [list $status $message]
+    }
+    variable jobs
+    variable running
+    variable waiting
+    while {[llength $running] >= $jobs} {
+        lappend waiting [info coroutine]
+        yield
+    }
+
+    set pipe [open |[list ngspice -b $deck 2>@1] r]
+    lappend running [pid $pipe]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list [info coroutine]]
+    set text ""
+    while {1} {
+        yield
+        append text [read $pipe]
+        if {[eof $pipe]} {
+            break
+        }
+    }
+    fileevent $pipe readable {}
+    fconfigure $pipe -blocking 1
+    set process [pid $pipe]
+    set status [catch {close $pipe} message]
+    set handle [open $log w]
+    puts -nonewline $handle $text
+    close $handle
+
+    set index [lsearch -exact $running $process]
+    set running [lreplace $running $index $index]
+    if {[llength $waiting]} {
+        set next [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+        after 0 [list $next]
+    }
+    return [list $status $message]
+}
+
+# Kill the simulations still running when the bench fails
+proc tokla::stop_all {} {
+    variable running
+    foreach process $running {
+        catch {exec kill $process}
+    }
+    set running {}
+}
+
+# An error inside a script would otherwise end in the event loop's handler and
+# leave tokla::parallel waiting for ever
+proc tokla::task {index script} {
+    variable results
+    variable finished
+    if {[catch {uplevel #0 $script} result]} {
+        tokla::fail "concurrent script: $result"
+    }
+    set results($index) $result
+    incr finished
+}
+
+# Runs the scripts side by side and returns their results in order. It must
+# be called from the bench's top level, not from inside another script.
+proc tokla::parallel {args} {
+    variable started
+    variable finished
+    variable results
+    if {[info coroutine] ne ""} {
+        tokla::fail "tokla::parallel called from inside a concurrent script"
+    }
+    set indices {}
+    foreach script $args {
+        set index [incr started]
+        lappend indices $index
+        coroutine ::tokla::task$index tokla::task $index $script
+    }
+    foreach index $indices {
+        while {![info exists results($index)]} {
+            vwait ::tokla::finished
+        }
+    }
+    set values [lmap index $indices {set results($index)}]
+    foreach index $indices {
+        unset results($index)
+    }
+    return $values
+}
+
 # Run one deck at the corner that signoff gives
 proc tokla::simulate {name body {mayfail {}}} {
     set folder [tokla::need SIGNOFF_DIR]
@@ -99,7 +205,7 @@ proc tokla::simulate {name body {mayfail {}}} {
     puts $handle ".end"
     close $handle
 
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    lassign [tokla::ngspice $deck $log] status message
     set handle [open $log r]
     set text [read $handle]
     close $handle

@@ -38,22 +38,6 @@ proc write_figures {} {
     return [tokla::measure::write_json [file join $folder figures.json] $figures]
 }
 
-# BLOCKS
-set pump [tokla::measure::pump model_pump]
-dict set figures pump_vctrl [dict get $pump vctrl]
-dict set figures pump_up_a [dict get $pump up_a]
-dict set figures pump_dn_a [dict get $pump dn_a]
-
-foreach {name value} [figure_lines filter [tokla::measure::filter model_filter]] {
-    dict set figures $name $value
-}
-
-set detector [tokla::measure::detector model_detector]
-dict set figures reset_s [dict get $detector reset_s]
-dict set figures detector_delay_s [dict get $detector delay_s]
-dict set figures divider_delay_s [tokla::measure::divider model_divider 900e6 2]
-dict set figures t_vreg_ok_s [tokla::measure::startup model_startup]
-
 # BAND SEARCH
 # Each band that the logic's search visits is counted in its own run from the kick, at vmid.
 proc search {prefix temperature} {
@@ -69,26 +53,16 @@ proc search {prefix temperature} {
     }
 }
 
-set chosen [search vmid {}]
-set stale [search other_vmid $other_temperature]
-
-# TUNING CURVES
-# Every band that a channel uses, from either table, at this corner's temperature. The point at vmid comes
-# from the band's own search run, and the other levels are taken in the order that settles fastest.
-set used {}
-foreach {name band} [concat $chosen $stale] {
-    if {[lsearch -exact $used $band] < 0} {
-        lappend used $band
-    }
-}
-set current 0.0
-set vreg 0.0
-foreach band [lsort -integer $used] {
+# Every band that a channel uses, at this corner's temperature. The point at vmid comes from the band's own
+# search run, and the other levels are taken in the order that settles fastest.
+proc tuning {band} {
+    global figures vmid delta
     if {![dict exists $figures vmid_$band]} {
         set point [lindex [tokla::measure::bands model_vmid_b$band [list [list $band $vmid]] {} 3] 0]
         dict set figures vmid_$band [dict get $point f_hz]
     }
     set tuning [list $vmid [dict get $figures vmid_$band]]
+    set current 0.0
     set points [lmap level [list [expr {$vmid - $delta}] [expr {$vmid + $delta}] 1.25 0.45] {list $band $level}]
     foreach point [tokla::measure::bands model_tuning_b$band $points] {
         lappend tuning [dict get $point vctrl] [dict get $point f_hz]
@@ -97,16 +71,56 @@ foreach band [lsort -integer $used] {
     }
     dict set figures tuning_${band}_vctrl [lmap {level frequency} $tuning {set level}]
     dict set figures tuning_${band}_f [lmap {level frequency} $tuning {set frequency}]
+    return [list $current $vreg]
 }
 
-# REGULATOR
+# BLOCKS AND BOTH TABLES
+lassign [tokla::parallel \
+    {tokla::measure::pump model_pump} \
+    {figure_lines filter [tokla::measure::filter model_filter]} \
+    {tokla::measure::detector model_detector} \
+    {tokla::measure::divider model_divider 900e6 2} \
+    {tokla::measure::startup model_startup} \
+    {search vmid {}} \
+    {search other_vmid $other_temperature}] pump filter detector divider_delay t_vreg_ok chosen stale
+
+dict set figures pump_vctrl [dict get $pump vctrl]
+dict set figures pump_up_a [dict get $pump up_a]
+dict set figures pump_dn_a [dict get $pump dn_a]
+foreach {name value} $filter {
+    dict set figures $name $value
+}
+dict set figures reset_s [dict get $detector reset_s]
+dict set figures detector_delay_s [dict get $detector delay_s]
+dict set figures divider_delay_s $divider_delay
+dict set figures t_vreg_ok_s $t_vreg_ok
+
+# TUNING CURVES AND TUNE POLE
+set used {}
+foreach {name band} [concat $chosen $stale] {
+    if {[lsearch -exact $used $band] < 0} {
+        lappend used $band
+    }
+}
 set middle_band [dict get $chosen band_18]
-set regulator [tokla::measure::regulator model_regulator $current $ripple_hz]
+set scripts [lmap band [lsort -integer $used] {list tuning $band}]
+set results [tokla::parallel {*}$scripts {tokla::measure::tune_pole model_tune $middle_band}]
+set current 0.0
+foreach result [lrange $results 0 end-1] {
+    lassign $result band_current vreg
+    set current [expr {max($current, $band_current)}]
+}
+dict set figures tune_pole_s [lindex $results end]
+
+# REGULATOR
+lassign [tokla::parallel \
+    {tokla::measure::regulator model_regulator $current $ripple_hz} \
+    {tokla::measure::vreg_sensitivity model_vreg $middle_band $vreg} \
+    {tokla::measure::ripple model_ripple $middle_band $vmid [dict get $figures vmid_$middle_band] 0.02 $ripple_hz}] \
+    regulator kvreg ripple
 dict set figures psrr_db [dict get $regulator psrr_db]
 dict set figures zout_ohm [dict get $regulator zout_ohm]
-dict set figures tune_pole_s [tokla::measure::tune_pole model_tune $middle_band]
-dict set figures kvreg_hz_v [tokla::measure::vreg_sensitivity model_vreg $middle_band $vreg]
-set ripple [tokla::measure::ripple model_ripple $middle_band $vmid [dict get $figures vmid_$middle_band] 0.02 $ripple_hz]
+dict set figures kvreg_hz_v $kvreg
 
 # MODEL
 set report [figure_lines report [write_figures] --ripple $ripple]

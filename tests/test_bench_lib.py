@@ -1,0 +1,97 @@
+import os
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+FAKE_NGSPICE = """#!/bin/sh
+delay=$(sed -n 's/^\\* sleep \\([0-9.]*\\)/\\1/p' "$2")
+sleep "$delay"
+echo "ngspice stand-in"
+echo "value = $delay"
+if grep -q '^\\* fail' "$2"; then echo "Error: planted failure"; exit 1; fi
+"""
+
+
+def run_tcl(tmp_path, body, timeout=20):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir(exist_ok=True)
+    fake = bin_folder / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    runs = tmp_path / "runs"
+    runs.mkdir(exist_ok=True)
+    script = tmp_path / "bench.tcl"
+    script.write_text(f"source {ROOT / 'benches' / 'lib.tcl'}\n{body}\n")
+    env = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}", SIGNOFF_DIR=str(runs),
+               SIGNOFF_CORNER="tt", SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice")
+    start = time.monotonic()
+    result = subprocess.run(["tclsh", str(script)], env=env, capture_output=True, text=True,
+                            timeout=timeout)
+    return result, time.monotonic() - start
+
+
+# CONCURRENT RUNS
+
+def test_parallel_results_in_order_and_side_by_side(tmp_path):
+    body = """
+set r [tokla::parallel \\
+    {tokla::value [tokla::simulate a "* sleep 1.2"] value} \\
+    {tokla::simulate b "* sleep 0.4"; tokla::value [tokla::simulate c "* sleep 0.2"] value} \\
+    {expr {7}}]
+puts "results $r"
+"""
+    result, elapsed = run_tcl(tmp_path, body)
+    assert result.returncode == 0, result.stderr
+    assert "results 1.2 0.2 7" in result.stdout
+    # side by side the three runs take about as long as the longest
+    assert elapsed < 1.2 + 0.4 + 0.2
+
+
+def test_parallel_holds_the_job_limit(tmp_path):
+    scripts = " ".join(f'{{tokla::simulate r{k} "* sleep 0.5"}}' for k in range(4))
+    body = f"set tokla::jobs 2\ntokla::parallel {scripts}\nputs done"
+    result, elapsed = run_tcl(tmp_path, body)
+    assert result.returncode == 0, result.stderr
+    # four runs of 0.5 s, two at a time, take two rounds
+    assert elapsed >= 1.0
+
+
+def test_failed_run_inside_parallel_fails_the_bench(tmp_path):
+    body = """
+tokla::parallel {tokla::simulate bad "* sleep 0.1\\n* fail"} {tokla::simulate slow "* sleep 5"}
+puts reached
+"""
+    result, elapsed = run_tcl(tmp_path, body)
+    assert result.returncode != 0
+    assert "planted failure" in result.stderr
+    assert "reached" not in result.stdout
+    assert elapsed < 4
+
+
+def test_script_error_inside_parallel_fails_the_bench(tmp_path):
+    body = """
+tokla::parallel {tokla::simulate fine "* sleep 0.2"; no_such_command}
+puts reached
+"""
+    result, _ = run_tcl(tmp_path, body)
+    assert result.returncode != 0
+    assert "no_such_command" in result.stderr
+    assert "reached" not in result.stdout
+
+
+def test_missing_value_fails(tmp_path):
+    body = 'tokla::value [lindex [tokla::parallel {tokla::simulate a "* sleep 0.1"}] 0] other'
+    result, _ = run_tcl(tmp_path, body)
+    assert result.returncode != 0
+    assert "no figure other" in result.stderr
+
+
+def test_parallel_inside_parallel_fails(tmp_path):
+    body = "tokla::parallel {tokla::parallel {expr 1}}\nputs reached"
+    result, _ = run_tcl(tmp_path, body)
+    assert result.returncode != 0
+    assert "reached" not in result.stdout
