@@ -60,6 +60,7 @@ behavioural:
 
 review-runs: startup-slow startup-crossings ldo-slow ldo-crossings
 review-runs: pump-crossings pump-passives divider-crossings divider-passives operating-crossings
+review-runs: divider_speed-slow divider_speed-crossings
 
 # SPUR AT THE CORNERS, THE MISMATCH SAMPLES AND THE CROSSINGS
 # Two simulations at a time, each call in its own folder under build/spur. The samples run at tt alone.

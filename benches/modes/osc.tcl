@@ -95,8 +95,13 @@ cprescaler clk_osc 0 10f
 
 # RUNS
 set last_level [expr {[llength $levels] - 1}]
+set scripts {}
 for {set band 0} {$band < 16} {incr band} {
-    set values [band_run $band]
+    lappend scripts [list band_run $band]
+}
+set runs [tokla::parallel {*}$scripts]
+for {set band 0} {$band < 16} {incr band} {
+    set values [lindex $runs $band]
     for {set k 0} {$k <= $last_level} {incr k} {
         set freq($band,$k) [expr {[tokla::value $values freq$k] / 1e6}]
         set swing($band,$k) [expr {500 * ([tokla::value $values top$k] - [tokla::value $values bottom$k])}]
