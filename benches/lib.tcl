@@ -94,6 +94,7 @@ proc tokla::lo_load {} {
 # thread each. Scripts that run together must not share variable names.
 namespace eval tokla {
     variable jobs 3
+    variable busy 0
     variable running {}
     variable waiting {}
     variable started 0
@@ -109,7 +110,11 @@ proc tokla::ngspice {deck log} {
     variable jobs
     variable running
     variable waiting
-    while {[llength $running] >= $jobs} {
+    variable busy
+    # A woken waiter finds its slot handed over, so the queue keeps its order
+    if {$busy < $jobs && [llength $waiting] == 0} {
+        incr busy
+    } else {
         lappend waiting [info coroutine]
         yield
     }
@@ -140,6 +145,8 @@ proc tokla::ngspice {deck log} {
         set next [lindex $waiting 0]
         set waiting [lrange $waiting 1 end]
         after 0 [list $next]
+    } else {
+        incr busy -1
     }
     return [list $status $message]
 }

@@ -95,3 +95,18 @@ def test_parallel_inside_parallel_fails(tmp_path):
     result, _ = run_tcl(tmp_path, body)
     assert result.returncode != 0
     assert "reached" not in result.stdout
+
+
+def test_waiting_runs_keep_their_order(tmp_path):
+    # a script that chains two runs must not take the slot of a run that waits
+    body = """
+set tokla::jobs 1
+set order {}
+tokla::parallel \\
+    {tokla::simulate a "* sleep 0.2"; lappend ::order a; tokla::simulate c "* sleep 0.2"; lappend ::order c} \\
+    {tokla::simulate b "* sleep 0.2"; lappend ::order b}
+puts "order $order"
+"""
+    result, _ = run_tcl(tmp_path, body)
+    assert result.returncode == 0, result.stderr
+    assert "order a b c" in result.stdout

@@ -21,15 +21,19 @@ meas tran i_divider avg i(vdivider) from=$from to=$stop
 }
 
 # EVERY CODE AT THE SPEED TARGET
-proc codes_run {} {
-    global speed_target codes
+# In two runs side by side, each stepping through its codes as the logic would
+proc codes_run {name codes} {
+    global speed_target
     lassign [schedule $speed_target $codes] times segments stop
-    tokla::simulate divider_codes [divider_deck divider_codes $speed_target $codes $times $stop]
-    return [count_run divider_codes $speed_target $segments]
+    tokla::simulate $name [divider_deck $name $speed_target $codes $times $stop]
+    return [count_run $name $speed_target $segments]
 }
 
-lassign [tokla::parallel {n20_run} {codes_run}] n20 counts_codes
+lassign [tokla::parallel {codes_run divider_codes_low {0 1 2}} {codes_run divider_codes_high {3 4}} {n20_run}] \
+    low high n20
 lassign $n20 values_n20 counts_n20
+set counts_codes [dict merge $low $high]
+dict set counts_codes count_errors [expr {[tokla::value $low count_errors] + [tokla::value $high count_errors]}]
 
 set period [expr {[tokla::value $values_n20 lo_period] / 10}]
 set high [expr {[tokla::value $values_n20 lo_fall_at] - [tokla::value $values_n20 lo_rise_at]}]

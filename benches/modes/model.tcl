@@ -75,14 +75,15 @@ proc tuning {band} {
 }
 
 # BLOCKS AND BOTH TABLES
+# The two searches are the longest chains, so they start first.
 lassign [tokla::parallel \
-    {tokla::measure::pump model_pump} \
-    {figure_lines filter [tokla::measure::filter model_filter]} \
-    {tokla::measure::detector model_detector} \
-    {tokla::measure::divider model_divider 900e6 2} \
-    {tokla::measure::startup model_startup} \
     {search vmid {}} \
-    {search other_vmid $other_temperature}] pump filter detector divider_delay t_vreg_ok chosen stale
+    {search other_vmid $other_temperature} \
+    {tokla::measure::divider model_divider 900e6 2} \
+    {tokla::measure::detector model_detector} \
+    {tokla::measure::startup model_startup} \
+    {tokla::measure::pump model_pump} \
+    {figure_lines filter [tokla::measure::filter model_filter]}] chosen stale divider_delay detector t_vreg_ok pump filter
 
 dict set figures pump_vctrl [dict get $pump vctrl]
 dict set figures pump_up_a [dict get $pump up_a]
@@ -102,9 +103,20 @@ foreach {name band} [concat $chosen $stale] {
         lappend used $band
     }
 }
+# The ripple run, the longest, joins them when its band was counted in the search.
 set middle_band [dict get $chosen band_18]
+set ripple_run {tokla::measure::ripple model_ripple $middle_band $vmid [dict get $figures vmid_$middle_band] 0.02 $ripple_hz}
+set early [dict exists $figures vmid_$middle_band]
 set scripts [lmap band [lsort -integer $used] {list tuning $band}]
-set results [tokla::parallel {*}$scripts {tokla::measure::tune_pole model_tune $middle_band}]
+lappend scripts {tokla::measure::tune_pole model_tune $middle_band}
+if {$early} {
+    set scripts [linsert $scripts 0 $ripple_run]
+}
+set results [tokla::parallel {*}$scripts]
+if {$early} {
+    set ripple [lindex $results 0]
+    set results [lrange $results 1 end]
+}
 set current 0.0
 foreach result [lrange $results 0 end-1] {
     lassign $result band_current vreg
@@ -113,11 +125,16 @@ foreach result [lrange $results 0 end-1] {
 dict set figures tune_pole_s [lindex $results end]
 
 # REGULATOR
-lassign [tokla::parallel \
-    {tokla::measure::regulator model_regulator $current $ripple_hz} \
-    {tokla::measure::vreg_sensitivity model_vreg $middle_band $vreg} \
-    {tokla::measure::ripple model_ripple $middle_band $vmid [dict get $figures vmid_$middle_band] 0.02 $ripple_hz}] \
-    regulator kvreg ripple
+set scripts [list {tokla::measure::regulator model_regulator $current $ripple_hz} \
+    {tokla::measure::vreg_sensitivity model_vreg $middle_band $vreg}]
+if {!$early} {
+    lappend scripts $ripple_run
+}
+set results [tokla::parallel {*}$scripts]
+lassign $results regulator kvreg
+if {!$early} {
+    set ripple [lindex $results 2]
+}
 dict set figures psrr_db [dict get $regulator psrr_db]
 dict set figures zout_ohm [dict get $regulator zout_ohm]
 dict set figures kvreg_hz_v $kvreg
