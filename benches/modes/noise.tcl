@@ -53,52 +53,65 @@ proc next_band {frequencies target} {
     return [list done [expr {$nearer ? $high : $low}]]
 }
 
-set measured [dict create]
-set wanted {}
-foreach n $channels {
-    set guess [expr {([tokla::measure::expected_hz 0] / ($n * $fref) - 1) / 0.113}]
-    foreach band [list [expr {int(floor($guess))}] [expr {int(ceil($guess))}]] {
-        lappend wanted [expr {max(0, min(15, $band))}]
-    }
-}
-for {set round 0} {[llength $wanted] > 0} {incr round} {
-    if {$round == 6} {
-        tokla::fail "the band search did not settle in six rounds"
-    }
-    set points {}
-    foreach band [lsort -integer -unique $wanted] {
-        lappend points [list $band $vmid]
-    }
-    foreach result [tokla::measure::bands search$round $points] {
-        dict set measured [dict get $result band] [dict get $result f_hz]
-    }
+# Returns the measured band frequencies at vmid and the chosen band of each channel
+proc search_bands {} {
+    global channels fref vmid
+    set measured [dict create]
     set wanted {}
     foreach n $channels {
-        lassign [next_band $measured [expr {$n * $fref}]] state band
-        if {$state eq "done"} {
-            set choice($n) $band
-        } else {
-            lappend wanted $band
+        set guess [expr {([tokla::measure::expected_hz 0] / ($n * $fref) - 1) / 0.113}]
+        foreach band [list [expr {int(floor($guess))}] [expr {int(ceil($guess))}]] {
+            lappend wanted [expr {max(0, min(15, $band))}]
         }
     }
+    set choices [dict create]
+    for {set round 0} {[llength $wanted] > 0} {incr round} {
+        if {$round == 6} {
+            tokla::fail "the band search did not settle in six rounds"
+        }
+        set points {}
+        foreach band [lsort -integer -unique $wanted] {
+            lappend points [list $band $vmid]
+        }
+        foreach result [tokla::measure::bands search$round $points] {
+            dict set measured [dict get $result band] [dict get $result f_hz]
+        }
+        set wanted {}
+        foreach n $channels {
+            lassign [next_band $measured [expr {$n * $fref}]] state band
+            if {$state eq "done"} {
+                dict set choices $n $band
+            } else {
+                lappend wanted $band
+            }
+        }
+    }
+    return [list $measured $choices]
 }
 
 # KVCO OF EACH BAND AT VMID
-set points {}
-foreach n $channels {
-    lappend points [list $choice($n) [expr {$vmid - $delta}]] [list $choice($n) [expr {$vmid + $delta}]]
-}
-set results [tokla::measure::bands kvco $points]
-foreach n $channels k {0 2} {
-    set band $choice($n)
-    set kvco($n) [expr {([dict get [lindex $results [expr {$k + 1}]] f_hz] - [dict get [lindex $results $k] f_hz]) / (2 * $delta)}]
-    set f_vmid($n) [dict get $measured $band]
-    # Locked control voltage on the band's line through vmid
-    set vlock($n) [expr {$vmid + ($n * $fref - $f_vmid($n)) / $kvco($n)}]
+# Runs after the search, in the same script, and returns kvco of each channel
+proc measure_kvco {choices} {
+    global channels vmid delta
+    set points {}
+    foreach n $channels {
+        set band [dict get $choices $n]
+        lappend points [list $band [expr {$vmid - $delta}]] [list $band [expr {$vmid + $delta}]]
+    }
+    set results [tokla::measure::bands kvco $points]
+    set gains [dict create]
+    foreach n $channels k {0 2} {
+        dict set gains $n [expr {([dict get [lindex $results [expr {$k + 1}]] f_hz] - [dict get [lindex $results $k] f_hz]) / (2 * $delta)}]
+    }
+    return $gains
 }
 
-# PUMP, DETECTOR, DIVIDER AND TUNE PATH
-set pump [tokla::measure::pump pump]
+proc choose_bands {} {
+    lassign [search_bands] measured choices
+    return [list $measured $choices [measure_kvco $choices]]
+}
+
+# Interpolated pump current at a control voltage
 proc at_vctrl {pump key vctrl} {
     set levels [dict get $pump vctrl]
     set values [dict get $pump $key]
@@ -112,16 +125,28 @@ proc at_vctrl {pump key vctrl} {
     }
     tokla::fail "vctrl $vctrl lies outside the pump sweep"
 }
-set detector [tokla::measure::detector detector]
+
+# BANDS, PUMP, DETECTOR AND DIVIDER
+# The search rounds depend on each other and form the longest chain, so they start first. The blocks that
+# need no band fill the other slots meanwhile. The divider's delay is taken once, at 1 GHz, for both
+# channels to save a transient. It moves the phase margin by a fraction of a degree.
+lassign [tokla::parallel \
+    choose_bands \
+    {tokla::measure::divider divider 1e9 4} \
+    {tokla::measure::detector detector} \
+    {tokla::measure::pump pump}] bands divider_delay detector pump
+
+lassign $bands measured choices gains
 set reset [dict get $detector reset_s]
-# The divider's delay is taken once, at 1 GHz, for both channels to save a transient. It moves the phase
-# margin by a fraction of a degree.
-set divider_delay [tokla::measure::divider divider 1e9 4]
 foreach n $channels {
+    set choice($n) [dict get $choices $n]
+    set kvco($n) [dict get $gains $n]
+    set f_vmid($n) [dict get $measured $choice($n)]
+    # Locked control voltage on the band's line through vmid
+    set vlock($n) [expr {$vmid + ($n * $fref - $f_vmid($n)) / $kvco($n)}]
     set icp_up($n) [at_vctrl $pump up_a $vlock($n)]
     set icp_dn($n) [at_vctrl $pump dn_a $vlock($n)]
     set delay($n) [expr {[dict get $detector delay_s] + $divider_delay}]
-    set tune_pole($n) [tokla::measure::tune_pole tune$n $choice($n)]
 }
 
 # ISF RUNS
@@ -175,7 +200,10 @@ proc kick_source {name plus minus times} {
     return "$name $minus $plus pwl($points)"
 }
 
-foreach n $channels {
+# Unkicked and kicked runs of one channel and the ISF from them. Returns the oscillator's current and the
+# ISF figures with the held points.
+proc oscillator_runs {n} {
+    global folder f_vmid kicks_per_pair kick_spacing kick_start kick_charge held_points
     set period [expr {1.0 / $f_vmid($n)}]
     set count [expr {2 * $kicks_per_pair}]
     set stop [format %.6e [expr {$kick_start + ($count + 1.5) * $kick_spacing * $period}]]
@@ -188,7 +216,7 @@ quit
 .endc
 .meas tran ivreg avg i(vsense) from=$kick_start to=$stop
 "]
-    set ivreg($n) [tokla::value $values ivreg]
+    set ivreg [tokla::value $values ivreg]
 
     # Each kick lands at a set share of a cycle of the unkicked run
     set edges [tokla::measure::crossings $free 0 0]
@@ -221,8 +249,54 @@ wrdata $kicked tank
 quit
 .endc
 "
-    set isf($n) [tokla::python {} -m model.noise isf --kicked $kicked --free $free \
+    set isf [tokla::python {} -m model.noise isf --kicked $kicked --free $free \
         --kicks [file join $folder kicks$n.txt] --out [file join $folder isf$n.json] --points $held_points]
+    return [list $ivreg $isf]
+}
+
+# PUMP NOISE WITH BOTH SIDES ON
+# In lock both sides conduct for the reset width of every cycle, and the model scales this by that duty.
+proc pump_noise {n} {
+    global folder vlock
+    set raw [file join $folder pump_noise$n.raw]
+    file delete $raw
+    tokla::measure::simulate pump_noise$n "
+vdd vdd 0 {vdd}
+venable enable 0 {vdd}
+xbias vdd 0 enable 0 ib_osc ib_trim ib_aux icp vref vmid bias
+vib_osc ib_osc 0 0.9
+vib_trim ib_trim 0 0.9
+xpump vdd 0 icp vdd 0 vdd 0 0 vctrl charge_pump
+cw_icp icp 0 20f
+cw_vctrl vctrl 0 30f
+vhold vctrl 0 dc $vlock($n) ac 1
+hout out 0 vhold 1
+.control
+set filetype=binary
+noise v(out) vhold dec 5 1e4 2e9 1
+setplot noise1
+write $raw
+rusage time
+quit
+.endc
+"
+    return $raw
+}
+
+# OSCILLATOR RUNS, TUNE PATH AND PUMP NOISE
+# The two channels' oscillator runs are the long ones and start first
+set scripts [lmap n $channels {list oscillator_runs $n}]
+foreach n $channels {
+    lappend scripts [list tokla::measure::tune_pole tune$n $choice($n)] [list pump_noise $n]
+}
+set results [tokla::parallel {*}$scripts]
+foreach n $channels {
+    lassign [lindex $results 0] ivreg($n) isf($n)
+    set results [lrange $results 1 end]
+}
+foreach n $channels {
+    lassign $results tune_pole($n) pump_raw($n)
+    set results [lrange $results 2 end]
 }
 
 # HELD DECKS
@@ -302,21 +376,12 @@ proc nodesets {file copies} {
     return [join $lines \n]
 }
 
-foreach n $channels {
-    set levels {}
-    for {set k 0} {$k < $held_points} {incr k} {
-        set point {}
-        foreach node {ap an bp bn} {
-            lappend point [tokla::value $isf($n) hold${k}_$node]
-        }
-        lappend levels $point
-    }
-
-    set raws {}
-    for {set k 0} {$k < $held_points} {incr k} {
-        set operating [file join $folder operating${n}_$k.txt]
-        tokla::measure::simulate operating${n}_$k "[held_sources $n]
-[held_copy 0 [lindex $levels $k] {vhold_ap_0 1} 0]
+# Operating point of one copy at a held point, then the noise deck seeded from it. Returns the raw file.
+proc held_point {n k point} {
+    global folder outputs
+    set operating [file join $folder operating${n}_$k.txt]
+    tokla::measure::simulate operating${n}_$k "[held_sources $n]
+[held_copy 0 $point {vhold_ap_0 1} 0]
 .control
 op
 print all > $operating
@@ -324,17 +389,17 @@ rusage time
 quit
 .endc
 "
-        set seeds [nodesets $operating [llength $outputs]]
+    set seeds [nodesets $operating [llength $outputs]]
 
-        set copies ""
-        set previous 0
-        for {set copy 0} {$copy < [llength $outputs]} {incr copy} {
-            append copies [held_copy $copy [lindex $levels $k] [string map [list @ $copy] [lindex $outputs $copy]] $previous]
-            set previous chain_$copy
-        }
-        set raw [file join $folder held${n}_$k.raw]
-        file delete $raw
-        tokla::measure::simulate held${n}_$k "[held_sources $n]
+    set copies ""
+    set previous 0
+    for {set copy 0} {$copy < [llength $outputs]} {incr copy} {
+        append copies [held_copy $copy $point [string map [list @ $copy] [lindex $outputs $copy]] $previous]
+        set previous chain_$copy
+    }
+    set raw [file join $folder held${n}_$k.raw]
+    file delete $raw
+    tokla::measure::simulate held${n}_$k "[held_sources $n]
 $copies
 $seeds
 .control
@@ -346,37 +411,23 @@ rusage time
 quit
 .endc
 "
-        lappend raws $raw
-    }
-    set held($n) $raws
+    return $raw
 }
 
-# PUMP NOISE WITH BOTH SIDES ON
-# In lock both sides conduct for the reset width of every cycle, and the model scales this by that duty.
+set scripts {}
 foreach n $channels {
-    set raw [file join $folder pump_noise$n.raw]
-    file delete $raw
-    tokla::measure::simulate pump_noise$n "
-vdd vdd 0 {vdd}
-venable enable 0 {vdd}
-xbias vdd 0 enable 0 ib_osc ib_trim ib_aux icp vref vmid bias
-vib_osc ib_osc 0 0.9
-vib_trim ib_trim 0 0.9
-xpump vdd 0 icp vdd 0 vdd 0 0 vctrl charge_pump
-cw_icp icp 0 20f
-cw_vctrl vctrl 0 30f
-vhold vctrl 0 dc $vlock($n) ac 1
-hout out 0 vhold 1
-.control
-set filetype=binary
-noise v(out) vhold dec 5 1e4 2e9 1
-setplot noise1
-write $raw
-rusage time
-quit
-.endc
-"
-    set pump_raw($n) $raw
+    for {set k 0} {$k < $held_points} {incr k} {
+        set point {}
+        foreach node {ap an bp bn} {
+            lappend point [tokla::value $isf($n) hold${k}_$node]
+        }
+        lappend scripts [list held_point $n $k $point]
+    }
+}
+set raws [tokla::parallel {*}$scripts]
+foreach n $channels {
+    set held($n) [lrange $raws 0 [expr {$held_points - 1}]]
+    set raws [lrange $raws $held_points end]
 }
 
 # PHASE NOISE AND JITTER
