@@ -8,6 +8,8 @@ divider edges on clk_div whose Gray code is sampled into the clk_ref domain. Eve
 and hop times use the same numbers as the logic.
 
 All cycle numbers below count rising edges of clk_ref. A cold start is counted from the edge that raises enable.
+Every output changes just after a rising edge, except preset, which changes on the falling edge half a cycle later
+(see Preset release).
 
 Ports
 -----
@@ -24,7 +26,8 @@ channel[4:0]                              in    channel word N, asynchronous
 reg_write, reg_addr[3:0], reg_wdata[7:0]  in    register write, sampled on the rising edge of clk_ref
 reg_rdata[7:0]                            out   register at reg_addr, combinational from reg_addr
 enable, fast_start                        out   bias and regulator start-up
-preset                                    out   holds vctrl and the C1 node at vmid, pump and PFD off
+preset                                    out   holds vctrl and the C1 node at vmid, pump and PFD off.
+                                                Changes on the falling edge of clk_ref
 band[3:0]                                 out   capacitor bank code, a higher code is a lower frequency
 trim[3:0]                                 out   cancellation trim code
 swallow[2:0]                              out   N - 16 in lock, 0 while bands are counted
@@ -78,9 +81,29 @@ A new channel word is taken when its synchronised value has held for ``CHANNEL_S
 differs from the last word taken from the port. A write of the channel register has the same effect and wins
 over the port in the same cycle. A word outside 16 to 20 sets bad_channel and changes nothing.
 
-When the word changes after edge C, the request is taken at edge C + 5 and lock falls there. Preset rises at
-edge C + 7 with the stored band and swallow = N - 16, and it is released at edge C + 12. A request during a
-calibration is kept and served when the calibration ends.
+When the word changes after edge C, the request is taken at edge C + 5 and lock falls there. Preset rises on
+the falling edge after edge C + 7, the stored band and swallow = N - 16 follow at edge C + 8, and preset is
+released on the falling edge after edge C + 12, so 12.5 cycles after the change. A request during a calibration
+is kept and served when the calibration ends.
+
+Preset release
+--------------
+
+The PFD is held cleared while preset is high, so the first edge that reaches it after the release decides the
+branch in which the loop starts. If the release came just after a rising edge of clk_ref, that reference edge
+would be missed, and a divider edge that lags the reference by a few degrees would reach the detector first. The
+loop would then start in the 330-degree branch with the pump down for almost a whole period, and it would slip a
+cycle before it pulled in.
+
+The sequencer therefore decides preset on a rising edge as before, and a flip-flop on the falling edge of clk_ref
+passes it to the port. The rise and the release both fall half a reference period from the edges that the PFD
+compares. The first edge after a release then belongs to the nearest pair of compared edges, and the loop starts
+in the branch of its real phase error for any error within 180 degrees. The flip-flop is set by the internal reset, so preset is high from the moment rst_n falls.
+
+Only preset moves. The band, trim and swallow outputs, the lock windows and the lock timeout still count from the
+sequencer's edge, so the lock timeout ends 299.5 cycles after the port's release. ``model/sequence.py`` gives the
+rise and the release of the port as half-cycle times (``PRESET_DELAY``), and ``model.loop.TimeLoop`` releases its
+detector between steps, which is the same instant.
 
 Lock and loss of lock
 ---------------------
@@ -92,7 +115,8 @@ and phase_ok has held for ``PHASE_OK_CYCLES`` (32) cycles. lock therefore never 
 a release.
 
 - Once locked, any window that is not exact sets lol (sticky) and clears lock.
-- lol, or no lock within ``LOCK_TIMEOUT_CYCLES`` (300) of a release, starts a new search of that channel at once.
+- lol, or no lock within ``LOCK_TIMEOUT_CYCLES`` (300) of the sequencer's release edge, starts a new search of
+  that channel at once.
   The trim is repeated first, because a trim made cold may not start the oscillator hot. The search is counted
   from fresh counts and only that channel's entry changes.
 - While locked, a fall of amp_ok raises trim by one code at once, and again every ``TRIM_STEP_CYCLES`` while amp_ok
@@ -114,8 +138,8 @@ Manual mode
 
 Control bit manual takes band and trim from the MANUAL_BAND and MANUAL_TRIM registers and skips the trim and the
 search. Lock detection runs as usual, but lol and the lock timeout start no search. A manual bit set during the
-start-up is taken when vreg_ok is seen, and the release then comes ``PRESET_CYCLES`` + 1 cycles later, which is
-edge 32 after enable at the earliest. Set later, it is taken at once, or at the end of a calibration that is
+start-up is taken when vreg_ok is seen, and the release then comes ``PRESET_CYCLES`` + 1.5 cycles later, on the
+falling edge after edge 32 at the earliest. Set later, it is taken at once, or at the end of a calibration that is
 running. In manual mode a write of MANUAL_BAND or MANUAL_TRIM reaches the outputs at the next edge with no
 preset. Clearing manual starts a calibration of all five channels.
 
@@ -152,8 +176,14 @@ trim, preset, enable and swallow, and returns the flags and the clk_div edges. W
 runs open loop from the osc bench's tuning table of the corner, at vmid, with trim pulling the frequency by 0.87 %
 a code. After each release a fresh ``model.loop.TimeLoop`` with that corner's pump current and the project's filter
 gives the divider edges, phase_ok (150 ps) and vctrl. The divider edges carry 2 ps rms of seeded jitter. Each case
-is one cocotb test, and every test also fails on an unknown output, on lock with cal_fail and on lock with
-preset.
+is one cocotb test, and every test also fails on an unknown output, on lock with cal_fail, on lock with preset
+and on a change of preset while clk_ref is high.
+
+The plant steps from one falling edge of clk_ref to the next and reads the outputs just after the falling edge, so
+it sees a release at the instant it is made. It looks at preset again just after the rising edge. A release
+there would be run again from that instant, with the reference edge already missed, and the remaining divider
+edges of the step replaced. Release times are taken from the time at which preset changed, so the bench compares
+them with ``model/sequence.py`` to the half cycle.
 
 ================================= ======== =================================================================
 Case                              Tables   Checked
@@ -177,6 +207,10 @@ table_shift                       3        drift to vctrl_high (vctrl_low at fas
 end_band (top and bottom)         3        band 0 5 % short of 1000 MHz and band 15 5 % above 800 MHz kept
 cal_fail_trim, cal_fail_vreg      tt       cal_fail at the predicted edge, never lock
 cal_fail_range                    3        channels out of reach fail, cal_fail and no lock on them only
+preset_release (2 and 10 degrees) 3        divider held that far behind each reference edge until the release
+                                           of a cold start and three hops: the first compared pair shows the
+                                           lag, one divider edge in every cycle from release to lock (no slip),
+                                           lock, preset changed exactly 7 times
 ================================= ======== =================================================================
 
 Every cycle number is compared with ``model/sequence.py``, given the counts that the logic took. The reset test

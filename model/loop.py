@@ -338,6 +338,7 @@ class TimeLoop:
         if p.delay >= 0.5 * self.period:
             raise ValueError("a loop delay of half a reference period or more moves divider edges out of their step")
         self.held = None
+        self.release_at = None
         self.up = self.dn = False
         self.reset_end = None
         self.arrivals = []   # divider edges on their way to the detector
@@ -360,12 +361,23 @@ class TimeLoop:
     def preset(self, v):
         """Hold vctrl and C1 at v with the pump off and the detector cleared."""
         self.held = float(v)
+        self.release_at = None
         self.v_c1 = self.vctrl = self.held
         self.up = self.dn = False
         self.reset_end = None
 
-    def release(self):
-        self.held = None
+    def release(self, at=None):
+        """Free the pump and detector now, or at loop time `at` (s, the first reference edge is at 0).
+
+        Between steps the release falls half a reference period from the compared edges, as the logic's
+        does. A release at the instant of a reference edge comes just after it, so the detector misses that
+        edge and takes the next divider edge first.
+        """
+        if at is None or at <= self.time:
+            self.held = None
+            self.release_at = None
+        else:
+            self.release_at = float(at)
 
     def set_tuning(self, tuning):
         self.tuning = tuning
@@ -458,9 +470,11 @@ class TimeLoop:
     # EVENTS
 
     def _next_event(self, stop):
-        events = [(stop, 3, "stop")]
+        events = [(stop, 4, "stop")]
         if self.next_ref <= stop:
             events.append((self.next_ref, 2, "ref"))
+        if self.release_at is not None and self.release_at <= stop:
+            events.append((self.release_at, 3, "release"))
         if self.arrivals and self.arrivals[0] <= stop:
             events.append((self.arrivals[0], 1, "div"))
         if self.reset_end is not None:
@@ -518,6 +532,9 @@ class TimeLoop:
             if kind == "reset":
                 self.up = self.dn = False
                 self.reset_end = None
+            elif kind == "release":
+                self.held = None
+                self.release_at = None
             elif kind == "ref":
                 self.next_ref += self.period
                 edges.append(self.time)
@@ -612,9 +629,10 @@ def hop_time(p, residual, vmid, tuning=None, preset_cycles=5, phase_deg=0.0, cyc
     """Time (s) from the channel change to 50 ppm and 5 degrees.
 
     The loop is preset to vmid for preset_cycles with the LO off the channel by residual (a fraction) at
-    vmid, then released. A measured tuning curve is scaled so that it gives that residual at vmid, or taken
-    as it is when residual is None (a band stored at another temperature). The run must stay settled for its
-    last hold cycles, otherwise the hop counts as never settling (inf).
+    vmid, then released between steps, half a reference period from the compared edges, where the logic
+    releases it. A measured tuning curve is scaled so that it gives that residual at vmid, or taken as it is
+    when residual is None (a band stored at another temperature). The run must stay settled for its last
+    hold cycles, otherwise the hop counts as never settling (inf).
     """
     if not 0 < hold < cycles:
         raise ValueError(f"hold ({hold}) must lie between 0 and cycles ({cycles})")

@@ -4,7 +4,9 @@ from pathlib import Path
 
 # Cycles count rising edges of clk_ref. A cold start is counted from the edge that raises enable
 # and a hop from the edge after which the channel word changes. The arithmetic follows the state
-# machine of rtl/pll_control.sv, and the logic bench fails wherever the two disagree.
+# machine of rtl/pll_control.sv, and the logic bench fails wherever the two disagree. The preset
+# port follows the sequencer on the next falling edge of clk_ref, so its rise and release fall
+# half a cycle after the rising edge that decides them.
 
 CHANNELS = (16, 17, 18, 19, 20)
 BANDS = 16
@@ -16,6 +18,7 @@ SCAN_CYCLES = 1   # bounds from the counts already taken
 STEP_CYCLES = 1   # pick the next band, or decide the channel
 HOP_CYCLES = 1    # load the table, with its shift
 REQUEST_CYCLES = 2  # take a channel request, then leave the lock detector
+PRESET_DELAY = 0.5  # preset port after the sequencer's edge
 
 REQUIRED = (
     "FAST_START_CYCLES", "VREG_TIMEOUT_CYCLES", "TRIM_STEP_CYCLES", "BAND_SETTLE_CYCLES",
@@ -156,8 +159,8 @@ def cold_start(counts, params, vreg_ok_cycle, channel=16):
 
     counts: band to measured count (see search). vreg_ok_cycle: the edge after which vreg_ok
     rises. channel: the channel word at reset. Returns a dict with fast_start_end, trim_start,
-    search_start, release (the edge at which preset falls, or None when the channel cannot be
-    reached), bands, failed and visits. Raises ValueError on a vreg_ok timeout.
+    search_start, release (the time at which preset falls, in cycles, or None when the channel
+    cannot be reached), bands, failed and visits. Raises ValueError on a vreg_ok timeout.
     """
     trim_start = vreg_cycle(params, vreg_ok_cycle)
     if trim_start is None:
@@ -165,7 +168,7 @@ def cold_start(counts, params, vreg_ok_cycle, channel=16):
     search_start = trim_start + trim_cycles(params) + 1
     outcome = search(counts, params)
     hop_start = search_start + outcome.cycles
-    release = hop_start + HOP_CYCLES + params["PRESET_CYCLES"] - 1
+    release = hop_start + HOP_CYCLES + params["PRESET_CYCLES"] - 1 + PRESET_DELAY
     return {
         "fast_start_end": params["FAST_START_CYCLES"],
         "trim_start": trim_start,
@@ -179,10 +182,10 @@ def cold_start(counts, params, vreg_ok_cycle, channel=16):
 
 def hop(params):
     """Cycles of a hop to another channel, from the edge after which the channel word changes:
-    request (the edge that takes the word and lowers lock), preset_rise (the edge that raises
-    preset) and release (the edge that lowers it)."""
+    request (the edge that takes the word and lowers lock), preset_rise and release (the times at
+    which preset rises and falls)."""
     request = params["SYNC_STAGES"] + params["CHANNEL_STABLE_CYCLES"] + 1
-    preset_rise = request + REQUEST_CYCLES
+    preset_rise = request + REQUEST_CYCLES + PRESET_DELAY
     return {"request": request, "preset_rise": preset_rise, "release": preset_rise + params["PRESET_CYCLES"]}
 
 
@@ -190,22 +193,29 @@ def relock(counts, params, channel):
     """Cycles of a new search of one channel (after lol, a lock timeout or a recalibration of
     one channel), from the edge that sets the first trim code to the release."""
     outcome = search(counts, params, channels=(channel,))
-    release = trim_cycles(params) + 1 + outcome.cycles + HOP_CYCLES + params["PRESET_CYCLES"] - 1
+    release = (trim_cycles(params) + 1 + outcome.cycles + HOP_CYCLES + params["PRESET_CYCLES"] - 1
+               + PRESET_DELAY)
     return {"release": release, "band": outcome.bands[channel], "failed": channel in outcome.failed,
             "visits": outcome.visits}
+
+
+def lock_timeout(params):
+    """Edge at which a release that never locks starts a new trim, counted from the release. The
+    timeout runs from the sequencer's edge, half a cycle before the port falls."""
+    return params["LOCK_TIMEOUT_CYCLES"] - PRESET_DELAY
 
 
 def research(counts, params, channel):
     """Cycles of a new search of one channel after no lock, counted from its release: trim_start
     (the lock timeout) and the next release, with the band that the search keeps."""
-    trim_start = params["LOCK_TIMEOUT_CYCLES"]
+    trim_start = lock_timeout(params)
     outcome = relock(counts, params, channel)
     return {"trim_start": trim_start, "release": trim_start + outcome["release"], "band": outcome["band"]}
 
 
 def manual_start(params, vreg_ok_cycle):
     """Release of a start in manual mode, counted from the edge at which enable rises."""
-    return vreg_cycle(params, vreg_ok_cycle) + HOP_CYCLES + params["PRESET_CYCLES"]
+    return vreg_cycle(params, vreg_ok_cycle) + HOP_CYCLES + params["PRESET_CYCLES"] + PRESET_DELAY
 
 
 def time_us(cycles, f_ref_hz=50e6):

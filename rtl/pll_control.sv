@@ -219,6 +219,7 @@ module pll_control (
   logic [3:0] manual_trim;
   logic bad_channel;
   logic global_fail;
+  logic preset_request;  // preset as the sequencer decides it, one half period ahead of the port
 
   logic [1:0] trim_bit;
   logic [3:0] trim_failing;  // highest code seen without amp_ok
@@ -340,7 +341,7 @@ module pll_control (
       global_fail <= 1'b0;
       enable <= 1'b0;
       fast_start <= 1'b0;
-      preset <= 1'b1;
+      preset_request <= 1'b1;
       band <= 4'(TRIM_BAND);
       trim <= 4'(TRIM_RESET);
       swallow <= '0;
@@ -403,7 +404,7 @@ module pll_control (
         START: begin
           enable <= 1'b1;
           fast_start <= 1'b1;
-          preset <= 1'b1;
+          preset_request <= 1'b1;
           band <= 4'(TRIM_BAND);
           swallow <= '0;
           lock <= 1'b0;
@@ -510,7 +511,7 @@ module pll_control (
         // HOP AND RELEASE
         HOP: begin
           lock <= 1'b0;
-          preset <= 1'b1;
+          preset_request <= 1'b1;
           hop_pending <= 1'b0;
           for (int c = 0; c < CHANNELS; c++) table_band[c] <= shifted(table_band[c], shift_up, shift_down);
           shift_up <= 1'b0;
@@ -530,7 +531,7 @@ module pll_control (
             step_count <= '0;
           end else if (!manual_active && table_failed[active]) state <= PARK;
           else if (step_count == STEP_BITS'(PRESET_CYCLES - 1)) begin
-            preset <= 1'b0;
+            preset_request <= 1'b0;
             window_start <= div_edges;
             window_age <= WINDOW_BITS'(1);
             exact_windows <= '0;
@@ -592,13 +593,13 @@ module pll_control (
         end
 
         PARK: begin
-          preset <= 1'b1;
+          preset_request <= 1'b1;
           lock <= 1'b0;
           if (hop_pending) state <= HOP;
         end
 
         FAIL: begin
-          preset <= 1'b1;
+          preset_request <= 1'b1;
           lock <= 1'b0;
         end
 
@@ -620,7 +621,7 @@ module pll_control (
       end else if (research) begin
         manual_active <= 1'b0;
         lock <= 1'b0;
-        preset <= 1'b1;
+        preset_request <= 1'b1;
         search_mask <= leave_manual ? '1 : CHANNELS'(1) << active;
         step_count <= '0;
         trim <= 4'b1000;
@@ -632,6 +633,14 @@ module pll_control (
 
   assign cal_fail = global_fail || (!manual_active && table_failed[active]
                                     && (state == PRESET_HOLD || state == TRACK || state == PARK));
+
+  // PRESET OUTPUT
+  // preset rises and falls on the falling edge of clk_ref, half a period from the edges that the PFD compares.
+  // A release just after a rising edge would let a divider edge that lags by a few degrees reach the cleared
+  // detector first and start the loop in the 330-degree branch.
+  always_ff @(negedge clk_ref or negedge reset_n)
+    if (!reset_n) preset <= 1'b1;
+    else preset <= preset_request;
 
   // READ-BACK
   logic busy;

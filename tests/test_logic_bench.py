@@ -103,3 +103,57 @@ def test_pinned_loop_stays_off():
     assert plant.record["f_lo"] == pytest.approx(0.98 * 20 * plant_model.F_REF, rel=1e-3)
     assert flags["phase_ok"] == 0 and flags["vctrl_high"] == 1
     assert math.isfinite(plant.record["vctrl"])
+
+
+# RELEASE AGAINST A LAGGING DIVIDER
+
+def held_plant(lag):
+    plant = plant_model.Plant("tt", seed=5)
+    plant.vreg_ok_cycles = 0
+    plant.preset_lag_deg = lag
+    run_plant(plant, OPEN, 10)
+    return plant
+
+
+def test_held_divider_follows_the_reference_by_its_lag():
+    plant = held_plant(10.0)
+    _, edges = plant.step(10 * PERIOD, dict(OPEN, hold=1))
+    assert edges == [pytest.approx(10.5 * PERIOD + PERIOD / 36, abs=20e-12)]
+    _, edges = plant.step(11 * PERIOD, dict(OPEN, hold=1))
+    assert edges == [pytest.approx(11.5 * PERIOD + PERIOD / 36, abs=20e-12)]
+
+
+@pytest.mark.parametrize("lag", [3.0, 10.0])
+def test_release_on_the_falling_edge_keeps_every_edge(lag):
+    plant = held_plant(lag)
+    plant.step(10 * PERIOD, dict(OPEN, hold=1))
+    closed = dict(OPEN, preset=0)
+    counts = []
+    for k in range(11, 111):
+        plant.step(k * PERIOD, closed)
+        counts.append(plant.record["edges"])
+        if k == 11:
+            assert plant.record["phase_deg"] == pytest.approx(lag, abs=0.05)
+    assert counts == [1] * 100
+
+
+def test_release_on_the_rising_edge_slips():
+    plant = held_plant(3.0)
+    plant.step(10 * PERIOD, dict(OPEN, hold=1))
+    later = plant.release_within(10.5 * PERIOD, OPEN)
+    assert len(later) == 1 and later[0] > 10.5 * PERIOD
+    assert plant.record["edges"] == 1
+    closed = dict(OPEN, preset=0)
+    counts = []
+    for k in range(11, 111):
+        plant.step(k * PERIOD, closed)
+        counts.append(plant.record["edges"])
+    assert min(counts) == 0 and sum(counts) == 99
+
+
+def test_release_within_needs_a_held_step():
+    plant = held_plant(3.0)
+    plant.step(10 * PERIOD, dict(OPEN, preset=0))
+    with pytest.raises(ValueError, match="preset high"):
+        plant.release_within(10.5 * PERIOD, OPEN)
+

@@ -210,6 +210,33 @@ def test_preset_holds_the_filter_and_release_locks():
     assert np.all(after["count"][-50:] == 1)
 
 
+@pytest.mark.parametrize("at, slips", [(None, False), (-1e-12, False), (0.0, True)])
+def test_release_against_a_lagging_divider(at, slips):
+    # A release just after the reference edge lets the divider edge 10 degrees later reach the detector first
+    p = today()
+    loop = TimeLoop(p, linear_tuning(p, 0.85), vctrl=0.85, phase_deg=10.0)
+    loop.preset(0.85)
+    loop.release(at=at)
+    records = run(loop, 80)
+    if slips:
+        assert records["up_s"][0] == 0 and records["dn_s"][0] > 0.4 / FREF
+        assert records["count"].min() == 0 and records["count"].sum() == 79
+    else:
+        assert records["dn_s"][0] == 0 and 0 < records["up_s"][0] < 0.05 / FREF
+        assert np.all(records["count"] == 1)
+    assert abs(records["phase_deg"][-1]) < 1.0
+
+
+def test_release_is_cleared_by_a_new_preset():
+    p = today()
+    loop = TimeLoop(p, linear_tuning(p, 0.85), vctrl=0.85, phase_deg=10.0)
+    loop.preset(0.85)
+    loop.release(at=0.5 / FREF)
+    loop.preset(0.85)
+    held = run(loop, 3)
+    assert np.all(held["up_s"] == 0) and np.all(held["dn_s"] == 0)
+
+
 def test_charge_on_c1_pulls_vctrl():
     p = today()
     loop = TimeLoop(p, linear_tuning(p, 0.9), vctrl=0.9, v_c1=0.85)

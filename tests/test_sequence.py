@@ -96,7 +96,8 @@ def test_cold_start_cycles(params):
     assert result["fast_start_end"] == 25
     assert result["trim_start"] == 143
     assert result["search_start"] == 143 + 64 + 1
-    assert result["release"] == 143 + 64 + 1 + 344 + 1 + 5 - 1
+    # preset falls on the falling edge after the sequencer's edge
+    assert result["release"] == 143 + 64 + 1 + 344 + 1 + 5 - 1 + 0.5
     assert result["bands"][18] == 12
 
 
@@ -119,14 +120,17 @@ def test_unreachable_start_channel_has_no_release(params):
 
 
 def test_hop_and_relock(params):
-    assert sequence.hop(params) == {"request": 5, "preset_rise": 7, "release": 12}
+    assert sequence.hop(params) == {"request": 5, "preset_rise": 7.5, "release": 12.5}
     counts = {band: 60 - 2 * band for band in range(16)}
     result = sequence.relock(counts, params, 18)
     assert result["band"] == 12
-    assert result["release"] == 64 + 1 + (3 + 4 * 41 + 1) + 1 + 5 - 1
-    assert sequence.research(counts, params, 18) == {"trim_start": 300, "release": 300 + result["release"],
+    assert result["release"] == 64 + 1 + (3 + 4 * 41 + 1) + 1 + 5 - 1 + 0.5
+    # The timeout counts from the sequencer's edge, so release to release is whole cycles
+    assert sequence.lock_timeout(params) == 299.5
+    assert sequence.research(counts, params, 18) == {"trim_start": 299.5, "release": 299.5 + result["release"],
                                                      "band": 12}
-    assert sequence.manual_start(params, 140) == 143 + 1 + 5
+    assert sequence.research(counts, params, 18)["release"] == 300 + 64 + 1 + 169 + 1 + 5 - 1
+    assert sequence.manual_start(params, 140) == 143 + 1 + 5 + 0.5
 
 
 def test_trim_code():

@@ -35,7 +35,9 @@ class Plant:
     Every step runs from a falling edge of clk_ref to the next. It reads the logic's outputs,
     returns the flags, and gives the divider edges of the step as absolute times (s). The
     divider runs open loop while preset is high, from a phase accumulator, and closed loop
-    after a release, through a fresh model.loop.TimeLoop whose filter starts at vmid.
+    after a release, through a fresh model.loop.TimeLoop whose filter starts at vmid. A
+    release inside a step, which the logic must never make, is run again from its own
+    instant by release_within.
     """
 
     def __init__(self, corner, scale=1.0, seed=1):
@@ -58,6 +60,7 @@ class Plant:
         self.pin = None           # the LO cannot rise above (1 - pin) of its channel
         self.drop_edges = 0       # divider edges to swallow, for a cycle slip
         self.vreg_never = False
+        self.preset_lag_deg = None  # divider lag behind clk_ref while preset is held for a release
 
         # state
         self.enabled_for = None
@@ -66,6 +69,8 @@ class Plant:
         self.loop_origin = 0.0
         self.loop_settings = None
         self.last_edge = None
+        self.held_step = None     # start and divider phase of a step run with preset high
+        self.held_edges = []
         self.amp_history = []
         self.record = {}
 
@@ -95,10 +100,12 @@ class Plant:
 
     def step(self, start, outputs):
         """Run the cycle from start (s, a falling edge of clk_ref). outputs holds enable, preset,
-        band, trim and swallow. Returns the flags and the divider edges of the cycle."""
+        band, trim and swallow, and hold when the logic holds preset for a release. Returns the
+        flags and the divider edges of the cycle."""
         n = 16 + outputs["swallow"]
         band, trim = outputs["band"], outputs["trim"]
         record = {"f_lo": math.nan, "phase_deg": math.nan, "vctrl": self.vmid}
+        self.held_step = None
 
         if outputs["enable"]:
             self.enabled_for = 0 if self.enabled_for is None else self.enabled_for + 1
@@ -127,44 +134,38 @@ class Plant:
             if self.last_edge is not None:
                 self.div_phase = (start - self.last_edge) * f_div
                 self.last_edge = None
-            first = math.ceil(self.div_phase) - self.div_phase
-            k = 0
-            while (first + k) / f_div < PERIOD:
-                edges.append(start + (first + k) / f_div)
-                k += 1
-            self.div_phase = (self.div_phase + PERIOD * f_div) % 1.0
+
+            # While held for a release with a lag set, the divider edge follows each reference edge by the lag
+            if self.preset_lag_deg is not None and outputs.get("hold"):
+                lag = self.preset_lag_deg / 360.0 * PERIOD
+                self.div_phase = (1.0 - (PERIOD / 2 + lag) * f_div) % 1.0
+                self.held_step = (start, self.div_phase)
+                edges.append(start + PERIOD / 2 + lag)
+            else:
+                self.held_step = (start, self.div_phase)
+                first = math.ceil(self.div_phase) - self.div_phase
+                k = 0
+                while (first + k) / f_div < PERIOD:
+                    edges.append(start + (first + k) / f_div)
+                    k += 1
+                self.div_phase = (self.div_phase + PERIOD * f_div) % 1.0
             record["f_lo"] = f_div * n
         else:
             settings = (band, trim, n, self.drift, self.pin)
             if self.loop is None:
-                next_edge = start + (math.ceil(self.div_phase) - self.div_phase) / (
-                    self.frequency(band, trim, self.vmid) / n)
-                phase = ((next_edge - (start + PERIOD / 2)) / PERIOD * 360.0 + 180.0) % 360.0 - 180.0
-                phase = min(max(phase, -179.9), 179.9)
-                self.loop = loop_model.TimeLoop(self.loop_params(n, band), self.tuning(band, trim, n),
-                                                vctrl=self.vmid, phase_deg=phase)
-                self.loop_origin = start + PERIOD / 2
-                self.loop_settings = settings
+                self._start_loop(start, self.div_phase, outputs)
             elif settings != self.loop_settings:
                 self.loop.set_tuning(self.tuning(band, trim, n))
                 self.loop_settings = settings
-            result = self.loop.step()
-            count = result["count"]
-            if count:
-                edges = [self.loop_origin + t for t in self.loop.recent[-count:]]
-                self.last_edge = edges[-1]
-            vctrl = result["vctrl"]
-            phase = result["phase_deg"]
+            edges = self._loop_step(record)
+            vctrl = record["vctrl"]
+            phase = record["phase_deg"]
             phase_ok = math.isfinite(phase) and abs(phase) / 360.0 * PERIOD < PHASE_OK_S
-            record.update(f_lo=result["f_lo"], phase_deg=phase, vctrl=vctrl, ppm=result["ppm"])
 
-        if self.drop_edges and edges:
-            dropped = min(self.drop_edges, len(edges))
-            edges = edges[dropped:]
-            self.drop_edges -= dropped
-        edges = [t + self.random.gauss(0.0, JITTER_S) for t in edges]
-
+        edges = self._deliver(edges)
+        record["edges"] = len(edges)
         self.record = record
+        self.held_edges = edges
         flags = {
             "amp_ok": int(amp_ok),
             "phase_ok": int(phase_ok),
@@ -173,3 +174,50 @@ class Plant:
             "vreg_ok": int(vreg_ok),
         }
         return flags, edges
+
+    def release_within(self, when, outputs):
+        """Run the step that step() ran with preset high again, with the detector released at when (s),
+        and return the divider edges after that instant."""
+        if self.held_step is None:
+            raise ValueError("no step with preset high to release")
+        start, div_phase = self.held_step
+        self.held_step = None
+        self._start_loop(start, div_phase, outputs)
+        self.loop.preset(self.vmid)
+        self.loop.release(at=when - self.loop_origin)
+        record = dict(self.record)
+        edges = self._deliver([t for t in self._loop_step(record) if t > when])
+        record["edges"] = len(edges) + sum(1 for t in self.held_edges if t <= when)
+        self.record = record
+        return edges
+
+    # CLOSED LOOP
+
+    def _start_loop(self, start, div_phase, outputs):
+        n = 16 + outputs["swallow"]
+        band, trim = outputs["band"], outputs["trim"]
+        next_edge = start + (math.ceil(div_phase) - div_phase) / (self.frequency(band, trim, self.vmid) / n)
+        phase = ((next_edge - (start + PERIOD / 2)) / PERIOD * 360.0 + 180.0) % 360.0 - 180.0
+        phase = min(max(phase, -179.9), 179.9)
+        self.loop = loop_model.TimeLoop(self.loop_params(n, band), self.tuning(band, trim, n),
+                                        vctrl=self.vmid, phase_deg=phase)
+        self.loop_origin = start + PERIOD / 2
+        self.loop_settings = (band, trim, n, self.drift, self.pin)
+
+    def _loop_step(self, record):
+        result = self.loop.step()
+        count = result["count"]
+        edges = []
+        if count:
+            edges = [self.loop_origin + t for t in self.loop.recent[-count:]]
+            self.last_edge = edges[-1]
+        record.update(f_lo=result["f_lo"], phase_deg=result["phase_deg"], vctrl=result["vctrl"],
+                      ppm=result["ppm"])
+        return edges
+
+    def _deliver(self, edges):
+        if self.drop_edges and edges:
+            dropped = min(self.drop_edges, len(edges))
+            edges = edges[dropped:]
+            self.drop_edges -= dropped
+        return [t + self.random.gauss(0.0, JITTER_S) for t in edges]

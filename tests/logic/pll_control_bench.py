@@ -6,7 +6,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Event, FallingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,6 +25,8 @@ ADDR_MANUAL_BAND, ADDR_MANUAL_TRIM, ADDR_COUNT, ADDR_TABLE = 0x5, 0x6, 0x7, 0x8
 STATUS_BUSY, STATUS_SHIFT, STATUS_BAD = 0x10, 0x20, 0x08
 
 DIVIDER_HIGH_PS = 3000
+PERIOD_PS = round(1e12 / F_REF)
+PRESET_HOLD = 9  # state_t code of PRESET_HOLD in rtl/pll_control.sv
 
 
 class Bench:
@@ -46,6 +48,7 @@ class Bench:
         self.edges = collections.deque()
         self.edge_ready = Event()
         self.enable_index = None
+        self.preset_changes = []  # (time in ps, value)
 
     # CHECKS
 
@@ -75,10 +78,23 @@ class Bench:
         dut.rst_n.value = 1
         self.plant_task = cocotb.start_soon(self._plant())
         self.divider_task = cocotb.start_soon(self._divider())
+        self.preset_task = cocotb.start_soon(self._watch_preset())
 
     def stop(self):
         self.plant_task.cancel()
         self.divider_task.cancel()
+        self.preset_task.cancel()
+
+    # preset must rise and fall only while clk_ref is low, away from the edges that the PFD compares
+    async def _watch_preset(self):
+        dut = self.dut
+        while True:
+            await dut.preset.value_change
+            now = get_sim_time(unit="ps")
+            value, clock = dut.preset.value, dut.clk_ref.value
+            self.preset_changes.append((now, int(value) if value.is_resolvable else -1))
+            self.check(clock.is_resolvable and int(clock) == 0,
+                       f"preset changed to {value} at {now} ps with clk_ref at {clock}")
 
     async def _divider(self):
         dut = self.dut
@@ -101,14 +117,24 @@ class Bench:
             return 0
         return int(value)
 
+    def _send(self, edges):
+        if edges:
+            self.edges.extend(edges)
+            self.edge_ready.set()
+
     async def _plant(self):
         dut = self.dut
         previous_valid = 0
         while True:
             await FallingEdge(dut.clk_ref)
+            start = get_sim_time(unit="ps")
+            # preset changes on this edge, so the outputs are read just after it
+            await Timer(1, unit="ps")
             entry = {name: self._value(name) for name in OUTPUTS}
             entry["state"] = int(dut.state.value) if dut.state.value.is_resolvable else -1
             entry["active"] = self._value("active")
+            entry["time"] = start
+            entry["hold"] = entry["state"] == PRESET_HOLD
             index = len(self.trace)
             if self.enable_index is None and entry["enable"]:
                 self.enable_index = index
@@ -125,12 +151,12 @@ class Bench:
                 self.visit_counts.append(self.counts[band])
             entry["shift"] = self._value("shift_up") - self._value("shift_down")
 
-            flags, edges = self.plant.step(get_sim_time(unit="ps") * 1e-12, entry)
+            flags, edges = self.plant.step(start * 1e-12, entry)
             for name, value in flags.items():
                 getattr(dut, name).value = value
-            if edges:
-                self.edges.extend(edges)
-                self.edge_ready.set()
+            middle = (start + PERIOD_PS // 2 + 1) * 1e-12
+            self._send([t for t in edges if t <= middle])
+            later = [t for t in edges if t > middle]
             entry.update(flags)
             entry.update(self.plant.record)
             self.trace.append(entry)
@@ -138,6 +164,15 @@ class Bench:
             if entry["lock"]:
                 self.check(not entry["cal_fail"], f"cycle {index}: lock with cal_fail")
                 self.check(not entry["preset"], f"cycle {index}: lock with preset")
+
+            # A release on the rising edge reaches the plant in the middle of its step, which is run again from there
+            if self.plant.held_step is not None:
+                await RisingEdge(dut.clk_ref)
+                await Timer(1, unit="ps")
+                if not self._value("preset"):
+                    later = self.plant.release_within(self.preset_changes[-1][0] * 1e-12, entry)
+                    entry.update(self.plant.record)
+            self._send(later)
 
     # STEPS
 
@@ -148,6 +183,7 @@ class Bench:
     async def cycles(self, count):
         for _ in range(count):
             await FallingEdge(self.dut.clk_ref)
+        await Timer(1, unit="ns")
 
     async def until(self, condition, limit):
         """Index of the first new cycle that meets condition, or None after limit cycles."""
@@ -195,6 +231,23 @@ class Bench:
     def relative(self, index):
         return None if index is None else index - self.enable_index
 
+    def preset_cycle(self, index):
+        """Time at which preset took the value that trace entry index shows, in cycles counted like the
+        trace (entry i shows the outputs of rising edge i), so a change on a falling edge ends in .5."""
+        if index is None:
+            return None
+        entry = self.trace[index]
+        changes = [(t, value) for t, value in self.preset_changes if t <= entry["time"]]
+        if not self.check(changes and changes[-1][1] == entry["preset"],
+                          f"cycle {index}: preset {entry['preset']} with no change to it"):
+            return None
+        return (changes[-1][0] - self.trace[0]["time"]) / PERIOD_PS + 0.5
+
+    def since(self, index, start):
+        """Cycles from rising edge start to the preset change that trace entry index shows."""
+        cycle = self.preset_cycle(index)
+        return None if cycle is None or start is None else cycle - start
+
     # COMMON CHECKS
 
     def lock_checks(self, release, lock, label):
@@ -225,8 +278,8 @@ class Bench:
                    f"{label}: fast_start ends at {self.relative(fast_end)}, sequence {expected['fast_start_end']}")
         self.check(self.relative(trim_start) == expected["trim_start"],
                    f"{label}: trim starts at {self.relative(trim_start)}, sequence {expected['trim_start']}")
-        self.check(self.relative(release) == expected["release"],
-                   f"{label}: release at {self.relative(release)}, sequence {expected['release']}")
+        self.check(self.since(release, self.enable_index) == expected["release"],
+                   f"{label}: release at {self.since(release, self.enable_index)}, sequence {expected['release']}")
         self.check(self.visits == expected["visits"],
                    f"{label}: bands counted {self.visits}, sequence {expected['visits']}")
         for channel in sequence.CHANNELS:
@@ -236,7 +289,8 @@ class Bench:
                        f"{expected['bands'][channel]}")
             self.check(bool(entry & 0x80) == (channel in expected["failed"]),
                        f"{label}: failed bit of {channel} reads {entry >> 7}")
-        self.cold = {"release": self.relative(release), "lock": self.relative(lock), "expected": expected}
+        self.cold = {"release": self.since(release, self.enable_index), "lock": self.relative(lock),
+                     "expected": expected}
         return release, lock
 
     def nearest_checks(self, label, trim):
@@ -316,10 +370,10 @@ async def every_hop(dut, corner):
         unlocked = bench.first(lambda e: not e["lock"], change + 1)
         bench.check(unlocked is not None and unlocked - change == timing["request"],
                     f"{hop}: lock falls at {None if unlocked is None else unlocked - change}, sequence {timing['request']}")
-        bench.check(rise is not None and rise - change == timing["preset_rise"],
-                    f"{hop}: preset rises at {None if rise is None else rise - change}, sequence {timing['preset_rise']}")
-        bench.check(release is not None and release - change == timing["release"],
-                    f"{hop}: release at {None if release is None else release - change}, sequence {timing['release']}")
+        bench.check(bench.since(rise, change) == timing["preset_rise"],
+                    f"{hop}: preset rises at {bench.since(rise, change)}, sequence {timing['preset_rise']}")
+        bench.check(bench.since(release, change) == timing["release"],
+                    f"{hop}: release at {bench.since(release, change)}, sequence {timing['release']}")
         if release is None:
             break
         entry = bench.trace[release]
@@ -351,8 +405,8 @@ async def relock_checks(bench, label, start, channel):
     visits, counts = bench.counts_between(start, release)
     expected = sequence.relock(counts, PARAMS, channel)
     bench.check(visits == expected["visits"], f"{label}: new search counted {visits}, sequence {expected['visits']}")
-    bench.check(release - start == expected["release"],
-                f"{label}: release {release - start} cycles after the trim, sequence {expected['release']}")
+    bench.check(bench.since(release, start) == expected["release"],
+                f"{label}: release {bench.since(release, start)} cycles after the trim, sequence {expected['release']}")
     bench.check(bench.trace[release]["band"] == expected["band"],
                 f"{label}: band {bench.trace[release]['band']} after the new search, sequence {expected['band']}")
     lock = await bench.until(lambda e: e["lock"], 600)
@@ -403,15 +457,19 @@ async def pinned(dut, pin, corner):
     starts = trim_starts(bench, start)
     bench.check(len(starts) >= 2, f"{label}: {len(starts)} new searches while pinned")
     for first, second in zip(starts, starts[1:]):
-        release = bench.first(lambda e: not e["preset"], first)
+        release = bench.preset_cycle(bench.first(lambda e: not e["preset"], first))
         following = bench.first(lambda e: not e["preset"], second)
-        bench.check(release is not None and second - release == PARAMS["LOCK_TIMEOUT_CYCLES"],
-                    f"{label}: search {None if release is None else second - release} cycles after release")
-        if release is not None and following is not None:
+        if not bench.check(release is not None, f"{label}: no release after the search at {first}"):
+            continue
+        timeout = sequence.lock_timeout(PARAMS)
+        bench.check(second - release == timeout,
+                    f"{label}: search {second - release} cycles after release, sequence {timeout}")
+        if following is not None:
             _, counts = bench.counts_between(second, following)
             expected = sequence.research(counts, PARAMS, 18)
-            bench.check(following - release == expected["release"],
-                        f"{label}: release {following - release} cycles after the last, sequence {expected['release']}")
+            gap = bench.preset_cycle(following) - release
+            bench.check(gap == expected["release"],
+                        f"{label}: release {gap} cycles after the last, sequence {expected['release']}")
     bench.plant.pin = None
     lock = await bench.until(lambda e: e["lock"], 1000)
     bench.check(lock is not None, f"{label}: no lock once free")
@@ -516,8 +574,8 @@ async def manual(dut):
     await bench.write(ADDR_CONTROL, 0x01)
     release = await bench.until(lambda e: not e["preset"], 400)
     expected = sequence.manual_start(PARAMS, bench.plant.vreg_ok_cycles)
-    bench.check(bench.relative(release) == expected,
-                f"{label}: release at {bench.relative(release)}, sequence {expected}")
+    bench.check(bench.since(release, bench.enable_index) == expected,
+                f"{label}: release at {bench.since(release, bench.enable_index)}, sequence {expected}")
     bench.check(not bench.visits and not trim_starts(bench), f"{label}: trim or search in manual mode")
     entry = bench.trace[release]
     bench.check((entry["band"], entry["trim"], entry["swallow"]) == (4, 12, 4), f"{label}: codes at release {entry}")
@@ -712,5 +770,47 @@ async def slow_settling(dut, corner):
         bench.check(all(e["lock"] for e in after), f"{label} ->{channel}: lock lost")
         record(bench, f"{label} ->{channel}", to_lock=lock - change, release_to_lock=lock - release,
                worst_after_deg=round(worst, 2))
+    bench.stop()
+    bench.finish()
+
+
+# PRESET RELEASE AGAINST A LAGGING DIVIDER
+
+def slip_checks(bench, release, lock, label):
+    """From the release to lock every reference cycle holds exactly one divider edge, and the first
+    compared pair shows the lag that the plant set."""
+    steps = bench.trace[release:lock + 1]
+    slips = [release + k for k, e in enumerate(steps) if e["edges"] != 1]
+    counts = [bench.trace[i]["edges"] for i in slips[:4]]
+    bench.check(not slips, f"{label}: cycle slip, cycles {slips[:4]} hold {counts} divider edges")
+    first = bench.trace[release]["phase_deg"]
+    bench.check(math.isfinite(first) and abs(first - bench.plant.preset_lag_deg) < 0.5,
+                f"{label}: first phase {first:.2f} degrees, the plant set {bench.plant.preset_lag_deg}")
+    return max(abs(e["phase_deg"]) for e in steps)
+
+
+@cocotb.test()
+@cocotb.parametrize(lag=[2.0, 10.0], corner=CORNERS)
+async def preset_release(dut, lag, corner):
+    bench = Bench(dut, corner, channel=18, preset_lag_deg=lag)
+    label = label_of(f"preset_release_{lag:g}deg", corner)
+    release, lock = await bench.cold_start(label)
+    releases = [("cold start", release, lock)]
+    for channel in (19, 18, 17):
+        await bench.cycles(10)
+        dut.channel.value = channel
+        rise = await bench.until(lambda e: e["preset"], 40)
+        lock = await bench.until(lambda e: e["lock"], 600)
+        release = bench.first(lambda e: not e["preset"], rise) if rise is not None else None
+        releases.append((f"->{channel}", release, lock))
+    worst = 0.0
+    for name, release, lock in releases:
+        if bench.check(release is not None and lock is not None, f"{label} {name}: no release or no lock"):
+            bench.lock_checks(release, lock, f"{label} {name}")
+            worst = max(worst, slip_checks(bench, release, lock, f"{label} {name}"))
+    rises = sum(1 for _, value in bench.preset_changes if value == 1)
+    falls = sum(1 for _, value in bench.preset_changes if value == 0)
+    bench.check(rises == 3 and falls == 4, f"{label}: preset rose {rises} and fell {falls} times")
+    record(bench, label, releases=len(releases), worst_phase_deg=round(worst, 2))
     bench.stop()
     bench.finish()
