@@ -226,19 +226,27 @@ Results
 -------
 
 From ``signoff sim signoff/tokla.toml logic`` (RTL in Icarus, plant on the model loop and the osc bench's
-schematic tables, vreg_ok after 140, 182 and 102 cycles). The whole bench took about 75 CPU seconds, and every one of its 38 cases passed with no
-unknown output. Lock flag times include the four windows and the phase_ok run, so they are later than the
-settling that the model reports.
+schematic tables, vreg_ok after 140, 182 and 102 cycles). The whole bench took about 92 CPU seconds, and every one
+of its 44 cases passed with no unknown output. Lock flag times include the four windows and the phase_ok run, so
+they are later than the settling that the model reports. Release times end in .5 because preset falls on the
+falling edge of clk_ref. The worst phase is the largest error between the release and the lock flag over the cold
+start and three hops, all with one divider edge in every cycle.
 
 =============================================== ====== ====== ======
 Figure                                          tt     slow   fast
 =============================================== ====== ====== ======
-Bands counted in the cold start                 7      5      7
-Release after enable (cycles)                   516    476    478
-Lock flag after enable (cycles)                 584    560    547
-Worst of 20 hops, channel change to lock flag   86     89     76
+Bands counted in the cold start                 8      8      6
+Release after enable (cycles)                   557.5  599.5  437.5
+Lock flag after enable (cycles)                 621    675    516
+Worst of 20 hops, channel change to lock flag   82     87     87
+preset_release at 10 degrees, worst phase (deg) 31.0   51.5   16.2
 =============================================== ====== ====== ======
 
+The preset_release case was also run against the RTL as it stood before the falling-edge flip-flop, with preset
+released just after a rising edge. All six of its runs failed. preset changed while clk_ref was high, and 23 of
+the 24 releases showed a cycle with no divider edge, which is the slip of the 330-degree branch. The plant before
+this case started its closed loop on the falling edge after the release, so it could not show the fault.
+
 Synthesis with ``yosys -p "read_slang rtl/pll_control.sv; synth -top pll_control"`` gives about 3000 generic cells,
-393 flip-flops and no latch (``make logic-synth`` fails on a latch). Icarus and Verilator find the included step
-lengths only with ``-I rtl``.
+394 flip-flops (one of them the preset flip-flop on the falling edge) and no latch (``make logic-synth`` fails on a
+latch). Icarus and Verilator find the included step lengths only with ``-I rtl``.

@@ -509,6 +509,21 @@ first edge after rst_n rose, while the internal reset was still held by its sync
 and the rule is written down: registers take writes from the third edge after rst_n rises, and the manual case
 writes from there on.
 
+Preset released on the rising edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+preset fell just after a rising edge of clk_ref, so the PFD, cleared until then, missed that reference edge. A
+divider edge that lagged it by a few degrees came first, and the loop started with the pump down for almost a
+whole period and slipped a cycle before it pulled in. The logic bench had passed with it, because its plant started
+the closed loop on the falling edge after every release and measured the phase to the next reference edge.
+
+The plant now reads the outputs just after each falling edge and looks at preset again just after the rising edge,
+and a release there reruns the step from that instant. The case ``preset_release`` holds the divider 2 and 10
+degrees behind the reference until the release. Against the old RTL it failed at all three band tables, with a
+cycle that held no divider edge after 23 of 24 releases (logic bench, model loop). preset now passes through a
+flip-flop on the falling edge of clk_ref, half a period from the compared edges, and the case passes with one
+divider edge in every cycle from release to lock.
+
 Oscillator over temperature
 ---------------------------
 

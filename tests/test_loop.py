@@ -222,7 +222,9 @@ def test_release_against_a_lagging_divider(at, slips):
         assert records["up_s"][0] == 0 and records["dn_s"][0] > 0.4 / FREF
         assert records["count"].min() == 0 and records["count"].sum() == 79
     else:
-        assert records["dn_s"][0] == 0 and 0 < records["up_s"][0] < 0.05 / FREF
+        # up for the 10 degrees, both for the reset width
+        assert records["dn_s"][0] == pytest.approx(p.reset)
+        assert records["up_s"][0] == pytest.approx(p.reset + 10.0 / 360 / FREF, rel=0.02)
         assert np.all(records["count"] == 1)
     assert abs(records["phase_deg"][-1]) < 1.0
 

@@ -129,7 +129,7 @@ def test_hop_and_relock(params):
     assert sequence.lock_timeout(params) == 299.5
     assert sequence.research(counts, params, 18) == {"trim_start": 299.5, "release": 299.5 + result["release"],
                                                      "band": 12}
-    assert sequence.research(counts, params, 18)["release"] == 300 + 64 + 1 + 169 + 1 + 5 - 1
+    assert sequence.research(counts, params, 18)["release"] == 300 + 64 + 1 + (3 + 4 * 41 + 1) + 1 + 5 - 1
     assert sequence.manual_start(params, 140) == 143 + 1 + 5 + 0.5
 
 
