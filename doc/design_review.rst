@@ -266,9 +266,12 @@ Cases found while building
      - pll_control releases preset just after a rising edge of clk_ref. A divider that lags the reference by a
        few degrees at that moment reaches the detector first, and the loop starts in the 330-degree branch.
      - serious
-     - Not fixed yet. The release is to move to the falling edge of clk_ref, half a period from the compared
-       edges. The settling run places the divider 30 degrees ahead, so it does not meet the case.
-     - Open (signoff/pending ``review-preset-release``).
+     - preset passes through a flip-flop on the falling edge of clk_ref, so it rises and falls half a period
+       from the edges that the detector compares.
+     - logic bench case ``preset_release`` (divider 2 and 10 degrees behind at release, three band tables, cold
+       start and three hops, one divider edge in every cycle up to lock), the check in every case that preset
+       changes only while clk_ref is low, and the unit tests of ``TimeLoop.release``. Against the previous RTL
+       the case fails at every corner.
    * - B2
      - The filter's preset buffer leaked 1.6 uA into C1 at the fast corner at 125 C and 1.71 V, so the locked
        offset (322 ps) left phase_ok low in every cycle.
