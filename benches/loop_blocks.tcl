@@ -1,4 +1,5 @@
 # Block measurements and decks shared by the loop and loop_full modes
+source [file join [tokla::root] benches measure.tcl]
 
 namespace eval loop {
     variable fref 50e6
@@ -68,8 +69,18 @@ $measures"]
     return $result
 }
 
+# One band at vmid, counted as the model bench counts it. The point is kept
+# for the divider run that follows the search.
 proc loop::vmid_frequency {band} {
-    return [lindex [dict get [loop::osc_levels osc_b$band $band [list [loop::vmid]]] f] 0]
+    variable vmid_points
+    set point [lindex [tokla::measure::bands osc_b$band [list [list $band [loop::vmid]]] {} 3] 0]
+    set vmid_points($band) $point
+    return [dict get $point f_hz]
+}
+
+proc loop::vmid_point {band} {
+    variable vmid_points
+    return $vmid_points($band)
 }
 
 # Band nearest the target at vmid. A higher code adds capacitance, so the

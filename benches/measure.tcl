@@ -79,7 +79,7 @@ proc tokla::measure::settle_ns {previous point} {
     return 5.0
 }
 
-# Frequency, current from vreg, vreg and differential amplitude at a list of {band vctrl} points, all in
+# Frequency, current from vreg, vreg, tank common mode and differential amplitude at a list of {band vctrl} points, all in
 # one transient. The count window is sized for the slowest frequency that the corner allows and the step
 # for the fastest. Returns one dict a point. A band change inside one run needs far longer settling than a
 # vctrl step, so a band is best counted in a run of its own.
@@ -141,6 +141,7 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4}} {
         append measures ".meas tran bottom$k min par('v(ap)-v(an)') from=${from}n to=${to}n\n"
         append measures ".meas tran ivreg$k avg i(vsense) from=${from}n to=${to}n\n"
         append measures ".meas tran vreg$k avg v(vreg) from=${from}n to=${to}n\n"
+        append measures ".meas tran common$k avg par('(v(ap)+v(an))/2') from=${from}n to=${to}n\n"
     }
 
     set step [format %.3g [expr {1.0 / (50 * 1.3 * $fastest)}]]
@@ -163,6 +164,7 @@ $measures"]
             f_hz [tokla::value $values freq$k] \
             ivreg_a [tokla::value $values ivreg$k] \
             vreg_v [tokla::value $values vreg$k] \
+            common_v [tokla::value $values common$k] \
             amplitude_v [expr {0.5 * ([tokla::value $values top$k] - [tokla::value $values bottom$k])}]]
     }
     return $result

@@ -26,12 +26,18 @@ proc cpu {names} {
 }
 
 # BAND AND TUNING CURVE
+# The divider runs beside the tuning curve, driven at the band's frequency,
+# common mode and swing from its search run at vmid.
 set band [loop::band_search $target]
 set levels {}
 foreach offset {-0.2 -0.1 -0.05 0 0.05 0.1 0.2} {
     lappend levels [format %.4f [expr {$vmid + $offset}]]
 }
-set curve [loop::osc_levels osc_fit $band $levels]
+set point [loop::vmid_point $band]
+lassign [tokla::parallel \
+    {loop::osc_levels osc_fit $band $levels} \
+    {loop::divider_delay [dict get $point f_hz] [dict get $point common_v] [dict get $point amplitude_v]} \
+    {loop::filter_values}] curve divider filter
 set frequencies [dict get $curve f]
 set vreg_levels [dict get $curve vreg]
 set common [lindex [dict get $curve common] 3]
@@ -42,10 +48,9 @@ foreach log [glob -nocomplain -directory $folder -tails osc_b*.log] {
 }
 
 # DIVIDER DELAY AND FILTER
-set divider [loop::divider_delay [lindex $frequencies 3] $common $swing]
 set divider_delay [tokla::value $divider delay_s]
 set edge [tokla::value $divider edge_s]
-lassign [loop::filter_values] r c1 c2
+lassign $filter r c1 c2
 
 # SETTLING RUN
 # pll_control runs in manual mode with the band found above. A pre-run up to
