@@ -310,19 +310,21 @@ cw_preset preset 0 20f
 
 # WHOLE TRANSISTOR LOOP
 # Started in lock from a state written by the bench, with no operating point
-# of its own (uic). The whole loop's operating point with preset low needs
-# ngspice's transient fallback, which drops every .ic, so the state comes from
-# the operating point with preset high, where the detector is cleared, and a
-# release 4 ns before its end. The filter and tank nodes are then set: vctrl,
-# C1 and the resistor's middle from the settling run, and the tank kicked at
-# its own swing and common mode. The deck depends on the reference only
-# through its source, so a run whose reference starts later has the same time
-# steps up to that start.
-proc loop::pll_circuit {band preset reference} {
+# of its own (uic). The state is the whole loop's operating point with preset
+# high, where the detector is cleared, and a release 4 ns before its end. The
+# filter and tank nodes are then set: vctrl, C1 and the resistor's middle from
+# the settling run, and the tank kicked at its own swing and common mode. The
+# deck depends on the reference only through its source, so a run whose
+# reference starts later has the same time steps up to that start. A divider
+# given as text stands in for the transistor divider.
+proc loop::pll_circuit {band preset reference {divider {}}} {
     variable trim
+    if {$divider eq ""} {
+        set divider ".include [tokla::root]/spice/divider.spice"
+    }
     return "
 .include [tokla::root]/spice/osc.spice
-.include [tokla::root]/spice/divider.spice
+$divider
 .include [tokla::root]/spice/pll.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
@@ -338,37 +340,147 @@ vswallow0 swallow0 0 0
 xpll vdd 0 ref lo enable fast_start preset band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + swallow2 swallow1 swallow0 clk_ref clk_div amp_ok phase_ok vctrl_low vctrl_high vreg_ok pll
 cload lo 0 100f
-.options method=trap [loop::op_options]
+.options method=trap
 "
 }
 
-# More Newton iterations for the operating point and its source stepping at the slow corner. With the
-# defaults, its operating point with preset high fell through to ngspice's transient fallback and ran for
-# over 20 minutes. At the fast corner the same options sent that fallback from 45 s to over 5 minutes, so
-# the other corners keep the defaults.
-proc loop::op_options {} {
-    return [expr {[tokla::need SIGNOFF_PROCESS] eq "ss" ? "itl1=500 itl6=200" : ""}]
+# NODE FILES
+# wrnodev writes one ".ic v(NODE) = VALUE" line a node
+proc loop::read_nodes {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set nodes [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> node value]} {
+            dict set nodes $node $value
+        }
+    }
+    if {[dict size $nodes] == 0} {
+        tokla::fail "no node voltages in $path"
+    }
+    return $nodes
 }
 
-# Node voltages 4 ns after preset falls, as .ic lines, or at the operating
-# point with preset high when release is 0. The release moves C1 by about
-# 2 mV through the charge of the preset switches and buffer, so the filter is
-# set after it. The node set on clk_osc starts Newton from a clean clock level.
-proc loop::pll_state {band {release 1}} {
-    set folder [tokla::need SIGNOFF_DIR]
-    set path [file join $folder pll_state.ic]
-    file delete $path
-    if {$release} {
-        set preset {pwl(0 {vdd} 20p 0)}
-        set analysis "tran 20p 4n 0 20p"
-    } else {
-        set preset {{vdd}}
-        set analysis op
+proc loop::write_nodes {path nodes {statement .nodeset}} {
+    set handle [open $path w]
+    dict for {node value} $nodes {
+        puts $handle "$statement v($node) = $value"
     }
-    tokla::simulate pll_state "[loop::pll_circuit $band $preset 0]
-.nodeset v(xpll.clk_osc)=0
+    close $handle
+    return $path
+}
+
+# Operating point of a run, written as .ic lines
+proc loop::operating_run {name body {prints {}}} {
+    set path [file join [tokla::need SIGNOFF_DIR] $name.ic]
+    file delete $path
+    set values [tokla::simulate $name "$body
 .control
-$analysis
+op
+wrnodev $path
+$prints
+rusage all
+quit
+.endc
+"]
+    if {![file exists $path]} {
+        tokla::fail "$name: no node voltages were written"
+    }
+    return [dict create path $path values $values method [loop::operating_method $name]]
+}
+
+# How ngspice found an operating point: 0 Newton from the start, 1 gmin
+# stepping, 2 source stepping, 3 the transient fallback
+proc loop::operating_method {name} {
+    set handle [open [file join [tokla::need SIGNOFF_DIR] $name.log] r]
+    set log [read $handle]
+    close $handle
+    if {[regexp {Transient op started} $log]} {
+        if {![regexp {Transient op finished successfully} $log]} {
+            tokla::fail "$name: ngspice's transient operating point did not finish (see $name.log)"
+        }
+        return 3
+    }
+    if {[regexp {Source stepping completed} $log]} {
+        return 2
+    }
+    if {[regexp -nocase {gmin stepping completed} $log]} {
+        return 1
+    }
+    return 0
+}
+
+# OPERATING POINT OF THE WHOLE LOOP
+# Newton starts from node sets made of two smaller operating points: the loop
+# with a resistor in place of the divider, then the divider alone with its
+# clock held at the LO buffer's level from the first. Only the divider's gates
+# and clk_div join the two, so the node sets lie close to the answer.
+# Without them ngspice fell to its transient fallback at every corner, which
+# drops every .ic and ramps the sources, and at the slow corner it stopped
+# before the vref filter and the bias gate filters had settled.
+proc loop::operating_point {band} {
+    set stand_in "
+.subckt divider vdd vss clk_osc swallow2 swallow1 swallow0 clk_div
+rhold clk_div vss 10k
+.ends"
+    set core [loop::operating_run pll_core [loop::pll_circuit $band {{vdd}} 0 $stand_in]]
+    set nodes [loop::read_nodes [dict get $core path]]
+    if {![dict exists $nodes xpll.clk_osc]} {
+        tokla::fail "pll_core: no node xpll.clk_osc in the operating point"
+    }
+
+    set divider [loop::operating_run pll_divider "
+.include [tokla::root]/spice/divider.spice
+.subckt clocked_divider vdd vss swallow2 swallow1 swallow0 clk_div
+vclock clk_osc vss [dict get $nodes xpll.clk_osc]
+xdivider vdd vss clk_osc swallow2 swallow1 swallow0 clk_div divider
+.ends
+vsupply vdd 0 {vdd}
+vswallow2 swallow2 0 {vdd}
+vswallow1 swallow1 0 0
+vswallow0 swallow0 0 0
+xpll vdd 0 swallow2 swallow1 swallow0 clk_div clocked_divider
+"]
+    dict for {node value} [loop::read_nodes [dict get $divider path]] {
+        dict set nodes $node $value
+    }
+    set sets [loop::write_nodes [file join [tokla::need SIGNOFF_DIR] pll_nodeset.inc] $nodes]
+
+    set whole [loop::operating_run pll_op "[loop::pll_circuit $band {{vdd}} 0]
+.include $sets
+" {
+let vreg_v = v(xpll.vreg)
+let vctrl_v = v(xpll.vctrl)
+let clk_osc_v = v(xpll.clk_osc)
+let supply_ma = -1e3 * i(vsupply)
+print vreg_v vctrl_v clk_osc_v supply_ma
+}]
+    set method [dict get $whole method]
+    tokla::figure op_method $method
+    if {$method > 1} {
+        tokla::fail "pll_op: the whole loop's operating point needed [lindex {{} {} {source stepping} {the transient fallback}} $method] (see pll_op.log)"
+    }
+    return $whole
+}
+
+# START STATE
+# The whole loop's operating point with preset high, or with release, the
+# node voltages 4 ns after preset falls. The release moves C1 by about 2 mV
+# through the charge of the preset switches and buffer, so the filter is set
+# after it.
+proc loop::pll_state {band {release 1}} {
+    set operating [loop::operating_point $band]
+    if {!$release} {
+        return [dict get $operating path]
+    }
+
+    set path [file join [tokla::need SIGNOFF_DIR] pll_state.ic]
+    file delete $path
+    tokla::simulate pll_state "[loop::pll_circuit $band {pwl(0 {vdd} 20p 0)} 0]
+.include [dict get $operating path]
+.control
+tran 20p 4n 0 20p uic
 wrnodev $path
 rusage all
 quit
@@ -378,6 +490,31 @@ quit
         tokla::fail "pll_state: no node voltages were written"
     }
     return $path
+}
+
+# The slow RC nodes must start settled: no voltage across the vref filter,
+# the bias gate filter of ib_osc and ib_trim, or the regulator's bias filter.
+# Leakage alone leaves well under 1 mV.
+proc loop::check_settled {state} {
+    set nodes [loop::read_nodes $state]
+    set worst 0
+    foreach {from to} {xpll.xbias.t4 xpll.vref xpll.xbias.ng xpll.xbias.ngf xpll.ib_aux xpll.xldo.ibf} {
+        foreach node [list $from $to] {
+            if {![dict exists $nodes $node]} {
+                tokla::fail "start state: no node $node in $state"
+            }
+        }
+        set drop [expr {abs([dict get $nodes $from] - [dict get $nodes $to])}]
+        if {$drop > $worst} {
+            set worst $drop
+            set where "$from to $to"
+        }
+    }
+    tokla::figure start_filter_mv [expr {$worst * 1e3}]
+    if {$worst > 1e-3} {
+        tokla::fail "start state: [format %.2f [expr {$worst * 1e3}]] mV from $where, the filters have not settled"
+    }
+    return $nodes
 }
 
 # The start state: the operating point with the nodes of settings replaced
@@ -423,6 +560,7 @@ proc loop::transistor_run {band vctrl vc1 common swing phase_deg buffer_delay c1
     set period [expr {1.0 / $fref}]
 
     set state [loop::pll_state $band]
+    loop::check_settled $state
     set start [loop::pll_start $state [dict create xpll.vctrl $vctrl xpll.xfilter.c1 $vc1 \
         xpll.xfilter.r1 [expr {($vctrl + $vc1) / 2}] \
         xpll.ap [expr {$common + $swing / 2}] xpll.an [expr {$common - $swing / 2}]]]
@@ -468,8 +606,8 @@ quit
         tokla::fail "pll: fewer than three cycles after the step are large enough to judge the pump's sign"
     }
     set cpu 0
-    foreach name {pll_state pll_pre pll} {
+    foreach name {pll_core pll_divider pll_op pll_state pll_pre pll} {
         set cpu [expr {$cpu + [tokla::cpu_seconds $name]}]
     }
-    return [dict create cycles $result power [expr {-[tokla::value $values i_supply] * $vdd}] cpu $cpu]
+    return [dict create cycles $result power [expr {-[tokla::value $values i_supply] * $vdd}] cpu $cpu state $state]
 }

@@ -79,6 +79,8 @@ set values [tokla::simulate settle "[loop::settle_deck $levels $frequencies $div
 tran 20p $settle_stop 0 400p
 meas tran vctrl_end avg v(vctrl) from=$last to=$settle_stop
 meas tran vc1_end avg v(xfilter.c1) from=$last to=$settle_stop
+meas tran vref_end avg v(vref) from=$last to=$settle_stop
+meas tran ngf_end avg v(xbias.ngf) from=$last to=$settle_stop
 meas tran band3_end find v(band3) at=$last
 meas tran band2_end find v(band2) at=$last
 meas tran band1_end find v(band1) at=$last
@@ -105,6 +107,7 @@ if {$logic_band != $band} {
 }
 set vctrl_lock [tokla::value $values vctrl_end]
 set vc1_lock [tokla::value $values vc1_end]
+set settle_bias [dict create xpll.vref [tokla::value $values vref_end] xpll.xbias.ngf [tokla::value $values ngf_end]]
 # The source's 200 ps edge crosses half its swing 100 ps after it starts
 set buffer_delay [expr {[tokla::value $values buffer_delay] - ($ref_delay + 2 * $period + 100e-12)}]
 
@@ -130,6 +133,13 @@ set transistor [loop::transistor_run $band $vctrl_lock $vc1_lock $common $swing 
 set transistor_cpu [dict get $transistor cpu]
 set power [dict get $transistor power]
 set cycles [dict get $transistor cycles]
+
+# The start state's bias against the settling run's, whose bias is on transistors as well
+set state [loop::read_nodes [dict get $transistor state]]
+set bias_offset 0
+dict for {node settled} $settle_bias {
+    set bias_offset [expr {max($bias_offset, abs([dict get $state $node] - $settled))}]
+}
 
 # MODEL AGREEMENT
 # A later reference edge is a divider that leads, which the model counts negative.
@@ -165,6 +175,7 @@ tokla::figure wrong_sign [tokla::value $cycles wrong_sign]
 tokla::figure transistor_offset_ppm [tokla::value $cycles offset_ppm]
 tokla::figure model_error_pct [tokla::value $agreement model_error_pct]
 tokla::figure power_mw [expr {$power * 1e3}]
+tokla::figure start_bias_offset_mv [expr {$bias_offset * 1e3}]
 
 tokla::figure cpu_blocks_s $blocks_cpu
 tokla::figure cpu_settle_s $settle_cpu

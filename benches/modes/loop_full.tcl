@@ -26,9 +26,10 @@ set icp [expr {($icp_up + $icp_dn) / 2}]
 
 # WHOLE LOOP
 # Started with uic from the operating point with preset high and the tank
-# kicked, as the loop bench's transistor run is, because the transient
-# fallback that the operating point needs drops every .ic.
-set start [loop::pll_start [loop::pll_state $band 0] [dict create xpll.ap 1.0 xpll.an 0.8]]
+# kicked, as the loop bench's transistor run is
+set state [loop::pll_state $band 0]
+loop::check_settled $state
+set start [loop::pll_start $state [dict create xpll.ap 1.0 xpll.an 0.8]]
 
 proc pll_deck {ref_delay release} {
     global band start
@@ -73,7 +74,7 @@ set cpu_all 0
 foreach log [glob -directory $folder -tails osc_*.log] {
     set cpu_all [expr {$cpu_all + [tokla::cpu_seconds [file rootname $log]]}]
 }
-foreach name {pump pll_state preset loop} {
+foreach name {pump pll_core pll_divider pll_op preset loop} {
     set cpu_all [expr {$cpu_all + [tokla::cpu_seconds $name]}]
 }
 set lock [tokla::python {2} -m model.edges lock $folder/loop_edges.txt --n $n --fref $fref --cycles $settle_cycles --vth [expr {$vdd / 2}] --start $release]
