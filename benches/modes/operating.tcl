@@ -5,7 +5,7 @@ set vdd [tokla::vdd]
 set half [expr {$vdd / 2}]
 set band 8
 set step 20p
-set stop 6n
+set stop 12n
 
 # OPERATING POINT
 # Preset high and the reference low, found from the node sets of the loop's
