@@ -1474,33 +1474,35 @@ operating bench and loop_full take it from three operating-point decks, each its
 - pll_op is the whole loop, with every node voltage of the two runs as a node set.
 
 Only the divider's clock gates and clk_div join the two pieces, so the node sets lie within microvolts of the
-answer, and Newton converges from them in 7 iterations. The pieces may need gmin or source stepping, and the
-divider alone needed the transient fallback at the slow corner at -40 C, which is harmless because it has no slow
-nodes and pll_op corrects what it left. The release of preset runs for 4 ns from pll_op's node voltages with uic,
+answer, and Newton converges from them in 7 iterations at the three corners. At the slow corner at -40 C
+(operating bench) pll_op needed gmin stepping, which still ends in a DC solution. The pieces may need gmin or source
+stepping, and the divider alone needed the transient fallback at that crossing, which is harmless because it has no
+slow nodes and pll_op corrects what it left. The release of preset runs for 4 ns from pll_op's node voltages with uic,
 in a deck of its own, so every deck keeps one analysis. The itl1 and itl6 options of the slow corner were dropped.
 
 The bench stops if pll_op needed source stepping or the transient fallback (op_method), or if more than 1 mV stands
 across the vref filter, the gate filter of ib_osc and ib_trim, or the regulator's bias filter in the start state
 (start_filter_mv). The loop bench also compares vref and the filtered gate line with the settling run's, whose bias
 is on transistors and whose own operating point converges by gmin stepping (start_bias_offset_mv). Figures from the
-loop bench (schematic, transistor run), with the CI run before the change in the last column:
+loop bench (``signoff sim`` at each corner, schematic, transistor run), with the CI run before the change in the
+last column:
 
 ========================================= ============== ============== ============== ================
 Figure                                    slow           tt             fast           Before (slow)
 ========================================= ============== ============== ============== ================
-pll_core, pll_divider                     gmin, gmin     TT_CORE        gmin, source   -
-pll_op, method and CPU s                  Newton, 0.7    TT_OP          Newton, 0.6    fallback, 32
-Operating-point decks, CPU s              4.4            TT_OPS         8.9            32
-start_filter_mv                           0.048          TT_FILTER      0.080          -
-start_bias_offset_mv                      0.038          TT_OFFSET      0.044          -
-transistor_offset_ppm                     1194           TT_PPM         -182           about 20000
-count_errors                              0              TT_COUNT       0              2
-model_error_pct                           9.7            TT_MODEL       14.0           154
+pll_core, pll_divider                     gmin, gmin     gmin, gmin     gmin, source   -
+pll_op, method and CPU s                  Newton, 0.7    Newton, 0.7    Newton, 0.6    fallback, 32
+Operating-point decks, CPU s              4.4            3.5            8.9            32
+start_filter_mv                           0.048          0.051          0.080          -
+start_bias_offset_mv                      0.038          0.039          0.044          -
+transistor_offset_ppm                     1194           32             -182           about 20000
+count_errors                              0              0              0              2
+model_error_pct                           9.7            4.5            14.0           154
 ========================================= ============== ============== ============== ================
 
 With the LO 0.12 % off instead of 2 %, every cycle of the slow corner's transistor run counts 20. The 1194 ppm that
-remain are the behavioural oscillator's fit against the transistor oscillator at the locked vctrl, which the model
-takes from the run as its starting offset.
+remain lie between the settling run's behavioural oscillator and the transistor loop at the locked vctrl, and the
+model takes them from the run as its starting offset.
 
 The operating bench kicks the tank by 0.2 V on both sides of its operating point, set with uic. At the slow corner
 at -40 C the first clk_osc edge then came 8.3 ns after the first nanosecond, where it had come after 2.4 ns when
