@@ -558,11 +558,11 @@ proc loop::pll_deck {band start reference} {
 "
 }
 
-# The pre-run holds the reference low and stops after the first divider
-# edge, which the main run's first reference edge then meets at the settled
+# Started from the state that loop::pll_state wrote. The pre-run holds the
+# reference low and stops after the first divider edge, which the main run's first reference edge then meets at the settled
 # phase. Up to that edge the two decks and their time steps are the same.
 # The reference moves step_deg later from edge step_cycle on.
-proc loop::transistor_run {band vctrl vc1 common swing phase_deg buffer_delay c1 c2 step_deg step_cycle cycles} {
+proc loop::transistor_run {band state vctrl vc1 common swing phase_deg buffer_delay c1 c2 step_deg step_cycle cycles} {
     variable fref
     variable n
     set folder [tokla::need SIGNOFF_DIR]
@@ -570,7 +570,6 @@ proc loop::transistor_run {band vctrl vc1 common swing phase_deg buffer_delay c1
     set half [expr {$vdd / 2}]
     set period [expr {1.0 / $fref}]
 
-    set state [loop::pll_state $band]
     loop::check_settled $state
     set start [loop::pll_start $state [dict create xpll.vctrl $vctrl xpll.xfilter.c1 $vc1 \
         xpll.xfilter.r1 [expr {($vctrl + $vc1) / 2}] \

@@ -190,9 +190,11 @@ The first transistor loop was read at a design review with its CI run. The cases
    * - L5
      - The whole loop's operating point needed ngspice's rshunt at the fast corner.
      - minor
-     - Keepers on every TSPC stage of the prescaler and counters. No bench sets rshunt.
-     - loop bench at every corner; design bench ``operating`` at the corners and crossings. At the fast corner
-       the operating point is found by ngspice's transient fallback (doc/runs).
+     - Keepers on every TSPC stage of the prescaler and counters. No bench sets rshunt. Newton starts from node
+       sets taken from the operating points of the loop without its divider and of the divider alone, so the
+       whole loop converges without the transient fallback.
+     - loop bench at every corner (figures ``op_method`` and ``start_filter_mv``); design bench ``operating`` at
+       the fast corner and the crossings (doc/runs).
    * - L6
      - The swallow count was decoded from the program counter.
      - minor

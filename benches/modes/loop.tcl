@@ -58,14 +58,17 @@ lassign $filter r c1 c2
 # release it times are then moved together so that the first edge after
 # release is a divider edge lead_deg ahead of the reference. The tune pole is
 # left out of the lag, so the behavioural loop has the divider's delay alone.
-set logic [file join $folder control]
-exec iverilog -g2012 -I [file join [tokla::root] rtl] -o $logic -P manual_control.BAND=$band \
-    -P manual_control.TRIM=$loop::trim -P manual_control.CHANNEL=$n \
-    [file join [tokla::root] benches logic manual_control.sv] [file join [tokla::root] rtl pll_control.sv]
+# The whole loop's start state for the transistor run depends on the band
+# alone, so its operating point runs beside the settling run.
+set settling {
+    set logic [file join $folder control]
+    exec iverilog -g2012 -I [file join [tokla::root] rtl] -o $logic -P manual_control.BAND=$band \
+        -P manual_control.TRIM=$loop::trim -P manual_control.CHANNEL=$n \
+        [file join [tokla::root] benches logic manual_control.sv] [file join [tokla::root] rtl pll_control.sv]
 
-set first_edge 2e-9
-set pre_stop [expr {40 * $period}]
-tokla::simulate settle_pre "[loop::settle_deck $levels $frequencies $divider_delay $edge $logic $first_edge]
+    set first_edge 2e-9
+    set pre_stop [expr {40 * $period}]
+    tokla::simulate settle_pre "[loop::settle_deck $levels $frequencies $divider_delay $edge $logic $first_edge]
 .control
 tran 20p $pre_stop 0 400p
 wrdata $folder/settle_pre.txt v(clk_ref) v(clk_div) v(preset)
@@ -73,13 +76,13 @@ rusage all
 quit
 .endc
 "
-set placement [tokla::python {} -m model.edges release $folder/settle_pre.txt --fref $fref --vth $half --lead $lead_deg]
-set release [expr {[tokla::value $placement release_s] + [tokla::value $placement shift_s]}]
-set ref_delay [expr {$first_edge + [tokla::value $placement shift_s]}]
+    set placement [tokla::python {} -m model.edges release $folder/settle_pre.txt --fref $fref --vth $half --lead $lead_deg]
+    set release [expr {[tokla::value $placement release_s] + [tokla::value $placement shift_s]}]
+    set ref_delay [expr {$first_edge + [tokla::value $placement shift_s]}]
 
-set settle_stop [expr {$release + $settle_cycles * $period}]
-set last [expr {$settle_stop - $period}]
-set values [tokla::simulate settle "[loop::settle_deck $levels $frequencies $divider_delay $edge $logic $ref_delay]
+    set settle_stop [expr {$release + $settle_cycles * $period}]
+    set last [expr {$settle_stop - $period}]
+    set values [tokla::simulate settle "[loop::settle_deck $levels $frequencies $divider_delay $edge $logic $ref_delay]
 .control
 tran 20p $settle_stop 0 400p
 meas tran vctrl_end avg v(vctrl) from=$last to=$settle_stop
@@ -99,6 +102,8 @@ rusage all
 quit
 .endc
 "]
+}
+lassign [tokla::parallel $settling {loop::pll_state $band}] values state
 set settle_cpu [cpu {settle_pre settle}]
 
 set logic_band 0
@@ -133,7 +138,7 @@ set reset [tokla::value [tokla::python {} -m model.edges stage $folder/settle_pu
 lassign [loop::pump_currents $vctrl_lock] icp_up icp_dn
 
 # TRANSISTOR RUN
-set transistor [loop::transistor_run $band $vctrl_lock $vc1_lock $common $swing \
+set transistor [loop::transistor_run $band $state $vctrl_lock $vc1_lock $common $swing \
     [tokla::value $settle phase_mean_deg] $buffer_delay $c1 $c2 $step_deg $step_cycle $transistor_cycles]
 set transistor_cpu [dict get $transistor cpu]
 set power [dict get $transistor power]
