@@ -83,9 +83,7 @@ model-runs:
 # About 50 CPU minutes a corner, so it is a recorded run and not a CI bench. Failures are recorded too.
 loop-full:
 	mkdir -p $(RUNS)
-	for corner in tt slow fast; do \
-	    signoff sim $(CONFIG) loop_full --corner $$corner 2>&1 | tee $(RUNS)/loop_full-$$corner.txt; \
-	done
+	signoff sim -j 3 --out build/loop_full $(CONFIG) loop_full --corner tt,slow,fast 2>&1 | tee $(RUNS)/loop_full.txt
 
 # PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:
