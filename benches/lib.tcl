@@ -94,6 +94,7 @@ proc tokla::lo_load {} {
 # thread each. Scripts that run together must not share variable names.
 namespace eval tokla {
     variable jobs 3
+    variable niceness 10
     variable busy 0
     variable running {}
     variable waiting {}
@@ -102,9 +103,13 @@ namespace eval tokla {
     variable results
 }
 
+# The loop bench's chain of runs is the longest in CI, so every other bench
+# runs its simulations at a lower priority (tokla::niceness, 0 in the loop).
 proc tokla::ngspice {deck log} {
+    variable niceness
+    set command [list nice -n $niceness ngspice -b $deck]
     if {[info coroutine] eq ""} {
-        set status [catch {exec ngspice -b $deck >& $log} message]
+        set status [catch {exec {*}$command >& $log} message]
         return [list $status $message]
     }
     variable jobs
@@ -119,7 +124,7 @@ proc tokla::ngspice {deck log} {
         yield
     }
 
-    set pipe [open |[list ngspice -b $deck 2>@1] r]
+    set pipe [open |[concat $command [list 2>@1]] r]
     lappend running [pid $pipe]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list [info coroutine]]

@@ -12,6 +12,7 @@ delay=$(sed -n 's/^\\* sleep \\([0-9.]*\\)/\\1/p' "$2")
 sleep "$delay"
 echo "ngspice stand-in"
 echo "value = $delay"
+echo "niceness = $(nice)"
 if grep -q '^\\* fail' "$2"; then echo "Error: planted failure"; exit 1; fi
 """
 
@@ -110,3 +111,15 @@ puts "order $order"
     result, _ = run_tcl(tmp_path, body)
     assert result.returncode == 0, result.stderr
     assert "order a b c" in result.stdout
+
+
+def test_benches_run_below_the_loop_priority(tmp_path):
+    body = """
+set low [tokla::simulate a "* sleep 0.1"]
+set tokla::niceness 0
+lassign [tokla::parallel {tokla::simulate b "* sleep 0.1"}] normal
+puts "niceness [expr {[tokla::value $low niceness] - [tokla::value $normal niceness]}]"
+"""
+    result, _ = run_tcl(tmp_path, body)
+    assert result.returncode == 0, result.stderr
+    assert "niceness 10" in result.stdout

@@ -1,5 +1,6 @@
 # Loop at N = 20 in two runs: settling on a fitted behavioural oscillator and divider, then the whole transistor loop
 source [file join [tokla::root] benches loop_blocks.tcl]
+set tokla::niceness 0
 
 set vdd [tokla::vdd]
 set half [expr {$vdd / 2}]
