@@ -16,7 +16,7 @@ set settle_cycles 110
 set window_cycles 25
 set step_deg 4.0
 set step_cycle 5
-set transistor_cycles 16
+set transistor_cycles 14
 
 proc cpu {names} {
     set total 0
@@ -27,24 +27,37 @@ proc cpu {names} {
 }
 
 # BAND AND TUNING CURVE
-# The divider runs beside the tuning curve, driven at the band's frequency,
-# common mode and swing from its search run at vmid.
+# Each level of the tuning curve is counted in its own run from the kick, as
+# the band search counts, and the divider runs beside them, driven at the
+# band's frequency, common mode and swing from its search run at vmid.
 set band [loop::band_search $target]
 set levels {}
 foreach offset {-0.2 -0.1 -0.05 0 0.05 0.1 0.2} {
     lappend levels [format %.4f [expr {$vmid + $offset}]]
 }
 set point [loop::vmid_point $band]
-lassign [tokla::parallel \
-    {loop::osc_levels osc_fit $band $levels} \
+set scripts [list \
     {loop::divider_delay [dict get $point f_hz] [dict get $point common_v] [dict get $point amplitude_v]} \
-    {loop::filter_values}] curve divider filter
+    {loop::filter_values}]
+for {set k 0} {$k < [llength $levels]} {incr k} {
+    lappend scripts [list tokla::measure::bands osc_fit$k [list [list $band [lindex $levels $k]]]]
+}
+set results [tokla::parallel {*}$scripts]
+lassign $results divider filter
+set curve [dict create f {} vreg {} common {} swing {}]
+foreach result [lrange $results 2 end] {
+    set level [lindex $result 0]
+    dict lappend curve f [dict get $level f_hz]
+    dict lappend curve vreg [dict get $level vreg_v]
+    dict lappend curve common [dict get $level common_v]
+    dict lappend curve swing [dict get $level amplitude_v]
+}
 set frequencies [dict get $curve f]
 set vreg_levels [dict get $curve vreg]
 set common [lindex [dict get $curve common] 3]
 set swing [lindex [dict get $curve swing] 3]
-set osc_runs [list osc_fit]
-foreach log [glob -nocomplain -directory $folder -tails osc_b*.log] {
+set osc_runs {}
+foreach log [glob -nocomplain -directory $folder -tails osc_*.log] {
     lappend osc_runs [file rootname $log]
 }
 

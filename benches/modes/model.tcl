@@ -11,6 +11,8 @@ set folder [tokla::need SIGNOFF_DIR]
 set temperature [tokla::need SIGNOFF_TEMP]
 set other_temperature [expr {$temperature + 40 >= 125 - $temperature ? -40 : 125}]
 
+set tokla::jobs 4
+
 set figures [dict create fref $fref vdd $vdd vmid $vmid ripple_hz $ripple_hz \
     temperature $temperature other_temperature $other_temperature]
 
