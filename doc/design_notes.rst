@@ -490,6 +490,77 @@ The first edge time of div_b came out at 5.7 ns (divider run, tt). The node sags
 clk_pre edge while it is high, and each sag started an edge of its own. Each edge is now timed back from its
 crossing of 10 % to the latest crossing of 90 % before it.
 
+Operating point of the transistor run at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the final circuits the whole loop's operating point with preset high failed gmin and source stepping at the
+slow corner, and ngspice's transient fallback had not finished after 20 CPU minutes (loop bench, slow, the CI run on
+a clean clone, schematic), which would have passed the bench's time limit. The same deck with 500 Newton iterations
+for the operating point and 200 for source stepping (itl1 and itl6) still reached the transient fallback, but it
+finished in 32 CPU seconds. At the fast corner the same options made the fallback take over 5 CPU minutes,
+against 45 s with the defaults (same deck by hand), so the loop bench's whole-loop decks carry them at the slow
+corner alone. The case stays open in signoff/pending (loop-operating-point), because the operating point is still
+found only through the fallback, whose time depends on the solver's path.
+
+The operating point that the slow corner's fallback gives is not settled. In the CI run with the extra iterations the
+transistor run at the slow corner started with the LO about 2 % off (two cycles counted 21 and the phase drifted by
+7 degrees a cycle before the loop caught it), so loop_count and model_agreement (154 %) missed there, while the
+settling run still locked (27.7 ppm, 0.13 degrees). The fallback ramps the sources and stops before the slow RC
+nodes (the vref filter and the bias gate filters) settle. A true DC solution at the slow corner, for example by
+node sets taken from the settling run's bias and reference nodes, is the next step; both rows stand in
+signoff/pending until then.
+
+Operating point from node sets of the loop's pieces
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole loop's operating point is now found without the transient fallback at every corner. The loop bench, the
+operating bench and loop_full take it from three operating-point decks, each its own run:
+
+- pll_core is the whole loop with a 10 kOhm resistor from clk_div to ground in place of the divider.
+- pll_divider is the divider alone, with its clock held at the clk_osc level that pll_core gives.
+- pll_op is the whole loop, with every node voltage of the two runs as a node set.
+
+Only the divider's clock gates and clk_div join the two pieces, so the node sets lie within microvolts of the
+answer, and Newton converges from them in 7 iterations at the three corners. At the slow corner at -40 C
+(operating bench) pll_op needed gmin stepping, which still ends in a DC solution. The pieces may need gmin or source
+stepping, and the divider alone needed the transient fallback at that crossing, which is harmless because it has no
+slow nodes and pll_op corrects what it left. The release of preset runs for 4 ns from pll_op's node voltages with uic,
+in a deck of its own, so every deck keeps one analysis. The itl1 and itl6 options of the slow corner were dropped.
+
+The bench stops if pll_op needed source stepping or the transient fallback (op_method), or if more than 1 mV stands
+across the vref filter, the gate filter of ib_osc and ib_trim, or the regulator's bias filter in the start state
+(start_filter_mv). The loop bench also compares vref and the filtered gate line with the settling run's, whose bias
+is on transistors and whose own operating point converges by gmin stepping (start_bias_offset_mv). Figures from the
+loop bench (``signoff sim`` at each corner, schematic, transistor run), with the CI run before the change in the
+last column:
+
+========================================= ============== ============== ============== ================
+Figure                                    slow           tt             fast           Before (slow)
+========================================= ============== ============== ============== ================
+pll_core, pll_divider                     gmin, gmin     gmin, gmin     gmin, source   -
+pll_op, method and CPU s                  Newton, 0.7    Newton, 0.7    Newton, 0.6    fallback, 32
+Operating-point decks, CPU s              4.4            3.5            8.9            32
+start_filter_mv                           0.048          0.051          0.080          -
+start_bias_offset_mv                      0.038          0.039          0.044          -
+transistor_offset_ppm                     1194           32             -182           about 20000
+count_errors                              0              0              0              2
+model_error_pct                           9.7            4.5            14.0           154
+========================================= ============== ============== ============== ================
+
+With the LO 0.12 % off instead of 2 %, every cycle of the slow corner's transistor run counts 20. The 1194 ppm that
+remain lie between the settling run's behavioural oscillator and the transistor loop at the locked vctrl, and the
+model takes them from the run as its starting offset.
+
+The operating bench kicks the tank by 0.2 V on both sides of its operating point, set with uic. At the slow corner
+at -40 C the first clk_osc edge then came 8.3 ns after the first nanosecond, where it had come after 2.4 ns when
+the kick was held through the operating point (operating bench, slow-cold crossing). The LO buffer's coupling
+capacitors keep their operating-point charge, so the kick appears as an offset on in_a and in_b, which the
+40 kOhm pass pairs remove over several nanoseconds. Until then the input stage's out_a stayed between 0.54 and
+1.36 V and its squaring stage hardly switched, although the tank swung about 0.25 V differential. The bench now
+runs for 12 ns. The loop bench's transistor run starts the tank at its settled swing, and every cycle of it counts
+20 at the three corners.
+
+
 Control logic
 -------------
 
@@ -856,6 +927,16 @@ cycles and a new search, and that hop takes 13.3 us (model bench, slow, schemati
 same bench). At tt with a table from 125 C the stale hops take at most 2.0 us, and at the fast corner with a table
 from 125 C at most 1.6 us. The same bench gives the oscillator's sensitivity to vreg as -198 MHz/V at the slow
 corner, above the 150 MHz/V of the plan.
+
+First divider period in the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the model bench stopped because the divider counted 19.0 instead of 18 (model bench, slow, the
+CI run on a clean clone, schematic). Its divider-delay deck ran for 2.2 output periods and timed the last two
+clk_div edges, which were the first two after power-up. With the swallow counter of its own, the first output
+period can be one count long, since the counter starts from whatever state its dynamic nodes take. The deck now
+runs for 3.2 output periods, so the last two edges bound a steady period.
+
 
 Noise bench
 -----------
@@ -1448,82 +1529,3 @@ the new filters was not in the model's cold start. The jitter row stays open wit
 is left is the slow noise of the tail, trim and tune mirrors, spread with no device above about 12 %. Longer tail
 mirrors kept off the tail node (behind a cascode, because L = 1 tails moved Kvco by half) are the next step, and
 they would need less of the doubled tank power.
-
-First divider period in the model bench
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At the slow corner the model bench stopped because the divider counted 19.0 instead of 18 (model bench, slow, the
-CI run on a clean clone, schematic). Its divider-delay deck ran for 2.2 output periods and timed the last two
-clk_div edges, which were the first two after power-up. With the swallow counter of its own, the first output
-period can be one count long, since the counter starts from whatever state its dynamic nodes take. The deck now
-runs for 3.2 output periods, so the last two edges bound a steady period.
-
-Operating point of the transistor run at the slow corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the final circuits the whole loop's operating point with preset high failed gmin and source stepping at the
-slow corner, and ngspice's transient fallback had not finished after 20 CPU minutes (loop bench, slow, the CI run on
-a clean clone, schematic), which would have passed the bench's time limit. The same deck with 500 Newton iterations
-for the operating point and 200 for source stepping (itl1 and itl6) still reached the transient fallback, but it
-finished in 32 CPU seconds. At the fast corner the same options made the fallback take over 5 CPU minutes,
-against 45 s with the defaults (same deck by hand), so the loop bench's whole-loop decks carry them at the slow
-corner alone. The case stays open in signoff/pending (loop-operating-point), because the operating point is still
-found only through the fallback, whose time depends on the solver's path.
-
-The operating point that the slow corner's fallback gives is not settled. In the CI run with the extra iterations the
-transistor run at the slow corner started with the LO about 2 % off (two cycles counted 21 and the phase drifted by
-7 degrees a cycle before the loop caught it), so loop_count and model_agreement (154 %) missed there, while the
-settling run still locked (27.7 ppm, 0.13 degrees). The fallback ramps the sources and stops before the slow RC
-nodes (the vref filter and the bias gate filters) settle. A true DC solution at the slow corner, for example by
-node sets taken from the settling run's bias and reference nodes, is the next step; both rows stand in
-signoff/pending until then.
-
-Operating point from node sets of the loop's pieces
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The whole loop's operating point is now found without the transient fallback at every corner. The loop bench, the
-operating bench and loop_full take it from three operating-point decks, each its own run:
-
-- pll_core is the whole loop with a 10 kOhm resistor from clk_div to ground in place of the divider.
-- pll_divider is the divider alone, with its clock held at the clk_osc level that pll_core gives.
-- pll_op is the whole loop, with every node voltage of the two runs as a node set.
-
-Only the divider's clock gates and clk_div join the two pieces, so the node sets lie within microvolts of the
-answer, and Newton converges from them in 7 iterations at the three corners. At the slow corner at -40 C
-(operating bench) pll_op needed gmin stepping, which still ends in a DC solution. The pieces may need gmin or source
-stepping, and the divider alone needed the transient fallback at that crossing, which is harmless because it has no
-slow nodes and pll_op corrects what it left. The release of preset runs for 4 ns from pll_op's node voltages with uic,
-in a deck of its own, so every deck keeps one analysis. The itl1 and itl6 options of the slow corner were dropped.
-
-The bench stops if pll_op needed source stepping or the transient fallback (op_method), or if more than 1 mV stands
-across the vref filter, the gate filter of ib_osc and ib_trim, or the regulator's bias filter in the start state
-(start_filter_mv). The loop bench also compares vref and the filtered gate line with the settling run's, whose bias
-is on transistors and whose own operating point converges by gmin stepping (start_bias_offset_mv). Figures from the
-loop bench (``signoff sim`` at each corner, schematic, transistor run), with the CI run before the change in the
-last column:
-
-========================================= ============== ============== ============== ================
-Figure                                    slow           tt             fast           Before (slow)
-========================================= ============== ============== ============== ================
-pll_core, pll_divider                     gmin, gmin     gmin, gmin     gmin, source   -
-pll_op, method and CPU s                  Newton, 0.7    Newton, 0.7    Newton, 0.6    fallback, 32
-Operating-point decks, CPU s              4.4            3.5            8.9            32
-start_filter_mv                           0.048          0.051          0.080          -
-start_bias_offset_mv                      0.038          0.039          0.044          -
-transistor_offset_ppm                     1194           32             -182           about 20000
-count_errors                              0              0              0              2
-model_error_pct                           9.7            4.5            14.0           154
-========================================= ============== ============== ============== ================
-
-With the LO 0.12 % off instead of 2 %, every cycle of the slow corner's transistor run counts 20. The 1194 ppm that
-remain lie between the settling run's behavioural oscillator and the transistor loop at the locked vctrl, and the
-model takes them from the run as its starting offset.
-
-The operating bench kicks the tank by 0.2 V on both sides of its operating point, set with uic. At the slow corner
-at -40 C the first clk_osc edge then came 8.3 ns after the first nanosecond, where it had come after 2.4 ns when
-the kick was held through the operating point (operating bench, slow-cold crossing). The LO buffer's coupling
-capacitors keep their operating-point charge, so the kick appears as an offset on in_a and in_b, which the
-40 kOhm pass pairs remove over several nanoseconds. Until then the input stage's out_a stayed between 0.54 and
-1.36 V and its squaring stage hardly switched, although the tank swung about 0.25 V differential. The bench now
-runs for 12 ns. The loop bench's transistor run starts the tank at its settled swing, and every cycle of it counts
-20 at the three corners.

@@ -111,13 +111,13 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 | Bench | What it runs | In CI |
 |---|---|---|
 | osc | tuning curves of all 16 bands with the regulator, amplitude and vreg current | every corner |
-| loop | band search and block fits, the settling run with a behavioural oscillator and divider and pll_control in Icarus, then the whole transistor loop for 16 cycles with a 4 degree phase step and the model's response to it | every corner |
+| loop | band search and block fits, the settling run with a behavioural oscillator and divider and pll_control in Icarus, then the whole transistor loop from its DC operating point for 14 cycles with a 4 degree phase step and the model's response to it | every corner |
 | model | every block measured (bands, pump, filter AC, detector, divider, regulator, start-up, ripple), then the model's bandwidth, margin, hops, cold start and ripple jitter | every corner |
 | noise | ISF from 24 charge kicks, device noise at 8 points of the cycle, phase noise by source, jitter and FoM | slow and tt |
 | spur | detector, pump and filter in lock around a behavioural oscillator with the measured gain, no pump trim | every corner and 5 mismatch samples |
-| divider | prescaler and counters at every swallow code, and the highest frequency that counts | every corner |
+| divider | LO buffer, prescaler and counters at every swallow code at 1.9 GHz and at N = 20 at 1 GHz | every corner |
 | logic | the cocotb bench of pll_control around the model loop and the reset test in Icarus | once |
-| pump, startup, ldo, operating, loop_full | design benches, recorded into `doc/runs` by make targets (`make review-runs`, `make loop-full`) | no |
+| pump, startup, ldo, operating, divider_speed, loop_full | design benches, recorded into `doc/runs` by make targets (`make review-runs`, `make loop-full`) | no |
 
 Faults are patches in `tests/faults/` that signoff applies to a copy: C1 built from half its units (must fail
 phase_margin), two swallow bits swapped (divider_count) and the lock window sampled on the compared edge
