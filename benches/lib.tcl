@@ -95,9 +95,12 @@ proc tokla::lo_load {} {
 namespace eval tokla {
     variable jobs 3
     variable niceness 10
+    variable cores 1
+    catch {set cores [exec nproc]}
     variable busy 0
     variable running {}
     variable waiting {}
+    variable timer ""
     variable started 0
     variable finished 0
     variable results
@@ -112,15 +115,15 @@ proc tokla::ngspice {deck log} {
         set status [catch {exec {*}$command >& $log} message]
         return [list $status $message]
     }
-    variable jobs
     variable running
     variable waiting
     variable busy
-    # A woken waiter finds its slot handed over, so the queue keeps its order
-    if {$busy < $jobs && [llength $waiting] == 0} {
+    # A woken waiter finds its slot taken for it, so the queue keeps its order
+    if {[llength $waiting] == 0 && [tokla::room]} {
         incr busy
     } else {
         lappend waiting [info coroutine]
+        tokla::poll
         yield
     }
 
@@ -146,14 +149,56 @@ proc tokla::ngspice {deck log} {
 
     set index [lsearch -exact $running $process]
     set running [lreplace $running $index $index]
-    if {[llength $waiting]} {
+    incr busy -1
+    tokla::admit
+    return [list $status $message]
+}
+
+# A bench always has one run going. It adds more, up to tokla::jobs, only while
+# the machine has fewer simulations than cores, because runs beyond the cores
+# slow every bench that signoff runs beside this one.
+proc tokla::room {} {
+    variable busy
+    variable jobs
+    variable cores
+    if {$busy == 0} {
+        return 1
+    }
+    if {$busy >= $jobs} {
+        return 0
+    }
+    catch {exec pgrep -c -x ngspice} count
+    if {![regexp {^\d+} $count count]} {
+        return 0
+    }
+    return [expr {$count < $cores}]
+}
+
+proc tokla::admit {} {
+    variable waiting
+    variable busy
+    while {[llength $waiting] && [tokla::room]} {
         set next [lindex $waiting 0]
         set waiting [lrange $waiting 1 end]
+        incr busy
         after 0 [list $next]
-    } else {
-        incr busy -1
     }
-    return [list $status $message]
+}
+
+# Waiting runs look again every two seconds for a core that another bench freed
+proc tokla::poll {} {
+    variable timer
+    variable waiting
+    if {$timer ne ""} {
+        return
+    }
+    set timer [after 2000 {
+        set tokla::timer ""
+        tokla::admit
+        if {[llength $tokla::waiting]} {
+            tokla::poll
+        }
+    }]
 }
 
 # Kill the simulations still running when the bench fails

@@ -529,11 +529,11 @@ proc loop::check_settled {state} {
 }
 
 # The start state: the operating point with the nodes of settings replaced
-proc loop::pll_start {state settings} {
+proc loop::pll_start {state settings {name pll_start}} {
     set handle [open $state r]
     set lines [split [read $handle] \n]
     close $handle
-    set path [file join [tokla::need SIGNOFF_DIR] pll_start.ic]
+    set path [file join [tokla::need SIGNOFF_DIR] $name.ic]
     set handle [open $path w]
     set found {}
     foreach line $lines {
@@ -558,23 +558,22 @@ proc loop::pll_deck {band start reference} {
 "
 }
 
-# Started from the state that loop::pll_state wrote. The pre-run holds the
-# reference low and stops after the first divider edge, which the main run's first reference edge then meets at the settled
-# phase. Up to that edge the two decks and their time steps are the same.
-# The reference moves step_deg later from edge step_cycle on.
-proc loop::transistor_run {band state vctrl vc1 common swing phase_deg buffer_delay c1 c2 step_deg step_cycle cycles} {
-    variable fref
-    variable n
-    set folder [tokla::need SIGNOFF_DIR]
-    set vdd [tokla::vdd]
-    set half [expr {$vdd / 2}]
-    set period [expr {1.0 / $fref}]
+# The start state: the operating point after the release, with the filter at
+# vctrl and C1 and the tank kicked at its settled swing and common mode
+proc loop::lock_settings {vctrl vc1 common swing} {
+    return [dict create xpll.vctrl $vctrl xpll.xfilter.c1 $vc1 xpll.xfilter.r1 [expr {($vctrl + $vc1) / 2}] \
+        xpll.ap [expr {$common + $swing / 2}] xpll.an [expr {$common - $swing / 2}]]
+}
 
-    loop::check_settled $state
-    set start [loop::pll_start $state [dict create xpll.vctrl $vctrl xpll.xfilter.c1 $vc1 \
-        xpll.xfilter.r1 [expr {($vctrl + $vc1) / 2}] \
-        xpll.ap [expr {$common + $swing / 2}] xpll.an [expr {$common - $swing / 2}]]]
-
+# The pre-run holds the reference low and stops after the first divider edge,
+# which the main run's first reference edge then meets at the settled phase.
+# It starts from the tuning curve's vctrl at the channel, so that it can run
+# beside the settling run. The settling run locks its behavioural oscillator,
+# which follows the same curve, within a few ppm of that vctrl, and the edge
+# moves by well under a picosecond for it.
+proc loop::first_divider_edge {band state vctrl common swing} {
+    set half [expr {[tokla::vdd] / 2}]
+    set start [loop::pll_start $state [loop::lock_settings $vctrl $vctrl $common $swing] pll_pre_start]
     set pre [tokla::simulate pll_pre "[loop::pll_deck $band $start 0]
 .control
 tran 20p 26n 0 20p uic
@@ -583,7 +582,23 @@ rusage all
 quit
 .endc
 "]
-    set first_div [tokla::value $pre first_div]
+    return [tokla::value $pre first_div]
+}
+
+# The transistor run starts from the state that loop::pll_state wrote, with
+# the settling run's vctrl and C1. The reference moves step_deg later from
+# edge step_cycle on.
+proc loop::transistor_run {band state first_div vctrl vc1 common swing phase_deg buffer_delay c1 c2 step_deg step_cycle cycles} {
+    variable fref
+    variable n
+    set folder [tokla::need SIGNOFF_DIR]
+    set vdd [tokla::vdd]
+    set half [expr {$vdd / 2}]
+    set period [expr {1.0 / $fref}]
+
+    loop::check_settled $state
+    set start [loop::pll_start $state [loop::lock_settings $vctrl $vc1 $common $swing]]
+
     # The source's 200 ps edge crosses half its swing 100 ps after it starts
     set source_start [expr {$first_div - $phase_deg / 360.0 * $period - $buffer_delay - 100e-12}]
     if {$source_start < 0.2e-9} {

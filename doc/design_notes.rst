@@ -1529,3 +1529,33 @@ the new filters was not in the model's cold start. The jitter row stays open wit
 is left is the slow noise of the tail, trim and tune mirrors, spread with no device above about 12 %. Longer tail
 mirrors kept off the tail node (behind a cascode, because L = 1 tails moved Kvco by half) are the next step, and
 they would need less of the doubled tank power.
+
+CI wall time
+------------
+
+Benches in the order of the rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run that landed with the two-run loop took 37 minutes, and a clean-clone run of the same commit took 44
+minutes on a machine that ran other simulations during its faults phase. signoff starts the bench corners in the
+order of the rows of the limits, eight at a time, so the loop bench, the longest chain of runs (about 15 minutes a
+corner at fast, with the band search, tuning curve, settling run and transistor run one after another), started
+only after the osc, model, noise and spur corners, nine minutes into the run. Its last corner then ran almost alone
+for six minutes. The faults phase runs a fault's corners two at a time, and the model bench at fast took eight
+minutes serially, so the half_c1 fault alone took about 15 minutes.
+
+The benches now run their independent decks side by side (``tokla::parallel`` in benches/lib.tcl, at most three
+ngspice runs of a bench at a time, four in the model bench, one thread each). The osc bench runs its 16 bands, the
+model bench its two band searches with the block measurements, then the tuning curves with the ripple run, the
+noise bench its ISF and held decks, and the divider bench its counted runs side by side. The figures of the model
+bench (tt and fast), osc (tt), noise (tt and slow) and divider (tt and fast) are identical to the CI run's to the
+last printed digit, and the decks are the same.
+
+The loop bench's chain became shorter. Its band search and the seven levels of its tuning curve are counted as the
+model bench counts a band (16 ns start-up, four cycles, each level in its own run side by side), which took the
+block runs at fast from 275 to 149 CPU s. The divider and filter runs go beside the tuning curve, and the whole
+loop's operating point beside the settling run. The transistor run has 14 cycles instead of 16, with the step at
+the fifth, so nine cycles after the step are compared with the model. Every other bench runs its simulations at
+a lower priority (nice 10), so the loop bench's chain keeps its cores once it starts. The divider's speed sweep
+above 1.9 GHz moved to a design bench (divider_speed), since no row reads it, and the divider's five codes are
+counted in two runs.

@@ -1,6 +1,8 @@
 import argparse
 import json
 import math
+import multiprocessing
+import resource
 import sys
 import time
 from pathlib import Path
@@ -276,13 +278,13 @@ def hop_figures(figures, prefix, bands, residuals, params, fref, phases):
     """
     vmid = need(figures, "vmid")
     lead = sequence.hop(params)["preset_rise"] / fref
-    times = {}
-    for n, band in bands.items():
+
+    def hop(n):
+        band = bands[n]
         tuning = band_tuning(figures, prefix, band)
         low, high = (float(tuning(v)) for v in tuning.span)
         if not low <= n * fref <= high:
-            times[n] = math.inf
-            continue
+            return math.inf
         p, _ = loop_params(figures, n, tuning, fref)
         residual = residuals[n]
         if residual is None:
@@ -292,8 +294,36 @@ def hop_figures(figures, prefix, bands, residuals, params, fref, phases):
         else:
             acquire = max(loop.hop_time(p, residual, vmid, tuning=tuning, phase_deg=phase,
                                         preset_cycles=params["PRESET_CYCLES"]) for phase in phases)
-        times[n] = lead + acquire
-    return times
+        return lead + acquire
+
+    channels = list(bands)
+    return dict(zip(channels, side_by_side(hop, channels)))
+
+
+# Channels run in forked workers, which inherit the closure, so nothing but the channel and its time is pickled
+_task = None
+
+
+def _run_task(item):
+    return _task(item)
+
+
+def side_by_side(function, items):
+    global _task
+    if len(items) < 2:
+        return [function(item) for item in items]
+    _task = function
+    try:
+        with multiprocessing.get_context("fork").Pool(len(items)) as pool:
+            return pool.map(_run_task, items)
+    finally:
+        _task = None
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished workers."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def report(figures, ripple_path=None, params_path=PARAMS, phases=tuple(range(-150, 180, 60))):
@@ -413,7 +443,7 @@ def main(argv=None):
                 lines = [("need", band)]
         else:
             lines = report(load(args.file), args.ripple)
-            lines.append(("python_cpu_s", time.process_time()))
+            lines.append(("python_cpu_s", cpu_seconds()))
     except (FigureError, ValueError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

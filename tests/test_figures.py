@@ -227,3 +227,27 @@ def test_stale_table_beyond_the_fine_range_waits_for_a_new_search(tmp_path, monk
     timeout = PARAMS["LOCK_TIMEOUT_CYCLES"] / FREF * 1e6
     assert min(stale) > timeout
     assert max(v for name, v in lines if name == "hop_us") < 4
+
+
+# CHANNELS SIDE BY SIDE
+
+def test_side_by_side_keeps_order_and_closures():
+    offset = 7
+    assert figures.side_by_side(lambda n: n * n + offset, [3, 1, 2]) == [16, 8, 11]
+    assert figures.side_by_side(lambda n: -n, [5]) == [-5]
+
+
+def test_side_by_side_passes_errors_on():
+    def broken(n):
+        if n == 2:
+            raise ValueError("channel 2")
+        return n
+
+    with pytest.raises(ValueError, match="channel 2"):
+        figures.side_by_side(broken, [1, 2, 3])
+
+
+def test_cpu_seconds_counts_the_workers():
+    before = figures.cpu_seconds()
+    figures.side_by_side(lambda n: sum(k * k for k in range(n)), [2_000_000, 2_000_000])
+    assert figures.cpu_seconds() - before > 0.05

@@ -16,7 +16,7 @@ set settle_cycles 110
 set window_cycles 25
 set step_deg 4.0
 set step_cycle 5
-set transistor_cycles 14
+set transistor_cycles 12
 
 proc cpu {names} {
     set total 0
@@ -72,8 +72,9 @@ lassign $filter r c1 c2
 # release it times are then moved together so that the first edge after
 # release is a divider edge lead_deg ahead of the reference. The tune pole is
 # left out of the lag, so the behavioural loop has the divider's delay alone.
-# The whole loop's start state for the transistor run depends on the band
-# alone, so its operating point runs beside the settling run.
+# The whole loop's operating point and the transistor run's pre-run need the
+# band and the tuning curve alone, so they run beside the settling run.
+set vctrl_curve [loop::interpolate $frequencies $levels $target]
 set settling {
     set logic [file join $folder control]
     exec iverilog -g2012 -I [file join [tokla::root] rtl] -o $logic -P manual_control.BAND=$band \
@@ -117,7 +118,10 @@ quit
 .endc
 "]
 }
-lassign [tokla::parallel $settling {loop::pll_state $band}] values state
+lassign [tokla::parallel $settling {
+    set state [loop::pll_state $band]
+    loop::first_divider_edge $band $state $vctrl_curve $common $swing
+}] values first_div
 set settle_cpu [cpu {settle_pre settle}]
 
 set logic_band 0
@@ -152,7 +156,7 @@ set reset [tokla::value [tokla::python {} -m model.edges stage $folder/settle_pu
 lassign [loop::pump_currents $vctrl_lock] icp_up icp_dn
 
 # TRANSISTOR RUN
-set transistor [loop::transistor_run $band $state $vctrl_lock $vc1_lock $common $swing \
+set transistor [loop::transistor_run $band $state $first_div $vctrl_lock $vc1_lock $common $swing \
     [tokla::value $settle phase_mean_deg] $buffer_delay $c1 $c2 $step_deg $step_cycle $transistor_cycles]
 set transistor_cpu [dict get $transistor cpu]
 set power [dict get $transistor power]
@@ -191,6 +195,7 @@ tokla::figure phase_mean_deg [tokla::value $settle phase_mean_deg]
 tokla::figure settle_us [tokla::value $settle settle_us]
 tokla::figure lock_us [expr {($lock_at - $release) * 1e6}]
 tokla::figure vctrl_lock_v $vctrl_lock
+tokla::figure pre_vctrl_offset_mv [expr {1e3 * ($vctrl_lock - $vctrl_curve)}]
 
 tokla::figure icp_up_ua [expr {$icp_up * 1e6}]
 tokla::figure icp_dn_ua [expr {$icp_dn * 1e6}]

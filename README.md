@@ -75,12 +75,15 @@ The reference spur over five fixed-seed mismatch samples at tt (spur bench) is -
 logic bench (pll_control in Icarus around the model loop, with the band tables of the three corners) has 0
 failed checks of 38, and the reset test 0 unknown outputs.
 
-Three rows are not met. The integrated jitter misses 9 ps by about a factor of three at the slow corner, set by
-slow noise in the OTA tail, trim and tune mirrors, and four attempts are recorded in `doc/design_notes.rst`
-(Oscillator phase noise). At the slow corner the transistor run starts from an operating point that ngspice's
-transient fallback leaves unsettled, so the LO starts about 2 % off, two cycles count 21 and the model comparison
-reads 154 %; loop_count and model_agreement stand in `signoff/pending` for it. The stretch rows of 7 ps of jitter
-and 40 dB of regulator rejection are printed and not met. The flow rows have no bench yet. The cases of the design reviews and the runs that cover them are in `doc/design_review.rst`.
+One row is not met. The integrated jitter misses 9 ps by about a factor of three at the slow corner, set by slow
+noise in the OTA tail, trim and tune mirrors, and four attempts are recorded in `doc/design_notes.rst` (Oscillator
+phase noise). The stretch rows of 7 ps of jitter and 40 dB of regulator rejection are printed and not met. The flow
+rows have no bench yet. The cases of the design reviews and the runs that cover them are in
+`doc/design_review.rst`.
+
+The whole transistor settling run (`make loop-full`, design bench loop_full, schematic) locks at the three corners
+with the final circuits: 7.5 ppm and 0.042 degrees at tt, 17.2 ppm and 0.086 degrees at slow, 0.40 ppm and 0.002
+degrees at fast over its last 25 cycles, in 57 to 67 CPU minutes a corner (`doc/runs/loop_full.txt`).
 
 ![Tuning curves of the 16 bands at tt, osc bench, schematic](doc/plots/tuning_tt.png)
 
