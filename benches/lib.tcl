@@ -171,6 +171,8 @@ proc tokla::room {} {
     if {![regexp {^\d+} $count count]} {
         return 0
     }
+    # The runs of this bench that were let in may not carry their name yet
+    set count [expr {max($count, $busy)}]
     return [expr {$count < $cores}]
 }
 
