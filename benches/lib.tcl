@@ -95,6 +95,7 @@ proc tokla::lo_load {} {
 namespace eval tokla {
     variable jobs 3
     variable niceness 10
+    variable yields 1
     variable cores 1
     catch {set cores [exec nproc]}
     variable busy 0
@@ -156,16 +157,21 @@ proc tokla::ngspice {deck log} {
 
 # A bench always has one run going. It adds more, up to tokla::jobs, only while
 # the machine has fewer simulations than cores, because runs beyond the cores
-# slow every bench that signoff runs beside this one.
+# slow every bench that signoff runs beside this one. The loop bench, whose
+# chain is the longest, does not yield (tokla::yields 0).
 proc tokla::room {} {
     variable busy
     variable jobs
     variable cores
+    variable yields
     if {$busy == 0} {
         return 1
     }
     if {$busy >= $jobs} {
         return 0
+    }
+    if {!$yields} {
+        return 1
     }
     catch {exec pgrep -c -x ngspice} count
     if {![regexp {^\d+} $count count]} {

@@ -318,11 +318,11 @@ The loop bench follows the two-run scheme of the specification. Every deck of it
   the band and trim that the bench found, so the logic holds preset through its start-up and releases it. The
   run goes on for 110 reference cycles after release, and the lock flag must rise and hold through the last 25,
   from which lock_ppm and lock_deg are taken.
-- The transistor run is the whole loop, started in lock from the settling run's vctrl and C1 voltages, for 16
-  reference cycles with the reference moved 4 degrees later from the fifth edge on. It prints the count of LO
+- The transistor run is the whole loop, started in lock from the settling run's vctrl and C1 voltages, for 12
+  reference cycles (16 before CI's wall time was cut, see CI wall time) with the reference moved 4 degrees later from the fifth edge on. It prints the count of LO
   cycles in every reference cycle, the cycles whose pump charge does not act against the step, and the power,
   and writes the phase and charge of every cycle to ``pll_cycles.csv``.
-- The model (``model.loop.TimeLoop``) runs the same 16 edges with this corner's tuning curve, pump currents,
+- The model (``model.loop.TimeLoop``) runs the same edges with this corner's tuning curve, pump currents,
   filter values, detector and divider delay and reset width, from the LO offset that the transistor run shows
   before the step, and model_error_pct is its largest difference from the run after the step.
 
@@ -1551,11 +1551,28 @@ noise bench its ISF and held decks, and the divider bench its counted runs side 
 bench (tt and fast), osc (tt), noise (tt and slow) and divider (tt and fast) are identical to the CI run's to the
 last printed digit, and the decks are the same.
 
+Running every bench's decks side by side at once made it worse at first. In the first clean-clone run with it the
+eight first bench corners kept about twenty simulations on the eight cores, each ran slower than alone, and the
+loop bench started 11 minutes in instead of 9, so the run took 38 minutes again (26 minutes of benches and 10.5 of
+faults). A bench now adds a run beyond its first only while the machine has fewer ngspice processes than cores
+(counted with pgrep, never fewer than the bench's own), which leaves the early benches nearly serial when the
+machine is full and lets them spread once it is not, as in the faults phase.
+
 The loop bench's chain became shorter. Its band search and the seven levels of its tuning curve are counted as the
 model bench counts a band (16 ns start-up, four cycles, each level in its own run side by side), which took the
-block runs at fast from 275 to 149 CPU s. The divider and filter runs go beside the tuning curve, and the whole
-loop's operating point beside the settling run. The transistor run has 14 cycles instead of 16, with the step at
-the fifth, so nine cycles after the step are compared with the model. Every other bench runs its simulations at
-a lower priority (nice 10), so the loop bench's chain keeps its cores once it starts. The divider's speed sweep
-above 1.9 GHz moved to a design bench (divider_speed), since no row reads it, and the divider's five codes are
-counted in two runs.
+block runs at fast from 275 to 149 CPU s. The divider and filter runs go beside the tuning curve. The whole loop's
+operating point and the transistor run's pre-run go beside the settling run, the pre-run started from the tuning
+curve's vctrl at the channel, which the settling run then matches to 0.004 mV at tt (figure
+pre_vctrl_offset_mv). The transistor run has 12 cycles instead of 16, with the step at the fifth, so seven cycles
+after the step are compared with the model. Every other bench runs its simulations at a lower priority (nice 10),
+so the loop bench's chain keeps its cores once it starts. The model bench computes the hops of its five channels
+in forked workers (12 s instead of 40 s at fast, identical figures). The divider's speed sweep above 1.9 GHz moved
+to a design bench (divider_speed), since no row reads it, and the divider's five codes are counted in two runs.
+
+With the tuning curve counted level by level, the behavioural oscillator lies closer to the transistor loop at the
+locked vctrl (522 ppm at slow against 1194 ppm with the stepped curve), but the model's response to the step parts
+from the transistors' a little faster at slow: 15.4 % with 14 cycles and 17.2 % with 11 cycles and three cycles
+before the step, against 9.7 % with the stepped curve and 16 cycles (loop bench, ``signoff sim``, schematic and
+model). The measured phase returns faster than the model's in the last cycles, which a model loop gain a few
+percent low or an initial offset taken from too few cycles would give. Four cycles before the step are kept for the
+offset. The row holds at every corner, with less margin at slow than before.

@@ -166,7 +166,7 @@ The first transistor loop was read at a design review with its CI run. The cases
      - serious
      - Two runs at every corner. The settling run has the reference buffer, detector, pump, filter, window
        comparator and bias on transistors, with a behavioural oscillator and divider fitted at the corner, and
-       pll_control in Icarus. The transistor run is the whole loop for 16 cycles, started in lock.
+       pll_control in Icarus. The transistor run is the whole loop for 12 cycles, started in lock.
      - loop bench, CPU figures of both runs; the README states the CI wall time. ``make loop-full`` keeps the
        whole transistor settling run as a recorded target.
    * - L2

@@ -133,3 +133,11 @@ def test_a_full_machine_runs_one_at_a_time(tmp_path):
     assert result.returncode == 0, result.stderr
     # each run sees at least its own simulation on a one-core machine
     assert elapsed >= 1.2
+
+
+def test_a_bench_that_does_not_yield_keeps_its_jobs(tmp_path):
+    scripts = " ".join(f'{{tokla::simulate r{k} "* sleep 0.4"}}' for k in range(3))
+    body = f"set tokla::cores 1\nset tokla::yields 0\ntokla::parallel {scripts}\nputs done"
+    result, elapsed = run_tcl(tmp_path, body)
+    assert result.returncode == 0, result.stderr
+    assert elapsed < 1.0

@@ -1,6 +1,8 @@
 # Loop at N = 20 in two runs: settling on a fitted behavioural oscillator and divider, then the whole transistor loop
 source [file join [tokla::root] benches loop_blocks.tcl]
 set tokla::niceness 0
+set tokla::yields 0
+set tokla::jobs 4
 
 set vdd [tokla::vdd]
 set half [expr {$vdd / 2}]

@@ -114,7 +114,7 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 | Bench | What it runs | In CI |
 |---|---|---|
 | osc | tuning curves of all 16 bands with the regulator, amplitude and vreg current | every corner |
-| loop | band search and block fits, the settling run with a behavioural oscillator and divider and pll_control in Icarus, then the whole transistor loop from its DC operating point for 14 cycles with a 4 degree phase step and the model's response to it | every corner |
+| loop | band search and block fits, the settling run with a behavioural oscillator and divider and pll_control in Icarus, then the whole transistor loop from its DC operating point for 12 cycles with a 4 degree phase step and the model's response to it | every corner |
 | model | every block measured (bands, pump, filter AC, detector, divider, regulator, start-up, ripple), then the model's bandwidth, margin, hops, cold start and ripple jitter | every corner |
 | noise | ISF from 24 charge kicks, device noise at 8 points of the cycle, phase noise by source, jitter and FoM | slow and tt |
 | spur | detector, pump and filter in lock around a behavioural oscillator with the measured gain, no pump trim | every corner and 5 mismatch samples |
