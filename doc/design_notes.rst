@@ -1576,3 +1576,10 @@ before the step, against 9.7 % with the stepped curve and 16 cycles (loop bench,
 model). The measured phase returns faster than the model's in the last cycles, which a model loop gain a few
 percent low or an initial offset taken from too few cycles would give. Four cycles before the step are kept for the
 offset. The row holds at every corner, with less margin at slow than before.
+
+The clean-clone run of 7259833 took 31.8 minutes: 0.9 for the installs and unit tests, 19.4 for the benches (the
+loop bench started 7.5 minutes in and ended the phase) and 11.5 for the faults. The faults phase is now the larger
+share. It runs the model bench at tt and slow, then at fast, and each round takes about 5.5 minutes, set by the
+band search of the logic (about seven counted runs, one after another) and then the ripple run (about 95 s). Both
+are needed as they stand. The next steps are to run the search's likely next bands ahead of its answer and to start
+the ripple run as soon as the middle channel's band is known, which would bring a round near 3.5 minutes.

@@ -29,13 +29,10 @@ every open item stands in `signoff/pending`.
 ## Results
 
 Every figure below comes from one `signoff run signoff/tokla.toml` in a clean clone with an empty HOME, as
-`.ci/run` makes it (2026-12-21), except the loop bench's fast column. That run gave the slow corner's solver
-options to every corner, so the fast column is from `signoff sim signoff/tokla.toml loop --corner fast` on the
-same circuits with the options the bench now uses. Circuit figures are from the schematic with estimated wire
-loads. Loop figures marked model are from the phase-domain model with its parameters measured by the same bench
-at the same corner.
-Jitter, phase noise and the figure of merit are estimates from simulated sensitivities (the ISF) and device noise.
-An empty cell is a corner at which the bench does not run.
+`.ci/run` makes it (2026-12-21, commit 7259833). Circuit figures are from the schematic with estimated wire
+loads. Loop figures marked model are from the phase-domain model with its parameters measured by the same bench at
+the same corner. Jitter, phase noise and the figure of merit are estimates from simulated sensitivities (the ISF)
+and device noise. An empty cell is a corner at which the bench does not run.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -48,8 +45,8 @@ An empty cell is a corner at which the bench does not run.
 | Bandwidth (crossover), five channels (MHz) | 1.2 to 2.8 | 2.00 to 2.20 | 1.54 to 1.67 | 2.48 to 2.70 | model bench: model, block figures from the schematic |
 | Phase margin, worst channel (deg) | at least 55 | 64.4 | 65.0 | 63.5 | model bench: model, block figures from the schematic |
 | Closed-loop -3 dB bandwidth (MHz) |  | 3.03 to 3.38 | 2.30 to 2.53 | 3.81 to 4.21 | model bench: model, block figures from the schematic |
-| One-channel hop, worst of eight (us) | at most 4 | 2.01 | 2.55 | 1.57 | model bench: model, block figures from the schematic |
-| Hop on a table from the other end of the temperature range, worst (us) | at most 4 (own row) | 1.93 | 2.41 | 1.53 | model bench: model, block figures from the schematic |
+| One-channel hop, worst of eight (us) | at most 4 | 2.02 | 2.56 | 1.58 | model bench: model, block figures from the schematic |
+| Hop on a table from the other end of the temperature range, worst (us) | at most 4 (own row) | 1.94 | 2.42 | 1.54 | model bench: model, block figures from the schematic |
 | Cold start (us) | at most 20 | 12.7 | 13.5 | 11.6 | model bench: model, block figures from the schematic |
 | Ripple jitter, 20 mV pp at 10 MHz (ps pp) | at most 15 | 4.4 | 5.2 | 2.0 | model bench: model, block figures from the schematic; regulator and oscillator on transistors |
 | Regulator rejection at 10 MHz (dB) | 40 (stretch) | 32.1 | 33.7 | 29.4 | model bench: model, block figures from the schematic |
@@ -58,22 +55,21 @@ An empty cell is a corner at which the bench does not run.
 | Free-running phase noise at 1 MHz (dBc/Hz) |  | -77.8 | -79.6 |  | noise bench, estimate from the schematic |
 | Reference spur, worst sideband (dBc) | at most -35 | -68.8 | -75.3 | -61.6 | spur bench: detector, pump, filter on transistors |
 | Band for N = 20 (code) |  | 5 | 3 | 9 | loop bench, schematic |
-| Kvco of that band at vmid (MHz/V) |  | 442 | 334 | 528 | loop bench, schematic |
+| Kvco of that band at vmid (MHz/V) |  | 443 | 336 | 532 | loop bench, schematic |
 | Pump current up (uA) |  | 100.0 | 83.4 | 121.2 | loop bench, schematic |
-| Lock frequency error, last 25 cycles (ppm) | at most 50 | 2.87 | 27.7 | 0.28 | loop bench, settling run |
-| Lock phase error, last 25 cycles (deg) | at most 5 | 0.024 | 0.132 | 0.014 | loop bench, settling run |
-| Settling to 5 degrees after preset release (us) |  | 0.60 | 0.86 | 0.44 | loop bench, settling run |
-| Lock flag after preset release (us) |  | 1.42 | 1.56 | 1.28 | loop bench, settling run |
-| Cycles without exactly N LO cycles | 0 (own row) | 0 | 2 | 0 | loop bench, transistor run, schematic |
+| Lock frequency error, last 25 cycles (ppm) | at most 50 | 3.57 | 25.47 | 0.64 | loop bench, settling run |
+| Lock phase error, last 25 cycles (deg) | at most 5 | 0.024 | 0.123 | 0.013 | loop bench, settling run |
+| Settling to 5 degrees after preset release (us) |  | 0.59 | 0.83 | 0.43 | loop bench, settling run |
+| Lock flag after preset release (us) |  | 1.41 | 1.53 | 1.27 | loop bench, settling run |
+| Cycles without exactly N LO cycles | 0 (own row) | 0 | 0 | 0 | loop bench, transistor run, schematic |
 | Cycles whose correction has the wrong sign | 0 (own row) | 0 | 0 | 0 | loop bench, transistor run, schematic |
-| Model against transistors after a 4 degree step (% of step) | at most 20 | 5.0 | 154 | 13.3 | loop bench, transistor run, schematic and model |
-| Supply power in lock (mW) | at most 24 at tt | 9.23 | 8.34 | 10.61 | loop bench, transistor run, schematic |
+| Model against transistors after a 4 degree step (% of step) | at most 20 | 4.6 | 15.0 | 10.3 | loop bench, transistor run, schematic and model |
+| Supply power in lock (mW) | at most 24 at tt | 9.24 | 8.37 | 10.61 | loop bench, transistor run, schematic |
 | Divider periods of the wrong length, N = 16 to 20 | 0 (own row) | 0 | 0 | 0 | divider bench, schematic |
-| Highest frequency at which N = 20 counts (MHz) |  | 3000 | 2600 | 3000 | divider bench, schematic |
 
 The reference spur over five fixed-seed mismatch samples at tt (spur bench) is -74.3 to -69.9 dBc against -35 dBc. The
-logic bench (pll_control in Icarus around the model loop, with the band tables of the three corners) has 0
-failed checks of 38, and the reset test 0 unknown outputs.
+logic bench (pll_control in Icarus around the model loop, with the band tables of the three corners) has 0 failed
+cases of 44, and the reset test 0 unknown outputs.
 
 One row is not met. The integrated jitter misses 9 ps by about a factor of three at the slow corner, set by slow
 noise in the OTA tail, trim and tune mirrors, and four attempts are recorded in `doc/design_notes.rst` (Oscillator
@@ -85,11 +81,11 @@ The whole transistor settling run (`make loop-full`, design bench loop_full, sch
 with the final circuits: 7.5 ppm and 0.042 degrees at tt, 17.2 ppm and 0.086 degrees at slow, 0.40 ppm and 0.002
 degrees at fast over its last 25 cycles, in 57 to 67 CPU minutes a corner (`doc/runs/loop_full.txt`).
 
-![Tuning curves of the 16 bands at tt, osc bench, schematic](doc/plots/tuning_tt.png)
+![Tuning curves of the 16 bands at tt, osc bench in the CI run of 7259833, schematic](doc/plots/tuning_tt.png)
 
-![vctrl and phase error per reference cycle at tt, loop bench settling run](doc/plots/lock_tt.png)
+![vctrl and phase error per reference cycle at tt, loop bench settling run in the CI run of 7259833](doc/plots/lock_tt.png)
 
-![Phase noise by source at the slow corner, noise bench, estimate](doc/plots/phase_noise_slow.png)
+![Phase noise by source at the slow corner, noise bench in the CI run of 7259833, estimate](doc/plots/phase_noise_slow.png)
 
 ## Running it
 
@@ -126,25 +122,33 @@ Faults are patches in `tests/faults/` that signoff applies to a copy: C1 built f
 phase_margin), two swallow bits swapped (divider_count) and the lock window sampled on the compared edge
 (logic_bench).
 
-## CPU time
+## CI time and CPU
 
-CPU minutes are ngspice's analysis time summed over the runs of a bench at a corner, from the same CI run, on a
-machine shared by all runs. Every ngspice run uses one thread, and signoff runs the bench corners side by side.
+`.ci/run` on a clean clone with an empty HOME took 31.8 minutes of wall time on this machine's 8 cores
+(2026-12-21, commit 7259833): 0.9 for the installs and unit tests, 19.4 for the benches and 11.5 for the
+faults. The faults phase runs the model bench at tt and slow, then at fast, at about 5.5 minutes a round, and that
+sets its length. The run is about 2 minutes over CI's 30-minute aim, which stays open in signoff/pending
+(ci-wall-time).
+
+signoff starts the bench corners in the order of the rows of the limits, eight at a time, so the loop bench, whose
+chain of runs is the longest, starts after the osc, model, noise and spur corners, and the faults phase runs every
+corner of a fault's bench again, two at a time. The benches run their independent decks side by side, adding runs
+only while the machine has free cores, and every bench but the loop runs at a lower priority (design notes, CI wall
+time).
+
+CPU minutes are ngspice's analysis time summed over the runs of a bench at a corner, from the same run, on a
+machine shared by all runs, so they are larger than on an idle machine. Every ngspice run uses one thread.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| osc (16 bands, five vctrl levels each) | 5.8 | 5.1 | 6.9 |
-| loop (fits, settling run, transistor run, model), whole bench as printed | 12.9 | 12.1 | 13.5 |
-| model (block measurements and the model) | 5.5 | 4.9 | 6.8 |
-| noise (ISF, held-node noise, jitter) | 5.7 | 5.6 | |
-| spur, one run (the five samples at tt took 1.1 to 2.0 each) | 1.7 | 1.6 | 2.7 |
-| divider and logic | about 4 | about 4 | about 4 |
+| osc (16 bands, five vctrl levels each) | 6.6 | 6.0 | 7.7 |
+| loop (fits, settling run, transistor run), whole bench | 11.6 | 9.9 | 12.8 |
+| model (block measurements) | 6.2 | 5.7 | 8.1 |
+| noise (ISF, held-node noise) | 8.6 | 6.4 |  |
+| spur, one run | 2.3 | 2.1 | 2.4 |
 
-No `.ci/run` of the final commit was timed to its end. In the CI run that gave the figures above, every bench
-but the loop bench's fast corner had finished 21 minutes after the start; that corner, run with the slow corner's
-solver options, was still in ngspice's transient operating-point fallback after 11 minutes and the run was stopped,
-so its faults were not reached. With the default options the same deck took 45 CPU seconds. The unit
-tests take about 40 s.
+The divider bench (about 1.5 minutes a corner) and the logic bench (about 1.5 minutes) print no ngspice total. The
+unit tests take about 50 s.
 
 ## Layout
 
