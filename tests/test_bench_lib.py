@@ -36,6 +36,14 @@ def run_tcl(tmp_path, body, timeout=20):
     return result, time.monotonic() - start
 
 
+def run_equal_decks(tmp_path, count, seconds, settings):
+    """count decks of the given length side by side, after the Tcl lines of settings; returns the wall time."""
+    scripts = " ".join(f'{{tokla::simulate r{k} "* sleep {seconds}"}}' for k in range(count))
+    result, elapsed = run_tcl(tmp_path, f"{settings}\ntokla::parallel {scripts}\nputs done")
+    assert result.returncode == 0, result.stderr
+    return elapsed
+
+
 # CONCURRENT RUNS
 
 def test_parallel_results_in_order_and_side_by_side(tmp_path):
@@ -54,12 +62,8 @@ puts "results $r"
 
 
 def test_parallel_holds_the_job_limit(tmp_path):
-    scripts = " ".join(f'{{tokla::simulate r{k} "* sleep 0.5"}}' for k in range(4))
-    body = f"set tokla::jobs 2\ntokla::parallel {scripts}\nputs done"
-    result, elapsed = run_tcl(tmp_path, body)
-    assert result.returncode == 0, result.stderr
     # four runs of 0.5 s, two at a time, take two rounds
-    assert elapsed >= 1.0
+    assert run_equal_decks(tmp_path, 4, 0.5, "set tokla::jobs 2") >= 1.0
 
 
 def test_failed_run_inside_parallel_fails_the_bench(tmp_path):
@@ -127,17 +131,9 @@ puts "niceness [expr {[tokla::value $low niceness] - [tokla::value $normal nicen
 
 
 def test_a_full_machine_runs_one_at_a_time(tmp_path):
-    scripts = " ".join(f'{{tokla::simulate r{k} "* sleep 0.4"}}' for k in range(3))
-    body = f"set tokla::cores 1\ntokla::parallel {scripts}\nputs done"
-    result, elapsed = run_tcl(tmp_path, body)
-    assert result.returncode == 0, result.stderr
     # each run sees at least its own simulation on a one-core machine
-    assert elapsed >= 1.2
+    assert run_equal_decks(tmp_path, 3, 0.4, "set tokla::cores 1") >= 1.2
 
 
 def test_a_bench_that_does_not_yield_keeps_its_jobs(tmp_path):
-    scripts = " ".join(f'{{tokla::simulate r{k} "* sleep 0.4"}}' for k in range(3))
-    body = f"set tokla::cores 1\nset tokla::yields 0\ntokla::parallel {scripts}\nputs done"
-    result, elapsed = run_tcl(tmp_path, body)
-    assert result.returncode == 0, result.stderr
-    assert elapsed < 1.0
+    assert run_equal_decks(tmp_path, 3, 0.4, "set tokla::cores 1\nset tokla::yields 0") < 1.0
