@@ -1556,7 +1556,11 @@ eight first bench corners kept about twenty simulations on the eight cores, each
 loop bench started 11 minutes in instead of 9, so the run took 38 minutes again (26 minutes of benches and 10.5 of
 faults). A bench now adds a run beyond its first only while the machine has fewer ngspice processes than cores
 (counted with pgrep, never fewer than the bench's own), which leaves the early benches nearly serial when the
-machine is full and lets them spread once it is not, as in the faults phase.
+machine is full and lets them spread once it is not, as in the faults phase. The first version counted only the
+processes that pgrep saw, so a run just let in, still named nice and not yet ngspice, was missed and two runs
+started where one should, which a unit test on a one-core setting caught in a CI run; the count now takes the
+bench's admitted runs as its floor. In the next run the loop bench itself was held to one run at a time on the full
+machine and lost about 2.5 minutes, so the loop bench, at the head of the critical chain, no longer yields.
 
 The loop bench's chain became shorter. Its band search and the seven levels of its tuning curve are counted as the
 model bench counts a band (16 ns start-up, four cycles, each level in its own run side by side), which took the
