@@ -56,7 +56,7 @@ cbottom_b xbuffer.in_b 0 13f
 cw_clk_osc clk_osc 0 10f
 cload lo 0 100f
 cw_clk_div clk_div 0 20f
-.options method=trap
+.options method=trap klu
 .control
 tran $step $stop 0 $step
 wrdata $folder/$name.txt v(clk_div)

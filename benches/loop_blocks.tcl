@@ -56,7 +56,7 @@ xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 
 xload vdd 0 clk_osc mc clk_pre prescaler
 vmc mc 0 0
 .ic v(ap)=1.0 v(an)=0.8
-.options method=trap
+.options method=trap klu
 .tran $step [expr {$start + 12}]n 0 $step
 $measures"]
     set result [dict create f {} vreg {} common {} swing {}]
@@ -230,7 +230,7 @@ vswallow0 swallow0 0 0
 xdivider vdd 0 clk_osc swallow2 swallow1 swallow0 clk_div divider
 cw_clk_osc clk_osc 0 10f
 cw_clk_div clk_div 0 20f
-.options method=trap
+.options method=trap klu
 .control
 tran $step $stop 0 $step
 wrdata $folder/divider_edges.txt v(ap) v(an) v(clk_osc) v(xdivider.clk_pre) v(clk_div) v(xdivider.xcounters.div_b)
@@ -315,7 +315,7 @@ cw_vref vref 0 20f
 cw_vmid vmid 0 20f
 cw_preset preset 0 20f
 
-.options method=trap
+.options method=trap klu
 }]
 }
 
@@ -552,9 +552,11 @@ proc loop::pll_start {state settings {name pll_start}} {
     return $path
 }
 
+# The operating points keep the default solver, and these transients from them use KLU
 proc loop::pll_deck {band start reference} {
     return "[loop::pll_circuit $band 0 $reference]
 .include $start
+.options klu
 "
 }
 

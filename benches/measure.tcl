@@ -151,7 +151,7 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4}} {
 [tokla::measure::temperature_line $temperature]
 $sources
 [tokla::measure::oscillator]
-.options method=trap
+.options method=trap klu
 .control
 tran $step [format %.3f $time]n 0 $step
 rusage time
@@ -197,7 +197,7 @@ xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 
 cprescaler clk_osc 0 10f
 cw_clk_osc clk_osc 0 10f
 .ic v(ap)=1.0 v(an)=0.8
-.options method=trap
+.options method=trap klu
 .control
 tran $step [format %.3f [expr {$second + 10 + $window}]]n 0 $step
 rusage time
@@ -362,7 +362,7 @@ cw_upb upb 0 5f
 cw_dn dn 0 5f
 cw_dnb dnb 0 5f
 cw_icp icp 0 20f
-.options method=trap
+.options method=trap klu
 .control
 tran 5p 26n 0 5p
 meas tran width_up trig v(up) val=$half rise=2 targ v(up) val=$half fall=2
@@ -454,7 +454,7 @@ cbottom_b xbuffer.in_b 0 13f
 cw_clk_osc clk_osc 0 10f
 cload lo 0 100f
 cw_clk_div clk_div 0 20f
-.options method=trap
+.options method=trap klu
 .control
 tran $step [expr {3.2 * $period}] 0 $step
 let tank = v(ap) - v(an)
@@ -551,7 +551,7 @@ cw_g xldo.g 0 200f
 cw_n1 xldo.n1 0 20f
 cw_vreg vreg 0 8p
 cw_vref vref 0 20f
-.options method=trap
+.options method=trap klu
 .control
 tran 2n $stop
 meas tran ok_rise when v(vreg_ok)=$half rise=1
@@ -578,7 +578,7 @@ vsupply vdd 0 sin($vdd [expr {$peak_to_peak / 2}] $frequency)
 vctrl vctrl 0 $vctrl
 [tokla::code band $band]
 [tokla::measure::oscillator]
-.options method=trap
+.options method=trap klu
 .control
 tran $step $stop $start $step
 let tank = v(ap) - v(an)

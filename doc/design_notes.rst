@@ -1601,6 +1601,18 @@ bound by CPU, and running the two configurations side by side gains nothing ther
 osc bench's five levels for each of 16 bands, the model bench's ripple run and tuning curves, and the noise bench's
 kicks are the largest shares. CI time stays open in signoff/pending.
 
+The CI run that landed with 5310d2c took 32.9 minutes on the CI machine. On the next machine the same benches ran
+two to three times faster alone, and the speed of one machine drifted by about 1.5 times within an hour (the model
+bench's Python steps took 11.3 and then 18.3 CPU s at tt with nothing else running), so CPU seconds from runs made at
+different times cannot be compared. Side-by-side runs of the same deck can. Matrix loading takes 70 % of an osc band
+run (1234 equations, 5041 time points, band 8 at tt), and the factoring most of the rest. With ngspice's KLU solver in
+place of Sparse 1.3 the same decks ran side by side with their Sparse copies 21 % faster for the transistor loop
+run, 14 % for an osc band, 11 % for an ISF kicked run and 3 to 6 % for the settling, ripple and spur runs. Every
+transient deck of the CI benches now sets KLU, except the operating-point and .noise decks, which keep Sparse
+(KLU breaks .noise). The osc, model and noise figures at tt stayed the same to the printed digit, the spur figures
+within 0.03 dB and the divider's count errors below 1e-5 of a period. The loop bench's figures moved by numerical
+noise only (``signoff sim`` at tt: lock 0.51 against 0.57 ppm, model error 8.5 against 7.9 %, power 9.170 mW both).
+
 CI wall time
 ------------
 

@@ -36,6 +36,7 @@ proc pll_deck {ref_delay release} {
     return "[loop::pll_circuit $band "pwl(0 {vdd} $release {vdd} [expr {$release + 0.2e-9}] 0)" \
         "pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)"]
 .include $start
+.options klu
 "
 }
 

@@ -181,7 +181,7 @@ vctrl vctrl 0 $vlock($n)
 [tokla::code band $choice($n)]
 [tokla::measure::oscillator]
 $extra
-.options method=trap
+.options method=trap klu
 .control
 tran $step $stop 0 $step
 let tank = v(ap) - v(an)

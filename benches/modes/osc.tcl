@@ -87,7 +87,7 @@ xosc vdd vreg_osc 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 tr
 * clock input of the prescaler
 cprescaler clk_osc 0 10f
 .ic v(ap)=1.0 v(an)=0.8
-.options method=trap
+.options method=trap klu
 .tran $step ${stop}n 0 $step
 [measures $band]
 "]

@@ -137,7 +137,7 @@ cw_vmid vmid 0 20f
 
 * C1 is left to the operating point, which holds it where the filter's leakage balances the current in R
 .ic v(xvco.tuned)=$vlock v(vctrl)=$vlock
-.options method=trap
+.options method=trap klu
 .control
 tran 10p $stop 0 $step
 wrdata $folder/$name.txt v(clk_ref) v(clk_div) v(vctrl)
