@@ -8,8 +8,9 @@ BENCH   ?= osc
 CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
+CORE_RUN ?= build/signoff/osc_core/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots tables
 
 # MAIN JOB
 all: layout
@@ -130,6 +131,11 @@ datasheet-plots: plots noise-plot
 	done
 	$(PYTHON) doc/plots/datasheet.py rejection doc/plots/rejection.png \
 		$(foreach corner,tt slow fast,$(corner)=build/sheet/ldo-$(corner)/spec/ldo/$(corner)/rejection.txt)
+
+# RESULTS TABLES OF THE README AND THE DATASHEET
+# From the two configurations' run folders. RUN_NAME says which run they hold, e.g. "CI run of 62da6d6".
+tables:
+	$(PYTHON) doc/tables.py $(RUN) $(CORE_RUN) --run-name "$(RUN_NAME)"
 
 # BAND TABLES FOR THE LOGIC BENCH AND THE MODEL
 # The slow corner is at 125 C, so its table is also the hot end of the temperature hop.
