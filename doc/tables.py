@@ -1,8 +1,8 @@
 import argparse
 import csv
-import math
 import re
 import sys
+from decimal import ROUND_HALF_UP, Decimal, InvalidOperation
 from pathlib import Path
 from typing import NamedTuple
 
@@ -188,14 +188,20 @@ class TableError(ValueError):
     pass
 
 
+# Figures stay decimal as printed, so that 1496.85 rounds to 1496.9 as it would by hand
 def number(text, what):
     try:
-        value = float(text)
-    except ValueError:
+        value = Decimal(text)
+    except InvalidOperation:
         raise TableError(f"{what}: '{text}' is not a number") from None
-    if not math.isfinite(value):
+    if not value.is_finite():
         raise TableError(f"{what}: '{text}' is not a finite number")
     return value
+
+
+def rounded(value, digits):
+    value = value.quantize(Decimal(1).scaleb(-digits), rounding=ROUND_HALF_UP)
+    return f"{value.copy_abs() if value.is_zero() else value:f}"
 
 
 # RUN FOLDERS
@@ -254,7 +260,7 @@ def values(entry, runs, where):
 
 def reduce(entry, numbers, corner):
     def text(value):
-        return f"{value:.{entry.digits}f}"
+        return rounded(value, entry.digits)
 
     if entry.take == "one":
         if len(numbers) != 1:
@@ -274,13 +280,13 @@ def least_margin(entry, points):
     distances = []
     for where, value in points:
         if entry.high is not None:
-            distances.append((entry.high - value, where))
+            distances.append((Decimal(str(entry.high)) - value, where))
         if entry.low is not None:
-            distances.append((value - entry.low, where))
+            distances.append((value - Decimal(str(entry.low)), where))
     distance, where = min(distances, key=lambda pair: pair[0])
     place = where.replace(" sample ", ", sample ")
     digits = entry.digits if entry.margin == "met" else entry.margin
-    amount = f"{abs(distance):.{digits}f}"
+    amount = rounded(abs(distance), digits)
     if distance < 0:
         return f"missed by {amount} ({place})"
     return "met" if entry.margin == "met" else f"{amount} ({place})"

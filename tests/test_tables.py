@@ -45,6 +45,10 @@ def test_core_configuration_run():
     assert cells(Entry("core", "", "osc_core:core.fmax_mhz", 0, "core")) == ["1297", "1304", "1814", ""]
 
 
+def test_half_rounds_up_as_printed():
+    assert cells(Entry("core", "", "osc_core:core.fmax_mhz", 1, "core"))[0] == "1296.9"
+
+
 # LEAST MARGIN
 
 def test_margin_of_max_rows_worst_last_and_first():
