@@ -240,7 +240,8 @@ class Run:
                 missing = {"row", "where", "value"} - set(reader.fieldnames or ())
                 if missing:
                     raise TableError(f"{path}: no column {', '.join(sorted(missing))}")
-                self.rows = [(line["row"], line["where"].strip().replace("_", " "), line["value"]) for line in reader]
+                self.rows = [(line["row"], (line["where"] or "").strip().replace("_", " "), line["value"] or "")
+                             for line in reader]
         found = [value for row, place, value in self.rows if row == name and place == where]
         if not found:
             raise TableError(f"no row {name} at {where} in {path}")
