@@ -271,6 +271,8 @@ def reduce(entry, numbers, corner):
         return text(max(numbers))
     if entry.take == "min":
         return text(min(numbers))
+    if entry.take != "range":
+        raise TableError(f"{entry.label}: take is {entry.take}, not one, max, min or range")
     return f"{text(min(numbers))} to {text(max(numbers))}"
 
 
