@@ -136,8 +136,91 @@ slow   ss      1.71 V   125 C        high               high
 fast   ff      1.89 V   -40 C        low                low
 ====== ======= ======== ============ ================== ===================
 
-The other crossings of the specified range (slow and cold, fast and hot at low supply, passives against
-transistors) were run once per block outside CI as recorded review runs.
+The other crossings of the specified range were run once for every block, on its shortest bench and outside CI,
+and are recorded in doc/runs. Slow-cold is ss at 1.71 V and -40 C, fast-hot-low is ff at 1.71 V and 125 C, and
+the two passives corners hold ss at 1.71 V and 125 C with low resistors and capacitors, and ff at 1.89 V and
+-40 C with high ones. Every block works at each of them, and every binding row that its bench measures is met there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 12 12 12 12
+
+   * - Blocks
+     - Bench and figure
+     - slow-cold
+     - fast-hot-low
+     - ss, passives low
+     - ff, passives high
+   * - oscillator, extracted core
+     - osc, range (MHz)
+     - 358 to 1354
+     - 711 to 1780
+     - 705 to 1667
+     - 360 to 1519
+   * - oscillator, extracted core
+     - osc, least band overlap (%)
+     - 81.2
+     - 67.7
+     - 68.7
+     - 78.6
+   * - bias, ldo
+     - startup, enable to vreg_ok (us)
+     - 2.21
+     - 2.03
+     - 1.69
+     - 3.60
+   * - bias, ldo
+     - ldo, rejection at 10 MHz (dB)
+     - 25.6
+     - 27.8
+     - 27.9
+     - 27.8
+   * - bias, ldo
+     - ldo, phase margin (deg)
+     - 75.9
+     - 72.6
+     - 72.1
+     - 76.5
+   * - detector, pump, filter, window comparator
+     - pump, up and down mismatch (%)
+     - 1.75
+     - 2.10
+     - 1.45
+     - 2.45
+   * - detector, pump, filter, window comparator
+     - pump, preset settling (ns)
+     - 77.4
+     - 52.6
+     - 60.3
+     - 49.1
+   * - detector, pump, filter, window comparator
+     - spur, reference spur (dBc)
+     - -56.2
+     - -76.8
+     -
+     -
+   * - lo_buffer, prescaler, counters
+     - divider, periods of the wrong length
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lo_buffer, prescaler, counters
+     - divider_speed, highest count frequency (MHz)
+     - 2600
+     - 3000
+     -
+     -
+   * - whole loop
+     - operating, how the operating point was found
+     - gmin stepping
+     - Newton
+     -
+     -
+
+The spur runs at the two temperature crossings are the spur bench with the extracted core and no mismatch
+sample. The operating bench finds the whole loop's operating point from node sets (Newton from the start, or gmin
+stepping). An empty cell is a crossing at which that bench was not run.
 
 Performance
 -----------
