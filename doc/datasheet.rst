@@ -451,8 +451,23 @@ which the row is not judged.
 The settling run of the loop bench runs the reference buffer, detector, pump, filter, window comparator and bias
 on transistors, with a behavioural oscillator and divider fitted at the same corner to the bench's own
 measurements of them, and pll_control in Icarus. Its transistor run starts the whole loop in lock and runs it for
-12 cycles with a 4 degree phase step. Both runs are at N = 20. The whole transistor settling run is a recorded
-make target outside CI.
+12 cycles with a 4 degree phase step. Both runs are at N = 20.
+
+The whole transistor settling run is a recorded make target outside CI (``make loop-full``, 2026-12-21, commit
+62da6d6). Every analog block is on transistors with the extracted core. The loop starts at N = 20 from its
+operating point with the band that the bench's search found, preset high and the tank kicked, and preset is
+released after 8 reference cycles with the reference 30 degrees away from the divider.
+
+====== ================ ================ ========================== ================
+Corner Frequency error  Phase error      Settling to 5 degrees      Supply power
+====== ================ ================ ========================== ================
+tt     2.7 ppm          0.017 deg        0.55 us                    9.16 mW
+slow   4.2 ppm          0.023 deg        0.13 us                    8.30 mW
+fast   1.1 ppm          0.008 deg        0.37 us                    10.53 mW
+====== ================ ================ ========================== ================
+
+The errors and the power are taken over the last 25 of 110 reference cycles, and the settling time is counted
+from preset release.
 
 Rows not met
 ~~~~~~~~~~~~

@@ -85,9 +85,11 @@ phase noise). The stretch rows of 7 ps of jitter and 40 dB of regulator rejectio
 rows have no bench yet. The cases of the design reviews and the runs that cover them are in
 `doc/design_review.rst`.
 
-The whole transistor settling run (`make loop-full`, design bench loop_full, schematic core) locks at the three
-corners with the circuits as they stood before the core was drawn: 7.5 ppm and 0.042 degrees at tt, 17.2 ppm and 0.086 degrees at slow, 0.40 ppm and 0.002
-degrees at fast over its last 25 cycles, in 57 to 67 CPU minutes a corner (`doc/runs/loop_full.txt`).
+The whole transistor settling run (`make loop-full`, design bench loop_full, every block on transistors with the
+extracted core, 2026-12-21, commit 62da6d6) starts at N = 20 from preset with the tank kicked, and locks at the
+three corners: 2.7 ppm and 0.017 degrees at tt, 4.2 ppm and 0.023 degrees at slow, and 1.1 ppm and 0.008 degrees at
+fast over its last 25 cycles, settling to 5 degrees 0.55, 0.13 and 0.37 us after preset release. It took 18 to 21
+CPU minutes a corner (`doc/runs/loop_full.txt`). The run before the core was drawn gave 7.5, 17.2 and 0.40 ppm.
 
 ![Tuning curves of the 16 bands at tt, osc bench in the CI run of b925abb, extracted core](doc/plots/tuning_tt.png)
 
