@@ -1,0 +1,33 @@
+TOKLA_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# DESIGN
+export DESIGN_NAME = pll_control
+export DESIGN_NICKNAME = pll_control
+export PLATFORM = sky130hd
+export VERILOG_FILES = $(TOKLA_ROOT)/rtl/pll_control.sv
+export VERILOG_INCLUDE_DIRS = $(TOKLA_ROOT)/rtl
+export SDC_FILE = $(TOKLA_ROOT)/flow/pll_control.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ABC would take the SDC's first period (20 ns) as picoseconds, so its target is the clk_div period here
+export ABC_CLOCK_PERIOD_IN_PS = 8000
+
+# CORNERS
+# Both corners are repaired in one run. The flow's parasitics are estimates until the end, so hold is
+# repaired to a margin.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
+# The stock port buffer is a delay cell, which adds about 0.5 ns at the slow corner to every port path
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# ROUTING
+export OR_SEED = 1
+export SKIP_REPORT_METRICS = 1
