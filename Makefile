@@ -9,7 +9,7 @@ CORNER  ?= tt
 RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots
 
 # MAIN JOB
 all: layout
@@ -54,6 +54,10 @@ sim: layout
 # CONTROL LOGIC
 logic: layout
 	signoff sim $(CONFIG) logic
+
+# The stock OpenROAD flow to a routed layout, then slack at the slow and fast corners
+flow: layout
+	signoff sim $(CONFIG) flow
 
 logic-synth:
 	yosys -q -p 'read_slang rtl/pll_control.sv; synth -top pll_control; select -assert-none t:$$*dlatch* t:$$_DLATCH*; stat'
