@@ -1687,3 +1687,34 @@ same figures to the last digit (``signoff sim``, schematic and model).
 
 The clean-clone CI run of a56c0e5, with both changes, took 20.4 minutes: 0.8 for the installs and unit tests, 14.1
 for the benches and 5.5 for the faults, with every row's figure as in the CI run of 7259833.
+
+Control logic flow
+------------------
+
+``flow/flow.tcl`` runs pll_control through the stock ORFS flow for sky130hd to its ``route`` target and then
+times the routed layout in its own OpenROAD sessions, one Liberty corner at a time, with OpenRCX parasitics and a
+5 % derate. The flow repairs both corners in one run (CORNERS = slow fast). clk_div is timed at 125 MHz, above the
+105 MHz that the band search can count, and it forms an asynchronous group with clk_ref. The Gray count is
+therefore not timed across the two clocks, and it rests on the Gray code and the half-period sampling of the RTL.
+
+The longest setup path at the slow corner runs from the search bounds through the count of the chosen band to
+table_failed (the fine-range test of the band search), 18.7 ns of logic and 0.98 ns of slack in the run of
+c08da80. More arithmetic in that state needs a register stage.
+
+Delay cells as port buffers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first trial run the worst setup slack at the slow corner was 0.55 ns, on the path from reg_addr through the
+read-back multiplexer to reg_rdata. buffer_ports had put sky130_fd_sc_hd__clkdlybuf4s15_1, a delay cell, on all
+21 inputs and 25 outputs, and each added about 0.5 ns at slow. The design config now names
+sky130_fd_sc_hd__buf_2 for the port buffers (BUFFER_PORTS_ARGS). The same path then had 1.30 ns of slack (flow
+bench, ``signoff sim`` of c08da80).
+
+Looser floorplan
+~~~~~~~~~~~~~~~~
+
+Detailed routing took most of the run (407 of 529 s on 4 cores), and its first iteration left 1684 violations.
+A trial at CORE_UTILIZATION 30 and PLACE_DENSITY 0.5 still left 1652 and needed 8 iterations against 10, while the
+core grew by a third (80417 against 60245 um^2). The shorter route time of that trial was within the spread that
+the other simulations on the machine give, so the floorplan went back to CORE_UTILIZATION 40 and PLACE_DENSITY
+0.6.
