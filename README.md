@@ -24,8 +24,9 @@ drawn in Magic and simulated from its extraction, and the other blocks are simul
 areas and estimated wire loads. The control logic `pll_control` is synthesisable SystemVerilog in `rtl/` (ports
 and registers in `doc/control_logic.rst`). The phase-domain model in `model/` takes its parameters from bench runs
 at the same corner and gives bandwidth, phase margin, hops, cold start, ripple jitter and the phase noise by
-source. The datasheet is `doc/datasheet.rst`. The flow script for the logic is not built yet, and every open item
-stands in `signoff/pending`.
+source. The datasheet is `doc/datasheet.rst`. `flow/flow.tcl` takes the logic through the stock OpenROAD flow for
+sky130hd to a routed layout and times it at the slow and fast corners, and every open item stands in
+`signoff/pending`.
 
 ## Results
 
@@ -69,6 +70,8 @@ empty cell is a corner at which the bench does not run.
 | Supply power in lock (mW) | at most 24 at tt | 9.17 | 8.30 | 10.54 | loop bench, transistor run, extracted core |
 | Divider periods of the wrong length, N = 16 to 20 | 0 (own row) | 0 | 0 | 0 | divider bench, schematic |
 | Highest frequency of the drawn core, all bands (MHz) | at least 1000 | 1497 | 1304 | 1814 | core bench (signoff/osc_core.toml), extracted core |
+| Routing DRC and antenna violations of pll_control | 0 | 0 |  |  | flow bench, routed layout, `signoff sim` of c08da80 |
+| Worst setup or hold slack of pll_control, 5 % derate (ns) | at least 0 |  | 0.221 | 0.147 | flow bench, routed layout, `signoff sim` of c08da80 |
 
 The reference spur over five fixed-seed mismatch samples at tt (spur bench) is -76.7 to -70.3 dBc against -35 dBc. The
 logic bench (pll_control in Icarus around the model loop, with the band tables of the three corners) has 0 failed
@@ -77,9 +80,17 @@ cases of 44, and the reset test 0 unknown outputs. The oscillator core passes DR
 
 One row is not met. The integrated jitter misses 9 ps by about a factor of three at the slow corner, set by slow
 noise in the OTA tail, trim and tune mirrors, and four attempts are recorded in `doc/design_notes.rst` (Oscillator
-phase noise). The stretch rows of 7 ps of jitter and 40 dB of regulator rejection are printed and not met. The flow
-rows have no bench yet. The cases of the design reviews and the runs that cover them are in
-`doc/design_review.rst`.
+phase noise). The stretch rows of 7 ps of jitter and 40 dB of regulator rejection are printed and not met. The
+cases of the design reviews and the runs that cover them are in `doc/design_review.rst`.
+
+The flow rows come from one run of the flow bench, not from the CI run above: `signoff sim signoff/tokla.toml
+flow` (as `make flow` runs it) of commit c08da80 on 2026-12-21, with NUM_CORES=4. Its figures are from the routed
+layout of the stock ORFS flow (its `route` target, filler cells included), timed with OpenRCX parasitics, one
+Liberty corner at a time: ss_100C_1v60 for slow and ff_n40C_1v95 for fast. The worst slack at both corners is the
+removal check of the divider counter's reset. Setup has 0.98 ns at slow, on the band search's fail test, and 3.82
+ns at fast. The layout holds 2866 cells (26524 um^2 of cell area, taps and fill left out) in a core of 60245
+um^2. The flow took 456 s of wall time and 1184 CPU seconds on 4 cores of this machine, with other simulations
+running beside it.
 
 The whole transistor settling run (`make loop-full`, design bench loop_full, schematic core) locks at the three
 corners with the circuits as they stood before the core was drawn: 7.5 ppm and 0.042 degrees at tt, 17.2 ppm and 0.086 degrees at slow, 0.40 ppm and 0.002
@@ -133,6 +144,7 @@ The project needs these tools on the machine:
 - ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, tclsh 8.6 and make.
 - Magic 8.3, Netgen and KLayout, which draw, extract and check the oscillator core, and KLayout's Python module
   for the layout plot only.
+- OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys (read_slang built in), for the flow bench.
 - python3 with NumPy, SciPy, pytest and cocotb 2.1 (`.ci/run` installs them), and matplotlib for the plots only.
 - The SKY130A kit in `$PDK_ROOT`.
 
@@ -155,6 +167,7 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 | spur | detector, pump and filter in lock around a behavioural oscillator with the measured gain, no pump trim | every corner and 5 mismatch samples |
 | divider | LO buffer, prescaler and counters at every swallow code at 1.9 GHz and at N = 20 at 1 GHz | every corner |
 | logic | the cocotb bench of pll_control around the model loop and the reset test in Icarus | once |
+| flow | pll_control through the stock OpenROAD flow to a routed layout on all cores, then routing and antenna violations and the worst slack at the slow and fast corners with a 5 % derate (`make flow`) | once |
 | pump, startup, ldo, operating, divider_speed, loop_full | design benches, recorded into `doc/runs` by make targets (`make review-runs`, `make loop-full`) | no |
 
 Faults are patches in `tests/faults/` that signoff applies to a copy: C1 built from half its units (must fail
@@ -200,6 +213,7 @@ unit tests take about 45 to 60 s.
 | `spice/` | one subcircuit a file; `osc`, `divider` and `pll` are the parents and hold the wire loads |
 | `layout/` | the Magic script that draws the oscillator core, its extraction script and the layout plot |
 | `rtl/` | `pll_control` and its step lengths, which the model reads too |
+| `flow/` | the flow script of `pll_control`, its ORFS design config and its constraints |
 | `benches/` | `run.tcl` and its modes, block measurements, the behavioural oscillator and divider of the settling run, the logic wrapper for d_cosim |
 | `model/` | the phase-domain loop model, the logic's sequence, ISF, phase noise, jitter, spur, edge analysis and the model bench's glue |
 | `tests/` | unit tests, the logic bench, test cases and the fault patches |
