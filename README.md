@@ -90,7 +90,8 @@ Liberty corner at a time: ss_100C_1v60 for slow and ff_n40C_1v95 for fast. The w
 removal check of the divider counter's reset. Setup has 0.98 ns at slow, on the band search's fail test, and 3.82
 ns at fast. The layout holds 2866 cells (26524 um^2 of cell area, taps and fill left out) in a core of 60245
 um^2. The flow took 456 s of wall time and 1184 CPU seconds on 4 cores of this machine, with other simulations
-running beside it.
+running beside it. On all 8 cores of the otherwise idle machine (`make flow` of a21d134, with the same figures) it
+took 353 s and 1115 CPU seconds, of which detailed routing took 281 s and 888 CPU seconds.
 
 The whole transistor settling run (`make loop-full`, design bench loop_full, schematic core) locks at the three
 corners with the circuits as they stood before the core was drawn: 7.5 ppm and 0.042 degrees at tt, 17.2 ppm and 0.086 degrees at slow, 0.40 ppm and 0.002
