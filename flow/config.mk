@@ -22,12 +22,17 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
+# Padding of two sites in global placement and one in detailed placement leaves room for pin access, so the
+# detailed route converges without its slow stubborn-tile pass
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # The stock port buffer is a delay cell, which adds about 0.5 ns at the slow corner to every port path
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # ROUTING
+export FASTROUTE_TCL = $(TOKLA_ROOT)/flow/fastroute.tcl
 export OR_SEED = 1
 export SKIP_REPORT_METRICS = 1

@@ -4,8 +4,11 @@ create_clock -name clk_ref -period 20.0 [get_ports clk_ref]
 # clk_div is 50 MHz in lock, but the band search counts it at up to about 105 MHz, so it is timed at 125 MHz
 create_clock -name clk_div -period 8.0 [get_ports clk_div]
 
-# The only crossing is the Gray count of divider edges, sampled on the falling edge of clk_ref
-set_clock_groups -asynchronous -group clk_ref -group clk_div
+# The only crossing is the Gray count of divider edges, sampled on the falling edge of clk_ref. Its bits
+# must land within one clk_div period of each other, so the path is bounded rather than cut.
+set_max_delay 8.0 -ignore_clock_latency -from [get_clocks clk_div] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
+set_false_path -from [get_clocks clk_ref] -to [get_clocks clk_div]
 
 # ASYNCHRONOUS INPUTS
 # rst_n only clears the two reset synchronisers, and the flags and the channel word enter through
