@@ -10,7 +10,7 @@ RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 CORE_RUN ?= build/signoff/osc_core/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots tables
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots tables
 
 # MAIN JOB
 all: layout
@@ -55,6 +55,10 @@ sim: layout
 # CONTROL LOGIC
 logic: layout
 	signoff sim $(CONFIG) logic
+
+# The stock OpenROAD flow to a routed layout, then slack at the slow and fast corners
+flow: layout
+	signoff sim $(CONFIG) flow
 
 logic-synth:
 	yosys -q -p 'read_slang rtl/pll_control.sv; synth -top pll_control; select -assert-none t:$$*dlatch* t:$$_DLATCH*; stat'
