@@ -159,7 +159,9 @@ proc flow::measure {folder odb corner liberty} {
 }
 
 # RUN
-proc flow::cores {} {
+# Four threads at the most. The same route took 1.8 times the CPU on eight threads as on four, and the flow
+# runs beside the analog benches, which want the cores.
+proc flow::cores {{most 4}} {
     if {[info exists ::env(NUM_CORES)] && $::env(NUM_CORES) ne ""} {
         set cores $::env(NUM_CORES)
     } else {
@@ -169,7 +171,7 @@ proc flow::cores {} {
     if {![string is integer -strict $cores] || $cores < 1} {
         error "NUM_CORES is not a core count: $cores"
     }
-    return $cores
+    return [expr {min($cores, $most)}]
 }
 
 proc flow::main {} {

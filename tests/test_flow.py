@@ -153,3 +153,33 @@ def test_script_without_the_flow_prints_no_figure(tmp_path):
     assert result.returncode != 0
     assert "FLOW_HOME is not set" in result.stderr
     assert "=" not in result.stdout
+
+
+# CORES
+
+def run_cores(tmp_path, environment):
+    script = tmp_path / "cores.tcl"
+    script.write_text(f"source {ROOT / 'flow' / 'flow.tcl'}\nputs [flow::cores]\n")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=20,
+                          env={**os.environ, **environment})
+
+
+def test_cores_are_held_to_four(tmp_path):
+    assert run_cores(tmp_path, {"NUM_CORES": "8"}).stdout.strip() == "4"
+    assert run_cores(tmp_path, {"NUM_CORES": "2"}).stdout.strip() == "2"
+
+
+def test_cores_ignore_the_thread_setting_of_signoff(tmp_path):
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    environment.pop("NUM_CORES", None)
+    script = tmp_path / "cores.tcl"
+    script.write_text(f"source {ROOT / 'flow' / 'flow.tcl'}\nputs [flow::cores]\n")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=20, env=environment)
+    machine = int(subprocess.run(["env", "-u", "OMP_NUM_THREADS", "nproc"], capture_output=True, text=True).stdout)
+    assert result.stdout.strip() == str(min(machine, 4))
+
+
+@pytest.mark.parametrize("count", ["0", "four", "-2"])
+def test_a_garbled_core_count_fails(tmp_path, count):
+    result = run_cores(tmp_path, {"NUM_CORES": count})
+    assert result.returncode != 0
