@@ -1706,8 +1706,9 @@ Control logic flow
 ``flow/flow.tcl`` runs pll_control through the stock ORFS flow for sky130hd to its ``route`` target and then
 times the routed layout in its own OpenROAD sessions, one Liberty corner at a time, with OpenRCX parasitics and a
 5 % derate. The flow repairs both corners in one run (CORNERS = slow fast). clk_div is timed at 125 MHz, above the
-105 MHz that the band search can count, and it forms an asynchronous group with clk_ref. The Gray count is
-therefore not timed across the two clocks, and it rests on the Gray code and the half-period sampling of the RTL.
+105 MHz that the band search can count. The one crossing, the Gray count of divider edges into the falling edge
+of clk_ref, is bounded to one clk_div period (8 ns, clock latency ignored) for setup and cut for hold, so its bits
+land within a period of each other. The path has 6.7 ns of slack at slow.
 
 The longest setup path at the slow corner runs from the search bounds through the count of the chosen band to
 table_failed (the fine-range test of the band search), 18.7 ns of logic and 0.98 ns of slack in the run of
@@ -1730,3 +1731,17 @@ A trial at CORE_UTILIZATION 30 and PLACE_DENSITY 0.5 still left 1652 and needed 
 core grew by a third (80417 against 60245 um^2). The shorter route time of that trial was within the spread that
 the other simulations on the machine give, so the floorplan went back to CORE_UTILIZATION 40 and PLACE_DENSITY
 0.6.
+
+Detailed routing CPU
+~~~~~~~~~~~~~~~~~~~~
+
+With the floorplan above the flow took 1115 CPU seconds on 8 cores (``make flow`` of a21d134), 888 of them in
+detailed routing. Its first iteration left 1756 violations, mostly metal 1 shorts at the pins, and a last
+stubborn-tile pass spent 6 CPU minutes on 5 metal 1 spacing faults. Less metal 1 for the global router (a layer
+adjustment of 0.6 on metal 1 and 0.3 above it, against the platform's 0.2, in flow/fastroute.tcl) took the first
+iteration to 1153 violations, but the stubborn pass stayed. Padding of two sites in global placement and one in
+detailed placement, with the same adjustment, left 826 violations after the first iteration and none after the
+sixth, with no stubborn pass, and the whole flow took 531 CPU seconds on 4 cores. Padding alone left 1498 after the
+first iteration and took 809 CPU seconds (trial runs outside the project tree, 4 cores each). With both changes
+the same route took 714 CPU seconds on eight threads (``make flow`` of 180e4fa) and 603 on four (``make flow`` of
+0d1e7a6), with the same figures, so the flow bench now runs on four threads at the most.

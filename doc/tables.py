@@ -23,6 +23,7 @@ class Entry(NamedTuple):
     high: float = None
     margin: object = None       # digits of the least margin, or "met" for a count
     cells: tuple = None         # tt, slow, fast and margin of a row that no run holds
+    at: str = None              # the one folder of a bench without corners; {corner} in source names the column
 
 
 # README, RESULTS
@@ -90,11 +91,13 @@ README_ROWS = [
           "divider bench, schematic"),
     Entry("Highest frequency of the drawn core, all bands (MHz)", "at least 1000", "osc_core:core.fmax_mhz", 0,
           "core bench (signoff/osc_core.toml), extracted core"),
+    Entry("Routing DRC and antenna violations of pll_control", "0", "flow.violations", 0,
+          "flow bench, routed layout", corners=("tt",), at="tt"),
+    Entry("Worst setup or hold slack of pll_control, 5 % derate (ns)", "at least 0", "flow.slack_{corner}_ns", 3,
+          "flow bench, routed layout", corners=("slow", "fast"), at="tt"),
 ]
 
 # DATASHEET, PERFORMANCE
-
-FLOW = ("see the flow section", "", "", "")
 
 DATASHEET_ROWS = [
     Entry("Lowest frequency, all bands, MHz (range_low)", "at most 800", "range_low", 1,
@@ -149,11 +152,12 @@ DATASHEET_ROWS = [
           "logic bench, pll_control in Icarus around the model", corners=("tt",), high=0, margin="met"),
     Entry("Outputs unknown after reset (logic_reset)", "0", "logic_reset", 0,
           "logic bench, Icarus", corners=("tt",), high=0, margin="met"),
-    Entry("Routing and antenna violations of the logic (flow_violations)", "0", None, None, "flow", cells=FLOW),
-    Entry("Worst slack at the slow corner, 5 % derate, ns (slack_slow)", "at least 0", None, None, "flow",
-          cells=FLOW),
-    Entry("Worst slack at the fast corner, 5 % derate, ns (slack_fast)", "at least 0", None, None, "flow",
-          cells=FLOW),
+    Entry("Routing and antenna violations of the logic (flow_violations)", "0", "flow_violations", 0,
+          "flow bench, routed layout", corners=("tt",), at="tt", high=0, margin="met"),
+    Entry("Worst setup or hold slack at the slow corner, 5 % derate, ns (slack_slow)", "at least 0", "slack_slow", 3,
+          "flow bench, routed layout, ss_100C_1v60", corners=("slow",), at="tt", low=0, margin=3),
+    Entry("Worst setup or hold slack at the fast corner, 5 % derate, ns (slack_fast)", "at least 0", "slack_fast", 3,
+          "flow bench, routed layout, ff_n40C_1v95", corners=("fast",), at="tt", low=0, margin=3),
 ]
 
 # TEXT AROUND THE TABLES
@@ -251,10 +255,12 @@ class Run:
 def values(entry, runs, where):
     configuration, _, source = entry.source.rpartition(":")
     run = runs[configuration or "tokla"]
+    source = source.replace("{corner}", where)
+    place = entry.at or where
     if "." in source:
         bench, name = source.split(".", 1)
-        return run.figure(bench, name, where)
-    return run.row(source, where)
+        return run.figure(bench, name, place)
+    return run.row(source, place)
 
 
 # CELLS AND MARGIN

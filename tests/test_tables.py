@@ -155,10 +155,12 @@ def test_region_replaced_between_markers():
 README_ROWS = [
     Entry("Lowest frequency (MHz)", "at most 800", "osc.fmin_mhz", 0, "osc bench"),
     Entry("Jitter (ps rms)", "at most 9 at slow", "noise.jitter_ps", 1, "noise bench", corners=("tt", "slow")),
+    Entry("Slack (ns)", "at least 0", "flow.slack_{corner}_ns", 3, "flow bench", corners=("slow", "fast"), at="tt"),
 ]
 DATASHEET_ROWS = [
     Entry("Lowest frequency, MHz (range_low)", "at most 800", "range_low", 1, "osc bench", high=800, margin=1),
-    Entry("Slack, ns (slack_slow)", "at least 0", None, None, "flow", cells=tables.FLOW),
+    Entry("Slack, ns (slack_slow)", "at least 0", "slack_slow", 3, "flow bench", corners=("slow",), at="tt",
+          low=0, margin=3),
 ]
 
 
@@ -180,6 +182,7 @@ def test_both_documents_written(documents):
     readme = (documents / "results.md").read_text()
     assert "| Lowest frequency (MHz) | at most 800 | 455 | 417 | 545 | osc bench |" in readme
     assert "| Jitter (ps rms) | at most 9 at slow | 26.5 | 29.7 |  | noise bench |" in readme
+    assert "| Slack (ns) | at least 0 |  | 0.221 | 0.147 | flow bench |" in readme
     assert "comes from the CI run of 62da6d6, which is" in readme
     assert "osc_core/spec, CI run of 62da6d6; edit doc/tables.py" in readme
     assert "Old row" not in readme
@@ -188,7 +191,8 @@ def test_both_documents_written(documents):
     datasheet = (documents / "performance.rst").read_text()
     assert "   * - Lowest frequency, MHz (range_low)\n     - at most 800\n     - 455.1\n     - 417.3\n" \
            "     - 545.3\n     - 254.7 (fast)\n     - osc bench\n" in datasheet
-    assert "     - see the flow section\n     -\n     -\n     -\n     - flow\n" in datasheet
+    assert "   * - Slack, ns (slack_slow)\n     - at least 0\n     -\n     - 0.221\n     -\n     - 0.221 (slow)\n" \
+           "     - flow bench\n" in datasheet
     assert "Old text" not in datasheet
 
 
