@@ -1613,6 +1613,12 @@ transient deck of the CI benches now sets KLU, except the operating-point and .n
 within 0.03 dB and the divider's count errors below 1e-5 of a period. The loop bench's figures moved by numerical
 noise only (``signoff sim`` at tt: lock 0.51 against 0.57 ppm, model error 8.5 against 7.9 %, power 9.170 mW both).
 
+The clean-clone CI run of 5e05762, with KLU and the new flow bench, took 14.4 minutes on the next machine with
+nothing else running (0.8 for the installs and unit tests, 10.4 for the benches and 3.2 for the faults) and 97.5 CPU
+minutes in all, so CI time is met there. The figures of the osc, model, noise, spur and core benches were those of
+the run of b925abb to the printed digit, and the loop bench's lock and model-error figures moved within the noise
+above.
+
 CI wall time
 ------------
 
