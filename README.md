@@ -214,7 +214,7 @@ uses one thread.
 
 The flow bench is a new run of 9.9 CPU minutes. By the side-by-side timings, KLU takes back an estimated 7 CPU minutes of
 the benches and faults, so the run as a whole uses about 3 CPU minutes more than it would have without both
-changes. The divider bench and the logic bench print no ngspice total and take one to three minutes of wall time
+changes, which stands in signoff/pending (ci-cpu). The divider bench and the logic bench print no ngspice total and take one to three minutes of wall time
 each. The unit tests take about 40 s.
 
 ## Layout
