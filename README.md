@@ -212,10 +212,10 @@ uses one thread.
 | core (signoff/osc_core.toml, 16 bands at the top of the control range) | 1.9 / 1.5 / 2.2 |
 | flow (OpenROAD and Yosys, four threads) | 9.9, once |
 
-The flow bench is a new run of 9.9 CPU minutes. By the side-by-side timings, KLU takes back an estimated 7 CPU minutes of
-the benches and faults, so the run as a whole uses about 3 CPU minutes more than it would have without both
-changes, which stands in signoff/pending (ci-cpu). The divider bench and the logic bench print no ngspice total and take one to three minutes of wall time
-each. The unit tests take about 40 s.
+The flow bench is a new run of 9.9 CPU minutes. By the side-by-side timings, KLU takes back an estimated 7 CPU
+minutes of the benches and faults, so the run as a whole uses about 3 CPU minutes more than it would have without
+both changes, which stands in signoff/pending (ci-cpu). The divider bench and the logic bench print no ngspice
+total and take one to three minutes of wall time each. The unit tests take about 40 s.
 
 ## Layout
 
