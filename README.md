@@ -87,6 +87,10 @@ noise in the OTA tail, trim and tune mirrors, and four attempts are recorded in 
 phase noise). The stretch rows of 7 ps of jitter and 40 dB of regulator rejection are printed and not met. The
 cases of the design reviews and the runs that cover them are in `doc/design_review.rst`.
 
+`signoff run --release` was tried on both configurations of commit 5e05762 in the clean clone of its CI run
+(2026-12-21). `signoff/osc_core.toml` ends in SIGNOFF PASS. `signoff/tokla.toml` ends in SIGNOFF FAIL, since a
+release allows no open item and the jitter row is open; its other 25 spec items and its 3 faults passed.
+
 The flow rows in the table come from the flow bench: `flow/flow.tcl` runs the stock ORFS flow for sky130hd to its
 `route` target (filler cells included) and times the routed layout with OpenRCX parasitics, one Liberty corner at
 a time (ss_100C_1v60 for slow, ff_n40C_1v95 for fast) with a 5 % derate. In `make flow` of 0d1e7a6 (2026-12-21,
