@@ -177,7 +177,7 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 | spur | detector, pump and filter in lock around a behavioural oscillator with the measured gain, no pump trim | every corner and 5 mismatch samples |
 | divider | LO buffer, prescaler and counters at every swallow code at 1.9 GHz and at N = 20 at 1 GHz | every corner |
 | logic | the cocotb bench of pll_control around the model loop and the reset test in Icarus | once |
-| flow | pll_control through the stock OpenROAD flow to a routed layout on all cores, then routing and antenna violations and the worst slack at the slow and fast corners with a 5 % derate (`make flow`) | once |
+| flow | pll_control through the stock OpenROAD flow to a routed layout on four threads at the most, then routing and antenna violations and the worst slack at the slow and fast corners with a 5 % derate (`make flow`) | once |
 | pump, startup, ldo, operating, divider_speed, loop_full | design benches, recorded into `doc/runs` by make targets (`make review-runs`, `make loop-full`) | no |
 
 Faults are patches in `tests/faults/` that signoff applies to a copy: C1 built from half its units (must fail
