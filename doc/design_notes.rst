@@ -1718,7 +1718,8 @@ land within a period of each other. The path has 6.7 ns of slack at slow.
 
 The longest setup path at the slow corner runs from the search bounds through the count of the chosen band to
 table_failed (the fine-range test of the band search), 18.7 ns of logic and 0.98 ns of slack in the run of
-c08da80. More arithmetic in that state needs a register stage.
+c08da80. More arithmetic in that state needs a register stage. With the padded placement below (``make flow`` of
+0d1e7a6) the worst setup path at slow is the read-back path from reg_addr to reg_rdata, with 0.81 ns.
 
 Delay cells as port buffers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
