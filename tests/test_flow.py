@@ -157,11 +157,11 @@ def test_script_without_the_flow_prints_no_figure(tmp_path):
 
 # CORES
 
-def run_cores(tmp_path, environment):
+def run_cores(tmp_path, environment, drop=()):
     script = tmp_path / "cores.tcl"
     script.write_text(f"source {ROOT / 'flow' / 'flow.tcl'}\nputs [flow::cores]\n")
-    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=20,
-                          env={**os.environ, **environment})
+    environment = {name: value for name, value in {**os.environ, **environment}.items() if name not in drop}
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=20, env=environment)
 
 
 def test_cores_are_held_to_four(tmp_path):
@@ -170,11 +170,7 @@ def test_cores_are_held_to_four(tmp_path):
 
 
 def test_cores_ignore_the_thread_setting_of_signoff(tmp_path):
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    environment.pop("NUM_CORES", None)
-    script = tmp_path / "cores.tcl"
-    script.write_text(f"source {ROOT / 'flow' / 'flow.tcl'}\nputs [flow::cores]\n")
-    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=20, env=environment)
+    result = run_cores(tmp_path, {"OMP_NUM_THREADS": "1"}, drop=("NUM_CORES",))
     machine = int(subprocess.run(["env", "-u", "OMP_NUM_THREADS", "nproc"], capture_output=True, text=True).stdout)
     assert result.stdout.strip() == str(min(machine, 4))
 
