@@ -140,6 +140,11 @@ The other crossings of the specified range were run once for every block, on its
 and are recorded in doc/runs. Slow-cold is ss at 1.71 V and -40 C, fast-hot-low is ff at 1.71 V and 125 C, and
 the two passives corners hold ss at 1.71 V and 125 C with low resistors and capacitors, and ff at 1.89 V and
 -40 C with high ones. Every block works at each of them, and every binding row that its bench measures is met there.
+The runs are ``signoff sim`` of the design benches (make targets such as ``make pump-crossings`` and
+``make pump-passives``), on schematics with the extracted oscillator core wherever the bench holds the oscillator.
+The osc runs were made with commit 6147bda, the pump, spur, startup-passives and ldo-passives runs with 62da6d6
+(2026-12-21). The divider, divider_speed and operating runs are older (commit 655176e and before, on blocks that
+have not changed since), and the operating runs hold the schematic core of that time.
 
 .. list-table::
    :header-rows: 1
