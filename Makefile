@@ -10,7 +10,7 @@ RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 CORE_RUN ?= build/signoff/osc_core/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots tables
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables tuning-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots tables
 
 # MAIN JOB
 all: layout
@@ -112,9 +112,17 @@ loop-full: layout
 	mkdir -p $(RUNS)
 	signoff sim -j 3 --out build/loop_full $(CONFIG) loop_full --corner tt,slow,fast 2>&1 | tee $(RUNS)/loop_full.txt
 
-# PLOTS FROM A SIGNOFF RUN'S FOLDERS
-plots:
-	$(PYTHON) doc/plots/plot.py tuning $(RUN)/osc/tt/tuning.csv doc/plots/tuning_tt.png
+# TUNING TABLES OF ALL FIVE LEVELS AT THE THREE CORNERS
+# The osc bench counts only the ends of each band, so the tables come from the tuning design bench.
+TUNING := build/tuning
+TUNING_RUN := $(TUNING)/spec/tuning
+
+tuning-tables: layout
+	signoff sim -j 1 --out $(TUNING) $(CONFIG) tuning --corner tt,slow,fast
+
+# PLOTS FROM A SIGNOFF RUN'S FOLDERS AND THE TUNING TABLES
+plots: tuning-tables
+	$(PYTHON) doc/plots/plot.py tuning $(TUNING_RUN)/tt/tuning.csv doc/plots/tuning_tt.png
 	$(PYTHON) doc/plots/plot.py lock $(RUN)/loop/tt/settle_edges.txt $(RUN)/loop/tt/settle_vctrl.txt doc/plots/lock_tt.png \
 	    --n 20 --columns 'v(clk_ref) v(clk_div)' --lo none
 
@@ -125,10 +133,10 @@ noise-plot:
 		"800 MHz, slow=$(RUN)/noise/slow/spectrum16.csv" "1000 MHz, slow=$(RUN)/noise/slow/spectrum20.csv"
 
 # DATASHEET PLOTS
-# From a signoff run's folders, the model's hop at tt and the ldo bench's rejection, which is run here at the
-# three corners because no sign-off bench runs it.
+# From a signoff run's folders, the tuning tables, the model's hop at tt and the ldo bench's rejection, which is
+# run here at the three corners because no sign-off bench runs it.
 datasheet-plots: plots noise-plot
-	$(PYTHON) doc/plots/datasheet.py tuning $(RUN)/osc doc/plots/tuning_corners.png
+	$(PYTHON) doc/plots/datasheet.py tuning $(TUNING_RUN) doc/plots/tuning_corners.png
 	$(PYTHON) doc/plots/datasheet.py hop $(RUN)/model/tt/figures.json doc/plots/hop_tt.png --from 18 --to 19
 	for corner in tt slow fast; do \
 		signoff sim $(CONFIG) ldo --corner $$corner --out build/sheet/ldo-$$corner || exit 1; \
@@ -143,18 +151,18 @@ tables:
 
 # BAND TABLES FOR THE LOGIC BENCH AND THE MODEL
 # The slow corner is at 125 C, so its table is also the hot end of the temperature hop.
-OSC_RUN := build/signoff/tokla.sim.osc/spec/osc
+BAND_RUN := build/signoff/tokla.sim.tuning/spec/tuning
 
-band-tables:
-	signoff sim $(CONFIG) osc --corner slow --at temp=-40
-	cp $(OSC_RUN)/slow_temp_-40.0/tuning.csv tests/cases/band_table_slow_cold.csv
-	signoff sim $(CONFIG) osc --corner slow
-	cp $(OSC_RUN)/slow/tuning.csv tests/cases/band_table_slow.csv
-	cp $(OSC_RUN)/slow/tuning.csv tests/cases/band_table_slow_hot.csv
-	signoff sim $(CONFIG) osc --corner tt
-	cp $(OSC_RUN)/tt/tuning.csv tests/cases/band_table_tt.csv
-	signoff sim $(CONFIG) osc --corner fast
-	cp $(OSC_RUN)/fast/tuning.csv tests/cases/band_table_fast.csv
+band-tables: layout
+	signoff sim $(CONFIG) tuning --corner slow --at temp=-40
+	cp $(BAND_RUN)/slow_temp_-40.0/tuning.csv tests/cases/band_table_slow_cold.csv
+	signoff sim $(CONFIG) tuning --corner slow
+	cp $(BAND_RUN)/slow/tuning.csv tests/cases/band_table_slow.csv
+	cp $(BAND_RUN)/slow/tuning.csv tests/cases/band_table_slow_hot.csv
+	signoff sim $(CONFIG) tuning --corner tt
+	cp $(BAND_RUN)/tt/tuning.csv tests/cases/band_table_tt.csv
+	signoff sim $(CONFIG) tuning --corner fast
+	cp $(BAND_RUN)/fast/tuning.csv tests/cases/band_table_fast.csv
 	$(PYTHON) -m model.band_drift tests/cases/band_table_slow_cold.csv tests/cases/band_table_slow_hot.csv
 
 # LOOP MODEL TEST CASE

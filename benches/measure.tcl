@@ -172,6 +172,61 @@ $measures"]
     return $result
 }
 
+# Range and overlap of the bands from both ends of each, given as {band f_low f_high amplitude_low
+# amplitude_high} in any order, with the bands numbered from 0 without a gap. A higher code adds
+# capacitance, so band i + 1 lies below band i. Returns fmin, fmax, overlap (the least share of the wider
+# span of two adjacent bands that both reach, in %) and amplitude (the least at either end), in the units given.
+proc tokla::measure::band_range {ends} {
+    foreach end $ends {
+        if {[llength $end] != 5} {
+            tokla::fail "band ends: $end is not a band with two frequencies and two amplitudes"
+        }
+        foreach value $end {
+            if {![string is double -strict $value]} {
+                tokla::fail "band ends: $end holds $value, not a number"
+            }
+        }
+        set band [lindex $end 0]
+        if {[info exists low($band)]} {
+            tokla::fail "band ends: band $band is given twice"
+        }
+        lassign $end - low($band) high($band) amplitude_low amplitude_high
+        set least($band) [expr {min($amplitude_low, $amplitude_high)}]
+    }
+    set count [llength $ends]
+    if {$count < 2} {
+        tokla::fail "band ends: $count bands, two or more needed"
+    }
+    for {set band 0} {$band < $count} {incr band} {
+        if {![info exists low($band)]} {
+            tokla::fail "band ends: band $band is missing"
+        }
+    }
+
+    set fmin $low(0)
+    set fmax $high(0)
+    set amplitude $least(0)
+    set overlap ""
+    for {set band 0} {$band < $count} {incr band} {
+        set fmin [expr {min($fmin, $low($band))}]
+        set fmax [expr {max($fmax, $high($band))}]
+        set amplitude [expr {min($amplitude, $least($band))}]
+        if {$band + 1 < $count} {
+            set next [expr {$band + 1}]
+            set shared [expr {$high($next) - $low($band)}]
+            set span [expr {max($high($band) - $low($band), $high($next) - $low($next))}]
+            if {$span <= 0} {
+                tokla::fail "band ends: bands $band and $next do not tune upward"
+            }
+            set share [expr {100.0 * $shared / $span}]
+            if {$overlap eq "" || $share < $overlap} {
+                set overlap $share
+            }
+        }
+    }
+    return [dict create fmin $fmin fmax $fmax overlap $overlap amplitude $amplitude]
+}
+
 # Oscillator frequency against vreg, with vreg from a source in place of the regulator. Returns Hz/V.
 proc tokla::measure::vreg_sensitivity {name band vreg_nominal {delta 0.05}} {
     variable trim

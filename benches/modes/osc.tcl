@@ -1,20 +1,56 @@
 # Tuning curves of every band with the regulator, bias and LO buffer in place
 
+source [file join [tokla::root] benches measure.tcl]
+
 set vdd [tokla::vdd]
 set vmid [expr {0.47 * $vdd}]
-set vlow 0.45
-set vhigh 1.25
 set delta 0.05
 set trim 15
 set middle_band 8
 
-# Each band is one run. vctrl steps through these levels, and each level gets a
-# settling time before a fixed count of cycles is timed. The first level also
-# holds the start-up from the kick, and the levels after the long steps wait for
-# the itune mirror (about 2 ns of time constant) to settle.
-set levels [list $vlow [expr {$vmid - $delta}] $vmid [expr {$vmid + $delta}] $vhigh]
-set settle_ns {16 10 5 5 10}
+# LEVELS
+# The rows read both ends of every band. The middle band keeps all five levels, so its vreg current figures
+# come from the same run as in the tuning design bench, which sets osc_table to 1 before it sources this file
+# and counts all five levels of every band for the plots and the band tables.
+if {![info exists osc_table]} {
+    set osc_table 0
+}
+set level_values [dict create low 0.45 minus [expr {$vmid - $delta}] mid $vmid plus [expr {$vmid + $delta}] high 1.25]
+proc band_levels {band} {
+    global osc_table middle_band
+    if {$osc_table} {
+        return {low minus mid plus high}
+    }
+    if {$band == $middle_band} {
+        return {low minus mid plus high}
+    }
+    return {low high}
+}
+
+# Each band is one run. vctrl steps through the band's levels, and each level gets a settling time before a
+# fixed count of cycles is timed. The first level also holds the start-up from the kick, and a step of more
+# than 0.1 V waits for the itune mirror (about 2 ns of time constant) to settle. The step across the whole
+# control range gets 15 ns, which brings its frequency within 0.02 % of the value reached through vmid.
 set cycles 4
+proc settle_times {band} {
+    global level_values
+    set times {}
+    set previous ""
+    foreach name [band_levels $band] {
+        set level [dict get $level_values $name]
+        if {$previous eq ""} {
+            lappend times 16
+        } elseif {abs($level - $previous) > 0.5} {
+            lappend times 15
+        } elseif {abs($level - $previous) > 0.1} {
+            lappend times 10
+        } else {
+            lappend times 5
+        }
+        set previous $level
+    }
+    return $times
+}
 
 # Expected frequency at vmid, from the typical corner, and the corner's factor.
 # The window is sized for the slowest and the step for the fastest case that
@@ -32,16 +68,17 @@ proc window_ns {band} {
 }
 
 proc level_start {band k} {
-    global settle_ns
+    set settle [settle_times $band]
     set t 0
     for {set j 0} {$j < $k} {incr j} {
-        set t [expr {$t + [lindex $settle_ns $j] + [window_ns $band]}]
+        set t [expr {$t + [lindex $settle $j] + [window_ns $band]}]
     }
     return [format %.3f $t]
 }
 
 proc control_source {band} {
-    global levels
+    global level_values
+    set levels [lmap name [band_levels $band] {dict get $level_values $name}]
     set points [format "0 %.4f" [lindex $levels 0]]
     for {set k 1} {$k < [llength $levels]} {incr k} {
         set t [level_start $band $k]
@@ -51,10 +88,11 @@ proc control_source {band} {
 }
 
 proc measures {band} {
-    global levels settle_ns cycles
+    global cycles
+    set settle [settle_times $band]
     set lines {}
-    for {set k 0} {$k < [llength $levels]} {incr k} {
-        set from [expr {[level_start $band $k] + [lindex $settle_ns $k]}]
+    for {set k 0} {$k < [llength $settle]} {incr k} {
+        set from [expr {[level_start $band $k] + [lindex $settle $k]}]
         set to [expr {[level_start $band [expr {$k + 1}]] - 0.5}]
         lappend lines ".meas tran first$k when v(ap)=v(an) td=${from}n rise=1"
         lappend lines ".meas tran last$k when v(ap)=v(an) td=${from}n rise=[expr {$cycles + 1}]"
@@ -68,10 +106,10 @@ proc measures {band} {
 
 # The step is held to 50 a cycle at the fastest that the band can run.
 proc band_run {band} {
-    global trim levels
+    global trim
     set step [format %.3g [expr {1.0 / (50 * 1.3e6 * [expected_mhz $band])}]]
-    set stop [level_start $band [llength $levels]]
-    return [tokla::simulate osc_band$band "
+    set stop [level_start $band [llength [band_levels $band]]]
+    return [tokla::measure::simulate osc_band$band "
 .include [tokla::root]/spice/osc.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
@@ -94,7 +132,6 @@ cprescaler clk_osc 0 10f
 }
 
 # RUNS
-set last_level [expr {[llength $levels] - 1}]
 set scripts {}
 for {set band 0} {$band < 16} {incr band} {
     lappend scripts [list band_run $band]
@@ -102,51 +139,44 @@ for {set band 0} {$band < 16} {incr band} {
 set runs [tokla::parallel {*}$scripts]
 for {set band 0} {$band < 16} {incr band} {
     set values [lindex $runs $band]
-    for {set k 0} {$k <= $last_level} {incr k} {
-        set freq($band,$k) [expr {[tokla::value $values freq$k] / 1e6}]
-        set swing($band,$k) [expr {500 * ([tokla::value $values top$k] - [tokla::value $values bottom$k])}]
-        set current($band,$k) [tokla::value $values ivreg$k]
+    set k 0
+    foreach name [band_levels $band] {
+        set freq($band,$name) [expr {[tokla::value $values freq$k] / 1e6}]
+        set swing($band,$name) [expr {500 * ([tokla::value $values top$k] - [tokla::value $values bottom$k])}]
+        set current($band,$name) [tokla::value $values ivreg$k]
+        incr k
     }
 }
-
-# TUNING TABLE FOR THE PLOTS
-set handle [open [file join [tokla::need SIGNOFF_DIR] tuning.csv] w]
-puts $handle "band,vctrl_v,f_mhz"
-for {set band 0} {$band < 16} {incr band} {
-    for {set k 0} {$k <= $last_level} {incr k} {
-        puts $handle [format "%d,%.4f,%.3f" $band [lindex $levels $k] $freq($band,$k)]
-    }
-}
-close $handle
 
 # RANGE AND OVERLAP
-# A higher code adds capacitance, so band i + 1 lies below band i.
-set fmin 1e12
-set fmax 0
-set overlap 1e12
-set amplitude 1e12
+set ends {}
 for {set band 0} {$band < 16} {incr band} {
-    set fmin [expr {min($fmin, $freq($band,0))}]
-    set fmax [expr {max($fmax, $freq($band,$last_level))}]
-    set amplitude [expr {min($amplitude, $swing($band,0), $swing($band,$last_level))}]
-    if {$band < 15} {
-        set next [expr {$band + 1}]
-        set shared [expr {$freq($next,$last_level) - $freq($band,0)}]
-        set span [expr {max($freq($band,$last_level) - $freq($band,0), $freq($next,$last_level) - $freq($next,0))}]
-        set overlap [expr {min($overlap, 100.0 * $shared / $span)}]
+    lappend ends [list $band $freq($band,low) $freq($band,high) $swing($band,low) $swing($band,high)]
+}
+set range [tokla::measure::band_range $ends]
+tokla::figure fmin_mhz [dict get $range fmin]
+tokla::figure fmax_mhz [dict get $range fmax]
+tokla::figure overlap_pct [dict get $range overlap]
+# Differential peak, half the peak-to-peak of v(ap) - v(an)
+tokla::figure amp_min_mv [dict get $range amplitude]
+tokla::figure ivreg_delta_ua [expr {1e6 * ($current($middle_band,high) - $current($middle_band,low))}]
+tokla::figure ivreg_ma [expr {1e3 * $current($middle_band,mid)}]
+
+# TUNING TABLE
+if {$osc_table} {
+    set handle [open [file join [tokla::need SIGNOFF_DIR] tuning.csv] w]
+    puts $handle "band,vctrl_v,f_mhz"
+    for {set band 0} {$band < 16} {incr band} {
+        foreach name [band_levels $band] {
+            puts $handle [format "%d,%.4f,%.3f" $band [dict get $level_values $name] $freq($band,$name)]
+        }
+    }
+    close $handle
+    for {set band 0} {$band < 16} {incr band} {
+        tokla::figure kvco_b${band}_mhz_v [expr {($freq($band,plus) - $freq($band,minus)) / (2 * $delta)}]
+    }
+    for {set band 0} {$band < 16} {incr band} {
+        tokla::figure fvmid_b${band}_mhz $freq($band,mid)
     }
 }
-
-tokla::figure fmin_mhz $fmin
-tokla::figure fmax_mhz $fmax
-tokla::figure overlap_pct $overlap
-# Differential peak, half the peak-to-peak of v(ap) - v(an)
-tokla::figure amp_min_mv $amplitude
-for {set band 0} {$band < 16} {incr band} {
-    tokla::figure kvco_b${band}_mhz_v [expr {($freq($band,3) - $freq($band,1)) / (2 * $delta)}]
-}
-for {set band 0} {$band < 16} {incr band} {
-    tokla::figure fvmid_b${band}_mhz $freq($band,2)
-}
-tokla::figure ivreg_delta_ua [expr {1e6 * ($current($middle_band,$last_level) - $current($middle_band,0))}]
-tokla::figure ivreg_ma [expr {1e3 * $current($middle_band,2)}]
+tokla::figure cpu_s [tokla::measure::cpu_seconds]
