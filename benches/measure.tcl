@@ -82,10 +82,10 @@ proc tokla::measure::settle_ns {previous point} {
 }
 
 # Frequency, current from vreg, vreg, tank common mode and differential amplitude at a list of {band vctrl} points, all in
-# one transient. The count window is sized for the slowest frequency that the corner allows and the step
-# for the fastest. Returns one dict a point. A band change inside one run needs far longer settling than a
-# vctrl step, so a band is best counted in a run of its own.
-proc tokla::measure::bands {name points {temperature {}} {cycles 4}} {
+# one transient. The count window is sized for the slowest frequency that the corner allows (slowest, as a
+# share of the expected one) and the step for the fastest. Returns one dict a point. A band change inside
+# one run needs far longer settling than a vctrl step, so a band is best counted in a run of its own.
+proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7}} {
     if {[llength $points] == 0} {
         tokla::fail "$name: no band points to measure"
     }
@@ -102,7 +102,7 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4}} {
         set expected [tokla::measure::expected_hz $band]
         set fastest [expr {max($fastest, $expected)}]
         set settle [tokla::measure::settle_ns $previous $point]
-        set window [expr {($cycles + 1) * 1e9 / (0.7 * $expected)}]
+        set window [expr {($cycles + 1) * 1e9 / ($slowest * $expected)}]
         lappend times [list $time [expr {$time + $settle}] [expr {$time + $settle + $window}]]
         set time [expr {$time + $settle + $window}]
         set previous $point

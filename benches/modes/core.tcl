@@ -1,5 +1,5 @@
-# Every band at the top of the control range, with the drawn core from the configuration and the rest of
-# the oscillator and its regulator as schematic
+# The top of the control range, with the drawn core from the configuration and the rest of the oscillator
+# and its regulator as schematic
 
 source [file join [tokla::root] benches measure.tcl]
 
@@ -10,10 +10,19 @@ set tokla::measure::fixture [join [lmap cell {bias ldo band_bank tune trim_dac p
 
 set vhigh 1.25
 
+# BANDS
+# Band 0 switches in the least capacitance, so it holds the highest frequency. The four one-bit codes give
+# each bit's step below band 0 on the drawn core's own capacitance.
+set bands {0 1 2 4 8}
+
+# The count window reaches down to half the expected frequency, where the other benches stop at 0.7, so a
+# core with far too much capacitance still gives its figure instead of a failed measure.
+set slowest 0.5
+
 # RUNS
 set scripts {}
-for {set band 0} {$band < 16} {incr band} {
-    lappend scripts [list tokla::measure::bands core_b$band [list [list $band $vhigh]]]
+foreach band $bands {
+    lappend scripts [list tokla::measure::bands core_b$band [list [list $band $vhigh]] {} 4 $slowest]
 }
 set points [lmap result [tokla::parallel {*}$scripts] {lindex $result 0}]
 
