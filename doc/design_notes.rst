@@ -1706,6 +1706,85 @@ same figures to the last digit (``signoff sim``, schematic and model).
 The clean-clone CI run of a56c0e5, with both changes, took 20.4 minutes: 0.8 for the installs and unit tests, 14.1
 for the benches and 5.5 for the faults, with every row's figure as in the CI run of 7259833.
 
+CI CPU of the osc and core benches
+----------------------------------
+
+The CI run of 5e05762 took 97.5 CPU minutes. The osc bench (17.2 CPU minutes over its corners), the half_c1 fault
+(the model bench again at every corner, 11.6 CPU minutes by its own count) and the core bench (5.6) were the shares
+that carried data no row reads.
+
+Ends of the bands
+~~~~~~~~~~~~~~~~~
+
+The osc rows read only both ends of every band: range_low at 0.45 V, range_high at 1.25 V, band_overlap at both,
+and the amplitude at both. The osc bench now counts those two levels in each band and all five in band 8, whose
+vreg current figures (ivreg_ma at vmid, ivreg_delta_ua) come from the same deck as before. The tables of all five
+levels (tuning plots, model.band_drift, the band tables of tests/cases) come from the tuning design bench, which
+sources the osc bench with all levels and runs its decks unchanged (``make tuning-tables``, ``make band-tables``).
+
+The first version stepped from 0.45 V straight to 1.25 V with the 10 ns of settling that the step from vmid + 50
+mV had, and read 0.05 to 0.15 % higher at 1.25 V in every band (osc bench at tt, schematic of the other blocks with
+the extracted core: fmax 1498.27 against 1497.61 MHz). A deck that held 1.25 V for 75 ns showed the cause. After the
+0.8 V step the frequency was still falling (band 0 at tt: 1498.27 MHz after 10 ns, 1497.49 after 15, 1497.39 after
+20, 1497.27 after 60), and the step from vmid + 50 mV was itself 0.3 MHz above its settled value after 10 ns. A step of
+more than 0.5 V now gets 15 ns, which puts every band at 1.25 V within -0.016 to +0.03 % of the old deck.
+
++----------------------------+---------------+---------------+
+| osc bench at tt            | CI of 5e05762 | ends, 76ac66a |
++============================+===============+===============+
+| fmin_mhz                   | 455.138       | 455.138       |
++----------------------------+---------------+---------------+
+| fmax_mhz                   | 1497.61       | 1497.49       |
++----------------------------+---------------+---------------+
+| overlap_pct                | 75.9992       | 75.9713       |
++----------------------------+---------------+---------------+
+| amp_min_mv                 | 350.653       | 350.432       |
++----------------------------+---------------+---------------+
+| ivreg_ma                   | 3.19372       | 3.19372       |
++----------------------------+---------------+---------------+
+| ivreg_delta_ua             | 19.877        | 19.877        |
++----------------------------+---------------+---------------+
+
+Run side by side with their old decks (one old and one new ngspice at a time, bands 0, 4, 12 and 15 at tt), the
+new decks took 0.61, 0.59, 0.57 and 0.55 of the old CPU, with 0.53 to 0.58 of the time points. Band 8 is unchanged,
+so the bench takes about 0.6 of its old CPU.
+
+Core bench and its fault
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+core_range_high reads the highest frequency, which band 0 holds. The core bench now counts band 0 and the four
+one-bit codes (1, 2, 4, 8), which give each bit's step on the drawn core, and its figures at tt (d683b11) are those
+of the 16 band run to the printed digit (fmax 1496.85 MHz, band 8 936.95 MHz). amp_min_mv is now the least of the five bands
+(362.88 mV against 349.71 over all 16).
+
+half_c1 failed phase_margin by 2.3 degrees only (52.7 against 55 at fast), so its catch hung on the present
+filter, and it cost a whole model bench run at every corner. The fault now on the core bench grounds the bottom plates of the band bank's bit 3 capacitors,
+so the largest step stays in the tank at every code. Its first trial ended in a failed measure and no figure:
+band 0 fell to 873 MHz at tt, and the count window, sized for 0.7 of the expected 1400 MHz, held only four of the
+five crossings. A crash is no catch, and a drawn core with far too much capacitance should give a low figure, not a
+failed measure. The core bench's window now reaches down to half the expected frequency, which lengthens its decks
+by about 10 %. With the fault the bench gives 873 MHz at tt and 729 at slow, and 1114 at fast, where the row holds
+(core bench on a patched copy, ``signoff sim``). The five decks hold 0.42 of the steps of the 16 (stop time over
+the largest step).
+
+Where the rest of the CPU lies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decks of the CI run of 5e05762 at tt, in CPU seconds of analysis:
+
+- model (300): the ripple run 55, the tuning curves of six bands 105, the two band searches 100 (17 runs of one
+  band), divider 12.5, vreg sensitivity 10.7, detector 9.6, start-up 3.8, the rest under 2. Every tuning level is
+  read by the model (the curve, its span and the slope at the locked vctrl), and the settling times of the tuning
+  decks take half their length, so no deck was cut.
+- noise (415): the free and kicked oscillator runs 225, the held-node decks 54, the band search and Kvco 82, the
+  detector, divider and pump 52. The free runs took 2.5 times the CPU of their kicked twins of the same length at
+  tt and the same CPU at slow, so the machine's load sets much of this column.
+- loop (254): the transistor run 105 with its pre-run 13.5, the settling run 55 with its pre-run 17, the divider
+  15, the seven fit levels 27 and the band search 14.
+- spur (72 a run, eight runs with the mismatch samples): the band pair 35, the spur run 24 and the offset run 13.
+- divider: no deck prints its analysis time. In the faults phase its three decks took 110 to 150 s of wall time a
+  corner, so the bench and the swallow_bits_swapped fault are about 7 CPU minutes each.
+
 Control logic flow
 ------------------
 

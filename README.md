@@ -170,7 +170,7 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 
 | Bench | What it runs | In CI |
 |---|---|---|
-| osc | tuning curves of all 16 bands with the regulator, amplitude and vreg current | every corner |
+| osc | both ends of the control range in all 16 bands with the regulator (band 8 at five levels): range, overlap, amplitude and vreg current | every corner |
 | loop | band search and block fits, the settling run with a behavioural oscillator and divider and pll_control in Icarus, then the whole transistor loop from its DC operating point for 12 cycles with a 4 degree phase step and the model's response to it | every corner |
 | model | every block measured (bands, pump, filter AC, detector, divider, regulator, start-up, ripple), then the model's bandwidth, margin, hops, cold start and ripple jitter | every corner |
 | noise | ISF from 24 charge kicks, device noise at 8 points of the cycle, phase noise by source, jitter and FoM | slow and tt |
@@ -179,10 +179,12 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 | logic | the cocotb bench of pll_control around the model loop and the reset test in Icarus | once |
 | flow | pll_control through the stock OpenROAD flow to a routed layout on four threads at the most, then routing and antenna violations and the worst slack at the slow and fast corners with a 5 % derate (`make flow`) | once |
 | pump, startup, ldo, operating, divider_speed, loop_full | design benches, recorded into `doc/runs` by make targets (`make review-runs`, `make loop-full`) | no |
+| tuning | the osc bench with all five vctrl levels in every band, for the tuning plots and the band tables (`make tuning-tables`, `make band-tables`) | no |
 
-Faults are patches in `tests/faults/` that signoff applies to a copy: C1 built from half its units (must fail
-phase_margin), two swallow bits swapped (divider_count) and the lock window sampled on the compared edge
-(logic_bench).
+Faults are patches in `tests/faults/` that signoff applies to a copy: two swallow bits swapped (must fail
+divider_count) and the lock window sampled on the compared edge (logic_bench) in the PLL's configuration, and in
+the core's configuration a missing via in the drawn core (lvs) and the band bank's bit 3 capacitors grounded
+instead of switched (core_range_high).
 
 ## CI time and CPU
 
@@ -195,31 +197,41 @@ hour, so CPU figures of runs made at different times are not compared (design no
 
 signoff starts the bench corners in the order of the rows of the limits, eight at a time, so the loop bench, whose
 chain of runs is the longest, starts after the osc, model, noise and spur corners and the spur's mismatch samples,
-and the flow bench starts last. The faults phase runs every corner of a fault's bench again, two at a time, and the
-model bench at slow and then at fast sets its length. The benches run their independent decks side by side,
-adding runs only while the machine has free cores, and every bench but the loop runs at a lower priority (design
-notes, CI wall time). Transient decks use ngspice's KLU solver, which ran the same decks 3 to 21 % faster than
-Sparse side by side with the same figures. The flow bench runs on four threads at the most.
+and the flow bench starts last. The faults phase runs every corner of a fault's bench again, two at a time: the
+divider bench for swallow_bits_swapped and the logic bench for logic_window_edge, and the core bench for
+band_msb_grounded in the core's configuration. The model bench no longer runs there. The benches run their
+independent decks side by side, adding runs only while the machine has free cores, and every bench but the loop
+runs at a lower priority (design notes, CI wall time). Transient decks use ngspice's KLU solver, which ran the
+same decks 3 to 21 % faster than Sparse side by side with the same figures. The flow bench runs on four threads at
+the most.
 
 CPU minutes below are ngspice's analysis time summed over the runs of a bench at a corner (the model bench adds
 its Python steps), on a machine shared by all runs, so they are larger than on an idle machine. Every ngspice run
-uses one thread.
+uses one thread. The osc and core benches have run fewer decks since the CI run of 5e05762, and their last column
+is an estimate from that run's figures and the new decks' share of the old CPU (design notes, CI CPU of the osc and
+core benches). It is not a measurement.
 
-| Bench | CI run of 5e05762, tt / slow / fast |
-|---|---|
-| osc (16 bands, five vctrl levels each) | 5.9 / 4.8 / 6.5 |
-| loop (fits, settling run, transistor run), whole bench | 4.2 / 3.9 / 4.7 |
-| model (block measurements with the runs counted ahead) | 5.3 / 4.4 / 6.6 |
-| noise (ISF, held-node noise) | 6.9 / 5.0 / - |
-| spur, one run | 1.2 / 0.9 / 1.1 |
-| spur, five mismatch samples at tt | 1.1, 1.0, 0.9, 0.9, 1.5 |
-| core (signoff/osc_core.toml, 16 bands at the top of the control range) | 1.9 / 1.5 / 2.2 |
-| flow (OpenROAD and Yosys, four threads) | 9.9, once |
+| Bench | CI run of 5e05762, tt / slow / fast | Present decks, estimate |
+|---|---|---|
+| osc (16 bands, both ends of the control range, band 8 at five levels) | 5.9 / 4.8 / 6.5 (five levels in every band) | 3.5 / 2.9 / 3.9 |
+| loop (fits, settling run, transistor run), whole bench | 4.2 / 3.9 / 4.7 | the same |
+| model (block measurements with the runs counted ahead) | 5.3 / 4.4 / 6.6 | the same |
+| noise (ISF, held-node noise) | 6.9 / 5.0 / - | the same |
+| spur, one run | 1.2 / 0.9 / 1.1 | the same |
+| spur, five mismatch samples at tt | 1.1, 1.0, 0.9, 0.9, 1.5 | the same |
+| core (signoff/osc_core.toml, band 0 and the one-bit codes at the top of the control range) | 1.9 / 1.5 / 2.2 (16 bands) | 0.8 / 0.6 / 0.9 |
+| flow (OpenROAD and Yosys, four threads) | 9.9, once | the same |
 
 The flow bench is a new run of 9.9 CPU minutes. By the side-by-side timings, KLU takes back an estimated 7 CPU
-minutes of the benches and faults, so the run as a whole uses about 3 CPU minutes more than it would have without
-both changes, which stands in signoff/pending (ci-cpu). The divider bench and the logic bench print no ngspice
-total and take one to three minutes of wall time each. The unit tests take about 40 s.
+minutes of the benches and faults. The divider bench and the logic bench print no ngspice total and take one to
+three minutes of wall time each. The unit tests take about 40 s.
+
+Against the CI run of 5e05762, the osc bench saves an estimated 6.9 CPU minutes and the core bench 3.2, and the
+faults phase about 9, since the half_c1 fault ran the model bench at every corner (11.6 CPU minutes in that run)
+where the core bench fault runs five short decks a corner. The whole run should therefore take about 19 CPU
+minutes less, near 78 of the 97.5 (estimate). The remaining CPU lies mostly in the model, noise, loop and spur
+benches and the divider bench with its fault (design notes, CI CPU of the osc and core benches). The open item
+ci-cpu in signoff/pending stands until a CI run measures the total.
 
 ## Layout
 
