@@ -1745,6 +1745,10 @@ more than 0.5 V now gets 15 ns, which puts every band at 1.25 V within -0.016 to
 | ivreg_delta_ua             | 19.877        | 19.877        |
 +----------------------------+---------------+---------------+
 
+At fast the ends read fmax 1815.66 against 1816.09 MHz, overlap 79.683 against 79.6895 %, amplitude 330.237
+against 330.448 mV, and fmin and the vreg current figures as before. The tuning design bench at tt gives the CI
+run's figures and tuning.csv exactly.
+
 Run side by side with their old decks (one old and one new ngspice at a time, bands 0, 4, 12 and 15 at tt), the
 new decks took 0.61, 0.59, 0.57 and 0.55 of the old CPU, with 0.53 to 0.58 of the time points. Band 8 is unchanged,
 so the bench takes about 0.6 of its old CPU.
