@@ -18,10 +18,7 @@ if {![info exists osc_table]} {
 set level_values [dict create low 0.45 minus [expr {$vmid - $delta}] mid $vmid plus [expr {$vmid + $delta}] high 1.25]
 proc band_levels {band} {
     global osc_table middle_band
-    if {$osc_table} {
-        return {low minus mid plus high}
-    }
-    if {$band == $middle_band} {
+    if {$osc_table || $band == $middle_band} {
         return {low minus mid plus high}
     }
     return {low high}
@@ -30,7 +27,7 @@ proc band_levels {band} {
 # Each band is one run. vctrl steps through the band's levels, and each level gets a settling time before a
 # fixed count of cycles is timed. The first level also holds the start-up from the kick, and a step of more
 # than 0.1 V waits for the itune mirror (about 2 ns of time constant) to settle. The step across the whole
-# control range gets 15 ns, which brings its frequency within 0.02 % of the value reached through vmid.
+# control range gets 15 ns, which brings its frequency within 0.03 % of the value reached through vmid.
 set cycles 4
 proc settle_times {band} {
     global level_values
