@@ -23,8 +23,7 @@ foreach name {{fmin fmax overlap amplitude}} {{
             (line.split(" = ") for line in result.stdout.strip().splitlines())}
 
 
-# Three bands, each 200 MHz wide. Band 1 reaches 150 MHz into band 0 and band 2 reaches 100 MHz into
-# band 1, so the least overlap is 100 / 200 = 50 %.
+# Band 1 is 250 MHz wide and reaches 150 MHz into band 0, and band 2 reaches 100 MHz into band 1
 THREE = "{0 900 1100 0.40 0.38} {1 800 1050 0.36 0.39} {2 700 900 0.41 0.37}"
 
 
@@ -33,7 +32,7 @@ def test_known_bands():
     assert range_["fmin"] == pytest.approx(700)
     assert range_["fmax"] == pytest.approx(1100)
     assert range_["amplitude"] == pytest.approx(0.36)
-    # band 1 is 250 wide, so the pair 0 and 1 share 150 / 250 = 60 %, and 1 and 2 share 100 / 250 = 40 %
+    # the wider span of both pairs is band 1's, so 0/1 share 150 / 250 = 60 % and 1/2 share 100 / 250 = 40 %
     assert range_["overlap"] == pytest.approx(40.0)
 
 
