@@ -7,6 +7,7 @@ import numpy as np
 LEVELS = 5        # vlow, vmid - delta, vmid, vmid + delta, vhigh
 VMID = 2
 COUNT_RESOLUTION = 1 / 32
+SUPPLY = 0.01     # frequency pull of a 5 % supply change
 CHANNELS_MHZ = (800.0, 1000.0)
 
 
@@ -62,25 +63,30 @@ def nearest_bands(centres, targets):
     return chosen, ratio[np.arange(len(targets)), chosen]
 
 
-def budget(cold, hot, channels=CHANNELS_MHZ, count=COUNT_RESOLUTION):
-    """Fine range needed and available on each side of vmid after a temperature swing.
-
-    A table made at one end of the temperature range and used at the other
-    leaves the band's drift, half a band step and the count resolution for
-    the fine range. Figures are fractions of the frequency at vmid.
-    """
-    if cold.shape != hot.shape:
-        raise TableError("the two tables hold different bands")
+def served_bands(tables, channels=CHANNELS_MHZ):
+    """Bands nearest some frequency of the channel range in any of the tables, and the largest
+    distance from a frequency to its nearest band (half a band step)."""
     targets = np.linspace(channels[0], channels[1], 401)
-
-    # bands that serve the channels at either end
     served = set()
     residual = 0.0
-    for table in (cold, hot):
+    for table in tables:
         chosen, error = nearest_bands(table[:, VMID], targets)
         served.update(chosen.tolist())
         residual = max(residual, float(np.max(np.abs(error))))
-    served = sorted(served)
+    return sorted(served), residual
+
+
+def budget(cold, hot, channels=CHANNELS_MHZ, count=COUNT_RESOLUTION, supply=SUPPLY):
+    """Fine range needed and available on each side of vmid after a temperature swing.
+
+    A table made at one end of the temperature range and used at the other
+    leaves the band's drift, half a band step, the count resolution and the
+    supply's pull for the fine range. Figures are fractions of the frequency
+    at vmid.
+    """
+    if cold.shape != hot.shape:
+        raise TableError("the two tables hold different bands")
+    served, residual = served_bands((cold, hot), channels)
 
     drift = hot[served, VMID] / cold[served, VMID] - 1
     below = {"cold": 1 - cold[served, 0] / cold[served, VMID],
@@ -89,7 +95,7 @@ def budget(cold, hot, channels=CHANNELS_MHZ, count=COUNT_RESOLUTION):
              "hot": hot[served, -1] / hot[served, VMID] - 1}
 
     # A band that runs faster hot needs the range below vmid when hot and above it when cold.
-    base = residual + count
+    base = residual + count + supply
     need = {"below_hot": base + max(drift.max(), 0.0),
             "above_hot": base + max(-drift.min(), 0.0),
             "above_cold": base + max(drift.max(), 0.0),
@@ -99,8 +105,32 @@ def budget(cold, hot, channels=CHANNELS_MHZ, count=COUNT_RESOLUTION):
     margin = {side: have[side] - need[side] for side in need}
     worst = min(margin, key=margin.get)
     return {"bands": served, "drift_max": float(drift.max()), "drift_min": float(drift.min()),
-            "residual": residual, "count": count, "need": need, "have": have,
+            "residual": residual, "count": count, "supply": supply, "need": need, "have": have,
             "margin": margin, "worst": worst}
+
+
+# SEARCH LIMIT
+
+def fine_range_per_64(tables, channels=CHANNELS_MHZ, count=COUNT_RESOLUTION):
+    """FINE_RANGE_PER_64 of the logic from the tables of every corner.
+
+    The least fine range on either side of vmid, over the bands that serve the channels in each
+    table, less one count, in 64ths and rounded down. A band that the search keeps then never needs
+    more range than the tables give, whichever way the count fell.
+    """
+    if not tables:
+        raise TableError("no tables")
+    least = None
+    for table in tables:
+        served, _ = served_bands((table,), channels)
+        below = 1 - table[served, 0] / table[served, VMID]
+        above = table[served, -1] / table[served, VMID] - 1
+        side = float(min(below.min(), above.min()))
+        least = side if least is None else min(least, side)
+    per_64 = int(np.floor(64 * (least - count)))
+    if per_64 < 1:
+        raise TableError(f"a fine range of {100 * least:.1f} % leaves nothing beyond the count")
+    return per_64
 
 
 # COMMAND LINE
@@ -122,6 +152,7 @@ def main(argv=None):
     print(f"drift_min_pct = {100 * result['drift_min']:.2f}")
     print(f"residual_pct = {100 * result['residual']:.2f}")
     print(f"count_pct = {100 * result['count']:.2f}")
+    print(f"supply_pct = {100 * result['supply']:.2f}")
     for side in result["need"]:
         print(f"{side}_need_pct = {100 * result['need'][side]:.2f}")
         print(f"{side}_have_pct = {100 * result['have'][side]:.2f}")

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.band_drift import TableError, budget, read_table
+from model import sequence
+from model.band_drift import TableError, budget, fine_range_per_64, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = (0.45, 0.754, 0.804, 0.854, 1.25)
@@ -39,11 +40,21 @@ def test_known_budget(tmp_path):
     residual = 900 / 850 - 1
     assert result["residual"] == pytest.approx(residual, abs=1e-4)
     assert result["drift_max"] == pytest.approx(0.03, abs=1e-6)
-    assert result["need"]["below_hot"] == pytest.approx(residual + 1 / 32 + 0.03, abs=1e-4)
-    assert result["need"]["above_hot"] == pytest.approx(residual + 1 / 32, abs=1e-4)
+    assert result["need"]["below_hot"] == pytest.approx(residual + 1 / 32 + 0.01 + 0.03, abs=1e-4)
+    assert result["need"]["above_hot"] == pytest.approx(residual + 1 / 32 + 0.01, abs=1e-4)
     assert result["have"]["below_hot"] == pytest.approx(0.12, abs=1e-6)
     assert result["worst"] == "below_hot"
-    assert result["margin"]["below_hot"] == pytest.approx(0.12 - residual - 1 / 32 - 0.03, abs=1e-4)
+    assert result["margin"]["below_hot"] == pytest.approx(0.12 - residual - 1 / 32 - 0.01 - 0.03, abs=1e-4)
+
+
+def test_supply_term_adds_to_every_side(tmp_path):
+    cold = read_table(write_table(tmp_path / "cold.csv", CENTRES))
+    hot = read_table(write_table(tmp_path / "hot.csv", CENTRES, scale=1.03))
+    without = budget(cold, hot, supply=0.0)
+    double = budget(cold, hot, supply=0.02)
+    for side, need in budget(cold, hot)["need"].items():
+        assert need - without["need"][side] == pytest.approx(0.01, abs=1e-9)
+        assert double["need"][side] - without["need"][side] == pytest.approx(0.02, abs=1e-9)
 
 
 def test_falling_drift_moves_the_worst_side(tmp_path):
@@ -52,7 +63,7 @@ def test_falling_drift_moves_the_worst_side(tmp_path):
     result = budget(cold, hot)
     assert result["drift_min"] == pytest.approx(-0.03, abs=1e-6)
     assert result["worst"] == "above_hot"
-    assert result["margin"]["above_hot"] == pytest.approx(0.11 - (900 / 850 - 1) - 1 / 32 - 0.03, abs=1e-4)
+    assert result["margin"]["above_hot"] == pytest.approx(0.11 - (900 / 850 - 1) - 1 / 32 - 0.01 - 0.03, abs=1e-4)
 
 
 def test_swapped_ends_change_sign(tmp_path):
@@ -89,8 +100,43 @@ def test_cli_prints_figures_and_fails_on_a_short_range(tmp_path):
     result = run_cli(cold, hot)
     assert result.returncode == 1
     assert "worst_side = below_hot" in result.stdout
+    assert "supply_pct = 1.00" in result.stdout
     wide = write_table(tmp_path / "wide.csv", CENTRES, scale=1.03, below=0.16)
     assert run_cli(write_table(tmp_path / "cold_wide.csv", CENTRES, below=0.16), wide).returncode == 0
+
+
+# SEARCH LIMIT
+
+def test_fine_range_per_64_known_answer(tmp_path):
+    # 13 % below vmid on the narrowest side: (0.13 - 1/32) * 64 = 6.3
+    narrow = read_table(write_table(tmp_path / "narrow.csv", CENTRES, below=0.20, above=0.13))
+    wide = read_table(write_table(tmp_path / "wide.csv", CENTRES, below=0.16, above=0.18))
+    assert fine_range_per_64([narrow, wide]) == 6
+    assert fine_range_per_64([wide, narrow]) == 6
+    assert fine_range_per_64([wide]) == 8
+
+
+def test_fine_range_per_64_takes_either_side(tmp_path):
+    below = read_table(write_table(tmp_path / "below.csv", CENTRES, below=0.10, above=0.18))
+    above = read_table(write_table(tmp_path / "above.csv", CENTRES, below=0.18, above=0.10))
+    assert fine_range_per_64([below]) == fine_range_per_64([above]) == 4
+
+
+def test_fine_range_per_64_ignores_bands_off_the_channels(tmp_path):
+    path = write_table(tmp_path / "table.csv", CENTRES + (600.0,), below=0.16, above=0.18)
+    lines = path.read_text().splitlines()
+    last = [line for line in lines if line.startswith("5,")]
+    narrow = [f"5,{v},{f}" for v, f in zip(LEVELS, (590.0, 596.0, 600.0, 604.0, 610.0))]
+    path.write_text("\n".join([line for line in lines if line not in last] + narrow) + "\n")
+    assert fine_range_per_64([read_table(path)]) == 8
+
+
+def test_fine_range_per_64_needs_range_beyond_the_count(tmp_path):
+    table = read_table(write_table(tmp_path / "table.csv", CENTRES, below=0.04, above=0.18))
+    with pytest.raises(TableError, match="nothing beyond the count"):
+        fine_range_per_64([table])
+    with pytest.raises(TableError, match="no tables"):
+        fine_range_per_64([])
 
 
 # BAD INPUT
@@ -129,4 +175,12 @@ def test_gap_in_bands(tmp_path):
 def test_slow_tables_leave_margin():
     cases = ROOT / "tests" / "cases"
     result = budget(read_table(cases / "band_table_slow_cold.csv"), read_table(cases / "band_table_slow_hot.csv"))
-    assert result["margin"][result["worst"]] > 0.02
+    assert result["supply"] == 0.01
+    assert result["margin"][result["worst"]] >= 0.02
+
+
+def test_search_limit_follows_the_tables():
+    cases = ROOT / "tests" / "cases"
+    tables = [read_table(cases / f"band_table_{corner}.csv") for corner in ("tt", "slow", "fast", "slow_cold")]
+    params = sequence.read_params(ROOT / "rtl" / "pll_control_params.svh")
+    assert params["FINE_RANGE_PER_64"] == fine_range_per_64(tables)
