@@ -19,9 +19,10 @@ STEP_CYCLES = 1   # pick the next band, or decide the channel
 HOP_CYCLES = 1    # load the table, with its shift
 REQUEST_CYCLES = 2  # take a channel request, then leave the lock detector
 PRESET_DELAY = 0.5  # preset port after the sequencer's edge
+BYPASS_CYCLES = 1   # fast_start falls an edge before the first trim code
 
 REQUIRED = (
-    "FAST_START_CYCLES", "VREG_TIMEOUT_CYCLES", "TRIM_STEP_CYCLES", "BAND_SETTLE_CYCLES",
+    "FAST_START_CYCLES", "VREG_TIMEOUT_CYCLES", "IB_OSC_SETTLE_CYCLES", "TRIM_STEP_CYCLES", "BAND_SETTLE_CYCLES",
     "BAND_COUNT_CYCLES", "PRESET_CYCLES", "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS", "PHASE_OK_CYCLES",
     "LOCK_TIMEOUT_CYCLES", "SHIFT_HOLD_CYCLES", "SYNC_STAGES", "CHANNEL_STABLE_CYCLES",
     "FINE_RANGE_PER_64", "TRIM_BAND", "TRIM_RESET",
@@ -138,19 +139,32 @@ def trim_code(threshold):
     return max(threshold, 1)
 
 
-def vreg_cycle(params, vreg_ok_cycle):
-    """Edge at which the logic leaves its wait for vreg_ok, when vreg_ok rises after edge
-    vreg_ok_cycle, or None when the wait times out."""
-    first = params["FAST_START_CYCLES"] + 1
-    seen = max(first, vreg_ok_cycle + params["SYNC_STAGES"] + 1)
+def vreg_seen(params, vreg_ok_cycle):
+    """Edge at which the logic sees vreg_ok through its synchroniser, when vreg_ok rises after
+    edge vreg_ok_cycle, or None when the wait times out first."""
+    seen = vreg_ok_cycle + params["SYNC_STAGES"] + 1
     if seen > vreg_timeout(params):
         return None
     return seen
 
 
+def fast_start_end(params, vreg_ok_cycle):
+    """Edge that lowers fast_start: IB_OSC_SETTLE_CYCLES after vreg_ok is seen, and never before
+    edge FAST_START_CYCLES. None when the wait for vreg_ok times out."""
+    seen = vreg_seen(params, vreg_ok_cycle)
+    if seen is None:
+        return None
+    return max(params["FAST_START_CYCLES"], seen + params["IB_OSC_SETTLE_CYCLES"])
+
+
+def trim_start(params, vreg_ok_cycle):
+    """Edge that sets the first trim code of a cold start, or None on a vreg_ok timeout."""
+    end = fast_start_end(params, vreg_ok_cycle)
+    return None if end is None else end + BYPASS_CYCLES
+
+
 def vreg_timeout(params):
-    """Edge at which a wait for vreg_ok that never ends sets cal_fail. The timeout runs from the
-    edge that lowers fast_start."""
+    """Edge at which a wait for vreg_ok that never ends sets cal_fail and lowers fast_start."""
     return params["FAST_START_CYCLES"] + params["VREG_TIMEOUT_CYCLES"]
 
 
@@ -162,16 +176,16 @@ def cold_start(counts, params, vreg_ok_cycle, channel=16):
     search_start, release (the time at which preset falls, in cycles, or None when the channel
     cannot be reached), bands, failed and visits. Raises ValueError on a vreg_ok timeout.
     """
-    trim_start = vreg_cycle(params, vreg_ok_cycle)
-    if trim_start is None:
+    first_code = trim_start(params, vreg_ok_cycle)
+    if first_code is None:
         raise ValueError("vreg_ok comes after the timeout")
-    search_start = trim_start + trim_cycles(params) + 1
+    search_start = first_code + trim_cycles(params) + 1
     outcome = search(counts, params)
     hop_start = search_start + outcome.cycles
     release = hop_start + HOP_CYCLES + params["PRESET_CYCLES"] - 1 + PRESET_DELAY
     return {
-        "fast_start_end": params["FAST_START_CYCLES"],
-        "trim_start": trim_start,
+        "fast_start_end": first_code - BYPASS_CYCLES,
+        "trim_start": first_code,
         "search_start": search_start,
         "release": None if channel in outcome.failed else release,
         "bands": outcome.bands,
@@ -201,7 +215,9 @@ def relock(counts, params, channel):
 
 def lock_timeout(params):
     """Edge at which a release that never locks starts a new trim, counted from the release. The
-    timeout runs from the sequencer's edge, half a cycle before the port falls."""
+    timeout runs from the sequencer's edge, half a cycle before the port falls. When the release
+    came from a search that a lock timeout started, the entry is marked failed at this edge instead,
+    and cal_fail rises with it."""
     return params["LOCK_TIMEOUT_CYCLES"] - PRESET_DELAY
 
 
@@ -215,7 +231,7 @@ def research(counts, params, channel):
 
 def manual_start(params, vreg_ok_cycle):
     """Release of a start in manual mode, counted from the edge at which enable rises."""
-    return vreg_cycle(params, vreg_ok_cycle) + HOP_CYCLES + params["PRESET_CYCLES"] + PRESET_DELAY
+    return trim_start(params, vreg_ok_cycle) + HOP_CYCLES + params["PRESET_CYCLES"] + PRESET_DELAY
 
 
 def time_us(cycles, f_ref_hz=50e6):

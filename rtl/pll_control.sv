@@ -29,8 +29,10 @@ module pll_control (
   localparam int CHANNEL_FIRST = 16;
   localparam int CHANNELS = 5;
   localparam int BANDS = 16;
-  localparam int STEP_LONGEST = FAST_START_CYCLES > VREG_TIMEOUT_CYCLES ? FAST_START_CYCLES : VREG_TIMEOUT_CYCLES;
-  localparam int STEP_BITS = $clog2(STEP_LONGEST + BAND_COUNT_CYCLES + TRIM_STEP_CYCLES + 1);
+  localparam int START_LONGEST = FAST_START_CYCLES + VREG_TIMEOUT_CYCLES + IB_OSC_SETTLE_CYCLES;
+  localparam int COUNT_LONGEST = BAND_COUNT_CYCLES > TRIM_STEP_CYCLES ? BAND_COUNT_CYCLES : TRIM_STEP_CYCLES;
+  localparam int STEP_BITS = $clog2((START_LONGEST > COUNT_LONGEST ? START_LONGEST : COUNT_LONGEST) + 1);
+  localparam int SETTLE_BITS = $clog2(IB_OSC_SETTLE_CYCLES + 1);
   localparam int RELEASE_BITS = $clog2(LOCK_TIMEOUT_CYCLES + 2);
   localparam int WINDOW_BITS = $clog2(LOCK_WINDOW_CYCLES + 1);
   localparam int WINDOWS_BITS = $clog2(LOCK_WINDOWS + 1);
@@ -52,7 +54,7 @@ module pll_control (
 
   typedef enum logic [3:0] {
     START,
-    WAIT_VREG,
+    BYPASS_OFF,
     TRIM_STEP,
     SEARCH_PICK,
     SEARCH_SCAN,
@@ -210,6 +212,7 @@ module pll_control (
   // STATE
   state_t state;
   logic [STEP_BITS-1:0] step_count;
+  logic [SETTLE_BITS-1:0] settle_count;  // cycles since vreg_ok was seen, up to IB_OSC_SETTLE_CYCLES
   logic [2:0] active;  // channel in use, N - 16
   logic hop_pending;
   logic manual;
@@ -235,6 +238,7 @@ module pll_control (
   logic [3:0] table_band [CHANNELS];
   logic [CHANNELS-1:0] table_valid;
   logic [CHANNELS-1:0] table_failed;
+  logic [CHANNELS-1:0] retried;  // searched again after a lock timeout, with no lock since
 
   logic [7:0] window_start;
   logic [WINDOW_BITS-1:0] window_age;
@@ -319,17 +323,20 @@ module pll_control (
   logic enter_manual;
   logic leave_manual;
   logic research;
+  logic give_up;
 
   assign settled_state = state == HOP || state == PRESET_HOLD || state == TRACK || state == PARK;
   assign enter_manual = settled_state && manual && !manual_active;
   assign leave_manual = settled_state && !manual && manual_active;
-  assign research = (slip && !manual_active) || timeout || leave_manual;
+  assign give_up = timeout && retried[active];
+  assign research = (slip && !manual_active) || (timeout && !retried[active]) || leave_manual;
 
   // SEQUENCER
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       state <= START;
       step_count <= '0;
+      settle_count <= '0;
       active <= '0;
       hop_pending <= 1'b0;
       manual <= 1'b0;
@@ -360,6 +367,7 @@ module pll_control (
       for (int c = 0; c < CHANNELS; c++) table_band[c] <= 4'(TRIM_BAND);
       table_valid <= '0;
       table_failed <= '0;
+      retried <= '0;
       window_start <= '0;
       window_age <= '0;
       exact_windows <= '0;
@@ -401,6 +409,9 @@ module pll_control (
       case (state)
 
         // START-UP
+        // fast_start also bypasses the filter on the tail gate line, whose time constant is far longer than a
+        // cold start. It is held until ib_osc has settled after vreg_ok and dropped one edge before the trim,
+        // so the trim and the band counts see the filtered current that the loop will run on.
         START: begin
           enable <= 1'b1;
           fast_start <= 1'b1;
@@ -411,32 +422,36 @@ module pll_control (
           global_fail <= 1'b0;
           recalibrate <= 1'b0;
           manual_active <= 1'b0;
-          // step_count is 0 at the edge that raises enable, so the count ends one edge later
-          if (step_count == STEP_BITS'(FAST_START_CYCLES)) begin
+          retried <= '0;
+          if ((vreg_ok_s || settle_count != '0) && settle_count != SETTLE_BITS'(IB_OSC_SETTLE_CYCLES))
+            settle_count <= settle_count + 1'b1;
+
+          // step_count is 0 at the edge that raises enable
+          if (settle_count == SETTLE_BITS'(IB_OSC_SETTLE_CYCLES) && step_count >= STEP_BITS'(FAST_START_CYCLES)) begin
             fast_start <= 1'b0;
             step_count <= '0;
-            state <= WAIT_VREG;
-          end
-        end
-
-        // The timeout runs from the end of fast_start
-        WAIT_VREG:
-          if (vreg_ok_s) begin
-            step_count <= '0;
-            search_mask <= '1;
-            if (manual) begin
-              manual_active <= 1'b1;
-              state <= HOP;
-            end else begin
-              trim <= 4'b1000;
-              trim_bit <= 2'd3;
-              trim_failing <= '0;
-              state <= TRIM_STEP;
-            end
-          end else if (step_count == STEP_BITS'(VREG_TIMEOUT_CYCLES - 1)) begin
+            state <= BYPASS_OFF;
+          end else if (!vreg_ok_s && settle_count == '0
+                       && step_count == STEP_BITS'(FAST_START_CYCLES + VREG_TIMEOUT_CYCLES)) begin
+            fast_start <= 1'b0;
             global_fail <= 1'b1;
             state <= FAIL;
           end
+        end
+
+        BYPASS_OFF: begin
+          step_count <= '0;
+          search_mask <= '1;
+          if (manual) begin
+            manual_active <= 1'b1;
+            state <= HOP;
+          end else begin
+            trim <= 4'b1000;
+            trim_bit <= 2'd3;
+            trim_failing <= '0;
+            state <= TRIM_STEP;
+          end
+        end
 
         // AMPLITUDE TRIM
         // Binary search for the highest code without amp_ok. Code 0 is taken to fail without a
@@ -514,6 +529,7 @@ module pll_control (
           preset_request <= 1'b1;
           hop_pending <= 1'b0;
           for (int c = 0; c < CHANNELS; c++) table_band[c] <= shifted(table_band[c], shift_up, shift_down);
+          if (shift_up || shift_down) retried <= '0;
           shift_up <= 1'b0;
           shift_down <= 1'b0;
           step_count <= '0;
@@ -557,7 +573,10 @@ module pll_control (
             window_start <= div_edges;
             window_age <= WINDOW_BITS'(1);
           end else window_age <= window_age + 1'b1;
-          if (locking) lock <= 1'b1;
+          if (locking) begin
+            lock <= 1'b1;
+            retried[active] <= 1'b0;
+          end
 
           // A fall of amp_ok while locked raises trim a code at once and every trim step after
           if (lock && !manual_active && !amp_ok_s) begin
@@ -612,13 +631,20 @@ module pll_control (
       // A new search repeats the trim first, because a trim made cold may not start the tank hot
       if (recalibrate && state != START) begin
         step_count <= '0;
+        settle_count <= '0;
         lock <= 1'b0;
         state <= START;
       end else if (enter_manual) begin
         manual_active <= 1'b1;
         lock <= 1'b0;
         state <= HOP;
+      end else if (give_up) begin
+        table_failed[active] <= 1'b1;
+        preset_request <= 1'b1;
+        state <= PARK;
       end else if (research) begin
+        if (leave_manual) retried <= '0;
+        else if (timeout) retried[active] <= 1'b1;
         manual_active <= 1'b0;
         lock <= 1'b0;
         preset_request <= 1'b1;
@@ -647,7 +673,7 @@ module pll_control (
   logic [7:0] status;
   logic [2:0] table_index;
 
-  assign busy = state == START || state == WAIT_VREG || state == TRIM_STEP || state == SEARCH_PICK
+  assign busy = state == START || state == BYPASS_OFF || state == TRIM_STEP || state == SEARCH_PICK
                 || state == SEARCH_SCAN || state == SEARCH_STEP || state == SEARCH_SETTLE || state == SEARCH_COUNT;
   assign status = {1'b0, manual_active, shift_up || shift_down, busy, bad_channel, cal_fail, lol, lock};
   assign table_index = 3'(reg_addr - ADDR_TABLE);
