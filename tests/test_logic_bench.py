@@ -23,6 +23,13 @@ def test_failures_from_results():
     assert passed == ["cold_start/corner=tt"]
 
 
+def test_listed_misses_leave_the_failures():
+    failed, passed = run_bench.failures(CASES / "logic_results.xml")
+    misses = {"manual": "known", "cold_start/corner=tt": "known"}
+    assert run_bench.listed(failed, passed, misses) == (["every_hop/corner=tt"], ["manual"], ["cold_start/corner=tt"])
+    assert run_bench.listed(failed, passed, {}) == (failed, [], [])
+
+
 def test_results_without_cases_fail():
     with pytest.raises(ValueError, match="no test cases"):
         run_bench.failures(CASES / "logic_results_empty.xml")

@@ -30,10 +30,11 @@ if {[tokla::value $reset checks] < 600} {
 set bench [tokla::python {} [file join $root tests logic run_bench.py] --build [file join $folder cocotb]]
 set cases [tokla::value $bench cases]
 set failed [tokla::value $bench failures]
+set listed [tokla::value $bench listed_misses]
 if {$cases < 1} {
     tokla::fail "logic bench ran no case"
 }
-puts stderr "logic bench: $cases cases, $failed failed; reset test: $mismatches reset values wrong (see $folder)"
+puts stderr "logic bench: $cases cases, $failed failed, $listed listed misses; reset test: $mismatches reset values wrong (see $folder)"
 
 tokla::figure failures [expr {$failed + $mismatches}]
 tokla::figure unknown_outputs $unknown

@@ -25,6 +25,15 @@ PHASE_OK_S = 150e-12    # detector phase window
 JITTER_S = 2e-12        # rms jitter of the divider edges
 
 
+class ScaledCurve:
+    def __init__(self, curve, ratio):
+        self.curve = curve
+        self.ratio = ratio
+
+    def __call__(self, vctrl):
+        return self.curve(vctrl) * self.ratio
+
+
 def band_table(corner):
     return loop_model.read_band_table(ROOT / "tests" / "cases" / f"band_table_{corner}.csv")
 
@@ -75,6 +84,19 @@ class Plant:
         self.record = {}
 
     # OSCILLATOR
+
+    def place(self, frequencies, trim):
+        """Set every band to the given frequency at vmid with the given trim (Hz, by band), each with
+        the shape of the corner's band that lies nearest that frequency."""
+        factor = (1.0 + TRIM_PULL * (15 - trim)) * self.scale
+        original = dict(self.curves)
+        at_vmid = {band: float(curve(self.vmid)) * factor for band, curve in original.items()}
+        if sorted(frequencies) != sorted(original):
+            raise ValueError(f"a frequency is needed for each of the bands {sorted(original)}")
+        self.curves = {}
+        for band, wanted in frequencies.items():
+            source = min(at_vmid, key=lambda b: abs(at_vmid[b] - wanted))
+            self.curves[band] = ScaledCurve(original[source], wanted / at_vmid[source])
 
     def frequency(self, band, trim, vctrl):
         f = float(self.curves[band](vctrl)) * self.scale

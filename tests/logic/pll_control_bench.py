@@ -26,7 +26,8 @@ STATUS_BUSY, STATUS_SHIFT, STATUS_BAD = 0x10, 0x20, 0x08
 
 DIVIDER_HIGH_PS = 3000
 PERIOD_PS = round(1e12 / F_REF)
-PRESET_HOLD = 9  # state_t code of PRESET_HOLD in rtl/pll_control.sv
+START, TRIM_STEP, PRESET_HOLD = 0, 2, 9  # state_t codes in rtl/pll_control.sv
+HOP_LIMIT = 200  # 4 us from the channel change to the lock flag
 
 
 class Bench:
@@ -135,6 +136,9 @@ class Bench:
             entry["active"] = self._value("active")
             entry["time"] = start
             entry["hold"] = entry["state"] == PRESET_HOLD
+            # fast_start bypasses the tail filter, so it may be high only while the start-up holds it
+            if entry["fast_start"]:
+                self.check(entry["state"] == START, f"cycle {len(self.trace)}: fast_start high in state {entry['state']}")
             index = len(self.trace)
             if self.enable_index is None and entry["enable"]:
                 self.enable_index = index
@@ -274,10 +278,16 @@ class Bench:
         expected = sequence.cold_start(self.counts, PARAMS, self.plant.vreg_ok_cycles, self.channel)
         fast_end = self.first(lambda e: not e["fast_start"], self.enable_index)
         trim_start = self.first(lambda e: e["trim"] == 8, self.enable_index)
+        self.check(self.trace[self.enable_index]["fast_start"], f"{label}: fast_start does not rise with enable")
         self.check(self.relative(fast_end) == expected["fast_start_end"],
                    f"{label}: fast_start ends at {self.relative(fast_end)}, sequence {expected['fast_start_end']}")
         self.check(self.relative(trim_start) == expected["trim_start"],
                    f"{label}: trim starts at {self.relative(trim_start)}, sequence {expected['trim_start']}")
+        self.check(fast_end is not None and trim_start is not None and fast_end < trim_start,
+                   f"{label}: fast_start ends at {self.relative(fast_end)}, not before the trim at "
+                   f"{self.relative(trim_start)}")
+        self.check(fast_end is not None and not any(e["fast_start"] for e in self.trace[fast_end:]),
+                   f"{label}: fast_start rises again after the start-up")
         self.check(self.since(release, self.enable_index) == expected["release"],
                    f"{label}: release at {self.since(release, self.enable_index)}, sequence {expected['release']}")
         self.check(self.visits == expected["visits"],
@@ -349,13 +359,10 @@ def hop_order():
     return walk[::-1]
 
 
-@cocotb.test()
-@cocotb.parametrize(corner=CORNERS)
-async def every_hop(dut, corner):
-    bench = Bench(dut, corner, channel=16)
-    label = label_of("every_hop", corner)
-    release, lock = await bench.cold_start(label)
-    bands = bench.cold["expected"]["bands"]
+async def walk_hops(bench, label, bands):
+    """Every ordered hop once, each checked against the sequence, to lock. Returns the longest time
+    from a channel change to the lock flag, in cycles, or None when a hop did not release."""
+    dut = bench.dut
     timing = sequence.hop(PARAMS)
     longest = 0
     walk = hop_order()
@@ -375,15 +382,58 @@ async def every_hop(dut, corner):
         bench.check(bench.since(release, change) == timing["release"],
                     f"{hop}: release at {bench.since(release, change)}, sequence {timing['release']}")
         if release is None:
-            break
+            return None
         entry = bench.trace[release]
         bench.check(entry["band"] == bands[after] and entry["swallow"] == after - 16,
                     f"{hop}: band {entry['band']} swallow {entry['swallow']}, table {bands[after]}")
         bench.lock_checks(release, lock, hop)
-        bench.check(not any(e["lol"] or e["state"] == 2 for e in bench.trace[change:]), f"{hop}: lol or a new trim")
+        bench.check(not any(e["lol"] or e["state"] == TRIM_STEP for e in bench.trace[change:]),
+                    f"{hop}: lol or a new trim")
         if lock is not None:
             longest = max(longest, lock - change)
-    record(bench, label, hops=len(walk) - 1, longest_to_lock=longest)
+    return longest
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def every_hop(dut, corner):
+    bench = Bench(dut, corner, channel=16)
+    label = label_of("every_hop", corner)
+    await bench.cold_start(label)
+    longest = await walk_hops(bench, label, bench.cold["expected"]["bands"])
+    record(bench, label, hops=len(hop_order()) - 1, longest_to_lock=longest)
+    bench.stop()
+    bench.finish()
+
+
+# FRESH TABLE AT THE WORST RESIDUALS
+
+# Bands at vmid with the kept trim (MHz). Channel 20 keeps a band 6.3 % fast, because the next band is 8 % slow,
+# and channel 16 keeps one 4 % slow, because the next is 10 % fast. 18 sits between two bands 2.2 % either way.
+FRESH_LADDER_MHZ = (1400, 1320, 1240, 1160, 1063, 920, 880, 768, 720, 680, 640, 600, 570, 540, 510, 480)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def fresh_table(dut, corner):
+    bench = Bench(dut, corner, channel=16)
+    label = label_of("fresh_table", corner)
+    trim = max(bench.plant.amp_threshold, 1)
+    bench.plant.place({band: f * 1e6 for band, f in enumerate(FRESH_LADDER_MHZ)}, trim)
+    await bench.cold_start(label)
+    bands = bench.cold["expected"]["bands"]
+    offsets = {n: FRESH_LADDER_MHZ[bands[n]] / (50.0 * n) - 1.0 for n in sequence.CHANNELS}
+    bench.check(abs(offsets[20] - 0.063) < 0.002 and abs(offsets[16] + 0.04) < 0.002,
+                f"{label}: entries sit at {', '.join(f'{n}: {100 * o:+.1f} %' for n, o in offsets.items())}")
+    longest = await walk_hops(bench, label, bands)
+    bench.check(longest is not None and longest <= HOP_LIMIT,
+                f"{label}: longest hop {longest} cycles to the lock flag, limit {HOP_LIMIT}")
+    bench.check(not any(e["shift"] for e in bench.trace), f"{label}: table shift marked")
+    bench.check(not await bench.read(ADDR_STATUS) & STATUS_SHIFT, f"{label}: status shows a shift")
+    lowest = min(e["vctrl"] for e in bench.trace if not e["preset"])
+    highest = max(e["vctrl"] for e in bench.trace if not e["preset"])
+    record(bench, label, longest_to_lock=longest, vctrl_low_v=round(lowest, 3), vctrl_high_v=round(highest, 3),
+           offsets_pct=",".join(f"{100 * offsets[n]:+.1f}" for n in sequence.CHANNELS))
     bench.stop()
     bench.finish()
 
@@ -393,7 +443,7 @@ async def every_hop(dut, corner):
 def trim_starts(bench, start=0):
     """Cycles at which a trim search sets its first code."""
     return [i for i in range(max(start, 1), len(bench.trace))
-            if bench.trace[i]["state"] == 2 and bench.trace[i - 1]["state"] != 2]
+            if bench.trace[i]["state"] == TRIM_STEP and bench.trace[i - 1]["state"] != TRIM_STEP]
 
 
 async def relock_checks(bench, label, start, channel):
@@ -452,27 +502,45 @@ async def pinned(dut, pin, corner):
     start = bench.now
     lol = await bench.until(lambda e: e["lol"], 400)
     bench.check(lol is not None, f"{label}: no lol with the loop {pin:.0%} off")
-    await bench.cycles(1100)
+    failed = await bench.until(lambda e: e["cal_fail"], 1600)
+    await bench.cycles(100)
     bench.check(not any(e["lock"] for e in bench.trace[lol or start:]), f"{label}: lock while pinned")
+    timeout = sequence.lock_timeout(PARAMS)
+
+    # lol searches again, its release times out and searches again, and the second timeout marks the entry failed
     starts = trim_starts(bench, start)
-    bench.check(len(starts) >= 2, f"{label}: {len(starts)} new searches while pinned")
-    for first, second in zip(starts, starts[1:]):
-        release = bench.preset_cycle(bench.first(lambda e: not e["preset"], first))
-        following = bench.first(lambda e: not e["preset"], second)
-        if not bench.check(release is not None, f"{label}: no release after the search at {first}"):
-            continue
-        timeout = sequence.lock_timeout(PARAMS)
-        bench.check(second - release == timeout,
-                    f"{label}: search {second - release} cycles after release, sequence {timeout}")
-        if following is not None:
-            _, counts = bench.counts_between(second, following)
-            expected = sequence.research(counts, PARAMS, 18)
-            gap = bench.preset_cycle(following) - release
-            bench.check(gap == expected["release"],
-                        f"{label}: release {gap} cycles after the last, sequence {expected['release']}")
+    bench.check(len(starts) == 2 and starts[0] == lol, f"{label}: new searches at {starts}, lol at {lol}")
+    releases = [bench.first(lambda e: not e["preset"], first) for first in starts]
+    if bench.check(len(starts) == 2 and None not in releases and failed is not None,
+                   f"{label}: releases {releases} and cal_fail at {failed}"):
+        first_release, second_release = (bench.preset_cycle(index) for index in releases)
+        bench.check(starts[1] - first_release == timeout,
+                    f"{label}: search {starts[1] - first_release} cycles after release, sequence {timeout}")
+        _, counts = bench.counts_between(starts[1], releases[1])
+        expected = sequence.research(counts, PARAMS, 18)
+        bench.check(second_release - first_release == expected["release"],
+                    f"{label}: release {second_release - first_release} cycles after the last, "
+                    f"sequence {expected['release']}")
+        bench.check(failed - second_release == timeout,
+                    f"{label}: cal_fail {failed - second_release} cycles after the release, sequence {timeout}")
+        bench.check(all(e["cal_fail"] and e["preset"] for e in bench.trace[failed:]), f"{label}: cal_fail not held")
+        bench.check(await bench.read(ADDR_TABLE + 2) & 0x80, f"{label}: entry of 18 not marked failed")
+
+    # once free, another channel locks, 18 stays failed without a search, and a recalibration brings it back
     bench.plant.pin = None
-    lock = await bench.until(lambda e: e["lock"], 1000)
-    bench.check(lock is not None, f"{label}: no lock once free")
+    dut.channel.value = 17
+    lock = await bench.until(lambda e: e["lock"], 600)
+    bench.check(lock is not None and not bench.trace[lock]["cal_fail"], f"{label}: no lock on 17 once free")
+    dut.channel.value = 18
+    back = bench.now
+    await bench.cycles(400)
+    bench.check(not trim_starts(bench, back), f"{label}: a failed entry searched again on a hop")
+    bench.check(all(e["cal_fail"] and not e["lock"] for e in bench.trace[back + 20:]),
+                f"{label}: 18 not held in cal_fail")
+    await bench.write(ADDR_CONTROL, 0x02)
+    lock = await bench.until(lambda e: e["lock"], 1600)
+    bench.check(lock is not None and bench.trace[lock]["active"] == 2, f"{label}: no lock on 18 after recalibration")
+    bench.check(not await bench.read(ADDR_TABLE + 2) & 0x80, f"{label}: entry of 18 still failed")
     bench.stop()
     bench.finish()
 
@@ -684,6 +752,30 @@ async def end_band(dut, end, corner):
     bench.finish()
 
 
+@cocotb.test()
+@cocotb.parametrize(end=["top", "bottom"], corner=CORNERS)
+async def end_band_8pct(dut, end, corner):
+    probe = Plant(corner)
+    trim = max(probe.amp_threshold, 1)
+    factor = 1.0 + TRIM_PULL * (15 - trim)
+    band, channel, miss = (0, 20, -0.08) if end == "top" else (15, 16, 0.08)
+    scale = channel * F_REF * (1.0 + miss) / (float(probe.curves[band](probe.vmid)) * factor)
+    bench = Bench(dut, corner, channel=channel, scale=scale)
+    label = label_of(f"end_band_8pct_{end}", corner)
+    await bench.cold_start(label)
+    failed = await bench.until(lambda e: e["cal_fail"], 1600)
+    await bench.cycles(100)
+    bench.check(failed is not None, f"{label}: no cal_fail")
+    bench.check(not any(e["lock"] for e in bench.trace), f"{label}: lock on an end band 8 % short")
+    bench.check(all(e["cal_fail"] and e["preset"] for e in bench.trace[failed or len(bench.trace):]),
+                f"{label}: cal_fail not held")
+    bench.check(await bench.read(ADDR_TABLE + channel - 16) & 0x80, f"{label}: entry of {channel} not marked failed")
+    record(bench, label, cal_fail=bench.relative(failed), searches=len(trim_starts(bench)),
+           counts=",".join(str(c) for b, c in zip(bench.visits, bench.visit_counts) if b == band))
+    bench.stop()
+    bench.finish()
+
+
 # CALIBRATION THAT CANNOT SUCCEED
 
 @cocotb.test()
@@ -693,7 +785,7 @@ async def cal_fail_trim(dut):
     await bench.start()
     failed = await bench.until(lambda e: e["cal_fail"], 600)
     await bench.cycles(1000)
-    expected = sequence.vreg_cycle(PARAMS, bench.plant.vreg_ok_cycles) + sequence.trim_cycles(PARAMS)
+    expected = sequence.trim_start(PARAMS, bench.plant.vreg_ok_cycles) + sequence.trim_cycles(PARAMS)
     bench.check(bench.relative(failed) == expected, f"{label}: cal_fail at {bench.relative(failed)}, sequence {expected}")
     bench.check(not any(e["lock"] for e in bench.trace), f"{label}: lock")
     bench.check(all(e["cal_fail"] and e["preset"] for e in bench.trace[failed or 0:]), f"{label}: cal_fail not held")
@@ -713,6 +805,9 @@ async def cal_fail_vreg(dut):
     bench.check(bench.relative(failed) == expected, f"{label}: cal_fail at {bench.relative(failed)}, sequence {expected}")
     bench.check(not any(e["lock"] for e in bench.trace), f"{label}: lock")
     bench.check(all(e["cal_fail"] for e in bench.trace[failed or 0:]), f"{label}: cal_fail not held")
+    fast_end = bench.first(lambda e: not e["fast_start"], bench.enable_index)
+    bench.check(fast_end == failed and not any(e["fast_start"] for e in bench.trace[failed or 0:]),
+                f"{label}: fast_start ends at {bench.relative(fast_end)}, cal_fail at {bench.relative(failed)}")
     bench.stop()
     bench.finish()
 
