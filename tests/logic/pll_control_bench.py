@@ -763,7 +763,8 @@ async def end_band_8pct(dut, end, corner):
     bench = Bench(dut, corner, channel=channel, scale=scale)
     label = label_of(f"end_band_8pct_{end}", corner)
     await bench.cold_start(label)
-    failed = await bench.until(lambda e: e["cal_fail"], 1600)
+    ended = await bench.until(lambda e: e["cal_fail"] or e["lock"], 1600)
+    failed = ended if ended is not None and bench.trace[ended]["cal_fail"] else None
     await bench.cycles(100)
     bench.check(failed is not None, f"{label}: no cal_fail")
     bench.check(not any(e["lock"] for e in bench.trace), f"{label}: lock on an end band 8 % short")
