@@ -273,7 +273,8 @@ class Bench:
         """Start from reset and check the sequence against model.sequence. Returns the release and
         lock indices."""
         await self.start()
-        lock = await self.until(lambda e: e["lock"], limit)
+        ended = await self.until(lambda e: e["lock"] or e["cal_fail"], limit)
+        lock = ended if ended is not None and self.trace[ended]["lock"] else None
         release = self.first(lambda e: self.enable_index is not None and not e["preset"], self.enable_index or 0)
         expected = sequence.cold_start(self.counts, PARAMS, self.plant.vreg_ok_cycles, self.channel)
         fast_end = self.first(lambda e: not e["fast_start"], self.enable_index)
@@ -763,8 +764,9 @@ async def end_band_8pct(dut, end, corner):
     bench = Bench(dut, corner, channel=channel, scale=scale)
     label = label_of(f"end_band_8pct_{end}", corner)
     await bench.cold_start(label)
-    ended = await bench.until(lambda e: e["cal_fail"] or e["lock"], 1600)
-    failed = ended if ended is not None and bench.trace[ended]["cal_fail"] else None
+    if not bench.trace[-1]["cal_fail"]:
+        await bench.until(lambda e: e["cal_fail"] or e["lock"], 1600)
+    failed = bench.first(lambda e: e["cal_fail"], bench.enable_index)
     await bench.cycles(100)
     bench.check(failed is not None, f"{label}: no cal_fail")
     bench.check(not any(e["lock"] for e in bench.trace), f"{label}: lock on an end band 8 % short")
