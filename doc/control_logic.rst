@@ -44,16 +44,24 @@ Cold start
 
 The sequence starts by itself when rst_n rises. Enable and fast_start rise at edge 0.
 
-#. fast_start is held for ``FAST_START_CYCLES`` (25) and falls at edge 25.
-#. The logic waits for vreg_ok. If vreg_ok has not been seen ``VREG_TIMEOUT_CYCLES`` (200) edges after fast_start
-   falls, cal_fail is set at edge 225. When vreg_ok rises after edge V, the trim starts at edge
-   max(26, V + 3).
-#. The amplitude trim runs at band 8 with preset high. It is a binary search in four steps of
-   ``TRIM_STEP_CYCLES`` (16) for the highest code without amp_ok, with code 0 taken as failing. The code one above
+#. fast_start is held while the bias settles. When vreg_ok rises after edge V, the logic sees it through its
+   synchroniser at edge V + 3, and fast_start falls ``IB_OSC_SETTLE_CYCLES`` (16) edges later, at
+   max(``FAST_START_CYCLES``, V + 19), so never before edge 25. If vreg_ok has not been seen by edge
+   ``FAST_START_CYCLES`` + ``VREG_TIMEOUT_CYCLES`` (225), cal_fail is set and fast_start falls at that edge.
+#. The amplitude trim starts one edge after fast_start falls, at max(26, V + 20), and runs at band 8 with preset
+   high. It is a binary search in four steps of ``TRIM_STEP_CYCLES`` (16) for the highest code without amp_ok, with code 0 taken as failing. The code one above
    is kept, so the result is the lowest passing code (1 when every code passes). If code 15 fails, cal_fail is set.
 #. The band search fills the table for all five channels (below).
 #. The stored band of the channel in use is loaded, preset is held for ``PRESET_CYCLES`` (5) and released, and
    lock detection starts.
+
+fast_start bypasses the vref filter and the gate filter of ib_osc and ib_trim in bias. It is also meant to bypass
+the filter of the gate line from which tune copies a fixed share of the OTA tail current, whose time constant is
+far longer than a cold start. That line must follow the settled bias before the bypass opens, so that the trim and
+the band counts are made on the current that the loop will run on. fast_start stays low for the rest of the calibration,
+through hops and in lock, and rises again only when a recalibration reruns the start-up. With vreg_ok already high
+(a recalibration, or the settling run of the loop bench) the trim still starts at edge 26, as before the hold was
+added.
 
 Band search
 -----------
@@ -65,14 +73,22 @@ exactly on channel N counts 2N, and one count is 25 MHz of LO frequency.
 The channels are searched in the order 16 to 20. Each search is a bisection for the boundary between bands whose
 count is at or above the target and bands below it. Its bounds start from every count already taken in this
 search, so no band is counted twice and later channels mostly reuse the counts of earlier ones. The tables of
-the three corners need 5 to 7 counts for all five channels. A count takes 41 cycles, and each channel adds three
+the three corners need 5 to 7 counts for all five channels at their nominal counts (model bench), and a count can
+fall on either side of a target with the divider's phase, so the logic bench has seen up to 10. A count takes 41 cycles, and each channel adds three
 single-cycle steps.
 
 The band kept is whichever of the two bands around the target has the count nearer to it (the higher-frequency
 band on a tie). When the target lies beyond band 0 or band 15, that end band is kept. The channel is marked as
-failed only when the kept band's count is further from the target than ``FINE_RANGE_PER_64`` / 64 (7/64, 10.9 %)
-of the target, which is the part of the fine range that the search may use. An end band short of the target by
-less than that is kept, and the loop locks near an end of its fine range.
+failed when the kept band's count is further from the target than ``FINE_RANGE_PER_64`` / 64 (5/64, 7.8 %) of the
+target. An end band short of the target by less than that is kept, and the loop locks near an end of its fine
+range.
+
+``FINE_RANGE_PER_64`` follows the committed band tables. It is the least fine range on either side of vmid (to
+0.45 V and to 1.25 V) over the bands that serve 800 to 1000 MHz in the tables of every corner, less one count
+(1/32, 3.1 %), in 64ths and rounded down. A count may be off by one either way, so a kept band then never needs
+more than the fine range. The tables in ``tests/cases`` give 11.2 % below vmid at the slow corner (125 C) as the
+least, so the parameter is 5. ``model.band_drift.fine_range_per_64`` works it out, and
+``tests/test_band_drift.py`` fails when the parameter differs from the tables.
 
 Hops
 ----
@@ -119,6 +135,9 @@ a release.
   that channel at once.
   The trim is repeated first, because a trim made cold may not start the oscillator hot. The search is counted
   from fresh counts and only that channel's entry changes.
+- A second timeout ends the retries. When the release that times out came from a search that a lock timeout
+  started, and that channel has not locked since, the entry is marked failed at the timeout edge instead of being
+  searched again. A lock on the channel, a search of every channel and a table shift clear the mark.
 - While locked, a fall of amp_ok raises trim by one code at once, and again every ``TRIM_STEP_CYCLES`` while amp_ok
   stays low.
 - While locked, vctrl_high held for ``SHIFT_HOLD_CYCLES`` (64) marks the table to move every entry one code down
@@ -129,17 +148,18 @@ Failures
 --------
 
 cal_fail is set by a vreg_ok timeout or by a trim in which no code reaches amp_ok. Both stop the sequence with
-preset high until a recalibration or a reset. A failed channel sets cal_fail only while it is the channel in use.
-The logic then holds preset high on it, and a hop to another channel clears cal_fail. lock is never set while
-cal_fail is high.
+preset high until a recalibration or a reset. A channel is marked failed by its search (a count beyond
+``FINE_RANGE_PER_64``) or by a second lock timeout. It sets cal_fail only while it is the channel in use. The
+logic then holds preset high on it with no search, a hop to another channel clears cal_fail, and only a
+recalibration searches it again. lock is never set while cal_fail is high.
 
 Manual mode
 -----------
 
 Control bit manual takes band and trim from the MANUAL_BAND and MANUAL_TRIM registers and skips the trim and the
 search. Lock detection runs as usual, but lol and the lock timeout start no search. A manual bit set during the
-start-up is taken when vreg_ok is seen, and the release then comes ``PRESET_CYCLES`` + 1.5 cycles later, on the
-falling edge after edge 32 at the earliest. Set later, it is taken at once, or at the end of a calibration that is
+start-up is taken at the edge after fast_start falls, where the trim would start, and the release comes
+``PRESET_CYCLES`` + 1.5 cycles later, on the falling edge after edge 32 at the earliest. Set later, it is taken at once, or at the end of a calibration that is
 running. In manual mode a write of MANUAL_BAND or MANUAL_TRIM reaches the outputs at the next edge with no
 preset. Clearing manual starts a calibration of all five channels.
 
@@ -176,8 +196,10 @@ trim, preset, enable and swallow, and returns the flags and the clk_div edges. W
 runs open loop from the osc bench's tuning table of the corner, at vmid, with trim pulling the frequency by 0.87 %
 a code. After each release a fresh ``model.loop.TimeLoop`` with that corner's pump current and the project's filter
 gives the divider edges, phase_ok (150 ps) and vctrl. The divider edges carry 2 ps rms of seeded jitter. Each case
-is one cocotb test, and every test also fails on an unknown output, on lock with cal_fail, on lock with preset
-and on a change of preset while clk_ref is high.
+is one cocotb test, and every test also fails on an unknown output, on lock with cal_fail, on lock with preset,
+on a change of preset while clk_ref is high and on fast_start high outside the start-up state. Every case that
+starts from reset checks the fall of fast_start against ``model/sequence.py``, that it comes before the first trim
+code and that fast_start stays low from there on.
 
 The plant steps from one falling edge of clk_ref to the next and reads the outputs just after the falling edge, so
 it sees a release at the instant it is made. It looks at preset again just after the rising edge. A release
@@ -188,13 +210,17 @@ them with ``model/sequence.py`` to the half cycle.
 ================================= ======== =================================================================
 Case                              Tables   Checked
 ================================= ======== =================================================================
-cold_start                        3        enable, trim, search and release cycles, bands counted and kept,
-                                           table, lowest passing trim, nearest band, lock
+cold_start                        3        enable, fast_start, trim, search and release cycles, bands
+                                           counted and kept, table, lowest passing trim, nearest band, lock
 every_hop                         3        all 20 ordered hops: preset and release cycles, band, lock, no lol
+fresh_table                       3        bands placed so that 20 keeps a band 6.3 % fast and 16 one 4 %
+                                           slow: all 20 hops to lock within 200 cycles (4 us), no shift mark
 cycle_slip                        3        lol within two windows, new trim and search of that channel only,
                                            cycles, lock again, lol sticky until cleared
-pinned (1 % and 2 %)              3        lol after lock, no lock while pinned, a new search 300 cycles
-                                           after each release and its cycles, lock once free
+pinned (1 % and 2 %)              3        lol after lock, no lock while pinned, a new search at lol and
+                                           300 cycles after its release, entry failed and cal_fail 300
+                                           cycles after the next release, lock on 17 once free, 18 held
+                                           without a search, lock on 18 after a recalibration
 slow_settling                     3        pump at a quarter of its current: cold start and three hops lock
                                            only once settled, phase within 5 degrees for 100 cycles after
 bad_channel                       tt       words 21, 0, 31 on the port and 15, 22 by register change nothing
@@ -205,7 +231,9 @@ trim_cold_hot                     3        amp_ok falls by two codes while locke
 table_shift                       3        drift to vctrl_high (vctrl_low at fast), mark after 64 cycles, every
                                            entry shifted at the next hop, lock
 end_band (top and bottom)         3        band 0 5 % short of 1000 MHz and band 15 5 % above 800 MHz kept
-cal_fail_trim, cal_fail_vreg      tt       cal_fail at the predicted edge, never lock
+end_band_8pct (top and bottom)    3        the same 8 % out: cal_fail, never lock, entry marked failed
+cal_fail_trim, cal_fail_vreg      tt       cal_fail at the predicted edge, never lock, fast_start falls with
+                                           a vreg_ok timeout
 cal_fail_range                    3        channels out of reach fail, cal_fail and no lock on them only
 preset_release (2 and 10 degrees) 3        divider held that far behind each reference edge until the release
                                            of a cold start and three hops: the first compared pair shows the
@@ -218,6 +246,24 @@ Every cycle number is compared with ``model/sequence.py``, given the counts that
 cycles of running and a second reset, and also checks the reset values. ``benches/modes/logic.tcl`` runs both and
 prints ``failures`` (failed cases plus wrong reset values) and ``unknown_outputs``.
 
+A case that fails for a known reason stays in the bench as a listed miss. ``tests/logic/run_bench.py`` names each
+one with its reason, prints it on every run and leaves it out of ``failures``, and it reports a listed case that
+passes. There are five:
+
+================================= ============================================================================
+Listed miss                       Reason
+================================= ============================================================================
+end_band_8pct, top at tt, slow    The 8 % short band counts 37 against 40, within ``FINE_RANGE_PER_64``, so it
+and fast                          is kept, and band 0 has 12.9 to 15.4 % of range above vmid in the corner
+                                  tables. The loop locks on it.
+end_band_8pct, bottom at tt and   The band counts 34 against 32, which is kept, and band 15 has 13.0 to 18.0 %
+slow                              of range below vmid. The loop locks on it.
+================================= ============================================================================
+
+The bottom case at fast counts 35, which the search marks failed, and it ends in cal_fail as it should. The case
+expects a fine range that an 8 % miss would exceed. The tables of today have 11 % or more, so a kept band 8 %
+out is reached, and the second lock timeout is shown by the pinned case instead.
+
 The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
 Applied to a copy and run through ``signoff sim signoff/tokla.toml logic``, it gave ``failures = 17`` of 38
 cases, because the windows of a locked loop then count 15 or 17.
@@ -225,28 +271,41 @@ cases, because the windows of a locked loop then count 15 or 17.
 Results
 -------
 
-From ``signoff sim signoff/tokla.toml logic`` (RTL in Icarus, plant on the model loop and the osc bench's
-schematic tables, vreg_ok after 140, 182 and 102 cycles). The whole bench took about 92 CPU seconds, and every one
-of its 44 cases passed with no unknown output. Lock flag times include the four windows and the phase_ok run, so
-they are later than the settling that the model reports. Release times end in .5 because preset falls on the
-falling edge of clk_ref. The worst phase is the largest error between the release and the lock flag over the cold
-start and three hops, all with one divider edge in every cycle.
+From ``signoff sim signoff/tokla.toml logic`` of 66e85b6 (RTL in Icarus, plant on the model loop and the osc
+bench's schematic tables, vreg_ok after 140, 182 and 102 cycles). The whole bench took 57 CPU seconds. Of its 53
+cases 48 passed and the five listed misses failed, with no unknown output. Run alone through
+``tests/logic/run_bench.py`` on the same machine, the bench took 52 CPU seconds, and the bench of d52c8a3 (44
+cases, before the hold of fast_start) took 45 and 51 CPU seconds in two runs, so the new cases cost up to about 7
+CPU seconds.
+Lock flag times include the four windows and the phase_ok run, so they are later than the settling that the model
+reports. Release times end in .5 because preset falls on the falling edge of clk_ref. The worst phase is the
+largest error between the release and the lock flag over the cold start and three hops, all with one divider edge
+in every cycle.
 
 =============================================== ====== ====== ======
 Figure                                          tt     slow   fast
 =============================================== ====== ====== ======
-Bands counted in the cold start                 8      8      6
-Release after enable (cycles)                   557.5  599.5  437.5
-Lock flag after enable (cycles)                 621    675    516
-Worst of 20 hops, channel change to lock flag   82     87     87
-preset_release at 10 degrees, worst phase (deg) 31.0   51.5   16.2
+fast_start falls after enable (cycles)          159    201    121
+Bands counted in the cold start                 10     8      6
+Release after enable (cycles)                   656.5  616.5  454.5
+Lock flag after enable (cycles)                 739    692    534
+Worst of 20 hops, channel change to lock flag   86     87     87
+fresh_table, worst hop to lock flag (cycles)    93     90     91
+fresh_table, lowest vctrl in lock (V)           0.686  0.599  0.721
+preset_release at 10 degrees, worst phase (deg) 31.0   54.6   16.2
 =============================================== ====== ====== ======
+
+The hold of fast_start adds 17 cycles to every cold start. At tt the later trim also moved a count across a
+target, and the search took two more bands. The window comparator's low threshold lies at 0.550, 0.523 and 0.578 V,
+so the 6.3 % fast entry of fresh_table keeps 0.08 to 0.14 V from it. The model bench at the slow corner
+(``signoff sim signoff/tokla.toml model --corner slow`` of ee9db05, model with the schematic blocks and the
+extracted core) gives a cold start of 13.82 us, against 13.48 us in the CI run of 5e05762.
 
 The preset_release case was also run against the RTL as it stood before the falling-edge flip-flop, with preset
 released just after a rising edge. All six of its runs failed. preset changed while clk_ref was high, and 23 of
 the 24 releases showed a cycle with no divider edge, which is the slip of the 330-degree branch. The plant before
 this case started its closed loop on the falling edge after the release, so it could not show the fault.
 
-Synthesis with ``yosys -p "read_slang rtl/pll_control.sv; synth -top pll_control"`` gives about 3000 generic cells,
-394 flip-flops (one of them the preset flip-flop on the falling edge) and no latch (``make logic-synth`` fails on a
+Synthesis with ``yosys -p "read_slang rtl/pll_control.sv; synth -top pll_control"`` gives about 3100 generic cells,
+404 flip-flops (one of them the preset flip-flop on the falling edge) and no latch (``make logic-synth`` fails on a
 latch). Icarus and Verilator find the included step lengths only with ``-I rtl``.

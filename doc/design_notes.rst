@@ -595,6 +595,19 @@ cycle that held no divider edge after 23 of 24 releases (logic bench, model loop
 flip-flop on the falling edge of clk_ref, half a period from the compared edges, and the case passes with one
 divider edge in every cycle from release to lock.
 
+End band 8 % out locks instead of failing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The end_band_8pct case puts band 0 8 % below 1000 MHz, or band 15 8 % above 800 MHz, and expects cal_fail. It
+failed in five of its six runs (logic bench of 66e85b6, model loop). The band counted 37 against 40 at the top
+and 34 against 32 at the bottom, which ``FINE_RANGE_PER_64`` of 5 keeps, and the corner tables give band 0 12.9 to
+15.4 % of range above vmid and band 15 13.0 to 18.0 % below it, so the loop locked 8 % out. Only the bottom run at
+fast counted 35, which the search marks failed.
+
+The parameter is left at the value that the tables give, because a lower one would also drop bands that the loop
+can reach (the 6.3 % fast entry of fresh_table counts up to 3 over 40). The five runs are listed misses. The
+second lock timeout, which the case was meant to reach, is covered by the pinned case.
+
 Oscillator over temperature
 ---------------------------
 
