@@ -49,8 +49,9 @@ The sequence starts by itself when rst_n rises. Enable and fast_start rise at ed
    max(``FAST_START_CYCLES``, V + 19), so never before edge 25. If vreg_ok has not been seen by edge
    ``FAST_START_CYCLES`` + ``VREG_TIMEOUT_CYCLES`` (225), cal_fail is set and fast_start falls at that edge.
 #. The amplitude trim starts one edge after fast_start falls, at max(26, V + 20), and runs at band 8 with preset
-   high. It is a binary search in four steps of ``TRIM_STEP_CYCLES`` (16) for the highest code without amp_ok, with code 0 taken as failing. The code one above
-   is kept, so the result is the lowest passing code (1 when every code passes). If code 15 fails, cal_fail is set.
+   high. It is a binary search in four steps of ``TRIM_STEP_CYCLES`` (16) for the highest code without amp_ok,
+   with code 0 taken as failing. The code one above is kept, so the result is the lowest passing code (1 when
+   every code passes). If code 15 fails, cal_fail is set.
 #. The band search fills the table for all five channels (below).
 #. The stored band of the channel in use is loaded, preset is held for ``PRESET_CYCLES`` (5) and released, and
    lock detection starts.
