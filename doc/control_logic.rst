@@ -266,8 +266,8 @@ expects a fine range that an 8 % miss would exceed. The tables of today have 11 
 out is reached, and the second lock timeout is shown by the pinned case instead.
 
 The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
-Applied to a copy and run through ``signoff sim signoff/tokla.toml logic``, it gave ``failures = 17`` of 38
-cases, because the windows of a locked loop then count 15 or 17.
+Applied to a copy of the RTL of fe9dbfc and run by ``tests/logic/run_bench.py --rtl``, it gave ``failures = 23``
+of 53 cases, because the windows of a locked loop then count 15 or 17.
 
 Results
 -------
