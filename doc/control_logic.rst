@@ -307,6 +307,12 @@ released just after a rising edge. All six of its runs failed. preset changed wh
 the 24 releases showed a cycle with no divider edge, which is the slip of the 330-degree branch. The plant before
 this case started its closed loop on the falling edge after the release, so it could not show the fault.
 
+In ``make flow`` of 75f3eba (routed layout, 4 threads, 851 CPU seconds and 435 s of wall time on a shared
+machine) the route had no DRC or antenna violation. The worst slack is the removal check of the divider counter's
+reset, 0.276 ns at slow and 0.139 ns at fast. Setup has 1.30 ns at slow, on the fine-range test of the band search
+into table_failed, and 3.89 ns at fast. The layout holds 2877 cells (26962 um^2 of cell area) in a core of
+60808 um^2.
+
 Synthesis with ``yosys -p "read_slang rtl/pll_control.sv; synth -top pll_control"`` gives about 3100 generic cells,
 404 flip-flops (one of them the preset flip-flop on the falling edge) and no latch (``make logic-synth`` fails on a
 latch). Icarus and Verilator find the included step lengths only with ``-I rtl``.
