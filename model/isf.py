@@ -23,6 +23,24 @@ def _waveform(time, value, name):
 
 # PHASE AGAINST THE UNKICKED RUN
 
+def _rising(time, value, threshold):
+    """Rising crossings of a tank that went below the threshold by a quarter of its peak since the last.
+
+    A kick that lands near a crossing against the slope can take the tank back across the threshold, and
+    it would cross a second time.
+    """
+    edges = crossings(time, value, threshold)
+    arm = threshold - 0.25 * (np.max(value) - threshold)
+    index = np.searchsorted(time, edges)
+    kept = []
+    start = 0
+    for edge, stop in zip(edges, index):
+        if stop > start and np.min(value[start:stop]) < arm:
+            kept.append(edge)
+            start = stop
+    return np.array(kept)
+
+
 def phase_offsets(time_kicked, kicked, time_free, free, threshold=0.0):
     """Rising crossings of the kicked run and its phase against the unkicked run (rad).
 
@@ -31,8 +49,8 @@ def phase_offsets(time_kicked, kicked, time_free, free, threshold=0.0):
     """
     time_kicked, kicked = _waveform(time_kicked, kicked, "kicked run")
     time_free, free = _waveform(time_free, free, "unkicked run")
-    edges = crossings(time_kicked, kicked, threshold)
-    reference = crossings(time_free, free, threshold)
+    edges = _rising(time_kicked, kicked, threshold)
+    reference = _rising(time_free, free, threshold)
     if len(edges) < 4 or len(reference) < 4:
         raise IsfError("fewer than four rising crossings in a run")
 
@@ -48,13 +66,15 @@ def phase_offsets(time_kicked, kicked, time_free, free, threshold=0.0):
 # KICKS
 
 def extract(time_kicked, kicked, time_free, free, kick_times, charges, qmax=1.0,
-            average=3, threshold=0.0):
+            average=3, threshold=0.0, guard=0.25):
     """ISF points from charge kicks, as (phase of each kick in rad, ISF), in kick order.
 
     The phase of a kick counts from the last rising crossing before it. Each
     kick's phase step is the settled phase over the last `average` crossings
-    before the next kick, less the same figure before the kick. With qmax = 1
-    the result is the sensitivity in rad per coulomb.
+    before the next kick, less the same figure before the kick. Crossings
+    within `guard` of a period before a kick are left out of both, since a
+    kick that overlaps a crossing already moves it. With qmax = 1 the result
+    is the sensitivity in rad per coulomb.
     """
     kick_times = np.asarray(kick_times, dtype=float)
     charges = np.broadcast_to(np.asarray(charges, dtype=float), kick_times.shape)
@@ -68,7 +88,7 @@ def extract(time_kicked, kicked, time_free, free, kick_times, charges, qmax=1.0,
         raise IsfError("a kick charge is zero or qmax is not positive")
 
     edges, phase, period = phase_offsets(time_kicked, kicked, time_free, free, threshold)
-    bounds = np.r_[kick_times, edges[-1] + period / 2]
+    bounds = np.r_[kick_times - guard * period, edges[-1] + period / 2]
 
     settled = []
     for start, stop in zip(np.r_[edges[0] - period / 2, kick_times], bounds):
@@ -81,6 +101,24 @@ def extract(time_kicked, kicked, time_free, free, kick_times, charges, qmax=1.0,
     last = np.searchsorted(edges, kick_times) - 1
     theta = np.mod(TWO_PI * (kick_times - edges[last]) / period, TWO_PI)
     return theta, steps * qmax / charges
+
+
+def extract_opposite(time_plus, plus, time_minus, minus, kick_times, charges, qmax=1.0,
+                     average=3, threshold=0.0, guard=0.25):
+    """ISF points from two runs with the same kicks of opposite sign, as (phase in rad, ISF).
+
+    Each step is taken from the phase of one run against the other, so that errors that do not change
+    sign with the kick cancel: the second-order response to a kick and the integration error that the
+    kicks' breakpoints bring. charges are those of the first run. The phase of a kick is the mean of its
+    phase in the two runs.
+    """
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), np.shape(kick_times))
+    theta_plus, gamma = extract(time_plus, plus, time_minus, minus, kick_times, 2 * charges, qmax,
+                                average, threshold, guard)
+    theta_minus, _ = extract(time_minus, minus, time_plus, plus, kick_times, -2 * charges, qmax,
+                             average, threshold, guard)
+    theta = np.mod(np.angle(np.exp(1j * theta_plus) + np.exp(1j * theta_minus)), TWO_PI)
+    return theta, gamma
 
 
 # FOURIER FIT
