@@ -19,7 +19,8 @@ TWO_PI = 2 * math.pi
 REFERENCE_XO = ((1e2, -120.0), (1e3, -140.0), (1e4, -150.0), (1e5, -155.0), (1e6, -157.0))
 
 # Short-circuit noise current of every held deck, in copy order: each node pair's p side, n side, and p less n
-OUTPUTS = (("a", "p"), ("a", "n"), ("a", "d"), ("b", "p"), ("b", "n"), ("b", "d"))
+SIDES = ("p", "n", "d")
+PAIRS = ("a", "b")
 CLASSES = {"xosc": "oscillator", "xldo": "regulator", "xbias": "bias"}
 
 
@@ -123,28 +124,39 @@ def read_raw(path):
 
 
 _MOS = re.compile(r"^onoise\.m\.(.+)\.msky130[^.]*$")
-_RESISTOR = re.compile(r"^onoise_r\.(.+)\.r[a-z0-9]*$")
+_RESISTOR = re.compile(r"^onoise_r\.(.+)\.(r[a-z0-9]*)$")
 _COPY = re.compile(r"^(x[a-z0-9]+?)_(\d+)\.(.+)$")
+_COPY_ROOT = re.compile(r"^x[a-z0-9]+?_\d+$")
 
 
 def device_spectra(names, data):
-    """Frequency and output noise PSD of every device, summing the parts of a kit resistor."""
+    """Frequency and output noise PSD of every device, summing the parts of a kit resistor.
+
+    A resistor placed directly in a copy's block is a device of its own, not a part.
+    """
     if "frequency" not in names:
         raise NoiseError("no frequency vector")
     frequency = data[:, names.index("frequency")]
     spectra = {}
     for k, name in enumerate(names):
-        match = _MOS.match(name) or _RESISTOR.match(name)
+        match = _MOS.match(name)
         if match:
             path = match.group(1)
-            spectra[path] = spectra.get(path, 0.0) + data[:, k] ** 2
+        else:
+            match = _RESISTOR.match(name)
+            if not match:
+                continue
+            path = match.group(1)
+            if _COPY_ROOT.match(path):
+                path = f"{path}.{match.group(2)}"
+        spectra[path] = spectra.get(path, 0.0) + data[:, k] ** 2
     if not spectra:
         raise NoiseError("no device noise vectors (was the noise analysis run with a summary count?)")
     return frequency, spectra
 
 
-def held_spectra(path):
-    """Short-circuit current PSDs (A^2/Hz) of a held deck: device -> (len(OUTPUTS), F) array."""
+def held_spectra(path, outputs=len(SIDES) * len(PAIRS)):
+    """Short-circuit current PSDs (A^2/Hz) of a held deck: device -> (outputs, F) array."""
     frequency, spectra = device_spectra(*read_raw(path))
     held = {}
     for name, psd in spectra.items():
@@ -153,36 +165,40 @@ def held_spectra(path):
             raise NoiseError(f"{path}: device {name} belongs to no copy")
         block, copy, rest = match.groups()
         copy = int(copy)
-        if copy >= len(OUTPUTS):
+        if copy >= outputs:
             raise NoiseError(f"{path}: copy {copy} of {name} is not an output")
-        held.setdefault(f"{block}.{rest}", np.zeros((len(OUTPUTS), len(frequency))))[copy] = psd
+        held.setdefault(f"{block}.{rest}", np.zeros((outputs, len(frequency))))[copy] = psd
     return frequency, held
 
 
 # OSCILLATOR FROM THE ISF AND DEVICE NOISE
 
-def oscillator_rates(theta, held, isf, white_index):
-    """Frequency noise (rad^2/s^2/Hz, single-sided) of every device at the held decks' frequencies.
+def oscillator_parts(theta, held, isf, white_index):
+    """Slow and white frequency noise (rad^2/s^2/Hz, single-sided) of every device.
 
-    held maps a device to an array (K, len(OUTPUTS), F) of short-circuit current PSDs at K held points of
-    the cycle, at phases theta. isf maps a node pair to its ISF in rad per coulomb of differential kick.
-    Each point's differential current d = (p - n) / 2 drives its pair's ISF. A slow current acts through
-    the mean over the cycle of ISF times d, and the noise around every harmonic through the rest of the
-    mean square, taken at the white_index frequency.
+    held maps a device to an array (K, 3 P, F) of short-circuit current PSDs at K held points of the cycle,
+    at phases theta, for the P node pairs of isf in order (p side, n side, p less n). isf maps a node pair
+    to its ISF in rad per coulomb of differential kick. Each point's differential current d = (p - n) / 2
+    drives its pair's ISF. The slow part is a current at the offset frequency acting through the mean over
+    the cycle of ISF times d, at every held frequency. The white part is the noise around every harmonic
+    acting through the rest of the mean square, taken at the white_index frequency and held flat.
 
     The PSDs carry no sign. A device whose common-mode current p + n dominates over the cycle (a tail or a
     supply) is taken to keep its common-mode sign, which gives d the sign of p - n; any other device keeps
-    the sign of d. Only common-mode devices add coherently across the two pairs.
+    the sign of d. Only common-mode devices add coherently across the pairs.
     """
     theta = np.asarray(theta, dtype=float)
-    rates = {}
+    pairs = list(isf)
+    slow_rates = {}
+    white_rates = {}
     for device, psd in held.items():
-        if psd.shape[:2] != (len(theta), len(OUTPUTS)):
+        if psd.shape[:2] != (len(theta), len(SIDES) * len(pairs)):
             raise NoiseError(f"{device}: held spectra of shape {psd.shape}")
-        slow = {}
+        slow = []
         white = 0.0
         common = []
-        for pair, first in (("a", 0), ("b", 3)):
+        for index, pair in enumerate(pairs):
+            first = len(SIDES) * index
             p, n, d = psd[:, first], psd[:, first + 1], psd[:, first + 2]
             differential = d / 4
             common_mode = np.maximum((p + n) / 2 - differential, 0.0)
@@ -190,15 +206,21 @@ def oscillator_rates(theta, held, isf, white_index):
             size = np.sqrt(differential)
             signed = np.where(p < n, -size, size) if dominant else size
             gain = isf[pair](theta)[:, None]
-            slow[pair] = np.mean(gain * signed, axis=0)
-            white += np.mean(gain[:, 0] ** 2 * differential[:, white_index]) - slow[pair][white_index] ** 2
+            slow.append(np.mean(gain * signed, axis=0))
+            white += np.mean(gain[:, 0] ** 2 * differential[:, white_index]) - slow[-1][white_index] ** 2
             common.append(dominant)
         if all(common):
-            rate = (slow["a"] + slow["b"]) ** 2
+            slow_rates[device] = sum(slow) ** 2
         else:
-            rate = slow["a"] ** 2 + slow["b"] ** 2
-        rates[device] = rate + max(white, 0.0)
-    return rates
+            slow_rates[device] = sum(part ** 2 for part in slow)
+        white_rates[device] = np.full(psd.shape[2], max(white, 0.0))
+    return slow_rates, white_rates
+
+
+def oscillator_rates(theta, held, isf, white_index):
+    """Frequency noise of every device, its slow and white parts together (see oscillator_parts)."""
+    slow, white = oscillator_parts(theta, held, isf, white_index)
+    return {device: slow[device] + white[device] for device in slow}
 
 
 def scale_rates(rates, rules):
@@ -282,22 +304,25 @@ def loop_spectra(params, f, oscillator, pump_psd=None, resistor_psd=None, refere
 # COMMAND LINE STEPS
 
 def isf_step(args):
+    pairs = args.pairs
+    nodes = [f"{pair}{side}" for pair in pairs for side in ("p", "n")]
     try:
         time_kicked, kicked = read_wrdata(args.kicked, ["tank"])
-        time_free, free = read_wrdata(args.free, ["tank", "ap", "an", "bp", "bn"])
+        time_opposite, opposite = read_wrdata(args.opposite, ["tank"])
+        time_free, free = read_wrdata(args.free, ["tank"] + nodes)
     except WaveformError as error:
         raise NoiseError(str(error)) from error
     kicks = np.loadtxt(args.kicks, ndmin=2, dtype=str)
-    if kicks.shape[1] != 3 or not set(kicks[:, 1]) <= {"a", "b"}:
-        raise NoiseError(f"{args.kicks}: expected lines of time, pair (a or b) and charge")
+    if kicks.shape[1] != 3 or not set(kicks[:, 1]) <= set(pairs):
+        raise NoiseError(f"{args.kicks}: expected lines of time, pair ({' or '.join(pairs)}) and charge")
     times, charges = kicks[:, 0].astype(float), kicks[:, 2].astype(float)
 
     tank_free = free["tank"]
-    theta, gamma = isf_module.extract(time_kicked, kicked["tank"], time_free, tank_free,
-                                      times, charges, average=args.average)
+    theta, gamma = isf_module.extract_opposite(time_kicked, kicked["tank"], time_opposite, opposite["tank"],
+                                               times, charges, average=args.average)
     figures = {}
-    result = {}
-    for pair in ("a", "b"):
+    result = {"pairs": list(pairs)}
+    for pair in pairs:
         chosen = kicks[:, 1] == pair
         series = isf_module.fit(theta[chosen], gamma[chosen], harmonics=args.harmonics)
         result[pair] = {"theta": theta[chosen].tolist(), "gamma": gamma[chosen].tolist(),
@@ -308,32 +333,38 @@ def isf_step(args):
         figures[f"isf_{pair}_fit_error_pct"] = 100 * np.sqrt(np.mean(residual ** 2)) / series.rms
 
     # Held points: equal phase steps through the last whole cycle of the unkicked run
-    edges, _, period = isf_module.phase_offsets(time_free, tank_free, time_free, tank_free)
+    edges, _, _ = isf_module.phase_offsets(time_free, tank_free, time_free, tank_free)
+    period = float(np.median(np.diff(edges[len(edges) // 2:])))
     start = edges[-2]
     points = []
     for k in range(args.points):
         at = start + k * period / args.points
-        levels = [float(np.interp(at, time_free, free[name])) for name in ("ap", "an", "bp", "bn")]
+        levels = [float(np.interp(at, time_free, free[name])) for name in nodes]
         points.append([TWO_PI * k / args.points] + levels)
-        for name, level in zip(("ap", "an", "bp", "bn"), levels):
+        for name, level in zip(nodes, levels):
             figures[f"hold{k}_{name}"] = level
     result["period"] = period
     result["points"] = points
     with open(args.out, "w") as handle:
         json.dump(result, handle, indent=1)
     figures["f0_mhz"] = 1e-6 / period
+    figures["amplitude_v"] = 0.5 * float(np.ptp(tank_free[time_free >= edges[-2]]))
     return figures
 
 
 def load_isf(path):
-    with open(path) as handle:
-        data = json.load(handle)
     try:
+        with open(path) as handle:
+            data = json.load(handle)
         series = {pair: isf_module.Fourier(data[pair]["a0"], data[pair]["a"], data[pair]["b"])
-                  for pair in ("a", "b")}
-        return series, float(data["period"]), np.array(data["points"], dtype=float)
-    except (KeyError, TypeError, ValueError) as error:
+                  for pair in data["pairs"]}
+        points = np.array(data["points"], dtype=float)
+        period = float(data["period"])
+    except (OSError, KeyError, TypeError, ValueError) as error:
         raise NoiseError(f"{path}: {error}") from error
+    if points.ndim != 2 or points.shape[1] != 1 + 2 * len(series) or not period > 0:
+        raise NoiseError(f"{path}: held points or period do not fit {len(series)} node pairs")
+    return series, period, points
 
 
 LOOP_KEYS = ("fref", "n", "kvco", "icp_up", "icp_dn", "r", "c1", "c2", "delay", "tune_pole", "reset")
@@ -355,63 +386,87 @@ def load_setting(path):
     return setting
 
 
-def combine_step(args):
-    series, period, points = load_isf(args.isf)
-    f0 = 1.0 / period
-    if len(args.held) != len(points):
-        raise NoiseError(f"{len(args.held)} held decks for {len(points)} held points")
-
+def held_decks(paths, points, pairs):
+    """Frequencies and device -> (K, 3 P, F) held spectra from the raw files of the K held points."""
+    if len(paths) != len(points):
+        raise NoiseError(f"{len(paths)} held decks for {len(points)} held points")
+    outputs = len(SIDES) * pairs
     frequency = None
     held = {}
-    for k, path in enumerate(args.held):
-        f, spectra = held_spectra(path)
+    for k, path in enumerate(paths):
+        f, spectra = held_spectra(path, outputs)
         if frequency is None:
             frequency = f
         elif not np.allclose(f, frequency):
             raise NoiseError(f"{path}: frequencies differ from the first held deck")
         for device, psd in spectra.items():
-            held.setdefault(device, np.zeros((len(points), len(OUTPUTS), len(f))))[k] = psd
+            held.setdefault(device, np.zeros((len(points), outputs, len(f))))[k] = psd
+    return frequency, held
+
+
+def combine_step(args):
+    series, period, points = load_isf(args.isf)
+    f0 = 1.0 / period
+    frequency, held = held_decks(args.held, points, len(series))
     white_index = int(np.argmin(np.abs(np.log(frequency / f0))))
     at_data = int(np.argmin(np.abs(np.log(frequency / 1e6))))
+    slow, white = oscillator_parts(points[:, 0], held, series, white_index)
+    slow = scale_rates(slow, args.scale)
+    white = scale_rates(white, args.scale)
     if args.white_only:
-        held = {device: np.where(np.arange(len(frequency)) == white_index, psd, 0.0)
-                for device, psd in held.items()}
-    rates = scale_rates(oscillator_rates(points[:, 0], held, series, white_index), args.scale)
-    setting = load_setting(args.setting)
+        slow = {device: np.zeros_like(rate) for device, rate in slow.items()}
+    rates = {device: slow[device] + white[device] for device in slow}
 
     offsets = np.geomspace(1e3, 1e8, 501)
     offsets = np.unique(np.r_[offsets, 1e6])
-    open_loop = {name: loglog(frequency, rate, offsets) / (TWO_PI * offsets) ** 2
-                 for name, rate in class_rates(rates).items()}
-    free_total = sum(open_loop.values())
+    at = int(np.argmin(np.abs(offsets - 1e6)))
 
-    names, data = read_raw(args.pump)
-    pump_f = data[:, names.index("frequency")]
-    pump_on = data[:, names.index("onoise_spectrum")] ** 2
-    params = LoopParams(**{name: setting[name] for name in LOOP_KEYS})
-    pump_psd = loglog(pump_f, gated_pump_psd(pump_f, pump_on, params.reset * params.fref), offsets)
-    resistor_psd = np.full_like(offsets, 4 * BOLTZMANN * (setting["temp"] + 273.15) * params.r)
-    spectra = loop_spectra(params, offsets, open_loop, pump_psd, resistor_psd, reference_spectrum(offsets))
-    total = sum(spectra.values())
+    def phase_spectrum(rate):
+        return loglog(frequency, rate, offsets) / (TWO_PI * offsets) ** 2
+
+    open_loop = {name: phase_spectrum(rate) for name, rate in class_rates(rates).items()}
+    free_total = sum(open_loop.values())
+    free_slow = phase_spectrum(sum(slow.values()))
+    free_white = phase_spectrum(sum(white.values()))
 
     figures = {"f0_mhz": f0 / 1e6}
-    at = int(np.argmin(np.abs(offsets - 1e6)))
     figures["pn_free_1mhz_dbc_hz"] = float(to_dbc(free_total[at]))
-    figures["pn_lo_1mhz_dbc_hz"] = float(to_dbc(total[at]))
-    figures["fom_dbc_hz"] = fom(figures["pn_free_1mhz_dbc_hz"], f0, 1e6, setting["power"])
-    figures["jitter_ps"] = integrated_jitter(offsets, to_dbc(total), f0) * 1e12
-    for name, s in spectra.items():
-        figures[f"jitter_{name}_ps"] = integrated_jitter(offsets, to_dbc(s), f0) * 1e12
+    figures["pn_free_slow_1mhz_dbc_hz"] = float(to_dbc(free_slow[at]))
+    figures["pn_free_white_1mhz_dbc_hz"] = float(to_dbc(free_white[at]))
     device_share = {device: rate[at_data] for device, rate in rates.items()}
     loudest = max(device_share, key=device_share.get)
     figures["loudest_share_pct"] = 100 * device_share[loudest] / sum(device_share.values())
     print(f"loudest device at 1 MHz: {loudest}", file=sys.stderr)
+    columns = {"free": free_total, "free_slow": free_slow, "free_white": free_white}
+
+    if args.setting is not None:
+        setting = load_setting(args.setting)
+        names, data = read_raw(args.pump)
+        if "onoise_spectrum" not in names or "frequency" not in names:
+            raise NoiseError(f"{args.pump}: no frequency or onoise_spectrum vector")
+        pump_f = data[:, names.index("frequency")]
+        pump_on = data[:, names.index("onoise_spectrum")] ** 2
+        params = LoopParams(**{name: setting[name] for name in LOOP_KEYS})
+        pump_psd = loglog(pump_f, gated_pump_psd(pump_f, pump_on, params.reset * params.fref), offsets)
+        resistor_psd = np.full_like(offsets, 4 * BOLTZMANN * (setting["temp"] + 273.15) * params.r)
+        spectra = loop_spectra(params, offsets, open_loop, pump_psd, resistor_psd, reference_spectrum(offsets))
+        total = sum(spectra.values())
+        parts = loop_spectra(params, offsets, {"slow": free_slow, "white": free_white})
+
+        figures["pn_lo_1mhz_dbc_hz"] = float(to_dbc(total[at]))
+        figures["fom_dbc_hz"] = fom(figures["pn_free_1mhz_dbc_hz"], f0, 1e6, setting["power"])
+        figures["jitter_ps"] = integrated_jitter(offsets, to_dbc(total), f0) * 1e12
+        for name, s in spectra.items():
+            figures[f"jitter_{name}_ps"] = integrated_jitter(offsets, to_dbc(s), f0) * 1e12
+        for name, s in parts.items():
+            figures[f"osc_{name}_jitter_ps"] = integrated_jitter(offsets, to_dbc(s), f0) * 1e12
+        columns["total"] = total
+        columns.update(spectra)
 
     with open(args.out, "w") as handle:
-        columns = list(spectra)
-        handle.write("offset_hz,free_dbc_hz,total_dbc_hz," + ",".join(f"{c}_dbc_hz" for c in columns) + "\n")
+        handle.write("offset_hz," + ",".join(f"{name}_dbc_hz" for name in columns) + "\n")
         for k, offset in enumerate(offsets):
-            row = [offset, to_dbc(free_total[k]), to_dbc(total[k])] + [to_dbc(spectra[c][k]) for c in columns]
+            row = [offset] + [to_dbc(values[k]) for values in columns.values()]
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
     return figures
 
@@ -420,27 +475,33 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.noise")
     steps = parser.add_subparsers(dest="step", required=True)
 
-    isf = steps.add_parser("isf", help="ISF from the kicked and unkicked runs, and the held points")
+    isf = steps.add_parser("isf", help="ISF from the two kicked runs, and the held points from the unkicked one")
     isf.add_argument("--kicked", required=True, help="wrdata of the tank's differential voltage, with kicks")
-    isf.add_argument("--free", required=True, help="wrdata of the tank, ap, an, bp and bn without kicks")
+    isf.add_argument("--opposite", required=True, help="the same with every kick of the opposite sign")
+    isf.add_argument("--free", required=True,
+                     help="wrdata of the tank and of both nodes of every pair, in pair order, without kicks")
     isf.add_argument("--kicks", required=True, help="lines of kick time, pair and charge")
     isf.add_argument("--out", required=True, help="JSON file for the ISF and held points")
     isf.add_argument("--points", type=int, default=8, help="held points through the cycle")
     isf.add_argument("--average", type=int, default=2, help="crossings averaged before each kick")
     isf.add_argument("--harmonics", type=int, default=3)
+    isf.add_argument("--pairs", nargs="+", default=list(PAIRS), help="names of the kicked node pairs")
 
     combine = steps.add_parser("combine", help="phase noise by source and jitter at one channel")
     combine.add_argument("--isf", required=True)
     combine.add_argument("--held", nargs="+", required=True, help="raw files of the held decks, in point order")
-    combine.add_argument("--pump", required=True, help="raw file of the pump's noise with both sides on")
+    combine.add_argument("--pump", help="raw file of the pump's noise with both sides on")
     combine.add_argument("--out", required=True, help="CSV of the spectra by source")
-    combine.add_argument("--setting", required=True,
-                         help="JSON of the loop parameters (SI units), temp (C) and oscillator power (W)")
+    combine.add_argument("--setting",
+                         help="JSON of the loop parameters (SI units), temp (C) and oscillator power (W); "
+                              "without it and --pump only the free-running oscillator is given")
     combine.add_argument("--scale", action="append", default=[], metavar="PATTERN=FACTOR",
                          help="scale the noise of the matching oscillator-side devices, to weigh a change")
     combine.add_argument("--white-only", action="store_true",
                          help="keep only the noise near the carrier, without its slow part")
     args = parser.parse_args(argv)
+    if args.step == "combine" and (args.pump is None) != (args.setting is None):
+        parser.error("--pump and --setting go together")
 
     try:
         figures = isf_step(args) if args.step == "isf" else combine_step(args)

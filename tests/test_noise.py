@@ -7,13 +7,14 @@ import numpy as np
 import pytest
 
 from model.loop import LoopParams
-from model.noise import (BOLTZMANN, OUTPUTS, NoiseError, fom, gated_pump_psd, held_spectra,
+from model.noise import (BOLTZMANN, NoiseError, fom, gated_pump_psd, held_spectra,
                          integrated_jitter, loop_spectra, oscillator_rates, read_raw, reference_spectrum,
                          scale_rates, to_dbc)
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 1e9
 QMAX = 0.4e-12
+OUTPUTS = 6  # p, n and p less n of pairs a and b
 
 
 def flat(level, low=1e3, high=1e8):
@@ -76,7 +77,7 @@ def lc_isf(theta):
 
 def held_from(p, n, d, count):
     """One device's held spectra at count points on pair a, at a slow frequency and a silent fast one."""
-    psd = np.zeros((count, len(OUTPUTS), 2))
+    psd = np.zeros((count, OUTPUTS, 2))
     psd[:, 0, 0], psd[:, 1, 0], psd[:, 2, 0] = p, n, d
     return psd
 
@@ -134,7 +135,7 @@ def test_common_mode_devices_add_across_pairs():
 
 def test_held_spectra_of_the_wrong_shape_fail():
     with pytest.raises(NoiseError):
-        oscillator_rates(np.zeros(4), {"xosc.x": np.zeros((3, len(OUTPUTS), 2))},
+        oscillator_rates(np.zeros(4), {"xosc.x": np.zeros((3, OUTPUTS, 2))},
                          {"a": lc_isf, "b": lc_isf}, 0)
 
 
@@ -251,7 +252,8 @@ def lc_run(tmp_path, resistance=1e3):
     """Synthetic run of the combine step: a resistor across an LC tank's a pair, eight held points."""
     import json
 
-    isf = {"a": {"a0": 0.0, "a": [1 / QMAX, 0.0, 0.0], "b": [0.0, 0.0, 0.0]},
+    isf = {"pairs": ["a", "b"],
+           "a": {"a0": 0.0, "a": [1 / QMAX, 0.0, 0.0], "b": [0.0, 0.0, 0.0]},
            "b": {"a0": 0.0, "a": [0.0, 0.0, 0.0], "b": [0.0, 0.0, 0.0]},
            "period": 1 / F0, "points": [[2 * np.pi * k / 8, 1.0, 1.0, 1.0, 1.0] for k in range(8)]}
     (tmp_path / "isf.json").write_text(json.dumps(isf))
@@ -292,12 +294,96 @@ def test_combine_step_gives_the_lc_tank_phase_noise(tmp_path):
     expected = 10 * math.log10(BOLTZMANN * 300.15 / (1e3 * QMAX ** 2 * (2 * math.pi * 1e6) ** 2))
     assert figures["pn_free_1mhz_dbc_hz"] == pytest.approx(expected, abs=0.05)
     assert figures["fom_dbc_hz"] == pytest.approx(expected - 60 + 10 * math.log10(5), abs=0.05)
-    assert (tmp_path / "spectrum.csv").read_text().startswith("offset_hz,free_dbc_hz,total_dbc_hz,")
+    assert (tmp_path / "spectrum.csv").read_text().startswith("offset_hz,free_dbc_hz,free_slow_dbc_hz,free_white_dbc_hz,total_dbc_hz,")
 
     _, halved = run_noise(*arguments, "--scale", "xosc.xr=0.5")
     assert halved["pn_free_1mhz_dbc_hz"] == pytest.approx(expected - 3.01, abs=0.05)
     _, white = run_noise(*arguments, "--white-only")
     assert white["pn_free_1mhz_dbc_hz"] == pytest.approx(expected, abs=0.05)
+
+
+# SLOW AND WHITE PARTS
+
+FLAT_LOOP = {"fref": 50e6, "n": 20, "kvco": 1.0, "icp_up": 100e-6, "icp_dn": 100e-6, "r": 6e3, "c1": 56.8e-12,
+             "c2": 2.4e-12, "delay": 1e-9, "tune_pole": 2e-9, "reset": 200e-12, "temp": 27.0, "power": 5e-3}
+
+
+def split_run(tmp_path, tail=1e-9, resistance=1e3):
+    """Combine step on a resistor across the a pair (white at every frequency) and a tail on it that
+    draws tail A/rtHz and steers tail cos(theta) of it, up to 100 MHz and silent at the carrier. The loop
+    has 1 Hz/V of Kvco, so it leaves the oscillator's noise as it is."""
+    import json
+
+    tmp_path.mkdir(exist_ok=True)
+    count = 8
+    theta = 2 * np.pi * np.arange(count) / count
+    isf = {"pairs": ["a", "b"],
+           "a": {"a0": 0.0, "a": [1 / QMAX, 0.0, 0.0], "b": [0.0, 0.0, 0.0]},
+           "b": {"a0": 0.0, "a": [0.0, 0.0, 0.0], "b": [0.0, 0.0, 0.0]},
+           "period": 1 / F0, "points": [[angle, 1.0, 1.0, 1.0, 1.0] for angle in theta]}
+    (tmp_path / "isf.json").write_text(json.dumps(isf))
+    (tmp_path / "setting.json").write_text(json.dumps(FLAT_LOOP))
+    write_raw(tmp_path / "pump.raw", ["frequency", "onoise_spectrum"],
+              np.array([[f, 1e-15] for f in np.geomspace(1e3, 1e9, 13)]))
+
+    frequency = np.array([1e4, 1e5, 1e6, 1e7, 1e8, 1e9])
+    slow = (frequency < 5e8).astype(float)
+    resistor = math.sqrt(4 * BOLTZMANN * 300.15 / resistance)
+    names = ["frequency"] + [f"onoise_r.xosc_{copy}.xr.rbody" for copy in range(3)]
+    names += [f"onoise.m.xosc_{copy}.xtail.msky130_fd_pr__nfet_01v8" for copy in range(3)]
+    held = []
+    for k, angle in enumerate(theta):
+        steered = tail * math.cos(angle)
+        data = np.column_stack([frequency] + [np.full(6, resistor), np.full(6, resistor), np.full(6, 2 * resistor)]
+                               + [abs(tail + steered) * slow, abs(tail - steered) * slow, 2 * abs(steered) * slow])
+        write_raw(tmp_path / f"held{k}.raw", names, data)
+        held.append(tmp_path / f"held{k}.raw")
+    return ["combine", "--isf", tmp_path / "isf.json", "--held", *held, "--pump", tmp_path / "pump.raw",
+            "--setting", tmp_path / "setting.json", "--out", tmp_path / "spectrum.csv"]
+
+
+def flat_loop_jitter(rate):
+    """Jitter (ps) of free-running frequency noise rate (rad^2/s^2/Hz) from 10 kHz to 25 MHz, by hand."""
+    variance = rate / (2 * math.pi) ** 2 * (1 / 1e4 - 1 / 25e6)
+    return math.sqrt(variance) / (2 * math.pi * F0) * 1e12
+
+
+def test_slow_and_white_parts_by_hand(tmp_path):
+    tail = 1e-9
+    result, figures = run_noise(*split_run(tmp_path, tail=tail))
+    assert result.returncode == 0, result.stderr
+
+    # the tail through the ISF's mean, c / (2 q_max), and the resistor through its rms, 1 / (sqrt 2 q_max)
+    slow = (tail / (2 * QMAX)) ** 2
+    white = 4 * BOLTZMANN * 300.15 / 1e3 / (2 * QMAX ** 2)
+    assert figures["osc_slow_jitter_ps"] == pytest.approx(flat_loop_jitter(slow), rel=0.005)
+    assert figures["osc_white_jitter_ps"] == pytest.approx(flat_loop_jitter(white), rel=0.005)
+    assert figures["pn_free_slow_1mhz_dbc_hz"] == pytest.approx(to_dbc(slow / (2 * math.pi * 1e6) ** 2), abs=0.05)
+    assert figures["pn_free_white_1mhz_dbc_hz"] == pytest.approx(to_dbc(white / (2 * math.pi * 1e6) ** 2), abs=0.05)
+
+    # the two parts add in power to the oscillator's own jitter
+    total = math.hypot(figures["osc_slow_jitter_ps"], figures["osc_white_jitter_ps"])
+    assert figures["jitter_oscillator_ps"] == pytest.approx(total, rel=1e-3)
+
+
+def test_slow_and_white_parts_do_not_swap(tmp_path):
+    # a louder tail raises the slow part alone, and a louder resistor the white part alone
+    _, base = run_noise(*split_run(tmp_path / "base"))
+    _, tail = run_noise(*split_run(tmp_path / "tail", tail=2e-9))
+    _, resistor = run_noise(*split_run(tmp_path / "resistor", resistance=250.0))
+
+    assert tail["osc_slow_jitter_ps"] == pytest.approx(2 * base["osc_slow_jitter_ps"], rel=1e-3)
+    assert tail["osc_white_jitter_ps"] == pytest.approx(base["osc_white_jitter_ps"], rel=1e-3)
+    assert resistor["osc_white_jitter_ps"] == pytest.approx(2 * base["osc_white_jitter_ps"], rel=1e-3)
+    assert resistor["osc_slow_jitter_ps"] == pytest.approx(base["osc_slow_jitter_ps"], rel=1e-3)
+
+
+def test_pump_without_setting_fails(tmp_path):
+    arguments = split_run(tmp_path)
+    setting = arguments.index("--setting")
+    result, _ = run_noise(*arguments[:setting], *arguments[setting + 2:])
+    assert result.returncode != 0
+    assert "--pump and --setting go together" in result.stderr
 
 
 def test_combine_step_with_a_garbled_setting_fails(tmp_path):
@@ -316,7 +402,8 @@ def test_combine_step_with_a_garbled_setting_fails(tmp_path):
 
 def test_command_line_missing_input_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "model.noise", "isf", "--kicked", tmp_path / "k.txt",
-                             "--free", tmp_path / "f.txt", "--kicks", tmp_path / "kicks.txt",
+                             "--opposite", tmp_path / "o.txt", "--free", tmp_path / "f.txt",
+                             "--kicks", tmp_path / "kicks.txt",
                              "--out", tmp_path / "isf.json"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stderr.startswith("noise:")
