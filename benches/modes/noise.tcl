@@ -1,6 +1,7 @@
 # Oscillator ISF and held-node device noise, then phase noise by source and jitter at 800 and 1000 MHz
 
 source [file join [tokla::root] benches measure.tcl]
+source [file join [tokla::root] benches phase_noise.tcl]
 
 set vdd [tokla::vdd]
 set vmid [tokla::measure::vmid]
@@ -14,14 +15,8 @@ set r 6.0e3
 set c1 56.8e-12
 set c2 2.4e-12
 
-# ISF runs: kicks alternate between the a and b pairs, 12 on each, six cycles apart, after 20 ns of
-# start-up. 2 fC moves the phase by about 0.06 rad at most, well inside the linear range.
-set kicks_per_pair 12
-set kick_spacing 6
-set kick_start 20e-9
-set kick_charge 2e-15
-set kick_width 5e-12
-set held_points 8
+# Tank pair, then the inductor pair
+set pairs {{a ap an} {b xosc.bp xosc.bn}}
 
 # BANDS NEAREST EACH CHANNEL AT VMID
 # Candidates come from the expected curve. A higher code runs slower, so the nearest band is settled once
@@ -150,108 +145,24 @@ foreach n $channels {
 }
 
 # ISF RUNS
-# Visiting order of count equal phase steps with a stride near 0.38 of a turn, so that neighbouring kicks
-# sit far apart in phase
-proc spread {count} {
-    set stride [expr {int(round(0.38 * $count))}]
-    while {1} {
-        set a $count
-        set b $stride
-        while {$b} {
-            lassign [list $b [expr {$a % $b}]] a b
-        }
-        if {$a == 1} {
-            break
-        }
-        incr stride
-    }
-    set order {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend order [expr {($k * $stride) % $count}]
-    }
-    return $order
-}
-
-proc oscillator_deck {n extra stop} {
-    global choice vlock f_vmid
-    set step [format %.4g [expr {1.0 / (50 * $f_vmid($n))}]]
+proc oscillator_circuit {n extra} {
+    global choice vlock
     return "
 vsupply vdd 0 {vdd}
 vctrl vctrl 0 $vlock($n)
 [tokla::code band $choice($n)]
 [tokla::measure::oscillator]
 $extra
-.options method=trap klu
-.control
-tran $step $stop 0 $step
-let tank = v(ap) - v(an)
-rusage time
 "
 }
 
-# Kick pulses of one pair as a PWL current, each a 10 ps triangle holding the kick charge
-proc kick_source {name plus minus times} {
-    global kick_charge kick_width
-    set peak [expr {$kick_charge / $kick_width}]
-    set points "0 0"
-    foreach time $times {
-        append points [format " %.6e 0 %.6e %.6e %.6e 0" [expr {$time - $kick_width}] $time $peak [expr {$time + $kick_width}]]
-    }
-    return "$name $minus $plus pwl($points)"
-}
-
-# Unkicked and kicked runs of one channel and the ISF from them. Returns the oscillator's current and the
-# ISF figures with the held points.
+# Unkicked and kicked runs of one channel. Returns the oscillator's current and the ISF figures with the
+# held points.
 proc oscillator_runs {n} {
-    global folder f_vmid kicks_per_pair kick_spacing kick_start kick_charge held_points
-    set period [expr {1.0 / $f_vmid($n)}]
-    set count [expr {2 * $kicks_per_pair}]
-    set stop [format %.6e [expr {$kick_start + ($count + 1.5) * $kick_spacing * $period}]]
-
-    # Unkicked run, which also gives the oscillator's current and the held points
-    set free [file join $folder free$n.txt]
-    set values [tokla::measure::simulate free$n "[oscillator_deck $n {} $stop]
-wrdata $free tank v(ap) v(an) v(xosc.bp) v(xosc.bn)
-quit
-.endc
-.meas tran ivreg avg i(vsense) from=$kick_start to=$stop
-"]
-    set ivreg [tokla::value $values ivreg]
-
-    # Each kick lands at a set share of a cycle of the unkicked run
-    set edges [tokla::measure::crossings $free 0 0]
-    set order [spread $kicks_per_pair]
-    set times(a) {}
-    set times(b) {}
-    set kicks [open [file join $folder kicks$n.txt] w]
-    for {set k 0} {$k < $count} {incr k} {
-        set pair [expr {$k % 2 ? "b" : "a"}]
-        set share [expr {double([lindex $order [expr {$k / 2}]]) / $kicks_per_pair}]
-        set after [expr {$kick_start + $k * $kick_spacing * $period}]
-        set j 0
-        while {$j < [llength $edges] - 1 && [lindex $edges $j] < $after} {
-            incr j
-        }
-        if {$j >= [llength $edges] - 1} {
-            tokla::fail "free$n: no cycle of the unkicked run after [expr {$after * 1e9}] ns"
-        }
-        set first [lindex $edges $j]
-        set time [expr {$first + $share * ([lindex $edges [expr {$j + 1}]] - $first)}]
-        lappend times($pair) $time
-        puts $kicks [format "%.9e %s %.6e" $time $pair $kick_charge]
-    }
-    close $kicks
-
-    set kicked [file join $folder kicked$n.txt]
-    tokla::measure::simulate kicked$n "[oscillator_deck $n "[kick_source ikick_a ap an $times(a)]
-[kick_source ikick_b xosc.bp xosc.bn $times(b)]" $stop]
-wrdata $kicked tank
-quit
-.endc
-"
-    set isf [tokla::python {} -m model.noise isf --kicked $kicked --free $free \
-        --kicks [file join $folder kicks$n.txt] --out [file join $folder isf$n.json] --points $held_points]
-    return [list $ivreg $isf]
+    global f_vmid pairs
+    lassign [tokla::noise::isf $n [list oscillator_circuit $n] $pairs $f_vmid($n) \
+        ".meas tran ivreg avg i(vsense) from=@START@ to=@STOP@"] values isf
+    return [list [tokla::value $values ivreg] $isf]
 }
 
 # PUMP NOISE WITH BOTH SIDES ON
@@ -300,22 +211,10 @@ foreach n $channels {
 }
 
 # HELD DECKS
-# The tank nodes are held at points through the cycle and every device's short-circuit noise current
-# reaches the holding sources. Each copy of the oscillator, regulator and bias feeds one output through
-# a CCVS chain, so the noise analysis splits the devices by copy. The LO buffer is left out, since only
-# its coupling capacitors reach the held tank.
-set outputs {
-    {vhold_ap_@ 1}
-    {vhold_an_@ 1}
-    {poly(2) vhold_ap_@ vhold_an_@ 0 1 -1}
-    {vhold_bp_@ 1}
-    {vhold_bn_@ 1}
-    {poly(2) vhold_bp_@ vhold_bn_@ 0 1 -1}
-}
-
-proc held_copy {copy levels output previous} {
-    lassign $levels ap an bp bn
-    return [string map [list @ $copy] "
+# Each copy holds the oscillator, regulator and bias. The LO buffer is left out, since only its coupling
+# capacitors reach the held tank.
+proc oscillator_copy {} {
+    return "
 xbias_@ vdd 0 enable fast_start ib_osc_@ ib_trim_@ ib_aux_@ vdd vref_@ vmid_@ bias
 xldo_@ vdd 0 enable vref_@ ib_aux_@ vreg_@ vreg_ok_@ ldo
 xosc_@ vdd vreg_@ 0 vctrl ib_osc_@ ib_trim_@ ib_aux_@ band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap_@ an_@ amp_ok_@ osc
@@ -326,13 +225,7 @@ cw_vref_@ vref_@ 0 20f
 cw_vmid_@ vmid_@ 0 20f
 cw_ib_osc_@ ib_osc_@ 0 20f
 cw_ib_trim_@ ib_trim_@ 0 20f
-cw_ib_aux_@ ib_aux_@ 0 40f
-vhold_ap_@ ap_@ 0 $ap
-vhold_an_@ an_@ 0 $an
-vhold_bp_@ xosc_@.bp 0 $bp
-vhold_bn_@ xosc_@.bn 0 $bn
-hout_@ chain_@ $previous $output
-"]
+cw_ib_aux_@ ib_aux_@ 0 40f"
 }
 
 proc held_sources {n} {
@@ -348,86 +241,18 @@ vctrl vctrl 0 dc $vlock($n) ac 1
 "
 }
 
-# Node voltages of one copy, as nodesets for every copy. Without them each held deck spends most of its
-# time in gmin stepping, and one seeded from another point of the cycle can fail to converge at all.
-proc nodesets {file copies} {
-    set handle [open $file r]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        if {![regexp {^(\S+)\s*=\s*(\S+)$} $line -> name value] || [string first # $name] >= 0} {
-            continue
-        }
-        if {[regexp {^(x[a-z]+)_0\.(.+)$} $name -> block rest]} {
-            set pattern "${block}_%d.$rest"
-        } elseif {[regexp {^(.+)_0$} $name -> base]} {
-            set pattern "${base}_%d"
-        } else {
-            continue
-        }
-        for {set copy 0} {$copy < $copies} {incr copy} {
-            lappend lines ".nodeset v([format $pattern $copy])=$value"
-        }
-    }
-    if {[llength $lines] < 100} {
-        tokla::fail "$file: only [llength $lines] node voltages"
-    }
-    return [join $lines \n]
-}
-
-# Operating point of one copy at a held point, then the noise deck seeded from it. Returns the raw file.
-proc held_point {n k point} {
-    global folder outputs
-    set operating [file join $folder operating${n}_$k.txt]
-    tokla::measure::simulate operating${n}_$k "[held_sources $n]
-[held_copy 0 $point {vhold_ap_0 1} 0]
-.control
-op
-print all > $operating
-rusage time
-quit
-.endc
-"
-    set seeds [nodesets $operating [llength $outputs]]
-
-    set copies ""
-    set previous 0
-    for {set copy 0} {$copy < [llength $outputs]} {incr copy} {
-        append copies [held_copy $copy $point [string map [list @ $copy] [lindex $outputs $copy]] $previous]
-        set previous chain_$copy
-    }
-    set raw [file join $folder held${n}_$k.raw]
-    file delete $raw
-    tokla::measure::simulate held${n}_$k "[held_sources $n]
-$copies
-$seeds
-.control
-set filetype=binary
-noise v($previous) vctrl dec 5 1e4 2e9 1
-setplot noise1
-write $raw
-rusage time
-quit
-.endc
-"
-    return $raw
-}
-
+set held_pairs {{a ap_@ an_@} {b xosc_@.bp xosc_@.bn}}
 set scripts {}
 foreach n $channels {
-    for {set k 0} {$k < $held_points} {incr k} {
-        set point {}
-        foreach node {ap an bp bn} {
-            lappend point [tokla::value $isf($n) hold${k}_$node]
-        }
-        lappend scripts [list held_point $n $k $point]
+    for {set k 0} {$k < $tokla::noise::held_points} {incr k} {
+        set levels [tokla::noise::levels $isf($n) $pairs $k]
+        lappend scripts [list tokla::noise::held ${n}_$k [held_sources $n] oscillator_copy $held_pairs $levels vctrl 17]
     }
 }
 set raws [tokla::parallel {*}$scripts]
 foreach n $channels {
-    set held($n) [lrange $raws 0 [expr {$held_points - 1}]]
-    set raws [lrange $raws $held_points end]
+    set held($n) [lrange $raws 0 [expr {$tokla::noise::held_points - 1}]]
+    set raws [lrange $raws $tokla::noise::held_points end]
 }
 
 # PHASE NOISE AND JITTER
@@ -464,6 +289,13 @@ foreach n $channels {
     tokla::figure fom_${mhz}_dbc_hz [tokla::value $values fom_dbc_hz]
     tokla::figure loudest_device_${mhz}_pct [tokla::value $values loudest_share_pct]
     tokla::figure jitter_${mhz}_ps [tokla::value $values jitter_ps]
+    foreach part {slow white} {
+        tokla::figure osc_${part}_jitter_${mhz}_ps [tokla::value $values osc_${part}_jitter_ps]
+        tokla::figure pn_${mhz}_${part}_1mhz_dbc_hz [tokla::value $values pn_free_${part}_1mhz_dbc_hz]
+    }
+    if {[tokla::value $values jitter_ps] > $worst_jitter} {
+        set worst $n
+    }
     set worst_jitter [expr {max($worst_jitter, [tokla::value $values jitter_ps])}]
     set worst_noise [expr {max($worst_noise, [tokla::value $values pn_free_1mhz_dbc_hz])}]
     set worst_fom [expr {max($worst_fom, [tokla::value $values fom_dbc_hz])}]
@@ -471,4 +303,7 @@ foreach n $channels {
 tokla::figure pn_1mhz_dbc_hz $worst_noise
 tokla::figure fom_dbc_hz $worst_fom
 tokla::figure jitter_ps $worst_jitter
+# Parts of the channel that sets jitter_ps
+tokla::figure osc_slow_jitter_ps [tokla::value $estimate($worst) osc_slow_jitter_ps]
+tokla::figure osc_white_jitter_ps [tokla::value $estimate($worst) osc_white_jitter_ps]
 tokla::figure cpu_min [expr {[tokla::measure::cpu_seconds] / 60.0}]
