@@ -1,7 +1,7 @@
 namespace eval tokla::noise {
-    # Kicks alternate between the node pairs, 12 on each, six cycles apart, after 20 ns of start-up. 2 fC
+    # Kicks alternate between the node pairs, 11 on each, six cycles apart, after 20 ns of start-up. 2 fC
     # moves the oscillator's phase by about 0.06 rad at most, well inside the linear range.
-    variable kicks_per_pair 12
+    variable kicks_per_pair 11
     variable kick_spacing 6
     variable kick_start 20e-9
     variable kick_charge 2e-15

@@ -113,7 +113,7 @@ def test_tank_isf_is_the_cosine(tank):
     theta = np.array(data["theta"])
     gamma = np.array(data["gamma"]) * qmax
 
-    assert len(theta) == 12
+    assert len(theta) == 11
     assert gamma == pytest.approx(np.cos(theta), abs=0.02)
     assert figures["lc_isf_a_rms_rad_per_fc"] * 1e15 * qmax == pytest.approx(1 / math.sqrt(2), abs=0.02)
 
