@@ -301,6 +301,50 @@ def loop_spectra(params, f, oscillator, pump_psd=None, resistor_psd=None, refere
     return spectra
 
 
+# EDGE BLOCKS
+
+def tank_amplitude(points):
+    """Amplitude (V) of the first node of the held points (ap), from its first harmonic over the cycle."""
+    return float(abs(2 * np.mean(points[:, 1] * np.exp(-1j * points[:, 0]))))
+
+
+def noise_vectors(path, names):
+    """Frequency and the named noise densities (V/rtHz) of a raw file's noise1 plot."""
+    columns, data = read_raw(path)
+    missing = [name for name in ("frequency",) + tuple(names) if name not in columns]
+    if missing:
+        raise NoiseError(f"{path}: no {', '.join(missing)} vector")
+    f, _ = check_spectrum(data[:, columns.index("frequency")], data[:, 0], path)
+    return f, [data[:, columns.index(name)] for name in names]
+
+
+def buffer_phase(path, f0, amplitude, offsets):
+    """LO phase spectrum (rad^2/Hz) of the LO buffer from .noise of its input stage at its self-bias point.
+
+    The stage's output noise at an offset moves its edges as much as a tank voltage of that noise over
+    the stage's gain at the carrier, which the same analysis gives (onoise over inoise). The two input
+    stages count alike.
+    """
+    f, (output, referred) = noise_vectors(path, ("onoise_spectrum", "inoise_spectrum"))
+    if not f[0] <= f0 <= f[-1] or not amplitude > 0:
+        raise NoiseError(f"{path}: the carrier lies outside the sweep, or the amplitude is not positive")
+    gain = loglog(f, (output / np.maximum(referred, 1e-300)) ** 2, f0)
+    tank = output ** 2 / gain
+    return loglog(f, 2 * tank / amplitude ** 2, offsets)
+
+
+def edge_phase(path, fref, gates, slew, offsets):
+    """Reference phase spectrum (rad^2/Hz) of the edges of the reference buffer, detector and divider.
+
+    Each of gates logic stages in the reference and divider paths moves its edge by the threshold noise
+    of a minimum inverter at its trip point (its .noise) over the slew at the threshold.
+    """
+    f, (threshold,) = noise_vectors(path, ("onoise_spectrum",))
+    if not gates > 0 or not slew > 0:
+        raise NoiseError("gate count and slew must be positive")
+    return loglog(f, (TWO_PI * fref) ** 2 * gates * threshold ** 2 / slew ** 2, offsets)
+
+
 # COMMAND LINE STEPS
 
 def isf_step(args):
@@ -452,6 +496,14 @@ def combine_step(args):
         spectra = loop_spectra(params, offsets, open_loop, pump_psd, resistor_psd, reference_spectrum(offsets))
         total = sum(spectra.values())
         parts = loop_spectra(params, offsets, {"slow": free_slow, "white": free_white})
+        if args.buffer is not None:
+            buffer = buffer_phase(args.buffer, f0, tank_amplitude(points), offsets)
+            edges = edge_phase(args.edges, params.fref, args.gates, args.slew, offsets)
+            spectra["buffer"] = buffer
+            spectra["edges"] = np.abs(closed_loop(params, offsets)["reference"]) ** 2 * edges
+            total = sum(spectra.values())
+            figures["pn_buffer_1mhz_dbc_hz"] = float(to_dbc(buffer[at]))
+            figures["pn_edges_1mhz_dbc_hz"] = float(to_dbc(params.n ** 2 * edges[at]))
 
         figures["pn_lo_1mhz_dbc_hz"] = float(to_dbc(total[at]))
         figures["fom_dbc_hz"] = fom(figures["pn_free_1mhz_dbc_hz"], f0, 1e6, setting["power"])
@@ -495,6 +547,12 @@ def main(argv=None):
     combine.add_argument("--setting",
                          help="JSON of the loop parameters (SI units), temp (C) and oscillator power (W); "
                               "without it and --pump only the free-running oscillator is given")
+    combine.add_argument("--buffer", help="raw file of the LO buffer's input stage at its self-bias point, "
+                                           "with the tank's source as input")
+    combine.add_argument("--edges", help="raw file of a minimum inverter at its trip point")
+    combine.add_argument("--gates", type=float, default=24,
+                         help="logic stages in the reference and divider paths, each with the inverter's noise")
+    combine.add_argument("--slew", type=float, default=1.8e10, help="slew at each stage's threshold (V/s)")
     combine.add_argument("--scale", action="append", default=[], metavar="PATTERN=FACTOR",
                          help="scale the noise of the matching oscillator-side devices, to weigh a change")
     combine.add_argument("--white-only", action="store_true",
@@ -502,6 +560,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.step == "combine" and (args.pump is None) != (args.setting is None):
         parser.error("--pump and --setting go together")
+    if args.step == "combine" and ((args.buffer is None) != (args.edges is None)
+                                   or (args.buffer is not None and args.setting is None)):
+        parser.error("--buffer and --edges go together, and with the loop's --setting")
 
     try:
         figures = isf_step(args) if args.step == "isf" else combine_step(args)

@@ -320,7 +320,9 @@ def split_run(tmp_path, tail=1e-9, resistance=1e3):
     isf = {"pairs": ["a", "b"],
            "a": {"a0": 0.0, "a": [1 / QMAX, 0.0, 0.0], "b": [0.0, 0.0, 0.0]},
            "b": {"a0": 0.0, "a": [0.0, 0.0, 0.0], "b": [0.0, 0.0, 0.0]},
-           "period": 1 / F0, "points": [[angle, 1.0, 1.0, 1.0, 1.0] for angle in theta]}
+           "period": 1 / F0,
+           "points": [[angle, 0.9 + 0.2 * math.cos(angle), 0.9 - 0.2 * math.cos(angle), 1.0, 1.0]
+                      for angle in theta]}
     (tmp_path / "isf.json").write_text(json.dumps(isf))
     (tmp_path / "setting.json").write_text(json.dumps(FLAT_LOOP))
     write_raw(tmp_path / "pump.raw", ["frequency", "onoise_spectrum"],
@@ -376,6 +378,65 @@ def test_slow_and_white_parts_do_not_swap(tmp_path):
     assert tail["osc_white_jitter_ps"] == pytest.approx(base["osc_white_jitter_ps"], rel=1e-3)
     assert resistor["osc_white_jitter_ps"] == pytest.approx(2 * base["osc_white_jitter_ps"], rel=1e-3)
     assert resistor["osc_slow_jitter_ps"] == pytest.approx(base["osc_slow_jitter_ps"], rel=1e-3)
+
+
+# EDGE BLOCKS
+
+def edge_raws(tmp_path, output=1e-8, gain=4.0, threshold=1e-7, top=1e10):
+    """The LO buffer's stage with a flat output noise and gain, and an inverter with a flat threshold noise."""
+    frequency = np.geomspace(1e4, top, 31)
+    write_raw(tmp_path / "buffer.raw", ["frequency", "inoise_spectrum", "onoise_spectrum"],
+              np.column_stack([frequency, np.full(31, output / gain), np.full(31, output)]))
+    write_raw(tmp_path / "edges.raw", ["frequency", "onoise_spectrum"],
+              np.column_stack([frequency, np.full(31, threshold)]))
+    return ["--buffer", tmp_path / "buffer.raw", "--edges", tmp_path / "edges.raw", "--gates", "24", "--slew", "1.8e10"]
+
+
+def test_edge_blocks_by_hand(tmp_path):
+    result, figures = run_noise(*split_run(tmp_path), *edge_raws(tmp_path))
+    assert result.returncode == 0, result.stderr
+
+    # both input stages, as a tank noise of (1e-8 / 4)^2 V^2/Hz on 0.2 V; L is half of S_phi
+    buffer = 2 * (1e-8 / 4) ** 2 / 0.2 ** 2
+    assert figures["pn_buffer_1mhz_dbc_hz"] == pytest.approx(to_dbc(buffer), abs=0.01)
+    assert figures["jitter_buffer_ps"] == pytest.approx(
+        math.sqrt(buffer * (25e6 - 1e4)) / (2 * math.pi * F0) * 1e12, rel=1e-3)
+    # 24 stages of (1e-7 V/rtHz / 1.8e10 V/s)^2 at the LO's 1 GHz
+    edges = (2 * math.pi * F0) ** 2 * 24 * (1e-7 / 1.8e10) ** 2
+    assert figures["pn_edges_1mhz_dbc_hz"] == pytest.approx(to_dbc(edges), abs=0.01)
+    # the flat loop passes nothing from the reference
+    assert figures["jitter_edges_ps"] < 1e-3 * figures["jitter_buffer_ps"]
+
+    _, louder = run_noise(*split_run(tmp_path / "louder"), *edge_raws(tmp_path / "louder", gain=2.0))
+    assert louder["pn_buffer_1mhz_dbc_hz"] == pytest.approx(figures["pn_buffer_1mhz_dbc_hz"] + 6.02, abs=0.01)
+    assert louder["pn_edges_1mhz_dbc_hz"] == pytest.approx(figures["pn_edges_1mhz_dbc_hz"], abs=0.01)
+
+
+def test_edges_reach_the_lo_n_times_in_band(tmp_path):
+    import json
+
+    arguments = split_run(tmp_path)
+    (tmp_path / "setting.json").write_text(json.dumps(dict(FLAT_LOOP, kvco=430e6)))
+    result, figures = run_noise(*arguments, *edge_raws(tmp_path))
+    assert result.returncode == 0, result.stderr
+
+    with open(tmp_path / "spectrum.csv") as handle:
+        header = handle.readline().strip().split(",")
+        first = [float(value) for value in handle.readline().split(",")]
+    assert first[header.index("edges_dbc_hz")] == pytest.approx(figures["pn_edges_1mhz_dbc_hz"], abs=0.1)
+
+
+@pytest.mark.parametrize("change", ["no inoise", "carrier outside", "buffer alone"])
+def test_garbled_edge_inputs_fail(tmp_path, change):
+    arguments = split_run(tmp_path)
+    edges = edge_raws(tmp_path, top=5e8 if change == "carrier outside" else 1e10)
+    if change == "no inoise":
+        write_raw(tmp_path / "buffer.raw", ["frequency", "onoise_spectrum"], np.ones((4, 2)) * [[1e4], [1e6], [1e8], [1e10]])
+    if change == "buffer alone":
+        edges = edges[:2]
+    result, _ = run_noise(*arguments, *edges)
+    assert result.returncode != 0
+    assert "noise" in result.stderr
 
 
 def test_pump_without_setting_fails(tmp_path):

@@ -121,6 +121,56 @@ proc at_vctrl {pump key vctrl} {
     tokla::fail "vctrl $vctrl lies outside the pump sweep"
 }
 
+# EDGE BLOCKS
+# The LO buffer at its self-bias point, with the tank's nodes on sources beyond its coupling capacitors,
+# and a logic inverter of the smallest size in the detector and divider at its trip point. The buffer's
+# sweep reaches past the carrier, where the model reads the stage's gain.
+proc edge_noise {} {
+    global folder
+    set buffer [file join $folder buffer_noise.raw]
+    set edges [file join $folder edge_noise.raw]
+    file delete $buffer $edges
+    tokla::measure::simulate buffer_noise "
+vdd vdd 0 {vdd}
+* the regulator's output, which follows vref at 0.8 vdd
+vreg vreg 0 {0.8 * vdd}
+vap ap 0 dc 0.9 ac 1
+van an 0 0.9
+vib ib_aux 0 0
+xbuffer vdd vreg 0 ap an ib_aux lo clk_osc lo_buffer
+cload lo 0 100f
+cw_buffer_a xbuffer.in_a 0 13f
+cw_buffer_b xbuffer.in_b 0 13f
+cprescaler clk_osc 0 10f
+cw_clk_osc clk_osc 0 10f
+.control
+set filetype=binary
+noise v(xbuffer.out_a) vap dec 5 1e4 1e10 1
+setplot noise1
+write $buffer
+rusage time
+quit
+.endc
+"
+    tokla::measure::simulate edge_noise "
+vdd vdd 0 {vdd}
+vinput input 0 dc 0 ac 1
+ginput trip 0 input 0 1u
+xn trip trip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_trip trip 0 5f
+.control
+set filetype=binary
+noise v(trip) vinput dec 5 1e4 1e8 1
+setplot noise1
+write $edges
+rusage time
+quit
+.endc
+"
+    return [list $buffer $edges]
+}
+
 # BANDS, PUMP, DETECTOR AND DIVIDER
 # The search rounds depend on each other and form the longest chain, so they start first. The blocks that
 # need no band fill the other slots meanwhile. The divider's delay is taken once, at 1 GHz, for both
@@ -129,7 +179,9 @@ lassign [tokla::parallel \
     choose_bands \
     {tokla::measure::divider divider 1e9 4} \
     {tokla::measure::detector detector} \
-    {tokla::measure::pump pump}] bands divider_delay detector pump
+    {tokla::measure::pump pump} \
+    edge_noise] bands divider_delay detector pump edge_raws
+lassign $edge_raws buffer_raw edge_raw
 
 lassign $bands measured choices gains
 set reset [dict get $detector reset_s]
@@ -263,7 +315,8 @@ foreach n $channels {
         icp_dn $icp_dn($n) r $r c1 $c1 c2 $c2 delay $delay($n) tune_pole $tune_pole($n) reset $reset \
         temp $temperature power [expr {$ivreg($n) * $vdd}]]
     set estimate($n) [tokla::python {} -m model.noise combine --isf [file join $folder isf$n.json] \
-        --held {*}$held($n) --pump $pump_raw($n) --setting $setting --out [file join $folder spectrum$n.csv]]
+        --held {*}$held($n) --pump $pump_raw($n) --setting $setting --buffer $buffer_raw --edges $edge_raw \
+        --out [file join $folder spectrum$n.csv]]
 }
 
 # FIGURES
@@ -281,7 +334,7 @@ foreach n $channels {
         tokla::figure isf_${pair}_rms_${mhz}_rad_per_fc [tokla::value $isf($n) isf_${pair}_rms_rad_per_fc]
         tokla::figure isf_${pair}_mean_${mhz}_rad_per_fc [tokla::value $isf($n) isf_${pair}_mean_rad_per_fc]
     }
-    foreach source {oscillator regulator bias reference pump resistor} {
+    foreach source {oscillator regulator bias reference pump resistor buffer edges} {
         tokla::figure jitter_${mhz}_${source}_ps [tokla::value $values jitter_${source}_ps]
     }
     tokla::figure pn_${mhz}_1mhz_dbc_hz [tokla::value $values pn_free_1mhz_dbc_hz]
@@ -292,6 +345,9 @@ foreach n $channels {
     foreach part {slow white} {
         tokla::figure osc_${part}_jitter_${mhz}_ps [tokla::value $values osc_${part}_jitter_ps]
         tokla::figure pn_${mhz}_${part}_1mhz_dbc_hz [tokla::value $values pn_free_${part}_1mhz_dbc_hz]
+    }
+    foreach block {buffer edges} {
+        tokla::figure pn_${block}_${mhz}_1mhz_dbc_hz [tokla::value $values pn_${block}_1mhz_dbc_hz]
     }
     if {[tokla::value $values jitter_ps] > $worst_jitter} {
         set worst $n
