@@ -1530,6 +1530,26 @@ is left is the slow noise of the tail, trim and tune mirrors, spread with no dev
 mirrors kept off the tail node (behind a cascode, because L = 1 tails moved Kvco by half) are the next step, and
 they would need less of the doubled tank power.
 
+ISF steps off on an LC tank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench's steps, run in ngspice on an ideal LC tank at 1 GHz with a noisy resistor and a noiseless cubic
+negative conductance (tests/test_noise_known.py), gave an ISF 0.14 below the cosine at the kick that lands on a
+rising crossing, single kicks 0.02 to 0.03 off elsewhere, and a fitted rms 3 % low. Three causes showed:
+
+- The settled phase before a kick took in the crossing that the kick itself overlaps, which it has already
+  moved. Crossings within a quarter period before a kick are now left out.
+- A kick of 2 fC is about 5 % of the tank's q_max, so its step carries a second-order part of up to 2.5 % of the
+  largest step. The kicks' breakpoints also bring an integration error at 50 steps a cycle, which a smaller kick
+  only makes larger against the step. Two kicked runs now carry the same kicks of opposite sign, and each step
+  is taken from one against the other, which cancels both.
+- With the opposite kicks a kick just after a crossing could take the tank back below zero, and the extra
+  crossing paired the two runs wrongly in the gyrator's test. A rising crossing now counts only once the tank has
+  been below zero by a quarter of its peak.
+
+The tank's worst kick is now 0.008 off and its L is 0.03 dB below the answer. The noise bench at slow moved from
+29.7 to 30.0 ps at 800 MHz (commit d52c8a3 against 1be1cf4, extracted core).
+
 Oscillator core layout
 ----------------------
 
