@@ -10,7 +10,7 @@ RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 CORE_RUN ?= build/signoff/osc_core/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots tables
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables behavioural-step model-runs noise-plot loop-full loop-step layout layout-plot datasheet-plots tables
 
 # MAIN JOB
 all: layout
@@ -111,6 +111,27 @@ model-runs: layout
 loop-full: layout
 	mkdir -p $(RUNS)
 	signoff sim -j 3 --out build/loop_full $(CONFIG) loop_full --corner tt,slow,fast 2>&1 | tee $(RUNS)/loop_full.txt
+
+# STEP RESPONSE OVER 40 TRANSISTOR CYCLES
+# The loop bench with 45 transistor cycles, one corner after another. The record names the commit and each
+# corner's netlist, and holds the cycle table after the figures. Failures are recorded too.
+STEP_CORNERS ?= tt slow fast
+STEP_RUN     := build/loop_step
+
+loop-step: layout
+	mkdir -p $(RUNS)
+	@{ status=0; \
+	  echo "loop_step at commit $$(git rev-parse --short=7 HEAD)$$(test -z "$$(git status --porcelain -- . ':!$(RUNS)')" || echo ', with uncommitted changes')"; \
+	  for corner in $(STEP_CORNERS); do \
+	    rm -rf $(STEP_RUN)/$$corner; \
+	    folder=$(STEP_RUN)/$$corner/spec/loop_step/$$corner; \
+	    signoff sim $(CONFIG) loop_step --corner $$corner --out $(STEP_RUN)/$$corner || status=1; \
+	    sum=$$(sha256sum $$folder/cells.spice) || status=1; \
+	    echo "netlist $$folder/cells.spice, sha256 $${sum:0:16}"; \
+	    cat $$folder/model_step.csv || status=1; \
+	    echo; \
+	  done; \
+	  exit $$status; } 2>&1 | tee $(RUNS)/loop_step.txt
 
 # PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:

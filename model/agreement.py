@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+from model.edges import wrong_signs
 from model.loop import LoopParams, TimeLoop, agreement_pct, lock_voltage, run
 
 
@@ -58,16 +59,40 @@ def model_response(p, tuning, edges, step_cycle, step_deg, offset_ppm):
     return np.concatenate((before, after))
 
 
-def model_error(p, tuning, measured_deg, lock_deg, step_cycle, step_deg, offset_ppm):
-    """Largest difference after the step between the model and the run, in % of the step.
+def model_error(p, tuning, measured_deg, lock_deg, step_cycle, step_deg, offset_ppm, skip=0):
+    """Largest difference between the model and the run, in % of the step, from skip cycles after the step on.
 
     measured_deg holds the run's phase at reference edges 1 on, and lock_deg the settled phase at which
     its edge 0 was placed.
     """
     measured_deg = np.asarray(measured_deg, dtype=float)
     model = model_response(p, tuning, len(measured_deg) + 1, step_cycle, step_deg, offset_ppm)
-    error = agreement_pct(model[step_cycle:], measured_deg[step_cycle - 1:], step_deg, offset_deg=lock_deg)
+    first = step_cycle + skip
+    if skip < 0 or first >= len(model):
+        raise AgreementError(f"no cycle is left {skip} cycles after the step at edge {step_cycle}")
+    error = agreement_pct(model[first:], measured_deg[first - 1:], step_deg, offset_deg=lock_deg)
     return error, model
+
+
+def late_records(table, n, step_cycle, skip, least=3):
+    """LO count errors and wrong-sign cycles from skip cycles after the step on.
+
+    The cycle table's phase and charge are judged as the loop bench judges the whole run, against the
+    mean of the cycles before the step, but a cycle counts as judged when its phase change is a quarter
+    of the largest in this part, not of the step. Returns the count errors, wrong cycles and judged cycles.
+    """
+    table = np.asarray(table, dtype=float)
+    # Row k holds reference edge k + 1, so the step is at row step_cycle - 1
+    step_row = step_cycle - 1
+    first = step_row + skip
+    if skip < 1 or step_row < 2 or len(table) - first < least:
+        raise AgreementError(f"fewer than {least} cycles from {skip} cycles after the step at edge {step_cycle}")
+    keep = np.r_[0:step_row, first:len(table)]
+    wrong, judged = wrong_signs(table[keep, 3], table[keep, 4], step_row)
+    if judged < least:
+        raise AgreementError(f"{judged} cycles from {skip} cycles after the step are large enough to judge")
+    count_errors = int(np.count_nonzero(table[first:, 2] != n))
+    return count_errors, wrong, judged
 
 
 def main(argv=None):
@@ -92,7 +117,9 @@ def main(argv=None):
     parser.add_argument("--offset-ppm", type=float, required=True, help="LO offset before the step")
     parser.add_argument("--lock-phase", type=float, required=True,
                         help="settled phase at which the run's first edge was placed (degrees)")
-    parser.add_argument("--table", help="CSV written with the measured and model phase after the step")
+    parser.add_argument("--late-from", type=int,
+                        help="cycles after the step that the late figures leave out")
+    parser.add_argument("--table", help="CSV written with the measured and model phase of every cycle")
     args = parser.parse_args(argv)
 
     try:
@@ -113,16 +140,25 @@ def main(argv=None):
                        reset=args.reset)
         error, model = model_error(p, tuning, phase, args.lock_phase, args.step_cycle, args.step,
                                    args.offset_ppm)
+        late = {}
+        if args.late_from is not None:
+            late_error, _ = model_error(p, tuning, phase, args.lock_phase, args.step_cycle, args.step,
+                                        args.offset_ppm, skip=args.late_from)
+            count_errors, wrong, judged = late_records(table, args.n, args.step_cycle, args.late_from)
+            late = {"model_error_late_pct": late_error, "count_errors_late": count_errors,
+                    "wrong_sign_late": wrong, "judged_late": judged}
     except (AgreementError, ValueError) as failure:
         print(f"agreement: {failure}", file=sys.stderr)
         return 1
 
     if args.table:
-        rows = np.column_stack((edges, phase - args.lock_phase, model[1:]))
-        np.savetxt(args.table, rows, delimiter=",", fmt=["%d", "%.5f", "%.5f"],
-                   header="edge,measured_deg,model_deg", comments="")
+        rows = np.column_stack((edges, phase - args.lock_phase, model[1:], table[:, 2], table[:, 4] * 1e15))
+        np.savetxt(args.table, rows, delimiter=",", fmt=["%d", "%.5f", "%.5f", "%d", "%.3f"],
+                   header="edge,measured_deg,model_deg,lo_count,charge_fc", comments="")
     print(f"model_error_pct = {error:.6g}")
     print(f"model_kvco_mhz_v = {kvco / 1e6:.6g}")
+    for name, value in late.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

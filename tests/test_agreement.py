@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.agreement import AgreementError, model_error, model_response, read_cycles, tuning_curve
+from model.agreement import AgreementError, late_records, model_error, model_response, read_cycles, tuning_curve
 from model.loop import LoopParams
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,8 +19,9 @@ def params():
                       c1=56.8e-12, c2=2.4e-12, delay=0.6e-9, reset=0.2e-9)
 
 
-def write_table(path, phases):
-    rows = [f"{k + 1},{(k + 1) * 20e-9:.6e},20,{phase:.5f},0" for k, phase in enumerate(phases)]
+def write_table(path, phases, charge_per_deg=0.0):
+    rows = [f"{k + 1},{(k + 1) * 20e-9:.6e},20,{phase:.5f},{charge_per_deg * phase:.6e}"
+            for k, phase in enumerate(phases)]
     path.write_text("cycle,time_s,lo_count,phase_deg,charge_c\n" + "\n".join(rows) + "\n")
 
 
@@ -136,3 +137,123 @@ def test_step_too_late_fails(tmp_path):
     result = run_cli(*args)
 
     assert result.returncode == 1
+
+
+# LATE PART OF A LONG RUN
+
+def long_response():
+    p = params()
+    tuning = tuning_curve(LEVELS, FREQUENCIES)
+    return p, tuning, model_response(p, tuning, 45, 5, -4.0, 0.0)
+
+
+def test_late_error_of_the_model_itself_is_nil():
+    p, tuning, response = long_response()
+    error, _ = model_error(p, tuning, response[1:], 0.0, 5, -4.0, 0.0, skip=7)
+
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("edge, whole, late", [(11, 100.0 / 3, 0.0), (12, 100.0 / 3, 100.0 / 3),
+                                               (44, 100.0 / 3, 100.0 / 3)])
+def test_late_error_starts_seven_cycles_after_the_step(edge, whole, late):
+    p, tuning, response = long_response()
+    measured = response[1:].copy()
+    measured[edge - 1] -= 4.0 / 3
+
+    assert model_error(p, tuning, measured, 0.0, 5, -4.0, 0.0)[0] == pytest.approx(whole, rel=1e-6)
+    assert model_error(p, tuning, measured, 0.0, 5, -4.0, 0.0, skip=7)[0] == pytest.approx(late, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, later, whole, late", [(1.0, 0.5, 25.0, 12.5), (0.5, 1.0, 25.0, 25.0)])
+def test_worst_cycle_of_each_part(early, later, whole, late):
+    p, tuning, response = long_response()
+    measured = response[1:].copy()
+    measured[7] += early
+    measured[30] -= later
+
+    assert model_error(p, tuning, measured, 0.0, 5, -4.0, 0.0)[0] == pytest.approx(whole, rel=1e-6)
+    assert model_error(p, tuning, measured, 0.0, 5, -4.0, 0.0, skip=7)[0] == pytest.approx(late, rel=1e-6)
+
+
+def test_late_error_needs_cycles_after_the_skip():
+    p, tuning, response = long_response()
+    with pytest.raises(AgreementError):
+        model_error(p, tuning, response[1:], 0.0, 5, -4.0, 0.0, skip=40)
+
+
+# Edges 1 to 4 in lock, the step at edge 5, seven cycles back and an undershoot from edge 12
+STEP_PHASES = [0.0, 0.0, 0.0, 0.0, -4.0, -3.0, -2.0, -1.0, -0.5, -0.2, -0.1, 0.2, 0.5, 0.6, 0.4, 0.1, 0.05, 0.3]
+
+
+def step_table(phases=STEP_PHASES, counts=None, charges=None):
+    phases = np.asarray(phases, dtype=float)
+    counts = np.full(len(phases), 20.0) if counts is None else np.asarray(counts, dtype=float)
+    charges = 5e-15 * phases + 2e-15 if charges is None else np.asarray(charges, dtype=float)
+    edges = np.arange(1, len(phases) + 1)
+    return np.column_stack((edges, edges * 20e-9, counts, phases, charges))
+
+
+def test_late_records_judge_against_the_late_undershoot():
+    # A quarter of the largest late change (0.6) leaves out 0.1 and 0.05 at edges 16 and 17
+    assert late_records(step_table(), 20, 5, 7) == (0, 0, 5)
+
+
+@pytest.mark.parametrize("edge, wrong", [(12, 1), (14, 1), (16, 0), (6, 0), (11, 0)])
+def test_late_records_count_a_charge_of_the_wrong_sign(edge, wrong):
+    table = step_table()
+    table[edge - 1, 4] = 2e-15 - 5e-15 * table[edge - 1, 3]
+
+    assert late_records(table, 20, 5, 7) == (0, wrong, 5)
+
+
+@pytest.mark.parametrize("edge, errors", [(12, 1), (18, 1), (11, 0), (3, 0)])
+def test_late_records_count_lo_cycles(edge, errors):
+    table = step_table()
+    table[edge - 1, 2] = 21
+
+    assert late_records(table, 20, 5, 7)[0] == errors
+
+
+def test_late_records_need_three_judged_cycles():
+    phases = STEP_PHASES[:11] + [0.6, 0.01, 0.01, 0.01]
+    with pytest.raises(AgreementError):
+        late_records(step_table(phases), 20, 5, 7)
+
+
+@pytest.mark.parametrize("skip", [0, 15])
+def test_late_records_need_a_late_part(skip):
+    with pytest.raises(AgreementError):
+        late_records(step_table(), 20, 5, skip)
+
+
+def test_cli_late_figures_on_the_model_itself(tmp_path):
+    tuning = tuning_curve(LEVELS, FREQUENCIES)
+    kvco = float(tuning(0.864) - tuning(0.844)) / 0.02
+    p = LoopParams(fref=50e6, n=20, kvco=kvco, icp_up=100e-6, icp_dn=100.4e-6, r=6.0e3,
+                   c1=56.8e-12, c2=2.4e-12, delay=0.6e-9, reset=0.2e-9)
+    response = model_response(p, tuning, 45, 5, -4.0, 0.0)
+    path = tmp_path / "cycles.csv"
+    write_table(path, response[1:] + 0.5, charge_per_deg=5.6e-15)
+    table = tmp_path / "step.csv"
+    result = run_cli(*cli_args(path), "--late-from", 7, "--table", table)
+
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["model_error_pct"] < 1e-3
+    assert figures["model_error_late_pct"] < 1e-3
+    assert figures["count_errors_late"] == 0
+    assert figures["wrong_sign_late"] == 0
+    assert figures["judged_late"] >= 20
+    rows = np.loadtxt(table, delimiter=",", skiprows=1)
+    assert rows.shape == (44, 5)
+    assert rows[4, 1] == pytest.approx(-4.0, abs=0.05)
+
+
+def test_cli_late_part_beyond_the_run_fails(tmp_path):
+    path = tmp_path / "short.csv"
+    write_table(path, [0.5] * 11, charge_per_deg=5.6e-15)
+    result = run_cli(*cli_args(path), "--late-from", 7)
+
+    assert result.returncode == 1
+    assert "agreement:" in result.stderr

@@ -18,7 +18,15 @@ set settle_cycles 110
 set window_cycles 25
 set step_deg 4.0
 set step_cycle 5
-set transistor_cycles 12
+
+# Transistor run length, and the cycles after the step that the late figures skip. The loop_step mode sets
+# both before it sources this file, and CI runs the 12 cycles alone.
+if {![info exists transistor_cycles]} {
+    set transistor_cycles 12
+}
+if {![info exists late_cycles]} {
+    set late_cycles {}
+}
 
 proc cpu {names} {
     set total 0
@@ -172,12 +180,17 @@ dict for {node settled} $settle_bias {
 }
 
 # MODEL AGREEMENT
+set late_options {}
+if {$late_cycles ne ""} {
+    set late_options [list --late-from $late_cycles]
+}
+
 # A later reference edge is a divider that leads, which the model counts negative.
 set agreement [tokla::python {} -m model.agreement $folder/pll_cycles.csv --fref $fref --n $n \
     --levels $levels --frequencies $frequencies --vctrl $vctrl_lock --icp-up $icp_up --icp-dn $icp_dn \
     --r $r --c1 $c1 --c2 $c2 --delay [expr {$divider_delay + $detector_delay}] --reset $reset \
     --step-cycle $step_cycle --step [expr {-$step_deg}] --offset-ppm [tokla::value $cycles offset_ppm] \
-    --lock-phase [tokla::value $settle phase_mean_deg] --table $folder/model_step.csv]
+    --lock-phase [tokla::value $settle phase_mean_deg] --table $folder/model_step.csv {*}$late_options]
 
 # FIGURES
 set blocks_cpu [cpu [concat $osc_runs divider filter pump]]
@@ -205,6 +218,13 @@ tokla::figure count_errors [tokla::value $cycles count_errors]
 tokla::figure wrong_sign [tokla::value $cycles wrong_sign]
 tokla::figure transistor_offset_ppm [tokla::value $cycles offset_ppm]
 tokla::figure model_error_pct [tokla::value $agreement model_error_pct]
+if {$late_cycles ne ""} {
+    tokla::figure transistor_cycles $transistor_cycles
+    tokla::figure late_from_cycle [expr {$step_cycle + $late_cycles}]
+    foreach name {model_error_late_pct count_errors_late wrong_sign_late judged_late} {
+        tokla::figure $name [tokla::value $agreement $name]
+    }
+}
 tokla::figure power_mw [expr {$power * 1e3}]
 tokla::figure start_bias_offset_mv [expr {$bias_offset * 1e3}]
 
