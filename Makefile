@@ -114,7 +114,8 @@ loop-full: layout
 
 # STEP RESPONSE OVER 40 TRANSISTOR CYCLES
 # The loop bench with 45 transistor cycles, one corner after another. The record names the commit and each
-# corner's netlist, and holds the cycle table after the figures. Failures are recorded too.
+# corner's netlist, and holds every figure and the cycle table, since signoff sim prints the first 30 figures
+# alone. Failures are recorded too.
 STEP_CORNERS ?= tt slow fast
 STEP_RUN     := build/loop_step
 
@@ -127,7 +128,9 @@ loop-step: layout
 	    folder=$(STEP_RUN)/$$corner/spec/loop_step/$$corner; \
 	    signoff sim $(CONFIG) loop_step --corner $$corner --out $(STEP_RUN)/$$corner || status=1; \
 	    sum=$$(sha256sum $$folder/cells.spice) || status=1; \
-	    echo "netlist $$folder/cells.spice, sha256 $${sum:0:16}"; \
+	    drawn=$$(sed -n 's/^\* \(.*\), extracted by the project$$/\1/p' $$folder/cells.spice | paste -sd' '); \
+	    echo "netlist $$folder/cells.spice, sha256 $${sum:0:16}, extracted: $${drawn:-none}"; \
+	    echo "figures: $$(sed -n 's/^\([a-z_0-9]*\) = /\1=/p' $$folder/command.log | paste -sd' ')"; \
 	    cat $$folder/model_step.csv || status=1; \
 	    echo; \
 	  done; \
