@@ -115,7 +115,8 @@ loop-full: layout
 # STEP RESPONSE OVER 40 TRANSISTOR CYCLES
 # The loop bench with 45 transistor cycles, one corner after another. The record names the commit and each
 # corner's netlist, and holds every figure and the cycle table, since signoff sim prints the first 30 figures
-# alone. Failures are recorded too.
+# alone. Failures are recorded too. The netlist has no checksum because Magic writes the extracted capacitors in
+# a different order at every extraction.
 STEP_CORNERS ?= tt slow fast
 STEP_RUN     := build/loop_step
 
@@ -127,9 +128,8 @@ loop-step: layout
 	    rm -rf $(STEP_RUN)/$$corner; \
 	    folder=$(STEP_RUN)/$$corner/spec/loop_step/$$corner; \
 	    signoff sim $(CONFIG) loop_step --corner $$corner --out $(STEP_RUN)/$$corner || status=1; \
-	    sum=$$(sha256sum $$folder/cells.spice) || status=1; \
-	    drawn=$$(sed -n 's/^\* \(.*\), extracted by the project$$/\1/p' $$folder/cells.spice | paste -sd' '); \
-	    echo "netlist $$folder/cells.spice, sha256 $${sum:0:16}, extracted: $${drawn:-none}"; \
+	    drawn=$$(sed -n 's/^\* \(.*\), extracted by the project$$/\1/p' $$folder/cells.spice | paste -sd' ') || status=1; \
+	    echo "netlist $$folder/cells.spice ($${drawn:-no cell} extracted, the other cells schematics)"; \
 	    echo "figures: $$(sed -n 's/^\([a-z_0-9]*\) = /\1=/p' $$folder/command.log | paste -sd' ')"; \
 	    cat $$folder/model_step.csv || status=1; \
 	    echo; \
