@@ -1752,3 +1752,57 @@ sixth, with no stubborn pass, and the whole flow took 531 CPU seconds on 4 cores
 first iteration and took 809 CPU seconds (trial runs outside the project tree, 4 cores each). With both changes
 the same route took 714 CPU seconds on eight threads (``make flow`` of 180e4fa) and 603 on four (``make flow`` of
 0d1e7a6), with the same figures, so the flow bench now runs on four threads at the most.
+
+Step response over 40 cycles
+----------------------------
+
+The loop bench's transistor run holds seven cycles after the phase step, which cover the proportional part of the
+response and not its undershoot, where the integral path and the phase margin show. The design bench loop_step is
+the loop bench with 45 transistor cycles, 40 of them after the step. Its mode sets the cycle count before it sources
+``benches/modes/loop.tcl``, so both benches share every deck, and CI keeps its 12 cycles. ``make loop-step`` runs it
+at tt, slow and fast, one corner after another, into ``doc/runs/loop_step.txt``, which names the commit and each
+corner's netlist and holds every figure and the cycle table (measured and model phase, LO count and pump charge of
+every edge).
+
+The comparison is the loop bench's, with the model started in phase at edge 0 from the run's LO offset before the
+step. model_error_pct, count_errors and wrong_sign cover the whole run, and the late figures cover the cycles from
+the seventh after the step on (edges 12 to 44):
+
+- model_error_late_pct, the largest difference between model and run, in % of the step;
+- count_errors_late, the cycles without exactly N LO cycles;
+- wrong_sign_late, the cycles whose pump charge does not follow the phase change, both taken from the mean of the
+  cycles before the step as in the whole run.
+
+A late cycle is judged (judged_late) when its phase change is at least a quarter of the largest in the late part.
+The undershoot is about a tenth of the step, so the whole run's rule, a quarter of the largest change after the
+step, would judge none of it. The late figures fail when fewer than three late cycles can be judged.
+
+First run at tt (``make loop-step STEP_CORNERS=tt`` of 27b860c, every block on transistors with the extracted core
+and the other blocks as schematics, and the model):
+
+==================================================== ==================================
+Figure                                               tt
+==================================================== ==================================
+model_error_pct, 40 cycles after the step            7.92
+model_error_late_pct, edges 12 to 44                 6.86
+count_errors, count_errors_late                      0, 0
+wrong_sign, wrong_sign_late (judged_late)            0, 0 (23)
+LO offset before the step (ppm)                      345
+Largest undershoot, run and model (deg)              0.421 at edge 17, 0.413 at edge 20
+CPU s: block runs, settling run, transistor run      66, 79, 576
+CPU minutes of the bench                             12.0
+==================================================== ==================================
+
+Both model errors are set by the start and not by the undershoot. The run's phase at edge 1 lies 0.34 degrees from
+the settled phase at which its edge 0 was placed, and the model's lies at -0.12 degrees. That difference of 0.46
+degrees (11 % of the step) decays through the step and gives the largest difference of each part, 7.9 % at edge 10
+and 6.9 % at edge 12. From edge 17, the peak of the run's undershoot, model and run agree within 0.06 degrees
+(1.5 % of the step). The run's undershoot peaks three cycles before the model's at the same height, and we have
+not separated how much of that lead comes from the start.
+
+The transistor run is one ngspice process of about 13 CPU s a cycle and sets the wall time, 11.5 minutes at tt on
+a shared machine. Two earlier runs of the same decks gave the same figures in 11.4 and 11.5 CPU minutes. The slow
+and fast corners are not run yet, and will be recorded once the changes to the bias, loop filter and tune are in,
+because those move the loop at every corner. Scaled by the loop bench's CPU at the three corners, ``make loop-step`` is
+expected to take about 39 CPU minutes (12, 11 and 16 at tt, slow and fast) and about 40 minutes of wall time on
+this machine.
