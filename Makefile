@@ -10,7 +10,7 @@ RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 CORE_RUN ?= build/signoff/osc_core/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables behavioural-step model-runs noise-plot loop-full loop-step layout layout-plot datasheet-plots tables
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots tables
 
 # MAIN JOB
 all: layout
@@ -106,12 +106,6 @@ model-runs: layout
 		signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model-$$corner | tee $(RUNS)/model-$$corner.txt; \
 	done
 
-# WHOLE TRANSISTOR SETTLING RUN
-# About 50 CPU minutes a corner, so it is a recorded run and not a CI bench. Failures are recorded too.
-loop-full: layout
-	mkdir -p $(RUNS)
-	signoff sim -j 3 --out build/loop_full $(CONFIG) loop_full --corner tt,slow,fast 2>&1 | tee $(RUNS)/loop_full.txt
-
 # STEP RESPONSE OVER 40 TRANSISTOR CYCLES
 # The loop bench with 45 transistor cycles, one corner after another. The record names the commit and each
 # corner's netlist, and holds every figure and the cycle table, since signoff sim prints the first 30 figures
@@ -120,6 +114,7 @@ loop-full: layout
 STEP_CORNERS ?= tt slow fast
 STEP_RUN     := build/loop_step
 
+.PHONY: loop-step
 loop-step: layout
 	mkdir -p $(RUNS)
 	@{ status=0; \
@@ -135,6 +130,12 @@ loop-step: layout
 	    echo; \
 	  done; \
 	  exit $$status; } 2>&1 | tee $(RUNS)/loop_step.txt
+
+# WHOLE TRANSISTOR SETTLING RUN
+# About 50 CPU minutes a corner, so it is a recorded run and not a CI bench. Failures are recorded too.
+loop-full: layout
+	mkdir -p $(RUNS)
+	signoff sim -j 3 --out build/loop_full $(CONFIG) loop_full --corner tt,slow,fast 2>&1 | tee $(RUNS)/loop_full.txt
 
 # PLOTS FROM A SIGNOFF RUN'S FOLDERS
 plots:
