@@ -79,7 +79,8 @@ def late_records(table, n, step_cycle, skip, least=3):
 
     The cycle table's phase and charge are judged as the loop bench judges the whole run, against the
     mean of the cycles before the step, but a cycle counts as judged when its phase change is a quarter
-    of the largest in this part, not of the step. Returns the count errors, wrong cycles and judged cycles.
+    of the largest in this part, not of the largest after the step. Returns the count errors, wrong cycles
+    and judged cycles.
     """
     table = np.asarray(table, dtype=float)
     # Row k holds reference edge k + 1, so the step is at row step_cycle - 1
