@@ -106,6 +106,31 @@ model-runs: layout
 		signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model-$$corner | tee $(RUNS)/model-$$corner.txt; \
 	done
 
+# STEP RESPONSE OVER 40 TRANSISTOR CYCLES
+# The loop bench with 45 transistor cycles, one corner after another. The record names the commit and each
+# corner's netlist, and holds every figure and the cycle table, since signoff sim prints the first 30 figures
+# alone. Failures are recorded too. The netlist has no checksum because Magic writes the extracted capacitors in
+# a different order at every extraction.
+STEP_CORNERS ?= tt slow fast
+STEP_RUN     := build/loop_step
+
+.PHONY: loop-step
+loop-step: layout
+	mkdir -p $(RUNS)
+	@{ status=0; \
+	  echo "loop_step at commit $$(git rev-parse --short=7 HEAD)$$(test -z "$$(git status --porcelain -- . ':!$(RUNS)')" || echo ', with uncommitted changes')"; \
+	  for corner in $(STEP_CORNERS); do \
+	    rm -rf $(STEP_RUN)/$$corner; \
+	    folder=$(STEP_RUN)/$$corner/spec/loop_step/$$corner; \
+	    signoff sim $(CONFIG) loop_step --corner $$corner --out $(STEP_RUN)/$$corner || status=1; \
+	    drawn=$$(sed -n 's/^\* \(.*\), extracted by the project$$/\1/p' $$folder/cells.spice | paste -sd' ') || status=1; \
+	    echo "netlist $$folder/cells.spice ($${drawn:-no cell} extracted, the other cells schematics)"; \
+	    echo "figures: $$(sed -n 's/^\([a-z_0-9]*\) = /\1=/p' $$folder/command.log | paste -sd' ')"; \
+	    cat $$folder/model_step.csv || status=1; \
+	    echo; \
+	  done; \
+	  exit $$status; } 2>&1 | tee $(RUNS)/loop_step.txt
+
 # WHOLE TRANSISTOR SETTLING RUN
 # About 50 CPU minutes a corner, so it is a recorded run and not a CI bench. Failures are recorded too.
 loop-full: layout
