@@ -51,7 +51,7 @@ vctrl vctrl 0 pwl($points)
 [tokla::code trim $trim]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
-xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
+xosc vdd vreg 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 [tokla::lo_load]
 xload vdd 0 clk_osc mc clk_pre prescaler
 vmc mc 0 0

@@ -1,9 +1,9 @@
-.subckt osc vdd vreg vss vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok
+.subckt osc vdd vreg vss fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok
 
 xcore vreg vss ap an bp bn itune icanc ib_trim osc_core
 xbank_a ap an vss band3 band2 band1 band0 band_bank
 xbank_b bp bn vss band3 band2 band1 band0 band_bank
-xtune vreg vss vctrl ib_osc itune tune
+xtune vreg vss fast_start vctrl ib_osc itune tune
 xtrim vreg vss trim3 trim2 trim1 trim0 itune icanc trim_dac
 xpeak vdd vreg vss ap an ib_aux amp_ok peak_detector
 
@@ -31,6 +31,7 @@ Cw_bbp2 xbank_b.x2p vss 11.7f
 Cw_bbn2 xbank_b.x2n vss 11.7f
 Cw_bbp3 xbank_b.x3p vss 22.5f
 Cw_bbn3 xbank_b.x3n vss 22.5f
+Cw_tune_plate vreg vss 1p
 
 * BIAS AND CONTROL ROUTING
 Cw_itune itune vss 20f

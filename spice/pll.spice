@@ -13,7 +13,7 @@ xbias vdd vss enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
 xldo vdd vss enable vref ib_aux vreg vreg_ok ldo
 
 * OSCILLATOR, BUFFER AND DIVIDER
-xosc vdd vreg vss vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
+xosc vdd vreg vss fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 xbuffer vdd vreg vss ap an ib_aux lo clk_osc lo_buffer
 xdivider vdd vss clk_osc swallow2 swallow1 swallow0 clk_div divider
 

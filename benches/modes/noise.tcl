@@ -318,7 +318,7 @@ proc held_copy {copy levels output previous} {
     return [string map [list @ $copy] "
 xbias_@ vdd 0 enable fast_start ib_osc_@ ib_trim_@ ib_aux_@ vdd vref_@ vmid_@ bias
 xldo_@ vdd 0 enable vref_@ ib_aux_@ vreg_@ vreg_ok_@ ldo
-xosc_@ vdd vreg_@ 0 vctrl ib_osc_@ ib_trim_@ ib_aux_@ band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap_@ an_@ amp_ok_@ osc
+xosc_@ vdd vreg_@ 0 fast_start vctrl ib_osc_@ ib_trim_@ ib_aux_@ band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap_@ an_@ amp_ok_@ osc
 cw_vreg_@ vreg_@ 0 8p
 cw_ldo_gate_@ xldo_@.g 0 200f
 cw_ldo_n1_@ xldo_@.n1 0 20f
