@@ -50,7 +50,7 @@ vfast fast_start 0 0
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 vsense vreg vreg_osc 0
-xosc vdd vreg_osc 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
+xosc vdd vreg_osc 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 [tokla::lo_load]
 * prescaler input and its routing
 cprescaler clk_osc 0 10f
@@ -192,7 +192,7 @@ vctrl vctrl 0 $vmid
 [tokla::code trim $trim]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 vreg vreg 0 pwl(0 $low ${second}n $low [expr {$second + 0.5}]n $high)
-xosc vdd vreg 0 vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
+xosc vdd vreg 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 [tokla::lo_load]
 cprescaler clk_osc 0 10f
 cw_clk_osc clk_osc 0 10f
@@ -524,18 +524,17 @@ quit
     return [dict create psrr_db [tokla::value $values rejection_db] zout_ohm [tokla::value $values zout_ohm]]
 }
 
-# Time from enable to vreg_ok, with fast_start for the sequencer's first 0.5 us and the oscillator
-# stand-in at a given current
+# Time from enable to vreg_ok with the oscillator stand-in at a given current. The sequencer holds
+# fast_start from enable until well after vreg_ok, so it stays high for the whole run.
 proc tokla::measure::startup {name {load_a 10e-3} {stop 8e-6}} {
     set enable_at 0.2e-6
-    set fast_end [expr {$enable_at + 0.5e-6}]
     set reference [expr {$load_a / 100}]
     set half [expr {[tokla::vdd] / 2}]
     set values [tokla::measure::simulate $name "
 vdd vdd 0 {vdd}
 ven en_source 0 pulse(0 {vdd} $enable_at 200p 200p 1 2)
 ren en_source enable 100
-vfast fast_source 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 200e-12}] {vdd} $fast_end {vdd} [expr {$fast_end + 200e-12}] 0)
+vfast fast_source 0 pulse(0 {vdd} $enable_at 200p 200p 1 2)
 rfast fast_source fast_start 100
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
@@ -560,6 +559,92 @@ quit
 .endc
 "]
     return [expr {[tokla::value $values ok_rise] - $enable_at}]
+}
+
+# START-UP SEQUENCE
+
+# A finite number as ngspice writes it. Tcl's own test takes nan and inf as well.
+proc tokla::measure::is_number {text} {
+    return [regexp {^\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$} $text]
+}
+
+# Time at which the logic lowers fast_start. Enable rises at reference edge 0. vreg_ok, rising after edge
+# V, passes a synchroniser of sync stages, is seen one edge later and then waits settle cycles, and
+# fast_start is never lowered before edge least.
+proc tokla::measure::release_time {enable_at period ok_time sync settle least} {
+    foreach value [list $enable_at $period $ok_time] {
+        if {![tokla::measure::is_number $value]} {
+            tokla::fail "release time: $value is not a number"
+        }
+    }
+    if {$period <= 0 || $ok_time <= $enable_at} {
+        tokla::fail "release time: vreg_ok at $ok_time s is not after enable at $enable_at s"
+    }
+    set edge [expr {int(floor(($ok_time - $enable_at) / $period))}]
+    set release [expr {max($least, $edge + $sync + 1 + $settle)}]
+    return [expr {$enable_at + $release * $period}]
+}
+
+# Last time after from at which a column of a wrdata file (counted from 0) lies further than tolerance, a
+# fraction of final, from final. A waveform that ends outside the band has not settled, and fails.
+proc tokla::measure::settling_time {file column final tolerance from} {
+    if {![file exists $file]} {
+        tokla::fail "settling time: no file $file"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    set band [expr {abs($tolerance * $final)}]
+    if {$band <= 0} {
+        tokla::fail "settling time: no band around $final"
+    }
+    set settled $from
+    set previous ""
+    set first ""
+    foreach line [split [string trim $text] \n] {
+        set time [lindex $line 0]
+        set value [lindex $line [expr {2 * $column + 1}]]
+        if {![tokla::measure::is_number $time] || ![tokla::measure::is_number $value]} {
+            tokla::fail "settling time: unreadable line in $file: $line"
+        }
+        if {$first eq ""} {
+            set first $time
+        }
+        set deviation [expr {abs($value - $final)}]
+        if {$previous ne "" && $time > $from} {
+            lassign $previous time_before deviation_before
+            if {$deviation_before > $band && $deviation <= $band} {
+                set share [expr {($deviation_before - $band) / ($deviation_before - $deviation)}]
+                set settled [expr {max($from, $time_before + $share * ($time - $time_before))}]
+            }
+        }
+        set previous [list $time $deviation]
+    }
+    if {$previous eq "" || $first > $from} {
+        tokla::fail "settling time: $file does not cover [expr {$from * 1e6}] us"
+    }
+    if {[lindex $previous 1] > $band} {
+        tokla::fail "settling time: $file ends [format %.3g [expr {100.0 * [lindex $previous 1] / abs($final)}]] % away from its final value"
+    }
+    return $settled
+}
+
+# The value of a list furthest from settled, as a signed fraction of settled
+proc tokla::measure::worst_deviation {settled values} {
+    if {![tokla::measure::is_number $settled] || $settled == 0 || [llength $values] == 0} {
+        tokla::fail "worst deviation: no values around $settled"
+    }
+    set worst 0.0
+    foreach value $values {
+        if {![tokla::measure::is_number $value]} {
+            tokla::fail "worst deviation: $value is not a number"
+        }
+        set deviation [expr {($value - $settled) / $settled}]
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+        }
+    }
+    return $worst
 }
 
 # SUPPLY RIPPLE

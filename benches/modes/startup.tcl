@@ -1,57 +1,184 @@
-# ENABLE SEQUENCE
-# Enable rises at 0.2 us and fast_start is held for the first 0.5 us, as the sequencer drives them.
+source [file join [tokla::root] benches measure.tcl]
+
+# SEQUENCE
+# Reference edge 0 raises enable and fast_start. The step lengths are those of pll_control.
+# fast_start is held 64 cycles past the synchronised vreg_ok, because ib_osc needs about 42 cycles
+# after vreg_ok to come within 0.1 % at slow and -40 C.
 set enable_at 0.2e-6
-set stop 8e-6
+set period 20e-9
+set sync_stages 2
+set settle_cycles 64
+set least_cycles 25
+set trim_cycles [expr {4 * 16}]
+set search_cycles 450
+set hold_stop 8e-6
 
-set body [string map [list @ENABLE@ $enable_at @FAST_END@ [expr {$enable_at + 0.5e-6}] @STOP@ $stop] {
-.options method=trap
+# ib_osc must be this close to its settled value when fast_start falls, which leaves the other half of
+# the 0.2 % allowed on itune for the bypass switch and the regulator's own settling
+set tolerance 1e-3
 
-Vdd vdd 0 dc {vdd}
-Vbias vdd vdd_bias 0
-Vldo vdd vdd_ldo 0
-Ven en_src 0 pulse(0 {vdd} @ENABLE@ 200p 200p 1 2)
-Ren en_src enable 100
-Vfs fs_src 0 pwl(0 0 @ENABLE@ 0 {@ENABLE@+200p} {vdd} @FAST_END@ {vdd} {@FAST_END@+200p} 0)
-Rfs fs_src fast_start 100
+set vdd [tokla::vdd]
+set half [expr {$vdd / 2}]
+set folder [tokla::need SIGNOFF_DIR]
 
-Xbias vdd_bias 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
-Xldo vdd_ldo 0 enable vref ib_aux vreg vreg_ok ldo
+# CIRCUIT
+# Bias, regulator and tune as in osc, with the osc_core itune diode and a kit sink for the oscillator at its
+# largest current. vctrl sits at vmid, where preset holds it through the trim and the search.
+proc circuit {} {
+    return "
+.options method=trap klu
+vdd vdd 0 {vdd}
+vbias vdd vdd_bias 0
+rfast fast_source fast_start 100
 
-* bias receivers
-Xrosc ib_osc ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xrtrim ib_trim ib_trim vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xricp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbias vdd_bias 0 enable fast_start ib_sink ib_trim ib_aux icp vref vmid bias
+xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
+vprobe_osc ib_osc ib_sink 0
+xtune vreg 0 fast_start vmid ib_osc itune tune
+
+* osc_core itune diode and its common-mode reference
+vprobe_tune itune itune_core 0
+xreplica itune_core cmref treplica 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode treplica itune_core 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+xtop vreg cmref 0 sky130_fd_pr__res_high_po w=0.35 l=34
+xbottom cmref 0 0 sky130_fd_pr__res_high_po w=0.35 l=64
+
+* other bias receivers
+xrtrim ib_trim ib_trim vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xricp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * oscillator stand-in at its largest current
-Iref 0 ld 100u
-Xsink_ref ld ld 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xsink vreg ld 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=290 as=290 pd=2029 ps=2029
-Xcosc vreg 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-Xlogic vreg_ok 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+iref 0 ld 100u
+xsink_ref ld ld 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink vreg ld 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=290 as=290 pd=2029 ps=2029
+xcosc vreg 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xlogic vreg_ok 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * wire loads
-Cw_g xldo.g 0 200f
-Cw_n1 xldo.n1 0 20f
-Cw_vreg vreg 0 8p
-Cw_vref vref 0 20f
+cw_g xldo.g 0 200f
+cw_n1 xldo.n1 0 20f
+cw_vreg vreg 0 8p
+cw_tune_plate vreg 0 1p
+cw_vref vref 0 20f
+cw_vmid vmid 0 20f
+cw_ib_osc ib_osc 0 20f
+cw_itune itune 0 20f
+"
+}
 
-.tran 2n @STOP@
+proc enable_source {} {
+    global enable_at
+    return "ven en_source 0 pulse(0 {vdd} $enable_at 200p 200p 1 2)\nren en_source enable 100"
+}
+
+# SETTLED CIRCUIT
+proc settled {} {
+    tokla::measure::simulate startup_settled "
+venable enable 0 {vdd}
+vfast fast_source 0 0
+[circuit]
 .control
-run
-let ibias = i(Vbias)
-meas tran vref_final find v(vref) at=@STOP@
-meas tran vreg_final find v(vreg) at=@STOP@
-meas tran ibias_final avg ibias from={@STOP@-0.5u} to=@STOP@
-let vref_error = abs(v(vref) - vref_final) - 0.01*vref_final
-meas tran vref_settled when vref_error=0 cross=last
-meas tran ok_rise when v(vreg_ok)={vdd/2} rise=1
+op
+let ib_osc_settled = i(vprobe_osc)
+let itune_settled = i(vprobe_tune)
+let vreg_settled = v(vreg)
+let ibias_settled = i(vbias)
+print ib_osc_settled itune_settled vreg_settled ibias_settled
+rusage time
 quit
 .endc
-}]
+"
+}
 
-set values [tokla::simulate startup $body]
+# Corner of the gate filter, from the XPb gate to the XPbase gate, both against vreg
+proc filter_corner {} {
+    tokla::measure::simulate startup_filter "
+venable enable 0 {vdd}
+vfast fast_source 0 0
+iinject ib_osc 0 dc 0 ac 1u
+[circuit]
+.control
+ac dec 20 10 1e6
+let gain = db((v(xtune.base_gate) - v(vreg)) / (v(ib_osc) - v(vreg)))
+meas ac corner when gain=-3.0103
+rusage time
+quit
+.endc
+"
+}
 
+# FAST_START HELD
+# The sequence is the same up to the release, so a run that never releases gives vreg_ok and the
+# settling of ib_osc.
+proc held {} {
+    global enable_at hold_stop half folder
+    set file [file join $folder startup_held.txt]
+    file delete $file
+    set values [tokla::measure::simulate startup_held "
+[enable_source]
+vfast fast_source 0 pulse(0 {vdd} $enable_at 200p 200p 1 2)
+[circuit]
+.control
+tran 2n $hold_stop
+meas tran vref_final find v(vref) at=$hold_stop
+let vref_error = abs(v(vref) - vref_final) - 0.01 * vref_final
+meas tran vref_settled when vref_error=0 cross=last
+meas tran ok_rise when v(vreg_ok)=$half rise=1
+wrdata $file i(vprobe_osc) i(vprobe_tune)
+rusage time
+quit
+.endc
+"]
+    return [list $values $file]
+}
+
+# RUNS
+lassign [tokla::parallel settled filter_corner held] operating filter held
+lassign $held values held_file
+set ok_rise [tokla::value $values ok_rise]
+set ib_osc_settled [tokla::value $operating ib_osc_settled]
+set itune_settled [tokla::value $operating itune_settled]
+set ib_osc_ready [tokla::measure::settling_time $held_file 0 $ib_osc_settled $tolerance $ok_rise]
+set itune_ready [tokla::measure::settling_time $held_file 1 $itune_settled $tolerance $ok_rise]
+
+# SEQUENCE WITH THE RELEASE
+# The first trim step is judged at its end, and the search may run its full length.
+set release [tokla::measure::release_time $enable_at $period $ok_rise $sync_stages $settle_cycles $least_cycles]
+set trim_judged [expr {$release + 16 * $period}]
+set search_end [expr {$release + ($trim_cycles + $search_cycles) * $period}]
+set stop [expr {$search_end + 0.1e-6}]
+set sequence [tokla::measure::simulate startup_sequence "
+[enable_source]
+vfast fast_source 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 200e-12}] {vdd} $release {vdd} [expr {$release + 200e-12}] 0)
+[circuit]
+.control
+tran 2n $stop
+meas tran ib_osc_release find i(vprobe_osc) at=$release
+meas tran itune_trim find i(vprobe_tune) at=$trim_judged
+meas tran itune_search find i(vprobe_tune) at=$search_end
+meas tran itune_high max i(vprobe_tune) from=$trim_judged to=$search_end
+meas tran itune_low min i(vprobe_tune) from=$trim_judged to=$search_end
+rusage time
+quit
+.endc
+"]
+
+# FIGURES
 tokla::figure t_vref_us [expr {1e6 * ([tokla::value $values vref_settled] - $enable_at)}]
-tokla::figure t_vreg_ok_us [expr {1e6 * ([tokla::value $values ok_rise] - $enable_at)}]
-tokla::figure vreg_v [tokla::value $values vreg_final]
-tokla::figure ibias_ua [expr {1e6 * [tokla::value $values ibias_final]}]
+tokla::figure t_vreg_ok_us [expr {1e6 * ($ok_rise - $enable_at)}]
+tokla::figure vreg_v [tokla::value $operating vreg_settled]
+tokla::figure ibias_ua [expr {1e6 * [tokla::value $operating ibias_settled]}]
+tokla::figure filter_corner_khz [expr {[tokla::value $filter corner] / 1e3}]
+tokla::figure ib_osc_settle_cycles [expr {($ib_osc_ready - $ok_rise) / $period}]
+tokla::figure itune_settle_cycles [expr {($itune_ready - $ok_rise) / $period}]
+tokla::figure release_us [expr {1e6 * ($release - $enable_at)}]
+tokla::figure ib_osc_release_pct [expr {100 * [tokla::measure::worst_deviation $ib_osc_settled \
+    [list [tokla::value $sequence ib_osc_release]]]}]
+tokla::figure itune_ua [expr {1e6 * $itune_settled}]
+tokla::figure itune_trim_pct [expr {100 * [tokla::measure::worst_deviation $itune_settled \
+    [list [tokla::value $sequence itune_trim]]]}]
+tokla::figure itune_search_pct [expr {100 * [tokla::measure::worst_deviation $itune_settled \
+    [list [tokla::value $sequence itune_search]]]}]
+tokla::figure itune_worst_pct [expr {100 * [tokla::measure::worst_deviation $itune_settled \
+    [list [tokla::value $sequence itune_high] [tokla::value $sequence itune_low]]]}]
+tokla::figure cpu_s [tokla::measure::cpu_seconds]
