@@ -9,13 +9,12 @@ XPbase itune base_gate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=
 XPfix fix ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
 
 * FIXED SHARE GATE FILTER
-* 4 x 2 MOhm res_xhigh_po with 10 pF: a corner near 2 kHz, so the flicker of XPb and of the ib_osc path
+* 8 MOhm res_xhigh_po with 10 pF: a corner near 2 kHz, so the flicker of XPb and of the ib_osc path
 * stays out of the tails across the jitter band. The MIM's bottom plate is on vreg, so the held Vsg does
 * not follow vreg while it settles.
-XRf1 ib_osc base1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XRf2 base1 base2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XRf3 base2 base3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XRf4 base3 base_gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
+* The resistor is one kit instance, since each instance adds a behavioural body to every oscillator deck.
+* A layout splits it into series bars.
+XRf ib_osc base_gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=1085
 XCf base_gate vreg sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * 0.42u/0.15 nfet: the gate line sits at 0.35 to 0.7 V, so a vdd-level fast_start turns it on without a
 * level shifter (under 10 kOhm), and the small channel moves the held gate by about 25 uV at release
