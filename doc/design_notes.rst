@@ -1752,3 +1752,129 @@ sixth, with no stubborn pass, and the whole flow took 531 CPU seconds on 4 cores
 first iteration and took 809 CPU seconds (trial runs outside the project tree, 4 cores each). With both changes
 the same route took 714 CPU seconds on eight threads (``make flow`` of 180e4fa) and 603 on four (``make flow`` of
 0d1e7a6), with the same figures, so the flow bench now runs on four threads at the most.
+
+Tail current split
+------------------
+
+The fixed share of itune (XPbase, 70 uA) is now copied from a gate line filtered by 8 MOhm of res_xhigh_po and a 10 pF
+MIM whose bottom plate sits on vreg, so the held Vsg does not follow vreg while vreg settles. An
+nfet bypass (XMfb) shorts the resistor while fast_start is high. The steered share (XPvm) is unchanged and alone
+carries the fine tuning. The filter has no DC error, so every bench that starts from an operating point ties
+fast_start low.
+
+Fixed share released before ib_osc settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With fast_start falling 16 reference cycles after the synchronised vreg_ok, the startup bench (c81d2f0 with the
+count set to 16, schematic) gave itune 0.79 % above its settled value at the first trim step at slow and -40 C,
+and 0.33 % at fast, 125 C and 1.71 V, against 0.2 %. Two effects add up:
+
+- ib_osc itself overshoots by about 4 % as the bias core starts and settles with a time constant near 0.25 us at
+  slow and -40 C. It comes within 0.1 % of its settled value 43 cycles after vreg_ok there, and the filter then holds
+  the error that is left at the release.
+- vreg overshoots by up to 22 mV after vreg_ok (slow, -40 C) and settles over about 2 us. itune follows vreg by
+  about 0.03 % per mV through the output conductance of XPbase and XPvm, with or without the filter.
+
+fast_start is now held 64 cycles past the synchronised vreg_ok, and pll_control must use the same count. The trim
+then starts 66 to 67 cycles after vreg_ok rises, which adds 1.28 us to the cold start. The bypass switch itself
+moves the held gate by 24 uV at the release (slow, -40 C), which is 0.012 % of itune.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ib_osc within 0.1 % after vreg_ok (cycles)
+     - itune at the first trim step (%)
+     - itune at the end of the search (%)
+     - Worst between them (%)
+   * - tt
+     - 15.0
+     - 0.052
+     - 0.015
+     - 0.052
+   * - slow
+     - 0
+     - 0.054
+     - 0.004
+     - 0.054
+   * - fast
+     - 12.3
+     - 0.043
+     - 0.012
+     - 0.043
+   * - slow, -40 C
+     - 43.1
+     - 0.115
+     - 0.034
+     - 0.115
+   * - fast, 125 C, 1.71 V
+     - 23.4
+     - 0.056
+     - 0.004
+     - 0.056
+   * - slow, low passives
+     - 49.7
+     - 0.104
+     - 0.029
+     - 0.104
+   * - fast, high passives
+     - 0
+     - 0.047
+     - 0.013
+     - 0.047
+
+These come from the startup bench of bb7dd54 (doc/runs/startup-*.txt, schematic), with tune, the osc_core itune
+diode and a 10 mA sink for the oscillator. The first trim step is read at its end, 16 cycles after the release,
+and the end of the search 514 cycles after it. The settled value is the operating point of the same circuit.
+
+Filter corner and the kit's resistor model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench gave the same filter corner at slow and at slow and -40 C (1.56 kHz). The body of the kit's
+res_xhigh_po is a voltage-dependent resistor, and ngspice ignores the temperature coefficients of its model for
+such an element, so the simulated resistor does not move with temperature. The corner below is therefore also
+given with the kit's body coefficients applied by hand (tc1 = -1.47e-3 - 5e-7 rsheet, tc2 = 2.7e-6, from 25 C).
+
+============================= ================ ==============================
+Corner                        Simulated (kHz)  With the body coefficient (kHz)
+============================= ================ ==============================
+tt                            2.00             2.01
+slow (125 C)                  1.56             2.04
+slow, -40 C                   1.56             1.32
+fast (-40 C)                  2.65             2.28
+fast, 125 C, 1.71 V           2.65             3.33
+slow, low passives (125 C)    2.65             3.33
+fast, high passives (-40 C)   1.56             1.32
+============================= ================ ==============================
+
+The corner stays below 3.4 kHz, a third of the 10 kHz where the jitter integral starts. For the same reason the
+noise bench counts the resistor's body as noiseless. A .noise run of tune alone at slow with an ideal 8 MOhm
+resistor in its place put the resistor's share of itune noise at 0.6 % of XPbase's own at 1 MHz and 27 % at 100
+kHz, where the loop suppresses the oscillator's noise.
+
+Oscillator decks' CPU
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit's res_xhigh_po carries a behavioural body resistor, and every deck that holds osc now holds the filter. A
+12 ns run of the band 8 osc deck at slow under callgrind took 8.92e9 instructions before the split, 9.40e9 with the
+resistor drawn as four series instances and 9.16e9 with one, so the schematic has one instance. Side-by-side timed
+runs of the same decks could not resolve the difference on the loaded machine. The 2.6 % that is left falls on the
+osc, model, noise, loop, spur, core, operating and power benches.
+
+Oscillator and jitter after the split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The osc bench at slow (``signoff sim`` of dd20f98, extracted core) moved every band's frequency at vmid by -0.011
+to -0.020 % and its Kvco by -0.26 to -0.36 % against the CI run of 5e05762, which is more than numerical noise
+(identical decks repeat to the printed digit). The range is 417.38 to 1303.5 MHz with 68.3 % of least overlap, and
+the change of vreg current over the control range went from 68.1 to 67.5 uA. A trial deck of band 8 with the old
+tune and only a 10 pF capacitor from the XPb gate to vreg gave the same shift at vmid (-0.016 %) and +0.09 % in
+Kvco, so the frequency shift comes from the gate line now following vreg at the tank's frequencies. The Kvco shift
+comes with the hold (-0.13 % with the bypass held on), and its mechanism was not traced.
+
+The noise bench at slow (``signoff sim`` of dd20f98, extracted core, estimate) gave 27.8 ps at 800 MHz and 24.6 ps
+at 1000 MHz, against 29.7 and 26.3 ps in the CI run of 5e05762. The bias share fell from 9.8 to 0.9 ps, because
+XMO1 in bias (10.3 % of the device noise at 1 MHz) and XPb no longer reach the tails. The regulator share fell from
+2.1 to 1.3 ps, since vreg noise no longer reaches the tails through the output conductance of XMO1. The oscillator share is 27.7 ps, and the osc_core
+itune diode (XMtd) now carries 60 % of the device noise at 1 MHz, ahead of the OTA tails (8 %) and XPbase (2.9 %).
+The jitter row stays open.

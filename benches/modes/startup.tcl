@@ -2,8 +2,8 @@ source [file join [tokla::root] benches measure.tcl]
 
 # SEQUENCE
 # Reference edge 0 raises enable and fast_start. The step lengths are those of pll_control.
-# fast_start is held 64 cycles past the synchronised vreg_ok, because ib_osc needs about 42 cycles
-# after vreg_ok to come within 0.1 % at slow and -40 C.
+# fast_start is held 64 cycles past the synchronised vreg_ok, because ib_osc needs up to 50 cycles
+# after vreg_ok to come within 0.1 % (slow with low passives).
 set enable_at 0.2e-6
 set period 20e-9
 set sync_stages 2
