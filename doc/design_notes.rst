@@ -1756,11 +1756,10 @@ the same route took 714 CPU seconds on eight threads (``make flow`` of 180e4fa) 
 Tail current split
 ------------------
 
-The fixed share of itune (XPbase, 70 uA) is now copied from a gate line filtered by 8 MOhm of res_xhigh_po and a 10 pF
-MIM whose bottom plate sits on vreg, so the held Vsg does not follow vreg while vreg settles. An
-nfet bypass (XMfb) shorts the resistor while fast_start is high. The steered share (XPvm) is unchanged and alone
-carries the fine tuning. The filter has no DC error, so every bench that starts from an operating point ties
-fast_start low.
+The fixed share of itune (XPbase, 70 uA) is now copied from a gate line filtered by 8 MOhm of res_xhigh_po and a
+10 pF MIM whose bottom plate sits on vreg, so the held Vsg does not follow vreg while vreg settles. An nfet bypass
+(XMfb) shorts the resistor while fast_start is high. The steered share (XPvm) is unchanged and alone carries the
+fine tuning. The filter has no DC error, so every bench that starts from an operating point ties fast_start low.
 
 Fixed share released before ib_osc settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1777,7 +1776,8 @@ and 0.33 % at fast, 125 C and 1.71 V, against 0.2 %. Two effects add up:
 
 fast_start is now held 64 cycles past the synchronised vreg_ok, and pll_control must use the same count. The trim
 then starts 66 to 67 cycles after vreg_ok rises, which adds 1.28 us to the cold start. The bypass switch itself
-moves the held gate by 24 uV at the release (slow, -40 C), which is 0.012 % of itune.
+moves the held gate by 24 uV at the release, which is 0.012 % of itune (sequence deck of the startup bench at
+slow and -40 C, c81d2f0 with the count of 64, against a copy whose bypass stays on).
 
 .. list-table::
    :header-rows: 1
