@@ -9,7 +9,8 @@ set period 20e-9
 set sync_stages 2
 set settle_cycles 64
 set least_cycles 25
-set trim_cycles [expr {4 * 16}]
+set trim_step_cycles 16
+set trim_cycles [expr {4 * $trim_step_cycles}]
 set search_cycles 450
 set hold_stop 8e-6
 
@@ -144,7 +145,7 @@ set itune_ready [tokla::measure::settling_time $held_file 1 $itune_settled $tole
 # SEQUENCE WITH THE RELEASE
 # The first trim step is judged at its end, and the search may run its full length.
 set release [tokla::measure::release_time $enable_at $period $ok_rise $sync_stages $settle_cycles $least_cycles]
-set trim_judged [expr {$release + 16 * $period}]
+set trim_judged [expr {$release + $trim_step_cycles * $period}]
 set search_end [expr {$release + ($trim_cycles + $search_cycles) * $period}]
 set stop [expr {$search_end + 0.1e-6}]
 set sequence [tokla::measure::simulate startup_sequence "
