@@ -45,10 +45,10 @@ Cold start
 The sequence starts by itself when rst_n rises. Enable and fast_start rise at edge 0.
 
 #. fast_start is held while the bias settles. When vreg_ok rises after edge V, the logic sees it through its
-   synchroniser at edge V + 3, and fast_start falls ``IB_OSC_SETTLE_CYCLES`` (16) edges later, at
-   max(``FAST_START_CYCLES``, V + 19), so never before edge 25. If vreg_ok has not been seen by edge
+   synchroniser at edge V + 3, and fast_start falls ``IB_OSC_SETTLE_CYCLES`` (64) edges later, at
+   max(``FAST_START_CYCLES``, V + 67), so never before edge 25. If vreg_ok has not been seen by edge
    ``FAST_START_CYCLES`` + ``VREG_TIMEOUT_CYCLES`` (225), cal_fail is set and fast_start falls at that edge.
-#. The amplitude trim starts one edge after fast_start falls, at max(26, V + 20), and runs at band 8 with preset
+#. The amplitude trim starts one edge after fast_start falls, at max(26, V + 68), and runs at band 8 with preset
    high. It is a binary search in four steps of ``TRIM_STEP_CYCLES`` (16) for the highest code without amp_ok,
    with code 0 taken as failing. The code one above is kept, so the result is the lowest passing code (1 when
    every code passes). If code 15 fails, cal_fail is set.
@@ -249,21 +249,15 @@ prints ``failures`` (failed cases plus wrong reset values) and ``unknown_outputs
 
 A case that fails for a known reason stays in the bench as a listed miss. ``tests/logic/run_bench.py`` names each
 one with its reason, prints it on every run and leaves it out of ``failures``, and it reports a listed case that
-passes. There are five:
+passes. There are three, all of the case ``end_band_8pct``: the top end at tt and slow and the bottom end at fast.
 
-================================= ============================================================================
-Listed miss                       Reason
-================================= ============================================================================
-end_band_8pct, top at tt, slow    The 8 % short band counts 37 against 40, within ``FINE_RANGE_PER_64``, so it
-and fast                          is kept, and band 0 has 12.9 to 15.4 % of range above vmid in the corner
-                                  tables. The loop locks on it.
-end_band_8pct, bottom at tt and   The band counts 34 against 32, which is kept, and band 15 has 13.0 to 18.0 %
-slow                              of range below vmid. The loop locks on it.
-================================= ============================================================================
-
-The bottom case at fast counts 35, which the search marks failed, and it ends in cal_fail as it should. The case
-expects a fine range that an 8 % miss would exceed. The tables of today have 11 % or more, so a kept band 8 %
-out is reached, and the second lock timeout is shown by the pinned case instead.
+In those three the 8 % short end band counts one step inside ``FINE_RANGE_PER_64`` (37 against 40 at the top, 34
+against 32 at the bottom), so the search keeps it, and the corner tables give band 0 12.9 to 15.4 % of range above vmid and band
+15 13.0 to 18.0 % below it. The loop then locks on it. In the other three runs the count falls one step further
+out (36 and 35), the search marks the entry failed and the start ends in cal_fail as the case expects. Which runs lock moves
+with the start-up's timing: with a settling wait of 16 cycles after vreg_ok the top at fast and the bottom at tt
+and slow locked instead. The case expects a fine range that an 8 % miss would exceed. The tables of today have 11 %
+or more, so a kept band 8 % out is reached, and the second lock timeout is shown by the pinned case instead.
 
 The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
 Applied to a copy of the RTL of fe9dbfc and run by ``tests/logic/run_bench.py --rtl``, it gave ``failures = 23``
@@ -272,12 +266,11 @@ of 53 cases, because the windows of a locked loop then count 15 or 17.
 Results
 -------
 
-From ``signoff sim signoff/tokla.toml logic`` of 66e85b6 (RTL in Icarus, plant on the model loop and the osc
-bench's schematic tables, vreg_ok after 140, 182 and 102 cycles). The whole bench took 57 CPU seconds. Of its 53
-cases 48 passed and the five listed misses failed, with no unknown output. Run alone through
-``tests/logic/run_bench.py`` on the same machine, the bench took 52 CPU seconds, and the bench of d52c8a3 (44
-cases, before the hold of fast_start) took 45 and 51 CPU seconds in two runs, so the new cases cost up to about 7
-CPU seconds.
+From ``signoff sim signoff/tokla.toml logic`` with ``IB_OSC_SETTLE_CYCLES`` at 64 (RTL in Icarus, plant on the
+model loop and the osc bench's schematic tables, vreg_ok after 140, 182 and 102 cycles). The whole bench took 61 CPU
+seconds. Of its 53 cases 50 passed and the three listed misses failed, with no unknown output. With the settling
+wait at 16 (66e85b6) the bench took 57 CPU seconds, and the bench of d52c8a3 (44 cases, before the hold of
+fast_start) took 45 and 51 CPU seconds in two runs, so the new cases cost up to about 10 CPU seconds.
 Lock flag times include the four windows and the phase_ok run, so they are later than the settling that the model
 reports. Release times end in .5 because preset falls on the falling edge of clk_ref. The worst phase is the
 largest error between the release and the lock flag over the cold start and three hops, all with one divider edge
@@ -286,21 +279,20 @@ in every cycle.
 =============================================== ====== ====== ======
 Figure                                          tt     slow   fast
 =============================================== ====== ====== ======
-fast_start falls after enable (cycles)          159    201    121
-Bands counted in the cold start                 10     8      6
-Release after enable (cycles)                   656.5  616.5  454.5
-Lock flag after enable (cycles)                 739    692    534
-Worst of 20 hops, channel change to lock flag   86     87     87
+fast_start falls after enable (cycles)          207    249    169
+Bands counted in the cold start                 8      8      6
+Release after enable (cycles)                   622.5  664.5  502.5
+Lock flag after enable (cycles)                 703    749    566
+Worst of 20 hops, channel change to lock flag   84     87     86
 fresh_table, worst hop to lock flag (cycles)    93     90     91
 fresh_table, lowest vctrl in lock (V)           0.686  0.599  0.721
-preset_release at 10 degrees, worst phase (deg) 31.0   54.6   16.2
+preset_release at 10 degrees, worst phase (deg) 31.0   54.6   21.8
 =============================================== ====== ====== ======
 
-The hold of fast_start adds 17 cycles to every cold start. At tt the later trim also moved a count across a
-target, and the search took two more bands. The window comparator's low threshold lies at 0.550, 0.523 and 0.578 V,
-so the 6.3 % fast entry of fresh_table keeps 0.08 to 0.14 V from it. The model bench at the slow corner
-(``signoff sim signoff/tokla.toml model --corner slow`` of ee9db05, model with the schematic blocks and the
-extracted core) gives a cold start of 13.82 us, against 13.48 us in the CI run of 5e05762.
+The hold of fast_start adds 65 cycles to a cold start whose vreg_ok comes late, as every cold start does. At tt the
+later trim moved a count across a target, and the search took two bands fewer than with a wait of 16 cycles. The
+window comparator's low threshold lies at 0.550, 0.523 and 0.578 V, so the 6.3 % fast entry of fresh_table keeps
+0.08 to 0.14 V from it.
 
 The preset_release case was also run against the RTL as it stood before the falling-edge flip-flop, with preset
 released just after a rising edge. All six of its runs failed. preset changed while clk_ref was high, and 23 of

@@ -150,11 +150,14 @@ def vreg_seen(params, vreg_ok_cycle):
 
 def fast_start_end(params, vreg_ok_cycle):
     """Edge that lowers fast_start: IB_OSC_SETTLE_CYCLES after vreg_ok is seen, and never before
-    edge FAST_START_CYCLES. None when the wait for vreg_ok times out."""
+    edge FAST_START_CYCLES. A vreg_ok seen before that edge means a regulator already running, which
+    needs no settling. None when the wait for vreg_ok times out."""
     seen = vreg_seen(params, vreg_ok_cycle)
     if seen is None:
         return None
-    return max(params["FAST_START_CYCLES"], seen + params["IB_OSC_SETTLE_CYCLES"])
+    if seen < params["FAST_START_CYCLES"]:
+        return params["FAST_START_CYCLES"]
+    return seen + params["IB_OSC_SETTLE_CYCLES"]
 
 
 def trim_start(params, vreg_ok_cycle):

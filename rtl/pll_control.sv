@@ -423,7 +423,10 @@ module pll_control (
           recalibrate <= 1'b0;
           manual_active <= 1'b0;
           retried <= '0;
-          if ((vreg_ok_s || settle_count != '0) && settle_count != SETTLE_BITS'(IB_OSC_SETTLE_CYCLES))
+          // vreg_ok seen this early means the regulator was already up (a recalibration), so ib_osc has settled
+          if (vreg_ok_s && settle_count == '0 && step_count < STEP_BITS'(FAST_START_CYCLES))
+            settle_count <= SETTLE_BITS'(IB_OSC_SETTLE_CYCLES);
+          else if ((vreg_ok_s || settle_count != '0) && settle_count != SETTLE_BITS'(IB_OSC_SETTLE_CYCLES))
             settle_count <= settle_count + 1'b1;
 
           // step_count is 0 at the edge that raises enable

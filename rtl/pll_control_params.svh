@@ -1,7 +1,7 @@
 // Step lengths of pll_control, in reference cycles unless named otherwise.
 localparam int FAST_START_CYCLES = 25;
 localparam int VREG_TIMEOUT_CYCLES = 200;
-localparam int IB_OSC_SETTLE_CYCLES = 16;  // fast_start held after vreg_ok is seen
+localparam int IB_OSC_SETTLE_CYCLES = 64;  // fast_start held after vreg_ok is seen, ib_osc within 0.1 % at slow with low passives
 localparam int TRIM_STEP_CYCLES = 16;
 localparam int BAND_SETTLE_CYCLES = 8;
 localparam int BAND_COUNT_CYCLES = 32;

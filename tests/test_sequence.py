@@ -19,7 +19,7 @@ def params():
 def test_reads_the_rtl_step_lengths(params):
     assert params["FAST_START_CYCLES"] == 25
     assert params["VREG_TIMEOUT_CYCLES"] == 200
-    assert params["IB_OSC_SETTLE_CYCLES"] == 16
+    assert params["IB_OSC_SETTLE_CYCLES"] == 64
     assert params["BAND_COUNT_CYCLES"] == 32
     assert params["LOCK_TIMEOUT_CYCLES"] == 300
     assert set(sequence.REQUIRED) <= set(params)
@@ -97,16 +97,16 @@ def test_bottom_end_band(params):
 def test_cold_start_cycles(params):
     counts = {band: 60 - 2 * band for band in range(16)}
     result = sequence.cold_start(counts, params, vreg_ok_cycle=140, channel=18)
-    # seen at 143 through the synchroniser, then 16 cycles of settling
-    assert result["fast_start_end"] == 159
-    assert result["trim_start"] == 160
-    assert result["search_start"] == 160 + 64 + 1
+    # seen at 143 through the synchroniser, then 64 cycles of settling
+    assert result["fast_start_end"] == 207
+    assert result["trim_start"] == 208
+    assert result["search_start"] == 208 + 64 + 1
     # preset falls on the falling edge after the sequencer's edge
-    assert result["release"] == 160 + 64 + 1 + 344 + 1 + 5 - 1 + 0.5
+    assert result["release"] == 208 + 64 + 1 + 344 + 1 + 5 - 1 + 0.5
     assert result["bands"][18] == 12
 
 
-@pytest.mark.parametrize("vreg_ok_cycle, fast_end", [(0, 25), (6, 25), (7, 26), (10, 29), (30, 49)])
+@pytest.mark.parametrize("vreg_ok_cycle, fast_end", [(0, 25), (6, 25), (21, 25), (22, 89), (30, 97)])
 def test_fast_start_never_ends_before_its_minimum(params, vreg_ok_cycle, fast_end):
     counts = {band: 60 - 2 * band for band in range(16)}
     result = sequence.cold_start(counts, params, vreg_ok_cycle=vreg_ok_cycle)
@@ -117,7 +117,7 @@ def test_fast_start_never_ends_before_its_minimum(params, vreg_ok_cycle, fast_en
 def test_vreg_timeout(params):
     assert sequence.vreg_timeout(params) == 225
     assert sequence.vreg_seen(params, 222) == 225
-    assert sequence.fast_start_end(params, 222) == 241
+    assert sequence.fast_start_end(params, 222) == 289
     assert sequence.vreg_seen(params, 223) is None
     assert sequence.fast_start_end(params, 223) is None
     assert sequence.trim_start(params, 223) is None
@@ -141,8 +141,8 @@ def test_hop_and_relock(params):
     assert sequence.research(counts, params, 18) == {"trim_start": 299.5, "release": 299.5 + result["release"],
                                                      "band": 12}
     assert sequence.research(counts, params, 18)["release"] == 300 + 64 + 1 + (3 + 4 * 41 + 1) + 1 + 5 - 1
-    assert sequence.manual_start(params, 140) == 160 + 1 + 5 + 0.5
-    # with vreg_ok up from the start, the release keeps its place after FAST_START_CYCLES
+    assert sequence.manual_start(params, 140) == 208 + 1 + 5 + 0.5
+    # with vreg_ok seen before FAST_START_CYCLES the regulator was already up, so there is no settling wait
     assert sequence.manual_start(params, 0) == 26 + 1 + 5 + 0.5
 
 
