@@ -97,6 +97,8 @@ proc measures {band} {
         lappend lines ".meas tran top$k max par('v(ap)-v(an)') from=${from}n to=${to}n"
         lappend lines ".meas tran bottom$k min par('v(ap)-v(an)') from=${from}n to=${to}n"
         lappend lines ".meas tran ivreg$k avg i(vsense) from=${from}n to=${to}n"
+        lappend lines ".meas tran tailone$k min v(xosc.xcore.tail1) from=${from}n to=${to}n"
+        lappend lines ".meas tran tailtwo$k min v(xosc.xcore.tail2) from=${from}n to=${to}n"
     }
     return [join $lines \n]
 }
@@ -141,6 +143,7 @@ for {set band 0} {$band < 16} {incr band} {
         set freq($band,$name) [expr {[tokla::value $values freq$k] / 1e6}]
         set swing($band,$name) [expr {500 * ([tokla::value $values top$k] - [tokla::value $values bottom$k])}]
         set current($band,$name) [tokla::value $values ivreg$k]
+        set tail($band,$name) [expr {min([tokla::value $values tailone$k], [tokla::value $values tailtwo$k])}]
         incr k
     }
 }
@@ -158,6 +161,14 @@ tokla::figure overlap_pct [dict get $range overlap]
 tokla::figure amp_min_mv [dict get $range amplitude]
 tokla::figure ivreg_delta_ua [expr {1e6 * ($current($middle_band,high) - $current($middle_band,low))}]
 tokla::figure ivreg_ma [expr {1e3 * $current($middle_band,mid)}]
+
+# OTA TAIL HEADROOM
+# Least drain voltage of either OTA tail over the cycle, at every band and level
+set tail_least 1e12
+foreach key [array names tail] {
+    set tail_least [expr {min($tail_least, $tail($key))}]
+}
+tokla::figure tail_vds_min_mv [expr {1e3 * $tail_least}]
 
 # TUNING TABLE
 if {$osc_table} {
