@@ -233,6 +233,11 @@ def loop_params(figures, n, tuning, fref=50e6):
     return params, vlock
 
 
+def gain_figures(p):
+    """Kvco/f (%/V) at the channel and Icp R (mV), with the pump current that sets the gain in lock."""
+    return 100.0 * p.kvco / (p.n * p.fref), 1e3 * loop.pump_gain(p) * p.r
+
+
 # SUPPLY RIPPLE
 
 def edge_phasor(edges, frequency):
@@ -372,8 +377,10 @@ def report(figures, ripple_path=None, params_path=PARAMS, phases=tuple(range(-15
         tuning = band_tuning(figures, "tuning", band)
         p, vlock = loop_params(figures, n, tuning, fref)
         fc, pm = loop.crossover(p)
+        kvco_f, icp_r = gain_figures(p)
         loops[n] = p
         lines += [("band", band), ("vlock_v", vlock), ("kvco_mhz_v", p.kvco / 1e6),
+                  ("kvco_f_pct_v", kvco_f), ("icp_r_mv", icp_r),
                   ("bw_mhz", fc / 1e6), ("pm_deg", pm), ("bw3db_mhz", loop.bandwidth_3db(p) / 1e6)]
 
     # hops after a cold start, from the worst residual of the table

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import subprocess
@@ -166,6 +167,24 @@ def test_pump_with_a_swapped_sign_fails():
     assert figures.pump_at(measured, 0.85) == pytest.approx((99e-6, 98e-6))
 
 
+def test_gain_figures_of_a_known_loop():
+    p = figures.loop.LoopParams(fref=FREF, n=20, kvco=450e6, icp_up=100e-6, icp_dn=90e-6,
+                                r=6.0e3, c1=56.8e-12, c2=2.4e-12)
+    assert figures.gain_figures(p) == pytest.approx((45.0, 540.0))
+    # the weaker side sets the gain, whichever it is
+    swapped = dataclasses.replace(p, icp_up=90e-6, icp_dn=100e-6)
+    assert figures.gain_figures(swapped) == pytest.approx((45.0, 540.0))
+    # Kvco/f is taken at the channel's own frequency
+    low = dataclasses.replace(p, n=16)
+    assert figures.gain_figures(low)[0] == pytest.approx(56.25)
+
+
+def test_gain_figures_need_a_whole_loop():
+    with pytest.raises(ValueError):
+        figures.gain_figures(figures.loop.LoopParams(fref=FREF, n=20, kvco=math.nan, icp_up=100e-6,
+                                                     icp_dn=100e-6, r=6.0e3, c1=56.8e-12, c2=2.4e-12))
+
+
 # SUPPLY RIPPLE
 
 def modulated_edges(jitter, phase, frequency=10e6, carrier=900e6, stop=130e-9, delay=0.0):
@@ -252,9 +271,13 @@ def test_report_prints_every_figure_once_a_channel_or_hop(tmp_path, monkeypatch)
     lines = figures.report(figures.load(path), phases=(0,))
     names = [name for name, _ in lines]
     assert names.count("bw_mhz") == 5 and names.count("pm_deg") == 5 and names.count("bw3db_mhz") == 5
+    assert names.count("kvco_f_pct_v") == 5 and names.count("icp_r_mv") == 5
     assert names.count("hop_us") == 8 and names.count("hop_stale_us") == 8
     values = dict(lines)
     assert 1.0 < values["bw_mhz"] < 3.5
+    # 45 %/V of the band's own frequency at vmid, read at the channel within a band step
+    assert all(40 < v < 50 for name, v in lines if name == "kvco_f_pct_v")
+    assert values["icp_r_mv"] == pytest.approx(600.0)
     assert values["bw3db_mhz"] > values["bw_mhz"]
     assert 0.2 < values["hop_us"] < 4
     # 8 % stale against 11 % of fine range still locks, but takes longer than a fresh table
@@ -262,6 +285,13 @@ def test_report_prints_every_figure_once_a_channel_or_hop(tmp_path, monkeypatch)
     fresh = [v for name, v in lines if name == "hop_us"]
     assert max(stale) > max(fresh)
     assert 8 < values["cold_start_us"] < 20
+
+
+def test_report_without_the_pump_fails():
+    incomplete = measured()
+    del incomplete["pump_up_a"]
+    with pytest.raises(FigureError):
+        figures.report(incomplete, phases=(0,))
 
 
 def test_stale_table_beyond_the_fine_range_waits_for_a_new_search(tmp_path, monkeypatch):
