@@ -10,7 +10,7 @@ RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 CORE_RUN ?= build/signoff/osc_core/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables behavioural-step model-runs noise-plot loop-full layout layout-plot datasheet-plots tables
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables behavioural-step model-runs model-crossings noise-plot loop-full layout layout-plot datasheet-plots tables
 
 # MAIN JOB
 all: layout
@@ -105,6 +105,19 @@ model-runs: layout
 	for corner in tt slow fast; do \
 		signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model-$$corner | tee $(RUNS)/model-$$corner.txt; \
 	done
+
+# MODEL BENCH AT THE CROSSINGS
+# A crossing that misses a row is recorded, and the next one still runs.
+model-crossings: layout
+	mkdir -p $(RUNS)
+	-signoff sim $(CONFIG) model --corner slow --at temp=-40 --out build/signoff/model-slow-cold \
+		| tee $(RUNS)/model-slow-cold.txt
+	-signoff sim $(CONFIG) model --corner fast --at temp=125 --at vdd=1.71 --out build/signoff/model-fast-hot-low \
+		| tee $(RUNS)/model-fast-hot-low.txt
+	-signoff sim benches/passives.toml model --corner slow_passives_low --out build/signoff/model-slow-passives-low \
+		| tee $(RUNS)/model-slow-passives-low.txt
+	-signoff sim benches/passives.toml model --corner fast_passives_high --out build/signoff/model-fast-passives-high \
+		| tee $(RUNS)/model-fast-passives-high.txt
 
 # WHOLE TRANSISTOR SETTLING RUN
 # About 50 CPU minutes a corner, so it is a recorded run and not a CI bench. Failures are recorded too.

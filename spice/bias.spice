@@ -74,23 +74,35 @@ XRF8 f7 vref vss sky130_fd_pr__res_high_po w=0.35 l=100
 XCF vref vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, tap impedance gives 60 ns with the bypass on
 XMF1 t4 fs_b vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass near 1k at vsg 1.4 V
 
-* PUMP CURRENT
+* AUX BIAS
 XMA1 ta pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA tail, copy of XMP2
 XMA2 da t1 ta vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ standard vt lifts ta, so XMA3 stays saturated
-XMA3 gc cs ta vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ matches XMA2
+XMA3 gc cx ta vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ matches XMA2
 XMA4 da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 XMA5 gc da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMA4
 XCC gc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, dominant pole of the follower loop
-XMA6 gc en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pump current off when disabled
-XMCP icp gc cs vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ low-vt, wide: low vgs keeps XMA3 saturated
-XRCP cs vss vss sky130_fd_pr__res_high_po w=0.35 l=2.65 $ 0.2 vdd / 3.6k = 100 uA
-
-* AUX BIAS
-XMCX dx gc cx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tenth of XMCP
-XRCX cx vss vss sky130_fd_pr__res_high_po w=0.35 l=35.2 $ ten times XRCP, 10 uA
+XMA6 gc en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off when disabled
+XMCX dx gc cx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 vdd across XRCX
+XRCX cx vss vss sky130_fd_pr__res_high_po w=0.35 l=35.2 $ 36k, 10 uA
 XMX1 dx dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for the copy
 XMX2 ib_aux dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMX1
 XMX3 ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shared reference diode, 10 uA
 XMX4 ib_aux en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ receivers off when disabled
+
+* PUMP CURRENT
+* Twice the beta multiplier's current across n-diffusion of tune's R_deg width, then that voltage across
+* res_high_po of the filter's width. Icp then goes as R_nd / (mu R_bias^2 R_hpo), so Icp R (Kvco/f) holds
+* over process, temperature, supply and passives while Icp itself moves 0.65 to 1.7 times.
+XMQ1 vx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMP2, 21 uA
+XRQ vx vss vss sky130_fd_pr__res_generic_nd w=1 l=164 $ 19.4k, 0.40 V at tt
+XMQ2 tq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA tail, copy of XMP2
+XMQ3 dq vx tq vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ standard vt, as XMA2
+XMQ4 gq cs tq vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ matches XMQ3
+XMQ5 dq dq vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+XMQ6 gq dq vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMQ5
+XCQ gq vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, dominant pole of the follower loop
+XMQ7 gq en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pump current off when disabled
+XMCP icp gq cs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ low-vt, wide: XMQ4 stays saturated at 190 uA, slow and hot
+XRCP cs vss vss sky130_fd_pr__res_high_po w=0.69 l=6.65 $ 3.66k, 111 uA at tt for Icp R of 665 mV with the 6.0k filter
 
 .ends bias
