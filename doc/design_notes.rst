@@ -1752,3 +1752,104 @@ sixth, with no stubborn pass, and the whole flow took 531 CPU seconds on 4 cores
 first iteration and took 809 CPU seconds (trial runs outside the project tree, 4 cores each). With both changes
 the same route took 714 CPU seconds on eight threads (``make flow`` of 180e4fa) and 603 on four (``make flow`` of
 0d1e7a6), with the same figures, so the flow bench now runs on four threads at the most.
+
+Flat loop gain
+--------------
+
+The crossover goes as Icp R (Kvco/f) fref. Icp R was flat (a V/R pump current in res_high_po against the
+res_high_po filter), so the crossover followed Kvco/f and spread from 1.52 MHz at slow to 2.74 MHz at fast (CI
+run of 5e05762), and from 1.33 to 2.54 MHz over the crossings (model bench on d52c8a3, recorded here only as a
+baseline). Kvco/f is the steered slope of tune over itune, which goes as mu R_bias^2 / R_deg with R_deg in
+n-diffusion.
+
+We now take the pump current from the beta multiplier. Twice its current (a copy of XMP2) flows through an
+n-diffusion resistor of R_deg's width, and a second V/R follower puts that voltage across res_high_po of the
+filter's width. So Icp goes as R_nd / (mu R_bias^2 R_hpo), and Icp R (Kvco/f) goes as R_nd / R_deg times a
+res_high_po ratio. The filter stays in res_high_po, as the specification asks, and the product is the same as
+with the filter resistor in n-diffusion. tune and the oscillator are untouched. ib_aux keeps its own follower on
+0.2 vdd.
+
+Choice by measurement
+~~~~~~~~~~~~~~~~~~~~~
+
+Before building, we ran bias and tune alone at vmid at the three corners and the four crossings (a scratch DC
+deck, schematic, not kept) for the beta multiplier current, R_deg and the filter unit, and took Kvco/f from the
+committed band tables and the osc crossing records. The predicted product spread over the seven points was:
+
+=====================================================  ==================
+Pump current and filter                                 max / min
+=====================================================  ==================
+0.2 vdd across res_high_po, filter in res_high_po       2.3
+Beta multiplier copy, filter in res_high_po             1.35
+Beta multiplier across n-diffusion (as built)           1.09
+=====================================================  ==================
+
+R_deg in res_high_po would also flatten the product, but it takes about 2 % out of the drift margin of a band from
+-40 to 125 C and needs a change in tune, so it was not tried.
+
+Results
+~~~~~~~
+
+The pump unit (XRCP, 3.66 kOhm) was set from a first set of model runs for a mean crossover near 2.3 MHz with
+at least 2.0 MHz at slow. The filter keeps 6.0 kOhm, 56.8 pF and 2.4 pF. Icp is 111 uA at tt and moves from 68
+to 186 uA over the crossings (pump bench), with up and down within 2.9 % over 0.45 to 1.25 V at every corner and
+crossing (``make pump-slow pump-crossings pump-passives``, and ``make sim BENCH=pump`` at tt and fast, all of
+9d96055, schematic).
+
+Model bench of 9d96055 (``make model-runs model-crossings``), the model with its blocks measured on the
+schematic and the extracted core, five channels at each point (margin in degrees, hop in us):
+
+=====================  ============  ==========  ===============  ============  ===========
+Point                  Kvco/f (%/V)  Icp R (mV)  Crossover (MHz)  Worst margin  Worst hop
+=====================  ============  ==========  ===============  ============  ===========
+tt                     44.2 to 48.0  666         2.26 to 2.44     64.0          2.02
+slow                   33.3 to 36.4  828 to 831  2.08 to 2.26     63.4          2.58
+fast                   53.7 to 57.3  576         2.43 to 2.58     63.5          1.56
+slow, -40 C            57.2 to 63.7  444         1.94 to 2.14     64.2          2.42
+fast, 125 C, 1.71 V    28.3 to 31.2  986 to 989  2.19 to 2.40     63.4          1.64
+slow_passives_low      27.4 to 30.5  986 to 988  2.13 to 2.35     62.9          1.56
+=====================  ============  ==========  ===============  ============  ===========
+
+The bench stops at fast_passives_high (see the last entry below). The mean crossover over the 30 channels is
+2.27 MHz, and every channel lies within -14.4 % and +14.0 % of it. Kvco/f still moves 2.3 times, and Icp R takes
+it out. With C1 halved in the figures of these runs the model gives 54.3 degrees at tt, 55.6 at slow and 51.9 at
+fast, so the half_c1 fault should still fail the phase margin row. The fault itself was not run.
+
+Pump copy short at slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow and -40 C the up current is 6.5 % below the current into icp (58.6 against 62.6 uA at vctrl 0.8 V, in
+the model bench's pump deck of a first trial with a 4.25 kOhm pump unit, not committed). The up switch and the
+preset blocking device (standard-vt PMOS with their bulk at vdd) drop 0.44 V there, so XMPu has 0.47 V across it
+against 0.76 V on the diode XMPd. This sets the low end of the spread (slow, -40 C). Wider blocking devices did
+not help (4 times the width gained 0.6 %), and low-vt switches were not tried, because they change the spur and
+the replica.
+
+A larger filter resistor slowed the hops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trial raised R to 7.0 kOhm for a lower pump current (62 to 162 uA). The zero then fell to 395 kHz, and
+the worst hop at slow went from 2.56 us (CI run of 5e05762) to 2.92 us (model bench, slow, that trial), with the
+settling tail of the zero that the slow settling entry above describes. R went back to 6.0 kOhm, and the pump unit
+carries the gain.
+
+ib_aux doubled by the icp load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The old ib_aux copy shared its gate with the pump's follower device. In the start-up decks the icp receiver is a
+standard-vt PMOS diode, which at slow and -40 C pulled icp low enough to put XMCP in triode. The follower then
+raised its gate to 1.51 V and ib_aux came out at 19.5 uA instead of 10 uA, which made vreg_ok come 2.21 us after
+enable. With its own follower ib_aux is 9.4 uA there, and vreg_ok comes after 3.51 us (startup bench, slow, -40 C,
+schematic). The cold start is 12.4 us at that crossing.
+
+Rows missed at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These were seen in the crossing runs above, and the same runs on d52c8a3 show them too:
+
+- ripple_jitter is 17.8 ps at slow and -40 C against 15 ps (17.7 ps on d52c8a3), and the open-loop figure is the
+  same, so it comes from the oscillator and regulator and not from the loop.
+- hop_stale reaches 13.3 us at fast, 125 C, 1.71 V and 13.2 us at slow_passives_low, because the table made at
+  the other end of the temperature range is 10 to 19 % off there, beyond the fine range.
+- The model bench stops at fast_passives_high. Band 5 at 1.25 V runs slower than its measuring window allows, so
+  the fifth rising edge falls after the end of the run (model_tuning_b5, last3).

@@ -90,9 +90,9 @@ XMX3 ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMX4 ib_aux en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ receivers off when disabled
 
 * PUMP CURRENT
-* Twice the beta multiplier's current across n-diffusion of tune's R_deg width, then that voltage across
-* res_high_po of the filter's width. Icp then goes as R_nd / (mu R_bias^2 R_hpo), so Icp R (Kvco/f) holds
-* over process, temperature, supply and passives while Icp itself moves 0.65 to 1.7 times.
+* Icp goes as R_nd / (mu R_bias^2 R_hpo), against Kvco/f as mu R_bias^2 / R_deg, so the loop gain holds
+* while Icp itself moves 0.65 to 1.7 times over the corners. XRQ must stay n-diffusion of R_deg's width and
+* XRCP res_high_po of the filter's width, or the crossover follows the corners again.
 XMQ1 vx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMP2, 21 uA
 XRQ vx vss vss sky130_fd_pr__res_generic_nd w=1 l=164 $ 19.4k, 0.40 V at tt
 XMQ2 tq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA tail, copy of XMP2
