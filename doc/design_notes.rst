@@ -1815,6 +1815,11 @@ The bench stops at fast_passives_high (see the last entry below). The mean cross
 it out. With C1 halved in the figures of these runs the model gives 54.3 degrees at tt, 55.6 at slow and 51.9 at
 fast, so the half_c1 fault should still fail the phase margin row. The fault itself was not run.
 
+The loop bench at slow (``signoff sim``, 9d96055, extracted core) locks to 5.8 ppm and 0.049 degrees, agrees with
+the model within 7.2 %, counts no cycle wrong and has no correction of the wrong sign, with 117 uA of pump current
+and 8.54 mW. The spur bench at slow gives -71.8 dBc against -75.7 dBc in the CI run of 5e05762. The model bench
+took 189 to 297 CPU seconds a point, about what it took before, so CI does not grow.
+
 Pump copy short at slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
