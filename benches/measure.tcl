@@ -85,7 +85,9 @@ proc tokla::measure::settle_ns {previous point} {
 # one transient. The count window is sized for the slowest frequency that the corner allows (slowest, as a
 # share of the expected one) and the step for the fastest. Returns one dict a point. A band change inside
 # one run needs far longer settling than a vctrl step, so a band is best counted in a run of its own.
-proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7}} {
+# measured: band to a frequency already counted at vmid, which sizes the band's windows where it runs below the
+# process estimate, as it does with high capacitors under fast transistors
+proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7} {measured {}}} {
     if {[llength $points] == 0} {
         tokla::fail "$name: no band points to measure"
     }
@@ -100,6 +102,9 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7
             tokla::fail "$name: point $point is outside the bands or the supply"
         }
         set expected [tokla::measure::expected_hz $band]
+        if {[dict exists $measured $band]} {
+            set expected [expr {min($expected, [dict get $measured $band])}]
+        }
         set fastest [expr {max($fastest, $expected)}]
         set settle [tokla::measure::settle_ns $previous $point]
         set window [expr {($cycles + 1) * 1e9 / ($slowest * $expected)}]

@@ -104,7 +104,8 @@ proc tuning {band} {
     set tuning [list $vmid [dict get $figures vmid_$band]]
     set current 0.0
     set points [lmap level [list [expr {$vmid - $delta}] [expr {$vmid + $delta}] 1.25 0.45] {list $band $level}]
-    foreach point [tokla::measure::bands model_tuning_b$band $points] {
+    set measured [dict create $band [dict get $figures vmid_$band]]
+    foreach point [tokla::measure::bands model_tuning_b$band $points {} 4 0.7 $measured] {
         lappend tuning [dict get $point vctrl] [dict get $point f_hz]
         set current [expr {max($current, [dict get $point ivreg_a])}]
         set vreg [dict get $point vreg_v]
