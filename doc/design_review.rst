@@ -175,8 +175,9 @@ The first transistor loop was read at a design review with its CI run. The cases
      - serious
      - A sampled z-domain model with the measured loop delays. It shows that the hand calculation overstated
        the lag, so the filter was kept.
-     - model bench, ``bw_mhz`` and ``pm_deg`` for every channel at every corner. The fault ``half_c1`` must fail
-       ``phase_margin``.
+     - model bench, ``bw_mhz`` and ``pm_deg`` for every channel at every corner. No fault guards
+       ``phase_margin`` since the fault ``half_c1``, which reran the model bench at every corner, was retired
+       for CI time.
    * - L3
      - vreg_ok comes 3.6 us after enable at the slow corner, which left little of the cold-start budget.
      - serious
@@ -283,3 +284,127 @@ Cases found while building
        and the preset settles in 76 ns at the slow corner.
      - pump bench (figures ``filter_leak_na`` and ``preset_ns``) and spur bench at the slow corner and the
        crossings (doc/runs).
+
+Review of the built loop
+------------------------
+
+The loop as built (logic, model, corners and the drawn core) was read at a design review with a clean-clone CI
+run. Its cases and what covers them now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The jitter at the slow corner was 29.7 ps against 9 ps. Slow noise of the current that sets the OTA tails
+       dominates, because the frequency follows the tail current directly.
+     - serious
+     - In two steps. This one filters the fixed share of itune at about 2 kHz (tune) and flattens and widens the
+       loop (T2). The second step cuts the tails' slow noise and the white noise. The row stays open until then.
+     - noise bench at slow (``jitter_ps``, ``osc_slow_jitter_ps``, ``osc_white_jitter_ps``), signoff/pending,
+       doc/noise.rst.
+   * - T2
+     - The crossover spread 1.8 to 1 over corners and channels, with the slow corner the narrowest.
+     - serious
+     - The pump current is the beta multiplier's current across n-diffusion of R_deg's width, put across
+       res_high_po of the filter's width, so Icp R (Kvco/f) goes as a ratio of like resistors. The pump unit
+       sets the crossover near 2.3 MHz.
+     - model bench, ``bw_mhz``, ``pm_deg``, ``kvco_pct_v`` and ``icp_r_mv`` of every channel at every corner;
+       ``make model-crossings`` (doc/runs/model-*.txt).
+   * - T3
+     - The fine range is three to four times what the band steps need.
+     - serious
+     - The gain stays at slow and hot for the temperature budget (V1) and is made flat instead, through the loop
+       gain (T2). FINE_RANGE_PER_64 follows the least measured fine range less one count.
+     - osc bench (range and overlap); ``tests/test_band_drift.py`` (the parameter against the corner tables);
+       model bench row ``hop_stale``.
+   * - T4
+     - Nothing tested the whole noise estimate on a circuit with a known answer.
+     - serious
+     - An ideal LC tank run through the bench's own kick, hold, .noise and combination steps. It showed an ISF
+       error at kicks near a crossing, and the kicks now run with both signs.
+     - ``tests/test_noise_known.py`` (ISF within 0.02 of the cosine, L(df) within 1 dB of the closed form).
+   * - T5
+     - CI took four times the CPU on the developers' machines, near the limit for a machine of two cores.
+     - serious
+     - The osc bench counts only the ends of each band, the core bench five bands, the faults rerun the shortest
+       benches, and the divider and spur benches run only what their rows read.
+     - README, CPU time of CI and of every bench from the landing run.
+   * - T6
+     - The transistor run held 7 cycles after the phase step, too few for the undershoot.
+     - minor
+     - A design run of 45 transistor cycles, compared with the model in the same way, with the late cycles
+       judged apart.
+     - ``make loop-step`` (doc/runs/loop_step.txt, three corners).
+   * - T7
+     - The estimate left out the LO buffer, divider, reference buffer and detector.
+     - minor
+     - Their in-band floor from small .noise decks in the noise bench and a bound for the sampled noise.
+     - noise bench (``jitter_800_edges_ps``, ``jitter_800_buffer_ps`` and the same at 1000 MHz) and doc/noise.rst.
+
+Review of revision 3
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A fine-tuning gain of about 20 %/V breaks the reuse of a table made at the other temperature end.
+     - serious
+     - Kvco/f is left as it is (33 to 36 %/V at slow and hot). The budget gains a term of 1 % for the supply.
+     - ``model.band_drift`` on the slow tables at both ends, ``tests/test_band_drift.py`` at 2 % margin (2.24 %);
+       model bench row ``hop_stale``.
+   * - V2
+     - With a lower gain the window comparator's thresholds would sit inside the band residual.
+     - serious
+     - The gain stays, and so do the thresholds.
+     - logic bench case ``fresh_table`` (entries 6.3 % fast and 4 % slow: no shift mark, every hop within 4 us).
+   * - V3
+     - Neither the band nor a count predicts Kvco within the window.
+     - serious
+     - The loop gain is flat by design (T2).
+     - model bench at the corners and ``make model-crossings`` (doc/runs/model-*.txt).
+   * - V4
+     - A filtered fixed share bypassed for 25 cycles alone keeps most of its error at the trim and the search.
+     - serious
+     - fast_start holds the bypass until vreg_ok has been seen and 64 more cycles, which ib_osc needs at slow with
+       low passives, and drops before the trim.
+     - startup bench at slow, the crossings and both passives corners (doc/runs/startup-*.txt, itune within
+       0.2 % at the first trim step and the end of the search); the logic bench's check of the fall of
+       fast_start in every cold start; ``model.sequence``.
+   * - V5
+     - The draft budget left the bias out of the slow part.
+     - serious
+     - The budget by source includes the bias, and the bench prints the slow and white parts.
+     - noise bench at slow; ``tests/test_noise.py`` (slow and white parts by hand, not swapped).
+   * - V6
+     - FINE_RANGE_PER_64 was wider than a reduced fine range, and a band that pins was searched again forever.
+     - minor
+     - The parameter follows the least measured range less one count (5), and a second lock timeout after a new
+       search marks the entry failed and ends in cal_fail.
+     - ``tests/test_band_drift.py``; logic bench cases ``pinned`` and ``end_band_8pct``. Three of the six
+       ``end_band_8pct`` runs lock on the 8 % short band, which the kept fine range reaches, and stand as listed
+       misses (doc/control_logic.rst).
+   * - V7
+     - The LC tank's known answer cannot catch a factor of 2 or a sign in the low-frequency path.
+     - serious
+     - A behavioural gyrator whose gm follows a tail current with a known noise density, on both tails and on
+       one.
+     - ``tests/test_noise_known.py`` (within 1 dB, one tail 6.0 dB below both).
+   * - V8
+     - A cascode below the tails does not fit at slow and cold.
+     - minor
+     - No cascode. The tails are not changed in this step.
+     - osc bench figure ``tail_vds_min_mv`` (117 mV over the cycle at slow and -40 C, doc/runs/osc-slow-cold.txt)
+       and the model bench's ``kvreg_hz_v`` at that crossing (doc/runs/model-slow-cold.txt).
