@@ -21,7 +21,7 @@ meas tran i_divider avg i(vdivider) from=$from to=$stop
 }
 
 # EVERY CODE AT THE SPEED TARGET
-# In two runs side by side, each stepping through its codes as the logic would
+# Stepping through the codes as the logic would
 proc codes_run {name codes} {
     global speed_target
     lassign [schedule $speed_target $codes] times segments stop
@@ -29,11 +29,32 @@ proc codes_run {name codes} {
     return [count_run $name $speed_target $segments]
 }
 
-lassign [tokla::parallel {codes_run divider_codes_low {0 1 2}} {codes_run divider_codes_high {3 4}} {n20_run}] \
-    low high n20
+proc code_figures {counts codes} {
+    foreach code $codes {
+        set n [expr {16 + $code}]
+        tokla::figure n${n}_meas [tokla::value $counts n${n}_ratio]
+        tokla::figure n${n}_count_error [tokla::value $counts n${n}_worst]
+    }
+}
+
+# FIRST CODES ALONE
+# A wrong period fails the row whatever the other runs give, so they start only once the first codes divide
+# right. A broken counter then costs one short run a corner.
+set first_codes {0 1}
+set first [codes_run divider_codes_low $first_codes]
+if {[tokla::value $first count_errors] > 0} {
+    code_figures $first $first_codes
+    tokla::figure count_errors [tokla::value $first count_errors]
+    puts stderr "run.tcl: codes $first_codes give wrong periods, so the other codes and N = 20 at 1 GHz were not run"
+    exit 0
+}
+
+# OTHER CODES AND N = 20 AT 1 GHZ
+set other_codes [lrange $codes [llength $first_codes] end]
+lassign [tokla::parallel [list codes_run divider_codes_high $other_codes] {n20_run}] others n20
 lassign $n20 values_n20 counts_n20
-set counts_codes [dict merge $low $high]
-dict set counts_codes count_errors [expr {[tokla::value $low count_errors] + [tokla::value $high count_errors]}]
+set counts_codes [dict merge $first $others]
+dict set counts_codes count_errors [expr {[tokla::value $first count_errors] + [tokla::value $others count_errors]}]
 
 set period [expr {[tokla::value $values_n20 lo_period] / 10}]
 set high [expr {[tokla::value $values_n20 lo_fall_at] - [tokla::value $values_n20 lo_rise_at]}]
@@ -50,11 +71,7 @@ if {$lo_rise <= 0 || $lo_rise > $period / 2} {
 }
 
 # FIGURES
-foreach code $codes {
-    set n [expr {16 + $code}]
-    tokla::figure n${n}_meas [tokla::value $counts_codes n${n}_ratio]
-    tokla::figure n${n}_count_error [tokla::value $counts_codes n${n}_worst]
-}
+code_figures $counts_codes $codes
 tokla::figure count_errors [expr {[tokla::value $counts_n20 count_errors] + [tokla::value $counts_codes count_errors]}]
 tokla::figure n_meas [tokla::value $counts_n20 n20_ratio]
 tokla::figure lo_duty_pct [expr {100 * $high / $period}]
