@@ -28,9 +28,12 @@ proc band_pair {low} {
     return [tokla::measure::bands spur_bands_$low $points]
 }
 
+# The estimate runs about 5 % below the drawn core's bands near the channel (band 4 at tt, 2 at slow, 8 at
+# fast), so the pair starts where the next band's estimate lies 3 % below the channel. From the plain estimate
+# the fast corner measured bands 6 and 7 before it moved to 7 and 8.
 set low 0
 for {set band 0} {$band < 15} {incr band} {
-    if {[tokla::measure::expected_hz [expr {$band + 1}]] < $target} {
+    if {[tokla::measure::expected_hz [expr {$band + 1}]] < 0.97 * $target} {
         set low $band
         break
     }
