@@ -36,3 +36,9 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export FASTROUTE_TCL = $(TOKLA_ROOT)/flow/fastroute.tcl
 export OR_SEED = 1
 export SKIP_REPORT_METRICS = 1
+
+# The detailed route takes the pin access that the global route step made instead of running it again, which
+# saves about 100 CPU s for the same routed layout. Its own arguments replace the stock ones, so these repeat
+# them. An antenna repair after the route would add diodes with no access point, so a design that needs one
+# must drop -no_pin_access.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
