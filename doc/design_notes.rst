@@ -1835,3 +1835,122 @@ sixth, with no stubborn pass, and the whole flow took 531 CPU seconds on 4 cores
 first iteration and took 809 CPU seconds (trial runs outside the project tree, 4 cores each). With both changes
 the same route took 714 CPU seconds on eight threads (``make flow`` of 180e4fa) and 603 on four (``make flow`` of
 0d1e7a6), with the same figures, so the flow bench now runs on four threads at the most.
+
+CI CPU of the divider, spur and flow benches
+--------------------------------------------
+
+After the osc and core cuts the CI run was estimated at 78 CPU minutes. We looked for work in the divider, spur,
+model and flow benches that no row needs, keeping every figure.
+
+Divider bench and its fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+swallow_bits_swapped reran the whole divider bench at every corner, three decks side by side: codes 0 to 2 and
+codes 3 and 4 at 1.9 GHz, and N = 20 at 1 GHz. The swapped bits make codes 1 and 2 divide by 18 and 17, so the
+first deck alone decides the row. The bench now runs codes 0 and 1 alone, and starts codes 2 to 4 and the 1 GHz run
+side by side only once that run counts no wrong period. After a wrong period it prints the figures of codes 0 and
+1 and count_errors, names the runs it left out on stderr, and ends.
+
+The decks hold the same time points as before (28590 against 28599 at tt), so a passing bench costs the same CPU.
+Its longest chain grows from 13678 to 23533 time points, so it takes longer in wall time (66 s at tt against 62
+before, ``signoff sim``). On a patched copy at tt the fault ran one deck of 8964 time points in 24 CPU s, where the
+whole bench took 74 just before, and divider_count failed with 2 periods.
+
++---------------------+-----------------+----------------+
+| divider bench at tt | before, 0d63dae | after, 1b25f35 |
++=====================+=================+================+
+| count_errors        | 0               | 0              |
++---------------------+-----------------+----------------+
+| n16 to n20_meas     | 16 to 20        | 16 to 20       |
++---------------------+-----------------+----------------+
+| n18_count_error     | -1.0382e-06     | -7.5002e-06    |
++---------------------+-----------------+----------------+
+| n19_count_error     | -1.0674e-05     | -2.0035e-06    |
++---------------------+-----------------+----------------+
+| n20_count_error     | 2.9099e-08      | 3.4569e-08     |
++---------------------+-----------------+----------------+
+| n_meas              | 20              | 20             |
++---------------------+-----------------+----------------+
+| lo_duty_pct         | 51.262          | 51.262         |
++---------------------+-----------------+----------------+
+| lo_rise_ps          | 52.76           | 52.76          |
++---------------------+-----------------+----------------+
+| ibuf_ma             | 0.61135         | 0.61135        |
++---------------------+-----------------+----------------+
+| idiv_ma             | 0.17286         | 0.17286        |
++---------------------+-----------------+----------------+
+
+The worst deviations of codes 2 to 4 moved by a few millionths of an input cycle, because code 2 now starts its run
+from the operating point instead of following code 1. Codes 0 and 1 and the 1 GHz run are unchanged to the digit.
+
+Spur bench's first band pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The typical-corner estimate of a band runs about 5 % below the drawn core's bands near 1 GHz: band 4 at tt 1009.3
+MHz against 964.2, band 2 at slow 1000.9 against 947.8, and band 8 at fast 984.0 against 933.8 (spur bench, CI run
+of 5e05762). At fast the first pair was bands 6 and 7, and the bench then moved to 7 and 8. The pair now starts
+where the next band's estimate lies 3 % below the channel. That leaves tt, slow and the mismatch samples on their
+old pairs (3 and 4, 1 and 2) and puts fast on 7 and 8 at once. Its figures are those of the CI run to the printed
+digit (spur_dbc -68.8732, kvco_mhz_v 532.73, ``signoff sim`` at fast of c740375), since the pair's deck is the
+same. In that run the two pairs at fast took 38.2 s of analysis, of which bands 7 and 8 took 18.8.
+
+Flow on one thread
+~~~~~~~~~~~~~~~~~~
+
+Routing takes most of the flow's CPU, and both routing steps ran pin access: 146 CPU s in the global route step
+and 138 in the detailed route on four threads. The detailed route now takes the access points that the global
+route step wrote (``-no_pin_access`` in DETAILED_ROUTE_ARGS, which must repeat the stock arguments).
+
+We ran flow.tcl in pairs, both started together, outside signoff with OMP_NUM_THREADS=1 as signoff sets it. CPU
+is user and system time of the whole flow.
+
++------+-------------------+-------------------------------------+---------------------------------------+
+| Pair | Machine load      | First run (CPU s)                   | Second run (CPU s)                    |
++======+===================+=====================================+=======================================+
+| 1    | 9 to 12           | four threads: 747                   | one thread: 623                       |
++------+-------------------+-------------------------------------+---------------------------------------+
+| 2    | about 5           | four threads, passive waits: 626    | one thread: 617                       |
++------+-------------------+-------------------------------------+---------------------------------------+
+| 3    | about 5           | four threads: 683                   | four threads, passive waits: 672      |
++------+-------------------+-------------------------------------+---------------------------------------+
+| 4    | about 5           | one thread: 658                     | one thread, no second pin access: 526 |
++------+-------------------+-------------------------------------+---------------------------------------+
+
+Every run gave the figures of the CI run of 5e05762 (no violation, worst slack 0.2486 ns at slow and 0.127 ns at
+fast, 2926 cells), and the routed DEFs of pair 4 were the same byte for byte.
+
+On a machine full of other runs, four threads took 1.2 times the CPU of one. CI runs the flow in that state, since
+it started 5.7 minutes into the benches phase of the CI run of 5e05762, beside the loop, noise and divider corners.
+On a lighter machine the thread count made no difference, and passive OpenMP waits saved only the spinning of
+global placement (13.5 against 27.5 CPU s). The flow bench therefore runs on one thread (NUM_CORES=1 in its
+command) and skips the second pin access. One thread took 515 to 700 s of wall time where four took 280 to 400.
+The flow bench as it now stands (``signoff sim`` of 3f95733) gave the same figures in 458 s of wall time and 470
+CPU s.
+
+Note that the stock flow's antenna repair after the route reroutes with the same arguments, and a diode that it adds
+has no access point. The route has no antenna violation today, so the repair adds nothing.
+
+Tried and not kept
+~~~~~~~~~~~~~~~~~~
+
+- The spur bench's band pair counted over three cycles instead of four: 10 % fewer time points (5494 against 6075
+  at tt), but over the nominal run and the five samples f_band moved by up to 0.26 MHz, kvco by up to 0.5 % and
+  spur_dbc by up to 0.08 dB (sample 3). The oscillator still drifts after its 16 ns start-up (band 4 at tt: 1008.35
+  MHz at 16 ns, 1008.77 at 33 ns), so a shorter window reads another point of the drift.
+- A shorter start-up before the model bench's band counts, for the same reason: 12 ns instead of 16 moves the count
+  by about 3e-4.
+- The detector deck read at the first reference edge instead of the second: reset width 223.0 against 219.4 ps and
+  delay 205.6 against 229.6 ps at tt, so the first edge does not stand for a running detector.
+- A save list of the written vectors alone in the ripple run (tt, side by side): 51.1 against 49.4 CPU s, no gain.
+
+Where the rest lies
+~~~~~~~~~~~~~~~~~~~
+
+- The model bench reads every deck's figures except the vreg sensitivity run (kvreg_hz_v, 10.7, 6.9 and 15.4 s at
+  tt, slow and fast in the CI run of 5e05762), which is kept as the measurement of the 150 MHz/V budget of design
+  review R6. Its tuning runs and band searches spend half their length in start-up and settling, which only a
+  faster oscillator start can shorten.
+- Each spur sample needs its own band pair, since mismatch moves the chosen band's Kvco from 391 to 495 MHz/V at
+  tt.
+- With the cuts above the CI run should take near 71 CPU minutes (estimate from the CI run of 5e05762 and the
+  ratios above), which is still above 65.

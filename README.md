@@ -177,7 +177,7 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 | spur | detector, pump and filter in lock around a behavioural oscillator with the measured gain, no pump trim | every corner and 5 mismatch samples |
 | divider | LO buffer, prescaler and counters at every swallow code at 1.9 GHz and at N = 20 at 1 GHz | every corner |
 | logic | the cocotb bench of pll_control around the model loop and the reset test in Icarus | once |
-| flow | pll_control through the stock OpenROAD flow to a routed layout on four threads at the most, then routing and antenna violations and the worst slack at the slow and fast corners with a 5 % derate (`make flow`) | once |
+| flow | pll_control through the stock OpenROAD flow to a routed layout on one thread, then routing and antenna violations and the worst slack at the slow and fast corners with a 5 % derate (`make flow`) | once |
 | pump, startup, ldo, operating, divider_speed, loop_full | design benches, recorded into `doc/runs` by make targets (`make review-runs`, `make loop-full`) | no |
 | tuning | the osc bench with all five vctrl levels in every band, for the tuning plots and the band tables (`make tuning-tables`, `make band-tables`) | no |
 
@@ -202,14 +202,17 @@ divider bench for swallow_bits_swapped and the logic bench for logic_window_edge
 band_msb_grounded in the core's configuration. The model bench no longer runs there. The benches run their
 independent decks side by side, adding runs only while the machine has free cores, and every bench but the loop
 runs at a lower priority (design notes, CI wall time). Transient decks use ngspice's KLU solver, which ran the
-same decks 3 to 21 % faster than Sparse side by side with the same figures. The flow bench runs on four threads at
-the most.
+same decks 3 to 21 % faster than Sparse side by side with the same figures. The divider bench runs codes 0 and 1
+first and its other runs only once they divide right, so swallow_bits_swapped costs one short run a corner. The
+flow bench runs on one thread, and its detailed route takes the pin access of the global route step instead of
+repeating it.
 
 CPU minutes below are ngspice's analysis time summed over the runs of a bench at a corner (the model bench adds
 its Python steps), on a machine shared by all runs, so they are larger than on an idle machine. Every ngspice run
-uses one thread. The osc and core benches have run fewer decks since the CI run of 5e05762, and their last column
-is an estimate from that run's figures and the new decks' share of the old CPU (design notes, CI CPU of the osc and
-core benches). It is not a measurement.
+uses one thread. The osc, core, spur, divider and flow benches have run fewer decks or steps since the CI run of
+5e05762, and their last column is an estimate from that run's figures and the new decks' share of the old CPU
+(design notes, CI CPU of the osc and core benches, and CI CPU of the divider, spur and flow benches). It is not a
+measurement.
 
 | Bench | CI run of 5e05762, tt / slow / fast | Present decks, estimate |
 |---|---|---|
@@ -217,20 +220,27 @@ core benches). It is not a measurement.
 | loop (fits, settling run, transistor run), whole bench | 4.2 / 3.9 / 4.7 | the same |
 | model (block measurements with the runs counted ahead) | 5.3 / 4.4 / 6.6 | the same |
 | noise (ISF, held-node noise) | 6.9 / 5.0 / - | the same |
-| spur, one run | 1.2 / 0.9 / 1.1 | the same |
+| spur, one run | 1.2 / 0.9 / 1.1 | 1.2 / 0.9 / 0.8 (one band pair at fast) |
 | spur, five mismatch samples at tt | 1.1, 1.0, 0.9, 0.9, 1.5 | the same |
 | core (signoff/osc_core.toml, band 0 and the one-bit codes at the top of the control range) | 1.9 / 1.5 / 2.2 (16 bands) | 0.8 / 0.6 / 0.9 |
-| flow (OpenROAD and Yosys, four threads) | 9.9, once | the same |
+| divider (every code at 1.9 GHz, N = 20 at 1 GHz) | about 1.6 a corner | the same |
+| divider under swallow_bits_swapped, faults phase | about 1.6 a corner | 0.5 a corner (codes 0 and 1 only) |
+| flow (OpenROAD and Yosys) | 9.9 on four threads, once | 6.6 on one thread, without the second pin access |
 
-The flow bench is a new run of 9.9 CPU minutes. By the side-by-side timings, KLU takes back an estimated 7 CPU
-minutes of the benches and faults. The divider bench and the logic bench print no ngspice total and take one to
-three minutes of wall time each. The unit tests take about 40 s.
+The flow bench was a new run of 9.9 CPU minutes. By the side-by-side timings, KLU takes back an estimated 7 CPU
+minutes of the benches and faults. The divider bench prints no ngspice total, and its figure is 98.5 CPU s at tt by
+`/usr/bin/time` outside CI, taken to be the same at the other corners. The logic bench took about a minute of wall
+time in that run. The unit tests take about 40 s of wall time and 75 CPU s.
 
 Against the CI run of 5e05762, the osc bench saves an estimated 6.9 CPU minutes and the core bench 3.2, and the
 faults phase about 9, since the half_c1 fault ran the model bench at every corner (11.6 CPU minutes in that run)
 where the core bench fault runs five short decks a corner. The whole run should therefore take about 19 CPU
-minutes less, near 78 of the 97.5 (estimate). The remaining CPU lies mostly in the model, noise, loop and spur
-benches and the divider bench with its fault (design notes, CI CPU of the osc and core benches). The open item
+minutes less, near 78 of the 97.5 (estimate).
+
+On top of that, the divider fault saves an estimated 3.4 CPU minutes, the flow bench 3.3 and the spur bench at fast
+0.3, which puts the whole run near 71 CPU minutes (estimate). The flow on one thread takes about twice its old wall
+time, so the benches phase should end about four minutes later (estimate). The remaining CPU lies mostly in the
+model, noise, loop and spur benches (design notes, CI CPU of the divider, spur and flow benches). The open item
 ci-cpu in signoff/pending stands until a CI run measures the total.
 
 ## Layout
