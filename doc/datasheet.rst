@@ -44,7 +44,9 @@ Block diagram
 
 The analog part is the SPICE subcircuit ``pll``, and the logic is ``pll_control``. The loop filter is a
 second-order passive filter (R in res_high_po, C1 and C2 in cap_mim_m3_1) of about 6.0 kOhm, 57 pF and 2.4 pF,
-and the pump current is about 100 uA at tt.
+and the pump current is about 111 uA at tt. The pump current is the bias block's constant-gm current across
+n-diffusion, put across res_high_po, so it moves from about 68 to 186 uA over the corners and crossings while the
+loop gain Icp R (Kvco/f) stays flat (pump bench, doc/runs).
 
 Pins
 ----
@@ -104,8 +106,9 @@ Writes are ignored for two reference edges after rst_n rises, while the internal
 Operation
 ---------
 
-The start-up runs by itself when rst_n rises. The logic raises enable and fast_start, waits for vreg_ok, trims the
-cancellation bias at band 8 for the lowest code that gives amp_ok, and then counts divider edges to find the band
+The start-up runs by itself when rst_n rises. The logic raises enable and fast_start and waits for vreg_ok. It
+holds fast_start for 64 reference cycles more, while ib_osc settles and the filtered fixed share of the OTA tail
+current follows it, and drops it before the trim. It then trims the cancellation bias at band 8 for the lowest code that gives amp_ok, and then counts divider edges to find the band
 of every channel. A band search takes 5 to 7 counts of 41 reference cycles for all five channels. The stored band
 of the channel in use is loaded, preset is released half a reference cycle away from the compared edges, and lock
 detection starts.
