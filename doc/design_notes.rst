@@ -2109,8 +2109,7 @@ slow_passives_low      27.4 to 30.5  986 to 988  2.13 to 2.35     62.9          
 The bench stops at fast_passives_high (see the last entry below). The mean crossover over the 30 channels is
 2.27 MHz, and every channel lies within -14.4 % and +14.0 % of it. Kvco/f still moves 2.3 times, and Icp R takes
 it out. With C1 halved in the figures of these runs the model gives 54.3 degrees at tt, 55.6 at slow and 51.9 at
-fast, so a filter built from half its C1 units would still fail the phase margin row. That fault is no longer run in
-CI (CI CPU of the osc and core benches).
+fast, so the half_c1 fault still fails the phase margin row at tt and fast.
 
 The loop bench at slow (``signoff sim``, 9d96055, extracted core) locks to 5.8 ppm and 0.049 degrees, agrees with
 the model within 7.2 %, counts no cycle wrong and has no correction of the wrong sign, with 117 uA of pump current
@@ -2274,3 +2273,12 @@ Where the rest lies
   tt.
 - With the cuts above the CI run should take near 71 CPU minutes (estimate from the CI run of 5e05762 and the
   ratios above), which is still above 65.
+
+The phase margin fault restored
+-------------------------------
+
+The specification asks for four faults, two of them in circuits and one of those moving a row of the model. With
+half_c1 replaced by the core bench's band_msb_grounded, no circuit fault moved a model row and the core's
+configuration held a fifth fault. half_c1 is back on the model bench's phase_margin row and band_msb_grounded is
+removed, which gives back about 9 CPU minutes of the first round's cut. The core bench's count window returns to
+the other benches' 0.7 of the expected frequency, since it was widened only for that fault.

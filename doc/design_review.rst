@@ -175,9 +175,8 @@ The first transistor loop was read at a design review with its CI run. The cases
      - serious
      - A sampled z-domain model with the measured loop delays. It shows that the hand calculation overstated
        the lag, so the filter was kept.
-     - model bench, ``bw_mhz`` and ``pm_deg`` for every channel at every corner. No fault guards
-       ``phase_margin`` since the fault ``half_c1``, which reran the model bench at every corner, was retired
-       for CI time.
+     - model bench, ``bw_mhz`` and ``pm_deg`` for every channel at every corner. The fault ``half_c1`` must fail
+       ``phase_margin``.
    * - L3
      - vreg_ok comes 3.6 us after enable at the slow corner, which left little of the cold-start budget.
      - serious

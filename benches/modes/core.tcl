@@ -15,14 +15,10 @@ set vhigh 1.25
 # each bit's step below band 0 on the drawn core's own capacitance.
 set bands {0 1 2 4 8}
 
-# The count window reaches down to half the expected frequency, where the other benches stop at 0.7, so a
-# core with far too much capacitance still gives its figure instead of a failed measure.
-set slowest 0.5
-
 # RUNS
 set scripts {}
 foreach band $bands {
-    lappend scripts [list tokla::measure::bands core_b$band [list [list $band $vhigh]] {} 4 $slowest]
+    lappend scripts [list tokla::measure::bands core_b$band [list [list $band $vhigh]]]
 }
 set points [lmap result [tokla::parallel {*}$scripts] {lindex $result 0}]
 
