@@ -6,7 +6,10 @@ two differential OTAs form the active inductor, each with its output conductance
 and a cross-coupled pair restores the tank's loss. A 4-bit MIM bank sets the band, the OTA bias sets the fine
 frequency, and the oscillator runs from the PLL's own low-dropout regulator. Half of the bias and tune resistors
 are n-diffusion, whose temperature coefficient cancels the oscillator's drift, so a band table made cold still
-serves hot.
+serves hot. The pump current is the bias block's constant-gm current across n-diffusion of the tune resistor's
+kind, so the loop gain Icp R (Kvco/f) and the crossover, near 2.3 MHz, stay flat over process, temperature and
+passives. A fixed share of the OTA tail current is copied from a gate line filtered near 2 kHz, and the steered
+share alone carries the fine tuning.
 
 ```
  ref ──50Ω──> ref_buffer ──clk_ref──> pfd ──up/dn──> charge_pump ──vctrl──> loop_filter ──> window_comparator
