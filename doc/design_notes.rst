@@ -1917,11 +1917,22 @@ and 6.9 % at edge 12. From edge 17, the peak of the run's undershoot, model and 
 not separated how much of that lead comes from the start.
 
 The transistor run is one ngspice process of about 13 CPU s a cycle and sets the wall time, 11.5 minutes at tt on
-a shared machine. Two earlier runs of the same decks gave the same figures in 11.4 and 11.5 CPU minutes. The slow
-and fast corners are not run yet, and will be recorded once the changes to the bias, loop filter and tune are in,
-because those move the loop at every corner. Scaled by the loop bench's CPU at the three corners, ``make loop-step`` is
-expected to take about 39 CPU minutes (12, 11 and 16 at tt, slow and fast) and about 40 minutes of wall time on
-this machine.
+a shared machine. Two earlier runs of the same decks gave the same figures in 11.4 and 11.5 CPU minutes. The
+three corners were then recorded with the flat loop gain, the tail split and the longer hold of fast_start
+(``make loop-step`` of f371baa, doc/runs/loop_step.txt, extracted core and schematics, and the model):
+
+==================================================== ======= ======= =======
+Figure                                               tt      slow    fast
+==================================================== ======= ======= =======
+model_error_pct, 40 cycles after the step            6.90    7.30    6.34
+model_error_late_pct, edges 12 to 44                 4.31    5.80    6.34
+count_errors, count_errors_late                      0, 0    0, 0    0, 0
+wrong_sign, wrong_sign_late                          0, 0    0, 0    0, 0
+CPU minutes of the bench                             10.0    9.2     10.5
+==================================================== ======= ======= =======
+
+The model follows the transistors through the undershoot at every corner, within 6.4 % of the step after the
+seventh cycle. The three corners took 29.7 CPU minutes and about 33 minutes of wall time one after another.
 
 Tail current split
 ------------------
