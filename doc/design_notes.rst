@@ -1932,7 +1932,7 @@ CPU minutes of the bench                             10.0    9.2     10.5
 ==================================================== ======= ======= =======
 
 The model follows the transistors through the undershoot at every corner, within 6.4 % of the step after the
-seventh cycle. The three corners took 29.7 CPU minutes and about 33 minutes of wall time one after another.
+seventh cycle. The three corners took 29.7 CPU minutes and about half an hour of wall time, one after another.
 
 Tail current split
 ------------------
