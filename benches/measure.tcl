@@ -710,12 +710,12 @@ proc tokla::measure::worst_deviation {settled values} {
 # SUPPLY RIPPLE
 
 # The oscillator with its regulator free-running at one band and vctrl, with a sine on vdd. Writes the
-# tank and LO waveforms from the start of the window and returns the file's path. The step gives 200 a
+# tank and LO waveforms from the start of the window and returns the file's path. The step gives 100 a
 # cycle at the given frequency of the band.
 proc tokla::measure::ripple {name band vctrl frequency_hz {peak_to_peak 0.02} {frequency 10e6} {periods 1} {start 30e-9}} {
     set file [file join [tokla::need SIGNOFF_DIR] $name.data]
     file delete $file
-    set step [format %.3g [expr {1.0 / (200 * 1.03 * $frequency_hz)}]]
+    set step [format %.3g [expr {1.0 / (100 * 1.03 * $frequency_hz)}]]
     set stop [expr {$start + $periods / $frequency}]
     set vdd [tokla::vdd]
     tokla::measure::simulate $name "
