@@ -249,3 +249,10 @@ quit
 "
     return $raw
 }
+
+# Figure of merit at 1 MHz by the model's own formula, for a run whose combine step had no loop setting
+proc tokla::noise::free_fom {noise f0 power} {
+    set values [tokla::python {} -c {import sys; from model.noise import fom; print("fom =", fom(*map(float, sys.argv[1:5])))} \
+        $noise $f0 1e6 $power]
+    return [tokla::value $values fom]
+}

@@ -18,6 +18,11 @@ set c2 2.4e-12
 # Tank pair, then the inductor pair
 set pairs {{a ap an} {b xosc.bp xosc.bn}}
 
+# The locked jitter is judged at slow alone. At tt the bench's one row is the free-running figure of merit,
+# so the decks that feed only the loop's noise (pump, detector, divider, tune path and edge blocks) are left
+# out there. The Kvco run stays, since it sets the locked control voltage of the oscillator runs.
+set locked [expr {[tokla::need SIGNOFF_CORNER] ne "tt"}]
+
 # BANDS NEAREST EACH CHANNEL AT VMID
 # Candidates come from the expected curve. A higher code runs slower, so the nearest band is settled once
 # the highest code still at or above the target and the next code are both measured. That is the band
@@ -175,25 +180,31 @@ quit
 # The search rounds depend on each other and form the longest chain, so they start first. The blocks that
 # need no band fill the other slots meanwhile. The divider's delay is taken once, at 1 GHz, for both
 # channels to save a transient. It moves the phase margin by a fraction of a degree.
-lassign [tokla::parallel \
-    choose_bands \
-    {tokla::measure::divider divider 1e9 4} \
-    {tokla::measure::detector detector} \
-    {tokla::measure::pump pump} \
-    edge_noise] bands divider_delay detector pump edge_raws
-lassign $edge_raws buffer_raw edge_raw
+if {$locked} {
+    lassign [tokla::parallel \
+        choose_bands \
+        {tokla::measure::divider divider 1e9 4} \
+        {tokla::measure::detector detector} \
+        {tokla::measure::pump pump} \
+        edge_noise] bands divider_delay detector pump edge_raws
+    lassign $edge_raws buffer_raw edge_raw
+    set reset [dict get $detector reset_s]
+} else {
+    set bands [choose_bands]
+}
 
 lassign $bands measured choices gains
-set reset [dict get $detector reset_s]
 foreach n $channels {
     set choice($n) [dict get $choices $n]
     set kvco($n) [dict get $gains $n]
     set f_vmid($n) [dict get $measured $choice($n)]
     # Locked control voltage on the band's line through vmid
     set vlock($n) [expr {$vmid + ($n * $fref - $f_vmid($n)) / $kvco($n)}]
-    set icp_up($n) [at_vctrl $pump up_a $vlock($n)]
-    set icp_dn($n) [at_vctrl $pump dn_a $vlock($n)]
-    set delay($n) [expr {[dict get $detector delay_s] + $divider_delay}]
+    if {$locked} {
+        set icp_up($n) [at_vctrl $pump up_a $vlock($n)]
+        set icp_dn($n) [at_vctrl $pump dn_a $vlock($n)]
+        set delay($n) [expr {[dict get $detector delay_s] + $divider_delay}]
+    }
 }
 
 # ISF RUNS
@@ -249,17 +260,21 @@ quit
 # OSCILLATOR RUNS, TUNE PATH AND PUMP NOISE
 # The two channels' oscillator runs are the long ones and start first
 set scripts [lmap n $channels {list oscillator_runs $n}]
-foreach n $channels {
-    lappend scripts [list tokla::measure::tune_pole tune$n $choice($n)] [list pump_noise $n]
+if {$locked} {
+    foreach n $channels {
+        lappend scripts [list tokla::measure::tune_pole tune$n $choice($n)] [list pump_noise $n]
+    }
 }
 set results [tokla::parallel {*}$scripts]
 foreach n $channels {
     lassign [lindex $results 0] ivreg($n) isf($n)
     set results [lrange $results 1 end]
 }
-foreach n $channels {
-    lassign $results tune_pole($n) pump_raw($n)
-    set results [lrange $results 2 end]
+if {$locked} {
+    foreach n $channels {
+        lassign $results tune_pole($n) pump_raw($n)
+        set results [lrange $results 2 end]
+    }
 }
 
 # HELD DECKS
@@ -310,13 +325,21 @@ foreach n $channels {
 # PHASE NOISE AND JITTER
 set temperature [tokla::need SIGNOFF_TEMP]
 foreach n $channels {
+    set spectrum [file join $folder spectrum$n.csv]
+    if {!$locked} {
+        set estimate($n) [tokla::python {} -m model.noise combine --isf [file join $folder isf$n.json] \
+            --held {*}$held($n) --out $spectrum]
+        dict set estimate($n) fom_dbc_hz [tokla::noise::free_fom [tokla::value $estimate($n) pn_free_1mhz_dbc_hz] \
+            [expr {[tokla::value $estimate($n) f0_mhz] * 1e6}] [expr {$ivreg($n) * $vdd}]]
+        continue
+    }
     set setting [file join $folder setting$n.json]
     tokla::measure::write_json $setting [list fref $fref n $n kvco $kvco($n) icp_up $icp_up($n) \
         icp_dn $icp_dn($n) r $r c1 $c1 c2 $c2 delay $delay($n) tune_pole $tune_pole($n) reset $reset \
         temp $temperature power [expr {$ivreg($n) * $vdd}]]
     set estimate($n) [tokla::python {} -m model.noise combine --isf [file join $folder isf$n.json] \
         --held {*}$held($n) --pump $pump_raw($n) --setting $setting --buffer $buffer_raw --edges $edge_raw \
-        --out [file join $folder spectrum$n.csv]]
+        --out $spectrum]
 }
 
 # FIGURES
@@ -334,17 +357,25 @@ foreach n $channels {
         tokla::figure isf_${pair}_rms_${mhz}_rad_per_fc [tokla::value $isf($n) isf_${pair}_rms_rad_per_fc]
         tokla::figure isf_${pair}_mean_${mhz}_rad_per_fc [tokla::value $isf($n) isf_${pair}_mean_rad_per_fc]
     }
+    tokla::figure pn_${mhz}_1mhz_dbc_hz [tokla::value $values pn_free_1mhz_dbc_hz]
+    tokla::figure fom_${mhz}_dbc_hz [tokla::value $values fom_dbc_hz]
+    tokla::figure loudest_device_${mhz}_pct [tokla::value $values loudest_share_pct]
+    foreach part {slow white} {
+        tokla::figure pn_${mhz}_${part}_1mhz_dbc_hz [tokla::value $values pn_free_${part}_1mhz_dbc_hz]
+    }
+    set worst_noise [expr {max($worst_noise, [tokla::value $values pn_free_1mhz_dbc_hz])}]
+    set worst_fom [expr {max($worst_fom, [tokla::value $values fom_dbc_hz])}]
+    if {!$locked} {
+        continue
+    }
+
     foreach source {oscillator regulator bias reference pump resistor buffer edges} {
         tokla::figure jitter_${mhz}_${source}_ps [tokla::value $values jitter_${source}_ps]
     }
-    tokla::figure pn_${mhz}_1mhz_dbc_hz [tokla::value $values pn_free_1mhz_dbc_hz]
     tokla::figure pn_lo_${mhz}_1mhz_dbc_hz [tokla::value $values pn_lo_1mhz_dbc_hz]
-    tokla::figure fom_${mhz}_dbc_hz [tokla::value $values fom_dbc_hz]
-    tokla::figure loudest_device_${mhz}_pct [tokla::value $values loudest_share_pct]
     tokla::figure jitter_${mhz}_ps [tokla::value $values jitter_ps]
     foreach part {slow white} {
         tokla::figure osc_${part}_jitter_${mhz}_ps [tokla::value $values osc_${part}_jitter_ps]
-        tokla::figure pn_${mhz}_${part}_1mhz_dbc_hz [tokla::value $values pn_free_${part}_1mhz_dbc_hz]
     }
     foreach block {buffer edges} {
         tokla::figure pn_${block}_${mhz}_1mhz_dbc_hz [tokla::value $values pn_${block}_1mhz_dbc_hz]
@@ -353,13 +384,13 @@ foreach n $channels {
         set worst $n
     }
     set worst_jitter [expr {max($worst_jitter, [tokla::value $values jitter_ps])}]
-    set worst_noise [expr {max($worst_noise, [tokla::value $values pn_free_1mhz_dbc_hz])}]
-    set worst_fom [expr {max($worst_fom, [tokla::value $values fom_dbc_hz])}]
 }
 tokla::figure pn_1mhz_dbc_hz $worst_noise
 tokla::figure fom_dbc_hz $worst_fom
-tokla::figure jitter_ps $worst_jitter
-# Parts of the channel that sets jitter_ps
-tokla::figure osc_slow_jitter_ps [tokla::value $estimate($worst) osc_slow_jitter_ps]
-tokla::figure osc_white_jitter_ps [tokla::value $estimate($worst) osc_white_jitter_ps]
+if {$locked} {
+    tokla::figure jitter_ps $worst_jitter
+    # Parts of the channel that sets jitter_ps
+    tokla::figure osc_slow_jitter_ps [tokla::value $estimate($worst) osc_slow_jitter_ps]
+    tokla::figure osc_white_jitter_ps [tokla::value $estimate($worst) osc_white_jitter_ps]
+}
 tokla::figure cpu_min [expr {[tokla::measure::cpu_seconds] / 60.0}]

@@ -1,0 +1,94 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def tcl(body, tmp_path):
+    """Runs body after the bench libraries, from the project root; returns stdout, or the failure text."""
+    script = f"""
+source {ROOT / 'benches' / 'lib.tcl'}
+source {ROOT / 'benches' / 'measure.tcl'}
+source {ROOT / 'benches' / 'phase_noise.tcl'}
+if {{[catch {{
+{body}
+}} message]}} {{
+    puts stderr $message
+    exit 1
+}}
+"""
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60, cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"))
+    if result.returncode != 0:
+        return "failed: " + result.stderr + result.stdout
+    return result.stdout.strip()
+
+
+# FIGURE OF MERIT WITHOUT THE LOOP
+
+@pytest.mark.parametrize("noise, f0, power, expected", [
+    # -100 - 20 log(1000) + 10 log(1)
+    (-100, 1e9, 1e-3, -160.0),
+    # ten times the power costs 10 dB, and half the carrier gains 6.02 dB
+    (-100, 1e9, 10e-3, -150.0),
+    (-100, 0.5e9, 1e-3, -153.9794),
+])
+def test_free_fom_known_answers(tmp_path, noise, f0, power, expected):
+    out = tcl(f"puts [tokla::noise::free_fom {noise} {f0} {power}]", tmp_path)
+    assert float(out) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("noise, f0, power", [("abc", 1e9, 1e-3), (-100, 0, 1e-3), (-100, 1e9, 0),
+                                              ("nan", 1e9, 1e-3)])
+def test_free_fom_garbled_input_fails(tmp_path, noise, f0, power):
+    out = tcl(f"puts [tokla::noise::free_fom {noise} {f0} {power}]", tmp_path)
+    assert out.startswith("failed")
+
+
+# RIPPLE RUN
+
+RIPPLE_STUB = """
+proc tokla::measure::simulate {name body {mayfail {}}} {
+    regexp {\\ntran (\\S+) (\\S+) (\\S+) (\\S+)\\n} $body -> step stop start maximum
+    puts "step = $step"
+    puts "stop = $stop"
+    puts "start = $start"
+    puts "maximum = $maximum"
+    regexp {wrdata (\\S+) } $body -> file
+    if {$::write_waveform} {
+        set handle [open $file w]
+        puts $handle "0 0 0 0"
+        close $handle
+    }
+    return {}
+}
+"""
+
+
+def ripple(tmp_path, frequency_hz, write=1):
+    out = tcl(RIPPLE_STUB + f"set write_waveform {write}\n"
+              f"tokla::measure::ripple model_ripple 8 0.846 {frequency_hz}", tmp_path)
+    if out.startswith("failed"):
+        return out
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+@pytest.mark.parametrize("frequency_hz", [1e9, 0.8e9])
+def test_ripple_step_gives_100_a_cycle(tmp_path, frequency_hz):
+    deck = ripple(tmp_path, frequency_hz)
+    assert deck["step"] == pytest.approx(1 / (100 * 1.03 * frequency_hz), rel=2e-3)
+    assert deck["maximum"] == deck["step"]
+    # one 10 MHz period written after 30 ns of start-up
+    assert deck["start"] == pytest.approx(30e-9)
+    assert deck["stop"] == pytest.approx(130e-9)
+
+
+def test_ripple_without_a_waveform_fails(tmp_path):
+    assert ripple(tmp_path, 1e9, write=0).startswith("failed")
+
+
+def test_ripple_with_a_garbled_frequency_fails(tmp_path):
+    assert ripple(tmp_path, "fast").startswith("failed")
