@@ -2282,3 +2282,102 @@ half_c1 replaced by the core bench's band_msb_grounded, no circuit fault moved a
 configuration held a fifth fault. half_c1 is back on the model bench's phase_margin row and band_msb_grounded is
 removed, which gives back about 9 CPU minutes of the first round's cut. The core bench's count window returns to
 the other benches' 0.7 of the expected frequency, since it was widened only for that fault.
+
+CI CPU of the model and noise benches
+-------------------------------------
+
+The model bench counts six times in CI, at three corners and again under half_c1, so we looked for its decks'
+time points that no figure needs. The noise bench at tt has one row, oscillator_fom, and ran every deck of the
+locked jitter as well.
+
+Ripple run at 100 steps a cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ripple run was the longest deck of the model bench (23731 time points at tt, 1/200 of the band's period over
+130 ns). It now steps at 1/100 of the period and holds 11826 time points. Its two decks of ``signoff sim`` at tt
+of 7a8af2b and af86446, run together by hand, took 39.4 and 19.6 CPU s. No other deck changed, and figures.json
+of the two runs is the same to the digit.
+
++-------------------+---------------------------------------------+----------------+
+| model bench at tt | before, 7a8af2b                             | after, af86446 |
++===================+=============================================+================+
+| bw_mhz            | 2.2625 to 2.4055                            | the same       |
++-------------------+---------------------------------------------+----------------+
+| pm_deg            | 64.1015 to 64.3128                          | the same       |
++-------------------+---------------------------------------------+----------------+
+| hop_us            | 2 to 2.02                                   | the same       |
++-------------------+---------------------------------------------+----------------+
+| hop_stale_us      | 1.76 to 2.04                                | the same       |
++-------------------+---------------------------------------------+----------------+
+| cold_start_us     | 14.16                                       | the same       |
++-------------------+---------------------------------------------+----------------+
+| psrr_db           | 32.1921                                     | the same       |
++-------------------+---------------------------------------------+----------------+
+| kvco_mhz_v        | 378.061, 387.835, 404.991, 423.662, 442.243 | the same       |
++-------------------+---------------------------------------------+----------------+
+| ripple_open_ps    | 7.32312                                     | 7.34186        |
++-------------------+---------------------------------------------+----------------+
+| ripple_jitter_ps  | 7.92025                                     | 7.93832        |
++-------------------+---------------------------------------------+----------------+
+| ngspice CPU s     | 207.8                                       | 154.0          |
++-------------------+---------------------------------------------+----------------+
+
+The figures come from the model with the extracted core's decks. The two runs' CPU totals were taken minutes apart
+on a shared machine, where the other decks ran about 20 % faster in the second run, so the side-by-side ripple
+decks give the saving. The ripple figures move by a quarter of a percent. The step alone moves ripple_jitter_ps
+by as much in either direction, so we take this as the method's numerical noise:
+
++----------------+------------------------------------+-------------------------------------+
+| Steps a cycle  | ripple_jitter_ps, deck of 7a8af2b  | ripple_jitter_ps, deck of 5e05762   |
++================+====================================+=====================================+
+| 200            | 7.92025                            | 4.82155                             |
++----------------+------------------------------------+-------------------------------------+
+| 133            |                                    | 4.81842                             |
++----------------+------------------------------------+-------------------------------------+
+| 100            | 7.93832                            | 4.82499                             |
++----------------+------------------------------------+-------------------------------------+
+| 67             | 7.87626                            |                                     |
++----------------+------------------------------------+-------------------------------------+
+
+Noise bench at tt
+~~~~~~~~~~~~~~~~~
+
+At tt the bench now leaves out the detector, divider, pump, pump noise, tune path, LO buffer and edge decks. The
+Kvco run stays, because it sets vlock and so the control voltage of the ISF and held runs, and the figure of merit
+would move without it. The combine step runs without the loop setting, and the bench takes the figure of merit
+from the model's own formula with the oscillator's power. Slow runs every deck as before.
+
+In ``signoff sim`` at tt of 7a8af2b the decks now left out took 21.4 of 195.0 CPU s (detector 7.5, divider 10.8,
+pump 2.4, tune and pump noise 0.7). The bench at ac1227c took 160.8 CPU s at tt on a lighter machine. In the CI
+run of 5e05762 the decks left out took 55.1 s at tt. fom_dbc_hz is -129.407 in
+both runs and fom_800_dbc_hz -129.407. fom_1000_dbc_hz reads -130.563 against -130.562, since the bench now takes
+pn_free_1mhz_dbc_hz as combine prints it, to six digits. The tt run no longer prints these figures:
+
+- jitter_ps, osc_slow_jitter_ps and osc_white_jitter_ps
+- jitter_800_ps and jitter_1000_ps, with their parts by source (oscillator, regulator, bias, reference, pump,
+  resistor, buffer, edges)
+- osc_slow_jitter and osc_white_jitter of each channel
+- pn_lo, pn_buffer and pn_edges of each channel at 1 MHz
+
+Note that the datasheet table reads noise.jitter_ps at tt and slow, so it must take that row at slow alone.
+
+Tried and not kept
+~~~~~~~~~~~~~~~~~~
+
+- Tuning windows sized from the band's own count at vmid, counted over three cycles instead of four. The tuning
+  runs shrank from 78 to 67 ns, but kvco_mhz_v moved by up to 0.47 % (378.061 to 379.828), bw_mhz by up to 0.44 %
+  and the count at 0.45 V by up to 4.2e-4. The later levels read another point of the drift that follows start-up.
+  A step 7 % finer or coarser moves band 4's raw kvco by 0.06 % at most, so this is not noise.
+- The levels counted in the search's own run at vmid, one start instead of two. At tt the search counted nine
+  bands and the channels used six (1, 3 and 11 unused). Each unused band would carry about 62 ns of levels, more
+  than the 16 ns start saved on a used one, and the levels would move by the same drift.
+- The ripple run from 20 ns instead of 30: ripple_jitter_ps 8.572 against 7.938, since the regulator still settles.
+
+CI estimate
+~~~~~~~~~~~
+
+The ripple decks of the CI run of 5e05762 took 55.4, 69.7 and 56.8 s at tt, slow and fast, and 45.3, 52.2 and
+42.7 s under half_c1. Half of that is about 161 s, or 2.7 CPU minutes. The noise bench at tt saves 0.9. The CI
+run should therefore fall by about 3.6 CPU minutes, from near 71 to near 67 (estimate). The model bench saves about
+0.45 CPU minutes a corner, well short of the 1.5 that was sought. The rest of the model bench lies in the 16 ns
+start of each of its 25 oscillator runs and the settling between levels, which hold its figures as they are.

@@ -218,8 +218,8 @@ measurement.
 |---|---|---|
 | osc (16 bands, both ends of the control range, band 8 at five levels) | 5.9 / 4.8 / 6.5 (five levels in every band) | 3.5 / 2.9 / 3.9 |
 | loop (fits, settling run, transistor run), whole bench | 4.2 / 3.9 / 4.7 | the same |
-| model (block measurements with the runs counted ahead) | 5.3 / 4.4 / 6.6 | the same |
-| noise (ISF, held-node noise) | 6.9 / 5.0 / - | the same |
+| model (block measurements with the runs counted ahead, ripple run at 100 steps a cycle) | 5.3 / 4.4 / 6.6 | the same |
+| noise (ISF, held-node noise, and at tt only the decks of the figure of merit) | 6.9 / 5.0 / - | the same |
 | spur, one run | 1.2 / 0.9 / 1.1 | 1.2 / 0.9 / 0.8 (one band pair at fast) |
 | spur, five mismatch samples at tt | 1.1, 1.0, 0.9, 0.9, 1.5 | the same |
 | core (signoff/osc_core.toml, band 0 and the one-bit codes at the top of the control range) | 1.9 / 1.5 / 2.2 (16 bands) | 0.8 / 0.6 / 0.9 |
