@@ -58,7 +58,7 @@ README_ROWS = [
     Entry("Regulator rejection at 10 MHz (dB)", "40 (stretch)", "model.psrr_db", 1,
           "model bench, schematic regulator"),
     Entry("Integrated jitter, 10 kHz to 25 MHz, worse of 800 and 1000 MHz (ps rms)", "at most 9 at slow (stretch 7)",
-          "noise.jitter_ps", 1, "noise bench, estimate, extracted core", corners=("tt", "slow")),
+          "noise.jitter_ps", 1, "noise bench, estimate, extracted core", corners=("slow",)),
     Entry("Oscillator FoM at 1 MHz, worse of 800 and 1000 MHz (dBc/Hz)", "stretch, tt", "noise.fom_dbc_hz", 1,
           "noise bench, estimate, extracted core", corners=("tt", "slow")),
     Entry("Free-running phase noise at 1 MHz (dBc/Hz)", "", "noise.pn_1mhz_dbc_hz", 1,
