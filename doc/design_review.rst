@@ -406,4 +406,7 @@ Review of revision 3
      - minor
      - No cascode. The tails are not changed in this step.
      - osc bench figure ``tail_vds_min_mv`` (117 mV over the cycle at slow and -40 C, doc/runs/osc-slow-cold.txt)
-       and the model bench's ``kvreg_hz_v`` at that crossing (doc/runs/model-slow-cold.txt).
+       and the model bench's ``kvreg_hz_v`` at the crossings (doc/runs/model-*.txt): -101 MHz/V at slow and
+       -40 C, within the 150 MHz/V of the plan, but -332 and -436 MHz/V at fast, 125 C and 1.71 V and at slow
+       with low passives, where the ripple jitter still meets its row (9.1 and 9.5 ps pp). The tails change in the
+       next step, which must bring these back under 150 MHz/V.
