@@ -2392,3 +2392,16 @@ The ripple decks of the CI run of 5e05762 took 55.4, 69.7 and 56.8 s at tt, slow
 run should therefore fall by about 3.6 CPU minutes, from near 71 to near 67 (estimate). The model bench saves about
 0.45 CPU minutes a corner, well short of the 1.5 that was sought. The rest of the model bench lies in the 16 ns
 start of each of its 25 oscillator runs and the settling between levels, which hold its figures as they are.
+
+CI CPU after three rounds
+-------------------------
+
+The CI run of 5cd8ba1 (clean clone, empty HOME, this machine to itself) took 80.4 CPU minutes of user time and
+17.7 minutes of wall time, against 97.5 and 14.4 for 5e05762. The first two rounds had been estimated at 78 and 71
+CPU minutes, before half_c1 came back, and the third at 67. The cut is 18 %, short of the third that the CPU budget
+asks, so the item stays open. By the benches' own analysis time in that run, the model bench takes 13.4 CPU
+minutes over its corners and about as much again under half_c1, the loop bench 13.7, the noise bench 10.4, the
+flow 9.1, the osc bench 8.0 and the spur bench with its samples 7.3. Each of the model bench's 25 oscillator runs
+starts from a kick and needs about 16 ns to settle before its first count, and any shorter start or coarser count
+moved Kvco by up to 0.5 %. The flow on one thread cost about as much CPU as on four in CI and took twice the wall
+time, so its saving did not appear there.
