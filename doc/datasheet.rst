@@ -695,7 +695,7 @@ Area is reported and is not binding.
 Part             Area           Source
 ================ ============== ======================================================================
 osc_core         8242 um^2      drawn, 66.6 by 123.75 um (signoff's osc_core.area_um2 in the same run)
-pll_control      60245 um^2     routed core of the stock flow, 26928 um^2 of cells (flow bench)
+pll_control      62053 um^2     routed core of the stock flow, 27354 um^2 of cells (flow bench)
 other blocks     not drawn      schematic
 ================ ============== ======================================================================
 
@@ -718,20 +718,21 @@ reg_write, reg_addr, reg_wdata               input delay 10 ns (max) and 1 ns (m
 outputs                                      output delay 5 ns (max) and 0 ns (min) on clk_ref
 ============================================ ========================================================
 
-The figures below come from ``make flow`` of 0d1e7a6 (2026-12-21), routed layout.
+The figures below come from the flow bench in the CI run of 5cd8ba1 (2026-12-21), routed layout, on one thread.
 
 =============================================== ============ ============
 Figure                                          slow         fast
 =============================================== ============ ============
-Worst slack, setup or hold (ns)                 0.249        0.127
-Worst setup slack (ns)                          0.814        3.742
-Worst hold or removal slack (ns)                0.249        0.127
+Worst slack, setup or hold (ns)                 0.232        0.154
+Worst setup slack (ns)                          1.152        3.768
+Worst hold or removal slack (ns)                0.232        0.154
 Routing DRC violations                          0
 Antenna violations                              0
-Cells, taps and fill left out                   2926
-Cell area (um^2)                                26928
-Core area (um^2)                                60245
+Cells, taps and fill left out                   2895
+Cell area (um^2)                                27354
+Core area (um^2)                                62053
 =============================================== ============ ============
 
-The worst hold slack at both corners is the removal check of the divider counter's reset, and the worst setup
-path at slow runs from reg_addr through the read-back multiplexer to reg_rdata.
+The worst hold slack at both corners is the removal check of the divider counter's reset. The worst setup path at
+slow was not traced for this run. In ``make flow`` of 0d1e7a6, before the hold of fast_start, it ran from reg_addr
+through the read-back multiplexer to reg_rdata with 0.814 ns.

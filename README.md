@@ -192,19 +192,21 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 |---|---|---|
 | osc | both ends of the control range in all 16 bands with the regulator (band 8 at five levels): range, overlap, amplitude and vreg current | every corner |
 | loop | band search and block fits, the settling run with a behavioural oscillator and divider and pll_control in Icarus, then the whole transistor loop from its DC operating point for 12 cycles with a 4 degree phase step and the model's response to it | every corner |
-| model | every block measured (bands, pump, filter AC, detector, divider, regulator, start-up, ripple), then the model's bandwidth, margin, hops, cold start and ripple jitter | every corner |
-| noise | ISF from 24 charge kicks, device noise at 8 points of the cycle, phase noise by source, jitter and FoM | slow and tt |
+| model | every block measured (bands, pump, filter AC, detector, divider, regulator, start-up, ripple), then Kvco/f and Icp R of every channel and the model's bandwidth, margin, hops, cold start and ripple jitter | every corner |
+| noise | ISF from charge kicks of both signs, device noise at 8 points of the cycle, phase noise by source with the slow and white parts, jitter and FoM (at tt the FoM alone) | slow and tt |
 | spur | detector, pump and filter in lock around a behavioural oscillator with the measured gain, no pump trim | every corner and 5 mismatch samples |
 | divider | LO buffer, prescaler and counters at every swallow code at 1.9 GHz and at N = 20 at 1 GHz | every corner |
 | logic | the cocotb bench of pll_control around the model loop and the reset test in Icarus | once |
 | flow | pll_control through the stock OpenROAD flow to a routed layout on one thread, then routing and antenna violations and the worst slack at the slow and fast corners with a 5 % derate (`make flow`) | once |
 | pump, startup, ldo, operating, divider_speed, loop_full | design benches, recorded into `doc/runs` by make targets (`make review-runs`, `make loop-full`) | no |
 | tuning | the osc bench with all five vctrl levels in every band, for the tuning plots and the band tables (`make tuning-tables`, `make band-tables`) | no |
+| loop_step | the loop bench with 45 transistor cycles, 40 after the phase step, and the model's agreement over the undershoot (`make loop-step`) | no |
+| model at the crossings | the model bench at slow-cold, fast-hot-low and both passives corners (`make model-crossings`) | no |
 
-Faults are patches in `tests/faults/` that signoff applies to a copy: two swallow bits swapped (must fail
-divider_count) and the lock window sampled on the compared edge (logic_bench) in the PLL's configuration, and in
-the core's configuration a missing via in the drawn core (lvs) and the band bank's bit 3 capacitors grounded
-instead of switched (core_range_high).
+Faults are patches in `tests/faults/` that signoff applies to a copy: C1 built from half its units (must fail
+phase_margin, a row of the model), two swallow bits swapped (divider_count) and the lock window sampled on the
+compared edge (logic_bench) in the PLL's configuration, and a missing via in the drawn core (lvs) in the core's
+configuration.
 
 ## CI time and CPU
 
