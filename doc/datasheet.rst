@@ -656,8 +656,10 @@ the channel change, until its release 5 cycles later.
 Power
 -----
 
-The power row (9.17 mW at tt) is the mean supply power of the whole transistor loop in lock. Its split by block
-comes from a run of the power design bench (``make sim BENCH=power CORNER=tt``, extracted core, 2026-12-21). The
+The power row (9.31 mW at tt in the CI run of 5cd8ba1) is the mean supply power of the whole transistor loop in
+lock. Its split by block comes from an earlier run of the power design bench (``make sim BENCH=power CORNER=tt``,
+extracted core, 2026-12-21), made before the pump current moved to the beta multiplier, which raised the pump
+current to 111 uA and added a second follower in bias. That bench was not run again. The
 bench starts the whole loop from its operating point at band 4 and N = 20, kicks the tank and runs the
 reference, while preset holds vctrl at vmid. The currents are averaged over the five reference cycles from 100 to 200 ns, with the LO at 1009 MHz. A
 block on vreg is charged its vreg current at vdd, because the pass device drops the rest, and the regulator row
@@ -682,8 +684,8 @@ pfd, held cleared                  0.000                        0.00
 total                                                           11.24
 ================================== ============= ============== ===========
 
-The filter's preset buffer is off in lock. Without it the sum is 9.15 mW, against the 9.17 mW of the power row,
-in which the pump also runs its short pulses. The bias currents of the oscillator return to vss through the bias
+The filter's preset buffer is off in lock. Without it the sum is 9.15 mW, against the 9.17 mW that the power row
+gave at that time, in which the pump also runs its short pulses. The bias currents of the oscillator return to vss through the bias
 block, so they count in tune and trim_dac.
 
 Area
