@@ -584,21 +584,10 @@ quit
     return [dict create psrr_db [tokla::value $values rejection_db] zout_ohm [tokla::value $values zout_ohm]]
 }
 
-# Time from enable to vreg_ok with the oscillator stand-in at a given current. The sequencer holds
-# fast_start from enable until well after vreg_ok, so it stays high for the whole run.
-proc tokla::measure::startup {name {load_a 10e-3} {stop 8e-6}} {
-    set enable_at 0.2e-6
+# Trim and pump receivers, a kit sink for the oscillator at a given current, and the regulator's wire loads
+proc tokla::measure::regulator_load {load_a} {
     set reference [expr {$load_a / 100}]
-    set half [expr {[tokla::vdd] / 2}]
-    set values [tokla::measure::simulate $name "
-vdd vdd 0 {vdd}
-ven en_source 0 pulse(0 {vdd} $enable_at 200p 200p 1 2)
-ren en_source enable 100
-vfast fast_source 0 pulse(0 {vdd} $enable_at 200p 200p 1 2)
-rfast fast_source fast_start 100
-xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
-xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
-xrosc ib_osc ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+    return "
 xrtrim ib_trim ib_trim vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xricp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 iref 0 ld $reference
@@ -610,6 +599,24 @@ cw_g xldo.g 0 200f
 cw_n1 xldo.n1 0 20f
 cw_vreg vreg 0 8p
 cw_vref vref 0 20f
+"
+}
+
+# Time from enable to vreg_ok with the oscillator stand-in at a given current. The sequencer holds
+# fast_start from enable until well after vreg_ok, so it stays high for the whole run.
+proc tokla::measure::startup {name {load_a 10e-3} {stop 8e-6}} {
+    set enable_at 0.2e-6
+    set half [expr {[tokla::vdd] / 2}]
+    set values [tokla::measure::simulate $name "
+vdd vdd 0 {vdd}
+ven en_source 0 pulse(0 {vdd} $enable_at 200p 200p 1 2)
+ren en_source enable 100
+vfast fast_source 0 pulse(0 {vdd} $enable_at 200p 200p 1 2)
+rfast fast_source fast_start 100
+xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux icp vref vmid bias
+xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
+xrosc ib_osc ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+[tokla::measure::regulator_load $load_a]
 .options method=trap klu
 .control
 tran 2n $stop

@@ -238,16 +238,21 @@ quit
     tokla::measure::simulate held$name "$sources
 $copies
 $seeds
-.control
+[tokla::noise::noise_control v($previous) $input $noise_sweep $raw]
+"
+    return $raw
+}
+
+# Control block of a .noise deck that writes its noise plot to a binary raw file
+proc tokla::noise::noise_control {output input sweep raw} {
+    return ".control
 set filetype=binary
-noise v($previous) $input $noise_sweep 1
+noise $output $input $sweep 1
 setplot noise1
 write $raw
 rusage time
 quit
-.endc
-"
-    return $raw
+.endc"
 }
 
 # Figure of merit at 1 MHz by the model's own formula, for a run whose combine step had no loop setting

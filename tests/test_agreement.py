@@ -100,12 +100,17 @@ def test_a_step_of_the_wrong_sign_disagrees():
     assert error > 150.0
 
 
-def test_cli_on_the_model_itself(tmp_path):
+def model_cycles(cycles):
+    """The model's own phase step of 4 degrees at edge 5, as the loop bench would record it."""
     tuning = tuning_curve(LEVELS, FREQUENCIES)
     kvco = float(tuning(0.864) - tuning(0.844)) / 0.02
     p = LoopParams(fref=50e6, n=20, kvco=kvco, icp_up=100e-6, icp_dn=100.4e-6, r=6.0e3,
                    c1=56.8e-12, c2=2.4e-12, delay=0.6e-9, reset=0.2e-9)
-    response = model_response(p, tuning, 16, 5, -4.0, 0.0)
+    return model_response(p, tuning, cycles, 5, -4.0, 0.0)
+
+
+def test_cli_on_the_model_itself(tmp_path):
+    response = model_cycles(16)
     path = tmp_path / "cycles.csv"
     write_table(path, response[1:] + 0.5)
     result = run_cli(*cli_args(path))
@@ -228,11 +233,7 @@ def test_late_records_need_a_late_part(skip):
 
 
 def test_cli_late_figures_on_the_model_itself(tmp_path):
-    tuning = tuning_curve(LEVELS, FREQUENCIES)
-    kvco = float(tuning(0.864) - tuning(0.844)) / 0.02
-    p = LoopParams(fref=50e6, n=20, kvco=kvco, icp_up=100e-6, icp_dn=100.4e-6, r=6.0e3,
-                   c1=56.8e-12, c2=2.4e-12, delay=0.6e-9, reset=0.2e-9)
-    response = model_response(p, tuning, 45, 5, -4.0, 0.0)
+    response = model_cycles(45)
     path = tmp_path / "cycles.csv"
     write_table(path, response[1:] + 0.5, charge_per_deg=5.6e-15)
     table = tmp_path / "step.csv"

@@ -148,14 +148,7 @@ cw_buffer_a xbuffer.in_a 0 13f
 cw_buffer_b xbuffer.in_b 0 13f
 cprescaler clk_osc 0 10f
 cw_clk_osc clk_osc 0 10f
-.control
-set filetype=binary
-noise v(xbuffer.out_a) vap dec 5 1e4 1e10 1
-setplot noise1
-write $buffer
-rusage time
-quit
-.endc
+[tokla::noise::noise_control v(xbuffer.out_a) vap {dec 5 1e4 1e10} $buffer]
 "
     tokla::measure::simulate edge_noise "
 vdd vdd 0 {vdd}
@@ -164,14 +157,7 @@ ginput trip 0 input 0 1u
 xn trip trip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cw_trip trip 0 5f
-.control
-set filetype=binary
-noise v(trip) vinput dec 5 1e4 1e8 1
-setplot noise1
-write $edges
-rusage time
-quit
-.endc
+[tokla::noise::noise_control v(trip) vinput {dec 5 1e4 1e8} $edges]
 "
     return [list $buffer $edges]
 }
@@ -245,14 +231,7 @@ cw_icp icp 0 20f
 cw_vctrl vctrl 0 30f
 vhold vctrl 0 dc $vlock($n) ac 1
 hout out 0 vhold 1
-.control
-set filetype=binary
-noise v(out) vhold dec 5 1e4 2e9 1
-setplot noise1
-write $raw
-rusage time
-quit
-.endc
+[tokla::noise::noise_control v(out) vhold {dec 5 1e4 2e9} $raw]
 "
     return $raw
 }

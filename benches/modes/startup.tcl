@@ -44,23 +44,11 @@ xdiode treplica itune_core 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 xtop vreg cmref 0 sky130_fd_pr__res_high_po w=0.35 l=34
 xbottom cmref 0 0 sky130_fd_pr__res_high_po w=0.35 l=64
 
-* other bias receivers
-xrtrim ib_trim ib_trim vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xricp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* oscillator stand-in at its largest current
-iref 0 ld 100u
-xsink_ref ld ld 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink vreg ld 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=290 as=290 pd=2029 ps=2029
-xcosc vreg 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xlogic vreg_ok 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* other bias receivers and the oscillator stand-in at its largest current
+[tokla::measure::regulator_load 10e-3]
 
 * wire loads
-cw_g xldo.g 0 200f
-cw_n1 xldo.n1 0 20f
-cw_vreg vreg 0 8p
 cw_tune_plate vreg 0 1p
-cw_vref vref 0 20f
 cw_vmid vmid 0 20f
 cw_ib_osc ib_osc 0 20f
 cw_itune itune 0 20f

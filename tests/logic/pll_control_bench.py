@@ -735,16 +735,21 @@ async def table_shift(dut, corner):
 
 # END BANDS
 
-@cocotb.test()
-@cocotb.parametrize(end=["top", "bottom"], corner=CORNERS)
-async def end_band(dut, end, corner):
+def end_band_bench(dut, end, corner, short, name):
+    """Bench whose end band at vmid, after the trim's pull, lies short of its channel by the fraction short."""
     probe = Plant(corner)
     trim = max(probe.amp_threshold, 1)
     factor = 1.0 + TRIM_PULL * (15 - trim)
-    band, channel, miss = (0, 20, -0.05) if end == "top" else (15, 16, 0.05)
+    band, channel, miss = (0, 20, -short) if end == "top" else (15, 16, short)
     scale = channel * F_REF * (1.0 + miss) / (float(probe.curves[band](probe.vmid)) * factor)
     bench = Bench(dut, corner, channel=channel, scale=scale)
-    label = label_of(f"end_band_{end}", corner)
+    return bench, band, channel, label_of(f"{name}_{end}", corner)
+
+
+@cocotb.test()
+@cocotb.parametrize(end=["top", "bottom"], corner=CORNERS)
+async def end_band(dut, end, corner):
+    bench, band, channel, label = end_band_bench(dut, end, corner, 0.05, "end_band")
     release, lock = await bench.cold_start(label)
     bench.check(bench.cold["expected"]["bands"][channel] == band, f"{label}: band {bench.cold['expected']['bands']}")
     bench.check(not any(e["cal_fail"] for e in bench.trace), f"{label}: cal_fail for an end band within range")
@@ -756,13 +761,7 @@ async def end_band(dut, end, corner):
 @cocotb.test()
 @cocotb.parametrize(end=["top", "bottom"], corner=CORNERS)
 async def end_band_8pct(dut, end, corner):
-    probe = Plant(corner)
-    trim = max(probe.amp_threshold, 1)
-    factor = 1.0 + TRIM_PULL * (15 - trim)
-    band, channel, miss = (0, 20, -0.08) if end == "top" else (15, 16, 0.08)
-    scale = channel * F_REF * (1.0 + miss) / (float(probe.curves[band](probe.vmid)) * factor)
-    bench = Bench(dut, corner, channel=channel, scale=scale)
-    label = label_of(f"end_band_8pct_{end}", corner)
+    bench, band, channel, label = end_band_bench(dut, end, corner, 0.08, "end_band_8pct")
     await bench.cold_start(label)
     if not bench.trace[-1]["cal_fail"]:
         await bench.until(lambda e: e["cal_fail"] or e["lock"], 1600)
