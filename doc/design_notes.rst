@@ -2405,3 +2405,34 @@ flow 9.1, the osc bench 8.0 and the spur bench with its samples 7.3. Each of the
 starts from a kick and needs about 16 ns to settle before its first count, and any shorter start or coarser count
 moved Kvco by up to 0.5 %. The flow on one thread cost about as much CPU as on four in CI and took twice the wall
 time, so its saving did not appear there.
+
+Settling wait against a regulator already up
+--------------------------------------------
+
+With IB_OSC_SETTLE_CYCLES at 64, the wait also ran when vreg_ok was high from the start, as in a recalibration and
+in the loop bench's settling run, where manual_control ties vreg_ok high. Preset would then be released near edge
+73, past the end of the loop bench's 40-cycle pre-run, and the settling run would have lost its release. A longer
+pre-run would have cost about 3 CPU minutes in CI. The logic now skips the wait when vreg_ok is seen before edge
+FAST_START_CYCLES, which a cold start never does (vreg_ok comes after 100 cycles or more at every corner), so
+fast_start falls at edge 25 as before. ``model.sequence`` follows, and tests/test_sequence.py checks both sides
+of the boundary (vreg_ok after edge 21 and 22).
+
+Model windows at high capacitors under fast transistors
+-------------------------------------------------------
+
+At the fast_passives_high crossing the model bench stopped with an undefined measure in model_tuning_b5. Its
+windows were sized from the process estimate of the band's frequency (ff), while the high capacitors put band 5 at
+0.45 V below 0.7 of that estimate, so the window held fewer than five cycles. The tuning runs now size each band's
+windows from the lower of the estimate and the band's own count at vmid from the search, which leaves the CI
+corners' decks as they were. The crossing then ran (doc/runs/model-fast-passives-high.txt).
+
+Ripple jitter at slow and cold after the tail split
+---------------------------------------------------
+
+The model bench at slow and -40 C gave 20.9 ps pp of ripple jitter against 15, where the same crossing gave 17.7
+ps before the tail split (both missed). The vreg step deck of that run shows why: 10 ns after a 100 mV step the
+band's frequency moved by +16 MHz/V before the split and -101 MHz/V after it. Before, the fixed share's gate
+followed the ib_osc diode, so the sink's own output conductance in bias raised itune with vreg and partly cancelled
+the core's negative sensitivity. The filtered gate now holds the fixed share, and the core's sensitivity stands
+alone. The CI corners still meet the row (6.9 to 7.9 ps pp). The fix belongs with the tail change of the next step,
+which must bring the core's vreg sensitivity back under 150 MHz/V, and the miss stands in signoff/pending.
