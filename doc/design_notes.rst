@@ -2404,7 +2404,9 @@ minutes over its corners and about as much again under half_c1, the loop bench 1
 flow 9.1, the osc bench 8.0 and the spur bench with its samples 7.3. Each of the model bench's 25 oscillator runs
 starts from a kick and needs about 16 ns to settle before its first count, and any shorter start or coarser count
 moved Kvco by up to 0.5 %. The flow on one thread cost about as much CPU as on four in CI and took twice the wall
-time, so its saving did not appear there.
+time, so its saving did not appear there. The CI run of 2aae56e, forty minutes later with the same benches, took 85.1
+CPU minutes and 19.1 minutes of wall time, with the same figures, so the machine's drift alone moved the total by
+6 %.
 
 Settling wait against a regulator already up
 --------------------------------------------
