@@ -29,7 +29,7 @@ XMD2 ng en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * currents, so their gate line is filtered. fast_start shorts the filter to let them settle in 0.5 us.
 XRG1 ng ngx vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
 XRG2 ngx ngf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
-XCG ngf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, with 1 pF of gates a pole near 280 kHz
+XCG ngf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, a pole near 80 kHz
 XMGB ng fast_start ngf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass while fast_start is high
 
 * CONSTANT-GM OUTPUTS
