@@ -5,8 +5,8 @@
 XPb ib_osc ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
 * 7 units: 70 uA into the fixed diode of osc_core
 XPbase ifix ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
-* 8 units: 80 uA reference for the dummy, above the largest copy of the steered current
-XPfix fix ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+* 7 units: 70 uA reference for the dummy, near the largest copy of the steered current
+XPfix fix ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
 
 * FIXED SHARE GATE FILTER
 * 8 MOhm res_xhigh_po with 10 pF and the tails' gates: a corner near 2 kHz, so the flicker of the fixed
@@ -39,8 +39,8 @@ XPvc copy pv vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.
 XNc copy copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNm fix copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4u/1 diode and copies in the dummy, since the OTA, cancellation and local branches
-* together move about 8.5 times the steered current, four times the copy
+* together move about 7.7 times the steered current, four times the copy
 XNz fix fix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNdum vreg fix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=34
+XNdum vreg fix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=31
 
 .ends
