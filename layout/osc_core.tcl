@@ -44,14 +44,14 @@ proc device {type w l top bottom {left 100} {right 100}} {
     return $name
 }
 
-proc resistor {len} {
-    set name [tag res $len]
+proc resistor {w len} {
+    set name [tag res $w $len]
     if {[lsearch [cellname list allcells] $name] < 0} {
         load $name
         box values 0 0 0 0
-        set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-            [list w 0.35 l $len nx 1 m 1 guard 0]]
-        sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+        set type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+        set params [dict merge [sky130::${type}_defaults] [list w $w l $len nx 1 m 1 guard 0]]
+        sky130::${type}_draw $params
         load $::work
     }
     return $name
@@ -183,18 +183,19 @@ proc dummy {x type w l} {
 
 # resistor segments at the kit's spacing; each segment is {top bottom} and
 # nets starting with _ are joins between neighbours, drawn on metal 1
-set resistor_pitch 0.83
+proc rpitch {w} { expr {$w + 0.48} }
 
-proc res {x len segs} {
+proc res {x w len segs} {
     set n [llength $segs]
-    set cell [resistor $len]
+    set cell [resistor $w $len]
+    set pitch [rpitch $w]
     set body [expr {($len - 0.16) / 2.0}]
     set head [expr {$body + 1.0875}]
-    set x0 [expr {$x - ($n - 1) * $::resistor_pitch / 2.0}]
-    set x1 [expr {$x + ($n - 1) * $::resistor_pitch / 2.0}]
+    set x0 [expr {$x - ($n - 1) * $pitch / 2.0}]
+    set x1 [expr {$x + ($n - 1) * $pitch / 2.0}]
     set used {}
     for {set k 0} {$k < $n} {incr k} {
-        set xk [expr {$x0 + $k * $::resistor_pitch}]
+        set xk [expr {$x0 + $k * $pitch}]
         place $cell $xk $::yc
         foreach end {0 1} {
             set net [lindex $segs $k $end]
@@ -206,7 +207,7 @@ proc res {x len segs} {
                 set edge [expr {$::yc + ($y > $::yc ? $::half : -$::half)}]
                 rect m1 [expr {$xk - 0.125}] [expr {min($y, $edge)}] [expr {$xk + 0.125}] [expr {max($y, $edge)}]
             } elseif {$inner && $next eq $net} {
-                rect m1 [expr {$xk - 0.125}] [expr {$y - 1.05}] [expr {$xk + $::resistor_pitch + 0.125}] [expr {$y + 1.05}]
+                rect m1 [expr {$xk - 0.125}] [expr {$y - 1.05}] [expr {$xk + $pitch + 0.125}] [expr {$y + 1.05}]
             } elseif {!$inner || $prev ne $net} {
                 via via1 $xk [lane $net] 0.26
                 lappend used $net
@@ -224,17 +225,17 @@ proc extent {item} {
     switch $kind {
         mos { expr {[llength $e] * [pitch $c]} }
         dummy { pitch $c }
-        res { expr {([llength $b] - 1) * $::resistor_pitch} }
+        res { expr {([llength $c] - 1) * [rpitch $a]} }
         rdummy { expr 0 }
     }
 }
 
 proc draw {item x} {
     set kind [lindex $item 0]
-    set last [dict get {mos 6 dummy 4 res 3 rdummy 2} $kind]
+    set last [dict get {mos 6 dummy 4 res 4 rdummy 3} $kind]
     set ::own [lindex $item $last]
     if {$kind eq "rdummy"} {
-        res $x [lindex $item 1] {{ring ring}}
+        res $x [lindex $item 1] [lindex $item 2] {{ring ring}}
     } else {
         $kind $x {*}[lrange $item 1 [expr {$last - 1}]]
     }
@@ -281,7 +282,7 @@ proc mirror {items} {
         lassign $item kind a b c d e
         switch $kind {
             mos { set item [lreplace $item 4 5 [lreverse $d] [lreverse $e]] }
-            res { set item [lreplace $item 2 2 [lreverse $b]] }
+            res { set item [lreplace $item 3 3 [lreverse $c]] }
         }
         lappend out $gap $item
     }
@@ -376,82 +377,106 @@ proc pin {net index x y} {
 # is stacked above it and OTA2 (ap and an) below it in mirror order, so both
 # tanks see the same wiring. Each matched pair is common centroid about the
 # centre line, where the four tank trunks run, and its tail or mirror fingers
-# flank it in the same row on a shared source lane.
+# flank it in the same row on a shared source lane. Tank devices have tall
+# fingers, so their lanes stay as short as the old core's.
 
-set width 51.0
+set width 108.0
 set top 0.0
 set nlvt nfet_01v8_lvt
 set nstd nfet_01v8
 set plvt pfet_01v8_lvt
 
+# load diode centre, also the pgb and pga trunks
+set diode [expr {20 * [pitch 0.35] + 0.6 + [pitch 0.35] + 1.0 + 2 * [pitch 0.35]}]
+
 # load row, diode at the right end
 proc loads {a b gate} {
     lassign [abba 5 $a $b vreg $gate $gate] cols gates
-    set center [list mos $::plvt 5 0.35 $cols $gates]
-    set left [list 0.6 [list dummy $::plvt 5 0.35]]
-    # two narrow diode fingers keep the diode's gate bars clear of the load gate bars
-    set right [concat $left [list 1.0 [list mos $::plvt 2 0.35 [list vreg $gate vreg] [list $gate $gate]]]]
+    set center [list mos $::plvt 10 0.35 $cols $gates]
+    set left [list 0.6 [list dummy $::plvt 10 0.35]]
+    # narrow diode fingers keep the diode's gate bars clear of the load gate bars
+    set right [concat $left [list 1.0 [list mos $::plvt 2 0.35 [list vreg $gate vreg $gate vreg] [lrepeat 4 $gate]]]]
     if {$a eq "bp"} {
         # icore mirror on the far side of the top row, away from the tank
         lappend left 1.0 [list dummy $::plvt 5 1] \
-            0.6 [list mos $::plvt 5 1 {icore vreg qbias vreg icore} {icore icore icore icore}] \
+            0.6 [list mos $::plvt 5 1 {icore vreg qbias vreg qbias vreg icore} [lrepeat 6 icore]] \
             0.6 [list dummy $::plvt 5 1]
     }
-    row loads_$a n 5 {vreg 0 bp 1.2 bn -1.2 ap 1.2 an -1.2 icore 1.2 qbias -1.2 pgb 0.6 pga 0.6} $center $left $right
+    row loads_$a n 10 {vreg 0 bp 1.2 bn -1.2 ap 1.2 an -1.2 icore 1.2 qbias -1.2 pgb 0.6 pga 0.6} $center $left $right
 }
 
 # sense resistors on the axis, the cmref divider to the left and, to the
-# right, the common-mode loop that reads them, one row from the load gates it drives
+# right, the common-mode loop that reads them, under the load diode it drives
 proc sense {p n mid divider load source} {
-    set center [list res 9.5 [list [list $p _ra] [list $n _rb] [list $mid _rb] [list $mid _ra]]]
-    set left [list 0.83 {rdummy 9.5}]
+    set center [list res 0.69 9.5 [list [list $p _ra] [list $n _rb] [list $mid _rb] [list $mid _ra]]]
+    set left [list [rpitch 0.69] {rdummy 0.69 9.5}]
     if {$divider eq "upper"} {
-        lappend left 1.66 {res 8.5 {{vreg _r1} {_r2 _r1} {_r2 _r3} {cmref _r3}} {vreg 5.75 cmref 4.75}}
+        lappend left 2.4 {res 2.85 8.5 {{vreg _r1} {_r2 _r1} {_r2 _r3} {cmref _r3}} {vreg 5.75 cmref 4.75}}
     } else {
-        lappend left 1.66 {res 8 {{cmref _r1} {_r2 _r1} {_r2 _r3} {_r4 _r3} {_r4 _r5} {_r6 _r5} {_r6 _r7} {vss _r7}} {cmref 4.75 vss 5.5}}
+        lappend left 2.4 {res 2.85 8 {{cmref _r1} {_r2 _r1} {_r2 _r3} {_r4 _r3} {_r4 _r5} {_r6 _r5} {_r6 _r7} {vss _r7}} {cmref 4.75 vss 5.5}}
     }
-    set right [list 0.83 {rdummy 9.5} \
-        1.2 [list dummy $::nlvt 2 0.5] \
-        0.6 [list mos $::nlvt 2 0.5 [list vreg $source $load $source vreg] [list $mid cmref cmref $mid]] \
+    # pair centred on the diode
+    set pair [expr {4 * [pitch 0.5]}]
+    set gap [expr {$::diode - 1.5 * [rpitch 0.69] - [rpitch 0.69] - [pitch 0.5] - 0.6 - $pair}]
+    set right [list [rpitch 0.69] {rdummy 0.69 9.5} \
+        $gap [list dummy $::nlvt 2 0.5] \
+        0.6 [list mos $::nlvt 2 0.5 [list vreg $source $load $source vreg $source $load $source vreg] [list $mid cmref cmref $mid $mid cmref cmref $mid]] \
         0.6 [list dummy $::nlvt 2 0.5] \
-        1.2 [list mos $::nstd 12 2 [list $source vss $source vss $source] [lrepeat 4 qbias]] \
+        1.2 [list mos $::nstd 12 2 [alternate 8 $source vss] [lrepeat 8 qbias]] \
         0.6 [list dummy $::nstd 12 2]]
     row sense_$mid p 13.66 [list $p 6.35 $n 5.75 $mid 5.15 _ra -5.75 $source 0 vreg 0.6 $load -0.6 vss 2.4] \
         $center $left $right
 }
 
-# cross pair, its tail mirror a side with two diode fingers each
+# cross pair, its tail mirror a side with four diode fingers each
 proc cross {a b tail} {
     lassign [abba 1 $a $b $tail $b $a] cols gates
-    set center [list mos $::nlvt 2 0.3 $cols $gates]
-    set left [list 0.6 [list dummy $::nlvt 2 0.3] \
-        1.2 [list mos $::nstd 8 2 [list vss icanc vss $tail vss $tail vss] [lrepeat 6 icanc]] \
+    set center [list mos $::nlvt 4 0.3 $cols $gates]
+    set left [list 0.6 [list dummy $::nlvt 4 0.3] \
+        1.2 [list mos $::nstd 8 2 [concat {vss icanc vss icanc} [alternate 8 vss $tail]] [lrepeat 12 icanc]] \
         0.6 [list dummy $::nstd 8 2]]
     row cross_$tail p 8 [list $tail 0 $a 0.54 $b -0.54 vss 2.4 icanc -2.4] $center $left [mirror $left]
 }
 
-# input pair next to the core row; its tail fingers flank it with one itune
-# diode finger at each outer end, so the four diode fingers centre on the stack
+# Fixed and steered tail fingers, seven steered ones spread evenly among 37
+set tailgates {}
+for {set k 0} {$k < 37} {incr k} {
+    lappend tailgates [expr {$k in {2 7 13 18 23 29 34} ? "itune" : "fixgate"}]
+}
+
+# Bias channel between the tail fingers and the diodes. The gate bars of the
+# tails reach it from the inside and those of the diodes from the outside, on
+# trunks ordered so that the two never meet on one lane.
+set channel {ifix freplica sreplica itune fixgate}
+set channel_gap [expr {[llength $channel] + 1.0}]
+
+# input pair next to the core row, with the tails a side; beyond the channel one
+# quarter of each diode (two steered fingers, one fixed), then a replica
 proc input {da db ga gb tail} {
-    lassign [abba 1 $da $db $tail $ga $gb] cols gates
+    lassign [abba 2 $da $db $tail $ga $gb] cols gates
     set center [list mos $::nlvt 7.5 0.3 $cols $gates]
     set left [list 0.6 [list dummy $::nlvt 7.5 0.3] \
-        1.2 [list mos $::nstd 10 0.5 [concat treplica [alternate 15 vss $tail]] [lrepeat 16 itune]] \
+        1.2 [list mos $::nstd 10 0.5 [alternate 37 vss $tail] $::tailgates] \
+        0.6 [list dummy $::nstd 10 0.5] \
+        $::channel_gap [list dummy $::nstd 10 0.5] \
+        0.6 [list mos $::nstd 8.75 0.5 {sreplica vss sreplica} {itune itune}] \
+        0.6 [list mos $::nstd 10 0.5 {vss freplica} ifix] \
         0.6 [list dummy $::nstd 10 0.5]]
     set right [mirror $left]
     if {$tail eq "tail1"} {
-        # replica of an input device, next to its tail diode finger
-        lappend left 1.2 [list mos $::nlvt 8 0.3 {itune treplica} cmref]
+        lappend left 1.2 [list mos $::nlvt 6.5 0.3 {ifix freplica} cmref {ifix 1.2}]
+    } else {
+        lappend left 1.2 [list mos $::nlvt 10 0.3 {itune sreplica itune} {cmref cmref} {itune 1.2}]
     }
-    row input_$tail p 10 [list $tail 0 $da 1.5 $db -1.5 vss 3.0 treplica -3.0 itune 1.5] $center $left $right
+    row input_$tail p 10 [list $tail 0 $da 1.5 $db -1.5 vss 2.4 sreplica -2.4 freplica -1.2] $center $left $right
 }
 
 # core pair between tail mirror halves
 proc core {} {
     lassign [abba 1 ap an qtail an ap] cols gates
-    set center [list mos $::nlvt 4 0.3 $cols $gates]
-    set left [list 0.6 [list dummy $::nlvt 4 0.3] \
-        1.2 [list mos $::nstd 20 2 {qbias vss qtail vss qtail vss qtail vss} [lrepeat 7 qbias]] \
+    set center [list mos $::nlvt 8 0.3 $cols $gates]
+    set left [list 0.6 [list dummy $::nlvt 8 0.3] \
+        1.2 [list mos $::nstd 20 2 [concat vss qbias [alternate 12 vss qtail]] [lrepeat 14 qbias]] \
         0.6 [list dummy $::nstd 20 2]]
     row core p 20 {qtail 0 ap 1.2 an -1.2 vss 3.0 qbias -3.0} $center $left [mirror $left]
 }
@@ -484,6 +509,7 @@ sense bp bn cmb upper pgb fb
 cross bp bn ctail1
 input bn bp ap an tail1
 core
+set middle $yc
 set flip -1
 input ap an bp bn tail2
 cross ap an ctail2
@@ -504,15 +530,23 @@ trunk bn 0.8 0.4
 trunk cmb 3.4 0.4
 trunk cma 3.4 0.4
 
-# load diode position
-set diode [expr {20 * [pitch 0.35] + 0.6 + [pitch 0.35] + 1.0 + [pitch 0.35]}]
 trunk pgb $diode 0.4
 trunk pga $diode 0.4
+
+# bias channel trunks, strapped across the core row
+set inner [expr {8 * [pitch 0.3] + 0.6 + [pitch 0.3] + 1.2 + 37 * [pitch 0.5] + 0.6 + [pitch 0.5]}]
+set k 0
+foreach net $channel {
+    set x [expr {$inner + $channel_gap - 1.0 - $k}]
+    trunk $net [list -$x $x] 0.4
+    strap $net [expr {$middle + 4.0 - 2.0 * $k}] [list -$x $x]
+    incr k
+}
 
 # supply and bias trunks
 set edge [expr {$width / 2}]
 set k 0
-foreach net {vss vreg itune treplica icanc qbias cmref icore} {
+foreach net {vss vreg icanc qbias cmref icore} {
     set x [expr {$edge + ($k ? 0.3 + 1.2 * $k : 0)}]
     set both [expr {[lsearch {cmref icore} $net] < 0}]
     set xs [expr {$both ? [list -$x $x] : [list -$x]}]
@@ -526,7 +560,7 @@ foreach net {vss vreg itune treplica icanc qbias cmref icore} {
 flatten osc_core
 load osc_core
 set index 0
-foreach net {vreg vss ap an bp bn itune icanc icore} {
+foreach net {vreg vss ap an bp bn itune ifix fixgate cmref icanc icore} {
     if {[info exists at($net)]} {
         set x $at($net)
     } else {
@@ -539,7 +573,7 @@ foreach net {vreg vss ap an bp bn itune icanc icore} {
 # INNER NETS
 # Labelled on one of their lanes, so that the extracted netlist keeps the schematic's names and a bench can set
 # or probe them by name.
-foreach net {treplica tail1 tail2 ctail1 ctail2 qbias qtail cmref cma cmb fa fb pga pgb} {
+foreach net {freplica sreplica tail1 tail2 ctail1 ctail2 qbias qtail cma cmb fa fb pga pgb} {
     set lanes [lsearch -all -inline -index 0 $wires $net]
     if {[llength $lanes] == 0} {
         error "no lane of inner net $net to label"
