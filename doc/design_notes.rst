@@ -1615,6 +1615,36 @@ gives 1.52 to 1.65 MHz of bandwidth against 1.54 to 1.67, with the phase margin 
 (``signoff sim``, extracted core and model). The loop is therefore not re-sized. The loop bench at slow locks to
 8.3 ppm with a model error of 8.1 % and 8.30 mW.
 
+Redraw for the split tails
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The netlist of daae01c (fixed and steered tail shares, twice the tank, cmref as a port) is drawn with the same
+method. The tank devices have fingers twice as wide (loads 10 um, core pair 8 um, cross pairs 4 um, input pairs two
+ABBA units of 7.5 um), so their lanes keep the old length and only the rows grow taller. Each input row holds 37 tail
+fingers a side on the input pair's tail lane, 30 on fixgate with the 7 on itune spread evenly among them. Only 10 um
+fingers split 600 and 140 um evenly over the two sides, so the input rows set the core's width of 108 um between the
+ring centres.
+
+Beyond the tails a channel holds the trunks of ifix, freplica, sreplica, itune and fixgate, strapped across the core
+row on metal 4. Each quarter of the stack then holds two steered diode fingers and one fixed diode finger, and the
+replicas sit at the left ends of the input rows (XMfr in OTA1's, XMsr in OTA2's). The tails' gate bars reach the
+channel from the inside and the diodes' bars from the outside, on the same lanes, so the trunks are ordered to keep
+them apart. The steered diode is drawn as eight fingers of 8.75 um, two a quarter, against the schematic's seven of
+10 um. LVS adds parallel widths, so the two match, and the extracted netlist carries w=8.75 M=8.
+
+Two failures came up on the way:
+
+- The first build stopped with "row input_tail2 is wider than the rings". The rings were widened from 106 to 108 um.
+- The first LVS (``signoff run signoff/osc_core.toml --only drc,lvs`` on the working copy) found XMqn at 60 um
+  against 80 and XMqt at 500 um against 480. The core mirror's column list was one entry longer than its fingers, so
+  its mirror image on the right started one column off and turned a qbias finger into a qtail finger. The list now
+  has one column more than fingers, as in every other row.
+
+``signoff run signoff/osc_core.toml`` at 0288606 ends in SIGNOFF PASS: DRC, LVS (43 devices, 12 ports), PEX, the
+layout fault and core_range_high at 1432 MHz at slow (1630.7 at tt, 1948.5 at fast), on the extracted core. The
+core is 118.8 by 133.75 um (15890 um^2) with 1767 fF of wiring against 911, and ap, an, bp and bn carry 58.9, 58.0,
+53.1 and 51.7 fF against 41, 41, 38 and 36. The largest share on each tank node is to vreg (15.7 fF on ap and on bp).
+
 CI time with the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -378,7 +378,7 @@ proc pin {net index x y} {
 # tanks see the same wiring. Each matched pair is common centroid about the
 # centre line, where the four tank trunks run, and its tail or mirror fingers
 # flank it in the same row on a shared source lane. Tank devices have tall
-# fingers, so their lanes stay as short as the old core's.
+# fingers, which keeps their lanes and the tank trunks short.
 
 set width 108.0
 set top 0.0
@@ -438,7 +438,7 @@ proc cross {a b tail} {
     row cross_$tail p 8 [list $tail 0 $a 0.54 $b -0.54 vss 2.4 icanc -2.4] $center $left [mirror $left]
 }
 
-# Fixed and steered tail fingers, seven steered ones spread evenly among 37
+# tail gates, seven steered among 37
 set tailgates {}
 for {set k 0} {$k < 37} {incr k} {
     lappend tailgates [expr {$k in {2 7 13 18 23 29 34} ? "itune" : "fixgate"}]
@@ -451,7 +451,10 @@ set channel {ifix freplica sreplica itune fixgate}
 set channel_gap [expr {[llength $channel] + 1.0}]
 
 # input pair next to the core row, with the tails a side; beyond the channel one
-# quarter of each diode (two steered fingers, one fixed), then a replica
+# quarter of each diode (two steered fingers, one fixed), then a replica. Seven
+# 10 um steered diode fingers do not split into quarters, so the diode is drawn
+# as eight of 8.75 um. Lanes beyond the tails stay off the gate bar lines of
+# the items inside them, which cross on their way out to the edge trunks.
 proc input {da db ga gb tail} {
     lassign [abba 2 $da $db $tail $ga $gb] cols gates
     set center [list mos $::nlvt 7.5 0.3 $cols $gates]

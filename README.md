@@ -136,16 +136,27 @@ again.
 
 The oscillator core is the one block drawn. `layout/osc_core.tcl` places the kit's Magic device generators and
 draws its own wiring, with the two OTAs and the core pair mirrored about the tank's axis, every matched pair ABBA
-with dummies, and guard rings with substrate and n-well ties (design notes, Oscillator core layout). `make layout`
-writes the GDS into `build/layout` and extracts it (capacitance only, parallel fingers merged into one device).
-The core is 66.6 by 123.75 um, 8242 um^2 (signoff figure osc_core.area_um2, reported and not binding), with 911 fF
-of wiring capacitance. `signoff run signoff/osc_core.toml` passes DRC, LVS and the row core_range_high with the
-drawn core and the rest of the oscillator and its regulator as schematic, and every bench of
-`signoff/tokla.toml` simulates the extracted core.
+with dummies, the fixed and steered tail fingers interleaved beside each input pair, and guard rings with substrate
+and n-well ties (design notes, Oscillator core layout). `make layout` writes the GDS into `build/layout` and
+extracts it (capacitance only, parallel fingers merged into one device). The core is 118.8 by 133.75 um, 15890 um^2
+(signoff figure osc_core.area_um2, reported and not binding), with 1767 fF of wiring capacitance (osc_core.wiring_fF).
+`signoff run signoff/osc_core.toml` at 0288606 passes DRC, LVS and the row core_range_high with the drawn core
+extracted and the rest of the oscillator and its regulator as schematic, and every bench of `signoff/tokla.toml`
+simulates the extracted core.
 
 ![Oscillator core layout, drawn by KLayout from the GDS of make layout](doc/plots/osc_core_layout.png)
 
-What moved against the schematic core, from the CI runs of a56c0e5 (schematic) and b925abb (extracted core):
+The tank nodes ap, an, bp and bn carry 58.9, 58.0, 53.1 and 51.7 fF of wiring. The core bench of that run, at the
+top of the control range on the extracted core:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band 0, the highest frequency (MHz) | 1630.7 | 1432.0 | 1948.5 |
+| Band 8 (MHz) | 1047.2 | 875.4 | 1295.2 |
+| Least differential amplitude (mV) | 356.4 | 359.9 | 337.7 |
+
+The PLL's benches have not been run on the redrawn core yet. What moved against the schematic for the earlier core,
+before the tail split and the doubled tank, from the CI runs of a56c0e5 (schematic) and b925abb (extracted core):
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
@@ -160,8 +171,8 @@ What moved against the schematic core, from the CI runs of a56c0e5 (schematic) a
 | Phase margin, worst channel (deg) | tt / slow / fast | 64.4 / 65.0 / 63.5 | 64.4 / 64.9 / 63.5 |
 | Integrated jitter, estimate (ps rms) | slow | 29.3 | 29.7 |
 
-The wiring lowers every band by 4 to 8 %, and the search then picks a band one code higher for most channels, so
-Kvco at the channel moves by 4 % at the most (up at fast, down at slow), and the loop keeps its filter and pump
+There the wiring lowered every band by 4 to 8 %, and the search then picked a band one code higher for most channels,
+so Kvco at the channel moved by 4 % at the most (up at fast, down at slow), and the loop kept its filter and pump
 current.
 
 ## Running it
