@@ -19,8 +19,9 @@ XMt2 tail2 fixgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=2
 * 20u/0.3 lvt: replica at no more than the input devices' density up to 250 uA. A smaller one
 * pushes the diode into triode at the top of the control range, and the tuning curve bends up.
 XMsr itune cmref sreplica vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 7 x 10u/0.5: 120 uA at vmid, up to 250 uA at the top of the control range
-XMsd sreplica itune vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=7
+* 8 x 8.75u/0.5: 120 uA at vmid, up to 250 uA at the top of the control range. Eight fingers
+* split evenly over the layout's four quarters.
+XMsd sreplica itune vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=0.5 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 m=8
 * 14 x 10u/0.5: twice itune a tail
 XMs1 tail1 itune vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=14
 XMs2 tail2 itune vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=14
