@@ -2468,3 +2468,80 @@ followed the ib_osc diode, so the sink's own output conductance in bias raised i
 the core's negative sensitivity. The filtered gate now holds the fixed share, and the core's sensitivity stands
 alone. The CI corners still meet the row (6.9 to 7.9 ps pp). The fix belongs with the tail change of the next step,
 which must bring the core's vreg sensitivity back under 150 MHz/V, and the miss stands in signoff/pending.
+
+Oscillator noise, second step
+-----------------------------
+
+After the flat loop gain the noise bench (CI run of 2aae56e, slow, extracted core, estimate) gave 23.1 ps, with the
+oscillator's slow part at 21.8 ps and its white part at 7.8 ps. The itune mirror's diode alone carried 63 % of the
+slow part's power, because its noise reached both OTA tails 7.5 times over. Every attempt below was run with
+``signoff sim`` of the noise bench at slow on the schematic core, and the loop rows with the model bench at slow
+and fast. The schematic baseline at c59f62b gave 22.8 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Jitter (ps)
+     - What failed, and the cause
+   * - A. The fixed share of the tails on its own gate line, filtered in tune (8 MOhm, 10 pF), a steered share with
+       its own diode at twice its current a tail, a V-to-I four times stronger, a cmref divider four times lower
+       and 16u/1 common-mode pairs
+     - 13.1
+     - The oscillator squegged: its period moved by 7 % and its amplitude by 20 % over four to five cycles, so the
+       kicks gave no ISF at 1000 MHz. The common-mode pairs' gate capacitance on the 20 kOhm sense node put a pole
+       near 100 MHz inside a loop of gain one. The pairs went back to 4u/0.5 (12.7 ps).
+   * - B. Twice the tank: every core device, the bank, the sense conductance and the tune and trim currents
+     - 10.6
+     - The vreg current moved by 286 uA over the control range, so the dummy copies were recounted.
+   * - C. Trim units four times the area at L = 1, an icanc diode one to one with its copies, a cmref divider
+       eight times lower
+     - 9.2
+     - Kvco/f fell to 20 to 27 %/V at slow, the crossover to 1.3 to 1.7 MHz, and the hop failed to lock.
+   * - D. V-to-I degeneration 2.0 kOhm
+     - 7.2
+     - The crossover rose to 2.7 to 3.3 MHz at slow and 3.5 to 3.6 MHz at fast, over 2.8 MHz.
+   * - E. Steered share at twice itune a tail instead of three times
+     - 7.8
+     - Kvco/f spread from 29 to 43 %/V over the channels at slow. The tuning curve bent up above vmid (340 to 700
+       MHz/V at band 6): the steered replica (8u/0.3) carried up to 250 uA at the top of the control range and
+       pushed the steered diode into triode. The replica is now 20u/0.3.
+   * - F. The wider replica
+     - 9.0
+     - The hop on a table made at -40 C took 13.3 us at slow, with the cold table's bands 13 to 19 % off. The trim
+       units at L = 1 on the fixed diode's L = 0.5 gate ran 1.5 times their share (operating point, -40 C: the
+       cancellation copies carried 16.6 % of the tail current against 8.3 %), and the over-cancelled tank's
+       amplitude moved the bands with temperature. The units now keep the diodes' length.
+   * - G. Matched trim units
+     - 9.95
+     - The hop and the crossover (1.93 to 2.25 MHz at slow, 2.57 to 2.74 MHz at fast) were met, but the vreg
+       sensitivity at fast was +200 MHz/V: the filtered gate holds the fixed share while the tank's common mode,
+       and with it the tail voltage, follows 0.65 of vreg ripple.
+   * - H. cmref held on 20 pF to vss, so that the common mode stays still above 350 kHz
+     - 11.5
+     - The sensitivity turned to -583 MHz/V at slow and -165 MHz/V at fast, and the regulator's share of the
+       jitter rose from 1.2 to 5.4 ps, since the loads' headroom then follows vreg. Reverted.
+   * - I. The fixed tails and their diode at L = 1 (same W/L)
+     - 8.7
+     - The hop on a table made at -40 C failed again at slow (13.3 us, bands 15 to 28 % off). Reverted.
+   * - J. A split capacitor on cmref (8 pF to vreg, 12 pF to vss), which keeps the divider's 0.65 below about 3
+       MHz and tracks 0.4 of vreg above it
+     - 9.9
+     - Kept. The sensitivity is -119 MHz/V at slow and +72 MHz/V at fast.
+
+With J and the core drawn again the noise bench on the extracted core gave 10.2 ps at slow and 800 MHz. What is
+left and where it lies stands in Phase and jitter, section Budget at the slow corner.
+
+The crossover moved with the attempts because Kvco/f is set by the steered current against the tail current, and
+the bench's Kvco measurement holds every change above. The model bench at slow and fast was run with every
+attempt from C on.
+
+Ripple run against the regulator's settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With J the model bench at fast gave 17.2 ps pp of ripple jitter (schematic) and 19.0 ps (extracted core) against
+15, while the vreg sensitivity had fallen. The ripple run records one 10 MHz period from 30 ns, and the doubled
+tank draws twice the regulator's current, which is still settling from its operating point then. On the run at
+fast, a fit of the tank's edges with the bench's quadratic drift gave 13.7 ps pp, while a cubic took it to 2.0 ps,
+and the 10 MHz part of vreg fell from 1.38 to 0.62 mV with it. With vreg from an ideal source the tank moved by
+0.8 ps pp and the LO by 5.8 ps pp, so the regulator's settling, not the ripple, set the figure.
