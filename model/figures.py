@@ -247,21 +247,63 @@ def edge_phasor(edges, frequency):
     plus a sine and cosine at the modulation frequency. The returned phasor p gives the displacement
     Re(p exp(j w t)).
     """
+    edges = check_train(edges, frequency)
+    return fit_phasor(edges, edges, frequency)
+
+
+def check_train(edges, frequency):
     edges = np.asarray(edges, dtype=float)
-    if len(edges) < 20 or np.any(np.diff(edges) <= 0):
+    if len(edges) < 20 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise FigureError(f"{len(edges)} edges, too few or out of order to fit")
     period = np.median(np.diff(edges))
     if np.any(np.abs(np.diff(edges) / period - 1) > 0.2):
         raise FigureError("edge spacing varies by more than 20 %, so an edge is missing or doubled")
     if (edges[-1] - edges[0]) * frequency < 0.9:
         raise FigureError("the edges cover less than one modulation period")
-    k = np.arange(len(edges), dtype=float)
+    return edges
+
+
+def fit_phasor(displacement, times, frequency):
+    k = np.arange(len(times), dtype=float)
     w = TWO_PI * frequency
-    basis = np.column_stack([np.ones_like(k), k, k ** 2, np.cos(w * edges), np.sin(w * edges)])
+    basis = np.column_stack([np.ones_like(k), k, k ** 2, np.cos(w * times), np.sin(w * times)])
     scale = np.abs(basis).max(axis=0)
-    solution, *_ = np.linalg.lstsq(basis / scale, edges, rcond=None)
+    solution, *_ = np.linalg.lstsq(basis / scale, displacement, rcond=None)
     solution /= scale
     return complex(solution[3], -solution[4])
+
+
+def pair_edges(edges, quiet):
+    """The edges of a modulated run and of the same run without modulation, edge for edge.
+
+    The first edges of the two may be one apart where an edge sits at the start of the window, and the
+    longer train is cut to the shorter. Every pair must lie within a quarter period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    quiet = np.asarray(quiet, dtype=float)
+    if len(edges) < 2 or len(quiet) < 2:
+        raise FigureError(f"{len(edges)} and {len(quiet)} edges, too few to pair")
+    period = np.median(np.diff(quiet))
+    if abs(edges[0] - quiet[0]) > period / 2:
+        if edges[0] < quiet[0]:
+            edges = edges[1:]
+        else:
+            quiet = quiet[1:]
+    count = min(len(edges), len(quiet))
+    edges, quiet = edges[:count], quiet[:count]
+    if np.any(np.abs(edges - quiet) > period / 4):
+        raise FigureError("the runs with and without ripple do not pair edge for edge")
+    return edges, quiet
+
+
+def difference_phasor(edges, quiet, frequency):
+    """Displacement of a train of edges against the same run without modulation, as a complex amplitude (s).
+
+    Whatever both runs share, such as the settling of the regulator from its operating point, drops out
+    of the difference. The difference is fitted in the same way as edge_phasor.
+    """
+    edges, quiet = pair_edges(check_train(edges, frequency), check_train(quiet, frequency))
+    return fit_phasor(edges - quiet, quiet, frequency)
 
 
 def read_ripple(path, threshold):
@@ -286,14 +328,15 @@ def rising(time, value, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def ripple_jitter(tank_edges, lo_edges, frequency, oscillator_transfer):
+def ripple_jitter(ripple, quiet, frequency, oscillator_transfer):
     """Peak-to-peak LO jitter (s) under supply ripple, in lock.
 
-    The tank's own modulation passes to the LO through the loop's oscillator transfer. The LO buffer adds
-    its delay modulation after the loop, so it passes whole.
+    ripple and quiet are (tank, lo) edge trains of the same run with and without ripple. The tank's own
+    modulation passes to the LO through the loop's oscillator transfer. The LO buffer adds its delay
+    modulation after the loop, so it passes whole.
     """
-    tank = edge_phasor(tank_edges, frequency)
-    lo = edge_phasor(lo_edges, frequency)
+    tank = difference_phasor(ripple[0], quiet[0], frequency)
+    lo = difference_phasor(ripple[1], quiet[1], frequency)
     closed = oscillator_transfer * tank + (lo - tank)
     return {"open_s": 2 * abs(lo), "tank_s": 2 * abs(tank), "closed_s": 2 * abs(closed)}
 
@@ -356,11 +399,19 @@ def cpu_seconds():
     return time.process_time() + children.ru_utime + children.ru_stime
 
 
-def report(figures, ripple_path=None, params_path=PARAMS, phases=tuple(range(-150, 180, 60))):
+def report(figures, ripple_path=None, quiet_path=None, params_path=PARAMS, phases=tuple(range(-150, 180, 60))):
     params = sequence.read_params(params_path)
     fref = need(figures, "fref")
     vmid = need(figures, "vmid")
     lines = []
+
+    # ripple edges first, so a bad file fails before the hops
+    if ripple_path is not None:
+        if quiet_path is None:
+            raise FigureError("the ripple run needs the same run without ripple")
+        threshold = need(figures, "vdd") / 2
+        ripple_edges = read_ripple(ripple_path, threshold)
+        quiet_edges = read_ripple(quiet_path, threshold)
 
     # band table at this temperature and at the other end
     here = bands_at(figures, "vmid")
@@ -423,10 +474,9 @@ def report(figures, ripple_path=None, params_path=PARAMS, phases=tuple(range(-15
     lines.append(("psrr_db", need(figures, "psrr_db")))
     if ripple_path is not None:
         middle = loops[18]
-        tank, lo = read_ripple(ripple_path, need(figures, "vdd") / 2)
         frequency = need(figures, "ripple_hz")
         transfer = complex(loop.closed_loop(middle, np.array([frequency]))["oscillator"][0])
-        jitter = ripple_jitter(tank, lo, frequency, transfer)
+        jitter = ripple_jitter(ripple_edges, quiet_edges, frequency, transfer)
         lines += [("ripple_open_ps", jitter["open_s"] * 1e12), ("ripple_jitter_ps", jitter["closed_s"] * 1e12)]
     return lines
 
@@ -456,6 +506,7 @@ def main(argv=None):
     everything = commands.add_parser("report", help="loop, hop, cold-start and ripple figures")
     everything.add_argument("file")
     everything.add_argument("--ripple")
+    everything.add_argument("--quiet", help="the ripple run's deck without ripple")
     args = parser.parse_args(argv)
 
     try:
@@ -475,7 +526,7 @@ def main(argv=None):
                 lines = [("need", band)] + [("ahead", b) for b in ahead]
                 lines += [(f"band_{n}", b) for n, b in sorted(decided.items())]
         else:
-            lines = report(load(args.file), args.ripple)
+            lines = report(load(args.file), args.ripple, args.quiet)
             lines.append(("python_cpu_s", cpu_seconds()))
     except (FigureError, ValueError) as error:
         print(f"figures: {error}", file=sys.stderr)

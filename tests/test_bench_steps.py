@@ -77,9 +77,9 @@ def ripple(tmp_path, frequency_hz, write=1):
 
 
 @pytest.mark.parametrize("frequency_hz", [1e9, 0.8e9])
-def test_ripple_step_gives_100_a_cycle(tmp_path, frequency_hz):
+def test_ripple_step_gives_65_a_cycle(tmp_path, frequency_hz):
     deck = ripple(tmp_path, frequency_hz)
-    assert deck["step"] == pytest.approx(1 / (100 * 1.03 * frequency_hz), rel=2e-3)
+    assert deck["step"] == pytest.approx(1 / (65 * 1.03 * frequency_hz), rel=2e-3)
     assert deck["maximum"] == deck["step"]
     # one 10 MHz period written after 30 ns of start-up
     assert deck["start"] == pytest.approx(30e-9)
@@ -92,3 +92,36 @@ def test_ripple_without_a_waveform_fails(tmp_path):
 
 def test_ripple_with_a_garbled_frequency_fails(tmp_path):
     assert ripple(tmp_path, "fast").startswith("failed")
+
+
+# BAND COUNT WINDOWS
+
+BANDS_STUB = """
+proc tokla::measure::simulate {name body {mayfail {}}} {
+    regexp {\\ntran \\S+ (\\S+)n } $body -> stop
+    puts "stop = $stop"
+    error "stopped after the deck"
+}
+"""
+
+
+def band_stop(tmp_path, points, slowest=0.7):
+    out = tcl(BANDS_STUB + f"set env(SIGNOFF_PROCESS) tt\n"
+              f"catch {{tokla::measure::bands count {{{points}}} {{}} 3 {slowest}}}", tmp_path)
+    if out.startswith("failed"):
+        return out
+    return float(out.split(" = ")[1])
+
+
+def test_a_point_sizes_its_own_window(tmp_path):
+    # band 8 expects 1400 / (1 + 0.904) MHz at tt, and a window holds four periods over the share
+    period = (1 + 0.113 * 8) / 1400e6 * 1e9
+    assert band_stop(tmp_path, "{8 0.85}") == pytest.approx(16 + 4 * period / 0.7, abs=2e-3)
+    assert band_stop(tmp_path, "{8 0.85 0.9}") == pytest.approx(16 + 4 * period / 0.9, abs=2e-3)
+    assert band_stop(tmp_path, "{8 0.85 0.9} {8 0.9}") == pytest.approx(21 + 4 * period / 0.9 + 4 * period / 0.7,
+                                                                       abs=2e-3)
+
+
+@pytest.mark.parametrize("share", ["0", "-0.5", "fast", "nan"])
+def test_a_garbled_share_fails(tmp_path, share):
+    assert str(band_stop(tmp_path, f"{{8 0.85 {share}}}")).startswith("failed")

@@ -200,13 +200,60 @@ def test_edge_phasor_reads_amplitude_and_phase():
     assert abs(figures.edge_phasor(drift, 10e6)) == pytest.approx(3e-12, rel=0.02)
 
 
+def settling_edges(jitter, phase, settle=2e-3, tau=40e-9, carrier=900e6, start=30e-9, stop=130e-9):
+    """Edges from start with a ripple displacement and an exponential settling of the frequency by settle."""
+    t = np.arange(math.ceil(start * carrier), stop * carrier) / carrier
+    drift = settle * tau * (np.exp(-t / tau) - np.exp(-start / tau))
+    return t + jitter * np.cos(2 * math.pi * 10e6 * t + phase) + drift
+
+
+def test_difference_phasor_takes_out_the_settling():
+    expected = 1e-12 * np.exp(0.7j)
+    phasor = figures.difference_phasor(settling_edges(1e-12, 0.7), settling_edges(0, 0), 10e6)
+    assert abs(phasor - expected) < 0.03 * abs(expected)
+    # a quadratic alone takes the settling for ripple
+    assert abs(figures.edge_phasor(settling_edges(1e-12, 0.7), 10e6) - expected) > 0.5 * abs(expected)
+
+
+def test_difference_phasor_keeps_sign_and_size():
+    expected = 1e-12 * np.exp(0.7j)
+    quiet = settling_edges(0, 0)
+    swapped = figures.difference_phasor(settling_edges(-1e-12, 0.7), quiet, 10e6)
+    doubled = figures.difference_phasor(settling_edges(2e-12, 0.7), quiet, 10e6)
+    assert abs(swapped + expected) < 0.03 * abs(expected)
+    assert abs(doubled - 2 * expected) < 0.06 * abs(expected)
+    # the runs given the other way round
+    reversed_order = figures.difference_phasor(quiet, settling_edges(1e-12, 0.7), 10e6)
+    assert abs(reversed_order + expected) < 0.03 * abs(expected)
+
+
+def test_difference_phasor_pairs_a_train_that_starts_one_edge_later():
+    expected = 1e-12 * np.exp(0.7j)
+    ripple = settling_edges(1e-12, 0.7)
+    quiet = settling_edges(0, 0)
+    for edges, reference in ((ripple[1:], quiet), (ripple, quiet[1:]), (ripple[:-3], quiet)):
+        assert abs(figures.difference_phasor(edges, reference, 10e6) - expected) < 0.03 * abs(expected)
+
+
+def test_difference_phasor_refuses_runs_that_do_not_pair():
+    ripple = settling_edges(1e-12, 0.7)
+    # another carrier drifts a whole period away within the window
+    with pytest.raises(FigureError):
+        figures.difference_phasor(ripple, settling_edges(0, 0, carrier=910e6), 10e6)
+    with pytest.raises(FigureError):
+        figures.difference_phasor(ripple, settling_edges(0, 0)[:10], 10e6)
+    with pytest.raises(FigureError):
+        figures.difference_phasor(ripple, np.array([]), 10e6)
+
+
 def test_ripple_jitter_passes_the_buffer_whole_and_the_tank_through_the_loop():
+    quiet = (modulated_edges(0, 0.0), modulated_edges(0, 0.0, delay=80e-12))
     tank = modulated_edges(4e-12, 0.0)
     lo = modulated_edges(4e-12, 0.0, delay=80e-12) + modulated_edges(1e-12, math.pi / 2) - modulated_edges(0, 0)
-    jitter = figures.ripple_jitter(tank, lo, 10e6, 0.5)
+    jitter = figures.ripple_jitter((tank, lo), quiet, 10e6, 0.5)
     assert jitter["tank_s"] == pytest.approx(8e-12, rel=0.02)
     assert jitter["closed_s"] == pytest.approx(2 * abs(2e-12 + 1e-12j), rel=0.02)
-    assert figures.ripple_jitter(tank, lo, 10e6, 0.0)["closed_s"] == pytest.approx(2e-12, rel=0.03)
+    assert figures.ripple_jitter((tank, lo), quiet, 10e6, 0.0)["closed_s"] == pytest.approx(2e-12, rel=0.03)
 
 
 def test_ripple_file_edges(tmp_path):
@@ -231,6 +278,47 @@ def test_ripple_file_edges(tmp_path):
     np.savetxt(tmp_path / "three.data", np.column_stack([time, tank, time]))
     with pytest.raises(FigureError):
         figures.read_ripple(tmp_path / "three.data", 0.9)
+
+
+def ripple_file(path, jitter, settle=2e-3):
+    step = 5e-12
+    time = np.arange(30e-9, 130e-9, step)
+    tau = 40e-9
+    phase = 2 * math.pi * 900e6 * (time - settle * tau * (np.exp(-time / tau) - np.exp(-30e-9 / tau))
+                                   - jitter * np.cos(2 * math.pi * 10e6 * time + 0.7))
+    tank = 0.3 * np.sin(phase)
+    lo = 0.9 + 0.9 * np.tanh(5 * np.sin(phase - 0.5))
+    np.savetxt(path, np.column_stack([time, tank, time, lo]))
+    return path
+
+
+def test_ripple_files_give_the_known_jitter(tmp_path):
+    ripple = figures.read_ripple(ripple_file(tmp_path / "ripple.data", 1e-12), 0.9)
+    quiet = figures.read_ripple(ripple_file(tmp_path / "quiet.data", 0), 0.9)
+    jitter = figures.ripple_jitter(ripple, quiet, 10e6, 1.0)
+    assert jitter["tank_s"] == pytest.approx(2e-12, rel=0.03)
+    assert jitter["open_s"] == pytest.approx(2e-12, rel=0.03)
+
+
+def test_report_needs_a_readable_quiet_run(tmp_path):
+    ripple = ripple_file(tmp_path / "ripple.data", 1e-12)
+    garbled = tmp_path / "garbled.data"
+    garbled.write_text("0 0.1 0 0.9\n1e-12 0.2 1e-12 zero\n")
+    for quiet in (None, tmp_path / "missing.data", garbled):
+        with pytest.raises(FigureError):
+            figures.report(measured(), ripple, quiet, phases=(0,))
+
+
+def test_report_command_fails_on_a_garbled_quiet_run(tmp_path):
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps(measured()))
+    ripple = ripple_file(tmp_path / "ripple.data", 1e-12)
+    (tmp_path / "cut.data").write_text("0 0.1 0 0.9\n1e-12 0.2\n")
+    result = subprocess.run([sys.executable, "-m", "model.figures", "report", str(path), "--ripple", str(ripple),
+                             "--quiet", str(tmp_path / "cut.data")], capture_output=True, text=True, cwd=ROOT,
+                            timeout=60)
+    assert result.returncode == 1
+    assert "figures:" in result.stderr
 
 
 # MEASURED FIGURES FILE

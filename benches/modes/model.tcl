@@ -50,14 +50,18 @@ proc count_band {prefix band temperature} {
     return [dict get $point f_hz]
 }
 
-# The ripple run, the longest, starts as soon as the search has given the middle channel its band. It and
+# The ripple runs, the longest, start as soon as the search has given the middle channel its band. They and
 # the runs that the searches need wait ahead of the block runs, which no later step waits for as long.
+# The quiet run is the same deck without ripple. Its edges are subtracted from the ripple run's, so the
+# regulator's settling from its operating point drops out of the figure.
 set ripple_handle ""
 proc start_ripple {band} {
-    global figures vmid ripple_hz ripple_handle ripple_band
+    global figures vmid ripple_hz ripple_handle quiet_handle ripple_band
     set ripple_band $band
     set ripple_handle [tokla::start [list tokla::measure::ripple model_ripple $band $vmid \
         [dict get $figures vmid_$band] 0.02 $ripple_hz] 1]
+    set quiet_handle [tokla::start [list tokla::measure::ripple model_quiet $band $vmid \
+        [dict get $figures vmid_$band] 0 $ripple_hz] 1]
 }
 
 proc search {prefix temperature} {
@@ -103,9 +107,11 @@ proc tuning {band} {
     }
     set tuning [list $vmid [dict get $figures vmid_$band]]
     set current 0.0
-    set points [lmap level [list [expr {$vmid - $delta}] [expr {$vmid + $delta}] 1.25 0.45] {list $band $level}]
+    # Each window is sized for its own level's lowest frequency against the band's count at vmid.
+    set points [list [list $band [expr {$vmid - $delta}] 0.9] [list $band [expr {$vmid + $delta}] 0.9] \
+        [list $band 1.25 1.0] [list $band 0.45 0.7]]
     set measured [dict create $band [dict get $figures vmid_$band]]
-    foreach point [tokla::measure::bands model_tuning_b$band $points {} 4 0.7 $measured] {
+    foreach point [tokla::measure::bands model_tuning_b$band $points {} 3 0.7 $measured] {
         lappend tuning [dict get $point vctrl] [dict get $point f_hz]
         set current [expr {max($current, [dict get $point ivreg_a])}]
         set vreg [dict get $point vreg_v]
@@ -121,7 +127,7 @@ lassign [tokla::parallel \
     {search vmid {}} \
     {search other_vmid $other_temperature} \
     {tokla::measure::divider model_divider 900e6 2} \
-    {tokla::measure::detector model_detector} \
+    {tokla::measure::detector model_detector 10e-12} \
     {tokla::measure::startup model_startup} \
     {tokla::measure::pump model_pump} \
     {figure_lines filter [tokla::measure::filter model_filter]}] chosen stale divider_delay detector t_vreg_ok pump filter
@@ -165,9 +171,10 @@ dict set figures psrr_db [dict get $regulator psrr_db]
 dict set figures zout_ohm [dict get $regulator zout_ohm]
 dict set figures kvreg_hz_v $kvreg
 set ripple [tokla::result $ripple_handle]
+set quiet [tokla::result $quiet_handle]
 
 # MODEL
-set report [figure_lines report [write_figures] --ripple $ripple]
+set report [figure_lines report [write_figures] --ripple $ripple --quiet $quiet]
 
 # FIGURES
 foreach {name value} $report {
