@@ -2438,3 +2438,107 @@ followed the ib_osc diode, so the sink's own output conductance in bias raised i
 the core's negative sensitivity. The filtered gate now holds the fixed share, and the core's sensitivity stands
 alone. The CI corners still meet the row (6.9 to 7.9 ps pp). The fix belongs with the tail change of the next step,
 which must bring the core's vreg sensitivity back under 150 MHz/V, and the miss stands in signoff/pending.
+
+Benches on the split tails
+--------------------------
+
+The benches below were brought to the ports of daae01c and run on the schematic of osc_core (its layout is being
+redrawn), with ``signoff sim`` on a copy of signoff/tokla.toml without the core's layout keys.
+
+Startup bench load above the regulator's size
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench now holds both osc_core diodes with their replicas, the cmref divider with tune's split
+capacitor, both OTA tails on kit devices under a stand-in of their input pairs, and trim_dac's copies of both
+diodes. With the old 10 mA sink kept beside them (7.5 mA on a first try), vreg settled at 1.12 V at slow and
+vreg_ok never rose, because the tails (2.6 mA) and tune's dummy branch (1.7 mA, 34 copies) came on top of a sink
+that stood for the whole oscillator. The sink is now 5 mA, which puts 10.5 mA on vreg in all (ivreg_ma), the
+largest current the regulator is sized for. Note that the oscillator alone draws 6.6 mA at band 8 and vmid at slow
+(osc bench, schematic), twice the old core, so its largest current at the crossings is likely above 10 mA and
+needs its own regulator run.
+
+The startup bench at slow (64adfc2, schematic) then gave:
+
+================================================= ===========
+Figure                                            slow
+================================================= ===========
+vreg_ok after enable (us)                         3.71
+Fixed share filter corner, ifix to fixgate (kHz)  1.13
+ib_osc within 0.1 % after vreg_ok (cycles)        45.1
+Tail within 0.1 % after vreg_ok (cycles)          77.2
+Tail current, one OTA (uA)                        1322
+Tail at the first trim step (%)                   0.053
+Tail at the end of the search (%)                 -0.130
+Tail, worst between them (%)                      -0.130
+Fixed share, worst (%)                            -0.158
+Steered share, worst (%)                          0.109
+================================================= ===========
+
+Every figure is within the 0.2 % that the trim and the search need. The fixed share still falls by 0.2 % after
+the release, because the tail drains follow cmref down as vreg settles and pull the held fixgate about 0.1 mV
+down through the tails' gate-drain capacitance.
+
+Fixed share bypass at slow and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench at slow and -40 C (64adfc2, schematic) stops because the tail current has not settled by the
+end of the held run (0.16 % off at 8 us). With fast_start high, fixgate still trails ifix with a time constant
+near 1 us. fixgate sits at 0.72 V there, so the 0.42/0.15 bypass nfet (XMfb in tune) sees under 1 V of Vgs with
+its body effect, against 10 pF and the tails' gates. At the release, 64 cycles after vreg_ok, fixgate is 2.9 mV
+below ifix and the fixed share 5.7 % below its settled value, and the filter then holds that error through the
+trim and the search. The fix belongs in tune (a stronger bypass at that gate voltage, kept small in charge at the
+release) and is open. The bench's failure stays as it is, since a tail that does not settle must not pass.
+
+Ripple jitter and the regulator's settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench at fast gave 17.2 ps pp of ripple jitter against 15. The ripple run records one 10 MHz period
+from 30 ns, while the regulator is still settling from its operating point under the doubled tank's current.
+The quadratic drift term of the fit does not follow that settling, and the same run without ripple gives 13.6 ps
+pp of tank "ripple" on its own. The ripple figure now comes from the difference of the edges of the ripple run
+and of the same deck without ripple (``model.figures.difference_phasor``), so what both runs share drops out.
+
+That doubles the ripple run's CPU. We took runs of both decks by hand at fast to choose the step:
+
+============== =========== ============== ================ ==================
+Steps a cycle  Tank (ps)   LO, open (ps)  Ripple jitter    CPU of one run (s)
+============== =========== ============== ================ ==================
+200            0.587       4.266          4.109            31.6
+100            0.588       4.166          4.008            18.4
+75             0.545       4.239          4.098            14.6
+65             0.525       4.220          4.084            14 to 16
+60             0.455       4.350          4.242            14 to 16
+50             0.754       3.864          3.648            11.3
+============== =========== ============== ================ ==================
+
+Both runs now step at 65 a cycle, within 0.6 % of the figure at 200. The rest of the cost is paid in the same
+bench. The tuning runs count three cycles in windows sized a level at a time (0.9 of the band's count at vmid
+for vmid +- 50 mV, 1.0 at 1.25 V and 0.7 at 0.45 V), and the detector deck steps at 10 ps, which moved reset_s
+by 0.12 % and detector_delay_s by 0.01 %.
+
+=================== ============================== ==============================
+Model bench at fast before (64adfc2)                after (96741e1)
+=================== ============================== ==============================
+ripple_jitter_ps    17.16                          4.08
+ripple_open_ps      15.23                          4.22
+kvco_mhz_v          496.97 to 564.34               498.95 to 561.20
+bw_mhz              2.541 to 2.780                 2.528 to 2.791
+pm_deg              63.125 to 63.234               63.117 to 63.235
+hop_us              1.54 to 1.56                   the same
+cold_start_us       13.04                          the same
+cpu_s               161.4                          155.5
+=================== ============================== ==============================
+
+The CPU of the two runs is not a clean comparison, since the machine was shared and the search counted four
+bands ahead of need in the first run and none in the second (9.8 s). Deck by deck, the ripple pair cost 6.6 s more
+(27.2 against 20.6 s), the tuning runs 5.3 s less and the detector about 1.5 s less.
+
+vreg sensitivity in the osc bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The osc bench now prints kvreg_hz_v, the middle band at vmid with vreg forced 50 mV either side of the voltage
+that the regulator gave in the same band's run. Its run (2.4 CPU s at slow) is paid for by counting three cycles
+a level in place of four. At slow (schematic) it gave -120 MHz/V, against the plan's 150 MHz/V, with 170 mV of
+least tail Vds. The band figures moved by 0.01 % or less and amp_min_mv by 0.07 %, while ivreg_delta_ua went from
+23.0 to 28.3 uA, since its two averages now span different fractions of a cycle. The bench took 59.7 CPU s
+against 69.4 before (d65135b against daae01c), on a shared machine.
