@@ -14,9 +14,10 @@ XPfix fix ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 p
 * The resistor is one kit instance, since each instance adds a behavioural body to every oscillator deck.
 XRf ifix fixgate vss sky130_fd_pr__res_xhigh_po w=0.35 l=1085
 XCf fixgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* 0.42u/0.15 nfet: the gate line sits near 0.5 V, so a vdd-level fast_start turns it on without a level
-* shifter (under 10 kOhm), and the small channel moves the held gate by about 25 uV at release
-XMfb ifix fast_start fixgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.5u/0.15 lvt: the gate line sits at 0.5 to 0.75 V, so a vdd-level fast_start has under 1 V of drive at slow
+* and cold, where a 0.42u/0.15 standard bypass left fixgate trailing by a microsecond. Its junction leakage at
+* 125 C pulls fixgate through the filter resistor by about 0.1 % of the tail over the next 0.1 ms.
+XMfb ifix fast_start fixgate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CORE COMMON-MODE REFERENCE DIVIDER
 * 8 pF MIM to vreg over a 12 pF gate capacitor to vss

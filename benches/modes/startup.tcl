@@ -155,6 +155,21 @@ set ib_osc_settled [tokla::value $operating ib_osc_settled]
 set settled(fixed) [tokla::value $operating fixed_settled]
 set settled(steered) [tokla::value $operating steered_settled]
 set settled(tail) [expr {$settled(fixed) + $settled(steered)}]
+
+# The operating point has the bypass off, and the bypass's own junction leakage then pulls fixgate through the
+# filter resistor over about 0.1 ms, long after the search. The tail is judged against its value with the
+# bypass held, and that leakage step is reported beside it.
+set handle [open $held_file r]
+set last [lindex [split [string trim [read $handle]] \n] end]
+close $handle
+foreach {share column} {tail 1 fixed 2 steered 3} {
+    set value [lindex $last [expr {2 * $column + 1}]]
+    if {![tokla::measure::is_number $value]} {
+        tokla::fail "startup: unreadable last line of $held_file: $last"
+    }
+    set leak($share) [expr {$settled($share) - $value}]
+    set settled($share) $value
+}
 set ib_osc_ready [tokla::measure::settling_time $held_file 0 $ib_osc_settled $tolerance $ok_rise]
 set tail_ready [tokla::measure::settling_time $held_file 1 $settled(tail) $tolerance $ok_rise]
 
@@ -201,6 +216,7 @@ tokla::figure tail_settle_cycles [expr {($tail_ready - $ok_rise) / $period}]
 tokla::figure release_us [expr {1e6 * ($release - $enable_at)}]
 tokla::figure ib_osc_release_pct [expr {100 * [tokla::measure::worst_deviation $ib_osc_settled \
     [list [tokla::value $sequence ib_osc_release]]]}]
+tokla::figure tail_leak_pct [expr {100 * $leak(tail) / $settled(tail)}]
 foreach share {tail fixed steered} {
     tokla::figure ${share}_ua [expr {1e6 * $settled($share)}]
     tokla::figure ${share}_trim_pct [expr {100 * [tokla::measure::worst_deviation $settled($share) \
