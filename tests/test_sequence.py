@@ -73,8 +73,8 @@ def test_search_keeps_the_nearer_band(params, upper_count, lower_count, nearest)
     assert sequence.search(counts, params, channels=(16,)).bands[16] == nearest
 
 
-# FINE_RANGE_PER_64 of 5 keeps a count within 3 of 40 and within 2 of 32
-@pytest.mark.parametrize("top, failed", [(38, False), (37, False), (36, True), (30, True)])
+# FINE_RANGE_PER_64 of 4 keeps a count within 2 of 40 and of 32
+@pytest.mark.parametrize("top, failed", [(39, False), (38, False), (37, True), (36, True), (30, True)])
 def test_end_band_short_of_the_target(params, top, failed):
     counts = {band: top - band for band in range(16)}
     result = sequence.search(counts, params, channels=(20,))
