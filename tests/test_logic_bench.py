@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from model import loop as loop_model
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
@@ -12,7 +14,8 @@ import plant as plant_model  # noqa: E402
 import run_bench  # noqa: E402
 
 PERIOD = plant_model.PERIOD
-OPEN = {"enable": 1, "preset": 1, "band": 4, "trim": 15, "swallow": 4}
+BAND_20 = loop_model.band_residual(plant_model.band_table("tt"), 20, 0.47 * 1.8)["band"]
+OPEN = {"enable": 1, "preset": 1, "band": BAND_20, "trim": 15, "swallow": 4}
 
 
 # RESULTS FILE
@@ -58,7 +61,7 @@ def test_open_loop_divider_rate():
     plant = plant_model.Plant("tt", seed=3)
     plant.vreg_ok_cycles = 0
     flags, edges = run_plant(plant, OPEN, 200)
-    f_lo = float(plant.curves[4](plant.vmid))
+    f_lo = float(plant.curves[BAND_20](plant.vmid))
     rate = (len(edges) - 1) / (edges[-1] - edges[0])
     assert rate == pytest.approx(f_lo / 20, rel=2e-3)
     assert flags["vreg_ok"] == 1 and flags["amp_ok"] == 1
