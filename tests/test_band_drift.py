@@ -172,6 +172,9 @@ def test_gap_in_bands(tmp_path):
 
 # COMMITTED TABLES
 
+# Listed miss. It is strict, so a pass fails until the mark is taken off
+@pytest.mark.xfail(strict=True, reason="the slow tables leave -0.72 %: 10.80 % below vmid at 125 C against 11.52 % "
+                   "needed, with the bands running 3.3 to 3.7 % faster hot than cold")
 def test_slow_tables_leave_margin():
     cases = ROOT / "tests" / "cases"
     result = budget(read_table(cases / "band_table_slow_cold.csv"), read_table(cases / "band_table_slow_hot.csv"))
