@@ -565,12 +565,13 @@ Tuning curves
 
 .. figure:: plots/tuning_corners.png
 
-   Tuning curves of the 16 bands at tt, slow and fast (osc bench in the CI run of b925abb, extracted core). Band 0
-   is the highest. The grey band is the output range of 800 to 1000 MHz.
+   Tuning curves of the 16 bands at tt, slow and fast (tuning design bench at 113c944, ``make tuning-tables``,
+   extracted core). Band 0 is the highest. The grey band is the output range of 800 to 1000 MHz.
 
 The curves are measured with the regulator in place, at 0.45 V, at vmid and 50 mV either side of it, and at
-1.25 V. Kvco rises with frequency, from 282 MHz/V (band 15) to 503 MHz/V (band 0) at vmid at tt, so Kvco/N of the
-bands that the search keeps stays between 22.1 and 24.0 MHz/V over the five channels at tt (model bench).
+1.25 V. Kvco rises with frequency, from 320 MHz/V (band 15) to 562 MHz/V (band 0) at vmid at tt in the same run.
+In the CI run of b925abb, with the oscillator before the tail split, Kvco/N of the bands that the search keeps
+stayed between 22.1 and 24.0 MHz/V over the five channels at tt (model bench).
 
 Oscillator figure of merit
 --------------------------

@@ -126,7 +126,7 @@ fast over its last 25 cycles, settling to 5 degrees 0.55, 0.13 and 0.37 us after
 CPU minutes a corner (`doc/runs/loop_full.txt`). It predates the flat loop gain and the tail split and was not run
 again.
 
-![Tuning curves of the 16 bands at tt, osc bench in the CI run of b925abb, extracted core](doc/plots/tuning_tt.png)
+![Tuning curves of the 16 bands at tt, tuning design bench at 113c944, extracted core](doc/plots/tuning_tt.png)
 
 ![vctrl and phase error per reference cycle at tt, loop bench settling run in the CI run of 5cd8ba1](doc/plots/lock_tt.png)
 
