@@ -74,22 +74,24 @@ exactly on channel N counts 2N, and one count is 25 MHz of LO frequency.
 The channels are searched in the order 16 to 20. Each search is a bisection for the boundary between bands whose
 count is at or above the target and bands below it. Its bounds start from every count already taken in this
 search, so no band is counted twice and later channels mostly reuse the counts of earlier ones. The tables of
-the three corners need 5 to 7 counts for all five channels at their nominal counts (model bench), and a count can
-fall on either side of a target with the divider's phase, so the logic bench has seen up to 10. A count takes 41 cycles, and each channel adds three
+the three corners need 5 to 8 counts for all five channels at their counts at vmid (``model.sequence`` on the
+tables of 113c944), and a count can fall on either side of a target with the divider's phase, so the logic bench
+has seen up to 10. A count takes 41 cycles, and each channel adds three
 single-cycle steps.
 
 The band kept is whichever of the two bands around the target has the count nearer to it (the higher-frequency
 band on a tie). When the target lies beyond band 0 or band 15, that end band is kept. The channel is marked as
-failed when the kept band's count is further from the target than ``FINE_RANGE_PER_64`` / 64 (5/64, 7.8 %) of the
+failed when the kept band's count is further from the target than ``FINE_RANGE_PER_64`` / 64 (4/64, 6.25 %) of the
 target. An end band short of the target by less than that is kept, and the loop locks near an end of its fine
 range.
 
 ``FINE_RANGE_PER_64`` follows the committed band tables. It is the least fine range on either side of vmid (to
 0.45 V and to 1.25 V) over the bands that serve 800 to 1000 MHz in the tables of every corner, less one count
 (1/32, 3.1 %), in 64ths and rounded down. A count may be off by one either way, so a kept band then never needs
-more than the fine range. The tables in ``tests/cases`` give 11.2 % below vmid at the slow corner (125 C) as the
-least, so the parameter is 5. ``model.band_drift.fine_range_per_64`` works it out, and
-``tests/test_band_drift.py`` fails when the parameter differs from the tables.
+more than the fine range. The tables in ``tests/cases`` (tuning design bench at 113c944, extracted core) give
+10.8 % below vmid at the slow corner (125 C) as the least, so the parameter is 4.
+``model.band_drift.fine_range_per_64`` works it out, and ``tests/test_band_drift.py`` fails when the parameter
+differs from the tables.
 
 Hops
 ----
@@ -194,7 +196,7 @@ Verification
 
 The logic bench (``tests/logic``, cocotb with Icarus) closes the loop around the model. Its plant reads band,
 trim, preset, enable and swallow, and returns the flags and the clk_div edges. While preset is high the divider
-runs open loop from the osc bench's tuning table of the corner, at vmid, with trim pulling the frequency by 0.87 %
+runs open loop from the corner's band table in ``tests/cases``, at vmid, with trim pulling the frequency by 0.87 %
 a code. After each release a fresh ``model.loop.TimeLoop`` with that corner's pump current and the project's filter
 gives the divider edges, phase_ok (150 ps) and vctrl. The divider edges carry 2 ps rms of seeded jitter. Each case
 is one cocotb test, and every test also fails on an unknown output, on lock with cal_fail, on lock with preset,
@@ -249,15 +251,18 @@ prints ``failures`` (failed cases plus wrong reset values) and ``unknown_outputs
 
 A case that fails for a known reason stays in the bench as a listed miss. ``tests/logic/run_bench.py`` names each
 one with its reason, prints it on every run and leaves it out of ``failures``, and it reports a listed case that
-passes. There are three, all of the case ``end_band_8pct``: the top end at tt and slow and the bottom end at fast.
+passes. There are four: ``fresh_table`` at every corner and ``end_band_8pct`` at the bottom end at tt.
 
-In those three the 8 % short end band counts one step inside ``FINE_RANGE_PER_64`` (37 against 40 at the top, 34
-against 32 at the bottom), so the search keeps it, and the corner tables give band 0 12.9 to 15.4 % of range above vmid and band
-15 13.0 to 18.0 % below it. The loop then locks on it. In the other three runs the count falls one step further
-out (36 and 35), the search marks the entry failed and the start ends in cal_fail as the case expects. Which runs lock moves
-with the start-up's timing: with a settling wait of 16 cycles after vreg_ok the top at fast and the bottom at tt
-and slow locked instead. The case expects a fine range that an 8 % miss would exceed. The tables of today have 11 %
-or more, so a kept band 8 % out is reached, and the second lock timeout is shown by the pinned case instead.
+``fresh_table`` places the entry of channel 20 6.3 % fast, which counts more than 2.5 over its target of 40 and so
+lies beyond a ``FINE_RANGE_PER_64`` of 4. The search marks the entry failed, and the hop from 16 to 20 is never
+released, although the bands that serve 800 to 1000 MHz have 15.7 % or more of range above vmid in the tables.
+The case was written when the parameter was 5.
+
+In ``end_band_8pct`` the 8 % short end band counts 37 against 40 at the top and 34 or 35 against 32 at the bottom.
+With ``FINE_RANGE_PER_64`` at 4 only 34 lies inside the limit, so the bottom run at tt keeps band 15 and locks on it
+(the tables give it 13.1 to 23.6 % of range below vmid). The other five runs end in cal_fail as the case expects.
+Which runs lock moves with the start-up's timing, because the count sits one step from the limit. The second lock
+timeout, which the case was meant to reach, is shown by the pinned case.
 
 The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
 Applied to a copy of the RTL of fe9dbfc and run by ``tests/logic/run_bench.py --rtl``, it gave ``failures = 23``
@@ -266,11 +271,10 @@ of 53 cases, because the windows of a locked loop then count 15 or 17.
 Results
 -------
 
-From ``signoff sim signoff/tokla.toml logic`` with ``IB_OSC_SETTLE_CYCLES`` at 64 (RTL in Icarus, plant on the
-model loop and the osc bench's schematic tables, vreg_ok after 140, 182 and 102 cycles). The whole bench took 61 CPU
-seconds. Of its 53 cases 50 passed and the three listed misses failed, with no unknown output. With the settling
-wait at 16 (66e85b6) the bench took 57 CPU seconds, and the bench of d52c8a3 (44 cases, before the hold of
-fast_start) took 45 and 51 CPU seconds in two runs, so the new cases cost up to about 10 CPU seconds.
+From ``signoff sim signoff/tokla.toml logic`` at 95e8dc2 (RTL in Icarus, plant on the model loop and the band
+tables of 113c944, which come from the tuning design bench with the extracted core, vreg_ok after 140, 182 and 102
+cycles). The whole bench took 35 CPU seconds. Of its 53 cases 49 passed and the four listed misses failed, with
+no unknown output. The same bench on the tables before 113c944 took 61 CPU seconds.
 Lock flag times include the four windows and the phase_ok run, so they are later than the settling that the model
 reports. Release times end in .5 because preset falls on the falling edge of clk_ref. The worst phase is the
 largest error between the release and the lock flag over the cold start and three hops, all with one divider edge
@@ -280,19 +284,17 @@ in every cycle.
 Figure                                          tt     slow   fast
 =============================================== ====== ====== ======
 fast_start falls after enable (cycles)          207    249    169
-Bands counted in the cold start                 8      8      6
-Release after enable (cycles)                   622.5  664.5  502.5
-Lock flag after enable (cycles)                 703    749    566
-Worst of 20 hops, channel change to lock flag   84     87     86
-fresh_table, worst hop to lock flag (cycles)    93     90     91
-fresh_table, lowest vctrl in lock (V)           0.686  0.599  0.721
-preset_release at 10 degrees, worst phase (deg) 31.0   54.6   21.8
+Bands counted in the cold start                 8      8      8
+Release after enable (cycles)                   622.5  664.5  584.5
+Lock flag after enable (cycles)                 696    728    648
+Worst of 20 hops, channel change to lock flag   88     87     76
+preset_release at 10 degrees, worst phase (deg) 43.8   45.8   10.0
 =============================================== ====== ====== ======
 
-The hold of fast_start adds 65 cycles to a cold start whose vreg_ok comes late, as every cold start does. At tt the
-later trim moved a count across a target, and the search took two bands fewer than with a wait of 16 cycles. The
-window comparator's low threshold lies at 0.550, 0.523 and 0.578 V, so the 6.3 % fast entry of fresh_table keeps
-0.08 to 0.14 V from it.
+The hold of fast_start adds 65 cycles to a cold start whose vreg_ok comes late, as every cold start does. The
+fast corner counts two bands more than on the old tables, so its release comes 82 cycles later. ``fresh_table``
+gives no hop figures, because its hop to 20 is never released (a listed miss). Up to that hop its lowest vctrl in
+lock is 0.769, 0.694 and 0.823 V, against the window comparator's low threshold of 0.550, 0.523 and 0.578 V.
 
 The preset_release case was also run against the RTL as it stood before the falling-edge flip-flop, with preset
 released just after a rising edge. All six of its runs failed. preset changed while clk_ref was high, and 23 of
