@@ -2468,3 +2468,22 @@ followed the ib_osc diode, so the sink's own output conductance in bias raised i
 the core's negative sensitivity. The filtered gate now holds the fixed share, and the core's sensitivity stands
 alone. The CI corners still meet the row (6.9 to 7.9 ps pp). The fix belongs with the tail change of the next step,
 which must bring the core's vreg sensitivity back under 150 MHz/V, and the miss stands in signoff/pending.
+
+Band drift margin of the new oscillator
+---------------------------------------
+
+The band tables of 113c944 (tuning design bench, extracted core, ``make band-tables``) leave -0.72 % of fine-range
+margin for a table made at -40 C and used at 125 C at the slow corner, against the 2 % that
+tests/test_band_drift.py holds. The old tables (schematic, older oscillator) left 2.24 %. The served bands 3 to 6
+now run 3.3 to 3.7 % faster hot than cold, against 0.9 to 1.2 % before, so the side below vmid at 125 C needs
+11.52 % and has 10.80 %. Cold, the bands tune about 1.9 times as steeply as hot (659 against 350 MHz/V for band 3
+at vmid), and they keep 18.7 % below vmid and 29.4 % above it.
+
+No fix is in yet. The margin test stands as a strict expected failure with its bar unchanged. The old and the new
+tables differ both in the oscillator and in the extraction, so a schematic run of the new oscillator would tell
+which one moved the drift.
+
+The least range also sets ``FINE_RANGE_PER_64``, which fell from 5 to 4. The logic bench at 95e8dc2 then failed
+``fresh_table`` at every corner, because its entry of 20 sits 6.3 % fast and counts beyond 4/64, so the search marks
+it failed although the loop could reach it. The three runs are listed misses, as is ``end_band_8pct`` at the
+bottom end at tt, which counts 34 against 32 and locks on band 15.
