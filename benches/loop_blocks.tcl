@@ -45,7 +45,7 @@ proc loop::osc_levels {name band levels} {
 .include [tokla::root]/spice/osc.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-vfast fast_start 0 0
+[tokla::measure::start_bypass]
 vctrl vctrl 0 pwl($points)
 [tokla::code band $band]
 [tokla::code trim $trim]
@@ -339,7 +339,7 @@ $divider
 .include [tokla::root]/spice/pll.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-vfast fast_start 0 0
+[tokla::measure::start_bypass]
 vpreset preset 0 $preset
 vref ref_source 0 $reference
 rref ref_source ref 50

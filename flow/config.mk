@@ -37,8 +37,7 @@ export FASTROUTE_TCL = $(TOKLA_ROOT)/flow/fastroute.tcl
 export OR_SEED = 1
 export SKIP_REPORT_METRICS = 1
 
-# The detailed route takes the pin access that the global route step made instead of running it again, which
-# saves about 100 CPU s for the same routed layout. Its own arguments replace the stock ones, so these repeat
-# them. An antenna repair after the route would add diodes with no access point, so a design that needs one
-# must drop -no_pin_access.
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+# The global route's antenna repair adds diode cells, and a detailed route that takes the global route's pin
+# access instead of running its own cannot reach them (DRT-0218 on the logic with a search limit of 4/64), so the
+# detailed route runs its own pin access. Its own arguments replace the stock ones, so these repeat them.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
