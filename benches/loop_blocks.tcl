@@ -2,6 +2,8 @@
 source [file join [tokla::root] benches measure.tcl]
 
 namespace eval loop {
+    # fixgate less ifix in the oscillator decks of the channel's band, for the transistor run's start
+    variable start_gate_offset ""
     variable fref 50e6
     variable n 20
     variable trim 15
@@ -45,7 +47,7 @@ proc loop::osc_levels {name band levels} {
 .include [tokla::root]/spice/osc.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-[tokla::measure::start_bypass]
+vfast fast_start 0 0
 vctrl vctrl 0 pwl($points)
 [tokla::code band $band]
 [tokla::code trim $trim]
@@ -339,7 +341,7 @@ $divider
 .include [tokla::root]/spice/pll.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-[tokla::measure::start_bypass]
+vfast fast_start 0 0
 vpreset preset 0 $preset
 vref ref_source 0 $reference
 rref ref_source ref 50
@@ -530,9 +532,21 @@ proc loop::check_settled {state} {
 
 # The start state: the operating point with the nodes of settings replaced
 proc loop::pll_start {state settings {name pll_start}} {
+    variable start_gate_offset
     set handle [open $state r]
     set lines [split [read $handle] \n]
     close $handle
+
+    # The filtered tail gate holds for a tenth of a millisecond whatever the tank's start pulled it to, and
+    # the oscillator decks that the behavioural fit comes from start the tank from rest. The transistor run
+    # starts its gate at the same offset from its diode, so that both run at the same point of the curve.
+    if {$start_gate_offset ne "" && ![dict exists $settings xpll.xosc.fixgate]} {
+        set nodes [loop::read_nodes $state]
+        if {![dict exists $nodes xpll.xosc.ifix]} {
+            tokla::fail "pll_start: no node xpll.xosc.ifix in $state"
+        }
+        dict set settings xpll.xosc.fixgate [expr {[dict get $nodes xpll.xosc.ifix] + $start_gate_offset}]
+    }
     set path [file join [tokla::need SIGNOFF_DIR] $name.ic]
     set handle [open $path w]
     set found {}

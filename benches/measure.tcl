@@ -39,21 +39,13 @@ proc tokla::measure::temperature_line {temperature} {
 
 # Bias, regulator and oscillator with the LO buffer, the prescaler's input and the wire loads of the PLL
 # parent. vsense carries the oscillator's current from vreg. The caller drives vdd, vctrl and the band bits.
-# fast_start of an oscillator transient. The tank starts from rest at the operating point, and the tail voltage's
-# jump as it starts pulls the filtered tail gate by about 2 mV through the tails' gate-drain capacitance, which the
-# filter would then hold for a tenth of a millisecond. A cold start holds fast_start while the oscillator starts,
-# and so does every oscillator deck, for its first 8 ns.
-proc tokla::measure::start_bypass {} {
-    return "vfast fast_start 0 pwl(0 {vdd} 8n {vdd} 8.2n 0)"
-}
-
 proc tokla::measure::oscillator {} {
     variable trim
     variable fixture
     return "$fixture
 .include [tokla::root]/spice/osc.spice
 venable enable 0 {vdd}
-[tokla::measure::start_bypass]
+vfast fast_start 0 0
 [tokla::code trim $trim]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
@@ -164,6 +156,7 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7
         append measures ".meas tran ivreg$k avg i(vsense) from=${from}n to=${to}n\n"
         append measures ".meas tran vreg$k avg v(vreg) from=${from}n to=${to}n\n"
         append measures ".meas tran common$k avg par('(v(ap)+v(an))/2') from=${from}n to=${to}n\n"
+        append measures ".meas tran gate$k avg par('v(xosc.fixgate)-v(xosc.ifix)') from=${from}n to=${to}n\n"
     }
 
     set step [format %.3g [expr {1.0 / (50 * 1.3 * $fastest)}]]
@@ -187,6 +180,7 @@ $measures"]
             ivreg_a [tokla::value $values ivreg$k] \
             vreg_v [tokla::value $values vreg$k] \
             common_v [tokla::value $values common$k] \
+            fixgate_offset_v [tokla::value $values gate$k] \
             amplitude_v [expr {0.5 * ([tokla::value $values top$k] - [tokla::value $values bottom$k])}]]
     }
     return $result
@@ -261,7 +255,7 @@ proc tokla::measure::vreg_sensitivity {name band vreg_nominal {delta 0.05}} {
 .include [tokla::root]/spice/osc.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-[tokla::measure::start_bypass]
+vfast fast_start 0 0
 vctrl vctrl 0 $vmid
 [tokla::code band $band]
 [tokla::code trim $trim]

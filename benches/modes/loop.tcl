@@ -66,6 +66,8 @@ set frequencies [dict get $curve f]
 set vreg_levels [dict get $curve vreg]
 set common [lindex [dict get $curve common] 3]
 set swing [lindex [dict get $curve swing] 3]
+set loop::start_gate_offset [dict get [lindex $results 2+3 0] fixgate_offset_v]
+tokla::figure start_gate_offset_mv [expr {1e3 * $loop::start_gate_offset}]
 set osc_runs {}
 foreach log [glob -nocomplain -directory $folder -tails osc_*.log] {
     lappend osc_runs [file rootname $log]

@@ -114,7 +114,7 @@ proc band_run {band} {
 .include [tokla::root]/spice/osc.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-[tokla::measure::start_bypass]
+vfast fast_start 0 0
 [control_source $band]
 [tokla::code band $band]
 [tokla::code trim $trim]
