@@ -2668,3 +2668,33 @@ The least range also sets ``FINE_RANGE_PER_64``, which fell from 5 to 4. The log
 ``fresh_table`` at every corner, because its entry of 20 sits 6.3 % fast and counts beyond 4/64, so the search marks
 it failed although the loop could reach it. The three runs are listed misses, as is ``end_band_8pct`` at the
 bottom end at tt, which counts 34 against 32 and locks on band 15.
+
+Loop bench start with the filtered tail gate
+--------------------------------------------
+
+The CI run of 1db19be failed model_agreement at every corner (237 to 623 %) and loop_count (2 to 3 cycles). The
+whole transistor loop, started in lock from the loop's operating point, ran 2.2 % fast at tt (transistor_offset_ppm
+22432) against the behavioural oscillator fitted to the band's own decks. Those decks start the tank from rest, and
+the tail voltage's jump as it starts pulls the filtered tail gate (fixgate) about 2 mV down through the tails'
+gate-drain capacitance, where the filter holds it for a tenth of a millisecond. The loop's start state, 4 ns after
+preset falls, had the gate 0.8 mV up instead, so the two ran 3 % of fixed tail current apart.
+
+- Holding fast_start for the first 8 ns of every oscillator deck did not help: the bypass (0.5u/0.15 lvt) settles
+  fixgate in about 20 ns at tt.
+- Kicking the tank in the state run, 12 ns under preset, pulled the gate up, not down.
+- The fix kept: the band's decks report fixgate less ifix (1.3 to 1.8 mV below), and the transistor run starts its
+  gate at the same offset from its diode. That took the start error to 0.33 % at tt and 0.46 % at slow (loop
+  bench, d4e686b).
+- What is left was not found. The fit decks' regulator rises 9 mV in the counting window, because the running tank
+  draws 0.65 mA less than the tank at rest, while the transistor run's does not; but a correction of each level by
+  the band's own vreg sensitivity (9 MHz/V at tt) moved nothing, so it is not the regulator.
+
+model_agreement and loop_count stand in signoff/pending with the CI run's figures.
+
+Flow with the new search limit
+------------------------------
+
+With FINE_RANGE_PER_64 at 4 the CI run of 1db19be stopped in the detailed route with DRT-0218 (guide not connected
+for a net). The global route's antenna repair had added a diode cell, and the detailed route took the global
+route's pin access (-no_pin_access), which has none for the new cell. The detailed route now runs its own pin
+access. The flow bench then routed with no violation in 496 CPU s outside CI and 531 CPU s in the CI run of 3372a6e.

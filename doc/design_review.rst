@@ -303,10 +303,12 @@ run. Its cases and what covers them now:
      - The jitter at the slow corner was 29.7 ps against 9 ps. Slow noise of the current that sets the OTA tails
        dominates, because the frequency follows the tail current directly.
      - serious
-     - In two steps. This one filters the fixed share of itune at about 2 kHz (tune) and flattens and widens the
-       loop (T2). The second step cuts the tails' slow noise and the white noise. The row stays open until then.
+     - In two steps. The first flattened and widened the loop (T2) and split the tail current. The second filters
+       the fixed share at the core's tail gates, gives the steered share its own diode, doubles the tank and
+       splits the capacitor of cmref. The row fell from 23.1 to about 10 ps and stays open (the README gives the
+       CI figure).
      - noise bench at slow (``jitter_ps``, ``osc_slow_jitter_ps``, ``osc_white_jitter_ps``), signoff/pending,
-       doc/noise.rst.
+       doc/noise.rst (Budget at the slow corner, What is left).
    * - T2
      - The crossover spread 1.8 to 1 over corners and channels, with the slow corner the narrowest.
      - serious
@@ -379,9 +381,10 @@ Review of revision 3
      - serious
      - fast_start holds the bypass until vreg_ok has been seen and 64 more cycles, which ib_osc needs at slow with
        low passives, and drops before the trim.
-     - startup bench at slow, the crossings and both passives corners (doc/runs/startup-*.txt, itune within
-       0.2 % at the first trim step and the end of the search); the logic bench's check of the fall of
-       fast_start in every cold start; ``model.sequence``.
+     - startup bench at the three corners, the crossings and both passives corners (doc/runs/startup-*.txt, the
+       tail current and each share at the first trim step and the end of the search, within 0.2 % except at slow
+       with low passives, 0.34 %, in signoff/pending); the logic bench's check of the fall of fast_start in every
+       cold start; ``model.sequence``.
    * - V5
      - The draft budget left the bias out of the slow part.
      - serious
@@ -390,11 +393,11 @@ Review of revision 3
    * - V6
      - FINE_RANGE_PER_64 was wider than a reduced fine range, and a band that pins was searched again forever.
      - minor
-     - The parameter follows the least measured range less one count (5), and a second lock timeout after a new
-       search marks the entry failed and ends in cal_fail.
-     - ``tests/test_band_drift.py``; logic bench cases ``pinned`` and ``end_band_8pct``. Three of the six
-       ``end_band_8pct`` runs lock on the 8 % short band, which the kept fine range reaches, and stand as listed
-       misses (doc/control_logic.rst).
+     - The parameter follows the least measured range less one count (4 with the tables of 113c944), and a second
+       lock timeout after a new search marks the entry failed and ends in cal_fail.
+     - ``tests/test_band_drift.py``; logic bench cases ``pinned`` and ``end_band_8pct``. With the new tables
+       ``fresh_table`` fails at the three corners and one ``end_band_8pct`` run locks; they stand as listed misses
+       (doc/control_logic.rst) and in signoff/pending.
    * - V7
      - The LC tank's known answer cannot catch a factor of 2 or a sign in the low-frequency path.
      - serious
@@ -404,9 +407,9 @@ Review of revision 3
    * - V8
      - A cascode below the tails does not fit at slow and cold.
      - minor
-     - No cascode. The tails are not changed in this step.
-     - osc bench figure ``tail_vds_min_mv`` (117 mV over the cycle at slow and -40 C, doc/runs/osc-slow-cold.txt)
-       and the model bench's ``kvreg_hz_v`` at the crossings (doc/runs/model-*.txt): -101 MHz/V at slow and
-       -40 C, within the 150 MHz/V of the plan, but -332 and -436 MHz/V at fast, 125 C and 1.71 V and at slow
-       with low passives, where the ripple jitter still meets its row (9.1 and 9.5 ps pp). The tails change in the
-       next step, which must bring these back under 150 MHz/V.
+     - No cascode. The tails keep L = 0.5, and the fixed share sits on a filtered gate line. A split capacitor on
+       cmref holds the tank's common mode to 0.4 of vreg ripple above about 3 MHz.
+     - osc bench figures ``tail_vds_min_mv`` and ``kvreg_hz_v`` at the crossings (doc/runs/osc-*.txt, extracted
+       core): 117 mV and +149 MHz/V at slow and -40 C, -46 MHz/V at slow with low passives, +106 MHz/V at fast with
+       high passives, and -396 MHz/V at fast, 125 C and 1.71 V, where the ripple jitter still meets its row
+       (10.1 ps pp); that crossing stands in signoff/pending.

@@ -147,101 +147,166 @@ MHz, and about 0.16 ps over a noise bandwidth of pi/2 times the loop's 2.5 MHz c
 
 Integrated jitter is sqrt(2 integral of L) / (2 pi f0) from 10 kHz to 25 MHz. The oscillator figure of merit is
 FoM = L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), with P the oscillator's current from vreg times vdd, so a
-lower figure is better.
+lower figure is better. The PLL's jitter-power figure of merit of Gao, Klumperink, Geraedts and Nauta ("Jitter
+Analysis and a Benchmarking Figure-of-Merit for Phase-Locked Loops", 2009) is FoM_J = 10 log((sigma / 1 s)^2 (P /
+1 mW)), with sigma the integrated jitter and P the PLL's supply power in lock, also lower for a better PLL.
+
+Budget at the slow corner
+-------------------------
+
+The budget was set from the noise bench of the CI run of 2aae56e (slow, 800 MHz, extracted core), where the
+crossover at slow was 2.08 to 2.26 MHz. The jitter was 23.1 ps, with the oscillator's slow part at 21.8 ps and its
+white part at 7.8 ps. The combine step weighs a change on the same run by scaling the noise of chosen devices
+(``--scale PATTERN=FACTOR``) or by keeping only the white part (``--white-only``). Silencing one group at a time
+gives each group's share of the slow part's power:
+
+============================================================ =========
+Group (extracted core, tune, trim)                           Share (%)
+============================================================ =========
+itune mirror diode (XMtd), copied 7.5 times into both tails  62.8
+common-mode loop (pairs, load diodes, tails)                 8.4
+cmref divider                                                6.4
+OTA tails (XMt1, XMt2)                                       6.3
+tune, fixed share (XPb, XPbase, filter)                      3.8
+tune, steered share (XMv, Rdeg, XPv, XPvm)                   3.6
+trim DAC                                                     3.0
+common-mode sense resistors                                  2.2
+cancellation (icanc diode, copies, cross pairs)              1.8
+core pair's mirror                                           1.3
+bias and regulator devices in the held decks                 0.2
+============================================================ =========
+
+The budget of the plan (slow part 4.2 ps, white part 4.9 ps) asks for the slow part 14.3 dB lower and the white
+part 4.0 dB lower. Scaled on the same run:
+
+======================================================================= ============ ========= ==========
+Change                                                                  Jitter (ps)  Slow (ps) White (ps)
+======================================================================= ============ ========= ==========
+none                                                                    23.1         21.8      7.8
+XMtd 20 dB lower                                                        15.5         13.4      7.7
+OTA tails 10 dB lower                                                   22.3         21.1      7.0
+XMtd 20 dB and every other core, tune and trim device 10 dB lower       6.1          5.3       2.6
+every device of oscillator, bias and regulator 3 dB lower               16.4         15.4      5.5
+every device of oscillator, bias and regulator 13 dB lower              5.3          4.9       1.7
+======================================================================= ============ ========= ==========
+
+So the itune diode had to go from the tails' path altogether, and every other group had to fall by about 10 dB,
+which twice the tank's power gives only 3 dB of. The white part needs more signal power in the tank.
+
+Oscillator of the second step
+-----------------------------
+
+The changes follow the budget, each against its own group:
+
+- **Fixed share of the tails filtered at the core.** The OTA tails are split. The fixed share (60 x 10u/0.5 a tail,
+  15 times ifix) sits on fixgate, which tune filters from the fixed diode's gate through 8 MOhm of res_xhigh_po
+  and 10 pF (corner near 1.1 kHz with the tails' gates). Neither the fixed diode nor XPbase nor the ib_osc path
+  reaches the tails across the jitter band.
+- **A steered diode of its own.** The steered share (14 x 10u/0.5 a tail) mirrors a diode of eight fingers at
+  twice its current, so its noise reaches each tail twice over instead of 7.5 times. The V-to-I is about six
+  times stronger (2.0 kOhm of n-diffusion, about 300 uA/V at slow), so the tune path's noise is small against
+  the steering. Its replica is 20u/0.3, wide enough to keep the diode saturated at the top of the control range.
+- **Twice the tank.** Every OTA, load, cross pair, core pair, common-mode loop device and band bank bit has twice
+  its width, the sense resistors half their value, so the range holds and the white part falls 3 dB. The trim
+  DAC and the cancellation copies carry twice the current at the diodes' length, and the icanc diode is one to
+  one with its copies.
+- **cmref.** The divider is eight times lower in resistance, and tune holds it on a split capacitor (8 pF to
+  vreg, 12 pF to vss), so the tank's common mode follows 0.4 of vreg ripple above about 3 MHz, where the filtered
+  fixed share can no longer follow the tail voltage.
+- **Bias gate filter.** The capacitor of the bias block's gate filter is now 10 pF (pole near 80 kHz).
+
+The attempts that led there, with what failed and why, are in the design notes (Oscillator noise, second step).
 
 Results
 -------
 
-The figures below are estimates from ``signoff sim signoff/tokla.toml noise --corner slow`` at commit 1be1cf4,
-with the extracted core. The free-running L is the oscillator's alone, and the LO figures are the locked output
-with every source. The typical corner was not run again, so its figures stay those of the README's CI run.
+The figures below are estimates from the noise bench in the CI run of 3372a6e, at the slow corner with the
+extracted core. The free-running L is the oscillator's alone, and the LO figures are the locked output with every
+source. At tt the bench runs only the figure of merit.
 
 ================================== =========== ===========
 Figure                             slow 800    slow 1000
 ================================== =========== ===========
-Band (code)                        5           2
-Kvco at vmid (MHz/V)               295.9       345.4
-Oscillator power, vdd (mW)         5.59        5.55
-Free-running L(1 MHz) (dBc/Hz)     -80.1       -79.6
-Slow part of it (dBc/Hz)           -80.5       -79.9
-White part of it (dBc/Hz)          -91.1       -91.3
-FoM at 1 MHz (dBc/Hz)              -130.7      -132.1
-LO L(1 MHz) (dBc/Hz)               -82.7       -81.7
-Jitter, 10 kHz to 25 MHz (ps rms)  30.0        26.6
-Oscillator's slow part (ps rms)    28.6        25.5
-Oscillator's white part (ps rms)   9.0         7.3
+Band (code)                        7           3
+Kvco at vmid (MHz/V)               287.2       356.5
+Oscillator power, vdd (mW)         10.59       10.55
+Free-running L(1 MHz) (dBc/Hz)     -88.2       -87.7
+Slow part of it (dBc/Hz)           -89.5       -88.8
+White part of it (dBc/Hz)          -94.2       -94.1
+FoM at 1 MHz (dBc/Hz)              -136.1      -137.4
+LO L(1 MHz) (dBc/Hz)               -93.3       -92.7
+Jitter, 10 kHz to 25 MHz (ps rms)  10.2        8.8
+Oscillator's slow part (ps rms)    8.5         7.4
+Oscillator's white part (ps rms)   5.5         4.5
 ================================== =========== ===========
 
-The specification's 9 ps at the slow corner (stretch 7 ps) is missed by a factor of about 3. Each source alone
-gives, at the slow corner and 800 MHz:
+Against the CI run of 2aae56e the free-running noise at 1 MHz fell by 7.5 dB, the slow part by 8.4 dB and the white
+part by 3.1 dB, for 1.9 times the oscillator's power. The figure of merit at tt is -133.6 dBc/Hz (800 MHz), against
+-129.4 dBc/Hz before. The specification's 9 ps at the slow corner is missed by 13 % (stretch 7 ps). Each source
+alone gives, at the slow corner and 800 MHz:
 
 ============ ============ =====================
 Source       Jitter (ps)  L(1 MHz) (dBc/Hz)
 ============ ============ =====================
-oscillator   28.2
-bias         10.0
-regulator    2.0
-pump         1.1
-resistor     0.7
-buffer       0.18         -138.8
-reference    0.12
+oscillator   9.85
+regulator    1.91
+bias         1.36
+pump         1.15
+resistor     0.60
+buffer       0.18         -138.9
+reference    0.13
 edges        0.06         -140.1 in band
 ============ ============ =====================
 
-The steps as they stood before (commit d52c8a3, the same command) gave 29.7 ps at 800 MHz and 26.3 ps at 1000
-MHz, so the opposite kicks and the crossing guard moved the slow corner's jitter up by 0.3 ps. The LO buffer and
-the edges add less than 0.01 ps to the total.
+With the loop bench's power in lock at slow (13.4 mW, same run), the jitter-power figure of merit at the slow corner
+is -208.5 dB, against -203.4 dB before (23.1 ps at 8.5 mW).
 
-The opposite kicks cost a second kicked run, which the short unkicked run, eleven kicks a pair instead of twelve
-and a held sweep that ends at 1 GHz pay for. The ISF transients hold 33818 time points against 34915 before, the
-held decks 26 frequencies against 27, and the two decks of the edge blocks take 0.014 s. The run above reported
-3.6 CPU minutes of ngspice analysis (``cpu_min``) and took 2.5 minutes of wall time with a load average of about ten on
-the machine's eight cores.
+At slow and -40 C (``signoff sim`` at d5e8a59 with the core of 113c944, doc/runs/noise-slow-cold.txt, a record
+and not a row) the jitter is 12.7 ps at 800 MHz, with the slow part 11.1 ps and the white part 5.8 ps. The regulator
+(4.0 ps) and the bias (4.9 ps) count more there, where Kvco is 74 %/V of the frequency.
+
+The run reported 2.7 CPU minutes of ngspice analysis at slow (``cpu_min``), against 5.7 in the CI run of 2aae56e.
 
 .. image:: plots/phase_noise_slow.png
 
-Cause
-~~~~~
+What is left
+------------
 
-The close-in noise comes from the current that sets the OTA tails, not from the tank. The slow part gives -80.5
-dBc/Hz at 1 MHz and the white part -91.1 dBc/Hz (slow, 800 MHz), 11 dB below. The device shares below and the
-table of changes come from the first noise bench run, with the schematic core and the steps as they stood
-then. The loudest devices at 1 MHz were:
+The slow part is now spread over many groups, none above a quarter. Silencing one group at a time on the same run
+(slow, 800 MHz) gives its share of the slow part's power:
 
-- XMtd in osc_core (4 x 10u/0.5, the itune mirror's diode), 53 % of the free-running noise. Its flicker noise is
-  copied 7.5 times into both OTA tails, so it moves gm1 and gm2 together.
-- XMo1 in bias, 11 %, which feeds ib_osc and hence itune.
-- XMt2 and XMt1, the OTA tails, 4.5 % and 2.6 %, and XPbase in tune, 2.6 %.
+=============================================================== =========
+Group (extracted core, tune, trim, bias, regulator)             Share (%)
+=============================================================== =========
+common-mode loop: pairs 9.6, tails 9.0, load diodes 5.4         24.0
+fixed OTA tails (XMt2 10.8, XMt1 5.7)                           16.5
+steered diode (XMsd)                                            12.0
+trim DAC                                                        10.4
+cmref divider and sense resistors                               9.9
+cancellation: icanc diode 3.9, copies 2.1                       6.0
+regulator                                                       5.2
+steered tails                                                   4.3
+tune                                                            4.3
+core pair's mirror                                              4.1
+bias                                                            2.7
+=============================================================== =========
 
-The loop removes this noise only well below its crossover, so the LO spectrum peaks near 800 kHz.
+Meeting 9 ps with the white part as it is asks for the slow part 1.7 dB lower (6.96 ps), or both parts about 1 dB
+lower. What is left lies in three places:
 
-Proposals for the oscillator, none of them made here:
+- The common-mode loop and the cmref and sense resistors (34 %) reach the frequency through the tails' drain
+  voltage, which the filtered fixed share cannot follow. Larger common-mode pairs made the loop squeg (design
+  notes, attempt A), so the pairs need a faster sense node before they can grow.
+- The fixed tails and the trim units are flicker noise for about 60 % at 1 MHz. Tails at L = 1 took the jitter to
+  8.7 ps on the schematic but broke the hop on a table made at the other temperature end (attempt I), so a longer
+  tail needs its temperature drift understood first. The trim units keep the diodes' length (attempt F).
+- The steered diode's noise falls with a stronger V-to-I at the same loop gain, which means a lower steered ratio
+  and a larger steered current, and so a larger dummy branch and more power. The PLL draws 14.3 mW at tt, within
+  the plan's 18 mW.
 
-- Several times the gate area at the same W/L for XMtd, XMt1, XMt2 and the ib_osc path (XMo1, XPb, XPbase),
-  or res_high_po degeneration in those mirrors, since their flicker density goes as 1/(WL).
-- An RC on the gate line of the fixed share of the tail current, with only the steered share left fast for the
-  loop, so that the fixed share's mirror noise is filtered below the loop's crossover.
-- A lower tail-current-to-frequency gain per unit of tuning range, since every source above reaches the
-  frequency through it.
+The white part falls only with more signal power in the tank. The band drift between -40 and 125 C also rose with
+this oscillator (the band drift margin in signoff/pending), which a larger cancellation share would worsen.
 
-The combine step can scale the noise of chosen devices (``--scale PATTERN=FACTOR``) or keep only the white part
-(``--white-only``), which weighs a change from the same run. From that run at 800 MHz:
-
-============================================ ============ =============
-Change                                       Jitter (ps)  Free L(1 MHz)
-============================================ ============ =============
-none                                         29.3         -80.5 dBc/Hz
-XMtd silent                                  20.6         -83.8 dBc/Hz
-itune mirror, tune and bias 10 dB lower      16.3         -85.9 dBc/Hz
-itune mirror, tune and bias 20 dB lower      14.3         -87.1 dBc/Hz
-noise near the carrier alone                 9.2          -91.2 dBc/Hz
-============================================ ============ =============
-
-The itune mirror, tune and bias rows scale ``xosc.xcore.xmt*``, ``xosc.xtune.*`` and ``xbias.*``.
-
-The white part gives 9.0 ps on its own, so no change to the slow paths alone can reach 9 ps. The slow part must
-fall by about 13 dB over all devices, and the white part by about 3 dB, which asks for more signal power in the
-tank (swing or capacitance with the gm to match) as well as the changes above.
 
 Check of the method
 ~~~~~~~~~~~~~~~~~~~
