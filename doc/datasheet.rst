@@ -22,11 +22,11 @@ Features
 - Own PMOS-pass regulator for the oscillator.
 - Half of the bias and tune resistors are n-diffusion, whose temperature coefficient cancels the oscillator's
   drift, so a band table made cold still serves hot.
-- One-channel hop to 50 ppm and 5 degrees in at most 2.56 us, and a cold start with amplitude trim and band
-  search in at most 13.5 us (model, worst corner).
+- One-channel hop to 50 ppm and 5 degrees in at most 2.60 us, and a cold start with amplitude trim and band
+  search in at most 14.2 us (model, worst corner).
 - Rail-to-rail LO into a 100 fF load, lock and sticky loss-of-lock flags, and a 16-address register interface.
-- 9.2 mW in lock at tt, regulator and LO buffer included.
-- Oscillator core drawn and extracted, 8242 um^2.
+- 14.3 mW in lock at tt, regulator and LO buffer included.
+- Oscillator core drawn and extracted, 15890 um^2.
 
 Block diagram
 -------------
@@ -146,10 +146,11 @@ the two passives corners hold ss at 1.71 V and 125 C with low resistors and capa
 at slow-cold and the hop on a table made at the other temperature end at fast-hot-low and with low passives
 (Rows not met). The runs are ``signoff sim`` of the design benches (make targets such as ``make pump-crossings``,
 ``make pump-passives`` and ``make model-crossings``), on schematics with the extracted oscillator core wherever
-the bench holds the oscillator. The model runs were made with commit f371baa, the startup, ldo and spur runs with
-5cd8ba1, the pump runs with the flat loop gain's bias (bec7208), the osc run at slow-cold with 0eefaa8 and the other
-osc runs with 6147bda (2026-12-21). The divider, divider_speed and operating runs are older (commit 655176e and
-before, on blocks that have not changed since), and the operating runs hold the schematic core of that time.
+the bench holds the oscillator. With this oscillator the model and osc runs were made with commit a673bb4 and the
+startup runs with d042099 (2026-12-21); the noise run at slow-cold with the core of 113c944. The ldo and spur
+runs (5cd8ba1), the pump runs (bec7208) and the divider, divider_speed and operating runs (655176e and before)
+predate this oscillator and were not run again; the ldo runs load the regulator with a 10 mA stand-in, and the
+oscillator now draws up to 8.7 mA at the crossings (osc bench).
 
 .. list-table::
    :header-rows: 1
@@ -530,15 +531,17 @@ from preset release.
 Rows not met
 ~~~~~~~~~~~~
 
-- The integrated jitter is 23.1 ps rms at the slow corner against 9 ps (estimate), about two and a half times the
-  limit. The oscillator's slow part (21.8 ps) sets it, with the slow noise of the osc_core itune diode and the OTA
-  tails, and its white part is 7.8 ps. The filtered fixed share of the tail current and the wider loop took it from
-  29.7 ps. The row stays open until the slow part is cut by 13 dB and the white part by 3 dB.
+- The integrated jitter is 10.2 ps rms at the slow corner against 9 ps (estimate). The oscillator's slow part is
+  8.5 ps and its white part 5.5 ps on that channel. The filtered fixed tail share at the core, the steered share's
+  own diode and twice the tank took it from 23.1 ps.
 - The stretch row of 7 ps rms of jitter is missed by the same figure.
-- The stretch row of 40 dB of regulator rejection at 10 MHz is missed at every corner (29.7 to 33.7 dB).
-- At the crossings, the ripple jitter at slow and -40 C (20.9 ps pp against 15) and the hop on a table made at the
-  other temperature end at fast, 125 C and 1.71 V and at slow with low passives (13.3 and 13.2 us against 4) are
-  missed (Operating conditions).
+- The stretch row of 40 dB of regulator rejection at 10 MHz is missed at every corner (27.8 to 30.9 dB).
+- The loop bench's whole transistor run starts 0.3 to 0.6 % off the behavioural oscillator fitted to the band's
+  decks, so the model misses its step response by 67 to 122 % against 20, and two cycles around the phase step
+  count 21 and 19 LO cycles.
+- At the crossings, the ripple jitter at slow and -40 C (16.2 ps pp against 15) and the hop on a table made at the
+  other temperature end at fast, 125 C and 1.71 V and at slow with low passives (13.2 us against 4) are missed
+  (Operating conditions).
 
 Further figures
 ~~~~~~~~~~~~~~~
@@ -548,14 +551,14 @@ These figures come from the same run and carry no limit. Rows without a note use
 ======================================================= ============= ============= ============= ==========================
 Figure                                                  tt            slow          fast          Run
 ======================================================= ============= ============= ============= ==========================
-Closed-loop -3 dB bandwidth, five channels (MHz)        3.12 to 3.41  2.27 to 2.50  3.99 to 4.29  model bench, model
-Band for N = 20 (code)                                  4             2             8             loop bench
-Kvco of that band at vmid (MHz/V)                       437           332           522           loop bench
-Pump current up and down (uA)                           100.0, 100.4  83.5, 84.5    121.0, 120.5  loop bench
-Settling to 5 degrees after preset release (us)         0.23          0.15          0.49          loop bench, settling run
-Lock flag after preset release (us)                     1.27          1.27          1.27          loop bench, settling run
-Least differential amplitude, ends of fine range (mV)   351           344           330           osc bench
-Current from vreg at vmid, band 8 (mA)                  3.19          3.25          3.27          osc bench
+Closed-loop -3 dB bandwidth, five channels (MHz)        3.62 to 4.17  3.36 to 3.79  3.89 to 4.25  model bench, model
+Band for N = 20 (code)                                  6             3             9             loop bench
+Kvco of that band at vmid (MHz/V)                       470           356           580           loop bench
+Pump current up and down (uA)                           110.8, 111.3  117.3, 118.6  113.8, 113.3  loop bench
+Settling to 5 degrees after preset release (us)         0.71          0.41          0.39          loop bench, settling run
+Lock flag after preset release (us)                     1.47          1.27          1.27          loop bench, settling run
+Least differential amplitude, ends of fine range (mV)   352           354           332           osc bench
+Current from vreg at vmid, band 8 (mA)                  6.02          6.14          6.14          osc bench
 LO duty cycle at 1000 MHz (%)                           51.3          52.4          50.3          divider bench, schematic
 LO rise time, 20 to 80 %, at 1000 MHz (ps)              52.8          63.1          45.8          divider bench, schematic
 ======================================================= ============= ============= ============= ==========================
@@ -570,26 +573,30 @@ Tuning curves
 
 The curves are measured with the regulator in place, at 0.45 V, at vmid and 50 mV either side of it, and at
 1.25 V. Kvco rises with frequency, from 320 MHz/V (band 15) to 562 MHz/V (band 0) at vmid at tt in the same run.
-In the CI run of b925abb, with the oscillator before the tail split, Kvco/N of the bands that the search keeps
-stayed between 22.1 and 24.0 MHz/V over the five channels at tt (model bench).
+In the CI run of 3372a6e Kvco/f of the bands that the search keeps stayed between 45.3 and 51.3 %/V over the five
+channels at tt (model bench).
 
 Oscillator figure of merit
 --------------------------
 
 The figure of merit is L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), where L is the free-running phase noise
 and P is the oscillator's current from vreg taken at vdd. The noise bench runs at slow and tt, at 800 and
-1000 MHz on the bands that the search keeps there. These are estimates (noise bench in the CI run of 5cd8ba1,
+1000 MHz on the bands that the search keeps there. These are estimates (noise bench in the CI run of 3372a6e,
 extracted core). At tt the bench runs only the decks of the figure of merit, so the LO in lock is given at slow
 alone.
 
 ======= ====== ====== ======================= ======================== ========== ===============
 Corner  f0     Band   Free-running L(1 MHz)   LO in lock, L(1 MHz)     P          FoM at 1 MHz
 ======= ====== ====== ======================= ======================== ========== ===============
-tt      800    8      -78.9 dBc/Hz                                     5.74 mW    -129.4 dBc/Hz
-tt      1000   4      -78.2 dBc/Hz                                     5.74 mW    -130.6 dBc/Hz
-slow    800    5      -80.7 dBc/Hz            -86.1 dBc/Hz             5.59 mW    -131.3 dBc/Hz
-slow    1000   2      -80.2 dBc/Hz            -85.0 dBc/Hz             5.55 mW    -132.7 dBc/Hz
+tt      800    9      -86.0 dBc/Hz                                     10.91 mW   -133.6 dBc/Hz
+tt      1000   6      -85.2 dBc/Hz                                     10.88 mW   -134.8 dBc/Hz
+slow    800    7      -88.2 dBc/Hz            -93.3 dBc/Hz             10.59 mW   -136.1 dBc/Hz
+slow    1000   3      -87.7 dBc/Hz            -92.7 dBc/Hz             10.55 mW   -137.4 dBc/Hz
 ======= ====== ====== ======================= ======================== ========== ===============
+
+The PLL's jitter-power figure of merit of Gao, Klumperink, Geraedts and Nauta ("Jitter Analysis and a
+Benchmarking Figure-of-Merit for Phase-Locked Loops", 2009), 10 log((sigma / 1 s)^2 (P / 1 mW)), is -208.5 dB at
+the slow corner, with 10.2 ps (estimate) and 13.4 mW in lock from the same run.
 
 Regulator rejection
 -------------------
@@ -612,27 +619,27 @@ Phase noise and jitter
 .. figure:: plots/phase_noise_slow.png
 
    Phase noise of the LO in lock by source at the slow corner, 800 and 1000 MHz (noise bench in the CI run of
-   5cd8ba1, extracted core). Estimate from the ISF and device noise, with the model's loop transfers.
+   3372a6e, extracted core). Estimate from the ISF and device noise, with the model's loop transfers.
 
 The reference is taken as a typical 50 MHz crystal oscillator, not a measured part, with -150 dBc/Hz at 10 kHz,
 -155 dBc/Hz at 100 kHz and a floor of -157 dBc/Hz from 1 MHz. The jitter is integrated from 10 kHz to 25 MHz,
-and its split by source below is an estimate from the noise bench in the CI run of 5cd8ba1. The LO buffer and the
+and its split by source below is an estimate from the noise bench in the CI run of 3372a6e. The LO buffer and the
 edge blocks (reference buffer, detector and divider) come from their own .noise at a bias point (doc/noise.rst).
 
 ==================================== ============== ===============
 Source, slow corner (ps rms)          800 MHz        1000 MHz
 ==================================== ============== ===============
-oscillator (osc)                      23.1           20.4
-  slow part                           21.8           19.4
-  white part                          7.76           6.27
-bias block                            0.62           0.39
-regulator (ldo)                       0.89           0.65
-pump                                  1.11           1.10
-filter resistor                       0.60           0.58
-reference, assumed                    0.14           0.13
-LO buffer                             0.18           0.17
+oscillator (osc)                      9.85           8.39
+  slow part, with bias and regulator  8.49           7.42
+  white part                          5.54           4.51
+bias block                            1.36           1.20
+regulator (ldo)                       1.91           1.83
+pump                                  1.15           1.11
+filter resistor                       0.60           0.60
+reference, assumed                    0.13           0.14
+LO buffer                             0.18           0.16
 reference buffer, detector, divider   0.06           0.06
-total                                 23.1           20.4
+total                                 10.2           8.77
 ==================================== ============== ===============
 
 Lock and hop
@@ -641,15 +648,14 @@ Lock and hop
 .. figure:: plots/lock_tt.png
 
    vctrl and phase error per reference cycle at tt after preset release at N = 20 (loop bench, settling run in
-   the CI run of 5cd8ba1, with the behavioural oscillator and divider fitted to the extracted core). The dashed
+   the CI run of 3372a6e, with the behavioural oscillator and divider fitted to the extracted core). The dashed
    lines are 5 degrees either side of the locked phase, and the red line marks the settling time.
 
 .. figure:: plots/hop_tt.png
 
    A hop from N = 18 to N = 19 at tt in the model, with its parameters from the model bench in the CI run of
-   5cd8ba1 (extracted core). The band is 5, the LO starts 5.8 % off the channel at vmid (the worst residual
-   that the band table allows) and the starting phase is the worst of six, as in the hop_lock row, where this
-   hop takes the same 2.02 us. The red line marks 50 ppm and 5 degrees.
+   3372a6e (extracted core). The LO starts at the worst residual that the band table allows and the starting
+   phase is the worst of six, as in the hop_lock row. The red line marks 50 ppm and 5 degrees.
 
 The vctrl trace starts at the lock voltage of N = 18 and is held at vmid from the rise of preset, 7.5 cycles after
 the channel change, until its release 5 cycles later.
@@ -657,37 +663,36 @@ the channel change, until its release 5 cycles later.
 Power
 -----
 
-The power row (9.31 mW at tt in the CI run of 5cd8ba1) is the mean supply power of the whole transistor loop in
-lock. Its split by block comes from an earlier run of the power design bench (``make sim BENCH=power CORNER=tt``,
-extracted core, 2026-12-21), made before the pump current moved to the beta multiplier, which raised the pump
-current to 111 uA and added a second follower in bias. That bench was not run again. The
-bench starts the whole loop from its operating point at band 4 and N = 20, kicks the tank and runs the
-reference, while preset holds vctrl at vmid. The currents are averaged over the five reference cycles from 100 to 200 ns, with the LO at 1009 MHz. A
-block on vreg is charged its vreg current at vdd, because the pass device drops the rest, and the regulator row
-holds its own current alone.
+The power row (14.32 mW at tt in the CI run of 3372a6e) is the mean supply power of the whole transistor loop in
+lock. Its split by block comes from the power design bench (``make sim BENCH=power CORNER=tt``, extracted core,
+with the circuits of d4e686b, 2026-12-21). The bench starts the whole loop from its operating point at band 4 and
+N = 20, kicks the tank and runs the reference, while preset holds vctrl at vmid. The currents are averaged over
+the five reference cycles from 100 to 200 ns, with the LO at 1146 MHz. A block on vreg is charged its vreg
+current at vdd, because the pass device drops the rest, and the regulator row holds its own current alone.
 
 ================================== ============= ============== ===========
 Block                              vdd (mA)      vreg (mA)      Power (mW)
 ================================== ============= ============== ===========
-osc_core                                         2.032          3.66
+osc_core                                         4.153          7.47
+tune                                             1.685          3.03
 loop_filter, preset buffer on      1.159                        2.09
-tune                                             1.020          1.84
-ldo, own current                   0.702                        1.26
-lo_buffer                          0.570         0.053          1.12
-charge_pump, off                   0.265                        0.48
-divider (prescaler, counters)      0.174                        0.31
-trim_dac                                         0.125          0.22
-bias                               0.074                        0.13
+lo_buffer                          0.628         0.055          1.23
+ldo, own current                   0.656                        1.18
+charge_pump, off                   0.294                        0.53
+trim_dac                                         0.266          0.48
+divider (prescaler, counters)      0.194                        0.35
+bias                               0.105                        0.19
 peak_detector                      0.047         0.009          0.10
 window_comparator                  0.011                        0.02
 ref_buffer                         0.004                        0.01
 pfd, held cleared                  0.000                        0.00
-total                                                           11.24
+total                                                           16.68
 ================================== ============= ============== ===========
 
-The filter's preset buffer is off in lock. Without it the sum is 9.15 mW, against the 9.17 mW that the power row
-gave at that time, in which the pump also runs its short pulses. The bias currents of the oscillator return to vss through the bias
-block, so they count in tune and trim_dac.
+The filter's preset buffer is off in lock. Without it the sum is 14.59 mW, against the 14.32 mW of the power row,
+in which the pump also runs its short pulses. The bias currents of the oscillator return to vss through the bias
+block, so they count in tune and trim_dac. tune also holds the dummy branch that keeps the vreg current steady
+over the control range.
 
 Area
 ----
@@ -697,8 +702,8 @@ Area is reported and is not binding.
 ================ ============== ======================================================================
 Part             Area           Source
 ================ ============== ======================================================================
-osc_core         8242 um^2      drawn, 66.6 by 123.75 um (signoff's osc_core.area_um2 in the same run)
-pll_control      62053 um^2     routed core of the stock flow, 27354 um^2 of cells (flow bench)
+osc_core         15890 um^2     drawn, 118.8 by 133.75 um (signoff's osc_core.area_um2 in the same run)
+pll_control      60696 um^2     routed core of the stock flow, 27070 um^2 of cells (flow bench)
 other blocks     not drawn      schematic
 ================ ============== ======================================================================
 
@@ -721,21 +726,21 @@ reg_write, reg_addr, reg_wdata               input delay 10 ns (max) and 1 ns (m
 outputs                                      output delay 5 ns (max) and 0 ns (min) on clk_ref
 ============================================ ========================================================
 
-The figures below come from the flow bench in the CI run of 5cd8ba1 (2026-12-21), routed layout, on one thread.
+The figures below come from the flow bench in the CI run of 3372a6e (2026-12-21), routed layout, on one thread.
 
 =============================================== ============ ============
 Figure                                          slow         fast
 =============================================== ============ ============
-Worst slack, setup or hold (ns)                 0.232        0.154
-Worst setup slack (ns)                          1.152        3.768
-Worst hold or removal slack (ns)                0.232        0.154
+Worst slack, setup or hold (ns)                 0.268        0.134
+Worst setup slack (ns)                          0.979        3.833
+Worst hold or removal slack (ns)                0.268        0.134
 Routing DRC violations                          0
 Antenna violations                              0
-Cells, taps and fill left out                   2895
-Cell area (um^2)                                27354
-Core area (um^2)                                62053
+Cells, taps and fill left out                   2885
+Cell area (um^2)                                27070
+Core area (um^2)                                60696
 =============================================== ============ ============
 
-The worst hold slack at both corners is the removal check of the divider counter's reset. The worst setup path at
-slow was not traced for this run. In ``make flow`` of 0d1e7a6, before the hold of fast_start, it ran from reg_addr
+The worst hold paths of this run were not traced. In the CI run of 5cd8ba1 the worst hold slack at both corners
+was the removal check of the divider counter's reset. The worst setup path at slow was not traced either. In ``make flow`` of 0d1e7a6, before the hold of fast_start, it ran from reg_addr
 through the read-back multiplexer to reg_rdata with 0.814 ns.

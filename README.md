@@ -96,7 +96,7 @@ Three rows are not met, and they stand in signoff/pending:
 - The integrated jitter at the slow corner is 10.2 ps against 9 ps (estimate), down from 23.1 ps before this
   oscillator. Its slow part is 8.5 ps and its white part 5.5 ps on that channel. What is left is spread over the
   common-mode loop, the tails, the steered diode and the trim DAC (Phase noise and jitter, section What is left).
-- The loop bench's transistor run starts 0.3 to 0.7 % off the behavioural oscillator fitted to the band's own
+- The loop bench's transistor run starts 0.3 to 0.6 % off the behavioural oscillator fitted to the band's own
   decks, so the model misses the step response by 67 to 122 % against 20 (model_agreement), and two cycles around
   the phase step count 21 and 19 (loop_count). The settling run and the model's own rows are met. The design
   notes (Loop bench start with the filtered tail gate) give what was found and tried.
@@ -165,7 +165,9 @@ top of the control range on the extracted core:
 | Band 8 (MHz) | 1047.2 | 875.4 | 1295.2 |
 | Least differential amplitude (mV) | 356.4 | 359.9 | 337.7 |
 
-The PLL's benches have not been run on the redrawn core yet. What moved against the schematic for the earlier core,
+The PLL's benches of the CI run of 3372a6e simulate this core (Results). On the schematic the noise bench at slow
+gave 9.9 ps (design notes, Oscillator noise, second step, attempt J) and on the extracted core 10.2 ps. What moved
+against the schematic for the earlier core,
 before the tail split and the doubled tank, from the CI runs of a56c0e5 (schematic) and b925abb (extracted core):
 
 | Figure | Corner | Schematic | Extracted |
