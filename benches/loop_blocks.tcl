@@ -2,8 +2,10 @@
 source [file join [tokla::root] benches measure.tcl]
 
 namespace eval loop {
-    # fixgate less ifix in the oscillator decks of the channel's band, for the transistor run's start
+    # fixgate less ifix in the oscillator decks of the channel's band, for the transistor run's start, and how
+    # far fixgate moves in the first 20 ns of that start (from the pre-run)
     variable start_gate_offset ""
+    variable start_gate_shift 0
     variable fref 50e6
     variable n 20
     variable trim 15
@@ -533,19 +535,22 @@ proc loop::check_settled {state} {
 # The start state: the operating point with the nodes of settings replaced
 proc loop::pll_start {state settings {name pll_start}} {
     variable start_gate_offset
+    variable start_gate_shift
     set handle [open $state r]
     set lines [split [read $handle] \n]
     close $handle
 
     # The filtered tail gate holds for a tenth of a millisecond whatever the tank's start pulled it to, and
     # the oscillator decks that the behavioural fit comes from start the tank from rest. The transistor run
-    # starts its gate at the same offset from its diode, so that both run at the same point of the curve.
+    # starts its gate at the same offset from its diode, less the pull of its own start that the pre-run
+    # shows, so that both run at the same point of the curve.
     if {$start_gate_offset ne "" && ![dict exists $settings xpll.xosc.fixgate]} {
         set nodes [loop::read_nodes $state]
         if {![dict exists $nodes xpll.xosc.ifix]} {
             tokla::fail "pll_start: no node xpll.xosc.ifix in $state"
         }
-        dict set settings xpll.xosc.fixgate [expr {[dict get $nodes xpll.xosc.ifix] + $start_gate_offset}]
+        dict set settings xpll.xosc.fixgate \
+            [expr {[dict get $nodes xpll.xosc.ifix] + $start_gate_offset - $start_gate_shift}]
     }
     set path [file join [tokla::need SIGNOFF_DIR] $name.ic]
     set handle [open $path w]
@@ -588,16 +593,28 @@ proc loop::lock_settings {vctrl vc1 common swing} {
 # which follows the same curve, within a few ppm of that vctrl, and the edge
 # moves by well under a picosecond for it.
 proc loop::first_divider_edge {band state vctrl common swing} {
+    variable start_gate_shift
     set half [expr {[tokla::vdd] / 2}]
-    set start [loop::pll_start $state [loop::lock_settings $vctrl $vctrl $common $swing] pll_pre_start]
-    set pre [tokla::simulate pll_pre "[loop::pll_deck $band $start 0]
+
+    # The first run gives the pull of the start on the filtered tail gate, and the second, started as the
+    # main run will be, the edge
+    set start_gate_shift 0
+    foreach name {pll_pre_gate pll_pre} {
+        set start [loop::pll_start $state [loop::lock_settings $vctrl $vctrl $common $swing] ${name}_start]
+        set pre [tokla::simulate $name "[loop::pll_deck $band $start 0]
 .control
 tran 20p 26n 0 20p uic
 meas tran first_div when v(clk_div)=$half rise=1
+meas tran gate_start find v(xpll.xosc.fixgate) at=20p
+meas tran gate_end find v(xpll.xosc.fixgate) at=20n
 rusage all
 quit
 .endc
 "]
+        if {$name eq "pll_pre_gate"} {
+            set start_gate_shift [expr {[tokla::value $pre gate_end] - [tokla::value $pre gate_start]}]
+        }
+    }
     return [tokla::value $pre first_div]
 }
 
@@ -647,7 +664,7 @@ quit
         tokla::fail "pll: fewer than three cycles after the step are large enough to judge the pump's sign"
     }
     set cpu 0
-    foreach name {pll_core pll_divider pll_op pll_state pll_pre pll} {
+    foreach name {pll_core pll_divider pll_op pll_state pll_pre_gate pll_pre pll} {
         set cpu [expr {$cpu + [tokla::cpu_seconds $name]}]
     }
     return [dict create cycles $result power [expr {-[tokla::value $values i_supply] * $vdd}] cpu $cpu state $state]

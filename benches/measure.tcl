@@ -158,6 +158,7 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7
         append measures ".meas tran common$k avg par('(v(ap)+v(an))/2') from=${from}n to=${to}n\n"
         append measures ".meas tran gate$k avg par('v(xosc.fixgate)-v(xosc.ifix)') from=${from}n to=${to}n\n"
     }
+    append measures ".meas tran vreg_start find v(vreg) at=20p\n"
 
     set step [format %.3g [expr {1.0 / (50 * 1.3 * $fastest)}]]
     set values [tokla::measure::simulate $name "
@@ -181,6 +182,7 @@ $measures"]
             vreg_v [tokla::value $values vreg$k] \
             common_v [tokla::value $values common$k] \
             fixgate_offset_v [tokla::value $values gate$k] \
+            vreg_start_v [tokla::value $values vreg_start] \
             amplitude_v [expr {0.5 * ([tokla::value $values top$k] - [tokla::value $values bottom$k])}]]
     }
     return $result

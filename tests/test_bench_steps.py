@@ -125,3 +125,46 @@ def test_a_point_sizes_its_own_window(tmp_path):
 @pytest.mark.parametrize("share", ["0", "-0.5", "fast", "nan"])
 def test_a_garbled_share_fails(tmp_path, share):
     assert str(band_stop(tmp_path, f"{{8 0.85 {share}}}")).startswith("failed")
+
+
+# TRANSISTOR RUN START
+
+def pll_start(tmp_path, offset, shift, lines):
+    state = tmp_path / "state.ic"
+    state.write_text("\n".join(lines) + "\n")
+    out = tcl(f"""
+source {ROOT / 'benches' / 'loop_blocks.tcl'}
+set loop::start_gate_offset {offset}
+set loop::start_gate_shift {shift}
+set path [loop::pll_start {state} [dict create xpll.vctrl 0.9]]
+set handle [open $path r]
+puts [read $handle]
+close $handle
+""", tmp_path)
+    return out
+
+
+STATE = [".ic v(xpll.vctrl) = 0.85", ".ic v(xpll.xosc.ifix) = 0.6800", ".ic v(xpll.xosc.fixgate) = 0.6900"]
+
+
+@pytest.mark.parametrize("offset, shift, expected", [
+    # 0.68 - 1.7 mV, then less a pull of 0.4 mV that the start adds
+    (-1.7e-3, 0.0, 0.6783),
+    (-1.7e-3, 0.4e-3, 0.6779),
+    (-1.7e-3, -0.4e-3, 0.6787),
+])
+def test_start_gate_follows_its_diode(tmp_path, offset, shift, expected):
+    out = pll_start(tmp_path, offset, shift, STATE)
+    lines = {line.split(") = ")[0]: line.split(") = ")[1] for line in out.splitlines() if ") = " in line}
+    assert float(lines[".ic v(xpll.xosc.fixgate"]) == pytest.approx(expected, abs=1e-7)
+    assert float(lines[".ic v(xpll.vctrl"]) == pytest.approx(0.9)
+
+
+def test_start_without_the_diode_fails(tmp_path):
+    out = pll_start(tmp_path, -1.7e-3, 0.0, [STATE[0], STATE[2]])
+    assert out.startswith("failed") and "ifix" in out
+
+
+def test_start_without_an_offset_keeps_the_gate(tmp_path):
+    out = pll_start(tmp_path, '""', 0.0, STATE)
+    assert ".ic v(xpll.xosc.fixgate) = 0.6900" in out

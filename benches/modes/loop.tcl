@@ -52,11 +52,22 @@ set scripts [list \
 for {set k 0} {$k < [llength $levels]} {incr k} {
     lappend scripts [list tokla::measure::bands osc_fit$k [list [list $band [lindex $levels $k]]]]
 }
+lappend scripts [list tokla::measure::vreg_sensitivity osc_kvreg $band [dict get $point vreg_v]]
 set results [tokla::parallel {*}$scripts]
 lassign $results divider filter
+set kvreg [lindex $results end]
+set results [lrange $results 0 end-1]
+
+# The tank starts from rest in each level's run and draws less current running than at rest, so the regulator
+# is still rising from its operating point when the level is counted (up to 16 mV at fast). The transistor run
+# starts at that operating point, so each level is taken back to it with the band's own sensitivity to vreg.
 set curve [dict create f {} vreg {} common {} swing {}]
+set rise 0
 foreach result [lrange $results 2 end] {
     set level [lindex $result 0]
+    set offset [expr {[dict get $level vreg_v] - [dict get $level vreg_start_v]}]
+    set rise [expr {max($rise, abs($offset))}]
+    dict set level f_hz [expr {[dict get $level f_hz] - $kvreg * $offset}]
     dict lappend curve f [dict get $level f_hz]
     dict lappend curve vreg [dict get $level vreg_v]
     dict lappend curve common [dict get $level common_v]
@@ -68,6 +79,8 @@ set common [lindex [dict get $curve common] 3]
 set swing [lindex [dict get $curve swing] 3]
 set loop::start_gate_offset [dict get [lindex $results 2+3 0] fixgate_offset_v]
 tokla::figure start_gate_offset_mv [expr {1e3 * $loop::start_gate_offset}]
+tokla::figure fit_vreg_rise_mv [expr {1e3 * $rise}]
+tokla::figure kvreg_mhz_v [expr {$kvreg / 1e6}]
 set osc_runs {}
 foreach log [glob -nocomplain -directory $folder -tails osc_*.log] {
     lappend osc_runs [file rootname $log]
@@ -168,6 +181,7 @@ set reset [tokla::value [tokla::python {} -m model.edges stage $folder/settle_pu
 lassign [loop::pump_currents $vctrl_lock] icp_up icp_dn
 
 # TRANSISTOR RUN
+tokla::figure start_gate_shift_mv [expr {1e3 * $loop::start_gate_shift}]
 set transistor [loop::transistor_run $band $state $first_div $vctrl_lock $vc1_lock $common $swing \
     [tokla::value $settle phase_mean_deg] $buffer_delay $c1 $c2 $step_deg $step_cycle $transistor_cycles]
 set transistor_cpu [dict get $transistor cpu]
