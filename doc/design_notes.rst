@@ -2685,11 +2685,18 @@ preset falls, had the gate 0.8 mV up instead, so the two ran 3 % of fixed tail c
 - The fix kept: the band's decks report fixgate less ifix (1.3 to 1.8 mV below), and the transistor run starts its
   gate at the same offset from its diode. That took the start error to 0.33 % at tt and 0.46 % at slow (loop
   bench, d4e686b).
-- What is left was not found. The fit decks' regulator rises 9 mV in the counting window, because the running tank
-  draws 0.65 mA less than the tank at rest, while the transistor run's does not; but a correction of each level by
-  the band's own vreg sensitivity (9 MHz/V at tt) moved nothing, so it is not the regulator.
+- The transistor run's own start pulls the gate again, 0.4 to 1.1 mV up in its first 20 ns. A first pre-run
+  (pll_pre_gate, 26 ns) now measures that pull, and the transistor run and the pre-run that places the reference
+  start the gate that much lower.
+- The fit decks' regulator rises 3 to 16 mV in the counting window, because the running tank draws 0.65 mA less
+  than the tank at rest (tt), while the transistor run starts at the regulator's operating point. Each level of
+  the fitted curve is taken back to that point with the band's own vreg sensitivity (a vreg step deck, 9, -125 and
+  +105 MHz/V at tt, slow and fast).
 
-model_agreement and loop_count stand in signoff/pending with the CI run's figures.
+With both, the loop bench of 83d57b1 (design runs, extracted core) starts within +536, -1159 and -1325 ppm at tt, slow
+and fast, counts every cycle right (loop_count met), and the model misses the step response by 23, 17 and 32 %
+against 20. The CI run gives the figures of record. What is left of model_agreement was not found, and the row
+stands in signoff/pending.
 
 Flow with the new search limit
 ------------------------------
@@ -2697,4 +2704,4 @@ Flow with the new search limit
 With FINE_RANGE_PER_64 at 4 the CI run of 1db19be stopped in the detailed route with DRT-0218 (guide not connected
 for a net). The global route's antenna repair had added a diode cell, and the detailed route took the global
 route's pin access (-no_pin_access), which has none for the new cell. The detailed route now runs its own pin
-access. The flow bench then routed with no violation in 496 CPU s outside CI and 531 CPU s in the CI run of 3372a6e.
+access. The flow bench then routed with no violation in 496 CPU s outside CI and 531 CPU s in the CI run of 83d57b1.

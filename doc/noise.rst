@@ -220,7 +220,7 @@ The attempts that led there, with what failed and why, are in the design notes (
 Results
 -------
 
-The figures below are estimates from the noise bench in the CI run of 3372a6e, at the slow corner with the
+The figures below are estimates from the noise bench in the CI run of 83d57b1, at the slow corner with the
 extracted core. The free-running L is the oscillator's alone, and the LO figures are the locked output with every
 source. At tt the bench runs only the figure of merit.
 
