@@ -2695,8 +2695,10 @@ preset falls, had the gate 0.8 mV up instead, so the two ran 3 % of fixed tail c
 
 With both, the loop bench of 83d57b1 (design runs, extracted core) starts within +536, -1159 and -1325 ppm at tt, slow
 and fast, counts every cycle right (loop_count met), and the model misses the step response by 23, 17 and 32 %
-against 20. The CI run gives the figures of record. What is left of model_agreement was not found, and the row
-stands in signoff/pending.
+against 20. The CI run gives the figures of record. Passing the tune path's measured pole (1.7 to 3.2 ns) to the
+agreement model as well moved those figures by under 1 % (design runs, not kept). The measured phase before the
+step drifts about twice as fast as the model's at tt, and recovers more slowly after it. What is left of
+model_agreement was not found, and the row stands in signoff/pending.
 
 Flow with the new search limit
 ------------------------------
