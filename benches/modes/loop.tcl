@@ -61,7 +61,7 @@ set results [lrange $results 0 end-1]
 # The tank starts from rest in each level's run and draws less current running than at rest, so the regulator
 # is still rising from its operating point when the level is counted (up to 16 mV at fast). The transistor run
 # starts at that operating point, so each level is taken back to it with the band's own sensitivity to vreg.
-set curve [dict create f {} vreg {} common {} swing {}]
+set curve [dict create f {} vreg {} common {} swing {} gate {}]
 set rise 0
 foreach result [lrange $results 2 end] {
     set level [lindex $result 0]
@@ -72,12 +72,13 @@ foreach result [lrange $results 2 end] {
     dict lappend curve vreg [dict get $level vreg_v]
     dict lappend curve common [dict get $level common_v]
     dict lappend curve swing [dict get $level amplitude_v]
+    dict lappend curve gate [dict get $level fixgate_offset_v]
 }
 set frequencies [dict get $curve f]
 set vreg_levels [dict get $curve vreg]
 set common [lindex [dict get $curve common] 3]
 set swing [lindex [dict get $curve swing] 3]
-set loop::start_gate_offset [dict get [lindex $results 2+3 0] fixgate_offset_v]
+set loop::start_gate_offset [lindex [dict get $curve gate] 3]
 tokla::figure start_gate_offset_mv [expr {1e3 * $loop::start_gate_offset}]
 tokla::figure fit_vreg_rise_mv [expr {1e3 * $rise}]
 tokla::figure kvreg_mhz_v [expr {$kvreg / 1e6}]

@@ -43,7 +43,7 @@ xtune vreg 0 fast_start vmid ib_osc ifix fixgate cmref itune tune
 xfix_replica ifix cmref fix_replica 0 sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.3 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xfix_diode fix_replica ifix 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 xsteer_replica itune cmref steer_replica 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsteer_diode steer_replica itune 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=7
+xsteer_diode steer_replica itune 0 0 sky130_fd_pr__nfet_01v8 w=8.75 l=0.5 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 m=8
 xtop vreg cmref 0 sky130_fd_pr__res_high_po w=2.85 l=34
 xbottom cmref 0 0 sky130_fd_pr__res_high_po w=2.85 l=64
 
