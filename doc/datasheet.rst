@@ -147,7 +147,7 @@ at slow-cold and the hop on a table made at the other temperature end at fast-ho
 (Rows not met). The runs are ``signoff sim`` of the design benches (make targets such as ``make pump-crossings``,
 ``make pump-passives`` and ``make model-crossings``), on schematics with the extracted oscillator core wherever
 the bench holds the oscillator. With this oscillator the model and osc runs were made with commit a673bb4 and the
-startup runs with d042099 (2026-12-21); the noise run at slow-cold with the core of 113c944. The ldo and spur
+startup runs with 1336562 (2026-12-21); the noise run at slow-cold with the core of 113c944. The ldo and spur
 runs (5cd8ba1), the pump runs (bec7208) and the divider, divider_speed and operating runs (655176e and before)
 predate this oscillator and were not run again; the ldo runs load the regulator with a 10 mA stand-in, and the
 oscillator now draws up to 8.7 mA at the crossings (osc bench).

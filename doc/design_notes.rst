@@ -2596,6 +2596,16 @@ below ifix and the fixed share 5.7 % below its settled value, and the filter the
 trim and the search. The fix belongs in tune (a stronger bypass at that gate voltage, kept small in charge at the
 release) and is open. The bench's failure stays as it is, since a tail that does not settle must not pass.
 
+The bypass was then made stronger in tune, and the first tries failed the other way. A 1u/0.15 lvt and a 2u/0.15
+standard bypass leak through their junctions at 125 C, and with the bypass off that current flows through the 8
+MOhm filter resistor, so the operating point sits 0.14 and 0.24 % of tail current away from the held run and the
+bench stopped at slow (startup, d042099's tune with each bypass). The bypass is now 0.5u/0.15 lvt: it holds the
+tail within 0.05 % at slow and -40 C, and its leakage moves the tail by 0.09 % at slow over the filter's tenth of a
+millisecond, long after the search. The bench now judges the tail against its value at the end of the held run
+and prints the leakage step beside it (tail_leak_pct). With that, the tail moves 0.21 % during the search at slow
+and 0.34 % at slow with low passives, from the regulator's last settling that the filtered share cannot follow;
+the second stands in signoff/pending (startup-tail-drift), and the runs are in doc/runs/startup-*.txt.
+
 Ripple jitter and the regulator's settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
