@@ -2716,4 +2716,4 @@ Flow with the new search limit
 With FINE_RANGE_PER_64 at 4 the CI run of 1db19be stopped in the detailed route with DRT-0218 (guide not connected
 for a net). The global route's antenna repair had added a diode cell, and the detailed route took the global
 route's pin access (-no_pin_access), which has none for the new cell. The detailed route now runs its own pin
-access. The flow bench then routed with no violation in 496 CPU s outside CI and 531 CPU s in the CI run of 83d57b1.
+access. The flow bench then routed with no violation in 496 CPU s outside CI and 531 CPU s in the CI run of 3355e63.

@@ -220,7 +220,7 @@ The attempts that led there, with what failed and why, are in the design notes (
 Results
 -------
 
-The figures below are estimates from the noise bench in the CI run of 83d57b1, at the slow corner with the
+The figures below are estimates from the noise bench in the CI run of 3355e63, at the slow corner with the
 extracted core. The free-running L is the oscillator's alone, and the LO figures are the locked output with every
 source. At tt the bench runs only the figure of merit.
 
@@ -265,7 +265,7 @@ At slow and -40 C (``signoff sim`` at d5e8a59 with the core of 113c944, doc/runs
 and not a row) the jitter is 12.7 ps at 800 MHz, with the slow part 11.1 ps and the white part 5.8 ps. The regulator
 (4.0 ps) and the bias (4.9 ps) count more there, where Kvco is 74 %/V of the frequency.
 
-The bench reported 4.5 CPU minutes of ngspice analysis at slow and 3.8 at tt (``cpu_min``), against 5.7 and 5.0 in
+The bench reported 3.8 CPU minutes of ngspice analysis at slow and 3.8 at tt (``cpu_min``), against 5.7 and 5.0 in
 the CI run of 2aae56e.
 
 .. image:: plots/phase_noise_slow.png
