@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who were given only the specification and the plan.
 They worked concrete cases by hand and with small phase-domain models. The table keeps each failing case, its
 severity, the fix taken into the architecture, and the run or test that covers it now. A case whose part is not
-built yet is listed as open, with the part that will cover it, and stands in signoff/pending.
+built yet is listed as open with the step that will cover it, and a row that it leaves unmet stands in
+signoff/pending.
 
 First review
 ------------
@@ -413,3 +414,197 @@ Review of revision 3
        core): 117 mV and +149 MHz/V at slow and -40 C, -46 MHz/V at slow with low passives, +106 MHz/V at fast with
        high passives, and -396 MHz/V at fast, 125 C and 1.71 V, where the ripple jitter still meets its row
        (10.1 ps pp); that crossing stands in signoff/pending.
+
+Review of the built specification
+---------------------------------
+
+The design as built (the flat loop gain, the split tails, the doubled tank, the redrawn core and the flow) was read
+at a design review with a clean-clone CI run of 7422c06 on a slower 8-core machine. That run gave the landing run's
+figures and took 38.3 minutes of wall time and 169 CPU minutes. The review numbered its cases R1 to R7. They are
+listed here as U1 to U7 to keep them apart from the cases of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - model_agreement, met at 8 % before, misses at 23.5, 17.0 and 32.0 % (tt, slow, fast). The transistor run
+       starts 536 to 1325 ppm off the fitted oscillator, and the offset keeps moving while the filtered tail gate and
+       the regulator settle. The model is given only the start offset. At fast the measured phase leads the model's
+       by more than a degree before the step, and the gap decays slowly after it.
+     - serious
+     - Two transistor runs from the same start state, one with the 4 degree step and one without. Their
+       difference is compared with the model's response to the step from lock, and the drift that both runs
+       share drops out. loop_count and loop_sign stay on the stepped run. The second run is paid for by a CPU cut
+       elsewhere.
+     - Open, in this step. Loop bench at every corner, and a unit test in which a ramp or offset common to both
+       runs of a synthetic pair leaves the agreement unchanged while a wrong loop gain in one run is caught. The
+       row stands in signoff/pending.
+   * - U2
+     - The jitter at slow is 10.2 ps against 9 (estimate), and 12.7 ps at slow and -40 C, where the regulator
+       gives 4.0 ps and the bias 4.9 ps. No group dominates the slow part (8.5 ps). The common-mode loop with its
+       sense resistors holds 34 % of it, the fixed tails 16.5 %, the steered diode 12 % and the trim DAC 10 %.
+     - serious
+     - Tails at L = 1 um were dropped (W3). The common-mode loop gets a sense node fast enough for larger and
+       quieter pairs, the tank takes up to 1.43 times its power within 20 mW at tt, and the noise of the regulator
+       and bias block at cold is lowered. The budget is 8.1 ps at slow (W6), with 9 ps at slow and -40 C as a goal.
+     - Open, in this step. Noise bench at slow as the jitter row, and at slow and -40 C as a record (today
+       doc/runs/noise-slow-cold.txt, 12.7 ps). The row stands in signoff/pending.
+   * - U3
+     - A table made at -40 C fails at 125 C at fast with 1.71 V and at slow with low passives. The hop takes 13.2
+       us, because the loop pins, waits out the 300-cycle timeout and searches again. Bands 3 to 6 run 3.3 to 3.7 %
+       faster hot than cold, against about 1 % before the doubled tank, and ``model.band_drift`` leaves -0.72 % of
+       margin against 2 %.
+     - serious
+     - The drift is cancelled again at its source. The n-diffusion share of the bias and tune resistors is set
+       from measured tables at both temperature ends of slow and fast. It moves f by about 6 % at most, and what
+       it cannot reach is mended by the counted move of W3.
+     - Open. In this step, ``tests/test_band_drift.py`` at its 2 % margin (today a strict expected failure at
+       -0.72 %) and band tables at both temperature ends of slow and fast. The counted move, the model bench's
+       ``hop_stale_us`` at the four crossings and a logic bench case of a stale entry are covered by a later step
+       (hops at every temperature and the fast-lock mode). hop-stale-hot-crossings and band-drift-margin stand in
+       signoff/pending.
+   * - U4
+     - The ripple jitter at slow and -40 C is 16.2 ps pp against 15. The regulator rejects 30.4 dB at 10 MHz and
+       leaves 0.60 mV pp on vreg, about 2.2 ps pp at 900 MHz. The open and closed figures agree (16.4 and 16.2 ps),
+       so most of the ripple reaches the LO by another path. The regulator's own noise gives 4.0 ps of the 12.7 ps
+       of jitter at that crossing.
+     - serious
+     - The path is traced at slow and -40 C one block at a time on a quiet vdd, as it was at tt, and closed. The
+       regulator's rejection is raised to the 40 dB stretch, and its noise at cold is lowered.
+     - Covered by a later step (the regulator, the crossings and the release), with the model bench's
+       ``ripple_jitter_ps`` and ``psrr_db`` at every corner and at slow and -40 C, and the trace in the design
+       notes. Today ripple-jitter-slow-cold stands in signoff/pending.
+   * - U5
+     - The oscillator moves -396 MHz/V of vreg at fast, 125 C and 1.71 V against the budget of 150 MHz/V, and
+       +149 MHz/V at slow and -40 C. The ripple row is met there, but the change of sign shows a sensitivity that
+       is left over rather than designed.
+     - minor
+     - The mechanism is found (the tails' headroom, the split of cmref to vreg, the steered diode's replica), and
+       the sensitivity is held within 150 MHz/V at every crossing.
+     - Covered by a later step (the regulator, the crossings and the release), with the osc bench's
+       ``kvreg_hz_v`` at the four crossings (``doc/runs/osc-*.txt``). Today kvreg-hot-crossings stands in
+       signoff/pending.
+   * - U6
+     - On the slower machine CI took 38.3 minutes against its aim of 30, with 169 CPU minutes. signoff starts the
+       runs in the order of the limits' rows, and the flow rows came last. The flow's route runs on one thread
+       (the first of its two detailed-route passes took 7.4 minutes) and ran alone after every bench had ended.
+     - serious
+     - The locked limits list the flow and the closed-loop rows first, and the longest runs start first. On the
+       same machine and commit the spec phase fell from 31.2 to 23.0 minutes (28.2 minutes for the PLL's whole
+       signoff run, 171 CPU minutes). The benches' total CPU stays budgeted.
+     - Open, in this step. CI wall time and total CPU in the README (CI time and CPU), from the landing run.
+   * - U7
+     - The whole transistor settling run (loop_full) and the 45-cycle step run (loop_step) predate the flat loop
+       gain, the tail split and the doubled tank. No recorded run shows the final design locking with every block
+       on transistors.
+     - serious
+     - Both are run again on the final design and recorded, with their figures in the README and the datasheet.
+     - Covered by a later step (the regulator, the crossings and the release), by ``make loop-full`` and
+       ``make loop-step`` with their records in doc/runs. The records there today are of 62da6d6 and f371baa, and the
+       README (Results) states that both predate this oscillator. No row of signoff/pending holds them.
+
+Review of revision 4
+--------------------
+
+The draft of revision 4 was read for faults between its parts, by reading and by arithmetic on the recorded runs,
+with no simulation. Each case was checked against the records (design notes, Oscillator noise, second step, attempt
+I, the model bench's records at the crossings, and the ripple trace at tt), and the revision was changed. It keeps
+the tails at L = 0.5 um, runs fast lock at a lower gear as a mode that is off by default, mends a stale entry by a
+counted move, and aims the ripple fix at the path that carries the ripple.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Fast lock at twice the crossover (four times the pump current, R/2) left the boosted loop near 50 degrees
+       of margin at slow and -40 C and at slow with low passives (5.2 and 4.5 MHz), below 55 degrees and above
+       2.8 MHz. pm_deg is computed for the locked loop only, and CI would pass it.
+     - serious
+     - A gear of about 1.41 (twice the pump current, R / sqrt 2), which keeps about 57 degrees, with pm_deg
+       printed for both states and the 55 degree row applied to both. The boosted crossover (about 3.7 MHz) lies
+       above the bandwidth row, so fast lock is a mode behind a control bit and off by default. The specification's
+       rows are judged with it off, and the mode has rows of its own. The hop with it on is expected near 1.9 us.
+     - Covered by a later step (hops at every temperature and the fast-lock mode), with the model bench's
+       ``pm_deg`` and ``bw_mhz`` in both states at every corner and crossing, and the mode's own rows. The mode is
+       not built and has no row in signoff/pending.
+   * - W2
+     - At fast, 125 C and 1.71 V and at slow with low passives Icp is 180 to 185 uA and Icp R 988 mV. A 5 ns pulse
+       at four times the current into R/2 moves vctrl by 1.14 V, beyond 0.45 to 1.25 V, and the pump's switches
+       drop 0.52 and 0.26 V at 740 uA. The model holds the pump current fixed at any vctrl, and its hop is that of
+       an ideal loop.
+     - serious
+     - The boost has a pump branch of its own, sized for its current. The model takes the pump current and the
+       tuning curve over vctrl from 0 V to vdd. A settling run at fast, 125 C and 1.71 V from the worst residual
+       with fast lock on is compared with the model's hop.
+     - Covered by a later step (hops at every temperature and the fast-lock mode), with the pump bench in both
+       modes over 0 V to vdd and a recorded settling run with fast lock on. Nothing stands in signoff/pending for
+       it.
+   * - W3
+     - Tails at L = 1 um do not fit the reuse of a table over temperature. Attempt I (fixed tails at L = 1) gave
+       8.7 ps, but the bands at slow moved 15 to 28 % between -40 and 125 C, against 0 to 5.3 % today. An
+       all-n-diffusion bias resistor buys about 6 % of f, and one band step (4 to 9 %) cannot close the rest,
+       because the overlap at two crossings is 64.2 and 66.2 %, not above 69 %. Without L = 1, 1.3 times the tank
+       power gives 8.95 ps, with no margin.
+     - serious
+     - No L = 1 tails. The jitter comes from the common-mode loop (34 % of the slow part) and 1.43 times the tank
+       power (about 19 mW at tt), and ``model.band_drift`` is run at both temperature ends before a change is
+       kept. A stale entry is mended by a counted move in place of a blind band step. The filter is preset, one
+       32-cycle count is made, the stored counts are scaled and the nearest band is loaded (about 3.2 to 3.8 us).
+     - Open. In this step, the noise bench at slow and band tables at both temperature ends of slow and fast. The
+       counted move, the model bench's ``hop_stale_us`` at the four crossings and a logic bench case of a stale
+       entry are covered by a later step (hops at every temperature and the fast-lock mode).
+       hop-stale-hot-crossings stands in signoff/pending.
+   * - W4
+     - The draft's ripple fix acted on the regulator, which carries about 2.2 ps pp of the 16.2 ps pp at slow and
+       -40 C (30.4 dB, +205 MHz/V). At 40 dB about 14.7 ps pp would remain. At slow and 125 C the same rejection
+       and sensitivity give 5.3 ps pp.
+     - serious
+     - The path is traced at slow and -40 C one block at a time on a quiet vdd, and the one found is closed. The
+       LO buffer's vdd chain is the first suspect, since its delay moved 5.8 ps at tt with an ideal vreg. If it is
+       the buffer, every stage but the last can run from vreg.
+     - Covered by a later step (the regulator, the crossings and the release), with the model bench's
+       ``ripple_jitter_ps`` at slow and -40 C and the trace in the design notes. Today ripple-jitter-slow-cold
+       stands in signoff/pending.
+   * - W5
+     - Under the draft's logic a loop pinned at a pump rail 2 % off never ends. The window flag holds, the entry
+       moves twice and a search starts, which counts at vmid and returns the same band. Every preset restarts
+       since_release and only a timeout sets retried, so neither lock nor cal_fail is raised.
+     - serious
+     - since_release runs from the hop's first release, a search started by a move sets retried, and any later
+       flag or timeout gives up with cal_fail. A move asked for at code 0 or 15 starts the search at once.
+     - Covered by a later step (hops at every temperature and the fast-lock mode), with the logic bench's
+       ``pinned`` cases (1 and 2 % off) ending in cal_fail within a bounded count. On today's logic, which has no
+       move, ``pinned`` passes at the three band tables.
+   * - W6
+     - At 1.3 times the tank power the white part is 4.82 ps, not 4.6, and the draft's budget summed to 8.18 ps.
+     - minor
+     - The budget is restated at 1.43 times the tank power with the common-mode loop's share halved. The slow
+       part is 6.5 ps, the white part 4.6 ps and the rest 1.2 ps, 8.1 ps in all.
+     - Open, in this step. Noise bench at slow (``jitter_ps``, ``osc_slow_jitter_ps``, ``osc_white_jitter_ps``).
+   * - W7
+     - The hop budget's 0.1 us of preset leaves out the lead. The release comes about 0.25 us after the channel
+       change.
+     - minor
+     - The budget counts the lead (0.25 us) and the settling apart.
+     - Model bench, ``hop_us``, timed from the channel change with the logic's own cycles (preset rises after 7.5
+       cycles and falls after 12.5, ``model.sequence``). The logic bench's ``every_hop`` case checks those cycles
+       against pll_control.
+   * - W8
+     - At 1.43 times the tank power the vreg load at slow with low passives rises from 8.69 mA to about 12.4 mA,
+       above the 10.5 mA that the regulator is sized for.
+     - minor
+     - The pass device and the regulator's loop margin are sized for the new largest load.
+     - Open, in this step. ldo bench with its heavy load at the new largest current, at slow and the four
+       crossings (``doc/runs/ldo-*.txt``).
