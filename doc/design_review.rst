@@ -317,7 +317,7 @@ run. Its cases and what covers them now:
        res_high_po of the filter's width, so Icp R (Kvco/f) goes as a ratio of like resistors. The pump unit
        sets the crossover near 2.3 MHz.
      - model bench, ``bw_mhz``, ``pm_deg``, ``kvco_pct_v`` and ``icp_r_mv`` of every channel at every corner;
-       ``make model-crossings`` (doc/runs/model-*.txt).
+       ``make model-crossings`` (``doc/runs/model-*.txt``).
    * - T3
      - The fine range is three to four times what the band steps need.
      - serious
@@ -376,13 +376,13 @@ Review of revision 3
      - Neither the band nor a count predicts Kvco within the window.
      - serious
      - The loop gain is flat by design (T2).
-     - model bench at the corners and ``make model-crossings`` (doc/runs/model-*.txt).
+     - model bench at the corners and ``make model-crossings`` (``doc/runs/model-*.txt``).
    * - V4
      - A filtered fixed share bypassed for 25 cycles alone keeps most of its error at the trim and the search.
      - serious
      - fast_start holds the bypass until vreg_ok has been seen and 64 more cycles, which ib_osc needs at slow with
        low passives, and drops before the trim.
-     - startup bench at the three corners, the crossings and both passives corners (doc/runs/startup-*.txt, the
+     - startup bench at the three corners, the crossings and both passives corners (``doc/runs/startup-*.txt``, the
        tail current and each share at the first trim step and the end of the search, within 0.2 % except at slow
        with low passives, 0.34 %, in signoff/pending); the logic bench's check of the fall of fast_start in every
        cold start; ``model.sequence``.
@@ -410,7 +410,7 @@ Review of revision 3
      - minor
      - No cascode. The tails keep L = 0.5, and the fixed share sits on a filtered gate line. A split capacitor on
        cmref holds the tank's common mode to 0.4 of vreg ripple above about 3 MHz.
-     - osc bench figures ``tail_vds_min_mv`` and ``kvreg_hz_v`` at the crossings (doc/runs/osc-*.txt, extracted
+     - osc bench figures ``tail_vds_min_mv`` and ``kvreg_hz_v`` at the crossings (``doc/runs/osc-*.txt``, extracted
        core): 117 mV and +149 MHz/V at slow and -40 C, -46 MHz/V at slow with low passives, +106 MHz/V at fast with
        high passives, and -396 MHz/V at fast, 125 C and 1.71 V, where the ripple jitter still meets its row
        (10.1 ps pp); that crossing stands in signoff/pending.
