@@ -618,9 +618,12 @@ quit
     return [tokla::value $pre first_div]
 }
 
-# The transistor run starts from the state that loop::pll_state wrote, with
-# the settling run's vctrl and C1. The reference moves step_deg later from
-# edge step_cycle on.
+# The transistor runs start from the state that loop::pll_state wrote, with
+# the settling run's vctrl and C1. Two runs go side by side from that one
+# start: pll, whose reference moves step_deg later from edge step_cycle on,
+# and pll_unstepped, whose reference does not move. The decks differ only in
+# the reference from the step on, and they stop at the same time, so the two
+# take the same time steps up to the step.
 proc loop::transistor_run {band state first_div vctrl vc1 common swing phase_deg buffer_delay c1 c2 step_deg step_cycle cycles} {
     variable fref
     variable n
@@ -639,33 +642,42 @@ proc loop::transistor_run {band state first_div vctrl vc1 common swing phase_deg
     }
 
     set shift [expr {$step_deg / 360.0 * $period}]
-    set points "0 0"
-    for {set k 0} {$k < $cycles} {incr k} {
-        set t [expr {$source_start + $k * $period + ($k >= $step_cycle ? $shift : 0)}]
-        append points [format " %.6e 0 %.6e %.4f %.6e %.4f %.6e 0" $t [expr {$t + 200e-12}] $vdd \
-            [expr {$t + 0.5 * $period}] $vdd [expr {$t + 0.5 * $period + 200e-12}]]
-    }
     set stop [expr {$source_start + ($cycles - 0.4) * $period + $shift}]
     set power_from [expr {$source_start + $period}]
     set power_to [expr {$source_start + ($cycles - 2) * $period}]
-    set values [tokla::simulate pll "[loop::pll_deck $band $start pwl($points)]
+    set scripts {}
+    foreach {name moved} [list pll $shift pll_unstepped 0] {
+        set points "0 0"
+        for {set k 0} {$k < $cycles} {incr k} {
+            set t [expr {$source_start + $k * $period + ($k >= $step_cycle ? $moved : 0)}]
+            append points [format " %.6e 0 %.6e %.4f %.6e %.4f %.6e 0" $t [expr {$t + 200e-12}] $vdd \
+                [expr {$t + 0.5 * $period}] $vdd [expr {$t + 0.5 * $period + 200e-12}]]
+        }
+        lappend scripts [list tokla::simulate $name "[loop::pll_deck $band $start pwl($points)]
 .control
 tran 20p $stop 0 20p uic
 meas tran i_supply avg i(vsupply) from=$power_from to=$power_to
-wrdata $folder/pll_edges.txt v(clk_ref) v(clk_div) v(lo)
-wrdata $folder/pll_filter.txt v(xpll.vctrl) v(xpll.xfilter.c1)
+wrdata $folder/${name}_edges.txt v(clk_ref) v(clk_div) v(lo)
+wrdata $folder/${name}_filter.txt v(xpll.vctrl) v(xpll.xfilter.c1)
 rusage all
 quit
 .endc
 "]
-    set result [tokla::python {} -m model.edges cycles $folder/pll_edges.txt $folder/pll_filter.txt \
-        $folder/pll_cycles.csv --n $n --fref $fref --vth $half --c1 $c1 --c2 $c2 --step-cycle $step_cycle]
+    }
+    lassign [tokla::parallel {*}$scripts] values
+
+    foreach name {pll pll_unstepped} {
+        set runs($name) [tokla::python {} -m model.edges cycles $folder/${name}_edges.txt $folder/${name}_filter.txt \
+            $folder/${name}_cycles.csv --n $n --fref $fref --vth $half --c1 $c1 --c2 $c2 --step-cycle $step_cycle]
+    }
+    set result $runs(pll)
     if {[tokla::value $result judged_cycles] < 3} {
         tokla::fail "pll: fewer than three cycles after the step are large enough to judge the pump's sign"
     }
     set cpu 0
-    foreach name {pll_core pll_divider pll_op pll_state pll_pre_gate pll_pre pll} {
+    foreach name {pll_core pll_divider pll_op pll_state pll_pre_gate pll_pre pll pll_unstepped} {
         set cpu [expr {$cpu + [tokla::cpu_seconds $name]}]
     }
-    return [dict create cycles $result power [expr {-[tokla::value $values i_supply] * $vdd}] cpu $cpu state $state]
+    return [dict create cycles $result unstepped $runs(pll_unstepped) power [expr {-[tokla::value $values i_supply] * $vdd}] \
+        cpu $cpu cpu_stepped [tokla::cpu_seconds pll] cpu_unstepped [tokla::cpu_seconds pll_unstepped] state $state]
 }

@@ -59,18 +59,48 @@ def model_response(p, tuning, edges, step_cycle, step_deg, offset_ppm):
     return np.concatenate((before, after))
 
 
-def model_error(p, tuning, measured_deg, lock_deg, step_cycle, step_deg, offset_ppm, skip=0):
-    """Largest difference between the model and the run, in % of the step, from skip cycles after the step on.
+def measured_step(stepped_deg, unstepped_deg, step_cycle, step_deg, tolerance_pct=1.0):
+    """Response to the step as the run with it less the run without it, edge by edge.
 
-    measured_deg holds the run's phase at reference edges 1 on, and lock_deg the settled phase at which
-    its edge 0 was placed.
+    Both arrays hold reference edges 1 on. The two runs share their start state and their reference up to
+    the step, so they must agree before it within tolerance_pct of the step; a wider split means the two
+    tables do not come from one pair of runs. Returns the difference and the widest split before the step.
     """
-    measured_deg = np.asarray(measured_deg, dtype=float)
-    model = model_response(p, tuning, len(measured_deg) + 1, step_cycle, step_deg, offset_ppm)
+    stepped_deg = np.asarray(stepped_deg, dtype=float)
+    unstepped_deg = np.asarray(unstepped_deg, dtype=float)
+    if stepped_deg.ndim != 1 or stepped_deg.shape != unstepped_deg.shape:
+        raise AgreementError(f"the runs with and without the step hold {stepped_deg.shape} and "
+                             f"{unstepped_deg.shape} edges")
+    if not 1 < step_cycle <= len(stepped_deg):
+        raise AgreementError(f"step at edge {step_cycle} leaves too few cycles on one side")
+    difference = stepped_deg - unstepped_deg
+    split = float(np.max(np.abs(difference[:step_cycle - 1])))
+    if split > tolerance_pct / 100.0 * abs(step_deg):
+        raise AgreementError(f"the runs with and without the step are {split:.4g} degrees apart before it, "
+                             "so they did not start from one state")
+    return difference, split
+
+
+def model_error(p, tuning, stepped_deg, unstepped_deg, step_cycle, step_deg, offset_ppm, skip=0):
+    """Largest difference between the model's and the run's response to the step, in % of the step.
+
+    The response is the stepped phase less the unstepped one at every edge, for the transistor runs and for
+    the model alike, from skip cycles after the step on. Returns the error and the model's phases (stepped,
+    unstepped and their difference, at edges 0 on).
+    """
+    measured, _ = measured_step(stepped_deg, unstepped_deg, step_cycle, step_deg)
+    edges = len(measured) + 1
     first = step_cycle + skip
-    if skip < 0 or first >= len(model):
+    if skip < 0 or first >= edges:
         raise AgreementError(f"no cycle is left {skip} cycles after the step at edge {step_cycle}")
-    error = agreement_pct(model[first:], measured_deg[first - 1:], step_deg, offset_deg=lock_deg)
+
+    # The model runs the same pair from the same start rather than the step from exact lock. Its detector,
+    # pump mismatch and tuning curve are not linear, so the pair sees them at the state the transistor
+    # runs pass through; from lock the two agree.
+    stepped = model_response(p, tuning, edges, step_cycle, step_deg, offset_ppm)
+    unstepped = model_response(p, tuning, edges, step_cycle, 0.0, offset_ppm)
+    model = {"stepped": stepped, "unstepped": unstepped, "step": stepped - unstepped}
+    error = agreement_pct(model["step"][first:], measured[first - 1:], step_deg)
     return error, model
 
 
@@ -98,7 +128,8 @@ def late_records(table, n, step_cycle, skip, least=3):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.agreement")
-    parser.add_argument("cycles", help="cycle table of the transistor run")
+    parser.add_argument("cycles", help="cycle table of the transistor run with the step")
+    parser.add_argument("unstepped", help="cycle table of the transistor run without it, from the same start")
     parser.add_argument("--fref", type=float, default=50e6)
     parser.add_argument("--n", type=int, required=True)
     parser.add_argument("--levels", required=True, help="control levels of the tuning curve (V)")
@@ -117,21 +148,26 @@ def main(argv=None):
     parser.add_argument("--step", type=float, required=True, help="phase step of the divider (degrees)")
     parser.add_argument("--offset-ppm", type=float, required=True, help="LO offset before the step")
     parser.add_argument("--lock-phase", type=float, required=True,
-                        help="settled phase at which the run's first edge was placed (degrees)")
+                        help="settled phase at which the runs' first edge was placed (degrees)")
     parser.add_argument("--late-from", type=int,
                         help="cycles after the step that the late figures leave out")
-    parser.add_argument("--table", help="CSV written with the measured and model phase of every cycle")
+    parser.add_argument("--table", help="CSV written with the phases of both runs and the model every cycle")
     args = parser.parse_args(argv)
 
     try:
         table = read_cycles(args.cycles)
+        unstepped_table = read_cycles(args.unstepped)
         # Row k holds reference edge k + 1
         edges = table[:, 0].astype(int)
         if not np.array_equal(edges, np.arange(1, len(edges) + 1)):
             raise AgreementError(f"{args.cycles}: the cycles do not run from 1 without a gap")
+        if not np.array_equal(unstepped_table[:, 0].astype(int), edges):
+            raise AgreementError(f"{args.unstepped}: the cycles are not those of {args.cycles}")
         phase = table[:, 3]
+        unstepped = unstepped_table[:, 3]
         if not 1 < args.step_cycle < len(edges):
             raise AgreementError(f"step at edge {args.step_cycle} leaves too few cycles on one side")
+        measured, split = measured_step(phase, unstepped, args.step_cycle, args.step)
         levels = [float(x) for x in args.levels.split()]
         frequencies = [float(x) for x in args.frequencies.split()]
         tuning = tuning_curve(levels, frequencies)
@@ -139,11 +175,10 @@ def main(argv=None):
         p = LoopParams(fref=args.fref, n=args.n, kvco=kvco, icp_up=args.icp_up, icp_dn=args.icp_dn,
                        r=args.r, c1=args.c1, c2=args.c2, delay=args.delay, tune_pole=args.tune_pole,
                        reset=args.reset)
-        error, model = model_error(p, tuning, phase, args.lock_phase, args.step_cycle, args.step,
-                                   args.offset_ppm)
+        error, model = model_error(p, tuning, phase, unstepped, args.step_cycle, args.step, args.offset_ppm)
         late = {}
         if args.late_from is not None:
-            late_error, _ = model_error(p, tuning, phase, args.lock_phase, args.step_cycle, args.step,
+            late_error, _ = model_error(p, tuning, phase, unstepped, args.step_cycle, args.step,
                                         args.offset_ppm, skip=args.late_from)
             count_errors, wrong, judged = late_records(table, args.n, args.step_cycle, args.late_from)
             late = {"model_error_late_pct": late_error, "count_errors_late": count_errors,
@@ -153,11 +188,19 @@ def main(argv=None):
         return 1
 
     if args.table:
-        rows = np.column_stack((edges, phase - args.lock_phase, model[1:], table[:, 2], table[:, 4] * 1e15))
-        np.savetxt(args.table, rows, delimiter=",", fmt=["%d", "%.5f", "%.5f", "%d", "%.3f"],
-                   header="edge,measured_deg,model_deg,lo_count,charge_fc", comments="")
+        rows = np.column_stack((edges, phase - args.lock_phase, unstepped - args.lock_phase, measured,
+                                model["stepped"][1:], model["unstepped"][1:], model["step"][1:],
+                                table[:, 2], table[:, 4] * 1e15))
+        np.savetxt(args.table, rows, delimiter=",",
+                   fmt=["%d"] + ["%.5f"] * 6 + ["%d", "%.3f"],
+                   header="edge,stepped_deg,unstepped_deg,step_deg,model_stepped_deg,model_unstepped_deg,"
+                          "model_step_deg,lo_count,charge_fc", comments="")
     print(f"model_error_pct = {error:.6g}")
     print(f"model_kvco_mhz_v = {kvco / 1e6:.6g}")
+    # The common part that the difference takes off, in the run and in the model
+    print(f"unstepped_drift_deg = {unstepped[-1] - unstepped[0]:.6g}")
+    print(f"model_unstepped_drift_deg = {model['unstepped'][-1] - model['unstepped'][1]:.6g}")
+    print(f"pre_step_split_deg = {split:.6g}")
     for name, value in late.items():
         print(f"{name} = {value:.6g}")
     return 0

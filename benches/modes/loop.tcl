@@ -202,8 +202,11 @@ if {$late_cycles ne ""} {
     set late_options [list --late-from $late_cycles]
 }
 
-# A later reference edge is a divider that leads, which the model counts negative.
-set agreement [tokla::python {} -m model.agreement $folder/pll_cycles.csv --fref $fref --n $n \
+# A later reference edge is a divider that leads, which the model counts negative. The response to the step
+# is the stepped run less the unstepped one, so the drift that both share while the tail gate and the
+# regulator settle drops out.
+set agreement [tokla::python {} -m model.agreement $folder/pll_cycles.csv $folder/pll_unstepped_cycles.csv \
+    --fref $fref --n $n \
     --levels $levels --frequencies $frequencies --vctrl $vctrl_lock --icp-up $icp_up --icp-dn $icp_dn \
     --r $r --c1 $c1 --c2 $c2 --delay [expr {$divider_delay + $detector_delay}] --reset $reset \
     --step-cycle $step_cycle --step [expr {-$step_deg}] --offset-ppm [tokla::value $cycles offset_ppm] \
@@ -235,6 +238,9 @@ tokla::figure count_errors [tokla::value $cycles count_errors]
 tokla::figure wrong_sign [tokla::value $cycles wrong_sign]
 tokla::figure transistor_offset_ppm [tokla::value $cycles offset_ppm]
 tokla::figure model_error_pct [tokla::value $agreement model_error_pct]
+tokla::figure unstepped_drift_deg [tokla::value $agreement unstepped_drift_deg]
+tokla::figure model_unstepped_drift_deg [tokla::value $agreement model_unstepped_drift_deg]
+tokla::figure pre_step_split_deg [tokla::value $agreement pre_step_split_deg]
 if {$late_cycles ne ""} {
     tokla::figure transistor_cycles $transistor_cycles
     tokla::figure late_from_cycle [expr {$step_cycle + $late_cycles}]
@@ -248,6 +254,8 @@ tokla::figure start_bias_offset_mv [expr {$bias_offset * 1e3}]
 tokla::figure cpu_blocks_s $blocks_cpu
 tokla::figure cpu_settle_s $settle_cpu
 tokla::figure cpu_transistor_s $transistor_cpu
+tokla::figure cpu_stepped_s [dict get $transistor cpu_stepped]
+tokla::figure cpu_unstepped_s [dict get $transistor cpu_unstepped]
 tokla::figure cpu_min [expr {($blocks_cpu + $settle_cpu + $transistor_cpu) / 60.0}]
 
 # The lock figures hold only if lock rose and held through the whole window
