@@ -618,12 +618,36 @@ quit
     return [tokla::value $pre first_div]
 }
 
+# Reference source of the transistor runs: edges first to last - 1 of a pulse
+# train from source_start, each edge from step_cycle on moved by shift, with
+# times taken from zero
+proc loop::reference_points {source_start first last step_cycle shift zero} {
+    variable fref
+    set vdd [tokla::vdd]
+    set period [expr {1.0 / $fref}]
+    set points "0 0"
+    for {set k $first} {$k < $last} {incr k} {
+        set t [expr {$source_start + $k * $period + ($k >= $step_cycle ? $shift : 0) - $zero}]
+        append points [format " %.6e 0 %.6e %.4f %.6e %.4f %.6e 0" $t [expr {$t + 200e-12}] $vdd \
+            [expr {$t + 0.5 * $period}] $vdd [expr {$t + 0.5 * $period + 200e-12}]]
+    }
+    return $points
+}
+
 # The transistor runs start from the state that loop::pll_state wrote, with
-# the settling run's vctrl and C1. Two runs go side by side from that one
-# start: pll, whose reference moves step_deg later from edge step_cycle on,
-# and pll_unstepped, whose reference does not move. The decks differ only in
-# the reference from the step on, and they stop at the same time, so the two
-# take the same time steps up to the step.
+# the settling run's vctrl and C1. pll_common runs up to a quarter period
+# before edge step_cycle, where the pulses of the edge before have ended, and
+# writes its state. Two runs go on from there side by side: pll, whose
+# reference moves step_deg later from edge step_cycle on, and pll_unstepped,
+# whose reference does not move. Each is joined to the common part, so the
+# pair shares one start and every edge before the step.
+#
+# The state holds the circuit's nodes but not the devices' internal nodes, so
+# the two runs go on from an operating point with every node held at its
+# state (no uic). Started with uic, the internal nodes began at 0 V, and the
+# kick moved the phase of both runs by up to 0.15 degrees (loop bench, tt);
+# from the operating point each run stays within 0.005 degrees of one
+# unbroken run.
 proc loop::transistor_run {band state first_div vctrl vc1 common swing phase_deg buffer_delay c1 c2 step_deg step_cycle cycles} {
     variable fref
     variable n
@@ -642,21 +666,39 @@ proc loop::transistor_run {band state first_div vctrl vc1 common swing phase_deg
     }
 
     set shift [expr {$step_deg / 360.0 * $period}]
+    set fork [expr {$source_start + ($step_cycle - 0.25) * $period}]
     set stop [expr {$source_start + ($cycles - 0.4) * $period + $shift}]
     set power_from [expr {$source_start + $period}]
     set power_to [expr {$source_start + ($cycles - 2) * $period}]
+    set fork_state [file join $folder pll_fork.ic]
+    file delete $fork_state
+
+    # COMMON PART
+    set values [tokla::simulate pll_common "[loop::pll_deck $band $start \
+        pwl([loop::reference_points $source_start 0 $step_cycle $step_cycle 0 0])]
+.control
+tran 20p $fork 0 20p uic
+meas tran i_common avg i(vsupply) from=$power_from to=$fork
+wrdata $folder/pll_common_edges.txt v(clk_ref) v(clk_div) v(lo)
+wrdata $folder/pll_common_filter.txt v(xpll.vctrl) v(xpll.xfilter.c1)
+wrnodev $fork_state
+rusage all
+quit
+.endc
+"]
+    if {![file exists $fork_state]} {
+        tokla::fail "pll_common: no node voltages were written"
+    }
+    set i_common [tokla::value $values i_common]
+
+    # WITH AND WITHOUT THE STEP
     set scripts {}
     foreach {name moved} [list pll $shift pll_unstepped 0] {
-        set points "0 0"
-        for {set k 0} {$k < $cycles} {incr k} {
-            set t [expr {$source_start + $k * $period + ($k >= $step_cycle ? $moved : 0)}]
-            append points [format " %.6e 0 %.6e %.4f %.6e %.4f %.6e 0" $t [expr {$t + 200e-12}] $vdd \
-                [expr {$t + 0.5 * $period}] $vdd [expr {$t + 0.5 * $period + 200e-12}]]
-        }
-        lappend scripts [list tokla::simulate $name "[loop::pll_deck $band $start pwl($points)]
+        lappend scripts [list tokla::simulate $name "[loop::pll_deck $band $fork_state \
+            pwl([loop::reference_points $source_start $step_cycle $cycles $step_cycle $moved $fork])]
 .control
-tran 20p $stop 0 20p uic
-meas tran i_supply avg i(vsupply) from=$power_from to=$power_to
+tran 20p [expr {$stop - $fork}] 0 20p
+meas tran i_supply avg i(vsupply) from=0 to=[expr {$power_to - $fork}]
 wrdata $folder/${name}_edges.txt v(clk_ref) v(clk_div) v(lo)
 wrdata $folder/${name}_filter.txt v(xpll.vctrl) v(xpll.xfilter.c1)
 rusage all
@@ -665,19 +707,27 @@ quit
 "]
     }
     lassign [tokla::parallel {*}$scripts] values
+    set i_supply [expr {($i_common * ($fork - $power_from) + [tokla::value $values i_supply] * ($power_to - $fork)) \
+        / ($power_to - $power_from)}]
 
     foreach name {pll pll_unstepped} {
-        set runs($name) [tokla::python {} -m model.edges cycles $folder/${name}_edges.txt $folder/${name}_filter.txt \
-            $folder/${name}_cycles.csv --n $n --fref $fref --vth $half --c1 $c1 --c2 $c2 --step-cycle $step_cycle]
+        foreach kind {edges filter} {
+            tokla::python {} -m model.edges join $folder/pll_common_$kind.txt $folder/${name}_$kind.txt \
+                $folder/${name}_whole_$kind.txt --at $fork
+        }
+        set runs($name) [tokla::python {} -m model.edges cycles $folder/${name}_whole_edges.txt \
+            $folder/${name}_whole_filter.txt $folder/${name}_cycles.csv --n $n --fref $fref --vth $half \
+            --c1 $c1 --c2 $c2 --step-cycle $step_cycle]
     }
     set result $runs(pll)
     if {[tokla::value $result judged_cycles] < 3} {
         tokla::fail "pll: fewer than three cycles after the step are large enough to judge the pump's sign"
     }
     set cpu 0
-    foreach name {pll_core pll_divider pll_op pll_state pll_pre_gate pll_pre pll pll_unstepped} {
+    foreach name {pll_core pll_divider pll_op pll_state pll_pre_gate pll_pre pll_common pll pll_unstepped} {
         set cpu [expr {$cpu + [tokla::cpu_seconds $name]}]
     }
-    return [dict create cycles $result unstepped $runs(pll_unstepped) power [expr {-[tokla::value $values i_supply] * $vdd}] \
-        cpu $cpu cpu_stepped [tokla::cpu_seconds pll] cpu_unstepped [tokla::cpu_seconds pll_unstepped] state $state]
+    return [dict create cycles $result unstepped $runs(pll_unstepped) power [expr {-$i_supply * $vdd}] \
+        cpu $cpu cpu_common [tokla::cpu_seconds pll_common] cpu_stepped [tokla::cpu_seconds pll] \
+        cpu_unstepped [tokla::cpu_seconds pll_unstepped] state $state]
 }

@@ -52,6 +52,39 @@ def read_wrdata(path, names):
     return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
+def join_wrdata(first, second, at):
+    """Rows of two wrdata files of the same vectors, the second's times moved on by `at` (s).
+
+    The second run was started from the first's state at its end, time `at`, so its time 0 repeats the first's
+    last row and is left out. Returns the joined array.
+    """
+    parts = []
+    for path in (first, second):
+        try:
+            with open(path) as handle, warnings.catch_warnings():
+                warnings.simplefilter("ignore", UserWarning)
+                data = np.loadtxt(handle, ndmin=2)
+        except OSError as error:
+            raise WaveformError(f"cannot read {path}: {error}") from error
+        except ValueError as error:
+            raise WaveformError(f"{path}: {error}") from error
+        if data.size == 0 or data.shape[1] % 2:
+            raise WaveformError(f"{path}: no time and value columns")
+        if not np.all(np.isfinite(data)):
+            raise WaveformError(f"{path}: non-finite value")
+        parts.append(data)
+    head, tail = parts
+    if head.shape[1] != tail.shape[1]:
+        raise WaveformError(f"{first} has {head.shape[1]} columns and {second} {tail.shape[1]}")
+    if abs(head[-1, 0] - at) > 1e-15:
+        raise WaveformError(f"{first} ends at {head[-1, 0]:.6g} s, not at {at:.6g} s")
+    tail = tail[tail[:, 0] > 0].copy()
+    if len(tail) == 0:
+        raise WaveformError(f"{second}: no time after its start")
+    tail[:, 0::2] += at
+    return np.vstack((head, tail))
+
+
 # CROSSINGS
 
 def crossings(time, value, threshold, rising=True):
@@ -467,6 +500,12 @@ def main(argv=None):
     stage.add_argument("--vth", type=float, default=0.9)
     stage.add_argument("--skip", type=float, default=0.0, help="time before which edges are left out (s)")
 
+    join = commands.add_parser("join", help="a wrdata file of a run and its continuation as one")
+    join.add_argument("first")
+    join.add_argument("second", help="wrdata of the run started from the first's end state")
+    join.add_argument("output")
+    join.add_argument("--at", type=float, required=True, help="end time of the first run (s)")
+
     cycles = commands.add_parser("cycles", help="count, phase and charge of every cycle of the transistor run")
     cycles.add_argument("edges", help="wrdata of the reference, divider and LO")
     cycles.add_argument("filter", help="wrdata of vctrl and the C1 node")
@@ -524,6 +563,10 @@ def main(argv=None):
             if len(output) == 0:
                 raise WaveformError(f"{args.target} has no edge")
             figures = {"delay_s": stage_delay(rising, falling, output)}
+        elif args.command == "join":
+            joined = join_wrdata(args.first, args.second, args.at)
+            np.savetxt(args.output, joined, fmt="%.10e")
+            figures = {"joined_rows": len(joined)}
         elif args.command == "delay":
             figures = delay_from_file(args.file, args.vth, skip=args.skip)
         else:

@@ -168,3 +168,32 @@ def test_start_without_the_diode_fails(tmp_path):
 def test_start_without_an_offset_keeps_the_gate(tmp_path):
     out = pll_start(tmp_path, '""', 0.0, STATE)
     assert ".ic v(xpll.xosc.fixgate) = 0.6900" in out
+
+
+# REFERENCE OF THE TRANSISTOR RUNS
+
+def rising_starts(tmp_path, first, last, shift, zero):
+    out = tcl(f"""
+source {ROOT / 'benches' / 'loop_blocks.tcl'}
+puts [loop::reference_points 9.78e-9 {first} {last} 5 {shift} {zero}]
+""", tmp_path)
+    values = [float(x) for x in out.split()]
+    pairs = list(zip(values[0::2], values[1::2]))
+    assert pairs[0] == (0.0, 0.0)
+    # Each edge is low, high 200 ps on, high half a period on and low 200 ps after that
+    return [pairs[k][0] for k in range(1, len(pairs), 4)]
+
+
+def test_reference_of_the_common_part_and_its_continuation(tmp_path):
+    period, shift, fork = 20e-9, 2.2222e-10, 9.78e-9 + 4.75 * 20e-9
+    common = rising_starts(tmp_path, 0, 5, shift, 0)
+    stepped = rising_starts(tmp_path, 5, 12, shift, fork)
+    unstepped = rising_starts(tmp_path, 5, 12, 0, fork)
+
+    assert common == pytest.approx([9.78e-9 + k * period for k in range(5)], abs=1e-13)
+    # Taken back to the whole run's time, within the source's 0.1 ps of rounding, only the stepped run's edges
+    # move, by the step
+    assert [t + fork for t in stepped] == pytest.approx([9.78e-9 + k * period + shift for k in range(5, 12)],
+                                                          abs=1e-13)
+    assert [t + fork for t in unstepped] == pytest.approx([9.78e-9 + k * period for k in range(5, 12)], abs=1e-13)
+    assert max(common) + period / 2 + 200e-12 < fork < min(stepped + unstepped) + fork

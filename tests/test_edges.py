@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.edges import (WaveformError, crossings, cycle_ppm, lock_figures,
+from model.edges import (WaveformError, crossings, cycle_ppm, join_wrdata, lock_figures,
                          phase_errors, read_wrdata, settle_time)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -279,3 +279,65 @@ def test_cli_bad_file_fails(tmp_path, text):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "edges:" in result.stderr
+
+
+# RUN AND ITS CONTINUATION
+
+def split_waves(tmp_path, at=7.3e-9):
+    time = np.arange(0, 801) * 20e-12
+    waves = [np.sin(2 * np.pi * 1e9 * time), np.cos(2 * np.pi * 0.3e9 * time)]
+    head = time <= at + 1e-18
+    first, second = tmp_path / "first.txt", tmp_path / "second.txt"
+    write_wrdata(first, time[head], *(wave[head] for wave in waves))
+    # The continuation starts at its own time 0 with the state at `at`
+    later = np.concatenate(([at], time[~head]))
+    write_wrdata(second, later - at, *(np.interp(later, time, wave) for wave in waves))
+    return time, waves, first, second
+
+
+def test_joined_run_is_the_whole_run(tmp_path):
+    time, waves, first, second = split_waves(tmp_path, at=7.3e-9)
+    joined = join_wrdata(first, second, 7.3e-9)
+
+    assert joined[:, 0] == pytest.approx(time, abs=1e-18)
+    assert joined[:, 3] == pytest.approx(waves[1], abs=1e-9)
+    whole = crossings(time, waves[0], 0.0)
+    assert crossings(joined[:, 0], joined[:, 1], 0.0) == pytest.approx(whole, abs=1e-15)
+
+
+def test_join_needs_the_first_run_to_end_at_the_fork(tmp_path):
+    _, _, first, second = split_waves(tmp_path, at=7.3e-9)
+    with pytest.raises(WaveformError, match="ends at"):
+        join_wrdata(first, second, 7.5e-9)
+
+
+def test_join_of_unequal_files_fails(tmp_path):
+    time, waves, first, second = split_waves(tmp_path, at=7.3e-9)
+    write_wrdata(second, time[time >= 7.3e-9] - 7.3e-9, waves[0][time >= 7.3e-9])
+    with pytest.raises(WaveformError, match="columns"):
+        join_wrdata(first, second, 7.3e-9)
+
+
+@pytest.mark.parametrize("text", [None, "", "0 0.1 0 abc\n"])
+def test_join_of_a_missing_or_garbled_continuation_fails(tmp_path, text):
+    _, _, first, second = split_waves(tmp_path, at=7.3e-9)
+    if text is None:
+        second.unlink()
+    else:
+        second.write_text(text)
+    with pytest.raises(WaveformError):
+        join_wrdata(first, second, 7.3e-9)
+
+
+def test_cli_join(tmp_path):
+    time, _, first, second = split_waves(tmp_path, at=7.3e-9)
+    output = tmp_path / "joined.txt"
+    result = run_cli("join", first, second, output, "--at", 7.3e-9)
+
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["joined_rows"] == len(time)
+    joined_time, waves = read_wrdata(output, ["a", "b"])
+    assert joined_time == pytest.approx(time, abs=1e-18)
+
+    missing = run_cli("join", first, tmp_path / "none.txt", output, "--at", 7.3e-9)
+    assert missing.returncode == 1

@@ -254,6 +254,7 @@ tokla::figure start_bias_offset_mv [expr {$bias_offset * 1e3}]
 tokla::figure cpu_blocks_s $blocks_cpu
 tokla::figure cpu_settle_s $settle_cpu
 tokla::figure cpu_transistor_s $transistor_cpu
+tokla::figure cpu_common_s [dict get $transistor cpu_common]
 tokla::figure cpu_stepped_s [dict get $transistor cpu_stepped]
 tokla::figure cpu_unstepped_s [dict get $transistor cpu_unstepped]
 tokla::figure cpu_min [expr {($blocks_cpu + $settle_cpu + $transistor_cpu) / 60.0}]
