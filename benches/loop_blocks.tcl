@@ -596,25 +596,32 @@ proc loop::first_divider_edge {band state vctrl common swing} {
     variable start_gate_shift
     set half [expr {[tokla::vdd] / 2}]
 
-    # The first run gives the pull of the start on the filtered tail gate, and the second, started as the
-    # main run will be, the edge
+    # The first run gives the pull of the start on the filtered tail gate over 20 ns, and the second, started as
+    # the main run will be, the edge. The second stops once clk_div has risen, because nothing after the edge is
+    # read (ngspice's stop ends the one analysis early).
     set start_gate_shift 0
-    foreach name {pll_pre_gate pll_pre} {
-        set start [loop::pll_start $state [loop::lock_settings $vctrl $vctrl $common $swing] ${name}_start]
-        set pre [tokla::simulate $name "[loop::pll_deck $band $start 0]
+    set start [loop::pll_start $state [loop::lock_settings $vctrl $vctrl $common $swing] pll_pre_gate_start]
+    set pre [tokla::simulate pll_pre_gate "[loop::pll_deck $band $start 0]
 .control
-tran 20p 26n 0 20p uic
-meas tran first_div when v(clk_div)=$half rise=1
+tran 20p 20n 0 20p uic
 meas tran gate_start find v(xpll.xosc.fixgate) at=20p
 meas tran gate_end find v(xpll.xosc.fixgate) at=20n
 rusage all
 quit
 .endc
 "]
-        if {$name eq "pll_pre_gate"} {
-            set start_gate_shift [expr {[tokla::value $pre gate_end] - [tokla::value $pre gate_start]}]
-        }
-    }
+    set start_gate_shift [expr {[tokla::value $pre gate_end] - [tokla::value $pre gate_start]}]
+
+    set start [loop::pll_start $state [loop::lock_settings $vctrl $vctrl $common $swing] pll_pre_start]
+    set pre [tokla::simulate pll_pre "[loop::pll_deck $band $start 0]
+.control
+stop when v(clk_div) > [expr {0.9 * [tokla::vdd]}]
+tran 20p 26n 0 20p uic
+meas tran first_div when v(clk_div)=$half rise=1
+rusage all
+quit
+.endc
+"]
     return [tokla::value $pre first_div]
 }
 
