@@ -37,7 +37,11 @@ export FASTROUTE_TCL = $(TOKLA_ROOT)/flow/fastroute.tcl
 export OR_SEED = 1
 export SKIP_REPORT_METRICS = 1
 
-# The global route's antenna repair adds diode cells, and a detailed route that takes the global route's pin
-# access instead of running its own cannot reach them (DRT-0218 on the logic with a search limit of 4/64), so the
-# detailed route runs its own pin access. Its own arguments replace the stock ones, so these repeat them.
+# The detailed route takes the global route's pin access where every pin has its access points, and runs its own
+# where a diode of the global route's antenna repair has none (DRT-0218 on the logic with a search limit of 4/64).
+# The antenna repair after the route is the stock one with its own pin access for the diodes it adds. Its own
+# arguments replace the stock ones, so these repeat them.
 export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+export PRE_DETAIL_ROUTE_TCL = $(TOKLA_ROOT)/flow/route_access.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(TOKLA_ROOT)/flow/antenna_repair.tcl
