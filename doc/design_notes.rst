@@ -318,13 +318,18 @@ The loop bench follows the two-run scheme of the specification. Every deck of it
   the band and trim that the bench found, so the logic holds preset through its start-up and releases it. The
   run goes on for 110 reference cycles after release, and the lock flag must rise and hold through the last 25,
   from which lock_ppm and lock_deg are taken.
-- The transistor run is the whole loop, started in lock from the settling run's vctrl and C1 voltages, for 12
-  reference cycles (16 before CI's wall time was cut, see CI wall time) with the reference moved 4 degrees later from the fifth edge on. It prints the count of LO
-  cycles in every reference cycle, the cycles whose pump charge does not act against the step, and the power,
-  and writes the phase and charge of every cycle to ``pll_cycles.csv``.
-- The model (``model.loop.TimeLoop``) runs the same edges with this corner's tuning curve, pump currents,
-  filter values, detector and divider delay and reset width, from the LO offset that the transistor run shows
-  before the step, and model_error_pct is its largest difference from the run after the step.
+- The transistor runs are the whole loop, started in lock from the settling run's vctrl and C1 voltages, for 12
+  reference cycles (16 before CI's wall time was cut, see CI wall time). pll_common runs the first four edges and
+  stops a quarter period before the fifth. From its state two runs go on side by side: pll, whose reference
+  moves 4 degrees later from the fifth edge on, and pll_unstepped, whose reference stays. The stepped run gives
+  the count of LO cycles in every reference cycle, the cycles whose pump charge does not act against the step,
+  and the power. Each run writes the phase and charge of every cycle (``pll_cycles.csv`` and
+  ``pll_unstepped_cycles.csv``).
+- The measured response to the step is the stepped run's phase less the unstepped run's at every edge. The
+  model (``model.loop.TimeLoop``) runs the same pair with this corner's tuning curve, pump currents, filter
+  values, detector and divider delay and reset width, from the LO offset that the runs show before the step,
+  and model_error_pct is the largest difference of the two responses after the step, in % of the step (Step
+  response as the difference of two runs).
 
 The behavioural block is fitted by the bench at its own corner:
 
@@ -1907,12 +1912,13 @@ response and not its undershoot, where the integral path and the phase margin sh
 the loop bench with 45 transistor cycles, 40 of them after the step. Its mode sets the cycle count before it sources
 ``benches/modes/loop.tcl``, so both benches share every deck, and CI keeps its 12 cycles. ``make loop-step`` runs it
 at tt, slow and fast, one corner after another, into ``doc/runs/loop_step.txt``, which names the commit and each
-corner's netlist and holds every figure and the cycle table (measured and model phase, LO count and pump charge of
-every edge).
+corner's netlist and holds every figure and the cycle table (the phase of both runs and of the model's pair,
+their differences, and the LO count and pump charge of every edge).
 
-The comparison is the loop bench's, with the model started in phase at edge 0 from the run's LO offset before the
-step. model_error_pct, count_errors and wrong_sign cover the whole run, and the late figures cover the cycles from
-the seventh after the step on (edges 12 to 44):
+The comparison is the loop bench's: the stepped run less the unstepped one against the model's own pair, both
+started in phase at edge 0 from the run's LO offset before the step. The runs recorded below predate the
+unstepped run and compared the stepped run alone. model_error_pct, count_errors and wrong_sign cover the whole run,
+and the late figures cover the cycles from the seventh after the step on (edges 12 to 44):
 
 - model_error_late_pct, the largest difference between model and run, in % of the step;
 - count_errors_late, the cycles without exactly N LO cycles;
@@ -2696,7 +2702,7 @@ preset falls, had the gate 0.8 mV up instead, so the two ran 3 % of fixed tail c
   gate at the same offset from its diode. That took the start error to 0.33 % at tt and 0.46 % at slow (loop
   bench, d4e686b).
 - The transistor run's own start pulls the gate again, 0.4 to 1.1 mV up in its first 20 ns. A first pre-run
-  (pll_pre_gate, 26 ns) now measures that pull, and the transistor run and the pre-run that places the reference
+  (pll_pre_gate, 20 ns) now measures that pull, and the transistor run and the pre-run that places the reference
   start the gate that much lower.
 - The fit decks' regulator rises 3 to 16 mV in the counting window, because the running tank draws 0.65 mA less
   than the tank at rest (tt), while the transistor run starts at the regulator's operating point. Each level of
@@ -2707,8 +2713,8 @@ With both, the loop bench of 83d57b1 (design runs, extracted core) starts within
 and fast, counts every cycle right (loop_count met), and the model misses the step response by 23, 17 and 32 %
 against 20. The CI run gives the figures of record. Passing the tune path's measured pole (1.7 to 3.2 ns) to the
 agreement model as well moved those figures by under 1 % (design runs, not kept). The measured phase before the
-step drifts about twice as fast as the model's at tt, and recovers more slowly after it. What is left of
-model_agreement was not found, and the row stands in signoff/pending.
+step drifts about twice as fast as the model's at tt, and recovers more slowly after it. That drift is shared by a
+run without the step, and the bench now takes it off (Step response as the difference of two runs).
 
 Flow with the new search limit
 ------------------------------
@@ -2717,3 +2723,115 @@ With FINE_RANGE_PER_64 at 4 the CI run of 1db19be stopped in the detailed route 
 for a net). The global route's antenna repair had added a diode cell, and the detailed route took the global
 route's pin access (-no_pin_access), which has none for the new cell. The detailed route now runs its own pin
 access. The flow bench then routed with no violation in 496 CPU s outside CI and 531 CPU s in the CI run of 3355e63.
+
+Step response as the difference of two runs
+-------------------------------------------
+
+The transistor run starts 530 to 1325 ppm off the fitted oscillator, and that offset moves while the filtered tail
+gate and the regulator settle. The model was given the offset measured before the step but not its motion, and
+the motion was the size of the miss. Run without the step, the transistors' phase moves -0.81 degrees from edge 1
+to edge 11 at tt against -0.24 degrees in the model from the same offset, and at slow and fast the two move in
+opposite directions (table below). In the model alone, 1000 ppm of start error moves the reference phase about 1
+degree within the 12 cycles, a quarter of the step.
+
+We now measure the step as a small-signal response is measured in a run that has not settled. Two runs start from
+one state and differ only in the step, and the measured response is the difference of their phases at every edge.
+What both runs share, the start offset and its drift, drops out, while the loop gain, the filter and the delays
+still set the difference.
+
+- pll_common runs the first four edges from the start state and stops a quarter period before the fifth, after
+  the pulses of the fourth. It writes its node voltages (wrnodev).
+- pll and pll_unstepped go on from that state side by side, with and without the step, and ``model.edges join``
+  puts each after the common part before its cycle table is made. loop_count, loop_sign and the power come from
+  the stepped run as before.
+- The state file holds the circuit's nodes but not the devices' internal nodes. Started with uic, those began at
+  0 V, and the kick moved the phase of both runs by up to 0.15 degrees. The two runs therefore start from an
+  operating point with every node held at its state (no uic). The stepped run then stays within 0.005 degrees of
+  the unbroken run of f219e13 at every edge, with the same power to five digits (loop bench, tt).
+- The model runs the same pair from the same offset and takes their difference as well. Its response to the step
+  from exact lock differs from that difference by under 0.02 degrees at 1000 ppm (0.5 % of the step), so either
+  would serve. We kept the pair, because the model's detector, pump mismatch and tuning curve are not linear, and
+  the pair meets them at the state that the transistor runs pass through.
+- ``model.agreement`` fails on two tables whose edges differ, or whose phases differ before the step by more than
+  1 % of the step, so a pair from two start states cannot pass.
+
+The three corners below come from the loop bench of 600e4e5 (``signoff sim signoff/tokla.toml loop``, extracted
+osc_core and the other blocks as schematics, and the model). The first row is the stepped run alone against the
+model's stepped run, which is what the row judged before, taken from the same runs. The CI run of 3355e63 gave
+23.5, 17.0 and 32.0 % for it.
+
+======================================================== ============ ============ ============
+Figure                                                   tt           slow         fast
+======================================================== ============ ============ ============
+Stepped run alone against the model, % of the step       23.5         17.1         32.0
+model_error_pct, difference of the two runs              4.53         12.9         5.15
+transistor_offset_ppm                                    533          -1160        -1325
+unstepped_drift_deg, run, edge 1 to edge 11              -0.81        -1.38        -0.51
+model_unstepped_drift_deg, model from the same offset    -0.24        0.79         0.39
+count_errors, wrong_sign                                 0, 0         0, 0         0, 0
+lock_ppm, lock_deg (settling run)                        8.2, 0.035   12.0, 0.067  1.6, 0.016
+power_mw                                                 14.29        13.39        15.86
+======================================================== ============ ============ ============
+
+The row now meets at every corner, and the CI run will give the figures of record. What is left is largest at slow,
+where the measured response crosses zero about one cycle ahead of the model's (edge 10: +0.13 against -0.38
+degrees), so the transistor loop is a little faster there than the fitted curve and the measured pump currents
+predict.
+
+The added run costs its part after the fork, 7.25 cycles. Counted in accepted time points, which the machine's load
+does not move, the transistor runs at tt went from 15009 (two pre-runs of 26 ns and one run, 09f801f) to 20921. To
+pay for part of it, the gate pre-run now stops at 20 ns, where its figure is read, and the edge pre-run stops once
+clk_div has risen (ngspice's stop), which took the two from 2644 to 1539 points at tt with the same figures
+(first_div 9.99975 against 9.99972 ns). The CPU seconds that these runs print are not comparable from run to run,
+because other jobs shared the machine: the same 7010 points took 52 to 84 s.
+
+============================== ============= ============= =============
+Run, accepted time points      tt            slow          fast
+============================== ============= ============= =============
+pll_pre_gate, pll_pre          1019, 520     1012, 469     1029, 521
+pll_common                     5355          5261          5418
+pll, pll_unstepped             7017, 7010    6953, 6953    7102, 7105
+Added against one run          5912          5818          6031
+cpu_transistor_s               209           165           178
+============================== ============= ============= =============
+
+At fast the bench was not run with one transistor run, so the table takes its two pre-runs of 26 ns at 1312 points
+each, as at slow. At the 5.8 ms a point of the single run of 09f801f (71.8 CPU s at tt), the added points cost about
+34 CPU s a corner, about 100 CPU s over the three corners that CI runs. The flow's first detailed route no longer
+runs its own pin access, which took 70 CPU s (Flow with one pin access less), so the benches' total still grows by
+about 30 CPU s, which no cut here pays.
+
+Flow with one pin access less
+-----------------------------
+
+The stock flow ran pin access three times on the present logic: in the global route step, in the detailed route,
+and in the detailed route that follows the antenna repair, about 70 CPU s each on one thread. The first detailed
+route now takes the access points that the global route step wrote. That is safe only where every pin has them,
+so a hook before the route (``flow/route_access.tcl``) counts the pins without access points and adds
+-no_pin_access only when there are none. A diode of the global route's antenna repair has none, and the route then
+runs its own pin access as before (DRT-0218, Flow with the new search limit).
+
+The repair after the route is the stock one, run from a hook after the route (``flow/antenna_repair.tcl``, with
+SKIP_ANTENNA_REPAIR_POST_DRT set), with one change: its route runs its own pin access, because the diodes it adds
+have none. A trial with -no_pin_access on both routes stopped in the second with DRT-0218 on net ``_1666_``.
+
+That second route comes from one net. After the first route, ``_1666_`` reaches the A2 input of an o21ai_0 with a
+met3 side-area ratio of 416.75 against 400, while the global route's estimate for the same pin is 7.1, so a repair
+with a 10 % margin in the global route step found nothing (trial, not kept). The repair then adds one diode, and
+the second route with its pin access costs about 120 CPU s. We left it as it is.
+
+=========================================== ======================= =======================
+Flow bench, one thread                      09f801f                 4a35bd2
+=========================================== ======================= =======================
+flow_violations                             0                       0
+slack_slow_ns, slack_fast_ns                0.2678, 0.1343          0.2678, 0.1343
+setup_slow_ns                               0.9791                  0.9809
+cells                                       2885                    2885
+Pin access in the route step, CPU s         70 and 76               72 (second route)
+Route step, CPU s                           381                     337
+cpu_s, wall_s                               520, 536                493, 498
+=========================================== ======================= =======================
+
+Both were ``signoff sim signoff/tokla.toml flow`` on a machine shared with other runs, so the totals move with the
+load (the global route step took 83 and 96 CPU s for the same work). The cut is the 70 CPU s of the first route's
+pin access.

@@ -94,9 +94,9 @@ def model_error(p, tuning, stepped_deg, unstepped_deg, step_cycle, step_deg, off
     if skip < 0 or first >= edges:
         raise AgreementError(f"no cycle is left {skip} cycles after the step at edge {step_cycle}")
 
-    # The model runs the same pair from the same start rather than the step from exact lock. Its detector,
-    # pump mismatch and tuning curve are not linear, so the pair sees them at the state the transistor
-    # runs pass through; from lock the two agree.
+    # The model runs the same pair from the same start, not the step from exact lock. Its detector, pump
+    # mismatch and tuning curve are not linear, and the pair meets them at the state that the transistor runs
+    # pass through. The two ways differ by under 0.02 degrees at 1000 ppm.
     stepped = model_response(p, tuning, edges, step_cycle, step_deg, offset_ppm)
     unstepped = model_response(p, tuning, edges, step_cycle, 0.0, offset_ppm)
     model = {"stepped": stepped, "unstepped": unstepped, "step": stepped - unstepped}
