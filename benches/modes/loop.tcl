@@ -107,10 +107,13 @@ set settling {
         -P manual_control.TRIM=$loop::trim -P manual_control.CHANNEL=$n \
         [file join [tokla::root] benches logic manual_control.sv] [file join [tokla::root] rtl pll_control.sv]
 
+    # The pre-run stops once preset has fallen, because only the edges up to the release are read. Forty
+    # periods remain the limit, so a release that never comes still fails in model.edges.
     set first_edge 2e-9
     set pre_stop [expr {40 * $period}]
     tokla::simulate settle_pre "[loop::settle_deck $levels $frequencies $divider_delay $edge $logic $first_edge]
 .control
+stop when v(preset) < [expr {0.1 * $vdd}]
 tran 20p $pre_stop 0 400p
 wrdata $folder/settle_pre.txt v(clk_ref) v(clk_div) v(preset)
 rusage all
