@@ -2801,6 +2801,28 @@ each, as at slow. At the 5.8 ms a point of the single run of 09f801f (71.8 CPU s
 runs its own pin access, which took 70 CPU s (Flow with one pin access less), so the benches' total still grows by
 about 30 CPU s, which no cut here pays.
 
+The settling pre-run now stops once preset has fallen below 0.1 vdd (ngspice's stop), because model.edges reads
+nothing after the release. It ran 40 reference periods, while the release comes after about 35.6. The release and
+the reference shift did not move (712.761 ns and 10.0837 ns at tt), and every figure of the loop bench but its CPU
+came out the same at the three corners (loop bench, 41e7701 against 600e4e5, design runs).
+
+============================================= ============= ============= =============
+settle_pre                                    tt            slow          fast
+============================================= ============= ============= =============
+Accepted time points, 40 periods              5121          5015          5405
+Accepted time points, stopped at the release  4339          4281          4625
+Transient iterations, before and after        22992, 18746  21836, 18104  27785, 23286
+============================================= ============= ============= =============
+
+The 2296 points are worth about 5 CPU s over the three corners at the pre-run's own 2.2 ms a point (11.3 CPU s for
+5121 points at tt). Stopping earlier still would need the release predicted without the run, and the divider edges
+before it. Extrapolated from the edges of the tt pre-run up to 100 to 600 ns, the last edge before the release
+misses by 1 to 72 ps, which moves the reference shift and every figure after it, so we did not take that step.
+
+The balance against one transistor run is now about +25 CPU s over the three corners that CI runs: about +100 s
+for the added points, -70 s for the first route's pin access and -5 s for the settling pre-run. No other cut was
+found that keeps every figure (Flow with one pin access less), so the benches' total CPU in CI still grows.
+
 Flow with one pin access less
 -----------------------------
 
@@ -2819,6 +2841,21 @@ That second route comes from one net. After the first route, ``_1666_`` reaches 
 met3 side-area ratio of 416.75 against 400, while the global route's estimate for the same pin is 7.1, so a repair
 with a 10 % margin in the global route step found nothing (trial, not kept). The repair then adds one diode, and
 the second route with its pin access costs about 120 CPU s. We left it as it is.
+
+Later trials started from the layout after the first route (OpenROAD outside the flow, one thread):
+
+- ``repair_antennas -jumper_only`` inserted nothing. After a route with -no_pin_access (34 CPU s for the whole
+  trial), ``_1666_`` still failed at 416.75.
+- The stock repair, a separate ``pin_access`` and a route with -no_pin_access left no antenna violation in 104 CPU s,
+  so the pin access only moved.
+- Run in the same session as the first route, the repair gives a diode without access points as before, and the
+  second route stops with DRT-0218. The router updates pin access for new cells only after a full pin access in
+  the same session.
+- The router's pin access for a list of instances exists in its C++ interface, but neither the Tcl command nor the
+  Python binding takes such a list, so a flow hook cannot call it.
+
+Avoiding the violation would need a global route estimate that bounds the detailed route's ratio. For this pin the
+two differ by a factor of 59, so no margin on the estimate holds by design.
 
 =========================================== ======================= =======================
 Flow bench, one thread                      09f801f                 4a35bd2
