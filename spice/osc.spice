@@ -15,22 +15,22 @@ Cw_bn bn vss 9f
 
 * MIM BOTTOM PLATES
 * The kit model leaves the bottom plate out, so about 10 % of each MIM is placed here.
-Cw_bap0 xbank_a.x0p vss 7f
-Cw_ban0 xbank_a.x0n vss 7f
-Cw_bap1 xbank_a.x1p vss 12.6f
-Cw_ban1 xbank_a.x1n vss 12.6f
-Cw_bap2 xbank_a.x2p vss 23.4f
-Cw_ban2 xbank_a.x2n vss 23.4f
-Cw_bap3 xbank_a.x3p vss 45f
-Cw_ban3 xbank_a.x3n vss 45f
-Cw_bbp0 xbank_b.x0p vss 7f
-Cw_bbn0 xbank_b.x0n vss 7f
-Cw_bbp1 xbank_b.x1p vss 12.6f
-Cw_bbn1 xbank_b.x1n vss 12.6f
-Cw_bbp2 xbank_b.x2p vss 23.4f
-Cw_bbn2 xbank_b.x2n vss 23.4f
-Cw_bbp3 xbank_b.x3p vss 45f
-Cw_bbn3 xbank_b.x3n vss 45f
+Cw_bap0 xbank_a.x0p vss 10.5f
+Cw_ban0 xbank_a.x0n vss 10.5f
+Cw_bap1 xbank_a.x1p vss 18.9f
+Cw_ban1 xbank_a.x1n vss 18.9f
+Cw_bap2 xbank_a.x2p vss 35.1f
+Cw_ban2 xbank_a.x2n vss 35.1f
+Cw_bap3 xbank_a.x3p vss 67.5f
+Cw_ban3 xbank_a.x3n vss 67.5f
+Cw_bbp0 xbank_b.x0p vss 10.5f
+Cw_bbn0 xbank_b.x0n vss 10.5f
+Cw_bbp1 xbank_b.x1p vss 18.9f
+Cw_bbn1 xbank_b.x1n vss 18.9f
+Cw_bbp2 xbank_b.x2p vss 35.1f
+Cw_bbn2 xbank_b.x2n vss 35.1f
+Cw_bbp3 xbank_b.x3p vss 67.5f
+Cw_bbn3 xbank_b.x3n vss 67.5f
 Cw_tune_plate vreg vss 1p
 
 * BIAS AND CONTROL ROUTING
