@@ -615,7 +615,7 @@ cw_vref vref 0 20f
 
 # Time from enable to vreg_ok with the oscillator stand-in at a given current. The sequencer holds
 # fast_start from enable until well after vreg_ok, so it stays high for the whole run.
-proc tokla::measure::startup {name {load_a 10e-3} {stop 8e-6}} {
+proc tokla::measure::startup {name {load_a 12.5e-3} {stop 8e-6}} {
     set enable_at 0.2e-6
     set half [expr {[tokla::vdd] / 2}]
     set values [tokla::measure::simulate $name "

@@ -1,6 +1,6 @@
 # LOAD AND SUPPLY
-# The stand-in sink mirrors a reference 100 times: 10 mA is the largest core current, 4 mA the typical one.
-set heavy_ref [expr {10e-3 / 100}]
+# The stand-in sink mirrors a reference 100 times: 12.5 mA is the largest core current, 4 mA the typical one.
+set heavy_ref [expr {12.5e-3 / 100}]
 set nominal_ref [expr {4e-3 / 100}]
 
 # CIRCUIT

@@ -49,23 +49,23 @@ xbottom cmref 0 0 sky130_fd_pr__res_high_po w=2.85 l=64
 
 * OTA tails, each under a stand-in of its input pair at balance
 * Both tails are placed because their gates set the load of fixgate and itune. The first carries the probes.
-xinput1 vreg cmref tail1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
+xinput1 vreg cmref tail1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=18
 vprobe_fixed tail1 fixed_drain 0
 vprobe_steered tail1 steered_drain 0
-xfixed1 fixed_drain fixgate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=60
-xsteered1 steered_drain itune 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=14
-xinput2 vreg cmref tail2 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
-xfixed2 tail2 fixgate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=60
-xsteered2 tail2 itune 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=14
+xfixed1 fixed_drain fixgate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=90
+xsteered1 steered_drain itune 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=21
+xinput2 vreg cmref tail2 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=18
+xfixed2 tail2 fixgate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=90
+xsteered2 tail2 itune 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=21
 
 * trim_dac copies of both diodes at code 15
 xtrim_fixed vreg fixgate 0 0 sky130_fd_pr__nfet_01v8 w=3.33 l=0.5 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 m=19
 xtrim_steered vreg itune 0 0 sky130_fd_pr__nfet_01v8 w=0.78 l=0.5 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 m=19
 
 * other bias receivers and the rest of the oscillator
-* 5 mA beside the tails, the dummy branch and the diodes puts about 10 mA on vreg, the largest current that
-* the regulator is sized for.
-[tokla::measure::regulator_load 5e-3]
+* 5.25 mA beside the tails, the dummy branch and the diodes puts about 12.5 mA on vreg, the largest current
+* that the regulator is sized for.
+[tokla::measure::regulator_load 5.25e-3]
 
 * wire loads
 cw_tune_plate vreg 0 1p
