@@ -2717,3 +2717,197 @@ With FINE_RANGE_PER_64 at 4 the CI run of 1db19be stopped in the detailed route 
 for a net). The global route's antenna repair had added a diode cell, and the detailed route took the global
 route's pin access (-no_pin_access), which has none for the new cell. The detailed route now runs its own pin
 access. The flow bench then routed with no violation in 496 CPU s outside CI and 531 CPU s in the CI run of 3355e63.
+
+Oscillator noise, third step
+----------------------------
+
+The noise bench gave 10.2 ps at slow and 800 MHz against 9 (CI run of 3355e63, extracted core, estimate), with the
+oscillator's slow part at 8.5 ps and its white part at 5.5 ps. The shares by group and the what-ifs that set the
+budget of this step are in Phase noise and jitter, section Budget of the third step. Every attempt below was run
+with ``signoff sim`` of the noise bench at slow on the schematic core, from a copy of signoff/tokla.toml without
+the core's layout keys, where the core of 09f801f gives 9.87 ps. Attempts K to M, P and Q were not committed.
+Attempt N is cf72368, and its figures below are from d8032ee, which adds the regulator's larger gate sink.
+
+The common-mode loop was checked on a hand deck of the oscillator with its regulator, bias and LO buffer (band 7,
+vctrl 0.85 V, slow corner):
+
+- An AC analysis at the DC point, with a voltage and then a current injected at the gate of XMfa1, gives the
+  loop gain by Middlebrook's double injection.
+- A 150 ns transient from the start-up kick gives the period and the peak of every cycle after 50 ns. Their rms
+  wobble about a quadratic trend shows squegging (0.001 % of the period and 0.003 % of the peak on the core of
+  09f801f at 125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Jitter at 800, 1000 MHz (ps)
+     - Slow, white part at 800 MHz (ps)
+     - L(1 MHz) at 800 MHz (dBc/Hz)
+     - Oscillator power (mW)
+     - Kvco at 800 MHz (MHz/V)
+     - What failed, and the cause
+   * - Core of 09f801f
+     - 9.87, 8.56
+     - 8.18, 5.39
+     - -88.6
+     - 10.64
+     - 286.2
+     -
+   * - K. Common-mode pairs, tails and load diodes twice (m = 4), on the core of 09f801f
+     - 9.57, 8.36
+     - 7.77, 5.44
+     - -88.9
+     - 11.04
+     - 281.5
+     - The loop's own share of the slow part fell from 23.5 to 12.9 %, as expected. At the DC point the loop gain
+       stayed at 6.5 but unity moved from 200 to 316 MHz with -3.5 degrees of margin (39 degrees before), because
+       the wider load diodes moved the pole at the load gates up. The period wobble at 125 C rose from 0.001 to
+       0.004 %. Not kept, and not run at -40 C.
+   * - L. The tank about 1.45 times by finger counts: fixed and steered tails 86 and 20, input pairs 9, loads 29,
+       cross pairs, core pair, common-mode loop and icanc copies 1.5 times, sense resistors 7 kOhm, bank MIMs and
+       switches 1.45 times
+     - 8.32, 7.50
+     - 7.11, 4.14
+     - -89.6
+     - 14.03
+     - 302.4
+     - Band drift at slow: bands 2 to 6 ran 3.8 to 6.4 % faster at 125 C than at -40 C, margin -3.86 %. At fast:
+       bands 9 to 15, 3.7 to 6.7 %, margin -2.57 %. The core pair, cross pairs and cancellation copies grew 1.5
+       times against 1.43 for the tails, so the cold bands came out 3 % low (band 3 at vmid 954 against 985 MHz).
+       The 800 MHz channel moved to band 6. Crossover at slow 2.03 to 2.31 MHz.
+   * - M. L with the common-mode pairs and tails twice again (m = 6) and the load diodes kept
+     - 12.81, 9.78
+     - 11.69, 5.17
+     - -87.7
+     - 15.29
+     - 218.5
+     - The pairs carried far more than the diodes need, their Vgs difference raised the tank's common mode by
+       0.11 V, the 800 MHz channel moved to band 9, and the regulator and bias sources rose to 4.4 ps each. The
+       period wobble at 125 C was 0.019 %.
+   * - N. Every core device 1.5 times: tails 90 and 21, input pairs 9, loads 30, cross pairs 3, core pair 6, core
+       tail mirror 18, common-mode loop 3, icanc copies 3, sense resistors 6.7 kOhm, bank MIMs and switches 1.5
+       times, dummy copies 40
+     - 8.57, 7.66
+     - 7.30, 4.30
+     - -89.6
+     - 14.54
+     - 290.6
+     - Kept. The cold bands are back on those of 09f801f, but the hot bands still run 1.1 to 1.4 % faster (see
+       below). At the DC point the common-mode loop gain is 6.3 with unity at 200 MHz and 41 degrees at 125 C, and
+       8.3 with unity at 316 MHz and 12 degrees at -40 C, as scaled from 09f801f. Both transients are steady.
+   * - P. N with the common-mode pairs, tails and load diodes twice again (m = 6)
+     - 8.38, 7.58
+     - 7.05, 4.35
+     - -89.8
+     - 15.13
+     - 285.9
+     - Squegged at slow and -40 C: the period moved by 18 % and the peak by 41 % over the run, and the b pair's
+       common mode swung 0.39 V.
+   * - Q. N with the common-mode loop 4/3 times (m = 4)
+     - 8.47, 7.61
+     - 7.18, 4.33
+     - -89.7
+     - 14.72
+     - 290.8
+     - At slow and -40 C the period wobbled by 0.31 % and the peak by 0.49 % rms, against 0.002 and 0.003 % for N.
+       The loop has no margin left at -40 C for a larger share of the load gates.
+
+Attempts K, M, P and Q were stopped before band tables and model bench runs, and their Kvco comes from the noise
+bench. L had band tables at both corners and the model bench at slow, N every run of the two sections below.
+
+The common-mode loop cannot grow against the tank as it stands, because at -40 C its unity gain sits at 316 MHz
+with 12 degrees. A lower pole at the load gates (a capacitor there) or a lower loop gain would come first.
+
+Band drift of the larger tank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band drift with N is worse than with the core of 09f801f at both corners, and the case band-drift-margin gets
+harder. Band tables from the tuning design bench (schematic core, -40 and 125 C, ``python3 -m model.band_drift``),
+N at cf72368 for slow and at d8032ee for fast:
+
+============================== ============== ============== ============== ==============
+Figure                          slow, 09f801f  slow, N        fast, 09f801f  fast, N
+============================== ============== ============== ============== ==============
+Served bands                    3 to 7         3 to 7         10 to 15       10 to 15
+Drift of the served bands (%)   2.22 to 3.28   3.33 to 4.65   2.75 to 4.55   3.25 to 5.41
+Fine-range margin (%)           -0.37          -1.91          0.04           -1.14
+============================== ============== ============== ============== ==============
+
+At slow and -40 C the bands of N lie within 0.2 % of the old ones, and at 125 C they run 1.1 to 1.4 % faster. At
+fast the served bands run up to 1.1 % slower at -40 C and up to 0.6 % faster at 125 C. On a hand deck
+at band 6 and 0.8 V the larger tank ran 1.28 % faster at 125 C and 0.1 % faster at -40 C. Scaling the tank's wire
+loads in osc.spice by the same 1.5 moved both temperatures down by about 0.4 % and left the difference, and 500 pF
+more on vreg changed nothing, so neither the fixed wire share nor the regulator's decoupling is the cause. The
+DC point of the two cores is the same at both temperatures (fixgate 81 uV below ifix at 125 C in both). The
+cause is not found. The same hot shift lowers vlock at slow, which spreads the crossover (below).
+
+The tuning bench at slow (125 C) stops in band 0 with a time step too small at 44.744 ns, where vctrl starts its
+ramp from 0.8037 V, with the core of 09f801f as well. For these tables the sixteen band decks of that run were run
+by hand with the same settings, band 0 with that ramp 10 ps later, and the tables were written from their
+measures.
+
+Crossover and power
+~~~~~~~~~~~~~~~~~~~
+
+The steered share keeps its ratio to the fixed share (21 to 90), but the crossover spread grows with N, since the
+channels lock at other points of the bands' curves. Model bench, schematic core:
+
+=================== ===================== =====================
+Figure              09f801f               N (d8032ee)
+=================== ===================== =====================
+bw_mhz, slow        1.957 to 2.248        1.918 to 2.337
+bw_mhz, fast        2.528 to 2.791        2.625 to 2.885
+pm_deg, slow        62.4 to 63.5          61.8 to 63.4
+pm_deg, fast        63.1 to 63.2          62.9 to 63.1
+cold_start_us       13.3, 13.04           15.62, 13.0
+=================== ===================== =====================
+
+The bandwidth row's 2.8 MHz is missed at fast on the schematic, where the core of 09f801f already sits at 2.79 and
+the extracted core of the CI run of 3355e63 gave 2.51 to 2.70 MHz. The extracted core of N must be checked against
+that row first.
+
+The osc bench with N (d8032ee, schematic core) keeps the range, the overlap and the amplitude at both ends of the
+fine range:
+
+==================== ======== ============== ======== ============== ========
+Figure               tt, N    slow, 09f801f  slow, N  fast, 09f801f  fast, N
+==================== ======== ============== ======== ============== ========
+fmin_mhz             492.1    445.3          445.4    596.4          585.8
+fmax_mhz             1648.0   1420.4         1444.9   1980.1         1991.3
+overlap_pct          78.7     70.7           69.8     81.8           82.3
+amp_min_mv           355.7    353.5          359.1    331.4          339.1
+ivreg_ma             8.27     6.17           8.45     6.17           8.42
+ivreg_delta_ua       78       117            189      68             131
+kvreg_hz_v (MHz/V)   29       -120           -105     116            153
+==================== ======== ============== ======== ============== ========
+
+The vreg sensitivity at fast rose to 153 MHz/V, just above the plan's 150 MHz/V, since the larger tank draws more
+of the regulator's output. The model bench's ripple jitter at fast is 3.5 ps pp (d8032ee), so the row holds.
+
+The loop bench at tt (d8032ee, schematic core) gives 18.63 mW in lock, 0.98 ppm and 0.017 degrees. Its
+model_agreement is 39.0 %, against 23 % in the CI run of 3355e63 (extracted core), and the row stays open.
+
+The regulator's gate sink (XMB) had 40 units of 10 uA, and under the model bench's start-up load of 12.5 mA at slow
+vreg settled at 1.329 V, below the vreg_ok threshold (1.338 V), so cold_start failed. With 52 units vreg settles
+at 1.361 V and vreg_ok rises at 3.60 us.
+
+The ldo bench's heavy load is now 12.5 mA, which the oscillator of N draws at the slow corner with low passives
+(osc bench, ivreg_ma 12.0 at band 8 and vmid, 0.31 mA more over the control range). At slow with low passives:
+
+======================== ============================== ==============================
+Figure                   40 units, 10 mA (record run)   52 units, 12.5 mA (d8032ee)
+======================== ============================== ==============================
+dropout_margin_mv        179.6                          162.6
+pm_deg                   72.5                           74.4
+loop_gain_db             47.6                           50.6
+unity_khz                610                            605
+psrr_db_10mhz            28.1                           26.0
+vreg_error_mv at 4 mA    0.72                           4.33
+iq_ua                    737                            981
+======================== ============================== ==============================
+
+The pass device stays saturated and the margin holds. The larger sink leaves vreg 4.3 mV high at the light load
+and costs 1 dB of rejection at 10 MHz. The startup bench's stand-ins follow the new tails (90 and 21 fingers,
+input pairs 18), and its sink of 5.25 mA puts 12.0 mA on vreg at slow, where the tail moves by at most 0.18 % and
+the fixed share by 0.22 % during the trim and the search (0.21 and 0.25 % before).

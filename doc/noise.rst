@@ -261,8 +261,8 @@ edges        0.06         -140.1 in band
 With the loop bench's power in lock at slow (13.4 mW, same run), the jitter-power figure of merit at the slow corner
 is -208.5 dB, against -203.4 dB before (23.1 ps at 8.5 mW).
 
-At slow and -40 C (``signoff sim`` at d5e8a59 with the core of 113c944, doc/runs/noise-slow-cold.txt, a record
-and not a row) the jitter is 12.7 ps at 800 MHz, with the slow part 11.1 ps and the white part 5.8 ps. The regulator
+At slow and -40 C (``signoff sim`` at d5e8a59 with the extracted core of 113c944, a record and not a row) the
+jitter is 12.7 ps at 800 MHz, with the slow part 11.1 ps and the white part 5.8 ps. The regulator
 (4.0 ps) and the bias (4.9 ps) count more there, where Kvco is 74 %/V of the frequency.
 
 The bench reported 3.8 CPU minutes of ngspice analysis at slow and 3.8 at tt (``cpu_min``), against 5.7 and 5.0 in
@@ -318,6 +318,146 @@ decks gave -125.7 dBc/Hz (tt, 800 MHz) and -125.8 dBc/Hz (slow, 800 MHz), agains
 the transient-measured Kvco and a nominal 17 kOhm. The 1.4 to 2.2 dB excess fits the stage's finite degeneration
 (gm R about 7) and the resistor's corner value. This check was made with the first noise bench run and was not
 repeated.
+
+Budget of the third step
+------------------------
+
+The budget of this step was set on the noise bench at slow with the extracted core (``signoff sim`` at 09f801f,
+which repeats the CI run of 3355e63: 10.21 ps at 800 MHz, slow part 8.49 ps, white part 5.54 ps). The combine
+step was run again on that run's folder with one group at a time silenced (``--scale PATTERN=0``), which gives the
+group's share of each part's power at 800 MHz:
+
+=================================================== ============ =============
+Group (extracted core, tune, trim, regulator, bias) Slow (%)     White (%)
+=================================================== ============ =============
+fixed OTA tails                                     16.5         16.5
+steered diode and its replica                       12.0         0.4
+trim DAC                                            10.4         0.0
+common-mode pairs                                   9.7          0.1
+common-mode tails                                   9.1          0.1
+common-mode sense resistors                         6.2          0.5
+cancellation (icanc diode and copies)               6.0          2.2
+load diodes of the common-mode loop                 5.4          0.0
+regulator                                           5.2          0.0
+core pair's mirror                                  4.6          2.6
+steered tails                                       4.3          4.2
+tune                                                4.3          0.2
+cmref divider                                       3.4          0.0
+bias                                                2.7          0.0
+OTA input pairs                                     0.1          32.9
+loads                                               0.1          27.6
+core pair                                           0.1          7.5
+cross pairs                                         0.0          3.3
+band bank                                           0.0          1.9
+=================================================== ============ =============
+
+The budget at the slow corner's crossover is 6.5 ps for the slow part, 4.6 ps for the white part and 1.2 ps for
+the rest, 8.1 ps in all. The rest is 1.27 ps today (pump 1.15 ps, filter resistor 0.60 ps). Scaled on the same
+run, with the tank devices being those that grow with the tank's width (tails, input pairs, loads, cross pairs,
+core pair and its mirror, cancellation, common-mode loop, sense resistors and bank):
+
+====================================================================== ============ ========= ==========
+Change                                                                 Jitter (ps)  Slow (ps) White (ps)
+====================================================================== ============ ========= ==========
+none                                                                   10.21        8.49      5.54
+common-mode loop with cmref and sense resistors halved                 9.60         7.74      5.53
+tank devices 1.55 dB lower                                             9.04         7.66      4.64
+both                                                                   8.53         7.05      4.64
+every device 1.55 dB lower                                             8.58         7.10      4.64
+common-mode loop halved, every device 1.55 dB lower                    8.06         6.47      4.63
+common-mode loop quartered, tank devices 1.55 dB lower                 8.27         6.73      4.63
+tank devices 3 dB lower                                                8.17         7.05      3.93
+common-mode loop halved, tank devices 3 dB lower                       7.75         6.56      3.93
+====================================================================== ============ ========= ==========
+
+The budget is met with the common-mode loop's share halved and every source 1.55 dB lower, which 1.43 times the
+tank's power would give if every device scaled. A tank widened by finger counts only lowers the tank devices. The
+steered diode, the trim DAC, tune, the regulator and the bias keep their noise, because every added tail finger
+copies them at the same relative depth, so the slow part stops near 7.05 ps and the white part meets its share.
+
+Oscillator of the third step
+----------------------------
+
+Every core device has 1.5 times its finger count, with the diodes of tune, trim and bias kept, so each tail
+share still copies the same diode current at 1.5 times the ratio. The bank's MIMs and switches and their
+bottom-plate loads are 1.5 times the area, the sense resistors 6.7 kOhm, and tune's dummy branch has 40 copies.
+The regulator's gate sink has 52 units, for the 12.5 mA that the larger tank draws at the slow corner with low
+passives. The common-mode loop grows with the tank, no more, because a larger share squegged at -40 C (design
+notes, Oscillator noise, third step, with the other attempts).
+
+Results of the third step
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are estimates from the noise bench at d8032ee on the schematic core (``signoff sim`` on a copy of
+signoff/tokla.toml without the core's layout keys, slow corner), since the core is not drawn again yet. On the core
+of 09f801f the same bench gives 9.87 ps on the schematic and 10.21 ps on the extracted core.
+
+================================== =========== ===========
+Figure                             slow 800    slow 1000
+================================== =========== ===========
+Band (code)                        7           4
+Kvco at vmid (MHz/V)               290.6       346.8
+Oscillator power, vdd (mW)         14.54       14.47
+Free-running L(1 MHz) (dBc/Hz)     -89.6       -88.8
+Slow part of it (dBc/Hz)           -90.6       -89.7
+White part of it (dBc/Hz)          -96.4       -96.1
+FoM at 1 MHz (dBc/Hz)              -136.1      -137.2
+LO L(1 MHz) (dBc/Hz)               -94.8       -93.5
+Jitter, 10 kHz to 25 MHz (ps rms)  8.57        7.66
+Oscillator's slow part (ps rms)    7.30        6.64
+Oscillator's white part (ps rms)   4.30        3.63
+================================== =========== ===========
+
+At 800 MHz the sources alone give 8.13 ps (oscillator), 1.80 ps (regulator), 1.52 ps (bias), 1.14 ps (pump),
+0.60 ps (resistor), 0.17 ps (buffer), 0.14 ps (reference) and 0.06 ps (edges). The bench reported 2.6 CPU minutes
+at slow. The PLL draws 18.63 mW in lock at tt (loop bench at d8032ee, schematic core), against 14.29 mW in the CI
+run of 3355e63. The row is met on the schematic by 0.43 ps, and the extracted core of 09f801f read 0.34 ps above its
+schematic, so the margin on the drawn core will be small.
+
+The phase noise by source of that run was drawn by doc/plots/phase_noise.py (the generator of ``make noise-plot``)
+into its own file, so that the figure of the CI run above stays as it is:
+
+.. image:: plots/phase_noise_slow_schematic.png
+
+At slow and -40 C (``signoff sim`` at d8032ee, schematic core, doc/runs/noise-slow-cold.txt, a record and not a row)
+the jitter is 11.3 ps at 800 MHz, with the slow part 10.3 ps and the white part 4.5 ps. The regulator (3.9 ps)
+and the bias (5.1 ps) set most of the excess there, where Kvco is 608 MHz/V (76 %/V). The older core gave 12.7 ps
+at that crossing on its extracted core.
+
+What is left after the third step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Silencing one group at a time on the run of d8032ee (schematic core, slow, 800 MHz) gives its share of the slow
+part's power:
+
+=============================================================== =========
+Group (schematic core, tune, trim, bias, regulator)             Share (%)
+=============================================================== =========
+common-mode loop: pairs 8.0, tails 7.3, load diodes 4.6         19.9
+fixed OTA tails                                                 15.1
+steered diode                                                   13.0
+trim DAC                                                        12.6
+common-mode sense resistors 5.1, cmref divider 4.0              9.1
+cancellation                                                    6.5
+regulator                                                       6.3
+tune                                                            5.0
+core pair's mirror                                              4.7
+bias                                                            4.5
+steered tails                                                   3.1
+=============================================================== =========
+
+The white part is OTA input pairs 32.4 %, loads 27.5 %, fixed tails 17.2 % and core pair 7.8 %. On the same run,
+the common-mode loop halved would give 8.10 ps and the tank devices 1.55 dB lower 7.69 ps. What stands in the way:
+
+- The common-mode loop sits at 12 degrees of phase margin at -40 C (unity at 316 MHz at the DC point), so its
+  pairs, tails and diodes cannot grow against the loads until the loop has a lower pole at the load gates or
+  less gain.
+- The steered diode, the trim DAC, tune, the regulator and the bias (41 % together) do not fall with a wider
+  tank. The steered diode would need more area at the same current, which halves the steering unless itune
+  grows with it in tune.
+- A wider tank costs band drift: the bands at 125 C run 1.1 to 1.4 % faster than with the core of 09f801f at the
+  same cold frequencies, for a cause not yet found (design notes, Oscillator noise, third step), and the
+  crossover's spread grows with it.
 
 Not included
 ------------
