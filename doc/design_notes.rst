@@ -2812,9 +2812,19 @@ vctrl 0.85 V, slow corner):
      - 290.8
      - At slow and -40 C the period wobbled by 0.31 % and the peak by 0.49 % rms, against 0.002 and 0.003 % for N.
        The loop has no margin left at -40 C for a larger share of the load gates.
+   * - R. N with the steered tails at 20 fingers, to bring the crossover at fast under 2.8 MHz
+     - 8.78, 7.83
+     - 7.50, 4.40
+     - -89.6
+     - 14.49
+     - 276.4
+     - The crossover fell to 1.85 to 2.26 MHz at slow and 2.30 to 2.69 MHz at fast (model bench), and the jitter
+       rose by 0.22 ps, which the drawn core's usual excess over the schematic (0.34 ps for 09f801f) would take past
+       9 ps. Not kept.
 
 Attempts K, M, P and Q were stopped before band tables and model bench runs, and their Kvco comes from the noise
-bench. L had band tables at both corners and the model bench at slow, N every run of the two sections below.
+bench. R had the model bench at slow and fast, L had band tables at both corners and the model bench at slow, and
+N had every run of the sections below.
 
 The common-mode loop cannot grow against the tank as it stands, because at -40 C its unity gain sits at 316 MHz
 with 12 degrees. A lower pole at the load gates (a capacitor there) or a lower loop gain would come first.
@@ -2864,7 +2874,8 @@ cold_start_us       13.3, 13.04           15.62, 13.0
 =================== ===================== =====================
 
 The bandwidth row's 2.8 MHz is missed at fast on the schematic, where the core of 09f801f already sits at 2.79 and
-the extracted core of the CI run of 3355e63 gave 2.51 to 2.70 MHz. The extracted core of N must be checked against
+the extracted core of the CI run of 3355e63 gave 2.51 to 2.70 MHz. Scaled by that extraction, N would give about
+2.79 MHz at fast and 2.05 MHz at slow, which is why R was not kept. The extracted core of N must be checked against
 that row first.
 
 The osc bench with N (d8032ee, schematic core) keeps the range, the overlap and the amplitude at both ends of the
