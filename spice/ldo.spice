@@ -31,7 +31,7 @@ XM5 d9 n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58
 XM9 d9 d9 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=6 ad=27.84 as=27.84 pd=195.48 ps=195.48 $ up to 600 uA
 XM10 g d9 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=6 ad=27.84 as=27.84 pd=195.48 ps=195.48 $ matches XM9
 XMB g ibf sb vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=46 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 460 uA sink: at 40 units vreg sagged 38 mV under 12.5 mA at the slow corner, and more units move the OTA tails during the band search
-XMBS sb enable vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=4 ad=15.08 as=15.08 pd=106.32 ps=106.32 $ sink switch, 20 mV drop
+XMBS sb enable vss vss sky130_fd_pr__nfet_01v8 w=46 l=0.15 nf=4 ad=13.34 as=13.34 pd=94.32 ps=94.32 $ sink switch, 20 mV drop
 XM6 g g vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=4 ad=46.4 as=46.4 pd=322.32 ps=322.32 $ 1/50 of the pass device, gate pole above 3 MHz at 1 mA
 XMGD g enable vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate to vdd when disabled
 
