@@ -2726,7 +2726,8 @@ oscillator's slow part at 8.5 ps and its white part at 5.5 ps. The shares by gro
 budget of this step are in Phase noise and jitter, section Budget of the third step. Every attempt below was run
 with ``signoff sim`` of the noise bench at slow on the schematic core, from a copy of signoff/tokla.toml without
 the core's layout keys, where the core of 09f801f gives 9.87 ps. Attempts K to M, P and Q were not committed.
-Attempt N is cf72368, and its figures below are from d8032ee, which adds the regulator's larger gate sink.
+Attempt N is cf72368. Its noise and model bench figures below are from 75ab208, which adds the startup bench's
+stand-ins and the regulator's larger gate sink, and the osc and loop bench runs from d8032ee.
 
 The common-mode loop was checked on a hand deck of the oscillator with its regulator, bias and LO buffer (band 7,
 vctrl 0.85 V, slow corner):
@@ -2788,11 +2789,11 @@ vctrl 0.85 V, slow corner):
    * - N. Every core device 1.5 times: tails 90 and 21, input pairs 9, loads 30, cross pairs 3, core pair 6, core
        tail mirror 18, common-mode loop 3, icanc copies 3, sense resistors 6.7 kOhm, bank MIMs and switches 1.5
        times, dummy copies 40
-     - 8.57, 7.66
-     - 7.30, 4.30
-     - -89.6
-     - 14.54
-     - 290.6
+     - 8.58, 7.69
+     - 7.31, 4.31
+     - -89.5
+     - 14.53
+     - 290.5
      - Kept. The cold bands are back on those of 09f801f, but the hot bands still run 1.1 to 1.4 % faster (see
        below). At the DC point the common-mode loop gain is 6.3 with unity at 200 MHz and 41 degrees at 125 C, and
        8.3 with unity at 316 MHz and 12 degrees at -40 C, as scaled from 09f801f. Both transients are steady.
@@ -2864,13 +2865,13 @@ The steered share keeps its ratio to the fixed share (21 to 90), but the crossov
 channels lock at other points of the bands' curves. Model bench, schematic core:
 
 =================== ===================== =====================
-Figure              09f801f               N (d8032ee)
+Figure              09f801f               N (75ab208)
 =================== ===================== =====================
-bw_mhz, slow        1.957 to 2.248        1.918 to 2.337
-bw_mhz, fast        2.528 to 2.791        2.625 to 2.885
+bw_mhz, slow        1.957 to 2.248        1.916 to 2.341
+bw_mhz, fast        2.528 to 2.791        2.629 to 2.885
 pm_deg, slow        62.4 to 63.5          61.8 to 63.4
 pm_deg, fast        63.1 to 63.2          62.9 to 63.1
-cold_start_us       13.3, 13.04           15.62, 13.0
+cold_start_us       13.3, 13.04           15.92, 13.06
 =================== ===================== =====================
 
 The bandwidth row's 2.8 MHz is missed at fast on the schematic, where the core of 09f801f already sits at 2.79 and
@@ -2894,31 +2895,46 @@ kvreg_hz_v (MHz/V)   29       -120           -105     116            153
 ==================== ======== ============== ======== ============== ========
 
 The vreg sensitivity at fast rose to 153 MHz/V, just above the plan's 150 MHz/V, since the larger tank draws more
-of the regulator's output. The model bench's ripple jitter at fast is 3.5 ps pp (d8032ee), so the row holds.
+of the regulator's output. The model bench's ripple jitter at fast is 3.4 ps pp (75ab208), so the row holds.
 
 The loop bench at tt (d8032ee, schematic core) gives 18.63 mW in lock, 0.98 ppm and 0.017 degrees. Its
 model_agreement is 39.0 %, against 23 % in the CI run of 3355e63 (extracted core), and the row stays open.
 
 The regulator's gate sink (XMB) had 40 units of 10 uA, and under the model bench's start-up load of 12.5 mA at slow
-vreg settled at 1.329 V, below the vreg_ok threshold (1.338 V), so cold_start failed. With 52 units vreg settles
-at 1.361 V and vreg_ok rises at 3.60 us.
+vreg settled at 1.329 V, below the vreg_ok threshold (1.338 V), so cold_start failed. With 52 units (d8032ee) vreg
+settled at 1.361 V, but the OTA tail in the startup bench then moved by 0.42 % during the band search at slow,
+against 0.18 % with 40 units, because a larger sink carries more of the regulator's slow settling into vreg after
+vreg_ok. The sink now has 46 units and its switch 46 um (75ab208), which holds vreg at 1.357 V under 12.5 mA (vreg_ok at
+3.90 us, cold_start 15.92 us, model bench at slow).
 
 The ldo bench's heavy load is now 12.5 mA, which the oscillator of N draws at the slow corner with low passives
 (osc bench, ivreg_ma 12.0 at band 8 and vmid, 0.31 mA more over the control range). At slow with low passives:
 
 ======================== ============================== ==============================
-Figure                   40 units, 10 mA (record run)   52 units, 12.5 mA (d8032ee)
+Figure                   40 units, 10 mA (record run)   46 units, 12.5 mA (75ab208)
 ======================== ============================== ==============================
-dropout_margin_mv        179.6                          162.6
-pm_deg                   72.5                           74.4
-loop_gain_db             47.6                           50.6
-unity_khz                610                            605
-psrr_db_10mhz            28.1                           26.0
-vreg_error_mv at 4 mA    0.72                           4.33
-iq_ua                    737                            981
+dropout_margin_mv        179.6                          164.4
+pm_deg                   72.5                           73.3
+loop_gain_db             47.6                           46.9
+unity_khz                610                            597
+psrr_db_10mhz            28.1                           26.5
+vreg_error_mv at 4 mA    0.72                           2.37
+iq_ua                    737                            859
 ======================== ============================== ==============================
 
-The pass device stays saturated and the margin holds. The larger sink leaves vreg 4.3 mV high at the light load
-and costs 1 dB of rejection at 10 MHz. The startup bench's stand-ins follow the new tails (90 and 21 fingers,
-input pairs 18), and its sink of 5.25 mA puts 12.0 mA on vreg at slow, where the tail moves by at most 0.18 % and
-the fixed share by 0.22 % during the trim and the search (0.21 and 0.25 % before).
+The pass device stays saturated and the margin holds. The larger sink leaves vreg 2.4 mV high at the light load and
+costs 1.6 dB of rejection at 10 MHz. At slow and -40 C the margin is 74.8 degrees and the dropout margin 207 mV.
+
+The startup bench's stand-ins follow the new tails (90 and 21 fingers, input pairs 18), and its sink of 5.25 mA
+puts 12.0 mA on vreg at slow. The tail and the fixed share move further during the trim and the search than
+before, and the case startup-tail-drift now covers the slow corner as well (75ab208, schematic core, against the
+records in doc/runs):
+
+====================== ============ ================== ================== ==================
+Crossing               ivreg_ma     tail_worst_pct     fixed_worst_pct    before (tail, fixed)
+====================== ============ ================== ================== ==================
+slow                   12.1         -0.32              -0.39              -0.21, -0.25
+slow, low passives     14.7         -0.49              -0.58              -0.34, -0.40
+slow, -40 C            10.2         -0.10              -0.13              -0.05, -0.06
+fast, 125 C, 1.71 V    14.0         -0.15              -0.18              -0.11, -0.13
+====================== ============ ================== ================== ==================

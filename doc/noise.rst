@@ -381,14 +381,14 @@ Oscillator of the third step
 Every core device has 1.5 times its finger count, with the diodes of tune, trim and bias kept, so each tail
 share still copies the same diode current at 1.5 times the ratio. The bank's MIMs and switches and their
 bottom-plate loads are 1.5 times the area, the sense resistors 6.7 kOhm, and tune's dummy branch has 40 copies.
-The regulator's gate sink has 52 units, for the 12.5 mA that the larger tank draws at the slow corner with low
+The regulator's gate sink has 46 units, for the 12.5 mA that the larger tank draws at the slow corner with low
 passives. The common-mode loop grows with the tank, no more, because a larger share squegged at -40 C (design
 notes, Oscillator noise, third step, with the other attempts).
 
 Results of the third step
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These are estimates from the noise bench at d8032ee on the schematic core (``signoff sim`` on a copy of
+These are estimates from the noise bench at 75ab208 on the schematic core (``signoff sim`` on a copy of
 signoff/tokla.toml without the core's layout keys, slow corner), since the core is not drawn again yet. On the core
 of 09f801f the same bench gives 9.87 ps on the schematic and 10.21 ps on the extracted core.
 
@@ -396,22 +396,23 @@ of 09f801f the same bench gives 9.87 ps on the schematic and 10.21 ps on the ext
 Figure                             slow 800    slow 1000
 ================================== =========== ===========
 Band (code)                        7           4
-Kvco at vmid (MHz/V)               290.6       346.8
-Oscillator power, vdd (mW)         14.54       14.47
-Free-running L(1 MHz) (dBc/Hz)     -89.6       -88.8
-Slow part of it (dBc/Hz)           -90.6       -89.7
+Kvco at vmid (MHz/V)               290.5       346.4
+Oscillator power, vdd (mW)         14.53       14.46
+Free-running L(1 MHz) (dBc/Hz)     -89.5       -88.8
+Slow part of it (dBc/Hz)           -90.5       -89.7
 White part of it (dBc/Hz)          -96.4       -96.1
-FoM at 1 MHz (dBc/Hz)              -136.1      -137.2
-LO L(1 MHz) (dBc/Hz)               -94.8       -93.5
-Jitter, 10 kHz to 25 MHz (ps rms)  8.57        7.66
-Oscillator's slow part (ps rms)    7.30        6.64
-Oscillator's white part (ps rms)   4.30        3.63
+FoM at 1 MHz (dBc/Hz)              -136.0      -137.2
+LO L(1 MHz) (dBc/Hz)               -94.7       -93.5
+Jitter, 10 kHz to 25 MHz (ps rms)  8.58        7.69
+Oscillator's slow part (ps rms)    7.31        6.66
+Oscillator's white part (ps rms)   4.31        3.63
 ================================== =========== ===========
 
-At 800 MHz the sources alone give 8.13 ps (oscillator), 1.80 ps (regulator), 1.52 ps (bias), 1.14 ps (pump),
+At 800 MHz the sources alone give 8.13 ps (oscillator), 1.71 ps (regulator), 1.67 ps (bias), 1.14 ps (pump),
 0.60 ps (resistor), 0.17 ps (buffer), 0.14 ps (reference) and 0.06 ps (edges). The bench reported 2.6 CPU minutes
-at slow. The PLL draws 18.63 mW in lock at tt (loop bench at d8032ee, schematic core), against 14.29 mW in the CI
-run of 3355e63. The row is met on the schematic by 0.43 ps, and the extracted core of 09f801f read 0.34 ps above its
+at slow. The PLL draws 18.63 mW in lock at tt (loop bench at d8032ee, with the 52-unit regulator sink, schematic
+core), against 14.29 mW in the CI
+run of 3355e63. The row is met on the schematic by 0.42 ps, and the extracted core of 09f801f read 0.34 ps above its
 schematic, so the margin on the drawn core will be small.
 
 The phase noise by source of that run was drawn by doc/plots/phase_noise.py (the generator of ``make noise-plot``)
@@ -419,15 +420,15 @@ into its own file, so that the figure of the CI run above stays as it is:
 
 .. image:: plots/phase_noise_slow_schematic.png
 
-At slow and -40 C (``signoff sim`` at d8032ee, schematic core, doc/runs/noise-slow-cold.txt, a record and not a row)
-the jitter is 11.3 ps at 800 MHz, with the slow part 10.3 ps and the white part 4.5 ps. The regulator (3.9 ps)
+At slow and -40 C (``signoff sim`` at 75ab208, schematic core, doc/runs/noise-slow-cold.txt, a record and not a row)
+the jitter is 11.3 ps at 800 MHz, with the slow part 10.2 ps and the white part 4.5 ps. The regulator (3.8 ps)
 and the bias (5.1 ps) set most of the excess there, where Kvco is 608 MHz/V (76 %/V). The older core gave 12.7 ps
 at that crossing on its extracted core.
 
 What is left after the third step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Silencing one group at a time on the run of d8032ee (schematic core, slow, 800 MHz) gives its share of the slow
+Silencing one group at a time on the run of 75ab208 (schematic core, slow, 800 MHz) gives its share of the slow
 part's power:
 
 =============================================================== =========
@@ -435,19 +436,19 @@ Group (schematic core, tune, trim, bias, regulator)             Share (%)
 =============================================================== =========
 common-mode loop: pairs 8.0, tails 7.3, load diodes 4.6         19.9
 fixed OTA tails                                                 15.1
-steered diode                                                   13.0
-trim DAC                                                        12.6
+steered diode                                                   12.9
+trim DAC                                                        12.5
 common-mode sense resistors 5.1, cmref divider 4.0              9.1
 cancellation                                                    6.5
-regulator                                                       6.3
-tune                                                            5.0
+regulator                                                       5.6
+bias                                                            5.4
+tune                                                            4.9
 core pair's mirror                                              4.7
-bias                                                            4.5
 steered tails                                                   3.1
 =============================================================== =========
 
-The white part is OTA input pairs 32.4 %, loads 27.5 %, fixed tails 17.2 % and core pair 7.8 %. On the same run,
-the common-mode loop halved would give 8.10 ps and the tank devices 1.55 dB lower 7.69 ps. What stands in the way:
+The white part is OTA input pairs 32.5 %, loads 27.6 %, fixed tails 17.2 % and core pair 7.9 %. On the same run,
+the common-mode loop halved would give 8.11 ps and the tank devices 1.55 dB lower 7.70 ps. What stands in the way:
 
 - The common-mode loop sits at 12 degrees of phase margin at -40 C (unity at 316 MHz at the DC point), so its
   pairs, tails and diodes cannot grow against the loads until the loop has a lower pole at the load gates or
