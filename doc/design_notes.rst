@@ -2726,8 +2726,8 @@ oscillator's slow part at 8.5 ps and its white part at 5.5 ps. The shares by gro
 budget of this step are in Phase noise and jitter, section Budget of the third step. Every attempt below was run
 with ``signoff sim`` of the noise bench at slow on the schematic core, from a copy of signoff/tokla.toml without
 the core's layout keys, where the core of 09f801f gives 9.87 ps. Attempts K to M, P and Q were not committed.
-Attempt N is cf72368. Its noise and model bench figures below are from 75ab208, which adds the startup bench's
-stand-ins and the regulator's larger gate sink, and the osc and loop bench runs from d8032ee.
+Attempt N is cf72368. Its figures below are from 75ab208, which adds the startup bench's stand-ins and the
+regulator's larger gate sink, unless a run names another commit.
 
 The common-mode loop was checked on a hand deck of the oscillator with its regulator, bias and LO buffer (band 7,
 vctrl 0.85 V, slow corner):
@@ -2879,26 +2879,28 @@ the extracted core of the CI run of 3355e63 gave 2.51 to 2.70 MHz. Scaled by tha
 2.79 MHz at fast and 2.05 MHz at slow, which is why R was not kept. The extracted core of N must be checked against
 that row first.
 
-The osc bench with N (d8032ee, schematic core) keeps the range, the overlap and the amplitude at both ends of the
+The osc bench with N (75ab208, schematic core) keeps the range, the overlap and the amplitude at both ends of the
 fine range:
 
 ==================== ======== ============== ======== ============== ========
 Figure               tt, N    slow, 09f801f  slow, N  fast, 09f801f  fast, N
 ==================== ======== ============== ======== ============== ========
-fmin_mhz             492.1    445.3          445.4    596.4          585.8
-fmax_mhz             1648.0   1420.4         1444.9   1980.1         1991.3
+fmin_mhz             492.0    445.3          445.7    596.4          585.8
+fmax_mhz             1648.0   1420.4         1445.1   1980.1         1991.2
 overlap_pct          78.7     70.7           69.8     81.8           82.3
-amp_min_mv           355.7    353.5          359.1    331.4          339.1
-ivreg_ma             8.27     6.17           8.45     6.17           8.42
-ivreg_delta_ua       78       117            189      68             131
+amp_min_mv           355.7    353.5          359.0    331.4          339.2
+ivreg_ma             8.27     6.17           8.44     6.17           8.42
+ivreg_delta_ua       73       117            192      68             138
 kvreg_hz_v (MHz/V)   29       -120           -105     116            153
 ==================== ======== ============== ======== ============== ========
 
 The vreg sensitivity at fast rose to 153 MHz/V, just above the plan's 150 MHz/V, since the larger tank draws more
 of the regulator's output. The model bench's ripple jitter at fast is 3.4 ps pp (75ab208), so the row holds.
 
-The loop bench at tt (d8032ee, schematic core) gives 18.63 mW in lock, 0.98 ppm and 0.017 degrees. Its
-model_agreement is 39.0 %, against 23 % in the CI run of 3355e63 (extracted core), and the row stays open.
+The loop bench at tt (75ab208, schematic core) gives 18.43 mW in lock, 0.66 ppm and 0.014 degrees. Its
+model_agreement is 39.0 %, against 23 % in the CI run of 3355e63 (extracted core), and the row stays open. The same
+bench on the schematic of 09f801f was not run to the end, so the share of that rise due to the larger tank is not
+known.
 
 The regulator's gate sink (XMB) had 40 units of 10 uA, and under the model bench's start-up load of 12.5 mA at slow
 vreg settled at 1.329 V, below the vreg_ok threshold (1.338 V), so cold_start failed. With 52 units (d8032ee) vreg

@@ -410,8 +410,7 @@ Oscillator's white part (ps rms)   4.31        3.63
 
 At 800 MHz the sources alone give 8.13 ps (oscillator), 1.71 ps (regulator), 1.67 ps (bias), 1.14 ps (pump),
 0.60 ps (resistor), 0.17 ps (buffer), 0.14 ps (reference) and 0.06 ps (edges). The bench reported 2.6 CPU minutes
-at slow. The PLL draws 18.63 mW in lock at tt (loop bench at d8032ee, with the 52-unit regulator sink, schematic
-core), against 14.29 mW in the CI
+at slow. The PLL draws 18.43 mW in lock at tt (loop bench at 75ab208, schematic core), against 14.29 mW in the CI
 run of 3355e63. The row is met on the schematic by 0.42 ps, and the extracted core of 09f801f read 0.34 ps above its
 schematic, so the margin on the drawn core will be small.
 
