@@ -246,10 +246,22 @@ proc draw {item x} {
 # the previous one, measured between contact centres
 proc row {name kind tall lanes center left right} {
     set ::rowname $name
+    set w [extent $center]
+    set reach [expr {$w / 2.0}]
+    foreach items [list $left $right] {
+        set edge [expr {$w / 2.0}]
+        foreach {gap item} $items { set edge [expr {$edge + $gap + [extent $item]}] }
+        set reach [expr {max($reach, $edge)}]
+    }
+    if {$::sizing} {
+        set ::reach [expr {max($::reach, $reach)}]
+        return
+    }
+    if {$reach + 1.5 > $::width / 2.0} { error "row $name is wider than the rings ($reach)" }
+
     set ::lanes $lanes
     set ::half [expr {$tall / 2.0 + 1.55}]
     set ::yc [expr {$::top - $::half}]
-    set w [extent $center]
     draw $center 0
     foreach {items sign} [list $left -1 $right 1] {
         set edge [expr {$w / 2.0}]
@@ -257,7 +269,6 @@ proc row {name kind tall lanes center left right} {
             set iw [extent $item]
             draw $item [expr {$sign * ($edge + $gap + $iw / 2.0)}]
             set edge [expr {$edge + $gap + $iw}]
-            if {$edge + 1.5 > $::width / 2.0} { error "row $name is wider than the rings ($edge)" }
         }
     }
     place [ring $kind $::width [expr {2 * $::half}]] 0 $::yc
@@ -299,6 +310,17 @@ proc abba {units a b s ga gb} {
     for {set k 0} {$k < $units} {incr k} {
         lappend cols $a $s $b $s $b $s $a $s
         lappend gates $ga $ga $gb $gb $gb $gb $ga $ga
+    }
+    list $cols $gates
+}
+
+# the same in single fingers, drains a and b, for the common-mode pairs
+proc abab {units a b s ga gb} {
+    set cols [list $a]
+    set gates {}
+    for {set k 0} {$k < $units} {incr k} {
+        lappend cols $s $b $s $a
+        lappend gates $ga $gb $gb $ga
     }
     list $cols $gates
 }
@@ -380,68 +402,107 @@ proc pin {net index x y} {
 # flank it in the same row on a shared source lane. Tank devices have tall
 # fingers, which keeps their lanes and the tank trunks short.
 
-set width 108.0
 set top 0.0
 set nlvt nfet_01v8_lvt
 set nstd nfet_01v8
 set plvt pfet_01v8_lvt
 
+# FINGERS
+# Widths in um. Counts are for one side of the axis where a device is split
+# over both, and ABBA units hold four fingers of each device.
+
+array set size {
+    load_units 5
+    load_width 10
+    diode_fingers 4
+    diode_width 2
+    cmloop_units 2
+    cmloop_width 2
+    cmtail_fingers 8
+    sense_segment 9.5
+    cross_units 1
+    cross_width 4
+    cdiode_fingers 4
+    ctail_fingers 8
+    input_units 2
+    input_width 7.5
+    tail_fingers 37
+    steered_fingers 7
+    core_units 1
+    core_width 8
+    qdiode_fingers 2
+    qtail_fingers 12
+}
+
 # load diode centre, also the pgb and pga trunks
-set diode [expr {20 * [pitch 0.35] + 0.6 + [pitch 0.35] + 1.0 + 2 * [pitch 0.35]}]
+set diode [expr {4 * $size(load_units) * [pitch 0.35] + 0.6 + [pitch 0.35] + 1.0 + $size(diode_fingers) / 2.0 * [pitch 0.35]}]
 
 # load row, diode at the right end
 proc loads {a b gate} {
-    lassign [abba 5 $a $b vreg $gate $gate] cols gates
-    set center [list mos $::plvt 10 0.35 $cols $gates]
-    set left [list 0.6 [list dummy $::plvt 10 0.35]]
+    set w $::size(load_width)
+    set fingers $::size(diode_fingers)
+    lassign [abba $::size(load_units) $a $b vreg $gate $gate] cols gates
+    set center [list mos $::plvt $w 0.35 $cols $gates]
+    set left [list 0.6 [list dummy $::plvt $w 0.35]]
     # narrow diode fingers keep the diode's gate bars clear of the load gate bars
-    set right [concat $left [list 1.0 [list mos $::plvt 2 0.35 [list vreg $gate vreg $gate vreg] [lrepeat 4 $gate]]]]
+    set right [concat $left [list 1.0 [list mos $::plvt $::size(diode_width) 0.35 [alternate $fingers vreg $gate] [lrepeat $fingers $gate]]]]
     if {$a eq "bp"} {
         # icore mirror on the far side of the top row, away from the tank
         lappend left 1.0 [list dummy $::plvt 5 1] \
             0.6 [list mos $::plvt 5 1 {icore vreg qbias vreg qbias vreg icore} [lrepeat 6 icore]] \
             0.6 [list dummy $::plvt 5 1]
     }
-    row loads_$a n 10 {vreg 0 bp 1.2 bn -1.2 ap 1.2 an -1.2 icore 1.2 qbias -1.2 pgb 0.6 pga 0.6} $center $left $right
+    row loads_$a n $w {vreg 0 bp 1.2 bn -1.2 ap 1.2 an -1.2 icore 1.2 qbias -1.2 pgb 0.6 pga 0.6} $center $left $right
 }
 
 # sense resistors on the axis, the cmref divider to the left and, to the
 # right, the common-mode loop that reads them, under the load diode it drives
 proc sense {p n mid divider load source} {
-    set center [list res 0.69 9.5 [list [list $p _ra] [list $n _rb] [list $mid _rb] [list $mid _ra]]]
-    set left [list [rpitch 0.69] {rdummy 0.69 9.5}]
+    set segment $::size(sense_segment)
+    set center [list res 0.69 $segment [list [list $p _ra] [list $n _rb] [list $mid _rb] [list $mid _ra]]]
+    set left [list [rpitch 0.69] [list rdummy 0.69 $segment]]
     if {$divider eq "upper"} {
         lappend left 2.4 {res 2.85 8.5 {{vreg _r1} {_r2 _r1} {_r2 _r3} {cmref _r3}} {vreg 5.75 cmref 4.75}}
     } else {
         lappend left 2.4 {res 2.85 8 {{cmref _r1} {_r2 _r1} {_r2 _r3} {_r4 _r3} {_r4 _r5} {_r6 _r5} {_r6 _r7} {vss _r7}} {cmref 4.75 vss 5.5}}
     }
     # pair centred on the diode
-    set pair [expr {4 * [pitch 0.5]}]
+    set w $::size(cmloop_width)
+    set units $::size(cmloop_units)
+    set pair [expr {2 * $units * [pitch 0.5]}]
     set gap [expr {$::diode - 1.5 * [rpitch 0.69] - [rpitch 0.69] - [pitch 0.5] - 0.6 - $pair}]
-    set right [list [rpitch 0.69] {rdummy 0.69 9.5} \
-        $gap [list dummy $::nlvt 2 0.5] \
-        0.6 [list mos $::nlvt 2 0.5 [list vreg $source $load $source vreg $source $load $source vreg] [list $mid cmref cmref $mid $mid cmref cmref $mid]] \
-        0.6 [list dummy $::nlvt 2 0.5] \
-        1.2 [list mos $::nstd 12 2 [alternate 8 $source vss] [lrepeat 8 qbias]] \
+    set fingers $::size(cmtail_fingers)
+    set right [list [rpitch 0.69] [list rdummy 0.69 $segment] \
+        $gap [list dummy $::nlvt $w 0.5] \
+        0.6 [list mos $::nlvt $w 0.5 {*}[abab $units vreg $load $source $mid cmref]] \
+        0.6 [list dummy $::nlvt $w 0.5] \
+        1.2 [list mos $::nstd 12 2 [alternate $fingers $source vss] [lrepeat $fingers qbias]] \
         0.6 [list dummy $::nstd 12 2]]
-    row sense_$mid p 13.66 [list $p 6.35 $n 5.75 $mid 5.15 _ra -5.75 $source 0 vreg 0.6 $load -0.6 vss 2.4] \
+
+    # sense lanes on the resistor heads
+    set head [expr {round((($segment - 0.16) / 2.0 + 1.0875) / 0.05) * 0.05}]
+    set lanes [list $p [expr {$head + 0.6}] $n $head $mid [expr {$head - 0.6}] _ra [expr {-$head}]]
+    row sense_$mid p 13.66 [concat $lanes [list $source 0 vreg 0.6 $load -0.6 vss 2.4]] \
         $center $left $right
 }
 
 # cross pair, its tail mirror a side with four diode fingers each
 proc cross {a b tail} {
-    lassign [abba 1 $a $b $tail $b $a] cols gates
-    set center [list mos $::nlvt 4 0.3 $cols $gates]
-    set left [list 0.6 [list dummy $::nlvt 4 0.3] \
-        1.2 [list mos $::nstd 8 2 [concat {vss icanc vss icanc} [alternate 8 vss $tail]] [lrepeat 12 icanc]] \
+    set w $::size(cross_width)
+    set diode [lrange [alternate $::size(cdiode_fingers) vss icanc] 0 end-1]
+    set fingers [expr {$::size(cdiode_fingers) + $::size(ctail_fingers)}]
+    lassign [abba $::size(cross_units) $a $b $tail $b $a] cols gates
+    set center [list mos $::nlvt $w 0.3 $cols $gates]
+    set left [list 0.6 [list dummy $::nlvt $w 0.3] \
+        1.2 [list mos $::nstd 8 2 [concat $diode [alternate $::size(ctail_fingers) vss $tail]] [lrepeat $fingers icanc]] \
         0.6 [list dummy $::nstd 8 2]]
-    row cross_$tail p 8 [list $tail 0 $a 0.54 $b -0.54 vss 2.4 icanc -2.4] $center $left [mirror $left]
+    row cross_$tail p [expr {max($w, 8)}] [list $tail 0 $a 0.54 $b -0.54 vss 2.4 icanc -2.4] $center $left [mirror $left]
 }
 
-# tail gates, seven steered among 37
-set tailgates {}
-for {set k 0} {$k < 37} {incr k} {
-    lappend tailgates [expr {$k in {2 7 13 18 23 29 34} ? "itune" : "fixgate"}]
+# tail gates, steered fingers spread evenly among the fixed ones
+set tailgates [lrepeat $size(tail_fingers) fixgate]
+for {set k 0} {$k < $size(steered_fingers)} {incr k} {
+    lset tailgates [expr {int(($k + 0.5) * $size(tail_fingers) / $size(steered_fingers))}] itune
 }
 
 # Bias channel between the tail fingers and the diodes. The gate bars of the
@@ -456,10 +517,11 @@ set channel_gap [expr {[llength $channel] + 1.0}]
 # as eight of 8.75 um. Lanes beyond the tails stay off the gate bar lines of
 # the items inside them, which cross on their way out to the edge trunks.
 proc input {da db ga gb tail} {
-    lassign [abba 2 $da $db $tail $ga $gb] cols gates
-    set center [list mos $::nlvt 7.5 0.3 $cols $gates]
-    set left [list 0.6 [list dummy $::nlvt 7.5 0.3] \
-        1.2 [list mos $::nstd 10 0.5 [alternate 37 vss $tail] $::tailgates] \
+    set w $::size(input_width)
+    lassign [abba $::size(input_units) $da $db $tail $ga $gb] cols gates
+    set center [list mos $::nlvt $w 0.3 $cols $gates]
+    set left [list 0.6 [list dummy $::nlvt $w 0.3] \
+        1.2 [list mos $::nstd 10 0.5 [alternate $::size(tail_fingers) vss $tail] $::tailgates] \
         0.6 [list dummy $::nstd 10 0.5] \
         $::channel_gap [list dummy $::nstd 10 0.5] \
         0.6 [list mos $::nstd 8.75 0.5 {sreplica vss sreplica} {itune itune}] \
@@ -471,17 +533,20 @@ proc input {da db ga gb tail} {
     } else {
         lappend left 1.2 [list mos $::nlvt 10 0.3 {itune sreplica itune} {cmref cmref} {itune 1.2}]
     }
-    row input_$tail p 10 [list $tail 0 $da 1.5 $db -1.5 vss 2.4 sreplica -2.4 freplica -1.2] $center $left $right
+    row input_$tail p [expr {max($w, 10)}] [list $tail 0 $da 1.5 $db -1.5 vss 2.4 sreplica -2.4 freplica -1.2] $center $left $right
 }
 
 # core pair between tail mirror halves
 proc core {} {
-    lassign [abba 1 ap an qtail an ap] cols gates
-    set center [list mos $::nlvt 8 0.3 $cols $gates]
-    set left [list 0.6 [list dummy $::nlvt 8 0.3] \
-        1.2 [list mos $::nstd 20 2 [concat vss qbias [alternate 12 vss qtail]] [lrepeat 14 qbias]] \
+    set w $::size(core_width)
+    set diode [lrange [alternate $::size(qdiode_fingers) vss qbias] 0 end-1]
+    set fingers [expr {$::size(qdiode_fingers) + $::size(qtail_fingers)}]
+    lassign [abba $::size(core_units) ap an qtail an ap] cols gates
+    set center [list mos $::nlvt $w 0.3 $cols $gates]
+    set left [list 0.6 [list dummy $::nlvt $w 0.3] \
+        1.2 [list mos $::nstd 20 2 [concat $diode [alternate $::size(qtail_fingers) vss qtail]] [lrepeat $fingers qbias]] \
         0.6 [list dummy $::nstd 20 2]]
-    row core p 20 {qtail 0 ap 1.2 an -1.2 vss 3.0 qbias -3.0} $center $left [mirror $left]
+    row core p [expr {max($w, 20)}] {qtail 0 ap 1.2 an -1.2 vss 3.0 qbias -3.0} $center $left [mirror $left]
 }
 
 # shared source lanes
@@ -505,20 +570,35 @@ proc bridge {net} {
 # at the edges. The input pairs are the rows nearest the core pair, where the
 # tank trunks cross over to the other side.
 
-loads bp bn pgb
-# 1 um more, so the n-well clears the substrate ring
-set top [expr {$top - 1.0}]
-sense bp bn cmb upper pgb fb
-cross bp bn ctail1
-input bn bp ap an tail1
-core
-set middle $yc
-set flip -1
-input ap an bp bn tail2
-cross ap an ctail2
-sense ap an cma lower pga fa
-set top [expr {$top - 1.0}]
-loads ap an pga
+proc stack {} {
+    global top flip middle yc
+    loads bp bn pgb
+    # 1 um more, so the n-well clears the substrate ring
+    set top [expr {$top - 1.0}]
+    sense bp bn cmb upper pgb fb
+    cross bp bn ctail1
+    input bn bp ap an tail1
+    core
+    set middle $yc
+    set flip -1
+    input ap an bp bn tail2
+    cross ap an ctail2
+    sense ap an cma lower pga fa
+    set top [expr {$top - 1.0}]
+    loads ap an pga
+}
+
+# The rings take the widest row plus their own 1.5 um, rounded up to whole um a side.
+set sizing 1
+set yc 0.0
+set reach 0.0
+stack
+set width [expr {2.0 * ceil($reach + 1.5)}]
+
+set sizing 0
+set top 0.0
+set flip 1
+stack
 
 foreach net {fb fa tail1 tail2 ctail1 ctail2 qtail} { bridge $net }
 
@@ -537,7 +617,7 @@ trunk pgb $diode 0.4
 trunk pga $diode 0.4
 
 # bias channel trunks, strapped across the core row
-set inner [expr {8 * [pitch 0.3] + 0.6 + [pitch 0.3] + 1.2 + 37 * [pitch 0.5] + 0.6 + [pitch 0.5]}]
+set inner [expr {4 * $size(input_units) * [pitch 0.3] + 0.6 + [pitch 0.3] + 1.2 + $size(tail_fingers) * [pitch 0.5] + 0.6 + [pitch 0.5]}]
 set k 0
 foreach net $channel {
     set x [expr {$inner + $channel_gap - 1.0 - $k}]
