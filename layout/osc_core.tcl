@@ -413,25 +413,25 @@ set plvt pfet_01v8_lvt
 
 array set size {
     load_units 5
-    load_width 10
+    load_width 14.5
     diode_fingers 4
-    diode_width 2
+    diode_width 3
     cmloop_units 2
-    cmloop_width 2
-    cmtail_fingers 8
-    sense_segment 9.5
+    cmloop_width 3
+    cmtail_fingers 12
+    sense_segment 6.65
     cross_units 1
-    cross_width 4
+    cross_width 6
     cdiode_fingers 4
-    ctail_fingers 8
+    ctail_fingers 12
     input_units 2
-    input_width 7.5
-    tail_fingers 37
-    steered_fingers 7
+    input_width 11.25
+    tail_fingers 53
+    steered_fingers 10
     core_units 1
-    core_width 8
+    core_width 12
     qdiode_fingers 2
-    qtail_fingers 12
+    qtail_fingers 18
 }
 
 # load diode centre, also the pgb and pga trunks
