@@ -253,6 +253,7 @@ proc row {name kind tall lanes center left right} {
         foreach {gap item} $items { set edge [expr {$edge + $gap + [extent $item]}] }
         set reach [expr {max($reach, $edge)}]
     }
+    set reach [grid $reach]
     if {$::sizing} {
         set ::reach [expr {max($::reach, $reach)}]
         return
