@@ -409,8 +409,10 @@ set nstd nfet_01v8
 set plvt pfet_01v8_lvt
 
 # FINGERS
-# Widths in um. Counts are for one side of the axis where a device is split
-# over both, and ABBA units hold four fingers of each device.
+# Widths in um. A count is for one side of the axis where a device is split over
+# both. An ABBA unit holds four fingers of each device of a pair, two in the
+# common-mode pairs. A tank finger may be wider than the schematic's, because
+# LVS adds the widths of parallel fingers.
 
 array set size {
     load_units 5
@@ -513,10 +515,9 @@ set channel {ifix freplica sreplica itune fixgate}
 set channel_gap [expr {[llength $channel] + 1.0}]
 
 # input pair next to the core row, with the tails a side; beyond the channel one
-# quarter of each diode (two steered fingers, one fixed), then a replica. Seven
-# 10 um steered diode fingers do not split into quarters, so the diode is drawn
-# as eight of 8.75 um. Lanes beyond the tails stay off the gate bar lines of
-# the items inside them, which cross on their way out to the edge trunks.
+# quarter of each diode (two steered fingers, one fixed), then a replica. Lanes
+# beyond the tails stay off the gate bar lines of the items inside them, which
+# cross on their way out to the edge trunks.
 proc input {da db ga gb tail} {
     set w $::size(input_width)
     lassign [abba $::size(input_units) $da $db $tail $ga $gb] cols gates
@@ -589,13 +590,16 @@ proc stack {} {
     loads ap an pga
 }
 
-# The rings take the widest row plus their own 1.5 um, rounded up to whole um a side.
+# SIZING PASS
+# The first pass only measures the rows. The rings take the widest one plus
+# 1.5 um, rounded up to whole um a side.
 set sizing 1
 set yc 0.0
 set reach 0.0
 stack
 set width [expr {2.0 * ceil($reach + 1.5)}]
 
+# DRAWING PASS
 set sizing 0
 set top 0.0
 set flip 1
