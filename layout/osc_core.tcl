@@ -416,21 +416,22 @@ set plvt pfet_01v8_lvt
 
 array set size {
     load_units 5
-    load_width 14.5
+    load_width 15
     diode_fingers 4
     diode_width 3
     cmloop_units 2
     cmloop_width 3
     cmtail_fingers 12
-    sense_segment 6.65
+    sense_segment 6.335
     cross_units 1
     cross_width 6
     cdiode_fingers 4
     ctail_fingers 12
     input_units 2
     input_width 11.25
-    tail_fingers 53
-    steered_fingers 10
+    tail_width 15
+    tail_fingers 37
+    steered_fingers 7
     core_units 1
     core_width 12
     qdiode_fingers 2
@@ -520,11 +521,12 @@ set channel_gap [expr {[llength $channel] + 1.0}]
 # cross on their way out to the edge trunks.
 proc input {da db ga gb tail} {
     set w $::size(input_width)
+    set tail_width $::size(tail_width)
     lassign [abba $::size(input_units) $da $db $tail $ga $gb] cols gates
     set center [list mos $::nlvt $w 0.3 $cols $gates]
     set left [list 0.6 [list dummy $::nlvt $w 0.3] \
-        1.2 [list mos $::nstd 10 0.5 [alternate $::size(tail_fingers) vss $tail] $::tailgates] \
-        0.6 [list dummy $::nstd 10 0.5] \
+        1.2 [list mos $::nstd $tail_width 0.5 [alternate $::size(tail_fingers) vss $tail] $::tailgates] \
+        0.6 [list dummy $::nstd $tail_width 0.5] \
         $::channel_gap [list dummy $::nstd 10 0.5] \
         0.6 [list mos $::nstd 8.75 0.5 {sreplica vss sreplica} {itune itune}] \
         0.6 [list mos $::nstd 10 0.5 {vss freplica} ifix] \
@@ -535,7 +537,7 @@ proc input {da db ga gb tail} {
     } else {
         lappend left 1.2 [list mos $::nlvt 10 0.3 {itune sreplica itune} {cmref cmref} {itune 1.2}]
     }
-    row input_$tail p [expr {max($w, 10)}] [list $tail 0 $da 1.5 $db -1.5 vss 2.4 sreplica -2.4 freplica -1.2] $center $left $right
+    row input_$tail p [expr {max($w, $tail_width)}] [list $tail 0 $da 1.5 $db -1.5 vss 2.4 sreplica -2.4 freplica -1.2] $center $left $right
 }
 
 # core pair between tail mirror halves
