@@ -2717,3 +2717,82 @@ With FINE_RANGE_PER_64 at 4 the CI run of 1db19be stopped in the detailed route 
 for a net). The global route's antenna repair had added a diode cell, and the detailed route took the global
 route's pin access (-no_pin_access), which has none for the new cell. The detailed route now runs its own pin
 access. The flow bench then routed with no violation in 496 CPU s outside CI and 531 CPU s in the CI run of 3355e63.
+
+Core layout for the larger tank
+-------------------------------
+
+The tank now takes about 1.5 times its power through finger counts of the same devices, and the core is drawn
+again with the same method. The script keeps the counts of every row in one table of fingers. The tail gate
+pattern, the width of the rings and the positions of the load diode and bias channel trunks follow from that
+table, so a new count takes one edit. With the table at the old counts the script draws exactly the old core
+(an XOR of the two GDS files in KLayout is empty, and the extracted netlists hold the same devices and
+capacitors).
+
+The tank devices keep their short lanes by taking wider fingers, as in the redraw for the split tails, and LVS adds
+the widths of parallel fingers:
+
+=========================== ======================= ===================================================
+Devices                     Schematic               Drawn
+=========================== ======================= ===================================================
+Loads (XML1a to XML2b)      30 x 10u/0.35           20 fingers of 15 um, five ABBA units
+Input pairs (XM1a to XM2b)  9 x 10u/0.3             8 fingers of 11.25 um, two ABBA units
+Core pair (XMQa, XMQb)      6 x 8u/0.3              4 fingers of 12 um, one ABBA unit
+Cross pairs (XMC1a to b)    3 x 8u/0.3              4 fingers of 6 um, one ABBA unit
+Load diodes (XPgb, XPga)    3 x 4u/0.35             4 fingers of 3 um
+Common-mode pairs           3 x 4u/0.5              4 fingers of 3 um, ABBA in single fingers
+Common-mode tails           3 x 48u/2               12 fingers of 12 um
+Tails, fixed and steered    90 and 21 x 10u/0.5     37 fingers of 15 um a quarter, 7 of them on itune
+Cancellation tails          3 x 64u/2               12 fingers of 8 um a side
+Core tail (XMqt)            18 x 40u/2              18 fingers of 20 um a side
+Sense resistors             0.69 x 12.67 um         two segments of 6.335 um each
+=========================== ======================= ===================================================
+
+A tail of 111 fingers of 10 um does not split over the two sides of the axis, and its 21 steered fingers do not
+split over two quarters. In fingers of 15 um each quarter holds 30 fixed and 7 steered fingers, at the positions of
+the old pattern (2, 7, 13, 18, 23, 29 and 34 of 37 from the outer end). The diodes keep their fingers of 10 and
+8.75 um, so the tails and diodes no longer share a finger width. Both widths lie in the kit model's widest bin (7 to
+100 um) and the current density is unchanged, but the edge effects of the two widths are not matched. The input
+rows grow 5 um taller and no longer set the width. The core row does, at 110 um between the ring centres.
+
+One problem came up on the way:
+
+- A first drawing of the working sizes (53 tail fingers a quarter) gave rings 134 um apart, although the widest
+  row (input_tail2) reaches exactly 64.5 um and needs 132. The reach was summed in floating point to
+  64.50000000000001 and rounded up to the next whole um. The reach is now put on the layout grid before the rings
+  are sized.
+
+``signoff run signoff/osc_core.toml`` at b377051 ends in SIGNOFF PASS: DRC, LVS (43 devices, 12 ports), PEX, the
+layout fault (caught by LVS, port bp lacks one gate) and core_range_high, on the extracted core. The core is 120.8
+by 153.75 um (18573 um^2) with 2245 fF of wiring against 1767, and 72 devices after merging. The tank nodes carry:
+
+=========== ============ ==================
+Node        Wiring (fF)  Before (fF)
+=========== ============ ==================
+ap          74.8         58.9
+an          73.4         58.0
+bp          66.9         53.1
+bn          65.2         51.7
+=========== ============ ==================
+
+The largest share on ap and on bp is still to vreg (21.5 and 21.6 fF). The wiring grew by about a quarter, less
+than the devices that it joins.
+
+The core bench takes the rest of the oscillator from spice/, so its figures depend on the band bank that goes with
+the core. With the band bank, osc.spice and tune.spice of this branch, which still hold the smaller tank's
+capacitors, the run above gives these figures. The second set comes from ``signoff sim signoff/osc_core.toml core``
+on a copy of the project that holds the band bank, osc.spice and tune.spice of the larger tank (extracted core, and
+the same copy with ``--schematic``):
+
+=================================== ========== ========== ==========
+Core bench (MHz, at 1.25 V)         tt         slow       fast
+=================================== ========== ========== ==========
+Band 0, this branch's bank          1777.6     1596.8     2079.0
+Band 8, this branch's bank          1329.2     1134.4     1608.3
+Band 0, larger tank's bank          1684.9     1498.8     1990.7
+Band 8, larger tank's bank          1075.6     908.5      1318.0
+Band 0, larger tank's bank, schem.  1667.7     1459.8     2013.0
+=================================== ========== ========== ==========
+
+With the larger tank's bank the least differential amplitude is 359, 358 and 344 mV at tt, slow and fast, and the
+core draws 8.30, 8.59 and 8.63 mA from vreg in band 0, within 0.5 % of the schematic. The tails' wider fingers
+therefore move no current that the bench can see.
