@@ -2794,5 +2794,5 @@ Band 0, larger tank's bank, schem.  1667.7     1459.8     2013.0
 =================================== ========== ========== ==========
 
 With the larger tank's bank the least differential amplitude is 359, 358 and 344 mV at tt, slow and fast, and the
-core draws 8.30, 8.59 and 8.63 mA from vreg in band 0, within 0.5 % of the schematic. The tails' wider fingers
+oscillator draws 8.30, 8.59 and 8.63 mA from vreg in band 0, within 0.5 % of the schematic. The tails' wider fingers
 therefore move no current that the bench can see.
