@@ -2778,20 +2778,20 @@ The largest share on ap and on bp is still to vreg (21.5 and 21.6 fF). The wirin
 than the devices that it joins.
 
 The core bench takes the rest of the oscillator from spice/, so its figures depend on the band bank that goes with
-the core. With the band bank, osc.spice and tune.spice of this branch, which still hold the smaller tank's
-capacitors, the run above gives these figures. The second set comes from ``signoff sim signoff/osc_core.toml core``
+the core. With the band bank, osc.spice and tune.spice in spice/ at b377051, which still hold the smaller tank's
+capacitors, the run above gives the first two rows. The other rows come from ``signoff sim signoff/osc_core.toml core``
 on a copy of the project that holds the band bank, osc.spice and tune.spice of the larger tank (extracted core, and
 the same copy with ``--schematic``):
 
-=================================== ========== ========== ==========
-Core bench (MHz, at 1.25 V)         tt         slow       fast
-=================================== ========== ========== ==========
-Band 0, this branch's bank          1777.6     1596.8     2079.0
-Band 8, this branch's bank          1329.2     1134.4     1608.3
-Band 0, larger tank's bank          1684.9     1498.8     1990.7
-Band 8, larger tank's bank          1075.6     908.5      1318.0
-Band 0, larger tank's bank, schem.  1667.7     1459.8     2013.0
-=================================== ========== ========== ==========
+======================================= ========== ========== ==========
+Core bench (MHz, vctrl at 1.25 V)       tt         slow       fast
+======================================= ========== ========== ==========
+Band 0, smaller tank's bank             1777.6     1596.8     2079.0
+Band 8, smaller tank's bank             1329.2     1134.4     1608.3
+Band 0, larger tank's bank              1684.9     1498.8     1990.7
+Band 8, larger tank's bank              1075.6     908.5      1318.0
+Band 0, larger tank's bank, schematic   1667.7     1459.8     2013.0
+======================================= ========== ========== ==========
 
 With the larger tank's bank the least differential amplitude is 359, 358 and 344 mV at tt, slow and fast, and the
 oscillator draws 8.30, 8.59 and 8.63 mA from vreg in band 0, within 0.5 % of the schematic. The tails' wider fingers
