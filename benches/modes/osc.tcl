@@ -105,10 +105,13 @@ proc measures {band} {
     return [join $lines \n]
 }
 
-# The step is held to 50 a cycle at the fastest that the band can run.
+# The step is held to 50 a cycle at the fastest that the band can run. The tuning bench takes 52, because
+# at 50 ngspice stopped band 0 at slow and 125 C with Timestep too small on the first vctrl breakpoint after
+# vmid (schematic and extracted core alike). The two steps agree within 0.03 % where both run.
+set steps_per_cycle [expr {$osc_table ? 52 : 50}]
 proc band_run {band} {
-    global trim
-    set step [format %.3g [expr {1.0 / (50 * 1.3e6 * [expected_mhz $band])}]]
+    global trim steps_per_cycle
+    set step [format %.3g [expr {1.0 / ($steps_per_cycle * 1.3e6 * [expected_mhz $band])}]]
     set stop [level_start $band [llength [band_levels $band]]]
     return [tokla::measure::simulate osc_band$band "
 .include [tokla::root]/spice/osc.spice
