@@ -28,7 +28,8 @@ XCcb vss cmref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 * 12 x 10u/0.5 lvt: low Vgs at 120 uA, so the steering starts near 0.45 V
 XMv pv vctrl sv vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
 * 2.0 kOhm: 120 uA at vmid, about 350 uA/V of steering, so the tune path's noise is small against it.
-* n-diffusion of the pump reference's width, which flattens the loop gain.
+* n-diffusion of the pump reference's width, which flattens the loop gain. A res_high_po part would
+* also let itune rise more when hot, and the bands drift with it.
 XRdeg sv vss vss sky130_fd_pr__res_generic_nd w=1 l=17
 * 36 x 10u/1 lvt: long for flicker, wide to keep Vsg low so XMv stays saturated near 1.25 V
 XPv pv pv vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=36
