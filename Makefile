@@ -10,7 +10,7 @@ RUNS    := doc/runs
 RUN     ?= build/signoff/tokla/spec
 CORE_RUN ?= build/signoff/osc_core/spec
 
-.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables tuning-tables behavioural-step model-runs model-crossings noise-plot loop-full layout layout-plot datasheet-plots tables
+.PHONY: all test unit signoff sim behavioural plots review-runs logic logic-synth flow band-tables band-drift tuning-tables behavioural-step model-runs model-crossings noise-plot loop-full layout layout-plot datasheet-plots tables
 
 # MAIN JOB
 all: layout
@@ -188,20 +188,52 @@ tables:
 	$(PYTHON) doc/tables.py $(RUN) $(CORE_RUN) --run-name "$(RUN_NAME)"
 
 # BAND TABLES FOR THE LOGIC BENCH AND THE MODEL
-# The slow corner is at 125 C, so its table is also the hot end of the temperature hop.
+# The slow corner is at 125 C and the fast one at -40 C, so each is one end of its corner's temperature hop.
+# Both budgets are printed before make reports a negative one.
 BAND_RUN := build/signoff/tokla.sim.tuning/spec/tuning
+BAND_JOBS ?= 2
 
 band-tables: layout
-	signoff sim $(CONFIG) tuning --corner slow --at temp=-40
+	signoff sim -j $(BAND_JOBS) $(CONFIG) tuning --corner slow --at temp=-40
 	cp $(BAND_RUN)/slow_temp_-40.0/tuning.csv tests/cases/band_table_slow_cold.csv
-	signoff sim $(CONFIG) tuning --corner slow
+	signoff sim -j $(BAND_JOBS) $(CONFIG) tuning --corner slow
 	cp $(BAND_RUN)/slow/tuning.csv tests/cases/band_table_slow.csv
 	cp $(BAND_RUN)/slow/tuning.csv tests/cases/band_table_slow_hot.csv
-	signoff sim $(CONFIG) tuning --corner tt
+	signoff sim -j $(BAND_JOBS) $(CONFIG) tuning --corner tt
 	cp $(BAND_RUN)/tt/tuning.csv tests/cases/band_table_tt.csv
-	signoff sim $(CONFIG) tuning --corner fast
+	signoff sim -j $(BAND_JOBS) $(CONFIG) tuning --corner fast
 	cp $(BAND_RUN)/fast/tuning.csv tests/cases/band_table_fast.csv
-	$(PYTHON) -m model.band_drift tests/cases/band_table_slow_cold.csv tests/cases/band_table_slow_hot.csv
+	signoff sim -j $(BAND_JOBS) $(CONFIG) tuning --corner fast --at temp=125
+	cp $(BAND_RUN)/fast_temp_125.0/tuning.csv tests/cases/band_table_fast_hot.csv
+	@status=0; \
+	echo "slow corner"; $(PYTHON) -m model.band_drift tests/cases/band_table_slow_cold.csv tests/cases/band_table_slow_hot.csv || status=1; \
+	echo "fast corner"; $(PYTHON) -m model.band_drift tests/cases/band_table_fast.csv tests/cases/band_table_fast_hot.csv || status=1; \
+	exit $$status
+
+# BAND DRIFT OF THE EXTRACTED AND THE SCHEMATIC CORE
+# Tables at both temperature ends of the slow and fast corners, for the core as drawn and for its schematic, from
+# a copy of the configuration without the core's layout keys. About 25 CPU minutes, two runs at a time.
+DRIFT_RUN := build/band_drift
+
+band-drift: layout
+	mkdir -p $(DRIFT_RUN)
+	grep -v '^layout = "build/layout/osc_core.gds"$$\|^extracted = "build/layout/osc_core.spice"$$' $(CONFIG) \
+		> $(DRIFT_RUN)/schematic.toml
+	@test $$(grep -c '^layout = \|^extracted = ' $(CONFIG)) -eq 2 || { echo "expected the core's two layout keys alone"; exit 1; }
+	@status=0; \
+	for core in extracted schematic; do \
+	  config=$(CONFIG); test $$core = extracted || config=$(DRIFT_RUN)/schematic.toml; \
+	  for corner in slow fast; do \
+	    folder=$(DRIFT_RUN)/$$core-$$corner; \
+	    signoff sim -j 1 --out $$folder/cold $$config tuning --corner $$corner --at temp=-40 >/dev/null & cold=$$!; \
+	    signoff sim -j 1 --out $$folder/hot $$config tuning --corner $$corner --at temp=125 >/dev/null || status=1; \
+	    wait $$cold || status=1; \
+	    echo "$$core core, $$corner corner"; \
+	    $(PYTHON) -m model.band_drift $$folder/cold/spec/tuning/$${corner}_temp_-40.0/tuning.csv \
+	      $$folder/hot/spec/tuning/$${corner}_temp_125.0/tuning.csv || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # LOOP MODEL TEST CASE
 # tests/cases/behavioural_step.txt is written by ngspice from behavioural_step.cir, which appends to it.

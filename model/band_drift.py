@@ -104,7 +104,8 @@ def budget(cold, hot, channels=CHANNELS_MHZ, count=COUNT_RESOLUTION, supply=SUPP
             "above_cold": above["cold"].min(), "below_cold": below["cold"].min()}
     margin = {side: have[side] - need[side] for side in need}
     worst = min(margin, key=margin.get)
-    return {"bands": served, "drift_max": float(drift.max()), "drift_min": float(drift.min()),
+    return {"bands": served, "drift": dict(zip(served, drift.tolist())),
+            "drift_max": float(drift.max()), "drift_min": float(drift.min()),
             "residual": residual, "count": count, "supply": supply, "need": need, "have": have,
             "margin": margin, "worst": worst}
 
@@ -148,6 +149,8 @@ def main(argv=None):
         return 2
 
     print(f"bands = {result['bands'][0]} to {result['bands'][-1]}")
+    for band, drift in result["drift"].items():
+        print(f"drift_b{band}_pct = {100 * drift:.2f}")
     print(f"drift_max_pct = {100 * result['drift_max']:.2f}")
     print(f"drift_min_pct = {100 * result['drift_min']:.2f}")
     print(f"residual_pct = {100 * result['residual']:.2f}")

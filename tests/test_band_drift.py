@@ -85,6 +85,23 @@ def test_worst_band_in_either_order(tmp_path):
         assert budget(cold, hot)["drift_max"] == pytest.approx(0.05, abs=1e-6)
 
 
+def test_drift_of_each_served_band(tmp_path):
+    # Served bands 1 to 3 (1000, 900 and 800 MHz): band 2 drifts 4 %, the others 2 %, the far bands 9 %.
+    hot_centres = [c * 1.02 for c in CENTRES]
+    hot_centres[2] = CENTRES[2] * 1.04
+    hot_centres[0] = CENTRES[0] * 1.09
+    hot_centres[4] = CENTRES[4] * 0.91
+    cold = read_table(write_table(tmp_path / "cold.csv", CENTRES))
+    hot = read_table(write_table(tmp_path / "hot.csv", hot_centres))
+    result = budget(cold, hot)
+    assert result["bands"] == [1, 2, 3]
+    assert result["drift"] == pytest.approx({1: 0.02, 2: 0.04, 3: 0.02}, abs=1e-6)
+    assert (result["drift_min"], result["drift_max"]) == pytest.approx((0.02, 0.04), abs=1e-6)
+    printed = run_cli(tmp_path / "cold.csv", tmp_path / "hot.csv").stdout.splitlines()
+    assert [line for line in printed if line.startswith("drift_b")] == [
+        "drift_b1_pct = 2.00", "drift_b2_pct = 4.00", "drift_b3_pct = 2.00"]
+
+
 def test_row_order_does_not_matter(tmp_path):
     cold = write_table(tmp_path / "cold.csv", CENTRES)
     order = list(np.random.default_rng(7).permutation(5 * len(CENTRES)))
@@ -172,18 +189,21 @@ def test_gap_in_bands(tmp_path):
 
 # COMMITTED TABLES
 
-# Listed miss. It is strict, so a pass fails until the mark is taken off
-@pytest.mark.xfail(strict=True, reason="the slow tables leave -0.72 %: 10.80 % below vmid at 125 C against 11.52 % "
-                   "needed, with the bands running 3.3 to 3.7 % faster hot than cold")
-def test_slow_tables_leave_margin():
-    cases = ROOT / "tests" / "cases"
-    result = budget(read_table(cases / "band_table_slow_cold.csv"), read_table(cases / "band_table_slow_hot.csv"))
+# The slow corner runs at 125 C and the fast one at -40 C, so each has one extra table for its other end
+TEMPERATURE_ENDS = {"slow": ("slow_cold", "slow_hot"), "fast": ("fast", "fast_hot")}
+
+
+@pytest.mark.parametrize("corner", sorted(TEMPERATURE_ENDS))
+def test_tables_leave_margin(corner):
+    cold, hot = (read_table(ROOT / "tests" / "cases" / f"band_table_{end}.csv") for end in TEMPERATURE_ENDS[corner])
+    result = budget(cold, hot)
     assert result["supply"] == 0.01
     assert result["margin"][result["worst"]] >= 0.02
 
 
 def test_search_limit_follows_the_tables():
     cases = ROOT / "tests" / "cases"
-    tables = [read_table(cases / f"band_table_{corner}.csv") for corner in ("tt", "slow", "fast", "slow_cold")]
+    tables = [read_table(cases / f"band_table_{name}.csv")
+              for name in ("tt", "slow", "fast", "slow_cold", "fast_hot")]
     params = sequence.read_params(ROOT / "rtl" / "pll_control_params.svh")
     assert params["FINE_RANGE_PER_64"] == fine_range_per_64(tables)
