@@ -2679,6 +2679,267 @@ The least range also sets ``FINE_RANGE_PER_64``, which fell from 5 to 4. The log
 it failed although the loop could reach it. The three runs are listed misses, as is ``end_band_8pct`` at the
 bottom end at tt, which counts 34 against 32 and locks on band 15.
 
+Band drift with four fifths of n-diffusion
+------------------------------------------
+
+A band code found at one temperature end is reused at the other, so each served band's drift from -40 to 125 C,
+half a band step, one count and the supply's pull must fit in the fine range on either side of vmid with 2 % to
+spare (tests/test_band_drift.py). We made tuning tables at both temperature ends of the slow and fast corners on
+the extracted core and on its schematic (``make band-drift`` now does this), first at 5487eaf with half of the beta
+multiplier's resistor in n-diffusion, then with larger shares. The share is the n-diffusion part of R at 27 C.
+
+.. list-table:: Tuning design bench, served bands at vmid, hot against cold
+   :header-rows: 1
+
+   * - Core
+     - Share
+     - Corner
+     - Bands
+     - Drift (%)
+     - Worst side
+     - Margin (%)
+   * - extracted
+     - 0.49 (5487eaf)
+     - slow
+     - 3 to 6
+     - +3.23 to +3.65
+     - below vmid, 125 C
+     - -0.68
+   * - extracted
+     - 0.49 (5487eaf)
+     - fast
+     - 9 to 15
+     - +3.28 to +6.04
+     - below vmid, 125 C
+     - -1.87
+   * - schematic
+     - 0.49 (5487eaf)
+     - slow
+     - 3 to 7
+     - +2.22 to +3.28
+     - below vmid, 125 C
+     - -0.37
+   * - schematic
+     - 0.49 (5487eaf)
+     - fast
+     - 10 to 15
+     - +2.75 to +4.55
+     - below vmid, 125 C
+     - +0.04
+   * - extracted
+     - 0.69 (trial)
+     - slow
+     - 3 to 6
+     - +1.10 to +1.53
+     - below vmid, 125 C
+     - +1.50
+   * - extracted
+     - 0.69 (trial)
+     - fast
+     - 9 to 14
+     - +0.64 to +3.00
+     - below vmid, 125 C
+     - +1.71
+   * - extracted
+     - 0.76 (trial)
+     - slow
+     - 3 to 6
+     - +0.39 to +0.81
+     - below vmid, 125 C
+     - +2.25
+   * - extracted
+     - 0.76 (trial)
+     - fast
+     - 9 to 14
+     - -0.19 to +2.11
+     - below vmid, 125 C
+     - +2.80
+   * - extracted
+     - 0.80 (b526c5f)
+     - slow
+     - 3 to 6
+     - -0.05 to +0.37
+     - below vmid, 125 C
+     - +2.74
+   * - extracted
+     - 0.80 (b526c5f)
+     - fast
+     - 9 to 14
+     - -0.71 to +1.56
+     - above vmid, 125 C
+     - +3.11
+   * - schematic
+     - 0.80 (b526c5f)
+     - slow
+     - 3 to 7
+     - -1.00 to +0.07
+     - below vmid, 125 C
+     - +2.96
+   * - schematic
+     - 0.80 (b526c5f)
+     - fast
+     - 10 to 14
+     - -1.19 to +0.26
+     - above vmid, 125 C
+     - +3.12
+
+The extracted rows at 0.80 are the tables of record in tests/cases (``make band-tables``). At half n-diffusion the
+extraction added 0.4 to 1.5 % of drift, but the schematic alone missed at slow and only just met at fast, so the
+circuit and not the extraction set most of the 3.3 to 3.7 %. Above band 5 the higher bands, with more of the bank
+switched in, drift more at every share (at 0.80 and fast, band 14 by 2.3 % more than band 9). The share moves all
+bands alike and cannot take that spread out.
+
+What moves with temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Short decks of the oscillator with its bias, regulator and buffer (schematic core, slow, band 4 at vmid, trim 15,
+averages over 8 ns after 22 ns, 0 V sources on the currents) gave at 5487eaf:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -40 C
+     - 125 C
+   * - ib_osc (uA)
+     - 73.8
+     - 105.6
+   * - ifix (uA)
+     - 50.0
+     - 72.7
+   * - Fixed share, one tail (uA)
+     - 726
+     - 1112
+   * - itune (uA)
+     - 92.5
+     - 113.5
+   * - Steered share, one tail (uA)
+     - 187
+     - 228
+   * - icanc (uA)
+     - 75.2
+     - 135.1
+   * - Differential peak (mV)
+     - 300
+     - 380
+   * - Tank common mode, cmref (V)
+     - 0.890, 0.888
+     - 0.922, 0.887
+   * - Tail node, average (V)
+     - 0.197
+     - 0.247
+   * - Load gate pgb (V)
+     - 0.664
+     - 0.858
+   * - Current from vreg (mA)
+     - 4.19
+     - 6.16
+   * - Frequency (MHz)
+     - 940.6
+     - 969.8
+
+The same deck at 125 C with currents held at their -40 C values by current sources in place of their mirrors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held at the -40 C value
+     - Frequency (MHz)
+     - Against -40 C (%)
+   * - nothing
+     - 969.8
+     - +3.1
+   * - ib_osc and ib_trim
+     - 792.9
+     - -15.7
+   * - ib_osc, ib_trim and itune
+     - 763.9
+     - -18.8
+   * - the same, and icanc near 76 uA (trim 11)
+     - 783.8
+     - -16.7
+
+- At fixed currents the core runs about 17 % slower at 125 C, from the OTAs' mobility. Its common mode rises 32
+  mV above cmref and its amplitude grows, so the tails gain 50 mV of headroom and the loads lose 0.2 V of gate
+  drive.
+- The beta multiplier's current rises 43 % and gives back about 20 % of frequency (f goes as ib_osc to the power
+  0.56 here). itune rises 23 % at the same vctrl and gives another 3.7 %.
+- icanc rises 80 % against 47 % for the tail current. With the bias currents held it still rises 1.33 times, so
+  the trim DAC's copies carry more of ifix when hot. The extra cancellation slows the tank by 2.6 %, so it works
+  against the drift and does not cause it. We did not trace why the copies gain.
+
+The drift is the small difference of two terms near 20 %, so a change of a few percent in how the core itself
+falls with temperature, such as the doubled tank, shows in full. We did not rerun the tank before the doubling
+to say which of its changes moved that term.
+
+Share chosen
+~~~~~~~~~~~~
+
+- XRSN is 60 um of n-diffusion and XRS 0.85 um of res_high_po, 7.1k and 1.8k at 27 C, so R stays 8.9k and the
+  current at tt does not move. Each extra 0.1 of share took 1.1 % off the drift at slow and 1.4 % at fast
+  (extracted).
+- At 0.80 the slow corner's worst side is still below vmid at 125 C, while the fast corner's has moved above vmid
+  at 125 C, because its lowest served band now runs slower hot. A larger share trades one margin for the other,
+  so 0.80 is near the best of both.
+- The degeneration resistor in tune stays all n-diffusion. It is already at the full share, and any res_high_po in
+  it would let itune rise further when hot and break the loop gain's tracking of the pump reference. The pump's
+  XRQ and XRCP are untouched. Icp goes as 1/(mu R^2) and Kvco/f as mu R^2, so R itself drops out of the loop gain.
+
+With the new share (b526c5f, extracted core, other cells schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Run
+   * - Range, all bands (MHz)
+     - 479 to 1619
+     - 429 to 1415
+     - 576 to 1936
+     - osc bench
+   * - Least overlap (%)
+     - 78.7
+     - 69.8
+     - 81.9
+     - osc bench
+   * - Crossover, five channels (MHz)
+     -
+     - 2.04 to 2.26
+     - 2.45 to 2.68
+     - model bench
+   * - Phase margin, worst channel (deg)
+     -
+     - 62.3
+     - 63.2
+     - model bench
+   * - Stale hop (us)
+     -
+     - 2.1 to 2.4
+     - 1.46 to 1.52
+     - model bench
+
+The CI run of 3355e63 had 2.09 to 2.31 MHz at slow and 2.51 to 2.70 MHz at fast, so the crossover fell by up to
+2.4 %, and the range and overlap moved by under 1 %. The slow corner's least crossover keeps 0.04 MHz above the 2.0 MHz
+that the plan holds there.
+
+What it left
+~~~~~~~~~~~~
+
+- ``FINE_RANGE_PER_64`` stays at 4. The least fine range of the corner tables is 10.93 % below vmid at slow and
+  125 C, and 64 (0.1093 - 1/32) = 4.99. The logic bench on the new tables (c1101d8) ran 53 cases with 0 failed and
+  the same four listed misses, so ``fresh_table`` still fails at tt, slow and fast, since its entry sits 6.3 % fast
+  against 4/64.
+- The tuning design bench stopped band 0 at slow and 125 C with Timestep too small at 50 steps a cycle, on the
+  schematic and the extracted core alike, always at the first vctrl breakpoint after vmid (44.744 ns). Moving that
+  breakpoint by 0.5 ps moved the failure to the next one. The tuning bench now takes 52 steps a cycle, which ran
+  every band, and its frequencies agree with the 50-step run within 0.03 % at slow and -40 C. The osc bench keeps
+  50 steps, so CI is unchanged.
+- ``make band-tables`` now adds the fast corner at 125 C (one tuning run, about 175 CPU s), and ``make band-drift``
+  takes eight tuning runs (about 22 CPU minutes). Neither runs in CI.
+
 Loop bench start with the filtered tail gate
 --------------------------------------------
 
