@@ -88,8 +88,8 @@ range.
 ``FINE_RANGE_PER_64`` follows the committed band tables. It is the least fine range on either side of vmid (to
 0.45 V and to 1.25 V) over the bands that serve 800 to 1000 MHz in the tables of every corner, less one count
 (1/32, 3.1 %), in 64ths and rounded down. A count may be off by one either way, so a kept band then never needs
-more than the fine range. The tables in ``tests/cases`` (tuning design bench at 113c944, extracted core) give
-10.8 % below vmid at the slow corner (125 C) as the least, so the parameter is 4.
+more than the fine range. The tables in ``tests/cases`` (tuning design bench at b526c5f, extracted core) give
+10.93 % below vmid at the slow corner (125 C) as the least, so the parameter is 4.
 ``model.band_drift.fine_range_per_64`` works it out, and ``tests/test_band_drift.py`` fails when the parameter
 differs from the tables.
 
