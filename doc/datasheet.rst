@@ -510,7 +510,10 @@ which the row is not judged.
 The settling run of the loop bench runs the reference buffer, detector, pump, filter, window comparator and bias
 on transistors, with a behavioural oscillator and divider fitted at the same corner to the bench's own
 measurements of them, and pll_control in Icarus. Its transistor run starts the whole loop in lock and runs it for
-12 cycles with a 4 degree phase step. Both runs are at N = 20.
+12 cycles. A common run goes up to the phase step, and two runs go on from its state, one with a 4 degree step of
+the reference and one without. The model is compared with the difference of the two, so the start error and the
+slow settling of the filtered tail gate and the regulator, which both runs share, drop out. The cycle count and
+the pump's sign are judged on the stepped run. All runs are at N = 20.
 
 The whole transistor settling run is a recorded make target outside CI (``make loop-full``, 2026-12-21, commit
 62da6d6). Every analog block is on transistors with the extracted core. The loop starts at N = 20 from its

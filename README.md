@@ -214,7 +214,7 @@ For design work, `make sim BENCH=osc CORNER=slow` runs one bench at one corner. 
 | Bench | What it runs | In CI |
 |---|---|---|
 | osc | both ends of the control range in all 16 bands with the regulator (band 8 at five levels): range, overlap, amplitude, vreg current, least tail voltage and the sensitivity to vreg | every corner |
-| loop | band search and block fits, the settling run with a behavioural oscillator and divider and pll_control in Icarus, then the whole transistor loop from its DC operating point for 12 cycles with a 4 degree phase step and the model's response to it | every corner |
+| loop | band search and block fits, the settling run with a behavioural oscillator and divider and pll_control in Icarus, then the whole transistor loop from its DC operating point for 12 cycles, with and without a 4 degree phase step from one common run, and the model's response against their difference | every corner |
 | model | every block measured (bands, pump, filter AC, detector, divider, regulator, start-up, ripple), then Kvco/f and Icp R of every channel and the model's bandwidth, margin, hops, cold start and ripple jitter | every corner |
 | noise | ISF from charge kicks of both signs, device noise at 8 points of the cycle, phase noise by source with the slow and white parts, jitter and FoM (at tt the FoM alone) | slow and tt |
 | spur | detector, pump and filter in lock around a behavioural oscillator with the measured gain, no pump trim | every corner and 5 mismatch samples |
