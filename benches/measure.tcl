@@ -27,6 +27,14 @@ proc tokla::measure::expected_hz {band} {
     return [expr {$factor * 1400e6 / (1 + 0.113 * $band)}]
 }
 
+# A header that does not switch the kit's mismatch off counts as a mismatch sample
+proc tokla::measure::mismatch_run {} {
+    set handle [open [tokla::need SIGNOFF_HEADER] r]
+    set header [read $handle]
+    close $handle
+    return [expr {![regexp {(?i)\mMC_MM_SWITCH\s*=\s*0(?![.\w])} $header]}]
+}
+
 # A .temp line after the header moves the whole deck to another temperature
 proc tokla::measure::temperature_line {temperature} {
     if {$temperature eq ""} {

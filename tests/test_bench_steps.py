@@ -127,6 +127,32 @@ def test_a_garbled_share_fails(tmp_path, share):
     assert str(band_stop(tmp_path, f"{{8 0.85 {share}}}")).startswith("failed")
 
 
+# MISMATCH SAMPLE OR NOMINAL
+
+def mismatch_run(tmp_path, header):
+    path = tmp_path / "header.spice"
+    if header is not None:
+        path.write_text(header)
+    return tcl(f"set env(SIGNOFF_HEADER) {path}\nputs [tokla::measure::mismatch_run]", tmp_path)
+
+
+@pytest.mark.parametrize("header, expected", [
+    ("* tt\n.param MC_MM_SWITCH=0\n.lib sky130.lib.spice tt\n", "0"),
+    ("* tt sample 1\n.param MC_MM_SWITCH=1\n.lib sky130.lib.spice tt\n", "1"),
+    ("* tt\n.param mc_mm_switch = 0\n", "0"),
+    # 0.5 is not off, and a header without the switch is taken as a sample, which keeps the longer walk
+    ("* tt\n.param MC_MM_SWITCH=0.5\n", "1"),
+    ("* tt\n.param OTHER_MC_MM_SWITCH=0\n", "1"),
+    ("* tt\n", "1"),
+])
+def test_mismatch_sample_from_the_header(tmp_path, header, expected):
+    assert mismatch_run(tmp_path, header) == expected
+
+
+def test_mismatch_without_a_header_fails(tmp_path):
+    assert mismatch_run(tmp_path, None).startswith("failed")
+
+
 # TRANSISTOR RUN START
 
 def pll_start(tmp_path, offset, shift, lines):
