@@ -622,7 +622,8 @@ cw_vref vref 0 20f
 }
 
 # Time from enable to vreg_ok with the oscillator stand-in at a given current. The sequencer holds
-# fast_start from enable until well after vreg_ok, so it stays high for the whole run.
+# fast_start from enable until well after vreg_ok, so it stays high for the whole run. The run stops once
+# vreg_ok is up, and stop is only the bound for a regulator that never gets there.
 proc tokla::measure::startup {name {load_a 10e-3} {stop 8e-6}} {
     set enable_at 0.2e-6
     set half [expr {[tokla::vdd] / 2}]
@@ -638,6 +639,7 @@ xrosc ib_osc ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11
 [tokla::measure::regulator_load $load_a]
 .options method=trap klu
 .control
+stop when v(vreg_ok) > [expr {0.9 * [tokla::vdd]}]
 tran 2n $stop
 meas tran ok_rise when v(vreg_ok)=$half rise=1
 rusage time
