@@ -2872,3 +2872,91 @@ cpu_s, wall_s                               520, 536                493, 498
 Both were ``signoff sim signoff/tokla.toml flow`` on a machine shared with other runs, so the totals move with the
 load (the global route step took 83 and 96 CPU s for the same work). The cut is the 70 CPU s of the first route's
 pin access.
+
+CI CPU of this step
+-------------------
+
+With the unstepped transistor run, the benches' total in CI was still about 25 CPU s above that of one
+transistor run (Step response as the difference of two runs). Two cuts below pay for it, and neither moves a figure. CPU is compared in accepted time
+points of the decks that were left out or shortened, since the machine was shared with other runs.
+
+Spur bench's band search
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The spur bench walks pairs of adjacent bands until neither neighbour is predicted nearer the channel, and each
+pair is a band run of six points (about 6000 accepted time points). The typical-corner estimate of a band now runs
+about 14 % below the drawn core's bands near 1 GHz (band 6 at tt 973.1 MHz against 834.3, band 3 at slow 1011.4
+against 868.3, band 9 at fast 1025.6 against 881.5), so from the old start, 3 % below the channel, the nominal run
+walked from pair 3 to 5 at tt, 1 to 2 at slow and 7 to 9 at fast.
+
+The nominal run now starts where the next band's estimate lies 12.5 % below the channel, which is its own pair at
+all three corners. A mismatch sample keeps the old start. The five samples at tt choose bands 4 to 6 and end on
+pairs 3 to 5, and a sample started above its pair can stop one pair higher with the same band counted in another
+deck. A sample is told from the nominal run by the header's MC_MM_SWITCH.
+
+Since a walk from any start on its old path ends on the same pair, the kept decks are the same as before (apart
+from the run folder in their paths), and every figure is the same to the printed digit at the three corners:
+
+===================== ================== ================== ==================
+Figure                tt                 slow               fast
+===================== ================== ================== ==================
+band, f_band_mhz      6, 973.122         3, 1011.4          9, 1025.6
+kvco_mhz_v            469.26             339.03             590.6
+spur_dbc              -71.9725           -71.123            -61.837
+ripple_uv             53.6986            81.961             137.04
+phase_offset_ps       -41.8868           -55.114            -34.026
+Pairs run, before     3, 4, 5            1, 2               7, 8, 9
+Pairs run, after      5                  2                  9
+cpu_s, before, after  51.7, 25.8         31.2, 29.9         51.4, 30.1
+===================== ================== ================== ==================
+
+Before is 1350734, after is 3dd3978 (``signoff sim signoff/tokla.toml spur``, extracted osc_core, one bench at a
+time). The cpu_s figures move with the machine's load. The mismatch samples were run before the change only
+(-68.64 to -73.28 dBc), since their start did not change.
+
+The pairs left out hold 29679 accepted time points (tt 6075 and 5803, slow 6102, fast 5938 and 5761), counted by
+running those decks again by hand with ``rusage all``. They took 59.4 CPU s there and 53.2 CPU s inside the
+benches before the change, 1.8 to 2.0 ms a point, so the cut is about 55 CPU s of a CI run.
+
+Model bench's start-up run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up deck (t_vreg_ok_s) ran to 8 us, while vreg_ok rises at 2.9, 4.0 and 2.3 us at tt, slow and fast, and
+nothing is read after it. The run now stops once vreg_ok passes 0.9 vdd (ngspice's stop), and 8 us is only the
+bound for a regulator that never gets there. The deck was run alone at the three corners before and after
+(tokla::measure::startup with the headers of the spur runs above, then by hand with ``rusage all``):
+
+======================================== ============= ============= =============
+model_startup                            tt            slow          fast
+======================================== ============= ============= =============
+t_vreg_ok_s, before and after            2.736302e-6   3.756868e-6   2.062114e-6
+Accepted time points, before             4031          4029          4036
+Accepted time points, after              1500          2008          1167
+Analysis CPU s, before and after         2.97, 0.99    2.90, 1.49    2.07, 0.89
+======================================== ============= ============= =============
+
+The figure is the same to every digit. CI runs the model bench at the three corners and again under half_c1, so
+the cut is about 9 CPU s.
+
+Tried and not kept
+~~~~~~~~~~~~~~~~~~
+
+- The noise bench's band search guesses from the same estimate and took four rounds at tt (bands 3, 4, 6 and 7,
+  then 5 and 8, then 9, then 10) and three at slow. A guess lifted by the 14 % found both channels' bands in one
+  round at tt (5, 6, 9 and 10), with the same bands chosen (6 and 9) and 2.3 against 2.6 CPU minutes for the
+  bench. The chosen bands were then counted at another place in the search deck, which moved them by 0.08 and
+  0.04 % (973.068 to 972.260 and 819.288 to 818.991 MHz) and vlock by 1.7 and 0.7 mV. fom_dbc_hz moved by
+  0.005 dB and every phase noise by under 0.02 dB, but the ISF means moved by 10 to 14 %
+  (isf_a_mean_1000_rad_per_fc -1.266e-4 to -1.449e-4), which we cannot show to lie inside their own spread. The
+  saving was about 13 CPU s at tt and 8 at slow (analysis time of the search rounds in the bench logs, noise
+  bench at tt of d129393 with and without the change, and at slow without it).
+- Starting every spur run, the mismatch samples too, on the nominal pair. The five samples at tt end on pairs 3
+  to 5, so a start at 5 would cost the samples that end lower one or two pairs more, and a sample that chose
+  band 4 from pair 3 could stop on pair 4 with band 4 counted in another deck.
+
+Balance
+~~~~~~~
+
+Against one transistor run the benches' total in CI is now about 39 CPU s lower: +100 s for the unstepped run,
+-70 s for the first route's pin access, -5 s for the settling pre-run, -55 s for the spur bench's band search and
+-9 s for the model bench's start-up run.
