@@ -2911,8 +2911,8 @@ cpu_s, before, after  51.7, 25.8         31.2, 29.9         51.4, 30.1
 ===================== ================== ================== ==================
 
 Before is 1350734, after is 3dd3978 (``signoff sim signoff/tokla.toml spur``, extracted osc_core, one bench at a
-time). The cpu_s figures move with the machine's load. The mismatch samples were run before the change only
-(-68.64 to -73.28 dBc), since their start did not change.
+time). The cpu_s figures move with the machine's load. The five mismatch samples at tt ran the same pairs and gave
+the same figures before and after (spur_dbc -68.6369 to -73.2782).
 
 The pairs left out hold 29679 accepted time points (tt 6075 and 5803, slow 6102, fast 5938 and 5761), counted by
 running those decks again by hand with ``rusage all``. They took 59.4 CPU s there and 53.2 CPU s inside the

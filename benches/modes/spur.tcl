@@ -30,8 +30,8 @@ proc band_pair {low} {
 
 # The estimate runs about 14 % below the drawn core's bands near the channel (band 6 at tt, 3 at slow, 9 at
 # fast), so the nominal run starts where the next band's estimate lies 12.5 % below the channel, on its own
-# pair. A mismatch sample keeps the old start, 3 % below, and walks up. Its band spreads over 4 to 6 at tt,
-# and a sample started above its pair can stop one pair higher with the same band counted in another deck.
+# pair. A mismatch sample starts where it is 3 % below and walks up. Its band spreads over 4 to 6 at tt, and
+# a sample started above its pair can stop one pair higher with the same band counted in another deck.
 set margin [expr {[tokla::measure::mismatch_run] ? 0.97 : 0.875}]
 set low 0
 for {set band 0} {$band < 15} {incr band} {
