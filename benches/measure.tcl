@@ -27,6 +27,14 @@ proc tokla::measure::expected_hz {band} {
     return [expr {$factor * 1400e6 / (1 + 0.113 * $band)}]
 }
 
+# A header that does not switch the kit's mismatch off counts as a mismatch sample
+proc tokla::measure::mismatch_run {} {
+    set handle [open [tokla::need SIGNOFF_HEADER] r]
+    set header [read $handle]
+    close $handle
+    return [expr {![regexp {(?i)\mMC_MM_SWITCH\s*=\s*0(?![.\w])} $header]}]
+}
+
 # A .temp line after the header moves the whole deck to another temperature
 proc tokla::measure::temperature_line {temperature} {
     if {$temperature eq ""} {
@@ -614,7 +622,8 @@ cw_vref vref 0 20f
 }
 
 # Time from enable to vreg_ok with the oscillator stand-in at a given current. The sequencer holds
-# fast_start from enable until well after vreg_ok, so it stays high for the whole run.
+# fast_start from enable until well after vreg_ok, so it stays high for the whole run. The run stops once
+# vreg_ok is up, and stop is only the bound for a regulator that never gets there.
 proc tokla::measure::startup {name {load_a 12.5e-3} {stop 8e-6}} {
     set enable_at 0.2e-6
     set half [expr {[tokla::vdd] / 2}]
@@ -630,6 +639,7 @@ xrosc ib_osc ib_osc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11
 [tokla::measure::regulator_load $load_a]
 .options method=trap klu
 .control
+stop when v(vreg_ok) > [expr {0.9 * [tokla::vdd]}]
 tran 2n $stop
 meas tran ok_rise when v(vreg_ok)=$half rise=1
 rusage time
