@@ -2925,6 +2925,15 @@ The CI run of 3355e63 had 2.09 to 2.31 MHz at slow and 2.51 to 2.70 MHz at fast,
 2.4 %, and the range and overlap moved by under 1 %. The slow corner's least crossover keeps 0.04 MHz above the 2.0 MHz
 that the plan holds there.
 
+The model bench at the two crossings where the stale hop missed (b526c5f, extracted core) gave:
+
+- At slow with low passives, every stale hop within 1.46 to 3.02 us (12.4 to 13.2 us in doc/runs at a673bb4), with
+  a crossover of 1.88 to 2.29 MHz (1.77 to 2.24 before).
+- At fast, 125 C and 1.71 V, seven of the eight stale hops within 1.56 to 1.96 us, and the hop into channel 16 at
+  13.22 us, its stale residual 11.1 % (7.5 to 8.7 % for the other channels, 11.9 to 15.8 % before). The oscillator
+  moves -368 MHz/V of vreg there, so that residual holds the regulator's low supply as well as the temperature, and
+  the share does not reach it. The crossover is 2.03 to 2.45 MHz (1.95 to 2.39 before).
+
 What it left
 ~~~~~~~~~~~~
 
