@@ -9,13 +9,13 @@ XMIF2 fs_b fast_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * BETA MULTIPLIER
 XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 2, 10 uA near vov 0.15
 XMN2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4 against XMN1
-* 84 % of R is n-diffusion. Its larger temperature coefficient lets the current rise when hot by about
-* what the core loses at a fixed current, so a served band stays within 2 % from -40 to 125 C at slow and
-* fast. With half of R in n-diffusion the doubled tank ran 3 to 6 % faster hot. The share was set from
-* tuning tables at both temperature ends, and XRS is at the kit's least length, so a larger share means
-* all n-diffusion. R cancels from the loop gain, so only XRQ and XRdeg must keep their types.
-XRS rs rsm vss sky130_fd_pr__res_high_po w=0.35 l=0.5 $ 1.5k of the 8.9k that sets gm of XMN1, mostly contact heads
-XRSN rsm vss vss sky130_fd_pr__res_generic_nd w=1 l=63 $ 7.4k, 1 um wide against active CD
+* Four fifths of R is n-diffusion. Its larger temperature coefficient lets the current rise when hot by
+* about what the core loses at a fixed current, so a served band stays within 2 % from -40 to 125 C at slow
+* and fast. With half of R in n-diffusion the doubled tank ran 3 to 6 % faster hot. The share was set
+* from tuning tables at both temperature ends. R cancels from the loop gain, so only XRQ and XRdeg must
+* keep their types.
+XRS rs rsm vss sky130_fd_pr__res_high_po w=0.35 l=0.85 $ 1.8k of the 8.9k that sets gm of XMN1, mostly contact heads
+XRSN rsm vss vss sky130_fd_pr__res_generic_nd w=1 l=60 $ 7.1k, 1 um wide against active CD
 XMP1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-vt, vsg near 0.7 V at 10 uA
 XMP2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMP1
 
