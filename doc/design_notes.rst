@@ -2679,8 +2679,8 @@ The least range also sets ``FINE_RANGE_PER_64``, which fell from 5 to 4. The log
 it failed although the loop could reach it. The three runs are listed misses, as is ``end_band_8pct`` at the
 bottom end at tt, which counts 34 against 32 and locks on band 15.
 
-Band drift with four fifths of n-diffusion
-------------------------------------------
+Band drift and the n-diffusion share of the bias resistor
+---------------------------------------------------------
 
 A band code found at one temperature end is reused at the other, so each served band's drift from -40 to 125 C,
 half a band step, one count and the supply's pull must fit in the fine range on either side of vmid with 2 % to
@@ -2782,6 +2782,20 @@ multiplier's resistor in n-diffusion, then with larger shares. The share is the 
      - -1.19 to +0.26
      - above vmid, 125 C
      - +3.12
+   * - extracted
+     - 0.84 (7ba1feb, reverted)
+     - slow
+     - 3 to 6
+     - -0.49 to -0.07
+     - below vmid, 125 C
+     - +3.15
+   * - extracted
+     - 0.84 (7ba1feb, reverted)
+     - fast
+     - 9 to 14
+     - -1.22 to +1.02
+     - above vmid, 125 C
+     - +2.70
 
 The extracted rows at 0.80 are the tables of record in tests/cases (``make band-tables``). At half n-diffusion the
 extraction added 0.4 to 1.5 % of drift, but the schematic alone missed at slow and only just met at fast, so the
@@ -2878,14 +2892,21 @@ Share chosen
 - XRSN is 60 um of n-diffusion and XRS 0.85 um of res_high_po, 7.1k and 1.8k at 27 C, so R stays 8.9k and the
   current at tt does not move. Each extra 0.1 of share took 1.1 % off the drift at slow and 1.4 % at fast
   (extracted).
-- At 0.80 the slow corner's worst side is still below vmid at 125 C, while the fast corner's has moved above vmid
-  at 125 C, because its lowest served band now runs slower hot. A larger share trades one margin for the other,
-  so 0.80 is near the best of both.
+- From 0.80 on, the slow corner's worst side is still below vmid at 125 C, while the fast corner's has moved above
+  vmid at 125 C, because its lowest served band now runs slower hot. A larger share trades one margin for the
+  other.
+- The oscillator with the tank one and a half times larger leaves only 1.71 % at slow with 0.80 (below), and 2.24 %
+  with 0.84. We tried 0.84 here (7ba1feb: XRS at the kit's least length of 0.5 um, XRSN 63 um). Its tables gave
+  10.97 % as the least fine range, so ``FINE_RANGE_PER_64`` became 5. With 5 (not committed) the logic bench passed
+  ``fresh_table`` at every corner but failed ``cold_start`` at tt and ``end_band_8pct`` at the top end at tt, slow
+  and fast (4 failures, 1 listed miss). Those failures were not traced, so the share went back to 0.80, where the
+  least fine range is 10.93 % and the parameter 4. Note that both shares sit within 0.05 % of the step from 4 to
+  5, so the tables of the drawn core decide the parameter.
 - The degeneration resistor in tune stays all n-diffusion. It is already at the full share, and any res_high_po in
   it would let itune rise further when hot and break the loop gain's tracking of the pump reference. The pump's
   XRQ and XRCP are untouched. Icp goes as 1/(mu R^2) and Kvco/f as mu R^2, so R itself drops out of the loop gain.
 
-With the new share (b526c5f, extracted core, other cells schematics):
+With the share at 0.80 (b526c5f, extracted core, other cells schematics):
 
 .. list-table::
    :header-rows: 1
@@ -2922,8 +2943,9 @@ With the new share (b526c5f, extracted core, other cells schematics):
      - model bench
 
 The CI run of 3355e63 had 2.09 to 2.31 MHz at slow and 2.51 to 2.70 MHz at fast, so the crossover fell by up to
-2.4 %, and the range and overlap moved by under 1 %. The slow corner's least crossover keeps 0.04 MHz above the 2.0 MHz
-that the plan holds there.
+2.4 %, and the range and overlap moved by under 1 %. The slow corner's least crossover keeps 0.04 MHz above the
+2.0 MHz that the plan holds there. At 0.84 (7ba1feb) the same benches gave 2.05 to 2.24 and 2.46 to 2.68 MHz, and
+the range and overlap moved by under 0.2 %.
 
 The model bench at the two crossings where the stale hop missed (b526c5f, extracted core) gave:
 
@@ -2933,6 +2955,62 @@ The model bench at the two crossings where the stale hop missed (b526c5f, extrac
   13.22 us, its stale residual 11.1 % (7.5 to 8.7 % for the other channels, 11.9 to 15.8 % before). The oscillator
   moves -368 MHz/V of vreg there, so that residual holds the regulator's low supply as well as the temperature, and
   the share does not reach it. The crossover is 2.03 to 2.45 MHz (1.95 to 2.39 before).
+
+Check on the larger tank
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator with the tank one and a half times larger (7a7ec7b) is not drawn yet, so it was run on its
+schematic core, from a copy of that commit with each share in bias and the 52-step tuning bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Corner
+     - Bands
+     - Drift (%)
+     - Worst side
+     - Margin (%)
+   * - 0.49
+     - slow
+     - 3 to 7
+     - +3.25 to +4.56
+     - below vmid, 125 C
+     - -1.82
+   * - 0.49
+     - fast
+     - 10 to 15
+     - +3.25 to +5.41
+     - below vmid, 125 C
+     - -1.14
+   * - 0.80
+     - slow
+     - 3 to 7
+     - -0.06 to +1.19
+     - below vmid, 125 C
+     - +1.71
+   * - 0.80
+     - fast
+     - 10 to 14
+     - -0.74 to +0.81
+     - above vmid, 125 C
+     - +3.43
+   * - 0.84
+     - slow
+     - 3 to 7
+     - -0.51 to +0.65
+     - below vmid, 125 C
+     - +2.24
+   * - 0.84
+     - fast
+     - 10 to 14
+     - -1.24 to +0.29
+     - above vmid, 125 C
+     - +3.03
+
+On the present core at 0.80 the extraction took 0.22 % of margin at slow and 0.01 % at fast. With 0.80 the larger
+tank misses 2 % at slow, and with 0.84 it needs the logic's limit at 5 to be mended first, so the share must be
+set again on its drawn core with ``make band-drift``.
 
 What it left
 ~~~~~~~~~~~~
