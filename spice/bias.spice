@@ -96,9 +96,6 @@ XMX4 ib_aux en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 * Icp goes as R_nd / (mu R_bias^2 R_hpo), against Kvco/f as mu R_bias^2 / R_deg, so the loop gain holds
 * while Icp itself moves 0.65 to 1.7 times over the corners. XRQ must stay n-diffusion of R_deg's width and
 * XRCP res_high_po of the filter's width, or the crossover follows the corners again.
-* About 15 % of the pump resistor is res_xhigh_po (XRCT). Its negative temperature coefficient lowers Icp at
-* fast and -40 C, where the tank's Kvco/f runs about 15 % above the mu R^2 law, and raises it at slow and
-* 125 C, so the crossover's spread over the corners shrinks by about 6 %.
 XMQ1 vx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMP2, 21 uA
 XRQ vx vss vss sky130_fd_pr__res_generic_nd w=1 l=164 $ 19.4k, 0.40 V at tt
 XMQ2 tq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA tail, copy of XMP2
@@ -109,7 +106,6 @@ XMQ6 gq dq vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XCQ gq vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, dominant pole of the follower loop
 XMQ7 gq en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pump current off when disabled
 XMCP icp gq cs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ low-vt, wide: XMQ4 stays saturated at 190 uA, slow and hot
-XRCP cs csx vss sky130_fd_pr__res_high_po w=0.69 l=5.62 $ 3.17k, with XRCT 109 uA at tt for Icp R of 650 mV
-XRCT csx vss vss sky130_fd_pr__res_xhigh_po w=5.73 l=1.5 $ 0.56k, wide so the heads stay a tenth of it
+XRCP cs vss vss sky130_fd_pr__res_high_po w=0.69 l=6.65 $ 3.66k, 111 uA at tt for Icp R of 665 mV with the 6.0k filter
 
 .ends bias
