@@ -96,8 +96,12 @@ XMX4 ib_aux en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 * Icp goes as R_nd / (mu R_bias^2 R_hpo), against Kvco/f as mu R_bias^2 / R_deg, so the loop gain holds
 * while Icp itself moves 0.65 to 1.7 times over the corners. XRQ must stay n-diffusion of R_deg's width and
 * XRCP res_high_po of the filter's width, or the crossover follows the corners again.
+* Three fifths of the pump reference is p-diffusion (XRQP). Its wider process spread and its temperature
+* coefficient put R_Q up 3 % at slow and 125 C and down 3 % at fast and -40 C against n-diffusion alone,
+* which offsets the tank's Kvco/f, high at fast and cold, and narrows the crossover over the corners.
 XMQ1 vx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMP2, 21 uA
-XRQ vx vss vss sky130_fd_pr__res_generic_nd w=1 l=164 $ 19.4k, 0.40 V at tt
+XRQ vx vq vss sky130_fd_pr__res_generic_nd w=1 l=64.9 $ 7.7k
+XRQP vq vss vdd sky130_fd_pr__res_generic_pd w=1 l=59.5 $ 11.5k in its own n-well, 0.40 V at tt with XRQ
 XMQ2 tq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA tail, copy of XMP2
 XMQ3 dq vx tq vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ standard vt, as XMA2
 XMQ4 gq cs tq vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ matches XMQ3
