@@ -13,6 +13,6 @@ localparam int LOCK_TIMEOUT_CYCLES = 300;
 localparam int SHIFT_HOLD_CYCLES = 64;
 localparam int SYNC_STAGES = 2;
 localparam int CHANNEL_STABLE_CYCLES = 2;
-localparam int FINE_RANGE_PER_64 = 4;  // least fine range of the corner tables less one count
+localparam int FINE_RANGE_PER_64 = 5;  // least fine range of the corner tables less one count
 localparam int TRIM_BAND = 8;
 localparam int TRIM_RESET = 15;

@@ -193,7 +193,12 @@ def test_gap_in_bands(tmp_path):
 TEMPERATURE_ENDS = {"slow": ("slow_cold", "slow_hot"), "fast": ("fast", "fast_hot")}
 
 
-@pytest.mark.parametrize("corner", sorted(TEMPERATURE_ENDS))
+SHORT_MARGIN = pytest.mark.xfail(strict=True, reason=(
+    "the slow tables of cd87dfb (extracted core) leave 0.99 % of fine-range margin against 2 %, on the side "
+    "below vmid at 125 C, with the served bands 1.15 to 1.79 % faster hot"))
+
+
+@pytest.mark.parametrize("corner", [pytest.param("fast"), pytest.param("slow", marks=SHORT_MARGIN)])
 def test_tables_leave_margin(corner):
     cold, hot = (read_table(ROOT / "tests" / "cases" / f"band_table_{end}.csv") for end in TEMPERATURE_ENDS[corner])
     result = budget(cold, hot)

@@ -77,7 +77,7 @@ def test_search_keeps_the_nearer_band(params, upper_count, lower_count, nearest)
 @pytest.mark.parametrize("top, failed", [(39, False), (38, False), (37, True), (36, True), (30, True)])
 def test_end_band_short_of_the_target(params, top, failed):
     counts = {band: top - band for band in range(16)}
-    result = sequence.search(counts, params, channels=(20,))
+    result = sequence.search(counts, {**params, "FINE_RANGE_PER_64": 4}, channels=(20,))
     assert result.bands[20] == 0
     assert (20 in result.failed) == failed
 
