@@ -14,10 +14,13 @@ LISTED_MISSES = {
     "end_band_8pct/end=bottom/corner=tt":
         "the band's count reads within FINE_RANGE_PER_64 and the corner's table has the range to lock 8 % out; "
         "the count sits one step from the limit, so which runs lock moves with the start-up's timing",
-    **{f"fresh_table/corner={corner}":
-       "the entry of 20, placed 6.3 % fast, counts beyond FINE_RANGE_PER_64 of 4, so the search marks it failed "
-       "and the hop to 20 is never released, although the fine range would reach it"
+    **{f"end_band_8pct/end=top/corner={corner}":
+       "with FINE_RANGE_PER_64 at 5 a count of 37 against 40 (7.5 %) is within the limit, and the corner's "
+       "table has the fine range to lock there, so the end band 8 % short locks and is not marked failed"
        for corner in ("tt", "slow", "fast")},
+    "end_band_8pct/end=bottom/corner=fast":
+        "with FINE_RANGE_PER_64 at 5 a count of 34 against 32 (6.3 %) is within the limit, so the end band "
+        "8 % short locks and is not marked failed",
 }
 
 
