@@ -3435,3 +3435,138 @@ Band 0, larger tank's bank, schematic   1667.7     1459.8     2013.0
 With the larger tank's bank the least differential amplitude is 359, 358 and 344 mV at tt, slow and fast, and the
 oscillator draws 8.30, 8.59 and 8.63 mA from vreg in band 0, within 0.5 % of the schematic. The tails' wider fingers
 therefore move no current that the bench can see.
+
+Larger tank on the drawn core
+-----------------------------
+
+The larger tank, its redrawn core, the bias block's four-fifths n-diffusion share and the loop bench's step as
+the difference of two transistor runs were first run together at 3515af1. Every figure in this section comes from
+``signoff sim signoff/tokla.toml BENCH --corner C`` with the extracted core (``make layout``) and every other cell
+as its schematic. Jitter and phase noise are estimates from simulated sensitivities and device noise.
+
+Crossover at fast
+~~~~~~~~~~~~~~~~~
+
+At 3515af1 the model bench gave a crossover of 2.433 to 2.864 MHz at fast, over the bandwidth row's 2.8 MHz. The
+worst channel is 800 MHz in band 14, where Kvco/f is 63.9 %/V. At slow the least crossover was 2.008 MHz.
+
+=================== ============== ============== ==============
+Figure              slow           tt             fast
+=================== ============== ============== ==============
+icp_r_mv            818 to 822     668            579
+kvco_f_pct_v        32.5 to 39.6   47.9 to 51.2   53.6 to 63.9
+bw_mhz              2.008 to 2.410 2.435 to 2.593 2.433 to 2.864
+=================== ============== ============== ==============
+
+The pump reference (n-diffusion) and the degeneration resistor track each other, and so do the pump resistor and
+the filter (res_high_po), so what is left of the spread comes from the tank. From slow to fast Icp R falls to 0.71
+times, with the filter resistor, and Kvco/f rises 1.62 times, where resistors that track would give about
+1.42. The spread from the slowest to the fastest channel is 1.43, against 1.40 between the budget of
+2.0 MHz at slow and the row's 2.8 MHz, so a flat cut of the pump current cannot meet both. A cut of 3 % would also
+take the slow crossover to about 1.95 MHz, where the jitter estimate (8.87 ps against 9) has little room.
+
+Two attempts change the pump current alone, so the tuning path, the band tables and the band drift stay as they
+are:
+
+- Attempt A (be0ffdb, reverted in 36e7c51). About 15 % of the pump resistor XRCP was res_xhigh_po, whose kit
+  model gives a temperature coefficient near -2.5e-3/K, to lower Icp when cold. At slow Icp R fell 1.3 % instead
+  of rising (bw_mhz 1.985 to 2.383), and at fast the pump decks alternated between 112 uA and about 1.1 mA from one
+  control voltage to the next, so the model bench stopped (the closed loop does not fall 3 dB below half the
+  reference frequency). The kit's res_xhigh_po body is a behavioural resistor that depends on its own voltage and
+  on the substrate. We did not trace either failure further.
+- Attempt B (cd87dfb), kept. Three fifths of the pump reference XRQ is now res_generic_pd (XRQP, 11.5k in its own
+  n-well) and the rest n-diffusion (7.7k). p-diffusion has a wider process spread (197 +-31 against 120 +-12
+  Ohm/sq) and a similar temperature coefficient, so R_Q rises about 3 % at slow and 125 C and falls about 3 % at
+  fast and -40 C. It was sized from the sheet values for 1 % less than before at tt, but gives Icp R 1.7 %
+  higher there (679 against 668 mV). We did not trace the difference.
+
+With attempt B (cd87dfb):
+
+=================== ============== ============== ==============
+Figure              slow           tt             fast
+=================== ============== ============== ==============
+icp_r_mv            842 to 846     679            559
+bw_mhz              2.064 to 2.476 2.474 to 2.634 2.354 to 2.770
+pm_deg              61.1 to 62.9   62.8 to 63.2   63.0 to 63.1
+=================== ============== ============== ==============
+
+The spread from the slowest to the fastest channel is now 1.34. At the crossings the p-diffusion share moves Icp
+the most where process and temperature disagree: from the kit's sheet values and coefficients, about +4.4 % at
+slow and -40 C and at fast with high passives, and about -4 % at fast, 125 C and 1.71 V and at slow with low
+passives.
+
+Band drift and the search limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make band-drift`` at be0ffdb and ``make band-tables`` at cd87dfb gave the same tables at both temperature ends,
+since neither pump change reaches the tuning path. With the extracted core:
+
+============================== ============== ==============
+Figure                         slow           fast
+============================== ============== ==============
+Served bands                   3 to 7         10 to 14
+Drift of the served bands (%)  1.15 to 1.79   0.83 to 2.57
+Fine range below vmid, hot (%) 10.79          12.01
+Fine-range margin (%)          0.99           2.48
+Worst side                     below, hot     below, hot
+============================== ============== ==============
+
+The slow corner is 1.0 % short of the 2 % that the margin test holds, and that case stays a strict expected
+failure with the measured margin. With the old share the schematic of the larger tank drifted 3.33 to 4.65 % at
+slow and 3.25 to 5.41 % at fast (section Band drift of the larger tank). The schematic half of ``make band-drift`` was stopped before it printed, so the share's effect
+on the schematic core is still not measured.
+
+The least fine range of the five tables is now 10.79 %, so ``FINE_RANGE_PER_64`` follows them from 4 to 5
+(``model.band_drift.fine_range_per_64``). The logic bench (``signoff sim signoff/tokla.toml logic``, dd95356) runs
+53 cases with 0 failures and 5 listed misses:
+
+- ``fresh_table`` now passes at tt, slow and fast, since its entry 6.3 % fast is inside 5/64, and is no longer
+  listed.
+- ``end_band_8pct`` at the top end (tt, slow, fast) and at the bottom end at fast now locks on the end band,
+  because counts of 37 against 40 and of 34 against 32 fall inside 5/64, and the tables have the fine range to
+  reach 8 %. These are listed misses. The bottom end at tt stays listed as before.
+
+The case was written for a limit below 8 %. Whether an end band 8 % short should lock once the tables give
+10.8 % of fine range, or the limit should keep a margin for the drift, is left open.
+
+The unit test of the search's end band (``test_end_band_short_of_the_target``) now gives the limit of 4 that its
+known answers were worked out for, and no longer reads it from the RTL.
+
+Figures of the merged design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extracted core, other cells schematics. The osc, loop and noise benches ran at cd87dfb (the osc bench gave the
+same figures at 3515af1). The model bench reads ``FINE_RANGE_PER_64`` for its band search, so its figures are from
+dd95356, where the limit is 5. Ranges run over the five channels.
+
+==================== ================= ================= ================= =================
+Figure               Limit             tt                slow              fast
+==================== ================= ================= ================= =================
+fmin_mhz             at most 800       482.2             439.0             571.9
+fmax_mhz             at least 1000     1668.4            1476.7            1973.5
+overlap_pct          at least 10       77.9              68.7              82.1
+amp_min_mv                             357.2             355.8             340.5
+bw_mhz               1.2 to 2.8        2.474 to 2.634    2.064 to 2.476    2.354 to 2.770
+pm_deg               at least 55       62.8 to 63.2      61.1 to 62.9      63.0 to 63.1
+hop_us               at most 4         1.98 to 2.04      2.52 to 2.60      1.54 to 1.56
+hop_stale_us         at most 4         1.76 to 1.82      2.10 to 2.42      1.48 to 1.56
+cold_start_us        at most 20        14.24             15.92             13.06
+ripple_jitter_ps     at most 15        5.89              7.33              3.72
+psrr_db              40 (stretch)      27.99             29.07             26.08
+lock_ppm             at most 50        1.22              16.68             0.51
+lock_deg             at most 5         0.023             0.075             0.016
+model_error_pct      at most 20        7.22              3.91              7.71
+count_errors         0                 0                 0                 0
+wrong_sign           0                 0                 0                 0
+power_mw             at most 24 (tt)   18.45             17.23             20.24
+==================== ================= ================= ================= =================
+
+The noise bench at slow gives 8.74 ps at 800 MHz (slow part of the oscillator 7.44 ps, white part 4.41 ps) and 7.70
+ps at 1000 MHz, against 9 ps (stretch 7), and a figure of merit of -135.6 dBc/Hz at 800 MHz. Before the pump
+change (3515af1) it gave 8.87 ps, with 7.57 and 4.47 ps, so the higher crossover at slow took 0.14 ps off. The
+oscillator's own part is 8.30 ps of it, the regulator 1.80 ps and the bias block 1.55 ps.
+
+Before the pump change the model_agreement row, now met at every corner, stood at 7.14, 4.26 and 7.47 % (tt, slow,
+fast). The pump change adds one resistor and its two junction diodes to the bias block, and no deck or run, so CI's
+CPU does not grow. The CPU figures of these runs moved by up to a factor of 1.9 between repeats (model bench at tt,
+151 and 285 CPU s) with the load of the shared machine, so they cannot show a smaller change.
