@@ -20,7 +20,7 @@ Features
 - Inductorless gyrator-C oscillator with 16 bands, each tuning at least 10 % either side of vmid over the
   0.45 to 1.25 V control range at every corner.
 - Own PMOS-pass regulator for the oscillator.
-- Half of the bias and tune resistors are n-diffusion, whose temperature coefficient cancels the oscillator's
+- Four fifths of the bias resistor is n-diffusion, whose temperature coefficient cancels the oscillator's
   drift, so a band table made cold still serves hot.
 - One-channel hop to 50 ppm and 5 degrees in at most 2.60 us, and a cold start with amplitude trim and band
   search in at most 14.2 us (model, worst corner).

@@ -4,10 +4,11 @@ TOKLA is an integer-N local-oscillator PLL for a narrowband transceiver in SKY13
 MHz in 50 MHz channels (N = 16 to 20) from a 50 MHz reference. The oscillator is an inductorless gyrator-C resonator:
 two differential OTAs form the active inductor, each with its output conductance cancelled by a cross-coupled pair,
 and a cross-coupled pair restores the tank's loss. A 4-bit MIM bank sets the band, the OTA bias sets the fine
-frequency, and the oscillator runs from the PLL's own low-dropout regulator. Half of the bias and tune resistors
-are n-diffusion, whose temperature coefficient cancels the oscillator's drift, so a band table made cold still
-serves hot. The pump current is the bias block's constant-gm current across n-diffusion of the tune resistor's
-kind, so the loop gain Icp R (Kvco/f) and the crossover, near 2.3 MHz, stay flat over process, temperature and
+frequency, and the oscillator runs from the PLL's own low-dropout regulator. Four fifths of the bias block's
+beta-multiplier resistor is n-diffusion, whose larger temperature coefficient lets the bias current rise hot by
+about what the core loses at a fixed current, so a band table made cold still serves hot. The pump current is the
+bias block's constant-gm current across a reference of n- and p-diffusion, which tracks the tune resistor's
+n-diffusion, so the loop gain Icp R (Kvco/f) and the crossover, near 2.3 MHz, stay flat over process, temperature and
 passives. The OTA tails are split: a fixed share sits on a gate line filtered near 1 kHz from its own diode, so the
 noise of that diode and of the bias path above it stays out of the tank, and a steered share with a diode of its
 own carries the fine tuning from a V-to-I stage strong against its own noise.
