@@ -3470,7 +3470,7 @@ are:
 
 - Attempt A (be0ffdb, reverted in 36e7c51). About 15 % of the pump resistor XRCP was res_xhigh_po, whose kit
   model gives a temperature coefficient near -2.5e-3/K, to lower Icp when cold. At slow Icp R fell 1.3 % instead
-  of rising (bw_mhz 1.985 to 2.383), and at fast the pump decks alternated between 112 uA and about 1.1 mA from one
+  of rising (bw_mhz 1.985 to 2.383), and at fast the pump decks alternated between 112 uA and 1.0 to 1.4 mA from one
   control voltage to the next, so the model bench stopped (the closed loop does not fall 3 dB below half the
   reference frequency). The kit's res_xhigh_po body is a behavioural resistor that depends on its own voltage and
   on the substrate. We did not trace either failure further.
@@ -3570,3 +3570,25 @@ Before the pump change the model_agreement row, now met at every corner, stood a
 fast). The pump change adds one resistor and its two junction diodes to the bias block, and no deck or run, so CI's
 CPU does not grow. The CPU figures of these runs moved by up to a factor of 1.9 between repeats (model bench at tt,
 151 and 285 CPU s) with the load of the shared machine, so they cannot show a smaller change.
+
+Model bench at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-crossings`` at dd95356 (extracted core, records in doc/runs):
+
+=========================== ============== ============ ============ ============ ================
+Crossing                    bw_mhz         pm_deg       hop_stale_us ripple (ps)  kvreg (MHz/V)
+=========================== ============== ============ ============ ============ ================
+slow, -40 C                 2.483 to 2.637 61.8 to 62.4 1.98 to 2.32 14.93        240
+fast, 125 C, 1.71 V         1.723 to 2.427 61.7 to 62.7 12.36 to     11.61        -359
+                                                        13.22
+slow, low passives          1.769 to 2.197 61.4 to 62.3 1.84 to      8.65         -107
+                                                        12.52
+fast, high passives         2.392 to 2.783 61.5 to 63.1 1.94 to 2.28 3.32         165
+=========================== ============== ============ ============ ============ ================
+
+- Every crossover lies inside 1.2 to 2.8 MHz. Fast with high passives comes within 0.6 % of the top, since the
+  p-diffusion share raises Icp where the process is fast and the resistors are high.
+- The ripple jitter at slow and -40 C is now 14.93 ps against 15, where the last record gave 16.17 ps.
+- The stale hop at fast, 125 C and 1.71 V and at slow with low passives still misses 4 us, as before, because the
+  cold table's bands are beyond the fine range there.
