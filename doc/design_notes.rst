@@ -3592,3 +3592,18 @@ fast, high passives         2.392 to 2.783 61.5 to 63.1 1.94 to 2.28 3.32       
 - The ripple jitter at slow and -40 C is now 14.93 ps against 15, where the last record gave 16.17 ps.
 - The stale hop at fast, 125 C and 1.71 V and at slow with low passives still misses 4 us, as before, because the
   cold table's bands are beyond the fine range there.
+
+The osc bench at the same crossings (``make osc-crossings osc-passives``, dd95356, extracted core) keeps the
+range and the overlap:
+
+=========================== ========== ========== ============ ============ ================
+Crossing                    fmin_mhz   fmax_mhz   overlap_pct  amp_min_mv   kvreg (MHz/V)
+=========================== ========== ========== ============ ============ ================
+slow, -40 C                 377.6      1494.7     82.5         274.5        182
+fast, 125 C, 1.71 V         701.6      1933.2     68.4         336.8        -369
+slow, low passives          715.9      1818.8     65.6         375.9        -80
+fast, high passives         356.3      1671.0     79.1         298.6        134
+=========================== ========== ========== ============ ============ ================
+
+The vreg sensitivity at fast, 125 C and 1.71 V is still beyond the 150 MHz/V that the regulator's rejection was
+planned for, while its ripple jitter meets the row.
