@@ -268,7 +268,6 @@ jitter is 12.7 ps at 800 MHz, with the slow part 11.1 ps and the white part 5.8 
 The bench reported 3.8 CPU minutes of ngspice analysis at slow and 3.8 at tt (``cpu_min``), against 5.7 and 5.0 in
 the CI run of 2aae56e.
 
-.. image:: plots/phase_noise_slow.png
 
 What is left
 ------------
@@ -389,7 +388,7 @@ Results of the third step
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These are estimates from the noise bench at 75ab208 on the schematic core (``signoff sim`` on a copy of
-signoff/tokla.toml without the core's layout keys, slow corner), since the core is not drawn again yet. On the core
+signoff/tokla.toml without the core's layout keys, slow corner), made before the core was drawn again. On the core
 of 09f801f the same bench gives 9.87 ps on the schematic and 10.21 ps on the extracted core.
 
 ================================== =========== ===========
@@ -414,15 +413,42 @@ at slow. The PLL draws 18.43 mW in lock at tt (loop bench at 75ab208, schematic 
 run of 3355e63. The row is met on the schematic by 0.42 ps, and the extracted core of 09f801f read 0.34 ps above its
 schematic, so the margin on the drawn core will be small.
 
-The phase noise by source of that run was drawn by doc/plots/phase_noise.py (the generator of ``make noise-plot``)
-into its own file, so that the figure of the CI run above stays as it is:
-
-.. image:: plots/phase_noise_slow_schematic.png
-
 At slow and -40 C (``signoff sim`` at 75ab208, schematic core, doc/runs/noise-slow-cold.txt, a record and not a row)
 the jitter is 11.3 ps at 800 MHz, with the slow part 10.2 ps and the white part 4.5 ps. The regulator (3.8 ps)
 and the bias (5.1 ps) set most of the excess there, where Kvco is 608 MHz/V (76 %/V). The older core gave 12.7 ps
 at that crossing on its extracted core.
+
+On the drawn core
+~~~~~~~~~~~~~~~~~
+
+The core drawn again for the larger tank, with the bias resistor's four-fifths n-diffusion share and the pump
+reference's p-diffusion share, gives these estimates in the CI run of 9f6f798 (noise bench, slow corner, extracted
+core):
+
+================================== =========== ===========
+Figure                             slow 800    slow 1000
+================================== =========== ===========
+Band (code)                        7           4
+Kvco at vmid (MHz/V)               299.2       358.6
+Oscillator power, vdd (mW)         14.39       14.31
+Free-running L(1 MHz) (dBc/Hz)     -89.1       -88.5
+Slow part of it (dBc/Hz)           -90.1       -89.4
+White part of it (dBc/Hz)          -96.0       -95.8
+FoM at 1 MHz (dBc/Hz)              -135.6      -136.9
+LO L(1 MHz) (dBc/Hz)               -94.7       -93.7
+Jitter, 10 kHz to 25 MHz (ps rms)  8.74        7.70
+Oscillator's slow part (ps rms)    7.44        6.65
+Oscillator's white part (ps rms)   4.41        3.68
+================================== =========== ===========
+
+The specification's 9 ps at the slow corner is met by 0.26 ps, and the stretch of 7 ps is missed. At 800 MHz the
+sources alone give 8.30 ps (oscillator), 1.80 ps (regulator), 1.55 ps (bias), 1.15 ps (pump), 0.61 ps (resistor),
+0.18 ps (buffer), 0.14 ps (reference) and 0.06 ps (edges). With the loop bench's power in lock at slow in the same
+run (17.23 mW), the jitter-power figure of merit of Gao, Klumperink, Geraedts and Nauta is -208.8 dB, against
+-208.5 dB before. The figure of merit at tt is -132.9 dBc/Hz. The noise bench at slow and -40 C was not run on the
+drawn core, so its record stays the schematic run above.
+
+.. image:: plots/phase_noise_slow.png
 
 What is left after the third step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
