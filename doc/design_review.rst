@@ -442,9 +442,10 @@ listed here as U1 to U7 to keep them apart from the cases of the first review.
        difference is compared with the model's response to the step from lock, and the drift that both runs
        share drops out. loop_count and loop_sign stay on the stepped run. The second run is paid for by a CPU cut
        elsewhere.
-     - Open, in this step. Loop bench at every corner, and a unit test in which a ramp or offset common to both
-       runs of a synthetic pair leaves the agreement unchanged while a wrong loop gain in one run is caught. The
-       row stands in signoff/pending.
+     - Met. Loop bench at every corner in the CI run of 9f6f798 (model_error_pct 7.2, 3.9 and 7.6 % at tt, slow
+       and fast, loop_count and loop_sign 0), and tests/test_agreement.py, where a ramp or offset common to both
+       runs of a synthetic pair leaves the agreement unchanged while half the loop gain, swapped runs or pairs
+       from two start states are caught.
    * - U2
      - The jitter at slow is 10.2 ps against 9 (estimate), and 12.7 ps at slow and -40 C, where the regulator
        gives 4.0 ps and the bias 4.9 ps. No group dominates the slow part (8.5 ps). The common-mode loop with its
@@ -453,8 +454,10 @@ listed here as U1 to U7 to keep them apart from the cases of the first review.
      - Tails at L = 1 um were dropped (W3). The common-mode loop gets a sense node fast enough for larger and
        quieter pairs, the tank takes up to 1.43 times its power within 20 mW at tt, and the noise of the regulator
        and bias block at cold is lowered. The budget is 8.1 ps at slow (W6), with 9 ps at slow and -40 C as a goal.
-     - Open, in this step. Noise bench at slow as the jitter row, and at slow and -40 C as a record (today
-       doc/runs/noise-slow-cold.txt, 12.7 ps). The row stands in signoff/pending.
+     - Met. The tank takes 1.5 times its power by finger counts, and the noise bench at slow gives 8.74 ps in the
+       CI run of 9f6f798 (estimate, extracted core). At slow and -40 C the record is 11.3 ps on the schematic core
+       (doc/runs/noise-slow-cold.txt), short of the 9 ps goal; the regulator and bias noise at cold are left to
+       the regulator step.
    * - U3
      - A table made at -40 C fails at 125 C at fast with 1.71 V and at slow with low passives. The hop takes 13.2
        us, because the loop pins, waits out the 300-cycle timeout and searches again. Bands 3 to 6 run 3.3 to 3.7 %
@@ -464,11 +467,12 @@ listed here as U1 to U7 to keep them apart from the cases of the first review.
      - The drift is cancelled again at its source. The n-diffusion share of the bias and tune resistors is set
        from measured tables at both temperature ends of slow and fast. It moves f by about 6 % at most, and what
        it cannot reach is mended by the counted move of W3.
-     - Open. In this step, ``tests/test_band_drift.py`` at its 2 % margin (today a strict expected failure at
-       -0.72 %) and band tables at both temperature ends of slow and fast. The counted move, the model bench's
-       ``hop_stale_us`` at the four crossings and a logic bench case of a stale entry are covered by a later step
-       (hops at every temperature and the fast-lock mode). hop-stale-hot-crossings and band-drift-margin stand in
-       signoff/pending.
+     - Partly met. Four fifths of the bias resistor is n-diffusion, and the band tables at both temperature ends
+       (make band-drift, cd87dfb, extracted core) leave 0.99 % of margin at slow and 2.48 % at fast, so
+       ``tests/test_band_drift.py`` holds the slow case as a strict expected failure (band-drift-margin in
+       signoff/pending). The counted move, the model bench's ``hop_stale_us`` at the four crossings and a logic
+       bench case of a stale entry are covered by a later step (hops at every temperature and the fast-lock mode).
+       hop-stale-hot-crossings stands in signoff/pending.
    * - U4
      - The ripple jitter at slow and -40 C is 16.2 ps pp against 15. The regulator rejects 30.4 dB at 10 MHz and
        leaves 0.60 mV pp on vreg, about 2.2 ps pp at 900 MHz. The open and closed figures agree (16.4 and 16.2 ps),
@@ -498,7 +502,8 @@ listed here as U1 to U7 to keep them apart from the cases of the first review.
      - The locked limits list the flow and the closed-loop rows first, and the longest runs start first. On the
        same machine and commit the spec phase fell from 31.2 to 23.0 minutes (28.2 minutes for the PLL's whole
        signoff run, 171 CPU minutes). The benches' total CPU stays budgeted.
-     - Open, in this step. CI wall time and total CPU in the README (CI time and CPU), from the landing run.
+     - CI wall time and total CPU in the README (CI time and CPU), from the CI run of 9f6f798 on this machine,
+       against 3355e63 run on the same machine.
    * - U7
      - The whole transistor settling run (loop_full) and the 45-cycle step run (loop_step) predate the flat loop
        gain, the tail split and the doubled tank. No recorded run shows the final design locking with every block
@@ -562,9 +567,9 @@ counted move, and aims the ripple fix at the path that carries the ripple.
        power (about 19 mW at tt), and ``model.band_drift`` is run at both temperature ends before a change is
        kept. A stale entry is mended by a counted move in place of a blind band step. The filter is preset, one
        32-cycle count is made, the stored counts are scaled and the nearest band is loaded (about 3.2 to 3.8 us).
-     - Open. In this step, the noise bench at slow and band tables at both temperature ends of slow and fast. The
-       counted move, the model bench's ``hop_stale_us`` at the four crossings and a logic bench case of a stale
-       entry are covered by a later step (hops at every temperature and the fast-lock mode).
+     - Noise bench at slow (8.74 ps, CI run of 9f6f798) and band tables at both temperature ends of slow and fast
+       (cd87dfb). The counted move, the model bench's ``hop_stale_us`` at the four crossings and a logic bench
+       case of a stale entry are covered by a later step (hops at every temperature and the fast-lock mode).
        hop-stale-hot-crossings stands in signoff/pending.
    * - W4
      - The draft's ripple fix acted on the regulator, which carries about 2.2 ps pp of the 16.2 ps pp at slow and
@@ -592,7 +597,9 @@ counted move, and aims the ripple fix at the path that carries the ripple.
      - minor
      - The budget is restated at 1.43 times the tank power with the common-mode loop's share halved. The slow
        part is 6.5 ps, the white part 4.6 ps and the rest 1.2 ps, 8.1 ps in all.
-     - Open, in this step. Noise bench at slow (``jitter_ps``, ``osc_slow_jitter_ps``, ``osc_white_jitter_ps``).
+     - Noise bench at slow (``jitter_ps``, ``osc_slow_jitter_ps``, ``osc_white_jitter_ps``): 8.74, 7.44 and 4.41
+       ps in the CI run of 9f6f798. The slow part misses its 6.5 ps share, because the common-mode loop could not
+       grow (it squegged at -40 C), and the white part meets its 4.6 ps share.
    * - W7
      - The hop budget's 0.1 us of preset leaves out the lead. The release comes about 0.25 us after the channel
        change.
@@ -606,5 +613,7 @@ counted move, and aims the ripple fix at the path that carries the ripple.
        above the 10.5 mA that the regulator is sized for.
      - minor
      - The pass device and the regulator's loop margin are sized for the new largest load.
-     - Open, in this step. ldo bench with its heavy load at the new largest current, at slow and the four
-       crossings (``doc/runs/ldo-*.txt``).
+     - Met on the design runs. The regulator's gate sink has 46 units for a 12.5 mA load, and the ldo bench at
+       slow with low passives gives 164 mV of dropout margin and 73.3 degrees of loop margin, and at slow and -40
+       C 74.8 degrees (75ab208, schematic, not recorded in ``doc/runs``). The records in ``doc/runs/ldo-*.txt``
+       predate the larger tank.

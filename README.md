@@ -159,25 +159,27 @@ The oscillator core is the one block drawn. `layout/osc_core.tcl` places the kit
 draws its own wiring, with the two OTAs and the core pair mirrored about the tank's axis, every matched pair ABBA
 with dummies, the fixed and steered tail fingers interleaved beside each input pair, and guard rings with substrate
 and n-well ties (design notes, Oscillator core layout). `make layout` writes the GDS into `build/layout` and
-extracts it (capacitance only, parallel fingers merged into one device). The core is 118.8 by 133.75 um, 15890 um^2
-(signoff figure osc_core.area_um2, reported and not binding), with 1767 fF of wiring capacitance (osc_core.wiring_fF).
-`signoff run signoff/osc_core.toml` at 0288606 passes DRC, LVS and the row core_range_high with the drawn core
-extracted and the rest of the oscillator and its regulator as schematic, and every bench of `signoff/tokla.toml`
-simulates the extracted core.
+extracts it (capacitance only, parallel fingers merged into one device). The core is 120.8 by 153.75 um, 18573 um^2
+(signoff figure osc_core.area_um2, reported and not binding), with 2245 fF of wiring capacitance (osc_core.wiring_fF).
+It was drawn again for the larger tank, with the loads, input pairs, core pair, cross pairs and tails in wider
+fingers so that every pair keeps its ABBA order and the steered tail fingers stay spread over the four quarters
+(design notes, Core layout for the larger tank). `signoff run signoff/osc_core.toml` in the CI run of 9f6f798
+passes DRC, LVS and the row core_range_high with the drawn core extracted and the rest of the oscillator and its
+regulator as schematic, and every bench of `signoff/tokla.toml` simulates the extracted core.
 
 ![Oscillator core layout, drawn by KLayout from the GDS of make layout](doc/plots/osc_core_layout.png)
 
-The tank nodes ap, an, bp and bn carry 58.9, 58.0, 53.1 and 51.7 fF of wiring. The core bench of that run, at the
-top of the control range on the extracted core:
+The tank nodes ap, an, bp and bn carry 74.8, 73.4, 66.9 and 65.2 fF of wiring (design notes, Core layout for the
+larger tank). The core bench of the CI run of 9f6f798, at the top of the control range on the extracted core:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band 0, the highest frequency (MHz) | 1630.7 | 1432.0 | 1948.5 |
-| Band 8 (MHz) | 1047.2 | 875.4 | 1295.2 |
-| Least differential amplitude (mV) | 356.4 | 359.9 | 337.7 |
+| Band 0, the highest frequency (MHz) | 1687.5 | 1491.1 | 1994.1 |
+| Band 8 (MHz) | 1078.6 | 903.7 | 1320.0 |
+| Least differential amplitude (mV) | 359.8 | 358.3 | 344.2 |
 
-The PLL's benches of the CI run of 3355e63 simulate this core (Results). On the schematic the noise bench at slow
-gave 9.9 ps (design notes, Oscillator noise, second step, attempt J) and on the extracted core 10.2 ps. What moved
+On the schematic the noise bench at slow gave 8.58 ps for the larger tank (design notes, Oscillator noise, third
+step, attempt N, before the pump reference's change) and on the extracted core 8.74 ps in the CI run. What moved
 against the schematic for the earlier core,
 before the tail split and the doubled tank, from the CI runs of a56c0e5 (schematic) and b925abb (extracted core):
 
