@@ -8,6 +8,11 @@ conductance cancelled by a cross-coupled pair, and a third cross-coupled pair re
 MIM bank sets the band, the OTA bias sets the fine frequency, and the oscillator runs from the PLL's own
 low-dropout regulator.
 
+For jitter the tank was scaled 1.5 times from the earlier design, in the finger counts of every osc_core device
+and in the bank's MIMs and switches, and the sense resistors went to 6.7 kOhm. The oscillator takes about
+14.4 mW at slow (noise bench, CI run of 9f6f798), and the regulator's gate sink holds vreg under a 12.5 mA load.
+Records below that predate this larger tank say so.
+
 A small controller in SystemVerilog (pll_control) starts the PLL, trims the oscillator amplitude, fills a band
 table for all five channels and reports lock. A hop loads the stored band of the new channel and needs no new
 search, and a loss of lock starts one.
@@ -17,16 +22,16 @@ Features
 
 - 800 to 1000 MHz in five 50 MHz channels from a 50 MHz reference, with a 2/3 prescaler and counters
   (N = 2P + S, P = 8, S = 0 to 4).
-- Inductorless gyrator-C oscillator with 16 bands, each tuning at least 10 % either side of vmid over the
-  0.45 to 1.25 V control range at every corner.
+- Inductorless gyrator-C oscillator with 16 bands. Every band that serves a channel tunes at least 10.8 % either
+  side of vmid over the 0.45 to 1.25 V control range at the three corners (band tables of cd87dfb).
 - Own PMOS-pass regulator for the oscillator.
-- Four fifths of the bias resistor is n-diffusion, whose temperature coefficient cancels the oscillator's
-  drift, so a band table made cold still serves hot.
+- Four fifths of the bias block's beta-multiplier resistor is n-diffusion, whose temperature coefficient
+  cancels most of the oscillator's drift, so a band table made cold still serves hot at the three corners.
 - One-channel hop to 50 ppm and 5 degrees in at most 2.60 us, and a cold start with amplitude trim and band
-  search in at most 14.2 us (model, worst corner).
+  search in at most 15.9 us (model, worst corner, CI run of 9f6f798).
 - Rail-to-rail LO into a 100 fF load, lock and sticky loss-of-lock flags, and a 16-address register interface.
-- 14.3 mW in lock at tt, regulator and LO buffer included.
-- Oscillator core drawn and extracted, 15890 um^2.
+- 18.45 mW in lock at tt, regulator and LO buffer included (CI run of 9f6f798).
+- Oscillator core drawn and extracted, 18573 um^2.
 
 Block diagram
 -------------
@@ -44,9 +49,12 @@ Block diagram
 
 The analog part is the SPICE subcircuit ``pll``, and the logic is ``pll_control``. The loop filter is a
 second-order passive filter (R in res_high_po, C1 and C2 in cap_mim_m3_1) of about 6.0 kOhm, 57 pF and 2.4 pF,
-and the pump current is about 111 uA at tt. The pump current is the bias block's constant-gm current across
-n-diffusion, put across res_high_po, so it moves from about 68 to 186 uA over the corners and crossings while the
-loop gain Icp R (Kvco/f) stays flat (pump bench, doc/runs).
+and the pump current is about 113 uA at tt (loop bench, CI run of 9f6f798). The pump current is the bias block's
+constant-gm current across a reference of three fifths p-diffusion and two fifths n-diffusion, put across
+res_high_po. It moves against the tank's Kvco/f, so the loop gain Icp R (Kvco/f) stays nearly flat. In the CI run
+of 9f6f798 Icp R is 842 to 846 mV at slow, 679 to 680 mV at tt and 559 mV at fast, while Kvco/f of the five
+channels' bands rises from 32.5 to 39.6 %/V at slow to 53.6 to 63.9 %/V at fast (model bench). The p-diffusion
+share, with its wider process spread, narrows the crossover's spread over the corners.
 
 Pins
 ----
@@ -142,136 +150,180 @@ fast   ff      1.89 V   -40 C        low                low
 The other crossings of the specified range were run once for every block, on its shortest bench and outside CI,
 and are recorded in doc/runs. Slow-cold is ss at 1.71 V and -40 C, fast-hot-low is ff at 1.71 V and 125 C, and
 the two passives corners hold ss at 1.71 V and 125 C with low resistors and capacitors, and ff at 1.89 V and
--40 C with high ones. Every block works at each of them. Two rows of the model bench miss there: the ripple jitter
-at slow-cold and the hop on a table made at the other temperature end at fast-hot-low and with low passives
-(Rows not met). The runs are ``signoff sim`` of the design benches (make targets such as ``make pump-crossings``,
-``make pump-passives`` and ``make model-crossings``), on schematics with the extracted oscillator core wherever
-the bench holds the oscillator. With this oscillator the model and osc runs were made with commit a673bb4 and the
-startup runs with 1336562 (2026-12-21); the noise run at slow-cold with the core of 113c944. The ldo and spur
-runs (5cd8ba1), the pump runs (bec7208) and the divider, divider_speed and operating runs (655176e and before)
-predate this oscillator and were not run again; the ldo runs load the regulator with a 10 mA stand-in, and the
-oscillator now draws up to 8.7 mA at the crossings (osc bench).
+-40 C with high ones. The runs are ``signoff sim`` of the design benches (make targets such as
+``make osc-crossings``, ``make osc-passives``, ``make model-crossings`` and ``make pump-crossings``), on schematics
+with the extracted oscillator core wherever the bench holds the oscillator.
+
+The osc and model runs are of dd95356, with the present tank, bias and pump reference. The model bench meets
+every row there but two, the stretch row of regulator rejection and the hop on a table made at the other
+temperature end, which misses at fast-hot-low and with low passives (Rows not met). The ripple jitter at
+slow-cold meets with little margin (14.93 ps pp against 15).
+
+The other records predate the present design and were not run again:
+
+- startup (1336562) predates the larger tank and the regulator's gate sink of 46 units.
+- ldo and spur (5cd8ba1) and pump (bec7208) predate this oscillator and the pump reference's p-diffusion share.
+  The ldo runs load the regulator with a 10 mA stand-in, while the oscillator now draws up to 11.4 mA at the
+  crossings (osc bench, dd95356). The regulator's gate sink is now sized for a 12.5 mA load.
+- divider, divider_speed and operating (655176e and before) predate this oscillator.
+- The noise run at slow-cold used the core of 113c944, before the larger tank, and is not given here.
 
 .. list-table::
    :header-rows: 1
    :widths: 24 30 12 12 12 12
 
    * - Blocks
-     - Bench and figure
+     - Bench, run and figure
      - slow-cold
      - fast-hot-low
      - ss, passives low
      - ff, passives high
    * - oscillator, extracted core
-     - osc, range (MHz)
-     - 358 to 1353
-     - 711 to 1780
-     - 705 to 1667
-     - 360 to 1519
+     - osc (dd95356), range (MHz)
+     - 378 to 1495
+     - 702 to 1933
+     - 716 to 1819
+     - 356 to 1671
    * - oscillator, extracted core
-     - osc, least band overlap (%)
-     - 81.1
-     - 67.7
-     - 68.7
-     - 78.6
+     - osc (dd95356), least band overlap (%)
+     - 82.5
+     - 68.4
+     - 65.6
+     - 79.1
    * - oscillator, extracted core
-     - osc, least OTA tail voltage over the cycle (mV)
-     - 117
-     -
-     -
-     -
+     - osc (dd95356), least differential amplitude (mV)
+     - 274.5
+     - 336.8
+     - 375.9
+     - 298.6
+   * - oscillator, extracted core
+     - osc (dd95356), least OTA tail voltage over the cycle (mV)
+     - 118
+     - 228
+     - 145
+     - 270
+   * - oscillator, extracted core
+     - osc (dd95356), current from vreg at vmid, band 8 (mA)
+     - 5.96
+     - 10.63
+     - 11.41
+     - 6.19
+   * - oscillator, extracted core
+     - osc (dd95356), sensitivity to vreg (MHz/V)
+     - 182
+     - -369
+     - -80
+     - 134
    * - bias, ldo, tune
-     - startup, enable to vreg_ok (us)
+     - startup (1336562), enable to vreg_ok (us)
      - 3.59
      - 2.24
      - 2.07
      - 3.72
    * - bias, ldo, tune
-     - startup, itune off its settled value at the first trim step and after the search, worst (%)
+     - startup (1336562), itune off its settled value at the first trim step and after the search, worst (%)
      - 0.052
      - 0.049
      - 0.072
      - 0.045
    * - bias, ldo
-     - ldo, rejection at 10 MHz (dB)
+     - ldo (5cd8ba1), rejection at 10 MHz (dB)
      - 27.7
      - 28.0
      - 28.1
      - 27.8
    * - bias, ldo
-     - ldo, phase margin (deg)
+     - ldo (5cd8ba1), phase margin (deg)
      - 74.9
      - 72.8
      - 72.5
      - 76.5
    * - bias, detector, pump, filter, window comparator
-     - pump, current (uA)
+     - pump (bec7208), current (uA)
      - 68.5
      - 180.2
      - 186.5
      - 74.7
    * - bias, detector, pump, filter, window comparator
-     - pump, up and down mismatch (%)
+     - pump (bec7208), up and down mismatch (%)
      - 1.88
      - 2.86
      - 1.88
      - 2.39
    * - bias, detector, pump, filter, window comparator
-     - pump, preset settling (ns)
+     - pump (bec7208), preset settling (ns)
      - 77.4
      - 52.6
      - 60.3
      - 49.1
    * - bias, detector, pump, filter, window comparator
-     - spur, reference spur (dBc)
+     - spur (5cd8ba1), reference spur (dBc)
      - -56.4
      - -72.7
      -
      -
    * - whole loop, model
-     - model, crossover of the five channels (MHz)
-     - 1.94 to 2.14
-     - 2.17 to 2.40
-     - 2.11 to 2.36
-     - 2.25 to 2.40
+     - model (dd95356), crossover of the five channels (MHz)
+     - 2.48 to 2.64
+     - 1.72 to 2.43
+     - 1.77 to 2.20
+     - 2.39 to 2.78
    * - whole loop, model
-     - model, worst phase margin (deg)
-     - 64.2
-     - 63.4
-     - 62.9
-     - 63.6
+     - model (dd95356), worst phase margin (deg)
+     - 61.8
+     - 61.7
+     - 61.4
+     - 61.5
    * - whole loop, model
-     - model, cold start (us)
-     - 13.7
-     - 13.2
+     - model (dd95356), pump current times filter resistor (mV)
+     - 483
+     - 893 to 896
+     - 898 to 900
+     - 543
+   * - whole loop, model
+     - model (dd95356), cold start (us)
      - 13.0
+     - 13.2
      - 13.1
+     - 15.6
    * - whole loop, model
-     - model, ripple jitter (ps pp, at most 15)
-     - 20.9 (missed)
-     - 9.1
-     - 9.5
-     - 4.7
+     - model (dd95356), worst hop after a cold start (us, at most 4)
+     - 2.42
+     - 1.64
+     - 1.72
+     - 2.48
    * - whole loop, model
-     - model, worst hop on a table from the other temperature end (us, at most 4)
-     - 2.34
-     - 13.26 (missed)
-     - 13.18 (missed)
-     - 2.30
+     - model (dd95356), worst hop on a table from the other temperature end (us, at most 4)
+     - 2.32
+     - 13.22 (missed)
+     - 12.52 (missed)
+     - 2.28
+   * - whole loop, model
+     - model (dd95356), ripple jitter (ps pp, at most 15)
+     - 14.93
+     - 11.61
+     - 8.65
+     - 3.32
+   * - whole loop, model
+     - model (dd95356), regulator rejection at 10 MHz (dB)
+     - 28.5
+     - 27.0
+     - 26.9
+     - 28.2
    * - lo_buffer, prescaler, counters
-     - divider, periods of the wrong length
+     - divider (655176e), periods of the wrong length
      - 0
      - 0
      - 0
      - 0
    * - lo_buffer, prescaler, counters
-     - divider_speed, highest count frequency (MHz)
+     - divider_speed (655176e), highest count frequency (MHz)
      - 2600
      - 3000
      -
      -
    * - whole loop
-     - operating, how the operating point was found
+     - operating (655176e and before), how the operating point was found
      - gmin stepping
      - Newton
      -
@@ -469,7 +521,7 @@ which the row is not judged.
      - 0
      - met
      - divider bench, schematic
-   * - Failed checks of the logic bench, 44 cases (logic_bench)
+   * - Failed checks of the logic bench, 53 cases (logic_bench)
      - 0
      - 0
      -
@@ -516,9 +568,11 @@ slow settling of the filtered tail gate and the regulator, which both runs share
 the pump's sign are judged on the stepped run. All runs are at N = 20.
 
 The whole transistor settling run is a recorded make target outside CI (``make loop-full``, 2026-12-21, commit
-62da6d6). Every analog block is on transistors with the extracted core. The loop starts at N = 20 from its
-operating point with the band that the bench's search found, preset high and the tank kicked, and preset is
-released after 8 reference cycles with the reference 30 degrees away from the divider.
+62da6d6). It predates the flat loop gain, the tail split and the larger tank, and was not run again, so its
+figures below describe the earlier design. Every analog block is on transistors with the extracted core. The
+loop starts at N = 20 from its operating point with the band that the bench's search found, preset high and the
+tank kicked, and preset is released after 8 reference cycles with the reference 30 degrees away from the
+divider.
 
 ====== ================ ================ ========================== ================
 Corner Frequency error  Phase error      Settling to 5 degrees      Supply power
@@ -534,34 +588,60 @@ from preset release.
 Rows not met
 ~~~~~~~~~~~~
 
-- The integrated jitter is 10.2 ps rms at the slow corner against 9 ps (estimate). The oscillator's slow part is
-  8.5 ps and its white part 5.5 ps on that channel. The filtered fixed tail share at the core, the steered share's
-  own diode and twice the tank took it from 23.1 ps.
-- The stretch row of 7 ps rms of jitter is missed by the same figure.
-- The stretch row of 40 dB of regulator rejection at 10 MHz is missed at every corner (27.8 to 30.9 dB).
-- The model misses the whole transistor loop's response to the phase step by 23 % at tt and 32 % at fast
-  against 20 (17 % at slow). The transistor run starts 0.05 to 0.13 % off the behavioural oscillator fitted to the
-  band's decks.
-- At the crossings, the ripple jitter at slow and -40 C (16.2 ps pp against 15) and the hop on a table made at the
-  other temperature end at fast, 125 C and 1.71 V and at slow with low passives (13.2 us against 4) are missed
-  (Operating conditions).
+Every row of the specification is met at the three corners in the CI run of 9f6f798, which ends in SIGNOFF PASS
+for both configurations. The integrated jitter is 8.74 ps rms at slow against 9 ps (estimate), and the model
+meets the transistor loop's step response within 7.2, 3.9 and 7.6 % of the step at tt, slow and fast against 20.
+What is not met:
+
+- The stretch row of 7 ps rms of jitter is missed by 1.7 ps at slow (estimate).
+- The stretch row of 40 dB of regulator rejection at 10 MHz is missed at every corner (26.1 to 29.1 dB) and at
+  every crossing (26.9 to 28.5 dB, model bench, dd95356).
+- At the crossings, the hop on a table made at the other temperature end takes 13.22 us at fast, 125 C and
+  1.71 V and 12.52 us at slow with low passives against 4 us (model bench, dd95356, extracted core). The cold
+  table's band lies beyond the fine range there, so the loop pins, times out and searches again.
+
+These cases also stand open:
+
+- The oscillator moves -369 MHz/V of vreg at fast, 125 C and 1.71 V (osc bench, dd95356, extracted core) and
+  155 MHz/V at the fast corner (osc bench, CI run of 9f6f798), against the 150 MHz/V that the regulator's
+  rejection was planned for. The ripple jitter still meets its row at both.
+- The band tables of cd87dfb (tuning design bench, extracted core) leave 0.99 % of fine-range margin at slow
+  against the 2 % that the band drift test holds, and 2.48 % at fast. The slow case is a listed miss.
+- With ``FINE_RANGE_PER_64`` at 5 the logic bench's end_band_8pct case locks on the end band at the top end at
+  tt, slow and fast and at the bottom end at fast, since the tables' fine range reaches 8 %. With the bottom end
+  at tt these are the five listed misses of the logic bench, which runs 53 cases with 0 failed (CI run of
+  9f6f798).
+- The whole transistor settling run and the 45-cycle step run (``make loop-step``, f371baa) predate the flat loop
+  gain, the tail split and the larger tank, so no recorded run shows the present design locking on transistors
+  alone.
+- The preset buffer's random offset is 3.4 mV (one sigma, 20 samples at slow), so about one sample in ten ends
+  outside the pump bench's 5 mV window. The pump bench has no mismatch samples yet.
+- The OTA tail current moves 0.32 % at slow and 0.49 % at slow with low passives during the band search
+  (startup bench, 75ab208, larger tank) against the 0.2 % that the settled trim and counts were given, because
+  the filtered fixed share cannot follow the regulator's last settling. It was not run again with the bias
+  block's present n-diffusion share.
 
 Further figures
 ~~~~~~~~~~~~~~~
 
-These figures come from the same run and carry no limit. Rows without a note use the extracted core.
+These figures come from the CI run of 9f6f798 and carry no limit. Rows without a note use the extracted core.
 
 ======================================================= ============= ============= ============= ==========================
 Figure                                                  tt            slow          fast          Run
 ======================================================= ============= ============= ============= ==========================
-Closed-loop -3 dB bandwidth, five channels (MHz)        3.62 to 4.17  3.36 to 3.79  3.89 to 4.25  model bench, model
-Band for N = 20 (code)                                  6             3             9             loop bench
-Kvco of that band at vmid (MHz/V)                       470           356           580           loop bench
-Pump current up and down (uA)                           110.8, 111.3  117.3, 118.6  113.8, 113.3  loop bench
-Settling to 5 degrees after preset release (us)         0.71          0.41          0.39          loop bench, settling run
-Lock flag after preset release (us)                     1.47          1.27          1.27          loop bench, settling run
-Least differential amplitude, ends of fine range (mV)   352           354           332           osc bench
-Current from vreg at vmid, band 8 (mA)                  6.02          6.14          6.14          osc bench
+Closed-loop -3 dB bandwidth, five channels (MHz)        3.95 to 4.27  3.32 to 4.14  3.62 to 4.39  model bench, model
+Kvco/f of the five channels' bands (%/V)                47.9 to 51.2  32.5 to 39.6  53.6 to 63.9  model bench
+Pump current times filter resistor (mV)                 679 to 680    842 to 846    559           model bench, pump and filter
+Band for N = 20 (code)                                  6             4             10            loop bench
+Kvco of that band at vmid (MHz/V)                       486           359           570           loop bench
+Pump current up and down (uA)                           113.2, 113.7  119.4, 120.8  110.2, 109.8  loop bench
+Settling to 5 degrees after preset release (us)         0.09          0.49          0.53          loop bench, settling run
+Lock flag after preset release (us)                     1.27          1.27          1.31          loop bench, settling run
+Supply power in lock (mW)                               18.45         17.23         20.24         loop bench, transistor run
+Least differential amplitude, ends of fine range (mV)   357           356           340           osc bench
+Current from vreg at vmid, band 8 (mA)                  8.29          8.36          8.43          osc bench
+Change of that current over the control range (uA)      71            192           126           osc bench
+Sensitivity to vreg (MHz/V)                             28            -119          155           osc bench
 LO duty cycle at 1000 MHz (%)                           51.3          52.4          50.3          divider bench, schematic
 LO rise time, 20 to 80 %, at 1000 MHz (ps)              52.8          63.1          45.8          divider bench, schematic
 ======================================================= ============= ============= ============= ==========================
@@ -569,37 +649,60 @@ LO rise time, 20 to 80 %, at 1000 MHz (ps)              52.8          63.1      
 Tuning curves
 -------------
 
+.. figure:: plots/tuning_tt.png
+
+   Tuning curves of the 16 bands at tt (band table of cd87dfb, tuning design bench, extracted core). Band 0 is
+   the highest. The grey band is the output range of 800 to 1000 MHz.
+
 .. figure:: plots/tuning_corners.png
 
    Tuning curves of the 16 bands at tt, slow and fast (tuning design bench at 113c944, ``make tuning-tables``,
-   extracted core). Band 0 is the highest. The grey band is the output range of 800 to 1000 MHz.
+   extracted core). This plot predates the larger tank and the bias block's present n-diffusion share, and was
+   not redrawn.
 
 The curves are measured with the regulator in place, at 0.45 V, at vmid and 50 mV either side of it, and at
-1.25 V. Kvco rises with frequency, from 320 MHz/V (band 15) to 562 MHz/V (band 0) at vmid at tt in the same run.
-In the CI run of 3355e63 Kvco/f of the bands that the search keeps stayed between 45.3 and 51.3 %/V over the five
-channels at tt (model bench).
+1.25 V. Kvco rises with frequency. Over vmid and 50 mV either side, the band table of cd87dfb at tt gives
+316 MHz/V for band 15 and 567 MHz/V for band 0. In the CI run of 9f6f798 Kvco/f of the bands that the search
+keeps stays between 47.9 and 51.2 %/V over the five channels at tt (model bench).
+
+A band found at one temperature end is reused at the other, so each served band's drift from -40 to 125 C must
+leave room in the fine range. The band tables of cd87dfb at both temperature ends (``make band-drift``, extracted
+core) give:
+
+============================== ============== ==============
+Figure                         slow           fast
+============================== ============== ==============
+Served bands                   3 to 7         10 to 14
+Drift of the served bands (%)  1.15 to 1.79   0.83 to 2.57
+Fine range below vmid, hot (%) 10.79          12.01
+Fine-range margin (%)          0.99           2.48
+============================== ============== ==============
+
+The band drift test holds 2 % of margin, so the slow corner stays a listed miss (Rows not met). The band search
+marks a channel failed when the kept band's count lies further from the target than ``FINE_RANGE_PER_64`` / 64.
+That limit follows the least fine range of the tables (10.79 %), so it is now 5.
 
 Oscillator figure of merit
 --------------------------
 
 The figure of merit is L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), where L is the free-running phase noise
 and P is the oscillator's current from vreg taken at vdd. The noise bench runs at slow and tt, at 800 and
-1000 MHz on the bands that the search keeps there. These are estimates (noise bench in the CI run of 3355e63,
+1000 MHz on the bands that the search keeps there. These are estimates (noise bench in the CI run of 9f6f798,
 extracted core). At tt the bench runs only the decks of the figure of merit, so the LO in lock is given at slow
 alone.
 
 ======= ====== ====== ======================= ======================== ========== ===============
 Corner  f0     Band   Free-running L(1 MHz)   LO in lock, L(1 MHz)     P          FoM at 1 MHz
 ======= ====== ====== ======================= ======================== ========== ===============
-tt      800    9      -86.0 dBc/Hz                                     10.91 mW   -133.6 dBc/Hz
-tt      1000   6      -85.2 dBc/Hz                                     10.88 mW   -134.8 dBc/Hz
-slow    800    7      -88.2 dBc/Hz            -93.3 dBc/Hz             10.59 mW   -136.1 dBc/Hz
-slow    1000   3      -87.7 dBc/Hz            -92.7 dBc/Hz             10.55 mW   -137.4 dBc/Hz
+tt      800    10     -86.6 dBc/Hz                                     14.96 mW   -132.9 dBc/Hz
+tt      1000   6      -85.9 dBc/Hz                                     14.98 mW   -134.1 dBc/Hz
+slow    800    7      -89.1 dBc/Hz            -94.7 dBc/Hz             14.39 mW   -135.6 dBc/Hz
+slow    1000   4      -88.5 dBc/Hz            -93.7 dBc/Hz             14.31 mW   -136.9 dBc/Hz
 ======= ====== ====== ======================= ======================== ========== ===============
 
 The PLL's jitter-power figure of merit of Gao, Klumperink, Geraedts and Nauta ("Jitter Analysis and a
-Benchmarking Figure-of-Merit for Phase-Locked Loops", 2009), 10 log((sigma / 1 s)^2 (P / 1 mW)), is -208.5 dB at
-the slow corner, with 10.2 ps (estimate) and 13.4 mW in lock from the same run.
+Benchmarking Figure-of-Merit for Phase-Locked Loops", 2009), 10 log((sigma / 1 s)^2 (P / 1 mW)), is -208.8 dB at
+the slow corner, with 8.736 ps (estimate) and 17.23 mW in lock (loop bench) from the same run.
 
 Regulator rejection
 -------------------
@@ -608,13 +711,17 @@ Regulator rejection
 
    Rejection from vdd to vreg against frequency at tt, slow and fast (ldo design bench, run by
    ``make datasheet-plots``, schematic of bias and regulator with a kit current sink drawing 10 mA in place of
-   the oscillator). The dashed line is the stretch row of 40 dB.
+   the oscillator). The dashed line is the stretch row of 40 dB. This plot predates the larger tank and the
+   regulator's gate sink of 46 units, and was not redrawn.
 
 Below about 100 kHz vreg follows vdd, because vref is 0.8 vdd filtered below 100 kHz by design, so the
-rejection there is only a few dB. Above it the regulator's loop and then its output capacitance take over. The
-design bench loads the regulator with the largest core current over the corners and crossings, and gives 26.3
-to 28.9 dB at 10 MHz. The model bench measures the psrr_stretch row with the same stand-in at the oscillator
-current that it measured at that corner, and gives 29.4 to 33.8 dB.
+rejection there is only a few dB. Above it the regulator's loop and then its output capacitance take over.
+
+The model bench measures the psrr_stretch row on the schematic of bias and regulator, with a current sink at the
+oscillator current that it measured at that corner. It gives 26.1 to 29.1 dB at 10 MHz at the three corners (CI
+run of 9f6f798) and 26.9 to 28.5 dB at the crossings (dd95356). The ldo design bench now loads the regulator
+with 12.5 mA, the largest core current over the corners and crossings. At slow with low passives it gives
+26.5 dB at 10 MHz and 73.3 degrees of phase margin (75ab208).
 
 Phase noise and jitter
 ----------------------
@@ -622,27 +729,27 @@ Phase noise and jitter
 .. figure:: plots/phase_noise_slow.png
 
    Phase noise of the LO in lock by source at the slow corner, 800 and 1000 MHz (noise bench in the CI run of
-   3355e63, extracted core). Estimate from the ISF and device noise, with the model's loop transfers.
+   9f6f798, extracted core). Estimate from the ISF and device noise, with the model's loop transfers.
 
 The reference is taken as a typical 50 MHz crystal oscillator, not a measured part, with -150 dBc/Hz at 10 kHz,
 -155 dBc/Hz at 100 kHz and a floor of -157 dBc/Hz from 1 MHz. The jitter is integrated from 10 kHz to 25 MHz,
-and its split by source below is an estimate from the noise bench in the CI run of 3355e63. The LO buffer and the
+and its split by source below is an estimate from the noise bench in the CI run of 9f6f798. The LO buffer and the
 edge blocks (reference buffer, detector and divider) come from their own .noise at a bias point (doc/noise.rst).
 
 ==================================== ============== ===============
 Source, slow corner (ps rms)          800 MHz        1000 MHz
 ==================================== ============== ===============
-oscillator (osc)                      9.85           8.39
-  slow part, with bias and regulator  8.49           7.42
-  white part                          5.54           4.51
-bias block                            1.36           1.20
-regulator (ldo)                       1.91           1.83
-pump                                  1.15           1.11
-filter resistor                       0.60           0.60
-reference, assumed                    0.13           0.14
+oscillator (osc)                      8.30           7.28
+  slow part, with bias and regulator  7.44           6.65
+  white part                          4.41           3.68
+bias block                            1.55           1.37
+regulator (ldo)                       1.80           1.65
+pump                                  1.15           1.13
+filter resistor                       0.61           0.59
+reference, assumed                    0.14           0.14
 LO buffer                             0.18           0.16
 reference buffer, detector, divider   0.06           0.06
-total                                 10.2           8.77
+total                                 8.74           7.70
 ==================================== ============== ===============
 
 Lock and hop
@@ -651,14 +758,15 @@ Lock and hop
 .. figure:: plots/lock_tt.png
 
    vctrl and phase error per reference cycle at tt after preset release at N = 20 (loop bench, settling run in
-   the CI run of 3355e63, with the behavioural oscillator and divider fitted to the extracted core). The dashed
+   the CI run of 9f6f798, with the behavioural oscillator and divider fitted to the extracted core). The dashed
    lines are 5 degrees either side of the locked phase, and the red line marks the settling time.
 
 .. figure:: plots/hop_tt.png
 
    A hop from N = 18 to N = 19 at tt in the model, with its parameters from the model bench in the CI run of
-   3355e63 (extracted core). The LO starts at the worst residual that the band table allows and the starting
-   phase is the worst of six, as in the hop_lock row. The red line marks 50 ppm and 5 degrees.
+   5cd8ba1 (extracted core). The LO starts at the worst residual that the band table allows and the starting
+   phase is the worst of six, as in the hop_lock row. The red line marks 50 ppm and 5 degrees. This plot
+   predates the present oscillator and was not redrawn.
 
 The vctrl trace starts at the lock voltage of N = 18 and is held at vmid from the rise of preset, 7.5 cycles after
 the channel change, until its release 5 cycles later.
@@ -666,11 +774,14 @@ the channel change, until its release 5 cycles later.
 Power
 -----
 
-The power row (14.29 mW at tt in the CI run of 3355e63) is the mean supply power of the whole transistor loop in
-lock. Its split by block comes from the power design bench (``make sim BENCH=power CORNER=tt``, extracted core,
-with the circuits of d4e686b, 2026-12-21). The bench starts the whole loop from its operating point at band 4 and
-N = 20, kicks the tank and runs the reference, while preset holds vctrl at vmid. The currents are averaged over
-the five reference cycles from 100 to 200 ns, with the LO at 1146 MHz. A block on vreg is charged its vreg
+The power row is the mean supply power of the whole transistor loop in lock. In the CI run of 9f6f798 it is
+18.45 mW at tt, 17.23 mW at slow and 20.24 mW at fast (loop bench, extracted core), and the oscillator's own
+power at slow is about 14.4 mW (noise bench). The split by block below comes from the power design bench
+(``make sim BENCH=power CORNER=tt``, extracted core, with the circuits of d4e686b, 2026-12-21). It predates the
+larger tank and the regulator's gate sink of 46 units and was not run again, so it does not add up to the
+present row. The bench starts the whole loop from its operating point at band 4 and N = 20, kicks the tank and
+runs the reference, while preset holds vctrl at vmid. The currents are averaged over the five reference cycles
+from 100 to 200 ns, with the LO at 1146 MHz. A block on vreg is charged its vreg
 current at vdd, because the pass device drops the rest, and the regulator row holds its own current alone.
 
 ================================== ============= ============== ===========
@@ -692,10 +803,10 @@ pfd, held cleared                  0.000                        0.00
 total                                                           16.68
 ================================== ============= ============== ===========
 
-The filter's preset buffer is off in lock. Without it the sum is 14.59 mW, against the 14.29 mW of the power row,
-in which the pump also runs its short pulses. The bias currents of the oscillator return to vss through the bias
-block, so they count in tune and trim_dac. tune also holds the dummy branch that keeps the vreg current steady
-over the control range.
+The filter's preset buffer is off in lock. Without it the sum is 14.59 mW, against the 14.29 mW that the power
+row gave for the same circuits in the CI run of 3355e63, in which the pump also runs its short pulses. The bias
+currents of the oscillator return to vss through the bias block, so they count in tune and trim_dac. tune also
+holds the dummy branch that keeps the vreg current steady over the control range.
 
 Area
 ----
@@ -705,10 +816,13 @@ Area is reported and is not binding.
 ================ ============== ======================================================================
 Part             Area           Source
 ================ ============== ======================================================================
-osc_core         15890 um^2     drawn, 118.8 by 133.75 um (signoff's osc_core.area_um2 in the same run)
-pll_control      60696 um^2     routed core of the stock flow, 27070 um^2 of cells (flow bench)
+osc_core         18573 um^2     drawn, 120.8 by 153.75 um (osc_core.area_um2, CI run of 9f6f798)
+pll_control      62053 um^2     routed core of the stock flow, 27354 um^2 of cells (flow bench, same run)
 other blocks     not drawn      schematic
 ================ ============== ======================================================================
+
+The drawn core carries 2245 fF of wiring capacitance in the same run (osc_core.wiring_fF). The tank nodes ap, an,
+bp and bn carry 74.8, 73.4, 66.9 and 65.2 fF of it (``signoff run`` of the core at b377051, the same drawing).
 
 Logic flow
 ----------
@@ -729,19 +843,20 @@ reg_write, reg_addr, reg_wdata               input delay 10 ns (max) and 1 ns (m
 outputs                                      output delay 5 ns (max) and 0 ns (min) on clk_ref
 ============================================ ========================================================
 
-The figures below come from the flow bench in the CI run of 3355e63 (2026-12-21), routed layout, on one thread.
+The figures below come from the flow bench in the CI run of 9f6f798, routed layout, on one thread. The flow took
+522 s of wall time and 493 CPU s.
 
 =============================================== ============ ============
 Figure                                          slow         fast
 =============================================== ============ ============
-Worst slack, setup or hold (ns)                 0.268        0.134
-Worst setup slack (ns)                          0.979        3.833
-Worst hold or removal slack (ns)                0.268        0.134
+Worst slack, setup or hold (ns)                 0.232        0.154
+Worst setup slack (ns)                          1.152        3.768
+Worst hold or removal slack (ns)                0.232        0.154
 Routing DRC violations                          0
 Antenna violations                              0
-Cells, taps and fill left out                   2885
-Cell area (um^2)                                27070
-Core area (um^2)                                60696
+Cells, taps and fill left out                   2895
+Cell area (um^2)                                27354
+Core area (um^2)                                62053
 =============================================== ============ ============
 
 The worst hold paths of this run were not traced. In the CI run of 5cd8ba1 the worst hold slack at both corners

@@ -156,7 +156,7 @@ DATASHEET_ROWS = [
           "loop bench, transistor run, extracted core", corners=("tt",), high=24, margin=1),
     Entry("Divider periods of the wrong length, N = 16 to 20 (divider_count)", "0", "divider_count", 0,
           "divider bench, schematic", high=0, margin="met"),
-    Entry("Failed checks of the logic bench, 44 cases (logic_bench)", "0", "logic_bench", 0,
+    Entry("Failed checks of the logic bench, 53 cases (logic_bench)", "0", "logic_bench", 0,
           "logic bench, pll_control in Icarus around the model", corners=("tt",), high=0, margin="met"),
     Entry("Outputs unknown after reset (logic_reset)", "0", "logic_reset", 0,
           "logic bench, Icarus", corners=("tt",), high=0, margin="met"),
