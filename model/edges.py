@@ -14,6 +14,19 @@ class WaveformError(ValueError):
 
 # WAVEFORM FILES
 
+def load_wrdata(path):
+    """The numbers of an ngspice wrdata file as a 2-D array, empty for an empty file."""
+    try:
+        # loadtxt only warns on an empty file, which the callers refuse
+        with open(path) as handle, warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            return np.loadtxt(handle, ndmin=2)
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    except ValueError as error:
+        raise WaveformError(f"{path}: {error}") from error
+
+
 def read_wrdata(path, names):
     """Read an ngspice wrdata file into a time array and one array per name.
 
@@ -21,15 +34,7 @@ def read_wrdata(path, names):
     vectors has 2n columns whose time columns must agree.
     """
     names = list(names)
-    try:
-        # loadtxt only warns on an empty file, which is refused below
-        with open(path) as handle, warnings.catch_warnings():
-            warnings.simplefilter("ignore", UserWarning)
-            data = np.loadtxt(handle, ndmin=2)
-    except OSError as error:
-        raise WaveformError(f"cannot read {path}: {error}") from error
-    except ValueError as error:
-        raise WaveformError(f"{path}: {error}") from error
+    data = load_wrdata(path)
     if data.size == 0:
         raise WaveformError(f"{path}: no data")
     if data.shape[1] != 2 * len(names):
@@ -60,14 +65,7 @@ def join_wrdata(first, second, at):
     """
     parts = []
     for path in (first, second):
-        try:
-            with open(path) as handle, warnings.catch_warnings():
-                warnings.simplefilter("ignore", UserWarning)
-                data = np.loadtxt(handle, ndmin=2)
-        except OSError as error:
-            raise WaveformError(f"cannot read {path}: {error}") from error
-        except ValueError as error:
-            raise WaveformError(f"{path}: {error}") from error
+        data = load_wrdata(path)
         if data.size == 0 or data.shape[1] % 2:
             raise WaveformError(f"{path}: no time and value columns")
         if not np.all(np.isfinite(data)):
