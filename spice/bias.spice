@@ -101,7 +101,10 @@ XMX4 ib_aux en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 * which offsets the tank's Kvco/f, high at fast and cold, and narrows the crossover over the corners.
 XMQ1 vx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMP2, 21 uA
 XRQ vx vq vss sky130_fd_pr__res_generic_nd w=1 l=64.9 $ 7.7k
-XRQP vq vss vdd sky130_fd_pr__res_generic_pd w=1 l=59.5 $ 11.5k in its own n-well, 0.40 V at tt with XRQ
+* The well is tied to the resistor's top end, so no junction is forward and vdd has no path into the
+* reference. With the well on vdd the kit's junction model cut ngspice's time step three to four times in
+* several oscillator decks, and on vx it stalled one of them.
+XRQP vq vss vq sky130_fd_pr__res_generic_pd w=1 l=59.5 $ 11.5k in its own n-well, 0.40 V at tt with XRQ
 XMQ2 tq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA tail, copy of XMP2
 XMQ3 dq vx tq vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ standard vt, as XMA2
 XMQ4 gq cs tq vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ matches XMQ3
