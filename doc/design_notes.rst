@@ -3782,3 +3782,28 @@ fast, high passives         356.3      1671.0     79.1         298.6        134
 
 The vreg sensitivity at fast, 125 C and 1.71 V is still beyond the 150 MHz/V that the regulator's rejection was
 planned for, while its ripple jitter meets the row.
+
+CI CPU of the larger tank
+-------------------------
+
+The first clean-clone CI of the merged design (9f6f798 and again at 983e0de, machine otherwise idle) took 92.6 CPU
+minutes of user time, against 69.7 for 3355e63 run just before it on the same machine with the same limits. Every
+row was met, but the model bench at tt and fast took 533 and 592 CPU s against 329 and 343, and the osc bench
+rose by a third. The rise sat in a few oscillator decks. ``model_vmid_b11`` at tt wrote 2959 points where it had
+written 1047, at about 6 ps a step against the 24.6 ps the deck allows, all through the run and with no sign of
+squegging (period, amplitude and the common-mode nodes steady).
+
+We ran that deck alone (extracted and schematic core alike, 42 to 46 s) with one block at a time taken back:
+
+- With the bias block of 09f801f it took 2.4 s and 1047 points again.
+- With only the beta multiplier's new n-diffusion share, 2.1 s.
+- With only the pump reference's p-diffusion part (XRQP, its n-well on vdd), 27 s and 2298 points.
+
+The kit's p-diffusion resistor carries its junction to the well as two diodes on its first terminal. With the well
+on vdd those junctions made ngspice cut its step three to four times in several decks, although vdd is a DC source
+there. A well on vx, the top of the reference, brought ``model_vmid_b11`` back to 1047 points but stalled
+``model_other_vmid_b7`` at tt for over eight minutes. The well is now tied to the resistor's top end (vq), where the
+model's junctions sit at zero bias and the rest of the resistor body is reversed by at most 0.24 V. Both decks then
+took 2.6 and 3.1 s with the points of the old bias block, and the model bench at a6c1d2f gave the same crossover,
+margin, Icp R and hops as at 9f6f798 to the fourth digit (``signoff sim``, tt, slow and fast). The tie also keeps
+vdd out of the pump reference.
