@@ -442,7 +442,7 @@ listed here as U1 to U7 to keep them apart from the cases of the first review.
        difference is compared with the model's response to the step from lock, and the drift that both runs
        share drops out. loop_count and loop_sign stay on the stepped run. The second run is paid for by a CPU cut
        elsewhere.
-     - Met. Loop bench at every corner in the CI run of 9f6f798 (model_error_pct 7.2, 3.9 and 7.6 % at tt, slow
+     - Met. Loop bench at every corner in the CI run of a6c1d2f (model_error_pct 7.2, 4.0 and 7.6 % at tt, slow
        and fast, loop_count and loop_sign 0), and tests/test_agreement.py, where a ramp or offset common to both
        runs of a synthetic pair leaves the agreement unchanged while half the loop gain, swapped runs or pairs
        from two start states are caught.
@@ -455,7 +455,7 @@ listed here as U1 to U7 to keep them apart from the cases of the first review.
        quieter pairs, the tank takes up to 1.43 times its power within 20 mW at tt, and the noise of the regulator
        and bias block at cold is lowered. The budget is 8.1 ps at slow (W6), with 9 ps at slow and -40 C as a goal.
      - Met. The tank takes 1.5 times its power by finger counts, and the noise bench at slow gives 8.74 ps in the
-       CI run of 9f6f798 (estimate, extracted core). At slow and -40 C the record is 11.3 ps on the schematic core
+       CI run of a6c1d2f (estimate, extracted core). At slow and -40 C the record is 11.3 ps on the schematic core
        (doc/runs/noise-slow-cold.txt), short of the 9 ps goal; the regulator and bias noise at cold are left to
        the regulator step.
    * - U3
@@ -502,7 +502,7 @@ listed here as U1 to U7 to keep them apart from the cases of the first review.
      - The locked limits list the flow and the closed-loop rows first, and the longest runs start first. On the
        same machine and commit the spec phase fell from 31.2 to 23.0 minutes (28.2 minutes for the PLL's whole
        signoff run, 171 CPU minutes). The benches' total CPU stays budgeted.
-     - CI wall time and total CPU in the README (CI time and CPU), from the CI run of 9f6f798 on this machine,
+     - CI wall time and total CPU in the README (CI time and CPU), from the CI run of a6c1d2f on this machine,
        against 3355e63 run on the same machine.
    * - U7
      - The whole transistor settling run (loop_full) and the 45-cycle step run (loop_step) predate the flat loop
@@ -567,7 +567,7 @@ counted move, and aims the ripple fix at the path that carries the ripple.
        power (about 19 mW at tt), and ``model.band_drift`` is run at both temperature ends before a change is
        kept. A stale entry is mended by a counted move in place of a blind band step. The filter is preset, one
        32-cycle count is made, the stored counts are scaled and the nearest band is loaded (about 3.2 to 3.8 us).
-     - Noise bench at slow (8.74 ps, CI run of 9f6f798) and band tables at both temperature ends of slow and fast
+     - Noise bench at slow (8.74 ps, CI run of a6c1d2f) and band tables at both temperature ends of slow and fast
        (cd87dfb). The counted move, the model bench's ``hop_stale_us`` at the four crossings and a logic bench
        case of a stale entry are covered by a later step (hops at every temperature and the fast-lock mode).
        hop-stale-hot-crossings stands in signoff/pending.
@@ -598,7 +598,7 @@ counted move, and aims the ripple fix at the path that carries the ripple.
      - The budget is restated at 1.43 times the tank power with the common-mode loop's share halved. The slow
        part is 6.5 ps, the white part 4.6 ps and the rest 1.2 ps, 8.1 ps in all.
      - Noise bench at slow (``jitter_ps``, ``osc_slow_jitter_ps``, ``osc_white_jitter_ps``): 8.74, 7.44 and 4.41
-       ps in the CI run of 9f6f798. The slow part misses its 6.5 ps share, because the common-mode loop could not
+       ps in the CI run of a6c1d2f. The slow part misses its 6.5 ps share, because the common-mode loop could not
        grow (it squegged at -40 C), and the white part meets its 4.6 ps share.
    * - W7
      - The hop budget's 0.1 us of preset leaves out the lead. The release comes about 0.25 us after the channel

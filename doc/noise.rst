@@ -422,7 +422,7 @@ On the drawn core
 ~~~~~~~~~~~~~~~~~
 
 The core drawn again for the larger tank, with the bias resistor's four-fifths n-diffusion share and the pump
-reference's p-diffusion share, gives these estimates in the CI run of 9f6f798 (noise bench, slow corner, extracted
+reference's p-diffusion share, gives these estimates in the CI run of a6c1d2f (noise bench, slow corner, extracted
 core):
 
 ================================== =========== ===========
