@@ -23,7 +23,7 @@ Features
 - 800 to 1000 MHz in five 50 MHz channels from a 50 MHz reference, with a 2/3 prescaler and counters
   (N = 2P + S, P = 8, S = 0 to 4).
 - Inductorless gyrator-C oscillator with 16 bands. Every band that serves a channel tunes at least 10.8 % either
-  side of vmid over the 0.45 to 1.25 V control range at the three corners (band tables of cd87dfb).
+  side of vmid over the 0.45 to 1.25 V control range at the three corners (band tables of cd87dfb, trim 15).
 - Own PMOS-pass regulator for the oscillator.
 - Four fifths of the bias block's beta-multiplier resistor is n-diffusion, whose temperature coefficient
   cancels most of the oscillator's drift, so a band table made cold still serves hot at the three corners.
@@ -154,10 +154,11 @@ the two passives corners hold ss at 1.71 V and 125 C with low resistors and capa
 ``make osc-crossings``, ``make osc-passives``, ``make model-crossings`` and ``make pump-crossings``), on schematics
 with the extracted oscillator core wherever the bench holds the oscillator.
 
-The osc and model runs are of dd95356, with the present tank, bias and pump reference. The model bench meets
-every row there but two, the stretch row of regulator rejection and the hop on a table made at the other
-temperature end, which misses at fast-hot-low and with low passives (Rows not met). The ripple jitter at
-slow-cold meets with little margin (14.93 ps pp against 15).
+The osc and model runs are of dd95356, with the present tank, bias and pump reference, and with the oscillator at
+trim 15, the reset code, not the code that the trim search keeps. The model bench meets every row there but two, the
+stretch row of regulator rejection and the hop on a table made at the other temperature end, which misses at
+fast-hot-low and with low passives (Rows not met). The ripple jitter at slow-cold meets with little margin at trim
+15 (14.93 ps pp against 15), and it fails at the code that the trim search keeps.
 
 The other records predate the present design and were not run again:
 
@@ -182,7 +183,7 @@ The other records predate the present design and were not run again:
      - osc (dd95356), range (MHz)
      - 378 to 1495
      - 702 to 1933
-     - 716 to 1819
+     - 716 to 1819 (800 MHz is out of reach at the code that the trim search keeps)
      - 356 to 1671
    * - oscillator, extracted core
      - osc (dd95356), least band overlap (%)
@@ -300,7 +301,7 @@ The other records predate the present design and were not run again:
      - 2.28
    * - whole loop, model
      - model (dd95356), ripple jitter (ps pp, at most 15)
-     - 14.93
+     - 14.93 (fails at the code that the trim search keeps)
      - 11.61
      - 8.65
      - 3.32
@@ -344,7 +345,8 @@ Every figure in this section comes from the CI run of a6c1d2f, extracted core, w
 loads. Figures marked model come from the phase-domain model, whose parameters the model bench measured on the
 same circuits at the same corner. Random jitter, phase noise and the figure of merit are estimates from simulated
 sensitivities (the ISF from charge kicks) and device .noise, because ngspice has no periodic noise analysis and
-its devices are silent in transient.
+its devices are silent in transient. Every bench runs the oscillator at trim 15, the reset code, not the code that
+the trim search keeps, so every figure that depends on the oscillator was taken at trim 15.
 
 The margin is the distance from the worst value to the limit, at the corner named. An empty cell is a corner at
 which the row is not judged.
@@ -589,10 +591,12 @@ Rows not met
 ~~~~~~~~~~~~
 
 Every row of the specification is met at the three corners in the CI run of a6c1d2f, which ends in SIGNOFF PASS
-for both configurations. The integrated jitter is 8.74 ps rms at slow against 9 ps (estimate), and the model
-meets the transistor loop's step response within 7.2, 4.0 and 7.6 % of the step at tt, slow and fast against 20.
-What is not met:
+for both configurations, with the oscillator at trim 15, the reset code, at which every bench runs it. The
+integrated jitter is 8.74 ps rms at slow against 9 ps (estimate), and the model meets the transistor loop's step
+response within 7.2, 4.0 and 7.6 % of the step at tt, slow and fast against 20. What is not met:
 
+- At the lower code that the trim search keeps, the fast corner's band search marks channel 16 (800 MHz) failed, so
+  a cold start or a hop on that channel ends in cal_fail. No bench runs the oscillator at that code yet.
 - The stretch row of 7 ps rms of jitter is missed by 1.7 ps at slow (estimate).
 - The stretch row of 40 dB of regulator rejection at 10 MHz is missed at every corner (26.1 to 29.1 dB) and at
   every crossing (26.9 to 28.5 dB, model bench, dd95356).
@@ -605,7 +609,7 @@ These cases also stand open:
 - The oscillator moves -369 MHz/V of vreg at fast, 125 C and 1.71 V (osc bench, dd95356, extracted core) and
   155 MHz/V at the fast corner (osc bench, CI run of a6c1d2f), against the 150 MHz/V that the regulator's
   rejection was planned for. The ripple jitter still meets its row at both.
-- The band tables of cd87dfb (tuning design bench, extracted core) leave 0.99 % of fine-range margin at slow
+- The band tables of cd87dfb (tuning design bench, extracted core, trim 15) leave 0.99 % of fine-range margin at slow
   against the 2 % that the band drift test holds, and 2.48 % at fast. The slow case is a listed miss.
 - With ``FINE_RANGE_PER_64`` at 5 the logic bench's end_band_8pct case locks on the end band at the top end at
   tt, slow and fast and at the bottom end at fast, since the tables' fine range reaches 8 %. With the bottom end
@@ -624,7 +628,8 @@ These cases also stand open:
 Further figures
 ~~~~~~~~~~~~~~~
 
-These figures come from the CI run of a6c1d2f and carry no limit. Rows without a note use the extracted core.
+These figures come from the CI run of a6c1d2f and carry no limit. Rows without a note use the extracted core, and
+the oscillator runs at trim 15, the reset code, not the code that the trim search keeps.
 
 ======================================================= ============= ============= ============= ==========================
 Figure                                                  tt            slow          fast          Run
@@ -651,14 +656,15 @@ Tuning curves
 
 .. figure:: plots/tuning_tt.png
 
-   Tuning curves of the 16 bands at tt (band table of cd87dfb, tuning design bench, extracted core). Band 0 is
-   the highest. The grey band is the output range of 800 to 1000 MHz.
+   Tuning curves of the 16 bands at tt (band table of cd87dfb, tuning design bench, extracted core, trim 15, the
+   reset code, not the code that the trim search keeps). Band 0 is the highest. The grey band is the output range of
+   800 to 1000 MHz.
 
 .. figure:: plots/tuning_corners.png
 
    Tuning curves of the 16 bands at tt, slow and fast (tuning design bench at 113c944, ``make tuning-tables``,
-   extracted core). This plot predates the larger tank and the bias block's present n-diffusion share, and was
-   not redrawn.
+   extracted core, trim 15). This plot predates the larger tank and the bias block's present n-diffusion share, and
+   was not redrawn.
 
 The curves are measured with the regulator in place, at 0.45 V, at vmid and 50 mV either side of it, and at
 1.25 V. Kvco rises with frequency. Over vmid and 50 mV either side, the band table of cd87dfb at tt gives
@@ -667,7 +673,7 @@ keeps stays between 47.9 and 51.2 %/V over the five channels at tt (model bench)
 
 A band found at one temperature end is reused at the other, so each served band's drift from -40 to 125 C must
 leave room in the fine range. The band tables of cd87dfb at both temperature ends (``make band-drift``, extracted
-core) give:
+core, trim 15, the reset code, not the code that the trim search keeps) give:
 
 ============================== ============== ==============
 Figure                         slow           fast
@@ -685,11 +691,11 @@ That limit follows the least fine range of the tables (10.79 %), so it is now 5.
 Oscillator figure of merit
 --------------------------
 
-The figure of merit is L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), where L is the free-running phase noise
-and P is the oscillator's current from vreg taken at vdd. The noise bench runs at slow and tt, at 800 and
-1000 MHz on the bands that the search keeps there. These are estimates (noise bench in the CI run of a6c1d2f,
-extracted core). At tt the bench runs only the decks of the figure of merit, so the LO in lock is given at slow
-alone.
+The figure of merit is L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), where L is the free-running phase noise and
+P is the oscillator's current from vreg taken at vdd. The noise bench runs at slow and tt, at 800 and 1000 MHz on
+the bands that the search keeps there. These are estimates (noise bench in the CI run of a6c1d2f, extracted core,
+trim 15, the reset code, not the code that the trim search keeps). At tt the bench runs only the decks of the figure
+of merit, so the LO in lock is given at slow alone.
 
 ======= ====== ====== ======================= ======================== ========== ===============
 Corner  f0     Band   Free-running L(1 MHz)   LO in lock, L(1 MHz)     P          FoM at 1 MHz
@@ -733,8 +739,9 @@ Phase noise and jitter
 
 The reference is taken as a typical 50 MHz crystal oscillator, not a measured part, with -150 dBc/Hz at 10 kHz,
 -155 dBc/Hz at 100 kHz and a floor of -157 dBc/Hz from 1 MHz. The jitter is integrated from 10 kHz to 25 MHz,
-and its split by source below is an estimate from the noise bench in the CI run of a6c1d2f. The LO buffer and the
-edge blocks (reference buffer, detector and divider) come from their own .noise at a bias point (doc/noise.rst).
+and its split by source below is an estimate from the noise bench in the CI run of a6c1d2f, with the oscillator at
+trim 15, the reset code, not the code that the trim search keeps. The LO buffer and the edge blocks (reference
+buffer, detector and divider) come from their own .noise at a bias point (doc/noise.rst).
 
 ==================================== ============== ===============
 Source, slow corner (ps rms)          800 MHz        1000 MHz

@@ -179,7 +179,9 @@ and `signoff/osc_core.toml` in a clean clone with an empty HOME, as `.ci/run` ma
 drawn and every bench simulates its extraction (capacitance only), and the other blocks are schematics with
 estimated wire loads. Loop figures marked model are from the phase-domain model with its parameters measured by the
 same bench at the same corner. Jitter, phase noise and the figure of merit are estimates from simulated
-sensitivities (the ISF) and device noise. An empty cell is a corner at which the bench does not run."""
+sensitivities (the ISF) and device noise. Every bench runs the oscillator at trim 15, the reset code, not the code
+that the trim search keeps, so every figure that depends on the oscillator was taken at trim 15. An empty cell is a
+corner at which the bench does not run."""
 
 DATASHEET_INTRO = """\
 Every figure in this section comes from the {name}, extracted core, which is
@@ -188,7 +190,8 @@ Every figure in this section comes from the {name}, extracted core, which is
 loads. Figures marked model come from the phase-domain model, whose parameters the model bench measured on the
 same circuits at the same corner. Random jitter, phase noise and the figure of merit are estimates from simulated
 sensitivities (the ISF from charge kicks) and device .noise, because ngspice has no periodic noise analysis and
-its devices are silent in transient.
+its devices are silent in transient. Every bench runs the oscillator at trim 15, the reset code, not the code that
+the trim search keeps, so every figure that depends on the oscillator was taken at trim 15.
 
 The margin is the distance from the worst value to the limit, at the corner named. An empty cell is a corner at
 which the row is not judged."""

@@ -42,7 +42,9 @@ and `signoff/osc_core.toml` in a clean clone with an empty HOME, as `.ci/run` ma
 drawn and every bench simulates its extraction (capacitance only), and the other blocks are schematics with
 estimated wire loads. Loop figures marked model are from the phase-domain model with its parameters measured by the
 same bench at the same corner. Jitter, phase noise and the figure of merit are estimates from simulated
-sensitivities (the ISF) and device noise. An empty cell is a corner at which the bench does not run.
+sensitivities (the ISF) and device noise. Every bench runs the oscillator at trim 15, the reset code, not the code
+that the trim search keeps, so every figure that depends on the oscillator was taken at trim 15. An empty cell is a
+corner at which the bench does not run.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -91,7 +93,9 @@ The logic bench (pll_control in Icarus around the model loop, with the band tabl
 with 0 failed and five listed misses (doc/control_logic.rst), and the reset test 0 unknown outputs. The oscillator
 core passes DRC, LVS and its row in `signoff run signoff/osc_core.toml` (SIGNOFF PASS), and the three faults of
 `signoff/tokla.toml` and the layout fault of the core are caught. `signoff run signoff/tokla.toml` ends in SIGNOFF
-PASS in this run: every row of the specification is met at every corner.
+PASS in this run, and every row of the specification is met at every corner with the oscillator at trim 15. At the
+lower code that the trim search keeps, the fast corner's band search marks channel 16 (800 MHz) failed, so a cold
+start or a hop on that channel ends in cal_fail (trim-kept-channel-16 in signoff/pending).
 
 - The integrated jitter at the slow corner is 8.7 ps against 9 ps (estimate), down from 10.2 ps. The tank takes
   1.5 times its former power (every core device, the bank and the sense conductance scaled by finger counts), and
@@ -114,16 +118,16 @@ other way (842 to 846 mV at slow, 559 mV at fast). Three fifths of that referenc
 process spread narrows the crossover's spread over the corners, which the larger tank had widened to 2.43 to 2.86
 MHz at fast (design notes, Larger tank on the drawn core). Over the three corners of this run the 15 crossovers lie
 from 2.06 to 2.77 MHz, and over the four crossings recorded at dd95356 (`make model-crossings`, doc/runs/model-*.txt,
-extracted core) within 1.2 to 2.8 MHz, the highest 2.78 MHz at fast with high passives. The phase margin is 61.1
-degrees or more. At the crossings the ripple jitter at slow and -40 C is 14.9 ps pp against 15, which meets with
-little margin. The hop on a table made at the other temperature end still misses at fast, 125 C and 1.71 V (13.2 us)
-and at slow with low passives (12.5 us), and stands in signoff/pending with the oscillator's sensitivity to vreg at
-the hot crossing (-369 MHz/V).
+extracted core, trim 15) within 1.2 to 2.8 MHz, the highest 2.78 MHz at fast with high passives. The phase margin is
+61.1 degrees or more. At the crossings the ripple jitter at slow and -40 C is 14.9 ps pp against 15 at trim 15, and
+it fails at the code that the trim search keeps (ripple-slow-cold-kept-trim in signoff/pending). The hop on a table
+made at the other temperature end still misses at fast, 125 C and 1.71 V (13.2 us) and at slow with low passives
+(12.5 us), and stands in signoff/pending with the oscillator's sensitivity to vreg at the hot crossing (-369 MHz/V).
 
-The band tables at both temperature ends (`make band-drift`, cd87dfb, extracted core) leave 0.99 % of fine-range
-margin at slow and 2.48 % at fast against the 2 % that tests/test_band_drift.py holds, so the slow case stays a
-listed miss (band-drift-margin in signoff/pending). The served bands now drift 1.2 to 1.8 % between -40 and 125 C at
-slow, against 3.3 to 3.7 % before.
+The band tables at both temperature ends (`make band-drift`, cd87dfb, extracted core, trim 15) leave 0.99 % of
+fine-range margin at slow and 2.48 % at fast against the 2 % that tests/test_band_drift.py holds, so the slow case
+stays a listed miss (band-drift-margin in signoff/pending). The served bands now drift 1.2 to 1.8 % between -40 and
+125 C at slow, against 3.3 to 3.7 % before.
 
 The flow rows in the table come from the flow bench: `flow/flow.tcl` runs the stock ORFS flow for sky130hd to its
 `route` target (filler cells included) and times the routed layout with OpenRCX parasitics, one Liberty corner at
@@ -147,7 +151,7 @@ fast over its last 25 cycles, settling to 5 degrees 0.55, 0.13 and 0.37 us after
 CPU minutes a corner (`doc/runs/loop_full.txt`). It predates the flat loop gain, the tail split and the larger tank,
 and was not run again.
 
-![Tuning curves of the 16 bands at tt, band tables of cd87dfb (tuning design bench), extracted core](doc/plots/tuning_tt.png)
+![Tuning curves of the 16 bands at tt, band tables of cd87dfb (tuning design bench), extracted core, trim 15](doc/plots/tuning_tt.png)
 
 ![vctrl and phase error per reference cycle at tt, loop bench settling run in the CI run of a6c1d2f](doc/plots/lock_tt.png)
 
@@ -170,7 +174,8 @@ regulator as schematic, and every bench of `signoff/tokla.toml` simulates the ex
 ![Oscillator core layout, drawn by KLayout from the GDS of make layout](doc/plots/osc_core_layout.png)
 
 The tank nodes ap, an, bp and bn carry 74.8, 73.4, 66.9 and 65.2 fF of wiring (design notes, Core layout for the
-larger tank). The core bench of the CI run of a6c1d2f, at the top of the control range on the extracted core:
+larger tank). The core bench of the CI run of a6c1d2f, at the top of the control range on the extracted core, at
+trim 15, the reset code, not the code that the trim search keeps:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
