@@ -47,6 +47,58 @@ def test_missing_or_garbled_results_fail(tmp_path):
         run_bench.failures(garbled)
 
 
+# LOCK BEFORE A HOP'S RELEASE
+
+def test_hop_locks_sum_the_cases(tmp_path):
+    counts = tmp_path / "hop_locks.txt"
+    counts.write_text("0\n3\n1\n")
+    assert run_bench.hop_locks(counts, 3) == 4
+    assert run_bench.hop_locks(counts, 5) == 6  # two cases wrote no count
+
+
+def test_hop_locks_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        run_bench.hop_locks(tmp_path / "hop_locks.txt", 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0\nlock\n")
+    with pytest.raises(ValueError):
+        run_bench.hop_locks(garbled, 2)
+    garbled.write_text("0\n0\n0\n")
+    with pytest.raises(ValueError, match="3 counts for 2 cases"):
+        run_bench.hop_locks(garbled, 2)
+
+
+def trace(rows):
+    """Trace entries from (active, preset, lock) rows."""
+    return [{"active": active, "preset": preset, "lock": lock} for active, preset, lock in rows]
+
+
+def rises(rows):
+    import pll_control_bench
+    bench = object.__new__(pll_control_bench.Bench)
+    bench.trace = trace(rows)
+    return bench.hop_lock_rises()
+
+
+def test_lock_from_the_old_channel_is_found():
+    # request taken at 2, lock again at 3 while preset is still low, then preset, release at 7, lock at 9
+    rows = [(0, 0, 1), (0, 0, 1), (1, 0, 0), (1, 0, 1), (1, 0, 0), (1, 1, 0), (1, 1, 0), (1, 0, 0), (1, 0, 0),
+            (1, 0, 1)]
+    assert rises(rows) == [3]
+    mended = rows[:3] + [(1, 0, 0)] + rows[4:]
+    assert rises(mended) == []
+
+
+def test_lock_at_the_request_edge_and_during_preset_are_found():
+    rows = [(0, 0, 1), (2, 0, 1), (2, 1, 0), (2, 1, 1), (2, 0, 0), (2, 0, 1)]
+    assert rises(rows) == [1, 3]
+
+
+def test_lock_after_the_release_or_without_a_request_passes():
+    rows = [(0, 1, 0), (0, 0, 0), (0, 0, 1), (0, 0, 0), (0, 0, 1)]
+    assert rises(rows) == []
+
+
 # PLANT
 
 def run_plant(plant, outputs, cycles):

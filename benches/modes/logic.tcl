@@ -31,6 +31,7 @@ set bench [tokla::python {} [file join $root tests logic run_bench.py] --build [
 set cases [tokla::value $bench cases]
 set failed [tokla::value $bench failures]
 set listed [tokla::value $bench listed_misses]
+set hop_locks [tokla::value $bench hop_locks]
 if {$cases < 1} {
     tokla::fail "logic bench ran no case"
 }
@@ -38,3 +39,4 @@ puts stderr "logic bench: $cases cases, $failed failed, $listed listed misses; r
 
 tokla::figure failures [expr {$failed + $mismatches}]
 tokla::figure unknown_outputs $unknown
+tokla::figure hop_locks $hop_locks

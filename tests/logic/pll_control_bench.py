@@ -1,6 +1,7 @@
 import collections
 import itertools
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -60,7 +61,33 @@ class Bench:
         return bool(condition)
 
     def finish(self):
+        rises = self.hop_lock_rises()
+        self.check(not rises, f"lock rose before the release of a hop, cycles {rises[:4]}")
+        with open(os.environ["TOKLA_HOP_LOCKS"], "a") as handle:
+            handle.write(f"{len(rises)}\n")
         assert not self.misses, "; ".join(self.misses[:8])
+
+    def hop_lock_rises(self):
+        """Cycles at which lock rises between the edge that takes a channel request and the release that
+        follows it. Lock in that span could only be the old channel's."""
+        rises, taken, preset_seen = [], False, False
+        for index in range(1, len(self.trace)):
+            entry, before = self.trace[index], self.trace[index - 1]
+            if entry["active"] != before["active"]:
+                taken, preset_seen = True, False
+                if entry["lock"]:
+                    rises.append(index)
+                continue
+            if not taken:
+                continue
+            if entry["preset"]:
+                preset_seen = True
+            elif preset_seen:
+                taken = False
+                continue
+            if entry["lock"] and not before["lock"]:
+                rises.append(index)
+        return rises
 
     # START
 

@@ -48,6 +48,15 @@ def listed(failed, passed, misses=LISTED_MISSES):
             [name for name in passed if name in misses])
 
 
+def hop_locks(path, cases):
+    """Rises of lock before a hop's release, summed over the cases. A case that wrote no count counts as
+    one, so a case that stopped early cannot hide a rise."""
+    counts = [int(line) for line in Path(path).read_text().split()]
+    if any(count < 0 for count in counts) or len(counts) > cases:
+        raise ValueError(f"{path}: {len(counts)} counts for {cases} cases")
+    return sum(counts) + cases - len(counts)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", default=str(ROOT / "build" / "logic"))
@@ -62,8 +71,11 @@ def main():
                  build_dir=build, timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
                  log_file=build / "build.log")
     path = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])
+    counts = build / "hop_locks.txt"
+    counts.write_text("")
     results = runner.test(test_module="pll_control_bench", hdl_toplevel="pll_control", build_dir=build,
-                          test_dir=build, extra_env={"PYTHONPATH": path, "TOKLA_RTL": str(rtl)},
+                          test_dir=build, extra_env={"PYTHONPATH": path, "TOKLA_RTL": str(rtl),
+                                                     "TOKLA_HOP_LOCKS": str(counts)},
                           test_filter=arguments.filter, log_file=build / "bench.log",
                           results_xml=str(build / "results.xml"))
     failed, passed = failures(results)
@@ -77,6 +89,7 @@ def main():
     print(f"cases = {len(failed) + len(passed)}")
     print(f"failures = {len(new)}")
     print(f"listed_misses = {len(misses)}")
+    print(f"hop_locks = {hop_locks(counts, len(failed) + len(passed))}")
 
 
 if __name__ == "__main__":
