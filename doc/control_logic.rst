@@ -100,7 +100,8 @@ A new channel word is taken when its synchronised value has held for ``CHANNEL_S
 differs from the last word taken from the port. A write of the channel register has the same effect and wins
 over the port in the same cycle. A word outside 16 to 20 sets bad_channel and changes nothing.
 
-When the word changes after edge C, the request is taken at edge C + 5 and lock falls there. Preset rises on
+When the word changes after edge C, the request is taken at edge C + 5 and lock falls there, with the lock
+windows and the phase run, so lock stays low until the new channel's own windows have passed. Preset rises on
 the falling edge after edge C + 7, the stored band and swallow = N - 16 follow at edge C + 8, and preset is
 released on the falling edge after edge C + 12, so 12.5 cycles after the change. A request during a calibration
 is kept and served when the calibration ends.
@@ -200,7 +201,9 @@ runs open loop from the corner's band table in ``tests/cases``, at vmid, with tr
 a code. After each release a fresh ``model.loop.TimeLoop`` with that corner's pump current and the project's filter
 gives the divider edges, phase_ok (150 ps) and vctrl. The divider edges carry 2 ps rms of seeded jitter. Each case
 is one cocotb test, and every test also fails on an unknown output, on lock with cal_fail, on lock with preset,
-on a change of preset while clk_ref is high and on fast_start high outside the start-up state. Every case that
+on a change of preset while clk_ref is high, on fast_start high outside the start-up state and on a rise of lock
+between the edge that takes a channel request and the release that follows it. The bench prints those rises,
+summed over the cases, as ``hop_locks``. Every case that
 starts from reset checks the fall of fast_start against ``model/sequence.py``, that it comes before the first trim
 code and that fast_start stays low from there on.
 
@@ -247,7 +250,7 @@ preset_release (2 and 10 degrees) 3        divider held that far behind each ref
 Every cycle number is compared with ``model/sequence.py``, given the counts that the logic took. The reset test
 (``tests/logic/reset_test.sv``, plain Icarus) counts outputs that are unknown at any check from reset through 600
 cycles of running and a second reset, and also checks the reset values. ``benches/modes/logic.tcl`` runs both and
-prints ``failures`` (failed cases plus wrong reset values) and ``unknown_outputs``.
+prints ``failures`` (failed cases plus wrong reset values), ``unknown_outputs`` and ``hop_locks``.
 
 A case that fails for a known reason stays in the bench as a listed miss. ``tests/logic/run_bench.py`` names each
 one with its reason, prints it on every run and leaves it out of ``failures``, and it reports a listed case that

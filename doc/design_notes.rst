@@ -577,6 +577,21 @@ model loop). A request for a channel whose search had failed changed the channel
 cal_fail, while lock stayed up until the hop state two cycles later. lock now falls at the edge that takes any
 request for another channel, so it always belongs to the channel that the status reports.
 
+Lock from the old channel after a request
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After every one-channel hop, lock fell at edge C + 5 as documented, rose again at C + 6 for one reference cycle
+and fell at C + 7 (pll_control in Icarus, tt, eight hops by the channel port, 8 rises). For that cycle lock was
+high on the new channel word while the LO was still on the old channel. At edge C + 5 the request cleared lock
+and set hop_pending, but the TRACK branch still read the old hop_pending, so the state stayed TRACK for one more
+edge. The exact windows and the phase run still held the old channel's full counts, so ``locking`` was true again
+at C + 6. The every_hop case had checked lock only after the release.
+
+The edge that takes a request now clears the exact windows and the phase run with lock, so nothing of the old
+channel can lock again. Every case of the logic bench now checks that lock stays low from that edge to the
+release, and the bench prints the rises as ``hop_locks`` (row logic_hop_lock). Before the change the row read 149
+and the 17 cases that hop failed, and after it both read 0 with the five listed misses unchanged.
+
 Register writes lost after reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -284,6 +284,12 @@ Cases found while building
        and the preset settles in 76 ns at the slow corner.
      - pump bench (figures ``filter_leak_na`` and ``preset_ns``) and spur bench at the slow corner and the
        crossings (doc/runs).
+   * - B3
+     - After every hop lock rose again at edge C + 6 for one cycle, from the old channel's windows, while the LO
+       was still on the old channel.
+     - minor
+     - The edge that takes a request clears the windows and the phase run with lock.
+     - logic bench, row logic_hop_lock (``hop_locks``), checked in every case.
 
 Review of the built loop
 ------------------------

@@ -628,8 +628,13 @@ module pll_control (
         default: state <= FAIL;
       endcase
 
-      // Lock belongs to the channel that was locked, so it falls with the request
-      if (request && channel_valid(request_word) && request_index != active) lock <= 1'b0;
+      // Lock belongs to the channel that was locked, so it falls with the request. The state stays TRACK for
+      // one more edge, so the old channel's windows and phase run are cleared too, or they would lock again.
+      if (request && channel_valid(request_word) && request_index != active) begin
+        lock <= 1'b0;
+        exact_windows <= '0;
+        phase_run <= '0;
+      end
 
       // A new search repeats the trim first, because a trim made cold may not start the tank hot
       if (recalibrate && state != START) begin
