@@ -8,7 +8,7 @@ namespace eval loop {
     variable start_gate_shift 0
     variable fref 50e6
     variable n 20
-    variable trim 15
+    variable trim $::tokla::measure::trim
     variable step 20p
 }
 

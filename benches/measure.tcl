@@ -1,8 +1,20 @@
 namespace eval tokla::measure {
-    variable trim 15
     variable cpu 0.0
     variable fixture ""
 }
+
+# The trim code that the logic keeps on the transistors, from the rule of model/sequence.py
+proc tokla::measure::kept_trim {} {
+    set values [tokla::python {} -m model.sequence kept-trim \
+        --params [file join [tokla::root] rtl pll_control_params.svh]]
+    set code [tokla::value $values kept_trim]
+    if {$code != int($code) || $code < 1 || $code > 15} {
+        tokla::fail "the kept trim code $code is not one of 1 to 15"
+    }
+    return [expr {int($code)}]
+}
+
+set tokla::measure::trim [tokla::measure::kept_trim]
 
 # tokla::simulate, adding the deck's analysis time to the bench's total
 proc tokla::measure::simulate {name body {mayfail {}}} {

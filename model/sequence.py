@@ -1,4 +1,6 @@
+import argparse
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -139,6 +141,19 @@ def trim_code(threshold):
     return max(threshold, 1)
 
 
+# The lowest code with amp_ok at band 8 and vmid that the benches take for the transistors. The trim
+# bench runs the search on transistors at each corner and prints how far its kept code lies from theirs.
+LOWEST_TRIM = 1
+
+
+def kept_trim(params, lowest=LOWEST_TRIM):
+    """Code that the trim keeps, and that the benches run the oscillator at, for a lowest passing code."""
+    code = trim_code(lowest)
+    if code is None:
+        raise ValueError(f"no code reaches amp_ok from a lowest passing code of {lowest}")
+    return code
+
+
 def vreg_seen(params, vreg_ok_cycle):
     """Edge at which the logic sees vreg_ok through its synchroniser, when vreg_ok rises after
     edge vreg_ok_cycle, or None when the wait times out first."""
@@ -240,3 +255,21 @@ def manual_start(params, vreg_ok_cycle):
 def time_us(cycles, f_ref_hz=50e6):
     """Reference cycles as microseconds."""
     return cycles / f_ref_hz * 1e6
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.sequence")
+    commands = parser.add_subparsers(dest="command", required=True)
+    kept = commands.add_parser("kept-trim", help="the trim code that the logic keeps")
+    kept.add_argument("--params", default=str(Path(__file__).resolve().parents[1] / "rtl" / "pll_control_params.svh"))
+    kept.add_argument("--lowest", type=int, default=LOWEST_TRIM, help="lowest code with amp_ok")
+    args = parser.parse_args(argv)
+    params = read_params(args.params)
+    print(f"kept_trim = {kept_trim(params, args.lowest)}")
+    print(f"trim_band = {params['TRIM_BAND']}")
+    print(f"trim_reset = {params['TRIM_RESET']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -150,4 +150,20 @@ def test_trim_code():
     assert sequence.trim_code(6) == 6
     assert sequence.trim_code(0) == 1
     assert sequence.trim_code(16) is None
+
+
+def test_kept_trim_follows_the_lowest_passing_code(tmp_path, capsys):
+    params = sequence.read_params(PARAMS_FILE)
+    assert sequence.kept_trim(params, 1) == sequence.trim_code(1)
+    assert sequence.kept_trim(params, 7) == sequence.trim_code(7)
+    with pytest.raises(ValueError, match="no code reaches amp_ok"):
+        sequence.kept_trim(params, 16)
+    assert sequence.main(["kept-trim", "--lowest", "3"]) == 0
+    assert capsys.readouterr().out.split("\n")[:3] == [f"kept_trim = {sequence.trim_code(3)}",
+                                                       f"trim_band = {params['TRIM_BAND']}",
+                                                       f"trim_reset = {params['TRIM_RESET']}"]
+    garbled = tmp_path / "params.svh"
+    garbled.write_text("localparam int TRIM_BAND = eight;\n")
+    with pytest.raises(ValueError):
+        sequence.main(["kept-trim", "--params", str(garbled)])
     assert sequence.time_us(50) == pytest.approx(1.0)

@@ -5,7 +5,7 @@ source [file join [tokla::root] benches measure.tcl]
 set vdd [tokla::vdd]
 set vmid [expr {0.47 * $vdd}]
 set delta 0.05
-set trim 15
+set trim $tokla::measure::trim
 set middle_band 8
 
 # LEVELS
