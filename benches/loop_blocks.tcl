@@ -24,11 +24,15 @@ proc loop::vmid {} {
 # band far below the target still completes its count. Returns a dict of lists: f (Hz), vreg (V), common (tank
 # common mode, V) and swing (differential peak, V).
 proc loop::osc_levels {name band levels} {
-    variable trim
     variable step
     set points "0 [lindex $levels 0]"
     set measures {}
     set start 0
+    # The tank starts at vmid, where the chip's start leaves it
+    if {abs([lindex $levels 0] - [loop::vmid]) > 1e-3} {
+        set points "0 [loop::vmid] 15.5n [loop::vmid] 16n [lindex $levels 0]"
+        set start 16
+    }
     for {set k 0} {$k < [llength $levels]} {incr k} {
         set hold [expr {$k == 0 ? 40 : 30}]
         set stop [expr {$start + $hold}]
@@ -49,17 +53,15 @@ proc loop::osc_levels {name band levels} {
 .include [tokla::root]/spice/osc.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-vfast fast_start 0 0
 vctrl vctrl 0 pwl($points)
 [tokla::code band $band]
-[tokla::code trim $trim]
+[tokla::measure::start_sources]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 xosc vdd vreg 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 [tokla::lo_load]
 xload vdd 0 clk_osc mc clk_pre prescaler
 vmc mc 0 0
-.ic v(ap)=1.0 v(an)=0.8
 .options method=trap klu
 .tran $step [expr {$start + 12}]n 0 $step
 $measures"]

@@ -1,20 +1,31 @@
 namespace eval tokla::measure {
     variable cpu 0.0
     variable fixture ""
+    variable gates [dict create]
+    variable gate_runs [dict create]
+    variable gates_done 0
 }
 
-# The trim code that the logic keeps on the transistors, from the rule of model/sequence.py
-proc tokla::measure::kept_trim {} {
+# The trim code that the logic keeps on the transistors, from the rule of model/sequence.py, with the band and
+# the reset code at which the logic starts the oscillator
+proc tokla::measure::trim_rule {} {
     set values [tokla::python {} -m model.sequence kept-trim \
         --params [file join [tokla::root] rtl pll_control_params.svh]]
-    set code [tokla::value $values kept_trim]
-    if {$code != int($code) || $code < 1 || $code > 15} {
-        tokla::fail "the kept trim code $code is not one of 1 to 15"
+    set codes {}
+    foreach name {kept_trim trim_band trim_reset} {
+        set code [tokla::value $values $name]
+        if {$code != int($code) || $code < 0 || $code > 15} {
+            tokla::fail "$name = $code is not a 4-bit code"
+        }
+        lappend codes [expr {int($code)}]
     }
-    return [expr {int($code)}]
+    if {[lindex $codes 0] < 1} {
+        tokla::fail "the kept trim code [lindex $codes 0] is code 0, which the search never keeps"
+    }
+    return $codes
 }
 
-set tokla::measure::trim [tokla::measure::kept_trim]
+lassign [tokla::measure::trim_rule] tokla::measure::trim tokla::measure::trim_band tokla::measure::trim_reset
 
 # tokla::simulate, adding the deck's analysis time to the bench's total
 proc tokla::measure::simulate {name body {mayfail {}}} {
@@ -59,14 +70,12 @@ proc tokla::measure::temperature_line {temperature} {
 
 # Bias, regulator and oscillator with the LO buffer, the prescaler's input and the wire loads of the PLL
 # parent. vsense carries the oscillator's current from vreg. The caller drives vdd, vctrl and the band bits.
-proc tokla::measure::oscillator {} {
-    variable trim
+proc tokla::measure::oscillator {{temperature {}}} {
     variable fixture
     return "$fixture
 .include [tokla::root]/spice/osc.spice
 venable enable 0 {vdd}
-vfast fast_start 0 0
-[tokla::code trim $trim]
+[tokla::measure::start_sources $temperature]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 vsense vreg vreg_osc 0
@@ -83,8 +92,150 @@ cw_vmid vmid 0 20f
 cw_ib_osc ib_osc 0 20f
 cw_ib_trim ib_trim 0 20f
 cw_ib_aux ib_aux 0 40f
-.ic v(ap)=1.0 v(an)=0.8
 "
+}
+
+# CHIP START
+# The logic holds fast_start, which bypasses the 8 MOhm filter of the tails' fixed gate line (fixgate), while the
+# tank runs at band TRIM_BAND, trim TRIM_RESET and vmid, so fixgate settles on its diode (ifix). Once released,
+# fixgate keeps its charge, and its voltage follows the tails' state through their gate capacitance: every band,
+# vctrl and trim code that the chip visits moves it. A deck started from its operating point with the tank
+# balanced has another tail state, and the tank's onset alone moves fixgate by 1.5 to 2.5 mV, about 3 to 5 % of
+# frequency. The start run therefore measures that onset at the chip's own start point. Every deck then holds
+# fixgate at the diode's voltage less that onset through its operating point (.ic), so that its charge is the
+# chip's, and starts the tank from a kick with nothing else forced. The bypass's own release charge moved fixgate
+# by under 0.05 mV in scratch runs at fast and is left out, because an operating point with fast_start high did
+# not converge for every band. A deck that starts at another vctrl than vmid moves there from vmid, as the chip
+# does, because the operating point of another vctrl gives fixgate another charge.
+
+# The start run at band TRIM_BAND, trim TRIM_RESET and vmid, with fast_start low and the tank kicked from its
+# operating point. Returns the fixgate voltage for the decks' operating point.
+proc tokla::measure::start_run {temperature} {
+    variable trim_band
+    variable trim_reset
+    variable fixture
+    set band $trim_band
+    set expected [tokla::measure::expected_hz $band]
+    set step [format %.3g [expr {1.0 / (50 * 1.3 * $expected)}]]
+    set values [tokla::measure::simulate start_gate[string map {- m . p} $temperature] "
+[tokla::measure::temperature_line $temperature]
+vsupply vdd 0 {vdd}
+vctrl vctrl 0 [tokla::measure::vmid]
+[tokla::code band $band]
+$fixture
+.include [tokla::root]/spice/osc.spice
+venable enable 0 {vdd}
+vfast fast_start 0 0
+[tokla::code trim $trim_reset]
+[tokla::measure::kick ap]
+xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
+xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
+vsense vreg vreg_osc 0
+xosc vdd vreg_osc 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
+[tokla::lo_load]
+cprescaler clk_osc 0 10f
+cw_clk_osc clk_osc 0 10f
+cw_vreg vreg 0 8p
+cw_ldo_gate xldo.g 0 200f
+cw_ldo_n1 xldo.n1 0 20f
+cw_vref vref 0 20f
+cw_vmid vmid 0 20f
+cw_ib_osc ib_osc 0 20f
+cw_ib_trim ib_trim 0 20f
+cw_ib_aux ib_aux 0 40f
+.options method=trap klu
+.control
+tran $step 40n 0 $step
+rusage time
+quit
+.endc
+.meas tran gate_start find v(xosc.fixgate) at=10p
+.meas tran gate_running avg v(xosc.fixgate) from=20n to=40n
+.meas tran diode_running avg v(xosc.ifix) from=20n to=40n
+.meas tran top max par('v(ap)-v(an)') from=20n to=40n
+.meas tran bottom min par('v(ap)-v(an)') from=20n to=40n
+"]
+    set swing [expr {([tokla::value $values top] - [tokla::value $values bottom]) / 2}]
+    if {$swing < 0.1} {
+        tokla::fail "start run: the tank did not start from its kick (differential peak [format %.3f $swing] V)"
+    }
+    return [tokla::measure::start_gate_value [tokla::value $values diode_running] \
+        [tokla::value $values gate_start] [tokla::value $values gate_running]]
+}
+
+# fixgate for the decks' operating point: the diode's voltage with the tank running, less the onset's move of a
+# held fixgate. The onset raises fixgate, and a diode outside 0.3 to 1.2 V means a start run gone wrong.
+proc tokla::measure::start_gate_value {diode gate_start gate_running} {
+    foreach value [list $diode $gate_start $gate_running] {
+        if {![tokla::measure::is_number $value]} {
+            tokla::fail "start gate: $value is not a number"
+        }
+    }
+    set onset [expr {$gate_running - $gate_start}]
+    if {$diode < 0.3 || $diode > 1.2 || $onset < 0 || $onset > 0.02} {
+        tokla::fail "start gate: diode [format %.4f $diode] V and onset [format %.4f $onset] V are not a running tank's"
+    }
+    return [expr {$diode - $onset}]
+}
+
+# The start run's gate at a temperature, run once a bench and shared by its decks. A script that asks while the
+# run is going waits for it.
+proc tokla::measure::start_gate {{temperature {}}} {
+    variable gates
+    variable gate_runs
+    if {[dict exists $gates $temperature]} {
+        return [dict get $gates $temperature]
+    }
+    if {![dict exists $gate_runs $temperature]} {
+        dict set gate_runs $temperature 1
+        if {[info coroutine] eq ""} {
+            tokla::measure::record_gate $temperature [tokla::measure::start_run $temperature]
+        } else {
+            tokla::start "tokla::measure::record_gate [list $temperature] \[tokla::measure::start_run [list $temperature]\]" 1
+        }
+    }
+    while {![dict exists $gates $temperature]} {
+        if {[info coroutine] eq ""} {
+            vwait ::tokla::measure::gates_done
+        } else {
+            after 200 [info coroutine]
+            yield
+        }
+    }
+    return [dict get $gates $temperature]
+}
+
+proc tokla::measure::record_gate {temperature value} {
+    variable gates
+    variable gates_done
+    dict set gates $temperature $value
+    incr gates_done
+    return $value
+}
+
+# A current kick into the tank from its balanced operating point
+proc tokla::measure::kick {node} {
+    return "ikick 0 $node pulse(0 200u 0.2n 0.1n 0.1n 0.3n 1)"
+}
+
+# fast_start, the trim bits and the start: the trim leaves TRIM_RESET for the kept code 1 ns in, as the chip's
+# search leaves it once fast_start has fallen. prefix is the oscillator's instance path.
+proc tokla::measure::start_sources {{temperature {}} {prefix xosc} {node ap}} {
+    variable trim
+    variable trim_reset
+    set gate [tokla::measure::start_gate $temperature]
+    set lines [list "vfast fast_start 0 0"]
+    if {$trim == $trim_reset} {
+        lappend lines [tokla::code trim $trim]
+    } else {
+        for {set bit 3} {$bit >= 0} {incr bit -1} {
+            set from [expr {($trim_reset >> $bit) & 1 ? "{vdd}" : "0"}]
+            set to [expr {($trim >> $bit) & 1 ? "{vdd}" : "0"}]
+            lappend lines "vtrim$bit trim$bit 0 pwl(0 $from 1n $from 1.1n $to)"
+        }
+    }
+    lappend lines [tokla::measure::kick $node] [format ".ic v(%s.fixgate)=%.6f" $prefix $gate]
+    return [join $lines \n]
 }
 
 # Settling before each count. The first point holds the start-up from the kick, and a band change or a
@@ -117,6 +268,18 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7
     set time 0.0
     set previous ""
     set fastest 0.0
+
+    # The tank starts at vmid, where the chip's start leaves it, and is then moved to a first point elsewhere
+    set vmid [tokla::measure::vmid]
+    set steps $points
+    set onset 0
+    if {abs([lindex $points 0 1] - $vmid) > 1e-3} {
+        set steps [linsert $points 0 [list [lindex $points 0 0] $vmid]]
+        set onset 1
+        lappend times {0.0 16.0 16.0}
+        set time 16.0
+        set previous [lindex $steps 0]
+    }
     foreach point $points {
         lassign $point band vctrl share
         if {$share eq ""} {
@@ -141,15 +304,15 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7
     }
 
     # Sources
-    set vctrl_points [format "0 %.4f" [lindex $points 0 1]]
+    set vctrl_points [format "0 %.4f" [lindex $steps 0 1]]
     for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set band_points($bit) [format "0 %s" [expr {([lindex $points 0 0] >> $bit) & 1 ? $vdd : 0}]]
+        set band_points($bit) [format "0 %s" [expr {([lindex $steps 0 0] >> $bit) & 1 ? $vdd : 0}]]
     }
-    for {set k 1} {$k < [llength $points]} {incr k} {
+    for {set k 1} {$k < [llength $steps]} {incr k} {
         set start [lindex $times $k 0]
         set before [expr {$start - 0.5}]
-        lassign [lindex $points [expr {$k - 1}]] band_before vctrl_before
-        lassign [lindex $points $k] band vctrl
+        lassign [lindex $steps [expr {$k - 1}]] band_before vctrl_before
+        lassign [lindex $steps $k] band vctrl
         append vctrl_points [format " %.3fn %.4f %.3fn %.4f" $before $vctrl_before $start $vctrl]
         for {set bit 3} {$bit >= 0} {incr bit -1} {
             set old [expr {($band_before >> $bit) & 1 ? $vdd : 0}]
@@ -165,7 +328,7 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7
     # Measures
     set measures {}
     for {set k 0} {$k < [llength $points]} {incr k} {
-        lassign [lindex $times $k] start from to
+        lassign [lindex $times [expr {$k + $onset}]] start from to
         set from [format %.3f $from]
         set to [format %.3f $to]
         append measures ".meas tran first$k when v(ap)=v(an) td=${from}n rise=1\n"
@@ -184,7 +347,7 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7
     set values [tokla::measure::simulate $name "
 [tokla::measure::temperature_line $temperature]
 $sources
-[tokla::measure::oscillator]
+[tokla::measure::oscillator $temperature]
 .options method=trap klu
 .control
 tran $step [format %.3f $time]n 0 $step
@@ -265,7 +428,6 @@ proc tokla::measure::band_range {ends} {
 
 # Oscillator frequency against vreg, with vreg from a source in place of the regulator. Returns Hz/V.
 proc tokla::measure::vreg_sensitivity {name band vreg_nominal {delta 0.05}} {
-    variable trim
     set vmid [tokla::measure::vmid]
     set expected [tokla::measure::expected_hz $band]
     set step [format %.3g [expr {1.0 / (50 * 1.3 * $expected)}]]
@@ -277,17 +439,15 @@ proc tokla::measure::vreg_sensitivity {name band vreg_nominal {delta 0.05}} {
 .include [tokla::root]/spice/osc.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-vfast fast_start 0 0
 vctrl vctrl 0 $vmid
 [tokla::code band $band]
-[tokla::code trim $trim]
+[tokla::measure::start_sources]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 vreg vreg 0 pwl(0 $low ${second}n $low [expr {$second + 0.5}]n $high)
 xosc vdd vreg 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 [tokla::lo_load]
 cprescaler clk_osc 0 10f
 cw_clk_osc clk_osc 0 10f
-.ic v(ap)=1.0 v(an)=0.8
 .options method=trap klu
 .control
 tran $step [format %.3f [expr {$second + 10 + $window}]]n 0 $step

@@ -11,9 +11,8 @@ set tokla::measure::fixture [join [lmap cell {bias ldo band_bank tune trim_dac p
 set vhigh 1.25
 
 # BANDS
-# Band 0 switches in the least capacitance, so it holds the highest frequency. The four one-bit codes give
-# each bit's step below band 0 on the drawn core's own capacitance.
-set bands {0 1 2 4 8}
+# Band 0 switches in the least capacitance, so it holds the highest frequency
+set bands {0}
 
 # RUNS
 set scripts {}

@@ -15,7 +15,7 @@ set middle_band 8
 if {![info exists osc_table]} {
     set osc_table 0
 }
-set level_values [dict create low 0.45 minus [expr {$vmid - $delta}] mid $vmid plus [expr {$vmid + $delta}] high 1.25]
+set level_values [dict create start $vmid low 0.45 minus [expr {$vmid - $delta}] mid $vmid plus [expr {$vmid + $delta}] high 1.25]
 proc band_levels {band} {
     global osc_table middle_band
     if {$osc_table || $band == $middle_band} {
@@ -24,8 +24,13 @@ proc band_levels {band} {
     return {low high}
 }
 
+# A run starts at vmid, where the chip's start leaves the tank, and is counted from its first level on
+proc run_levels {band} {
+    return [linsert [band_levels $band] 0 start]
+}
+
 # Each band is one run. vctrl steps through the band's levels, and each level gets a settling time before a
-# fixed count of cycles is timed. The first level also holds the start-up from the kick, and a step of more
+# fixed count of cycles is timed. The start level holds the start-up from the kick, and a step of more
 # than 0.1 V waits for the itune mirror (about 2 ns of time constant) to settle. The step across the whole
 # control range gets 15 ns, which brings its frequency within 0.03 % of the value reached through vmid.
 # Three cycles a count pay for the vreg sensitivity run.
@@ -34,7 +39,7 @@ proc settle_times {band} {
     global level_values
     set times {}
     set previous ""
-    foreach name [band_levels $band] {
+    foreach name [run_levels $band] {
         set level [dict get $level_values $name]
         if {$previous eq ""} {
             lappend times 16
@@ -59,9 +64,12 @@ proc expected_mhz {band} {
     return [expr {$corner_factor * 1450.0 / (1 + 0.08 * $band)}]
 }
 
-# Level k holds from its start time to the next one, with 0.5 ns ramps
-proc window_ns {band} {
+# Level k holds from its start time to the next one, with 0.5 ns ramps. The start level is not counted.
+proc window_ns {band {k 1}} {
     global cycles
+    if {$k == 0} {
+        return 0
+    }
     return [expr {($cycles + 1) * 1e3 / (0.7 * [expected_mhz $band])}]
 }
 
@@ -69,14 +77,14 @@ proc level_start {band k} {
     set settle [settle_times $band]
     set t 0
     for {set j 0} {$j < $k} {incr j} {
-        set t [expr {$t + [lindex $settle $j] + [window_ns $band]}]
+        set t [expr {$t + [lindex $settle $j] + [window_ns $band $j]}]
     }
     return [format %.3f $t]
 }
 
 proc control_source {band} {
     global level_values
-    set levels [lmap name [band_levels $band] {dict get $level_values $name}]
+    set levels [lmap name [run_levels $band] {dict get $level_values $name}]
     set points [format "0 %.4f" [lindex $levels 0]]
     for {set k 1} {$k < [llength $levels]} {incr k} {
         set t [level_start $band $k]
@@ -89,9 +97,9 @@ proc measures {band} {
     global cycles
     set settle [settle_times $band]
     set lines {}
-    for {set k 0} {$k < [llength $settle]} {incr k} {
-        set from [expr {[level_start $band $k] + [lindex $settle $k]}]
-        set to [expr {[level_start $band [expr {$k + 1}]] - 0.5}]
+    for {set k 0} {$k < [llength $settle] - 1} {incr k} {
+        set from [expr {[level_start $band [expr {$k + 1}]] + [lindex $settle [expr {$k + 1}]]}]
+        set to [expr {[level_start $band [expr {$k + 2}]] - 0.5}]
         lappend lines ".meas tran first$k when v(ap)=v(an) td=${from}n rise=1"
         lappend lines ".meas tran last$k when v(ap)=v(an) td=${from}n rise=[expr {$cycles + 1}]"
         lappend lines ".meas tran freq$k param='$cycles/(last$k-first$k)'"
@@ -112,15 +120,14 @@ set steps_per_cycle [expr {$osc_table ? 52 : 50}]
 proc band_run {band} {
     global trim steps_per_cycle
     set step [format %.3g [expr {1.0 / ($steps_per_cycle * 1.3e6 * [expected_mhz $band])}]]
-    set stop [level_start $band [llength [band_levels $band]]]
+    set stop [level_start $band [llength [run_levels $band]]]
     return [tokla::measure::simulate osc_band$band "
 .include [tokla::root]/spice/osc.spice
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
-vfast fast_start 0 0
 [control_source $band]
 [tokla::code band $band]
-[tokla::code trim $trim]
+[tokla::measure::start_sources]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 vsense vreg vreg_osc 0
@@ -128,7 +135,6 @@ xosc vdd vreg_osc 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 ban
 [tokla::lo_load]
 * clock input of the prescaler
 cprescaler clk_osc 0 10f
-.ic v(ap)=1.0 v(an)=0.8
 .options method=trap klu
 .tran $step ${stop}n 0 $step
 [measures $band]
@@ -145,6 +151,7 @@ proc middle_run {} {
 }
 
 # RUNS
+tokla::measure::start_gate
 set scripts {}
 for {set band 0} {$band < 16} {incr band} {
     lappend scripts [expr {$band == $middle_band ? "middle_run" : [list band_run $band]}]
