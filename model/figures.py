@@ -16,6 +16,7 @@ from model import loop, sequence
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "rtl" / "pll_control_params.svh"
 TWO_PI = 2.0 * math.pi
+CONTROL_RANGE = (0.45, 1.25)  # V, the ends of the model bench's tuning curves
 
 
 class FigureError(ValueError):
@@ -233,6 +234,24 @@ def loop_params(figures, n, tuning, fref=50e6):
     return params, vlock
 
 
+def unserved(figures, outcome, fref=50e6):
+    """Channels that the search marks failed, or whose lock voltage on the kept band lies outside the control
+    range, in rising order."""
+    low, high = CONTROL_RANGE
+    missed = set(outcome.failed)
+    for n, band in outcome.bands.items():
+        if n in missed:
+            continue
+        tuning = band_tuning(figures, "tuning", band)
+        if tuning.span[0] > low or tuning.span[1] < high:
+            raise FigureError(f"band {band}'s tuning curve spans {tuning.span[0]:.3g} to {tuning.span[1]:.3g} V, "
+                              f"short of the control range {low} to {high} V")
+        reach = sorted(float(tuning(v)) for v in (low, high))
+        if not reach[0] <= n * fref <= reach[1]:
+            missed.add(n)
+    return sorted(missed)
+
+
 def gain_figures(p):
     """Kvco/f (%/V) at the channel and Icp R (mV), with the pump current that sets the gain in lock."""
     return 100.0 * p.kvco / (p.n * p.fref), 1e3 * loop.pump_gain(p) * p.r
@@ -416,14 +435,23 @@ def report(figures, ripple_path=None, quiet_path=None, params_path=PARAMS, phase
     # band table at this temperature and at the other end
     here = bands_at(figures, "vmid")
     counts, search = table(here, params, fref)
-    if search.failed:
-        raise FigureError(f"the search fails channels {sorted(search.failed)}")
     other = bands_at(figures, "other_vmid")
     _, stale = table(other, params, fref)
 
-    # loop of every channel
+    # Served channels. Every loop figure below is taken on these alone. With none served, or with the
+    # ripple run's channel 18 unserved, the report fails instead of leaving figures out.
+    missed = unserved(figures, search, fref)
+    served = [n for n in sequence.CHANNELS if n not in missed]
+    lines += [("unserved_channels", len(missed)), ("unserved_first", missed[0] if missed else 0)]
+    lines += [("unserved_channel", n) for n in missed]
+    if not served:
+        raise FigureError(f"no channel is served (unserved {missed}), so the loop has no figure")
+    if ripple_path is not None and 18 in missed:
+        raise FigureError("channel 18 is unserved, so the ripple run on its band has no closed loop")
+
+    # loop of every served channel
     loops = {}
-    for n in sequence.CHANNELS:
+    for n in served:
         band = search.bands[n]
         tuning = band_tuning(figures, "tuning", band)
         p, vlock = loop_params(figures, n, tuning, fref)
@@ -434,39 +462,40 @@ def report(figures, ripple_path=None, quiet_path=None, params_path=PARAMS, phase
                   ("kvco_f_pct_v", kvco_f), ("icp_r_mv", icp_r),
                   ("bw_mhz", fc / 1e6), ("pm_deg", pm), ("bw3db_mhz", loop.bandwidth_3db(p) / 1e6)]
 
-    # hops after a cold start, from the worst residual of the table
-    hops = hop_figures(figures, "tuning", search.bands, {n: None for n in sequence.CHANNELS}, params, fref,
-                       phases)
-    for n in sequence.CHANNELS:
+    # Hops after a cold start, from the worst residual of the table. A hop to an unserved channel parks
+    # with cal_fail in the logic, so it has no time and is left out here and on the stale table.
+    up = [n for n in sequence.CHANNELS[1:] if n in served]
+    down = [n for n in sequence.CHANNELS[-2::-1] if n in served]
+    hops = hop_figures(figures, "tuning", {n: search.bands[n] for n in served}, {n: None for n in served},
+                       params, fref, phases)
+    for n in served:
         if math.isinf(hops[n]):
             hops[n] = relock(figures, counts, n, params, fref, phases)
-    for n in sequence.CHANNELS[1:]:
-        lines.append(("hop_us", hops[n] * 1e6))
-    for n in sequence.CHANNELS[-2::-1]:
+    for n in up + down:
         lines.append(("hop_us", hops[n] * 1e6))
 
     # hops on a table made at the other end of the temperature range
     residuals = {}
-    for n in sequence.CHANNELS:
+    for n in served:
         band = stale.bands.get(n)
         if band is None:
             raise FigureError(f"the other end's search gives no band for channel {n}")
         residuals[n] = float(band_tuning(figures, "tuning", band)(vmid)) / (n * fref) - 1.0
-    stale_hops = hop_figures(figures, "tuning", stale.bands, residuals, params, fref, phases)
-    for n in sequence.CHANNELS:
+    stale_hops = hop_figures(figures, "tuning", {n: stale.bands[n] for n in served}, residuals, params, fref,
+                             phases)
+    for n in served:
         if math.isinf(stale_hops[n]):
             stale_hops[n] = relock(figures, counts, n, params, fref, phases)
-    for n in sequence.CHANNELS[1:]:
+    for n in up + down:
         lines.append(("hop_stale_us", stale_hops[n] * 1e6))
-    for n in sequence.CHANNELS[-2::-1]:
-        lines.append(("hop_stale_us", stale_hops[n] * 1e6))
-    for n in sequence.CHANNELS:
+    for n in served:
         lines.append(("stale_residual_pct", 100 * residuals[n]))
 
-    # cold start on the worst channel
+    # Cold start with the slowest acquisition. Channel 16 is the word at reset, and when it is unserved
+    # the start parks there with cal_fail, so the figure is taken on the lowest served channel.
     t_vreg = need(figures, "t_vreg_ok_s")
-    start = sequence.cold_start(counts, params, math.ceil(t_vreg * fref))
-    acquire = max(hops[n] - sequence.hop(params)["release"] / fref for n in sequence.CHANNELS)
+    start = sequence.cold_start(counts, params, math.ceil(t_vreg * fref), channel=served[0])
+    acquire = max(hops[n] - sequence.hop(params)["release"] / fref for n in served)
     lines += [("search_visits", len(start["visits"])),
               ("cold_start_us", (start["release"] / fref + acquire) * 1e6)]
 

@@ -362,6 +362,8 @@ def test_report_prints_every_figure_once_a_channel_or_hop(tmp_path, monkeypatch)
     assert names.count("kvco_f_pct_v") == 5 and names.count("icp_r_mv") == 5
     assert names.count("hop_us") == 8 and names.count("hop_stale_us") == 8
     values = dict(lines)
+    assert values["unserved_channels"] == 0 and values["unserved_first"] == 0
+    assert "unserved_channel" not in names
     assert 1.0 < values["bw_mhz"] < 3.5
     # 45 %/V of the band's own frequency at vmid, read at the channel within a band step
     assert all(40 < v < 50 for name, v in lines if name == "kvco_f_pct_v")
@@ -390,6 +392,137 @@ def test_stale_table_beyond_the_fine_range_waits_for_a_new_search(tmp_path, monk
     timeout = PARAMS["LOCK_TIMEOUT_CYCLES"] / FREF * 1e6
     assert min(stale) > timeout
     assert max(v for name, v in lines if name == "hop_us") < 4
+
+
+# SERVED CHANNELS
+
+def lock_at(result, band, n, vlock, gain=0.45):
+    """Set a band's tuning curve so that channel n lies on it at vlock."""
+    vmid = result["vmid"]
+    middle = n * FREF / (1 + gain * (vlock - vmid))
+    result[f"tuning_{band}_f"] = [middle * (1 + gain * (v - vmid)) for v in result[f"tuning_{band}_vctrl"]]
+    return result
+
+
+def kept_bands(result):
+    return figures.table(figures.bands_at(result, "vmid"), PARAMS, FREF)[1]
+
+
+def test_every_channel_is_served_on_the_nominal_bank():
+    result = measured()
+    assert figures.unserved(result, kept_bands(result), FREF) == []
+
+
+def test_search_fails_only_channel_16_on_a_fast_bank():
+    result = measured(1.7)
+    outcome = kept_bands(result)
+    assert outcome.failed == {16}
+    assert figures.unserved(result, outcome, FREF) == [16]
+
+
+@pytest.mark.parametrize("vlock, missed", [(0.44, [18]), (0.46, []), (1.24, []), (1.26, [18])])
+def test_lock_voltage_must_lie_within_the_control_range(vlock, missed):
+    result = measured()
+    outcome = kept_bands(result)
+    assert outcome.bands[18] == 5 and list(outcome.bands.values()).count(5) == 1
+    lock_at(result, 5, 18, vlock)
+    assert figures.unserved(result, outcome, FREF) == missed
+
+
+def test_unserved_channels_from_the_search_and_the_range_in_either_order():
+    # the search fails the lower channel and the range the higher one
+    result = lock_at(measured(1.7), 13, 19, 1.3)
+    assert kept_bands(result).bands[19] == 13
+    assert figures.unserved(result, kept_bands(result), FREF) == [16, 19]
+
+    # the range fails the lower channel and the search the higher ones
+    result = lock_at(measured(0.62), 0, 17, 0.44)
+    outcome = kept_bands(result)
+    assert outcome.bands[17] == 0 and outcome.failed == {19, 20}
+    assert figures.unserved(result, outcome, FREF) == [17, 19, 20]
+
+
+def test_unserved_needs_the_whole_control_range_of_every_kept_band():
+    short = measured()
+    short["tuning_5_vctrl"] = [0.5, 0.796, 0.846, 0.896, 1.25]
+    missing = measured()
+    del missing["tuning_4_f"]
+    for result in (short, missing):
+        with pytest.raises(FigureError):
+            figures.unserved(result, kept_bands(result), FREF)
+
+
+def fixed_hops(monkeypatch, times):
+    """Hop times by channel in place of the loop's settling runs."""
+    monkeypatch.setattr(figures, "hop_figures",
+                        lambda measured_figures, prefix, bands, *rest: {n: times[n] for n in bands})
+
+
+@pytest.mark.parametrize("times", [
+    {16: 9e-6, 17: 1e-6, 18: 2e-6, 19: 3e-6, 20: 4e-6},
+    {16: 1e-6, 17: 4e-6, 18: 3e-6, 19: 2e-6, 20: 9e-6},
+])
+def test_report_leaves_out_an_unserved_channel_16(monkeypatch, times):
+    fixed_hops(monkeypatch, times)
+    result = measured(1.7)
+    lines = figures.report(result, phases=(0,))
+    values = dict(lines)
+    assert values["unserved_channels"] == 1 and values["unserved_first"] == 16
+    assert [v for name, v in lines if name == "unserved_channel"] == [16]
+    names = [name for name, _ in lines]
+    assert names.count("bw_mhz") == 4 and names.count("pm_deg") == 4
+    assert [v for name, v in lines if name == "band"] == [15, 14, 13, 12]
+    expected = [times[n] * 1e6 for n in (17, 18, 19, 20, 19, 18, 17)]
+    assert [v for name, v in lines if name == "hop_us"] == pytest.approx(expected)
+    assert [v for name, v in lines if name == "hop_stale_us"] == pytest.approx(expected)
+    assert names.count("stale_residual_pct") == 4
+
+    # the cold start releases on channel 17 and waits for the slowest served acquisition
+    counts = sequence.band_counts({b: f / 1e6 for b, f in figures.bands_at(result, "vmid").items()}, PARAMS)
+    start = sequence.cold_start(counts, PARAMS, math.ceil(result["t_vreg_ok_s"] * FREF), channel=17)
+    acquire = max(times[n] for n in (17, 18, 19, 20)) - sequence.hop(PARAMS)["release"] / FREF
+    assert values["cold_start_us"] == pytest.approx((start["release"] / FREF + acquire) * 1e6)
+
+
+def test_report_takes_loop_figures_on_served_channels(monkeypatch):
+    # real settling on a fast bank, with short runs to keep the test quick
+    hop_time = figures.loop.hop_time
+    monkeypatch.setattr(figures.loop, "hop_time", lambda *args, **options: hop_time(*args, cycles=125, **options))
+    lines = figures.report(measured(1.7), phases=(0,))
+    names = [name for name, _ in lines]
+    assert dict(lines)["unserved_channels"] == 1
+    assert names.count("hop_us") == 7 and names.count("hop_stale_us") == 7
+    assert all(0.2 < v < 4 for name, v in lines if name == "hop_us")
+    assert 8 < dict(lines)["cold_start_us"] < 20
+
+
+def test_report_fails_with_no_channel_served(monkeypatch):
+    fixed_hops(monkeypatch, dict.fromkeys(sequence.CHANNELS, 1e-6))
+    result = measured()
+    for band in range(16):
+        result[f"tuning_{band}_f"] = [2 * f for f in result[f"tuning_{band}_f"]]
+    with pytest.raises(FigureError, match="no channel is served"):
+        figures.report(result, phases=(0,))
+
+
+def test_report_fails_the_ripple_figure_with_channel_18_unserved(tmp_path, monkeypatch):
+    fixed_hops(monkeypatch, dict.fromkeys(sequence.CHANNELS, 1e-6))
+    ripple = ripple_file(tmp_path / "ripple.data", 1e-12)
+    quiet = ripple_file(tmp_path / "quiet.data", 0)
+    with pytest.raises(FigureError, match="channel 18"):
+        figures.report(lock_at(measured(), 5, 18, 1.3), ripple, quiet, phases=(0,))
+    lines = figures.report(measured(), ripple, quiet, phases=(0,))
+    assert dict(lines)["ripple_jitter_ps"] > 0
+
+
+def test_report_command_prints_the_unserved_channels(tmp_path, monkeypatch, capsys):
+    fixed_hops(monkeypatch, dict.fromkeys(sequence.CHANNELS, 1e-6))
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps(lock_at(measured(1.7), 13, 19, 1.3)))
+    assert figures.main(["report", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:4] == ["unserved_channels = 2", "unserved_first = 16", "unserved_channel = 16",
+                         "unserved_channel = 19"]
 
 
 # CHANNELS SIDE BY SIDE
