@@ -269,11 +269,12 @@ proc tokla::measure::bands {name points {temperature {}} {cycles 4} {slowest 0.7
     set previous ""
     set fastest 0.0
 
-    # The tank starts at vmid, where the chip's start leaves it, and is then moved to a first point elsewhere
+    # The tank starts at vmid, where the chip's start leaves it, and is then moved to a first point more than
+    # 20 mV away, which moves fixgate by about 0.05 mV
     set vmid [tokla::measure::vmid]
     set steps $points
     set onset 0
-    if {abs([lindex $points 0 1] - $vmid) > 1e-3} {
+    if {abs([lindex $points 0 1] - $vmid) > 0.02} {
         set steps [linsert $points 0 [list [lindex $points 0 0] $vmid]]
         set onset 1
         lappend times {0.0 16.0 16.0}

@@ -50,7 +50,10 @@ def test_free_fom_garbled_input_fails(tmp_path, noise, f0, power):
 
 # RIPPLE RUN
 
-RIPPLE_STUB = """
+# The start run's gate, so that no deck waits for a start run
+GATE = "dict set tokla::measure::gates {} 0.7\n"
+
+RIPPLE_STUB = GATE + """
 proc tokla::measure::simulate {name body {mayfail {}}} {
     regexp {\\ntran (\\S+) (\\S+) (\\S+) (\\S+)\\n} $body -> step stop start maximum
     puts "step = $step"
@@ -96,7 +99,7 @@ def test_ripple_with_a_garbled_frequency_fails(tmp_path):
 
 # BAND COUNT WINDOWS
 
-BANDS_STUB = """
+BANDS_STUB = GATE + """
 proc tokla::measure::simulate {name body {mayfail {}}} {
     regexp {\\ntran \\S+ (\\S+)n } $body -> stop
     puts "stop = $stop"
@@ -120,6 +123,16 @@ def test_a_point_sizes_its_own_window(tmp_path):
     assert band_stop(tmp_path, "{8 0.85 0.9}") == pytest.approx(16 + 4 * period / 0.9, abs=2e-3)
     assert band_stop(tmp_path, "{8 0.85 0.9} {8 0.9}") == pytest.approx(21 + 4 * period / 0.9 + 4 * period / 0.7,
                                                                        abs=2e-3)
+
+
+def test_a_first_point_away_from_vmid_starts_at_vmid(tmp_path):
+    # 16 ns at vmid (0.846 V at 1.8 V), then 10 ns of settling for the step of more than 0.1 V
+    period = (1 + 0.113 * 8) / 1400e6 * 1e9
+    assert band_stop(tmp_path, "{8 0.45}") == pytest.approx(26 + 4 * period / 0.7, abs=2e-3)
+    # 20 mV either side of vmid counts as vmid, and a step of 0.1 V or less settles in 5 ns
+    assert band_stop(tmp_path, "{8 0.865}") == pytest.approx(16 + 4 * period / 0.7, abs=2e-3)
+    assert band_stop(tmp_path, "{8 0.827}") == pytest.approx(16 + 4 * period / 0.7, abs=2e-3)
+    assert band_stop(tmp_path, "{8 0.9}") == pytest.approx(21 + 4 * period / 0.7, abs=2e-3)
 
 
 @pytest.mark.parametrize("share", ["0", "-0.5", "fast", "nan"])
@@ -223,3 +236,47 @@ def test_reference_of_the_common_part_and_its_continuation(tmp_path):
                                                           abs=1e-13)
     assert [t + fork for t in unstepped] == pytest.approx([9.78e-9 + k * period for k in range(5, 12)], abs=1e-13)
     assert max(common) + period / 2 + 200e-12 < fork < min(stepped + unstepped) + fork
+
+
+# CHIP START
+
+@pytest.mark.parametrize("diode, start, running, expected", [
+    # the onset raises a held gate by 1.5 mV, so the decks start it 1.5 mV below the diode
+    (0.7037, 0.7037, 0.7052, 0.7022),
+    (0.7037, 0.7040, 0.7045, 0.7032),
+])
+def test_start_gate_is_the_diode_less_the_onset(tmp_path, diode, start, running, expected):
+    out = tcl(f"puts [tokla::measure::start_gate_value {diode} {start} {running}]", tmp_path)
+    assert float(out) == pytest.approx(expected, abs=1e-7)
+
+
+@pytest.mark.parametrize("diode, start, running", [
+    ("abc", 0.7, 0.71), (0.7037, 0.7052, 0.7037), (0.7037, 0.70, 0.75), (0.1, 0.1, 0.101), (0.7, "", 0.71),
+])
+def test_start_gate_of_a_garbled_or_stopped_run_fails(tmp_path, diode, start, running):
+    out = tcl(f"puts [tokla::measure::start_gate_value {{{diode}}} {{{start}}} {{{running}}}]", tmp_path)
+    assert out.startswith("failed")
+
+
+def start_sources(tmp_path, kept, reset=15):
+    return tcl(GATE + f"set tokla::measure::trim {kept}\nset tokla::measure::trim_reset {reset}\n"
+               "puts [tokla::measure::start_sources]", tmp_path)
+
+
+def test_start_holds_the_gate_and_kicks_the_tank(tmp_path):
+    lines = start_sources(tmp_path, 15).splitlines()
+    assert ".ic v(xosc.fixgate)=0.700000" in lines
+    assert any(line.startswith("ikick 0 ap pulse(") for line in lines)
+    assert "vtrim3 trim3 0 {vdd}" in lines and "vtrim0 trim0 0 {vdd}" in lines
+    assert not any(".ic v(ap)" in line or ".ic v(an)" in line for line in lines)
+
+
+def test_start_moves_the_trim_from_reset_to_the_kept_code(tmp_path):
+    lines = start_sources(tmp_path, 1).splitlines()
+    # 15 to 1: bits 3 to 1 fall 1 ns in, bit 0 stays high
+    assert "vtrim3 trim3 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" in lines
+    assert "vtrim1 trim1 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" in lines
+    assert "vtrim0 trim0 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd})" in lines
+    lines = start_sources(tmp_path, 8, reset=7).splitlines()
+    assert "vtrim3 trim3 0 pwl(0 0 1n 0 1.1n {vdd})" in lines
+    assert "vtrim0 trim0 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" in lines
