@@ -3822,3 +3822,43 @@ model's junctions sit at zero bias and the rest of the resistor body is reversed
 took 2.6 and 3.1 s with the points of the old bias block, and the model bench at a6c1d2f gave the same crossover,
 margin, Icp R and hops as at 9f6f798 to the fourth digit (``signoff sim``, tt, slow and fast). The tie also keeps
 vdd out of the pump reference.
+
+Trim search on transistors
+--------------------------
+
+The benches run the oscillator at the code that ``model.sequence.kept_trim`` gives, which takes code 1 as the
+lowest with amp_ok at band 8 and vmid. The trim bench checks that on transistors. It runs pll_control itself in
+Icarus (d_cosim, through ``benches/logic/trim_control.sv``) on the oscillator with its bias, regulator, LO buffer and
+loads, the core extracted, and the logic takes amp_ok and vreg_ok from them and drives fast_start, trim and band.
+enable is tied high, so the regulator is up at the operating point as after a recalibration, and vctrl sits at
+vmid on a source as the preset holds it. A 200 uA kick of 300 ps into ap starts the tank, with no .ic. The run
+stops one and a half cycles after the band search first moves the band, and the kept code's tank is measured over
+the last four cycles of the step that ran it. The spec row trim_code holds the kept code to the benches' code.
+
+The logic counts in reference cycles, so the bench runs the reference at 200 MHz: fast_start lasts 125 ns and a
+step 80 ns. The tank's peak settles within about 30 ns of a code change. The trim_slow design bench (100 MHz) at tt
+took the same four decisions and kept the same code, and at both clocks amp_ok held one level from the first edge of
+each step to its sample (70 and 140 ns). The kept code's peak was 283.4 mV at both clocks, but its frequency was
+1038.2 MHz at 200 MHz and 1033.9 MHz at 100 MHz. After fast_start falls, fixgate drifts below ifix with time, not at
+the code changes: over the kept code's window it sat 0.45 mV below at 200 MHz and 0.79 mV below at 100 MHz. The
+chip's 50 MHz steps would leave it further below, which no run has shown. f_kept_mhz and fixgate_v therefore follow
+the bench's clock, while the decisions and the code do not.
+
+``signoff sim signoff/tokla.toml trim`` on 269bc63 with this bench (extracted core, the other blocks schematic):
+
+============================== ==================== ==================== ====================
+Figure                         tt                   slow                 fast
+============================== ==================== ==================== ====================
+Codes visited                  8, 4, 2, 1           8, 4, 2, 1           8, 4, 2, 1
+amp_ok at each step            high                 high                 high
+Kept code (code_offset)        1 (0)                1 (0)                1 (0)
+Peak at 8, 4, 2, 1 (mV)        326, 304, 290, 283   321, 295, 279, 270   309, 288, 277, 271
+Kept code at band 8 (MHz)      1038.2               882.3                1278.5
+fixgate (V)                    0.6822               0.6568               0.7029
+fixgate less ifix (mV)         -0.45                -0.01                -0.85
+CPU (s)                        83                   60                   121
+============================== ==================== ==================== ====================
+
+The time step gives 50 points a cycle at 1.5 times the process estimate of band 8, because code 1 runs band 8 at
+up to 1.45 times that estimate (slow). A step for 1.3 times, as ``tokla::measure::bands`` takes, gave 1037.9 MHz and
+283.29 mV at tt.

@@ -238,10 +238,12 @@ The two commands:
 | noise | ISF from charge kicks of both signs, device noise at 8 points of the cycle, phase noise by source with the slow and white parts, jitter and FoM (at tt the FoM alone) | slow and tt |
 | spur | detector, pump and filter in lock around a behavioural oscillator with the measured gain, no pump trim | every corner and 5 mismatch samples |
 | divider | LO buffer, prescaler and counters at every swallow code at 1.9 GHz and at N = 20 at 1 GHz | every corner |
+| trim | pll_control in Icarus from reset through fast_start and its four amplitude trim steps on the transistor oscillator with its bias, regulator and LO buffer, then the kept code against the code that the other benches run | every corner |
 | logic | the cocotb bench of pll_control around the model loop and the reset test in Icarus | once |
 | flow | pll_control through the stock OpenROAD flow to a routed layout on one thread, then routing and antenna violations and the worst slack at the slow and fast corners with a 5 % derate (`make flow`) | once |
 | pump, startup, ldo, operating, divider_speed, loop_full | design benches, recorded into `doc/runs` by make targets (`make review-runs`, `make loop-full`) | no |
 | tuning | the osc bench with all five vctrl levels in every band, for the tuning plots and the band tables (`make tuning-tables`, `make band-tables`) | no |
+| trim_slow | the trim bench with a 100 MHz reference in place of 200 MHz | no |
 | loop_step | the loop bench with 45 transistor cycles, 40 after the phase step, and the model's agreement over the undershoot (`make loop-step`) | no |
 | model at the crossings | the model bench at slow-cold, fast-hot-low and both passives corners (`make model-crossings`) | no |
 
@@ -291,8 +293,10 @@ uses one thread.
 | core (signoff/osc_core.toml, band 0 and the one-bit codes at the top of the control range), CPU s | 126 / 90 / 86 | 95 / 76 / 116 |
 | flow (OpenROAD and Yosys), once, one thread, CPU s | 462 | 563 |
 
-The divider and logic benches print no ngspice total. The unit tests take about 70 s of wall time, of which the two
-known-answer tests of the noise estimate take about 15 CPU s.
+The trim bench came after these CI runs. In single `signoff sim` runs on this machine it took 83 / 60 / 121 CPU s
+at tt / slow / fast (design notes, Trim search on transistors). The divider and logic benches print no ngspice
+total. The unit tests take about 70 s of wall time, of which the two known-answer tests of the noise estimate take
+about 15 CPU s.
 
 ## Layout
 
@@ -302,8 +306,8 @@ known-answer tests of the noise estimate take about 15 CPU s.
 | `layout/` | the Magic script that draws the oscillator core, its extraction script and the layout plot |
 | `rtl/` | `pll_control` and its step lengths, which the model reads too |
 | `flow/` | the flow script of `pll_control`, its ORFS design config and its constraints |
-| `benches/` | `run.tcl` and its modes, block measurements, the behavioural oscillator and divider of the settling run, the logic wrapper for d_cosim |
-| `model/` | the phase-domain loop model, the logic's sequence, ISF, phase noise, jitter, spur, edge analysis and the model bench's glue |
+| `benches/` | `run.tcl` and its modes, block measurements, the behavioural oscillator and divider of the settling run, the logic wrappers for d_cosim |
+| `model/` | the phase-domain loop model, the logic's sequence, ISF, phase noise, jitter, spur, edge analysis, the trim bench's steps and the model bench's glue |
 | `tests/` | unit tests, the logic bench, test cases and the fault patches |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `doc/` | design review, design notes, control logic, noise method, review runs and plots |
