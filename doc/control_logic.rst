@@ -50,11 +50,22 @@ The sequence starts by itself when rst_n rises. Enable and fast_start rise at ed
    ``FAST_START_CYCLES`` + ``VREG_TIMEOUT_CYCLES`` (225), cal_fail is set and fast_start falls at that edge.
 #. The amplitude trim starts one edge after fast_start falls, at max(26, V + 68), and runs at band 8 with preset
    high. It is a binary search in four steps of ``TRIM_STEP_CYCLES`` (16) for the highest code without amp_ok,
-   with code 0 taken as failing. The code one above is kept, so the result is the lowest passing code (1 when
-   every code passes). If code 15 fails, cal_fail is set.
+   with code 0 taken as failing. The code one above is the lowest passing code (1 when every code passes), and
+   trim_failing holds that code less one after the search. The trim keeps the code ``TRIM_HEADROOM`` (14)
+   above the lowest passing code, capped at 15. If code 15 fails, cal_fail is set and no code is kept.
 #. The band search fills the table for all five channels (below).
 #. The stored band of the channel in use is loaded, preset is held for ``PRESET_CYCLES`` (5) and released, and
    lock detection starts.
+
+amp_ok only says that the tank runs, and the lowest code that gives it leaves too little cancellation for the
+noise, the ripple and the band range. Scratch runs of the trim search at band 8 and vmid on the extracted core
+give amp_ok from code 1 (often from 0) at tt, slow and fast and at the crossings, so the lowest passing code is 1
+and the kept code is 15. At code 1 the swing is about 20 % lower than at code 15 and every band runs about 11 %
+faster. In scratch runs on the extracted core the noise bench at slow (an estimate) gives 8.74, 8.78, 8.96 and
+9.80 ps at codes 15, 12, 10 and 1 against 9 ps. The model bench at slow and -40 C gives 14.93 ps pp of ripple
+jitter at code 15 and 16.14 ps pp at 12 against 15, and a crossover of up to 2.81 MHz at 12 against 2.8 MHz.
+At the fast corner the band search at code 1 marks channel 16 (800 MHz) failed. Only the full cancellation
+meets every row, so the headroom is 14.
 
 fast_start bypasses the vref filter and the gate filter of ib_osc and ib_trim in bias. It is also meant to bypass
 the filter of the gate line from which tune copies a fixed share of the OTA tail current, whose time constant is
@@ -143,7 +154,8 @@ a release.
   started, and that channel has not locked since, the entry is marked failed at the timeout edge instead of being
   searched again. A lock on the channel, a search of every channel and a table shift clear the mark.
 - While locked, a fall of amp_ok raises trim by one code at once, and again every ``TRIM_STEP_CYCLES`` while amp_ok
-  stays low.
+  stays low. Note that at code 15, which the trim keeps on transistors, there is no code left, so trim stays at
+  15 and lock is kept.
 - While locked, vctrl_high held for ``SHIFT_HOLD_CYCLES`` (64) marks the table to move every entry one code down
   (higher frequency), and vctrl_low one code up. The shift is applied at the next hop, before the new band is
   loaded, and a new search clears the mark.
@@ -198,11 +210,14 @@ Verification
 The logic bench (``tests/logic``, cocotb with Icarus) closes the loop around the model. Its plant reads band,
 trim, preset, enable and swallow, and returns the flags and the clk_div edges. While preset is high the divider
 runs open loop from the corner's band table in ``tests/cases``, at vmid, with trim pulling the frequency by 0.87 %
-a code. After each release a fresh ``model.loop.TimeLoop`` with that corner's pump current and the project's filter
-gives the divider edges, phase_ok (150 ps) and vctrl. The divider edges carry 2 ps rms of seeded jitter. Each case
-is one cocotb test, and every test also fails on an unknown output, on lock with cal_fail, on lock with preset,
-on a change of preset while clk_ref is high, on fast_start high outside the start-up state and on a rise of lock
-between the edge that takes a channel request and the release that follows it. The bench prints those rises,
+a code. amp_ok holds from code 1 at every corner, as in the scratch runs above, and follows a change of trim
+after 10 cycles. Every case that needs the kept code takes it from ``model.sequence.trim_code``, the rule that
+the RTL implements. After each release a fresh ``model.loop.TimeLoop`` with that corner's pump current and the
+project's filter gives the divider edges, phase_ok (150 ps) and vctrl. The divider edges carry 2 ps rms of
+seeded jitter. Each case is one cocotb test, and every test also fails on an unknown output, on lock with
+cal_fail, on lock with preset, on a change of preset while clk_ref is high, on fast_start high outside the
+start-up state and on a rise of lock between the edge that takes a channel request and the release that follows
+it. The bench prints those rises,
 summed over the cases, as ``hop_locks``. Every case that
 starts from reset checks the fall of fast_start against ``model/sequence.py``, that it comes before the first trim
 code and that fast_start stays low from there on.
@@ -217,7 +232,8 @@ them with ``model/sequence.py`` to the half cycle.
 Case                              Tables   Checked
 ================================= ======== =================================================================
 cold_start                        3        enable, fast_start, trim, search and release cycles, bands
-                                           counted and kept, table, lowest passing trim, nearest band, lock
+                                           counted and kept, table, kept trim (15) and lowest passing code,
+                                           nearest band, lock
 every_hop                         3        all 20 ordered hops: preset and release cycles, band, lock, no lol
 fresh_table                       3        bands placed so that 20 keeps a band 6.3 % fast and 16 one 4 %
                                            slow: all 20 hops to lock within 200 cycles (4 us), no shift mark
@@ -232,14 +248,15 @@ slow_settling                     3        pump at a quarter of its current: col
 bad_channel                       tt       words 21, 0, 31 on the port and 15, 22 by register change nothing
 registers                         tt       reset values, read-back, read-only registers, recalibration
 manual                            tt       release cycle, no trim or search, codes, lock, leaving manual mode
-trim_cold_hot                     3        amp_ok falls by two codes while locked: trim raised twice 16 cycles
-                                           apart with no lol, and the repeated trim finds the hot code
+trim_cold_hot                     3        amp_ok low at code 15 for about 190 cycles in lock: trim stays 15,
+                                           lock holds, no lol. The new trim after a slip finds the hot
+                                           lowest passing code (3) and keeps 15 again
 table_shift                       3        drift to vctrl_high (vctrl_low at fast), mark after 64 cycles, every
                                            entry shifted at the next hop, lock
 end_band (top and bottom)         3        band 0 5 % short of 1000 MHz and band 15 5 % above 800 MHz kept
 end_band_8pct (top and bottom)    3        the same 8 % out: cal_fail, never lock, entry marked failed
-cal_fail_trim, cal_fail_vreg      tt       cal_fail at the predicted edge, never lock, fast_start falls with
-                                           a vreg_ok timeout
+cal_fail_trim, cal_fail_vreg      tt       no code reaches amp_ok, or no vreg_ok: cal_fail at the predicted
+                                           edge, never lock, fast_start falls with a vreg_ok timeout
 cal_fail_range                    3        channels out of reach fail, cal_fail and no lock on them only
 preset_release (2 and 10 degrees) 3        divider held that far behind each reference edge until the release
                                            of a cold start and three hops: the first compared pair shows the
@@ -254,8 +271,8 @@ prints ``failures`` (failed cases plus wrong reset values), ``unknown_outputs`` 
 
 A case that fails for a known reason stays in the bench as a listed miss. ``tests/logic/run_bench.py`` names each
 one with its reason, prints it on every run and leaves it out of ``failures``, and it reports a listed case that
-passes. There are five, all of ``end_band_8pct``: the top end at tt, slow and fast, and the bottom end at tt and
-fast. ``fresh_table``, which places the entry of channel 20 6.3 % fast, passes again since the parameter is 5.
+passes. There are five, all of ``end_band_8pct``: the top end at tt, slow and fast, and the bottom end at slow
+and fast. ``fresh_table``, which places the entry of channel 20 6.3 % fast, passes again since the parameter is 5.
 
 In ``end_band_8pct`` the 8 % short end band counts 37 against 40 at the top and 34 or 35 against 32 at the bottom.
 With ``FINE_RANGE_PER_64`` at 5 the counts of 37 and 34 lie inside the limit, and the tables give the end bands the

@@ -27,7 +27,7 @@ REQUIRED = (
     "FAST_START_CYCLES", "VREG_TIMEOUT_CYCLES", "IB_OSC_SETTLE_CYCLES", "TRIM_STEP_CYCLES", "BAND_SETTLE_CYCLES",
     "BAND_COUNT_CYCLES", "PRESET_CYCLES", "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS", "PHASE_OK_CYCLES",
     "LOCK_TIMEOUT_CYCLES", "SHIFT_HOLD_CYCLES", "SYNC_STAGES", "CHANNEL_STABLE_CYCLES",
-    "FINE_RANGE_PER_64", "TRIM_BAND", "TRIM_RESET",
+    "FINE_RANGE_PER_64", "TRIM_BAND", "TRIM_RESET", "TRIM_HEADROOM",
 )
 TRIM_STEPS = 4
 
@@ -133,12 +133,13 @@ def trim_cycles(params):
     return TRIM_STEPS * params["TRIM_STEP_CYCLES"]
 
 
-def trim_code(threshold):
-    """Code that the trim keeps when amp_ok holds from code `threshold` upward, or None when no
-    code reaches amp_ok (threshold above 15). Code 0 is never tried, so a threshold of 0 gives 1."""
+def trim_code(threshold, params):
+    """Code that the trim keeps when amp_ok holds from code `threshold` upward: TRIM_HEADROOM above the
+    lowest passing code, up to 15. None when no code reaches amp_ok (threshold above 15). Code 0 is never
+    tried, so a threshold of 0 counts as a lowest passing code of 1."""
     if threshold > 15:
         return None
-    return max(threshold, 1)
+    return min(max(threshold, 1) + params["TRIM_HEADROOM"], 15)
 
 
 # The lowest code with amp_ok at band 8 and vmid that the benches take for the transistors. The trim
@@ -147,8 +148,9 @@ LOWEST_TRIM = 1
 
 
 def kept_trim(params, lowest=LOWEST_TRIM):
-    """Code that the trim keeps, and that the benches run the oscillator at, for a lowest passing code."""
-    code = trim_code(lowest)
+    """Code that the trim keeps, and that the benches run the oscillator at, for a lowest passing code
+    (see trim_code). A lowest code above 15 raises an error."""
+    code = trim_code(lowest, params)
     if code is None:
         raise ValueError(f"no code reaches amp_ok from a lowest passing code of {lowest}")
     return code

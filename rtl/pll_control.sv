@@ -225,7 +225,10 @@ module pll_control (
   logic preset_request;  // preset as the sequencer decides it, one half period ahead of the port
 
   logic [1:0] trim_bit;
-  logic [3:0] trim_failing;  // highest code seen without amp_ok
+  logic [3:0] trim_failing;  // highest code seen without amp_ok, after the search the lowest passing code less one
+  logic [3:0] trim_lowest;   // lowest code with amp_ok, at the last trim step
+  logic [5:0] trim_raised;
+  logic [3:0] trim_kept;
 
   logic [BANDS-1:0] count_valid;
   logic [7:0] counts [BANDS];
@@ -288,6 +291,13 @@ module pll_control (
     else chosen = upper_band;
     chosen_fails = 15'(distance(counts[chosen], target)) * 15'd64 > 15'(target) * 15'(FINE_RANGE_PER_64);
   end
+
+  // TRIM ARITHMETIC
+  // trim_lowest wraps to 0 only when code 15 fails, which ends in FAIL and keeps no code. The sum is taken
+  // on 6 bits and capped at 15, so the headroom cannot wrap the kept code.
+  assign trim_lowest = (amp_ok_s ? trim_failing : trim) + 4'd1;
+  assign trim_raised = 6'(trim_lowest) + 6'(TRIM_HEADROOM);
+  assign trim_kept = trim_raised > 6'd15 ? 4'd15 : trim_raised[3:0];
 
   // LOCK ARITHMETIC
   logic [7:0] window_count;
@@ -458,7 +468,8 @@ module pll_control (
 
         // AMPLITUDE TRIM
         // Binary search for the highest code without amp_ok. Code 0 is taken to fail without a
-        // step of its own, so that a code of 15 that fails can be told apart.
+        // step of its own, so that a code of 15 that fails can be told apart. The code kept lies
+        // TRIM_HEADROOM above the lowest passing code, up to 15.
         TRIM_STEP: begin
           band <= 4'(TRIM_BAND);
           swallow <= '0;
@@ -472,7 +483,7 @@ module pll_control (
               global_fail <= 1'b1;
               state <= FAIL;
             end else begin
-              trim <= (amp_ok_s ? trim_failing : trim) + 4'd1;
+              trim <= trim_kept;
               count_valid <= '0;
               shift_up <= 1'b0;
               shift_down <= 1'b0;

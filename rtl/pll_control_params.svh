@@ -16,3 +16,4 @@ localparam int CHANNEL_STABLE_CYCLES = 2;
 localparam int FINE_RANGE_PER_64 = 5;  // least fine range of the corner tables less one count
 localparam int TRIM_BAND = 8;
 localparam int TRIM_RESET = 15;
+localparam int TRIM_HEADROOM = 14;  // codes kept above the lowest code with amp_ok

@@ -128,12 +128,26 @@ def test_trim_moves_frequency_and_amplitude():
     plant = plant_model.Plant("tt")
     assert plant.frequency(4, 5, plant.vmid) / plant.frequency(4, 15, plant.vmid) == pytest.approx(1.087)
     plant.vreg_ok_cycles = 0
-    flags, _ = run_plant(plant, dict(OPEN, trim=plant.amp_threshold - 1), 20)
+    plant.amp_threshold = 6
+    flags, _ = run_plant(plant, dict(OPEN, trim=5), 20)
     assert flags["amp_ok"] == 0
-    flags, _ = run_plant(plant, dict(OPEN, trim=plant.amp_threshold), 20)
+    flags, _ = run_plant(plant, dict(OPEN, trim=6), 20)
     assert flags["amp_ok"] == 1
-    _, edges = run_plant(plant, dict(OPEN, trim=plant.amp_threshold + plant_model.DEAD_MARGIN - 1), 20)
+    _, edges = run_plant(plant, dict(OPEN, trim=6 + plant_model.DEAD_MARGIN - 1), 20)
     assert edges == []
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_lowest_code_with_amp_ok_is_one(corner):
+    plant = plant_model.Plant(corner)
+    plant.vreg_ok_cycles = 0
+    assert plant.amp_threshold == 1
+    flags, _ = run_plant(plant, dict(OPEN, trim=0), 20)
+    assert flags["amp_ok"] == 0
+    flags, _ = run_plant(plant, dict(OPEN, trim=1), 20)
+    assert flags["amp_ok"] == 1
+    flags, _ = run_plant(plant, dict(OPEN, trim=15), 20)
+    assert flags["amp_ok"] == 1
 
 
 def test_vreg_ok_waits_for_its_cycles():

@@ -146,20 +146,43 @@ def test_hop_and_relock(params):
     assert sequence.manual_start(params, 0) == 26 + 1 + 5 + 0.5
 
 
-def test_trim_code():
-    assert sequence.trim_code(6) == 6
-    assert sequence.trim_code(0) == 1
-    assert sequence.trim_code(16) is None
+@pytest.mark.parametrize("lowest, headroom, kept", [(1, 14, 15), (1, 4, 5), (0, 4, 5), (6, 4, 10), (12, 4, 15),
+                                                   (15, 0, 15), (3, 0, 3), (0, 0, 1)])
+def test_trim_code_keeps_the_headroom(params, lowest, headroom, kept):
+    assert sequence.trim_code(lowest, {**params, "TRIM_HEADROOM": headroom}) == kept
+
+
+def test_trim_code_with_no_passing_code(params):
+    assert sequence.trim_code(16, params) is None
+    assert sequence.trim_code(16, {**params, "TRIM_HEADROOM": 0}) is None
+
+
+def test_trim_code_needs_its_headroom(params):
+    short = {name: value for name, value in params.items() if name != "TRIM_HEADROOM"}
+    with pytest.raises(KeyError, match="TRIM_HEADROOM"):
+        sequence.trim_code(1, short)
+
+
+def test_missing_headroom_fails(tmp_path):
+    text = "".join(line + "\n" for line in PARAMS_FILE.read_text().splitlines() if "TRIM_HEADROOM" not in line)
+    path = tmp_path / "no_headroom.svh"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="missing TRIM_HEADROOM"):
+        sequence.read_params(path)
 
 
 def test_kept_trim_follows_the_lowest_passing_code(tmp_path, capsys):
     params = sequence.read_params(PARAMS_FILE)
-    assert sequence.kept_trim(params, 1) == sequence.trim_code(1)
-    assert sequence.kept_trim(params, 7) == sequence.trim_code(7)
+    assert params["TRIM_HEADROOM"] == 14
+    assert sequence.kept_trim(params, 1) == 15
+    assert sequence.kept_trim({**params, "TRIM_HEADROOM": 4}, 1) == 5
+    assert sequence.kept_trim({**params, "TRIM_HEADROOM": 4}, 7) == 11
     with pytest.raises(ValueError, match="no code reaches amp_ok"):
         sequence.kept_trim(params, 16)
+    assert sequence.main(["kept-trim"]) == 0
+    assert capsys.readouterr().out.split("\n")[0] == "kept_trim = 15"
     assert sequence.main(["kept-trim", "--lowest", "3"]) == 0
-    assert capsys.readouterr().out.split("\n")[:3] == [f"kept_trim = {sequence.trim_code(3)}",
+    assert capsys.readouterr().out.split("\n")[:3] == [f"kept_trim = {sequence.trim_code(3, params)}",
                                                        f"trim_band = {params['TRIM_BAND']}",
                                                        f"trim_reset = {params['TRIM_RESET']}"]
     garbled = tmp_path / "params.svh"

@@ -11,11 +11,12 @@ F_REF = 50e6
 PERIOD = 1.0 / F_REF
 
 # Pump current from the loop bench. Time to vreg_ok from the startup bench at slow (3.64 us) and at the fast
-# crossing (2.03 us), with tt taken between them. The amp_ok thresholds are assumed codes.
+# crossing (2.03 us), with tt taken between them. amp_threshold is the lowest trim code with amp_ok at band 8
+# and vmid, 1 at tt, slow and fast in scratch runs on the extracted core, which no CI bench records yet.
 CORNERS = {
-    "tt": {"vdd": 1.80, "icp": 100.2e-6, "vreg_ok_cycles": 140, "amp_threshold": 6},
-    "slow": {"vdd": 1.71, "icp": 84.0e-6, "vreg_ok_cycles": 182, "amp_threshold": 8},
-    "fast": {"vdd": 1.89, "icp": 120.8e-6, "vreg_ok_cycles": 102, "amp_threshold": 5},
+    "tt": {"vdd": 1.80, "icp": 100.2e-6, "vreg_ok_cycles": 140, "amp_threshold": 1},
+    "slow": {"vdd": 1.71, "icp": 84.0e-6, "vreg_ok_cycles": 182, "amp_threshold": 1},
+    "fast": {"vdd": 1.89, "icp": 120.8e-6, "vreg_ok_cycles": 102, "amp_threshold": 1},
 }
 
 TRIM_PULL = 0.0087      # fractional frequency fall per trim code, from code 15 of the band table

@@ -331,6 +331,10 @@ class Bench:
                      "expected": expected}
         return release, lock
 
+    def lowest_passing(self):
+        """Lowest code with amp_ok that the last trim search found, from trim_failing."""
+        return self._value("trim_failing") + 1
+
     def nearest_checks(self, label, trim):
         """Each band kept is the nearest at vmid, within one count of the search."""
         factor = (1.0 + TRIM_PULL * (15 - trim)) * self.plant.scale
@@ -362,8 +366,12 @@ async def cold_start(dut, corner):
     label = label_of("cold_start", corner)
     release, lock = await bench.cold_start(label)
     bench.lock_checks(release, lock, label)
-    bench.check(bench.trace[-1]["trim"] == max(bench.plant.amp_threshold, 1),
-                f"{label}: trim {bench.trace[-1]['trim']}, lowest passing code {bench.plant.amp_threshold}")
+    kept = sequence.trim_code(bench.plant.amp_threshold, PARAMS)
+    bench.check(bench.trace[-1]["trim"] == kept,
+                f"{label}: trim {bench.trace[-1]['trim']}, sequence {kept} for a lowest passing code of "
+                f"{bench.plant.amp_threshold}")
+    bench.check(bench.lowest_passing() == max(bench.plant.amp_threshold, 1),
+                f"{label}: lowest passing code {bench.lowest_passing()}, plant {bench.plant.amp_threshold}")
     bench.nearest_checks(label, bench.trace[-1]["trim"])
     bench.check(not any(e["lol"] or e["cal_fail"] for e in bench.trace), f"{label}: lol or cal_fail")
     bench.check(len(bench.visits) == len(set(bench.visits)), f"{label}: a band counted twice")
@@ -446,7 +454,7 @@ FRESH_LADDER_MHZ = (1400, 1320, 1240, 1160, 1063, 920, 880, 768, 720, 680, 640, 
 async def fresh_table(dut, corner):
     bench = Bench(dut, corner, channel=16)
     label = label_of("fresh_table", corner)
-    trim = max(bench.plant.amp_threshold, 1)
+    trim = sequence.trim_code(bench.plant.amp_threshold, PARAMS)
     bench.plant.place({band: f * 1e6 for band, f in enumerate(FRESH_LADDER_MHZ)}, trim)
     await bench.cold_start(label)
     bands = bench.cold["expected"]["bands"]
@@ -693,6 +701,8 @@ async def manual(dut):
 
 # TRIM MADE COLD, USED HOT
 
+# The trim keeps code 15, so a fall of amp_ok in lock finds no code to raise. Lock must hold through it, and
+# the new trim after a slip keeps 15 again from a hot lowest passing code two above the cold one.
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS)
 async def trim_cold_hot(dut, corner):
@@ -701,22 +711,32 @@ async def trim_cold_hot(dut, corner):
     await bench.cold_start(label)
     await bench.cycles(20)
     cold = bench.trace[-1]["trim"]
+    hot = bench.plant.amp_threshold + 2
+    bench.check(cold == 15, f"{label}: trim {cold} kept cold")
+
     start = bench.now
-    bench.plant.amp_threshold += 2
+    bench.plant.amp_threshold = 16
     for k in range(100):
         bench.plant.drift = -0.0002 * k
         await bench.cycles(2)
-    bench.check(bench.trace[-1]["trim"] == cold + 2, f"{label}: trim {bench.trace[-1]['trim']} hot, cold {cold}")
-    bench.check(all(e["lock"] for e in bench.trace[start:]), f"{label}: lock lost while the trim rose")
-    raised = [i for i in range(start + 1, len(bench.trace)) if bench.trace[i]["trim"] != bench.trace[i - 1]["trim"]]
-    bench.check(len(raised) == 2 and raised[1] - raised[0] == PARAMS["TRIM_STEP_CYCLES"],
-                f"{label}: trim raised at {[i - start for i in raised]}")
+    span = bench.trace[start:]
+    low = sum(1 for e in span if not e["amp_ok"])
+    bench.check(low >= 8 * PARAMS["TRIM_STEP_CYCLES"], f"{label}: amp_ok low for {low} cycles only")
+    bench.check(all(e["trim"] == cold for e in span),
+                f"{label}: trim {sorted(set(e['trim'] for e in span))} with amp_ok low, cold {cold}")
+    bench.check(all(e["lock"] and not e["lol"] for e in span), f"{label}: lock lost or lol with amp_ok low")
+
+    bench.plant.amp_threshold = hot
     bench.plant.drop_edges = 1
     lol = await bench.until(lambda e: e["lol"], 40)
     if bench.check(lol is not None, f"{label}: no lol after a slip"):
         await relock_checks(bench, label, lol, 18)
-        bench.check(bench.trace[-1]["trim"] == bench.plant.amp_threshold,
-                    f"{label}: repeated trim {bench.trace[-1]['trim']}, hot threshold {bench.plant.amp_threshold}")
+        kept = sequence.trim_code(hot, PARAMS)
+        bench.check(bench.trace[-1]["trim"] == kept == cold,
+                    f"{label}: repeated trim {bench.trace[-1]['trim']}, sequence {kept} for a hot lowest passing "
+                    f"code of {hot}, cold {cold}")
+        bench.check(bench.lowest_passing() == hot, f"{label}: lowest passing code {bench.lowest_passing()} hot, "
+                    f"plant {hot}")
     bench.stop()
     bench.finish()
 
@@ -765,7 +785,7 @@ async def table_shift(dut, corner):
 def end_band_bench(dut, end, corner, short, name):
     """Bench whose end band at vmid, after the trim's pull, lies short of its channel by the fraction short."""
     probe = Plant(corner)
-    trim = max(probe.amp_threshold, 1)
+    trim = sequence.trim_code(probe.amp_threshold, PARAMS)
     factor = 1.0 + TRIM_PULL * (15 - trim)
     band, channel, miss = (0, 20, -short) if end == "top" else (15, 16, short)
     scale = channel * F_REF * (1.0 + miss) / (float(probe.curves[band](probe.vmid)) * factor)
@@ -811,6 +831,7 @@ async def end_band_8pct(dut, end, corner):
 async def cal_fail_trim(dut):
     bench = Bench(dut, "tt", channel=18, amp_threshold=16)
     label = "cal_fail_trim[tt]"
+    bench.check(sequence.trim_code(bench.plant.amp_threshold, PARAMS) is None, f"{label}: the sequence keeps a code")
     await bench.start()
     failed = await bench.until(lambda e: e["cal_fail"], 600)
     await bench.cycles(1000)
@@ -845,7 +866,7 @@ async def cal_fail_vreg(dut):
 @cocotb.parametrize(corner=CORNERS)
 async def cal_fail_range(dut, corner):
     probe = Plant(corner)
-    factor = 1.0 + TRIM_PULL * (15 - max(probe.amp_threshold, 1))
+    factor = 1.0 + TRIM_PULL * (15 - sequence.trim_code(probe.amp_threshold, PARAMS))
     scale = 800e6 / (float(probe.curves[0](probe.vmid)) * factor)
     bench = Bench(dut, corner, channel=16, scale=scale)
     label = label_of("cal_fail_range", corner)
