@@ -18,6 +18,11 @@ FAILING = ("failing3", "failing2", "failing1", "failing0")
 LOW = 0.2   # of vdd, the highest logic low
 HIGH = 0.8  # of vdd, the lowest logic high
 
+# The kept code's tank is measured at band TRIM_BAND from KEPT_SETTLE_CYCLES after the decision, once the tank's
+# peak has settled (about 30 ns at 200 MHz), over window_cycles
+KEPT_SETTLE_CYCLES = 6
+KEPT_WINDOW_CYCLES = 4
+
 
 def search_edge(params):
     """Edge at which the band search first moves the band off TRIM_BAND, counted from the edge that raises
@@ -25,6 +30,12 @@ def search_edge(params):
     first_code = sequence.trim_start(params, -1)
     return (first_code + sequence.trim_cycles(params) + 1 + sequence.PICK_CYCLES
             + sequence.SCAN_CYCLES)
+
+
+def stop_edge(params, window_cycles=KEPT_WINDOW_CYCLES):
+    """Edge, counted like search_edge, after which the kept code's window has ended."""
+    decision = sequence.trim_start(params, -1) + sequence.trim_cycles(params)
+    return max(decision + KEPT_SETTLE_CYCLES + window_cycles, search_edge(params)) + 1
 
 
 def logic_level(value, vdd):
@@ -76,15 +87,15 @@ def oscillation(time, tank, start, stop):
     return float(amplitude), float((len(rises) - 1) / (rises[-1] - rises[0]))
 
 
-def trim_steps(time, waves, vdd, params, window_cycles=4):
+def trim_steps(time, waves, vdd, params, window_cycles=KEPT_WINDOW_CYCLES):
     """The trim search of pll_control as the run shows it.
 
     The first code is set one edge after the edge that lowers fast_start, and each step of
     TRIM_STEP_CYCLES ends at the edge that decides it. A decision is read from the logic's failing
     code, which takes the step's code when amp_ok was low, and must agree with amp_ok at its sample,
     SYNC_STAGES edges before the decision. The tank is measured over the last window_cycles of every step,
-    and its frequency and fixgate over those of the last step that ran the kept code. Returns a dict of
-    figures.
+    and at the kept code over window_cycles from KEPT_SETTLE_CYCLES after the last decision, where the bench
+    holds the tank at band TRIM_BAND while the logic's band search starts. Returns a dict of figures.
     """
     missing = [name for name in COLUMNS if name not in waves]
     if missing:
@@ -105,6 +116,7 @@ def trim_steps(time, waves, vdd, params, window_cycles=4):
     if first < sequence.BYPASS_CYCLES:
         raise WaveformError("fast_start falls before the first clk_ref edge")
     last = first + steps * step
+    kept_end = last + KEPT_SETTLE_CYCLES + window_cycles
     if last + 1 >= len(clock):
         decided = max(0, (len(clock) - 2 - first) // step)
         raise WaveformError(f"the run holds {decided} of the {steps} trim decisions")
@@ -156,18 +168,19 @@ def trim_steps(time, waves, vdd, params, window_cycles=4):
     if not np.any((time > clock[last]) & (trim_band != band)):
         raise WaveformError(f"the band search does not start by the end of the run at {time[-1] * 1e9:.3f} ns")
     kept = code_at(time, waves, TRIM, after(last), vdd)
-    if kept not in visited:
-        raise WaveformError(f"the kept code {kept} never ran (codes {' '.join(map(str, visited))})")
-    kept_step = len(visited) - visited[::-1].index(kept)
-    stop = clock[first + kept_step * step]
-    start = clock[first + kept_step * step - window_cycles]
+    if kept_end >= len(clock):
+        raise WaveformError(f"the run ends before the kept code's window, {kept_end - last} edges after the decision")
+    start = clock[kept_end - window_cycles]
+    stop = clock[kept_end]
+    held = (time >= clock[last] + 0.5 * (clock[last + 1] - clock[last])) & (time <= stop)
+    if np.any(codes(waves, TRIM, vdd)[held] != kept):
+        raise WaveformError(f"the trim leaves the kept code {kept} before its window ends")
     amplitude, frequency = oscillation(time, waves["tank"], start, stop)
     fixgate = mean(time, waves["fixgate"], start, stop)
 
     figures.update({
         "lowest_code": failing + 1,
         "kept_code": kept,
-        "kept_step": kept_step,
         "amp_kept_v": amplitude,
         "f_kept_hz": frequency,
         "fixgate_v": fixgate,
@@ -180,7 +193,7 @@ def trim_steps(time, waves, vdd, params, window_cycles=4):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.trim_search")
     commands = parser.add_subparsers(dest="command", required=True)
-    stop = commands.add_parser("stop", help="edge from enable at which the band search first moves the band")
+    stop = commands.add_parser("stop", help="edges from enable to the band search and to the kept code's window end")
     stop.add_argument("--params", required=True)
     steps = commands.add_parser("steps", help="codes, decisions and the kept code's tank from a trim bench run")
     steps.add_argument("file")
@@ -193,7 +206,7 @@ def main(argv=None):
     try:
         params = sequence.read_params(args.params)
         if args.command == "stop":
-            figures = {"search_edge": search_edge(params)}
+            figures = {"search_edge": search_edge(params), "stop_edge": stop_edge(params)}
         else:
             time, waves = read_wrdata(args.file, args.columns.split())
             figures = trim_steps(time, waves, args.vdd, params, args.window)

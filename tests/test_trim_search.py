@@ -26,7 +26,7 @@ def held(length, changes, start):
     return wave
 
 
-def run(codes, failing, kept, lowest, edges=FIRST + 72, search=True):
+def run(codes, failing, kept, lowest, edges=FIRST + 76, search=True):
     """The vectors of a trim bench run: codes of the four steps, failing code after each decision, the kept
     code, and amp_ok high from code lowest upward. The tank's peak is 0.1 V plus 20 mV a code and its
     frequency 1 GHz plus 10 MHz a code, so every code has its own."""
@@ -63,6 +63,12 @@ def test_search_edge_follows_the_step_lengths():
     assert trim_search.search_edge(dict(PARAMS, TRIM_STEP_CYCLES=8)) == 25 + 1 + 32 + 3
 
 
+def test_stop_edge_ends_after_the_kept_codes_window():
+    # the decision at 25 + 1 + 64, then 6 cycles of settling and 4 of window
+    assert trim_search.stop_edge(PARAMS) == 25 + 1 + 64 + 6 + 4 + 1
+    assert trim_search.stop_edge(PARAMS, 8) == 25 + 1 + 64 + 6 + 8 + 1
+
+
 # CODES FROM BIT LEVELS
 
 def test_code_is_read_most_significant_bit_first():
@@ -91,7 +97,6 @@ def test_every_code_passing_keeps_code_1():
     assert [figures[f"step{k}_amp_ok"] for k in range(1, 5)] == [1, 1, 1, 1]
     assert figures["lowest_code"] == 1
     assert figures["kept_code"] == 1
-    assert figures["kept_step"] == 4
     assert figures["amp_kept_v"] == pytest.approx(0.12, abs=1e-3)
     assert figures["f_kept_hz"] == pytest.approx(1.01e9, rel=1e-3)
     assert figures["step1_amp_v"] == pytest.approx(0.26, abs=1e-3)
@@ -107,8 +112,7 @@ def test_a_failing_last_step_keeps_the_code_of_an_earlier_step():
     assert [figures[f"step{k}_amp_ok"] for k in range(1, 5)] == [1, 0, 1, 0]
     assert figures["lowest_code"] == 6
     assert figures["kept_code"] == 6
-    assert figures["kept_step"] == 3
-    # the kept code's own tank, not the last step's code 5
+    # the kept code's own tank after the decision, not the last step's code 5
     assert figures["f_kept_hz"] == pytest.approx(1.06e9, rel=1e-3)
     assert figures["amp_kept_v"] == pytest.approx(0.22, abs=1e-3)
     # amp_ok turns 10.4 ns into steps 2 to 4
@@ -119,7 +123,27 @@ def test_codes_from_the_top_keep_15():
     figures = steps(*run([8, 12, 14, 15], [8, 12, 14, 14], kept=15, lowest=15))
     assert [figures[f"step{k}_amp_ok"] for k in range(1, 5)] == [0, 0, 0, 1]
     assert figures["lowest_code"] == 15
-    assert figures["kept_step"] == 4
+
+
+def test_a_kept_code_that_no_step_ran_is_measured_after_the_decision():
+    # the headroom keeps 15 after four passing steps
+    figures = steps(*run([8, 4, 2, 1], [0, 0, 0, 0], kept=15, lowest=1))
+    assert figures["lowest_code"] == 1
+    assert figures["kept_code"] == 15
+    assert figures["amp_kept_v"] == pytest.approx(0.40, abs=1e-3)
+    assert figures["f_kept_hz"] == pytest.approx(1.15e9, rel=1e-3)
+
+
+def test_a_run_that_ends_before_the_kept_window_fails():
+    with pytest.raises(WaveformError, match="ends before the kept code's window"):
+        steps(*run([8, 4, 2, 1], [0, 0, 0, 0], kept=15, lowest=1, edges=FIRST + 70))
+
+
+def test_a_trim_that_moves_in_the_kept_window_fails():
+    time, waves = run([8, 4, 2, 1], [0, 0, 0, 0], kept=15, lowest=1)
+    waves["trim3"][edge(FIRST + 66):] = 0.0
+    with pytest.raises(WaveformError, match="leaves the kept code 15"):
+        steps(time, waves)
 
 
 def test_no_passing_code_fails():

@@ -21,11 +21,11 @@ set period [expr {1.0 / $clock_hz}]
 set first_edge [expr {$period / 2}]
 
 # RUN LENGTH
-# The wrapper releases rst_n after edge 0, so the logic raises enable at edge 3. The run ends one and a half
-# cycles after the edge at which the band search first moves the band.
+# The wrapper releases rst_n after edge 0, so the logic raises enable at edge 3. The run ends half a cycle after
+# the kept code's window, which follows the decision at band 8 while the logic's band search has started.
 set enable_edge 3
-set search_edge [expr {int([tokla::value [tokla::python {} -m model.trim_search stop --params $params] search_edge])}]
-set stop [expr {$first_edge + ($enable_edge + $search_edge + 1.5) * $period}]
+set stop_edge [expr {int([tokla::value [tokla::python {} -m model.trim_search stop --params $params] stop_edge])}]
+set stop [expr {$first_edge + ($enable_edge + $stop_edge + 0.5) * $period}]
 # 50 steps a cycle at 1.5 times the process estimate of band 8, which the low codes that the trim visits
 # come close to (882 MHz at slow against 610 MHz)
 set step [format %.3g [expr {1.0 / (50 * 1.5 * [tokla::measure::expected_hz $band])}]]
@@ -57,7 +57,10 @@ vctrl vctrl 0 $vmid
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 vsense vreg vreg_osc 0
-xosc vdd vreg_osc 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
+* The bank stays at band 8, where the logic runs the trim, so that the kept code runs there once the logic's
+* band search has started. The logic's band outputs are only written out.
+[tokla::code bank $band]
+xosc vdd vreg_osc 0 fast_start vctrl ib_osc ib_trim ib_aux bank3 bank2 bank1 bank0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 [tokla::lo_load]
 * prescaler input and its routing
 cprescaler clk_osc 0 10f
@@ -71,7 +74,7 @@ cw_ib_osc ib_osc 0 20f
 cw_ib_trim ib_trim 0 20f
 cw_ib_aux ib_aux 0 40f
 
-* tank start, once the bridges have moved the bank and the trim from 0 at the operating point to the reset code
+* tank start, once the bridges have moved the trim from 0 at the operating point to the reset code
 ikick 0 ap pulse(0 200u 1n 50p 50p 300p 1)
 
 * CONTROL LOGIC
