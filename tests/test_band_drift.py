@@ -194,8 +194,8 @@ TEMPERATURE_ENDS = {"slow": ("slow_cold", "slow_hot"), "fast": ("fast", "fast_ho
 
 
 SHORT_MARGIN = pytest.mark.xfail(strict=True, reason=(
-    "the slow tables of cd87dfb (extracted core) leave 0.99 % of fine-range margin against 2 %, on the side "
-    "below vmid at 125 C, with the served bands 1.15 to 1.79 % faster hot"))
+    "the slow tables at the kept trim with the chip's start (extracted core) leave 1.49 % of fine-range margin "
+    "against 2 %, on the side below vmid at 125 C, with the served bands 2.36 to 2.87 % slower hot"))
 
 
 @pytest.mark.parametrize("corner", [pytest.param("fast"), pytest.param("slow", marks=SHORT_MARGIN)])

@@ -671,10 +671,13 @@ async def registers(dut):
 async def manual(dut):
     bench = Bench(dut, "tt", channel=20)
     label = "manual[tt]"
+    trim = 12
+    # the band nearest 1000 MHz at vmid in the corner's table, at the manual trim
+    band = min(bench.plant.curves, key=lambda b: abs(bench.plant.frequency(b, trim, bench.plant.vmid) - 20 * F_REF))
     await bench.start()
     await bench.cycles(2)
-    await bench.write(ADDR_MANUAL_BAND, 4)
-    await bench.write(ADDR_MANUAL_TRIM, 12)
+    await bench.write(ADDR_MANUAL_BAND, band)
+    await bench.write(ADDR_MANUAL_TRIM, trim)
     await bench.write(ADDR_CONTROL, 0x01)
     release = await bench.until(lambda e: not e["preset"], 400)
     expected = sequence.manual_start(PARAMS, bench.plant.vreg_ok_cycles)
@@ -682,13 +685,14 @@ async def manual(dut):
                 f"{label}: release at {bench.since(release, bench.enable_index)}, sequence {expected}")
     bench.check(not bench.visits and not trim_starts(bench), f"{label}: trim or search in manual mode")
     entry = bench.trace[release]
-    bench.check((entry["band"], entry["trim"], entry["swallow"]) == (4, 12, 4), f"{label}: codes at release {entry}")
+    bench.check((entry["band"], entry["trim"], entry["swallow"]) == (band, trim, 4), f"{label}: codes at release {entry}")
     lock = await bench.until(lambda e: e["lock"], 300)
     bench.lock_checks(release, lock, label)
 
-    await bench.write(ADDR_MANUAL_BAND, 5)
+    other = band + 1 if band < 15 else band - 1
+    await bench.write(ADDR_MANUAL_BAND, other)
     await bench.cycles(2)
-    bench.check(bench.trace[-1]["band"] == 5 and not bench.trace[-1]["preset"], f"{label}: manual band not applied")
+    bench.check(bench.trace[-1]["band"] == other and not bench.trace[-1]["preset"], f"{label}: manual band not applied")
     await bench.write(ADDR_CONTROL, 0x00)
     start = bench.now
     await bench.cycles(3)
