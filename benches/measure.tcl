@@ -109,7 +109,8 @@ cw_ib_aux ib_aux 0 40f
 # does, because the operating point of another vctrl gives fixgate another charge.
 
 # The start run at band TRIM_BAND, trim TRIM_RESET and vmid, with fast_start low and the tank kicked from its
-# operating point. Returns the fixgate voltage for the decks' operating point.
+# operating point. Returns the fixgate voltage for the decks' operating point. At fast the onset read from 15 to
+# 30 ns came within 0.01 mV of the one read from 20 to 40 ns.
 proc tokla::measure::start_run {temperature} {
     variable trim_band
     variable trim_reset
@@ -127,7 +128,7 @@ $fixture
 venable enable 0 {vdd}
 vfast fast_start 0 0
 [tokla::code trim $trim_reset]
-[tokla::measure::kick ap]
+[tokla::measure::kick ap an]
 xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 vsense vreg vreg_osc 0
@@ -145,15 +146,15 @@ cw_ib_trim ib_trim 0 20f
 cw_ib_aux ib_aux 0 40f
 .options method=trap klu
 .control
-tran $step 40n 0 $step
+tran $step 30n 0 $step
 rusage time
 quit
 .endc
 .meas tran gate_start find v(xosc.fixgate) at=10p
-.meas tran gate_running avg v(xosc.fixgate) from=20n to=40n
-.meas tran diode_running avg v(xosc.ifix) from=20n to=40n
-.meas tran top max par('v(ap)-v(an)') from=20n to=40n
-.meas tran bottom min par('v(ap)-v(an)') from=20n to=40n
+.meas tran gate_running avg v(xosc.fixgate) from=15n to=30n
+.meas tran diode_running avg v(xosc.ifix) from=15n to=30n
+.meas tran top max par('v(ap)-v(an)') from=15n to=30n
+.meas tran bottom min par('v(ap)-v(an)') from=15n to=30n
 "]
     set swing [expr {([tokla::value $values top] - [tokla::value $values bottom]) / 2}]
     if {$swing < 0.1} {
@@ -213,14 +214,18 @@ proc tokla::measure::record_gate {temperature value} {
     return $value
 }
 
-# A current kick into the tank from its balanced operating point
-proc tokla::measure::kick {node} {
-    return "ikick 0 $node pulse(0 200u 0.2n 0.1n 0.1n 0.3n 1)"
+# A current kick into the tank from its balanced operating point. The cross-coupled pairs also give the tank two
+# latched operating points, and at ff with high passives the solver found one (ap 0.75 V below an), from which
+# the tank took 60 ns to escape. The node set (not a forced .ic) steers the solver to the balanced point, at the
+# tank's common mode near 0.65 of vreg.
+proc tokla::measure::kick {plus minus} {
+    set common [format %.3f [expr {0.65 * 0.8 * [tokla::vdd]}]]
+    return "ikick 0 $plus pulse(0 200u 0.2n 0.1n 0.1n 0.3n 1)\n.nodeset v($plus)=$common v($minus)=$common"
 }
 
 # fast_start, the trim bits and the start: the trim leaves TRIM_RESET for the kept code 1 ns in, as the chip's
 # search leaves it once fast_start has fallen. prefix is the oscillator's instance path.
-proc tokla::measure::start_sources {{temperature {}} {prefix xosc} {node ap}} {
+proc tokla::measure::start_sources {{temperature {}} {prefix xosc} {plus ap} {minus an}} {
     variable trim
     variable trim_reset
     set gate [tokla::measure::start_gate $temperature]
@@ -234,7 +239,7 @@ proc tokla::measure::start_sources {{temperature {}} {prefix xosc} {node ap}} {
             lappend lines "vtrim$bit trim$bit 0 pwl(0 $from 1n $from 1.1n $to)"
         }
     }
-    lappend lines [tokla::measure::kick $node] [format ".ic v(%s.fixgate)=%.6f" $prefix $gate]
+    lappend lines [tokla::measure::kick $plus $minus] [format ".ic v(%s.fixgate)=%.6f" $prefix $gate]
     return [join $lines \n]
 }
 
