@@ -58,18 +58,16 @@ The sequence starts by itself when rst_n rises. Enable and fast_start rise at ed
    lock detection starts.
 
 amp_ok only says that the tank runs, and the lowest code that gives it leaves too little cancellation for the
-noise, the ripple and the band range. Scratch runs of the trim search at band 8 and vmid on the extracted core
-give amp_ok from code 1 (often from 0) at tt, slow and fast and at the crossings, so the lowest passing code is 1
-and the kept code is 15. At code 1 the swing is about 20 % lower than at code 15 and every band runs about 11 %
-faster. In scratch runs on the extracted core the noise bench at slow (an estimate) gives 8.74, 8.78, 8.96 and
-9.80 ps at codes 15, 12, 10 and 1 against 9 ps. The model bench at slow and -40 C gives 14.93 ps pp of ripple
-jitter at code 15 and 16.14 ps pp at 12 against 15, and a crossover of up to 2.81 MHz at 12 against 2.8 MHz.
-At the fast corner the band search at code 1 marks channel 16 (800 MHz) failed. Only the full cancellation
-meets every row, so the headroom is 14.
+noise, the ripple and the band range. On transistors the trim bench finds amp_ok from code 1 at tt, slow and
+fast, and the lowest passing code is 1, 2 or 8 at the crossings, so the kept code is 15 everywhere. At code 1 the
+swing at band 8 is about 20 % lower than at code 15 and every band runs about 11 % faster. The jitter at slow
+(8.74 ps at code 15 against 9.80 ps at code 1), the ripple jitter and the crossover at slow and -40 C, and the
+band search at fast all need the full cancellation (design notes, Trim kept at its lowest passing code), so the
+headroom is 14.
 
 fast_start bypasses the vref filter and the gate filter of ib_osc and ib_trim in bias. It is also meant to bypass
-the filter of the gate line from which tune copies a fixed share of the OTA tail current, whose time constant is
-far longer than a cold start. That line must follow the settled bias before the bypass opens, so that the trim and
+the filter of the gate line (fixgate) from which tune copies a fixed share of the OTA tail current, whose time
+constant is far longer than a cold start. That line must follow the settled bias before the bypass opens, so that the trim and
 the band counts are made on the current that the loop will run on. fast_start stays low for the rest of the calibration,
 through hops and in lock, and rises again only when a recalibration reruns the start-up. With vreg_ok already high
 (a recalibration, or the settling run of the loop bench) the trim still starts at edge 26, as before the hold was
@@ -83,24 +81,23 @@ Bands are counted with swallow at 0, so the divider runs at N = 16 for every cha
 exactly on channel N counts 2N, and one count is 25 MHz of LO frequency.
 
 The channels are searched in the order 16 to 20. Each search is a bisection for the boundary between bands whose
-count is at or above the target and bands below it. Its bounds start from every count already taken in this
-search, so no band is counted twice and later channels mostly reuse the counts of earlier ones. The tables of
-the three corners need 5 to 8 counts for all five channels at their counts at vmid (``model.sequence`` on the
-tables of 113c944), and a count can fall on either side of a target with the divider's phase, so the logic bench
-has seen up to 10. A count takes 41 cycles, and each channel adds three
-single-cycle steps.
+count is at or above the target and bands below it. Its bounds start from every count already taken in this search,
+so no band is counted twice and later channels mostly reuse the counts of earlier ones. The tables of the three
+corners need 5 to 8 counts for all five channels at their counts at vmid (``model.sequence`` on the tables of
+113c944, 8 on those of 9efd9cc), and a count can fall on either side of a target with the divider's phase, so the
+logic bench has seen up to 10. A count takes 41 cycles, and each channel adds three single-cycle steps.
 
 The band kept is whichever of the two bands around the target has the count nearer to it (the higher-frequency
 band on a tie). When the target lies beyond band 0 or band 15, that end band is kept. The channel is marked as
-failed when the kept band's count is further from the target than ``FINE_RANGE_PER_64`` / 64 (5/64, 7.8 %) of the
-target. An end band short of the target by less than that is kept, and the loop locks near an end of its fine
+failed when the kept band's count is further from the target than ``FINE_RANGE_PER_64`` / 64 (4/64, 6.25 %) of
+the target. An end band short of the target by less than that is kept, and the loop locks near an end of its fine
 range.
 
 ``FINE_RANGE_PER_64`` follows the committed band tables. It is the least fine range on either side of vmid (to
 0.45 V and to 1.25 V) over the bands that serve 800 to 1000 MHz in the tables of every corner, less one count
 (1/32, 3.1 %), in 64ths and rounded down. A count may be off by one either way, so a kept band then never needs
-more than the fine range. The tables in ``tests/cases`` (tuning design bench at cd87dfb, extracted core) give
-10.79 % below vmid at the slow corner (125 C) as the least, so the parameter is 5.
+more than the fine range. The tables in ``tests/cases`` (tuning design bench at 9efd9cc, extracted core, trim 15
+with the chip's start) give 9.43 % below vmid at the slow corner (125 C) as the least, so the parameter is 4.
 ``model.band_drift.fine_range_per_64`` works it out, and ``tests/test_band_drift.py`` fails when the parameter
 differs from the tables.
 
@@ -210,16 +207,14 @@ Verification
 The logic bench (``tests/logic``, cocotb with Icarus) closes the loop around the model. Its plant reads band,
 trim, preset, enable and swallow, and returns the flags and the clk_div edges. While preset is high the divider
 runs open loop from the corner's band table in ``tests/cases``, at vmid, with trim pulling the frequency by 0.87 %
-a code. amp_ok holds from code 1 at every corner, as in the scratch runs above, and follows a change of trim
-after 10 cycles. Every case that needs the kept code takes it from ``model.sequence.trim_code``, the rule that
+a code. amp_ok holds from code 1 at every corner, as the trim bench finds on transistors, and follows a change of
+trim after 10 cycles. Every case that needs the kept code takes it from ``model.sequence.trim_code``, the rule that
 the RTL implements. After each release a fresh ``model.loop.TimeLoop`` with that corner's pump current and the
 project's filter gives the divider edges, phase_ok (150 ps) and vctrl. The divider edges carry 2 ps rms of
 seeded jitter. Each case is one cocotb test, and every test also fails on an unknown output, on lock with
 cal_fail, on lock with preset, on a change of preset while clk_ref is high, on fast_start high outside the
 start-up state and on a rise of lock between the edge that takes a channel request and the release that follows
-it. The bench prints those rises,
-summed over the cases, as ``hop_locks``. Every case that
-starts from reset checks the fall of fast_start against ``model/sequence.py``, that it comes before the first trim
+it. The bench prints those rises, summed over the cases, as ``hop_locks``. Every case that starts from reset checks the fall of fast_start against ``model/sequence.py``, that it comes before the first trim
 code and that fast_start stays low from there on.
 
 The plant steps from one falling edge of clk_ref to the next and reads the outputs just after the falling edge, so
@@ -271,15 +266,10 @@ prints ``failures`` (failed cases plus wrong reset values), ``unknown_outputs`` 
 
 A case that fails for a known reason stays in the bench as a listed miss. ``tests/logic/run_bench.py`` names each
 one with its reason, prints it on every run and leaves it out of ``failures``, and it reports a listed case that
-passes. There are five, all of ``end_band_8pct``: the top end at tt, slow and fast, and the bottom end at slow
-and fast. ``fresh_table``, which places the entry of channel 20 6.3 % fast, passes again since the parameter is 5.
-
-In ``end_band_8pct`` the 8 % short end band counts 37 against 40 at the top and 34 or 35 against 32 at the bottom.
-With ``FINE_RANGE_PER_64`` at 5 the counts of 37 and 34 lie inside the limit, and the tables give the end bands the
-fine range to reach 8 %, so those runs keep the end band and lock on it instead of ending in cal_fail as the case
-expects. The case was written for a limit below 8 %. Which bottom-end runs lock moves with the start-up's timing,
-because 35 sits one step beyond the limit. The second lock
-timeout, which the case was meant to reach, is shown by the pinned case.
+passes. There are three, all of ``fresh_table``. Its ladder places the entry of channel 20 6.3 % fast, just
+beyond the 6.25 % that ``FINE_RANGE_PER_64`` of 4 keeps, so the search marks 20 failed and the hop from 16 parks
+with cal_fail at all three tables. In ``end_band_8pct`` the 8 % short end band counts 37 against 40 at the top and
+35 against 32 at the bottom, both beyond the limit, so every run ends in cal_fail as the case expects.
 
 The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
 Applied to a copy of the RTL of fe9dbfc and run by ``tests/logic/run_bench.py --rtl``, it gave ``failures = 23``
@@ -288,14 +278,13 @@ of 53 cases, because the windows of a locked loop then count 15 or 17.
 Results
 -------
 
-From ``signoff sim signoff/tokla.toml logic`` at 95e8dc2 (RTL in Icarus, plant on the model loop and the band
-tables of 113c944, which come from the tuning design bench with the extracted core, vreg_ok after 140, 182 and 102
-cycles). The whole bench took 35 CPU seconds. Of its 53 cases 49 passed and the four listed misses failed, with
-no unknown output. The same bench on the tables before 113c944 took 61 CPU seconds.
-Lock flag times include the four windows and the phase_ok run, so they are later than the settling that the model
-reports. Release times end in .5 because preset falls on the falling edge of clk_ref. The worst phase is the
-largest error between the release and the lock flag over the cold start and three hops, all with one divider edge
-in every cycle.
+From ``signoff sim signoff/tokla.toml logic`` at 6844f84 (RTL in Icarus, plant on the model loop and the band
+tables of 9efd9cc, which come from the tuning design bench with the extracted core at trim 15 and the chip's start,
+vreg_ok after 140, 182 and 102 cycles). Of its 53 cases 50 passed and the three listed misses failed, with no
+unknown output and no rise of lock before a hop's release. Lock flag times include the four windows and the
+phase_ok run, so they are later than the settling that the model reports. Release times end in .5 because preset
+falls on the falling edge of clk_ref. The worst phase is the largest error between the release and the lock flag
+over the cold start and three hops, all with one divider edge in every cycle.
 
 =============================================== ====== ====== ======
 Figure                                          tt     slow   fast
@@ -303,15 +292,15 @@ Figure                                          tt     slow   fast
 fast_start falls after enable (cycles)          207    249    169
 Bands counted in the cold start                 8      8      8
 Release after enable (cycles)                   622.5  664.5  584.5
-Lock flag after enable (cycles)                 696    728    648
-Worst of 20 hops, channel change to lock flag   88     87     76
-preset_release at 10 degrees, worst phase (deg) 43.8   45.8   10.0
+Lock flag after enable (cycles)                 689    745    648
+Worst of 20 hops, channel change to lock flag   82     88     81
+preset_release at 10 degrees, worst phase (deg) 32.0   51.8   24.6
 =============================================== ====== ====== ======
 
-The hold of fast_start adds 65 cycles to a cold start whose vreg_ok comes late, as every cold start does. The
-fast corner counts two bands more than on the old tables, so its release comes 82 cycles later. ``fresh_table``
-gives no hop figures, because its hop to 20 is never released (a listed miss). Up to that hop its lowest vctrl in
-lock is 0.769, 0.694 and 0.823 V, against the window comparator's low threshold of 0.550, 0.523 and 0.578 V.
+The hold of fast_start adds 65 cycles to a cold start whose vreg_ok comes late, as every cold start does.
+``fresh_table`` gives no hop figures, because its hop to 20 is never released (a listed miss). Up to that hop its
+lowest vctrl in lock is 0.756, 0.683 and 0.815 V, against the window comparator's low threshold of 0.550, 0.523
+and 0.578 V.
 
 The preset_release case was also run against the RTL as it stood before the falling-edge flip-flop, with preset
 released just after a rising edge. All six of its runs failed. preset changed while clk_ref was high, and 23 of

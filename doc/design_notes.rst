@@ -3823,42 +3823,100 @@ took 2.6 and 3.1 s with the points of the old bias block, and the model bench at
 margin, Icp R and hops as at 9f6f798 to the fourth digit (``signoff sim``, tt, slow and fast). The tie also keeps
 vdd out of the pump reference.
 
-Trim search on transistors
---------------------------
+The trim that the logic keeps
+-----------------------------
 
-The benches run the oscillator at the code that ``model.sequence.kept_trim`` gives, which takes code 1 as the
-lowest with amp_ok at band 8 and vmid. The trim bench checks that on transistors. It runs pll_control itself in
-Icarus (d_cosim, through ``benches/logic/trim_control.sv``) on the oscillator with its bias, regulator, LO buffer and
-loads, the core extracted, and the logic takes amp_ok and vreg_ok from them and drives fast_start, trim and band.
-enable is tied high, so the regulator is up at the operating point as after a recalibration, and vctrl sits at
-vmid on a source as the preset holds it. A 200 uA kick of 300 ps into ap starts the tank, with no .ic. The run
-stops one and a half cycles after the band search first moves the band, and the kept code's tank is measured over
-the last four cycles of the step that ran it. The spec row trim_code holds the kept code to the benches' code.
+Trim kept at its lowest passing code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pll_control searched the cancellation trim at band 8 and vmid and kept the lowest code with amp_ok. On transistors
+amp_ok holds from code 1 at tt, slow and fast (trim bench at 269bc63, extracted core), so the chip kept code 1,
+where the differential peak at band 8 is 271 to 283 mV against 309 to 326 mV at code 8 and about 340 mV at code
+15. Every bench ran the oscillator at code 15, the reset code, and started its tank with ``.ic v(ap)=1.0
+v(an)=0.8``. At code 1 every band runs about 11 % faster, and at fast with the chip's start the band search marked
+channel 16 failed, because band 15 counted 35 against 32 at vmid (model bench at 230b392, extracted core). The
+crossover there rose to 3.23 MHz against 2.8.
+
+Two things had kept the fault out of sight. No bench ran the trim on transistors, and the logic bench took assumed
+codes (6, 8 and 5) as the lowest with amp_ok. The decks' ``.ic`` start also put the tails' gate line somewhere the
+chip never puts it, which is the second half of this note.
+
+Trials of the kept code, each a run at one code with the decks of that time (extracted core):
+
+=========================================================== ====== ====== ====== ======
+Figure                                                      15     12     10     1
+=========================================================== ====== ====== ====== ======
+Integrated jitter at slow, estimate (ps rms, at most 9)     8.74   8.78   8.96   9.80
+Ripple jitter at slow and -40 C (ps pp, at most 15)         14.93  16.14
+Highest crossover at slow and -40 C (MHz, at most 2.8)      2.64   2.81
+=========================================================== ====== ====== ====== ======
+
+Only the full cancellation meets every row, so the trim now keeps the code ``TRIM_HEADROOM`` (14) above the lowest
+passing code, capped at 15. The search still runs, still ends in cal_fail where no code reaches amp_ok, and a
+lowest passing code of 8 (fast-hot-low) keeps 15 too. With the tank of today a fall of amp_ok in lock has no code
+left to raise, so the trim_cold_hot case now checks that lock holds through it.
+
+Gate line held by charge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fixed share of the OTA tails sits on fixgate, which the 8 MOhm filter holds for about 0.1 ms. fast_start
+bypasses the filter while the tank runs, so fixgate settles on its diode (ifix). Once released, fixgate keeps its
+charge, and its voltage then follows the tails' state through their gate capacitance. Scratch runs at fast (band
+15, trim 15, extracted core) showed how far that goes:
+
+- A tank that starts from its balanced operating point with fixgate held raises it by 1.5 mV at bands 8 and 15
+  and by 2.5 mV at band 0, about 3 to 5 % of frequency. ifix itself moves by under 0.01 mV when the tank runs.
+- The ``.ic`` start left fixgate 1.85 mV below the chip's value and band 15 ran 4.4 % slow. Started from the
+  unforced operating point it ran 2.5 % fast.
+- Moving vctrl from vmid to 0.45 V while the tank runs raises fixgate by 1.2 mV, so band 15 runs at 624.6 MHz
+  there along the chip's path and at 605.3 MHz when the run starts at 0.45 V.
+
+Every oscillator deck now starts as the chip leaves the tank after its start. A start run of each bench, at band
+8, trim 15 and vmid with the tank kicked from rest, measures the diode's voltage and the onset's move of a held
+fixgate. The decks then hold fixgate at the diode less that move through their operating point (``.ic`` on fixgate
+alone), start the tank with a 200 uA kick at vmid and move to their first level from there, and the trim leaves 15
+for the kept code 1 ns in, as the search does. A node set at the tank's common mode keeps the operating point off
+the pairs' latched solutions, one of which the solver found at ff with high passives (ap 0.75 V below an, 60 ns to
+escape). At fast, band 15 at vmid then ran at 787.9 MHz, against 785.6 MHz in a scratch run of the whole sequence
+(fast_start for 1.2 us, the four trim steps and back to 15, then band 15). The decks leave out the bypass's own
+release charge, which moved fixgate by under 0.05 mV.
+
+Within about 0.1 ms in lock fixgate relaxes back to its diode, so the tuning curve that the loop settles on moves by
+up to the onset difference between bands (about 1 mV, 2 % of frequency, at band 0 against band 8). No bench runs
+that long, and it stands open in signoff/pending as fixgate-relaxation.
+
+Trim search on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench runs pll_control itself in Icarus (d_cosim, through ``benches/logic/trim_control.sv``) on the
+oscillator with its bias, regulator, LO buffer and loads, the core extracted. The logic takes amp_ok and vreg_ok
+from them and drives fast_start and the trim. The bank stays at band 8, so the kept code runs there after the
+search while the logic's band search starts. enable is tied high, so the regulator is up at the operating point as
+after a recalibration, and vctrl sits at vmid on a source as the preset holds it. A 200 uA kick of 300 ps into ap
+starts the tank, with no ``.ic``. The kept code's tank is measured from six to ten cycles after the decision. The
+spec row trim_code holds the kept code to the benches' code.
 
 The logic counts in reference cycles, so the bench runs the reference at 200 MHz: fast_start lasts 125 ns and a
 step 80 ns. The tank's peak settles within about 30 ns of a code change. The trim_slow design bench (100 MHz) at tt
 took the same four decisions and kept the same code, and at both clocks amp_ok held one level from the first edge of
 each step to its sample (70 and 140 ns). The kept code's peak was 283.4 mV at both clocks, but its frequency was
-1038.2 MHz at 200 MHz and 1033.9 MHz at 100 MHz. After fast_start falls, fixgate drifts below ifix with time, not at
-the code changes: over the kept code's window it sat 0.45 mV below at 200 MHz and 0.79 mV below at 100 MHz. The
-chip's 50 MHz steps would leave it further below, which no run has shown. f_kept_mhz and fixgate_v therefore follow
-the bench's clock, while the decisions and the code do not.
-
-``signoff sim signoff/tokla.toml trim`` on 269bc63 with this bench (extracted core, the other blocks schematic):
-
-============================== ==================== ==================== ====================
-Figure                         tt                   slow                 fast
-============================== ==================== ==================== ====================
-Codes visited                  8, 4, 2, 1           8, 4, 2, 1           8, 4, 2, 1
-amp_ok at each step            high                 high                 high
-Kept code (code_offset)        1 (0)                1 (0)                1 (0)
-Peak at 8, 4, 2, 1 (mV)        326, 304, 290, 283   321, 295, 279, 270   309, 288, 277, 271
-Kept code at band 8 (MHz)      1038.2               882.3                1278.5
-fixgate (V)                    0.6822               0.6568               0.7029
-fixgate less ifix (mV)         -0.45                -0.01                -0.85
-CPU (s)                        83                   60                   121
-============================== ==================== ==================== ====================
+1038.2 MHz at 200 MHz and 1033.9 MHz at 100 MHz (both at the old kept code 1). After fast_start falls, fixgate
+drifts below ifix with time, not at the code changes: over the kept code's window it sat 0.45 mV below at 200 MHz
+and 0.79 mV below at 100 MHz. The chip's 50 MHz steps would leave it further below, which no run has shown.
+f_kept_mhz and fixgate_v therefore follow the bench's clock, while the decisions and the code do not.
 
 The time step gives 50 points a cycle at 1.5 times the process estimate of band 8, because code 1 runs band 8 at
-up to 1.45 times that estimate (slow). A step for 1.3 times, as ``tokla::measure::bands`` takes, gave 1037.9 MHz and
-283.29 mV at tt.
+up to 1.45 times that estimate (slow).
+
+At the crossings (``doc/runs/trim-*.txt``, 4d6005c) the lowest passing code is 1 at slow and -40 C and at slow with
+low passives, 2 at fast with high passives and 8 at fast, 125 C and 1.71 V, and the kept code is 15 at all four.
+
+Band tables at the kept trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make band-tables`` at 9efd9cc (tuning bench, extracted core, trim 15, chip's start) gives served bands 4 to 8 at
+slow and 10 to 15 at fast. They drift -2.36 to -2.87 % at slow and -0.76 to +1.42 % at fast between -40 and 125 C,
+which leaves 1.49 % of fine-range margin at slow against the 2 % of the band drift test (a listed miss, 0.99 %
+before) and 3.16 % at fast. The least fine range of the tables less one count gives ``FINE_RANGE_PER_64`` = 4. With
+it the five end_band_8pct misses of the logic bench pass, and fresh_table, whose ladder places channel 20 6.3 %
+fast, fails at the three tables and is listed.

@@ -290,6 +290,12 @@ Cases found while building
      - minor
      - The edge that takes a request clears the windows and the phase run with lock.
      - logic bench, row logic_hop_lock (``hop_locks``), checked in every case.
+   * - B4
+     - The trim kept code 1, its lowest passing code, while the benches ran 15 from a forced start. Channel 16
+       failed at fast.
+     - serious
+     - Keep 14 codes above it. Decks start as the chip does.
+     - rows trim_code and band_search_served
 
 Review of the built loop
 ------------------------
