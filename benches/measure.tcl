@@ -103,7 +103,7 @@ cw_ib_aux ib_aux 0 40f
 # balanced has another tail state, and the tank's onset alone moves fixgate by 1.5 to 2.5 mV, about 3 to 5 % of
 # frequency. The start run therefore measures that onset at the chip's own start point. Every deck then holds
 # fixgate at the diode's voltage less that onset through its operating point (.ic), so that its charge is the
-# chip's, and starts the tank from a kick with nothing else forced. The bypass's own release charge moved fixgate
+# chip's, and starts the tank from a kick with its two nodes released from the common mode. The bypass's own release charge moved fixgate
 # by under 0.05 mV in scratch runs at fast and is left out, because an operating point with fast_start high did
 # not converge for every band. A deck that starts at another vctrl than vmid moves there from vmid, as the chip
 # does, because the operating point of another vctrl gives fixgate another charge.
@@ -215,12 +215,13 @@ proc tokla::measure::record_gate {temperature value} {
 }
 
 # A current kick into the tank from its balanced operating point. The cross-coupled pairs also give the tank two
-# latched operating points, and at ff with high passives the solver found one (ap 0.75 V below an), from which
-# the tank took 60 ns to escape. The node set (not a forced .ic) steers the solver to the balanced point, at the
-# tank's common mode near 0.65 of vreg.
+# latched operating points, and the solver found one at ff with high passives (ap 0.75 V below an, 60 ns to
+# escape) and, with a node set in place of the hold, at fast. Both tank nodes are therefore held together at the
+# common mode that the tank's loop sets (0.65 of vreg) for the operating point alone. The start run holds them the
+# same way, so the onset that it measures includes their release.
 proc tokla::measure::kick {plus minus} {
     set common [format %.3f [expr {0.65 * 0.8 * [tokla::vdd]}]]
-    return "ikick 0 $plus pulse(0 200u 0.2n 0.1n 0.1n 0.3n 1)\n.nodeset v($plus)=$common v($minus)=$common"
+    return "ikick 0 $plus pulse(0 200u 0.2n 0.1n 0.1n 0.3n 1)\n.ic v($plus)=$common v($minus)=$common"
 }
 
 # fast_start, the trim bits and the start: the trim leaves TRIM_RESET for the kept code 1 ns in, as the chip's

@@ -267,10 +267,9 @@ def test_start_holds_the_gate_and_kicks_the_tank(tmp_path):
     lines = start_sources(tmp_path, 15).splitlines()
     assert ".ic v(xosc.fixgate)=0.700000" in lines
     assert any(line.startswith("ikick 0 ap pulse(") for line in lines)
-    # the balanced point, 0.52 of vdd at 1.8 V, as a hint and not a forced node
-    assert ".nodeset v(ap)=0.936 v(an)=0.936" in lines
+    # both tank nodes held together at 0.52 of vdd (1.8 V) for the operating point, never apart
+    assert ".ic v(ap)=0.936 v(an)=0.936" in lines
     assert "vtrim3 trim3 0 {vdd}" in lines and "vtrim0 trim0 0 {vdd}" in lines
-    assert not any(".ic v(ap)" in line or ".ic v(an)" in line for line in lines)
 
 
 def test_start_moves_the_trim_from_reset_to_the_kept_code(tmp_path):

@@ -77,7 +77,7 @@ cw_ib_aux ib_aux 0 40f
 * tank start, once the bridges have moved the trim from 0 at the operating point to the reset code
 ikick 0 ap pulse(0 200u 1n 50p 50p 300p 1)
 * the balanced operating point, not a latched one (see tokla::measure::kick)
-.nodeset v(ap)=[format %.3f [expr {0.65 * 0.8 * $vdd}]] v(an)=[format %.3f [expr {0.65 * 0.8 * $vdd}]]
+.ic v(ap)=[format %.3f [expr {0.65 * 0.8 * $vdd}]] v(an)=[format %.3f [expr {0.65 * 0.8 * $vdd}]]
 
 * CONTROL LOGIC
 vclock clk_ref 0 pulse(0 {vdd} [format %.4g [expr {$first_edge - 25e-12}]] 50p 50p [format %.4g [expr {$period / 2 - 50e-12}]] [format %.4g $period])
