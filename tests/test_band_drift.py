@@ -194,8 +194,8 @@ TEMPERATURE_ENDS = {"slow": ("slow_cold", "slow_hot"), "fast": ("fast", "fast_ho
 
 
 SHORT_MARGIN = pytest.mark.xfail(strict=True, reason=(
-    "the slow tables at the kept trim with the chip's start (extracted core) leave 1.49 % of fine-range margin "
-    "against 2 %, on the side below vmid at 125 C, with the served bands 2.36 to 2.87 % slower hot"))
+    "the slow tables at the kept trim with the chip's start (extracted core) leave 1.68 % of fine-range margin "
+    "against 2 %, on the side below vmid at 125 C, with the served bands 2.57 to 3.08 % slower hot"))
 
 
 @pytest.mark.parametrize("corner", [pytest.param("fast"), pytest.param("slow", marks=SHORT_MARGIN)])

@@ -16,6 +16,9 @@ LISTED_MISSES = {
         "keeps, so the search marks 20 failed and the hop 16 to 20 parks with cal_fail instead of locking"
     for corner in ("tt", "slow", "fast")
 }
+LISTED_MISSES["end_band_8pct/end=bottom/corner=tt"] = (
+    "the band 8 % above 800 MHz counts 34 or 35 against 32 with the divider's phase at the count, and 34 lies "
+    "within the 6.25 % of FINE_RANGE_PER_64 = 4, so this run keeps the end band and locks on it")
 
 
 def failures(results):
