@@ -84,7 +84,7 @@ The channels are searched in the order 16 to 20. Each search is a bisection for 
 count is at or above the target and bands below it. Its bounds start from every count already taken in this search,
 so no band is counted twice and later channels mostly reuse the counts of earlier ones. The tables of the three
 corners need 5 to 8 counts for all five channels at their counts at vmid (``model.sequence`` on the tables of
-113c944, 8 on those of 9efd9cc), and a count can fall on either side of a target with the divider's phase, so the
+113c944, 8 on those of d117cf4), and a count can fall on either side of a target with the divider's phase, so the
 logic bench has seen up to 10. A count takes 41 cycles, and each channel adds three single-cycle steps.
 
 The band kept is whichever of the two bands around the target has the count nearer to it (the higher-frequency
@@ -96,8 +96,8 @@ range.
 ``FINE_RANGE_PER_64`` follows the committed band tables. It is the least fine range on either side of vmid (to
 0.45 V and to 1.25 V) over the bands that serve 800 to 1000 MHz in the tables of every corner, less one count
 (1/32, 3.1 %), in 64ths and rounded down. A count may be off by one either way, so a kept band then never needs
-more than the fine range. The tables in ``tests/cases`` (tuning design bench at 9efd9cc, extracted core, trim 15
-with the chip's start) give 9.43 % below vmid at the slow corner (125 C) as the least, so the parameter is 4.
+more than the fine range. The tables in ``tests/cases`` (tuning design bench at d117cf4, extracted core, trim 15
+with the chip's start) give 9.64 % below vmid at the slow corner (125 C) as the least, so the parameter is 4.
 ``model.band_drift.fine_range_per_64`` works it out, and ``tests/test_band_drift.py`` fails when the parameter
 differs from the tables.
 
@@ -266,10 +266,11 @@ prints ``failures`` (failed cases plus wrong reset values), ``unknown_outputs`` 
 
 A case that fails for a known reason stays in the bench as a listed miss. ``tests/logic/run_bench.py`` names each
 one with its reason, prints it on every run and leaves it out of ``failures``, and it reports a listed case that
-passes. There are three, all of ``fresh_table``. Its ladder places the entry of channel 20 6.3 % fast, just
-beyond the 6.25 % that ``FINE_RANGE_PER_64`` of 4 keeps, so the search marks 20 failed and the hop from 16 parks
-with cal_fail at all three tables. In ``end_band_8pct`` the 8 % short end band counts 37 against 40 at the top and
-35 against 32 at the bottom, both beyond the limit, so every run ends in cal_fail as the case expects.
+passes. There are four. ``fresh_table`` places the entry of channel 20 6.3 % fast, just beyond the 6.25 % that
+``FINE_RANGE_PER_64`` of 4 keeps, so the search marks 20 failed and the hop from 16 parks with cal_fail at all three
+tables. In ``end_band_8pct`` the 8 % short end band counts 37 against 40 at the top and 34 or 35 against 32 at the
+bottom, with the divider's phase at the count. 37 and 35 lie beyond the limit and end in cal_fail as the case
+expects, but the bottom end at tt counts 34, which the limit keeps, so that run locks on the end band.
 
 The logic fault (``tests/faults/logic_window_edge.patch``) samples the divider count on the rising edge of clk_ref.
 Applied to a copy of the RTL of fe9dbfc and run by ``tests/logic/run_bench.py --rtl``, it gave ``failures = 23``

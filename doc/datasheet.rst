@@ -10,7 +10,7 @@ low-dropout regulator.
 
 For jitter the tank was scaled 1.5 times from the earlier design, in the finger counts of every osc_core device
 and in the bank's MIMs and switches, and the sense resistors went to 6.7 kOhm. The oscillator takes about
-14.4 mW at slow (noise bench, CI run of a6c1d2f), and the regulator's gate sink holds vreg under a 12.5 mA load.
+14.6 mW at slow (noise bench, CI run of d117cf4), and the regulator's gate sink holds vreg under a 12.5 mA load.
 Records below that predate this larger tank say so.
 
 A small controller in SystemVerilog (pll_control) starts the PLL, trims the oscillator amplitude, fills a band
@@ -22,15 +22,17 @@ Features
 
 - 800 to 1000 MHz in five 50 MHz channels from a 50 MHz reference, with a 2/3 prescaler and counters
   (N = 2P + S, P = 8, S = 0 to 4).
-- Inductorless gyrator-C oscillator with 16 bands. Every band that serves a channel tunes at least 10.8 % either
-  side of vmid over the 0.45 to 1.25 V control range at the three corners (band tables of cd87dfb, trim 15).
+- Inductorless gyrator-C oscillator with 16 bands. Every band that serves a channel tunes at least 9.6 % either
+  side of vmid over the 0.45 to 1.25 V control range at the three corners (band tables of d117cf4).
+- Amplitude trim of the cancellation bias on the chip, which keeps the full cancellation (code 15) at every corner
+  and crossing.
 - Own PMOS-pass regulator for the oscillator.
 - Four fifths of the bias block's beta-multiplier resistor is n-diffusion, whose temperature coefficient
   cancels most of the oscillator's drift, so a band table made cold still serves hot at the three corners.
 - One-channel hop to 50 ppm and 5 degrees in at most 2.60 us, and a cold start with amplitude trim and band
-  search in at most 15.9 us (model, worst corner, CI run of a6c1d2f).
+  search in at most 15.9 us (model, worst corner, CI run of d117cf4).
 - Rail-to-rail LO into a 100 fF load, lock and sticky loss-of-lock flags, and a 16-address register interface.
-- 18.45 mW in lock at tt, regulator and LO buffer included (CI run of a6c1d2f).
+- 18.67 mW in lock at tt, regulator and LO buffer included (CI run of d117cf4).
 - Oscillator core drawn and extracted, 18573 um^2.
 
 Block diagram
@@ -49,11 +51,11 @@ Block diagram
 
 The analog part is the SPICE subcircuit ``pll``, and the logic is ``pll_control``. The loop filter is a
 second-order passive filter (R in res_high_po, C1 and C2 in cap_mim_m3_1) of about 6.0 kOhm, 57 pF and 2.4 pF,
-and the pump current is about 113 uA at tt (loop bench, CI run of a6c1d2f). The pump current is the bias block's
+and the pump current is about 113 uA at tt (loop bench, CI run of d117cf4). The pump current is the bias block's
 constant-gm current across a reference of three fifths p-diffusion and two fifths n-diffusion, put across
 res_high_po. It moves against the tank's Kvco/f, so the loop gain Icp R (Kvco/f) stays nearly flat. In the CI run
-of a6c1d2f Icp R is 842 to 846 mV at slow, 679 to 680 mV at tt and 559 mV at fast, while Kvco/f of the five
-channels' bands rises from 32.5 to 39.6 %/V at slow to 53.6 to 63.9 %/V at fast (model bench). The p-diffusion
+of d117cf4 Icp R is 844 to 847 mV at slow, 680 mV at tt and 559 mV at fast, while Kvco/f of the five channels' bands
+rises from 29.5 to 35.0 %/V at slow to 53.0 to 55.6 %/V at fast (model bench). The p-diffusion
 share, with its wider process spread, narrows the crossover's spread over the corners.
 
 Pins
@@ -116,8 +118,9 @@ Operation
 
 The start-up runs by itself when rst_n rises. The logic raises enable and fast_start and waits for vreg_ok. It
 holds fast_start for 64 reference cycles more, while ib_osc settles and the filtered fixed share of the OTA tail
-current follows it, and drops it before the trim. It then trims the cancellation bias at band 8 for the lowest code that gives amp_ok, and then counts divider edges to find the band
-of every channel. A band search takes 5 to 7 counts of 41 reference cycles for all five channels. The stored band
+current follows it, and drops it before the trim. It then searches the cancellation trim at band 8 for the lowest
+code that gives amp_ok and keeps the code 14 above it, capped at 15, which is code 15 on the transistors at every
+corner and crossing (trim bench). It then counts divider edges to find the band of every channel. A band search takes 5 to 7 counts of 41 reference cycles for all five channels. The stored band
 of the channel in use is loaded, preset is released half a reference cycle away from the compared edges, and lock
 detection starts.
 
@@ -127,8 +130,8 @@ change. lock is set after four windows of 16 reference cycles with exactly 16 di
 phase_ok.
 
 Once locked, a window that is not exact sets lol and starts a new trim and search of that channel. A release
-with no lock within 300 cycles starts one too. A fall of amp_ok raises the trim by one code, and vctrl held near an end
-of its range for 64 cycles shifts the whole table by one band at the next hop. A failed trim, a vreg_ok timeout or
+with no lock within 300 cycles starts one too. A fall of amp_ok raises the trim by one code while one is left below
+15, and vctrl held near an end of its range for 64 cycles shifts the whole table by one band at the next hop. A failed trim, a vreg_ok timeout or
 a channel out of reach sets cal_fail, and lock is never set with it. Manual mode takes band and trim from the
 MANUAL_BAND and MANUAL_TRIM registers and skips the trim and the search. The cycle-by-cycle sequence is in the
 note Control logic.
@@ -154,18 +157,17 @@ the two passives corners hold ss at 1.71 V and 125 C with low resistors and capa
 ``make osc-crossings``, ``make osc-passives``, ``make model-crossings`` and ``make pump-crossings``), on schematics
 with the extracted oscillator core wherever the bench holds the oscillator.
 
-The osc and model runs are of dd95356, with the present tank, bias and pump reference, and with the oscillator at
-trim 15, the reset code, not the code that the trim search keeps. The model bench meets every row there but two, the
-stretch row of regulator rejection and the hop on a table made at the other temperature end, which misses at
-fast-hot-low and with low passives (Rows not met). The ripple jitter at slow-cold meets with little margin at trim
-15 (14.93 ps pp against 15), and it fails at the code that the trim search keeps.
+The trim, osc and model runs are of d117cf4, with the oscillator at the code that the trim keeps and started as
+the chip starts it. The trim keeps code 15 at every crossing and the band search serves every channel. The model
+bench meets every row there but two, the stretch row of regulator rejection and the ripple jitter at slow-cold
+(15.65 ps pp against 15, Rows not met).
 
 The other records predate the present design and were not run again:
 
 - startup (1336562) predates the larger tank and the regulator's gate sink of 46 units.
 - ldo and spur (5cd8ba1) and pump (bec7208) predate this oscillator and the pump reference's p-diffusion share.
-  The ldo runs load the regulator with a 10 mA stand-in, while the oscillator now draws up to 11.4 mA at the
-  crossings (osc bench, dd95356). The regulator's gate sink is now sized for a 12.5 mA load.
+  The ldo runs load the regulator with a 10 mA stand-in, while the oscillator now draws up to 11.5 mA at the
+  crossings (osc bench, d117cf4). The regulator's gate sink is now sized for a 12.5 mA load.
 - divider, divider_speed and operating (655176e and before) predate this oscillator.
 - The noise run at slow-cold used the core of 113c944, before the larger tank, and is not given here.
 
@@ -179,42 +181,48 @@ The other records predate the present design and were not run again:
      - fast-hot-low
      - ss, passives low
      - ff, passives high
+   * - trim, extracted core
+     - trim (d117cf4), lowest code with amp_ok, kept code
+     - 1, 15
+     - 7, 15
+     - 1, 15
+     - 2, 15
    * - oscillator, extracted core
-     - osc (dd95356), range (MHz)
-     - 378 to 1495
-     - 702 to 1933
-     - 716 to 1819 (800 MHz is out of reach at the code that the trim search keeps)
-     - 356 to 1671
+     - osc (d117cf4), range (MHz)
+     - 430 to 1540
+     - 722 to 1956
+     - 738 to 1835
+     - 397 to 1725
    * - oscillator, extracted core
-     - osc (dd95356), least band overlap (%)
-     - 82.5
-     - 68.4
-     - 65.6
-     - 79.1
+     - osc (d117cf4), least band overlap (%)
+     - 80.2
+     - 66.5
+     - 62.2
+     - 76.8
    * - oscillator, extracted core
-     - osc (dd95356), least differential amplitude (mV)
-     - 274.5
-     - 336.8
-     - 375.9
-     - 298.6
+     - osc (d117cf4), least differential amplitude (mV)
+     - 273.7
+     - 336.9
+     - 376.4
+     - 295.7
    * - oscillator, extracted core
-     - osc (dd95356), least OTA tail voltage over the cycle (mV)
-     - 118
-     - 228
+     - osc (d117cf4), least OTA tail voltage over the cycle (mV)
+     - 110
+     - 225
+     - 140
+     - 252
+   * - oscillator, extracted core
+     - osc (d117cf4), current from vreg at vmid, band 8 (mA)
+     - 6.17
+     - 10.78
+     - 11.54
+     - 6.32
+   * - oscillator, extracted core
+     - model (d117cf4), sensitivity to vreg (MHz/V)
+     - 249
+     - -361
+     - -119
      - 145
-     - 270
-   * - oscillator, extracted core
-     - osc (dd95356), current from vreg at vmid, band 8 (mA)
-     - 5.96
-     - 10.63
-     - 11.41
-     - 6.19
-   * - oscillator, extracted core
-     - osc (dd95356), sensitivity to vreg (MHz/V)
-     - 182
-     - -369
-     - -80
-     - 134
    * - bias, ldo, tune
      - startup (1336562), enable to vreg_ok (us)
      - 3.59
@@ -264,53 +272,59 @@ The other records predate the present design and were not run again:
      -
      -
    * - whole loop, model
-     - model (dd95356), crossover of the five channels (MHz)
-     - 2.48 to 2.64
-     - 1.72 to 2.43
-     - 1.77 to 2.20
-     - 2.39 to 2.78
+     - model (d117cf4), channels that the band search does not serve
+     - 0
+     - 0
+     - 0
+     - 0
    * - whole loop, model
-     - model (dd95356), worst phase margin (deg)
-     - 61.8
-     - 61.7
-     - 61.4
-     - 61.5
+     - model (d117cf4), crossover of the five channels (MHz)
+     - 1.82 to 2.56
+     - 1.92 to 2.25
+     - 1.71 to 1.97
+     - 2.24 to 2.61
    * - whole loop, model
-     - model (dd95356), pump current times filter resistor (mV)
+     - model (d117cf4), worst phase margin (deg)
+     - 62.1
+     - 62.3
+     - 61.2
+     - 62.3
+   * - whole loop, model
+     - model (d117cf4), pump current times filter resistor (mV)
      - 483
-     - 893 to 896
-     - 898 to 900
-     - 543
+     - 892 to 896
+     - 899 to 901
+     - 542 to 543
    * - whole loop, model
-     - model (dd95356), cold start (us)
-     - 13.0
+     - model (d117cf4), cold start (us)
+     - 15.5
      - 13.2
-     - 13.1
-     - 15.6
+     - 13.2
+     - 14.8
    * - whole loop, model
-     - model (dd95356), worst hop after a cold start (us, at most 4)
+     - model (d117cf4), worst hop after a cold start (us, at most 4)
      - 2.42
-     - 1.64
-     - 1.72
+     - 1.60
+     - 1.80
      - 2.48
    * - whole loop, model
-     - model (dd95356), worst hop on a table from the other temperature end (us, at most 4)
-     - 2.32
-     - 13.22 (missed)
-     - 12.52 (missed)
-     - 2.28
+     - model (d117cf4), worst hop on a table from the other temperature end (us, at most 4)
+     - 2.34
+     - 2.40
+     - 2.02
+     - 2.50
    * - whole loop, model
-     - model (dd95356), ripple jitter (ps pp, at most 15)
-     - 14.93 (fails at the code that the trim search keeps)
-     - 11.61
-     - 8.65
-     - 3.32
+     - model (d117cf4), ripple jitter (ps pp, at most 15)
+     - 15.65 (missed)
+     - 11.25
+     - 8.30
+     - 3.59
    * - whole loop, model
-     - model (dd95356), regulator rejection at 10 MHz (dB)
-     - 28.5
-     - 27.0
+     - model (d117cf4), regulator rejection at 10 MHz (dB)
+     - 28.4
      - 26.9
-     - 28.2
+     - 26.8
+     - 28.1
    * - lo_buffer, prescaler, counters
      - divider (655176e), periods of the wrong length
      - 0
@@ -337,16 +351,16 @@ stepping). An empty cell is a crossing at which that bench was not run.
 Performance
 -----------
 
-.. generated by doc/tables.py from build/signoff/tokla/spec and build/signoff/osc_core/spec, CI run of a6c1d2f; edit doc/tables.py, not this table
+.. generated by doc/tables.py from /work/ci-new/build/signoff/tokla/spec and /work/ci-new/build/signoff/osc_core/spec, CI run of d117cf4; edit doc/tables.py, not this table
 
-Every figure in this section comes from the CI run of a6c1d2f, extracted core, which is
+Every figure in this section comes from the CI run of d117cf4, extracted core, which is
 ``signoff run`` on each configuration in a clean clone. In that run the oscillator core is drawn and extracted
 (capacitance only) in every bench, and the other blocks are schematics with junction areas and estimated wire
 loads. Figures marked model come from the phase-domain model, whose parameters the model bench measured on the
 same circuits at the same corner. Random jitter, phase noise and the figure of merit are estimates from simulated
 sensitivities (the ISF from charge kicks) and device .noise, because ngspice has no periodic noise analysis and
-its devices are silent in transient. Every bench runs the oscillator at trim 15, the reset code, not the code that
-the trim search keeps, so every figure that depends on the oscillator was taken at trim 15.
+its devices are silent in transient. Every bench runs the oscillator at the trim code that pll_control keeps on the
+transistors (15 at every corner, trim bench) and starts it as the chip leaves it after fast_start.
 
 The margin is the distance from the worst value to the limit, at the corner named. An empty cell is a corner at
 which the row is not judged.
@@ -364,66 +378,80 @@ which the row is not judged.
      - Run
    * - Lowest frequency, all bands, MHz (range_low)
      - at most 800
-     - 482.2
-     - 439.0
-     - 571.9
-     - 228.1 (fast)
+     - 515.5
+     - 457.8
+     - 626.2
+     - 173.8 (fast)
      - osc bench, extracted core
    * - Highest frequency, all bands, MHz (range_high)
      - at least 1000
-     - 1668.4
-     - 1476.7
-     - 1973.5
-     - 476.7 (slow)
+     - 1708.8
+     - 1496.2
+     - 2034.6
+     - 496.2 (slow)
      - osc bench, extracted core
    * - Least overlap of adjacent bands, % of a band's span (band_overlap)
      - at least 10
-     - 77.9
-     - 68.7
-     - 82.1
-     - 58.7 (slow)
+     - 75.9
+     - 66.2
+     - 80.1
+     - 56.2 (slow)
      - osc bench, extracted core
    * - Highest frequency, all bands, core configuration, MHz (core_range_high)
      - at least 1000
-     - 1687.5
-     - 1491.1
-     - 1994.1
-     - 491.1 (slow)
+     - 1709.3
+     - 1497.8
+     - 2034.6
+     - 497.8 (slow)
      - core bench, extracted core
    * - One-channel hop after a cold start, worst of eight, us (hop_lock)
      - at most 4
      - 2.04
      - 2.60
-     - 1.56
+     - 1.52
      - 1.40 (slow)
      - model bench, model
    * - One-channel hop on a table made at the other end of the temperature range, us (hop_stale)
      - at most 4
-     - 1.82
-     - 2.42
-     - 1.56
-     - 1.58 (slow)
+     - 1.88
+     - 2.48
+     - 1.48
+     - 1.52 (slow)
      - model bench, model
    * - Cold start, trim and band search included, us (cold_start)
      - at most 20
      - 14.24
      - 15.92
-     - 13.06
+     - 13.02
      - 4.08 (slow)
      - model bench, model
    * - Bandwidth (open-loop crossover), five channels, MHz (bandwidth)
      - 1.2 to 2.8
-     - 2.47 to 2.63
-     - 2.06 to 2.48
-     - 2.35 to 2.77
-     - 0.030 (fast)
+     - 2.12 to 2.47
+     - 1.89 to 2.21
+     - 2.33 to 2.43
+     - 0.330 (tt)
      - model bench, model
+   * - Channels that the band search does not serve (band_search_served)
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - model bench, search on the extracted core
+   * - Trim code that pll_control keeps less the benches' code (trim_code)
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - trim bench, pll_control on the extracted core
    * - Phase margin, worst channel, degrees (phase_margin)
      - at least 55
-     - 62.8
-     - 61.1
-     - 63.0
-     - 6.1 (slow)
+     - 63.2
+     - 62.4
+     - 63.1
+     - 7.4 (slow)
      - model bench, model
    * - Integrated jitter, 10 kHz to 25 MHz, worse of 800 and 1000 MHz, ps rms (jitter)
      - at most 9
@@ -441,52 +469,52 @@ which the row is not judged.
      - noise bench, estimate, extracted core
    * - Ripple jitter, 20 mV pp at 10 MHz on vdd, ps pp (ripple_jitter)
      - at most 15
-     - 5.89
-     - 7.33
+     - 5.81
+     - 7.12
      - 3.72
-     - 7.7 (slow)
+     - 7.9 (slow)
      - model bench, regulator and oscillator on transistors with the model's loop transfer
    * - Regulator rejection at 10 MHz, dB (psrr_stretch)
      - at least 40, stretch
      - 28.0
-     - 29.1
+     - 29.0
      - 26.1
      - missed by 13.9 (fast)
      - model bench, bias and regulator on transistors with a current sink at the oscillator's current
    * - Reference spur, worst sideband, no pump trim, dBc (reference_spur)
      - at most -35
-     - -70.5
-     - -72.4
-     - -68.4
-     - 33.4 (fast)
+     - -67.4
+     - -71.1
+     - -63.5
+     - 28.5 (fast)
      - spur bench, detector, pump and filter on transistors
    * - Reference spur, five mismatch samples at tt, dBc (reference_spur_mismatch)
      - at most -35
-     - -70.7 to -65.2
+     - -69.5 to -67.6
      -
      -
-     - 30.2 (tt, sample 3)
+     - 32.6 (tt, sample 1)
      - spur bench, as above
    * - Oscillator figure of merit at 1 MHz, worse of 800 and 1000 MHz, dBc/Hz (oscillator_fom)
      - none, stretch
-     - -132.9
+     - -133.1
      -
      -
      -
      - noise bench, estimate, extracted core
    * - Lock frequency error, last 25 cycles, ppm (lock_tt_ppm, lock_ppm)
      - at most 50
-     - 1.64
-     - 15.42
-     - 0.20
-     - 34.6 (slow)
+     - 4.90
+     - 5.08
+     - 0.36
+     - 44.9 (slow)
      - loop bench, settling run
    * - Lock phase error, last 25 cycles, degrees (lock_tt_deg, lock_deg)
      - at most 5
-     - 0.018
-     - 0.082
-     - 0.017
-     - 4.92 (slow)
+     - 0.028
+     - 0.035
+     - 0.013
+     - 4.96 (slow)
      - loop bench, settling run
    * - Reference cycles without exactly N LO cycles (loop_count)
      - 0
@@ -504,17 +532,17 @@ which the row is not judged.
      - loop bench, transistor run, extracted core
    * - Model against transistors after a 4 degree step, % of the step (model_agreement)
      - at most 20
+     - 9.0
+     - 8.6
      - 7.2
-     - 4.0
-     - 7.6
-     - 12.4 (fast)
+     - 11.0 (tt)
      - loop bench, transistor run and model
    * - Supply power in lock, mW (power)
      - at most 24 at tt
-     - 18.45
+     - 18.67
      -
      -
-     - 5.6 (tt)
+     - 5.3 (tt)
      - loop bench, transistor run, extracted core
    * - Divider periods of the wrong length, N = 16 to 20 (divider_count)
      - 0
@@ -537,6 +565,13 @@ which the row is not judged.
      -
      - met
      - logic bench, Icarus
+   * - Rises of lock between a taken channel request and its release (logic_hop_lock)
+     - 0
+     - 0
+     -
+     -
+     - met
+     - logic bench, pll_control in Icarus around the model
    * - Routing and antenna violations of the logic (flow_violations)
      - 0
      - 0
@@ -547,16 +582,16 @@ which the row is not judged.
    * - Worst setup or hold slack at the slow corner, 5 % derate, ns (slack_slow)
      - at least 0
      -
-     - 0.232
+     - 0.234
      -
-     - 0.232 (slow)
+     - 0.234 (slow)
      - flow bench, routed layout, ss_100C_1v60
    * - Worst setup or hold slack at the fast corner, 5 % derate, ns (slack_fast)
      - at least 0
      -
      -
-     - 0.154
-     - 0.154 (fast)
+     - 0.120
+     - 0.120 (fast)
      - flow bench, routed layout, ff_n40C_1v95
 
 .. end of the table generated by doc/tables.py
@@ -570,8 +605,8 @@ slow settling of the filtered tail gate and the regulator, which both runs share
 the pump's sign are judged on the stepped run. All runs are at N = 20.
 
 The whole transistor settling run is a recorded make target outside CI (``make loop-full``, 2026-12-21, commit
-62da6d6). It predates the flat loop gain, the tail split and the larger tank, and was not run again, so its
-figures below describe the earlier design. Every analog block is on transistors with the extracted core. The
+62da6d6). It predates the flat loop gain, the tail split, the larger tank, the kept trim and the chip's start, and
+was not run again, so its figures below describe the earlier design. Every analog block is on transistors with the extracted core. The
 loop starts at N = 20 from its operating point with the band that the bench's search found, preset high and the
 tank kicked, and preset is released after 8 reference cycles with the reference 30 degrees away from the
 divider.
@@ -590,34 +625,33 @@ from preset release.
 Rows not met
 ~~~~~~~~~~~~
 
-Every row of the specification is met at the three corners in the CI run of a6c1d2f, which ends in SIGNOFF PASS
-for both configurations, with the oscillator at trim 15, the reset code, at which every bench runs it. The
-integrated jitter is 8.74 ps rms at slow against 9 ps (estimate), and the model meets the transistor loop's step
-response within 7.2, 4.0 and 7.6 % of the step at tt, slow and fast against 20. What is not met:
+Every row of the specification is met at the three corners in the CI run of d117cf4, which ends in SIGNOFF PASS
+for both configurations. The integrated jitter is 8.74 ps rms at slow against 9 ps (estimate), and the model meets
+the transistor loop's step response within 9.0, 8.6 and 7.2 % of the step at tt, slow and fast against 20. What is
+not met:
 
-- At the lower code that the trim search keeps, the fast corner's band search marks channel 16 (800 MHz) failed, so
-  a cold start or a hop on that channel ends in cal_fail. No bench runs the oscillator at that code yet.
 - The stretch row of 7 ps rms of jitter is missed by 1.7 ps at slow (estimate).
-- The stretch row of 40 dB of regulator rejection at 10 MHz is missed at every corner (26.1 to 29.1 dB) and at
-  every crossing (26.9 to 28.5 dB, model bench, dd95356).
-- At the crossings, the hop on a table made at the other temperature end takes 13.22 us at fast, 125 C and
-  1.71 V and 12.52 us at slow with low passives against 4 us (model bench, dd95356, extracted core). The cold
-  table's band lies beyond the fine range there, so the loop pins, times out and searches again.
+- The stretch row of 40 dB of regulator rejection at 10 MHz is missed at every corner (26.1 to 29.0 dB) and at
+  every crossing (26.8 to 28.4 dB, model bench, d117cf4).
+- At slow and -40 C the ripple jitter is 15.65 ps pp against 15 (model bench, d117cf4, extracted core). It was
+  14.93 ps pp from the old forced start at trim 15 (dd95356), so it misses by what the chip's start moves.
 
 These cases also stand open:
 
-- The oscillator moves -369 MHz/V of vreg at fast, 125 C and 1.71 V (osc bench, dd95356, extracted core) and
-  155 MHz/V at the fast corner (osc bench, CI run of a6c1d2f), against the 150 MHz/V that the regulator's
-  rejection was planned for. The ripple jitter still meets its row at both.
-- The band tables of cd87dfb (tuning design bench, extracted core, trim 15) leave 0.99 % of fine-range margin at slow
-  against the 2 % that the band drift test holds, and 2.48 % at fast. The slow case is a listed miss.
-- With ``FINE_RANGE_PER_64`` at 5 the logic bench's end_band_8pct case locks on the end band at the top end at
-  tt, slow and fast and at the bottom end at fast, since the tables' fine range reaches 8 %. With the bottom end
-  at tt these are the five listed misses of the logic bench, which runs 53 cases with 0 failed (CI run of
-  a6c1d2f).
+- The oscillator moves 249 MHz/V of vreg at slow and -40 C and -361 MHz/V at fast, 125 C and 1.71 V (model bench,
+  d117cf4, extracted core) against the 150 MHz/V that the regulator's rejection was planned for. At the three
+  corners it moves 29, -106 and 101 MHz/V (CI run of d117cf4).
+- The band tables of d117cf4 (tuning design bench, extracted core) leave 1.68 % of fine-range margin at slow against
+  the 2 % that the band drift test holds, and 2.38 % at fast. The slow case is a listed miss.
+- With ``FINE_RANGE_PER_64`` at 4 (6.25 %) the logic bench's fresh_table case, whose ladder places channel 20's
+  entry 6.3 % fast, parks that channel with cal_fail at the three tables, and end_band_8pct locks on the end band at
+  the bottom end at tt, where it counts 34 against 32. These are the four listed misses of the logic bench, which
+  runs 53 cases with 0 failed (CI run of d117cf4).
+- fixgate keeps the charge of the chip's start, and in lock it relaxes to its diode over about 0.1 ms, which moves
+  the tuning curve by up to about 2 % at band 0. No bench runs that long.
 - The whole transistor settling run and the 45-cycle step run (``make loop-step``, f371baa) predate the flat loop
-  gain, the tail split and the larger tank, so no recorded run shows the present design locking on transistors
-  alone.
+  gain, the tail split, the larger tank, the kept trim and the chip's start, so no recorded run shows the present
+  design locking on transistors alone.
 - The preset buffer's random offset is 3.4 mV (one sigma, 20 samples at slow), so about one sample in ten ends
   outside the pump bench's 5 mV window. The pump bench has no mismatch samples yet.
 - The OTA tail current moves 0.32 % at slow and 0.49 % at slow with low passives during the band search
@@ -628,25 +662,24 @@ These cases also stand open:
 Further figures
 ~~~~~~~~~~~~~~~
 
-These figures come from the CI run of a6c1d2f and carry no limit. Rows without a note use the extracted core, and
-the oscillator runs at trim 15, the reset code, not the code that the trim search keeps.
+These figures come from the CI run of d117cf4 and carry no limit. Rows without a note use the extracted core.
 
 ======================================================= ============= ============= ============= ==========================
 Figure                                                  tt            slow          fast          Run
 ======================================================= ============= ============= ============= ==========================
-Closed-loop -3 dB bandwidth, five channels (MHz)        3.95 to 4.27  3.32 to 4.14  3.62 to 4.39  model bench, model
-Kvco/f of the five channels' bands (%/V)                47.9 to 51.2  32.5 to 39.6  53.6 to 63.9  model bench
-Pump current times filter resistor (mV)                 679 to 680    842 to 846    559           model bench, pump and filter
+Closed-loop -3 dB bandwidth, five channels (MHz)        3.29 to 3.94  3.00 to 3.60  3.58 to 3.77  model bench, model
+Kvco/f of the five channels' bands (%/V)                40.6 to 47.7  29.5 to 35.0  53.0 to 55.6  model bench
+Pump current times filter resistor (mV)                 680           844 to 847    559           model bench, pump and filter
 Band for N = 20 (code)                                  6             4             10            loop bench
-Kvco of that band at vmid (MHz/V)                       486           359           570           loop bench
-Pump current up and down (uA)                           113.2, 113.7  119.4, 120.8  110.2, 109.8  loop bench
-Settling to 5 degrees after preset release (us)         0.09          0.49          0.53          loop bench, settling run
-Lock flag after preset release (us)                     1.27          1.27          1.31          loop bench, settling run
-Supply power in lock (mW)                               18.45         17.23         20.24         loop bench, transistor run
-Least differential amplitude, ends of fine range (mV)   357           356           340           osc bench
-Current from vreg at vmid, band 8 (mA)                  8.29          8.36          8.43          osc bench
-Change of that current over the control range (uA)      71            192           126           osc bench
-Sensitivity to vreg (MHz/V)                             28            -119          155           osc bench
+Kvco of that band at vmid (MHz/V)                       462           322           546           loop bench
+Pump current up and down (uA)                           113.3, 113.7  119.6, 120.9  110.3, 109.8  loop bench
+Settling to 5 degrees after preset release (us)         0.59          0.27          0.31          loop bench, settling run
+Lock flag after preset release (us)                     1.43          1.27          1.27          loop bench, settling run
+Supply power in lock (mW)                               18.67         17.34         20.61         loop bench, transistor run
+Least differential amplitude, ends of fine range (mV)   354           355           337           osc bench
+Current from vreg at vmid, band 8 (mA)                  8.41          8.48          8.56          osc bench
+Change of that current over the control range (uA)      80            206           104           osc bench
+Sensitivity to vreg (MHz/V)                             29            -106          101           model bench
 LO duty cycle at 1000 MHz (%)                           51.3          52.4          50.3          divider bench, schematic
 LO rise time, 20 to 80 %, at 1000 MHz (ps)              52.8          63.1          45.8          divider bench, schematic
 ======================================================= ============= ============= ============= ==========================
@@ -656,59 +689,58 @@ Tuning curves
 
 .. figure:: plots/tuning_tt.png
 
-   Tuning curves of the 16 bands at tt (band table of cd87dfb, tuning design bench, extracted core, trim 15, the
-   reset code, not the code that the trim search keeps). Band 0 is the highest. The grey band is the output range of
-   800 to 1000 MHz.
+   Tuning curves of the 16 bands at tt (band table of d117cf4, tuning design bench, extracted core, kept trim 15,
+   decks started as the chip starts). Band 0 is the highest. The grey band is the output range of 800 to 1000 MHz.
 
 .. figure:: plots/tuning_corners.png
 
    Tuning curves of the 16 bands at tt, slow and fast (tuning design bench at 113c944, ``make tuning-tables``,
-   extracted core, trim 15). This plot predates the larger tank and the bias block's present n-diffusion share, and
-   was not redrawn.
+   extracted core, trim 15 with the old forced start). This plot predates the larger tank, the bias block's present
+   n-diffusion share and the chip's start, and was not redrawn.
 
 The curves are measured with the regulator in place, at 0.45 V, at vmid and 50 mV either side of it, and at
-1.25 V. Kvco rises with frequency. Over vmid and 50 mV either side, the band table of cd87dfb at tt gives
-316 MHz/V for band 15 and 567 MHz/V for band 0. In the CI run of a6c1d2f Kvco/f of the bands that the search
-keeps stays between 47.9 and 51.2 %/V over the five channels at tt (model bench).
+1.25 V, each run starting at vmid and moving through the levels as the loop moves vctrl. Kvco rises with frequency.
+Over vmid and 50 mV either side, the band table of d117cf4 at tt gives 308 MHz/V for band 15 and 554 MHz/V for band
+0. In the CI run of d117cf4 Kvco/f of the bands that the search keeps stays between 40.6 and 47.7 %/V over the five
+channels at tt (model bench).
 
 A band found at one temperature end is reused at the other, so each served band's drift from -40 to 125 C must
-leave room in the fine range. The band tables of cd87dfb at both temperature ends (``make band-drift``, extracted
-core, trim 15, the reset code, not the code that the trim search keeps) give:
+leave room in the fine range. The band tables of d117cf4 at both temperature ends (``make band-tables``, extracted
+core) give:
 
 ============================== ============== ==============
 Figure                         slow           fast
 ============================== ============== ==============
-Served bands                   3 to 7         10 to 14
-Drift of the served bands (%)  1.15 to 1.79   0.83 to 2.57
-Fine range below vmid, hot (%) 10.79          12.01
-Fine-range margin (%)          0.99           2.48
+Served bands                   4 to 8         10 to 15
+Drift of the served bands (%)  -3.08 to -2.57 -1.65 to 0.35
+Least fine range, hot (%)      9.64           10.93
+Fine-range margin (%)          1.68           2.38
 ============================== ============== ==============
 
 The band drift test holds 2 % of margin, so the slow corner stays a listed miss (Rows not met). The band search
 marks a channel failed when the kept band's count lies further from the target than ``FINE_RANGE_PER_64`` / 64.
-That limit follows the least fine range of the tables (10.79 %), so it is now 5.
+That limit follows the least fine range of the tables (9.64 %, below vmid at slow), so it is 4.
 
 Oscillator figure of merit
 --------------------------
 
 The figure of merit is L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), where L is the free-running phase noise and
 P is the oscillator's current from vreg taken at vdd. The noise bench runs at slow and tt, at 800 and 1000 MHz on
-the bands that the search keeps there. These are estimates (noise bench in the CI run of a6c1d2f, extracted core,
-trim 15, the reset code, not the code that the trim search keeps). At tt the bench runs only the decks of the figure
-of merit, so the LO in lock is given at slow alone.
+the bands that the search keeps there. These are estimates (noise bench in the CI run of d117cf4, extracted core).
+At tt the bench runs only the decks of the figure of merit, so the LO in lock is given at slow alone.
 
 ======= ====== ====== ======================= ======================== ========== ===============
 Corner  f0     Band   Free-running L(1 MHz)   LO in lock, L(1 MHz)     P          FoM at 1 MHz
 ======= ====== ====== ======================= ======================== ========== ===============
-tt      800    10     -86.6 dBc/Hz                                     14.96 mW   -132.9 dBc/Hz
-tt      1000   6      -85.9 dBc/Hz                                     14.98 mW   -134.1 dBc/Hz
-slow    800    7      -89.1 dBc/Hz            -94.7 dBc/Hz             14.39 mW   -135.6 dBc/Hz
-slow    1000   4      -88.5 dBc/Hz            -93.7 dBc/Hz             14.31 mW   -136.9 dBc/Hz
+tt      800    10     -86.8 dBc/Hz                                     15.14 mW   -133.1 dBc/Hz
+tt      1000   6      -86.1 dBc/Hz                                     15.16 mW   -134.3 dBc/Hz
+slow    800    7      -89.2 dBc/Hz            -94.6 dBc/Hz             14.56 mW   -135.7 dBc/Hz
+slow    1000   4      -88.6 dBc/Hz            -93.7 dBc/Hz             14.48 mW   -137.0 dBc/Hz
 ======= ====== ====== ======================= ======================== ========== ===============
 
 The PLL's jitter-power figure of merit of Gao, Klumperink, Geraedts and Nauta ("Jitter Analysis and a
 Benchmarking Figure-of-Merit for Phase-Locked Loops", 2009), 10 log((sigma / 1 s)^2 (P / 1 mW)), is -208.8 dB at
-the slow corner, with 8.736 ps (estimate) and 17.23 mW in lock (loop bench) from the same run.
+the slow corner, with 8.743 ps (estimate) and 17.34 mW in lock (loop bench) from the same run.
 
 Regulator rejection
 -------------------
@@ -724,8 +756,8 @@ Below about 100 kHz vreg follows vdd, because vref is 0.8 vdd filtered below 100
 rejection there is only a few dB. Above it the regulator's loop and then its output capacitance take over.
 
 The model bench measures the psrr_stretch row on the schematic of bias and regulator, with a current sink at the
-oscillator current that it measured at that corner. It gives 26.1 to 29.1 dB at 10 MHz at the three corners (CI
-run of a6c1d2f) and 26.9 to 28.5 dB at the crossings (dd95356). The ldo design bench now loads the regulator
+oscillator current that it measured at that corner. It gives 26.1 to 29.0 dB at 10 MHz at the three corners (CI
+run of d117cf4) and 26.8 to 28.4 dB at the crossings (d117cf4). The ldo design bench now loads the regulator
 with 12.5 mA, the largest core current over the corners and crossings. At slow with low passives it gives
 26.5 dB at 10 MHz and 73.3 degrees of phase margin (75ab208).
 
@@ -735,28 +767,27 @@ Phase noise and jitter
 .. figure:: plots/phase_noise_slow.png
 
    Phase noise of the LO in lock by source at the slow corner, 800 and 1000 MHz (noise bench in the CI run of
-   a6c1d2f, extracted core). Estimate from the ISF and device noise, with the model's loop transfers.
+   d117cf4, extracted core). Estimate from the ISF and device noise, with the model's loop transfers.
 
 The reference is taken as a typical 50 MHz crystal oscillator, not a measured part, with -150 dBc/Hz at 10 kHz,
 -155 dBc/Hz at 100 kHz and a floor of -157 dBc/Hz from 1 MHz. The jitter is integrated from 10 kHz to 25 MHz,
-and its split by source below is an estimate from the noise bench in the CI run of a6c1d2f, with the oscillator at
-trim 15, the reset code, not the code that the trim search keeps. The LO buffer and the edge blocks (reference
+and its split by source below is an estimate from the noise bench in the CI run of d117cf4. The LO buffer and the edge blocks (reference
 buffer, detector and divider) come from their own .noise at a bias point (doc/noise.rst).
 
 ==================================== ============== ===============
 Source, slow corner (ps rms)          800 MHz        1000 MHz
 ==================================== ============== ===============
-oscillator (osc)                      8.30           7.28
-  slow part, with bias and regulator  7.44           6.65
-  white part                          4.41           3.68
-bias block                            1.55           1.37
-regulator (ldo)                       1.80           1.65
-pump                                  1.15           1.13
-filter resistor                       0.61           0.59
+oscillator (osc)                      8.29           7.23
+  slow part, with bias and regulator  7.45           6.62
+  white part                          4.42           3.67
+bias block                            1.59           1.40
+regulator (ldo)                       1.87           1.69
+pump                                  1.13           1.11
+filter resistor                       0.60           0.59
 reference, assumed                    0.14           0.14
 LO buffer                             0.18           0.16
 reference buffer, detector, divider   0.06           0.06
-total                                 8.74           7.70
+total                                 8.74           7.66
 ==================================== ============== ===============
 
 Lock and hop
@@ -765,7 +796,7 @@ Lock and hop
 .. figure:: plots/lock_tt.png
 
    vctrl and phase error per reference cycle at tt after preset release at N = 20 (loop bench, settling run in
-   the CI run of a6c1d2f, with the behavioural oscillator and divider fitted to the extracted core). The dashed
+   the CI run of d117cf4, with the behavioural oscillator and divider fitted to the extracted core). The dashed
    lines are 5 degrees either side of the locked phase, and the red line marks the settling time.
 
 .. figure:: plots/hop_tt.png
@@ -781,9 +812,9 @@ the channel change, until its release 5 cycles later.
 Power
 -----
 
-The power row is the mean supply power of the whole transistor loop in lock. In the CI run of a6c1d2f it is
-18.45 mW at tt, 17.23 mW at slow and 20.24 mW at fast (loop bench, extracted core), and the oscillator's own
-power at slow is about 14.4 mW (noise bench). The split by block below comes from the power design bench
+The power row is the mean supply power of the whole transistor loop in lock. In the CI run of d117cf4 it is
+18.67 mW at tt, 17.34 mW at slow and 20.61 mW at fast (loop bench, extracted core), and the oscillator's own
+power at slow is about 14.6 mW (noise bench). The split by block below comes from the power design bench
 (``make sim BENCH=power CORNER=tt``, extracted core, with the circuits of d4e686b, 2026-12-21). It predates the
 larger tank and the regulator's gate sink of 46 units and was not run again, so it does not add up to the
 present row. The bench starts the whole loop from its operating point at band 4 and N = 20, kicks the tank and
@@ -823,8 +854,8 @@ Area is reported and is not binding.
 ================ ============== ======================================================================
 Part             Area           Source
 ================ ============== ======================================================================
-osc_core         18573 um^2     drawn, 120.8 by 153.75 um (osc_core.area_um2, CI run of a6c1d2f)
-pll_control      62053 um^2     routed core of the stock flow, 27354 um^2 of cells (flow bench, same run)
+osc_core         18573 um^2     drawn, 120.8 by 153.75 um (osc_core.area_um2, CI run of d117cf4)
+pll_control      61939 um^2     routed core of the stock flow, 27491 um^2 of cells (flow bench, same run)
 other blocks     not drawn      schematic
 ================ ============== ======================================================================
 
@@ -850,20 +881,20 @@ reg_write, reg_addr, reg_wdata               input delay 10 ns (max) and 1 ns (m
 outputs                                      output delay 5 ns (max) and 0 ns (min) on clk_ref
 ============================================ ========================================================
 
-The figures below come from the flow bench in the CI run of a6c1d2f, routed layout, on one thread. The flow took
-522 s of wall time and 493 CPU s.
+The figures below come from the flow bench in the CI run of d117cf4, routed layout, on one thread. The flow took
+406 s of wall time and 393 CPU s.
 
 =============================================== ============ ============
 Figure                                          slow         fast
 =============================================== ============ ============
-Worst slack, setup or hold (ns)                 0.232        0.154
-Worst setup slack (ns)                          1.152        3.768
-Worst hold or removal slack (ns)                0.232        0.154
+Worst slack, setup or hold (ns)                 0.234        0.120
+Worst setup slack (ns)                          1.325        3.903
+Worst hold or removal slack (ns)                0.234        0.120
 Routing DRC violations                          0
 Antenna violations                              0
-Cells, taps and fill left out                   2895
-Cell area (um^2)                                27354
-Core area (um^2)                                62053
+Cells, taps and fill left out                   2885
+Cell area (um^2)                                27491
+Core area (um^2)                                61939
 =============================================== ============ ============
 
 The worst hold paths of this run were not traced. In the CI run of 5cd8ba1 the worst hold slack at both corners

@@ -3873,13 +3873,18 @@ charge, and its voltage then follows the tails' state through their gate capacit
 
 Every oscillator deck now starts as the chip leaves the tank after its start. A start run of each bench, at band
 8, trim 15 and vmid with the tank kicked from rest, measures the diode's voltage and the onset's move of a held
-fixgate. The decks then hold fixgate at the diode less that move through their operating point (``.ic`` on fixgate
-alone), start the tank with a 200 uA kick at vmid and move to their first level from there, and the trim leaves 15
-for the kept code 1 ns in, as the search does. A node set at the tank's common mode keeps the operating point off
-the pairs' latched solutions, one of which the solver found at ff with high passives (ap 0.75 V below an, 60 ns to
-escape). At fast, band 15 at vmid then ran at 787.9 MHz, against 785.6 MHz in a scratch run of the whole sequence
-(fast_start for 1.2 us, the four trim steps and back to 15, then band 15). The decks leave out the bypass's own
-release charge, which moved fixgate by under 0.05 mV.
+fixgate. The decks then hold fixgate at the diode less that move through their operating point (``.ic``), start
+the tank with a 200 uA kick at vmid and move to their first level from there, and the trim leaves 15 for the kept
+code 1 ns in, as the search does. At fast, band 15 at vmid then ran at 787.9 MHz, against 785.6 MHz in a scratch
+run of the whole sequence (fast_start for 1.2 us, the four trim steps and back to 15, then band 15). The decks
+leave out the bypass's own release charge, which moved fixgate by under 0.05 mV.
+
+The cross-coupled pairs also give the tank two latched operating points. Without a hold the solver found one at ff
+with high passives (ap 0.75 V below an, 60 ns to escape), and with a node set at the tank's common mode it found
+one at fast (CI run of cdd3b7c), so the counts failed there. Both tank nodes are now held together at the common
+mode that the tank's loop sets (0.65 of vreg) for the operating point alone, in the start run and the decks alike,
+so the onset that the start run measures includes their release. The crossing runs of 4d6005c, made with the node
+set, gave a stale-table hop of 13.2 us at fast-hot-low, and the same run with the hold 2.4 us.
 
 Within about 0.1 ms in lock fixgate relaxes back to its diode, so the tuning curve that the loop settles on moves by
 up to the onset difference between bands (about 1 mV, 2 % of frequency, at band 0 against band 8). No bench runs
@@ -3908,15 +3913,17 @@ f_kept_mhz and fixgate_v therefore follow the bench's clock, while the decisions
 The time step gives 50 points a cycle at 1.5 times the process estimate of band 8, because code 1 runs band 8 at
 up to 1.45 times that estimate (slow).
 
-At the crossings (``doc/runs/trim-*.txt``, 4d6005c) the lowest passing code is 1 at slow and -40 C and at slow with
-low passives, 2 at fast with high passives and 8 at fast, 125 C and 1.71 V, and the kept code is 15 at all four.
+At the crossings (``doc/runs/trim-*.txt``, d117cf4) the lowest passing code is 1 at slow and -40 C and at slow with
+low passives, 2 at fast with high passives and 7 at fast, 125 C and 1.71 V, and the kept code is 15 at all four.
 
 Band tables at the kept trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make band-tables`` at 9efd9cc (tuning bench, extracted core, trim 15, chip's start) gives served bands 4 to 8 at
-slow and 10 to 15 at fast. They drift -2.36 to -2.87 % at slow and -0.76 to +1.42 % at fast between -40 and 125 C,
-which leaves 1.49 % of fine-range margin at slow against the 2 % of the band drift test (a listed miss, 0.99 %
-before) and 3.16 % at fast. The least fine range of the tables less one count gives ``FINE_RANGE_PER_64`` = 4. With
-it the five end_band_8pct misses of the logic bench pass, and fresh_table, whose ladder places channel 20 6.3 %
-fast, fails at the three tables and is listed.
+The band tables of d117cf4 (``make band-tables``, tuning bench, extracted core, trim 15, chip's start) give
+served bands 4 to 8 at slow and 10 to 15 at fast. They drift -2.57 to -3.08 % at slow and -1.65 to +0.35 % at fast
+between -40 and 125 C, which leaves 1.68 % of fine-range margin at slow against the 2 % of the band drift test (a
+listed miss, 0.99 % before) and 2.38 % at fast. The least fine range of the tables, 9.64 % below vmid at slow,
+less one count gives ``FINE_RANGE_PER_64`` = 4 (5 before). With it the end_band_8pct misses of the logic bench pass
+but one: at the bottom end at tt the band counts 34 or 35 against 32 with the divider's phase, and 34 lies within
+the limit. fresh_table, whose ladder places channel 20 6.3 % fast, fails at the three tables. These four are
+listed.

@@ -37,6 +37,8 @@ README_ROWS = [
           "osc bench, extracted core"),
     Entry("Least differential amplitude, ends of fine range (mV)", "", "osc.amp_min_mv", 0,
           "osc bench, extracted core"),
+    Entry("Trim code that pll_control keeps on the transistors", "", "trim.kept_code", 0,
+          "trim bench, extracted core"),
     Entry("Current from vreg at vmid, band 8 (mA)", "", "osc.ivreg_ma", 2,
           "osc bench, extracted core"),
     Entry("Change of vreg current over the control range, band 8 (uA)", "", "osc.ivreg_delta_ua", 0,
@@ -47,6 +49,8 @@ README_ROWS = [
           "model bench: blocks with the extracted core", take="range"),
     Entry("Icp R, pump current times filter resistor (mV)", "", "model.icp_r_mv", 0,
           "model bench: pump and filter on transistors", take="range"),
+    Entry("Channels that the band search does not serve", "0 (own row)", "model.unserved_channels", 0,
+          "model bench: search on the extracted core"),
     Entry("Phase margin, worst channel (deg)", "at least 55", "model.pm_deg", 1,
           "model bench: model, blocks with the extracted core", take="min"),
     Entry("Closed-loop -3 dB bandwidth (MHz)", "", "model.bw3db_mhz", 2,
@@ -124,6 +128,10 @@ DATASHEET_ROWS = [
           "model bench, model", high=20, margin=2),
     Entry("Bandwidth (open-loop crossover), five channels, MHz (bandwidth)", "1.2 to 2.8", "bandwidth", 2,
           "model bench, model", take="range", low=1.2, high=2.8, margin=3),
+    Entry("Channels that the band search does not serve (band_search_served)", "0", "band_search_served", 0,
+          "model bench, search on the extracted core", high=0, margin="met"),
+    Entry("Trim code that pll_control keeps less the benches' code (trim_code)", "0", "trim_code", 0,
+          "trim bench, pll_control on the extracted core", high=0, low=0, margin="met"),
     Entry("Phase margin, worst channel, degrees (phase_margin)", "at least 55", "phase_margin", 1,
           "model bench, model", take="min", low=55, margin=1),
     Entry("Integrated jitter, 10 kHz to 25 MHz, worse of 800 and 1000 MHz, ps rms (jitter)", "at most 9", "jitter", 1,
@@ -160,6 +168,8 @@ DATASHEET_ROWS = [
           "logic bench, pll_control in Icarus around the model", corners=("tt",), high=0, margin="met"),
     Entry("Outputs unknown after reset (logic_reset)", "0", "logic_reset", 0,
           "logic bench, Icarus", corners=("tt",), high=0, margin="met"),
+    Entry("Rises of lock between a taken channel request and its release (logic_hop_lock)", "0", "logic_hop_lock", 0,
+          "logic bench, pll_control in Icarus around the model", corners=("tt",), high=0, margin="met"),
     Entry("Routing and antenna violations of the logic (flow_violations)", "0", "flow_violations", 0,
           "flow bench, routed layout", corners=("tt",), at="tt", high=0, margin="met"),
     Entry("Worst setup or hold slack at the slow corner, 5 % derate, ns (slack_slow)", "at least 0", "slack_slow", 3,
@@ -179,9 +189,9 @@ and `signoff/osc_core.toml` in a clean clone with an empty HOME, as `.ci/run` ma
 drawn and every bench simulates its extraction (capacitance only), and the other blocks are schematics with
 estimated wire loads. Loop figures marked model are from the phase-domain model with its parameters measured by the
 same bench at the same corner. Jitter, phase noise and the figure of merit are estimates from simulated
-sensitivities (the ISF) and device noise. Every bench runs the oscillator at trim 15, the reset code, not the code
-that the trim search keeps, so every figure that depends on the oscillator was taken at trim 15. An empty cell is a
-corner at which the bench does not run."""
+sensitivities (the ISF) and device noise. Every bench runs the oscillator at the trim code that pll_control keeps on
+the transistors (15 at every corner, trim bench) and starts it as the chip leaves it after fast_start. An empty cell
+is a corner at which the bench does not run."""
 
 DATASHEET_INTRO = """\
 Every figure in this section comes from the {name}, extracted core, which is
@@ -190,8 +200,8 @@ Every figure in this section comes from the {name}, extracted core, which is
 loads. Figures marked model come from the phase-domain model, whose parameters the model bench measured on the
 same circuits at the same corner. Random jitter, phase noise and the figure of merit are estimates from simulated
 sensitivities (the ISF from charge kicks) and device .noise, because ngspice has no periodic noise analysis and
-its devices are silent in transient. Every bench runs the oscillator at trim 15, the reset code, not the code that
-the trim search keeps, so every figure that depends on the oscillator was taken at trim 15.
+its devices are silent in transient. Every bench runs the oscillator at the trim code that pll_control keeps on the
+transistors (15 at every corner, trim bench) and starts it as the chip leaves it after fast_start.
 
 The margin is the distance from the worst value to the limit, at the corner named. An empty cell is a corner at
 which the row is not judged."""

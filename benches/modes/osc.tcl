@@ -33,7 +33,7 @@ proc run_levels {band} {
 # fixed count of cycles is timed. The start level holds the start-up from the kick, and a step of more
 # than 0.1 V waits for the itune mirror (about 2 ns of time constant) to settle. The step across the whole
 # control range gets 15 ns, which brings its frequency within 0.03 % of the value reached through vmid.
-# Three cycles a count pay for the vreg sensitivity run.
+# Three cycles a count keep the bench short; the model bench measures the sensitivity to vreg.
 set cycles 3
 proc settle_times {band} {
     global level_values
@@ -141,24 +141,13 @@ cprescaler clk_osc 0 10f
 "]
 }
 
-# The middle band's run gives the regulator's voltage at vmid, around which vreg is then forced
-proc middle_run {} {
-    global middle_band
-    set values [band_run $middle_band]
-    set k [lsearch -exact [band_levels $middle_band] mid]
-    set kvreg [tokla::measure::vreg_sensitivity osc_vreg $middle_band [tokla::value $values vreg$k]]
-    return [list $values $kvreg]
-}
-
 # RUNS
 tokla::measure::start_gate
 set scripts {}
 for {set band 0} {$band < 16} {incr band} {
-    lappend scripts [expr {$band == $middle_band ? "middle_run" : [list band_run $band]}]
+    lappend scripts [list band_run $band]
 }
 set runs [tokla::parallel {*}$scripts]
-lassign [lindex $runs $middle_band] middle_values kvreg
-lset runs $middle_band $middle_values
 for {set band 0} {$band < 16} {incr band} {
     set values [lindex $runs $band]
     set k 0
@@ -192,10 +181,6 @@ foreach key [array names tail] {
     set tail_least [expr {min($tail_least, $tail($key))}]
 }
 tokla::figure tail_vds_min_mv [expr {1e3 * $tail_least}]
-
-# VREG SENSITIVITY
-# Middle band at vmid, vreg forced 50 mV either side of the regulator's own voltage
-tokla::figure kvreg_hz_v $kvreg
 
 # TUNING TABLE
 if {$osc_table} {
