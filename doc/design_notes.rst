@@ -3927,3 +3927,24 @@ less one count gives ``FINE_RANGE_PER_64`` = 4 (5 before). With it the end_band_
 but one: at the bottom end at tt the band counts 34 or 35 against 32 with the divider's phase, and 34 lies within
 the limit. fresh_table, whose ladder places channel 20 6.3 % fast, fails at the three tables. These four are
 listed.
+
+CI CPU of the kept trim and the chip's start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI of 0287040 and of c5f917f, the design before this step, ran on clean clones of the same machine 1.7 hours apart.
+They took 12.0 and 11.1 minutes of wall time and 73.2 and 66.8 CPU minutes of user time. The benches' own totals are
+67.2 against 62.2 CPU minutes:
+
+- The trim bench takes 5.3 CPU minutes over the three corners. A 250 MHz reference in place of 200 MHz, and a step
+  for 1.3 times the estimate of band 8 in place of 1.5, each left its run at fast within 4 % of 113 CPU s, since
+  the run's cost goes with the logic's clock edges more than with its length. Neither was kept.
+- The chip's start adds a start run of about 5 to 10 CPU s to every bench run that holds the oscillator, and the
+  16 ns start level at vmid to every oscillator deck whose first point lies elsewhere (osc, spur and the model's
+  tuning decks). That is about 2 CPU minutes.
+- The core bench now counts band 0 alone, the band that its row reads, where it counted the four one-bit codes too
+  (4.3 to 2.4 CPU minutes), and the osc bench no longer repeats the vreg run that the model bench makes.
+- The flow, whose run is the same in both, took 6.5 against 7.4 CPU minutes, so a share of the difference is the
+  machine's.
+
+The rise stands in signoff/pending (ci-cpu-benches).
+
