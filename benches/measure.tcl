@@ -76,10 +76,15 @@ proc tokla::measure::oscillator {{temperature {}}} {
 .include [tokla::root]/spice/osc.spice
 venable enable 0 {vdd}
 [tokla::measure::start_sources $temperature]
-xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
+[tokla::measure::oscillator_blocks]"
+}
+
+# The blocks and loads of the oscillator decks. bank names the nodes that set the band bank.
+proc tokla::measure::oscillator_blocks {{bank band}} {
+    return "xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
 xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
 vsense vreg vreg_osc 0
-xosc vdd vreg_osc 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
+xosc vdd vreg_osc 0 fast_start vctrl ib_osc ib_trim ib_aux ${bank}3 ${bank}2 ${bank}1 ${bank}0 trim3 trim2 trim1 trim0 ap an amp_ok osc
 [tokla::lo_load]
 * prescaler input and its routing
 cprescaler clk_osc 0 10f
@@ -129,21 +134,7 @@ venable enable 0 {vdd}
 vfast fast_start 0 0
 [tokla::code trim $trim_reset]
 [tokla::measure::kick ap an]
-xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
-xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
-vsense vreg vreg_osc 0
-xosc vdd vreg_osc 0 fast_start vctrl ib_osc ib_trim ib_aux band3 band2 band1 band0 trim3 trim2 trim1 trim0 ap an amp_ok osc
-[tokla::lo_load]
-cprescaler clk_osc 0 10f
-cw_clk_osc clk_osc 0 10f
-cw_vreg vreg 0 8p
-cw_ldo_gate xldo.g 0 200f
-cw_ldo_n1 xldo.n1 0 20f
-cw_vref vref 0 20f
-cw_vmid vmid 0 20f
-cw_ib_osc ib_osc 0 20f
-cw_ib_trim ib_trim 0 20f
-cw_ib_aux ib_aux 0 40f
+[tokla::measure::oscillator_blocks]
 .options method=trap klu
 .control
 tran $step 30n 0 $step

@@ -54,25 +54,10 @@ vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
 * the preset holds the loop filter at vmid through the trim
 vctrl vctrl 0 $vmid
-xbias vdd 0 enable fast_start ib_osc ib_trim ib_aux vdd vref vmid bias
-xldo vdd 0 enable vref ib_aux vreg vreg_ok ldo
-vsense vreg vreg_osc 0
 * The bank stays at band 8, where the logic runs the trim, so that the kept code runs there once the logic's
 * band search has started. The logic's band outputs are only written out.
 [tokla::code bank $band]
-xosc vdd vreg_osc 0 fast_start vctrl ib_osc ib_trim ib_aux bank3 bank2 bank1 bank0 trim3 trim2 trim1 trim0 ap an amp_ok osc
-[tokla::lo_load]
-* prescaler input and its routing
-cprescaler clk_osc 0 10f
-cw_clk_osc clk_osc 0 10f
-cw_vreg vreg 0 8p
-cw_ldo_gate xldo.g 0 200f
-cw_ldo_n1 xldo.n1 0 20f
-cw_vref vref 0 20f
-cw_vmid vmid 0 20f
-cw_ib_osc ib_osc 0 20f
-cw_ib_trim ib_trim 0 20f
-cw_ib_aux ib_aux 0 40f
+[tokla::measure::oscillator_blocks bank]
 
 * tank start, once the bridges have moved the trim from 0 at the operating point to the reset code
 ikick 0 ap pulse(0 200u 1n 50p 50p 300p 1)
