@@ -266,7 +266,9 @@ bench adds 5.3 of them, and the chip's start adds about 2 (a start run in every 
 every oscillator deck). The core bench, which now counts band 0 alone, gives back 1.9, and the osc bench's vreg
 run, which the model bench repeated, is left out. The rest of the rise stands open in signoff/pending
 (ci-cpu-benches). The flow, whose run did not change, took 6.5 CPU minutes against 7.4, so figures of runs made
-at different times are compared with care.
+at different times are compared with care. CI of 1518315, which only gathers the oscillator decks' blocks in one
+place, gave every figure of 0287040 again and took 12.3 minutes, 77.5 CPU minutes of user time and 69.9 of bench
+totals on the same machine half an hour later.
 
 signoff starts the bench corners in the order of the rows of the limits, eight at a time. The locked limits list
 the flow and the closed-loop rows first, so the flow's one-thread route and the loop bench's chain of runs start
