@@ -3913,6 +3913,21 @@ f_kept_mhz and fixgate_v therefore follow the bench's clock, while the decisions
 The time step gives 50 points a cycle at 1.5 times the process estimate of band 8, because code 1 runs band 8 at
 up to 1.45 times that estimate (slow).
 
+Kept code that no step ran
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trim bench measured the kept code's tank over the last cycles of the step that had run it. With the
+headroom the logic keeps 15 after steps at 8, 4, 2 and 1, so the run at fast stopped with "the kept code 15 never
+ran" (trim bench, 439d0ef). The bank now stays at band 8 after the search while the logic's band search starts,
+and the kept code is measured from six to ten cycles after the decision.
+
+Manual case on a band that no longer reaches 1000 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The manual case wrote band 4 for channel 20, which the old tt table put near 1000 MHz. In the table at the kept
+trim with the chip's start band 4 runs 1017 to 1378 MHz, so the case found no lock (logic bench, 6844f84). It now
+takes the band nearest 1000 MHz at vmid from the corner's table, at its manual trim.
+
 At the crossings (``doc/runs/trim-*.txt``, d117cf4) the lowest passing code is 1 at slow and -40 C and at slow with
 low passives, 2 at fast with high passives and 7 at fast, 125 C and 1.71 V, and the kept code is 15 at all four.
 

@@ -228,7 +228,7 @@ The two commands:
 | `make` | The main job: the loop bench at the typical corner (settling run and transistor run), printing its lock figures. |
 | `make test` | The unit tests, then `make layout`, then `signoff run signoff/tokla.toml` with `signoff run signoff/osc_core.toml` beside it (its output follows), which fail on SIGNOFF FAIL. `.ci/run` installs what it uses and calls this. |
 
-`make` on a clean clone of 0287040 with an empty HOME took 2.7 minutes and ended with status 0. For design work,
+`make` on a clean clone of 4cb69c2 with an empty HOME took 2.7 minutes and ended with status 0. For design work,
 `make sim BENCH=osc CORNER=slow` runs one bench at one corner. The benches are the modes of
 `benches/run.tcl`.
 
